@@ -1,0 +1,101 @@
+"""The process kit on this machine: where its models, cells and tables lie.
+
+Only IHP sg13g2 is supported. Every path is found under $PDK_ROOT at run time;
+nothing from the kit is copied into the repository.
+"""
+from __future__ import annotations
+
+import os
+import shutil
+from dataclasses import dataclass
+from pathlib import Path
+
+from .. import ObrinError
+
+KIT_DIRS = {"sg13g2": "ihp-sg13g2", "ihp-sg13g2": "ihp-sg13g2"}
+
+MOS_CORNERS = ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")
+RES_CORNERS = ("res_typ", "res_bcs", "res_wcs")
+
+
+class KitError(ObrinError):
+    pass
+
+
+@dataclass(frozen=True)
+class Kit:
+    name: str
+    root: Path  # $PDK_ROOT/ihp-sg13g2
+
+    @property
+    def pdk(self) -> str:
+        return self.root.name
+
+    @property
+    def models_dir(self) -> Path:
+        return self.root / "libs.tech/ngspice/models"
+
+    @property
+    def spiceinit(self) -> Path:
+        return self.root / "libs.tech/ngspice/.spiceinit"
+
+    @property
+    def stdcell_spice(self) -> Path:
+        return self.root / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+    @property
+    def tech_lef(self) -> Path:
+        return self.root / "libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef"
+
+    @property
+    def cell_lef(self) -> Path:
+        return self.root / "libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
+
+    def shipped_liberty(self, name: str = "sg13g2_stdcell_typ_1p20V_25C") -> Path:
+        """A shipped Liberty: its header is read, its tables only compared with."""
+        path = self.root / "libs.ref/sg13g2_stdcell/lib" / f"{name}.lib"
+        if not path.is_file():
+            raise KitError(f"{path}: shipped Liberty '{name}' not found in kit {self.name}")
+        return path
+
+    def env(self) -> dict:
+        """Environment for an ngspice run: the machine default PDK is sky130A."""
+        env = dict(os.environ)
+        env["PDK_ROOT"] = str(self.root.parent)
+        env["PDK"] = self.pdk
+        env["OMP_NUM_THREADS"] = "1"
+        return env
+
+    def prepare_run_dir(self, run_dir: Path) -> Path:
+        """Make a run folder with the kit's .spiceinit beside the decks."""
+        run_dir = Path(run_dir)
+        run_dir.mkdir(parents=True, exist_ok=True)
+        init = run_dir / ".spiceinit"
+        if not init.exists():
+            shutil.copyfile(self.spiceinit, init)
+        return run_dir
+
+    def check_corner(self, mos: str, res: str, where: str = "") -> None:
+        at = f"{where}: " if where else ""
+        if mos not in MOS_CORNERS:
+            raise KitError(f"{at}MOS corner '{mos}' is not a section of cornerMOSlv.lib "
+                           f"(one of {', '.join(MOS_CORNERS)})")
+        if res not in RES_CORNERS:
+            raise KitError(f"{at}resistor corner '{res}' is not a section of cornerRES.lib "
+                           f"(one of {', '.join(RES_CORNERS)})")
+
+
+def load_kit(name: str = "sg13g2") -> Kit:
+    if name not in KIT_DIRS:
+        raise KitError(f"unknown process kit '{name}': OBRIN supports only sg13g2 "
+                       f"(IHP ihp-sg13g2 under $PDK_ROOT)")
+    pdk_root = os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise KitError("PDK_ROOT is not set: it must point at the folder holding ihp-sg13g2")
+    root = Path(pdk_root) / KIT_DIRS[name]
+    kit = Kit(name="sg13g2", root=root)
+    for path in (kit.spiceinit, kit.stdcell_spice, kit.tech_lef,
+                 kit.models_dir / "cornerMOSlv.lib", kit.models_dir / "cornerRES.lib"):
+        if not path.exists():
+            raise KitError(f"kit {name}: {path} is missing")
+    return kit

@@ -1,0 +1,133 @@
+"""Running ngspice: one deck, one run folder, one thread.
+
+Decks are rendered from templates in decks/. Measurements are taken in Python
+from a `wrdata` table written inside `.control` (spicelib passes -r, which
+makes ngspice skip netlist .meas).
+"""
+from __future__ import annotations
+
+import os
+import subprocess
+from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+from string import Template
+
+import numpy as np
+
+from .. import ObrinError
+
+DECK_DIR = Path(__file__).parent / "decks"
+
+
+class SpiceRunError(ObrinError):
+    pass
+
+
+def template(name: str) -> Template:
+    return Template((DECK_DIR / name).read_text())
+
+
+def header(title: str, corner, options: str = "") -> str:
+    return template("header.sp").substitute(
+        title=title, mos=corner.mos, res=corner.res, temp_c=f"{corner.temp_c:g}",
+        vdd=f"{corner.vdd:g}", options=options)
+
+
+@dataclass
+class SpiceRun:
+    name: str
+    deck: Path
+    log: Path
+    tables: dict  # name -> ndarray read from wrdata files
+
+
+def _simulator():
+    from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+    NGspiceSimulator.set_compatibility_mode(None)
+    return NGspiceSimulator
+
+
+def run_deck(kit, run_dir: Path, name: str, deck: str, tables=(), meas=()) -> SpiceRun:
+    """Write and run one deck; each name in `tables` is a wrdata file it must
+    write, each in `meas` a file of `name value` lines echoed in .control.
+
+    A failed run is an error naming the run and its log; there is no default.
+    """
+    run_dir = kit.prepare_run_dir(run_dir)
+    deck_path = run_dir / f"{name}.sp"
+    log = run_dir / f"{name}.log"
+    for t in (*tables, *meas):
+        (run_dir / t).unlink(missing_ok=True)
+    deck_path.write_text(deck)
+    sim = _simulator()
+    saved = dict(os.environ)
+    os.environ.update(kit.env())
+    try:
+        with open(run_dir / f"{name}.out", "w") as out:
+            rc = sim.run(deck_path.name, cwd=str(run_dir), stdout=out, stderr=subprocess.STDOUT)
+    finally:
+        os.environ.clear()
+        os.environ.update(saved)
+    text = log.read_text(errors="replace") if log.exists() else ""
+    if rc != 0 or "Error" in _error_lines(text):
+        raise SpiceRunError(f"ngspice run '{name}' in {run_dir} failed (exit {rc}); see {log}:\n"
+                           + _error_lines(text)[-2000:])
+    read = {}
+    for t in tables:
+        path = run_dir / t
+        if not path.exists():
+            raise SpiceRunError(f"ngspice run '{name}' in {run_dir} wrote no {t}; see {log}")
+        read[t] = read_wrdata(path)
+    for t in meas:
+        path = run_dir / t
+        if not path.exists():
+            raise SpiceRunError(f"ngspice run '{name}' in {run_dir} wrote no {t}; see {log}")
+        read[t] = read_meas(path, name)
+    return SpiceRun(name, deck_path, log, read)
+
+
+def read_meas(path: Path, run: str) -> dict:
+    out = {}
+    for no, line in enumerate(Path(path).read_text().splitlines(), 1):
+        parts = line.split()
+        if not parts:
+            continue
+        try:
+            out[parts[0].lower()] = float(parts[1])
+        except (IndexError, ValueError):
+            raise SpiceRunError(f"{path}:{no}: run '{run}' wrote '{line}', not 'name value'") from None
+    return out
+
+
+def _error_lines(text: str) -> str:
+    keep = [l for l in text.splitlines()
+            if l.lstrip().lower().startswith(("error", "fatal")) or "simulation(s) aborted" in l
+            or "timestep too small" in l]
+    return "\n".join(keep)
+
+
+def read_wrdata(path: Path) -> np.ndarray:
+    """A wrdata table written with wr_singlescale and wr_vecnames: returns a
+    structured array keyed by vector name."""
+    with open(path) as f:
+        names = f.readline().split()
+        data = np.loadtxt(f, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != len(names):
+        raise SpiceRunError(f"{path}: {data.shape[0]} rows x {data.shape[1]} columns, "
+                           f"header names {len(names)} vectors")
+    return {n.lower(): data[:, i] for i, n in enumerate(names)}
+
+
+def _call(args):
+    fn, kwargs = args
+    return fn(**kwargs)
+
+
+def run_pool(fn, jobs: list[dict], workers: int | None = None) -> list:
+    """Run fn(**job) for each job in a process pool; each job carries its own run_dir."""
+    workers = workers or max(1, min(len(jobs), os.cpu_count() or 1))
+    if workers == 1 or len(jobs) == 1:
+        return [fn(**j) for j in jobs]
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(_call, [(fn, j) for j in jobs]))
