@@ -20,9 +20,12 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 
 import numpy as np
-from scipy import linalg
+from scipy import linalg, sparse
+from scipy.sparse.linalg import splu
 
 from obrin import ObrinError
+
+from .twopole import PoleResidue
 
 
 def _rvals(r) -> tuple:
@@ -55,7 +58,7 @@ class MNA:
     nodes: list           # named nodes, the rows of every result
     ports: list           # port nodes, the columns of every result
     unknowns: list        # representative node of each row of G
-    G: np.ndarray         # (n, n) conductance among unknowns
+    G: sparse.csc_matrix  # (n, n) conductance among unknowns (sparse: a net is a near-tree)
     C: np.ndarray         # (n,) grounded C of unknowns
     B: np.ndarray         # (n, P) conductance from unknowns to ideal sources
     port_caps: np.ndarray  # (P,) C sitting directly on an ideal source node
@@ -145,7 +148,7 @@ def build_mna(resistors, caps: dict, ports, rd=None, nodes=None, name: str = "rc
         row[n] = uidx[rep] if rep in uidx else -1 - ideal[rep]
 
     n, P = len(unknowns), len(ports)
-    G = np.zeros((n, n))
+    gi, gj, gv = [], [], []
     B = np.zeros((n, P))
     adj = {}
     for n1, n2, ohms, _ in rs + extra:
@@ -159,17 +162,19 @@ def build_mna(resistors, caps: dict, ports, rd=None, nodes=None, name: str = "rc
         g = 1.0 / ohms
         ia, ib = uidx.get(a), uidx.get(b)
         if ia is not None:
-            G[ia, ia] += g
+            gi.append(ia), gj.append(ia), gv.append(g)
         if ib is not None:
-            G[ib, ib] += g
+            gi.append(ib), gj.append(ib), gv.append(g)
         if ia is not None and ib is not None:
-            G[ia, ib] -= g
-            G[ib, ia] -= g
+            gi += [ia, ib]
+            gj += [ib, ia]
+            gv += [-g, -g]
         elif ia is not None:
             B[ia, ideal[b]] += g
         elif ib is not None:
             B[ib, ideal[a]] += g
 
+    G = sparse.coo_matrix((gv, (gi, gj)), shape=(n, n)).tocsc()   # duplicates add up
     C = np.zeros(n)
     port_caps = np.zeros(P)
     for node, c in caps.items():
@@ -230,14 +235,14 @@ def moments(mna: MNA, order: int = 3) -> Moments:
     eye = np.eye(P)
     zero = np.zeros((P, P))
     if n:
-        lu = linalg.lu_factor(mna.G)
-        mk = linalg.lu_solve(lu, mna.B)
+        solve = splu(mna.G).solve
+        mk = solve(mna.B)
     else:
         mk = np.zeros((0, P))
     for k in range(order + 1):
         out[k] = mna.expand(mk, eye if k == 0 else zero)
         if n and k < order:
-            mk = linalg.lu_solve(lu, -mna.C[:, None] * mk)
+            mk = solve(-mna.C[:, None] * mk)
     return Moments(nodes=list(mna.nodes), ports=list(mna.ports), m=out)
 
 
@@ -255,12 +260,12 @@ def admittance_moments(mna: MNA, order: int = 3) -> np.ndarray:
     y[0] = mna.port_caps[0]
     if n == 0:
         return y
-    lu = linalg.lu_factor(mna.G)
-    mk = linalg.lu_solve(lu, mna.B[:, 0])
+    solve = splu(mna.G).solve
+    mk = solve(mna.B[:, 0])
     for k in range(order):
         y[k] += float(mna.C @ mk)
         if k + 1 < order:
-            mk = linalg.lu_solve(lu, -mna.C * mk)
+            mk = solve(-mna.C * mk)
     return y
 
 
@@ -278,7 +283,6 @@ class ExactModel:
         return self.direct + (self.residues / (s - self.poles)).sum(axis=-1)
 
     def model(self, node, port=0):
-        from .twopole import PoleResidue
         j = port if isinstance(port, (int, np.integer)) else self.ports.index(port)
         i = self.nodes.index(node)
         return PoleResidue(poles=self.poles.copy(), residues=self.residues[i, j].copy(),
@@ -297,7 +301,7 @@ def exact_poles_residues(mna: MNA) -> ExactModel:
     if n == 0:
         return ExactModel(list(mna.nodes), list(mna.ports), np.zeros(0),
                           np.zeros((N, P, 0)), mna.expand(np.zeros((0, P)), np.eye(P)))
-    L = linalg.cholesky(mna.G, lower=True)
+    L = linalg.cholesky(mna.G.toarray(), lower=True)
     M = linalg.solve_triangular(L, np.diag(np.sqrt(mna.C)), lower=True)
     S = M @ M.T
     S = 0.5 * (S + S.T)
@@ -310,6 +314,7 @@ def exact_poles_residues(mna: MNA) -> ExactModel:
     dyn[:n_zero] = False                       # eigh sorts ascending
     dyn &= sigma > 1e-15 * max(smax, 0.0)       # round-off zeros join the direct part
     d_unk = np.einsum("ni,ip->np", phi[:, ~dyn], psi[~dyn])
+    d_unk[mna.C > 0] = 0.0     # a node with C is held at ground as s -> inf: no direct part
     sig = sigma[dyn]
     poles = -1.0 / sig
     r_unk = phi[:, dyn][:, None, :] * psi[dyn].T[None, :, :] / sig   # (n, P, M)

@@ -1,0 +1,79 @@
+"""Driver models played back in ngspice against the transistor cell.
+
+Neither OpenSTA nor Yosys reads OBRIN's driver model, so it is checked where
+it is used: the Thevenin ramp (a PWL source behind rd) drives an extracted net
+in one deck, the kit's transistor cell drives the same net in another, with
+the same input edge, and the driver pin's t50 and slew_20_80 are compared.
+Loads are the pins' Liberty capacitances in both decks.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+
+from ..spice.deck import cell_line, spice_node
+from ..spice.measure import crossing, edge_times
+from ..spice.run import header, run_deck, template
+
+
+@dataclass
+class PinTiming:
+    t50: float    # from the input's 50 % crossing
+    slew: float   # slew_20_80
+
+
+def net_elements(net, pin_caps: dict | None = None) -> str:
+    """R and C of an RCNet (linear), with load pin caps as grounded C."""
+    out = [f"* net {net.name}"]
+    for r in net.res:
+        out.append(f"R_{r.name} {spice_node(r.n1)} {spice_node(r.n2)} {r.ohms:.6g}")
+    for i, (n, c) in enumerate(net.node_caps(with_pins=False).items()):
+        c += (pin_caps or net.loads).get(n, 0.0)
+        if c > 0:
+            out.append(f"C{i} {spice_node(n)} 0 {c:.6g}")
+    return "\n".join(out)
+
+
+def _deck(corner, title, driver, net, slew, in_edge, table, pin_caps, t_stop):
+    vdd = corner.vdd
+    v0, v1 = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
+    t_in0, ramp = 50e-12, slew / 0.6
+    return template("net_drive.sp").substitute(
+        header=header(title, corner), title=title, vdd=f"{vdd:g}", v0=f"{v0:g}", v1=f"{v1:g}",
+        t_in0=f"{t_in0:g}", t_in1=f"{t_in0 + ramp:g}", t_stop=f"{t_stop:g}", driver=driver,
+        net=net_elements(net, pin_caps), tstep="0.5p", table=table,
+        vectors=f"v({spice_node(net.driver)})"), t_in0 + ramp / 2
+
+
+def _measure(run, table, net, vdd, out_edge, t_in50):
+    w = run.tables[table]
+    t50, s = edge_times(w["time"], w[f"v({spice_node(net.driver)})"], vdd, out_edge == "rise",
+                        what=f"run {run.name} pin {net.driver}")
+    return PinTiming(t50 - t_in50, s)
+
+
+def transistor_on_net(kit, corner, cell: str, in_pin: str, net, slew: float, in_edge: str,
+                      out_edge: str, run_dir: Path, name: str, pin_caps=None,
+                      t_stop: float = 2e-9) -> PinTiming:
+    inst, out_pin = net.driver.split(":")
+    driver = cell_line("drv", cell, {in_pin: "in", out_pin: net.driver})
+    table = f"{name}.tbl"
+    deck, t_in50 = _deck(corner, f"{cell} on net {net.name}", driver, net, slew, in_edge, table,
+                         pin_caps, t_stop)
+    run = run_deck(kit, run_dir, name, deck, tables=[table])
+    return _measure(run, table, net, corner.vdd, out_edge, t_in50)
+
+
+def thevenin_on_net(kit, corner, th, net, slew: float, in_edge: str, out_edge: str,
+                    run_dir: Path, name: str, pin_caps=None, t_stop: float = 2e-9) -> PinTiming:
+    vdd = corner.vdd
+    t_in50 = 50e-12 + slew / 0.6 / 2
+    a0, a1 = (0.0, vdd) if out_edge == "rise" else (vdd, 0.0)
+    s0 = t_in50 + th.t0
+    driver = (f"VTH th 0 PWL(0 {a0:g} {max(s0, 1e-15):.6g} {a0:g} {max(s0, 1e-15) + th.dt:.6g} {a1:g} "
+              f"{t_stop:g} {a1:g})\nRD th {spice_node(net.driver)} {th.rd:.6g}")
+    table = f"{name}.tbl"
+    deck, _ = _deck(corner, f"Thevenin ramp on net {net.name}", driver, net, slew, in_edge, table,
+                    pin_caps, t_stop)
+    run = run_deck(kit, run_dir, name, deck, tables=[table])
+    return _measure(run, table, net, vdd, out_edge, t_in50)

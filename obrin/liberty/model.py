@@ -1,0 +1,209 @@
+"""In-memory Liberty data in SI units: seconds, farads, volts.
+
+Library units (ns, pF, ...) appear only in Liberty text; reader.py and
+writer.py convert at the file boundary.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from .parse import LibertyError
+
+# The NLDM timing tables OBRIN writes and checks, in Liberty's names.
+TABLE_TYPES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+TIMING_SENSES = ("positive_unate", "negative_unate", "non_unate")
+EDGES = ("rise", "fall")
+
+# Unit prefixes of Liberty unit strings such as "1ns" or (1,pf).
+_PREFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0, "k": 1e3, "meg": 1e6,
+           "M": 1e6}
+
+
+def unit_scale(value: float, unit: str, base: str, where: str = "") -> float:
+    """SI size of one library unit, e.g. (1, 'ns', 's') -> 1e-9; (1, 'pf', 'f') -> 1e-12."""
+    u = unit.strip()
+    if not u.lower().endswith(base.lower()):
+        raise LibertyError(f"{where}: unit '{unit}' is not a unit of '{base}'")
+    prefix = u[: len(u) - len(base)]
+    key = prefix if prefix in _PREFIX else prefix.lower()
+    if key not in _PREFIX:
+        raise LibertyError(f"{where}: unknown prefix '{prefix}' in unit '{unit}'")
+    return value * _PREFIX[key]
+
+
+@dataclass(frozen=True)
+class LibraryHeader:
+    """Library-level attributes: units, thresholds, derate, nominal conditions."""
+    name: str
+    delay_model: str
+    time_unit: str                  # Liberty text, e.g. "1ns"
+    capacitive_load_unit: tuple     # (1.0, "pf")
+    voltage_unit: str
+    current_unit: str
+    pulling_resistance_unit: str
+    leakage_power_unit: str
+    thresholds: dict                # e.g. input_threshold_pct_rise -> 50.0
+    slew_derate_from_library: float
+    nom_process: float
+    nom_temperature: float
+    nom_voltage: float
+    source: str = ""                # the file it was read from
+
+    @property
+    def time_scale(self) -> float:
+        return _split_unit(self.time_unit, "s", self.source)
+
+    @property
+    def cap_scale(self) -> float:
+        value, unit = self.capacitive_load_unit
+        return unit_scale(float(value), unit, "f", self.source)
+
+    @property
+    def voltage_scale(self) -> float:
+        return _split_unit(self.voltage_unit, "v", self.source)
+
+    def input_threshold(self, edge: str) -> float:
+        """Fraction of the swing where an input `edge` is timed (delay start)."""
+        return self.thresholds[f"input_threshold_pct_{edge}"] / 100.0
+
+    def output_threshold(self, edge: str) -> float:
+        return self.thresholds[f"output_threshold_pct_{edge}"] / 100.0
+
+    def slew_thresholds(self, edge: str) -> tuple:
+        """(lower, upper) fractions of the swing for a slew on an `edge`."""
+        return (self.thresholds[f"slew_lower_threshold_pct_{edge}"] / 100.0,
+                self.thresholds[f"slew_upper_threshold_pct_{edge}"] / 100.0)
+
+    def table_slew(self, measured: float) -> float:
+        """Liberty slew value of a threshold-to-threshold time: actual = table x derate."""
+        return measured / self.slew_derate_from_library
+
+
+THRESHOLD_NAMES = tuple(f"{k}_{e}" for k in ("input_threshold_pct", "output_threshold_pct",
+                                              "slew_lower_threshold_pct", "slew_upper_threshold_pct")
+                        for e in EDGES)
+
+
+def _split_unit(text: str, base: str, where: str) -> float:
+    t = text.strip().strip('"')
+    i = 0
+    while i < len(t) and (t[i].isdigit() or t[i] in ".eE+-"):
+        i += 1
+    try:
+        value = float(t[:i]) if i else 1.0
+    except ValueError:
+        raise LibertyError(f"{where}: cannot read unit '{text}'") from None
+    return unit_scale(value, t[i:], base, where)
+
+
+@dataclass
+class Table:
+    """One NLDM table: index_1 input_net_transition (s), index_2
+    total_output_net_capacitance (F), values (s) of shape (len(index_1), len(index_2))."""
+    index_1: np.ndarray
+    index_2: np.ndarray
+    values: np.ndarray
+
+    def __post_init__(self):
+        self.index_1 = np.asarray(self.index_1, float)
+        self.index_2 = np.asarray(self.index_2, float)
+        self.values = np.asarray(self.values, float)
+        if self.values.shape != (self.index_1.size, self.index_2.size):
+            raise LibertyError(f"table values {self.values.shape} do not match index sizes "
+                               f"{self.index_1.size} x {self.index_2.size}")
+
+
+@dataclass
+class TimingArc:
+    related_pin: str
+    timing_sense: str
+    tables: dict                    # table type -> Table
+    timing_type: str = "combinational"
+
+    def output_edge(self, input_edge: str) -> str:
+        """Output edge this arc's sense predicts for an input edge."""
+        if self.timing_sense == "positive_unate":
+            return input_edge
+        if self.timing_sense == "negative_unate":
+            return "fall" if input_edge == "rise" else "rise"
+        raise LibertyError(f"arc from {self.related_pin}: timing_sense {self.timing_sense} "
+                           f"gives no single output edge")
+
+
+@dataclass
+class Pin:
+    name: str
+    direction: str
+    function: str | None = None
+    capacitance: float | None = None         # F
+    rise_capacitance: float | None = None    # F
+    fall_capacitance: float | None = None    # F
+    max_capacitance: float | None = None     # F
+    timing: list = field(default_factory=list)   # TimingArc, on outputs
+
+
+@dataclass
+class Cell:
+    name: str
+    area: float
+    pins: dict                                 # name -> Pin, in subckt order
+
+    @property
+    def inputs(self) -> list:
+        return [p for p in self.pins.values() if p.direction == "input"]
+
+    @property
+    def outputs(self) -> list:
+        return [p for p in self.pins.values() if p.direction == "output"]
+
+    def arc(self, related_pin: str, output: str | None = None) -> TimingArc:
+        outs = [self.pins[output]] if output else self.outputs
+        for pin in outs:
+            for arc in pin.timing:
+                if arc.related_pin == related_pin:
+                    return arc
+        raise LibertyError(f"cell {self.name}: no timing arc from pin {related_pin}")
+
+
+@dataclass
+class Waveform:
+    """Where one characterisation edge lies: a wrdata table (time, v(in),
+    v(out), i(vin)) and the time window of this input edge in it."""
+    path: Path
+    t_start: float     # input ramp starts
+    t_end: float       # window ends (output settled)
+    input_edge: str
+    output_edge: str
+    columns: tuple = ("time", "v(in)", "v(out)", "i(vin)")
+
+    def read(self):
+        """(t, v_in, v_out, i_in) inside this edge's window; i_in flows into the pin."""
+        from ..spice.run import read_wrdata
+        d = read_wrdata(self.path)
+        t = d["time"]
+        k = (t >= self.t_start) & (t <= self.t_end)
+        return t[k], d["v(in)"][k], d["v(out)"][k], -d["i(vin)"][k]
+
+
+@dataclass
+class LibraryData:
+    name: str
+    header: LibraryHeader           # units and thresholds written (and used to measure)
+    cells: dict                     # name -> Cell
+    corner: object = None           # obrin.kit.corner.Corner of the runs, if simulated
+    waveforms: dict = field(default_factory=dict)  # (cell, pin, input_edge, slew, load) -> Waveform
+    raw_csv: dict = field(default_factory=dict)    # cell -> Path of the raw results
+
+    def waveform(self, cell: str, related_pin: str, input_edge: str, slew: float,
+                 load: float) -> Waveform:
+        """The waveform of one characterisation point; slew (s) and load (F)
+        must be index values of that cell's tables."""
+        for (c, p, e, s, l), w in self.waveforms.items():
+            if (c, p, e) == (cell, related_pin, input_edge) and np.isclose(s, slew, rtol=1e-6) \
+                    and np.isclose(l, load, rtol=1e-6):
+                return w
+        raise LibertyError(f"no waveform for {cell} {related_pin} {input_edge} "
+                           f"slew {slew:.4g} s load {load:.4g} F")

@@ -1,0 +1,187 @@
+"""A small Liberty syntax reader: groups, simple and complex attributes.
+
+Liberty is `name (args) { ... }` groups holding `name : value ;` and
+`name (args) ;` statements, with C comments and `\\` line continuations.
+This reads the syntax only; meaning is given in reader.py.
+"""
+from __future__ import annotations
+
+import re
+from dataclasses import dataclass, field
+from functools import lru_cache
+from pathlib import Path
+
+from .. import ObrinError
+
+
+class LibertyError(ObrinError):
+    pass
+
+
+@dataclass
+class Group:
+    kind: str                 # e.g. library, cell, pin, timing, cell_rise
+    args: list                # the names in (...)
+    line: int
+    attrs: dict = field(default_factory=dict)     # simple: name -> str
+    complex: dict = field(default_factory=dict)   # complex: name -> list of arg lists
+    groups: list = field(default_factory=list)
+
+    @property
+    def name(self) -> str:
+        return self.args[0] if self.args else ""
+
+    def sub(self, kind: str) -> list:
+        return [g for g in self.groups if g.kind == kind]
+
+    def one(self, kind: str, name: str | None = None):
+        found = [g for g in self.groups if g.kind == kind and (name is None or g.name == name)]
+        return found[0] if found else None
+
+
+_TOKEN = re.compile(r"""
+    (?P<comment>/\*.*?\*/|//[^\n]*)
+  | (?P<cont>\\\s*\n)
+  | (?P<string>"(?:[^"\\]|\\.)*")
+  | (?P<punct>[(){}:;,])
+  | (?P<word>[^\s(){}:;,"]+)
+  | (?P<nl>\n)
+  | (?P<space>[ \t\r\f\v]+)
+""", re.S | re.X)
+
+
+def _tokens(text: str, where: str):
+    line = 1
+    pos = 0
+    out = []
+    n = len(text)
+    while pos < n:
+        m = _TOKEN.match(text, pos)
+        if m is None:
+            raise LibertyError(f"{where}:{line}: cannot read '{text[pos:pos + 20]}'")
+        kind = m.lastgroup
+        tok = m.group()
+        if kind in ("string", "punct", "word"):
+            out.append((kind, tok, line))
+        elif kind == "nl":
+            out.append(("nl", "\n", line))
+        line += tok.count("\n")
+        pos = m.end()
+    return out
+
+
+def _unquote(tok: tuple) -> str:
+    kind, text, _ = tok
+    return text[1:-1] if kind == "string" else text
+
+
+def parse_text(text: str, where: str = "<liberty>") -> Group:
+    toks = _tokens(text, where)
+    pos = 0
+
+    def skip_nl():
+        nonlocal pos
+        while pos < len(toks) and toks[pos][0] == "nl":
+            pos += 1
+
+    def expect(text_, after):
+        nonlocal pos
+        skip_nl()
+        if pos >= len(toks) or toks[pos][1] != text_:
+            got = toks[pos][1] if pos < len(toks) else "end of file"
+            line = toks[pos][2] if pos < len(toks) else toks[-1][2]
+            raise LibertyError(f"{where}:{line}: expected '{text_}' after {after}, found '{got}'")
+        pos += 1
+
+    def args_list(after):
+        nonlocal pos
+        expect("(", after)
+        args = []
+        while True:
+            skip_nl()
+            if pos >= len(toks):
+                raise LibertyError(f"{where}: file ends inside the arguments of {after}")
+            kind, text_, line = toks[pos]
+            if text_ == ")":
+                pos += 1
+                return args
+            if text_ == ",":
+                pos += 1
+                continue
+            if kind not in ("word", "string"):
+                raise LibertyError(f"{where}:{line}: '{text_}' inside the arguments of {after}")
+            args.append(_unquote(toks[pos]))
+            pos += 1
+
+    def body(group: Group):
+        nonlocal pos
+        while True:
+            skip_nl()
+            if pos >= len(toks):
+                raise LibertyError(f"{where}: file ends inside {group.kind} ({group.name}) "
+                                   f"opened at line {group.line}")
+            kind, text_, line = toks[pos]
+            if text_ == "}":
+                pos += 1
+                return
+            if text_ == ";":
+                pos += 1
+                continue
+            if kind != "word":
+                raise LibertyError(f"{where}:{line}: expected an attribute or group name, "
+                                   f"found '{text_}'")
+            name = text_
+            pos += 1
+            skip_nl()
+            nxt = toks[pos][1] if pos < len(toks) else ""
+            if nxt == ":":
+                pos += 1
+                skip_nl()
+                # a simple value runs to ';' or, where the ';' is left out, to the line end
+                parts = []
+                while pos < len(toks) and toks[pos][1] not in (";", "}") and toks[pos][0] != "nl":
+                    parts.append(_unquote(toks[pos]))
+                    pos += 1
+                if not parts:
+                    raise LibertyError(f"{where}:{line}: attribute '{name}' has no value")
+                group.attrs[name] = " ".join(parts)
+            elif nxt == "(":
+                args = args_list(f"'{name}' at line {line}")
+                skip_nl()
+                if pos < len(toks) and toks[pos][1] == "{":
+                    pos += 1
+                    child = Group(name, args, line)
+                    body(child)
+                    group.groups.append(child)
+                else:
+                    group.complex.setdefault(name, []).append(args)
+            else:
+                raise LibertyError(f"{where}:{line}: '{name}' is followed by '{nxt}', "
+                                   f"not ':' or '('")
+
+    skip_nl()
+    if pos >= len(toks) or toks[pos][1] != "library":
+        raise LibertyError(f"{where}: does not start with a library group")
+    line = toks[pos][2]
+    pos += 1
+    root = Group("library", args_list("library"), line)
+    expect("{", "library (...)")
+    body(root)
+    skip_nl()
+    if pos < len(toks):
+        raise LibertyError(f"{where}:{toks[pos][2]}: text after the library group closes")
+    return root
+
+
+@lru_cache(maxsize=8)
+def _parse_cached(path: str, mtime_ns: int, size: int) -> Group:
+    return parse_text(Path(path).read_text(errors="replace"), path)
+
+
+def parse_file(path) -> Group:
+    """Parse a Liberty file (cached while the file is unchanged)."""
+    path = Path(path)
+    if not path.is_file():
+        raise LibertyError(f"{path}: Liberty file not found")
+    st = path.stat()
+    return _parse_cached(str(path.resolve()), st.st_mtime_ns, st.st_size)

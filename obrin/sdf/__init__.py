@@ -1,0 +1,1 @@
+"""SDF back-annotation of OBRIN's line solution."""

@@ -1,0 +1,1 @@
+"""Static timing of the line with OpenSTA: netlist, constraints and the run."""

@@ -1,0 +1,216 @@
+"""Yosys reads OBRIN's Liberty and maps a small design onto its three cells.
+
+Three runs, each with `yosys -e '.*'` so that any warning fails it:
+
+* cells.ys: each allowed cell's Liberty `function` (read_liberty without
+  -lib) is proven equal to a reference written without the Liberty
+  (cells_ref.v); a wrong function would otherwise be used consistently by
+  ABC and by the equivalence check and go unnoticed.
+* map.ys: read_liberty -lib, synth, `abc -liberty` with every other cell of
+  the library dont_use; no generic ($...) cell and no other cell may remain.
+* equiv.ys: a miter of source and mapped netlist, proven by SAT.
+
+ABC hangs when TMPDIR is long: every run sets TMPDIR=/tmp.
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from .. import ObrinError
+
+HERE = Path(__file__).resolve().parent
+ALLOWED = ("sg13g2_buf_2", "sg13g2_inv_1", "sg13g2_nor2_1")
+SOURCE = HERE / "adder4.v"
+TOP = "adder4"
+CELLS_REF = HERE / "cells_ref.v"
+
+
+class SynthError(ObrinError):
+    pass
+
+
+def _path_word(p) -> str:
+    s = str(Path(p).resolve())
+    if re.search(r"[\s\"';#]", s):
+        raise SynthError(f"path '{s}' has a character a Yosys script cannot take unquoted")
+    return s
+
+
+def liberty_cells(liberty) -> list:
+    """Names of the cell groups in a Liberty file, in file order."""
+    text = re.sub(r"/\*.*?\*/", " ", Path(liberty).read_text(errors="replace"), flags=re.S)
+    return re.findall(r"^\s*cell\s*\(\s*\"?([A-Za-z0-9_]+)\"?\s*\)", text, flags=re.M)
+
+
+def _fill(template: str, **values) -> str:
+    text = (HERE / template).read_text()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", value)
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        raise SynthError(f"{template}: placeholders {', '.join(sorted(set(left)))} not filled")
+    return text
+
+
+def run_yosys(script: str, run_dir, name: str, timeout: float = 120, yosys: str = "yosys") -> Path:
+    """Run a Yosys script with warnings as errors; returns the log. Raises
+    SynthError naming the log and Yosys's first ERROR or warning line."""
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    ys, log = run_dir / f"{name}.ys", run_dir / f"{name}.log"
+    ys.write_text(script)
+    env = dict(os.environ, TMPDIR="/tmp")
+    try:
+        proc = subprocess.run([yosys, "-q", "-e", ".*", "-l", str(log), "-s", str(ys)], cwd=run_dir,
+                              env=env, capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError:
+        raise SynthError(f"Yosys executable '{yosys}' not found") from None
+    except subprocess.TimeoutExpired:
+        raise SynthError(f"{ys}: Yosys did not finish in {timeout:g} s") from None
+    text = log.read_text(errors="replace") if log.exists() else ""
+    if proc.returncode != 0:
+        msg = [ln for ln in (text + proc.stderr).splitlines() if re.match(r"\s*(ERROR|Warning)", ln)]
+        raise SynthError(f"{log}: Yosys exited {proc.returncode}: "
+                         f"{msg[0].strip() if msg else (proc.stderr or text)[-500:]}")
+    # -e turns warnings into errors; a warning left in the log means it did not
+    warn = [ln for ln in text.splitlines() if re.match(r"\s*Warning:", ln)]
+    if warn:
+        raise SynthError(f"{log}: {warn[0].strip()}")
+    return log
+
+
+def read_liberty_check(liberty, run_dir, lib_only: bool = True) -> list:
+    """read_liberty [-lib] with warnings as errors; returns the cells read as modules."""
+    name = "read_liberty_lib" if lib_only else "read_liberty"
+    listing = Path(run_dir).resolve() / f"{name}.modules"
+    script = (f"read_liberty {'-lib ' if lib_only else ''}{_path_word(liberty)}\n"
+              f"tee -q -o {_path_word(listing)} select -list =*\n")
+    run_yosys(script, run_dir, name)
+    # `=*` lists blackboxes too; objects inside a module come as module/name
+    mods = [ln.strip() for ln in listing.read_text().splitlines() if ln.strip() and "/" not in ln]
+    want = set(liberty_cells(liberty))
+    if set(mods) != want:
+        raise SynthError(f"{liberty}: Yosys read modules {sorted(set(mods) ^ want)} differently from "
+                         f"the Liberty's cell groups")
+    return mods
+
+
+def check_netlist(liberty, verilog, top: str, run_dir, frontend: str = "read_verilog") -> dict:
+    """Yosys reads a structural netlist (the line's, from obrin.sta.verilog)
+    against the Liberty's cells with warnings as errors; `hierarchy -check`
+    fails on an unknown cell or pin. Returns {cell type: count}."""
+    if frontend not in ("read_verilog", "read_slang"):
+        raise SynthError(f"frontend '{frontend}' is neither read_verilog nor read_slang")
+    run_dir = Path(run_dir).resolve()
+    stat = run_dir / f"{top}_{frontend}_stat.json"
+    read = (f"read_verilog {_path_word(verilog)}" if frontend == "read_verilog"
+            else f"read_slang {_path_word(verilog)} --top {top}")
+    script = (f"read_liberty -lib {_path_word(liberty)}\n{read}\nhierarchy -check -top {top}\n"
+              f"tee -q -o {_path_word(stat)} stat -json\n")
+    run_yosys(script, run_dir, f"netlist_{frontend}")
+    mods = json.loads(stat.read_text())["modules"]
+    mod = mods.get(f"\\{top}") or mods.get(top)
+    if mod is None:
+        raise SynthError(f"{stat}: no module {top}")
+    return dict(mod["num_cells_by_type"])
+
+
+def check_cell_functions(liberty, run_dir, cells=ALLOWED) -> dict:
+    """Prove each cell's Liberty function equal to its reference in cells_ref.v."""
+    proofs = []
+    for c in cells:
+        proofs += [f"miter -equiv -flatten -make_assert ref_{c} {c} m_{c}",
+                   f"sat -verify -prove-asserts m_{c}"]
+    script = _fill("cells.ys", LIBERTY=_path_word(liberty), REF=_path_word(CELLS_REF),
+                   PROOFS="\n".join(proofs))
+    run_yosys(script, run_dir, "cells")
+    return {c: True for c in cells}
+
+
+def map_design(liberty, run_dir, source=SOURCE, top: str = TOP, cells=ALLOWED) -> dict:
+    """Map `top` onto `cells` alone; returns {"mapped": path, "cells": {type: count}}."""
+    run_dir = Path(run_dir).resolve()
+    lib_cells = liberty_cells(liberty)
+    missing = [c for c in cells if c not in lib_cells]
+    if missing:
+        raise SynthError(f"{liberty}: cells {', '.join(missing)} not in the library")
+    dont_use = " ".join(f"-dont_use {c}" for c in lib_cells if c not in cells)
+    mapped, stat = run_dir / f"{top}_mapped.v", run_dir / f"{top}_stat.json"
+    script = _fill("map.ys", LIBERTY=_path_word(liberty), SOURCE=_path_word(source), TOP=top,
+                   DONT_USE=dont_use, ALLOWED_SEL=" ".join(f"t:{c} %d" for c in cells),
+                   STAT=_path_word(stat), MAPPED=_path_word(mapped))
+    run_yosys(script, run_dir, "map")
+    data = json.loads(stat.read_text())
+    mod = data["modules"].get(f"\\{top}") or data["modules"].get(top)
+    if mod is None:
+        raise SynthError(f"{stat}: no module {top}")
+    counts = dict(mod["num_cells_by_type"])
+    used = only_allowed(mapped, cells)
+    if used != counts:
+        raise SynthError(f"{mapped}: instances {used} differ from Yosys's stat {counts}")
+    return {"mapped": mapped, "cells": counts}
+
+
+def only_allowed(verilog, cells=ALLOWED) -> dict:
+    """{cell type: count} of a mapped netlist, read from the file itself;
+    raises if any instance is of a cell not in `cells`."""
+    used = netlist_cells(verilog)
+    other = sorted(set(used) - set(cells))
+    if other:
+        raise SynthError(f"{verilog}: cells {', '.join(other)} are not among {', '.join(cells)}")
+    if not used:
+        raise SynthError(f"{verilog}: no cell instances")
+    return used
+
+
+def netlist_cells(verilog) -> dict:
+    """Cell type -> instance count in a flat structural netlist; `assign` and
+    constants are refused (no tie cell is among the allowed ones)."""
+    text = Path(verilog).read_text()
+    text = re.sub(r"/\*.*?\*/|//[^\n]*", " ", text, flags=re.S)
+    if re.search(r"\bassign\b", text):
+        raise SynthError(f"{verilog}: has an assign (a wire, not a cell)")
+    if re.search(r"\d*'[bhd][01xz]", text):
+        raise SynthError(f"{verilog}: has a constant (no tie cell is allowed)")
+    counts = {}
+    for m in re.finditer(r"^\s*([A-Za-z_][A-Za-z0-9_$]*)\s+([\\A-Za-z_][^\s(]*)\s*\(", text, flags=re.M):
+        kind = m.group(1)
+        if kind in ("module", "input", "output", "wire", "inout", "reg"):
+            continue
+        counts[kind] = counts.get(kind, 0) + 1
+    return counts
+
+
+def check_equivalent(liberty, run_dir, mapped, source=SOURCE, top: str = TOP) -> bool:
+    """SAT proof that `mapped` computes what `source` does; raises SynthError if not."""
+    script = _fill("equiv.ys", LIBERTY=_path_word(liberty), SOURCE=_path_word(source), TOP=top,
+                   MAPPED=_path_word(mapped))
+    try:
+        run_yosys(script, run_dir, "equiv")
+    except SynthError as e:
+        raise SynthError(f"{mapped} is not proven equivalent to {source}: {e}") from None
+    log = (Path(run_dir).resolve() / "equiv.log").read_text()
+    if "SAT proof finished - no model found: SUCCESS!" not in log:
+        raise SynthError(f"{run_dir}/equiv.log: no SAT proof of equivalence")
+    return True
+
+
+def map_and_check(liberty_path, run_dir, source=SOURCE, top: str = TOP, cells=ALLOWED) -> dict:
+    """The whole Yosys step; returns a report dict:
+
+    liberty, top, read_liberty (cells read with -lib), cell_functions
+    ({cell: True}), cells ({type: count}), cell_count, mapped (path),
+    equivalent (True). Any failure raises SynthError.
+    """
+    run_dir = Path(run_dir).resolve()
+    read = read_liberty_check(liberty_path, run_dir, lib_only=True)
+    functions = check_cell_functions(liberty_path, run_dir, cells)
+    m = map_design(liberty_path, run_dir, source, top, cells)
+    eq = check_equivalent(liberty_path, run_dir, m["mapped"], source, top)
+    return {"liberty": str(Path(liberty_path).resolve()), "top": top, "read_liberty": read,
+            "cell_functions": functions, "cells": m["cells"],
+            "cell_count": sum(m["cells"].values()), "mapped": str(m["mapped"]), "equivalent": eq}

@@ -1,0 +1,28 @@
+import os
+import tempfile
+
+import pytest
+
+from obrin.unmet import load_unmet
+
+# matplotlib writes a font cache under HOME, which CI leaves empty
+os.environ.setdefault("MPLCONFIGDIR", tempfile.mkdtemp(prefix="obrin-mpl-"))
+os.environ.setdefault("PDK", "ihp-sg13g2")
+
+
+def pytest_collection_modifyitems(config, items):
+    """A test marked unmet(row) is a strict expected failure while its row is
+    in unmet.toml, and an ordinary test once the row is gone."""
+    rows = load_unmet()
+    for item in items:
+        for mark in item.iter_markers("unmet"):
+            row = mark.args[0]
+            if row in rows:
+                r = rows[row]
+                item.add_marker(pytest.mark.xfail(
+                    strict=True, reason=f"unmet {row}: {r.get('figure')} measured {r.get('measured')}"))
+
+
+def pytest_report_header(config):
+    from obrin.unmet import format_unmet
+    return format_unmet(load_unmet())
