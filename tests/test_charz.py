@@ -7,7 +7,6 @@ module (module-scoped fixtures under tmp_path_factory).
 import copy
 import csv
 import dataclasses
-import math
 import time
 
 import numpy as np
@@ -16,7 +15,7 @@ import pytest
 from obrin.charz.cells import CELLS, CharzError, eval_function, side_values
 from obrin.charz.characterise import (SHIPPED_HEADER_LIB, characterise, measure_edge,
                                       ramp_0_100, run_point, timing_sense_from)
-from obrin.charz.check import (CAP_POINTS, CHECK_POINTS, check_liberty, simulate_checks,
+from obrin.charz.check import (CHECK_POINTS, check_liberty, simulate_checks,
                                swap_rise_fall, swap_visibility)
 from obrin.charz.gates import (CHECK_TOLERANCES, SHIPPED_MEDIAN_REL, SWAP_EXCESS, Tolerance,
                                compare_with_shipped, excess, median_rel_gate, within)

@@ -4,7 +4,6 @@ Uses the committed sample (written by obrin.charz.sample) and the shipped
 library's header; no simulation here (test_charz.py characterises).
 """
 import copy
-import dataclasses
 
 import numpy as np
 import pytest

@@ -20,7 +20,7 @@ from ..liberty.model import Cell, LibraryData, LibraryHeader, Pin, Table, Timing
 from ..liberty.reader import read_library_header
 from ..spice.measure import MeasureError, crossing
 from ..spice.run import header as deck_header
-from ..spice.run import read_wrdata, run_deck, run_pool, template
+from ..spice.run import run_deck, run_pool, template
 from .cells import (SLEW_INDEX, CellSpec, CharzError, cell_area, cell_inputs, cell_spec,
                     side_values, subckt_ports)
 

@@ -19,8 +19,6 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import numpy as np
-
 from ..kit.corner import Corner
 from ..liberty.lookup import inside, lookup
 from ..liberty.model import LibraryData, LibraryHeader

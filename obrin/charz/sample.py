@@ -9,15 +9,15 @@ from pathlib import Path
 
 from ..kit.corner import Corner
 from ..kit.pdk import load_kit
-from ..liberty.writer import liberty_name, write_liberty
+from ..liberty import samples_path
+from ..liberty.writer import write_liberty
 from .characterise import SHIPPED_HEADER_LIB, characterise
 
-SAMPLE_DIR = Path(__file__).resolve().parent.parent / "liberty" / "samples"
 SAMPLE_CELLS = ("sg13g2_buf_2", "sg13g2_inv_1", "sg13g2_nor2_1")
 
 
 def sample_path(corner: Corner = Corner()) -> Path:
-    return SAMPLE_DIR / f"obrin_{liberty_name(corner.name)}.lib"
+    return samples_path(corner)
 
 
 def sample_comment(corner: Corner) -> str:

@@ -175,3 +175,65 @@ def solve_coupled(nets, joins, pin_caps: dict, drivers: list, input_port: str, i
 def _probe(terms, v0, lo, hi):
     from ..reduction.twopole import crossing_time
     return crossing_time(terms, lo, v0), crossing_time(terms, hi, v0)
+
+
+LN4 = float(np.log(4.0))  # 20-80 % time of a single-pole step, in tau
+
+
+def solve_uncoupled(nets: dict, reductions: dict, drivers: list, arc_drivers: dict, input_port: str,
+                    input_slew: float, nodes: dict) -> Prediction:
+    """The "pi" method: each driver alone on its split net, Ceff from the pi,
+    load pins by Elmore with slew degraded in quadrature (PERI). No coupling:
+    this is what a per-net delay calculator sees, kept to show what the
+    ladder's coupling is worth.
+
+    arc_drivers: cell -> output edge -> ArcDriver (dcalc.ceff)."""
+    from ..dcalc.ceff import ceff_thevenin
+    pred = Prediction("pi", {}, {}, {}, {}, {})
+    net_of_pin = {pin: name for name, net in nets.items() for pin in [net.driver, *net.loads]}
+    for edge in EDGES:
+        at = {input_port: (0.0, input_slew)}
+
+        def load_pin(pin):
+            net = net_of_pin[pin]
+            t_d, s_d = at[nets[net].driver]
+            el = reductions[net].elmore[pin]
+            at[pin] = (t_d + el, float(np.hypot(s_d, LN4 * el)))
+
+        for d in drivers:
+            load_pin(d.in_pin)
+            t_in, s_in = at[d.in_pin]
+            e_out = out_edge(d.sense, edge)
+            net = net_of_pin[d.out_pin]
+            r = ceff_thevenin(arc_drivers[d.cell][e_out], s_in, reductions[net].pi)
+            at[d.out_pin] = (t_in + r.t50, r.slew)
+            if arc_drivers[d.cell][e_out].extrapolated(s_in, r.ceff):
+                pred.extrapolated.append((edge, d.inst, s_in, r.ceff))
+        for pin in nodes.values():
+            load_pin(pin)
+        pred.arrival[edge] = {n: at[p][0] for n, p in nodes.items()}
+        pred.slew[edge] = {n: at[p][1] for n, p in nodes.items()}
+        pred.pins[edge] = {p: at[p] for d in drivers for p in (d.in_pin, d.out_pin)}
+        pred.iterations[edge] = 1
+    return pred
+
+
+def node_waves(pred_sources: dict, nets, joins, pin_caps: dict, drivers: list, input_port: str,
+               input_slew: float, vdd: float, pins: list, t, method: str = "two_pole") -> dict:
+    """Waveforms at `pins` on times `t` from a coupled solution's sources (for plots)."""
+    out = {}
+    for edge in EDGES:
+        res, caps = flat_network(nets, joins, pin_caps[edge])
+        ports = [input_port] + [d.out_pin for d in drivers]
+        rd = {d.out_pin: pred_sources[edge][d.inst][2] for d in drivers}
+        mna = build_mna(res, caps, ports, rd=rd, name=f"{edge} line")
+        H = _transfer_models(mna, pins, method, pins)
+        v0, amp = (0.0, vdd) if edge == "rise" else (vdd, -vdd)
+        in_dt = input_slew / 0.6
+        ramps = {input_port: Ramp(-in_dt / 2, in_dt, amp)}
+        for d in drivers:
+            t0, tr, _ = pred_sources[edge][d.inst]
+            ramps[d.out_pin] = Ramp(t0, tr, vdd if out_edge(d.sense, edge) == "rise" else -vdd)
+        from ..reduction.twopole import superpose
+        out[edge] = {p: superpose([(H[(p, q)], ramps[q]) for q in ports], t, v0) for p in pins}
+    return out

@@ -1,0 +1,74 @@
+"""The line's gates against the direct ngspice run: node arrivals and gaps
+(relative or absolute, whichever larger), DNL and INL (absolute, in LSB),
+OpenSTA's tap arrivals (relative)."""
+from __future__ import annotations
+
+from ..line.metrics import linearity
+from ..spec import limits as spec_limits
+from .gates import abs_gate, rel_abs_gate
+
+EDGES = ("rise", "fall")
+
+
+def arrival_gate(pred: dict, spice: dict, nodes: list, rel: float, abs_s: float, what: str = ""):
+    """pred/spice: edge -> {node: s}."""
+    vals, refs = {}, {}
+    for e in EDGES:
+        for n in nodes:
+            vals[f"{n} {e}"] = pred[e][n]
+            refs[f"{n} {e}"] = spice[e][n]
+    return rel_abs_gate(f"{what}node arrival", vals, refs, rel, abs_s, "ps", 1e12)
+
+
+def gap_gate(pred: dict, spice: dict, nodes: list, rel: float, abs_s: float, what: str = ""):
+    vals, refs = {}, {}
+    for e in EDGES:
+        for a, b in zip(nodes, nodes[1:]):
+            vals[f"{a}-{b} {e}"] = pred[e][b] - pred[e][a]
+            refs[f"{a}-{b} {e}"] = spice[e][b] - spice[e][a]
+    return rel_abs_gate(f"{what}gap", vals, refs, rel, abs_s, "ps", 1e12)
+
+
+def linearity_gates(pred: dict, spice: dict, nodes: list, tol_lsb: float, what: str = "") -> list:
+    """DNL per bin, INL end-point and best-fit per node: each within tol_lsb."""
+    out = []
+    for kind in ("dnl", "inl_endpoint", "inl_bestfit"):
+        vals, refs = {}, {}
+        for e in EDGES:
+            p, s = linearity(pred[e], nodes), linearity(spice[e], nodes)
+            labels = ([f"{a}-{b}" for a, b in zip(nodes, nodes[1:])] if kind == "dnl" else nodes)
+            for lab, pv, sv in zip(labels, getattr(p, kind), getattr(s, kind)):
+                vals[f"{lab} {e}"] = pv
+                refs[f"{lab} {e}"] = sv
+        out.append(abs_gate(f"{what}{kind}", vals, refs, tol_lsb, "LSB"))
+    return out
+
+
+def sta_gate(sta_arrival: dict, spice: dict, taps: list, rel: float, what: str = ""):
+    """sta_arrival: edge -> {tap: s}; max and min are gated by the caller."""
+    vals, refs = {}, {}
+    for e in EDGES:
+        for n in taps:
+            vals[f"{n} {e}"] = sta_arrival[e][n]
+            refs[f"{n} {e}"] = spice[e][n]
+    return rel_abs_gate(f"{what}OpenSTA tap arrival", vals, refs, rel, 0.0, "ps", 1e12)
+
+
+def line_gates(run, method: str | None = None) -> dict:
+    """Every line gate of a LineRun for one prediction method (default: the answer)."""
+    lim = spec_limits()
+    method = method or run.answer
+    pred = run.predictions[method]
+    nodes = run.case.node_names
+    rel, ab = lim["node_rel"], lim["node_abs_ps"] * 1e-12
+    gates = {"arrival": arrival_gate(pred.arrival, run.spice.arrival, nodes, rel, ab),
+             "gap": gap_gate(pred.arrival, run.spice.arrival, nodes, rel, ab)}
+    for g in linearity_gates(pred.arrival, run.spice.arrival, nodes, lim["dnl_inl_abs_lsb"]):
+        gates[g.name] = g
+    if run.sta is not None:
+        for which in ("max", "min"):
+            sta = {e: {n: run.sta.arrival(run.line.measure_pin(n), e, which) for n in run.case.taps}
+                   for e in EDGES}
+            gates[f"sta_{which}"] = sta_gate(sta, run.spice.arrival, run.case.taps, lim["sta_rel"],
+                                             what=f"{which} ")
+    return gates

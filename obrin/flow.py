@@ -1,0 +1,201 @@
+"""The main job: one case through every step into one run folder.
+
+kit -> geometry -> RC network -> SPEF -> reduction -> driver model ->
+line prediction -> checks against ngspice and OpenSTA -> report.
+"""
+from __future__ import annotations
+
+import json
+import os
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from . import ObrinError
+from .charz.characterise import characterise
+from .dcalc.ceff import fit_arc_driver
+from .dcalc.thevenin import fit_driver
+from .geometry.case import builtin_case, load_case
+from .kit.layers import read_tech_lef
+from .kit.pdk import load_kit
+from .line.predict import Driver, solve_coupled, solve_uncoupled
+from .liberty import write_liberty
+from .liberty.lookup import lookup
+from .parasitics.checks import check_spef
+from .parasitics.spef import read_spef, write_spef
+from .rcnet.build import build_line
+from .rcnet.rppd import measure_rppd
+from .reduction import reduce_net
+from .spec import load_spec
+
+REPO = Path(__file__).resolve().parents[1]
+EDGES = ("rise", "fall")
+CHARZ_CELLS = ("sg13g2_buf_2", "sg13g2_inv_1", "sg13g2_nor2_1")
+# loads the per-slew Thevenin fit of the coupled solve sees: a tap's own C is
+# under 20 fF; the 100 fF point would pull rd toward heavy loads
+COUPLED_FIT_MAX_LOAD = 40e-15
+ANSWER = "two_pole"
+
+
+@dataclass
+class LineRun:
+    case: object
+    run_dir: Path
+    kit: object = None
+    lib: object = None
+    lib_path: Path = None
+    line: object = None
+    spef_path: Path = None
+    nets: dict = field(default_factory=dict)        # read back from the SPEF
+    reductions: dict = field(default_factory=dict)  # net -> NetReduction
+    pin_caps: dict = field(default_factory=dict)    # edge -> {pin node: F}
+    drivers: list = field(default_factory=list)     # Driver, in signal order
+    arc_drivers: dict = field(default_factory=dict)  # cell -> edge -> ArcDriver (Ceff)
+    predictions: dict = field(default_factory=dict)  # method -> Prediction
+    answer: str = ANSWER
+    spice: object = None                             # LineTiming
+    sta: object = None                               # StaRun with OBRIN's SDF
+    sta_own: object = None                           # StaRun, OpenSTA's own delays from the SPEF
+    files: dict = field(default_factory=dict)
+
+
+def pin_cap_table(lib, cells=("sg13g2_buf_2", "sg13g2_inv_1", "sg13g2_nor2_1")) -> dict:
+    """(cell, pin) -> Liberty `capacitance` (F), for SPEF *L."""
+    out = {}
+    for cell in cells:
+        for pin in lib.cells[cell].inputs:
+            out[(cell, pin.name)] = pin.capacitance
+    return out
+
+
+def edge_pin_caps(lib, nets) -> dict:
+    """edge -> {load pin: rise_ or fall_capacitance}: every node of the line
+    moves with the input edge (buffers are positive unate)."""
+    out = {e: {} for e in EDGES}
+    for net in nets:
+        for pin, cell in net.pin_cells.items():
+            if pin not in net.loads:
+                continue
+            p = lib.cells[cell].pins[pin.split(":")[1]]
+            out["rise"][pin] = p.rise_capacitance
+            out["fall"][pin] = p.fall_capacitance
+    return out
+
+
+def line_drivers(line, lib, fit_max_load=COUPLED_FIT_MAX_LOAD) -> list:
+    models = {}
+    drivers = []
+    for name in ["drv"] + [f"s{k}" for k in range(1, line.case.stages + 1)]:
+        inst = line.cells[name]
+        cell = lib.cells[inst.cell]
+        arc = cell.arc("A")
+        if inst.cell not in models:
+            per_edge = {}
+            for edge in EDGES:
+                d = arc.tables[f"cell_{edge}"]
+                s = arc.tables[f"{edge}_transition"]
+                keep = d.index_2 <= fit_max_load
+                per_edge[edge] = fit_driver(inst.cell, "A->X", edge, d.index_1, d.index_2[keep],
+                                            d.values[:, keep], s.values[:, keep])
+            models[inst.cell] = per_edge
+        out_pin = inst.outputs[0]
+        drivers.append(Driver(name, inst.cell, inst.pins["A"], inst.pins[out_pin], models[inst.cell],
+                              arc.timing_sense))
+    return drivers
+
+
+def arc_drivers_for(lib, cells) -> dict:
+    out = {}
+    for c in cells:
+        arc = lib.cells[c].arc("A")
+        out[c] = {}
+        for edge in EDGES:
+            d, s = arc.tables[f"cell_{edge}"], arc.tables[f"{edge}_transition"]
+            out[c][edge] = fit_arc_driver(c, "A->X", edge, d.index_1, d.index_2, d.values, s.values)
+    return out
+
+
+def tap_buffer_delays(run: LineRun, pred) -> dict:
+    """IOPATH of each distributional buffer from OBRIN's Liberty at the node's
+    predicted slew and its output net's load, keyed by output edge."""
+    case, line, lib = run.case, run.line, run.lib
+    arc = lib.cells[case.tap_buffer_cell].arc("A")
+    out = {}
+    for node in case.node_names:
+        inst = f"tb_{node}"
+        onet = line.nets[f"o_{node}"]
+        c_load = onet.wire_cap() + line.port_loads[f"o_{node}"]
+        out[inst] = {}
+        for in_edge in EDGES:
+            o = arc.output_edge(in_edge)
+            out[inst][o] = lookup(arc.tables[f"cell_{o}"], pred.slew[in_edge][node], c_load)
+    return out
+
+
+def sdf_arrivals(run: LineRun, pred) -> dict:
+    arr = {}
+    for edge in EDGES:
+        for pin, (t50, _) in pred.pins[edge].items():
+            arr.setdefault(pin, {})[edge] = t50
+        for node, t in pred.arrival[edge].items():
+            arr.setdefault(run.line.measure_pin(node), {})[edge] = t
+    return arr
+
+
+def run_line(case_path=None, run_dir=None, workers: int | None = None, spice: bool = True,
+             sta: bool = True, report: bool = True, methods=("two_pole", "elmore", "pi")) -> LineRun:
+    case = load_case(case_path or builtin_case())
+    kit = load_kit(case.kit)
+    kit.check_corner(case.corner.mos, case.corner.res, where=str(case.path))
+    run_dir = Path(run_dir or REPO / "runs" / case.name)
+    run_dir.mkdir(parents=True, exist_ok=True)
+    os.environ.setdefault("MPLCONFIGDIR", str(run_dir / ".mpl"))
+    run = LineRun(case=case, run_dir=run_dir, kit=kit)
+    corner = case.corner
+
+    # cells: this project's own characterisation, written as Liberty
+    run.lib = characterise(kit, corner, CHARZ_CELLS, run_dir / "charz", workers)
+    run.lib_path = write_liberty(run.lib, run_dir / f"obrin_{case.name}.lib",
+                                 comment=f"OBRIN characterisation for case {case.name}")
+    # geometry -> RC network -> SPEF, read back and checked
+    rppd = measure_rppd(kit, corner, case.rppd_w_um, case.rppd_l_um, run_dir / "rppd")
+    layers = read_tech_lef(kit.tech_lef)
+    run.line = build_line(case, layers, rppd, pin_cap_table(run.lib))
+    run.spef_path = write_spef(run.line, run_dir / f"{case.name}.spef")
+    run.nets = read_spef(run.spef_path)
+    check_spef(run.nets, run.line, rel=load_spec()["limits"]["spef_rel"])
+    # reduction of every net that carries a tap or a stage
+    ladder_nets = ["in", "d0"] + case.taps
+    run.reductions = {n: reduce_net(run.nets[n]) for n in ladder_nets}
+    # driver models and the line prediction
+    nets = [run.nets[n] for n in ladder_nets]
+    run.pin_caps = edge_pin_caps(run.lib, nets)
+    run.drivers = line_drivers(run.line, run.lib)
+    run.arc_drivers = arc_drivers_for(run.lib, {case.stage_cell, case.driver_cell})
+    nodes = {n: run.line.measure_pin(n) for n in case.node_names}
+    slew_in = case.input_slew_ps * 1e-12
+    for m in methods:
+        if m == "pi":
+            run.predictions[m] = solve_uncoupled({n: run.nets[n] for n in ladder_nets}, run.reductions,
+                                                 run.drivers, run.arc_drivers, "in", slew_in, nodes)
+        else:
+            run.predictions[m] = solve_coupled(nets, run.line.joins, run.pin_caps, run.drivers, "in",
+                                               slew_in, corner.vdd, nodes, method=m)
+    if spice:
+        from .line.spice_ref import run_line_spice
+        run.spice = run_line_spice(kit, run.line, run_dir / "spice")
+    if sta:
+        from .sdf.writer import write_sdf
+        from .sta.opensta import time_line
+        pred = run.predictions[run.answer]
+        sdf = write_sdf(run.line, sdf_arrivals(run, pred), run_dir / f"{case.name}.sdf",
+                        cell_delays=tap_buffer_delays(run, pred))
+        run.files["sdf"] = sdf
+        run.sta = time_line(run.line, load_spec(), run.lib_path, run.spef_path, run_dir / "sta", sdf=sdf)
+        run.sta_own = time_line(run.line, load_spec(), run.lib_path, run.spef_path,
+                                run_dir / "sta_own", delay_calculator="arnoldi")
+    if report:
+        from .report.report import write_report
+        run.files.update(write_report(run))
+    return run

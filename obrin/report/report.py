@@ -1,0 +1,222 @@
+"""The run's report: report.md (short, figures and plots), nodes.csv (a row
+per node and edge) and metrics.json. Files are written whole or not at all."""
+from __future__ import annotations
+
+import json
+from pathlib import Path
+
+import numpy as np
+
+from ..checks.line_gates import line_gates
+from ..kit.corner import TEMP_RANGE_C
+from ..line.metrics import linearity
+from ..parasitics.spef import write_whole
+
+EDGES = ("rise", "fall")
+PS = 1e12
+
+
+def _ps(d: dict) -> dict:
+    return {k: round(v * PS, 4) for k, v in d.items()}
+
+
+def metrics(run) -> dict:
+    case, pred = run.case, run.predictions[run.answer]
+    nodes = case.node_names
+    c = case.corner
+    out = {"case": case.name,
+           "corner": {"name": c.name, "mos": c.mos, "res": c.res, "temp_c": c.temp_c, "vdd": c.vdd,
+                      "extrapolated": c.extrapolated},
+           "answer_method": run.answer}
+    for e in EDGES:
+        ls, lp = linearity(run.spice.arrival[e], nodes), linearity(pred.arrival[e], nodes)
+        out[e] = {
+            "nodes": nodes,
+            "spice_ps": _ps(run.spice.arrival[e]),
+            "pred_ps": _ps(pred.arrival[e]),
+            "sta_ps": ({n: round(run.sta.arrival(run.line.measure_pin(n), e) * PS, 4) for n in case.taps}
+                       if run.sta is not None else None),
+            "lsb_ps": {"spice": ls.lsb * PS, "pred": lp.lsb * PS},
+            "dnl_lsb": {"spice": ls.dnl.tolist(), "pred": lp.dnl.tolist()},
+            "inl_endpoint_lsb": {"spice": ls.inl_endpoint.tolist(), "pred": lp.inl_endpoint.tolist()},
+            "inl_bestfit_lsb": {"spice": ls.inl_bestfit.tolist(), "pred": lp.inl_bestfit.tolist()},
+            "methods_ps": {m: _ps(p.arrival[e]) for m, p in run.predictions.items()},
+        }
+        if run.sta_own is not None:
+            out[e]["sta_own_ps"] = {n: round(run.sta_own.arrival(run.line.measure_pin(n), e) * PS, 4)
+                                    for n in nodes}
+    out["gates"] = {name: {"ok": g.ok, "failures": len(g.failures), "checked": len(g.rows),
+                           "worst": g.describe(g.worst())}
+                    for name, g in line_gates(run).items()}
+    out["two_pole_fits"] = {e: dict(run.predictions["two_pole"].fits.get(e, {}))
+                            for e in EDGES} if "two_pole" in run.predictions else {}
+    return out
+
+
+def nodes_csv(run) -> str:
+    methods = list(run.predictions)
+    head = ["node", "edge", "spice_ps"] + [f"{m}_ps" for m in methods] + ["sta_ps", "sta_own_ps",
+                                                                          "spice_slew_ps"]
+    rows = [",".join(head)]
+    for e in EDGES:
+        for n in run.case.node_names:
+            pin = run.line.measure_pin(n)
+            vals = [n, e, f"{run.spice.arrival[e][n] * PS:.4f}"]
+            vals += [f"{run.predictions[m].arrival[e][n] * PS:.4f}" for m in methods]
+            for s in (run.sta, run.sta_own):
+                vals.append(f"{s.arrival(pin, e) * PS:.4f}" if s is not None else "")
+            vals.append(f"{run.spice.slew[e][n] * PS:.4f}")
+            rows.append(",".join(vals))
+    return "\n".join(rows) + "\n"
+
+
+def _plots(run, out_dir: Path) -> dict:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    files = {}
+    nodes = run.case.node_names
+    # error histograms, one panel per reduction method
+    ms = list(run.predictions)
+    fig, axes = plt.subplots(1, len(ms), figsize=(4 * len(ms), 3), sharey=True, squeeze=False)
+    for ax, m in zip(axes[0], ms):
+        for e, col in zip(EDGES, ("C0", "C3")):
+            err = [(run.predictions[m].arrival[e][n] - run.spice.arrival[e][n]) * PS for n in nodes]
+            ax.hist(err, bins=15, alpha=0.6, color=col, label=e)
+        ax.axvline(0, color="k", lw=0.8)
+        ax.set_title(f"{m}{' (answer)' if m == run.answer else ''}")
+        ax.set_xlabel("arrival error vs ngspice (ps)")
+    axes[0][0].set_ylabel("nodes")
+    axes[0][0].legend()
+    fig.tight_layout()
+    files["hist"] = out_dir / "error_hist.png"
+    fig.savefig(files["hist"], dpi=90)
+    plt.close(fig)
+    # DNL / INL per bin: ngspice against the answer
+    pred = run.predictions[run.answer]
+    fig, axes = plt.subplots(2, 2, figsize=(10, 5), sharex="col")
+    for col, e in enumerate(EDGES):
+        ls, lp = linearity(run.spice.arrival[e], nodes), linearity(pred.arrival[e], nodes)
+        k = np.arange(len(ls.dnl))
+        axes[0][col].bar(k - 0.2, ls.dnl, 0.4, label="ngspice")
+        axes[0][col].bar(k + 0.2, lp.dnl, 0.4, label=run.answer)
+        axes[0][col].set_title(f"DNL ({e})")
+        axes[1][col].plot(ls.inl_endpoint, "o-", label="ngspice end-point")
+        axes[1][col].plot(lp.inl_endpoint, "s--", label=f"{run.answer} end-point")
+        axes[1][col].plot(ls.inl_bestfit, "o:", label="ngspice best-fit")
+        axes[1][col].set_title(f"INL ({e})")
+        axes[1][col].set_xlabel("bin / node")
+    axes[0][0].set_ylabel("LSB")
+    axes[1][0].set_ylabel("LSB")
+    axes[0][0].legend(fontsize=7)
+    axes[1][0].legend(fontsize=7)
+    fig.tight_layout()
+    files["linearity"] = out_dir / "dnl_inl.png"
+    fig.savefig(files["linearity"], dpi=90)
+    plt.close(fig)
+    # where the predicted tap waveforms depart from ngspice's
+    waves = _predicted_waves(run)
+    if waves is not None:
+        t_ref, pw = waves
+        w = run.spice.waves
+        t = w["time"]
+        from ..line.spice_ref import line_stimulus
+        from ..spice.deck import spice_node
+        st = line_stimulus(run.case)
+        fig, axes = plt.subplots(1, 2, figsize=(12, 4))
+        for ax, e in zip(axes, EDGES):
+            t_in = (st["t_rise0"] + st["t_rise1"]) / 2 if e == "rise" else (st["t_fall0"] + st["t_fall1"]) / 2
+            sel = (t >= t_in - 0.1e-9) & (t <= t_in + t_ref[-1])
+            for i, n in enumerate(run.case.taps + [f"{run.case.taps[0]}_2"]):
+                pin = run.line.measure_pin(n)
+                ax.plot((t[sel] - t_in) * PS, w[f"v({spice_node(pin)})"][sel], f"C{i}", label=f"{n} ngspice")
+                ax.plot(t_ref * PS, pw[e][pin], f"C{i}--", lw=1)
+            ax.set_title(f"{e}: ngspice (solid) vs {run.answer} (dashed)")
+            ax.set_xlabel("time from input 50 % (ps)")
+            ax.grid(alpha=0.3)
+        axes[0].set_ylabel("V")
+        axes[0].legend(fontsize=7)
+        fig.tight_layout()
+        files["waves"] = out_dir / "tap_waveforms.png"
+        fig.savefig(files["waves"], dpi=90)
+        plt.close(fig)
+    return files
+
+
+def _predicted_waves(run):
+    from ..line.predict import node_waves
+    pred = run.predictions[run.answer]
+    if not pred.sources:
+        return None
+    nets = [run.nets[n] for n in ["in", "d0"] + run.case.taps]
+    t = np.linspace(-0.1e-9, 1.5 * max(run.spice.arrival["rise"].values()) + 0.3e-9, 600)
+    pins = [run.line.measure_pin(n) for n in run.case.taps + [f"{run.case.taps[0]}_2"]]
+    return t, node_waves(pred.sources, nets, run.line.joins, run.pin_caps, run.drivers, "in",
+                         run.case.input_slew_ps * 1e-12, run.case.corner.vdd, pins, t,
+                         method=run.answer if run.answer in ("two_pole", "elmore", "exact") else "two_pole")
+
+
+def report_md(run, m: dict, files: dict) -> str:
+    c = run.case.corner
+    L = [f"# OBRIN line report: {run.case.name}", ""]
+    L.append(f"Corner {c.mos} / {c.res}, {c.temp_c:g} C, {c.vdd:g} V; answer method `{run.answer}`.")
+    if c.extrapolated:
+        L.append(f"**Extrapolation:** {c.temp_c:g} C is outside the kit's {TEMP_RANGE_C[0]:g} to "
+                 f"{TEMP_RANGE_C[1]:g} C range.")
+    L += ["", "| edge | LSB ngspice (ps) | LSB pred (ps) | max abs DNL ngspice / pred (LSB) | "
+          "max abs INL end-point ngspice / pred (LSB) |", "|---|---|---|---|---|"]
+    for e in EDGES:
+        x = m[e]
+        L.append(f"| {e} | {x['lsb_ps']['spice']:.2f} | {x['lsb_ps']['pred']:.2f} | "
+                 f"{max(map(abs, x['dnl_lsb']['spice'])):.3f} / {max(map(abs, x['dnl_lsb']['pred'])):.3f} | "
+                 f"{max(map(abs, x['inl_endpoint_lsb']['spice'])):.3f} / "
+                 f"{max(map(abs, x['inl_endpoint_lsb']['pred'])):.3f} |")
+    L += ["", "## Each reduction method against ngspice (node arrival error, ps)", "",
+          "| method | rise max abs | fall max abs | rise mean | fall mean |", "|---|---|---|---|---|"]
+    for meth in run.predictions:
+        errs = {e: [m[e]["methods_ps"][meth][n] - m[e]["spice_ps"][n] for n in run.case.node_names]
+                for e in EDGES}
+        L.append(f"| {meth}{' (answer)' if meth == run.answer else ''} | "
+                 f"{max(map(abs, errs['rise'])):.2f} | {max(map(abs, errs['fall'])):.2f} | "
+                 f"{np.mean(errs['rise']):+.2f} | {np.mean(errs['fall']):+.2f} |")
+    if "two_pole" in run.predictions:
+        L.append("")
+        L.append("Two-pole fits (fallbacks counted): " + "; ".join(
+            f"{e}: " + ", ".join(f"{k} {v}" for k, v in sorted(m["two_pole_fits"][e].items()))
+            for e in EDGES))
+    L += ["", "## Gates (answer method)", "", "| gate | result | checked | worst |", "|---|---|---|---|"]
+    for name, g in m["gates"].items():
+        L.append(f"| {name} | {'pass' if g['ok'] else 'FAIL (' + str(g['failures']) + ')'} | "
+                 f"{g['checked']} | {g['worst']} |")
+    if run.sta_own is not None:
+        L += ["", "## What the ladder split costs OpenSTA", "",
+              "OpenSTA cannot model two drivers on one ladder, so the SPEF gives each tap its "
+              "downstream segment with the far end cut. Its own delay calculation (arnoldi, SPEF "
+              "only) then misses the ladder current between taps; OBRIN's SDF carries the coupled "
+              "solution instead. Tap arrivals, ps:", "",
+              "| tap | edge | ngspice | OpenSTA own (SPEF) | OpenSTA with OBRIN SDF |", "|---|---|---|---|---|"]
+        for e in EDGES:
+            for n in run.case.taps:
+                L.append(f"| {n} | {e} | {m[e]['spice_ps'][n]:.1f} | {m[e]['sta_own_ps'][n]:.1f} | "
+                         f"{m[e]['sta_ps'][n]:.1f} |")
+        worst = max(abs(m[e]["sta_own_ps"][n] - m[e]["spice_ps"][n]) / m[e]["spice_ps"][n]
+                    for e in EDGES for n in run.case.taps)
+        L.append(f"\nWorst tap error of OpenSTA's own calculation: {worst:.0%}. Interpolated "
+                 f"nodes hang on a dangling ladder in the SPEF and arrive a few ps after their "
+                 f"earlier tap in OpenSTA's own calculation.")
+    L += ["", "## Plots", ""]
+    for k, f in files.items():
+        L.append(f"![{k}]({Path(f).name})")
+    L += ["", f"Files: {run.spef_path.name}, {run.lib_path.name}, nodes.csv, metrics.json."]
+    return "\n".join(L) + "\n"
+
+
+def write_report(run) -> dict:
+    out = run.run_dir
+    m = metrics(run)
+    files = _plots(run, out)
+    paths = {"metrics": write_whole(out / "metrics.json", json.dumps(m, indent=1) + "\n"),
+             "nodes": write_whole(out / "nodes.csv", nodes_csv(run)),
+             "report": write_whole(out / "report.md", report_md(run, m, files))}
+    paths.update(files)
+    return paths
