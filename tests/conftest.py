@@ -7,7 +7,6 @@ from obrin.unmet import load_unmet
 
 # matplotlib writes a font cache under HOME, which CI leaves empty
 os.environ.setdefault("MPLCONFIGDIR", tempfile.mkdtemp(prefix="obrin-mpl-"))
-os.environ.setdefault("PDK", "ihp-sg13g2")
 
 
 def pytest_collection_modifyitems(config, items):
@@ -26,3 +25,11 @@ def pytest_collection_modifyitems(config, items):
 def pytest_report_header(config):
     from obrin.unmet import format_unmet
     return format_unmet(load_unmet())
+
+
+@pytest.fixture(scope="session")
+def line_run(tmp_path_factory):
+    """line4 through every step once: characterisation, SPEF, reduction,
+    driver models, prediction, the direct ngspice run, OpenSTA, report."""
+    from obrin.flow import run_line
+    return run_line(run_dir=tmp_path_factory.mktemp("line4"))

@@ -1,10 +1,14 @@
 """Effective capacitance with a Thevenin ramp, for a driver alone on its net.
 
-The Thevenin ramp is fitted at every (input slew, load) point of the cell's
-tables from that load and its neighbours, so a pure capacitance gets back its
-table values; a resistive net is first reduced to its pi, and the effective
-capacitance is the one that draws the same charge as the pi up to the
-output's 50 % point (iterated, limited by count).
+The driver resistance rd comes from how the cell's tables move with load
+(a fit over each load and its neighbours). A resistive net is reduced to its
+pi, and two effective capacitances are found as in the two-Ceff variant of
+the method: one that draws the pi's charge up to the pin's 50 % point (the
+table's delay there) and one that draws it between 20 and 80 % (the table's
+slew there). The Thevenin ramp's t0 and dt are then solved so that the ramp
+behind rd into the pi gives exactly that delay and slew; Ceffs, table values
+and ramp are iterated together, limited by count. On a pure capacitance both
+Ceffs equal it and the table comes back unchanged.
 """
 from __future__ import annotations
 
@@ -14,8 +18,10 @@ import numpy as np
 
 from .. import ObrinError
 from ..reduction.mna import build_mna, exact_poles_residues
-from ..reduction.twopole import Ramp, crossing_time, delay_slew
-from .thevenin import TheveninRamp, fit_thevenin
+from ..reduction.twopole import PoleResidue, Ramp, _two_poles, crossing_time, delay_slew
+from scipy.optimize import brentq, least_squares
+
+from .thevenin import TheveninRamp, fit_thevenin, mono_delay_slew, ramp_scalar
 
 
 class CeffError(ObrinError):
@@ -34,6 +40,13 @@ class ArcDriver:
     dt: np.ndarray
     rd: np.ndarray
     residual: np.ndarray
+    t50: np.ndarray = None       # the table the fit came from: delay ...
+    slew_20_80: np.ndarray = None  # ... and output slew, [slew index, load index]
+
+    def table(self, slew: float, load: float) -> tuple:
+        from ..liberty.lookup import bilinear
+        return (bilinear(self.slews, self.loads, self.t50, slew, load),
+                bilinear(self.slews, self.loads, self.slew_20_80, slew, load))
 
     def at(self, slew: float, load: float) -> TheveninRamp:
         def lerp(ax, x):
@@ -65,7 +78,8 @@ def fit_arc_driver(cell: str, arc: str, edge: str, slews, loads, t50, slew_20_80
             th, r = fit_thevenin(loads[j:j + 1], t50[i, j:j + 1], slew_20_80[i, j:j + 1],
                                  what=what, rd_fixed=th.rd)
             t0[i, j], dt[i, j], rd[i, j], res[i, j] = th.t0, th.dt, th.rd, r
-    return ArcDriver(cell, arc, edge, slews, loads, t0, dt, rd, res)
+    return ArcDriver(cell, arc, edge, slews, loads, t0, dt, rd, res, np.asarray(t50, float),
+                     np.asarray(slew_20_80, float))
 
 
 @dataclass
@@ -75,45 +89,77 @@ class CeffResult:
     t50: float        # driver pin, from the input's 50 % crossing
     slew: float       # driver pin slew_20_80
     iterations: int
+    ceff_slew: float = 0.0   # the Ceff whose table slew the pin takes
 
 
 def pi_response(th: TheveninRamp, pi, vdd: float = 1.0):
-    """Pole-residue models of the driver pin and the far node of a pi behind rd."""
-    if pi.r > 0 and pi.c2 > 0:
-        mna = build_mna([("src", "near", th.rd), ("near", "far", pi.r)],
-                        {"near": pi.c1, "far": pi.c2}, ["src"])
-    else:
-        mna = build_mna([("src", "near", th.rd)], {"near": pi.c1 + pi.c2}, ["src"],
-                        nodes=["src", "near"])
-    ex = exact_poles_residues(mna)
-    near = ex.model("near", "src")
-    far = ex.model("far", "src") if "far" in ex.nodes else near
+    """Pole-residue models of the driver pin (near) and the far node of a pi
+    behind rd, in closed form:
+    H_near = (1 + s r c2) / D, H_far = 1 / D,
+    D = 1 + s (rd (c1 + c2) + r c2) + s^2 rd r c1 c2."""
+    rd, c1, r, c2 = th.rd, pi.c1, pi.r, pi.c2
+    if not (r > 0 and c2 > 0):
+        tau = rd * (c1 + c2)
+        h = PoleResidue(poles=[-1.0 / tau], residues=[1.0 / tau], fit="rc")
+        return h, h
+    b1 = rd * (c1 + c2) + r * c2
+    b2 = rd * r * c1 * c2
+    if b2 <= 1e-12 * b1 * b1:   # no near C: one pole, the near pin steps by the divider
+        p = -1.0 / b1
+        direct = r * c2 / b1
+        near = PoleResidue(poles=[p], residues=[(1.0 - direct) / b1], direct=direct, fit="pi")
+        return near, PoleResidue(poles=[p], residues=[1.0 / b1], fit="pi")
+    near = _two_poles(1.0, r * c2, b1, b2, "pi")
+    far = _two_poles(1.0, 0.0, b1, b2, "pi")
+    if near is None or far is None:
+        raise CeffError(f"pi {pi} behind rd {rd:.4g}: poles not real and negative")
     return near, far
 
 
+def _charge_ceff(pi, near, far, th, window) -> float:
+    """C that draws the pi's charge while the pin crosses `window` of its swing."""
+    if not pi.c2 > 0:
+        return pi.c1
+    lo, hi = window
+    t_end = th.t0 + th.dt + 60.0 * near.tau_max
+    y_near, v_far = ramp_scalar(near, th.t0, th.dt), ramp_scalar(far, th.t0, th.dt)
+    cross = lambda frac: brentq(lambda t: y_near(t) - frac, th.t0, t_end, xtol=1e-17, rtol=1e-12)
+    dv_far = v_far(cross(hi)) - (v_far(cross(lo)) if lo > 0 else 0.0)
+    return pi.c1 + pi.c2 * dv_far / (hi - lo)
+
+
+def _ramp_into_pi(pi, rd, t50, slew, start: TheveninRamp) -> TheveninRamp:
+    """t0, dt of the ramp behind rd whose pin response has this t50 and slew."""
+    def resid(x):
+        th = TheveninRamp(x[0], x[1], rd)
+        near, _ = pi_response(th, pi)
+        m50, ms = mono_delay_slew(near, th.t0, th.dt)
+        return [(m50 - t50) / t50, (ms - slew) / slew]
+    fit = least_squares(resid, [start.t0, start.dt], bounds=([-np.inf, 1e-14], [np.inf, np.inf]),
+                        x_scale=[1e-11, 1e-11], xtol=1e-12, ftol=1e-12, max_nfev=200)
+    return TheveninRamp(fit.x[0], fit.x[1], rd)
+
+
 def ceff_thevenin(driver: ArcDriver, slew: float, pi, max_iter: int = 30,
-                  tol: float = 1e-4, window=(0.0, 0.5)) -> CeffResult:
-    """Ceff by charge to the 50 % point; delay and slew of the Thevenin ramp
-    into the pi (the driver pin's waveform)."""
-    ceff = pi.c1 + pi.c2
+                  tol: float = 1e-4) -> CeffResult:
+    """Delay and slew of the driver pin on a pi load, and the Thevenin ramp
+    that reproduces them (for playback or a network solve)."""
+    ceff_d = ceff_s = pi.c1 + pi.c2
+    th = driver.at(slew, ceff_d)
     for it in range(1, max_iter + 1):
-        th = driver.at(slew, ceff)
+        t50, _ = driver.table(slew, ceff_d)
+        _, s_out = driver.table(slew, ceff_s)
+        th = _ramp_into_pi(pi, driver.at(slew, ceff_d).rd, t50, s_out, th)
         near, far = pi_response(th, pi)
-        # charge drawn while the pin moves across `window`, over that swing
-        lo, hi = window
-        terms = [(near, Ramp(th.t0, th.dt, 1.0))]
-        t_a = crossing_time(terms, lo) if lo > 0 else -np.inf
-        t_b = crossing_time(terms, hi)
-        v_far = lambda t: 0.0 if t == -np.inf else float(far.ramp(np.array([t]), th.t0, th.dt)[0])
-        new = pi.c1 + pi.c2 * (v_far(t_b) - v_far(t_a)) / (hi - lo) if pi.c2 > 0 else pi.c1
-        if abs(new - ceff) <= tol * ceff:
-            ceff = new
+        new_d = _charge_ceff(pi, near, far, th, (0.0, 0.5))
+        new_s = _charge_ceff(pi, near, far, th, (0.2, 0.8))
+        done = abs(new_d - ceff_d) <= tol * ceff_d and abs(new_s - ceff_s) <= tol * ceff_s
+        ceff_d, ceff_s = new_d, new_s
+        if done:
             break
-        ceff = new
     else:
         raise CeffError(f"{driver.cell} {driver.arc} {driver.edge}: Ceff did not settle in "
-                        f"{max_iter} iterations (last {ceff:.4g} F)")
-    th = driver.at(slew, ceff)
+                        f"{max_iter} iterations (last {ceff_d:.4g} / {ceff_s:.4g} F)")
     near, _ = pi_response(th, pi)
-    t50, s = delay_slew([(near, Ramp(th.t0, th.dt, 1.0))])
-    return CeffResult(ceff, th, t50, s, it)
+    t50, s = mono_delay_slew(near, th.t0, th.dt)
+    return CeffResult(ceff_d, th, t50, s, it, ceff_s)

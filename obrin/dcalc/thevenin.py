@@ -11,9 +11,11 @@ a driver that is independent of its load. t0 is measured from the input's
 from __future__ import annotations
 
 from dataclasses import dataclass
+from functools import lru_cache
+import math
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import brentq, least_squares
 
 from .. import ObrinError
 from ..reduction.twopole import PoleResidue, Ramp, delay_slew
@@ -30,11 +32,62 @@ class TheveninRamp:
     rd: float     # driver resistance (ohm)
 
 
+def mono_delay_slew(h: PoleResidue, t0: float, dt: float, lo: float = 0.2, hi: float = 0.8):
+    """t50 and lo-hi slew of a unit ramp through a monotonic response with
+    unit DC gain (an RC driving point): bracketed root finding, no scan."""
+    t_end = t0 + dt + 60.0 * h.tau_max
+    y = ramp_scalar(h, t0, dt)
+
+    def at(frac):
+        return brentq(lambda t: y(t) - frac, t0, t_end, xtol=1e-17, rtol=1e-12)
+    return at(0.5), at(hi) - at(lo)
+
+
+def ramp_scalar(h: PoleResidue, t0: float, dt: float):
+    """h's response to a unit ramp from t0 over dt, as a plain function of t
+    (the root finders call it a great many times)."""
+    terms = [(float(p), float(k)) for p, k in zip(h.poles, h.residues)]
+    d, dc = float(h.direct), float(h.dc)
+
+    def y(t):
+        x = t - t0
+        if x <= 0:
+            return 0.0
+        if x < dt:
+            return (d * x + sum(k / (p * p) * (math.expm1(p * x) - p * x) for p, k in terms)) / dt
+        return dc + sum(k / (p * p) * math.exp(p * (x - dt)) * math.expm1(p * dt) for p, k in terms) / dt
+    return y
+
+
+def _unit_rc(x: float, frac: float) -> float:
+    """Time (in tau) at which a ramp of duration x (in tau) through one RC
+    reaches `frac` of its swing."""
+    def y(t):
+        if t <= x:
+            return (t - 1.0 + np.exp(-t)) / x
+        return 1.0 - (np.exp(-(t - x)) - np.exp(-t)) / x
+    return brentq(lambda t: y(t) - frac, 0.0, x + 60.0, xtol=1e-14, rtol=1e-14)
+
+
+@lru_cache(maxsize=None)
+def _rc_table():
+    """t50, t20 and t80 of the unit RC ramp response over log(dt/tau): the
+    fits evaluate it thousands of times."""
+    lx = np.linspace(np.log(1e-4), np.log(1e4), 4001)
+    tab = np.array([[_unit_rc(float(np.exp(v)), f) for f in (0.5, 0.2, 0.8)] for v in lx])
+    return lx, tab
+
+
 def rc_response(rd: float, c: float, t0: float, dt: float):
     """t50 and slew_20_80 of a unit ramp through rd into c."""
     tau = max(rd * c, 1e-18)
-    h = PoleResidue(poles=[-1.0 / tau], residues=[1.0 / tau], fit="rc")
-    return delay_slew([(h, Ramp(t0, dt, 1.0))])
+    lx, tab = _rc_table()
+    v = np.log(max(dt, 1e-30) / tau)
+    if not lx[0] <= v <= lx[-1]:
+        h = PoleResidue(poles=[-1.0 / tau], residues=[1.0 / tau], fit="rc")
+        return mono_delay_slew(h, t0, dt)
+    t50, t20, t80 = (np.interp(v, lx, tab[:, k]) for k in range(3))
+    return t0 + tau * t50, tau * (t80 - t20)
 
 
 @dataclass

@@ -12,6 +12,17 @@ CASES_DIR = Path(__file__).resolve().parents[2] / "tests" / "cases"
 LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 CONNECTIONS = ("input_to_driver", "stage_to_ladder", "ladder_link", "node_to_tap_buffer",
                "tap_buffer_out")
+# Every table and key a case may hold; [wires] holds CONNECTIONS, each {layer, length_um}.
+CASE_KEYS = {
+    "case": ("name", "kit"),
+    "corner": ("mos", "res", "temp_c", "vdd"),
+    "line": ("stages", "stage_cell", "driver_cell", "input_slew_ps"),
+    "ladder": ("interpolation", "rppd_w_um", "rppd_l_um"),
+    "tap_buffer": ("cell", "load_ff"),
+    "geometry": ("cell_pitch_um", "stage_wire_layer", "wire_rc_source"),
+    "wires": None,
+}
+WIRE_KEYS = ("layer", "length_um")
 
 
 @dataclass(frozen=True)
@@ -64,6 +75,7 @@ def load_case(path) -> Case:
     if path.is_dir():
         path = path / "case.toml"
     doc = TomlDoc(path)
+    doc.check_keys(CASE_KEYS)
     g = doc.get
     mos = g("corner", "mos", kind=str, check=lambda s: s in MOS_CORNERS,
             why=f"not a cornerMOSlv.lib section ({', '.join(MOS_CORNERS)})")
@@ -83,6 +95,9 @@ def load_case(path) -> Case:
     for conn in doc.data.get("wires", {}):
         if conn not in CONNECTIONS:
             raise doc.error(("wires", conn), conn, f"unknown connection (one of {', '.join(CONNECTIONS)})")
+        for k in doc.data["wires"][conn]:
+            if k not in WIRE_KEYS:
+                raise doc.error(("wires", conn, k), k, f"unknown key of a wire (one of {', '.join(WIRE_KEYS)})")
     cell = lambda *k: g(*k, kind=str, check=lambda s: s.startswith("sg13g2_"),
                          why="not an sg13g2 standard cell")
     return Case(

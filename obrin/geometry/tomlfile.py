@@ -1,6 +1,7 @@
 """TOML input with errors that name the file, the line and the value."""
 from __future__ import annotations
 
+import math
 import re
 import tomllib
 from pathlib import Path
@@ -24,22 +25,37 @@ class TomlDoc:
         try:
             self.data = tomllib.loads(text)
         except tomllib.TOMLDecodeError as e:
-            raise InputError(f"{self.path}: {e}") from None
+            raise self._syntax_error(text, str(e)) from None
         self.lines = self._key_lines(text)
 
+    def _syntax_error(self, text: str, msg: str) -> InputError:
+        """A TOML syntax error as file:line: message: 'the text of that line'."""
+        lines = text.splitlines() or [""]
+        m = re.search(r"\(at line (\d+), column \d+\)", msg)
+        no = int(m.group(1)) if m else len(lines)
+        no = min(max(no, 1), len(lines))
+        why = re.sub(r"\s*\(at (line \d+, column \d+|end of document)\)", "", msg)
+        return InputError(f"{self.path}:{no}: TOML syntax error: {why}: '{lines[no - 1].strip()}'")
+
     @staticmethod
-    def _key_lines(text: str) -> dict:
+    def _split_key(key: str) -> tuple:
+        return tuple(p.strip().strip('"').strip("'") for p in key.split("."))
+
+    @classmethod
+    def _key_lines(cls, text: str) -> dict:
         lines, table = {}, ()
         for no, line in enumerate(text.splitlines(), 1):
             s = line.split("#", 1)[0].strip()
             m = re.match(r"^\[\[?\s*([^\]]+?)\s*\]\]?$", s)
             if m:
-                table = tuple(p.strip().strip('"') for p in m.group(1).split("."))
+                table = cls._split_key(m.group(1))
                 lines.setdefault(table, no)
                 continue
-            m = re.match(r'^("?[\w\-]+"?)\s*=', s)
+            m = re.match(r'^([\w\-"\'. ]+?)\s*=', s)
             if m:
-                key = table + (m.group(1).strip('"'),)
+                key = table + cls._split_key(m.group(1))
+                for i in range(len(table) + 1, len(key)):   # dotted keys open their tables here
+                    lines.setdefault(key[:i], no)
                 lines.setdefault(key, no)
                 # inline tables: remember their keys on this line too
                 for k in re.findall(r"[{,]\s*([\w\-]+)\s*=", s):
@@ -57,8 +73,10 @@ class TomlDoc:
 
     def get(self, *keys, kind=None, default=..., check=None, why=""):
         node = self.data
-        for k in keys:
-            if not isinstance(node, dict) or k not in node:
+        for i, k in enumerate(keys):
+            if not isinstance(node, dict):
+                raise self.error(keys[:i], node, f"expected a table holding '{k}'")
+            if k not in node:
                 if default is not ...:
                     return default
                 raise InputError(f"{self.where(*keys)}: missing key {'.'.join(keys)}")
@@ -67,6 +85,23 @@ class TomlDoc:
             node = float(node)
         if kind is not None and not isinstance(node, kind) or isinstance(node, bool) and kind in (int, float):
             raise self.error(keys, node, f"expected {getattr(kind, '__name__', kind)}")
+        if isinstance(node, float) and not math.isfinite(node):
+            raise self.error(keys, node, "not a finite number")
         if check is not None and not check(node):
             raise self.error(keys, node, why or "value out of range")
         return node
+
+    def check_keys(self, allowed: dict) -> None:
+        """Every table and key in the file is one `allowed` names ({table: keys});
+        a table mapped to None may hold any keys (checked by the caller)."""
+        for table, body in self.data.items():
+            if table not in allowed:
+                raise self.error((table,), table, f"unknown table (one of {', '.join(allowed)})")
+            keys = allowed[table]
+            if keys is None:
+                continue
+            if not isinstance(body, dict):
+                raise self.error((table,), body, "expected a table")
+            for k in body:
+                if k not in keys:
+                    raise self.error((table, k), k, f"unknown key in [{table}] (one of {', '.join(keys)})")

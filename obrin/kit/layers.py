@@ -43,34 +43,54 @@ class LayerData:
         return [f"Via{k}" for k in range(i + 1, j + 1)]
 
 
+class LefError(ObrinError):
+    pass
+
+
+_NUM = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+
+
 def read_tech_lef(path: Path) -> LayerData:
+    """Metal1..MetalN (WIDTH, RPERSQ, CPERSQDIST, EDGECAPACITANCE) and Via1..Via(N-1)
+    (RESISTANCE per cut). A missing or non-positive value is an error naming the
+    file, the line of the layer's statement and the layer."""
     path = Path(path)
-    text = path.read_text()
+    try:
+        text = path.read_text()
+    except OSError as e:
+        raise LefError(f"{path}: cannot read technology LEF ({e.strerror})") from None
     routing, via_ohms, order = {}, {}, []
-    for m in re.finditer(r"^LAYER\s+(\S+)\s*\n(.*?)^END\s+\1", text, re.S | re.M):
+    for m in re.finditer(r"^[ \t]*LAYER[ \t]+(\S+)[ \t]*\n(.*?)^[ \t]*END[ \t]+\1[ \t]*$", text, re.S | re.M):
         name, body = m.group(1), m.group(2)
-        body = re.sub(r"#.*", "", body)
-        kind = re.search(r"TYPE\s+(\w+)", body)
+        body_start = m.start(2)
+        layer_line = text.count("\n", 0, m.start()) + 1
+        body = re.sub(r"#[^\n]*", "", body)          # comments out, line count kept
+        kind = re.search(r"^\s*TYPE\s+(\w+)", body, re.M)
         kind = kind.group(1) if kind else ""
-        line = text[:m.start()].count("\n") + 1
+
+        def num(keyword, pat, scale=1.0):
+            hit = re.search(r"^\s*" + pat + r"\s+" + _NUM + r"\s*;", body, re.M)
+            if not hit:
+                raise LefError(f"{path}:{layer_line}: LAYER {name} has no {keyword} statement")
+            value = float(hit.group(1))
+            if not value > 0:
+                no = text.count("\n", 0, body_start + hit.start(1)) + 1
+                raise LefError(f"{path}:{no}: LAYER {name} {keyword} {hit.group(1)}: must be > 0")
+            return value * scale
+
         if kind == "ROUTING" and re.match(r"Metal\d$", name):
-            def num(pat, scale=1.0):
-                hit = re.search(pat + r"\s+([-+0-9.eE]+)", body)
-                if not hit:
-                    raise ObrinError(f"{path}:{line}: layer {name} has no '{pat}'")
-                return float(hit.group(1)) * scale
             routing[name] = RoutingLayer(
-                name=name, width_um=num(r"\bWIDTH"), rpersq=num(r"RESISTANCE\s+RPERSQ"),
-                cpersqdist=num(r"CAPACITANCE\s+CPERSQDIST", 1e-12),
-                edgecap=num(r"EDGECAPACITANCE", 1e-12))
+                name=name, width_um=num("WIDTH", r"WIDTH"),
+                rpersq=num("RESISTANCE RPERSQ", r"RESISTANCE\s+RPERSQ"),
+                cpersqdist=num("CAPACITANCE CPERSQDIST", r"CAPACITANCE\s+CPERSQDIST", 1e-12),
+                edgecap=num("EDGECAPACITANCE", r"EDGECAPACITANCE", 1e-12))
             order.append(name)
         elif kind == "CUT" and re.match(r"Via\d$", name):
-            hit = re.search(r"RESISTANCE\s+([-+0-9.eE]+)", body)
-            if hit:
-                via_ohms[name] = float(hit.group(1))
-    for name, lay in routing.items():
-        for what, v in (("RPERSQ", lay.rpersq), ("CPERSQDIST", lay.cpersqdist),
-                        ("EDGECAPACITANCE", lay.edgecap), ("WIDTH", lay.width_um)):
-            if not v > 0:
-                raise ObrinError(f"{path}: layer {name} {what} = {v}: must be > 0")
+            via_ohms[name] = num("RESISTANCE", r"RESISTANCE")
+    want = [f"Metal{k}" for k in range(1, len(order) + 1)]
+    if not order or order != want:
+        raise LefError(f"{path}: routing layers {', '.join(order) or 'none'} are not Metal1..MetalN in order")
+    for k in range(1, len(order)):
+        if f"Via{k}" not in via_ohms:
+            raise LefError(f"{path}: no LAYER Via{k} (TYPE CUT) between Metal{k} and Metal{k + 1}")
     return LayerData(source=path, routing=routing, via_ohms=via_ohms, order=tuple(order))

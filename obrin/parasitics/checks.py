@@ -65,21 +65,24 @@ def check_against(net, ref, rel: float) -> None:
         if off(r.ohms, q.ohms):
             raise NetCheckError(f"net {net.name}: resistor {r.name} {r.n1}-{r.n2} = {r.ohms:.6g} ohm, "
                                 f"extraction {q.ohms:.6g} ohm (ratio {r.ohms / q.ohms:.4g})")
-    for node, c in ref.caps.items():
-        got = net.caps.get(node, 0.0)
+    for node in [*ref.caps, *(n for n in net.caps if n not in ref.caps)]:
+        got, c = net.caps.get(node, 0.0), ref.caps.get(node, 0.0)
         if off(got, c):
+            ratio = f"ratio {got / c:.4g}" if c else "not in the extraction"
             raise NetCheckError(f"net {net.name}: C at {node} = {got * 1e15:.6g} fF, "
-                                f"extraction {c * 1e15:.6g} fF (ratio {got / c:.4g})")
-    for pin, c in ref.loads.items():
-        got = net.loads.get(pin)
-        if got is None or off(got, c):
-            raise NetCheckError(f"net {net.name}: pin {pin} load {got} F, extraction {c:.6g} F")
+                                f"extraction {c * 1e15:.6g} fF ({ratio})")
+    for pin in [*ref.loads, *(n for n in net.loads if n not in ref.loads)]:
+        got, c = net.loads.get(pin), ref.loads.get(pin)
+        if got is None or c is None or off(got, c):
+            raise NetCheckError(f"net {net.name}: pin {pin} load {got} F, extraction {c} F")
+    if net.driver != ref.driver:
+        raise NetCheckError(f"net {net.name}: driver {net.driver}, extraction {ref.driver}")
 
 
 def check_net(net, ref=None, rel: float = 1e-4) -> None:
     check_positive(net)
     check_connectivity(net)
-    check_pin_cap(net)
+    check_pin_cap(net, rel)
     if ref is not None:
         check_against(net, ref, rel)
 

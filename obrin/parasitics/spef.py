@@ -5,6 +5,7 @@ capacitances go in *CONN as *L so that a reader can check the net's total.
 """
 from __future__ import annotations
 
+import math
 import os
 import re
 from pathlib import Path
@@ -74,8 +75,12 @@ def write_whole(path: Path, text: str) -> Path:
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     tmp = path.with_name(path.name + ".part")
-    tmp.write_text(text)
-    os.replace(tmp, path)
+    try:
+        tmp.write_text(text)
+        os.replace(tmp, path)
+    except BaseException:
+        tmp.unlink(missing_ok=True)     # no half-written file is left behind
+        raise
     return path
 
 
@@ -85,7 +90,7 @@ def read_spef(path: Path) -> dict:
     line and text."""
     path = Path(path)
     lines = path.read_text().splitlines()
-    scale = {"R": None, "C": None}
+    scale = {"R": None, "C": None, "T": None}
     nets, ports = {}, {}
     net, section = None, None
 
@@ -94,9 +99,12 @@ def read_spef(path: Path) -> dict:
 
     def number(no, tok):
         try:
-            return float(tok)
+            value = float(tok)
         except ValueError:
             raise fail(no, f"'{tok}' is not a number") from None
+        if not math.isfinite(value):
+            raise fail(no, f"'{tok}' is not a finite number")
+        return value
 
     for no, raw in enumerate(lines, 1):
         line = raw.split("//", 1)[0].strip()
@@ -104,16 +112,22 @@ def read_spef(path: Path) -> dict:
             continue
         tok = line.split()
         key = tok[0]
-        if key in ("*R_UNIT", "*C_UNIT"):
-            table = R_UNITS if key == "*R_UNIT" else C_UNITS
+        if key in ("*R_UNIT", "*C_UNIT", "*T_UNIT"):
+            if net is not None:
+                raise fail(no, f"{key} inside net {net.name}")
+            table = {"*R_UNIT": R_UNITS, "*C_UNIT": C_UNITS, "*T_UNIT": T_UNITS}[key]
             if len(tok) != 3 or tok[2].upper() not in table:
                 raise fail(no, f"unit not one of {', '.join(table)}")
             scale[key[1]] = number(no, tok[1]) * table[tok[2].upper()]
         elif key == "*PORTS":
+            if net is not None:
+                raise fail(no, f"*PORTS inside net {net.name}")
             section = "ports"
         elif key == "*D_NET":
-            if scale["R"] is None or scale["C"] is None:
-                raise fail(no, "*D_NET before *R_UNIT and *C_UNIT")
+            if net is not None:
+                raise fail(no, f"*D_NET inside net {net.name} (its *END is missing)")
+            if None in scale.values():
+                raise fail(no, "*D_NET before *T_UNIT, *C_UNIT and *R_UNIT")
             if len(tok) != 3:
                 raise fail(no, "*D_NET needs a name and a total capacitance")
             if tok[1] in nets:
@@ -169,7 +183,7 @@ def read_spef(path: Path) -> dict:
         else:
             raise fail(no, "line outside any SPEF section")
     if net is not None:
-        raise SpefError(f"{path}:{len(lines)}: file ends inside *D_NET {net.name} (no *END)")
+        raise fail(len(lines), f"file ends inside *D_NET {net.name} (no *END)")
     if not nets:
         raise SpefError(f"{path}: no *D_NET in file")
     return nets

@@ -10,7 +10,7 @@ set num_threads=1
 ac lin 3 ${freq} ${freq2}
 set wr_singlescale
 set wr_vecnames
-wrdata ${table} ${vectors}
+${writes}
 quit
 .endc
 .end

@@ -1,0 +1,951 @@
+"""Current-source models (CSM) of buffer and inverter cells, measured in
+ngspice stage by stage, and the coupled interpolating line solved with them.
+
+Why: a Thevenin ramp behind a linear rd cannot hold its output when the ladder
+pulls on it (the ladder current is many times the pin-load charge), and a
+one-stage current source misses the first stage's own slew-dependent delay.
+A buffer is two inverters joined at one internal node; each stage is a
+voltage-controlled current source with its own charges, so the model keeps
+that node:
+
+    stage 1 (input A -> internal n1):   J1(vA, vn1)  and C1[2x2](vA, vn1)
+    stage 2 (n1 -> output X):           J2(vn1, vX)  and C2[2x2](vn1, vX)
+
+J is the DC current from the node into the stage's output terminal, with both
+terminals forced. C is the stage's matrix of transcapacitances dQ_t/dv_t'
+(not symmetric for a MOSFET), from the imaginary part of small-signal source
+currents on a bias grid, every terminal forced. The stages are cut from the
+kit's own device lines at run time (the cell copied into the run folder with
+its internal node added to the ports, and each stage as a cell of its own):
+the only link between the stages is the internal node, so nothing is lost by
+measuring them apart, and each table stays two-dimensional. With
+quasi-static charges this is the whole cell: no parameter is fitted to the
+delay tables; they check the model (`table_errors`, `fit_csm`).
+
+KCL at the internal node and at the output (i_X = current from the net into X):
+
+    0   = J1 + C1oi vA' + (C1oo + C2ii) vn1' + C2io vX'
+    i_X = J2 + C2oi vn1' + C2oo vX'
+
+and the input pin takes C1ii vA' + C1io vn1' (used only with
+driver_input="csm"; by default the input pin is the linear pin C of the net).
+
+Time integration: BDF2 at a fixed step; Newton on the cells' nodes only: the
+linear network is eliminated once per run (its matrix G + 3/(2h) C is
+constant), so each step is one dense mat-vec plus a small Newton system.
+"""
+from __future__ import annotations
+
+import json
+import time
+from dataclasses import dataclass, field
+from functools import cached_property
+from pathlib import Path
+
+import numpy as np
+
+from .. import ObrinError
+from ..spice.deck import kit_subckt
+from ..spice.run import header as deck_header
+from ..spice.run import run_deck, run_pool, template
+
+EDGES = ("rise", "fall")
+AC_FREQ = 1e6            # Hz: far below any pole of a forced terminal, so Im(Y)/w = C
+AC_VECTORS_PER_FILE = 400
+TABLE_REL = 0.03         # fit_csm's check against the characterisation tables ...
+TABLE_ABS = 1e-12        # ... or this, whichever is larger
+_J, _CII, _CIO, _COI, _COO = range(5)   # channels of a merged stage table
+
+
+class CsmError(ObrinError):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# the cell cut into stages, from the kit's subckt text
+# ----------------------------------------------------------------------------
+
+@dataclass
+class CellSplit:
+    cell: str
+    ports: list          # subckt ports, kit order
+    input: str
+    output: str
+    internal: str | None  # None: a single stage (an inverter)
+    stages: list         # device lines per stage, input side first
+
+    @property
+    def exposed_name(self) -> str:
+        return f"obrin_csm_{self.cell}"
+
+    def stage_name(self, k: int) -> str:
+        return f"{self.exposed_name}_s{k}"
+
+    def stage_pins(self, k: int) -> tuple:
+        """(input, output) node of stage k (1-based) inside the cell."""
+        if self.internal is None:
+            return self.input, self.output
+        return (self.input, self.internal) if k == 1 else (self.internal, self.output)
+
+    @property
+    def power(self) -> list:
+        return [p for p in self.ports if p not in (self.input, self.output)]
+
+    def subckt_text(self) -> str:
+        """The kit cell with its internal node added to the ports, and each
+        stage as a cell of its own with ports (out in <power pins>)."""
+        def block(name, ports, lines):
+            return "\n".join([f".subckt {name} {' '.join(ports)}", *lines, ".ends"])
+        out = [f"* written by OBRIN from the kit's {self.cell} at run time"]
+        if self.internal:
+            out.append(block(self.exposed_name, [*self.ports, self.internal],
+                             [l for st in self.stages for l in st]))
+        for k, lines in enumerate(self.stages, 1):
+            i, o = self.stage_pins(k)
+            out.append(block(self.stage_name(k), [o, i, *self.power], lines))
+        return "\n".join(out) + "\n"
+
+
+def _logical_lines(text: str) -> list:
+    lines, cur = [], ""
+    for raw in text.splitlines():
+        s = raw.strip()
+        if s.startswith("+"):
+            cur += " " + s[1:]
+            continue
+        if cur:
+            lines.append(cur)
+        cur = s
+    if cur:
+        lines.append(cur)
+    return lines
+
+
+def split_cell(kit, cell: str, input_pin: str = "A", output_pin: str | None = None) -> CellSplit:
+    """Stages of a buffer (two) or an inverter (one) from the kit's netlist:
+    stage 1 is every device gated by the input; if those drive an internal
+    node, stage 2 is every device gated by it."""
+    lines = _logical_lines(kit_subckt(kit, cell))
+    ports = lines[0].split()[2:]
+    if output_pin is None:
+        output_pin = ports[0]
+    if input_pin not in ports or output_pin not in ports:
+        raise CsmError(f"{cell}: pins {input_pin}/{output_pin} not in subckt ports {ports}")
+    devs = [l for l in lines[1:] if l and l[0].lower() in "xm"]
+    st1 = [d for d in devs if d.split()[2] == input_pin]
+    drains = {d.split()[1] for d in st1}
+    if drains == {output_pin}:
+        if len(st1) != len(devs):
+            raise CsmError(f"{cell}: devices not gated by {input_pin}: not a single-stage inverter")
+        return CellSplit(cell, ports, input_pin, output_pin, None, [st1])
+    if len(drains) != 1 or next(iter(drains)) in ports:
+        raise CsmError(f"{cell}: devices gated by {input_pin} drive {sorted(drains)}, "
+                       f"not one internal node: not a two-stage buffer")
+    internal = drains.pop()
+    st2 = [d for d in devs if d.split()[2] == internal]
+    if {d.split()[1] for d in st2} != {output_pin} or len(st1) + len(st2) != len(devs):
+        raise CsmError(f"{cell}: devices gated by {internal} do not all drive {output_pin}, "
+                       f"or some devices belong to neither stage: not a two-stage buffer")
+    return CellSplit(cell, ports, input_pin, output_pin, internal, [st1, st2])
+
+
+# ----------------------------------------------------------------------------
+# tables on uniform 2-D grids, bilinear
+# ----------------------------------------------------------------------------
+
+@dataclass
+class Grid2:
+    """values[i, j, c] at (x0 + i dx, y0 + j dy); outside, the edge cells extend linearly."""
+    x0: float
+    dx: float
+    y0: float
+    dy: float
+    values: np.ndarray
+
+    def __post_init__(self):
+        self.values = np.asarray(self.values, float)
+        if self.values.ndim == 2:
+            self.values = self.values[..., None]
+        self.nx, self.ny = self.values.shape[:2]
+        v = self.values
+        self._a = v[:-1, :-1]
+        self._bx = v[1:, :-1] - v[:-1, :-1]
+        self._by = v[:-1, 1:] - v[:-1, :-1]
+        self._bxy = v[1:, 1:] - v[1:, :-1] - v[:-1, 1:] + v[:-1, :-1]
+
+    def axes(self):
+        return self.x0 + self.dx * np.arange(self.nx), self.y0 + self.dy * np.arange(self.ny)
+
+    def __call__(self, x, y):
+        """(f, df/dx, df/dy), each of shape x.shape + (channels,)."""
+        u = (np.asarray(x, float) - self.x0) * (1.0 / self.dx)
+        w = (np.asarray(y, float) - self.y0) * (1.0 / self.dy)
+        i = np.clip(u.astype(np.intp), 0, self.nx - 2)      # u >= 0 inside the grid
+        j = np.clip(w.astype(np.intp), 0, self.ny - 2)
+        fu = (u - i)[..., None]
+        fw = (w - j)[..., None]
+        a, bx, by, bxy = self._a[i, j], self._bx[i, j], self._by[i, j], self._bxy[i, j]
+        return (a + bx * fu + (by + bxy * fu) * fw, (bx + bxy * fw) * (1.0 / self.dx),
+                (by + bxy * fu) * (1.0 / self.dy))
+
+    def to_json(self) -> dict:
+        return {"x0": self.x0, "dx": self.dx, "y0": self.y0, "dy": self.dy,
+                "shape": list(self.values.shape),
+                "values": [float(f"{v:.7g}") for v in self.values.ravel()]}
+
+    @classmethod
+    def from_json(cls, d: dict) -> "Grid2":
+        return cls(d["x0"], d["dx"], d["y0"], d["dy"],
+                   np.asarray(d["values"], float).reshape(d["shape"]))
+
+
+@dataclass
+class StageTables:
+    """One stage (in -> out) over (v_in, v_out): the DC current into its
+    output terminal (A) and its transcapacitances Cii, Cio, Coi, Coo (F)."""
+    current: Grid2
+    caps: Grid2
+
+    @cached_property
+    def merged(self) -> Grid2:
+        """J and the four C on the current's grid (one lookup per evaluation)."""
+        xs, ys = self.current.axes()
+        X, Y = np.meshgrid(xs, ys, indexing="ij")
+        c = self.caps(X, Y)[0]
+        return Grid2(self.current.x0, self.current.dx, self.current.y0, self.current.dy,
+                     np.concatenate([self.current.values[..., :1], c], axis=-1))
+
+
+@dataclass
+class CsmModel:
+    cell: str
+    input: str
+    output: str
+    internal: str | None
+    corner: dict
+    vdd: float
+    stages: list                                   # StageTables, input side first
+    params: dict = field(default_factory=dict)     # fitted parameters: none (see the module doc)
+    table_check: dict = field(default_factory=dict)  # worst errors against the tables
+    source: dict = field(default_factory=dict)     # grids and runs it came from
+
+    @property
+    def inverting(self) -> bool:
+        return len(self.stages) % 2 == 1
+
+    def to_json(self, path) -> Path:
+        d = {"format": "obrin-csm-1", "cell": self.cell, "input": self.input,
+             "output": self.output, "internal": self.internal, "corner": self.corner,
+             "vdd": self.vdd, "params": self.params, "table_check": self.table_check,
+             "source": self.source,
+             "stages": [{"current": s.current.to_json(), "caps": s.caps.to_json()}
+                        for s in self.stages]}
+        path = Path(path)
+        path.write_text(json.dumps(d))
+        return path
+
+    @classmethod
+    def from_json(cls, path) -> "CsmModel":
+        path = Path(path)
+        d = json.loads(path.read_text())
+        if d.get("format") != "obrin-csm-1":
+            raise CsmError(f"{path}: not an OBRIN CSM file (format {d.get('format')!r})")
+        st = [StageTables(Grid2.from_json(s["current"]), Grid2.from_json(s["caps"]))
+              for s in d["stages"]]
+        return cls(d["cell"], d["input"], d["output"], d["internal"], d["corner"], d["vdd"],
+                   st, d["params"], d["table_check"], d["source"])
+
+
+# ----------------------------------------------------------------------------
+# measuring the tables in ngspice
+# ----------------------------------------------------------------------------
+
+def _grid(lo: float, hi: float, step: float) -> np.ndarray:
+    n = int(round((hi - lo) / step))
+    return lo + step * np.arange(n + 1)
+
+
+def _read_table(path: Path) -> tuple:
+    with open(path) as f:
+        names = [n.lower() for n in f.readline().split()]
+        data = np.loadtxt(f, ndmin=2)
+    if data.shape[1] != len(names) or data.shape[0] < 1:
+        raise CsmError(f"{path}: {data.shape} values for {len(names)} names")
+    return names, data
+
+
+def _stage_ports(split: CellSplit, out: str, inp: str) -> str:
+    power = ["vdd" if p.upper().startswith("VDD") or p.upper() == "VPWR" else "0"
+             for p in split.power]
+    return " ".join([out, inp, *power])
+
+
+def _dc_run(kit, corner, split: CellSplit, run_dir: Path, stage: int, v: np.ndarray) -> np.ndarray:
+    """J[i, j]: DC current into the stage's output at (v_in = v[i], v_out = v[j])."""
+    sub = run_dir / "csm_cell.sub"
+    sub.write_text(split.subckt_text())
+    step = float(v[1] - v[0])
+    table = f"csm_dc{stage}.tbl"
+    deck = template("csm_dc.sp").substitute(
+        header=deck_header(f"OBRIN CSM DC {split.cell} stage {stage}", corner), cell=split.cell,
+        stage=f"stage {stage}", subckt_file=sub.name, vdd=f"{corner.vdd:g}",
+        ports=_stage_ports(split, "o", "i"), stage_cell=split.stage_name(stage),
+        lo=f"{v[0]:.6g}", hi=f"{v[-1] + step / 4:.6g}", step=f"{step:.6g}", table=table)
+    run_deck(kit, run_dir, f"csm_dc{stage}", deck, tables=[table])
+    names, d = _read_table(run_dir / table)
+    col = {n: i for i, n in enumerate(names)}
+    ia = np.rint((d[:, col["v(i)"]] - v[0]) / step).astype(int)
+    ib = np.rint((d[:, col["v(o)"]] - v[0]) / step).astype(int)
+    J = np.full((v.size, v.size), np.nan)
+    J[ia, ib] = -d[:, col["i(vo)"]]        # the source's current leaves the node into the stage
+    if np.isnan(J).any():
+        raise CsmError(f"{run_dir / table}: {int(np.isnan(J).sum())} grid points missing")
+    return J
+
+
+def _ac_run(kit, corner, split: CellSplit, run_dir: Path, stage: int, v: np.ndarray) -> np.ndarray:
+    """C[i, j, (Cii, Cio, Coi, Coo)] of one stage at (v_in = v[i], v_out = v[j]):
+    Cxy = charge into terminal x per volt at terminal y."""
+    sub = run_dir / "csm_cell.sub"
+    sub.write_text(split.subckt_text())
+    inst, vecs = [], []
+    for i, a in enumerate(v):
+        for j, b in enumerate(v):
+            for e in "io":
+                t = f"{e}{i}_{j}"
+                inst.append(f"VI{t} i{t} 0 dc {a:.6g} ac {1 if e == 'i' else 0}")
+                inst.append(f"VO{t} o{t} 0 dc {b:.6g} ac {1 if e == 'o' else 0}")
+                inst.append(f"X{t} {_stage_ports(split, f'o{t}', f'i{t}')} {split.stage_name(stage)}")
+                vecs += [f"imag(i(VI{t}))", f"imag(i(VO{t}))"]
+    chunks = [vecs[k:k + AC_VECTORS_PER_FILE] for k in range(0, len(vecs), AC_VECTORS_PER_FILE)]
+    tables = [f"csm_ac{stage}_{k}.tbl" for k in range(len(chunks))]
+    for t in tables:
+        (run_dir / t).unlink(missing_ok=True)
+    deck = template("csm_ac.sp").substitute(
+        header=deck_header(f"OBRIN CSM AC {split.cell} stage {stage}", corner), cell=split.cell,
+        stage=f"stage {stage}", subckt_file=sub.name, vdd=f"{corner.vdd:g}",
+        instances="\n".join(inst), freq=f"{AC_FREQ:g}", freq2=f"{3 * AC_FREQ:g}",
+        writes="\n".join(f"wrdata {t} {' '.join(c)}" for t, c in zip(tables, chunks)))
+    run_deck(kit, run_dir, f"csm_ac{stage}", deck)
+    vals = {}
+    for t in tables:
+        path = run_dir / t
+        if not path.exists():
+            raise CsmError(f"ngspice run csm_ac{stage} in {run_dir} wrote no {t}")
+        names, d = _read_table(path)
+        vals.update(zip(names[1:], d[0, 1:]))
+    w = 2 * np.pi * AC_FREQ
+    C = np.empty((v.size, v.size, 4))
+    for i in range(v.size):
+        for j in range(v.size):
+            g = lambda s, e: -vals[f"imag(i(v{s}{e}{i}_{j}))"] / w   # into the stage's terminal
+            C[i, j] = (g("i", "i"), g("i", "o"), g("o", "i"), g("o", "o"))
+    return C
+
+
+def _measure_job(kind, kit, corner, split, run_dir, stage, v):
+    run_dir = kit.prepare_run_dir(Path(run_dir))
+    fn = _dc_run if kind == "dc" else _ac_run
+    return fn(kit, corner, split, run_dir, stage, v)
+
+
+def measure_csm(kit, corner, cell: str, run_dir, dc_step: float = 0.01, cap_step: float = 0.05,
+                margin: float = 0.2, input_pin: str = "A", output_pin: str | None = None,
+                workers: int | None = None) -> CsmModel:
+    """DC and small-signal ngspice runs of the cell's stages (all in parallel);
+    grids from -margin to VDD + margin. Nothing is fitted."""
+    split = split_cell(kit, cell, input_pin, output_pin)
+    run_dir = Path(run_dir)
+    vdd = corner.vdd
+    vdc = _grid(-margin, vdd + margin, dc_step)
+    vac = _grid(-margin, vdd + margin, cap_step)
+    jobs = []
+    for k in range(1, len(split.stages) + 1):
+        jobs.append(dict(kind="dc", kit=kit, corner=corner, split=split,
+                         run_dir=str(run_dir / f"dc{k}"), stage=k, v=vdc))
+        jobs.append(dict(kind="ac", kit=kit, corner=corner, split=split,
+                         run_dir=str(run_dir / f"ac{k}"), stage=k, v=vac))
+    out = run_pool(_measure_job, jobs, workers=workers or len(jobs))
+    stages = [StageTables(Grid2(vdc[0], dc_step, vdc[0], dc_step, out[2 * k]),
+                          Grid2(vac[0], cap_step, vac[0], cap_step, out[2 * k + 1]))
+              for k in range(len(split.stages))]
+    return CsmModel(cell, input_pin, split.output, split.internal,
+                    {"mos": corner.mos, "res": corner.res, "temp_c": corner.temp_c, "vdd": vdd},
+                    vdd, stages,
+                    source={"dc_step_v": dc_step, "cap_step_v": cap_step,
+                            "range_v": [float(vdc[0]), float(vdc[-1])], "ac_freq_hz": AC_FREQ,
+                            "run_dir": str(run_dir),
+                            "stage_devices": [[l.split()[0] for l in st] for st in split.stages]})
+
+
+# ----------------------------------------------------------------------------
+# the integrator: a linear network (eliminated) and stage instances (Newton)
+# ----------------------------------------------------------------------------
+
+def _bdf2():
+    """v'(t_k+1) ~ (a0 v_k+1 - a1 v_k + a2 v_k-1) / h with a fixed step."""
+    return 1.5, 2.0, 0.5
+
+
+@dataclass
+class _Circuit:
+    """E independent copies (a batch) of one topology.
+
+    Network: n unknown nodes, (G + a0/h C) precomputed as Ainv (E, n, n), the
+    port's conductance column bu (E, n), grounded C Cd (E, n). Device nodes:
+    the network nodes P (rows into the network) where stage currents enter,
+    then internal nodes Q (with a linear grounded C Cq (E, NQ), maybe 0), then
+    one slot for the port itself. groups: (StageTables, in_idx, out_idx) with
+    indices into that node list (index N = len(P) + NQ is the port)."""
+    Ainv: np.ndarray
+    bu: np.ndarray
+    Cd: np.ndarray
+    P: np.ndarray
+    Cq: np.ndarray
+    groups: list
+
+
+class _Stacked:
+    """Several merged stage tables on one grid, looked up together: one gather
+    per Newton iteration for every stage terminal of the circuit."""
+
+    def __init__(self, tables: list):
+        grids = [t.merged for t in tables]
+        g0 = grids[0]
+        for g in grids[1:]:
+            if (g.x0, g.dx, g.y0, g.dy, g.values.shape) != (g0.x0, g0.dx, g0.y0, g0.dy,
+                                                              g0.values.shape):
+                raise CsmError("CSM tables on different grids cannot be solved together; "
+                               "measure them with the same dc_step and margin")
+        self.x0, self.y0, self.rx, self.ry = g0.x0, g0.y0, 1.0 / g0.dx, 1.0 / g0.dy
+        self.nx, self.ny = g0.nx, g0.ny
+        # (table, i, j, 4 coefficients, channel) flattened over (table, i, j)
+        coef = np.stack([np.stack([g._a, g._bx, g._by, g._bxy], axis=-2) for g in grids])
+        self.coef = coef.reshape(-1, 4, coef.shape[-1])
+        self.stride = (self.nx - 1) * (self.ny - 1)
+
+    def __call__(self, tab, x, y):
+        """f, df/dx, df/dy at (x, y) of table tab (each broadcast alike): (..., channels)."""
+        u = (x - self.x0) * self.rx
+        w = (y - self.y0) * self.ry
+        i = np.minimum(np.maximum(u.astype(np.intp), 0), self.nx - 2)
+        j = np.minimum(np.maximum(w.astype(np.intp), 0), self.ny - 2)
+        fu = (u - i)[..., None]
+        fw = (w - j)[..., None]
+        c = self.coef[tab * self.stride + i * (self.ny - 1) + j]
+        a, bx, by, bxy = c[..., 0, :], c[..., 1, :], c[..., 2, :], c[..., 3, :]
+        dy = by + bxy * fu
+        return a + bx * fu + dy * fw, (bx + bxy * fw) * self.rx, dy * self.ry
+
+
+def _integrate(c: _Circuit, u_of, h: float, n_steps: int, x_init, V_init, rec_net, rec_dev,
+               newton: int = 12, tol_v: float = 1e-7):
+    """BDF2 at step h from a quiet start (x_init, V_init held since t = -inf).
+    rec_net: network rows to record (-1: the port); rec_dev: device-node
+    indices to record. Returns t, rec_net waves (steps, E, k), rec_dev waves,
+    the most Newton iterations any step took."""
+    a0, a1, a2 = (a / h for a in _bdf2())
+    E, n = c.Cd.shape
+    NP = c.P.size
+    NQ = c.Cq.shape[1]
+    N = NP + NQ
+    Zpp = c.Ainv[:, c.P][:, :, c.P]          # (E, NP, NP): volts at P per amp drawn at P
+    Zxp = c.Ainv[:, :, c.P]                  # (E, n, NP)
+    tables = list({id(g[0]): g[0] for g in c.groups}.values())
+    slot = {id(tb): k for k, tb in enumerate(tables)}
+    stack = _Stacked(tables)
+    tab = np.concatenate([np.full(g[1].size, slot[id(g[0])]) for g in c.groups])
+    tin = np.concatenate([g[1] for g in c.groups])
+    tout = np.concatenate([g[2] for g in c.groups])
+    T = tin.size
+    # currents: [into inputs | into outputs] (E, 2T) -> nodes (E, N); the port column dropped
+    S_cur = np.zeros((2 * T, N + 1))
+    S_cur[np.arange(T), tin] = 1.0
+    S_cur[T + np.arange(T), tout] = 1.0
+    S_cur = S_cur[:, :N]
+    # derivatives: [dIin/dvin | dIin/dvout | dIout/dvin | dIout/dvout] (E, 4T) -> Jacobian entries
+    rows = np.concatenate([tin, tin, tout, tout])
+    cols = np.concatenate([tin, tout, tin, tout])
+    keep = (rows < N) & (cols < N)
+    flat = rows * N + cols
+    upos, inv = np.unique(flat[keep], return_inverse=True)
+    S_jac = np.zeros((4 * T, upos.size))
+    S_jac[np.nonzero(keep)[0], inv] = 1.0
+    eyeP = np.eye(NP)
+    dq = a0 * c.Cq                                           # (E, NQ)
+    qdiag = (NP + np.arange(NQ)) * N + NP + np.arange(NQ)
+
+    t = np.arange(n_steps + 1) * h
+    x, x_p = x_init.copy(), x_init.copy()
+    V, V_p = V_init.copy(), V_init.copy()
+    u = u_of(t[0])
+    u_p = u.copy()
+    rec_net = np.asarray(rec_net)
+    net_rows = np.clip(rec_net, 0, None)
+    on_port = rec_net < 0
+    out_net = np.empty((n_steps + 1, E, rec_net.size))
+    out_dev = np.empty((n_steps + 1, E, len(rec_dev)))
+    out_net[0] = np.where(on_port, u[:, None], x[:, net_rows])
+    out_dev[0] = V[:, rec_dev]
+    most = 0
+    cur = np.empty((E, 2 * T))
+    dcur = np.empty((E, 4 * T))
+    dI = np.zeros((E, N * N))
+    for k in range(1, n_steps + 1):
+        u_n = u_of(t[k])
+        x0 = np.matmul(c.Ainv, (c.bu * u_n[:, None] + c.Cd * (a1 * x - a2 * x_p))[..., None])[..., 0]
+        hV = np.concatenate([a1 * V - a2 * V_p, (a1 * u - a2 * u_p)[:, None]], axis=1)
+        x0P = x0[:, c.P]
+        Vn = 2.0 * V - V_p
+        for it in range(newton):
+            Ve = np.concatenate([Vn, u_n[:, None]], axis=1)
+            D = a0 * Ve - hV
+            vi, vo, Di, Do = Ve[:, tin], Ve[:, tout], D[:, tin], D[:, tout]
+            f, fi, fo = stack(tab, vi, vo)
+            cii, cio, coi, coo = f[..., _CII], f[..., _CIO], f[..., _COI], f[..., _COO]
+            cur[:, :T] = cii * Di + cio * Do
+            cur[:, T:] = f[..., _J] + coi * Di + coo * Do
+            dcur[:, :T] = a0 * cii
+            dcur[:, T:2 * T] = a0 * cio
+            dcur[:, 2 * T:3 * T] = fi[..., _J] + a0 * coi
+            dcur[:, 3 * T:] = fo[..., _J] + a0 * coo
+            I = cur @ S_cur                                   # (E, N) into the devices
+            dI[:, upos] = dcur @ S_jac
+            dI[:, qdiag] += dq
+            dIm = dI.reshape(E, N, N)
+            IP = I[:, :NP]
+            R = np.concatenate([Vn[:, :NP] - x0P + np.matmul(Zpp, IP[..., None])[..., 0],
+                                I[:, NP:] + c.Cq * D[:, NP:N]], axis=1)
+            Jac = np.concatenate([np.matmul(Zpp, dIm[:, :NP, :]), dIm[:, NP:, :]], axis=1)
+            Jac[:, :NP, :NP] += eyeP
+            step = np.linalg.solve(Jac, R[..., None])[..., 0]
+            Vn = Vn - step
+            worst = np.abs(step).max()
+            if worst < tol_v:
+                break
+        else:
+            raise CsmError(f"step {k} (t = {t[k]:.4g} s): Newton did not converge in {newton} "
+                           f"iterations (last update {worst:.3g} V)")
+        most = max(most, it + 1)
+        IP = IP - np.matmul(dIm[:, :NP, :], step[..., None])[..., 0]   # currents at the final Vn
+        x_p, x = x, x0 - np.matmul(Zxp, IP[..., None])[..., 0]
+        V_p, V = V, Vn
+        u_p, u = u, u_n
+        out_net[k] = np.where(on_port, u[:, None], x[:, net_rows])
+        out_dev[k] = V[:, rec_dev]
+    return t, out_net, out_dev, most
+
+
+def _crossings(t, w, level, rising):
+    """First crossing of `level` in each column of w (steps, k), linear
+    between samples; rising: bool per column. NaN where none."""
+    d = w - level
+    rising = np.broadcast_to(np.asarray(rising), d.shape[1:])
+    up = (d[:-1] < 0) & (d[1:] >= 0)
+    dn = (d[:-1] > 0) & (d[1:] <= 0)
+    hit = np.where(rising, up, dn)
+    any_ = hit.any(axis=0)
+    i = np.argmax(hit, axis=0)
+    k = np.arange(w.shape[1])
+    w0, w1 = w[i, k], w[i + 1, k]
+    with np.errstate(invalid="ignore", divide="ignore"):
+        out = t[i] + (level - w0) / (w1 - w0) * (t[i + 1] - t[i])
+    return np.where(any_, out, np.nan)
+
+
+def edge_measure(t, w, vdd, rising, thresholds=(0.5, 0.2, 0.8)):
+    """(t_mid, slew lo-hi) of every column of w; rising: bool or one per column."""
+    mid, lo, hi = thresholds
+    r = np.asarray(rising)
+    t50 = _crossings(t, w, mid * vdd, r)
+    a = _crossings(t, w, np.where(r, lo, hi) * vdd, r)
+    b = _crossings(t, w, np.where(r, hi, lo) * vdd, r)
+    return t50, b - a
+
+
+# ----------------------------------------------------------------------------
+# the cell on a capacitive load (the characterisation set-up), batched
+# ----------------------------------------------------------------------------
+
+def simulate_load(model: CsmModel, slew, load, in_edge: str, h: float = 0.25e-12,
+                  thresholds=(0.5, 0.2, 0.8), t_end: float | None = None, waves: bool = False):
+    """The cell driven by an ideal linear ramp (lo-hi time = slew) into a
+    grounded C, as in characterisation: arrays of delay (output mid minus
+    input mid) and output slew over the broadcast shape of slew and load.
+    With waves=True also (t, v_out (steps, k), v_internal or None)."""
+    slew, load = np.broadcast_arrays(np.asarray(slew, float), np.asarray(load, float))
+    shape = slew.shape
+    slew, load = slew.ravel(), load.ravel()
+    E = slew.size
+    vdd = model.vdd
+    mid, lo, hi = thresholds
+    rising = in_edge == "rise"
+    ramp = slew / (hi - lo)
+    t0 = 5e-12
+    if t_end is None:
+        t_end = t0 + ramp.max() + 150e-12 + 12e3 * (load.max() + 3e-15)
+    n_steps = int(np.ceil(t_end / h))
+    a0 = _bdf2()[0] / h
+    v_in0 = 0.0 if rising else vdd
+    sign = 1.0 if rising else -1.0
+    u_of = lambda tt: v_in0 + sign * vdd * np.clip((tt - t0) / ramp, 0.0, 1.0)
+    ns = len(model.stages)
+    # node list: P = [out], Q = [internal] (two stages), then the port (the input)
+    NQ = ns - 1
+    N = 1 + NQ
+    # one instance per stage; the batch axis carries the E copies
+    if ns == 2:
+        groups = [(model.stages[0], np.array([N]), np.array([1])),
+                  (model.stages[1], np.array([1]), np.array([0]))]
+    else:
+        groups = [(model.stages[0], np.array([N]), np.array([0]))]
+    c = _Circuit(Ainv=(1.0 / (a0 * load))[:, None, None], bu=np.zeros((E, 1)), Cd=load[:, None],
+                 P=np.array([0]), Cq=np.zeros((E, NQ)), groups=groups)
+    out_start = vdd - v_in0 if model.inverting else v_in0
+    x_init = np.full((E, 1), out_start)
+    V_init = np.full((E, N), out_start)
+    if NQ:
+        V_init[:, 1] = vdd - out_start
+    t, w, wd, _ = _integrate(c, u_of, h, n_steps, x_init, V_init, [0], list(range(N)))
+    out = w[:, :, 0]
+    out_rising = (not rising) if model.inverting else rising
+    t_out, s = edge_measure(t, out, vdd, out_rising, thresholds)
+    if np.isnan(t_out).any() or np.isnan(s).any():
+        raise CsmError(f"{model.cell}: output did not cross its thresholds within {t_end:.3g} s")
+    t_in = t0 + ramp * (mid if rising else 1.0 - mid)
+    res = (t_out - t_in).reshape(shape), s.reshape(shape)
+    if waves:
+        return res + (t, out, wd[:, :, 1] if NQ else None)
+    return res
+
+
+def _library_thresholds(tables) -> tuple:
+    hdr = getattr(tables, "header", None)
+    if hdr is None:
+        return (0.5, 0.2, 0.8)
+    mids = {hdr.input_threshold(e) for e in EDGES} | {hdr.output_threshold(e) for e in EDGES}
+    los = {hdr.slew_thresholds(e) for e in EDGES}
+    if len(mids) != 1 or len(los) != 1 or hdr.slew_derate_from_library != 1.0:
+        raise CsmError(f"library {getattr(tables, 'name', '')}: thresholds differ by edge or "
+                       f"slew derate != 1; not supported by the CSM check")
+    (lo, hi), = los
+    return (mids.pop(), lo, hi)
+
+
+def _arc_tables(tables, cell: str, pin: str) -> dict:
+    if hasattr(tables, "cells"):
+        return tables.cells[cell].arc(pin).tables
+    if hasattr(tables, "arc"):
+        return tables.arc(pin).tables
+    return dict(tables)
+
+
+def table_errors(model: CsmModel, tables, h: float = 0.25e-12, thresholds=None) -> dict:
+    """Model against every point of the cell's NLDM tables (LibraryData, Cell
+    or {table type: Table}); per table type the model values, errors (s) and
+    relative errors, and the worst point against max(3 %, 1 ps)."""
+    arc = _arc_tables(tables, model.cell, model.input)
+    thresholds = thresholds or _library_thresholds(tables)
+    out = {}
+    for in_edge in EDGES:
+        out_edge = ("fall" if in_edge == "rise" else "rise") if model.inverting else in_edge
+        T, S = arc[f"cell_{out_edge}"], arc[f"{out_edge}_transition"]
+        sl, ld = np.meshgrid(T.index_1, T.index_2, indexing="ij")
+        d, s = simulate_load(model, sl, ld, in_edge, h=h, thresholds=thresholds)
+        for name, val, ref in ((f"cell_{out_edge}", d, T.values),
+                               (f"{out_edge}_transition", s, S.values)):
+            err = val - ref
+            tol = np.maximum(TABLE_REL * np.abs(ref), TABLE_ABS)
+            out[name] = {"model": val, "ref": ref, "err": err, "rel": err / ref,
+                         "ratio": np.abs(err) / tol, "index_1": T.index_1, "index_2": T.index_2}
+    worst = max(out, key=lambda k: out[k]["ratio"].max())
+    out["worst"] = {"table": worst, "ratio": float(out[worst]["ratio"].max()),
+                    "max_abs_err_s": float(max(np.abs(v["err"]).max() for k, v in out.items()
+                                               if k != "worst")),
+                    "max_rel_err": float(max(np.abs(v["rel"]).max() for k, v in out.items()
+                                             if k != "worst"))}
+    return out
+
+
+def fit_csm(kit, corner, cell: str, run_dir, tables, input_pin: str = "A", check: bool = True,
+            **measure) -> CsmModel:
+    """Measure the cell's CSM and check it against its characterisation tables.
+
+    Free parameters: none. The currents and charges come from ngspice, so
+    the tables are a check, not a target: with check=True every table point
+    must be within max(3 %, 1 ps), or this raises naming the worst point."""
+    model = measure_csm(kit, corner, cell, run_dir, input_pin=input_pin, **measure)
+    if tables is not None:
+        err = table_errors(model, tables)
+        model.table_check = err["worst"]
+        if check and err["worst"]["ratio"] > 1.0:
+            w = err[err["worst"]["table"]]
+            i, j = np.unravel_index(np.argmax(w["ratio"]), w["ratio"].shape)
+            raise CsmError(f"{cell}: CSM misses {err['worst']['table']} at slew "
+                           f"{w['index_1'][i]:.3g} s, load {w['index_2'][j]:.3g} F: "
+                           f"{w['model'][i, j]:.4g} s vs {w['ref'][i, j]:.4g} s "
+                           f"(limit max({TABLE_REL:.0%}, {TABLE_ABS * 1e12:g} ps))")
+    return model
+
+
+# ----------------------------------------------------------------------------
+# the coupled line: linear network + CSM drivers
+# ----------------------------------------------------------------------------
+
+_R_HOLD = 1e15   # ohm: lets build_mna take a driver pin as a port; removed again below
+
+
+@dataclass
+class LineSolution:
+    arrival: dict          # edge -> {node: s from the input's mid crossing}
+    slew: dict             # edge -> {node: s, lo-hi}
+    time: np.ndarray       # s, shared by every edge
+    waves: dict            # edge -> {node: V} at each node's measure pin
+    pins: dict             # edge -> {pin: V} at each driver's input and output pin
+    internal: dict         # edge -> {inst: V} at each driver's internal node
+    t_in: float            # input mid crossing (s)
+    steps: int
+    h: float
+    newton_max: int        # most Newton iterations any step took
+    runtime_s: float
+    options: dict = field(default_factory=dict)
+
+
+def _driver_fields(d):
+    if isinstance(d, (tuple, list)):
+        return tuple(d[:4])
+    return d.inst, d.cell, d.in_pin, d.out_pin
+
+
+def solve_line_csm(nets, joins, pin_caps_by_edge: dict, drivers, input_port: str,
+                   input_slew: float, vdd: float, nodes: dict, models: dict,
+                   h: float = 0.5e-12, t_stop: float | None = None, slew_probe=(0.2, 0.8),
+                   driver_input: str = "linear", load_models: dict | None = None,
+                   newton: int = 12, tol_v: float = 1e-7, edges=EDGES) -> LineSolution:
+    """The whole line at once, both edges in one batch: the linear network of
+    `nets` (joined at the split), an ideal ramp at `input_port` (lo-hi time
+    input_slew, from a quiet start), and each driver's CSM: its stage 1 reads
+    the voltage of its input pin (a network node), its output current enters
+    its output pin. Fixed step h (BDF2), ceil(t_stop / h) steps.
+
+    drivers: objects with inst, cell, in_pin, out_pin (or such tuples), in any
+    order; models: cell -> CsmModel (non-inverting: every node follows the input).
+    nodes: node name -> measure pin. pin_caps_by_edge: edge -> {pin: C}, the
+    linear C of every load pin (drivers' input pins included).
+    driver_input: "linear" keeps each driver's input pin as its linear pin C;
+    "csm" replaces it by the stage-1 input current (C1ii vA' + C1io vn1').
+    load_models: {pin: (CsmModel of a single-stage cell, C at its output)}:
+    those load pins take their cell's input current instead of a linear C
+    (the cell's output is an internal node with that C): a check of what the
+    linear pin C costs.
+    """
+    from ..line.predict import flat_network
+    from ..reduction.mna import build_mna
+    t_start = time.perf_counter()
+    if driver_input not in ("linear", "csm"):
+        raise CsmError(f"driver_input must be 'linear' or 'csm', not {driver_input!r}")
+    load_models = load_models or {}
+    drv = [_driver_fields(d) for d in drivers]
+    K = len(drv)
+    for inst, cell, _, _ in drv:
+        m = models.get(cell)
+        if m is None:
+            raise CsmError(f"driver {inst}: no CSM for cell {cell}")
+        if len(m.stages) != 2:
+            raise CsmError(f"driver {inst}: the line solver takes two-stage (buffer) drivers, "
+                           f"{cell} has {len(m.stages)} stage(s)")
+    for pin, (m, _) in load_models.items():
+        if len(m.stages) != 1:
+            raise CsmError(f"load {pin}: a load model must be a single-stage cell, not {m.cell}")
+    for m in [models[c] for _, c, _, _ in drv] + [m for m, _ in load_models.values()]:
+        if abs(m.vdd - vdd) > 1e-9:
+            raise CsmError(f"CSM of {m.cell} was measured at {m.vdd} V, the line runs at {vdd} V")
+    lo, hi = slew_probe
+    ramp = input_slew / (hi - lo)
+    t_in0 = 10e-12
+    t_in = t_in0 + 0.5 * ramp
+    if t_stop is None:
+        t_stop = t_in0 + ramp + 250e-12 * (K + 1)
+    n_steps = int(np.ceil(t_stop / h))
+    a0 = _bdf2()[0] / h
+    E = len(edges)
+
+    outs = [o for _, _, _, o in drv]
+    nonlinear_pins = set(load_models)
+    if driver_input == "csm":
+        nonlinear_pins |= {i for _, _, i, _ in drv}
+    mnas = []
+    for edge in edges:
+        caps = {p: (0.0 if p in nonlinear_pins else c) for p, c in pin_caps_by_edge[edge].items()}
+        res, ncaps = flat_network(nets, joins, caps)
+        mnas.append(build_mna(res, ncaps, [input_port] + outs, rd={o: _R_HOLD for o in outs},
+                              name=f"{edge} line"))
+    m0 = mnas[0]
+    for m in mnas[1:]:
+        if m.unknowns != m0.unknowns:
+            raise CsmError("the line's nodes differ between edges")
+    row = lambda p: m0.row[p]
+    if any(row(o) < 0 for o in outs):
+        raise CsmError(f"a driver output is shorted to the input port {input_port}")
+    n = len(m0.unknowns)
+    Ainv = np.empty((E, n, n))
+    for e, m in enumerate(mnas):
+        G = m.G.toarray()
+        o = [row(p) for p in outs]
+        G[o, o] -= 1.0 / _R_HOLD            # the driver pins float: only the cells hold them
+        Ainv[e] = np.linalg.inv(G + a0 * np.diag(m.C))
+    Cd = np.stack([m.C for m in mnas])
+    bu = np.stack([m.B[:, 0] for m in mnas])
+
+    # device nodes: network rows P (driver outputs, driver inputs, modelled loads), then internals
+    P_rows, P_index = [], {}
+
+    def pnode(pin):
+        r = row(pin)
+        if r < 0:
+            return None                      # the ideal port itself
+        if r not in P_index:
+            P_index[r] = len(P_rows)
+            P_rows.append(r)
+        return P_index[r]
+
+    links = []    # (StageTables, in ref, out ref); ref: ("P", i) | ("Q", j) | ("U",)
+    q_caps = []   # linear C of each internal node
+    in_ref = lambda pin: ("P", pnode(pin)) if pnode(pin) is not None else ("U",)
+    for inst, cell, a_pin, x_pin in drv:
+        m = models[cell]
+        q = len(q_caps)
+        q_caps.append(0.0)
+        links.append((m.stages[0], in_ref(a_pin), ("Q", q), "stage1", inst))
+        links.append((m.stages[1], ("Q", q), ("P", pnode(x_pin)), "stage2", inst))
+    for pin, (m, c_out) in load_models.items():
+        q = len(q_caps)
+        q_caps.append(float(c_out))
+        links.append((m.stages[0], in_ref(pin), ("Q", q), "load", pin))
+    NP, NQ = len(P_rows), len(q_caps)
+    N = NP + NQ
+    idx = lambda ref: ref[1] if ref[0] == "P" else (NP + ref[1] if ref[0] == "Q" else N)
+    # with linear driver inputs, stage 1's input current is dropped: its terminal is a
+    # read-only copy of the pin voltage. Done by zeroing Cii/Cio in a stage-1 view.
+    groups = {}
+    for tab, ri, ro, kind, _ in links:
+        key = (id(tab), kind == "stage1" and driver_input == "linear")
+        g = groups.setdefault(key, [tab if not key[1] else _input_blind(tab), [], []])
+        g[1].append(idx(ri))
+        g[2].append(idx(ro))
+    groups = [(tab, np.array(gi), np.array(go)) for tab, gi, go in groups.values()]
+    circ = _Circuit(Ainv=Ainv, bu=bu, Cd=Cd, P=np.array(P_rows, int),
+                    Cq=np.repeat(np.array(q_caps)[None, :], E, axis=0), groups=groups)
+
+    rising = np.array([e == "rise" for e in edges])
+    v0 = np.where(rising, 0.0, vdd)
+    u_of = lambda tt: v0 + np.where(rising, 1.0, -1.0) * vdd * np.clip((tt - t_in0) / ramp, 0, 1)
+    x_init = np.repeat(v0[:, None], n, axis=1)
+    V_init = np.repeat(v0[:, None], N, axis=1)
+    for tab, ri, ro, kind, _ in links:           # every stage output starts opposite its input
+        if ro[0] == "Q":
+            src = v0 if ri[0] != "Q" else vdd - v0
+            V_init[:, idx(ro)] = vdd - src
+    meas = list(nodes.items())
+    dpins = list(dict.fromkeys([p for _, _, i, o in drv for p in (i, o)]))
+    rec_net = [row(p) if row(p) >= 0 else -1 for p in [p for _, p in meas] + dpins]
+    rec_dev = [NP + k for k in range(K)]
+    t, w, wd, most = _integrate(circ, u_of, h, n_steps, x_init, V_init, rec_net, rec_dev,
+                                newton, tol_v)
+
+    arrival, slew, waves, pins, internal = {}, {}, {}, {}, {}
+    nm = len(meas)
+    for e, edge in enumerate(edges):
+        wm = w[:, e, :nm]
+        up = bool(rising[e])
+        t50, s = edge_measure(t, wm, vdd, up, (0.5, lo, hi))
+        bad = [name for (name, _), tt, ss, f in zip(meas, t50, s, wm[-1])
+               if np.isnan(tt) or np.isnan(ss) or abs(f - (vdd if up else 0.0)) > 0.02 * vdd]
+        if bad:
+            raise CsmError(f"{edge}: node(s) {', '.join(bad)} did not complete the edge by "
+                           f"{t_stop:.4g} s; raise t_stop")
+        arrival[edge] = {name: float(v - t_in) for (name, _), v in zip(meas, t50)}
+        slew[edge] = {name: float(v) for (name, _), v in zip(meas, s)}
+        waves[edge] = {name: wm[:, i] for i, (name, _) in enumerate(meas)}
+        pins[edge] = {p: w[:, e, nm + i] for i, p in enumerate(dpins)}
+        internal[edge] = {d[0]: wd[:, e, i] for i, d in enumerate(drv)}
+    return LineSolution(arrival, slew, t, waves, pins, internal, t_in, n_steps, h, most,
+                        time.perf_counter() - t_start,
+                        {"driver_input": driver_input, "load_models": sorted(load_models),
+                         "t_stop": t_stop, "input_slew": input_slew})
+
+
+_BLIND = {}
+
+
+def _input_blind(tab: StageTables) -> StageTables:
+    """A view of a stage whose input terminal draws no current (its Cii and
+    Cio zeroed): the input voltage is read, the pin's charge is left to the
+    network's linear pin C."""
+    key = id(tab)
+    if key not in _BLIND or _BLIND[key][0] is not tab:
+        m = tab.merged
+        v = m.values.copy()
+        v[..., _CII] = 0.0
+        v[..., _CIO] = 0.0
+        blind = StageTables(tab.current, tab.caps)
+        blind.__dict__["merged"] = Grid2(m.x0, m.dx, m.y0, m.dy, v)
+        _BLIND[key] = (tab, blind)
+    return _BLIND[key][1]
+
+
+# ----------------------------------------------------------------------------
+# a line result against its ngspice reference: the project's gates
+# ----------------------------------------------------------------------------
+
+@dataclass
+class LineComparison:
+    edge: str
+    nodes: list
+    arrival_err: dict     # node -> s (model - reference)
+    slew_err: dict        # node -> s
+    gap_err: dict         # "a-b" -> s
+    dnl_err: np.ndarray   # LSB per bin (model DNL - reference DNL)
+    inl_err: np.ndarray   # LSB per node, end-point INL
+    inl_bestfit_err: np.ndarray
+    lsb: tuple            # (model, reference) s
+    gates: list           # obrin.checks.gates.Gate: arrival, gap, DNL, INL
+
+    @property
+    def ok(self) -> bool:
+        return all(g.ok for g in self.gates)
+
+
+def compare_line(arrival: dict, slew: dict, ref_arrival: dict, ref_slew: dict, nodes: list,
+                 edges=EDGES, limits: dict | None = None) -> dict:
+    """edge -> LineComparison of a predicted line (arrival[edge][node]) against
+    its reference, with the spec's gates: every node arrival and every gap
+    within max(node_rel x ref, node_abs_ps), DNL and end-point INL within
+    dnl_inl_abs_lsb of the reference's."""
+    from ..checks.gates import abs_gate, rel_abs_gate
+    from ..line.metrics import linearity
+    from ..spec import limits as spec_limits
+    lim = limits or spec_limits()
+    rel, floor, lsb_tol = lim["node_rel"], lim["node_abs_ps"] * 1e-12, lim["dnl_inl_abs_lsb"]
+    out = {}
+    for edge in edges:
+        a, r = arrival[edge], ref_arrival[edge]
+        lm, lr = linearity(a, nodes), linearity(r, nodes)
+        pairs = [f"{p}-{q}" for p, q in zip(nodes, nodes[1:])]
+        gm = dict(zip(pairs, lm.gaps))
+        gr = dict(zip(pairs, lr.gaps))
+        bins = [f"bin {p}" for p in pairs]
+        gates = [
+            rel_abs_gate(f"{edge} node arrival", {n: a[n] for n in nodes}, {n: r[n] for n in nodes},
+                         rel, floor, "ps", 1e12),
+            rel_abs_gate(f"{edge} gap", gm, gr, rel, floor, "ps", 1e12),
+            abs_gate(f"{edge} DNL", dict(zip(bins, lm.dnl)), dict(zip(bins, lr.dnl)), lsb_tol, "LSB"),
+            abs_gate(f"{edge} INL", dict(zip(nodes, lm.inl_endpoint)),
+                     dict(zip(nodes, lr.inl_endpoint)), lsb_tol, "LSB"),
+        ]
+        out[edge] = LineComparison(
+            edge, list(nodes), {n: a[n] - r[n] for n in nodes},
+            {n: slew[edge][n] - ref_slew[edge][n] for n in nodes},
+            {p: gm[p] - gr[p] for p in pairs}, lm.dnl - lr.dnl, lm.inl_endpoint - lr.inl_endpoint,
+            lm.inl_bestfit - lr.inl_bestfit, (lm.lsb, lr.lsb), gates)
+    return out

@@ -1,0 +1,342 @@
+"""Case input (TOML) and the kit's technology LEF: every bad input is an error
+that names the file, the line and the value; every range check has its
+just-past-limit case on both sides."""
+from __future__ import annotations
+
+import re
+from pathlib import Path
+
+import pytest
+
+from obrin.geometry.case import builtin_case, load_case
+from obrin.geometry.tomlfile import InputError
+from obrin.kit import KitError, load_kit
+from obrin.kit.corner import Corner
+from obrin.kit.layers import LefError, read_tech_lef
+from obrin.spec import limits
+
+LINE4 = builtin_case("line4")
+BASE = LINE4.read_text()
+
+
+# --------------------------------------------------------------------- helpers
+
+def variant(tmp_path: Path, old: str, new: str, name: str = "case.toml") -> Path:
+    """The built-in case with one exact fragment replaced (it must occur once)."""
+    assert BASE.count(old) == 1, f"fragment {old!r} occurs {BASE.count(old)} times in {LINE4}"
+    path = tmp_path / name
+    path.write_text(BASE.replace(old, new))
+    return path
+
+
+def line_of(path: Path, fragment: str) -> int:
+    """1-based number of the only line of `path` holding `fragment`."""
+    hits = [no for no, text in enumerate(path.read_text().splitlines(), 1) if fragment in text]
+    assert len(hits) == 1, f"{fragment!r} on lines {hits} of {path}"
+    return hits[0]
+
+
+def lef_line(path: Path, layer: str) -> int:
+    """Line of the `LAYER name` statement that opens a layer (not a via's LAYER ... ;)."""
+    hits = [no for no, text in enumerate(path.read_text().splitlines(), 1)
+            if text.strip() == f"LAYER {layer}"]
+    assert len(hits) == 1, hits
+    return hits[0]
+
+
+def expect_error(path: Path, line_fragment: str, *in_message: str) -> str:
+    """load_case fails with an InputError naming path:line and every `in_message`."""
+    with pytest.raises(InputError) as err:
+        load_case(path)
+    msg = str(err.value)
+    where = f"{path}:{line_of(path, line_fragment)}:"
+    assert where in msg, f"'{where}' not in: {msg}"
+    for text in in_message:
+        assert text in msg, f"{text!r} not in: {msg}"
+    return msg
+
+
+# ------------------------------------------------------------ the built-in case
+
+def test_builtin_case_loads():
+    c = load_case(builtin_case())
+    assert c.name == "line4" and c.kit == "sg13g2" and c.path == LINE4
+    assert c.corner == Corner("mos_tt", "res_typ", 27.0, 1.2)
+    assert (c.stages, c.interpolation) == (4, 4)
+    assert (c.rppd_w_um, c.rppd_l_um) == (0.5, 0.5)
+    assert (c.stage_cell, c.driver_cell, c.tap_buffer_cell) == ("sg13g2_buf_2", "sg13g2_buf_2",
+                                                                 "sg13g2_inv_1")
+    assert c.wires["stage_to_ladder"].layer == "Metal1"
+    assert c.wires["stage_to_ladder"].length_um == 1.5
+    assert c.wires["node_to_tap_buffer"].layer == "Metal2"
+    assert c.node_names[:5] == ["t1", "t1_1", "t1_2", "t1_3", "t2"]
+    assert len(c.node_names) == 13 and c.taps == ["t1", "t2", "t3", "t4"]
+    # a folder is as good as its case.toml
+    assert load_case(LINE4.parent).name == "line4"
+
+
+def test_missing_builtin_case_names_it():
+    with pytest.raises(InputError, match="no_such_case"):
+        builtin_case("no_such_case")
+
+
+def test_unreadable_file_names_it(tmp_path):
+    path = tmp_path / "absent.toml"
+    with pytest.raises(InputError, match=re.escape(str(path))):
+        load_case(path)
+
+
+# ------------------------------------------------------------------ bad input
+
+@pytest.mark.parametrize("old,new,fragment,value", [
+    ("temp_c = 27.0", "temp_c = 27.0.0", "temp_c = 27.0.0", "27.0.0"),     # bad number
+    ("[corner]", "[corner", "[corner", "[corner"),                          # unclosed table
+    ('name = "line4"', 'name = "line4', 'name = "line4', '"line4'),         # unclosed string
+    ("vdd = 1.2", "vdd = 1.2\nvdd = 1.3", "vdd = 1.3", "vdd = 1.3"),        # key given twice
+])
+def test_toml_syntax_error(tmp_path, old, new, fragment, value):
+    path = variant(tmp_path, old, new)
+    expect_error(path, fragment, "TOML syntax error", value)
+
+
+@pytest.mark.parametrize("old,new,fragment,value", [
+    ("temp_c = 27.0", 'temp_c = "hot"', "temp_c", "'hot'"),
+    ("stages = 4", "stages = 4.0", "stages = 4.0", "4.0"),                  # float for an int
+    ("rppd_w_um = 0.5", "rppd_w_um = true", "rppd_w_um", "True"),          # bool is not a number
+    ('stage_cell = "sg13g2_buf_2"', "stage_cell = 2", "stage_cell", "= 2"),
+    ('mos = "mos_tt"', 'mos = ["mos_tt"]', "mos = ", "['mos_tt']"),
+    ("length_um = 0.8", 'length_um = "0.8"', "ladder_link", "'0.8'"),      # inside an inline table
+    ("ladder_link = { layer = \"Metal1\", length_um = 0.8 }", "ladder_link = 3",
+     "ladder_link = 3", "= 3"),                                            # a wire that is no table
+])
+def test_wrong_type(tmp_path, old, new, fragment, value):
+    path = variant(tmp_path, old, new)
+    expect_error(path, fragment, value, "expected")
+
+
+@pytest.mark.parametrize("old,new,fragment,value,why", [
+    ("rppd_w_um = 0.5", "rppd_w_um = 0.4", "rppd_w_um", "0.4", "minimum width is 0.5 um"),
+    ("rppd_l_um = 0.5", "rppd_l_um = 0.1", "rppd_l_um", "0.1", "minimum length is 0.5 um"),
+    ('mos = "mos_tt"', 'mos = "mos_xx"', "mos = ", "'mos_xx'", "cornerMOSlv.lib"),
+    ('res = "res_typ"', 'res = "res_xyz"', "res = ", "'res_xyz'", "cornerRES.lib"),
+    ('stage_wire_layer = "Metal2"', 'stage_wire_layer = "Metal6"', "stage_wire_layer", "'Metal6'",
+     "not a routing layer"),
+    ('stage_to_ladder = { layer = "Metal1"', 'stage_to_ladder = { layer = "Metal9"', "stage_to_ladder",
+     "'Metal9'", "not a routing layer"),
+    ('cell = "sg13g2_inv_1"', 'cell = "inv_1"', 'cell = "inv_1"', "'inv_1'", "sg13g2 standard cell"),
+    ('wire_rc_source = "tech_lef"', 'wire_rc_source = "itf"', "wire_rc_source", "'itf'", "tech_lef"),
+    ("rppd_l_um = 0.5", "rppd_l_um = inf", "rppd_l_um", "inf", "finite"),
+    ("length_um = 3.0", "length_um = nan", "node_to_tap_buffer", "nan", "finite"),
+])
+def test_bad_value(tmp_path, old, new, fragment, value, why):
+    path = variant(tmp_path, old, new)
+    expect_error(path, fragment, value, why)
+
+
+def test_unknown_wire_connection(tmp_path):
+    path = variant(tmp_path, "[wires]\n",
+                   '[wires]\nstage_to_moon = { layer = "Metal1", length_um = 1.0 }\n')
+    expect_error(path, "stage_to_moon", "'stage_to_moon'", "unknown connection")
+
+
+def test_unknown_key_of_a_wire(tmp_path):
+    path = variant(tmp_path, 'ladder_link = { layer = "Metal1", length_um = 0.8 }',
+                   'ladder_link = { layer = "Metal1", length_um = 0.8, width_um = 0.3 }')
+    expect_error(path, "ladder_link", "'width_um'", "unknown key")
+
+
+def test_unknown_key_and_table(tmp_path):
+    path = variant(tmp_path, "rppd_l_um = 0.5\n", "rppd_l_um = 0.5\nrppd_m = 2\n")
+    expect_error(path, "rppd_m", "'rppd_m'", "unknown key in [ladder]")
+    path = variant(tmp_path, "[tap_buffer]", "[tap_bufer]", "t2.toml")
+    expect_error(path, "[tap_bufer]", "'tap_bufer'", "unknown table")
+
+
+@pytest.mark.parametrize("old,new,fragment,key", [
+    ("vdd = 1.2\n", "", "[corner]", "corner.vdd"),
+    ("stages = 4\n", "", "[line]", "line.stages"),
+    ('ladder_link = { layer = "Metal1", length_um = 0.8 }', "", "[wires]", "wires.ladder_link.layer"),
+    (", length_um = 1.5 }", " }", "stage_to_ladder", "wires.stage_to_ladder.length_um"),
+])
+def test_missing_key(tmp_path, old, new, fragment, key):
+    path = variant(tmp_path, old, new)
+    expect_error(path, fragment, "missing key", key)
+
+
+def test_dotted_keys_are_located(tmp_path):
+    """Keys written as a [wires.x] table or as dotted keys are found on their own line."""
+    path = variant(tmp_path, 'stage_to_ladder = { layer = "Metal1", length_um = 1.5 }',
+                   'stage_to_ladder.layer = "Metal7"\nstage_to_ladder.length_um = 1.5')
+    expect_error(path, "Metal7", "'Metal7'")
+    text = BASE.replace('stage_to_ladder = { layer = "Metal1", length_um = 1.5 }', "")
+    text += '\n[wires.stage_to_ladder]\nlength_um = 1.5\nlayer = "Metal8"\n'
+    path = tmp_path / "table.toml"
+    path.write_text(text)
+    expect_error(path, "Metal8", "'Metal8'")
+
+
+# --------------------------------------------------- range checks, both sides
+
+RANGES = [
+    # (old text, template, passing value, failing value, Case attribute)
+    ("rppd_w_um = 0.5", "rppd_w_um = {}", "0.5", "0.49", "rppd_w_um"),
+    ("rppd_l_um = 0.5", "rppd_l_um = {}", "0.5", "0.49", "rppd_l_um"),
+    ("stages = 4", "stages = {}", "2", "1", "stages"),
+    ("stages = 4", "stages = {}", "64", "65", "stages"),
+    ("interpolation = 4", "interpolation = {}", "1", "0", "interpolation"),
+    ("interpolation = 4", "interpolation = {}", "16", "17", "interpolation"),
+    ("temp_c = 27.0", "temp_c = {}", "-273.1", "-273.15", "corner.temp_c"),
+    ("temp_c = 27.0", "temp_c = {}", "399.9", "400.0", "corner.temp_c"),
+    ("vdd = 1.2", "vdd = {}", "0.5", "0.49", "corner.vdd"),
+    ("vdd = 1.2", "vdd = {}", "2.0", "2.01", "corner.vdd"),
+    ("input_slew_ps = 50.0", "input_slew_ps = {}", "1e-06", "0.0", "input_slew_ps"),
+    ("load_ff = 5.0", "load_ff = {}", "0.0", "-1e-06", "tap_buffer_load_ff"),
+    ("cell_pitch_um = 9.6", "cell_pitch_um = {}", "1e-06", "0.0", "cell_pitch_um"),
+    ("length_um = 0.8", "length_um = {}", "1e-06", "0.0", "wires.ladder_link"),
+    ("length_um = 0.8", "length_um = {}", "1e-06", "-0.8", "wires.ladder_link"),
+]
+
+
+def _attr(case, attr):
+    if attr.startswith("corner."):
+        return getattr(case.corner, attr.split(".")[1])
+    if attr.startswith("wires."):
+        return case.wires[attr.split(".")[1]].length_um
+    return getattr(case, attr)
+
+
+@pytest.mark.parametrize("old,tmpl,good,bad,attr", RANGES,
+                         ids=[f"{r[4]}:{r[2]}/{r[3]}" for r in RANGES])
+def test_range_just_past_limit(tmp_path, old, tmpl, good, bad, attr):
+    ok = load_case(variant(tmp_path, old, tmpl.format(good), "good.toml"))
+    assert _attr(ok, attr) == pytest.approx(float(good), rel=0, abs=0)
+    path = variant(tmp_path, old, tmpl.format(bad), "bad.toml")
+    expect_error(path, tmpl.format(bad), bad)
+
+
+def test_temperature_outside_spec_range_loads_but_is_extrapolation(tmp_path):
+    """The kit's qualified range (spec.toml temp_min_c/temp_max_c) is not an input
+    error, but a case outside it is flagged, just past each end."""
+    lo, hi = limits()["temp_min_c"], limits()["temp_max_c"]
+    for t, extrapolated in ((lo, False), (lo - 0.01, True), (hi, False), (hi + 0.01, True)):
+        c = load_case(variant(tmp_path, "temp_c = 27.0", f"temp_c = {t!r}", f"t{t}.toml"))
+        assert c.corner.temp_c == t
+        assert c.corner.extrapolated is extrapolated, t
+
+
+# ------------------------------------------------------------------------ kit
+
+def test_nokit_case_loads_but_load_kit_fails(tmp_path):
+    c = load_case(variant(tmp_path, 'kit = "sg13g2"', 'kit = "nokit"'))
+    assert c.kit == "nokit"
+    with pytest.raises(KitError, match="'nokit'") as err:
+        load_kit(c.kit)
+    assert "sg13g2" in str(err.value)      # says what is supported
+
+
+def test_kit_needs_pdk_root(monkeypatch, tmp_path):
+    assert load_kit().tech_lef.is_file()
+    monkeypatch.delenv("PDK_ROOT")
+    with pytest.raises(KitError, match="PDK_ROOT"):
+        load_kit()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(KitError, match=re.escape(str(tmp_path / "ihp-sg13g2"))):
+        load_kit()
+
+
+def test_kit_corner_check_names_the_corner():
+    kit = load_kit()
+    kit.check_corner("mos_ss", "res_wcs")
+    with pytest.raises(KitError, match="'mos_xx'"):
+        kit.check_corner("mos_xx", "res_typ", "case.toml:9")
+    with pytest.raises(KitError, match="'res_xx'"):
+        kit.check_corner("mos_tt", "res_xx")
+
+
+# -------------------------------------------------------------- technology LEF
+
+@pytest.fixture(scope="module")
+def tech_lef() -> Path:
+    return load_kit().tech_lef
+
+
+def test_tech_lef_values(tech_lef):
+    lay = read_tech_lef(tech_lef)
+    assert lay.source == tech_lef and lay.source.name == "sg13g2_tech.lef"
+    assert lay.order == ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+    m1, m2 = lay.routing["Metal1"], lay.routing["Metal2"]
+    assert m1.rpersq == pytest.approx(0.135) and m2.rpersq == pytest.approx(0.103)
+    assert (m1.width_um, m2.width_um) == (0.16, 0.2)
+    assert lay.via_ohms["Via1"] == pytest.approx(20.0)
+    assert m1.r_per_um() == pytest.approx(0.135 / 0.16)
+    # C per um at minimum width: CPERSQDIST * w + 2 * EDGECAPACITANCE (facts: ~0.069 / ~0.093 fF/um)
+    assert m1.c_per_um() * 1e15 == pytest.approx(0.069, abs=0.001)
+    assert m2.c_per_um() * 1e15 == pytest.approx(0.093, abs=0.001)
+    assert lay.vias_between("Metal1", "Metal3") == ["Via1", "Via2"]
+    assert lay.vias_between("Metal1", "Metal1") == []
+
+
+def _lef_copy(tech_lef: Path, tmp_path: Path, edit) -> Path:
+    path = tmp_path / "edited_tech.lef"
+    path.write_text(edit(tech_lef.read_text()))
+    return path
+
+
+def _block(text: str, layer: str) -> tuple:
+    """(start, end) offsets of LAYER `layer` .. END `layer`."""
+    m = re.search(rf"^LAYER {layer}\n.*?^END {layer}$", text, re.S | re.M)
+    assert m, layer
+    return m.start(), m.end()
+
+
+def _edit_layer(text: str, layer: str, old: str, new: str) -> str:
+    a, b = _block(text, layer)
+    body = text[a:b]
+    assert old in body, (layer, old)
+    return text[:a] + body.replace(old, new, 1) + text[b:]
+
+
+def test_tech_lef_is_read_at_run_time(tech_lef, tmp_path):
+    path = _lef_copy(tech_lef, tmp_path,
+                     lambda t: _edit_layer(t, "Metal2", "RPERSQ 0.103", "RPERSQ 0.2"))
+    lay = read_tech_lef(path)
+    assert lay.routing["Metal2"].rpersq == 0.2 and lay.routing["Metal3"].rpersq == 0.103
+    assert lay.source == path
+
+
+def test_tech_lef_missing_rpersq_names_file_and_line(tech_lef, tmp_path):
+    path = _lef_copy(tech_lef, tmp_path,
+                     lambda t: _edit_layer(t, "Metal2", "RESISTANCE RPERSQ 0.103 ;", ""))
+    with pytest.raises(LefError) as err:
+        read_tech_lef(path)
+    msg = str(err.value)
+    assert f"{path}:{lef_line(path, 'Metal2')}:" in msg and "RPERSQ" in msg and "Metal2" in msg
+
+
+def test_tech_lef_commented_rpersq_is_missing(tech_lef, tmp_path):
+    path = _lef_copy(tech_lef, tmp_path,
+                     lambda t: _edit_layer(t, "Metal1", "RESISTANCE RPERSQ 0.135 ;",
+                                           "#RESISTANCE RPERSQ 0.135 ;"))
+    with pytest.raises(LefError, match=rf"{re.escape(str(path))}:{lef_line(path, 'Metal1')}:"):
+        read_tech_lef(path)
+
+
+def test_tech_lef_zero_value_names_its_line(tech_lef, tmp_path):
+    path = _lef_copy(tech_lef, tmp_path,
+                     lambda t: _edit_layer(t, "Metal1", "EDGECAPACITANCE  3.16E-05", "EDGECAPACITANCE  0.0"))
+    with pytest.raises(LefError) as err:
+        read_tech_lef(path)
+    msg = str(err.value)
+    assert f"{path}:{line_of(path, 'EDGECAPACITANCE  0.0')}:" in msg and "0.0" in msg
+
+
+def test_tech_lef_via_without_resistance(tech_lef, tmp_path):
+    path = _lef_copy(tech_lef, tmp_path, lambda t: _edit_layer(t, "Via1", "RESISTANCE 20 ;", ""))
+    with pytest.raises(LefError) as err:
+        read_tech_lef(path)
+    assert f"{path}:{lef_line(path, 'Via1')}:" in str(err.value)
+
+
+def test_tech_lef_unreadable(tmp_path):
+    with pytest.raises(LefError, match=re.escape(str(tmp_path / "none.lef"))):
+        read_tech_lef(tmp_path / "none.lef")
