@@ -52,6 +52,7 @@ from ..spice.run import run_deck, run_pool, template
 EDGES = ("rise", "fall")
 AC_FREQ = 1e6            # Hz: far below any pole of a forced terminal, so Im(Y)/w = C
 AC_VECTORS_PER_FILE = 400
+AC_ROWS_PER_DECK = 4     # input-voltage rows of the bias grid per small-signal deck
 TABLE_REL = 0.03         # fit_csm's check against the characterisation tables ...
 TABLE_ABS = 1e-12        # ... or this, whichever is larger
 _J, _CII, _CIO, _COI, _COO = range(5)   # channels of a merged stage table
@@ -303,13 +304,14 @@ def _dc_run(kit, corner, split: CellSplit, run_dir: Path, stage: int, v: np.ndar
     return J
 
 
-def _ac_run(kit, corner, split: CellSplit, run_dir: Path, stage: int, v: np.ndarray) -> np.ndarray:
-    """C[i, j, (Cii, Cio, Coi, Coo)] of one stage at (v_in = v[i], v_out = v[j]):
+def _ac_run(kit, corner, split: CellSplit, run_dir: Path, stage: int, v: np.ndarray,
+            vin: np.ndarray) -> np.ndarray:
+    """C[i, j, (Cii, Cio, Coi, Coo)] of one stage at (v_in = vin[i], v_out = v[j]):
     Cxy = charge into terminal x per volt at terminal y."""
     sub = run_dir / "csm_cell.sub"
     sub.write_text(split.subckt_text())
     inst, vecs = [], []
-    for i, a in enumerate(v):
+    for i, a in enumerate(vin):
         for j, b in enumerate(v):
             for e in "io":
                 t = f"{e}{i}_{j}"
@@ -335,18 +337,19 @@ def _ac_run(kit, corner, split: CellSplit, run_dir: Path, stage: int, v: np.ndar
         names, d = _read_table(path)
         vals.update(zip(names[1:], d[0, 1:]))
     w = 2 * np.pi * AC_FREQ
-    C = np.empty((v.size, v.size, 4))
-    for i in range(v.size):
+    C = np.empty((vin.size, v.size, 4))
+    for i in range(vin.size):
         for j in range(v.size):
             g = lambda s, e: -vals[f"imag(i(v{s}{e}{i}_{j}))"] / w   # into the stage's terminal
             C[i, j] = (g("i", "i"), g("i", "o"), g("o", "i"), g("o", "o"))
     return C
 
 
-def _measure_job(kind, kit, corner, split, run_dir, stage, v):
+def _measure_job(kind, kit, corner, split, run_dir, stage, v, vin=None):
     run_dir = kit.prepare_run_dir(Path(run_dir))
-    fn = _dc_run if kind == "dc" else _ac_run
-    return fn(kit, corner, split, run_dir, stage, v)
+    if kind == "dc":
+        return _dc_run(kit, corner, split, run_dir, stage, v)
+    return _ac_run(kit, corner, split, run_dir, stage, v, vin)
 
 
 def measure_csm(kit, corner, cell: str, run_dir, dc_step: float = 0.01, cap_step: float = 0.05,
@@ -359,15 +362,21 @@ def measure_csm(kit, corner, cell: str, run_dir, dc_step: float = 0.01, cap_step
     vdd = corner.vdd
     vdc = _grid(-margin, vdd + margin, dc_step)
     vac = _grid(-margin, vdd + margin, cap_step)
+    # ngspice slows down more than linearly with the instance count: a few
+    # input-voltage rows per small-signal deck, all decks in parallel
+    parts = np.array_split(np.arange(vac.size), max(1, int(np.ceil(vac.size / AC_ROWS_PER_DECK))))
     jobs = []
     for k in range(1, len(split.stages) + 1):
         jobs.append(dict(kind="dc", kit=kit, corner=corner, split=split,
                          run_dir=str(run_dir / f"dc{k}"), stage=k, v=vdc))
-        jobs.append(dict(kind="ac", kit=kit, corner=corner, split=split,
-                         run_dir=str(run_dir / f"ac{k}"), stage=k, v=vac))
-    out = run_pool(_measure_job, jobs, workers=workers or len(jobs))
-    stages = [StageTables(Grid2(vdc[0], dc_step, vdc[0], dc_step, out[2 * k]),
-                          Grid2(vac[0], cap_step, vac[0], cap_step, out[2 * k + 1]))
+        for p, rows in enumerate(parts):
+            jobs.append(dict(kind="ac", kit=kit, corner=corner, split=split,
+                             run_dir=str(run_dir / f"ac{k}_{p}"), stage=k, v=vac, vin=vac[rows]))
+    out = run_pool(_measure_job, jobs, workers=workers)
+    per = 1 + len(parts)
+    stages = [StageTables(Grid2(vdc[0], dc_step, vdc[0], dc_step, out[per * k]),
+                          Grid2(vac[0], cap_step, vac[0], cap_step,
+                                np.concatenate(out[per * k + 1:per * (k + 1)], axis=0)))
               for k in range(len(split.stages))]
     return CsmModel(cell, input_pin, split.output, split.internal,
                     {"mos": corner.mos, "res": corner.res, "temp_c": corner.temp_c, "vdd": vdd},
@@ -875,23 +884,47 @@ def solve_line_csm(nets, joins, pin_caps_by_edge: dict, drivers, input_port: str
                          "t_stop": t_stop, "input_slew": input_slew})
 
 
-_BLIND = {}
+def line_load_models(line, models: dict, pins) -> dict:
+    """load_models for solve_line_csm from a LineNetwork: each of `pins` (load
+    pins) with its cell's single-stage CSM from `models` (cell -> CsmModel) and,
+    as the C at the cell's output, everything on the net that output drives
+    (wire C, load pins, port loads: the wire R there is left out)."""
+    by_pin = {}
+    for inst in line.cells.values():
+        for pin_name, node in inst.pins.items():
+            by_pin[node] = (inst, pin_name)
+    driven = {net.driver: net for net in line.nets.values()}
+    out = {}
+    for pin in pins:
+        if pin not in by_pin:
+            raise CsmError(f"load pin {pin}: no cell instance has it")
+        inst, _ = by_pin[pin]
+        if inst.cell not in models:
+            raise CsmError(f"load pin {pin}: no CSM for cell {inst.cell}")
+        m = models[inst.cell]
+        y = inst.pins.get(m.output)
+        net = driven.get(y)
+        if net is None:
+            raise CsmError(f"load pin {pin}: the output {y} of {inst.name} drives no net")
+        c_out = net.total_cap() + sum(line.port_loads.get(n, 0.0) for n in net.nodes())
+        out[pin] = (m, float(c_out))
+    return out
 
 
 def _input_blind(tab: StageTables) -> StageTables:
-    """A view of a stage whose input terminal draws no current (its Cii and
-    Cio zeroed): the input voltage is read, the pin's charge is left to the
-    network's linear pin C."""
-    key = id(tab)
-    if key not in _BLIND or _BLIND[key][0] is not tab:
+    """A view of a stage whose input terminal draws no current (Cii and Cio
+    zeroed): the input voltage is read, the pin's charge is left to the
+    network's linear pin C. Kept on the stage, made once."""
+    blind = tab.__dict__.get("_input_blind")
+    if blind is None:
         m = tab.merged
         v = m.values.copy()
         v[..., _CII] = 0.0
         v[..., _CIO] = 0.0
         blind = StageTables(tab.current, tab.caps)
         blind.__dict__["merged"] = Grid2(m.x0, m.dx, m.y0, m.dy, v)
-        _BLIND[key] = (tab, blind)
-    return _BLIND[key][1]
+        tab.__dict__["_input_blind"] = blind
+    return blind
 
 
 # ----------------------------------------------------------------------------

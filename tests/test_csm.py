@@ -1,0 +1,224 @@
+"""Two-stage current-source driver model (obrin.dcalc.csm): its split of the
+kit's cells, its tables against characterisation, its limit checks just
+inside and just past, and the coupled line against one ngspice run.
+
+Module-scoped fixtures: one characterisation (buf_2, inv_1), one CSM of each,
+one ngspice run of the line, one line solve per pin model.
+"""
+import time
+
+import numpy as np
+import pytest
+
+from obrin.charz.characterise import characterise
+from obrin.dcalc.csm import (TABLE_ABS, TABLE_REL, CsmError, CsmModel, compare_line, fit_csm,
+                             line_load_models, simulate_load, solve_line_csm, split_cell,
+                             table_errors)
+from obrin.geometry.case import builtin_case, load_case
+from obrin.kit.corner import Corner
+from obrin.kit.layers import read_tech_lef
+from obrin.kit.pdk import load_kit
+from obrin.liberty.model import Table
+from obrin.line.spice_ref import run_line_spice
+from obrin.rcnet.build import build_line
+from obrin.rcnet.rppd import measure_rppd
+from obrin.spec import limits
+
+BUF, INV = "sg13g2_buf_2", "sg13g2_inv_1"
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return load_kit()
+
+
+@pytest.fixture(scope="module")
+def root(tmp_path_factory):
+    return tmp_path_factory.mktemp("csm")
+
+
+@pytest.fixture(scope="module")
+def lib(kit, root):
+    return characterise(kit, Corner(), (BUF, INV), root / "charz")
+
+
+@pytest.fixture(scope="module")
+def buf(kit, lib, root):
+    t0 = time.perf_counter()
+    m = fit_csm(kit, Corner(), BUF, root / "buf", lib)      # raises if a table point is off
+    print(f"\nCSM of {BUF}: {time.perf_counter() - t0:.1f} s, worst {m.table_check}")
+    return m
+
+
+@pytest.fixture(scope="module")
+def inv(kit, lib, root):
+    return fit_csm(kit, Corner(), INV, root / "inv", lib)
+
+
+# ---------------------------------------------------------------- the split
+
+def test_split_buf2_exposes_internal_node(kit):
+    s = split_cell(kit, BUF)
+    assert s.internal == "net1" and len(s.stages) == 2
+    assert {l.split()[0] for l in s.stages[0]} == {"XN0", "XP0"}
+    assert {l.split()[0] for l in s.stages[1]} == {"XN1", "XP1"}
+    text = s.subckt_text()
+    assert f".subckt {s.exposed_name} X A VDD VSS net1" in text
+    assert f".subckt {s.stage_name(1)} net1 A VDD VSS" in text
+    assert f".subckt {s.stage_name(2)} X net1 VDD VSS" in text
+
+
+def test_split_inverter_is_one_stage_and_nand_is_refused(kit):
+    s = split_cell(kit, INV)
+    assert s.internal is None and len(s.stages) == 1 and s.output == "Y"
+    with pytest.raises(CsmError, match="not"):
+        split_cell(kit, "sg13g2_nand2_2")
+
+
+# ---------------------------------------------------------------- the tables
+
+@pytest.mark.parametrize("which", ["buf", "inv"])
+def test_every_table_point_within_limit(request, lib, which):
+    model = request.getfixturevalue(which)
+    err = table_errors(model, lib)
+    assert model.params == {}                       # nothing fitted
+    n = 0
+    for name, e in err.items():
+        if name == "worst":
+            continue
+        tol = np.maximum(TABLE_REL * np.abs(e["ref"]), TABLE_ABS)
+        bad = np.abs(e["err"]) > tol
+        assert not bad.any(), (name, e["err"][bad], tol[bad])
+        n += e["ref"].size
+    assert n == 100                                 # 5 x 5 x 4 tables
+    # the measured quality, well inside the limit (0.13 % / 0.4 % when written)
+    assert err["worst"]["ratio"] < 0.25
+
+
+def _one_point_tables(model, slew, load, scale):
+    """1 x 1 tables at one point: the delays are the model's own divided by
+    `scale` (so the model is off by scale - 1), the transitions its own."""
+    out = {}
+    for in_edge in ("rise", "fall"):
+        d, s = simulate_load(model, slew, load, in_edge)
+        idx = dict(index_1=[slew], index_2=[load])
+        out[f"cell_{in_edge}"] = Table(values=[[float(d) / scale]], **idx)
+        out[f"{in_edge}_transition"] = Table(values=[[float(s)]], **idx)
+    return out
+
+
+def test_table_check_just_inside_and_just_past(buf):
+    slew, load = 25e-12, 4e-15         # delay ~57 ps: 3 % (1.7 ps) is the larger limit
+    inside = table_errors(buf, _one_point_tables(buf, slew, load, 1.0 + 0.98 * TABLE_REL))
+    past = table_errors(buf, _one_point_tables(buf, slew, load, 1.0 + 1.02 * TABLE_REL))
+    assert inside["worst"]["ratio"] < 1.0 < past["worst"]["ratio"]
+    assert past["worst"]["table"].startswith("cell_")
+
+
+def test_model_json_round_trip(buf, tmp_path):
+    back = CsmModel.from_json(buf.to_json(tmp_path / "buf.json"))
+    a = simulate_load(buf, [25e-12, 200e-12], [4e-15, 35e-15], "fall")
+    b = simulate_load(back, [25e-12, 200e-12], [4e-15, 35e-15], "fall")
+    np.testing.assert_allclose(b, a, rtol=0, atol=1e-15)   # 7 digits stored
+
+
+# ---------------------------------------------------------------- the line
+
+@pytest.fixture(scope="module")
+def line(kit, lib, root):
+    case = load_case(builtin_case())
+    pc = {(c, "A"): lib.cells[c].pins["A"].capacitance for c in (BUF, INV)}
+    rppd = measure_rppd(kit, case.corner, case.rppd_w_um, case.rppd_l_um, root / "rppd")
+    return build_line(case, read_tech_lef(kit.tech_lef), rppd, pc)
+
+
+@pytest.fixture(scope="module")
+def reference(kit, line, root):
+    return run_line_spice(kit, line, root / "line")
+
+
+def _solve(line, lib, buf, pin_c=None, **kw):
+    """pin_c: cell -> one C for both edges (else the Liberty rise/fall C)."""
+    case = line.case
+    order = ["in", "d0"] + [f"t{k}" for k in range(1, case.stages + 1)]
+    nets = [line.nets[n] for n in order]
+    pin_c = pin_c or {}
+    pins = {e: {p: pin_c.get(net.pin_cells[p])
+                or getattr(lib.cells[net.pin_cells[p]].pins["A"], f"{e}_capacitance")
+                for net in nets for p in net.loads} for e in ("rise", "fall")}
+    drivers = [(i, c.cell, c.pins["A"], c.pins["X"]) for i, c in line.cells.items()
+               if c.cell == BUF]
+    nodes = {n: line.measure_pin(n) for n in case.node_names}
+    return solve_line_csm(nets, line.joins, pins, drivers, "in", case.input_slew_ps * 1e-12,
+                          case.corner.vdd, nodes, {BUF: buf}, **kw)
+
+
+def _worst(cmp):
+    return (max(abs(v) for c in cmp.values() for v in c.arrival_err.values()),
+            max(abs(v) for c in cmp.values() for v in c.slew_err.values()),
+            max(max(np.abs(c.dnl_err).max(), np.abs(c.inl_err).max()) for c in cmp.values()))
+
+
+def test_line_with_pin_csm_meets_every_gate(line, lib, buf, inv, reference):
+    """Drivers' input pins as their stage-1 charge and the tap buffers as
+    their own CSM: every node, gap, DNL and INL gate against ngspice."""
+    nodes = line.case.node_names
+    loads = line_load_models(line, {INV: inv}, [line.measure_pin(n) for n in nodes])
+    sol = _solve(line, lib, buf, driver_input="csm", load_models=loads)
+    cmp = compare_line(sol.arrival, sol.slew, reference.arrival, reference.slew, nodes)
+    for c in cmp.values():
+        for g in c.gates:
+            g.check()
+    arr, slew, lsb = _worst(cmp)
+    print(f"\nline, pins as CSM: {arr * 1e12:.3f} ps, slew {slew * 1e12:.3f} ps, "
+          f"DNL/INL {lsb:.4f} LSB, solve {sol.runtime_s:.2f} s")
+    # measured when written: 0.16 ps, slew 0.23 ps, 0.003 LSB: far inside the gates
+    assert arr < 1e-12 and slew < 2e-12 and lsb < 0.02
+    assert sol.runtime_s < 5.0
+
+
+CAP_LOAD = 2.7e-15
+
+
+@pytest.fixture(scope="module")
+def reference_linear_taps(kit, line, root):
+    """The line with every tap buffer replaced by a linear C on its input."""
+    sub = f".subckt obrin_test_capload Y A VDD VSS\nC1 A VSS {CAP_LOAD:g}\nR1 Y VSS 1k\n.ends\n"
+    taps = {i: "obrin_test_capload" for i, c in line.cells.items() if c.cell == INV}
+    return run_line_spice(kit, line, root / "line_caps", cell_subckt=taps, extra_subckts=sub)
+
+
+def test_linear_pins_exact_where_the_pins_are_linear(line, lib, buf, reference_linear_taps):
+    """Where a pin truly is a linear C (the tap buffers replaced by one in
+    ngspice too) the linear-pin path matches: what it misses on the real
+    line is the pins' own charge, not the drivers or the network."""
+    nodes = line.case.node_names
+    ref = reference_linear_taps
+    sol = _solve(line, lib, buf, pin_c={INV: CAP_LOAD}, driver_input="csm")
+    cmp = compare_line(sol.arrival, sol.slew, ref.arrival, ref.slew, nodes)
+    arr, slew, lsb = _worst(cmp)
+    print(f"\nline, taps as linear C in both: {arr * 1e12:.3f} ps, slew {slew * 1e12:.3f} ps, "
+          f"DNL/INL {lsb:.4f} LSB")
+    assert arr < 1e-12 and slew < 2e-12 and lsb < 0.02
+
+
+def test_line_gate_just_inside_and_just_past(reference, line):
+    """compare_line's gates at their edge: one node moved to 0.98 and to 1.02
+    of its tolerance (the larger of 5 % and 2 ps)."""
+    lim = limits()
+    nodes = line.case.node_names
+    ref, sl = reference.arrival, reference.slew
+    n = nodes[len(nodes) // 2]
+    tol = max(lim["node_rel"] * ref["rise"][n], lim["node_abs_ps"] * 1e-12)
+    for factor, ok in ((0.98, True), (1.02, False)):
+        arr = {e: dict(ref[e]) for e in ref}
+        arr["rise"][n] += factor * tol
+        g = compare_line(arr, sl, ref, sl, nodes)["rise"].gates[0]
+        assert g.ok is ok, (factor, g.worst())
+    # a gap error of 0.98 / 1.02 x 0.1 LSB in DNL: move the last node (end-point LSB moves too)
+    lsb = (ref["fall"][nodes[-1]] - ref["fall"][nodes[0]]) / (len(nodes) - 1)
+    for factor, ok in ((0.98, True), (1.02, False)):
+        arr = {e: dict(ref[e]) for e in ref}
+        arr["fall"][nodes[1]] += factor * lim["dnl_inl_abs_lsb"] * lsb
+        dnl = compare_line(arr, sl, ref, sl, nodes)["fall"].gates[2]
+        assert dnl.ok is ok, (factor, dnl.worst())
