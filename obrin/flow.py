@@ -35,7 +35,10 @@ CHARZ_CELLS = ("sg13g2_buf_2", "sg13g2_inv_1", "sg13g2_nor2_1")
 # loads the per-slew Thevenin fit of the coupled solve sees: a tap's own C is
 # under 20 fF; the 100 fF point would pull rd toward heavy loads
 COUPLED_FIT_MAX_LOAD = 40e-15
-ANSWER = "two_pole"
+# the answer: current-source cell models on the extracted network; the
+# Thevenin-ramp methods are listed beside it (see unmet.toml)
+ANSWER = "csm"
+METHODS = ("csm", "two_pole", "elmore", "pi")
 
 
 @dataclass
@@ -52,6 +55,8 @@ class LineRun:
     pin_caps: dict = field(default_factory=dict)    # edge -> {pin node: F}
     drivers: list = field(default_factory=list)     # Driver, in signal order
     arc_drivers: dict = field(default_factory=dict)  # cell -> edge -> ArcDriver (Ceff)
+    csm_models: dict = field(default_factory=dict)   # cell -> CsmModel
+    csm: object = None                               # LineSolution of the csm method
     predictions: dict = field(default_factory=dict)  # method -> Prediction
     answer: str = ANSWER
     spice: object = None                             # LineTiming
@@ -143,8 +148,32 @@ def sdf_arrivals(run: LineRun, pred) -> dict:
     return arr
 
 
+def predict_csm(run: LineRun, nets, nodes: dict, slew_in: float):
+    """Every buffer a two-stage current-source model measured by ngspice DC
+    and AC runs of the cell; its input pin draws its own first stage's
+    charge, and each distributional buffer's input draws its cell's (the
+    Miller charge a fixed Liberty C leaves out)."""
+    from .dcalc.csm import edge_measure, fit_csm, line_load_models, solve_line_csm
+    from .line.predict import Prediction
+    case = run.case
+    for cell in dict.fromkeys([case.driver_cell, case.stage_cell, case.tap_buffer_cell]):
+        run.csm_models[cell] = fit_csm(run.kit, case.corner, cell, run.run_dir / "csm" / cell, run.lib)
+    loads = line_load_models(run.line, {case.tap_buffer_cell: run.csm_models[case.tap_buffer_cell]},
+                             list(nodes.values()))
+    sol = solve_line_csm(nets, run.line.joins, run.pin_caps, run.drivers, "in", slew_in,
+                         case.corner.vdd, nodes, run.csm_models, driver_input="csm", load_models=loads)
+    run.csm = sol
+    pred = Prediction("csm", sol.arrival, sol.slew, {}, {}, {e: sol.steps for e in EDGES})
+    for e in EDGES:
+        pins = list(sol.pins[e])
+        w = np.stack([sol.pins[e][p] for p in pins], axis=1)
+        t50, sl = edge_measure(sol.time, w, case.corner.vdd, e == "rise")
+        pred.pins[e] = {p: (float(a) - sol.t_in, float(b)) for p, a, b in zip(pins, t50, sl)}
+    return pred
+
+
 def run_line(case_path=None, run_dir=None, workers: int | None = None, spice: bool = True,
-             sta: bool = True, report: bool = True, methods=("two_pole", "elmore", "pi")) -> LineRun:
+             sta: bool = True, report: bool = True, methods=METHODS) -> LineRun:
     case = load_case(case_path or builtin_case())
     kit = load_kit(case.kit)
     kit.check_corner(case.corner.mos, case.corner.res, where=str(case.path))
@@ -176,7 +205,9 @@ def run_line(case_path=None, run_dir=None, workers: int | None = None, spice: bo
     nodes = {n: run.line.measure_pin(n) for n in case.node_names}
     slew_in = case.input_slew_ps * 1e-12
     for m in methods:
-        if m == "pi":
+        if m == "csm":
+            run.predictions[m] = predict_csm(run, nets, nodes, slew_in)
+        elif m == "pi":
             run.predictions[m] = solve_uncoupled({n: run.nets[n] for n in ladder_nets}, run.reductions,
                                                  run.drivers, run.arc_drivers, "in", slew_in, nodes)
         else:

@@ -30,7 +30,6 @@ def test_nets_were_not_fitted(line_run):
         assert line_run.reductions[n].pi.r > 0
 
 
-@pytest.mark.unmet("driver_model_slew")
 def test_driver_model_within_gate(playback):
     lim = limits()
     driver_gate(playback, lim["driver_rel"], lim["driver_abs_ps"] * 1e-12).check()

@@ -68,7 +68,6 @@ def test_long_channel_is_a_real_fault(line_run, long_channel_reference):
     assert abs(bad["rise"]["t1"] - clean["rise"]["t1"]) < tol(clean["rise"]["t1"])
 
 
-@pytest.mark.unmet("line_arrival")
 def test_long_channel_caught_at_tap_2(line_run, long_channel_reference):
     lim = limits()
     rel, ab = lim["node_rel"], lim["node_abs_ps"] * 1e-12

@@ -22,11 +22,13 @@ def test_every_method_predicts_every_node(line_run):
             assert all(np.isfinite(v) and v > 0 for v in p.arrival[e].values()), m
 
 
-def test_prediction_used_no_ngspice_run_of_the_line(line_run):
-    """The coupled solve takes its sources from the driver models alone: its
-    driver ramps come from the Thevenin fits, not from the reference run."""
-    p = line_run.predictions[line_run.answer]
-    assert p.iterations["rise"] >= 2 and p.sources
+def test_coupled_solves_converged(line_run):
+    """The Thevenin sources settled by Gauss-Seidel sweeps (limited by count);
+    the current-source solve's Newton steps stayed well inside their limit."""
+    p = line_run.predictions["two_pole"]
+    for e in EDGES:
+        assert 2 <= p.iterations[e] < 40 and set(p.sources[e]) == {d.inst for d in line_run.drivers}
+    assert line_run.csm.newton_max <= 6 and line_run.csm.steps > 1000
 
 
 def test_two_pole_fallbacks_are_counted(line_run):
@@ -35,26 +37,54 @@ def test_two_pole_fallbacks_are_counted(line_run):
         assert fits[e]["pade12"] > 0 and sum(fits[e].values()) > 0
 
 
-@pytest.mark.unmet("line_arrival")
 def test_node_arrivals_within_gate(line_run):
     line_gates(line_run)["arrival"].check()
 
 
-@pytest.mark.unmet("line_gap")
 def test_gaps_within_gate(line_run):
     line_gates(line_run)["gap"].check()
 
 
-@pytest.mark.unmet("line_dnl")
 def test_dnl_within_gate(line_run):
     line_gates(line_run)["dnl"].check()
 
 
-@pytest.mark.unmet("line_inl")
 def test_inl_within_gate(line_run):
     g = line_gates(line_run)
     g["inl_endpoint"].check()
     g["inl_bestfit"].check()
+
+
+# The issue's Thevenin ramp driver, coupled through the two-pole ladder: each
+# figure it does not meet is a row of unmet.toml.
+@pytest.mark.unmet("thevenin_ramp_arrival")
+def test_thevenin_ramp_arrivals_within_gate(line_run):
+    line_gates(line_run, "two_pole")["arrival"].check()
+
+
+@pytest.mark.unmet("thevenin_ramp_gap")
+def test_thevenin_ramp_gaps_within_gate(line_run):
+    line_gates(line_run, "two_pole")["gap"].check()
+
+
+@pytest.mark.unmet("thevenin_ramp_dnl")
+def test_thevenin_ramp_dnl_within_gate(line_run):
+    line_gates(line_run, "two_pole")["dnl"].check()
+
+
+@pytest.mark.unmet("thevenin_ramp_inl")
+def test_thevenin_ramp_inl_within_gate(line_run):
+    g = line_gates(line_run, "two_pole")
+    g["inl_endpoint"].check()
+    g["inl_bestfit"].check()
+
+
+def test_answer_is_the_current_source_model(line_run):
+    """The answer's cell models have no fitted parameter: every current and
+    charge comes from ngspice runs of the cells, the tables only check them."""
+    assert line_run.answer == "csm"
+    for cell, m in line_run.csm_models.items():
+        assert m.table_check["ratio"] <= 1.0, cell
 
 
 def test_lsb_not_off_by_a_factor_of_two(line_run):

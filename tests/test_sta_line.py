@@ -28,7 +28,6 @@ def test_opensta_carries_obrin_sdf(line_run):
     assert arrival_mismatches(line_run.sta, taps, tol=0.1e-12) == []
 
 
-@pytest.mark.unmet("sta_tap_arrival")
 def test_opensta_tap_arrivals_within_gate(line_run):
     g = line_gates(line_run)
     g["sta_max"].check()

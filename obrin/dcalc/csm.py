@@ -743,10 +743,16 @@ def solve_line_csm(nets, joins, pin_caps_by_edge: dict, drivers, input_port: str
     linear C of every load pin (drivers' input pins included).
     driver_input: "linear" keeps each driver's input pin as its linear pin C;
     "csm" replaces it by the stage-1 input current (C1ii vA' + C1io vn1').
-    load_models: {pin: (CsmModel of a single-stage cell, C at its output)}:
-    those load pins take their cell's input current instead of a linear C
-    (the cell's output is an internal node with that C): a check of what the
-    linear pin C costs.
+    load_models: {pin: (CsmModel of a single-stage cell, C at its output)}
+    (see line_load_models): those load pins take their cell's input current,
+    Miller charge included, instead of a linear C (the cell's output is an
+    internal node with that C).
+
+    On the 4-stage line at tt (Dec 2026) the drivers are exact (tap buffers
+    as linear C in ngspice too: 0.15 ps); with every pin linear the nodes
+    come up to 35 ps early: a pin's charge after its own 50 % point (the
+    Miller charge of its switching cell) is missing from the Liberty C.
+    driver_input="csm" with the tap buffers as load_models: within 0.16 ps.
     """
     from ..line.predict import flat_network
     from ..reduction.mna import build_mna

@@ -114,46 +114,52 @@ def _plots(run, out_dir: Path) -> dict:
     files["linearity"] = out_dir / "dnl_inl.png"
     fig.savefig(files["linearity"], dpi=90)
     plt.close(fig)
-    # where the predicted tap waveforms depart from ngspice's
-    waves = _predicted_waves(run)
-    if waves is not None:
-        t_ref, pw = waves
-        w = run.spice.waves
-        t = w["time"]
-        from ..line.spice_ref import line_stimulus
-        from ..spice.deck import spice_node
-        st = line_stimulus(run.case)
-        fig, axes = plt.subplots(1, 2, figsize=(12, 4))
-        for ax, e in zip(axes, EDGES):
-            t_in = (st["t_rise0"] + st["t_rise1"]) / 2 if e == "rise" else (st["t_fall0"] + st["t_fall1"]) / 2
-            sel = (t >= t_in - 0.1e-9) & (t <= t_in + t_ref[-1])
-            for i, n in enumerate(run.case.taps + [f"{run.case.taps[0]}_2"]):
-                pin = run.line.measure_pin(n)
-                ax.plot((t[sel] - t_in) * PS, w[f"v({spice_node(pin)})"][sel], f"C{i}", label=f"{n} ngspice")
-                ax.plot(t_ref * PS, pw[e][pin], f"C{i}--", lw=1)
-            ax.set_title(f"{e}: ngspice (solid) vs {run.answer} (dashed)")
-            ax.set_xlabel("time from input 50 % (ps)")
-            ax.grid(alpha=0.3)
-        axes[0].set_ylabel("V")
-        axes[0].legend(fontsize=7)
-        fig.tight_layout()
-        files["waves"] = out_dir / "tap_waveforms.png"
-        fig.savefig(files["waves"], dpi=90)
-        plt.close(fig)
+    # where the predicted tap waveforms depart from ngspice's: the answer
+    # (dashed) and the Thevenin ramp through the two-pole ladder (dotted)
+    show = run.case.taps + [f"{run.case.taps[0]}_2"]
+    ramp = _thevenin_waves(run, show)
+    w = run.spice.waves
+    t = w["time"]
+    from ..line.spice_ref import line_stimulus
+    from ..spice.deck import spice_node
+    st = line_stimulus(run.case)
+    fig, axes = plt.subplots(1, 2, figsize=(12, 4))
+    for ax, e in zip(axes, EDGES):
+        t_in = (st["t_rise0"] + st["t_rise1"]) / 2 if e == "rise" else (st["t_fall0"] + st["t_fall1"]) / 2
+        span = 1.3 * max(run.spice.arrival[e].values()) + 0.1e-9
+        sel = (t >= t_in - 0.05e-9) & (t <= t_in + span)
+        for i, n in enumerate(show):
+            pin = run.line.measure_pin(n)
+            ax.plot((t[sel] - t_in) * PS, w[f"v({spice_node(pin)})"][sel], f"C{i}", label=n)
+            if run.csm is not None:
+                tc = run.csm.time - run.csm.t_in
+                k = tc <= span
+                ax.plot(tc[k] * PS, run.csm.waves[e][n][k], f"C{i}--", lw=1)
+            if ramp is not None:
+                tr, pw = ramp
+                ax.plot(tr * PS, pw[e][pin], f"C{i}:", lw=1)
+        ax.set_title(f"{e}: ngspice (solid), {run.answer} (dashed), Thevenin ramp (dotted)", fontsize=9)
+        ax.set_xlabel("time from input 50 % (ps)")
+        ax.grid(alpha=0.3)
+    axes[0].set_ylabel("V")
+    axes[0].legend(fontsize=7)
+    fig.tight_layout()
+    files["waves"] = out_dir / "tap_waveforms.png"
+    fig.savefig(files["waves"], dpi=90)
+    plt.close(fig)
     return files
 
 
-def _predicted_waves(run):
+def _thevenin_waves(run, show):
     from ..line.predict import node_waves
-    pred = run.predictions[run.answer]
-    if not pred.sources:
+    if "two_pole" not in run.predictions:
         return None
+    pred = run.predictions["two_pole"]
     nets = [run.nets[n] for n in ["in", "d0"] + run.case.taps]
-    t = np.linspace(-0.1e-9, 1.5 * max(run.spice.arrival["rise"].values()) + 0.3e-9, 600)
-    pins = [run.line.measure_pin(n) for n in run.case.taps + [f"{run.case.taps[0]}_2"]]
+    t = np.linspace(-0.05e-9, 1.3 * max(run.spice.arrival["rise"].values()) + 0.1e-9, 600)
+    pins = [run.line.measure_pin(n) for n in show]
     return t, node_waves(pred.sources, nets, run.line.joins, run.pin_caps, run.drivers, "in",
-                         run.case.input_slew_ps * 1e-12, run.case.corner.vdd, pins, t,
-                         method=run.answer if run.answer in ("two_pole", "elmore", "exact") else "two_pole")
+                         run.case.input_slew_ps * 1e-12, run.case.corner.vdd, pins, t, method="two_pole")
 
 
 def report_md(run, m: dict, files: dict) -> str:
@@ -171,7 +177,11 @@ def report_md(run, m: dict, files: dict) -> str:
                  f"{max(map(abs, x['dnl_lsb']['spice'])):.3f} / {max(map(abs, x['dnl_lsb']['pred'])):.3f} | "
                  f"{max(map(abs, x['inl_endpoint_lsb']['spice'])):.3f} / "
                  f"{max(map(abs, x['inl_endpoint_lsb']['pred'])):.3f} |")
-    L += ["", "## Each reduction method against ngspice (node arrival error, ps)", "",
+    L += ["", "## Each method against ngspice (node arrival error, ps)", "",
+          "`csm`: two-stage current-source cell models (ngspice DC and AC runs of the cells) on the "
+          "extracted network; `two_pole`, `elmore`: Thevenin ramp drivers coupled through the "
+          "moment-reduced ladder; `pi`: each driver alone on its split net (Ceff on the pi, Elmore to "
+          "the pins).", "",
           "| method | rise max abs | fall max abs | rise mean | fall mean |", "|---|---|---|---|---|"]
     for meth in run.predictions:
         errs = {e: [m[e]["methods_ps"][meth][n] - m[e]["spice_ps"][n] for n in run.case.node_names]
