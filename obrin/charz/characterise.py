@@ -167,7 +167,7 @@ def run_point(kit, corner: Corner, header: LibraryHeader, cell: str, pin: str, s
                              f"({m['v_out_final']:.4g} V, rail {rail:g} V); widen r_settle of {cell}")
         rows.append({"cell": cell, "related_pin": pin, "slew": slew, "load": load,
                      "side": " ".join(f"{p}={v}" for p, v in side.items()),
-                     "t_start": w.t_start, "t_end": w.t_end, "wrdata": str(Path(run_dir) / table),
+                     "t_start": w.t_start, "t_end": w.t_end, "wrdata": str(run.deck.parent / table),
                      **m})
     return rows
 

@@ -147,7 +147,7 @@ def run_timing_point(kit, corner: Corner, header: LibraryHeader, point: CheckPoi
         tmax=f"{tmax:.4e}", table=table)
     run = run_deck(kit, Path(run_dir), name, deck, tables=[table])
     d = run.tables[table]
-    sim = CheckSim(point, corner.vdd, header, wrdata=str(Path(run_dir) / table))
+    sim = CheckSim(point, corner.vdd, header, wrdata=str(run.deck.parent / table))
     for t0, t1 in wins:
         try:
             sim.edges.append(measure_edge(d["time"], d["v(in)"], d["v(out)"], corner.vdd, header,
@@ -174,7 +174,7 @@ def run_cap_point(kit, corner: Corner, header: LibraryHeader, point: CapPoint, r
     run = run_deck(kit, Path(run_dir), name, deck, tables=[table])
     d = run.tables[table]
     t, src, pin = d["time"], d["v(src)"], d["v(in)"]
-    sim = CheckSim(point, corner.vdd, header, wrdata=str(Path(run_dir) / table))
+    sim = CheckSim(point, corner.vdd, header, wrdata=str(run.deck.parent / table))
     for t0, t1 in wins:
         k = (t >= t0) & (t <= t1)
         rising = src[k][-1] > src[k][0]

@@ -46,7 +46,7 @@ import numpy as np
 
 from .. import ObrinError
 from ..spice.deck import kit_subckt
-from ..spice.run import header as deck_header
+from ..spice.run import header as deck_header, worker_dir
 from ..spice.run import run_deck, run_pool, template
 
 EDGES = ("rise", "fall")
@@ -283,6 +283,7 @@ def _stage_ports(split: CellSplit, out: str, inp: str) -> str:
 
 def _dc_run(kit, corner, split: CellSplit, run_dir: Path, stage: int, v: np.ndarray) -> np.ndarray:
     """J[i, j]: DC current into the stage's output at (v_in = v[i], v_out = v[j])."""
+    run_dir = worker_dir(kit, run_dir)
     sub = run_dir / "csm_cell.sub"
     sub.write_text(split.subckt_text())
     step = float(v[1] - v[0])
@@ -308,6 +309,7 @@ def _ac_run(kit, corner, split: CellSplit, run_dir: Path, stage: int, v: np.ndar
             vin: np.ndarray) -> np.ndarray:
     """C[i, j, (Cii, Cio, Coi, Coo)] of one stage at (v_in = vin[i], v_out = v[j]):
     Cxy = charge into terminal x per volt at terminal y."""
+    run_dir = worker_dir(kit, run_dir)
     sub = run_dir / "csm_cell.sub"
     sub.write_text(split.subckt_text())
     inst, vecs = [], []

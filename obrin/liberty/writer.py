@@ -13,6 +13,7 @@ import numpy as np
 
 from .model import TABLE_TYPES, THRESHOLD_NAMES, LibraryData, Table
 from .parse import LibertyError
+from ..files import write_whole
 
 
 def _g(x: float) -> str:
@@ -131,5 +132,5 @@ def liberty_text(libdata: LibraryData, comment: str = "") -> str:
 def write_liberty(libdata: LibraryData, path, comment: str = "") -> Path:
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(liberty_text(libdata, comment))
+    write_whole(path, liberty_text(libdata, comment))
     return path

@@ -11,6 +11,7 @@ import re
 from pathlib import Path
 
 from .. import ObrinError
+from ..files import write_whole  # noqa: F401  (re-exported: callers write SPEF whole)
 from ..rcnet.network import RCNet, Resistor
 
 R_UNITS = {"OHM": 1.0, "KOHM": 1e3}
@@ -69,19 +70,6 @@ def write_spef(line, path: Path, **kw) -> Path:
     notes += [f"  join {a} {b}" for a, b in line.joins]
     text = spef_text(line.case.name, line.nets.values(), line.ports, notes, **kw)
     return write_whole(path, text)
-
-
-def write_whole(path: Path, text: str) -> Path:
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    tmp = path.with_name(path.name + ".part")
-    try:
-        tmp.write_text(text)
-        os.replace(tmp, path)
-    except BaseException:
-        tmp.unlink(missing_ok=True)     # no half-written file is left behind
-        raise
-    return path
 
 
 def read_spef(path: Path) -> dict:

@@ -10,7 +10,7 @@ import numpy as np
 from ..checks.line_gates import line_gates
 from ..kit.corner import TEMP_RANGE_C
 from ..line.metrics import linearity
-from ..parasitics.spef import write_whole
+from ..files import write_whole
 
 EDGES = ("rise", "fall")
 PS = 1e12

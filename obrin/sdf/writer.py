@@ -32,6 +32,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import ObrinError, __version__
+from ..files import write_whole
 
 EDGES = ("rise", "fall")
 _FLIP = {"rise": "fall", "fall": "rise"}
@@ -183,5 +184,5 @@ def write_sdf(line, arrivals: dict, path, cell_delays: dict | None = None, *, de
                  distributional buffers)
     """
     path = Path(path)
-    path.write_text(sdf_text(line, arrivals, cell_delays, design=design, digits=digits))
+    write_whole(path, sdf_text(line, arrivals, cell_delays, design=design, digits=digits))
     return path

@@ -51,10 +51,12 @@ def _simulator():
 def run_deck(kit, run_dir: Path, name: str, deck: str, tables=(), meas=()) -> SpiceRun:
     """Write and run one deck; each name in `tables` is a wrdata file it must
     write, each in `meas` a file of `name value` lines echoed in .control.
+    Inside a pool worker the deck goes to that worker's own sub-folder
+    (`worker<N>`); SpiceRun.deck says where.
 
     A failed run is an error naming the run and its log; there is no default.
     """
-    run_dir = kit.prepare_run_dir(run_dir)
+    run_dir = worker_dir(kit, run_dir)
     deck_path = run_dir / f"{name}.sp"
     log = run_dir / f"{name}.log"
     for t in (*tables, *meas):
@@ -119,15 +121,39 @@ def read_wrdata(path: Path) -> np.ndarray:
     return {n.lower(): data[:, i] for i, n in enumerate(names)}
 
 
+_WORKER_ID = None   # set in each pool worker: run_deck then writes into its own folder
+
+
+def worker_dir(kit, run_dir) -> Path:
+    """The folder this process runs decks in: run_dir itself, or inside a pool
+    worker its own `worker<N>` folder under it; made ready with .spiceinit."""
+    run_dir = Path(run_dir)
+    if _WORKER_ID is not None and run_dir.name != f"worker{_WORKER_ID}":
+        run_dir = run_dir / f"worker{_WORKER_ID}"
+    return kit.prepare_run_dir(run_dir)
+
+
+def _init_worker(counter, lock):
+    global _WORKER_ID
+    with lock:
+        counter.value += 1
+        _WORKER_ID = counter.value
+
+
 def _call(args):
     fn, kwargs = args
     return fn(**kwargs)
 
 
 def run_pool(fn, jobs: list[dict], workers: int | None = None) -> list:
-    """Run fn(**job) for each job in a process pool; each job carries its own run_dir."""
+    """Run fn(**job) for each job in a process pool, one run folder per worker
+    (a `worker<N>` folder under each job's run_dir)."""
+    import multiprocessing as mp
     workers = workers or max(1, min(len(jobs), os.cpu_count() or 1))
     if workers == 1 or len(jobs) == 1:
         return [fn(**j) for j in jobs]
-    with ProcessPoolExecutor(max_workers=workers) as pool:
+    ctx = mp.get_context("fork")
+    counter, lock = ctx.Value("i", 0), ctx.Lock()
+    with ProcessPoolExecutor(max_workers=workers, mp_context=ctx, initializer=_init_worker,
+                             initargs=(counter, lock)) as pool:
         return list(pool.map(_call, [(fn, j) for j in jobs]))

@@ -22,6 +22,7 @@ from pathlib import Path
 
 from .. import ObrinError
 from .libhead import read_header
+from ..files import write_whole
 
 CLOCK = "vclk"
 
@@ -90,5 +91,5 @@ def sdc_text(line, spec: dict, liberty, clock_period_s: float = 100e-9) -> str:
 def write_sdc(line, spec: dict, liberty, path, clock_period_s: float = 100e-9) -> Path:
     """Write the SDC; `liberty` is the library the run reads (its units and thresholds)."""
     path = Path(path)
-    path.write_text(sdc_text(line, spec, liberty, clock_period_s))
+    write_whole(path, sdc_text(line, spec, liberty, clock_period_s))
     return path

@@ -11,6 +11,7 @@ import re
 from pathlib import Path
 
 from .. import ObrinError
+from ..files import write_whole
 
 # plain Verilog identifiers only: an escaped name would have to be spelt the
 # same way in SPEF and SDF, and nothing in the line needs one
@@ -91,5 +92,5 @@ def verilog_text(line, module: str | None = None) -> str:
 def write_verilog(line, path, module: str | None = None) -> Path:
     """Write the line's netlist; returns the path. The module defaults to the case name."""
     path = Path(path)
-    path.write_text(verilog_text(line, module))
+    write_whole(path, verilog_text(line, module))
     return path
