@@ -5,14 +5,12 @@ line prediction -> checks against ngspice and OpenSTA -> report.
 """
 from __future__ import annotations
 
-import json
 import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from . import ObrinError
 from .charz.characterise import characterise
 from .dcalc.ceff import fit_arc_driver
 from .dcalc.thevenin import fit_driver

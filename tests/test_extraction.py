@@ -14,7 +14,6 @@ from obrin.geometry.case import builtin_case, load_case
 from obrin.kit import load_kit
 from obrin.kit.corner import Corner
 from obrin.kit.layers import read_tech_lef
-from obrin.parasitics import spef as spef_mod
 from obrin.parasitics.checks import (NetCheckError, check_against, check_connectivity, check_net,
                                      check_pin_cap, check_positive, check_spef)
 from obrin.parasitics.spef import SpefError, read_spef, spef_text, write_spef, write_whole
@@ -148,7 +147,8 @@ def test_write_whole_leaves_nothing_half_written(tmp_path, monkeypatch):
     def broken_replace(a, b):
         raise OSError("disk full")
 
-    monkeypatch.setattr(spef_mod.os, "replace", broken_replace)
+    import obrin.files as files_mod
+    monkeypatch.setattr(files_mod.os, "replace", broken_replace)
     with pytest.raises(OSError):
         write_whole(target, "*SPEF\n")
     assert not target.exists() and not list(tmp_path.iterdir())

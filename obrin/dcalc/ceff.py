@@ -17,8 +17,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .. import ObrinError
-from ..reduction.mna import build_mna, exact_poles_residues
-from ..reduction.twopole import PoleResidue, Ramp, _two_poles, crossing_time, delay_slew
+from ..reduction.twopole import PoleResidue, _two_poles
 from scipy.optimize import brentq, least_squares
 
 from .thevenin import TheveninRamp, fit_thevenin, mono_delay_slew, ramp_scalar

@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..spice.deck import cell_line, spice_node
-from ..spice.measure import crossing, edge_times
+from ..spice.measure import edge_times
 from ..spice.run import header, run_deck, template
 
 

@@ -18,7 +18,7 @@ import numpy as np
 from scipy.optimize import brentq, least_squares
 
 from .. import ObrinError
-from ..reduction.twopole import PoleResidue, Ramp, delay_slew
+from ..reduction.twopole import PoleResidue
 
 
 class DriverFitError(ObrinError):

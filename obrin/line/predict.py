@@ -21,7 +21,7 @@ import numpy as np
 
 from .. import ObrinError
 from ..reduction.mna import build_mna, exact_poles_residues, moments
-from ..reduction.twopole import Ramp, delay_slew, elmore_pole, fit_two_pole, PoleResidue
+from ..reduction.twopole import Ramp, delay_slew, elmore_pole, fit_two_pole
 
 EDGES = ("rise", "fall")
 METHODS = ("two_pole", "elmore", "exact", "pi")

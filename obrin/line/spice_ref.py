@@ -4,7 +4,6 @@ from __future__ import annotations
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
 
 from ..spice.deck import line_body, spice_node
 from ..spice.measure import crossing, edge_times

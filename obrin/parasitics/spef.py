@@ -6,7 +6,6 @@ capacitances go in *CONN as *L so that a reader can check the net's total.
 from __future__ import annotations
 
 import math
-import os
 import re
 from pathlib import Path
 
