@@ -1,0 +1,31 @@
+"""`obrin line`: bad input is a clear error (exit 1) naming what is wrong,
+before anything is written."""
+from pathlib import Path
+
+from obrin.cli import main
+
+CASES = Path(__file__).parent / "cases"
+
+
+def test_unknown_kit_is_refused(tmp_path, capsys):
+    rc = main(["line", str(CASES / "nokit"), "--run-dir", str(tmp_path / "run")])
+    err = capsys.readouterr().err
+    assert rc == 1 and "unknown process kit 'nokit'" in err
+    assert not (tmp_path / "run").exists()
+
+
+def test_missing_case_is_named(tmp_path, capsys):
+    rc = main(["line", str(tmp_path / "nowhere"), "--run-dir", str(tmp_path / "run")])
+    err = capsys.readouterr().err
+    assert rc == 1 and "nowhere" in err
+
+
+def test_malformed_case_names_file_line_and_value(tmp_path, capsys):
+    bad = tmp_path / "case.toml"
+    text = (CASES / "line4" / "case.toml").read_text().replace("vdd = 1.2", "vdd = 12.0")
+    bad.write_text(text)
+    line = next(i for i, l in enumerate(text.splitlines(), 1) if l.startswith("vdd"))
+    rc = main(["line", str(bad), "--run-dir", str(tmp_path / "run")])
+    err = capsys.readouterr().err
+    assert rc == 1 and f"{bad}:{line}:" in err and "12.0" in err
+    assert not (tmp_path / "run").exists()
