@@ -28,6 +28,16 @@ def pytest_report_header(config):
 
 
 @pytest.fixture(scope="session")
+def liberty_path():
+    """OBRIN's committed sample Liberty (its own characterisation of buf_2,
+    inv_1 and nor2_1; test_charz checks a fresh run still matches it)."""
+    from obrin.liberty import samples_path
+    path = samples_path()
+    assert path.exists(), f"{path} missing: run python -m obrin.charz.sample"
+    return path
+
+
+@pytest.fixture(scope="session")
 def line_run(tmp_path_factory):
     """line4 through every step once: characterisation, SPEF, reduction,
     driver models, prediction, the direct ngspice run, OpenSTA, report."""

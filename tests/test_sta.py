@@ -22,17 +22,6 @@ from obrin.sta.verilog import verilog_text
 CELLS = ["sg13g2_buf_2", "sg13g2_inv_1", "sg13g2_nor2_1"]
 
 
-@pytest.fixture(scope="session")
-def liberty_path():
-    """OBRIN's own sample Liberty (characterised buf_2, inv_1, nor2_1)."""
-    import obrin.liberty as lib
-    if hasattr(lib, "samples_path"):
-        return Path(lib.samples_path())
-    found = sorted((Path(lib.__file__).parent / "samples").glob("*.lib"))
-    assert found, "OBRIN's sample Liberty obrin/liberty/samples/*.lib is not there yet"
-    return found[0]
-
-
 @pytest.fixture(scope="module")
 def line(liberty_path):
     from obrin.liberty.reader import read_liberty_tables

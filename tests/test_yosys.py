@@ -17,17 +17,6 @@ from obrin.synth.yosys import (ALLOWED, SynthError, check_cell_functions, check_
                                read_liberty_check)
 
 
-@pytest.fixture(scope="session")
-def liberty_path():
-    """OBRIN's own sample Liberty (characterised buf_2, inv_1, nor2_1)."""
-    import obrin.liberty as lib
-    if hasattr(lib, "samples_path"):
-        return Path(lib.samples_path())
-    found = sorted((Path(lib.__file__).parent / "samples").glob("*.lib"))
-    assert found, "OBRIN's sample Liberty obrin/liberty/samples/*.lib is not there yet"
-    return found[0]
-
-
 @pytest.fixture(scope="module")
 def mapped(liberty_path, tmp_path_factory):
     return map_and_check(liberty_path, tmp_path_factory.mktemp("map"))

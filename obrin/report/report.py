@@ -169,6 +169,19 @@ def report_md(run, m: dict, files: dict) -> str:
     if c.extrapolated:
         L.append(f"**Extrapolation:** {c.temp_c:g} C is outside the kit's {TEMP_RANGE_C[0]:g} to "
                  f"{TEMP_RANGE_C[1]:g} C range.")
+    lay, rp = run.line.layers, run.line.rppd
+    L += ["", "## Extraction and reduction", "",
+          f"Wire R and C from `{lay.source.name}` (RPERSQ, CPERSQDIST, EDGECAPACITANCE, via "
+          f"RESISTANCE): the kit's only source with both R and C per layer, and the one the "
+          f"place-and-route flow reads (the ITF has no C; OpenROAD's setRC.tcl has a placeholder "
+          f"Metal1 C and ten times the LEF's Metal1 R). rppd w={rp.w_um:g} um l={rp.l_um:g} um at "
+          f"{c.res}: {rp.r_ohm:.1f} ohm, body C {rp.c_body * 1e15:.3f} fF (ngspice).", "",
+          "| net | total R (ohm) | total C with pins (fF) | pi c1 / r / c2 (fF / ohm / fF) |",
+          "|---|---|---|---|"]
+    for n, red in run.reductions.items():
+        net = run.nets[n]
+        L.append(f"| {n} | {sum(r.ohms for r in net.res):.0f} | {net.total_cap() * 1e15:.2f} | "
+                 f"{red.pi.c1 * 1e15:.2f} / {red.pi.r:.0f} / {red.pi.c2 * 1e15:.2f} |")
     L += ["", "| edge | LSB ngspice (ps) | LSB pred (ps) | max abs DNL ngspice / pred (LSB) | "
           "max abs INL end-point ngspice / pred (LSB) |", "|---|---|---|---|---|"]
     for e in EDGES:
