@@ -77,7 +77,7 @@ def flat_network(nets, joins, pin_caps: dict):
     return res, caps
 
 
-def _transfer_models(mna, rows, method: str, names):
+def _transfer_models(mna, rows, method: str):
     """H(row, port) for each row of interest and every port."""
     if method == "exact":
         ex = exact_poles_residues(mna)
@@ -125,7 +125,7 @@ def solve_coupled(nets, joins, pin_caps: dict, drivers: list, input_port: str, i
         sweeps = 0
         for sweeps in range(1, max_sweeps + 1):
             mna = build_mna(res, caps, ports, rd=rd, name=f"{edge} line")
-            H = _transfer_models(mna, rows, method, rows)
+            H = _transfer_models(mna, rows, method)
             change = 0.0
             for d in drivers:
                 e_in = edge
@@ -152,7 +152,7 @@ def solve_coupled(nets, joins, pin_caps: dict, drivers: list, input_port: str, i
             raise PredictError(f"{method} {edge}: driver sources still moved {change:.3g} s after "
                                f"{max_sweeps} sweeps")
         mna = build_mna(res, caps, ports, rd=rd, name=f"{edge} line")
-        H = _transfer_models(mna, rows, method, rows)
+        H = _transfer_models(mna, rows, method)
         if method == "two_pole":
             from collections import Counter
             pred.fits[edge] = Counter(h.fit for h in H.values())
@@ -227,7 +227,7 @@ def node_waves(pred_sources: dict, nets, joins, pin_caps: dict, drivers: list, i
         ports = [input_port] + [d.out_pin for d in drivers]
         rd = {d.out_pin: pred_sources[edge][d.inst][2] for d in drivers}
         mna = build_mna(res, caps, ports, rd=rd, name=f"{edge} line")
-        H = _transfer_models(mna, pins, method, pins)
+        H = _transfer_models(mna, pins, method)
         v0, amp = (0.0, vdd) if edge == "rise" else (vdd, -vdd)
         in_dt = input_slew / 0.6
         ramps = {input_port: Ramp(-in_dt / 2, in_dt, amp)}

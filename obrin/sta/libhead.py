@@ -3,12 +3,10 @@
 SDC numbers are read in the library's units (OpenSTA checks an SDC
 `set_units` against them and warns on a mismatch), and `set_input_transition`
 is a slew measured between the library's slew thresholds, scaled by
-slew_derate_from_library. Only the header before the first `cell` group is
-read.
+slew_derate_from_library.
 """
 from __future__ import annotations
 
-import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -53,50 +51,12 @@ def _unit_name(value: float, base: str) -> str:
     raise LibertyHeaderError(f"unit {value:g} {base} is not a power of 1000")
 
 
-def _strip_comments(text: str) -> str:
-    return re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
-
-
 def read_header(path) -> LibertyHeader:
-    path = Path(path)
-    try:
-        text = path.read_text(errors="replace")
-    except OSError as e:
-        raise LibertyHeaderError(f"{path}: cannot read Liberty ({e})") from None
-    text = _strip_comments(text)
-    m = re.search(r"\bcell\s*\(", text)
-    head = text[: m.start()] if m else text
-    lib = re.search(r"\blibrary\s*\(\s*\"?([^\s\")]+)", head)
-    if not lib:
-        raise LibertyHeaderError(f"{path}: no library group")
-
-    def attr(name, default=None):
-        a = re.search(rf"\b{name}\s*:\s*\"?([^;\"]+?)\"?\s*;", head)
-        if a:
-            return a.group(1).strip()
-        if default is None:
-            raise LibertyHeaderError(f"{path}: library attribute '{name}' missing")
-        return default
-
-    t = re.fullmatch(r"1\s*([munpf]?)s", attr("time_unit"), flags=re.I)
-    if not t:
-        raise LibertyHeaderError(f"{path}: time_unit '{attr('time_unit')}' not understood")
-    c = re.search(r"\bcapacitive_load_unit\s*\(\s*([0-9.eE+-]+)\s*,\s*([munpf]?)f\s*\)", head, flags=re.I)
-    if not c:
-        raise LibertyHeaderError(f"{path}: capacitive_load_unit missing or not understood")
-
-    def pct(which, edge):
-        v = attr(f"slew_{which}_threshold_pct_{edge}")
-        try:
-            return float(v)
-        except ValueError:
-            raise LibertyHeaderError(f"{path}: slew_{which}_threshold_pct_{edge} '{v}'") from None
-
+    """The SDC's view of a Liberty header, from OBRIN's one Liberty header reader."""
+    from ..liberty.reader import read_library_header
+    h = read_library_header(path)
     return LibertyHeader(
-        path=path, name=lib.group(1),
-        time_unit=_SCALE[t.group(1).lower()],
-        cap_unit=float(c.group(1)) * _SCALE[c.group(2).lower()],
-        slew_lower_pct={e: pct("lower", e) for e in ("rise", "fall")},
-        slew_upper_pct={e: pct("upper", e) for e in ("rise", "fall")},
-        slew_derate=float(attr("slew_derate_from_library", "1")),
-    )
+        path=Path(path), name=h.name, time_unit=h.time_scale, cap_unit=h.cap_scale,
+        slew_lower_pct={e: h.thresholds[f"slew_lower_threshold_pct_{e}"] for e in ("rise", "fall")},
+        slew_upper_pct={e: h.thresholds[f"slew_upper_threshold_pct_{e}"] for e in ("rise", "fall")},
+        slew_derate=h.slew_derate_from_library)
