@@ -18,9 +18,9 @@ import numpy as np
 
 from .. import ObrinError
 from ..reduction.twopole import PoleResidue, _two_poles
-from scipy.optimize import brentq, least_squares
+from scipy.optimize import least_squares
 
-from .thevenin import TheveninRamp, fit_thevenin, mono_delay_slew, ramp_scalar
+from .thevenin import TheveninRamp, fit_thevenin, mono_crossing, mono_delay_slew, ramp_scalar
 
 
 class CeffError(ObrinError):
@@ -120,9 +120,7 @@ def _charge_ceff(pi, near, far, th, window) -> float:
     if not pi.c2 > 0:
         return pi.c1
     lo, hi = window
-    t_end = th.t0 + th.dt + 60.0 * near.tau_max
-    y_near, v_far = ramp_scalar(near, th.t0, th.dt), ramp_scalar(far, th.t0, th.dt)
-    cross = lambda frac: brentq(lambda t: y_near(t) - frac, th.t0, t_end, xtol=1e-17, rtol=1e-12)
+    cross, v_far = mono_crossing(near, th.t0, th.dt), ramp_scalar(far, th.t0, th.dt)
     dv_far = v_far(cross(hi)) - (v_far(cross(lo)) if lo > 0 else 0.0)
     return pi.c1 + pi.c2 * dv_far / (hi - lo)
 

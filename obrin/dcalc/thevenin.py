@@ -32,14 +32,18 @@ class TheveninRamp:
     rd: float     # driver resistance (ohm)
 
 
-def mono_delay_slew(h: PoleResidue, t0: float, dt: float, lo: float = 0.2, hi: float = 0.8):
-    """t50 and lo-hi slew of a unit ramp through a monotonic response with
-    unit DC gain (an RC driving point): bracketed root finding, no scan."""
+def mono_crossing(h: PoleResidue, t0: float, dt: float):
+    """frac -> time at which a unit ramp through a monotonic response with
+    unit DC gain (an RC driving point) reaches frac: bracketed root finding,
+    no scan."""
     t_end = t0 + dt + 60.0 * h.tau_max
     y = ramp_scalar(h, t0, dt)
+    return lambda frac: brentq(lambda t: y(t) - frac, t0, t_end, xtol=1e-17, rtol=1e-12)
 
-    def at(frac):
-        return brentq(lambda t: y(t) - frac, t0, t_end, xtol=1e-17, rtol=1e-12)
+
+def mono_delay_slew(h: PoleResidue, t0: float, dt: float, lo: float = 0.2, hi: float = 0.8):
+    """t50 and lo-hi slew of a unit ramp through a monotonic unit-gain response."""
+    at = mono_crossing(h, t0, dt)
     return at(0.5), at(hi) - at(lo)
 
 
