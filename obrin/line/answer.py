@@ -1,0 +1,63 @@
+"""OBRIN's answer to a line question: every node's arrival and slew from the
+line's nets and the corner library's current-source cell models.
+
+One call answers one question or a batch of them (input slews); both edges
+of each. This is what `obrin line --no-check` and `obrin bench` time.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+EDGES = ("rise", "fall")
+
+
+@dataclass
+class Answer:
+    input_slew: float      # s, 20-80 % of the line's input ramp
+    arrival: dict          # edge -> {node: s from the input's 50 % crossing}
+    slew: dict             # edge -> {node: s, 20-80 %}
+    solution: object       # the solver's LineSolution (waves, pins, steps)
+
+
+def ladder_nets(line) -> list:
+    """The nets that carry a stage or a tap, in signal order."""
+    case = line.case
+    return [line.nets[n] for n in ["in", "d0"] + case.taps]
+
+
+def line_drivers_csm(line) -> list:
+    """(inst, cell, input pin, output pin) of the driver and every stage."""
+    out = []
+    for name in ["drv"] + [f"s{k}" for k in range(1, line.case.stages + 1)]:
+        inst = line.cells[name]
+        out.append((name, inst.cell, inst.pins["A"], inst.pins[inst.outputs[0]]))
+    return out
+
+
+def answer_line(line, models: dict, vdd: float, input_slews=None, nets=None,
+                pin_caps: dict | None = None) -> list:
+    """Answers for each input slew (s; default the case's), both edges.
+
+    line: LineNetwork; models: cell -> CsmModel for the driver, stage and tap
+    buffer cells; nets: the ladder nets (default: the line's own, as built
+    from geometry; the flow passes the SPEF's, read back); pin_caps: edge ->
+    {pin: C} of load pins that no cell model covers (none on a line of
+    buffers with modelled tap buffers)."""
+    from ..dcalc.csm import line_load_models, solve_line_csm
+    case = line.case
+    if input_slews is None:
+        input_slews = [case.input_slew_ps * 1e-12]
+    nets = nets if nets is not None else ladder_nets(line)
+    nodes = {n: line.measure_pin(n) for n in case.node_names}
+    drivers = line_drivers_csm(line)
+    if pin_caps is None:
+        pins = {p for net in nets for p in net.loads}
+        pin_caps = {e: {p: 0.0 for p in pins} for e in EDGES}
+    loads = line_load_models(line, {case.tap_buffer_cell: models[case.tap_buffer_cell]},
+                             list(nodes.values()))
+    out = []
+    for s in input_slews:
+        sol = solve_line_csm(nets, line.joins, pin_caps, drivers, "in", float(s), vdd, nodes,
+                             models, driver_input="csm", load_models=loads)
+        out.append(Answer(float(s), sol.arrival, sol.slew, sol))
+    return out
