@@ -147,26 +147,24 @@ def sdf_arrivals(run: LineRun, pred) -> dict:
 
 
 def predict_csm(run: LineRun, nets, nodes: dict, slew_in: float):
-    """Every buffer a two-stage current-source model measured by ngspice DC
-    and AC runs of the cell; its input pin draws its own first stage's
-    charge, and each distributional buffer's input draws its cell's (the
-    Miller charge a fixed Liberty C leaves out)."""
-    from .dcalc.csm import edge_measure, fit_csm, line_load_models, solve_line_csm
+    """The answer: every buffer a two-stage current-source model measured by
+    ngspice DC and AC runs of the cell, each distributional buffer's input
+    drawing its cell's charge (the Miller charge a fixed Liberty C leaves
+    out), on the SPEF's nets reduced (obrin.line.answer)."""
+    from .dcalc.csm import fit_csm
+    from .line.answer import answer_line
     from .line.predict import Prediction
     case = run.case
     for cell in dict.fromkeys([case.driver_cell, case.stage_cell, case.tap_buffer_cell]):
-        run.csm_models[cell] = fit_csm(run.kit, case.corner, cell, run.run_dir / "csm" / cell, run.lib)
-    loads = line_load_models(run.line, {case.tap_buffer_cell: run.csm_models[case.tap_buffer_cell]},
-                             list(nodes.values()))
-    sol = solve_line_csm(nets, run.line.joins, run.pin_caps, run.drivers, "in", slew_in,
-                         case.corner.vdd, nodes, run.csm_models, driver_input="csm", load_models=loads)
+        if cell not in run.csm_models:
+            run.csm_models[cell] = fit_csm(run.kit, case.corner, cell, run.run_dir / "csm" / cell,
+                                           run.lib)
+    ans, = answer_line(run.line, run.csm_models, case.corner.vdd, [slew_in], nets=nets,
+                       pin_caps=run.pin_caps)
+    sol = ans.solution
     run.csm = sol
     pred = Prediction("csm", sol.arrival, sol.slew, {}, {}, {e: sol.steps for e in EDGES})
-    for e in EDGES:
-        pins = list(sol.pins[e])
-        w = np.stack([sol.pins[e][p] for p in pins], axis=1)
-        t50, sl = edge_measure(sol.time, w, case.corner.vdd, e == "rise")
-        pred.pins[e] = {p: (float(a) - sol.t_in, float(b)) for p, a, b in zip(pins, t50, sl)}
+    pred.pins = sol.pin_times
     return pred
 
 

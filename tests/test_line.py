@@ -28,7 +28,7 @@ def test_coupled_solves_converged(line_run):
     p = line_run.predictions["two_pole"]
     for e in EDGES:
         assert 2 <= p.iterations[e] < 40 and set(p.sources[e]) == {d.inst for d in line_run.drivers}
-    assert line_run.csm.newton_max <= 6 and line_run.csm.steps > 1000
+    assert line_run.csm.newton_max <= 6 and line_run.csm.steps > 300
 
 
 def test_two_pole_fallbacks_are_counted(line_run):

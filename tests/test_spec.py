@@ -16,6 +16,7 @@ def test_limits_are_the_issue_values():
     assert lim["node_rel"] == 0.05 and lim["node_abs_ps"] == 2.0
     assert lim["driver_rel"] == 0.05 and lim["driver_abs_ps"] == 2.0
     assert lim["dnl_inl_abs_lsb"] == 0.1
+    assert lim["answer_node_abs_ps"] == 0.5 and lim["solver_abs_ps"] == 0.05
     assert lim["sta_rel"] == 0.10
     assert lim["shipped_median_rel"] == 0.25
     assert (lim["temp_min_c"], lim["temp_max_c"]) == (-40.0, 125.0)

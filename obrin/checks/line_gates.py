@@ -29,6 +29,16 @@ def gap_gate(pred: dict, spice: dict, nodes: list, rel: float, abs_s: float, wha
     return rel_abs_gate(f"{what}gap", vals, refs, rel, abs_s, "ps", 1e12)
 
 
+def answer_gate(pred: dict, spice: dict, nodes: list, abs_s: float, what: str = ""):
+    """The answer's worst node error: every node and edge within abs_s."""
+    vals, refs = {}, {}
+    for e in EDGES:
+        for n in nodes:
+            vals[f"{n} {e}"] = pred[e][n]
+            refs[f"{n} {e}"] = spice[e][n]
+    return abs_gate(f"{what}answer node error", vals, refs, abs_s, "ps", 1e12)
+
+
 def linearity_gates(pred: dict, spice: dict, nodes: list, tol_lsb: float, what: str = "") -> list:
     """DNL per bin, INL end-point and best-fit per node: each within tol_lsb."""
     out = []
@@ -63,6 +73,9 @@ def line_gates(run, method: str | None = None) -> dict:
     rel, ab = lim["node_rel"], lim["node_abs_ps"] * 1e-12
     gates = {"arrival": arrival_gate(pred.arrival, run.spice.arrival, nodes, rel, ab),
              "gap": gap_gate(pred.arrival, run.spice.arrival, nodes, rel, ab)}
+    if method == run.answer:
+        gates["answer"] = answer_gate(pred.arrival, run.spice.arrival, nodes,
+                                      lim["answer_node_abs_ps"] * 1e-12)
     for g in linearity_gates(pred.arrival, run.spice.arrival, nodes, lim["dnl_inl_abs_lsb"]):
         gates[g.name] = g
     if run.sta is not None:

@@ -720,6 +720,7 @@ class LineSolution:
     newton_max: int        # most Newton iterations any step took
     runtime_s: float
     options: dict = field(default_factory=dict)
+    pin_times: dict = field(default_factory=dict)  # edge -> {pin: (t50 from the input's, slew)}
 
 
 def _driver_fields(d):

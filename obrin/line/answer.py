@@ -1,8 +1,10 @@
 """OBRIN's answer to a line question: every node's arrival and slew from the
-line's nets and the corner library's current-source cell models.
+line's reduced nets and the corner library's current-source cell models
+(obrin.dcalc.csm_banded).
 
 One call answers one question or a batch of them (input slews); both edges
-of each. This is what `obrin line --no-check` and `obrin bench` time.
+of each, the set-up shared. This is what `obrin line --no-check` and
+`obrin bench` time.
 """
 from __future__ import annotations
 
@@ -35,29 +37,31 @@ def line_drivers_csm(line) -> list:
 
 
 def answer_line(line, models: dict, vdd: float, input_slews=None, nets=None,
-                pin_caps: dict | None = None) -> list:
+                pin_caps: dict | None = None, record: bool = True, **solver) -> list:
     """Answers for each input slew (s; default the case's), both edges.
 
     line: LineNetwork; models: cell -> CsmModel for the driver, stage and tap
     buffer cells; nets: the ladder nets (default: the line's own, as built
     from geometry; the flow passes the SPEF's, read back); pin_caps: edge ->
     {pin: C} of load pins that no cell model covers (none on a line of
-    buffers with modelled tap buffers)."""
-    from ..dcalc.csm import line_load_models, solve_line_csm
+    buffers with modelled tap buffers). solver: options of
+    solve_line_banded (reduce=False, window=False: the full network)."""
+    from ..dcalc.csm import CsmError, line_load_models
+    from ..dcalc.csm_banded import solve_line_banded
     case = line.case
     if input_slews is None:
         input_slews = [case.input_slew_ps * 1e-12]
     nets = nets if nets is not None else ladder_nets(line)
     nodes = {n: line.measure_pin(n) for n in case.node_names}
     drivers = line_drivers_csm(line)
+    missing = sorted(({c for _, c, _, _ in drivers} | {case.tap_buffer_cell}) - set(models))
+    if missing:
+        raise CsmError(f"case {case.name}: no current-source model for {', '.join(missing)}")
     if pin_caps is None:
         pins = {p for net in nets for p in net.loads}
         pin_caps = {e: {p: 0.0 for p in pins} for e in EDGES}
     loads = line_load_models(line, {case.tap_buffer_cell: models[case.tap_buffer_cell]},
                              list(nodes.values()))
-    out = []
-    for s in input_slews:
-        sol = solve_line_csm(nets, line.joins, pin_caps, drivers, "in", float(s), vdd, nodes,
-                             models, driver_input="csm", load_models=loads)
-        out.append(Answer(float(s), sol.arrival, sol.slew, sol))
-    return out
+    sols = solve_line_banded(nets, line.joins, pin_caps, drivers, "in", input_slews, vdd, nodes,
+                             models, loads, record=record, **solver)
+    return [Answer(s.options["input_slew"], s.arrival, s.slew, s) for s in sols]

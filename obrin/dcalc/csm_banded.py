@@ -1,0 +1,330 @@
+"""The line's answer: current-source cell models on the reduced ladder nets,
+solved in a window that travels with the edge.
+
+Why it is fast, and still the same answer as the full network's:
+- the nets are reduced (obrin.reduction.ticer): wire stubs and ladder links
+  shorted, via stacks and rppd ends folded into single resistors; every cell
+  pin and the ladder's spine nodes stay, so the network keeps the line's
+  banded shape (about 9 rows a tap on line4's geometry);
+- rows are ordered net by net along the line, so G + a0/h C plus the cells'
+  conductances is a band a few rows wide; each cell's private nodes (a
+  buffer's internal node, a tap buffer's output) are eliminated into it;
+- only the nets the edge is passing through are solved (obrin.dcalc.
+  banded_kernel): the ones ahead still sit at their initial rail, the ones
+  behind have settled at the other, so the time per question grows with
+  the line's length, not its square;
+- a question stops once every timed node has crossed every threshold, and a
+  batch of questions shares the set-up; the step loop is compiled (numba).
+
+The equations are those of obrin.dcalc.csm.solve_line_csm (driver_input
+"csm", tap buffers as load models), which stays as the full-network check.
+"""
+from __future__ import annotations
+
+import time
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from .csm import (EDGES, CsmError, LineSolution, _driver_fields, _Stacked)
+from ..reduction.ticer import TAU_NODE, reduce_rc
+
+H_STEP = 1e-12           # s
+METHODS = {"bdf2": (1.5, 2.0, 0.5, 0.0), "bdf3": (11 / 6, 3.0, 1.5, 1 / 3)}
+METHOD = "bdf3"
+EPS_ON = 1e-3            # V: a block wakes when the one before it has moved this much
+EPS_OFF = 1e-5           # V: a block sleeps once every node in it is this close to its final rail
+NEWTON = 12              # iterations a step may take
+TOL_V = 1e-4             # V: Newton's last update (its error is about its square)
+REC_DT = 1e-12           # s: waves are sampled at this interval
+MAX_COUPLED = 4          # network rows one private node may touch
+
+
+@dataclass
+class BandedLine:
+    """The line's topology, reduced and ordered, ready for any question."""
+    rows: list                 # kept node of each network row
+    row: dict                  # original node -> row
+    block_of_row: np.ndarray
+    blk_row0: np.ndarray
+    Gb: np.ndarray
+    gu: np.ndarray
+    cap: np.ndarray            # (n,) grounded C of each row, pins' own C not included
+    pin_rows: dict             # load pin without a cell model -> row (its C per edge is added)
+    Cq: np.ndarray
+    q_blk: np.ndarray
+    q_rows: np.ndarray
+    st_tab: np.ndarray
+    st_in: np.ndarray
+    st_out: np.ndarray
+    st_blo: np.ndarray
+    st_bhi: np.ndarray
+    st_slot: np.ndarray
+    stack: object              # _Stacked tables
+    drivers: list
+    stats: dict = field(default_factory=dict)
+
+    @property
+    def bandwidth(self) -> int:
+        return (self.Gb.shape[1] - 1) // 2
+
+
+def _cm_order(n: int, edges, start: int) -> list:
+    """Cuthill-McKee from `start`: breadth first, neighbours by rising degree.
+    From the line's input end its level sets follow the line, so the band
+    is narrow and every later row sits further along."""
+    nb = [[] for _ in range(n)]
+    for a, b in edges:
+        nb[a].append(b)
+        nb[b].append(a)
+    deg = [len(x) for x in nb]
+    seen = [False] * n
+    order = []
+    for root in [start] + sorted(range(n), key=lambda i: deg[i]):
+        if seen[root]:
+            continue
+        seen[root] = True
+        queue = [root]
+        while queue:
+            order.extend(queue)
+            nxt = []
+            for i in queue:
+                for j in sorted(nb[i], key=lambda j: deg[j]):
+                    if not seen[j]:
+                        seen[j] = True
+                        nxt.append(j)
+            queue = nxt
+    return order
+
+
+def build_banded(nets, joins, drivers, input_port: str, models: dict, load_models: dict,
+                 extra_pins=(), reduce: bool = True, tau_node: float = TAU_NODE) -> BandedLine:
+    """nets in signal order (each its own block of rows); drivers as for
+    solve_line_csm; load_models {pin: (CsmModel, C at its output)};
+    extra_pins: nodes that must stay rows (timed pins). reduce=False keeps
+    every node of the extracted network (only 0-ohm joins merged): the
+    full-network check."""
+    drv = [_driver_fields(d) for d in drivers]
+    for inst, cell, _, _ in drv:
+        m = models.get(cell)
+        if m is None:
+            raise CsmError(f"driver {inst}: no CSM for cell {cell}")
+        if len(m.stages) != 2:
+            raise CsmError(f"driver {inst}: the line solver takes two-stage (buffer) drivers, "
+                           f"{cell} has {len(m.stages)} stage(s)")
+    for pin, (m, _) in load_models.items():
+        if len(m.stages) != 1:
+            raise CsmError(f"load {pin}: a load model must be a single-stage cell, not {m.cell}")
+    res, caps, net_of, loads = [], {}, {}, set()
+    for k, net in enumerate(nets):
+        for r in net.res:
+            res.append((r.n1, r.n2, r.ohms))
+        for nd, c in net.caps.items():
+            caps[nd] = caps.get(nd, 0.0) + c
+        for nd in net.nodes():
+            net_of.setdefault(nd, k)
+        loads |= set(net.loads)
+    res += [(a, b, 0.0) for a, b in joins]
+    unmodelled = sorted(loads - set(load_models) - {i for _, _, i, _ in drv})
+    pins = [input_port] + [p for _, _, i, o in drv for p in (i, o)] + list(load_models) \
+        + unmodelled + list(extra_pins)
+    red = reduce_rc(res, caps, pins, tau_node=tau_node if reduce else 0.0)
+    kept = [nd for nd in red.nodes if nd != input_port]
+    block = {nd: net_of[nd] for nd in kept}
+    idx = {nd: i for i, nd in enumerate(kept)}
+    # couplings: resistors, and each driver's input to its output through its private node
+    edges = [(idx[a], idx[b]) for (a, b) in red.g if a != input_port and b != input_port]
+    for _, _, a, x in drv:
+        edges.append((idx[red.of[a]], idx[red.of[x]]))
+    # rows in Cuthill-McKee order from the input end; a row's block is the
+    # furthest net reached by it or any row before it, so blocks are
+    # contiguous row ranges that follow the line
+    first = next((idx[b if a == input_port else a] for (a, b) in red.g
+                  if input_port in (a, b)), 0)
+    order = _cm_order(len(kept), edges, first)
+    rows = [kept[i] for i in order]
+    n = len(rows)
+    blocks_seen = np.maximum.accumulate([block[nd] for nd in rows])
+    block = {nd: int(b) for nd, b in zip(rows, blocks_seen)}
+    rix = {nd: i for i, nd in enumerate(rows)}
+    bw = max([abs(rix[kept[a]] - rix[kept[b]]) for a, b in edges] + [1])
+    Gb = np.zeros((n, 2 * bw + 1))
+    gu = np.zeros(n)
+    for (a, b), g in red.g.items():
+        if a == input_port or b == input_port:
+            other = b if a == input_port else a
+            i = rix[other]
+            gu[i] += g
+            Gb[i, bw] += g
+            continue
+        i, j = rix[a], rix[b]
+        Gb[i, bw] += g
+        Gb[j, bw] += g
+        Gb[i, bw + j - i] -= g
+        Gb[j, bw + i - j] -= g
+    cap = np.array([red.caps[nd] for nd in rows])
+    blocks = np.array([block[nd] for nd in rows])
+    nb = len(nets)
+    blk_row0 = np.searchsorted(blocks, np.arange(nb + 1), side="left").astype(np.int64)
+    row = {nd: rix[red.of[nd]] for nd in red.of if red.of[nd] != input_port}
+
+    tables, tab_id = [], {}
+
+    def tab(st):
+        if id(st) not in tab_id:
+            tab_id[id(st)] = len(tables)
+            tables.append(st)
+        return tab_id[id(st)]
+
+    Cq, q_blk, q_rows = [], [], []
+    st = []     # (table, in, out, slot)
+
+    def private(c, blk, touch):
+        q = len(Cq)
+        Cq.append(float(c))
+        q_blk.append(blk)
+        q_rows.append(touch + [-1] * (MAX_COUPLED - len(touch)))
+        return n + q
+
+    for inst, cell, a_pin, x_pin in drv:
+        m = models[cell]
+        ra, rx_ = row[a_pin], row[x_pin]
+        q = private(0.0, blocks[rx_], [ra, rx_])
+        st.append((tab(m.stages[0]), ra, q, 0))
+        st.append((tab(m.stages[1]), q, rx_, 1))
+    for pin, (m, c_out) in load_models.items():
+        rp = row[pin]
+        q = private(c_out, blocks[rp], [rp])
+        st.append((tab(m.stages[0]), rp, q, 0))
+    stack = _Stacked(tables)
+    # private nodes and stages in line order: the kernel walks them in ranges
+    qo = sorted(range(len(Cq)), key=lambda q: q_blk[q])
+    new_q = {q: i for i, q in enumerate(qo)}
+    Cq, q_blk, q_rows = [Cq[q] for q in qo], [q_blk[q] for q in qo], [q_rows[q] for q in qo]
+    ext = lambda t: t if t < n else n + new_q[t - n]
+    st = [(tb, ext(a), ext(b), sl) for tb, a, b, sl in st]
+    blk_of = lambda t: blocks[t] if t < n else q_blk[t - n]
+    st.sort(key=lambda z: min(blk_of(z[1]), blk_of(z[2])))
+    st_tab = np.array([s[0] for s in st], np.int64)
+    st_in = np.array([s[1] for s in st], np.int64)
+    st_out = np.array([s[2] for s in st], np.int64)
+    st_blo = np.array([min(blk_of(s[1]), blk_of(s[2])) for s in st], np.int64)
+    st_bhi = np.array([max(blk_of(s[1]), blk_of(s[2])) for s in st], np.int64)
+    st_slot = np.array([s[3] for s in st], np.int64)
+    return BandedLine(rows, row, blocks, blk_row0, Gb, gu, cap,
+                      {p: row[p] for p in unmodelled},
+                      np.array(Cq), np.array(q_blk, np.int64), np.array(q_rows, np.int64),
+                      st_tab, st_in, st_out, st_blo, st_bhi, st_slot, stack, drv,
+                      dict(red.stats, rows=n, bandwidth=bw, private_nodes=len(Cq),
+                           stages=len(st), blocks=nb))
+
+
+def solve_line_banded(nets, joins, pin_caps_by_edge: dict, drivers, input_port: str,
+                      input_slews, vdd: float, nodes: dict, models: dict, load_models: dict,
+                      h: float = H_STEP, method: str | None = None, tol_v: float = TOL_V,
+                      t_stop: float | None = None, slew_probe=(0.2, 0.8),
+                      reduce: bool = True, window: bool = True, record: bool = True,
+                      edges=EDGES, banded: BandedLine | None = None) -> list:
+    """One LineSolution per input slew (s), each with every edge; the
+    questions of a batch share the set-up and run one after another.
+
+    Same arguments as solve_line_csm (driver_input "csm"); pin_caps_by_edge
+    gives the C of load pins without a cell model. A line whose nodes do not
+    all complete the edge by t_stop is an error naming them and their
+    voltages."""
+    t_start = time.perf_counter()
+    from .banded_kernel import integrate
+    drv = [_driver_fields(d) for d in drivers]
+    for m in [models[c] for _, c, _, _ in drv if c in models] + [m for m, _ in load_models.values()]:
+        if abs(m.vdd - vdd) > 1e-9:
+            raise CsmError(f"CSM of {m.cell} was measured at {m.vdd} V, the line runs at {vdd} V")
+    pin_list = list(dict.fromkeys([p for _, _, i, o in drv for p in (i, o)]))
+    meas = list(nodes.items())
+    timed = [p for _, p in meas] + pin_list
+    bl = banded or build_banded(nets, joins, drivers, input_port, models, load_models,
+                                extra_pins=[p for _, p in meas], reduce=reduce)
+    n = len(bl.rows)
+    slews = np.atleast_1d(np.asarray(input_slews, float))
+    lo, hi = slew_probe
+    t_in0 = 10e-12
+    K = len(drv)
+    ramps = slews / (hi - lo)
+    if t_stop is None:
+        t_stop = t_in0 + ramps.max() + 250e-12 * (K + 1)
+    method = method or METHOD
+    inst = [(s, e) for s in range(slews.size) for e in edges]
+    E = len(inst)
+    Cn = np.empty((E, n))
+    for k, (_, e) in enumerate(inst):
+        Cn[k] = bl.cap
+        for p, r in bl.pin_rows.items():
+            Cn[k, r] += pin_caps_by_edge[e][p]
+    rising = np.array([e == "rise" for _, e in inst])
+    timed_rows = np.array([bl.row[p] for p in timed], np.int64)
+    by_row = np.argsort(timed_rows, kind="stable")     # the kernel walks timed rows along the line
+    meas_row = timed_rows[by_row]
+    levels = np.array([lo, 0.5, hi])
+    rec_rows = np.array([bl.row[p] for _, p in meas], np.int64) if record else np.zeros(0, np.int64)
+    S = int(np.ceil(t_stop / REC_DT)) + 1 if record else 1
+    out_cross = np.full((E, meas_row.size, 3), np.nan)
+    out_steps = np.zeros(E, np.int64)
+    out_newton = np.zeros(E, np.int64)
+    out_work = np.zeros(E, np.int64)
+    out_waves = np.zeros((E, S, rec_rows.size))
+    out_final = np.zeros((E, n + bl.Cq.size))
+    sk = bl.stack
+    grid = np.array([sk.x0, sk.rx, sk.y0, sk.ry, sk.nx, sk.ny, sk.stride], float)
+    t_kernel = time.perf_counter()
+    integrate(bl.Gb, bl.gu, Cn, bl.blk_row0, bl.Cq, bl.q_blk, bl.q_rows, bl.st_tab, bl.st_in,
+              bl.st_out, bl.st_blo, bl.st_bhi, bl.st_slot, sk.coef, grid, rising,
+              np.full(E, t_in0), np.repeat(ramps, len(edges)), float(vdd), float(h),
+              np.array(METHODS[method]), float(t_stop), NEWTON, float(tol_v), EPS_ON, EPS_OFF,
+              bool(window), meas_row, levels, rec_rows, REC_DT, out_cross, out_steps,
+              out_newton, out_work, out_waves, out_final)
+    t_kernel = time.perf_counter() - t_kernel
+    unsort = np.empty_like(by_row)
+    unsort[by_row] = np.arange(by_row.size)
+    out_cross = out_cross[:, unsort]
+    bad_newton = [(inst[k], -int(s)) for k, s in enumerate(out_steps) if s < 0]
+    if bad_newton:
+        (si, e), k = bad_newton[0]
+        raise CsmError(f"{e} edge, input slew {slews[si] * 1e12:.4g} ps: Newton did not converge "
+                       f"in {NEWTON} iterations (to {tol_v:g} V) at step {k} (t = {k * h:.4g} s)")
+    sols = []
+    for si, s in enumerate(slews):
+        t_in = t_in0 + 0.5 * ramps[si]
+        arrival, slew, waves, pin_times = {}, {}, {}, {}
+        steps = 0
+        for ei, e in enumerate(edges):
+            k = si * len(edges) + ei
+            c = out_cross[k]
+            up = e == "rise"
+            bad = [(name, p) for (name, p), cc in zip(meas, c) if np.isnan(cc).any()]
+            if bad:
+                v = out_final[k]
+                names = ", ".join(f"{name} at {v[bl.row[p]]:.3g} V" for name, p in bad[:8])
+                raise CsmError(f"{e} edge, input slew {s * 1e12:.4g} ps: node(s) {names} did "
+                               f"not complete the edge by {t_stop:.4g} s")
+            t50 = c[:, 1]
+            sl = c[:, 2] - c[:, 0] if up else c[:, 0] - c[:, 2]
+            nm = len(meas)
+            arrival[e] = {name: float(t50[i] - t_in) for i, (name, _) in enumerate(meas)}
+            slew[e] = {name: float(sl[i]) for i, (name, _) in enumerate(meas)}
+            pin_times[e] = {p: (float(t50[nm + i] - t_in), float(sl[nm + i]))
+                            for i, p in enumerate(pin_list)}
+            if record:
+                waves[e] = {name: out_waves[k, :, i] for i, (name, _) in enumerate(meas)}
+            steps = max(steps, int(out_steps[k]))
+        tgrid = np.arange(S) * REC_DT if record else np.zeros(0)
+        sol = LineSolution(arrival, slew, tgrid, waves, {}, {}, t_in, steps, h,
+                           int(out_newton[si * len(edges):(si + 1) * len(edges)].max()),
+                           time.perf_counter() - t_start,
+                           {"driver_input": "csm", "load_models": sorted(load_models),
+                            "t_stop": t_stop, "input_slew": float(s), "solver": "banded",
+                            "reduce": reduce, "window": window, "kernel_s": t_kernel,
+                            "rows": n, "bandwidth": bl.bandwidth,
+                            "row_steps": int(out_work[si * len(edges):(si + 1) * len(edges)].sum()),
+                            "method": method,
+                            "reduction": bl.stats}, pin_times)
+        sols.append(sol)
+    return sols
