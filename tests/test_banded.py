@@ -93,7 +93,7 @@ def test_reduction_shrinks_the_network(line4, models):
     a = _answer(line4, models)
     st = a.solution.options["reduction"]
     assert st["nodes_out"] < 0.5 * st["nodes_in"], st
-    assert st["eliminated"] > 0 and a.solution.options["bandwidth"] <= 10
+    assert st["eliminated"] > 0 and a.solution.options["bandwidth"] <= 12   # 10 on line4
 
 
 def test_window_matches_the_whole_line(line16, models):

@@ -12,7 +12,8 @@ the diagonal leads).
 The window: rows (ordered along the line, grouped in blocks) ahead of block
 hi are frozen at their initial rail; block hi + 1 wakes when block hi has
 moved more than eps_on from its initial state. Behind the edge, a node (row
-or private) sleeps once the input ramp is over and it is within eps_off of
+or private) sleeps once the input ramp is over, its block is `guard` blocks
+behind the furthest timed row past mid-swing, and it is within eps_off of
 its final state (the rail opposite its initial one) and moved less than
 eps_off in the last step. A frozen node keeps its value and its history, so
 its derivative is zero; a sleeping row inside the window is solved as an
@@ -60,14 +61,32 @@ def _lookup(coef, stride, tab, x0, rx, y0, ry, nx, ny, vi, vo, out):
 
 
 @njit(cache=True)
-def integrate(Gb, gu, Cn, blk_row0, Cq, q_blk, q_rows, st_tab, st_in, st_out, st_blo, st_bhi,
+def fill_pattern(pat):
+    """Fill of an LU without pivoting on a band pattern pat (n, 2bw+1), in place."""
+    n = pat.shape[0]
+    bw = (pat.shape[1] - 1) // 2
+    for kk in range(n):
+        top = min(kk + bw + 1, n)
+        for i in range(kk + 1, top):
+            if pat[i, bw + kk - i]:
+                for j in range(kk + 1, top):
+                    if pat[kk, bw + j - kk]:
+                        pat[i, bw + j - i] = True
+    return pat
+
+
+@njit(cache=True)
+def integrate(Gb, pat_ptr, pat_col, pat_up, low_ptr, low_row, gu, Cn, blk_row0, row_blk, Cq, q_blk, q_rows, st_tab, st_in, st_out, st_blo, st_bhi,
               st_slot, coef, grid, rising, t_ramp0, ramp, vdd, h, bdf, t_stop, newton, tol_v,
-              eps_on, eps_off, window, meas_row, levels, rec_rows, rec_dt,
+              eps_on, eps_off, guard, window, meas_row, levels, rec_rows, rec_dt,
               out_cross, out_steps, out_newton, out_work, out_waves, out_final):
     """Every instance e of the batch, one after another.
 
     Gb (n, 2bw+1): G band, Gb[i, bw + j - i] = G[i, j], the port conductance
-    gu on the diagonal too; gu (n,); Cn (E, n) grounded C; blk_row0 (nb+1,);
+    gu on the diagonal too; the LU's fill pattern (fill_pattern): row i's
+    columns pat_col[pat_ptr[i]:pat_ptr[i + 1]] (sorted; those right of the
+    diagonal from pat_up[i]) and column k's rows below the diagonal
+    low_row[low_ptr[k]:low_ptr[k + 1]]; gu (n,); Cn (E, n) grounded C; blk_row0 (nb+1,);
     Cq (NQ,), q_blk (NQ,) non-decreasing, q_rows (NQ, K): network rows each
     private node couples to (-1: none); stages sorted by st_blo: table, in
     and out terminal (0..n-1 a network row, n + q a private node), block
@@ -152,6 +171,7 @@ def integrate(Gb, gu, Cn, blk_row0, Cq, q_blk, q_rows, st_tab, st_in, st_out, st
             s1 += 1
         m0 = 0
         m1 = 0
+        wave = 0
         found = 0
         most = 0
         work = 0
@@ -187,16 +207,15 @@ def integrate(Gb, gu, Cn, blk_row0, Cq, q_blk, q_rows, st_tab, st_in, st_out, st
                 it += 1
                 # linear network rows of the window; a sleeping row is an identity row
                 for i in range(r0, r1):
-                    for d in range(2 * bw + 1):
-                        band[i, d] = 0.0
+                    for p_ in range(pat_ptr[i], pat_ptr[i + 1]):
+                        band[i, bw + pat_col[p_] - i] = 0.0
                     if not on[i]:
                         band[i, bw] = 1.0
                         res[i] = 0.0
                         continue
                     acc = -gu[i] * u + Cn[e, i] * (a0h * x[i] - hist[i])
-                    jlo = max(0, i - bw)
-                    jhi = min(n, i + bw + 1)
-                    for j in range(jlo, jhi):
+                    for p_ in range(pat_ptr[i], pat_ptr[i + 1]):
+                        j = pat_col[p_]
                         g = Gb[i, bw + j - i]
                         acc += g * x[j]
                         if on[j] and r0 <= j < r1:
@@ -281,22 +300,29 @@ def integrate(Gb, gu, Cn, blk_row0, Cq, q_blk, q_rows, st_tab, st_in, st_out, st
                             if i2 < r0 or i2 >= r1 or not on[i2]:
                                 continue
                             band[i1, bw + i2 - i1] -= w1 * pc_qr[q, c2]
-                # banded LU, no pivoting, on rows r0..r1-1
+                # LU without pivoting on rows r0..r1-1, over the band's fill pattern only
                 for kk in range(r0, r1):
                     piv = band[kk, bw]
-                    top = min(kk + bw + 1, r1)
-                    for i in range(kk + 1, top):
+                    for p_ in range(low_ptr[kk], low_ptr[kk + 1]):
+                        i = low_row[p_]
+                        if i >= r1:
+                            break
                         l_ = band[i, bw + kk - i]
                         if l_ != 0.0:
                             l_ /= piv
-                            for j in range(kk + 1, top):
+                            for pu in range(pat_up[kk], pat_ptr[kk + 1]):
+                                j = pat_col[pu]
+                                if j >= r1:
+                                    break
                                 band[i, bw + j - i] -= l_ * band[kk, bw + j - kk]
                             res[i] -= l_ * res[kk]
                 worst = 0.0
                 for i in range(r1 - 1, r0 - 1, -1):
                     acc = res[i]
-                    top = min(i + bw + 1, r1)
-                    for j in range(i + 1, top):
+                    for pu in range(pat_up[i], pat_ptr[i + 1]):
+                        j = pat_col[pu]
+                        if j >= r1:
+                            break
                         acc -= band[i, bw + j - i] * dx[j]
                     dx[i] = acc / band[i, bw]
                     x[i] -= dx[i]
@@ -339,6 +365,8 @@ def integrate(Gb, gu, Cn, blk_row0, Cq, q_blk, q_rows, st_tab, st_in, st_out, st
                         out_cross[e, m, l] = t1 + (lvl[l] - va) / (vb - va) * h
                         nfound[m] += 1
                         found += 1
+                        if l == 1 and row_blk[i] > wave:
+                            wave = row_blk[i]
             while m0 < m1 and nfound[m0] == L:
                 m0 += 1
             while R > 0 and rec_k < S and rec_k * rec_dt <= t:
@@ -387,6 +415,8 @@ def integrate(Gb, gu, Cn, blk_row0, Cq, q_blk, q_rows, st_tab, st_in, st_out, st
             for j in range(r0, r1 + (q1 - q0)):
                 i = j if j < r1 else n + q0 + (j - r1)
                 if not on[i]:
+                    continue
+                if (row_blk[i] if i < n else q_blk[i - n]) > wave - guard:
                     continue
                 fin = vdd - init[i]
                 if abs(x[i] - fin) < eps_off and abs(x[i] - xp2[i]) < eps_off:

@@ -32,11 +32,17 @@ from ..reduction.ticer import TAU_NODE, reduce_rc
 H_STEP = 1e-12           # s
 METHODS = {"bdf2": (1.5, 2.0, 0.5, 0.0), "bdf3": (11 / 6, 3.0, 1.5, 1 / 3)}
 METHOD = "bdf3"
+# the window, chosen on 32 stages against the whole line solved at once:
+# 0.002 ps apart; a front at 1e-2 V misses by 0.09 ps, sleeping at 1e-2 V or
+# with no guard by 0.4-8 ps (a tap nearly settled is pulled back when the
+# next one switches)
 EPS_ON = 1e-3            # V: a block wakes when the one before it has moved this much
-EPS_OFF = 1e-5           # V: a block sleeps once every node in it is this close to its final rail
+EPS_OFF = 1e-3           # V: a node sleeps once this close to its final rail ...
+GUARD = 3                # ... and this many blocks behind the furthest mid-swing crossing
 NEWTON = 12              # iterations a step may take
 TOL_V = 1e-4             # V: Newton's last update (its error is about its square)
 REC_DT = 1e-12           # s: waves are sampled at this interval
+ORDER_BY_NET = True
 MAX_COUPLED = 4          # network rows one private node may touch
 
 
@@ -48,6 +54,7 @@ class BandedLine:
     block_of_row: np.ndarray
     blk_row0: np.ndarray
     Gb: np.ndarray
+    pattern: tuple             # the LU's fill pattern: pat_ptr, pat_col, pat_up, low_ptr, low_row
     gu: np.ndarray
     cap: np.ndarray            # (n,) grounded C of each row, pins' own C not included
     pin_rows: dict             # load pin without a cell model -> row (its C per edge is added)
@@ -97,6 +104,35 @@ def _cm_order(n: int, edges, start: int) -> list:
     return order
 
 
+def _lu_pattern(Gb: np.ndarray, q_rows) -> tuple:
+    """Where the Jacobian can be non-zero (G, and each pair of rows one
+    private node touches) and where its LU fills in: the kernel walks only
+    these entries of the band."""
+    from .banded_kernel import fill_pattern
+    n, w = Gb.shape
+    bw = (w - 1) // 2
+    pat = Gb != 0.0
+    pat[:, bw] = True
+    for touch in q_rows:
+        rs = [r for r in touch if r >= 0]
+        for a in rs:
+            for b in rs:
+                pat[a, bw + b - a] = True
+    pat = fill_pattern(pat)
+    cols = [np.nonzero(pat[i])[0] - bw + i for i in range(n)]
+    pat_ptr = np.cumsum([0] + [c.size for c in cols]).astype(np.int64)
+    pat_col = np.concatenate(cols).astype(np.int64)
+    pat_up = np.array([pat_ptr[i] + np.searchsorted(c, i, side="right") for i, c in enumerate(cols)],
+                      np.int64)
+    lows = [[] for _ in range(n)]
+    for i, c in enumerate(cols):
+        for j in c[c < i]:
+            lows[j].append(i)
+    low_ptr = np.cumsum([0] + [len(x) for x in lows]).astype(np.int64)
+    low_row = np.array([i for x in lows for i in sorted(x)], np.int64)
+    return pat_ptr, pat_col, pat_up, low_ptr, low_row
+
+
 def build_banded(nets, joins, drivers, input_port: str, models: dict, load_models: dict,
                  extra_pins=(), reduce: bool = True, tau_node: float = TAU_NODE) -> BandedLine:
     """nets in signal order (each its own block of rows); drivers as for
@@ -142,6 +178,9 @@ def build_banded(nets, joins, drivers, input_port: str, models: dict, load_model
     first = next((idx[b if a == input_port else a] for (a, b) in red.g
                   if input_port in (a, b)), 0)
     order = _cm_order(len(kept), edges, first)
+    if ORDER_BY_NET:
+        pos = {i: k for k, i in enumerate(order)}
+        order = sorted(order, key=lambda i: (block[kept[i]], pos[i]))
     rows = [kept[i] for i in order]
     n = len(rows)
     blocks_seen = np.maximum.accumulate([block[nd] for nd in rows])
@@ -211,7 +250,7 @@ def build_banded(nets, joins, drivers, input_port: str, models: dict, load_model
     st_blo = np.array([min(blk_of(s[1]), blk_of(s[2])) for s in st], np.int64)
     st_bhi = np.array([max(blk_of(s[1]), blk_of(s[2])) for s in st], np.int64)
     st_slot = np.array([s[3] for s in st], np.int64)
-    return BandedLine(rows, row, blocks, blk_row0, Gb, gu, cap,
+    return BandedLine(rows, row, blocks, blk_row0, Gb, _lu_pattern(Gb, q_rows), gu, cap,
                       {p: row[p] for p in unmodelled},
                       np.array(Cq), np.array(q_blk, np.int64), np.array(q_rows, np.int64),
                       st_tab, st_in, st_out, st_blo, st_bhi, st_slot, stack, drv,
@@ -275,10 +314,10 @@ def solve_line_banded(nets, joins, pin_caps_by_edge: dict, drivers, input_port: 
     sk = bl.stack
     grid = np.array([sk.x0, sk.rx, sk.y0, sk.ry, sk.nx, sk.ny, sk.stride], float)
     t_kernel = time.perf_counter()
-    integrate(bl.Gb, bl.gu, Cn, bl.blk_row0, bl.Cq, bl.q_blk, bl.q_rows, bl.st_tab, bl.st_in,
+    integrate(bl.Gb, *bl.pattern, bl.gu, Cn, bl.blk_row0, bl.block_of_row, bl.Cq, bl.q_blk, bl.q_rows, bl.st_tab, bl.st_in,
               bl.st_out, bl.st_blo, bl.st_bhi, bl.st_slot, sk.coef, grid, rising,
               np.full(E, t_in0), np.repeat(ramps, len(edges)), float(vdd), float(h),
-              np.array(METHODS[method]), float(t_stop), NEWTON, float(tol_v), EPS_ON, EPS_OFF,
+              np.array(METHODS[method]), float(t_stop), NEWTON, float(tol_v), EPS_ON, EPS_OFF, GUARD,
               bool(window), meas_row, levels, rec_rows, REC_DT, out_cross, out_steps,
               out_newton, out_work, out_waves, out_final)
     t_kernel = time.perf_counter() - t_kernel

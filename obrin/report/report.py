@@ -48,6 +48,13 @@ def metrics(run) -> dict:
     out["gates"] = {name: {"ok": g.ok, "failures": len(g.failures), "checked": len(g.rows),
                            "worst": g.describe(g.worst())}
                     for name, g in line_gates(run).items()}
+    if run.csm is not None:
+        o = run.csm.options
+        out["answer_solver"] = {k: o.get(k) for k in ("solver", "method", "reduce", "window",
+                                                      "rows", "bandwidth", "row_steps",
+                                                      "kernel_s", "reduction")}
+        out["answer_solver"].update(steps=run.csm.steps, h_ps=run.csm.h * PS,
+                                    runtime_s=run.csm.runtime_s)
     out["two_pole_fits"] = {e: dict(run.predictions["two_pole"].fits.get(e, {}))
                             for e in EDGES} if "two_pole" in run.predictions else {}
     return out
@@ -190,9 +197,25 @@ def report_md(run, m: dict, files: dict) -> str:
                  f"{max(map(abs, x['dnl_lsb']['spice'])):.3f} / {max(map(abs, x['dnl_lsb']['pred'])):.3f} | "
                  f"{max(map(abs, x['inl_endpoint_lsb']['spice'])):.3f} / "
                  f"{max(map(abs, x['inl_endpoint_lsb']['pred'])):.3f} |")
+    if "answer_solver" in m:
+        a = m["answer_solver"]
+        st = a["reduction"]
+        L += ["", "## The answer's solver", "",
+              f"The ladder nets are reduced after TICER: every non-pin node with at most two "
+              f"neighbours and a time constant under {st['tau_node_s'] * 1e15:g} fs is eliminated "
+              f"(a via stack, a wire, an rppd end and its link become one resistor of the same DC "
+              f"value, its C shared by its neighbours); nothing is shorted, since the taps fight "
+              f"through the ladder and every series ohm counts. {st['nodes_in']} nodes become "
+              f"{st['nodes_out']} ({st['eliminated']} eliminated, {st['joined']} joins merged): "
+              f"{a['rows']} rows in a band {a['bandwidth']} wide once each cell's private nodes "
+              f"are folded in. {a['method'].upper()} at {a['h_ps']:g} ps, {a['steps']} steps; only the "
+              f"nets the edge is passing through are solved ({a['row_steps']} row-steps for both "
+              f"edges against {a['rows'] * a['steps'] * 2} for the whole line). "
+              f"Solve {a['runtime_s'] * 1e3:.0f} ms. The tests hold it against the dense solve of "
+              f"every extracted node within 0.05 ps."]
     L += ["", "## Each method against ngspice (node arrival error, ps)", "",
           "`csm`: two-stage current-source cell models (ngspice DC and AC runs of the cells) on the "
-          "extracted network; `two_pole`, `elmore`: Thevenin ramp drivers coupled through the "
+          "reduced ladder nets; `two_pole`, `elmore`: Thevenin ramp drivers coupled through the "
           "moment-reduced ladder; `pi`: each driver alone on its split net (Ceff on the pi, Elmore to "
           "the pins).", "",
           "| method | rise max abs | fall max abs | rise mean | fall mean |", "|---|---|---|---|---|"]
