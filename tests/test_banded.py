@@ -114,16 +114,41 @@ def test_step_is_converged(line4, models):
     assert _worst_ps(a.slew, fine.slew) < 0.02
 
 
+BATCH_ABS_PS = 0.01     # a batch question against the same question asked alone
+
+
 def test_batch_equals_single_questions(line4, models):
-    slews = [30e-12, 50e-12, 120e-12]
-    batch = answer_line(line4, models, line4.case.corner.vdd, slews, record=False)
+    """A batch shares the set-up, and each question after the first takes
+    the first's crossings once it reaches a tap in the same state: every
+    answer within 0.01 ps of the same question asked alone."""
+    slews = [20e-12, 50e-12, 300e-12]
+    vdd = line4.case.corner.vdd
+    batch = answer_line(line4, models, vdd, slews, record=False)
     for s, b in zip(slews, batch):
-        one = answer_line(line4, models, line4.case.corner.vdd, [s], record=False)[0]
+        one = answer_line(line4, models, vdd, [s], record=False)[0]
         assert b.input_slew == s
-        assert _worst_ps(b.arrival, one.arrival) == 0.0
+        _gate("batch vs single", b.arrival, one.arrival, BATCH_ABS_PS).check()
+        _gate("batch vs single slew", b.slew, one.slew, BATCH_ABS_PS).check()
+    assert batch[0].solution.options["merged_at_tap"] == [-1, -1]
+    assert all(t >= 2 for b in batch[1:] for t in b.solution.options["merged_at_tap"])
     # a slower input edge arrives later at the first tap: the batch is not one answer thrice
     t1 = [b.arrival["rise"]["t1"] for b in batch]
     assert t1[0] < t1[1] < t1[2]
+
+
+def test_planted_merge_before_the_line_forgets_is_caught(line4, models, monkeypatch):
+    """Plant: follow the first question from the first tap on, whatever the
+    state. The input edge still shows there, and the batch gate sees it."""
+    import obrin.dcalc.csm_banded as cb
+    slews = [20e-12, 300e-12]
+    vdd = line4.case.corner.vdd
+    one = answer_line(line4, models, vdd, [slews[1]], record=False)[0]
+    monkeypatch.setattr(cb, "MERGE_TAP", 0)
+    monkeypatch.setattr(cb, "MERGE_TOL", float("inf"))
+    bad = answer_line(line4, models, vdd, slews, record=False)[1]
+    assert bad.solution.options["merged_at_tap"] == [0, 0]
+    with pytest.raises(GateError, match="batch vs single"):
+        _gate("batch vs single", bad.arrival, one.arrival, BATCH_ABS_PS).check()
 
 
 def test_planted_short_of_the_ladder_links_is_caught(line4, models, full_network):

@@ -79,7 +79,8 @@ def fill_pattern(pat):
 def integrate(Gb, pat_ptr, pat_col, pat_up, low_ptr, low_row, gu, Cn, blk_row0, row_blk, Cq, q_blk, q_rows, st_tab, st_in, st_out, st_blo, st_bhi,
               st_slot, coef, grid, rising, t_ramp0, ramp, vdd, h, bdf, t_stop, newton, tol_v,
               eps_on, eps_off, guard, window, meas_row, levels, rec_rows, rec_dt,
-              out_cross, out_steps, out_newton, out_work, out_waves, out_final):
+              meas_tap, follow, ref_slot, merge_tap, merge_tol, snap,
+              out_cross, out_steps, out_merged, out_newton, out_work, out_waves, out_final):
     """Every instance e of the batch, one after another.
 
     Gb (n, 2bw+1): G band, Gb[i, bw + j - i] = G[i, j], the port conductance
@@ -95,9 +96,18 @@ def integrate(Gb, pat_ptr, pat_col, pat_up, low_ptr, low_row, gu, Cn, blk_row0, 
     b3). meas_row non-decreasing; levels: fractions of vdd timed at every
     meas_row (first crossing in the edge's direction). Waves of rec_rows are
     sampled every rec_dt.
-    Writes out_cross (E, M, L), out_steps (steps taken; -k: Newton failed
-    at step k), out_newton (most iterations), out_work (E,): rows solved
-    summed over steps, out_waves (E, S, R), out_final (E, n + NQ)."""
+    A batch of questions that differ only in their input edge: instance e
+    with follow[e] = r >= 0 is the same edge as the earlier instance r, whose
+    whole state is kept (ref_slot[r], snap (slots, taps, 4, N)) at the four
+    steps around each tap's mid crossing (meas_tap: the tap of each timed
+    row, -1 for none). From tap merge_tap on, when e crosses a tap at the
+    same state as r did (every awake node within merge_tol, r's state
+    interpolated at the shifted time), the line ahead cannot tell them apart:
+    e's remaining crossings are r's, shifted.
+    Writes out_cross (E, M, L), out_merged (E,): the tap at which a question
+    took its reference's crossings (-1: none), out_steps (steps taken; -k: Newton failed
+    at step k), out_newton (most iterations), out_work (E, 2): rows solved
+    and Newton iterations, summed over steps, out_waves (E, S, R), out_final (E, n + NQ)."""
     n = Gb.shape[0]
     bw = (Gb.shape[1] - 1) // 2
     NQ = Cq.shape[0]
@@ -134,6 +144,10 @@ def integrate(Gb, pat_ptr, pat_col, pat_up, low_ptr, low_row, gu, Cn, blk_row0, 
     pc_qr = np.empty((NQ, K))
     f = np.empty(7)
     nfound = np.zeros(M, np.int64)
+    KT = snap.shape[1]
+    pend = np.zeros(KT, np.int64)
+    snap_t = np.full((snap.shape[0], KT), np.nan)
+    snap_t0 = np.zeros((snap.shape[0], KT))
     for e in range(E):
         up = rising[e]
         v0 = 0.0 if up else vdd
@@ -172,9 +186,18 @@ def integrate(Gb, pat_ptr, pat_col, pat_up, low_ptr, low_row, gu, Cn, blk_row0, 
         m0 = 0
         m1 = 0
         wave = 0
+        ref = follow[e]
+        rslot = ref_slot[e]
+        merged_at = -1
+        merged_shift = 0.0
+        for j in range(KT):
+            pend[j] = 0
+            if rslot >= 0:
+                snap_t[rslot, j] = np.nan
         found = 0
         most = 0
         work = 0
+        iters = 0
         status = 0
         k = 0
         rec_k = 0
@@ -343,14 +366,23 @@ def integrate(Gb, pat_ptr, pat_col, pat_up, low_ptr, low_row, gu, Cn, blk_row0, 
                 if worst < tol_v or it >= newton:
                     break
             work += r1 - r0
+            iters += it
             if worst >= tol_v:
                 status = -k
                 break
             if it > most:
                 most = it
+            # a reference keeps its whole state at the steps around each tap's mid crossing
+            if rslot >= 0:
+                for j in range(KT):
+                    if pend[j] > 0:
+                        for i in range(N):
+                            snap[rslot, j, 4 - pend[j], i] = x[i]
+                        pend[j] -= 1
             # first crossings of every timed row in the window
             while m1 < M and meas_row[m1] < r1:
                 m1 += 1
+            merged = False
             for m in range(m0, m1):
                 i = meas_row[m]
                 if nfound[m] == L or not on[i]:
@@ -362,11 +394,46 @@ def integrate(Gb, pat_ptr, pat_col, pat_up, low_ptr, low_row, gu, Cn, blk_row0, 
                         continue
                     hit = (va < lvl[l] <= vb) if up else (va > lvl[l] >= vb)
                     if hit:
-                        out_cross[e, m, l] = t1 + (lvl[l] - va) / (vb - va) * h
+                        tc_ = t1 + (lvl[l] - va) / (vb - va) * h
+                        out_cross[e, m, l] = tc_
                         nfound[m] += 1
                         found += 1
                         if l == 1 and row_blk[i] > wave:
                             wave = row_blk[i]
+                        j = meas_tap[m]
+                        if l != 1 or j < 0:
+                            continue
+                        if rslot >= 0:
+                            snap_t[rslot, j] = tc_
+                            snap_t0[rslot, j] = t1
+                            for i2 in range(N):
+                                snap[rslot, j, 0, i2] = xp1[i2] if on[i2] else x[i2]
+                                snap[rslot, j, 1, i2] = x[i2]
+                            pend[j] = 2
+                        if ref >= 0 and j >= merge_tap and not merged:
+                            rs = ref_slot[ref]
+                            if snap_t[rs, j] != snap_t[rs, j]:
+                                continue
+                            # the same state a time shift later? compare at this step
+                            shift = tc_ - snap_t[rs, j]
+                            uu = (t - shift - snap_t0[rs, j]) / h
+                            w0 = -(uu - 1.0) * (uu - 2.0) * (uu - 3.0) / 6.0
+                            w1 = uu * (uu - 2.0) * (uu - 3.0) / 2.0
+                            w2 = -uu * (uu - 1.0) * (uu - 3.0) / 2.0
+                            w3 = uu * (uu - 1.0) * (uu - 2.0) / 6.0
+                            dmax = 0.0
+                            for i2 in range(N):
+                                if not on[i2]:
+                                    continue
+                                vr = (w0 * snap[rs, j, 0, i2] + w1 * snap[rs, j, 1, i2]
+                                      + w2 * snap[rs, j, 2, i2] + w3 * snap[rs, j, 3, i2])
+                                dd = abs(x[i2] - vr)
+                                if dd > dmax:
+                                    dmax = dd
+                            if dmax < merge_tol:
+                                merged = True
+                                merged_at = j
+                                merged_shift = shift
             while m0 < m1 and nfound[m0] == L:
                 m0 += 1
             while R > 0 and rec_k < S and rec_k * rec_dt <= t:
@@ -386,6 +453,13 @@ def integrate(Gb, pat_ptr, pat_col, pat_up, low_ptr, low_row, gu, Cn, blk_row0, 
                     xp3[j] = xp2[j]
                     xp2[j] = xp1[j]
                     xp1[j] = x[j]
+            if merged:
+                # the rest of this question is the reference's, shifted in time
+                for m in range(M):
+                    for l in range(L):
+                        if out_cross[e, m, l] != out_cross[e, m, l]:
+                            out_cross[e, m, l] = out_cross[ref, m, l] + merged_shift
+                found = M * L
             if found == M * L:
                 break
             if not window:
@@ -431,8 +505,10 @@ def integrate(Gb, pat_ptr, pat_col, pat_up, low_ptr, low_row, gu, Cn, blk_row0, 
             while s0 < s1 and not on[st_in[s0]] and not on[st_out[s0]]:
                 s0 += 1
         out_steps[e] = k if status == 0 else status
+        out_merged[e] = merged_at
         out_newton[e] = most
-        out_work[e] = work
+        out_work[e, 0] = work
+        out_work[e, 1] = iters
         if R > 0:
             for kk in range(rec_k, S):
                 for r in range(R):

@@ -43,6 +43,8 @@ NEWTON = 12              # iterations a step may take
 TOL_V = 1e-4             # V: Newton's last update (its error is about its square)
 REC_DT = 1e-12           # s: waves are sampled at this interval
 ORDER_BY_NET = True
+MERGE_TAP = 2            # the first tap (0-based) at which a batch question may follow the first
+MERGE_TOL = 1e-5         # V: every awake node that close to the first question's, shifted
 MAX_COUPLED = 4          # network rows one private node may touch
 
 
@@ -263,9 +265,18 @@ def solve_line_banded(nets, joins, pin_caps_by_edge: dict, drivers, input_port: 
                       h: float = H_STEP, method: str | None = None, tol_v: float = TOL_V,
                       t_stop: float | None = None, slew_probe=(0.2, 0.8),
                       reduce: bool = True, window: bool = True, record: bool = True,
-                      edges=EDGES, banded: BandedLine | None = None) -> list:
+                      edges=EDGES, banded: BandedLine | None = None, taps=None,
+                      merge: bool = True) -> list:
     """One LineSolution per input slew (s), each with every edge; the
     questions of a batch share the set-up and run one after another.
+
+    taps: the tap nodes in order. In a batch (and with record=False), each
+    question after the first follows the first one of its edge: once it
+    crosses a tap (MERGE_TAP or later) in the same state as the first did,
+    every node within MERGE_TOL, its remaining crossings are the first's,
+    shifted in time. A line forgets its input edge within a few taps (on
+    line16, inputs of 20 and 200 ps arrive 68.388-68.389 ps apart from t2
+    to t16), so the rest of the line need not be solved again.
 
     Same arguments as solve_line_csm (driver_input "csm"); pin_caps_by_edge
     gives the C of load pins without a cell model. A line whose nodes do not
@@ -308,17 +319,27 @@ def solve_line_banded(nets, joins, pin_caps_by_edge: dict, drivers, input_port: 
     out_cross = np.full((E, meas_row.size, 3), np.nan)
     out_steps = np.zeros(E, np.int64)
     out_newton = np.zeros(E, np.int64)
-    out_work = np.zeros(E, np.int64)
+    out_work = np.zeros((E, 2), np.int64)
     out_waves = np.zeros((E, S, rec_rows.size))
     out_final = np.zeros((E, n + bl.Cq.size))
     sk = bl.stack
     grid = np.array([sk.x0, sk.rx, sk.y0, sk.ry, sk.nx, sk.ny, sk.stride], float)
+    tap_of = {p: j for j, p in enumerate(nodes[t] for t in (taps or []))}
+    meas_tap = np.array([tap_of.get(timed[i], -1) if i < len(meas) else -1 for i in by_row],
+                        np.int64)
+    merging = merge and taps is not None and not record and slews.size > 1
+    follow = np.array([(k % len(edges)) if (merging and k >= len(edges)) else -1
+                       for k in range(E)], np.int64)
+    ref_slot = np.array([k if (merging and k < len(edges)) else -1 for k in range(E)], np.int64)
+    snap = np.zeros((len(edges), len(tap_of), 4, n + bl.Cq.size) if merging else (1, 0, 4, 1))
+    out_merged = np.full(E, -1, np.int64)
     t_kernel = time.perf_counter()
     integrate(bl.Gb, *bl.pattern, bl.gu, Cn, bl.blk_row0, bl.block_of_row, bl.Cq, bl.q_blk, bl.q_rows, bl.st_tab, bl.st_in,
               bl.st_out, bl.st_blo, bl.st_bhi, bl.st_slot, sk.coef, grid, rising,
               np.full(E, t_in0), np.repeat(ramps, len(edges)), float(vdd), float(h),
               np.array(METHODS[method]), float(t_stop), NEWTON, float(tol_v), EPS_ON, EPS_OFF, GUARD,
-              bool(window), meas_row, levels, rec_rows, REC_DT, out_cross, out_steps,
+              bool(window), meas_row, levels, rec_rows, REC_DT, meas_tap, follow, ref_slot,
+              MERGE_TAP, MERGE_TOL, snap, out_cross, out_steps, out_merged,
               out_newton, out_work, out_waves, out_final)
     t_kernel = time.perf_counter() - t_kernel
     unsort = np.empty_like(by_row)
@@ -362,7 +383,9 @@ def solve_line_banded(nets, joins, pin_caps_by_edge: dict, drivers, input_port: 
                             "t_stop": t_stop, "input_slew": float(s), "solver": "banded",
                             "reduce": reduce, "window": window, "kernel_s": t_kernel,
                             "rows": n, "bandwidth": bl.bandwidth,
-                            "row_steps": int(out_work[si * len(edges):(si + 1) * len(edges)].sum()),
+                            "row_steps": int(out_work[si * len(edges):(si + 1) * len(edges), 0].sum()),
+                            "newton_iterations": int(out_work[si * len(edges):(si + 1) * len(edges), 1].sum()),
+                            "merged_at_tap": [int(v) for v in out_merged[si * len(edges):(si + 1) * len(edges)]],
                             "method": method,
                             "reduction": bl.stats}, pin_times)
         sols.append(sol)

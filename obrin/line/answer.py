@@ -63,5 +63,5 @@ def answer_line(line, models: dict, vdd: float, input_slews=None, nets=None,
     loads = line_load_models(line, {case.tap_buffer_cell: models[case.tap_buffer_cell]},
                              list(nodes.values()))
     sols = solve_line_banded(nets, line.joins, pin_caps, drivers, "in", input_slews, vdd, nodes,
-                             models, loads, record=record, **solver)
+                             models, loads, record=record, taps=case.taps, **solver)
     return [Answer(s.options["input_slew"], s.arrival, s.slew, s) for s in sols]
