@@ -2,19 +2,21 @@
 solved in a window that travels with the edge.
 
 Why it is fast, and still the same answer as the full network's:
-- the nets are reduced (obrin.reduction.ticer): wire stubs and ladder links
-  shorted, via stacks and rppd ends folded into single resistors; every cell
-  pin and the ladder's spine nodes stay, so the network keeps the line's
-  banded shape (about 9 rows a tap on line4's geometry);
-- rows are ordered net by net along the line, so G + a0/h C plus the cells'
-  conductances is a band a few rows wide; each cell's private nodes (a
-  buffer's internal node, a tap buffer's output) are eliminated into it;
+- the nets are reduced (obrin.reduction.ticer): via stacks, wires and rppd
+  ends folded into single resistors of the same DC value, nothing shorted;
+  every cell pin and the ladder's spine nodes stay (about 10 rows a tap);
+- rows are ordered net by net along the line (Cuthill-McKee inside), so
+  G + a0/h C plus the cells' conductances is a band 10 rows wide whose LU
+  fills in only about 7 entries a row; each cell's private nodes (a
+  buffer's internal node, a tap buffer's output) are folded into it;
 - only the nets the edge is passing through are solved (obrin.dcalc.
   banded_kernel): the ones ahead still sit at their initial rail, the ones
   behind have settled at the other, so the time per question grows with
   the line's length, not its square;
-- a question stops once every timed node has crossed every threshold, and a
-  batch of questions shares the set-up; the step loop is compiled (numba).
+- a question stops once every timed node has crossed every threshold; a
+  batch of questions shares the set-up, and a question follows the first
+  once the line has forgotten their different input edges; the step loop
+  is compiled (numba) and uses no BLAS.
 
 The equations are those of obrin.dcalc.csm.solve_line_csm (driver_input
 "csm", tap buffers as load models), which stays as the full-network check.
@@ -42,7 +44,6 @@ GUARD = 3                # ... and this many blocks behind the furthest mid-swin
 NEWTON = 12              # iterations a step may take
 TOL_V = 1e-4             # V: Newton's last update (its error is about its square)
 REC_DT = 1e-12           # s: waves are sampled at this interval
-ORDER_BY_NET = True
 MERGE_TAP = 2            # the first tap (0-based) at which a batch question may follow the first
 MERGE_TOL = 1e-5         # V: every awake node that close to the first question's, shifted
 MAX_COUPLED = 4          # network rows one private node may touch
@@ -104,6 +105,16 @@ def _cm_order(n: int, edges, start: int) -> list:
                         nxt.append(j)
             queue = nxt
     return order
+
+
+def _stacked(tables: list):
+    """The tables' coefficients stacked once per set of cell models (kept on
+    the first table, which the models keep alive)."""
+    key = tuple(id(t) for t in tables)
+    cache = tables[0].__dict__.setdefault("_obrin_stacks", {})
+    if key not in cache:
+        cache[key] = _Stacked(tables)
+    return cache[key]
 
 
 def _lu_pattern(Gb: np.ndarray, q_rows) -> tuple:
@@ -174,19 +185,16 @@ def build_banded(nets, joins, drivers, input_port: str, models: dict, load_model
     edges = [(idx[a], idx[b]) for (a, b) in red.g if a != input_port and b != input_port]
     for _, _, a, x in drv:
         edges.append((idx[red.of[a]], idx[red.of[x]]))
-    # rows in Cuthill-McKee order from the input end; a row's block is the
-    # furthest net reached by it or any row before it, so blocks are
-    # contiguous row ranges that follow the line
+    # rows net by net (a block each, in signal order), Cuthill-McKee from the
+    # input end inside: on line16 a band of 10 and 7 LU entries a row, where
+    # Cuthill-McKee alone gives 7 and 12 and blocks that mix two taps
     first = next((idx[b if a == input_port else a] for (a, b) in red.g
                   if input_port in (a, b)), 0)
     order = _cm_order(len(kept), edges, first)
-    if ORDER_BY_NET:
-        pos = {i: k for k, i in enumerate(order)}
-        order = sorted(order, key=lambda i: (block[kept[i]], pos[i]))
+    pos = {i: k for k, i in enumerate(order)}
+    order = sorted(order, key=lambda i: (block[kept[i]], pos[i]))
     rows = [kept[i] for i in order]
     n = len(rows)
-    blocks_seen = np.maximum.accumulate([block[nd] for nd in rows])
-    block = {nd: int(b) for nd, b in zip(rows, blocks_seen)}
     rix = {nd: i for i, nd in enumerate(rows)}
     bw = max([abs(rix[kept[a]] - rix[kept[b]]) for a, b in edges] + [1])
     Gb = np.zeros((n, 2 * bw + 1))
@@ -237,7 +245,7 @@ def build_banded(nets, joins, drivers, input_port: str, models: dict, load_model
         rp = row[pin]
         q = private(c_out, blocks[rp], [rp])
         st.append((tab(m.stages[0]), rp, q, 0))
-    stack = _Stacked(tables)
+    stack = _stacked(tables)
     # private nodes and stages in line order: the kernel walks them in ranges
     qo = sorted(range(len(Cq)), key=lambda q: q_blk[q])
     new_q = {q: i for i, q in enumerate(qo)}
