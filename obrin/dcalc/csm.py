@@ -679,13 +679,14 @@ def table_errors(model: CsmModel, tables, h: float = 0.25e-12, thresholds=None) 
 
 
 def fit_csm(kit, corner, cell: str, run_dir, tables, input_pin: str = "A", check: bool = True,
-            **measure) -> CsmModel:
+            workers: int | None = None, **measure) -> CsmModel:
     """Measure the cell's CSM and check it against its characterisation tables.
 
     Free parameters: none. The currents and charges come from ngspice, so
     the tables are a check, not a target: with check=True every table point
-    must be within max(3 %, 1 ps), or this raises naming the worst point."""
-    model = measure_csm(kit, corner, cell, run_dir, input_pin=input_pin, **measure)
+    must be within max(3 %, 1 ps), or this raises naming the worst point.
+    workers bounds the pool of ngspice runs (default: run_pool's)."""
+    model = measure_csm(kit, corner, cell, run_dir, input_pin=input_pin, workers=workers, **measure)
     if tables is not None:
         err = table_errors(model, tables)
         model.table_check = err["worst"]

@@ -8,6 +8,7 @@ from __future__ import annotations
 
 import os
 import subprocess
+import time
 from concurrent.futures import ProcessPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -65,12 +66,15 @@ def run_deck(kit, run_dir: Path, name: str, deck: str, tables=(), meas=()) -> Sp
     sim = _simulator()
     saved = dict(os.environ)
     os.environ.update(kit.env())
+    log_run("start", name, run_dir)
+    rc = None
     try:
         with open(run_dir / f"{name}.out", "w") as out:
             rc = sim.run(deck_path.name, cwd=str(run_dir), stdout=out, stderr=subprocess.STDOUT)
     finally:
         os.environ.clear()
         os.environ.update(saved)
+        log_run("end", name, run_dir, rc)
     text = log.read_text(errors="replace") if log.exists() else ""
     if rc != 0 or "Error" in _error_lines(text):
         raise SpiceRunError(f"ngspice run '{name}' in {run_dir} failed (exit {rc}); see {log}:\n"
@@ -87,6 +91,70 @@ def run_deck(kit, run_dir: Path, name: str, deck: str, tables=(), meas=()) -> Sp
             raise SpiceRunError(f"ngspice run '{name}' in {run_dir} wrote no {t}; see {log}")
         read[t] = read_meas(path, name)
     return SpiceRun(name, deck_path, log, read)
+
+
+SPICE_LOG_ENV = "OBRIN_SPICE_LOG"
+
+
+def log_run(event: str, name: str, run_dir, rc=None) -> None:
+    """Opt-in run log: with $OBRIN_SPICE_LOG naming a file, one line per run
+    start and end (event, wall time, monotonic time, pid, run, folder, exit).
+    One O_APPEND write per line, so pool workers can share the file."""
+    path = os.environ.get(SPICE_LOG_ENV)
+    if not path:
+        return
+    line = (f"{event}\t{time.time():.6f}\t{time.monotonic():.6f}\t{os.getpid()}\t{name}\t"
+            f"{run_dir}\t{'' if rc is None else rc}\n")
+    fd = os.open(path, os.O_WRONLY | os.O_APPEND | os.O_CREAT, 0o644)
+    try:
+        os.write(fd, line.encode())
+    finally:
+        os.close(fd)
+
+
+@dataclass
+class LoggedRun:
+    pid: int
+    name: str
+    run_dir: str
+    start: float          # monotonic s
+    end: float | None     # None: no end line (the process died)
+    rc: str = ""
+
+
+def read_run_log(path) -> list:
+    """The runs of an OBRIN_SPICE_LOG file, start paired with end per
+    (pid, run, folder), in start order; a malformed line names file and line."""
+    runs, open_ = [], {}
+    for no, line in enumerate(Path(path).read_text().splitlines(), 1):
+        f = line.split("\t")
+        if len(f) != 7 or f[0] not in ("start", "end"):
+            raise ObrinError(f"{path}:{no}: not a run log line: {line!r}")
+        try:
+            mono, pid = float(f[2]), int(f[3])
+        except ValueError:
+            raise ObrinError(f"{path}:{no}: bad time or pid in {line!r}") from None
+        key = (pid, f[4], f[5])
+        if f[0] == "start":
+            open_[key] = LoggedRun(pid, f[4], f[5], mono, None)
+            runs.append(open_[key])
+        elif key in open_:
+            r = open_.pop(key)
+            r.end, r.rc = mono, f[6]
+        else:
+            raise ObrinError(f"{path}:{no}: end of run {f[4]} (pid {pid}) without its start")
+    return sorted(runs, key=lambda r: r.start)
+
+
+def most_at_once(runs: list) -> int:
+    """Largest number of runs between their start and end lines at one time."""
+    ev = sorted([(r.start, 1) for r in runs] + [(r.end, -1) for r in runs if r.end is not None],
+                key=lambda e: (e[0], e[1]))
+    n = most = 0
+    for _, d in ev:
+        n += d
+        most = max(most, n)
+    return most
 
 
 def read_meas(path: Path, run: str) -> dict:
@@ -145,11 +213,32 @@ def _call(args):
     return fn(**kwargs)
 
 
+WORKERS_ENV = "OBRIN_WORKERS"
+
+
+def default_workers() -> int:
+    """Processes a pool may use when the caller names none: $OBRIN_WORKERS
+    (to share a machine), else the core count."""
+    text = os.environ.get(WORKERS_ENV, "").strip()
+    if text:
+        try:
+            n = int(text)
+        except ValueError:
+            n = 0
+        if n < 1:
+            raise ObrinError(f"{WORKERS_ENV}={text!r}: not a positive whole number")
+        return n
+    return os.cpu_count() or 1
+
+
 def run_pool(fn, jobs: list[dict], workers: int | None = None) -> list:
-    """Run fn(**job) for each job in a process pool, one run folder per worker
-    (a `worker<N>` folder under each job's run_dir)."""
+    """Run fn(**job) for each job in a process pool of at most `workers`
+    processes (default: default_workers()), one run folder per worker (a
+    `worker<N>` folder under each job's run_dir)."""
     import multiprocessing as mp
-    workers = workers or max(1, min(len(jobs), os.cpu_count() or 1))
+    if workers is not None and workers < 1:
+        raise ObrinError(f"workers must be at least 1, not {workers}")
+    workers = max(1, min(len(jobs), workers or default_workers()))
     if workers == 1 or len(jobs) == 1:
         return [fn(**j) for j in jobs]
     ctx = mp.get_context("fork")
