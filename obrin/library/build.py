@@ -1,0 +1,284 @@
+"""Building a corner library: what a case needs, what is missing, and the
+ngspice runs that make it.
+
+Entries and what makes them:
+  nldm/<cell>   characterise() of the cell (ideal ramps, shipped header thresholds)
+  liberty       every nldm entry in one Liberty file (derived: no ngspice run)
+  rppd/w_l      measure_rppd() of one size
+  csm/<cell>    fit_csm() of the cell, checked against the library's Liberty
+                (every table point within max(3 %, 1 ps), or the build fails)
+
+The Thevenin fits of the flow (line_drivers, arc_drivers_for) are not
+stored: they are derived from the stored Liberty by least squares from a
+fixed start, so the same Liberty gives the same fits.
+"""
+from __future__ import annotations
+
+import os
+import shutil
+import sys
+import time
+from dataclasses import dataclass
+from datetime import datetime, timezone
+from pathlib import Path
+
+from ..charz.cells import SLEW_INDEX, cell_inputs, cell_spec
+from ..files import write_whole
+from ..liberty.model import LibraryData
+from ..liberty.writer import write_liberty
+from .stamps import FORMAT, HEADER_LIB, current_stamps, sha256_file, stale_reason
+from .store import (BUILD_DIR, ENTRY_DIRS, MANIFEST, CornerLibrary, LibraryError, corner_from_json,
+                    corner_json, library_name, liberty_file_name, load_library, locked, read_manifest,
+                    rppd_key, stamps_of, verify_entries, write_manifest, write_rppd)
+
+REPO = Path(__file__).resolve().parents[2]
+# the CSM measurement grid: stored with each entry, so a change rebuilds it
+CSM_RECIPE = {"dc_step": 0.01, "cap_step": 0.05, "margin": 0.2}
+
+
+@dataclass(frozen=True)
+class Needs:
+    nldm: tuple = ()      # cells characterised into the Liberty
+    csm: tuple = ()       # cells with a current-source model
+    rppd: tuple = ()      # (w_um, l_um) sizes
+
+
+def needs_of(case) -> Needs:
+    """The flow's cells (CHARZ_CELLS) and the case's driver, stage and tap
+    buffer in the Liberty; current-source models of the latter three; the
+    case's rppd size."""
+    from ..flow import CHARZ_CELLS
+    own = (case.driver_cell, case.stage_cell, case.tap_buffer_cell)
+    return Needs(tuple(dict.fromkeys([*CHARZ_CELLS, *own])), tuple(dict.fromkeys(own)),
+                 ((float(case.rppd_w_um), float(case.rppd_l_um)),))
+
+
+def default_lib_dir(kit, corner) -> Path:
+    return REPO / "runs" / "lib" / library_name(kit, corner)
+
+
+def nldm_recipe(kit, cell: str) -> dict:
+    spec = cell_spec(cell)
+    return {"slews_s": [float(s) for s in SLEW_INDEX], "loads_f": [float(x) for x in spec.loads],
+            "inputs": list(cell_inputs(kit, spec)), "header": HEADER_LIB}
+
+
+def _now() -> str:
+    return datetime.now(timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ")
+
+
+def _fresh_manifest(kit, corner, stamps: dict) -> dict:
+    from .. import __version__
+    return {"format": FORMAT, "library": library_name(kit, corner), "corner": corner_json(corner),
+            "kit": {"name": kit.name, "root": str(kit.root), "files": stamps["kit_files"]},
+            "templates": stamps["templates"], "ngspice": stamps["ngspice"],
+            "obrin_version": __version__, "created": _now(), "entries": {}}
+
+
+def _reset(lib_dir: Path, manifest: dict) -> None:
+    """An empty library: the new manifest first (so a kill here leaves a valid,
+    empty library), then the old entries and build folders."""
+    write_manifest(lib_dir, manifest)
+    for d in (*ENTRY_DIRS, BUILD_DIR):
+        shutil.rmtree(lib_dir / d, ignore_errors=True)
+    for p in lib_dir.iterdir():
+        if p.is_file() and (p.name.endswith(".part")
+                            or (p.name.startswith("obrin_") and p.name.endswith(".lib"))):
+            p.unlink()
+
+
+def _add(lib_dir: Path, m: dict, key: str, path: Path, **info) -> None:
+    """List an entry whose file is already in place (renamed whole)."""
+    m["entries"][key] = {"file": path.relative_to(lib_dir).as_posix(), "sha256": sha256_file(path),
+                         "built": _now(), **info}
+    write_manifest(lib_dir, m)
+
+
+class _Builder:
+    def __init__(self, kit, corner, lib_dir: Path, m: dict, workers):
+        self.kit, self.corner, self.dir, self.m, self.workers = kit, corner, lib_dir, m, workers
+        self.bdir = lib_dir / BUILD_DIR / f"{os.getpid()}-{time.time_ns()}"
+        self.built = []
+
+    def entry(self, key):
+        return self.m["entries"].get(key)
+
+    def nldm(self, cells) -> None:
+        from ..charz.characterise import characterise
+        todo = []
+        for c in cells:
+            e = self.entry(f"nldm/{c}")
+            if e is None or e.get("recipe") != nldm_recipe(self.kit, c):
+                todo.append(c)
+        if not todo:
+            return
+        t0 = time.perf_counter()
+        lib = characterise(self.kit, self.corner, todo, self.bdir / "nldm", self.workers)
+        dt = (time.perf_counter() - t0) / len(todo)
+        for c in todo:
+            one = LibraryData(f"obrin_{library_name(self.kit, self.corner)}_{c}", lib.header,
+                              {c: lib.cells[c]}, self.corner)
+            path = write_liberty(one, self.dir / "nldm" / f"{c}.lib",
+                                 comment=f"OBRIN NLDM of {c} at {self.corner.name} (entry of "
+                                         f"corner library {self.dir.name})")
+            _add(self.dir, self.m, f"nldm/{c}", path, kind="nldm", cell=c,
+                 recipe=nldm_recipe(self.kit, c), seconds=round(dt, 2))
+            self.built.append(f"nldm/{c}")
+
+    def liberty(self) -> None:
+        """Every nldm entry in one Liberty, cells in name order (the file does
+        not depend on the order they were built in)."""
+        from ..liberty.reader import read_liberty_tables
+        src = {e["cell"]: e for e in self.m["entries"].values() if e.get("kind") == "nldm"}
+        if not src:
+            return
+        made_from = {c: src[c]["sha256"] for c in sorted(src)}
+        e = self.entry("liberty")
+        if e is not None and e.get("from") == made_from:
+            return
+        cells, header = {}, None
+        for c in sorted(src):
+            one = read_liberty_tables(self.dir / src[c]["file"], [c])
+            header = header or one.header
+            cells[c] = one.cells[c]
+        data = LibraryData(f"obrin_{library_name(self.kit, self.corner)}", header, cells, self.corner)
+        path = write_liberty(data, self.dir / liberty_file_name(self.kit, self.corner),
+                             comment=f"OBRIN corner library {self.dir.name}: NLDM from OBRIN's own "
+                                     f"ngspice runs of the kit's stdcell spice view (ideal linear "
+                                     f"input ramps); units and thresholds from {HEADER_LIB}.lib; "
+                                     f"area from the cell LEF")
+        _add(self.dir, self.m, "liberty", path, kind="liberty", cells=sorted(cells), **{"from": made_from})
+        self.built.append("liberty")
+
+    def rppd(self, sizes) -> None:
+        from ..rcnet.rppd import measure_rppd
+        for w, l in sizes:
+            key = rppd_key(w, l)
+            if self.entry(key) is not None:
+                continue
+            t0 = time.perf_counter()
+            v = measure_rppd(self.kit, self.corner, w, l, self.bdir / "rppd")
+            path = write_rppd(self.dir / f"{key}.json", v, self.corner)
+            _add(self.dir, self.m, key, path, kind="rppd", w_um=float(w), l_um=float(l),
+                 r_ohm=v.r_ohm, c_body=v.c_body, seconds=round(time.perf_counter() - t0, 2))
+            self.built.append(key)
+
+    def csm(self, cells) -> None:
+        from ..dcalc.csm import fit_csm
+        from ..liberty.reader import read_liberty_tables
+        tables = None
+        for c in cells:
+            key, nl = f"csm/{c}", self.entry(f"nldm/{c}")
+            if nl is None:
+                raise LibraryError(f"library {self.dir}: no nldm/{c} to check the CSM of {c} against")
+            e = self.entry(key)
+            if (e is not None and e.get("recipe") == CSM_RECIPE
+                    and e.get("checked_against") == nl["sha256"]):
+                continue
+            if tables is None:
+                lib_e = self.entry("liberty")
+                tables = read_liberty_tables(self.dir / lib_e["file"])
+            t0 = time.perf_counter()
+            model = fit_csm(self.kit, self.corner, c, self.bdir / "csm" / c, tables, check=True,
+                            workers=self.workers, **CSM_RECIPE)
+            model.source.pop("run_dir", None)     # a build folder, removed after the build
+            path = self.dir / "csm" / f"{c}.json"
+            path.parent.mkdir(parents=True, exist_ok=True)
+            tmp = path.with_name(path.name + ".part")
+            try:
+                model.to_json(tmp)
+                os.replace(tmp, path)
+            finally:
+                tmp.unlink(missing_ok=True)
+            _add(self.dir, self.m, key, path, kind="csm", cell=c, recipe=dict(CSM_RECIPE),
+                 checked_against=nl["sha256"], table_check=model.table_check,
+                 seconds=round(time.perf_counter() - t0, 2))
+            self.built.append(key)
+
+
+def library_for(kit, corner, needs: Needs, lib_dir, workers: int | None = None,
+                rebuild: bool = False) -> CornerLibrary:
+    """The corner library in lib_dir with at least `needs`: reused where its
+    stamps match, missing entries added, rebuilt whole when stale (one line on
+    stderr says why) or when asked; refused (LibraryError naming the folder
+    and file) when incomplete or corrupt."""
+    lib_dir = Path(lib_dir)
+    lib_dir.mkdir(parents=True, exist_ok=True)
+    with locked(lib_dir):
+        stamps = current_stamps(kit)
+        m, why = None, None
+        if rebuild:
+            _check_rebuildable(lib_dir)
+            why = "--rebuild"
+            print(f"obrin: library {lib_dir}: rebuilding it (--rebuild)", file=sys.stderr)
+        else:
+            m = read_manifest(lib_dir)
+        if m is not None:
+            why = stale_reason(stamps_of(m), stamps)
+            if why is None and m["corner"] != corner_json(corner):
+                raise LibraryError(f"library {lib_dir} holds corner {m['corner'].get('name')}, "
+                                   f"not {corner.name}: choose another folder or --rebuild")
+            if why:
+                print(f"obrin: library {lib_dir} is stale ({why}); rebuilding it", file=sys.stderr)
+        if m is None or why:
+            m = _fresh_manifest(kit, corner, stamps)
+            _reset(lib_dir, m)
+        else:
+            verify_entries(lib_dir, m)
+        shutil.rmtree(lib_dir / BUILD_DIR, ignore_errors=True)   # a killed build's; we hold the lock
+        b = _Builder(kit, corner, lib_dir, m, workers)
+        b.rppd(needs.rppd)
+        b.nldm(needs.nldm)
+        b.liberty()
+        b.csm(needs.csm)
+        shutil.rmtree(lib_dir / BUILD_DIR, ignore_errors=True)
+        lib = load_library(lib_dir, kit, corner, m, b.built)
+        missing = [c for c in needs.csm if c not in lib.csm]
+        if (needs.nldm and lib.liberty is None) or missing:
+            raise LibraryError(f"library {lib_dir}: built, but lacks {missing or 'its Liberty'}")
+        return lib
+
+
+def _check_rebuildable(lib_dir: Path) -> None:
+    """--rebuild clears only a library's own files: a folder without a
+    manifest that holds anything else is refused."""
+    if not (lib_dir / MANIFEST).exists():
+        read_manifest(lib_dir)
+    else:
+        try:
+            read_manifest(lib_dir)
+        except LibraryError:
+            pass        # unreadable or incomplete: what --rebuild is for
+
+
+def ensure_library(case, lib_dir=None, workers: int | None = None, rebuild: bool = False,
+                   kit=None) -> CornerLibrary:
+    """The corner library a case needs (case: a loaded case or its path),
+    in lib_dir or runs/lib/<kit>_<corner>/; see library_for."""
+    from ..geometry.case import load_case
+    from ..kit.pdk import load_kit
+    if not hasattr(case, "corner"):
+        case = load_case(case)
+    kit = kit or load_kit(case.kit)
+    kit.check_corner(case.corner.mos, case.corner.res, where=str(case.path))
+    lib_dir = Path(lib_dir) if lib_dir else default_lib_dir(kit, case.corner)
+    return library_for(kit, case.corner, needs_of(case), lib_dir, workers, rebuild)
+
+
+def open_library(lib_dir, kit=None) -> CornerLibrary:
+    """A library as it is, built by someone else: refused when stale,
+    incomplete or corrupt; nothing is built."""
+    from ..kit.pdk import load_kit
+    lib_dir = Path(lib_dir)
+    if not lib_dir.is_dir():
+        raise LibraryError(f"library {lib_dir}: no such folder")
+    with locked(lib_dir):
+        m = read_manifest(lib_dir)
+        if m is None:
+            raise LibraryError(f"library {lib_dir}: empty (no {MANIFEST})")
+        kit = kit or load_kit(m.get("kit", {}).get("name", "sg13g2"))
+        why = stale_reason(stamps_of(m), current_stamps(kit))
+        if why:
+            raise LibraryError(f"library {lib_dir} is stale ({why}); ensure_library rebuilds it")
+        verify_entries(lib_dir, m)
+        return load_library(lib_dir, kit, corner_from_json(m["corner"]), m)

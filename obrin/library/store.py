@@ -1,0 +1,245 @@
+"""A corner library on disk: its manifest, its entries, and reading them back.
+
+Layout of a library folder (one corner of one kit):
+
+    manifest.json        stamps (format, corner, kit file and template hashes,
+                         ngspice version) and every entry's file and sha256
+    obrin_<corner>.lib   the Liberty of every characterised cell (what STA reads)
+    nldm/<cell>.lib      one cell's NLDM tables, as characterised
+    csm/<cell>.json      one cell's current-source model
+    rppd/w<W>_l<L>.json  one rppd size's R and body C
+    build/<pid>-<n>/     ngspice run folders of a build in progress (removed
+                         after it; a killed build's are removed by the next)
+
+An entry's file is renamed into place whole before the manifest lists it,
+so a listed entry is complete unless something else changed it: its hash
+says so.
+"""
+from __future__ import annotations
+
+import fcntl
+import json
+import os
+import sys
+from contextlib import contextmanager
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import ObrinError
+from ..files import write_whole
+from ..kit.corner import Corner
+from ..liberty.writer import liberty_name
+from .stamps import sha256_file
+
+MANIFEST = "manifest.json"
+LOCK = ".lock"
+BUILD_DIR = "build"
+ENTRY_DIRS = ("nldm", "csm", "rppd")
+RPPD_FORMAT = "obrin-rppd-1"
+
+
+class LibraryError(ObrinError):
+    pass
+
+
+def library_name(kit, corner) -> str:
+    return f"{kit.name}_{corner.name}"
+
+
+def liberty_file_name(kit, corner) -> str:
+    return f"obrin_{liberty_name(library_name(kit, corner))}.lib"
+
+
+def rppd_key(w_um: float, l_um: float) -> str:
+    return f"rppd/w{w_um:g}_l{l_um:g}"
+
+
+def corner_json(corner) -> dict:
+    return {"name": corner.name, "mos": corner.mos, "res": corner.res,
+            "temp_c": float(corner.temp_c), "vdd": float(corner.vdd)}
+
+
+def corner_from_json(d: dict) -> Corner:
+    return Corner(d["mos"], d["res"], float(d["temp_c"]), float(d["vdd"]))
+
+
+def stamps_of(manifest: dict) -> dict:
+    """The manifest's stamps in current_stamps' shape."""
+    return {"format": manifest.get("format"), "kit_files": (manifest.get("kit") or {}).get("files"),
+            "templates": manifest.get("templates"), "ngspice": manifest.get("ngspice")}
+
+
+@contextmanager
+def locked(lib_dir: Path):
+    """One build of a library at a time, across processes (flock is released
+    when its holder dies, so a killed build leaves no stale lock)."""
+    fd = os.open(lib_dir / LOCK, os.O_RDWR | os.O_CREAT, 0o644)
+    try:
+        try:
+            fcntl.flock(fd, fcntl.LOCK_EX | fcntl.LOCK_NB)
+        except BlockingIOError:
+            print(f"obrin: library {lib_dir}: waiting for another process using it", file=sys.stderr)
+            fcntl.flock(fd, fcntl.LOCK_EX)
+        yield
+    finally:
+        os.close(fd)
+
+
+def _ours(name: str) -> bool:
+    return (name in (MANIFEST, LOCK, BUILD_DIR, *ENTRY_DIRS) or name.endswith(".part")
+            or (name.startswith("obrin_") and name.endswith(".lib")))
+
+
+def read_manifest(lib_dir: Path) -> dict | None:
+    """The manifest, or None for a folder that holds no library yet. A folder
+    with library files but no manifest, or an unreadable manifest, is an error."""
+    path = lib_dir / MANIFEST
+    if not path.exists():
+        names = sorted(p.name for p in lib_dir.iterdir() if p.name not in (LOCK, BUILD_DIR))
+        if any(_ours(n) for n in names):
+            raise LibraryError(f"library {lib_dir}: {path} is missing but the folder holds "
+                               f"{', '.join(names)}: incomplete; --rebuild to make it again")
+        if names:
+            raise LibraryError(f"library folder {lib_dir} is not empty and holds no {MANIFEST} "
+                               f"({', '.join(names[:5])}): not a corner library; choose another "
+                               f"folder")
+        return None
+    try:
+        m = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, ValueError) as e:
+        raise LibraryError(f"library {lib_dir}: {path} is unreadable ({e}); --rebuild to make "
+                           f"it again") from None
+    ok = (isinstance(m, dict) and isinstance(m.get("format"), str)
+          and isinstance(m.get("entries"), dict) and isinstance(m.get("corner"), dict)
+          and all(isinstance(e, dict) and isinstance(e.get("file"), str)
+                  and isinstance(e.get("sha256"), str) for e in m["entries"].values()))
+    if not ok:
+        raise LibraryError(f"library {lib_dir}: {path} is not an OBRIN library manifest "
+                           f"(format, corner or entries missing); --rebuild to make it again")
+    return m
+
+
+def write_manifest(lib_dir: Path, m: dict) -> Path:
+    e = m["entries"]
+    m["cells"] = {k: sorted(v["cell"] for v in e.values() if v.get("kind") == k)
+                  for k in ("nldm", "csm")}
+    m["rppd"] = sorted([v["w_um"], v["l_um"]] for v in e.values() if v.get("kind") == "rppd")
+    return write_whole(lib_dir / MANIFEST, json.dumps(m, indent=1, sort_keys=True) + "\n")
+
+
+def entry_path(lib_dir: Path, key: str, e: dict) -> Path:
+    f = Path(e["file"])
+    if f.is_absolute() or ".." in f.parts:
+        raise LibraryError(f"library {lib_dir}: entry {key} names {f}, outside the library")
+    return lib_dir / f
+
+
+def verify_entries(lib_dir: Path, m: dict) -> None:
+    """Every listed entry's file is there with the manifest's sha256."""
+    for key, e in sorted(m["entries"].items()):
+        path = entry_path(lib_dir, key, e)
+        if not path.is_file():
+            raise LibraryError(f"library {lib_dir}: entry {key}: {path} is missing; --rebuild "
+                               f"to make the library again")
+        if sha256_file(path) != e["sha256"]:
+            raise LibraryError(f"library {lib_dir}: entry {key}: {path} does not match the "
+                               f"sha256 in {lib_dir / MANIFEST} (changed or cut short); --rebuild "
+                               f"to make the library again")
+
+
+def write_rppd(path: Path, values, corner) -> Path:
+    d = {"format": RPPD_FORMAT, "w_um": values.w_um, "l_um": values.l_um,
+         "r_ohm": values.r_ohm, "c_body": values.c_body, "corner": corner_json(corner)}
+    return write_whole(path, json.dumps(d, indent=1, sort_keys=True) + "\n")
+
+
+def read_rppd(path: Path, w_um: float, l_um: float):
+    from ..rcnet.rppd import RppdValues
+    d = json.loads(path.read_text())
+    if d.get("format") != RPPD_FORMAT:
+        raise ValueError(f"format {d.get('format')!r}, not {RPPD_FORMAT}")
+    v = RppdValues(float(d["w_um"]), float(d["l_um"]), float(d["r_ohm"]), float(d["c_body"]))
+    if (v.w_um, v.l_um) != (w_um, l_um):
+        raise ValueError(f"holds w={v.w_um:g} l={v.l_um:g} um, its entry says w={w_um:g} l={l_um:g}")
+    if not (v.r_ohm > 0 and v.c_body > 0):
+        raise ValueError(f"R {v.r_ohm} ohm and body C {v.c_body} F must be positive")
+    return v
+
+
+@dataclass
+class CornerLibrary:
+    """One corner's cells and rppd values, read back from its files."""
+    path: Path
+    corner: Corner
+    kit: object
+    manifest: dict
+    liberty: object = None            # LibraryData of the merged Liberty
+    liberty_path: Path | None = None
+    csm: dict = field(default_factory=dict)         # cell -> CsmModel
+    built: list = field(default_factory=list)       # entry keys this call built
+    rppd_values: dict = field(default_factory=dict)  # (w_um, l_um) -> RppdValues
+    manifest_sha256: str = ""
+
+    @property
+    def name(self) -> str:
+        return self.path.name
+
+    @property
+    def manifest_path(self) -> Path:
+        return self.path / MANIFEST
+
+    def rppd(self, w_um: float, l_um: float):
+        v = self.rppd_values.get((float(w_um), float(l_um)))
+        if v is None:
+            held = ", ".join(f"{w:g}/{l:g}" for w, l in sorted(self.rppd_values)) or "none"
+            raise LibraryError(f"library {self.path}: no rppd w={w_um:g} um l={l_um:g} um (holds "
+                               f"w/l {held}); ensure_library with a case that needs it adds it")
+        return v
+
+    def reference(self) -> dict:
+        """What a run folder records of the library it used."""
+        return {"library": str(self.path), "manifest": str(self.manifest_path),
+                "manifest_sha256": self.manifest_sha256, "corner": corner_json(self.corner),
+                "ngspice": self.manifest.get("ngspice"), "built_now": list(self.built),
+                "entries": {k: e["sha256"] for k, e in sorted(self.manifest["entries"].items())}}
+
+
+def _parse(lib_dir: Path, key: str, path: Path, read):
+    try:
+        return read()
+    except (OSError, ValueError, KeyError, TypeError, IndexError, ObrinError) as e:
+        raise LibraryError(f"library {lib_dir}: entry {key}: {path} does not parse ({e}); "
+                           f"--rebuild to make the library again") from None
+
+
+def load_library(lib_dir: Path, kit, corner, m: dict, built=()) -> CornerLibrary:
+    """Read every entry of a verified manifest; a file that does not parse,
+    or holds another corner or cell than its entry says, is an error naming it."""
+    from ..dcalc.csm import CsmModel
+    from ..liberty.reader import read_liberty_tables
+    lib = CornerLibrary(lib_dir, corner, kit, m, built=list(built),
+                        manifest_sha256=sha256_file(lib_dir / MANIFEST))
+    want_corner = {k: v for k, v in corner_json(corner).items() if k != "name"}
+    for key, e in sorted(m["entries"].items()):
+        path = entry_path(lib_dir, key, e)
+        kind = e.get("kind")
+        if kind in ("nldm", "liberty"):
+            cells = [e["cell"]] if kind == "nldm" else list(e.get("cells", []))
+            data = _parse(lib_dir, key, path, lambda: read_liberty_tables(path, cells))
+            data.corner = corner
+            if kind == "liberty":
+                lib.liberty, lib.liberty_path = data, path
+        elif kind == "csm":
+            model = _parse(lib_dir, key, path, lambda: CsmModel.from_json(path))
+            got = {k: float(v) if k in ("temp_c", "vdd") else v for k, v in model.corner.items()}
+            if model.cell != e["cell"] or got != want_corner:
+                raise LibraryError(f"library {lib_dir}: entry {key}: {path} holds {model.cell} at "
+                                   f"{model.corner}, not {e['cell']} at {want_corner}")
+            lib.csm[model.cell] = model
+        elif kind == "rppd":
+            v = _parse(lib_dir, key, path, lambda: read_rppd(path, float(e["w_um"]), float(e["l_um"])))
+            lib.rppd_values[(v.w_um, v.l_um)] = v
+        else:
+            raise LibraryError(f"library {lib_dir}: entry {key} in {lib_dir / MANIFEST} has "
+                               f"unknown kind {kind!r}")
+    return lib
