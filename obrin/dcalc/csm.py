@@ -678,25 +678,33 @@ def table_errors(model: CsmModel, tables, h: float = 0.25e-12, thresholds=None) 
     return out
 
 
+def check_csm(model: CsmModel, tables, check: bool = True) -> CsmModel:
+    """Store the model's worst error against its cell's NLDM tables; with
+    check=True every table point must be within max(3 %, 1 ps), or this
+    raises naming the worst point."""
+    err = table_errors(model, tables)
+    model.table_check = err["worst"]
+    if check and err["worst"]["ratio"] > 1.0:
+        w = err[err["worst"]["table"]]
+        i, j = np.unravel_index(np.argmax(w["ratio"]), w["ratio"].shape)
+        raise CsmError(f"{model.cell}: CSM misses {err['worst']['table']} at slew "
+                       f"{w['index_1'][i]:.3g} s, load {w['index_2'][j]:.3g} F: "
+                       f"{w['model'][i, j]:.4g} s vs {w['ref'][i, j]:.4g} s "
+                       f"(limit max({TABLE_REL:.0%}, {TABLE_ABS * 1e12:g} ps))")
+    return model
+
+
 def fit_csm(kit, corner, cell: str, run_dir, tables, input_pin: str = "A", check: bool = True,
             workers: int | None = None, **measure) -> CsmModel:
-    """Measure the cell's CSM and check it against its characterisation tables.
+    """Measure the cell's CSM and check it against its characterisation tables
+    (check_csm; tables=None: measure only).
 
     Free parameters: none. The currents and charges come from ngspice, so
-    the tables are a check, not a target: with check=True every table point
-    must be within max(3 %, 1 ps), or this raises naming the worst point.
-    workers bounds the pool of ngspice runs (default: run_pool's)."""
+    the tables are a check, not a target. workers bounds the pool of ngspice
+    runs (default: run_pool's)."""
     model = measure_csm(kit, corner, cell, run_dir, input_pin=input_pin, workers=workers, **measure)
     if tables is not None:
-        err = table_errors(model, tables)
-        model.table_check = err["worst"]
-        if check and err["worst"]["ratio"] > 1.0:
-            w = err[err["worst"]["table"]]
-            i, j = np.unravel_index(np.argmax(w["ratio"]), w["ratio"].shape)
-            raise CsmError(f"{cell}: CSM misses {err['worst']['table']} at slew "
-                           f"{w['index_1'][i]:.3g} s, load {w['index_2'][j]:.3g} F: "
-                           f"{w['model'][i, j]:.4g} s vs {w['ref'][i, j]:.4g} s "
-                           f"(limit max({TABLE_REL:.0%}, {TABLE_ABS * 1e12:g} ps))")
+        check_csm(model, tables, check)
     return model
 
 

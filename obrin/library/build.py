@@ -119,8 +119,8 @@ class _Builder:
             one = LibraryData(f"obrin_{library_name(self.kit, self.corner)}_{c}", lib.header,
                               {c: lib.cells[c]}, self.corner)
             path = write_liberty(one, self.dir / "nldm" / f"{c}.lib",
-                                 comment=f"OBRIN NLDM of {c} at {self.corner.name} (entry of "
-                                         f"corner library {self.dir.name})")
+                                 comment=f"OBRIN NLDM of {c} at {self.corner.name}, an entry "
+                                         f"of corner library {library_name(self.kit, self.corner)}")
             _add(self.dir, self.m, f"nldm/{c}", path, kind="nldm", cell=c,
                  recipe=nldm_recipe(self.kit, c), seconds=round(dt, 2))
             self.built.append(f"nldm/{c}")
@@ -143,7 +143,7 @@ class _Builder:
             cells[c] = one.cells[c]
         data = LibraryData(f"obrin_{library_name(self.kit, self.corner)}", header, cells, self.corner)
         path = write_liberty(data, self.dir / liberty_file_name(self.kit, self.corner),
-                             comment=f"OBRIN corner library {self.dir.name}: NLDM from OBRIN's own "
+                             comment=f"OBRIN corner library {library_name(self.kit, self.corner)}: NLDM from OBRIN's own "
                                      f"ngspice runs of the kit's stdcell spice view (ideal linear "
                                      f"input ramps); units and thresholds from {HEADER_LIB}.lib; "
                                      f"area from the cell LEF")
@@ -164,23 +164,29 @@ class _Builder:
             self.built.append(key)
 
     def csm(self, cells) -> None:
+        """Measure every missing cell (a pool each), then check them against
+        the Liberty in one pool: the checks are Python, one process each."""
         from ..dcalc.csm import fit_csm
         from ..liberty.reader import read_liberty_tables
-        tables = None
+        from ..spice.run import run_pool
+        todo = []
         for c in cells:
-            key, nl = f"csm/{c}", self.entry(f"nldm/{c}")
+            nl = self.entry(f"nldm/{c}")
             if nl is None:
                 raise LibraryError(f"library {self.dir}: no nldm/{c} to check the CSM of {c} against")
-            e = self.entry(key)
-            if (e is not None and e.get("recipe") == CSM_RECIPE
+            e = self.entry(f"csm/{c}")
+            if not (e is not None and e.get("recipe") == CSM_RECIPE
                     and e.get("checked_against") == nl["sha256"]):
-                continue
-            if tables is None:
-                lib_e = self.entry("liberty")
-                tables = read_liberty_tables(self.dir / lib_e["file"])
-            t0 = time.perf_counter()
-            model = fit_csm(self.kit, self.corner, c, self.bdir / "csm" / c, tables, check=True,
-                            workers=self.workers, **CSM_RECIPE)
+                todo.append(c)
+        if not todo:
+            return
+        tables = read_liberty_tables(self.dir / self.entry("liberty")["file"])
+        t0 = time.perf_counter()
+        models = [fit_csm(self.kit, self.corner, c, self.bdir / "csm" / c, None,
+                          workers=self.workers, **CSM_RECIPE) for c in todo]
+        models = run_pool(_check, [dict(model=m, tables=tables) for m in models], self.workers)
+        dt = (time.perf_counter() - t0) / len(todo)
+        for c, model in zip(todo, models):
             model.source.pop("run_dir", None)     # a build folder, removed after the build
             path = self.dir / "csm" / f"{c}.json"
             path.parent.mkdir(parents=True, exist_ok=True)
@@ -190,10 +196,15 @@ class _Builder:
                 os.replace(tmp, path)
             finally:
                 tmp.unlink(missing_ok=True)
-            _add(self.dir, self.m, key, path, kind="csm", cell=c, recipe=dict(CSM_RECIPE),
-                 checked_against=nl["sha256"], table_check=model.table_check,
-                 seconds=round(time.perf_counter() - t0, 2))
-            self.built.append(key)
+            _add(self.dir, self.m, f"csm/{c}", path, kind="csm", cell=c, recipe=dict(CSM_RECIPE),
+                 checked_against=self.entry(f"nldm/{c}")["sha256"], table_check=model.table_check,
+                 seconds=round(dt, 2))
+            self.built.append(f"csm/{c}")
+
+
+def _check(model, tables):
+    from ..dcalc.csm import check_csm
+    return check_csm(model, tables, check=True)
 
 
 def library_for(kit, corner, needs: Needs, lib_dir, workers: int | None = None,
