@@ -1,4 +1,5 @@
-"""obrin line [CASE] [--run-dir DIR] [--workers N]"""
+"""obrin line [CASE] [--run-dir DIR] [--workers N] [--lib-dir DIR] [--rebuild] [--no-check]
+obrin char [CASE] [--lib-dir DIR] [--workers N] [--rebuild]"""
 from __future__ import annotations
 
 import argparse
@@ -7,24 +8,57 @@ import sys
 from . import ObrinError
 
 
+def _library_args(p) -> None:
+    p.add_argument("case", nargs="?", help="case folder or case.toml (default: tests/cases/line4)")
+    p.add_argument("--workers", type=int, default=None,
+                   help="ngspice runs at once (default: $OBRIN_WORKERS, else cores)")
+    p.add_argument("--lib-dir", help="corner library folder (default: runs/lib/<kit>_<corner>)")
+    p.add_argument("--rebuild", action="store_true",
+                   help="make the corner library again, even if it is current or damaged")
+
+
+def _workers(ap, n):
+    if n is not None and n < 1:
+        ap.error(f"--workers must be at least 1, not {n}")
+    return n
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="obrin", description="Interpolating delay lines timed as interconnect")
     sub = ap.add_subparsers(dest="cmd", required=True)
     p = sub.add_parser("line", help="run a case through every step (default: built-in line4)")
-    p.add_argument("case", nargs="?", help="case folder or case.toml (default: tests/cases/line4)")
+    _library_args(p)
     p.add_argument("--run-dir", help="run folder (default: runs/<case>)")
-    p.add_argument("--workers", type=int, default=None, help="ngspice runs at once (default: cores)")
+    p.add_argument("--no-check", dest="check", action="store_false",
+                   help="answer from the corner library alone: no ngspice reference, no OpenSTA")
+    c = sub.add_parser("char", help="build or complete the corner library a case needs")
+    _library_args(c)
     args = ap.parse_args(argv)
+    workers = _workers(ap, args.workers)
     try:
+        if args.cmd == "char":
+            from .geometry.case import builtin_case
+            from .library import ensure_library
+            lib = ensure_library(args.case or builtin_case(), lib_dir=args.lib_dir, workers=workers,
+                                 rebuild=args.rebuild)
+            n = len(lib.manifest["entries"])
+            what = f"built {', '.join(lib.built)}" if lib.built else "up to date, nothing built"
+            print(f"obrin: library {lib.path}: {n} entries; {what}")
+            print(f"  manifest: {lib.manifest_path}")
+            print(f"  liberty: {lib.liberty_path}")
+            return 0
         from .flow import run_line
-        run = run_line(args.case, args.run_dir, args.workers)
+        run = run_line(args.case, args.run_dir, workers, lib_dir=args.lib_dir, check=args.check,
+                       rebuild=args.rebuild)
     except ObrinError as e:
         print(f"obrin: error: {e}", file=sys.stderr)
         return 1
-    m = run.files
-    print(f"obrin: {run.case.name} done in {run.run_dir}")
+    print(f"obrin: {run.case.name} done in {run.run_dir} "
+          f"({'checked' if args.check else 'answer only'}, {run.seconds['total']:.1f} s)")
+    print(f"  library: {run.library.path}")
     for k in ("report", "metrics", "nodes"):
-        print(f"  {k}: {m[k]}")
+        if k in run.files:
+            print(f"  {k}: {run.files[k]}")
     return 0
 
 

@@ -5,25 +5,26 @@ line prediction -> checks against ngspice and OpenSTA -> report.
 """
 from __future__ import annotations
 
+import json
 import os
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from .charz.characterise import characterise
 from .dcalc.ceff import fit_arc_driver
 from .dcalc.thevenin import fit_driver
 from .geometry.case import builtin_case, load_case
 from .kit.layers import read_tech_lef
 from .kit.pdk import load_kit
 from .line.predict import Driver, solve_coupled, solve_uncoupled
-from .liberty import write_liberty
+from .files import write_whole
+from .library import ensure_library
 from .liberty.lookup import lookup
 from .parasitics.checks import check_spef
 from .parasitics.spef import read_spef, write_spef
 from .rcnet.build import build_line
-from .rcnet.rppd import measure_rppd
 from .reduction import reduce_net
 from .spec import load_spec
 
@@ -44,8 +45,9 @@ class LineRun:
     case: object
     run_dir: Path
     kit: object = None
-    lib: object = None
-    lib_path: Path = None
+    library: object = None                          # CornerLibrary the cells came from
+    lib: object = None                              # its Liberty (LibraryData)
+    lib_path: Path = None                           # the run folder's copy of it
     line: object = None
     spef_path: Path = None
     nets: dict = field(default_factory=dict)        # read back from the SPEF
@@ -61,6 +63,7 @@ class LineRun:
     sta: object = None                               # StaRun with OBRIN's SDF
     sta_own: object = None                           # StaRun, OpenSTA's own delays from the SPEF
     files: dict = field(default_factory=dict)
+    seconds: dict = field(default_factory=dict)     # wall time: library, answer, total
 
 
 def pin_cap_table(lib, cells=("sg13g2_buf_2", "sg13g2_inv_1", "sg13g2_nor2_1")) -> dict:
@@ -147,21 +150,21 @@ def sdf_arrivals(run: LineRun, pred) -> dict:
 
 
 def predict_csm(run: LineRun, nets, nodes: dict, slew_in: float):
-    """Every buffer a two-stage current-source model measured by ngspice DC
-    and AC runs of the cell; its input pin draws its own first stage's
-    charge, and each distributional buffer's input draws its cell's (the
-    Miller charge a fixed Liberty C leaves out)."""
-    from .dcalc.csm import edge_measure, fit_csm, line_load_models, solve_line_csm
+    """The answer: every buffer a two-stage current-source model (the corner
+    library's), its input pin drawing its own first stage's charge, and each
+    distributional buffer's input its cell's (the Miller charge a fixed
+    Liberty C leaves out); solved by answer_line, as `--no-check` does."""
+    from .dcalc.csm import edge_measure
+    from .line.answer import answer_line
     from .line.predict import Prediction
     case = run.case
     for cell in dict.fromkeys([case.driver_cell, case.stage_cell, case.tap_buffer_cell]):
-        run.csm_models[cell] = fit_csm(run.kit, case.corner, cell, run.run_dir / "csm" / cell, run.lib)
-    loads = line_load_models(run.line, {case.tap_buffer_cell: run.csm_models[case.tap_buffer_cell]},
-                             list(nodes.values()))
-    sol = solve_line_csm(nets, run.line.joins, run.pin_caps, run.drivers, "in", slew_in,
-                         case.corner.vdd, nodes, run.csm_models, driver_input="csm", load_models=loads)
+        run.csm_models[cell] = run.library.csm[cell]
+    ans, = answer_line(run.line, run.csm_models, case.corner.vdd, [slew_in], nets=nets,
+                       pin_caps=run.pin_caps)
+    sol = ans.solution
     run.csm = sol
-    pred = Prediction("csm", sol.arrival, sol.slew, {}, {}, {e: sol.steps for e in EDGES})
+    pred = Prediction("csm", ans.arrival, ans.slew, {}, {}, {e: sol.steps for e in EDGES})
     for e in EDGES:
         pins = list(sol.pins[e])
         w = np.stack([sol.pins[e][p] for p in pins], axis=1)
@@ -170,38 +173,65 @@ def predict_csm(run: LineRun, nets, nodes: dict, slew_in: float):
     return pred
 
 
+def copy_liberty(library, run_dir: Path) -> Path:
+    """The library's Liberty copied whole into the run folder (OpenSTA reads
+    a path; the run keeps what it was timed with if the library is rebuilt)."""
+    dst = run_dir / library.liberty_path.name
+    write_whole(dst, library.liberty_path.read_text())
+    return dst
+
+
 def run_line(case_path=None, run_dir=None, workers: int | None = None, spice: bool = True,
-             sta: bool = True, report: bool = True, methods=METHODS) -> LineRun:
+             sta: bool = True, report: bool = True, methods=METHODS, lib_dir=None,
+             check: bool = True, rebuild: bool = False) -> LineRun:
+    """One case through the flow. Cells and rppd come from the corner library
+    (built or completed first if needed; lib_dir default runs/lib/<corner>).
+    check=False answers only: no ngspice reference, no OpenSTA, no other
+    method; metrics.json holds the answer."""
+    t0 = time.perf_counter()
     case = load_case(case_path or builtin_case())
     kit = load_kit(case.kit)
     kit.check_corner(case.corner.mos, case.corner.res, where=str(case.path))
+    library = ensure_library(case, lib_dir=lib_dir, workers=workers, rebuild=rebuild, kit=kit)
+    t_lib = time.perf_counter() - t0
     run_dir = Path(run_dir or REPO / "runs" / case.name)
     run_dir.mkdir(parents=True, exist_ok=True)
     os.environ.setdefault("MPLCONFIGDIR", str(run_dir / ".mpl"))
-    run = LineRun(case=case, run_dir=run_dir, kit=kit)
+    run = LineRun(case=case, run_dir=run_dir, kit=kit, library=library)
     corner = case.corner
 
-    # cells: this project's own characterisation, written as Liberty
-    run.lib = characterise(kit, corner, CHARZ_CELLS, run_dir / "charz", workers)
-    run.lib_path = write_liberty(run.lib, run_dir / f"obrin_{case.name}.lib",
-                                 comment=f"OBRIN characterisation for case {case.name}")
+    # cells: the corner library's Liberty, copied into the run folder
+    run.lib = library.liberty
+    run.lib_path = copy_liberty(library, run_dir)
+    run.files["library"] = write_whole(run_dir / "library.json",
+                                       json.dumps(library.reference(), indent=1) + "\n")
     # geometry -> RC network -> SPEF, read back and checked
-    rppd = measure_rppd(kit, corner, case.rppd_w_um, case.rppd_l_um, run_dir / "rppd")
+    rppd = library.rppd(case.rppd_w_um, case.rppd_l_um)
     layers = read_tech_lef(kit.tech_lef)
     run.line = build_line(case, layers, rppd, pin_cap_table(run.lib))
     run.spef_path = write_spef(run.line, run_dir / f"{case.name}.spef")
     run.nets = read_spef(run.spef_path)
     check_spef(run.nets, run.line, rel=load_spec()["limits"]["spef_rel"])
-    # reduction of every net that carries a tap or a stage
     ladder_nets = ["in", "d0"] + case.taps
-    run.reductions = {n: reduce_net(run.nets[n]) for n in ladder_nets}
-    # driver models and the line prediction
     nets = [run.nets[n] for n in ladder_nets]
     run.pin_caps = edge_pin_caps(run.lib, nets)
-    run.drivers = line_drivers(run.line, run.lib)
-    run.arc_drivers = arc_drivers_for(run.lib, {case.stage_cell, case.driver_cell})
     nodes = {n: run.line.measure_pin(n) for n in case.node_names}
     slew_in = case.input_slew_ps * 1e-12
+    if not check:
+        t1 = time.perf_counter()
+        run.predictions[ANSWER] = predict_csm(run, nets, nodes, slew_in)
+        run.seconds = {"library": t_lib, "answer": time.perf_counter() - t1,
+                       "total": time.perf_counter() - t0}
+        if report:
+            from .report.report import write_answer_metrics
+            run.files.update(write_answer_metrics(run))
+        return run
+    # reduction of every net that carries a tap or a stage
+    run.reductions = {n: reduce_net(run.nets[n]) for n in ladder_nets}
+    # driver models: the Thevenin fits are derived from the stored Liberty
+    # (least squares from a fixed start: the same Liberty, the same fits)
+    run.drivers = line_drivers(run.line, run.lib)
+    run.arc_drivers = arc_drivers_for(run.lib, {case.stage_cell, case.driver_cell})
     for m in methods:
         if m == "csm":
             run.predictions[m] = predict_csm(run, nets, nodes, slew_in)
@@ -224,6 +254,7 @@ def run_line(case_path=None, run_dir=None, workers: int | None = None, spice: bo
         run.sta = time_line(run.line, load_spec(), run.lib_path, run.spef_path, run_dir / "sta", sdf=sdf)
         run.sta_own = time_line(run.line, load_spec(), run.lib_path, run.spef_path,
                                 run_dir / "sta_own", delay_calculator="arnoldi")
+    run.seconds = {"library": t_lib, "total": time.perf_counter() - t0}
     if report:
         from .report.report import write_report
         run.files.update(write_report(run))

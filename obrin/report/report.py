@@ -20,14 +20,46 @@ def _ps(d: dict) -> dict:
     return {k: round(v * PS, 4) for k, v in d.items()}
 
 
+def _head(run) -> dict:
+    c = run.case.corner
+    out = {"case": run.case.name,
+           "corner": {"name": c.name, "mos": c.mos, "res": c.res, "temp_c": c.temp_c, "vdd": c.vdd,
+                      "extrapolated": c.extrapolated},
+           "answer_method": run.answer}
+    lib = getattr(run, "library", None)
+    if lib is not None:
+        out["library"] = {"path": str(lib.path), "manifest": str(lib.manifest_path),
+                          "manifest_sha256": lib.manifest_sha256, "built_now": list(lib.built)}
+    return out
+
+
+def answer_metrics(run) -> dict:
+    """metrics.json of `obrin line --no-check`: the answer alone, per edge
+    every node's arrival and slew and the line's LSB, DNL and INL."""
+    pred = run.predictions[run.answer]
+    nodes = run.case.node_names
+    out = _head(run)
+    out["checked"] = False
+    for e in EDGES:
+        lp = linearity(pred.arrival[e], nodes)
+        out[e] = {"nodes": nodes, "pred_ps": _ps(pred.arrival[e]), "pred_slew_ps": _ps(pred.slew[e]),
+                  "lsb_ps": {"pred": lp.lsb * PS}, "dnl_lsb": {"pred": lp.dnl.tolist()},
+                  "inl_endpoint_lsb": {"pred": lp.inl_endpoint.tolist()},
+                  "inl_bestfit_lsb": {"pred": lp.inl_bestfit.tolist()}}
+    out["seconds"] = {k: round(v, 3) for k, v in run.seconds.items()}
+    return out
+
+
+def write_answer_metrics(run) -> dict:
+    m = answer_metrics(run)
+    return {"metrics": write_whole(run.run_dir / "metrics.json", json.dumps(m, indent=1) + "\n")}
+
+
 def metrics(run) -> dict:
     case, pred = run.case, run.predictions[run.answer]
     nodes = case.node_names
     c = case.corner
-    out = {"case": case.name,
-           "corner": {"name": c.name, "mos": c.mos, "res": c.res, "temp_c": c.temp_c, "vdd": c.vdd,
-                      "extrapolated": c.extrapolated},
-           "answer_method": run.answer}
+    out = _head(run)
     for e in EDGES:
         ls, lp = linearity(run.spice.arrival[e], nodes), linearity(pred.arrival[e], nodes)
         out[e] = {
@@ -166,6 +198,11 @@ def report_md(run, m: dict, files: dict) -> str:
     c = run.case.corner
     L = [f"# OBRIN line report: {run.case.name}", ""]
     L.append(f"Corner {c.mos} / {c.res}, {c.temp_c:g} C, {c.vdd:g} V; answer method `{run.answer}`.")
+    lib = getattr(run, "library", None)
+    if lib is not None:
+        how = f"built now: {', '.join(lib.built)}" if lib.built else "reused"
+        L.append(f"Cells and rppd from the corner library `{lib.path}` (manifest "
+                 f"`{lib.manifest_path.name}`, sha256 {lib.manifest_sha256[:12]}; {how}).")
     if c.extrapolated:
         L.append(f"**Extrapolation:** {c.temp_c:g} C is outside the kit's {TEMP_RANGE_C[0]:g} to "
                  f"{TEMP_RANGE_C[1]:g} C range.")
