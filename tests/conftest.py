@@ -38,8 +38,29 @@ def liberty_path():
 
 
 @pytest.fixture(scope="session")
-def line_run(tmp_path_factory):
-    """line4 through every step once: characterisation, SPEF, reduction,
-    driver models, prediction, the direct ngspice run, OpenSTA, report."""
+def corner_lib_dir(tmp_path_factory):
+    """The session's one corner library (line4's corner): built by line_run,
+    shared by every test that needs it, never by the repository's runs/."""
+    return tmp_path_factory.mktemp("corner_lib") / "lib"
+
+
+@pytest.fixture(scope="session")
+def first_line_log(corner_lib_dir):
+    """The ngspice run log of line_run, the first `obrin line` on its corner."""
+    return corner_lib_dir.parent / "first_line_spice.log"
+
+
+@pytest.fixture(scope="session")
+def line_run(tmp_path_factory, corner_lib_dir, first_line_log):
+    """line4 through every step once: the corner library (characterisation,
+    CSM, rppd), SPEF, reduction, driver models, prediction, the direct
+    ngspice run, OpenSTA, report; its ngspice runs logged."""
     from obrin.flow import run_line
-    return run_line(run_dir=tmp_path_factory.mktemp("line4"))
+    with pytest.MonkeyPatch.context() as mp:
+        mp.setenv("OBRIN_SPICE_LOG", str(first_line_log))
+        return run_line(run_dir=tmp_path_factory.mktemp("line4"), lib_dir=corner_lib_dir)
+
+
+@pytest.fixture(scope="session")
+def corner_lib(line_run):
+    return line_run.library

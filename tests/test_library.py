@@ -1,0 +1,355 @@
+"""The corner library (obrin.library): built once per corner, reused with no
+ngspice run, completed when a case needs more, rebuilt when its stamps are
+stale, refused when damaged; --workers bounds every pool; a killed build
+leaves nothing that looks complete.
+
+The session's library (line_run's) is copied before any test changes it.
+"""
+import json
+import os
+import shutil
+import signal
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from obrin.cli import main
+from obrin.flow import line_drivers, run_line
+from obrin.kit.corner import Corner
+from obrin.kit.pdk import load_kit
+from obrin.liberty.reader import read_liberty_tables
+from obrin.library import LibraryError, Needs, ensure_library, library_for
+from obrin.library.stamps import sha256_file
+from obrin.line.metrics import linearity
+from obrin.spice.run import DECK_DIR, most_at_once, read_run_log
+
+LINE4 = Path(__file__).parent / "cases" / "line4"
+EDGES = ("rise", "fall")
+RPPD = ((0.5, 0.5),)
+
+
+def logged(path: Path) -> list:
+    return read_run_log(path) if path.exists() else []
+
+
+def manifest(lib: Path) -> dict:
+    return json.loads((lib / "manifest.json").read_text())
+
+
+def copy_lib(src: Path, dst: Path) -> Path:
+    shutil.copytree(src, dst, ignore=shutil.ignore_patterns(".lock"))
+    return dst
+
+
+def drop_entries(lib: Path, keys) -> None:
+    """A library that lacks these entries, as if made for a smaller case."""
+    m = manifest(lib)
+    for k in keys:
+        (lib / m["entries"].pop(k)["file"]).unlink()
+    (lib / "manifest.json").write_text(json.dumps(m))
+
+
+def shas(m: dict) -> dict:
+    return {k: e["sha256"] for k, e in m["entries"].items()}
+
+
+# ---------------------------------------------------------------- built once, then reused
+
+def test_first_line_built_the_library(line_run, corner_lib_dir, first_line_log):
+    runs = logged(first_line_log)
+    build = [r for r in runs if Path(r.run_dir).is_relative_to(corner_lib_dir / "build")]
+    kinds = {r.name.split("_")[0] for r in build}
+    # 100 NLDM runs (buf_2, inv_1, nor2_1 x 25 points per input), 30 CSM, 1 rppd
+    assert len(build) == 131 and kinds == {"sg13g2", "csm", "rppd"}
+    assert all(r.end is not None and r.rc == "0" for r in runs)
+    assert not (corner_lib_dir / "build").exists()
+    m = manifest(corner_lib_dir)
+    assert sorted(line_run.library.built) == sorted(m["entries"])
+    assert m["cells"] == {"nldm": ["sg13g2_buf_2", "sg13g2_inv_1", "sg13g2_nor2_1"],
+                          "csm": ["sg13g2_buf_2", "sg13g2_inv_1"]}
+    assert m["templates"]["charz_arc.sp"] == sha256_file(DECK_DIR / "charz_arc.sp")
+    assert m["ngspice"].startswith("ngspice-")
+    kit_files = m["kit"]["files"]
+    for f in ("libs.tech/ngspice/models/cornerMOSlv.lib", "libs.tech/ngspice/models/cornerRES.lib",
+              "libs.tech/ngspice/models/sg13g2_moslv_mod.lib", "libs.tech/ngspice/models/resistors_mod.lib",
+              "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
+              "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib"):
+        assert f in kit_files, f
+    # the run folder keeps a copy of the Liberty it was timed with and names the library
+    assert line_run.lib_path.read_bytes() == line_run.library.liberty_path.read_bytes()
+    ref = json.loads(line_run.files["library"].read_text())
+    assert ref["library"] == str(corner_lib_dir)
+    assert ref["manifest_sha256"] == sha256_file(corner_lib_dir / "manifest.json")
+    assert str(corner_lib_dir) in line_run.files["report"].read_text()
+
+
+def test_second_line_runs_no_characterisation(line_run, corner_lib_dir, first_line_log, tmp_path,
+                                              monkeypatch):
+    assert len(logged(first_line_log)) > 100          # the first one did characterise
+    log = tmp_path / "second.log"
+    monkeypatch.setenv("OBRIN_SPICE_LOG", str(log))
+    run = run_line(run_dir=tmp_path / "run", lib_dir=corner_lib_dir, spice=False, sta=False,
+                   report=False, methods=("csm",))
+    assert logged(log) == [] and run.library.built == []
+    for e in EDGES:
+        assert run.predictions["csm"].arrival[e] == line_run.predictions["csm"].arrival[e]
+
+
+def test_no_check_answers_from_the_library_alone(line_run, corner_lib_dir, tmp_path, monkeypatch):
+    log = tmp_path / "nocheck.log"
+    monkeypatch.setenv("OBRIN_SPICE_LOG", str(log))
+    out = tmp_path / "run"
+    rc = main(["line", str(LINE4), "--lib-dir", str(corner_lib_dir), "--run-dir", str(out),
+               "--no-check"])
+    assert rc == 0 and logged(log) == []
+    assert not any((out / n).exists() for n in ("spice", "sta", "sta_own", "report.md", "line4.sdf"))
+    m = json.loads((out / "metrics.json").read_text())
+    assert m["checked"] is False and m["library"]["path"] == str(corner_lib_dir)
+    full = line_run.predictions[line_run.answer]
+    nodes = line_run.case.node_names
+    for e in EDGES:
+        x = m[e]
+        assert "spice_ps" not in x and "methods_ps" not in x
+        assert list(x["pred_ps"]) == nodes == x["nodes"]
+        # the same answer the checked run gave (metrics round to 1e-4 ps)
+        for n in nodes:
+            assert x["pred_ps"][n] == pytest.approx(full.arrival[e][n] * 1e12, abs=1e-4)
+        lin = linearity(full.arrival[e], nodes)
+        assert x["lsb_ps"]["pred"] == pytest.approx(lin.lsb * 1e12, abs=1e-6)
+        assert x["dnl_lsb"]["pred"] == pytest.approx(lin.dnl.tolist(), abs=1e-9)
+        assert x["inl_endpoint_lsb"]["pred"] == pytest.approx(lin.inl_endpoint.tolist(), abs=1e-9)
+        assert len(x["inl_bestfit_lsb"]["pred"]) == len(nodes)
+
+
+def test_liberty_is_the_nldm_entries_merged(corner_lib):
+    lib = corner_lib.liberty
+    assert sorted(lib.cells) == corner_lib.manifest["cells"]["nldm"]
+    for cell in lib.cells:
+        one = read_liberty_tables(corner_lib.path / "nldm" / f"{cell}.lib", [cell])
+        for a, b in zip(lib.cells[cell].outputs[0].timing, one.cells[cell].outputs[0].timing):
+            assert a.timing_sense == b.timing_sense
+            for k in a.tables:
+                np.testing.assert_array_equal(a.tables[k].values, b.tables[k].values)
+        for p in one.cells[cell].inputs:
+            assert lib.cells[cell].pins[p.name].rise_capacitance == p.rise_capacitance
+
+
+def test_thevenin_fits_are_derived_from_the_stored_liberty(line_run):
+    again = line_drivers(line_run.line, read_liberty_tables(line_run.library.liberty_path))
+    assert [d.inst for d in again] == [d.inst for d in line_run.drivers]
+    for a, b in zip(line_run.drivers, again):
+        for e in EDGES:
+            np.testing.assert_array_equal(a.models[e].slews, b.models[e].slews)
+            assert a.models[e].params == b.models[e].params      # bit for bit
+
+
+# ---------------------------------------------------------------- workers and additions
+
+def test_char_workers_bound_every_pool(corner_lib, tmp_path, monkeypatch, capsys):
+    lib = copy_lib(corner_lib.path, tmp_path / "lib")
+    drop_entries(lib, ["nldm/sg13g2_inv_1", "csm/sg13g2_inv_1"])
+    log = tmp_path / "char.log"
+    monkeypatch.setenv("OBRIN_SPICE_LOG", str(log))
+    rc = main(["char", str(LINE4), "--lib-dir", str(lib), "--workers", "2"])
+    out = capsys.readouterr().out
+    # the merged Liberty is not remade: the new inv_1 tables hash the same
+    assert rc == 0 and "built nldm/sg13g2_inv_1, csm/sg13g2_inv_1\n" in out
+    runs = logged(log)
+    # the characterisation pool and the CSM pool both ran under the bound
+    assert sum(r.name.startswith("sg13g2_inv_1_") for r in runs) == 25
+    assert sum(r.name.startswith("csm_") for r in runs) == 10
+    assert most_at_once(runs) == 2      # never more than 2, and 2 at some time
+    # the same runs give the same files
+    assert shas(manifest(lib)) == shas(corner_lib.manifest)
+
+
+def test_a_later_case_adds_only_what_is_missing(corner_lib, tmp_path, monkeypatch):
+    lib = copy_lib(corner_lib.path, tmp_path / "lib")
+    case = tmp_path / "case.toml"
+    text = (LINE4 / "case.toml").read_text()
+    assert "rppd_l_um = 0.5" in text
+    case.write_text(text.replace("rppd_l_um = 0.5", "rppd_l_um = 1.0"))
+    log = tmp_path / "more.log"
+    monkeypatch.setenv("OBRIN_SPICE_LOG", str(log))
+    got = ensure_library(case, lib_dir=lib, workers=2)
+    assert got.built == ["rppd/w0.5_l1"] and [r.name for r in logged(log)] == ["rppd_w0.5_l1"]
+    before, after = shas(corner_lib.manifest), shas(got.manifest)
+    assert {k: after[k] for k in before} == before
+    # 0.5 um more poly at about 510 ohm/um of the 0.512 um effective width
+    assert got.rppd(0.5, 1.0).r_ohm - got.rppd(0.5, 0.5).r_ohm == pytest.approx(254, abs=15)
+    with pytest.raises(LibraryError, match="no rppd w=0.5 um l=2 um"):
+        got.rppd(0.5, 2.0)
+
+
+# ---------------------------------------------------------------- stale and damaged
+
+@pytest.fixture
+def tiny(tmp_path):
+    """A library of one rppd size: one ngspice run to build."""
+    kit = load_kit()
+    d = tmp_path / "tiny"
+    library_for(kit, Corner(), Needs(rppd=RPPD), d, workers=1)
+    return kit, d
+
+
+def _set(m: dict, path: tuple, value):
+    for k in path[:-1]:
+        m = m[k]
+    m[path[-1]] = value
+
+
+@pytest.mark.parametrize("path,value,why", [
+    (("templates", "rppd.sp"), "0" * 64, "deck template rppd.sp changed"),
+    (("kit", "files", "libs.tech/ngspice/models/cornerRES.lib"), "0" * 64,
+     "kit file libs.tech/ngspice/models/cornerRES.lib changed"),
+    (("ngspice",), "ngspice-44 : Circuit level simulation program", "made with 'ngspice-44"),
+    (("format",), "obrin-library-0", "format 'obrin-library-0'"),
+])
+def test_stale_stamps_rebuild(tiny, monkeypatch, capsys, path, value, why):
+    kit, d = tiny
+    m = manifest(d)
+    _set(m, path, value)
+    (d / "manifest.json").write_text(json.dumps(m))
+    capsys.readouterr()
+    log = d.parent / "stale.log"
+    monkeypatch.setenv("OBRIN_SPICE_LOG", str(log))
+    again = library_for(kit, Corner(), Needs(rppd=RPPD), d)
+    err = [l for l in capsys.readouterr().err.splitlines() if l.strip()]
+    assert len(err) == 1 and f"library {d} is stale ({why}" in err[0], err
+    assert again.built == ["rppd/w0.5_l0.5"] and len(logged(log)) == 1
+    now = manifest(d)
+    assert now["templates"]["rppd.sp"] == sha256_file(DECK_DIR / "rppd.sp")
+    assert now["format"] == "obrin-library-1" and now["ngspice"] != "ngspice-44"
+    # and the rebuilt one is current: reused with no run
+    assert library_for(kit, Corner(), Needs(rppd=RPPD), d).built == [] and len(logged(log)) == 1
+
+
+def _truncate(p: Path):
+    p.write_bytes(p.read_bytes()[: p.stat().st_size // 2])
+
+
+def _change_a_digit(p: Path):
+    b = bytearray(p.read_bytes())
+    i = b.index(b'"values": [') + 20
+    while not chr(b[i]).isdigit():
+        i += 1
+    b[i] = ord("7") if b[i] != ord("7") else ord("3")
+    p.write_bytes(bytes(b))
+    json.loads(p.read_text())          # still JSON: only the hash can tell
+
+
+def _unparsable_with_its_hash(p: Path):
+    p.write_text('{"format": "obrin-rppd-1", "w_um": 0.5}\n')
+    lib = p.parents[1]
+    m = manifest(lib)
+    m["entries"]["rppd/w0.5_l0.5"]["sha256"] = sha256_file(p)
+    (lib / "manifest.json").write_text(json.dumps(m))
+
+
+def _contents(lib: Path) -> dict:
+    return {p: p.read_bytes() for p in lib.rglob("*") if p.is_file() and p.name != ".lock"}
+
+
+PLANTS = {
+    "truncated nldm": ("nldm/sg13g2_buf_2.lib", _truncate),
+    "truncated liberty": ("obrin_sg13g2_mos_tt_res_typ_27C_1p2V.lib", _truncate),
+    "csm byte": ("csm/sg13g2_buf_2.json", _change_a_digit),
+    "manifest deleted": ("manifest.json", Path.unlink),
+    "manifest garbage": ("manifest.json", lambda p: p.write_text('{"format": "obrin-lib')),
+    "entry missing": ("rppd/w0.5_l0.5.json", Path.unlink),
+    "entry unparsable": ("rppd/w0.5_l0.5.json", _unparsable_with_its_hash),
+}
+
+
+@pytest.mark.parametrize("plant", list(PLANTS))
+def test_damaged_library_is_refused_naming_the_file(corner_lib, tmp_path, capsys, monkeypatch, plant):
+    bad, fault = PLANTS[plant]
+    lib = copy_lib(corner_lib.path, tmp_path / "lib")
+    fault(lib / bad)
+    files = _contents(lib)
+    log = tmp_path / "damaged.log"
+    monkeypatch.setenv("OBRIN_SPICE_LOG", str(log))
+    with pytest.raises(LibraryError) as e:
+        ensure_library(LINE4, lib_dir=lib)
+    msg = str(e.value)
+    assert f"library {lib}" in msg and str(lib / bad) in msg, msg
+    run_dir = tmp_path / "run"
+    rc = main(["line", str(LINE4), "--lib-dir", str(lib), "--run-dir", str(run_dir), "--no-check"])
+    err = capsys.readouterr().err
+    assert rc == 1 and str(lib / bad) in err and "Traceback" not in err
+    # neither used nor quietly repaired
+    assert not run_dir.exists() and logged(log) == []
+    assert _contents(lib) == files
+
+
+def test_rebuild_makes_a_damaged_library_again(tiny, monkeypatch):
+    kit, d = tiny
+    _truncate(d / "rppd/w0.5_l0.5.json")
+    with pytest.raises(LibraryError, match="rppd/w0.5_l0.5.json"):
+        library_for(kit, Corner(), Needs(rppd=RPPD), d)
+    log = d.parent / "rebuild.log"
+    monkeypatch.setenv("OBRIN_SPICE_LOG", str(log))
+    again = library_for(kit, Corner(), Needs(rppd=RPPD), d, rebuild=True)
+    assert again.built == ["rppd/w0.5_l0.5"] and len(logged(log)) == 1
+    assert again.rppd(0.5, 0.5).r_ohm == pytest.approx(394, abs=2)
+
+
+def test_other_folders_are_not_taken(tiny, tmp_path):
+    kit, d = tiny
+    with pytest.raises(LibraryError, match="holds corner mos_tt_res_typ_27C_1.2V, not mos_tt_res_typ_50C"):
+        library_for(kit, Corner(temp_c=50.0), Needs(rppd=RPPD), d)
+    mine = tmp_path / "mine"
+    mine.mkdir()
+    (mine / "notes.txt").write_text("keep")
+    for rebuild in (False, True):
+        with pytest.raises(LibraryError, match="not a corner library"):
+            library_for(kit, Corner(), Needs(rppd=RPPD), mine, rebuild=rebuild)
+    assert sorted(p.name for p in mine.iterdir()) == [".lock", "notes.txt"]
+
+
+# ---------------------------------------------------------------- a killed build
+
+def _ended(log: Path) -> int:
+    if not log.exists():
+        return 0
+    return sum(1 for l in log.read_text().splitlines(keepends=True)
+               if l.startswith("end\t") and l.endswith("\n"))
+
+
+def test_killed_build_leaves_nothing_that_looks_complete(corner_lib, tmp_path, monkeypatch):
+    lib = copy_lib(corner_lib.path, tmp_path / "lib")
+    drop_entries(lib, ["csm/sg13g2_inv_1"])
+    log = tmp_path / "killed.log"
+    p = subprocess.Popen([sys.executable, "-m", "obrin.cli", "char", str(LINE4), "--lib-dir", str(lib),
+                          "--workers", "2"], env=dict(os.environ, OBRIN_SPICE_LOG=str(log)),
+                         stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL, start_new_session=True)
+    try:
+        deadline = time.monotonic() + 120
+        while _ended(log) < 3:          # in the middle of the CSM pool (10 runs)
+            assert p.poll() is None, "the build ended before it was killed"
+            assert time.monotonic() < deadline, "no CSM run ended within 120 s"
+            time.sleep(0.05)
+    finally:
+        os.killpg(p.pid, signal.SIGKILL)
+        p.wait()
+    m = manifest(lib)
+    assert "csm/sg13g2_inv_1" not in m["entries"]
+    for k, e in m["entries"].items():
+        assert sha256_file(lib / e["file"]) == e["sha256"], k
+    listed = {lib / e["file"] for e in m["entries"].values()}
+    for f in lib.rglob("*"):
+        if f.is_file() and f not in listed:
+            assert f.name in ("manifest.json", ".lock") or f.name.endswith(".part") \
+                or (lib / "build") in f.parents, f
+    assert (lib / "build").is_dir()
+    # the next build clears the killed one's runs and makes only the missing entry
+    log2 = tmp_path / "resumed.log"
+    monkeypatch.setenv("OBRIN_SPICE_LOG", str(log2))
+    got = ensure_library(LINE4, lib_dir=lib)
+    assert got.built == ["csm/sg13g2_inv_1"] and not (lib / "build").exists()
+    assert {r.name.split("_")[0] for r in logged(log2)} == {"csm"}
+    assert shas(got.manifest) == shas(corner_lib.manifest)
