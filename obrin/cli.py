@@ -36,6 +36,9 @@ def main(argv=None) -> int:
     args = ap.parse_args(argv)
     workers = _workers(ap, args.workers)
     try:
+        if workers is None:
+            from .spice.run import default_workers
+            default_workers()           # a bad $OBRIN_WORKERS is named before anything runs
         if args.cmd == "char":
             from .geometry.case import builtin_case
             from .library import ensure_library

@@ -7,6 +7,7 @@ from __future__ import annotations
 
 import json
 import os
+import shutil
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -181,6 +182,20 @@ def copy_liberty(library, run_dir: Path) -> Path:
     return dst
 
 
+# what a run writes into its folder (and what runs before the corner library
+# wrote): cleared first, so a folder never mixes an answer-only run with an
+# earlier checked one
+RUN_OUTPUTS = ("report.md", "metrics.json", "nodes.csv", "error_hist.png", "dnl_inl.png",
+               "tap_waveforms.png", "library.json", "spice", "sta", "sta_own", "charz", "csm", "rppd")
+
+
+def clear_run_outputs(run_dir: Path, case) -> None:
+    names = {*RUN_OUTPUTS, f"{case.name}.spef", f"{case.name}.sdf", f"obrin_{case.name}.lib"}
+    for p in run_dir.iterdir():
+        if p.name in names or (p.name.startswith("obrin_") and p.suffix == ".lib"):
+            shutil.rmtree(p) if p.is_dir() and not p.is_symlink() else p.unlink()
+
+
 def run_line(case_path=None, run_dir=None, workers: int | None = None, spice: bool = True,
              sta: bool = True, report: bool = True, methods=METHODS, lib_dir=None,
              check: bool = True, rebuild: bool = False) -> LineRun:
@@ -196,6 +211,7 @@ def run_line(case_path=None, run_dir=None, workers: int | None = None, spice: bo
     t_lib = time.perf_counter() - t0
     run_dir = Path(run_dir or REPO / "runs" / case.name)
     run_dir.mkdir(parents=True, exist_ok=True)
+    clear_run_outputs(run_dir, case)
     os.environ.setdefault("MPLCONFIGDIR", str(run_dir / ".mpl"))
     run = LineRun(case=case, run_dir=run_dir, kit=kit, library=library)
     corner = case.corner

@@ -1,6 +1,8 @@
-"""`obrin line`: bad input is a clear error (exit 1) naming what is wrong,
+"""`obrin line` and `obrin char`: bad input is a clear error (exit 1) naming what is wrong,
 before anything is written."""
 from pathlib import Path
+
+import pytest
 
 from obrin.cli import main
 
@@ -29,3 +31,20 @@ def test_malformed_case_names_file_line_and_value(tmp_path, capsys):
     err = capsys.readouterr().err
     assert rc == 1 and f"{bad}:{line}:" in err and "12.0" in err
     assert not (tmp_path / "run").exists()
+
+
+def test_char_refuses_unknown_kit_before_writing(tmp_path, capsys):
+    rc = main(["char", str(CASES / "nokit"), "--lib-dir", str(tmp_path / "lib")])
+    err = capsys.readouterr().err
+    assert rc == 1 and "unknown process kit 'nokit'" in err
+    assert not (tmp_path / "lib").exists()
+
+
+def test_bad_worker_counts_are_named(tmp_path, capsys, monkeypatch):
+    with pytest.raises(SystemExit) as e:
+        main(["char", str(CASES / "line4"), "--lib-dir", str(tmp_path / "lib"), "--workers", "0"])
+    assert e.value.code == 2 and "--workers must be at least 1, not 0" in capsys.readouterr().err
+    monkeypatch.setenv("OBRIN_WORKERS", "many")
+    rc = main(["char", str(CASES / "line4"), "--lib-dir", str(tmp_path / "lib")])
+    assert rc == 1 and "OBRIN_WORKERS='many'" in capsys.readouterr().err
+    assert not (tmp_path / "lib").exists()

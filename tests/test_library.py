@@ -22,7 +22,7 @@ from obrin.flow import line_drivers, run_line
 from obrin.kit.corner import Corner
 from obrin.kit.pdk import load_kit
 from obrin.liberty.reader import read_liberty_tables
-from obrin.library import LibraryError, Needs, ensure_library, library_for
+from obrin.library import LibraryError, Needs, ensure_library, library_for, open_library
 from obrin.library.stamps import sha256_file
 from obrin.line.metrics import linearity
 from obrin.spice.run import DECK_DIR, most_at_once, read_run_log
@@ -102,11 +102,14 @@ def test_second_line_runs_no_characterisation(line_run, corner_lib_dir, first_li
 def test_no_check_answers_from_the_library_alone(line_run, corner_lib_dir, tmp_path, monkeypatch):
     log = tmp_path / "nocheck.log"
     monkeypatch.setenv("OBRIN_SPICE_LOG", str(log))
-    out = tmp_path / "run"
+    # into a folder that holds a checked run: none of its outputs may stay beside the answer
+    out = shutil.copytree(line_run.run_dir, tmp_path / "run")
+    assert (out / "report.md").exists() and (out / "spice").is_dir()
     rc = main(["line", str(LINE4), "--lib-dir", str(corner_lib_dir), "--run-dir", str(out),
                "--no-check"])
     assert rc == 0 and logged(log) == []
-    assert not any((out / n).exists() for n in ("spice", "sta", "sta_own", "report.md", "line4.sdf"))
+    assert sorted(p.name for p in out.iterdir() if not p.name.startswith(".")) == [
+        "library.json", "line4.spef", "metrics.json", line_run.lib_path.name]
     m = json.loads((out / "metrics.json").read_text())
     assert m["checked"] is False and m["library"]["path"] == str(corner_lib_dir)
     full = line_run.predictions[line_run.answer]
@@ -145,6 +148,19 @@ def test_thevenin_fits_are_derived_from_the_stored_liberty(line_run):
         for e in EDGES:
             np.testing.assert_array_equal(a.models[e].slews, b.models[e].slews)
             assert a.models[e].params == b.models[e].params      # bit for bit
+
+
+def test_open_library_reads_as_is_and_refuses_stale(corner_lib, tmp_path):
+    got = open_library(corner_lib.path)
+    assert got.built == [] and sorted(got.csm) == sorted(corner_lib.csm)
+    assert got.corner == corner_lib.corner and got.rppd(0.5, 0.5) == corner_lib.rppd(0.5, 0.5)
+    lib = copy_lib(corner_lib.path, tmp_path / "lib")
+    m = manifest(lib)
+    m["templates"]["csm_ac.sp"] = "0" * 64
+    (lib / "manifest.json").write_text(json.dumps(m))
+    with pytest.raises(LibraryError, match="stale .deck template csm_ac.sp changed"):
+        open_library(lib)
+    assert manifest(lib) == m                 # not rebuilt
 
 
 # ---------------------------------------------------------------- workers and additions

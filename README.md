@@ -16,6 +16,11 @@ Run the main job on the built-in example (`tests/cases/line4`, written to `runs/
 
     ./setup.sh && .venv/bin/obrin line
 
+The first run at a corner builds its corner library (below); later runs at
+that corner reuse it without characterising. `obrin line CASE --no-check`
+answers from the library alone (every node's arrival, LSB, DNL and INL in
+`metrics.json`; no ngspice reference, no OpenSTA).
+
 Pass the tests:
 
     ./setup.sh && .venv/bin/python -m pytest -q -p no:cacheprovider
@@ -27,6 +32,7 @@ Pass the tests:
 | step | package | what |
 |---|---|---|
 | kit | `obrin/kit` | paths under `$PDK_ROOT`, corners, wire R/C per layer from `sg13g2_tech.lef` |
+| corner library | `obrin/library` | what a case needs at its corner (Liberty, current-source models, rppd R and C), built once by ngspice into `runs/lib/<kit>_<corner>/` with a manifest of sha256 stamps; reused while kit, deck templates and ngspice match, rebuilt when stale, refused when damaged |
 | geometry | `obrin/geometry` | the case file (TOML; errors name file, line and value) |
 | RC network | `obrin/rcnet` | nets from geometry; rppd R and C measured by ngspice at the corner; the ladder split per tap driver |
 | SPEF | `obrin/parasitics` | IEEE 1481 writer and strict reader; connectivity, sign, unit and pin-C checks |
@@ -38,6 +44,11 @@ Pass the tests:
 | synthesis | `obrin/synth` | Yosys read and map onto buf_2, inv_1, nor2_1, equivalence proven |
 | checks | `obrin/checks` | gates (relative or absolute, whichever larger) |
 | report | `obrin/report` | report.md, nodes.csv, metrics.json, plots |
+
+`obrin char CASE [--lib-dir DIR] [--workers N] [--rebuild]` builds or
+completes the corner library a case needs, and nothing else. `--workers`
+(default `$OBRIN_WORKERS`, else the core count) bounds every pool of ngspice
+runs; with `OBRIN_SPICE_LOG=FILE` each ngspice run appends its start and end.
 
 Limits, derates, SDC values and corner-RC pairs live in `spec.toml`. Figures
 not yet met live in `unmet.toml`; their tests are strict expected failures.
