@@ -48,3 +48,12 @@ def test_bad_worker_counts_are_named(tmp_path, capsys, monkeypatch):
     rc = main(["char", str(CASES / "line4"), "--lib-dir", str(tmp_path / "lib")])
     assert rc == 1 and "OBRIN_WORKERS='many'" in capsys.readouterr().err
     assert not (tmp_path / "lib").exists()
+
+
+def test_lib_dir_that_is_a_file_is_named(tmp_path, capsys):
+    f = tmp_path / "afile"
+    f.write_text("not a folder")
+    rc = main(["char", str(CASES / "line4"), "--lib-dir", str(f)])
+    err = capsys.readouterr().err
+    assert rc == 1 and f"library {f}: cannot make the folder" in err and "Traceback" not in err
+    assert f.read_text() == "not a folder"

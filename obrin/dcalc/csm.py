@@ -696,12 +696,9 @@ def check_csm(model: CsmModel, tables, check: bool = True) -> CsmModel:
 
 def fit_csm(kit, corner, cell: str, run_dir, tables, input_pin: str = "A", check: bool = True,
             workers: int | None = None, **measure) -> CsmModel:
-    """Measure the cell's CSM and check it against its characterisation tables
-    (check_csm; tables=None: measure only).
-
-    Free parameters: none. The currents and charges come from ngspice, so
-    the tables are a check, not a target. workers bounds the pool of ngspice
-    runs (default: run_pool's)."""
+    """Measure the cell's CSM (workers bounds its pool) and check it against
+    its characterisation tables (check_csm; tables=None: measure only). Free
+    parameters: none: the tables are a check, not a target."""
     model = measure_csm(kit, corner, cell, run_dir, input_pin=input_pin, workers=workers, **measure)
     if tables is not None:
         check_csm(model, tables, check)

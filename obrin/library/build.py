@@ -214,7 +214,10 @@ def library_for(kit, corner, needs: Needs, lib_dir, workers: int | None = None,
     stderr says why) or when asked; refused (LibraryError naming the folder
     and file) when incomplete or corrupt."""
     lib_dir = Path(lib_dir)
-    lib_dir.mkdir(parents=True, exist_ok=True)
+    try:
+        lib_dir.mkdir(parents=True, exist_ok=True)
+    except OSError as e:
+        raise LibraryError(f"library {lib_dir}: cannot make the folder ({e.strerror})") from None
     with locked(lib_dir):
         stamps = current_stamps(kit)
         m, why = None, None

@@ -73,7 +73,10 @@ def stamps_of(manifest: dict) -> dict:
 def locked(lib_dir: Path):
     """One build of a library at a time, across processes (flock is released
     when its holder dies, so a killed build leaves no stale lock)."""
-    fd = os.open(lib_dir / LOCK, os.O_RDWR | os.O_CREAT, 0o644)
+    try:
+        fd = os.open(lib_dir / LOCK, os.O_RDWR | os.O_CREAT, 0o644)
+    except OSError as e:
+        raise LibraryError(f"library {lib_dir}: cannot open {lib_dir / LOCK} ({e.strerror})") from None
     try:
         try:
             fcntl.flock(fd, fcntl.LOCK_EX | fcntl.LOCK_NB)
