@@ -167,11 +167,16 @@ def test_open_library_reads_as_is_and_refuses_stale(corner_lib, tmp_path):
 
 def test_char_workers_bound_every_pool(corner_lib, tmp_path, monkeypatch, capsys):
     lib = copy_lib(corner_lib.path, tmp_path / "lib")
-    drop_entries(lib, ["nldm/sg13g2_inv_1", "csm/sg13g2_inv_1"])
+    drop_entries(lib, ["csm/sg13g2_inv_1"])
+    m = manifest(lib)      # inv_1's tables as if made with another slew index: remade
+    m["entries"]["nldm/sg13g2_inv_1"]["recipe"]["slews_s"][0] = 1e-12
+    (lib / "manifest.json").write_text(json.dumps(m))
     log = tmp_path / "char.log"
     monkeypatch.setenv("OBRIN_SPICE_LOG", str(log))
     rc = main(["char", str(LINE4), "--lib-dir", str(lib), "--workers", "2"])
-    out = capsys.readouterr().out
+    out, err = capsys.readouterr()
+    assert err.strip() == (f"obrin: library {lib}: remaking entry nldm/sg13g2_inv_1 (its index "
+                           f"or inputs changed)")
     # the merged Liberty is not remade: the new inv_1 tables hash the same
     assert rc == 0 and "built nldm/sg13g2_inv_1, csm/sg13g2_inv_1\n" in out
     runs = logged(log)

@@ -23,7 +23,6 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from ..charz.cells import SLEW_INDEX, cell_inputs, cell_spec
-from ..files import write_whole
 from ..liberty.model import LibraryData
 from ..liberty.writer import write_liberty
 from .stamps import FORMAT, HEADER_LIB, current_stamps, sha256_file, stale_reason
@@ -103,11 +102,16 @@ class _Builder:
     def entry(self, key):
         return self.m["entries"].get(key)
 
+    def remake(self, key: str, why: str) -> None:
+        print(f"obrin: library {self.dir}: remaking entry {key} ({why})", file=sys.stderr)
+
     def nldm(self, cells) -> None:
         from ..charz.characterise import characterise
         todo = []
         for c in cells:
             e = self.entry(f"nldm/{c}")
+            if e is not None and e.get("recipe") != nldm_recipe(self.kit, c):
+                self.remake(f"nldm/{c}", "its index or inputs changed")
             if e is None or e.get("recipe") != nldm_recipe(self.kit, c):
                 todo.append(c)
         if not todo:
@@ -175,8 +179,11 @@ class _Builder:
             if nl is None:
                 raise LibraryError(f"library {self.dir}: no nldm/{c} to check the CSM of {c} against")
             e = self.entry(f"csm/{c}")
-            if not (e is not None and e.get("recipe") == CSM_RECIPE
-                    and e.get("checked_against") == nl["sha256"]):
+            if e is None:
+                todo.append(c)
+            elif e.get("recipe") != CSM_RECIPE or e.get("checked_against") != nl["sha256"]:
+                self.remake(f"csm/{c}", "its grid changed" if e.get("recipe") != CSM_RECIPE
+                            else f"nldm/{c} changed since its check")
                 todo.append(c)
         if not todo:
             return
