@@ -12,10 +12,14 @@ EDGES = ("rise", "fall")
 
 
 @pytest.fixture(scope="session")
-def line16_run(tmp_path_factory):
+def line16_run(tmp_path_factory, line_run, corner_lib_dir):
+    """line16 at line4's corner: the session's library serves it whole."""
     from obrin.flow import run_line
     from obrin.geometry.case import builtin_case
-    return run_line(builtin_case("line16"), run_dir=tmp_path_factory.mktemp("line16"))
+    run = run_line(builtin_case("line16"), run_dir=tmp_path_factory.mktemp("line16"),
+                   lib_dir=corner_lib_dir)
+    assert run.library.built == [], "line16 should need nothing line4's corner library lacks"
+    return run
 
 
 GATES = ["arrival", "gap", "answer", "dnl", "inl_endpoint", "inl_bestfit", "sta_max", "sta_min"]
