@@ -49,6 +49,9 @@ def main(argv=None) -> int:
             print(f"obrin: library {lib.path}: {n} entries; {what}")
             print(f"  manifest: {lib.manifest_path}")
             print(f"  liberty: {lib.liberty_path}")
+            from .geometry.case import load_case
+            from .line.answer import warm_solver
+            print(f"  answer's solver ready ({warm_solver(load_case(args.case or builtin_case()), lib):.1f} s)")
             return 0
         from .flow import run_line
         run = run_line(args.case, args.run_dir, workers, lib_dir=args.lib_dir, check=args.check,

@@ -65,3 +65,21 @@ def answer_line(line, models: dict, vdd: float, input_slews=None, nets=None,
     sols = solve_line_banded(nets, line.joins, pin_caps, drivers, "in", input_slews, vdd, nodes,
                              models, loads, record=record, taps=case.taps, **solver)
     return [Answer(s.options["input_slew"], s.arrival, s.slew, s) for s in sols]
+
+
+def warm_solver(case, library) -> float:
+    """Answer a 2-stage copy of the case once, so the solver's compiled loop
+    (numba, cached on disk beside its source) is ready before the first
+    real question; seconds taken."""
+    import dataclasses
+    import time
+    from ..kit.layers import read_tech_lef
+    from ..rcnet.build import build_line
+    t = time.perf_counter()
+    small = dataclasses.replace(case, stages=2, name=f"{case.name}_warm")
+    pins = {(cell.name, p.name): p.capacitance for cell in library.liberty.cells.values()
+            for p in cell.inputs}
+    line = build_line(small, read_tech_lef(library.kit.tech_lef),
+                      library.rppd(case.rppd_w_um, case.rppd_l_um), pins)
+    answer_line(line, library.csm, case.corner.vdd, record=False)
+    return time.perf_counter() - t

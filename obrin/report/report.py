@@ -50,8 +50,19 @@ def answer_metrics(run) -> dict:
     return out
 
 
+def solver_figures(sol) -> dict:
+    """What the answer's solver did: reduction, band, window, steps, time."""
+    o = sol.options
+    out = {k: o.get(k) for k in ("solver", "method", "reduce", "window", "rows", "bandwidth",
+                                 "row_steps", "newton_iterations", "kernel_s", "reduction")}
+    out.update(steps=sol.steps, h_ps=sol.h * PS, runtime_s=sol.runtime_s)
+    return out
+
+
 def write_answer_metrics(run) -> dict:
     m = answer_metrics(run)
+    if run.csm is not None:
+        m["answer_solver"] = solver_figures(run.csm)
     return {"metrics": write_whole(run.run_dir / "metrics.json", json.dumps(m, indent=1) + "\n")}
 
 
@@ -81,12 +92,7 @@ def metrics(run) -> dict:
                            "worst": g.describe(g.worst())}
                     for name, g in line_gates(run).items()}
     if run.csm is not None:
-        o = run.csm.options
-        out["answer_solver"] = {k: o.get(k) for k in ("solver", "method", "reduce", "window",
-                                                      "rows", "bandwidth", "row_steps",
-                                                      "kernel_s", "reduction")}
-        out["answer_solver"].update(steps=run.csm.steps, h_ps=run.csm.h * PS,
-                                    runtime_s=run.csm.runtime_s)
+        out["answer_solver"] = solver_figures(run.csm)
     out["two_pole_fits"] = {e: dict(run.predictions["two_pole"].fits.get(e, {}))
                             for e in EDGES} if "two_pole" in run.predictions else {}
     return out
