@@ -76,7 +76,8 @@ def fill_pattern(pat):
 
 
 @njit(cache=True)
-def integrate(Gb, pat_ptr, pat_col, pat_up, low_ptr, low_row, gu, Cn, blk_row0, row_blk, Cq, q_blk, q_rows, st_tab, st_in, st_out, st_blo, st_bhi,
+def integrate(Gb, pat_ptr, pat_col, pat_up, low_ptr, low_row, gu, Cn, blk_row0, row_blk,
+              Cq, q_blk, q_rows, st_tab, st_in, st_out, st_blo, st_bhi,
               st_slot, coef, grid, rising, t_ramp0, ramp, vdd, h, bdf, t_stop, newton, tol_v,
               eps_on, eps_off, guard, window, meas_row, levels, rec_rows, rec_dt,
               meas_tap, follow, ref_slot, merge_tap, merge_tol, snap,
@@ -105,9 +106,10 @@ def integrate(Gb, pat_ptr, pat_col, pat_up, low_ptr, low_row, gu, Cn, blk_row0, 
     interpolated at the shifted time), the line ahead cannot tell them apart:
     e's remaining crossings are r's, shifted.
     Writes out_cross (E, M, L), out_merged (E,): the tap at which a question
-    took its reference's crossings (-1: none), out_steps (steps taken; -k: Newton failed
-    at step k), out_newton (most iterations), out_work (E, 2): rows solved
-    and Newton iterations, summed over steps, out_waves (E, S, R), out_final (E, n + NQ)."""
+    took its reference's crossings (-1: none), out_steps (steps taken; -k:
+    Newton failed at step k), out_newton (most iterations), out_work (E, 2):
+    rows solved and Newton iterations, summed over steps, out_waves (E, S,
+    R), out_final (E, n + NQ)."""
     n = Gb.shape[0]
     bw = (Gb.shape[1] - 1) // 2
     NQ = Cq.shape[0]
@@ -155,7 +157,7 @@ def integrate(Gb, pat_ptr, pat_col, pat_up, low_ptr, low_row, gu, Cn, blk_row0, 
         for i in range(n):
             init[i] = v0
         for q in range(NQ):
-            init[n + q] = vdd - v0       # every cell stage inverts: its private node starts opposite
+            init[n + q] = vdd - v0       # every stage inverts: a private node starts opposite
         for i in range(N):
             x[i] = init[i]
             xp1[i] = init[i]

@@ -135,8 +135,8 @@ def _lu_pattern(Gb: np.ndarray, q_rows) -> tuple:
     cols = [np.nonzero(pat[i])[0] - bw + i for i in range(n)]
     pat_ptr = np.cumsum([0] + [c.size for c in cols]).astype(np.int64)
     pat_col = np.concatenate(cols).astype(np.int64)
-    pat_up = np.array([pat_ptr[i] + np.searchsorted(c, i, side="right") for i, c in enumerate(cols)],
-                      np.int64)
+    pat_up = np.array([pat_ptr[i] + np.searchsorted(c, i, side="right")
+                       for i, c in enumerate(cols)], np.int64)
     lows = [[] for _ in range(n)]
     for i, c in enumerate(cols):
         for j in c[c < i]:
@@ -293,7 +293,8 @@ def solve_line_banded(nets, joins, pin_caps_by_edge: dict, drivers, input_port: 
     t_start = time.perf_counter()
     from .banded_kernel import integrate
     drv = [_driver_fields(d) for d in drivers]
-    for m in [models[c] for _, c, _, _ in drv if c in models] + [m for m, _ in load_models.values()]:
+    used = [models[c] for _, c, _, _ in drv if c in models] + [m for m, _ in load_models.values()]
+    for m in used:
         if abs(m.vdd - vdd) > 1e-9:
             raise CsmError(f"CSM of {m.cell} was measured at {m.vdd} V, the line runs at {vdd} V")
     pin_list = list(dict.fromkeys([p for _, _, i, o in drv for p in (i, o)]))
@@ -342,13 +343,13 @@ def solve_line_banded(nets, joins, pin_caps_by_edge: dict, drivers, input_port: 
     snap = np.zeros((len(edges), len(tap_of), 4, n + bl.Cq.size) if merging else (1, 0, 4, 1))
     out_merged = np.full(E, -1, np.int64)
     t_kernel = time.perf_counter()
-    integrate(bl.Gb, *bl.pattern, bl.gu, Cn, bl.blk_row0, bl.block_of_row, bl.Cq, bl.q_blk, bl.q_rows, bl.st_tab, bl.st_in,
-              bl.st_out, bl.st_blo, bl.st_bhi, bl.st_slot, sk.coef, grid, rising,
-              np.full(E, t_in0), np.repeat(ramps, len(edges)), float(vdd), float(h),
-              np.array(METHODS[method]), float(t_stop), NEWTON, float(tol_v), EPS_ON, EPS_OFF, GUARD,
-              bool(window), meas_row, levels, rec_rows, REC_DT, meas_tap, follow, ref_slot,
-              MERGE_TAP, MERGE_TOL, snap, out_cross, out_steps, out_merged,
-              out_newton, out_work, out_waves, out_final)
+    integrate(bl.Gb, *bl.pattern, bl.gu, Cn, bl.blk_row0, bl.block_of_row,
+              bl.Cq, bl.q_blk, bl.q_rows, bl.st_tab, bl.st_in, bl.st_out, bl.st_blo, bl.st_bhi,
+              bl.st_slot, sk.coef, grid, rising, np.full(E, t_in0), np.repeat(ramps, len(edges)),
+              float(vdd), float(h), np.array(METHODS[method]), float(t_stop), NEWTON,
+              float(tol_v), EPS_ON, EPS_OFF, GUARD, bool(window), meas_row, levels, rec_rows,
+              REC_DT, meas_tap, follow, ref_slot, MERGE_TAP, MERGE_TOL, snap,
+              out_cross, out_steps, out_merged, out_newton, out_work, out_waves, out_final)
     t_kernel = time.perf_counter() - t_kernel
     unsort = np.empty_like(by_row)
     unsort[by_row] = np.arange(by_row.size)
@@ -384,16 +385,17 @@ def solve_line_banded(nets, joins, pin_caps_by_edge: dict, drivers, input_port: 
                 waves[e] = {name: out_waves[k, :, i] for i, (name, _) in enumerate(meas)}
             steps = max(steps, int(out_steps[k]))
         tgrid = np.arange(S) * REC_DT if record else np.zeros(0)
+        ks = slice(si * len(edges), (si + 1) * len(edges))
         sol = LineSolution(arrival, slew, tgrid, waves, {}, {}, t_in, steps, h,
-                           int(out_newton[si * len(edges):(si + 1) * len(edges)].max()),
+                           int(out_newton[ks].max()),
                            time.perf_counter() - t_start,
                            {"driver_input": "csm", "load_models": sorted(load_models),
                             "t_stop": t_stop, "input_slew": float(s), "solver": "banded",
                             "reduce": reduce, "window": window, "kernel_s": t_kernel,
                             "rows": n, "bandwidth": bl.bandwidth,
-                            "row_steps": int(out_work[si * len(edges):(si + 1) * len(edges), 0].sum()),
-                            "newton_iterations": int(out_work[si * len(edges):(si + 1) * len(edges), 1].sum()),
-                            "merged_at_tap": [int(v) for v in out_merged[si * len(edges):(si + 1) * len(edges)]],
+                            "row_steps": int(out_work[ks, 0].sum()),
+                            "newton_iterations": int(out_work[ks, 1].sum()),
+                            "merged_at_tap": [int(v) for v in out_merged[ks]],
                             "method": method,
                             "reduction": bl.stats}, pin_times)
         sols.append(sol)
