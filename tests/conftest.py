@@ -3,7 +3,11 @@ import tempfile
 
 import pytest
 
+from obrin.threads import pin_blas
 from obrin.unmet import load_unmet
+
+# one BLAS thread in the test process and everything it starts
+pin_blas()
 
 # matplotlib writes a font cache under HOME, which CI leaves empty
 os.environ.setdefault("MPLCONFIGDIR", tempfile.mkdtemp(prefix="obrin-mpl-"))

@@ -135,6 +135,8 @@ def worker_dir(kit, run_dir) -> Path:
 
 def _init_worker(counter, lock):
     global _WORKER_ID
+    from ..threads import pin_blas
+    pin_blas()
     with lock:
         counter.value += 1
         _WORKER_ID = counter.value

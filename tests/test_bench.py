@@ -1,0 +1,115 @@
+"""`obrin bench` machinery on a 2-stage line with line4's cell models: what
+bench.json holds and how it is derived. No time is asserted here (speed is
+what the bench prints; .ci/run runs it on line4)."""
+import json
+import subprocess
+from argparse import ArgumentTypeError
+
+import pytest
+
+from obrin import bench
+from obrin.bench import BenchError, ChildWatch, count, format_table, run_bench, stage_list
+
+KEYS = ("stages", "ngspice_1ps_s", "ngspice_5ps_s", "answer_s", "answer_first_s", "batch_questions",
+        "batch_per_question_s", "ratio_1ps", "ratio_5ps", "batch_ratio_1ps", "worst_node_err_ps")
+
+
+@pytest.fixture(scope="module")
+def models_from_line_run(line_run):
+    """The bench's cell models from the session's line4 run (no new ngspice runs)."""
+    rppd = line_run.line.rppd
+
+    def rppd_of(w, l):
+        assert (w, l) == (rppd.w_um, rppd.l_um), (w, l)
+        return rppd
+    return bench._Library(line_run.kit, line_run.lib, line_run.csm_models, rppd_of)
+
+
+@pytest.fixture(scope="module")
+def result(models_from_line_run, tmp_path_factory):
+    mp = pytest.MonkeyPatch()
+    mp.setattr(bench, "_cell_models", lambda case, run_dir, workers: models_from_line_run)
+    try:
+        return run_bench(stages=[2], out=tmp_path_factory.mktemp("bench"), repeats=2, batch=3,
+                         log=lambda m: None)
+    finally:
+        mp.undo()
+
+
+def test_bench_json_holds_every_field(result):
+    doc = json.loads(open(result["path"]).read())
+    (row,) = doc["lines"]
+    for k in KEYS:
+        assert row[k] is not None, k
+    assert row["stages"] == 2 and row["batch_questions"] == 3
+    assert len(row["answer_all_s"]) == 2
+    assert doc["threads"]["blas_per_process"] == 1
+    assert doc["threads"]["ngspice_deck"] == 1
+    assert doc["cores"]["allowed"] >= 1 and doc["cores"]["cpu_count"] >= 1
+    assert set(doc["targets"]) == set(doc["target_met"])
+    # no 16- or 64-stage line: the targets are not measured, not failed
+    assert all(v is None for v in doc["target_met"].values())
+    assert doc["answer_scaling_64_over_16"] is None
+
+
+def test_ratios_are_ngspice_over_obrin(result):
+    (row,) = result["lines"]
+    assert row["ratio_1ps"] == row["ngspice_1ps_s"] / row["answer_s"]
+    assert row["ratio_5ps"] == row["ngspice_5ps_s"] / row["answer_s"]
+    assert row["batch_per_question_s"] == row["batch_call_s"] / 3
+    assert row["batch_ratio_1ps"] == row["ngspice_1ps_s"] / row["batch_per_question_s"]
+
+
+def test_speed_is_shown_with_its_accuracy(result):
+    (row,) = result["lines"]
+    # the answer against the 1 ps run, every node and both edges
+    assert 0 < row["worst_node_err_ps"] < 2.0
+    assert 0 <= row["ngspice_5ps_vs_1ps_ps"] < 2.0
+    table = format_table(result)
+    assert "err ps" in table and f"{row['worst_node_err_ps']:.3g}" in table
+    assert "not measured (needs 16 stages)" in table
+
+
+def test_long_lines_skip_ngspice_and_say_so():
+    row = {"stages": 64, "ngspice_1ps_s": None, "ngspice_5ps_s": None, "answer_s": 1.0,
+           "answer_first_s": 2.0, "batch_per_question_s": 0.1, "ratio_1ps": None, "ratio_5ps": None,
+           "batch_ratio_1ps": None, "worst_node_err_ps": None, "ngspice_5ps_vs_1ps_ps": None,
+           "obrin_peak_rss_mb": 100.0, "ngspice_peak_rss_mb": None}
+    text = bench.format_row(row)
+    assert "ngspice 1ps s=not run" in text and "1ps/answer=not run" in text and "err ps=not run" in text
+
+
+def test_a_failed_answer_names_the_line(models_from_line_run, tmp_path, monkeypatch):
+    from obrin import ObrinError
+    import obrin.line.answer
+
+    def broken(*a, **k):
+        raise ObrinError("solver gave up")
+    monkeypatch.setattr(bench, "_cell_models", lambda case, run_dir, workers: models_from_line_run)
+    monkeypatch.setattr(bench, "NGSPICE_MAX_STAGES", 1)   # this test needs no ngspice run
+    monkeypatch.setattr(obrin.line.answer, "answer_line", broken)
+    with pytest.raises(BenchError, match="bench line2 answer: solver gave up"):
+        run_bench(stages=[2], out=tmp_path, repeats=1, batch=1, log=lambda m: None)
+    assert not (tmp_path / "bench.json").exists()
+
+
+def test_child_watch_reads_threads_and_memory():
+    with ChildWatch(comm="sleep", poll_s=0.01) as w:
+        subprocess.run(["sleep", "0.3"], check=True)
+    assert w.threads == 1 and w.peak_rss_mb > 0
+    with ChildWatch(comm="sleep", poll_s=0.01) as none:
+        subprocess.run(["true"], check=True)
+    assert none.threads is None and none.peak_rss_mb is None
+
+
+@pytest.mark.parametrize("text", ["4,x", "1", "65", "4,4", ""])
+def test_stage_list_refuses(text):
+    with pytest.raises(ArgumentTypeError):
+        stage_list(text)
+
+
+def test_stage_list_and_count():
+    assert stage_list("4,8,16") == [4, 8, 16]
+    assert count("3") == 3
+    with pytest.raises(ArgumentTypeError):
+        count("0")

@@ -20,7 +20,19 @@ Pass the tests:
 
     ./setup.sh && .venv/bin/python -m pytest -q -p no:cacheprovider
 
-`.ci/run` does the second, after printing the unmet list (`unmet.toml`).
+`.ci/run` does the second, after printing the unmet list (`unmet.toml`), and
+then runs `obrin bench --stages 4`.
+
+## How fast, measured
+
+`obrin bench [--stages 4,8,16,32,64] [--repeats N] [--batch N]` stretches line4
+to N stages and times, one thing at a time, the full-line ngspice run (1 ps
+and 5 ps steps, up to 32 stages) against OBRIN's in-process answer (build from
+geometry + `answer_line`; warm-up call, then a median) and a batch of 20 input
+slews in one call. `runs/bench/bench.json` holds per length the times, the
+ratios to ngspice, the answer's worst node error against the 1 ps run and peak
+memory, plus thread and core counts and which targets are met. Cell models
+are made before timing and are in no time; no test asserts a speed.
 
 ## The flow, folder by folder
 
