@@ -215,6 +215,7 @@ def run_bench(stages=(4, 8), out: Path | str | None = None, repeats: int = 3, ba
     pin_caps = pin_cap_table(lib.liberty)
     vdd = base.corner.vdd
     batch_slews = np.linspace(*BATCH_SLEWS_PS, batch) * 1e-12
+    rss_before = _self_peak_rss_mb()
 
     def question(case, slews=None):
         line = build_line(case, layers, rppd, pin_caps)
@@ -316,7 +317,8 @@ def run_bench(stages=(4, 8), out: Path | str | None = None, repeats: int = 3, ba
                     "ngspice_seen": ng_threads, "ngspice_deck": ng_deck_threads},
         "cores": {"cpu_count": os.cpu_count(), "allowed": len(os.sched_getaffinity(0))},
         "load_avg_1min": {"start": load_start[0], "end": os.getloadavg()[0]},
-        "peak_rss_mb": {"obrin": _self_peak_rss_mb(), "ngspice_largest": ng_rss},
+        "peak_rss_mb": {"obrin": _self_peak_rss_mb(), "obrin_before_timing": rss_before,
+                        "ngspice_largest": ng_rss},
         "lines": rows,
         "answer_scaling_64_over_16": scaling,
         "targets": TARGETS,
@@ -402,7 +404,8 @@ def format_table(result: dict) -> str:
     for c in cells:
         L.append(" | ".join(x.rjust(w) for x, w in zip(c, widths)))
     pk = result["peak_rss_mb"]
-    L += ["", f"peak RSS: OBRIN process {pk['obrin']:.0f} MB, largest ngspice child "
+    L += ["", f"peak RSS: OBRIN process {pk['obrin']:.0f} MB ({pk['obrin_before_timing']:.0f} MB with the "
+              f"models, before any timing), largest ngspice child "
               f"{_na(pk['ngspice_largest'], '{:.0f} MB')}"]
     t, met = result["targets"], result["target_met"]
     by = {r["stages"]: r for r in result["lines"]}
