@@ -1,5 +1,6 @@
 """obrin line [CASE] [--run-dir DIR] [--workers N] [--lib-dir DIR] [--rebuild] [--no-check]
-obrin char [CASE] [--lib-dir DIR] [--workers N] [--rebuild]"""
+obrin char [CASE] [--lib-dir DIR] [--workers N] [--rebuild]
+obrin bench [--stages 4,8,16,32,64] [--out DIR] [--repeats N] [--batch N] [--workers N] [--lib-dir DIR]"""
 from __future__ import annotations
 
 import argparse
@@ -24,6 +25,9 @@ def _workers(ap, n):
 
 
 def main(argv=None) -> int:
+    from .bench import count, stage_list
+    from .threads import pin_blas
+    pin_blas()
     ap = argparse.ArgumentParser(prog="obrin", description="Interpolating delay lines timed as interconnect")
     sub = ap.add_subparsers(dest="cmd", required=True)
     p = sub.add_parser("line", help="run a case through every step (default: built-in line4)")
@@ -33,8 +37,28 @@ def main(argv=None) -> int:
                    help="answer from the corner library alone: no ngspice reference, no OpenSTA")
     c = sub.add_parser("char", help="build or complete the corner library a case needs")
     _library_args(c)
+    b = sub.add_parser("bench", help="time OBRIN's answer against full-line ngspice runs (built-in line4, "
+                                     "N stages)")
+    b.add_argument("--stages", type=stage_list, default=[4, 8, 16, 32, 64],
+                   help="line lengths, comma-separated (default: 4,8,16,32,64)")
+    b.add_argument("--out", help="bench folder (default: runs/bench)")
+    b.add_argument("--repeats", type=count, default=3, help="timed answers after the warm-up (median)")
+    b.add_argument("--batch", type=count, default=20, help="input slews in the batch call")
+    b.add_argument("--workers", type=int, default=None,
+                   help="ngspice runs at once if the corner library must be built (default: cores)")
+    b.add_argument("--lib-dir", help="corner library folder (default: runs/lib/<kit>_<corner>)")
     args = ap.parse_args(argv)
     workers = _workers(ap, args.workers)
+    if args.cmd == "bench":
+        from .bench import format_table, run_bench
+        try:
+            result = run_bench(args.stages, args.out, args.repeats, args.batch, workers,
+                               lib_dir=args.lib_dir, log=lambda m: print(m, file=sys.stderr, flush=True))
+        except ObrinError as e:
+            print(f"obrin: error: {e}", file=sys.stderr)
+            return 1
+        print(format_table(result))
+        return 0
     try:
         if workers is None:
             from .spice.run import default_workers

@@ -25,7 +25,20 @@ Pass the tests:
 
     ./setup.sh && .venv/bin/python -m pytest -q -p no:cacheprovider
 
-`.ci/run` does the second, after printing the unmet list (`unmet.toml`).
+`.ci/run` does the second, after printing the unmet list (`unmet.toml`), and
+then runs `obrin bench --stages 4`.
+
+## How fast, measured
+
+`obrin bench [--stages 4,8,16,32,64] [--repeats N] [--batch N]` stretches line4
+to N stages and times, one thing at a time, the full-line ngspice run (1 ps
+and 5 ps steps, up to 32 stages) against OBRIN's in-process answer (build from
+geometry + `answer_line`; warm-up call, then a median) and a batch of 20 input
+slews in one call. `runs/bench/bench.json` holds per length the times, the
+ratios to ngspice, the answer's worst node error against the 1 ps run and peak
+memory, plus thread and core counts and which targets are met. The corner
+library is read (built if missing) before timing and is in no time; no test
+asserts a speed. Every process runs one BLAS thread (`obrin/threads.py`).
 
 ## The flow, folder by folder
 
@@ -36,10 +49,10 @@ Pass the tests:
 | geometry | `obrin/geometry` | the case file (TOML; errors name file, line and value) |
 | RC network | `obrin/rcnet` | nets from geometry; rppd R and C measured by ngspice at the corner; the ladder split per tap driver |
 | SPEF | `obrin/parasitics` | IEEE 1481 writer and strict reader; connectivity, sign, unit and pin-C checks |
-| reduction | `obrin/reduction` | MNA moments, Elmore, two-pole ([1/2] fallback counted), O'Brien-Savarino pi |
+| reduction | `obrin/reduction` | MNA moments, Elmore, two-pole ([1/2] fallback counted), O'Brien-Savarino pi; for the answer, TICER-style elimination of quick series nodes (`ticer.py`: time constant below 10 fs, nothing shorted) |
 | cells | `obrin/charz`, `obrin/liberty` | NLDM characterisation by ngspice; Liberty writer/reader; checks against the shipped tables and an independent deck |
 | driver model | `obrin/dcalc` | Thevenin ramp fits; two-Ceff + Thevenin on a pi; playback in ngspice |
-| line prediction | `obrin/line` | coupled solve of all tap drivers through the reduced ladder; LSB, DNL, INL; the ngspice reference |
+| line prediction | `obrin/line`, `obrin/dcalc/csm_banded.py` | the answer (`answer_line`): every tap driver's current-source model on the reduced ladder nets, one banded BDF3 solve compiled by numba (first use compiles about 10 s, cached; `obrin char` does it) that wakes only the nets the edge passes through; a batch of input slews in one call; LSB, DNL, INL; the ngspice reference |
 | STA, SDF | `obrin/sta`, `obrin/sdf` | Verilog, SDC, SDF, OpenSTA runs that fail on any warning |
 | synthesis | `obrin/synth` | Yosys read and map onto buf_2, inv_1, nor2_1, equivalence proven |
 | checks | `obrin/checks` | gates (relative or absolute, whichever larger) |
