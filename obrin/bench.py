@@ -36,16 +36,15 @@ from typing import Callable
 import numpy as np
 
 from . import ObrinError
+from .spec import load_spec
 
 DEFAULT_STAGES = (4, 8, 16, 32, 64)
 NGSPICE_MAX_STAGES = 32
 NGSPICE_STEPS = (("1ps", 1e-12), ("5ps", 5e-12))
 BATCH_SLEWS_PS = (20.0, 200.0)
 EDGES = ("rise", "fall")
-# the figures; printed as met or not, never asserted
-TARGETS = {"ratio_1ps_16": 100.0,                  # ngspice 1 ps / answer, 16 stages, at least
-           "batch_ratio_1ps_16": 1000.0,           # ngspice 1 ps / batch per question, 16 stages
-           "answer_scaling_64_over_16": 4.5}       # answer time 64 stages / 16 stages, at most
+# spec.toml [speed]; printed as met or not, never asserted
+TARGETS = dict(load_spec()["speed"])
 
 
 class BenchError(ObrinError):
@@ -188,8 +187,9 @@ def run_bench(stages=(4, 8), out: Path | str | None = None, repeats: int = 3, ba
 
     def question(case, slews=None):
         line = build_line(case, layers, rppd, pin_caps)
-        # a batch keeps no waveforms, so its questions may follow one another (time-shift)
-        return answer_line(line, lib.csm, vdd, input_slews=slews, record=slews is None)
+        # no waves kept: the answer is arrivals and slews (and a batch's
+        # questions may then follow one another, time-shifted)
+        return answer_line(line, lib.csm, vdd, input_slews=slews)
 
     def timed(fn, *args):
         gc.collect()

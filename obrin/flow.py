@@ -158,11 +158,12 @@ def predict_csm(run: LineRun, nets, nodes: dict, slew_in: float):
     answer_line, as `--no-check` does."""
     from .line.answer import answer_line
     from .line.predict import Prediction
+    from .report.report import shown_waves
     case = run.case
     for cell in dict.fromkeys([case.driver_cell, case.stage_cell, case.tap_buffer_cell]):
         run.csm_models[cell] = run.library.csm[cell]
     ans, = answer_line(run.line, run.csm_models, case.corner.vdd, [slew_in], nets=nets,
-                       pin_caps=run.pin_caps)
+                       pin_caps=run.pin_caps, record=shown_waves(case))
     sol = ans.solution
     run.csm = sol
     pred = Prediction("csm", ans.arrival, ans.slew, {}, {}, {e: sol.steps for e in EDGES})

@@ -107,6 +107,21 @@ def test_window_matches_the_whole_line(line16, models):
     assert opts_w["row_steps"] < 0.8 * opts_f["row_steps"]
 
 
+@pytest.mark.unmet("answer_scaling_64_over_16")
+def test_answer_work_at_most_linear_in_stages(line_run, models):
+    """The answer's work (rows solved x steps, the unit the kernel's time
+    follows: obrin bench measures 116-125 ns per row-step at 16, 32 and 64
+    stages) on 64 stages against 16, within the time target of spec.toml."""
+    from obrin.spec import load_spec
+    r = line_run
+    work = {}
+    for n in (16, 64):
+        case = dataclasses.replace(r.case, stages=n, name=f"line{n}_work")
+        line = build_line(case, r.line.layers, r.line.rppd, _pin_caps(r))
+        work[n] = _answer(line, models).solution.options["row_steps"]
+    assert work[64] / work[16] <= load_spec()["speed"]["answer_scaling_64_over_16"], work
+
+
 def test_step_is_converged(line4, models):
     a = _answer(line4, models)
     fine = _answer(line4, models, h=0.25e-12)

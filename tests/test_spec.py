@@ -22,6 +22,13 @@ def test_limits_are_the_issue_values():
     assert (lim["temp_min_c"], lim["temp_max_c"]) == (-40.0, 125.0)
 
 
+def test_speed_targets_are_the_issue_values():
+    from obrin.bench import TARGETS
+    sp = SPEC["speed"]
+    assert sp == {"ratio_1ps_16": 100.0, "batch_ratio_1ps_16": 1000.0, "answer_scaling_64_over_16": 4.5}
+    assert TARGETS == sp
+
+
 def test_corner_rc_pairs():
     pairs = [tuple(p) for p in SPEC["corners"]["pairs"]]
     assert pairs == [("mos_tt", "res_typ"), ("mos_ss", "res_wcs"), ("mos_ff", "res_bcs"),

@@ -272,11 +272,15 @@ def solve_line_banded(nets, joins, pin_caps_by_edge: dict, drivers, input_port: 
                       input_slews, vdd: float, nodes: dict, models: dict, load_models: dict,
                       h: float = H_STEP, method: str | None = None, tol_v: float = TOL_V,
                       t_stop: float | None = None, slew_probe=(0.2, 0.8),
-                      reduce: bool = True, window: bool = True, record: bool = True,
+                      reduce: bool = True, window: bool = True, record=True,
                       edges=EDGES, banded: BandedLine | None = None, taps=None,
                       merge: bool = True) -> list:
     """One LineSolution per input slew (s), each with every edge; the
     questions of a batch share the set-up and run one after another.
+
+    record: the node names whose waves are kept (True: every node, False:
+    none); waves cost memory and time in nodes x steps, a question's
+    arrivals and slews do not need them.
 
     taps: the tap nodes in order. In a batch (and with record=False), each
     question after the first follows the first one of its edge: once it
@@ -323,7 +327,12 @@ def solve_line_banded(nets, joins, pin_caps_by_edge: dict, drivers, input_port: 
     by_row = np.argsort(timed_rows, kind="stable")     # the kernel walks timed rows along the line
     meas_row = timed_rows[by_row]
     levels = np.array([lo, 0.5, hi])
-    rec_rows = np.array([bl.row[p] for _, p in meas], np.int64) if record else np.zeros(0, np.int64)
+    rec_names = [name for name, _ in meas] if record is True else list(record or ())
+    unknown = sorted(set(rec_names) - set(nodes))
+    if unknown:
+        raise CsmError(f"record: no node {', '.join(unknown)} on this line")
+    rec_rows = np.array([bl.row[nodes[name]] for name in rec_names], np.int64)
+    record = bool(rec_names)
     S = int(np.ceil(t_stop / REC_DT)) + 1 if record else 1
     out_cross = np.full((E, meas_row.size, 3), np.nan)
     out_steps = np.zeros(E, np.int64)
@@ -382,7 +391,7 @@ def solve_line_banded(nets, joins, pin_caps_by_edge: dict, drivers, input_port: 
             pin_times[e] = {p: (float(t50[nm + i] - t_in), float(sl[nm + i]))
                             for i, p in enumerate(pin_list)}
             if record:
-                waves[e] = {name: out_waves[k, :, i] for i, (name, _) in enumerate(meas)}
+                waves[e] = {name: out_waves[k, :, i] for i, name in enumerate(rec_names)}
             steps = max(steps, int(out_steps[k]))
         tgrid = np.arange(S) * REC_DT if record else np.zeros(0)
         ks = slice(si * len(edges), (si + 1) * len(edges))

@@ -37,14 +37,16 @@ def line_drivers_csm(line) -> list:
 
 
 def answer_line(line, models: dict, vdd: float, input_slews=None, nets=None,
-                pin_caps: dict | None = None, record: bool = True, **solver) -> list:
+                pin_caps: dict | None = None, record=False, **solver) -> list:
     """Answers for each input slew (s; default the case's), both edges.
 
     line: LineNetwork; models: cell -> CsmModel for the driver, stage and tap
     buffer cells; nets: the ladder nets (default: the line's own, as built
     from geometry; the flow passes the SPEF's, read back); pin_caps: edge ->
     {pin: C} of load pins that no cell model covers (none on a line of
-    buffers with modelled tap buffers). solver: options of
+    buffers with modelled tap buffers). record: node names whose waves
+    the answers keep (True: all; the default none, since waves grow with
+    nodes x time and the answer does not need them). solver: options of
     solve_line_banded (reduce=False, window=False: the full network)."""
     from ..dcalc.csm import CsmError, line_load_models
     from ..dcalc.csm_banded import solve_line_banded

@@ -161,7 +161,7 @@ def _plots(run, out_dir: Path) -> dict:
     plt.close(fig)
     # where the predicted tap waveforms depart from ngspice's: the answer
     # (dashed) and the Thevenin ramp through the two-pole ladder (dotted)
-    show = run.case.taps + [f"{run.case.taps[0]}_2"]
+    show = shown_waves(run.case)
     ramp = _thevenin_waves(run, show)
     w = run.spice.waves
     t = w["time"]
@@ -193,6 +193,12 @@ def _plots(run, out_dir: Path) -> dict:
     fig.savefig(files["waves"], dpi=90)
     plt.close(fig)
     return files
+
+
+def shown_waves(case) -> list:
+    """The nodes whose waves the tap plot shows (and the answer keeps): the
+    taps and the first interpolated node."""
+    return case.taps + [f"{case.taps[0]}_2"]
 
 
 def _thevenin_waves(run, show):
