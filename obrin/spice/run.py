@@ -220,7 +220,7 @@ WORKERS_ENV = "OBRIN_WORKERS"
 
 def default_workers() -> int:
     """Processes a pool may use when the caller names none: $OBRIN_WORKERS
-    (to share a machine), else the core count."""
+    (to share a machine), else the cores this process may run on."""
     text = os.environ.get(WORKERS_ENV, "").strip()
     if text:
         try:
@@ -230,6 +230,8 @@ def default_workers() -> int:
         if n < 1:
             raise ObrinError(f"{WORKERS_ENV}={text!r}: not a positive whole number")
         return n
+    if hasattr(os, "sched_getaffinity"):
+        return len(os.sched_getaffinity(0)) or 1
     return os.cpu_count() or 1
 
 
