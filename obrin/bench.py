@@ -245,6 +245,9 @@ def run_bench(stages=(4, 8), out: Path | str | None = None, repeats: int = 3, ba
             raise BenchError(f"{what}: {e}") from e
         row["answer_s"] = statistics.median(times)
         row["answer_all_s"] = times
+        # the solver's work (rows solved x steps, both edges): what its time follows
+        row["answer_row_steps"] = again[0].solution.options["row_steps"]
+        row["answer_ns_per_row_step"] = row["answer_s"] / row["answer_row_steps"] * 1e9
         row["batch_questions"] = batch
         row["batch_call_s"] = t_batch
         row["batch_per_question_s"] = t_batch / batch
@@ -263,6 +266,7 @@ def run_bench(stages=(4, 8), out: Path | str | None = None, repeats: int = 3, ba
 
     by = {r["stages"]: r for r in rows}
     scaling = (by[64]["answer_s"] / by[16]["answer_s"]) if 64 in by and 16 in by else None
+    work_scaling = (by[64]["answer_row_steps"] / by[16]["answer_row_steps"]) if 64 in by and 16 in by else None
     r16 = by.get(16, {})
     met = {
         "ratio_1ps_16": None if r16.get("ratio_1ps") is None else r16["ratio_1ps"] >= TARGETS["ratio_1ps_16"],
@@ -292,6 +296,7 @@ def run_bench(stages=(4, 8), out: Path | str | None = None, repeats: int = 3, ba
                         "ngspice_largest": ng_rss},
         "lines": rows,
         "answer_scaling_64_over_16": scaling,
+        "answer_work_scaling_64_over_16": work_scaling,
         "targets": TARGETS,
         "target_met": met,
     }
@@ -337,7 +342,8 @@ COLUMNS = (("stages", "stages", "{:d}"), ("ngspice_1ps_s", "ngspice 1ps s", "{:.
            ("answer_s", "answer s", "{:.3g}"), ("batch_per_question_s", "batch/q s", "{:.3g}"),
            ("ratio_1ps", "1ps/answer", "{:.3g}"), ("ratio_5ps", "5ps/answer", "{:.3g}"),
            ("batch_ratio_1ps", "1ps/batch-q", "{:.3g}"), ("worst_node_err_ps", "err ps", "{:.3g}"),
-           ("ngspice_5ps_vs_1ps_ps", "5ps-1ps ps", "{:.3g}"), ("obrin_peak_rss_mb", "OBRIN MB", "{:.0f}"),
+           ("ngspice_5ps_vs_1ps_ps", "5ps-1ps ps", "{:.3g}"), ("answer_ns_per_row_step", "ns/row-step", "{:.0f}"),
+           ("obrin_peak_rss_mb", "OBRIN MB", "{:.0f}"),
            ("ngspice_peak_rss_mb", "ngspice MB", "{:.0f}"))
 
 
@@ -388,7 +394,8 @@ def format_table(result: dict) -> str:
           f"  16 stages, ngspice 1 ps / batch per question >= {t['batch_ratio_1ps_16']:g}: "
           f"{_target(r16.get('batch_ratio_1ps'), met['batch_ratio_1ps_16'], 'needs 16 stages')}",
           f"  answer time 64 / 16 stages <= {t['answer_scaling_64_over_16']:g}: "
-          f"{_target(sc, met['answer_scaling_64_over_16'], 'needs 16 and 64 stages')}",
+          f"{_target(sc, met['answer_scaling_64_over_16'], 'needs 16 and 64 stages')}"
+          + ("" if sc is None else f" (row-steps 64 / 16: {result['answer_work_scaling_64_over_16']:.3g})"),
           f"written: {result.get('path', '')}"]
     return "\n".join(L)
 

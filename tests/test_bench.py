@@ -11,7 +11,8 @@ from obrin import bench
 from obrin.bench import BenchError, ChildWatch, count, format_table, run_bench, stage_list
 
 KEYS = ("stages", "ngspice_1ps_s", "ngspice_5ps_s", "answer_s", "answer_first_s", "batch_questions",
-        "batch_per_question_s", "ratio_1ps", "ratio_5ps", "batch_ratio_1ps", "worst_node_err_ps")
+        "batch_per_question_s", "ratio_1ps", "ratio_5ps", "batch_ratio_1ps", "worst_node_err_ps",
+        "answer_row_steps", "answer_ns_per_row_step")
 
 
 @pytest.fixture(scope="module")
@@ -36,7 +37,7 @@ def test_bench_json_holds_every_field(result):
     assert set(doc["targets"]) == set(doc["target_met"])
     # no 16- or 64-stage line: the targets are not measured, not failed
     assert all(v is None for v in doc["target_met"].values())
-    assert doc["answer_scaling_64_over_16"] is None
+    assert doc["answer_scaling_64_over_16"] is None and doc["answer_work_scaling_64_over_16"] is None
 
 
 def test_ratios_are_ngspice_over_obrin(result):
@@ -45,6 +46,9 @@ def test_ratios_are_ngspice_over_obrin(result):
     assert row["ratio_5ps"] == row["ngspice_5ps_s"] / row["answer_s"]
     assert row["batch_per_question_s"] == row["batch_call_s"] / 3
     assert row["batch_ratio_1ps"] == row["ngspice_1ps_s"] / row["batch_per_question_s"]
+    assert row["answer_ns_per_row_step"] == row["answer_s"] / row["answer_row_steps"] * 1e9
+    # both edges of a 2-stage line: at least every row once per step of one edge
+    assert row["answer_row_steps"] > 2 * 100
 
 
 def test_speed_is_shown_with_its_accuracy(result):
@@ -61,7 +65,7 @@ def test_long_lines_skip_ngspice_and_say_so():
     row = {"stages": 64, "ngspice_1ps_s": None, "ngspice_5ps_s": None, "answer_s": 1.0,
            "answer_first_s": 2.0, "batch_per_question_s": 0.1, "ratio_1ps": None, "ratio_5ps": None,
            "batch_ratio_1ps": None, "worst_node_err_ps": None, "ngspice_5ps_vs_1ps_ps": None,
-           "obrin_peak_rss_mb": 100.0, "ngspice_peak_rss_mb": None}
+           "obrin_peak_rss_mb": 100.0, "ngspice_peak_rss_mb": None, "answer_ns_per_row_step": 120.0}
     text = bench.format_row(row)
     assert "ngspice 1ps s=not run" in text and "1ps/answer=not run" in text and "err ps=not run" in text
 
