@@ -110,7 +110,7 @@ def test_window_matches_the_whole_line(line16, models):
 @pytest.mark.unmet("answer_scaling_64_over_16")
 def test_answer_work_at_most_linear_in_stages(line_run, models):
     """The answer's work (rows solved x steps, the unit the kernel's time
-    follows: obrin bench measures 116-125 ns per row-step at 16, 32 and 64
+    follows: obrin bench measures 116-144 ns per row-step at 16, 32 and 64
     stages) on 64 stages against 16, within the time target of spec.toml."""
     from obrin.spec import load_spec
     r = line_run

@@ -40,6 +40,13 @@ memory, plus thread and core counts and which targets are met. The corner
 library is read (built if missing) before timing and is in no time; no test
 asserts a speed. Every process runs one BLAS thread (`obrin/threads.py`).
 
+On this machine (8 cores, Dec 2026), 16 stages: ngspice 30 s at 1 ps, the
+answer 43 ms (700x), 8 ms a question in a batch of 20 (3700x), within 0.32 ps
+of ngspice at every node. 64 stages take 4.9x the 16-stage time (unmet.toml:
+the awake window, about 10 stages, fills during the first ones). On long
+lines the 1 ps ngspice run is itself off: at 32 stages the answer is 0.82 ps
+from it but 0.38 ps from ngspice at 0.25 ps.
+
 ## The flow, folder by folder
 
 | step | package | what |
