@@ -95,7 +95,7 @@ def test_tables_and_pins(charz, kit):
             # an x1-x2 input: a few fF, rise and fall within 10 % of each other
             assert 1.5e-15 < p.rise_capacitance < 4e-15 and 1.5e-15 < p.fall_capacitance < 4e-15
             assert abs(p.rise_capacitance / p.fall_capacitance - 1) < 0.1
-            assert p.capacitance == pytest.approx(0.5 * (p.rise_capacitance + p.fall_capacitance))
+            assert p.capacitance == pytest.approx(0.5 * (p.rise_capacitance + p.fall_capacitance), rel=1e-6, abs=1e-21)
         for arc in out.timing:
             assert arc.timing_type == "combinational"
             for kind in TABLE_TYPES:
@@ -162,8 +162,8 @@ def test_capacitance_is_charge_to_threshold(kit):
     i_in = c * np.gradient(v_in, t)
     v_out = vdd - v_in
     m = measure_edge(t, v_in, v_out, vdd, h, 50e-12, 400e-12, i_in=i_in)
-    assert m["c_in"] == pytest.approx(c, rel=1e-3)
-    assert m["input_slew"] == pytest.approx(0.6 * tr, rel=1e-6)
+    assert m["c_in"] == pytest.approx(c, rel=1e-3, abs=1e-18)
+    assert m["input_slew"] == pytest.approx(0.6 * tr, rel=1e-6, abs=1e-17)
     assert m["output_edge"] == "fall" and m["delay"] == pytest.approx(0.0, abs=1e-15)
 
 
@@ -174,13 +174,13 @@ def test_thresholds_come_from_the_header(kit, run_root):
     other = dataclasses.replace(h, slew_derate_from_library=0.8, thresholds={
         **h.thresholds, "slew_lower_threshold_pct_rise": 10.0, "slew_upper_threshold_pct_rise": 90.0,
         "slew_lower_threshold_pct_fall": 10.0, "slew_upper_threshold_pct_fall": 90.0})
-    assert ramp_0_100(h, 60e-12, "rise") == pytest.approx(100e-12)
-    assert ramp_0_100(other, 60e-12, "rise") == pytest.approx(60e-12)
+    assert ramp_0_100(h, 60e-12, "rise") == pytest.approx(100e-12, rel=1e-6, abs=1e-17)
+    assert ramp_0_100(other, 60e-12, "rise") == pytest.approx(60e-12, rel=1e-6, abs=1e-17)
     for header in (h, other):
         rows = run_point(kit, Corner(), header, "sg13g2_inv_1", "A", 60e-12, 6e-15,
                          str(kit.prepare_run_dir(run_root / "thresholds")), tag=f"d{header.slew_derate_from_library:g}_")
         for r in rows:
-            assert r["input_slew"] == pytest.approx(60e-12, rel=1e-3)
+            assert r["input_slew"] == pytest.approx(60e-12, rel=1e-3, abs=1e-14)
 
 
 def test_fresh_characterisation_matches_committed_sample(charz):
@@ -190,7 +190,7 @@ def test_fresh_characterisation_matches_committed_sample(charz):
     for name, cell in charz.cells.items():
         ref = sample.cells[name]
         for p in cell.inputs:
-            assert p.rise_capacitance == pytest.approx(ref.pins[p.name].rise_capacitance, rel=0.01)
+            assert p.rise_capacitance == pytest.approx(ref.pins[p.name].rise_capacitance, rel=0.01, abs=1e-17)
         for arc in cell.outputs[0].timing:
             assert arc.timing_sense == ref.arc(arc.related_pin).timing_sense
             for kind in TABLE_TYPES:
@@ -279,7 +279,8 @@ def test_planted_swap_on_nor2(lib_read, sims, tmp_path):
         swap_rise_fall(lib, "sg13g2_nor2_1", "B")
     bad = faulty_copy(lib_read, tmp_path, plant)
     assert bad.cells["sg13g2_nor2_1"].arc("A").tables["cell_rise"].values[0, 0] == \
-        pytest.approx(lib_read.cells["sg13g2_nor2_1"].arc("A").tables["cell_fall"].values[0, 0])
+        pytest.approx(lib_read.cells["sg13g2_nor2_1"].arc("A").tables["cell_fall"].values[0, 0],
+                      rel=1e-6, abs=1e-17)
     f = fails(check_liberty(bad, sims))
     assert f
     assert {(r.cell, r.related_pin) for r in f} == {("sg13g2_nor2_1", "A"), ("sg13g2_nor2_1", "B")}

@@ -80,7 +80,7 @@ def spice_t50(kit, net: RCNet, run_dir, rise: float, t_stop: float, tmax: float,
     data = run.tables[table]
     t = data["time"]
     t_in = crossing(t, data[f"v({drv})"], 0.5, True, what=f"{name} {net.driver}")
-    assert t_in == pytest.approx(1.5 * rise, rel=1e-6)
+    assert t_in == pytest.approx(1.5 * rise, rel=1e-6, abs=1e-17)
     out = {}
     for p in pins:
         v = data[f"v({spice_node(p)})"]
@@ -218,7 +218,7 @@ def test_branched_tree(kit, tmp_path):
 def test_single_rc_is_ln2_of_elmore(kit, tmp_path):
     net = chain("rc", 1, 1e3, 0.0, 10e-15)           # R = 1 kOhm, C = 10 fF: RC = 10 ps
     t50, elm = step_t50(kit, net, tmp_path)
-    assert elm["ld:A"] == pytest.approx(10e-12, rel=1e-12)
+    assert elm["ld:A"] == pytest.approx(10e-12, rel=1e-12, abs=1e-23)
     assert t50["ld:A"] / elm["ld:A"] == pytest.approx(math.log(2), rel=2e-3)
 
 
@@ -228,8 +228,8 @@ def test_uniform_line_far_end(kit, tmp_path):
     net = chain("ln", n, r, c, 0.0)
     t50, elm = step_t50(kit, net, tmp_path)
     RC = n * r * n * c
-    assert elm["ld:A"] == pytest.approx(RC * (n + 1) / (2 * n), rel=1e-9)
-    assert t50["ld:A"] == pytest.approx(0.377 * RC, rel=0.04)   # 50 lumps run 2.5 % slow
+    assert elm["ld:A"] == pytest.approx(RC * (n + 1) / (2 * n), rel=1e-9, abs=1e-21)
+    assert t50["ld:A"] == pytest.approx(0.377 * RC, rel=0.04, abs=1e-15)   # 50 lumps run 2.5 % slow
     check_bound(t50, elm, "uniform line")
 
 
@@ -256,7 +256,7 @@ def test_gate_just_past_limit_on_ngspice(kit, tmp_path):
     RC = 1e-9
     elm = {"ld:A": elmore_delays(net)["ld:A"]}
     t50 = spice_t50(kit, net, tmp_path, rise=16 * RC, t_stop=40 * RC, tmax=RC / 500)
-    assert t50["ld:A"] == pytest.approx(RC * (1 - math.exp(-9)), rel=3e-5)
+    assert t50["ld:A"] == pytest.approx(RC * (1 - math.exp(-9)), rel=3e-5, abs=1e-15)
     gate_never_exceeds(t50, elm, "slow ramp")
     tight = {p: v * (1 - 1e-3) for p, v in elm.items()}
     with pytest.raises(AssertionError, match="exceeds the Elmore bound at ld:A"):

@@ -38,19 +38,19 @@ def test_shipped_header_read_as_written(kit):
     text = kit.shipped_liberty("sg13g2_stdcell_typ_1p20V_25C").read_text()
     assert h.delay_model == "table_lookup"
     assert f'time_unit : "{h.time_unit}"' in text
-    assert h.time_scale == pytest.approx(1e-9) and h.cap_scale == pytest.approx(1e-12)
+    assert h.time_scale == pytest.approx(1e-9, rel=1e-9, abs=1e-20) and h.cap_scale == pytest.approx(1e-12, rel=1e-9, abs=1e-23)
     assert h.voltage_scale == pytest.approx(1.0)
     for n in THRESHOLD_NAMES:
         assert f"{n} : {h.thresholds[n]:g};" in text
     assert f"slew_derate_from_library : {h.slew_derate_from_library:g};" in text
     assert h.slew_thresholds("rise") == (0.2, 0.8) and h.input_threshold("fall") == 0.5
-    assert h.table_slew(60e-12) == pytest.approx(60e-12 / h.slew_derate_from_library)
+    assert h.table_slew(60e-12) == pytest.approx(60e-12 / h.slew_derate_from_library, rel=1e-9, abs=1e-21)
 
 
 def test_unit_scale():
-    assert unit_scale(1, "ns", "s") == pytest.approx(1e-9)
-    assert unit_scale(1, "pf", "f") == pytest.approx(1e-12)
-    assert unit_scale(1, "ff", "f") == pytest.approx(1e-15)
+    assert unit_scale(1, "ns", "s") == pytest.approx(1e-9, rel=1e-9, abs=1e-20)
+    assert unit_scale(1, "pf", "f") == pytest.approx(1e-12, rel=1e-9, abs=1e-23)
+    assert unit_scale(1, "ff", "f") == pytest.approx(1e-15, rel=1e-9, abs=1e-26)
     with pytest.raises(LibertyError):
         unit_scale(1, "xs", "s")
     with pytest.raises(LibertyError):
@@ -76,9 +76,10 @@ def test_shipped_tables_read(kit):
     inv = ref.cells["sg13g2_inv_1"]
     t = inv.arc("A").tables["cell_rise"]
     assert t.values.shape == (7, 7)
-    assert t.index_1[0] == pytest.approx(0.0186e-9) and t.index_2[-1] == pytest.approx(0.3e-12)
-    assert t.values[0, 0] == pytest.approx(0.0205647e-9)
-    assert inv.pins["A"].rise_capacitance == pytest.approx(0.0029192e-12)
+    assert t.index_1[0] == pytest.approx(0.0186e-9, rel=1e-9, abs=1e-21)
+    assert t.index_2[-1] == pytest.approx(0.3e-12, rel=1e-9, abs=1e-24)
+    assert t.values[0, 0] == pytest.approx(0.0205647e-9, rel=1e-9, abs=1e-21)
+    assert inv.pins["A"].rise_capacitance == pytest.approx(0.0029192e-12, rel=1e-9, abs=1e-24)
     assert [a.related_pin for a in ref.cells["sg13g2_nor2_1"].outputs[0].timing] == ["A", "B"]
 
 
@@ -115,7 +116,7 @@ def test_round_trip(sample, tmp_path):
             assert (o.direction, o.function) == (pin.direction, pin.function)
             for k in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"):
                 if getattr(pin, k) is not None:
-                    assert getattr(o, k) == pytest.approx(getattr(pin, k), rel=1e-5)
+                    assert getattr(o, k) == pytest.approx(getattr(pin, k), rel=1e-5, abs=1e-21)
             for arc, oarc in zip(pin.timing, o.timing):
                 assert (oarc.related_pin, oarc.timing_sense) == (arc.related_pin, arc.timing_sense)
                 for kind in TABLE_TYPES:
@@ -217,11 +218,11 @@ def test_opensta_timing_equals_table_lookup(sample, tmp_path):
         t = buf.arc("A").tables
         d = lookup(t[f"cell_{e}"], s_in, n1[e])
         s = lookup(t[f"{e}_transition"], s_in, n1[e])
-        assert sta["u1/X"][f"arrival_{e}"] == pytest.approx(d, rel=2e-3)
-        assert sta["u1/X"][f"slew_{e}"] == pytest.approx(s, rel=2e-3)
+        assert sta["u1/X"][f"arrival_{e}"] == pytest.approx(d, rel=2e-3, abs=1e-15)
+        assert sta["u1/X"][f"slew_{e}"] == pytest.approx(s, rel=2e-3, abs=1e-15)
         o = "fall" if e == "rise" else "rise"     # both loads invert
         for pin, cell, c in (("u2/Y", inv, c_y), ("u3/Y", nor, c_z)):
             t2 = cell.arc("A").tables
             d2 = lookup(t2[f"cell_{o}"], sta["u1/X"][f"slew_{e}"], c)
             assert sta[pin][f"arrival_{o}"] == pytest.approx(sta["u1/X"][f"arrival_{e}"] + d2,
-                                                             rel=2e-3)
+                                                             rel=2e-3, abs=1e-15)

@@ -175,7 +175,7 @@ def test_linearity_of_a_known_line():
     t = {n: 10e-12 * i for i, n in enumerate(nodes)}
     t["n2"] += 2e-12
     lin = linearity(t, nodes)
-    assert lin.lsb == pytest.approx(10e-12)
+    assert lin.lsb == pytest.approx(10e-12, rel=1e-9, abs=1e-21)
     assert lin.dnl == pytest.approx([0, 0.2, -0.2, 0], abs=1e-12)
     assert lin.inl_endpoint == pytest.approx([0, 0, 0.2, 0, 0], abs=1e-12)
     assert lin.inl_bestfit.sum() == pytest.approx(0, abs=1e-12)

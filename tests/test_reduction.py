@@ -241,8 +241,8 @@ def test_admittance_moments_are_c_weighted_node_moments_and_match_dense():
     Yz = np.array([Y(s) for s in z])
     for k in (1, 2, 3):
         ref = np.mean(Yz * z ** (-k)).real
-        assert y[k - 1] == pytest.approx(ref, rel=1e-9)
-    assert y[0] == pytest.approx(net.total_cap(), rel=1e-12)
+        assert y[k - 1] == pytest.approx(ref, rel=1e-9, abs=1e-12 * abs(ref))   # F s^(k-1)
+    assert y[0] == pytest.approx(net.total_cap(), rel=1e-12, abs=1e-27)
     assert y[1] < 0 < y[2]
 
 
@@ -284,20 +284,23 @@ def test_zero_ohm_resistor_merges_nodes():
     res = [("d", "a", 100.0), ("a", "b", 0.0), ("b", "c", 50.0)]
     caps = {"a": fF, "b": 2 * fF, "c": fF}
     mom = moments(build_mna(res, caps, ["d"]), 1)
-    assert mom.of("a")[1] == mom.of("b")[1] == pytest.approx(-100.0 * 4 * fF)
-    assert mom.of("c")[1] == pytest.approx(-(100.0 * 4 * fF + 50.0 * fF))
+    assert mom.of("a")[1] == mom.of("b")[1] == pytest.approx(-100.0 * 4 * fF, rel=1e-9, abs=1e-22)
+    assert mom.of("c")[1] == pytest.approx(-(100.0 * 4 * fF + 50.0 * fF), rel=1e-9, abs=1e-22)
 
 
 # ---------------------------------------------------------------- pi model
 
-@pytest.mark.parametrize("n_seg,tol", [(10, 2e-2), (100, 2e-3), (1000, 5e-3)])
-def test_pi_of_uniform_line_converges_to_closed_form(n_seg, tol):
+@pytest.mark.parametrize("n_seg", [10, 100, 1000])
+def test_pi_of_uniform_line_converges_to_closed_form(n_seg):
+    # a ladder of N pi segments is off the continuous line by about 2.5 / N^2
+    # (c_near 2.49 % at N = 10): second order, held at 3 / N^2
+    tol = 3.0 / n_seg ** 2
     r_tot, c_tot = 1500.0, 120 * fF
     y = admittance_moments(net_mna(ladder(n_seg, r_tot, c_tot)), 3)
     pi = pi_model(*y, net="line")
-    assert pi.c_near == pytest.approx(c_tot / 6, rel=tol)
+    assert pi.c_near == pytest.approx(c_tot / 6, rel=tol, abs=1e-20)
     assert pi.r_pi == pytest.approx(12 * r_tot / 25, rel=tol)
-    assert pi.c_far == pytest.approx(5 * c_tot / 6, rel=tol)
+    assert pi.c_far == pytest.approx(5 * c_tot / 6, rel=tol, abs=1e-20)
     assert np.allclose(pi_moments(pi.c1, pi.r, pi.c2), y, rtol=1e-12)
 
 
@@ -311,11 +314,13 @@ def test_pi_of_1000_segment_line_is_tight():
 
 def test_pi_of_single_rc_is_exact_and_of_capacitive_net_is_lumped():
     pi = pi_model(*pi_moments(3 * fF, 250.0, 7 * fF), net="x")
-    assert (pi.c1, pi.r, pi.c2) == pytest.approx((3 * fF, 250.0, 7 * fF), rel=1e-12)
+    assert pi.c1 == pytest.approx(3 * fF, rel=1e-12, abs=1e-27)
+    assert pi.r == pytest.approx(250.0, rel=1e-12, abs=1e-10)
+    assert pi.c2 == pytest.approx(7 * fF, rel=1e-12, abs=1e-27)
     net = RCNet(name="lumpy", driver="d:X", loads={"u1:A": 2 * fF},
                 res=[Resistor("R0", "d:X", "u1:A", 0.0)], caps={"d:X": 5 * fF})
     red = reduce_net(net)
-    assert red.pi == PiModel(c1=pytest.approx(7 * fF), r=0.0, c2=0.0)
+    assert red.pi == PiModel(c1=pytest.approx(7 * fF, rel=1e-9, abs=1e-24), r=0.0, c2=0.0)
     assert red.pi.lumped
     check_pi("lumpy", red.pi, red.y)
 
@@ -371,7 +376,7 @@ def test_two_pole_step_close_to_exact_on_a_tree(seed):
         assert np.max(np.abs(h2.step(t) - h.step(t))) < max_err, (pin, h2.fit)
         t50_exact = crossing_time([(h, Ramp(0.0, 0.0))], 0.5)
         t50_fit = crossing_time([(h2, Ramp(0.0, 0.0))], 0.5)
-        assert t50_fit == pytest.approx(t50_exact, rel=rel_t50), (pin, h2.fit)
+        assert t50_fit == pytest.approx(t50_exact, rel=rel_t50, abs=1e-15), (pin, h2.fit)
         # Elmore bounds the 50 % delay of an RC tree
         assert t50_exact <= red.elmore[pin]
     assert red.fits()["2pole"] >= 5
@@ -454,27 +459,31 @@ def test_superposed_ramps_of_two_ports_equal_exact_response():
     assert slew > 0
 
 
+# crossing_time's root finder stops within 1e-18 s (brentq xtol)
+XTOL_S = 1e-18
+
+
 def test_falling_edge_and_step_delay_with_offset():
     tau = 10e-12
     h = fit_two_pole((1.0, -tau, tau ** 2, -tau ** 3))
     # a falling step from 1.2 V: 50 % at tau ln 2, 20-80 % slew tau ln 4
     t50, slew = delay_slew([(h, Ramp(5e-12, 0.0, -1.2))], v0=1.2)
-    assert t50 == pytest.approx(5e-12 + tau * np.log(2), rel=1e-9)
-    assert slew == pytest.approx(tau * np.log(4), rel=1e-9)
+    assert t50 == pytest.approx(5e-12 + tau * np.log(2), rel=1e-9, abs=XTOL_S)
+    assert slew == pytest.approx(tau * np.log(4), rel=1e-9, abs=XTOL_S)
     # a slow ramp through a fast pole: delay tr/2 + tau
     tr = 400e-12
     t50, _ = delay_slew([(h, Ramp(0.0, tr, 1.0))])
-    assert t50 == pytest.approx(tr / 2 + tau, rel=1e-6)
+    assert t50 == pytest.approx(tr / 2 + tau, rel=1e-6, abs=1e-17)
 
 
 def test_reduce_net_holds_what_the_report_needs():
     net = random_tree(14)
     red = reduce_net(net)
     assert set(red.moments) == set(red.elmore) == set(red.two_pole) == set(net.loads)
-    assert red.y[0] == pytest.approx(net.total_cap())
+    assert red.y[0] == pytest.approx(net.total_cap(), rel=1e-9, abs=1e-24)
     ed = elmore_delays(net)
     for pin in net.loads:
-        assert red.elmore[pin] == pytest.approx(ed[pin])
+        assert red.elmore[pin] == pytest.approx(ed[pin], rel=1e-9, abs=1e-21)
         assert red.moments[pin][0] == pytest.approx(1.0)
     assert sum(red.fits().values()) == len(net.loads)
     check_pi(net.name, red.pi, red.y, rel=1e-9)
@@ -514,7 +523,7 @@ def test_first_and_last_crossing_of_a_glitch():
     terms = [(h, Ramp(0.0, 0.0, 1.0)), (h, Ramp(100e-12, 0.0, -1.0)), (h, Ramp(200e-12, 0.0, 0.5))]
     first = crossing_time(terms, 0.5, which="first")
     last = crossing_time(terms, 0.5, which="last")
-    assert first == pytest.approx(tau * np.log(4 / 3), rel=1e-9)
-    # after 200 ps the earlier edges have settled: v = 0.5 (1 - e^{-t/tau}) + tiny
+    assert first == pytest.approx(tau * np.log(4 / 3), rel=1e-9, abs=XTOL_S)
+    # after 200 ps (u = t - 200 ps): v = 0.5 - (0.5 - v_left) e^{-u/tau}
     v_left = np.exp(-100e-12 / tau) - np.exp(-200e-12 / tau)   # what remains of the first pulse at 200 ps
-    assert last == pytest.approx(200e-12 + tau * np.log((0.5 + v_left) / 0.25), rel=1e-6)
+    assert last == pytest.approx(200e-12 + tau * np.log((0.5 - v_left) / 0.25), rel=1e-6, abs=1e-17)

@@ -68,15 +68,15 @@ def test_written_sdc_matches_spec(line_run):
     sdc = (line_run.sta.run_dir / f"{line_run.case.name}.sdc").read_text()
     head = read_library_header(line_run.lib_path)
     t = float(re.search(r"set_input_transition\s+([0-9.eE+-]+)", sdc).group(1))
-    assert t * head.time_scale == pytest.approx(SPEC["sdc"]["input_transition_ps"] * 1e-12, rel=1e-6)
+    assert t * head.time_scale == pytest.approx(SPEC["sdc"]["input_transition_ps"] * 1e-12, rel=1e-6, abs=1e-17)
     loads = [float(x) for x in re.findall(r"set_load\s+(?:-pin_load\s+)?([0-9.eE+-]+)", sdc)]
     assert len(loads) == len(line_run.case.node_names)
     for c in loads:
-        assert c * head.cap_scale == pytest.approx(SPEC["sdc"]["tap_buffer_load_ff"] * 1e-15, rel=1e-6)
+        assert c * head.cap_scale == pytest.approx(SPEC["sdc"]["tap_buffer_load_ff"] * 1e-15, rel=1e-6, abs=1e-21)
     assert line_run.case.input_slew_ps == SPEC["sdc"]["input_transition_ps"]
     assert line_run.case.tap_buffer_load_ff == SPEC["sdc"]["tap_buffer_load_ff"]
 
 
 def test_opensta_saw_the_spec_loads(line_run):
     for port, c in line_run.sta.port_loads.items():
-        assert c == pytest.approx(SPEC["sdc"]["tap_buffer_load_ff"] * 1e-15, rel=1e-6), port
+        assert c == pytest.approx(SPEC["sdc"]["tap_buffer_load_ff"] * 1e-15, rel=1e-6, abs=1e-21), port

@@ -121,11 +121,11 @@ def test_sdc_matches_spec(line, spec, liberty_path):
     m = re.search(r"^set_units -time (\S+) -capacitance (\S+)$", text, re.M)
     assert m and (m.group(1), m.group(2)) == (h.time_unit_name, h.cap_unit_name)
     (tr,) = re.findall(r"^set_input_transition (\S+) \[get_ports \{in\}\]$", text, re.M)
-    assert float(tr) * h.time_unit == pytest.approx(spec["sdc"]["input_transition_ps"] * 1e-12, rel=1e-9)
+    assert float(tr) * h.time_unit == pytest.approx(spec["sdc"]["input_transition_ps"] * 1e-12, rel=1e-9, abs=1e-20)
     loads = dict((p, float(v)) for v, p in re.findall(r"^set_load (\S+) \[get_ports \{(\S+)\}\]$", text, re.M))
     assert set(loads) == {p for p, d in line.ports.items() if d == "output"}
     for v in loads.values():
-        assert v * h.cap_unit == pytest.approx(spec["sdc"]["tap_buffer_load_ff"] * 1e-15, rel=1e-9)
+        assert v * h.cap_unit == pytest.approx(spec["sdc"]["tap_buffer_load_ff"] * 1e-15, rel=1e-9, abs=1e-24)
     assert re.search(r"^set_input_delay 0 -clock vclk \[get_ports \{in\}\]$", text, re.M)
     assert len(re.findall(r"^set_output_delay 0 -clock vclk", text, re.M)) == len(loads)
 
@@ -150,7 +150,7 @@ def test_opensta_own_delays_clean(line, spec, spef, liberty_path, tmp_path, dcal
     # the SDC's numbers arrived in the right units: 50 ps at the driver's input, 5 fF per port
     for edge in ("rise", "fall"):
         assert 49e-12 < run.slews["drv:A"][edge]["max"] < 52e-12
-    assert run.port_loads == pytest.approx({p: 5e-15 for p in line.port_loads}, rel=1e-3)
+    assert run.port_loads == pytest.approx({p: 5e-15 for p in line.port_loads}, rel=1e-3, abs=1e-18)
     # every node later than the one before it along the line, min never above max
     nodes = line.case.node_names
     for edge in ("rise", "fall"):
