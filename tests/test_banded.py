@@ -89,6 +89,20 @@ def test_answer_within_solver_budget_of_the_full_network(line4, models, full_net
     _gate("answer slew vs full network", a.slew, full_network.slew, SOLVER_ABS_PS).check()
 
 
+@pytest.mark.parametrize("edge", EDGES)
+@pytest.mark.parametrize("sign", [+1, -1])
+def test_solver_gate_just_past_limit(edge, sign):
+    tol_s = SOLVER_ABS_PS * 1e-12
+    ref = {e: {"t1": 100e-12, "t1_2": 130e-12} for e in EDGES}
+    ok = {e: dict(ref[e]) for e in EDGES}
+    bad = {e: dict(ref[e]) for e in EDGES}
+    ok[edge]["t1_2"] += sign * 0.99 * tol_s
+    bad[edge]["t1_2"] += sign * 1.01 * tol_s
+    _gate("answer vs full network", ok, ref, SOLVER_ABS_PS).check()
+    with pytest.raises(GateError, match=f"t1_2 {edge}"):
+        _gate("answer vs full network", bad, ref, SOLVER_ABS_PS).check()
+
+
 def test_reduction_shrinks_the_network(line4, models):
     a = _answer(line4, models)
     st = a.solution.options["reduction"]
