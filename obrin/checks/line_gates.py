@@ -10,13 +10,15 @@ from .gates import abs_gate, rel_abs_gate
 EDGES = ("rise", "fall")
 
 
+def _per_node(pred: dict, spice: dict, nodes: list):
+    """pred/spice: edge -> {node: value}; both keyed "<node> <edge>"."""
+    keys = [(n, e) for e in EDGES for n in nodes]
+    return ({f"{n} {e}": pred[e][n] for n, e in keys}, {f"{n} {e}": spice[e][n] for n, e in keys})
+
+
 def arrival_gate(pred: dict, spice: dict, nodes: list, rel: float, abs_s: float, what: str = ""):
     """pred/spice: edge -> {node: s}."""
-    vals, refs = {}, {}
-    for e in EDGES:
-        for n in nodes:
-            vals[f"{n} {e}"] = pred[e][n]
-            refs[f"{n} {e}"] = spice[e][n]
+    vals, refs = _per_node(pred, spice, nodes)
     return rel_abs_gate(f"{what}node arrival", vals, refs, rel, abs_s, "ps", 1e12)
 
 
@@ -31,11 +33,7 @@ def gap_gate(pred: dict, spice: dict, nodes: list, rel: float, abs_s: float, wha
 
 def answer_gate(pred: dict, spice: dict, nodes: list, abs_s: float, what: str = ""):
     """The answer's worst node error: every node and edge within abs_s."""
-    vals, refs = {}, {}
-    for e in EDGES:
-        for n in nodes:
-            vals[f"{n} {e}"] = pred[e][n]
-            refs[f"{n} {e}"] = spice[e][n]
+    vals, refs = _per_node(pred, spice, nodes)
     return abs_gate(f"{what}answer node error", vals, refs, abs_s, "ps", 1e12)
 
 
@@ -56,11 +54,7 @@ def linearity_gates(pred: dict, spice: dict, nodes: list, tol_lsb: float, what: 
 
 def sta_gate(sta_arrival: dict, spice: dict, taps: list, rel: float, what: str = ""):
     """sta_arrival: edge -> {tap: s}; max and min are gated by the caller."""
-    vals, refs = {}, {}
-    for e in EDGES:
-        for n in taps:
-            vals[f"{n} {e}"] = sta_arrival[e][n]
-            refs[f"{n} {e}"] = spice[e][n]
+    vals, refs = _per_node(sta_arrival, spice, taps)
     return rel_abs_gate(f"{what}OpenSTA tap arrival", vals, refs, rel, 0.0, "ps", 1e12)
 
 

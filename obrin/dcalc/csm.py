@@ -241,9 +241,8 @@ class CsmModel:
              "source": self.source,
              "stages": [{"current": s.current.to_json(), "caps": s.caps.to_json()}
                         for s in self.stages]}
-        path = Path(path)
-        path.write_text(json.dumps(d))
-        return path
+        from ..files import write_whole
+        return write_whole(path, json.dumps(d))
 
     @classmethod
     def from_json(cls, path) -> "CsmModel":
@@ -735,6 +734,26 @@ def _driver_fields(d):
     return d.inst, d.cell, d.in_pin, d.out_pin
 
 
+def check_line_models(drv, models: dict, load_models: dict) -> None:
+    """Every driver a two-stage (buffer) CSM, every load model one stage."""
+    for inst, cell, _, _ in drv:
+        m = models.get(cell)
+        if m is None:
+            raise CsmError(f"driver {inst}: no CSM for cell {cell}")
+        if len(m.stages) != 2:
+            raise CsmError(f"driver {inst}: the line solver takes two-stage (buffer) drivers, "
+                           f"{cell} has {len(m.stages)} stage(s)")
+    for pin, (m, _) in load_models.items():
+        if len(m.stages) != 1:
+            raise CsmError(f"load {pin}: a load model must be a single-stage cell, not {m.cell}")
+
+
+def check_model_vdd(used, vdd: float) -> None:
+    for m in used:
+        if abs(m.vdd - vdd) > 1e-9:
+            raise CsmError(f"CSM of {m.cell} was measured at {m.vdd} V, the line runs at {vdd} V")
+
+
 def solve_line_csm(nets, joins, pin_caps_by_edge: dict, drivers, input_port: str,
                    input_slew: float, vdd: float, nodes: dict, models: dict,
                    h: float = 0.5e-12, t_stop: float | None = None, slew_probe=(0.2, 0.8),
@@ -771,19 +790,8 @@ def solve_line_csm(nets, joins, pin_caps_by_edge: dict, drivers, input_port: str
     load_models = load_models or {}
     drv = [_driver_fields(d) for d in drivers]
     K = len(drv)
-    for inst, cell, _, _ in drv:
-        m = models.get(cell)
-        if m is None:
-            raise CsmError(f"driver {inst}: no CSM for cell {cell}")
-        if len(m.stages) != 2:
-            raise CsmError(f"driver {inst}: the line solver takes two-stage (buffer) drivers, "
-                           f"{cell} has {len(m.stages)} stage(s)")
-    for pin, (m, _) in load_models.items():
-        if len(m.stages) != 1:
-            raise CsmError(f"load {pin}: a load model must be a single-stage cell, not {m.cell}")
-    for m in [models[c] for _, c, _, _ in drv] + [m for m, _ in load_models.values()]:
-        if abs(m.vdd - vdd) > 1e-9:
-            raise CsmError(f"CSM of {m.cell} was measured at {m.vdd} V, the line runs at {vdd} V")
+    check_line_models(drv, models, load_models)
+    check_model_vdd([models[c] for _, c, _, _ in drv] + [m for m, _ in load_models.values()], vdd)
     lo, hi = slew_probe
     ramp = input_slew / (hi - lo)
     t_in0 = 10e-12

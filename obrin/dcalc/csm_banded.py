@@ -28,7 +28,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .csm import (EDGES, CsmError, LineSolution, _driver_fields, _Stacked)
+from .csm import (EDGES, CsmError, LineSolution, _driver_fields, _Stacked, check_line_models,
+                  check_model_vdd)
 from ..reduction.ticer import TAU_NODE, reduce_rc
 
 H_STEP = 1e-12           # s
@@ -154,16 +155,7 @@ def build_banded(nets, joins, drivers, input_port: str, models: dict, load_model
     every node of the extracted network (only 0-ohm joins merged): the
     full-network check."""
     drv = [_driver_fields(d) for d in drivers]
-    for inst, cell, _, _ in drv:
-        m = models.get(cell)
-        if m is None:
-            raise CsmError(f"driver {inst}: no CSM for cell {cell}")
-        if len(m.stages) != 2:
-            raise CsmError(f"driver {inst}: the line solver takes two-stage (buffer) drivers, "
-                           f"{cell} has {len(m.stages)} stage(s)")
-    for pin, (m, _) in load_models.items():
-        if len(m.stages) != 1:
-            raise CsmError(f"load {pin}: a load model must be a single-stage cell, not {m.cell}")
+    check_line_models(drv, models, load_models)
     res, caps, net_of, loads = [], {}, {}, set()
     for k, net in enumerate(nets):
         for r in net.res:
@@ -297,10 +289,8 @@ def solve_line_banded(nets, joins, pin_caps_by_edge: dict, drivers, input_port: 
     t_start = time.perf_counter()
     from .banded_kernel import integrate
     drv = [_driver_fields(d) for d in drivers]
-    used = [models[c] for _, c, _, _ in drv if c in models] + [m for m, _ in load_models.values()]
-    for m in used:
-        if abs(m.vdd - vdd) > 1e-9:
-            raise CsmError(f"CSM of {m.cell} was measured at {m.vdd} V, the line runs at {vdd} V")
+    check_model_vdd([models[c] for _, c, _, _ in drv if c in models]
+                    + [m for m, _ in load_models.values()], vdd)
     pin_list = list(dict.fromkeys([p for _, _, i, o in drv for p in (i, o)]))
     meas = list(nodes.items())
     timed = [p for _, p in meas] + pin_list

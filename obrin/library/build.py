@@ -195,14 +195,7 @@ class _Builder:
         dt = (time.perf_counter() - t0) / len(todo)
         for c, model in zip(todo, models):
             model.source.pop("run_dir", None)     # a build folder, removed after the build
-            path = self.dir / "csm" / f"{c}.json"
-            path.parent.mkdir(parents=True, exist_ok=True)
-            tmp = path.with_name(path.name + ".part")
-            try:
-                model.to_json(tmp)
-                os.replace(tmp, path)
-            finally:
-                tmp.unlink(missing_ok=True)
+            path = model.to_json(self.dir / "csm" / f"{c}.json")     # written whole
             _add(self.dir, self.m, f"csm/{c}", path, kind="csm", cell=c, recipe=dict(CSM_RECIPE),
                  checked_against=self.entry(f"nldm/{c}")["sha256"], table_check=model.table_check,
                  seconds=round(dt, 2))
