@@ -25,6 +25,7 @@ from .library import ensure_library
 from .liberty.lookup import lookup
 from .parasitics.checks import check_spef
 from .parasitics.spef import read_spef, write_spef
+from .progress import note
 from .rcnet.build import build_line
 from .reduction import reduce_net
 from .spec import load_spec
@@ -256,6 +257,7 @@ def run_line(case_path=None, run_dir=None, workers: int | None = None, spice: bo
                                                slew_in, corner.vdd, nodes, method=m)
     if spice:
         from .line.spice_ref import run_line_spice
+        note(f"reference ngspice run of {case.name} (1 run)")
         run.spice = run_line_spice(kit, run.line, run_dir / "spice")
     if sta:
         from .sdf.writer import write_sdf
@@ -264,7 +266,9 @@ def run_line(case_path=None, run_dir=None, workers: int | None = None, spice: bo
         sdf = write_sdf(run.line, sdf_arrivals(run, pred), run_dir / f"{case.name}.sdf",
                         cell_delays=tap_buffer_delays(run, pred))
         run.files["sdf"] = sdf
+        note(f"OpenSTA on {case.name} with OBRIN's SDF (1 run)")
         run.sta = time_line(run.line, load_spec(), run.lib_path, run.spef_path, run_dir / "sta", sdf=sdf)
+        note(f"OpenSTA on {case.name}, its own delays (arnoldi, 1 run)")
         run.sta_own = time_line(run.line, load_spec(), run.lib_path, run.spef_path,
                                 run_dir / "sta_own", delay_calculator="arnoldi")
     run.seconds = {"library": t_lib, "total": time.perf_counter() - t0}

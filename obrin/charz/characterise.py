@@ -186,9 +186,10 @@ def timing_sense_from(rows: list, what: str) -> str:
 
 
 def simulate_grid(kit, corner: Corner, header: LibraryHeader, grids: dict, run_dir,
-                  workers: int | None = None, tag: str = "") -> list:
+                  workers: int | None = None, tag: str = "", step: str | None = None) -> list:
     """Run every (slew, load) of grids[(cell, pin)] = (slews, loads); one run
-    folder per cell under run_dir. Returns all result rows."""
+    folder per cell under run_dir. Returns all result rows. step: the name a
+    terminal shows the runs' count under (run_pool)."""
     run_dir = Path(run_dir)
     jobs = []
     for (cell, pin), (slews, loads) in grids.items():
@@ -198,7 +199,7 @@ def simulate_grid(kit, corner: Corner, header: LibraryHeader, grids: dict, run_d
                 jobs.append(dict(kit=kit, corner=corner, header=header, cell=cell, pin=pin,
                                  slew=float(s), load=float(l), run_dir=str(cdir), tag=tag))
     rows = []
-    for r in run_pool(run_point, jobs, workers):
+    for r in run_pool(run_point, jobs, workers, step=step):
         rows.extend(r)
     return rows
 
@@ -255,7 +256,7 @@ def write_rows_csv(rows: list, path: Path) -> Path:
 def characterise(kit, corner: Corner = Corner(), cells=("sg13g2_buf_2", "sg13g2_inv_1",
                  "sg13g2_nor2_1"), run_dir="runs/charz", workers: int | None = None,
                  header: LibraryHeader | None = None, slews=SLEW_INDEX,
-                 name: str | None = None) -> LibraryData:
+                 name: str | None = None, step: str | None = None) -> LibraryData:
     """Characterise `cells` at `corner`; returns LibraryData (SI units) with
     each cell's tables, pin caps, raw CSV paths and waveform references."""
     if header is None:
@@ -266,7 +267,7 @@ def characterise(kit, corner: Corner = Corner(), cells=("sg13g2_buf_2", "sg13g2_
         spec = cell_spec(cell)
         for pin in cell_inputs(kit, spec):
             grids[(cell, pin)] = (np.asarray(slews, float), spec.load_index())
-    rows = simulate_grid(kit, corner, header, grids, run_dir, workers)
+    rows = simulate_grid(kit, corner, header, grids, run_dir, workers, step=step)
     lib = LibraryData(name or f"obrin_sg13g2_{corner.name}", header, {}, corner)
     for cell in cells:
         spec = cell_spec(cell)

@@ -355,9 +355,10 @@ def _measure_job(kind, kit, corner, split, run_dir, stage, v, vin=None):
 
 def measure_csm(kit, corner, cell: str, run_dir, dc_step: float = 0.01, cap_step: float = 0.05,
                 margin: float = 0.2, input_pin: str = "A", output_pin: str | None = None,
-                workers: int | None = None) -> CsmModel:
+                workers: int | None = None, step: str | None = None) -> CsmModel:
     """DC and small-signal ngspice runs of the cell's stages (all in parallel);
-    grids from -margin to VDD + margin. Nothing is fitted."""
+    grids from -margin to VDD + margin. Nothing is fitted. step: the name a
+    terminal shows the runs' count under (run_pool)."""
     split = split_cell(kit, cell, input_pin, output_pin)
     run_dir = Path(run_dir)
     vdd = corner.vdd
@@ -373,7 +374,7 @@ def measure_csm(kit, corner, cell: str, run_dir, dc_step: float = 0.01, cap_step
         for p, rows in enumerate(parts):
             jobs.append(dict(kind="ac", kit=kit, corner=corner, split=split,
                              run_dir=str(run_dir / f"ac{k}_{p}"), stage=k, v=vac, vin=vac[rows]))
-    out = run_pool(_measure_job, jobs, workers=workers)
+    out = run_pool(_measure_job, jobs, workers=workers, step=step)
     per = 1 + len(parts)
     stages = [StageTables(Grid2(vdc[0], dc_step, vdc[0], dc_step, out[per * k]),
                           Grid2(vac[0], cap_step, vac[0], cap_step,
@@ -694,11 +695,12 @@ def check_csm(model: CsmModel, tables, check: bool = True) -> CsmModel:
 
 
 def fit_csm(kit, corner, cell: str, run_dir, tables, input_pin: str = "A", check: bool = True,
-            workers: int | None = None, **measure) -> CsmModel:
+            workers: int | None = None, step: str | None = None, **measure) -> CsmModel:
     """Measure the cell's CSM (workers bounds its pool) and check it against
     its characterisation tables (check_csm; tables=None: measure only). Free
     parameters: none: the tables are a check, not a target."""
-    model = measure_csm(kit, corner, cell, run_dir, input_pin=input_pin, workers=workers, **measure)
+    model = measure_csm(kit, corner, cell, run_dir, input_pin=input_pin, workers=workers, step=step,
+                        **measure)
     if tables is not None:
         check_csm(model, tables, check)
     return model

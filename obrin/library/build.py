@@ -25,6 +25,7 @@ from pathlib import Path
 from ..charz.cells import SLEW_INDEX, cell_inputs, cell_spec
 from ..liberty.model import LibraryData
 from ..liberty.writer import write_liberty
+from ..progress import note
 from .stamps import FORMAT, HEADER_LIB, current_stamps, sha256_file, stale_reason
 from .store import (BUILD_DIR, ENTRY_DIRS, MANIFEST, CornerLibrary, LibraryError, corner_from_json,
                     corner_json, library_name, liberty_file_name, load_library, locked, read_manifest,
@@ -117,7 +118,8 @@ class _Builder:
         if not todo:
             return
         t0 = time.perf_counter()
-        lib = characterise(self.kit, self.corner, todo, self.bdir / "nldm", self.workers)
+        lib = characterise(self.kit, self.corner, todo, self.bdir / "nldm", self.workers,
+                           step=f"characterise {', '.join(todo)}")
         dt = (time.perf_counter() - t0) / len(todo)
         for c in todo:
             one = LibraryData(f"obrin_{library_name(self.kit, self.corner)}_{c}", lib.header,
@@ -161,6 +163,7 @@ class _Builder:
             if self.entry(key) is not None:
                 continue
             t0 = time.perf_counter()
+            note(f"measure rppd w {w:g} um, l {l:g} um (1 run)")
             v = measure_rppd(self.kit, self.corner, w, l, self.bdir / "rppd")
             path = write_rppd(self.dir / f"{key}.json", v, self.corner)
             _add(self.dir, self.m, key, path, kind="rppd", w_um=float(w), l_um=float(l),
@@ -189,9 +192,10 @@ class _Builder:
             return
         tables = read_liberty_tables(self.dir / self.entry("liberty")["file"])
         t0 = time.perf_counter()
-        models = [fit_csm(self.kit, self.corner, c, self.bdir / "csm" / c, None,
-                          workers=self.workers, **CSM_RECIPE) for c in todo]
-        models = run_pool(_check, [dict(model=m, tables=tables) for m in models], self.workers)
+        models = [fit_csm(self.kit, self.corner, c, self.bdir / "csm" / c, None, workers=self.workers,
+                          step=f"measure the CSM of {c}", **CSM_RECIPE) for c in todo]
+        models = run_pool(_check, [dict(model=m, tables=tables) for m in models], self.workers,
+                          step="check the CSMs against the Liberty", unit="cells")
         dt = (time.perf_counter() - t0) / len(todo)
         for c, model in zip(todo, models):
             model.source.pop("run_dir", None)     # a build folder, removed after the build

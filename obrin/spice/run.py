@@ -9,7 +9,7 @@ from __future__ import annotations
 import os
 import subprocess
 import time
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 from string import Template
@@ -17,6 +17,7 @@ from string import Template
 import numpy as np
 
 from .. import ObrinError
+from ..progress import Progress
 
 DECK_DIR = Path(__file__).parent / "decks"
 
@@ -235,18 +236,42 @@ def default_workers() -> int:
     return os.cpu_count() or 1
 
 
-def run_pool(fn, jobs: list[dict], workers: int | None = None) -> list:
+def run_pool(fn, jobs: list[dict], workers: int | None = None, step: str | None = None,
+             unit: str = "runs") -> list:
     """Run fn(**job) for each job in a process pool of at most `workers`
     processes (default: default_workers()), one run folder per worker (a
-    `worker<N>` folder under each job's run_dir)."""
+    `worker<N>` folder under each job's run_dir). Results come back in job
+    order. The first job to fail raises its own error; jobs not yet started
+    are cancelled. With `step` named, a terminal shows `step: k/N runs` as
+    jobs finish (obrin.progress)."""
     import multiprocessing as mp
     if workers is not None and workers < 1:
         raise ObrinError(f"workers must be at least 1, not {workers}")
     workers = max(1, min(len(jobs), workers or default_workers()))
-    if workers == 1 or len(jobs) == 1:
-        return [fn(**j) for j in jobs]
-    ctx = mp.get_context("fork")
-    counter, lock = ctx.Value("i", 0), ctx.Lock()
-    with ProcessPoolExecutor(max_workers=workers, mp_context=ctx, initializer=_init_worker,
-                             initargs=(counter, lock)) as pool:
-        return list(pool.map(_call, [(fn, j) for j in jobs]))
+    if not jobs:
+        return []
+    with Progress(step, len(jobs), unit) as shown:
+        if workers == 1 or len(jobs) == 1:
+            out = []
+            for j in jobs:
+                out.append(fn(**j))
+                shown.advance()
+            return out
+        ctx = mp.get_context("fork")
+        counter, lock = ctx.Value("i", 0), ctx.Lock()
+        out = [None] * len(jobs)
+        with ProcessPoolExecutor(max_workers=workers, mp_context=ctx, initializer=_init_worker,
+                                 initargs=(counter, lock)) as pool:
+            futures = {pool.submit(_call, (fn, j)): i for i, j in enumerate(jobs)}
+            try:
+                # completion order, so the count moves as runs end; each
+                # result goes back to its job's place
+                for f in as_completed(futures):
+                    out[futures[f]] = f.result()
+                    shown.advance()
+            except BaseException:
+                for f in futures:
+                    f.cancel()
+                raise
+        return out
+

@@ -69,6 +69,9 @@ from it but 0.38 ps from ngspice at 0.25 ps.
 completes the corner library a case needs, and nothing else. `--workers`
 (default `$OBRIN_WORKERS`, else the core count) bounds every pool of ngspice
 runs; with `OBRIN_SPICE_LOG=FILE` each ngspice run appends its start and end.
+On a terminal, `obrin char` and `obrin line` show each long step on stderr
+(`obrin: characterise sg13g2_buf_2, ...: 12/147 runs`, counted in place); piped
+or in CI they print nothing of it. `OBRIN_PROGRESS=0` turns it off, `=1` on.
 
 Limits, derates, SDC values and corner-RC pairs live in `spec.toml`. Figures
 not yet met live in `unmet.toml`; their tests are strict expected failures.
