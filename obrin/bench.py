@@ -171,7 +171,7 @@ def run_bench(stages=(4, 8), out: Path | str | None = None, repeats: int = 3, ba
     pin_blas()
     out = Path(out or REPO / "runs" / "bench")
     out.mkdir(parents=True, exist_ok=True)
-    base = load_case(case_path or builtin_case())
+    base = load_case(case_path or builtin_case("line4"))
     cases = {n: line_case(base, n) for n in stages}
     load_start = os.getloadavg()
 

@@ -10,7 +10,7 @@ from . import ObrinError
 
 
 def _library_args(p) -> None:
-    p.add_argument("case", nargs="?", help="case folder or case.toml (default: tests/cases/line4)")
+    p.add_argument("case", nargs="?", help="case folder or case.toml (default: tests/cases/line16)")
     p.add_argument("--workers", type=int, default=None,
                    help="ngspice runs at once (default: $OBRIN_WORKERS, else cores)")
     p.add_argument("--lib-dir", help="corner library folder (default: runs/lib/<kit>_<corner>)")
@@ -30,7 +30,7 @@ def main(argv=None) -> int:
     pin_blas()
     ap = argparse.ArgumentParser(prog="obrin", description="Interpolating delay lines timed as interconnect")
     sub = ap.add_subparsers(dest="cmd", required=True)
-    p = sub.add_parser("line", help="run a case through every step (default: built-in line4)")
+    p = sub.add_parser("line", help="run a case through every step (default: built-in line16)")
     _library_args(p)
     p.add_argument("--run-dir", help="run folder (default: runs/<case>)")
     p.add_argument("--no-check", dest="check", action="store_false",

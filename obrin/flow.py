@@ -19,13 +19,14 @@ from .dcalc.thevenin import fit_driver
 from .geometry.case import builtin_case, load_case
 from .kit.layers import read_tech_lef
 from .kit.pdk import load_kit
-from .line.predict import Driver, solve_coupled, solve_uncoupled
+from .line.methods import in_order, predict_method
+from .line.predict import Driver
 from .files import write_whole
 from .library import ensure_library
 from .liberty.lookup import lookup
 from .parasitics.checks import check_spef
 from .parasitics.spef import read_spef, write_spef
-from .progress import note
+from .progress import Progress, note
 from .rcnet.build import build_line
 from .reduction import reduce_net
 from .spec import load_spec
@@ -36,10 +37,9 @@ CHARZ_CELLS = ("sg13g2_buf_2", "sg13g2_inv_1", "sg13g2_nor2_1")
 # loads the per-slew Thevenin fit of the coupled solve sees: a tap's own C is
 # under 20 fF; the 100 fF point would pull rd toward heavy loads
 COUPLED_FIT_MAX_LOAD = 40e-15
-# the answer: current-source cell models on the extracted network; the
-# Thevenin-ramp methods are listed beside it (see unmet.toml)
-ANSWER = "csm"
-METHODS = ("csm", "two_pole", "elmore", "pi")
+# the answer: current-source cell models on the extracted network; every
+# other pair of net model and driver model is predicted beside it
+from .line.methods import ANSWER, METHODS  # noqa: E402
 
 
 @dataclass
@@ -167,9 +167,34 @@ def predict_csm(run: LineRun, nets, nodes: dict, slew_in: float):
                        pin_caps=run.pin_caps, record=shown_waves(case))
     sol = ans.solution
     run.csm = sol
-    pred = Prediction("csm", ans.arrival, ans.slew, {}, {}, {e: sol.steps for e in EDGES})
+    pred = Prediction(ANSWER, ans.arrival, ans.slew, {}, {}, {e: sol.steps for e in EDGES})
     pred.pins = sol.pin_times
     return pred
+
+
+def start_reference(kit, line, run_dir: Path, workers: int | None):
+    """The direct ngspice run of the whole line, started in a process of its
+    own while the methods are computed (unless one worker is all there is);
+    returns the call that waits for its LineTiming."""
+    from .line.spice_ref import run_line_spice
+    from .spice.run import default_workers
+    if (workers or default_workers()) < 2:
+        wait = lambda: run_line_spice(kit, line, run_dir)
+        wait.abandon = lambda: None
+        return wait
+    import multiprocessing as mp
+    from concurrent.futures import ProcessPoolExecutor
+    pool = ProcessPoolExecutor(max_workers=1, mp_context=mp.get_context("fork"))
+    job = pool.submit(run_line_spice, kit, line, run_dir)
+
+    def wait():
+        try:
+            return job.result()
+        finally:
+            pool.shutdown()
+    # a method failed: the run ends with its error, ngspice is not waited for
+    wait.abandon = lambda: pool.shutdown(wait=False, cancel_futures=True)
+    return wait
 
 
 def copy_liberty(library, run_dir: Path) -> Path:
@@ -246,19 +271,22 @@ def run_line(case_path=None, run_dir=None, workers: int | None = None, spice: bo
     # (least squares from a fixed start: the same Liberty, the same fits)
     run.drivers = line_drivers(run.line, run.lib)
     run.arc_drivers = arc_drivers_for(run.lib, {case.stage_cell, case.driver_cell})
-    for m in methods:
-        if m == "csm":
-            run.predictions[m] = predict_csm(run, nets, nodes, slew_in)
-        elif m == "pi":
-            run.predictions[m] = solve_uncoupled({n: run.nets[n] for n in ladder_nets}, run.reductions,
-                                                 run.drivers, run.arc_drivers, "in", slew_in, nodes)
-        else:
-            run.predictions[m] = solve_coupled(nets, run.line.joins, run.pin_caps, run.drivers, "in",
-                                               slew_in, corner.vdd, nodes, method=m)
+    methods = in_order([ANSWER, *methods])
+    reference = None
     if spice:
-        from .line.spice_ref import run_line_spice
         note(f"reference ngspice run of {case.name} (1 run)")
-        run.spice = run_line_spice(kit, run.line, run_dir / "spice")
+        reference = start_reference(kit, run.line, run_dir / "spice", workers)
+    try:
+        with Progress("net model x driver model", len(methods), "methods") as shown:
+            for m in methods:
+                run.predictions[m] = predict_method(run, m, nets, nodes, slew_in)
+                shown.advance()
+    except BaseException:
+        if reference is not None:
+            reference.abandon()
+        raise
+    if reference is not None:
+        run.spice = reference()
     if sta:
         from .sdf.writer import write_sdf
         from .sta.opensta import time_line

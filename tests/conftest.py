@@ -60,9 +60,11 @@ def line_run(tmp_path_factory, corner_lib_dir, first_line_log):
     CSM, rppd), SPEF, reduction, driver models, prediction, the direct
     ngspice run, OpenSTA, report; its ngspice runs logged."""
     from obrin.flow import run_line
+    from obrin.geometry.case import builtin_case
     with pytest.MonkeyPatch.context() as mp:
         mp.setenv("OBRIN_SPICE_LOG", str(first_line_log))
-        return run_line(run_dir=tmp_path_factory.mktemp("line4"), lib_dir=corner_lib_dir)
+        return run_line(builtin_case("line4"), run_dir=tmp_path_factory.mktemp("line4"),
+                        lib_dir=corner_lib_dir)
 
 
 @pytest.fixture(scope="session")

@@ -59,7 +59,7 @@ def expect_error(path: Path, line_fragment: str, *in_message: str) -> str:
 # ------------------------------------------------------------ the built-in case
 
 def test_builtin_case_loads():
-    c = load_case(builtin_case())
+    c = load_case(builtin_case("line4"))
     assert c.name == "line4" and c.kit == "sg13g2" and c.path == LINE4
     assert c.corner == Corner("mos_tt", "res_typ", 27.0, 1.2)
     assert (c.stages, c.interpolation) == (4, 4)

@@ -107,7 +107,7 @@ def kit():
 
 @pytest.fixture(scope="module")
 def line(kit, tmp_path_factory):
-    case = load_case(builtin_case())
+    case = load_case(builtin_case("line4"))
     rp = measure_rppd(kit, case.corner, case.rppd_w_um, case.rppd_l_um, tmp_path_factory.mktemp("rppd"))
     return build_line(case, read_tech_lef(kit.tech_lef), rp, PIN_CAPS)
 

@@ -35,7 +35,7 @@ def kit():
 
 @pytest.fixture(scope="module")
 def case():
-    return load_case(builtin_case())
+    return load_case(builtin_case("line4"))
 
 
 @pytest.fixture(scope="module")

@@ -92,11 +92,11 @@ def test_second_line_runs_no_characterisation(line_run, corner_lib_dir, first_li
     assert len(logged(first_line_log)) > 100          # the first one did characterise
     log = tmp_path / "second.log"
     monkeypatch.setenv("OBRIN_SPICE_LOG", str(log))
-    run = run_line(run_dir=tmp_path / "run", lib_dir=corner_lib_dir, spice=False, sta=False,
-                   report=False, methods=("csm",))
+    run = run_line(line_run.case.path, run_dir=tmp_path / "run", lib_dir=corner_lib_dir,
+                   spice=False, sta=False, report=False, methods=("full/csm",))
     assert logged(log) == [] and run.library.built == []
     for e in EDGES:
-        assert run.predictions["csm"].arrival[e] == line_run.predictions["csm"].arrival[e]
+        assert run.predictions["full/csm"].arrival[e] == line_run.predictions["full/csm"].arrival[e]
 
 
 def test_no_check_answers_from_the_library_alone(line_run, corner_lib_dir, tmp_path, monkeypatch):

@@ -29,7 +29,7 @@ def line(liberty_path):
     pin_caps = {(c, "A"): data.cells[c].pins["A"].capacitance for c in data.cells}
     kit = load_kit()
     # rppd 0.5 x 0.5 um at tt, 27 C (facts.md): no ngspice run needed here
-    return build_line(load_case(builtin_case()), read_tech_lef(kit.tech_lef),
+    return build_line(load_case(builtin_case("line4")), read_tech_lef(kit.tech_lef),
                       RppdValues(0.5, 0.5, 394.1, 1.542e-16), pin_caps)
 
 

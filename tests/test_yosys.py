@@ -87,7 +87,7 @@ def test_a_yosys_warning_fails_the_run(liberty_path, tmp_path):
 def test_yosys_reads_the_line_netlist(liberty_path, tmp_path, frontend):
     kit = load_kit()
     pin_caps = {(c, "A"): 2.6e-15 for c in ("sg13g2_buf_2", "sg13g2_inv_1")}
-    line = build_line(load_case(builtin_case()), read_tech_lef(kit.tech_lef),
+    line = build_line(load_case(builtin_case("line4")), read_tech_lef(kit.tech_lef),
                       RppdValues(0.5, 0.5, 394.1, 1.542e-16), pin_caps)
     v = write_verilog(line, tmp_path / "line4.v")
     assert check_netlist(liberty_path, v, "line4", tmp_path, frontend) == {"sg13g2_buf_2": 5, "sg13g2_inv_1": 13}

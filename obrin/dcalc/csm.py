@@ -403,7 +403,8 @@ class _Circuit:
     """E independent copies (a batch) of one topology.
 
     Network: n unknown nodes, (G + a0/h C) precomputed as Ainv (E, n, n), the
-    port's conductance column bu (E, n), grounded C Cd (E, n). Device nodes:
+    port's conductance column bu (E, n), grounded C Cd (E, n) or, for a
+    reduced network, its full C matrix (E, n, n). Device nodes:
     the network nodes P (rows into the network) where stage currents enter,
     then internal nodes Q (with a linear grounded C Cq (E, NQ), maybe 0), then
     one slot for the port itself. groups: (StageTables, in_idx, out_idx) with
@@ -456,7 +457,7 @@ def _integrate(c: _Circuit, u_of, h: float, n_steps: int, x_init, V_init, rec_ne
     indices to record. Returns t, rec_net waves (steps, E, k), rec_dev waves,
     the most Newton iterations any step took."""
     a0, a1, a2 = (a / h for a in _bdf2())
-    E, n = c.Cd.shape
+    E, n = c.Cd.shape[:2]
     NP = c.P.size
     NQ = c.Cq.shape[1]
     N = NP + NQ
@@ -504,7 +505,9 @@ def _integrate(c: _Circuit, u_of, h: float, n_steps: int, x_init, V_init, rec_ne
     dI = np.zeros((E, N * N))
     for k in range(1, n_steps + 1):
         u_n = u_of(t[k])
-        x0 = np.matmul(c.Ainv, (c.bu * u_n[:, None] + c.Cd * (a1 * x - a2 * x_p))[..., None])[..., 0]
+        hist = a1 * x - a2 * x_p
+        hist = np.matmul(c.Cd, hist[..., None])[..., 0] if c.Cd.ndim == 3 else c.Cd * hist
+        x0 = np.matmul(c.Ainv, (c.bu * u_n[:, None] + hist)[..., None])[..., 0]
         hV = np.concatenate([a1 * V - a2 * V_p, (a1 * u - a2 * u_p)[:, None]], axis=1)
         x0P = x0[:, c.P]
         Vn = 2.0 * V - V_p
@@ -760,7 +763,8 @@ def solve_line_csm(nets, joins, pin_caps_by_edge: dict, drivers, input_port: str
                    input_slew: float, vdd: float, nodes: dict, models: dict,
                    h: float = 0.5e-12, t_stop: float | None = None, slew_probe=(0.2, 0.8),
                    driver_input: str = "linear", load_models: dict | None = None,
-                   newton: int = 12, tol_v: float = 1e-7, edges=EDGES) -> LineSolution:
+                   newton: int = 12, tol_v: float = 1e-7, edges=EDGES,
+                   net_model: str = "full") -> LineSolution:
     """The whole line at once, both edges in one batch: the linear network of
     `nets` (joined at the split), an ideal ramp at `input_port` (lo-hi time
     input_slew, from a quiet start), and each driver's CSM: its stage 1 reads
@@ -777,6 +781,9 @@ def solve_line_csm(nets, joins, pin_caps_by_edge: dict, drivers, input_port: str
     (see line_load_models): those load pins take their cell's input current,
     Miller charge included, instead of a linear C (the cell's output is an
     internal node with that C).
+    net_model: "full" solves every extracted node; "elmore" or "two_pole"
+    first reduce each net to a port model (obrin.reduction.ports) that
+    keeps the cell pins, the measured nodes and the joins.
 
     On the 4-stage line at tt (Dec 2026) the drivers are exact (tap buffers
     as linear C in ngspice too: 0.15 ps); with every pin linear the nodes
@@ -818,18 +825,35 @@ def solve_line_csm(nets, joins, pin_caps_by_edge: dict, drivers, input_port: str
     for m in mnas[1:]:
         if m.unknowns != m0.unknowns:
             raise CsmError("the line's nodes differ between edges")
-    row = lambda p: m0.row[p]
-    if any(row(o) < 0 for o in outs):
+    full_row = lambda p: m0.row[p]
+    if any(full_row(o) < 0 for o in outs):
         raise CsmError(f"a driver output is shorted to the input port {input_port}")
-    n = len(m0.unknowns)
-    Ainv = np.empty((E, n, n))
-    for e, m in enumerate(mnas):
+    Gs = []
+    for m in mnas:
         G = m.G.toarray()
-        o = [row(p) for p in outs]
+        o = [full_row(p) for p in outs]
         G[o, o] -= 1.0 / _R_HOLD            # the driver pins float: only the cells hold them
-        Ainv[e] = np.linalg.inv(G + a0 * np.diag(m.C))
-    Cd = np.stack([m.C for m in mnas])
-    bu = np.stack([m.B[:, 0] for m in mnas])
+        Gs.append(G)
+    x_start = None
+    if net_model == "full":
+        row = full_row
+        n = len(m0.unknowns)
+        Ainv = np.stack([np.linalg.inv(G + a0 * np.diag(m.C)) for G, m in zip(Gs, mnas)])
+        Cd = np.stack([m.C for m in mnas])
+        bu = np.stack([m.B[:, 0] for m in mnas])
+    else:
+        from ..reduction.ports import port_model
+        pins = {p for _, _, i, o in drv for p in (i, o)} | set(load_models) | set(nodes.values())
+        keep = {full_row(p) for p in pins if full_row(p) >= 0}
+        keep |= {full_row(a) for a, _ in joins if full_row(a) >= 0}
+        pms = [port_model(G, m.C, m.B[:, :1], sorted(keep), net_model) for G, m in zip(Gs, mnas)]
+        pm = pms[0]
+        row = lambda p: pm.index(full_row(p)) if full_row(p) >= 0 else full_row(p)
+        n = pm.size
+        Ainv = np.stack([np.linalg.inv(q.G + a0 * q.C) for q in pms])
+        Cd = np.stack([q.C for q in pms])
+        bu = np.stack([q.B[:, 0] for q in pms])
+        x_start = np.concatenate([np.ones(pm.kept.size), np.zeros(n - pm.kept.size)])
 
     # device nodes: network rows P (driver outputs, driver inputs, modelled loads), then internals
     P_rows, P_index = [], {}
@@ -874,7 +898,9 @@ def solve_line_csm(nets, joins, pin_caps_by_edge: dict, drivers, input_port: str
     rising = np.array([e == "rise" for e in edges])
     v0 = np.where(rising, 0.0, vdd)
     u_of = lambda tt: v0 + np.where(rising, 1.0, -1.0) * vdd * np.clip((tt - t_in0) / ramp, 0, 1)
-    x_init = np.repeat(v0[:, None], n, axis=1)
+    # quiet start: every node at v0 (a port model's coordinates beyond its
+    # kept nodes are then 0)
+    x_init = v0[:, None] * (np.ones(n) if x_start is None else x_start)[None, :]
     V_init = np.repeat(v0[:, None], N, axis=1)
     for tab, ri, ro, kind, _ in links:           # every stage output starts opposite its input
         if ro[0] == "Q":
@@ -906,7 +932,8 @@ def solve_line_csm(nets, joins, pin_caps_by_edge: dict, drivers, input_port: str
     return LineSolution(arrival, slew, t, waves, pins, internal, t_in, n_steps, h, most,
                         time.perf_counter() - t_start,
                         {"driver_input": driver_input, "load_models": sorted(load_models),
-                         "t_stop": t_stop, "input_slew": input_slew})
+                         "t_stop": t_stop, "input_slew": input_slew, "net_model": net_model,
+                         "states": n})
 
 
 def line_load_models(line, models: dict, pins) -> dict:

@@ -127,7 +127,11 @@ def load_case(path) -> Case:
     )
 
 
-def builtin_case(name: str = "line4") -> Path:
+BUILTIN = "line16"     # the user's line: `obrin line` with no case
+QUICK = "line4"        # the same line with 4 stages, for quick runs and the bench
+
+
+def builtin_case(name: str = BUILTIN) -> Path:
     path = CASES_DIR / name / "case.toml"
     if not path.exists():
         raise InputError(f"no built-in case '{name}' ({path})")

@@ -9,6 +9,7 @@ import numpy as np
 
 from ..checks.line_gates import line_gates
 from ..kit.corner import TEMP_RANGE_C
+from ..line.methods import METHODS, split_method
 from ..line.metrics import linearity
 from ..files import write_whole
 
@@ -93,8 +94,54 @@ def metrics(run) -> dict:
                     for name, g in line_gates(run).items()}
     if run.csm is not None:
         out["answer_solver"] = solver_figures(run.csm)
-    out["two_pole_fits"] = {e: dict(run.predictions["two_pole"].fits.get(e, {}))
-                            for e in EDGES} if "two_pole" in run.predictions else {}
+    out["method_errors"] = method_errors(run)
+    tp = run.predictions.get("two_pole/thevenin_ramp")
+    out["two_pole_fits"] = {e: dict(tp.fits.get(e, {})) for e in EDGES} if tp is not None else {}
+    if "full/thevenin_ramp" in run.predictions:
+        out["thevenin_ramp_hold"] = thevenin_hold(run)
+    return out
+
+
+def method_errors(run) -> dict:
+    """"<net model>/<driver model>" -> worst absolute and mean node arrival
+    error against ngspice, per edge (ps)."""
+    nodes = run.case.node_names
+    out = {}
+    for m in METHODS:
+        if m not in run.predictions:
+            continue
+        row = {}
+        for e in EDGES:
+            err = np.array([run.predictions[m].arrival[e][n] - run.spice.arrival[e][n]
+                            for n in nodes]) * PS
+            row[f"{e}_max_abs_ps"] = round(float(np.abs(err).max()), 4)
+            row[f"{e}_mean_ps"] = round(float(err.mean()), 4)
+        out[m] = row
+    return out
+
+
+def thevenin_hold(run) -> dict:
+    """Why the Thevenin ramp misses on the ladder, measured: the rd each
+    stage was given on the line (full network, per edge) against the
+    resistance with which the stage cell's output stage (its CSM) holds a
+    rail while the ladder pulls it 10 % of VDD away (chord from the rail)."""
+    case = run.case
+    pred = run.predictions["full/thevenin_ramp"]
+    stages = [f"s{k}" for k in range(1, case.stages + 1)]
+    out = {}
+    for e in EDGES:
+        rd = np.array([pred.sources[e][s][2] for s in stages])
+        out[f"{e}_rd_ohm"] = {"min": float(rd.min()), "median": float(np.median(rd)),
+                              "max": float(rd.max())}
+    model = run.library.csm[case.stage_cell]
+    out_stage = model.stages[-1].current
+    vdd = model.vdd
+    pull = 0.1 * vdd
+    # held low: the output stage's input high; held high: its input low (a buffer's last inverter)
+    for held, vin, v_rail, v_pulled in (("low", vdd, 0.0, pull), ("high", 0.0, vdd, vdd - pull)):
+        j = out_stage(np.array([vin, vin]), np.array([v_rail, v_pulled]))[0][:, 0]
+        out[f"hold_{held}_ohm"] = float(abs(pull / (j[1] - j[0])))
+    out["rppd_between_taps_ohm"] = float(case.interpolation * run.line.rppd.r_ohm)
     return out
 
 
@@ -121,18 +168,26 @@ def _plots(run, out_dir: Path) -> dict:
     import matplotlib.pyplot as plt
     files = {}
     nodes = run.case.node_names
-    # error histograms, one panel per reduction method
-    ms = list(run.predictions)
-    fig, axes = plt.subplots(1, len(ms), figsize=(4 * len(ms), 3), sharey=True, squeeze=False)
-    for ax, m in zip(axes[0], ms):
+    # error histograms: a row per driver model, a column per net model
+    ms = [m for m in METHODS if m in run.predictions]
+    nets_ = list(dict.fromkeys(split_method(m)[0] for m in ms))
+    drivers_ = list(dict.fromkeys(split_method(m)[1] for m in ms))
+    fig, axes = plt.subplots(len(drivers_), len(nets_), figsize=(3.6 * len(nets_), 2.8 * len(drivers_)),
+                             squeeze=False)
+    for ax in axes.ravel():
+        ax.set_visible(False)
+    for m in ms:
+        net_m, drv_m = split_method(m)
+        ax = axes[drivers_.index(drv_m)][nets_.index(net_m)]
+        ax.set_visible(True)
         for e, col in zip(EDGES, ("C0", "C3")):
             err = [(run.predictions[m].arrival[e][n] - run.spice.arrival[e][n]) * PS for n in nodes]
             ax.hist(err, bins=15, alpha=0.6, color=col, label=e)
         ax.axvline(0, color="k", lw=0.8)
-        ax.set_title(f"{m}{' (answer)' if m == run.answer else ''}")
-        ax.set_xlabel("arrival error vs ngspice (ps)")
-    axes[0][0].set_ylabel("nodes")
-    axes[0][0].legend()
+        ax.set_title(f"{m}{' (answer)' if m == run.answer else ''}", fontsize=9)
+        ax.set_xlabel("arrival error vs ngspice (ps)", fontsize=8)
+        ax.set_ylabel("nodes", fontsize=8)
+    axes[0][0].legend(fontsize=7)
     fig.tight_layout()
     files["hist"] = out_dir / "error_hist.png"
     fig.savefig(files["hist"], dpi=90)
@@ -203,14 +258,65 @@ def shown_waves(case) -> list:
 
 def _thevenin_waves(run, show):
     from ..line.predict import node_waves
-    if "two_pole" not in run.predictions:
+    if "two_pole/thevenin_ramp" not in run.predictions:
         return None
-    pred = run.predictions["two_pole"]
+    pred = run.predictions["two_pole/thevenin_ramp"]
     nets = [run.nets[n] for n in ["in", "d0"] + run.case.taps]
     t = np.linspace(-0.05e-9, 1.3 * max(run.spice.arrival["rise"].values()) + 0.1e-9, 600)
     pins = [run.line.measure_pin(n) for n in show]
     return t, node_waves(pred.sources, nets, run.line.joins, run.pin_caps, run.drivers, "in",
                          run.case.input_slew_ps * 1e-12, run.case.corner.vdd, pins, t, method="two_pole")
+
+
+NET_MODEL_TEXT = {
+    "full": "every extracted node",
+    "two_pole": "four moments (two-pole per transfer function behind a ramp; a port model, "
+                "every pin kept, behind a cell)",
+    "elmore": "two moments (one pole per transfer function; a port model keeping every Elmore "
+              "delay)",
+    "pi": "each net alone as its driving point's pi, Elmore to the pins: no ladder current",
+}
+
+
+def method_section(run, m: dict) -> list:
+    """The net model x driver model table, with the measured reason the
+    Thevenin ramp misses on the ladder."""
+    L = ["", "## Net model x driver model against ngspice (node arrival error, ps)", "",
+         "Every pair predicts the same line and is measured against the same ngspice run. Net "
+         "models: " + "; ".join(f"`{k}` {v}" for k, v in NET_MODEL_TEXT.items()) + ". Driver "
+         "models: `csm`, the corner library's current-source cell models (each load pin draws its "
+         "own cell's charge, pi excepted: Liberty C there); `thevenin_ramp`, a saturated ramp "
+         "behind rd fitted to the Liberty (Ceff on the pi). Down a column the driver is the same "
+         "and the net model's own error shows; across a row, the driver's.", "",
+         "| net model / driver model | rise max abs | fall max abs | rise mean | fall mean |",
+         "|---|---|---|---|---|"]
+    for key, row in m["method_errors"].items():
+        L.append(f"| {key}{' (answer)' if key == run.answer else ''} | {row['rise_max_abs_ps']:.2f} | "
+                 f"{row['fall_max_abs_ps']:.2f} | {row['rise_mean_ps']:+.2f} | "
+                 f"{row['fall_mean_ps']:+.2f} |")
+    hold = m.get("thevenin_ramp_hold")
+    if hold:
+        me = m["method_errors"]
+        worst = max(me["full/thevenin_ramp"][f"{e}_max_abs_ps"] for e in EDGES)
+        L += ["", f"Why the Thevenin ramp misses on the ladder (measured in this run): on the full "
+              f"network it is off by up to {worst:.0f} ps, so no net model can rescue it. Each "
+              f"stage was given rd {hold['rise_rd_ohm']['median']:.0f} ohm rising / "
+              f"{hold['fall_rd_ohm']['median']:.0f} ohm falling (median; "
+              f"{hold['rise_rd_ohm']['min']:.0f}-{hold['rise_rd_ohm']['max']:.0f} / "
+              f"{hold['fall_rd_ohm']['min']:.0f}-{hold['fall_rd_ohm']['max']:.0f} over the stages), "
+              f"fitted to capacitive loads, and keeps it the whole edge. The real output stage "
+              f"holds a rail with {hold['hold_low_ohm']:.0f} ohm (low) / {hold['hold_high_ohm']:.0f} "
+              f"ohm (high) against a pull of 10 % of VDD (chord of its CSM's current). Between "
+              f"taps sit {hold['rppd_between_taps_ohm']:.0f} ohm of rppd: behind rd, a tap that "
+              f"should hold is pulled toward its switching neighbour and starts its edge early, and "
+              f"the pull of a switching tap on its neighbours is misjudged. The ramp stays a "
+              f"driver model for single-driver nets, held by its own gate (driver playback in "
+              f"ngspice), and a comparison method here, like pi."]
+    fits = m.get("two_pole_fits")
+    if fits:
+        L += ["", "Two-pole fits of `two_pole/thevenin_ramp` (fallbacks counted): " + "; ".join(
+            f"{e}: " + ", ".join(f"{k} {v}" for k, v in sorted(fits[e].items())) for e in EDGES)]
+    return L
 
 
 def report_md(run, m: dict, files: dict) -> str:
@@ -262,23 +368,7 @@ def report_md(run, m: dict, files: dict) -> str:
               f"edges against {a['rows'] * a['steps'] * 2} for the whole line). "
               f"Solve {a['runtime_s'] * 1e3:.0f} ms. The tests hold it against the dense solve of "
               f"every extracted node within 0.05 ps."]
-    L += ["", "## Each method against ngspice (node arrival error, ps)", "",
-          "`csm`: two-stage current-source cell models (ngspice DC and AC runs of the cells) on the "
-          "reduced ladder nets; `two_pole`, `elmore`: Thevenin ramp drivers coupled through the "
-          "moment-reduced ladder; `pi`: each driver alone on its split net (Ceff on the pi, Elmore to "
-          "the pins).", "",
-          "| method | rise max abs | fall max abs | rise mean | fall mean |", "|---|---|---|---|---|"]
-    for meth in run.predictions:
-        errs = {e: [m[e]["methods_ps"][meth][n] - m[e]["spice_ps"][n] for n in run.case.node_names]
-                for e in EDGES}
-        L.append(f"| {meth}{' (answer)' if meth == run.answer else ''} | "
-                 f"{max(map(abs, errs['rise'])):.2f} | {max(map(abs, errs['fall'])):.2f} | "
-                 f"{np.mean(errs['rise']):+.2f} | {np.mean(errs['fall']):+.2f} |")
-    if "two_pole" in run.predictions:
-        L.append("")
-        L.append("Two-pole fits (fallbacks counted): " + "; ".join(
-            f"{e}: " + ", ".join(f"{k} {v}" for k, v in sorted(m["two_pole_fits"][e].items()))
-            for e in EDGES))
+    L += method_section(run, m)
     L += ["", "## Gates (answer method)", "", "| gate | result | checked | worst |", "|---|---|---|---|"]
     for name, g in m["gates"].items():
         L.append(f"| {name} | {'pass' if g['ok'] else 'FAIL (' + str(g['failures']) + ')'} | "

@@ -1,0 +1,84 @@
+"""Every pair of net model and driver model, predicting the same line.
+
+net models:    full      every extracted node (TICER-reduced for the answer)
+               two_pole  four moments: per transfer function with a linear
+                         driver, the nets' port models (obrin.reduction.ports)
+                         with a cell model
+               elmore    two moments, likewise (every Elmore delay kept)
+               pi        each net alone as the three-moment pi of its driving
+                         point, load pins by Elmore: no coupling between taps
+driver models: csm            the corner library's current-source cell models
+               thevenin_ramp  a saturated ramp behind rd fitted to the Liberty
+
+A method is named "<net model>/<driver model>"; "full/csm" is the answer.
+Against the same ngspice reference, a row with the same driver shows what
+the net model costs, a row with the same net model what the driver costs.
+"""
+from __future__ import annotations
+
+from .. import ObrinError
+from .predict import Prediction
+
+NET_MODELS = ("full", "two_pole", "elmore", "pi")
+DRIVER_MODELS = ("csm", "thevenin_ramp")
+ANSWER = "full/csm"
+METHODS = tuple(f"{n}/{d}" for d in DRIVER_MODELS for n in NET_MODELS)
+# the order they are computed in: full/thevenin_ramp starts from two_pole's sources
+_ORDER = ("full/csm", "two_pole/csm", "elmore/csm", "pi/csm", "two_pole/thevenin_ramp",
+          "elmore/thevenin_ramp", "full/thevenin_ramp", "pi/thevenin_ramp")
+
+
+def split_method(method: str) -> tuple:
+    net, _, driver = method.partition("/")
+    if net not in NET_MODELS or driver not in DRIVER_MODELS:
+        raise ObrinError(f"method {method!r}: not '<net model>/<driver model>' with a net model in "
+                         f"{', '.join(NET_MODELS)} and a driver model in {', '.join(DRIVER_MODELS)}")
+    return net, driver
+
+
+def in_order(methods) -> list:
+    for m in methods:
+        split_method(m)
+    return sorted(dict.fromkeys(methods), key=_ORDER.index)
+
+
+def predict_method(run, method: str, nets: list, nodes: dict, slew_in: float) -> Prediction:
+    """One method on a LineRun that has its SPEF nets, reductions, Thevenin
+    drivers, Ceff arc drivers and corner library (obrin.flow.run_line)."""
+    net_model, driver = split_method(method)
+    case = run.case
+    if method == ANSWER:
+        from ..flow import predict_csm
+        return predict_csm(run, nets, nodes, slew_in)
+    by_name = {n: run.nets[n] for n in ["in", "d0"] + case.taps}
+    if driver == "csm":
+        models = {c: run.library.csm[c] for c in
+                  dict.fromkeys([case.driver_cell, case.stage_cell, case.tap_buffer_cell])}
+        if net_model == "pi":
+            from ..dcalc.csm_pi import solve_uncoupled_csm
+            pred = solve_uncoupled_csm(by_name, run.reductions, run.drivers, models, "in", slew_in,
+                                       nodes)
+        else:
+            from ..dcalc.csm import line_load_models, solve_line_csm
+            from .answer import line_drivers_csm
+            loads = line_load_models(run.line, {case.tap_buffer_cell: models[case.tap_buffer_cell]},
+                                     list(nodes.values()))
+            sol = solve_line_csm(nets, run.line.joins, run.pin_caps, line_drivers_csm(run.line), "in",
+                                 slew_in, case.corner.vdd, nodes, models, driver_input="csm",
+                                 load_models=loads, net_model=net_model)
+            pred = Prediction(method, sol.arrival, sol.slew, {}, {}, {})
+    elif net_model == "pi":
+        from .predict import solve_uncoupled
+        pred = solve_uncoupled(by_name, run.reductions, run.drivers, run.arc_drivers, "in", slew_in,
+                               nodes)
+    elif net_model == "full":
+        from ..dcalc.thevenin_line import solve_thevenin_line
+        pred = solve_thevenin_line(nets, run.line.joins, run.pin_caps, run.drivers, "in", slew_in,
+                                   case.corner.vdd, nodes,
+                                   start_from=run.predictions.get("two_pole/thevenin_ramp"))
+    else:
+        from .predict import solve_coupled
+        pred = solve_coupled(nets, run.line.joins, run.pin_caps, run.drivers, "in", slew_in,
+                             case.corner.vdd, nodes, method=net_model)
+    pred.method = method
+    return pred
