@@ -207,10 +207,26 @@ def run_line(case_path=None, run_dir=None, workers: int | None = None, spice: bo
     library = ensure_library(case, lib_dir=lib_dir, workers=workers, rebuild=rebuild, kit=kit)
     t_lib = time.perf_counter() - t0
     run_dir = Path(run_dir or REPO / "runs" / case.name)
+    made = not run_dir.exists()
     run_dir.mkdir(parents=True, exist_ok=True)
     clear_run_outputs(run_dir, case)
     os.environ.setdefault("MPLCONFIGDIR", str(run_dir / ".mpl"))
     run = LineRun(case=case, run_dir=run_dir, kit=kit, library=library)
+    try:
+        return _fill_run(run, t0, t_lib, spice, sta, report, methods, check)
+    except BaseException:
+        # a run that stops (a line that jams, say) leaves no half-written
+        # folder: a SPEF or a Liberty copy with no answer beside it
+        clear_run_outputs(run_dir, case)
+        if made:
+            shutil.rmtree(run_dir, ignore_errors=True)
+        raise
+
+
+def _fill_run(run: LineRun, t0: float, t_lib: float, spice: bool, sta: bool, report: bool,
+              methods, check: bool) -> LineRun:
+    """run_line's steps after the corner library, into run.run_dir."""
+    case, kit, library, run_dir = run.case, run.kit, run.library, run.run_dir
     corner = case.corner
 
     # cells: the corner library's Liberty, copied into the run folder

@@ -758,7 +758,8 @@ def solve_line_csm(nets, joins, pin_caps_by_edge: dict, drivers, input_port: str
                    input_slew: float, vdd: float, nodes: dict, models: dict,
                    h: float = 0.5e-12, t_stop: float | None = None, slew_probe=(0.2, 0.8),
                    driver_input: str = "linear", load_models: dict | None = None,
-                   newton: int = 12, tol_v: float = 1e-7, edges=EDGES) -> LineSolution:
+                   newton: int = 12, tol_v: float = 1e-7, edges=EDGES,
+                   taps=None) -> LineSolution:
     """The whole line at once, both edges in one batch: the linear network of
     `nets` (joined at the split), an ideal ramp at `input_port` (lo-hi time
     input_slew, from a quiet start), and each driver's CSM: its stage 1 reads
@@ -781,6 +782,11 @@ def solve_line_csm(nets, joins, pin_caps_by_edge: dict, drivers, input_port: str
     come up to 35 ps early: a pin's charge after its own 50 % point (the
     Miller charge of its switching cell) is missing from the Liberty C.
     driver_input="csm" with the tap buffers as load_models: within 0.16 ps.
+
+    Nodes that do not complete an edge by t_stop: the line is solved again
+    to a later time (obrin.dcalc.jam), and the error is a LineJamError when
+    the stuck nodes hold still (taps: the tap names, listed first), else a
+    LineSlowError naming the nodes still moving.
     """
     from ..line.predict import flat_network
     from ..reduction.mna import build_mna
@@ -887,6 +893,7 @@ def solve_line_csm(nets, joins, pin_caps_by_edge: dict, drivers, input_port: str
 
     arrival, slew, waves, pins, internal = {}, {}, {}, {}, {}
     nm = len(meas)
+    stuck = {}
     for e, edge in enumerate(edges):
         wm = w[:, e, :nm]
         up = bool(rising[e])
@@ -894,8 +901,21 @@ def solve_line_csm(nets, joins, pin_caps_by_edge: dict, drivers, input_port: str
         bad = [name for (name, _), tt, ss, f in zip(meas, t50, s, wm[-1])
                if np.isnan(tt) or np.isnan(ss) or abs(f - (vdd if up else 0.0)) > 0.02 * vdd]
         if bad:
-            raise CsmError(f"{edge}: node(s) {', '.join(bad)} did not complete the edge by "
-                           f"{t_stop:.4g} s; raise t_stop")
+            stuck[edge] = bad
+    if stuck:
+        # only on the error path: the whole batch again, to the end of the extra time
+        from .jam import late_time, stuck_verdict
+        t_from, t_to = late_time(t_stop, t_in0 + ramp)
+        tl, wl, _, _ = _integrate(circ, u_of, h, int(np.ceil(t_to / h)), x_init, V_init,
+                                  rec_net[:nm], [], newton, tol_v)
+        col = {name: i for i, (name, _) in enumerate(meas)}
+        late = {edge: {name: wl[:, edges.index(edge), col[name]] for name in bad}
+                for edge, bad in stuck.items()}
+        raise stuck_verdict(tl, late, t_stop, t_from, input_slew, taps)
+    for e, edge in enumerate(edges):
+        wm = w[:, e, :nm]
+        up = bool(rising[e])
+        t50, s = edge_measure(t, wm, vdd, up, (0.5, lo, hi))
         arrival[edge] = {name: float(v - t_in) for (name, _), v in zip(meas, t50)}
         slew[edge] = {name: float(v) for (name, _), v in zip(meas, s)}
         waves[edge] = {name: wm[:, i] for i, (name, _) in enumerate(meas)}

@@ -260,6 +260,25 @@ def build_banded(nets, joins, drivers, input_port: str, models: dict, load_model
                            stages=len(st), blocks=nb))
 
 
+def _stuck_error(run, bad: dict, si: int, slew: float, t_ramp_end: float, t_stop: float,
+                 nodes: dict, bl: BandedLine, taps):
+    """Question si's edges whose nodes did not complete by t_stop (bad: edge
+    -> node names) solved again to the end of the extra time (obrin.dcalc.
+    jam.late_time) on the whole line, no window, so no sleeping net looks
+    settled; the stuck nodes' waves decide between a jam and a slow line.
+    Only on the error path: a line that switches never pays for it."""
+    from .jam import late_time, stuck_verdict
+    t_from, t_to = late_time(t_stop, t_ramp_end)
+    names = [n for n in nodes if any(n in b for b in bad.values())]
+    rec = np.array([bl.row[nodes[n]] for n in names], np.int64)
+    # waves of every stuck node on a long line: a coarser sampling keeps them small
+    rec_dt = max(REC_DT, t_to / 4000)
+    o = run([(si, e) for e in bad], t_to, False, rec, rec_dt)
+    waves = {e: {n: o["waves"][k, :, names.index(n)] for n in bad[e]}
+             for k, e in enumerate(bad)}
+    return stuck_verdict(o["t"], waves, t_stop, t_from, slew, taps)
+
+
 def solve_line_banded(nets, joins, pin_caps_by_edge: dict, drivers, input_port: str,
                       input_slews, vdd: float, nodes: dict, models: dict, load_models: dict,
                       h: float = H_STEP, method: str | None = None, tol_v: float = TOL_V,
@@ -284,8 +303,9 @@ def solve_line_banded(nets, joins, pin_caps_by_edge: dict, drivers, input_port: 
 
     Same arguments as solve_line_csm (driver_input "csm"); pin_caps_by_edge
     gives the C of load pins without a cell model. A line whose nodes do not
-    all complete the edge by t_stop is an error naming them and their
-    voltages."""
+    all complete the edge by t_stop is an error: obrin.dcalc.jam.LineJamError
+    when the line does not switch (the stuck nodes hold still), else
+    LineSlowError naming the nodes still moving."""
     t_start = time.perf_counter()
     from .banded_kernel import integrate
     drv = [_driver_fields(d) for d in drivers]
@@ -305,14 +325,6 @@ def solve_line_banded(nets, joins, pin_caps_by_edge: dict, drivers, input_port: 
     if t_stop is None:
         t_stop = t_in0 + ramps.max() + 250e-12 * (K + 1)
     method = method or METHOD
-    inst = [(s, e) for s in range(slews.size) for e in edges]
-    E = len(inst)
-    Cn = np.empty((E, n))
-    for k, (_, e) in enumerate(inst):
-        Cn[k] = bl.cap
-        for p, r in bl.pin_rows.items():
-            Cn[k, r] += pin_caps_by_edge[e][p]
-    rising = np.array([e == "rise" for _, e in inst])
     timed_rows = np.array([bl.row[p] for p in timed], np.int64)
     by_row = np.argsort(timed_rows, kind="stable")     # the kernel walks timed rows along the line
     meas_row = timed_rows[by_row]
@@ -323,41 +335,70 @@ def solve_line_banded(nets, joins, pin_caps_by_edge: dict, drivers, input_port: 
         raise CsmError(f"record: no node {', '.join(unknown)} on this line")
     rec_rows = np.array([bl.row[nodes[name]] for name in rec_names], np.int64)
     record = bool(rec_names)
-    S = int(np.ceil(t_stop / REC_DT)) + 1 if record else 1
-    out_cross = np.full((E, meas_row.size, 3), np.nan)
-    out_steps = np.zeros(E, np.int64)
-    out_newton = np.zeros(E, np.int64)
-    out_work = np.zeros((E, 2), np.int64)
-    out_waves = np.zeros((E, S, rec_rows.size))
-    out_final = np.zeros((E, n + bl.Cq.size))
     sk = bl.stack
     grid = np.array([sk.x0, sk.rx, sk.y0, sk.ry, sk.nx, sk.ny, sk.stride], float)
     tap_of = {p: j for j, p in enumerate(nodes[t] for t in (taps or []))}
     meas_tap = np.array([tap_of.get(timed[i], -1) if i < len(meas) else -1 for i in by_row],
                         np.int64)
-    merging = merge and taps is not None and not record and slews.size > 1
-    follow = np.array([(k % len(edges)) if (merging and k >= len(edges)) else -1
-                       for k in range(E)], np.int64)
-    ref_slot = np.array([k if (merging and k < len(edges)) else -1 for k in range(E)], np.int64)
-    snap = np.zeros((len(edges), len(tap_of), 4, n + bl.Cq.size) if merging else (1, 0, 4, 1))
-    out_merged = np.full(E, -1, np.int64)
-    t_kernel = time.perf_counter()
-    integrate(bl.Gb, *bl.pattern, bl.gu, Cn, bl.blk_row0, bl.block_of_row,
-              bl.Cq, bl.q_blk, bl.q_rows, bl.st_tab, bl.st_in, bl.st_out, bl.st_blo, bl.st_bhi,
-              bl.st_slot, sk.coef, grid, rising, np.full(E, t_in0), np.repeat(ramps, len(edges)),
-              float(vdd), float(h), np.array(METHODS[method]), float(t_stop), NEWTON,
-              float(tol_v), EPS_ON, EPS_OFF, GUARD, bool(window), meas_row, levels, rec_rows,
-              REC_DT, meas_tap, follow, ref_slot, MERGE_TAP, MERGE_TOL, snap,
-              out_cross, out_steps, out_merged, out_newton, out_work, out_waves, out_final)
-    t_kernel = time.perf_counter() - t_kernel
     unsort = np.empty_like(by_row)
     unsort[by_row] = np.arange(by_row.size)
-    out_cross = out_cross[:, unsort]
-    bad_newton = [(inst[k], -int(s)) for k, s in enumerate(out_steps) if s < 0]
-    if bad_newton:
-        (si, e), k = bad_newton[0]
-        raise CsmError(f"{e} edge, input slew {slews[si] * 1e12:.4g} ps: Newton did not converge "
-                       f"in {NEWTON} iterations (to {tol_v:g} V) at step {k} (t = {k * h:.4g} s)")
+
+    def run(inst, t_end, window, rec_rows, rec_dt=REC_DT, merging=False):
+        """The kernel on questions inst [(slew index, edge)] to t_end."""
+        E = len(inst)
+        Cn = np.empty((E, n))
+        for k, (_, e) in enumerate(inst):
+            Cn[k] = bl.cap
+            for p, r in bl.pin_rows.items():
+                Cn[k, r] += pin_caps_by_edge[e][p]
+        rising = np.array([e == "rise" for _, e in inst])
+        S = int(np.ceil(t_end / rec_dt)) + 1 if rec_rows.size else 1
+        o = dict(cross=np.full((E, meas_row.size, 3), np.nan), steps=np.zeros(E, np.int64),
+                 newton=np.zeros(E, np.int64), work=np.zeros((E, 2), np.int64),
+                 waves=np.zeros((E, S, rec_rows.size)), merged=np.full(E, -1, np.int64),
+                 t=np.arange(S) * rec_dt if rec_rows.size else np.zeros(0))
+        follow = np.array([(k % len(edges)) if (merging and k >= len(edges)) else -1
+                           for k in range(E)], np.int64)
+        ref_slot = np.array([k if (merging and k < len(edges)) else -1 for k in range(E)],
+                            np.int64)
+        snap = np.zeros((len(edges), len(tap_of), 4, n + bl.Cq.size) if merging
+                        else (1, 0, 4, 1))
+        out_final = np.zeros((E, n + bl.Cq.size))
+        t0 = time.perf_counter()
+        integrate(bl.Gb, *bl.pattern, bl.gu, Cn, bl.blk_row0, bl.block_of_row,
+                  bl.Cq, bl.q_blk, bl.q_rows, bl.st_tab, bl.st_in, bl.st_out, bl.st_blo,
+                  bl.st_bhi, bl.st_slot, sk.coef, grid, rising, np.full(E, t_in0),
+                  np.array([ramps[si] for si, _ in inst]), float(vdd), float(h),
+                  np.array(METHODS[method]), float(t_end), NEWTON, float(tol_v), EPS_ON,
+                  EPS_OFF, GUARD, bool(window), meas_row, levels, rec_rows, float(rec_dt),
+                  meas_tap, follow, ref_slot, MERGE_TAP, MERGE_TOL, snap,
+                  o["cross"], o["steps"], o["merged"], o["newton"], o["work"], o["waves"],
+                  out_final)
+        o["kernel_s"] = time.perf_counter() - t0
+        o["cross"] = o["cross"][:, unsort]
+        bad_newton = [(inst[k], -int(s)) for k, s in enumerate(o["steps"]) if s < 0]
+        if bad_newton:
+            (si, e), k = bad_newton[0]
+            raise CsmError(f"{e} edge, input slew {slews[si] * 1e12:.4g} ps: Newton did not "
+                           f"converge in {NEWTON} iterations (to {tol_v:g} V) at step {k} "
+                           f"(t = {k * h:.4g} s)")
+        return o
+
+    inst = [(s, e) for s in range(slews.size) for e in edges]
+    merging = merge and taps is not None and not record and slews.size > 1
+    o = run(inst, t_stop, window, rec_rows, merging=merging)
+    t_kernel = o["kernel_s"]
+    out_cross, out_steps, out_newton, out_work, out_waves, out_merged = (
+        o["cross"], o["steps"], o["newton"], o["work"], o["waves"], o["merged"])
+    stuck = {}
+    for k, (si, e) in enumerate(inst):
+        bad = [name for (name, _), cc in zip(meas, out_cross[k]) if np.isnan(cc).any()]
+        if bad:
+            stuck.setdefault(si, {})[e] = bad
+    if stuck:
+        si = min(stuck)
+        raise _stuck_error(run, stuck[si], si, slews[si], t_in0 + ramps[si], t_stop, nodes,
+                           bl, taps)
     sols = []
     for si, s in enumerate(slews):
         t_in = t_in0 + 0.5 * ramps[si]
@@ -367,12 +408,6 @@ def solve_line_banded(nets, joins, pin_caps_by_edge: dict, drivers, input_port: 
             k = si * len(edges) + ei
             c = out_cross[k]
             up = e == "rise"
-            bad = [(name, p) for (name, p), cc in zip(meas, c) if np.isnan(cc).any()]
-            if bad:
-                v = out_final[k]
-                names = ", ".join(f"{name} at {v[bl.row[p]]:.3g} V" for name, p in bad[:8])
-                raise CsmError(f"{e} edge, input slew {s * 1e12:.4g} ps: node(s) {names} did "
-                               f"not complete the edge by {t_stop:.4g} s")
             t50 = c[:, 1]
             sl = c[:, 2] - c[:, 0] if up else c[:, 0] - c[:, 2]
             nm = len(meas)
@@ -383,7 +418,7 @@ def solve_line_banded(nets, joins, pin_caps_by_edge: dict, drivers, input_port: 
             if record:
                 waves[e] = {name: out_waves[k, :, i] for i, name in enumerate(rec_names)}
             steps = max(steps, int(out_steps[k]))
-        tgrid = np.arange(S) * REC_DT if record else np.zeros(0)
+        tgrid = o["t"]
         ks = slice(si * len(edges), (si + 1) * len(edges))
         sol = LineSolution(arrival, slew, tgrid, waves, {}, {}, t_in, steps, h,
                            int(out_newton[ks].max()),

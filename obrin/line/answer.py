@@ -47,9 +47,12 @@ def answer_line(line, models: dict, vdd: float, input_slews=None, nets=None,
     buffers with modelled tap buffers). record: node names whose waves
     the answers keep (True: all; the default none, since waves grow with
     nodes x time and the answer does not need them). solver: options of
-    solve_line_banded (reduce=False, window=False: the full network)."""
+    solve_line_banded (reduce=False, window=False: the full network).
+    A line that does not switch raises obrin.dcalc.jam.LineJamError naming
+    the case, its file, the stuck taps and what to change in the case."""
     from ..dcalc.csm import CsmError, line_load_models
     from ..dcalc.csm_banded import solve_line_banded
+    from ..dcalc.jam import LineJamError, LineSlowError
     case = line.case
     if input_slews is None:
         input_slews = [case.input_slew_ps * 1e-12]
@@ -64,8 +67,12 @@ def answer_line(line, models: dict, vdd: float, input_slews=None, nets=None,
         pin_caps = {e: {p: 0.0 for p in pins} for e in EDGES}
     loads = line_load_models(line, {case.tap_buffer_cell: models[case.tap_buffer_cell]},
                              list(nodes.values()))
-    sols = solve_line_banded(nets, line.joins, pin_caps, drivers, "in", input_slews, vdd, nodes,
-                             models, loads, record=record, taps=case.taps, **solver)
+    try:
+        sols = solve_line_banded(nets, line.joins, pin_caps, drivers, "in", input_slews, vdd,
+                                 nodes, models, loads, record=record, taps=case.taps, **solver)
+    except (LineJamError, LineSlowError) as e:
+        # the same verdict, named for the case and its file, with the case's own values
+        raise e.in_case(case) from None
     return [Answer(s.options["input_slew"], s.arrival, s.slew, s) for s in sols]
 
 

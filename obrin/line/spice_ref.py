@@ -29,12 +29,14 @@ def line_stimulus(case):
                 tstop=t_fall0 + half)
 
 
-def run_line_spice(kit, line, run_dir: Path, name: str = "line", tstep: float = 1e-12,
-                   cell_subckt: dict | None = None, extra_subckts: str = "") -> LineTiming:
+def run_line_waves(kit, line, run_dir: Path, name: str = "line", tstep: float = 1e-12,
+                   cell_subckt: dict | None = None, extra_subckts: str = "") -> dict:
+    """The direct run's waves as they are: "time", "v(in)" and v(<pin>) of
+    each node's measure pin (spice_node), both edges (line_stimulus);
+    nothing measured, so a line that does not switch can still be read."""
     case = line.case
     st = line_stimulus(case)
-    nodes = case.node_names
-    pins = [line.measure_pin(n) for n in nodes]
+    pins = [line.measure_pin(n) for n in case.node_names]
     vectors = ["v(in)"] + [f"v({spice_node(p)})" for p in pins]
     table = f"{name}.tbl"
     deck = template("line.sp").substitute(
@@ -43,7 +45,16 @@ def run_line_spice(kit, line, run_dir: Path, name: str = "line", tstep: float = 
         tstop=f"{st['tstop']:g}", table=table, vectors=" ".join(vectors),
         **{k: f"{v:g}" for k, v in st.items() if k != "tstop"})
     run = run_deck(kit, run_dir, name, deck, tables=[table])
-    w = run.tables[table]
+    return run.tables[table]
+
+
+def run_line_spice(kit, line, run_dir: Path, name: str = "line", tstep: float = 1e-12,
+                   cell_subckt: dict | None = None, extra_subckts: str = "") -> LineTiming:
+    case = line.case
+    st = line_stimulus(case)
+    nodes = case.node_names
+    pins = [line.measure_pin(n) for n in nodes]
+    w = run_line_waves(kit, line, run_dir, name, tstep, cell_subckt, extra_subckts)
     t = w["time"]
     vdd = case.corner.vdd
     arrival, slew = {e: {} for e in EDGES}, {e: {} for e in EDGES}

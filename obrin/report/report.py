@@ -197,8 +197,10 @@ def _plots(run, out_dir: Path) -> dict:
 
 def shown_waves(case) -> list:
     """The nodes whose waves the tap plot shows (and the answer keeps): the
-    taps and the first interpolated node."""
-    return case.taps + [f"{case.taps[0]}_2"]
+    taps and the interpolated node midway between the first two (none when
+    the taps are one rppd apart)."""
+    mid = case.interpolation // 2
+    return case.taps + ([f"{case.taps[0]}_{mid}"] if mid else [])
 
 
 def _thevenin_waves(run, show):

@@ -21,6 +21,14 @@ that corner reuse it without characterising. `obrin line CASE --no-check`
 answers from the library alone (every node's arrival, LSB, DNL and INL in
 `metrics.json`; no ngspice reference, no OpenSTA).
 
+A line that does not switch is an error, not an answer: `obrin line
+tests/cases/jam2` (2 rppd between taps) stops with `obrin: error: case jam2
+(...): the line does not switch on the rise edge`, the stuck taps and their
+voltages, and what to change in the case (more rppd per tap gap, a longer or
+narrower rppd, a stronger stage cell); the run folder is left without
+outputs. Nodes still moving at the solve's end are named as a slow line
+instead (`obrin/dcalc/jam.py`).
+
 Pass the tests:
 
     ./setup.sh && .venv/bin/python -m pytest -q -p no:cacheprovider
