@@ -26,7 +26,7 @@ from .library import ensure_library
 from .liberty.lookup import lookup
 from .parasitics.checks import check_spef
 from .parasitics.spef import read_spef, write_spef
-from .progress import Progress, note
+from .progress import note
 from .rcnet.build import build_line
 from .reduction import reduce_net
 from .spec import load_spec
@@ -66,6 +66,7 @@ class LineRun:
     sta_own: object = None                           # StaRun, OpenSTA's own delays from the SPEF
     files: dict = field(default_factory=dict)
     seconds: dict = field(default_factory=dict)     # wall time: library, answer, total
+    method_seconds: dict = field(default_factory=dict)  # method -> wall time of its prediction
 
 
 def pin_cap_table(lib, cells=("sg13g2_buf_2", "sg13g2_inv_1", "sg13g2_nor2_1")) -> dict:
@@ -172,29 +173,49 @@ def predict_csm(run: LineRun, nets, nodes: dict, slew_in: float):
     return pred
 
 
-def start_reference(kit, line, run_dir: Path, workers: int | None):
-    """The direct ngspice run of the whole line, started in a process of its
-    own while the methods are computed (unless one worker is all there is);
-    returns the call that waits for its LineTiming."""
-    from .line.spice_ref import run_line_spice
-    from .spice.run import default_workers
-    if (workers or default_workers()) < 2:
-        wait = lambda: run_line_spice(kit, line, run_dir)
-        wait.abandon = lambda: None
-        return wait
-    import multiprocessing as mp
-    from concurrent.futures import ProcessPoolExecutor
-    pool = ProcessPoolExecutor(max_workers=1, mp_context=mp.get_context("fork"))
-    job = pool.submit(run_line_spice, kit, line, run_dir)
+# what the pool's forked workers read (set before the pool starts, so they
+# inherit it instead of unpickling the whole run)
+_SHARED: dict = {}
 
-    def wait():
-        try:
-            return job.result()
-        finally:
-            pool.shutdown()
-    # a method failed: the run ends with its error, ngspice is not waited for
-    wait.abandon = lambda: pool.shutdown(wait=False, cancel_futures=True)
-    return wait
+
+def _comparison_job(what: str):
+    """One job of the comparison pool: a method's prediction, or the direct
+    ngspice run of the whole line; (result, seconds)."""
+    s = _SHARED
+    t = time.perf_counter()
+    if what == "reference":
+        from .line.spice_ref import run_line_spice
+        out = run_line_spice(s["run"].kit, s["run"].line, s["run"].run_dir / "spice")
+    else:
+        out = predict_method(s["run"], what, s["nets"], s["nodes"], s["slew_in"])
+    return out, time.perf_counter() - t
+
+
+# longest first (line16 on one core: two_pole and elmore behind ramps 40-46 s,
+# ngspice 30 s, the ramps on the full line 30 s, each port model 24 s)
+_JOB_ORDER = ("two_pole/thevenin_ramp", "elmore/thevenin_ramp", "reference", "full/thevenin_ramp",
+              "two_pole/csm", "elmore/csm", "pi/csm", "pi/thevenin_ramp")
+
+
+def compare(run: LineRun, methods, nets, nodes, slew_in, spice: bool, workers) -> None:
+    """Every method but the answer, and the ngspice reference, in one process
+    pool (at most `workers`): they are independent of each other."""
+    from .spice.run import run_pool
+    jobs = [m for m in methods if m != run.answer] + (["reference"] if spice else [])
+    jobs.sort(key=lambda j: _JOB_ORDER.index(j) if j in _JOB_ORDER else len(_JOB_ORDER))
+    _SHARED.update(run=run, nets=nets, nodes=nodes, slew_in=slew_in)
+    try:
+        out = run_pool(_comparison_job, [{"what": j} for j in jobs], workers,
+                       step=f"{run.case.name}: ngspice reference and other net x driver models",
+                       unit="jobs")
+    finally:
+        _SHARED.clear()
+    for j, (res, sec) in zip(jobs, out):
+        if j == "reference":
+            run.spice = res
+        else:
+            run.predictions[j] = res
+        run.method_seconds[j] = sec
 
 
 def copy_liberty(library, run_dir: Path) -> Path:
@@ -239,7 +260,7 @@ def run_line(case_path=None, run_dir=None, workers: int | None = None, spice: bo
     os.environ.setdefault("MPLCONFIGDIR", str(run_dir / ".mpl"))
     run = LineRun(case=case, run_dir=run_dir, kit=kit, library=library)
     try:
-        return _fill_run(run, t0, t_lib, spice, sta, report, methods, check)
+        return _fill_run(run, t0, t_lib, spice, sta, report, methods, check, workers)
     except BaseException:
         # a run that stops (a line that jams, say) leaves no half-written
         # folder: a SPEF or a Liberty copy with no answer beside it
@@ -250,7 +271,7 @@ def run_line(case_path=None, run_dir=None, workers: int | None = None, spice: bo
 
 
 def _fill_run(run: LineRun, t0: float, t_lib: float, spice: bool, sta: bool, report: bool,
-              methods, check: bool) -> LineRun:
+              methods, check: bool, workers: int | None) -> LineRun:
     """run_line's steps after the corner library, into run.run_dir."""
     case, kit, library, run_dir = run.case, run.kit, run.library, run.run_dir
     corner = case.corner
@@ -288,21 +309,10 @@ def _fill_run(run: LineRun, t0: float, t_lib: float, spice: bool, sta: bool, rep
     run.drivers = line_drivers(run.line, run.lib)
     run.arc_drivers = arc_drivers_for(run.lib, {case.stage_cell, case.driver_cell})
     methods = in_order([ANSWER, *methods])
-    reference = None
-    if spice:
-        note(f"reference ngspice run of {case.name} (1 run)")
-        reference = start_reference(kit, run.line, run_dir / "spice", workers)
-    try:
-        with Progress("net model x driver model", len(methods), "methods") as shown:
-            for m in methods:
-                run.predictions[m] = predict_method(run, m, nets, nodes, slew_in)
-                shown.advance()
-    except BaseException:
-        if reference is not None:
-            reference.abandon()
-        raise
-    if reference is not None:
-        run.spice = reference()
+    t_m = time.perf_counter()
+    run.predictions[ANSWER] = predict_method(run, ANSWER, nets, nodes, slew_in)
+    run.method_seconds[ANSWER] = time.perf_counter() - t_m
+    compare(run, methods, nets, nodes, slew_in, spice, workers)
     if sta:
         from .sdf.writer import write_sdf
         from .sta.opensta import time_line

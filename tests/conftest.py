@@ -70,3 +70,15 @@ def line_run(tmp_path_factory, corner_lib_dir, first_line_log):
 @pytest.fixture(scope="session")
 def corner_lib(line_run):
     return line_run.library
+
+
+@pytest.fixture(scope="session")
+def line16_run(tmp_path_factory, line_run, corner_lib_dir):
+    """The built-in case, the user's 16-stage line, through every step at
+    line4's corner: the session's library serves it whole."""
+    from obrin.flow import run_line
+    from obrin.geometry.case import builtin_case
+    run = run_line(builtin_case(), run_dir=tmp_path_factory.mktemp("line16"), lib_dir=corner_lib_dir)
+    assert run.case.name == "line16"
+    assert run.library.built == [], "line16 should need nothing line4's corner library lacks"
+    return run

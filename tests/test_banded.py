@@ -1,6 +1,6 @@
 """The answer's solver (obrin.dcalc.csm_banded) held against the full
 network: the reduction, the travelling window and the step, each checked on
-its own against the dense full-network solve (obrin.dcalc.csm.solve_line_csm),
+its own against the dense full-network solve (obrin.dcalc.csm_line.solve_line_csm),
 which solves the same cell equations on every extracted node; and the fault
 feared most, a reduction that drops series resistance, planted and caught.
 """
@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from obrin.checks.gates import GateError, rel_abs_gate
-from obrin.dcalc.csm import line_load_models, solve_line_csm
+from obrin.dcalc.csm_line import line_load_models, solve_line_csm
 from obrin.line.answer import answer_line, ladder_nets, line_drivers_csm
 from obrin.rcnet.build import build_line
 from obrin.reduction.ticer import ReductionError, reduce_rc

@@ -11,9 +11,9 @@ import numpy as np
 import pytest
 
 from obrin.charz.characterise import characterise
-from obrin.dcalc.csm import (TABLE_ABS, TABLE_REL, CsmError, CsmModel, compare_line, fit_csm,
-                             line_load_models, simulate_load, solve_line_csm, split_cell,
-                             table_errors)
+from obrin.dcalc.csm import (TABLE_ABS, TABLE_REL, CsmError, CsmModel, fit_csm, simulate_load,
+                             split_cell, table_errors)
+from obrin.dcalc.csm_line import compare_line, line_load_models, solve_line_csm
 from obrin.geometry.case import builtin_case, load_case
 from obrin.kit.corner import Corner
 from obrin.kit.layers import read_tech_lef

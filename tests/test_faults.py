@@ -1,15 +1,24 @@
-"""Step 8: planted faults, each caught by a value outside its tolerance on
-the arc, net or node it was planted in, never by a simulator error.
+"""The mission's four planted faults, on the user's 16-stage line (line16)
+at tap 7, each caught by a value outside its tolerance on the net, arc or
+node it was planted in, never by a simulator error:
 
-The two Liberty faults (rise and fall swapped on sg13g2_nor2_1, a wrong
-timing sense on sg13g2_inv_1) are planted in tests/test_charz.py
-(test_planted_swap_on_nor2, test_planted_wrong_timing_sense_on_inv1)."""
+1. the ladder's resistors written in kOhm under *R_UNIT 1 OHM (net t7);
+2. rise and fall swapped on sg13g2_nor2_1 in the line's Liberty;
+3. the pi's near and far capacitances exchanged on the most resistive net;
+4. one channel length doubled in the buf_2 that drives tap 7 (s7).
+
+Two more Liberty faults on the sample library (a swap on each cell, a wrong
+timing sense on sg13g2_inv_1) are in tests/test_charz.py."""
 import copy
 
 import pytest
 
 from obrin import ObrinError
-from obrin.checks.line_gates import arrival_gate
+from obrin.charz.check import check_liberty, simulate_checks, swap_rise_fall
+from obrin.checks.line_gates import gap_gate
+from obrin.kit.corner import Corner
+from obrin.liberty.reader import read_liberty_tables
+from obrin.liberty.writer import write_liberty
 from obrin.line.spice_ref import run_line_spice
 from obrin.parasitics.checks import NetCheckError, check_spef
 from obrin.parasitics.spef import read_spef, spef_text, write_whole
@@ -19,12 +28,18 @@ from obrin.spec import limits
 from obrin.spice.deck import scaled_length_subckt
 
 EDGES = ("rise", "fall")
+TAP = 7
 
 
-def test_ladder_in_kohm_read_as_ohm(line_run, tmp_path):
-    """The ladder's values written as kOhm numbers under *R_UNIT 1 OHM."""
-    run = line_run
-    rppd = {(net, r) for net, r, _, _ in run.line.rppd_devices}
+def test_line16_is_the_faults_line(line16_run):
+    assert line16_run.case.stages == 16 and f"t{TAP}" in line16_run.case.taps
+
+
+def test_ladder_in_kohm_read_as_ohm_at_tap_7(line16_run, tmp_path):
+    """Only net t7's rppd written as kOhm numbers: the check names that net,
+    its resistor and both values."""
+    run = line16_run
+    rppd = {(net, r) for net, r, _, _ in run.line.rppd_devices if net == f"t{TAP}"}
     nets = []
     for net in run.line.nets.values():
         n = copy.deepcopy(net)
@@ -32,14 +47,37 @@ def test_ladder_in_kohm_read_as_ohm(line_run, tmp_path):
                           r.kind) for r in net.res]
         nets.append(n)
     path = write_whole(tmp_path / "kohm.spef", spef_text(run.case.name, nets, run.line.ports))
-    with pytest.raises(NetCheckError, match=r"net t1: resistor R\d+ .* = 0\.39\d+ ohm, extraction "
-                                            r"39\d\.\d+ ohm \(ratio 0\.001\)"):
+    with pytest.raises(NetCheckError, match=rf"net t{TAP}: resistor R\d+ .* = 0\.39\d+ ohm, "
+                                            r"extraction 39\d\.\d+ ohm \(ratio 0\.001\)"):
         check_spef(read_spef(path), run.line, rel=limits()["spef_rel"])
 
 
-def test_pi_near_and_far_exchanged_on_the_most_resistive_net(line_run):
-    red = line_run.reductions
-    worst = max(red, key=lambda n: sum(r.ohms for r in line_run.nets[n].res))
+@pytest.fixture(scope="module")
+def liberty_sims(line16_run, tmp_path_factory):
+    """The independent check decks at the line's corner (obrin.charz.check)."""
+    run = line16_run
+    c = run.case.corner
+    return simulate_checks(run.kit, Corner(c.mos, c.res, c.temp_c, c.vdd), run.lib.header,
+                           tmp_path_factory.mktemp("liberty_check"))
+
+
+def test_nor2_swap_in_the_lines_liberty(line16_run, liberty_sims, tmp_path):
+    lib = read_liberty_tables(line16_run.lib_path)
+    clean = [r for r in check_liberty(lib, liberty_sims) if not r.passed]
+    assert clean == [], clean[:3]
+    bad = copy.deepcopy(lib)
+    for pin in ("A", "B"):
+        swap_rise_fall(bad, "sg13g2_nor2_1", pin)
+    bad = read_liberty_tables(write_liberty(bad, tmp_path / "swapped.lib"))
+    f = [r for r in check_liberty(bad, liberty_sims) if not r.passed]
+    assert {(r.cell, r.related_pin) for r in f} == {("sg13g2_nor2_1", "A"), ("sg13g2_nor2_1", "B")}
+    assert all(r.excess > 1 for r in f)
+
+
+def test_pi_near_and_far_exchanged_on_the_most_resistive_net(line16_run):
+    run = line16_run
+    red = run.reductions
+    worst = max(red, key=lambda n: sum(r.ohms for r in run.nets[n].res))
     assert worst.startswith("t")
     pi = red[worst].pi
     check_pi(worst, pi, red[worst].y)                     # the pi as reduced passes
@@ -49,31 +87,51 @@ def test_pi_near_and_far_exchanged_on_the_most_resistive_net(line_run):
 
 
 @pytest.fixture(scope="module")
-def long_channel_reference(line_run, tmp_path_factory):
-    """The reference deck with the buf_2 that drives tap 2 (s2) given a
+def long_channel_reference(line16_run, tmp_path_factory):
+    """line16's reference deck with the buf_2 that drives tap 7 (s7) given a
     doubled channel length on its output PMOS (XP1)."""
-    run = line_run
+    run = line16_run
     sub = scaled_length_subckt(run.kit, run.case.stage_cell, "XP1", 2.0, "obrin_buf_2_long")
     return run_line_spice(run.kit, run.line, tmp_path_factory.mktemp("fault_l2x"),
-                          cell_subckt={"s2": "obrin_buf_2_long"}, extra_subckts=sub)
+                          cell_subckt={f"s{TAP}": "obrin_buf_2_long"}, extra_subckts=sub)
 
 
-def test_long_channel_is_a_real_fault(line_run, long_channel_reference):
-    """It slows tap 2's rising edge by more than the node tolerance and
-    leaves tap 1 within it: a value fault, not a run failure."""
+def _gaps(arrival, edge, nodes):
+    return {f"{a}-{b}": arrival[edge][b] - arrival[edge][a] for a, b in zip(nodes, nodes[1:])}
+
+
+def _before(item, tap):
+    """A gap item ("a-b edge") whose first node lies before tap `tap`'s stage input."""
+    first = item.split("-")[0]
+    return int(first[1:].split("_")[0]) < tap - 1
+
+
+def test_long_channel_is_a_real_fault(line16_run, long_channel_reference):
+    """It widens the gap into tap 7 on the rising edge by more than the gap
+    tolerance (5 % or 2 ps) and leaves every gap before tap 6 within it. On
+    arrival alone it hides: t7 moves 30 ps against a 5 % tolerance of 47 ps
+    (measured Dec 2026), which is why the gap and DNL gates exist."""
     lim = limits()
-    clean, bad = line_run.spice.arrival, long_channel_reference.arrival
-    tol = lambda t: max(lim["node_rel"] * t, lim["node_abs_ps"] * 1e-12)
-    assert bad["rise"]["t2"] - clean["rise"]["t2"] > tol(clean["rise"]["t2"])
-    assert abs(bad["rise"]["t1"] - clean["rise"]["t1"]) < tol(clean["rise"]["t1"])
+    tol = lambda g: max(lim["node_rel"] * abs(g), lim["node_abs_ps"] * 1e-12)
+    nodes = line16_run.case.node_names
+    clean = _gaps(line16_run.spice.arrival, "rise", nodes)
+    bad = _gaps(long_channel_reference.arrival, "rise", nodes)
+    into = f"t{TAP - 1}_3-t{TAP}"
+    assert bad[into] - clean[into] > tol(clean[into])
+    for g in clean:
+        if _before(g + " rise", TAP):
+            assert abs(bad[g] - clean[g]) < tol(clean[g]), g
 
 
-def test_long_channel_caught_at_tap_2(line_run, long_channel_reference):
+def test_long_channel_caught_at_tap_7(line16_run, long_channel_reference):
     lim = limits()
     rel, ab = lim["node_rel"], lim["node_abs_ps"] * 1e-12
-    pred = line_run.predictions[line_run.answer].arrival
-    nodes = line_run.case.node_names
-    clean = arrival_gate(pred, line_run.spice.arrival, nodes, rel, ab)
-    assert all(r.ok for r in clean.rows if r.item.startswith("t2 ")), "clean reference must pass at t2"
-    fault = arrival_gate(pred, long_channel_reference.arrival, nodes, rel, ab)
-    assert any(r.item == "t2 rise" for r in fault.failures)
+    pred = line16_run.predictions[line16_run.answer].arrival
+    nodes = line16_run.case.node_names
+    clean = gap_gate(pred, line16_run.spice.arrival, nodes, rel, ab)
+    assert clean.ok, "the clean reference must pass everywhere"
+    fault = gap_gate(pred, long_channel_reference.arrival, nodes, rel, ab)
+    failed = {r.item for r in fault.failures}
+    assert f"t{TAP - 1}_3-t{TAP} rise" in failed
+    # nothing before the faulty stage's input tap is out of tolerance
+    assert not any(_before(item, TAP) for item in failed), failed

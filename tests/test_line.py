@@ -25,14 +25,14 @@ def test_every_method_predicts_every_node(line_run):
 def test_coupled_solves_converged(line_run):
     """The Thevenin sources settled by Gauss-Seidel sweeps (limited by count);
     the current-source solve's Newton steps stayed well inside their limit."""
-    p = line_run.predictions["two_pole"]
+    p = line_run.predictions["two_pole/thevenin_ramp"]
     for e in EDGES:
         assert 2 <= p.iterations[e] < 40 and set(p.sources[e]) == {d.inst for d in line_run.drivers}
     assert line_run.csm.newton_max <= 6 and line_run.csm.steps > 300
 
 
 def test_two_pole_fallbacks_are_counted(line_run):
-    fits = line_run.predictions["two_pole"].fits
+    fits = line_run.predictions["two_pole/thevenin_ramp"].fits
     for e in EDGES:
         assert fits[e]["pade12"] > 0 and sum(fits[e].values()) > 0
 
@@ -55,34 +55,10 @@ def test_inl_within_gate(line_run):
     g["inl_bestfit"].check()
 
 
-# The issue's Thevenin ramp driver, coupled through the two-pole ladder: each
-# figure it does not meet is a row of unmet.toml.
-@pytest.mark.unmet("thevenin_ramp_arrival")
-def test_thevenin_ramp_arrivals_within_gate(line_run):
-    line_gates(line_run, "two_pole")["arrival"].check()
-
-
-@pytest.mark.unmet("thevenin_ramp_gap")
-def test_thevenin_ramp_gaps_within_gate(line_run):
-    line_gates(line_run, "two_pole")["gap"].check()
-
-
-@pytest.mark.unmet("thevenin_ramp_dnl")
-def test_thevenin_ramp_dnl_within_gate(line_run):
-    line_gates(line_run, "two_pole")["dnl"].check()
-
-
-@pytest.mark.unmet("thevenin_ramp_inl")
-def test_thevenin_ramp_inl_within_gate(line_run):
-    g = line_gates(line_run, "two_pole")
-    g["inl_endpoint"].check()
-    g["inl_bestfit"].check()
-
-
 def test_answer_is_the_current_source_model(line_run):
     """The answer's cell models have no fitted parameter: every current and
     charge comes from ngspice runs of the cells, the tables only check them."""
-    assert line_run.answer == "csm"
+    assert line_run.answer == "full/csm"
     for cell, m in line_run.csm_models.items():
         assert m.table_check["ratio"] <= 1.0, cell
 

@@ -11,17 +11,6 @@ from obrin.spec import limits
 EDGES = ("rise", "fall")
 
 
-@pytest.fixture(scope="session")
-def line16_run(tmp_path_factory, line_run, corner_lib_dir):
-    """line16 at line4's corner: the session's library serves it whole."""
-    from obrin.flow import run_line
-    from obrin.geometry.case import builtin_case
-    run = run_line(builtin_case("line16"), run_dir=tmp_path_factory.mktemp("line16"),
-                   lib_dir=corner_lib_dir)
-    assert run.library.built == [], "line16 should need nothing line4's corner library lacks"
-    return run
-
-
 GATES = ["arrival", "gap", "answer", "dnl", "inl_endpoint", "inl_bestfit", "sta_max", "sta_min"]
 
 
@@ -54,3 +43,24 @@ def test_answer_gate_just_past_limit(edge, sign):
     answer_gate(ok, ref, ["a", "b"], tol).check()
     with pytest.raises(GateError, match=f"b {edge}"):
         answer_gate(bad, ref, ["a", "b"], tol).check()
+
+
+def test_the_builtin_case_is_the_users_line():
+    """`obrin line` with no case runs line16 (tests/cases/line16) into runs/line16/."""
+    import inspect
+
+    from obrin.flow import REPO, run_line
+    from obrin.geometry.case import builtin_case, load_case
+    case = load_case(builtin_case())
+    assert case.name == "line16" and case.stages == 16 and case.interpolation == 4
+    assert builtin_case() == REPO / "tests" / "cases" / "line16" / "case.toml"
+    assert inspect.signature(run_line).parameters["case_path"].default is None
+
+
+def test_line16_metrics_hold_the_method_table(line16_run):
+    import json
+
+    from obrin.line.methods import METHODS
+    m = json.loads(line16_run.files["metrics"].read_text())
+    assert set(m["method_errors"]) == set(METHODS)
+    assert all(g["ok"] for g in m["gates"].values()), m["gates"]

@@ -18,7 +18,7 @@ Why it is fast, and still the same answer as the full network's:
   once the line has forgotten their different input edges; the step loop
   is compiled (numba) and uses no BLAS.
 
-The equations are those of obrin.dcalc.csm.solve_line_csm (driver_input
+The equations are those of obrin.dcalc.csm_line.solve_line_csm (driver_input
 "csm", tap buffers as load models), which stays as the full-network check.
 """
 from __future__ import annotations
@@ -28,8 +28,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .csm import (EDGES, CsmError, LineSolution, _driver_fields, _Stacked, check_line_models,
-                  check_model_vdd)
+from .csm import EDGES, CsmError, _Stacked
+from .csm_line import LineSolution, _driver_fields, check_line_models, check_model_vdd
 from ..reduction.ticer import TAU_NODE, reduce_rc
 
 H_STEP = 1e-12           # s

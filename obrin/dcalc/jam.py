@@ -1,6 +1,6 @@
 """A line whose nodes do not complete the edge: jammed or only slow.
 
-Both line solvers (obrin.dcalc.csm solve_line_csm, obrin.dcalc.csm_banded
+Both line solvers (obrin.dcalc.csm_line solve_line_csm, obrin.dcalc.csm_banded
 solve_line_banded) stop at t_stop. A node that has not completed the edge
 by then is either on a line that does not switch at all (a jam: a stage
 cannot pull its tap past the next stage's switching point against the

@@ -77,3 +77,51 @@ def thevenin_on_net(kit, corner, th, net, slew: float, in_edge: str, out_edge: s
                     pin_caps, t_stop)
     run = run_deck(kit, run_dir, name, deck, tables=[table])
     return _measure(run, table, net, vdd, out_edge, t_in50)
+
+
+def thevenin_line_playback(kit, corner, nets, joins, pin_caps: dict, sources: dict, drivers,
+                           input_slew: float, nodes: dict, edge: str, run_dir: Path,
+                           name: str, tstep: float = 0.1e-12) -> dict:
+    """A line's Thevenin ramps (sources: inst -> (start from the input's 50 %
+    crossing, 0-100 % time, rd), as obrin.dcalc.thevenin_line gives them)
+    played back in ngspice on the linear network of `nets` joined at the
+    split, load pins as their `pin_caps` (pin -> C). Node t50 from the
+    input's 50 % crossing, measured on ngspice's waves: node name -> s."""
+    vdd = corner.vdd
+    join = {a: b for a, b in joins}
+    node = lambda n: spice_node(join.get(n, n))
+    rising = edge == "rise"
+    v0, v1 = (0.0, vdd) if rising else (vdd, 0.0)
+    ramp = input_slew / 0.6
+    t_in0 = 20e-12
+    t_in50 = t_in0 + ramp / 2
+    t_stop = t_in0 + ramp + 250e-12 * (len(drivers) + 1)
+    src = []
+    for d in drivers:
+        start, dt, rd = sources[d.inst]
+        s = t_in50 + start
+        src.append(f"VTH_{d.inst} th_{d.inst} 0 PWL(0 {v0:g} {s:.9g} {v0:g} {s + dt:.9g} {v1:g} "
+                   f"{t_stop:g} {v1:g})")
+        src.append(f"RD_{d.inst} th_{d.inst} {node(d.out_pin)} {rd:.9g}")
+    net = []
+    for n_ in nets:
+        net.append(f"* net {n_.name}")
+        for r in n_.res:
+            net.append(f"R_{n_.name}_{r.name} {node(r.n1)} {node(r.n2)} {r.ohms:.9g}")
+        for k, (nd, c) in enumerate(n_.node_caps(with_pins=False).items()):
+            c += pin_caps.get(nd, 0.0)
+            if c > 0:
+                net.append(f"C_{n_.name}_{k} {node(nd)} 0 {c:.9g}")
+    table = f"{name}.tbl"
+    pins = list(nodes.values())
+    deck = template("line_playback.sp").substitute(
+        header=header(f"{name} playback", corner), title=name, v0=f"{v0:g}", v1=f"{v1:g}",
+        t_in0=f"{t_in0:g}", t_in1=f"{t_in0 + ramp:g}", t_stop=f"{t_stop:g}",
+        sources="\n".join(src), net="\n".join(net), tstep=f"{tstep:g}", table=table,
+        vectors=" ".join(f"v({node(p)})" for p in pins))
+    run = run_deck(kit, run_dir, name, deck, tables=[table])
+    w = run.tables[table]
+    t = w["time"]
+    t_in = edge_times(t, w["v(in)"], vdd, rising, what=f"run {name} in")[0]
+    return {n_: edge_times(t, w[f"v({node(p)})"], vdd, rising, what=f"run {name} node {n_}")[0] - t_in
+            for n_, p in nodes.items()}

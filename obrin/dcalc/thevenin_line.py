@@ -42,11 +42,9 @@ def _first_guess(drivers, edge, input_slew):
 def solve_thevenin_line(nets, joins, pin_caps: dict, drivers: list, input_port: str,
                         input_slew: float, vdd: float, nodes: dict, h: float = H_STEP,
                         t_stop: float | None = None, max_sweeps: int = MAX_SWEEPS,
-                        slew_probe=(0.2, 0.8), start_from: Prediction | None = None) -> Prediction:
+                        slew_probe=(0.2, 0.8)) -> Prediction:
     """drivers: obrin.line.predict.Driver (positive unate), in signal order.
-    nodes: node name -> measure pin. pin_caps: edge -> {pin: C}.
-    start_from: a prediction whose driver input slews start the sweeps (the
-    two-pole one is a few ps off and saves most of them)."""
+    nodes: node name -> measure pin. pin_caps: edge -> {pin: C}."""
     for d in drivers:
         if d.sense != "positive_unate":
             raise TheveninLineError(f"driver {d.inst}: the time-domain Thevenin line takes "
@@ -68,10 +66,7 @@ def solve_thevenin_line(nets, joins, pin_caps: dict, drivers: list, input_port: 
         rising = edge == "rise"
         v0, amp = (0.0, vdd) if rising else (vdd, -vdd)
         res, caps = flat_network(nets, joins, pin_caps[edge])
-        if start_from is not None:
-            s_in = np.array([start_from.pins[edge][d.in_pin][1] for d in drivers])
-        else:
-            s_in = _first_guess(drivers, edge, input_slew)
+        s_in = _first_guess(drivers, edge, input_slew)
         ths = [d.models[edge].at(s) for d, s in zip(drivers, s_in)]
         for sweep in range(1, max_sweeps + 1):
             rd = {d.out_pin: th.rd for d, th in zip(drivers, ths)}

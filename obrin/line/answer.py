@@ -50,7 +50,8 @@ def answer_line(line, models: dict, vdd: float, input_slews=None, nets=None,
     solve_line_banded (reduce=False, window=False: the full network).
     A line that does not switch raises obrin.dcalc.jam.LineJamError naming
     the case, its file, the stuck taps and what to change in the case."""
-    from ..dcalc.csm import CsmError, line_load_models
+    from ..dcalc.csm import CsmError
+    from ..dcalc.csm_line import line_load_models
     from ..dcalc.csm_banded import solve_line_banded
     from ..dcalc.jam import LineJamError, LineSlowError
     case = line.case

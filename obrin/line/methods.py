@@ -23,9 +23,6 @@ NET_MODELS = ("full", "two_pole", "elmore", "pi")
 DRIVER_MODELS = ("csm", "thevenin_ramp")
 ANSWER = "full/csm"
 METHODS = tuple(f"{n}/{d}" for d in DRIVER_MODELS for n in NET_MODELS)
-# the order they are computed in: full/thevenin_ramp starts from two_pole's sources
-_ORDER = ("full/csm", "two_pole/csm", "elmore/csm", "pi/csm", "two_pole/thevenin_ramp",
-          "elmore/thevenin_ramp", "full/thevenin_ramp", "pi/thevenin_ramp")
 
 
 def split_method(method: str) -> tuple:
@@ -39,7 +36,7 @@ def split_method(method: str) -> tuple:
 def in_order(methods) -> list:
     for m in methods:
         split_method(m)
-    return sorted(dict.fromkeys(methods), key=_ORDER.index)
+    return sorted(dict.fromkeys(methods), key=METHODS.index)
 
 
 def predict_method(run, method: str, nets: list, nodes: dict, slew_in: float) -> Prediction:
@@ -59,7 +56,7 @@ def predict_method(run, method: str, nets: list, nodes: dict, slew_in: float) ->
             pred = solve_uncoupled_csm(by_name, run.reductions, run.drivers, models, "in", slew_in,
                                        nodes)
         else:
-            from ..dcalc.csm import line_load_models, solve_line_csm
+            from ..dcalc.csm_line import line_load_models, solve_line_csm
             from .answer import line_drivers_csm
             loads = line_load_models(run.line, {case.tap_buffer_cell: models[case.tap_buffer_cell]},
                                      list(nodes.values()))
@@ -74,8 +71,7 @@ def predict_method(run, method: str, nets: list, nodes: dict, slew_in: float) ->
     elif net_model == "full":
         from ..dcalc.thevenin_line import solve_thevenin_line
         pred = solve_thevenin_line(nets, run.line.joins, run.pin_caps, run.drivers, "in", slew_in,
-                                   case.corner.vdd, nodes,
-                                   start_from=run.predictions.get("two_pole/thevenin_ramp"))
+                                   case.corner.vdd, nodes)
     else:
         from .predict import solve_coupled
         pred = solve_coupled(nets, run.line.joins, run.pin_caps, run.drivers, "in", slew_in,

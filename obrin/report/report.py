@@ -309,9 +309,11 @@ def method_section(run, m: dict) -> list:
               f"fitted to capacitive loads, and keeps it the whole edge. The real output stage "
               f"holds a rail with {hold['hold_low_ohm']:.0f} ohm (low) / {hold['hold_high_ohm']:.0f} "
               f"ohm (high) against a pull of 10 % of VDD (chord of its CSM's current). Between "
-              f"taps sit {hold['rppd_between_taps_ohm']:.0f} ohm of rppd: behind rd, a tap that "
-              f"should hold is pulled toward its switching neighbour and starts its edge early, and "
-              f"the pull of a switching tap on its neighbours is misjudged. The ramp stays a "
+              f"taps sit {hold['rppd_between_taps_ohm']:.0f} ohm of rppd, the same order as rd: "
+              f"on a capacitive load rd only shapes the edge, on the ladder it sets how the "
+              f"current between a switching tap and its held neighbours divides, so each tap's "
+              f"edge and its neighbours' departures from their rails come out wrong, and the "
+              f"errors add up along the line (means above). The ramp stays a "
               f"driver model for single-driver nets, held by its own gate (driver playback in "
               f"ngspice), and a comparison method here, like pi."]
     fits = m.get("two_pole_fits")

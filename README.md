@@ -3,18 +3,34 @@
 Times the fine stage of a time-to-digital converter — a chain of IHP sg13g2
 buffers whose taps are interpolated by a ladder of the kit's rppd resistors —
 as interconnect: geometry -> RC networks -> SPEF -> reduction (Elmore,
-two-pole, three-moment pi) -> driver models (Ceff + Thevenin ramp) -> every
-node's arrival, LSB, DNL and INL, checked against a direct ngspice run of the
-whole line, OpenSTA (Liberty, Verilog, SPEF, SDF) and Yosys.
+two-pole, three-moment pi) -> driver models (current-source models; Ceff +
+Thevenin ramp) -> every node's arrival, LSB, DNL and INL, checked against a
+direct ngspice run of the whole line, OpenSTA (Liberty, Verilog, SPEF, SDF)
+and Yosys.
 
 Needs this machine's tools: ngspice, OpenSTA (`sta`), yosys, and the IHP
 kit under `$PDK_ROOT/ihp-sg13g2` (OBRIN sets `PDK=ihp-sg13g2` for its runs).
 
 ## Two commands
 
-Run the main job on the built-in example (`tests/cases/line4`, written to `runs/line4/`):
+Run the main job on the built-in example, the user's 16-stage line
+(`tests/cases/line16`, written to `runs/line16/`; `tests/cases/line4` is the
+same line with 4 stages, the quick case):
 
     ./setup.sh && .venv/bin/obrin line
+
+It writes `report.md`, `metrics.json` and `nodes.csv`: every node's arrival
+from OBRIN's answer against the direct ngspice run, LSB, DNL and INL, the
+gates, and the net model x driver model table (`method_errors` in
+metrics.json): each pair of net model (full, two-pole, Elmore, pi) and driver
+model (current-source, Thevenin ramp) predicting the same line, its worst and
+mean node error per edge, with error histograms. On line16 (tt, 27 C, 1.2 V)
+the answer (`full/csm`) is within 0.32 ps of ngspice at every node; the
+two-pole and Elmore port models with the same cell models within 0.33 ps;
+the Thevenin ramp 360-780 ps off on every net model (the report gives the
+measured reason); the pi, with no current between taps, 240-670 ps. About 45
+s on 8 cores once the corner library exists: the ngspice reference and the
+comparison methods run side by side in one pool.
 
 The first run at a corner builds its corner library (below); later runs at
 that corner reuse it without characterising. `obrin line CASE --no-check`
@@ -64,10 +80,10 @@ from it but 0.38 ps from ngspice at 0.25 ps.
 | geometry | `obrin/geometry` | the case file (TOML; errors name file, line and value) |
 | RC network | `obrin/rcnet` | nets from geometry; rppd R and C measured by ngspice at the corner; the ladder split per tap driver |
 | SPEF | `obrin/parasitics` | IEEE 1481 writer and strict reader; connectivity, sign, unit and pin-C checks |
-| reduction | `obrin/reduction` | MNA moments, Elmore, two-pole ([1/2] fallback counted), O'Brien-Savarino pi; for the answer, TICER-style elimination of quick series nodes (`ticer.py`: time constant below 10 fs, nothing shorted) |
+| reduction | `obrin/reduction` | MNA moments, Elmore, two-pole ([1/2] fallback counted), O'Brien-Savarino pi; port models for cell-model drivers (`ports.py`: a congruence keeping every pin, two or four admittance moments); for the answer, TICER-style elimination of quick series nodes (`ticer.py`: time constant below 10 fs, nothing shorted) |
 | cells | `obrin/charz`, `obrin/liberty` | NLDM characterisation by ngspice; Liberty writer/reader; checks against the shipped tables and an independent deck |
-| driver model | `obrin/dcalc` | Thevenin ramp fits; two-Ceff + Thevenin on a pi; playback in ngspice |
-| line prediction | `obrin/line`, `obrin/dcalc/csm_banded.py` | the answer (`answer_line`): every tap driver's current-source model on the reduced ladder nets, one banded BDF3 solve compiled by numba (first use compiles about 10 s, cached; `obrin char` does it) that wakes only the nets the edge passes through; a batch of input slews in one call; LSB, DNL, INL; the ngspice reference |
+| driver model | `obrin/dcalc` | current-source models (`csm.py`); Thevenin ramp fits; two-Ceff + Thevenin on a pi; a cell model on a pi (`csm_pi.py`); playback in ngspice |
+| line prediction | `obrin/line`, `obrin/dcalc/csm_banded.py` | the answer (`answer_line`): every tap driver's current-source model on the reduced ladder nets, one banded BDF3 solve compiled by numba (first use compiles about 10 s, cached; `obrin char` does it) that wakes only the nets the edge passes through; a batch of input slews in one call; LSB, DNL, INL; the ngspice reference; every net model x driver model (`line/methods.py`: the dense cell-model solve `dcalc/csm_line.py`, Thevenin ramps on the full line `dcalc/thevenin_line.py`, on moment-reduced transfer functions `line/predict.py`) |
 | STA, SDF | `obrin/sta`, `obrin/sdf` | Verilog, SDC, SDF, OpenSTA runs that fail on any warning |
 | synthesis | `obrin/synth` | Yosys read and map onto buf_2, inv_1, nor2_1, equivalence proven |
 | checks | `obrin/checks` | gates (relative or absolute, whichever larger) |
