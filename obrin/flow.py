@@ -12,7 +12,6 @@ import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
-import numpy as np
 
 from .dcalc.ceff import fit_arc_driver
 from .dcalc.thevenin import fit_driver
@@ -274,7 +273,6 @@ def _fill_run(run: LineRun, t0: float, t_lib: float, spice: bool, sta: bool, rep
               methods, check: bool, workers: int | None) -> LineRun:
     """run_line's steps after the corner library, into run.run_dir."""
     case, kit, library, run_dir = run.case, run.kit, run.library, run.run_dir
-    corner = case.corner
 
     # cells: the corner library's Liberty, copied into the run folder
     run.lib = library.liberty
