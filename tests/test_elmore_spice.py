@@ -219,7 +219,7 @@ def test_single_rc_is_ln2_of_elmore(kit, tmp_path):
     net = chain("rc", 1, 1e3, 0.0, 10e-15)           # R = 1 kOhm, C = 10 fF: RC = 10 ps
     t50, elm = step_t50(kit, net, tmp_path)
     assert elm["ld:A"] == pytest.approx(10e-12, rel=1e-12, abs=1e-23)
-    assert t50["ld:A"] / elm["ld:A"] == pytest.approx(math.log(2), rel=2e-3)
+    assert t50["ld:A"] / elm["ld:A"] == pytest.approx(math.log(2), rel=2e-3, abs=1e-6)
 
 
 def test_uniform_line_far_end(kit, tmp_path):

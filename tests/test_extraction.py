@@ -127,7 +127,7 @@ def test_spef_reads_back_equal_to_extraction(spef_file, line):
         assert got.driver == ref.driver
         assert [(r.n1, r.n2) for r in got.res] == [(r.n1, r.n2) for r in ref.res]
         for r, q in zip(got.res, ref.res):
-            assert r.ohms == pytest.approx(q.ohms, rel=REL)
+            assert r.ohms == pytest.approx(q.ohms, rel=REL, abs=1e-6)
         assert got.caps.keys() == ref.caps.keys()
         for n, c in ref.caps.items():
             assert got.caps[n] == pytest.approx(c, rel=REL, abs=1e-22)
@@ -558,12 +558,12 @@ def test_tap_net_totals_match_geometry(line, case, geo, rppd):
         c_geo = sum(p[1] for p in parts) + n_ends * rppd.c_body / 2
         pins = PIN_CAPS[("sg13g2_inv_1", "A")] * (I if k < N else 1) + (PIN_CAPS[("sg13g2_buf_2", "A")] if k < N else 0)
         net = line.nets[f"t{k}"]
-        assert sum(r.ohms for r in net.res) == pytest.approx(r_geo, rel=1e-9), k
+        assert sum(r.ohms for r in net.res) == pytest.approx(r_geo, rel=1e-9, abs=1e-9), k
         assert net.wire_cap() == pytest.approx(c_geo, rel=1e-9, abs=1e-24), k
         assert net.pin_cap() == pytest.approx(pins, rel=1e-12, abs=1e-27), k
         assert sum(r.ohms == rppd.r_ohm for r in net.res) == n_rppd
     d0 = line.nets["d0"]
-    assert sum(r.ohms for r in d0.res) == pytest.approx(stage[0], rel=1e-9)
+    assert sum(r.ohms for r in d0.res) == pytest.approx(stage[0], rel=1e-9, abs=1e-9)
     assert d0.wire_cap() == pytest.approx(stage[1], rel=1e-9, abs=1e-24)
 
 
@@ -571,8 +571,8 @@ def test_tap_net_totals_match_geometry(line, case, geo, rppd):
 
 def test_rppd_typ_values(rppd):
     # facts: 393.9 ohm (260 ohm/sq x 1 sq + 2 x 70 ohm ends, less the +12 nm width), 0.15 fF body
-    assert rppd.r_ohm == pytest.approx(393.9, rel=0.003)
-    assert rppd.c_body * 1e15 == pytest.approx(0.154, rel=0.03)
+    assert rppd.r_ohm == pytest.approx(393.9, rel=0.003, abs=0.1)
+    assert rppd.c_body * 1e15 == pytest.approx(0.154, rel=0.03, abs=1e-4)
     assert rppd.c_body == pytest.approx(_body_c(0.5, 0.5), rel=2e-3, abs=1e-19)
     assert rppd.c_end == rppd.c_body / 2
 
@@ -592,20 +592,20 @@ def _hot_shift(r_ohm: float, dt: float) -> float:
 
 def test_rppd_long_device_and_temperature(kit, rppd, tmp_path):
     long = measure_rppd(kit, Corner(), 0.5, 3.62, tmp_path / "long")
-    assert long.r_ohm == pytest.approx(1978, rel=0.003)
+    assert long.r_ohm == pytest.approx(1978, rel=0.003, abs=0.1)
     assert long.c_body == pytest.approx(_body_c(0.5, 3.62), rel=2e-3, abs=1e-19)
     # at 125 C the end resistance's negative tc wins on a short device, the body's on a long one
     hot = measure_rppd(kit, Corner(temp_c=125.0), 0.5, 0.5, tmp_path / "hot")
     hot_long = measure_rppd(kit, Corner(temp_c=125.0), 0.5, 3.62, tmp_path / "hot_long")
     assert hot.r_ohm < rppd.r_ohm and hot_long.r_ohm > long.r_ohm
-    assert hot.r_ohm - rppd.r_ohm == pytest.approx(_hot_shift(rppd.r_ohm, 98.0), rel=0.15)
-    assert hot_long.r_ohm - long.r_ohm == pytest.approx(_hot_shift(long.r_ohm, 98.0), rel=0.15)
+    assert hot.r_ohm - rppd.r_ohm == pytest.approx(_hot_shift(rppd.r_ohm, 98.0), rel=0.15, abs=0.01)
+    assert hot_long.r_ohm - long.r_ohm == pytest.approx(_hot_shift(long.r_ohm, 98.0), rel=0.15, abs=0.01)
 
 
 def test_rppd_corners_move_the_right_way(kit, rppd, tmp_path):
     bcs = measure_rppd(kit, Corner(res="res_bcs"), 0.5, 0.5, tmp_path / "bcs")
     wcs = measure_rppd(kit, Corner(res="res_wcs"), 0.5, 0.5, tmp_path / "wcs")
     assert bcs.r_ohm < rppd.r_ohm < wcs.r_ohm
-    assert bcs.r_ohm == pytest.approx(368.5, rel=0.003)
-    assert wcs.r_ohm == pytest.approx(419.3, rel=0.003)
+    assert bcs.r_ohm == pytest.approx(368.5, rel=0.003, abs=0.1)
+    assert wcs.r_ohm == pytest.approx(419.3, rel=0.003, abs=0.1)
     assert bcs.c_body == pytest.approx(rppd.c_body, rel=1e-3, abs=1e-19)   # corners move R only

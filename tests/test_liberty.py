@@ -138,7 +138,7 @@ def test_sample_content(sample, kit):
     shipped = read_liberty_tables(kit.shipped_liberty(), list(sample.cells))
     assert set(sample.cells) == {"sg13g2_buf_2", "sg13g2_inv_1", "sg13g2_nor2_1"}
     for name, cell in sample.cells.items():
-        assert cell.area == pytest.approx(shipped.cells[name].area, rel=1e-6)
+        assert cell.area == pytest.approx(shipped.cells[name].area, rel=1e-6, abs=1e-9)
         assert cell.outputs[0].function is not None
         assert all(p.direction in ("input", "output") for p in cell.pins.values())
         for arc in cell.outputs[0].timing:

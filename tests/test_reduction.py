@@ -299,7 +299,7 @@ def test_pi_of_uniform_line_converges_to_closed_form(n_seg):
     y = admittance_moments(net_mna(ladder(n_seg, r_tot, c_tot)), 3)
     pi = pi_model(*y, net="line")
     assert pi.c_near == pytest.approx(c_tot / 6, rel=tol, abs=1e-20)
-    assert pi.r_pi == pytest.approx(12 * r_tot / 25, rel=tol)
+    assert pi.r_pi == pytest.approx(12 * r_tot / 25, rel=tol, abs=1e-6)
     assert pi.c_far == pytest.approx(5 * c_tot / 6, rel=tol, abs=1e-20)
     assert np.allclose(pi_moments(pi.c1, pi.r, pi.c2), y, rtol=1e-12)
 
@@ -370,7 +370,7 @@ def test_two_pole_step_close_to_exact_on_a_tree(seed):
     for pin, h2 in red.two_pole.items():
         assert h2.stable and h2.fit in limits
         h = ex.model(pin)
-        assert h2.dc == pytest.approx(1.0, rel=1e-9)
+        assert h2.dc == pytest.approx(1.0, rel=1e-9, abs=1e-12)
         t = np.linspace(0, 8 * h.tau_max, 800)
         max_err, rel_t50 = limits[h2.fit]
         assert np.max(np.abs(h2.step(t) - h.step(t))) < max_err, (pin, h2.fit)
