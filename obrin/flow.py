@@ -151,27 +151,6 @@ def sdf_arrivals(run: LineRun, pred) -> dict:
     return arr
 
 
-def predict_csm(run: LineRun, nets, nodes: dict, slew_in: float):
-    """The answer: every buffer a two-stage current-source model (the corner
-    library's), its input pin drawing its own first stage's charge, and each
-    distributional buffer's input its cell's (the Miller charge a fixed
-    Liberty C leaves out), on the SPEF's nets reduced; solved by
-    answer_line, as `--no-check` does."""
-    from .line.answer import answer_line
-    from .line.predict import Prediction
-    from .report.report import shown_waves
-    case = run.case
-    for cell in dict.fromkeys([case.driver_cell, case.stage_cell, case.tap_buffer_cell]):
-        run.csm_models[cell] = run.library.csm[cell]
-    ans, = answer_line(run.line, run.csm_models, case.corner.vdd, [slew_in], nets=nets,
-                       pin_caps=run.pin_caps, record=shown_waves(case))
-    sol = ans.solution
-    run.csm = sol
-    pred = Prediction(ANSWER, ans.arrival, ans.slew, {}, {}, {e: sol.steps for e in EDGES})
-    pred.pins = sol.pin_times
-    return pred
-
-
 # what the pool's forked workers read (set before the pool starts, so they
 # inherit it instead of unpickling the whole run)
 _SHARED: dict = {}
@@ -293,7 +272,7 @@ def _fill_run(run: LineRun, t0: float, t_lib: float, spice: bool, sta: bool, rep
     slew_in = case.input_slew_ps * 1e-12
     if not check:
         t1 = time.perf_counter()
-        run.predictions[ANSWER] = predict_csm(run, nets, nodes, slew_in)
+        run.predictions[ANSWER] = predict_method(run, ANSWER, nets, nodes, slew_in)
         run.seconds = {"library": t_lib, "answer": time.perf_counter() - t1,
                        "total": time.perf_counter() - t0}
         if report:

@@ -590,14 +590,31 @@ def simulate_load(model: CsmModel, slew, load, in_edge: str, h: float = 0.25e-12
     slew, load = np.broadcast_arrays(np.asarray(slew, float), np.asarray(load, float))
     shape = slew.shape
     slew, load = slew.ravel(), load.ravel()
-    E = slew.size
+    if t_end is None:
+        ramp = slew.max() / (thresholds[2] - thresholds[1])
+        t_end = 5e-12 + ramp + 150e-12 + 12e3 * (load.max() + 3e-15)
+    d, s, t, out, internal = drive_network(model, slew, np.zeros((slew.size, 1, 1)), load[:, None],
+                                           in_edge, h, thresholds, t_end, what="output")
+    res = d.reshape(shape), s.reshape(shape)
+    if waves:
+        return res + (t, out, internal)
+    return res
+
+
+def drive_network(model: CsmModel, slew, G, C, in_edge: str, h: float, thresholds, t_end: float,
+                  what: str = "driver pin"):
+    """The cell driven by an ideal linear ramp (lo-hi time slew[e]) into a
+    linear network of its own per batch entry e: conductances G (E, n, n) and
+    grounded C (E, n), node 0 the cell's output pin. Returns delay (output
+    mid minus input mid) and output slew per entry, then t, the output waves
+    (steps, E) and the internal node's (or None)."""
+    slew = np.asarray(slew, float)
+    E, n = C.shape
     vdd = model.vdd
     mid, lo, hi = thresholds
     rising = in_edge == "rise"
     ramp = slew / (hi - lo)
     t0 = 5e-12
-    if t_end is None:
-        t_end = t0 + ramp.max() + 150e-12 + 12e3 * (load.max() + 3e-15)
     n_steps = int(np.ceil(t_end / h))
     a0 = _bdf2()[0] / h
     v_in0 = 0.0 if rising else vdd
@@ -613,10 +630,11 @@ def simulate_load(model: CsmModel, slew, load, in_edge: str, h: float = 0.25e-12
                   (model.stages[1], np.array([1]), np.array([0]))]
     else:
         groups = [(model.stages[0], np.array([N]), np.array([0]))]
-    c = _Circuit(Ainv=(1.0 / (a0 * load))[:, None, None], bu=np.zeros((E, 1)), Cd=load[:, None],
-                 P=np.array([0]), Cq=np.zeros((E, NQ)), groups=groups)
+    A = G + a0 * C[:, :, None] * np.eye(n)[None]
+    c = _Circuit(Ainv=np.linalg.inv(A), bu=np.zeros((E, n)), Cd=C, P=np.array([0]),
+                 Cq=np.zeros((E, NQ)), groups=groups)
     out_start = vdd - v_in0 if model.inverting else v_in0
-    x_init = np.full((E, 1), out_start)
+    x_init = np.full((E, n), out_start)
     V_init = np.full((E, N), out_start)
     if NQ:
         V_init[:, 1] = vdd - out_start
@@ -625,12 +643,9 @@ def simulate_load(model: CsmModel, slew, load, in_edge: str, h: float = 0.25e-12
     out_rising = (not rising) if model.inverting else rising
     t_out, s = edge_measure(t, out, vdd, out_rising, thresholds)
     if np.isnan(t_out).any() or np.isnan(s).any():
-        raise CsmError(f"{model.cell}: output did not cross its thresholds within {t_end:.3g} s")
+        raise CsmError(f"{model.cell}: {what} did not cross its thresholds within {t_end:.3g} s")
     t_in = t0 + ramp * (mid if rising else 1.0 - mid)
-    res = (t_out - t_in).reshape(shape), s.reshape(shape)
-    if waves:
-        return res + (t, out, wd[:, :, 1] if NQ else None)
-    return res
+    return t_out - t_in, s, t, out, (wd[:, :, 1] if NQ else None)
 
 
 def _library_thresholds(tables) -> tuple:

@@ -17,7 +17,7 @@ the net model costs, a row with the same net model what the driver costs.
 from __future__ import annotations
 
 from .. import ObrinError
-from .predict import Prediction
+from .predict import EDGES, Prediction
 
 NET_MODELS = ("full", "two_pole", "elmore", "pi")
 DRIVER_MODELS = ("csm", "thevenin_ramp")
@@ -39,14 +39,33 @@ def in_order(methods) -> list:
     return sorted(dict.fromkeys(methods), key=METHODS.index)
 
 
+def predict_answer(run, nets, nodes: dict, slew_in: float) -> Prediction:
+    """The answer: every buffer a two-stage current-source model (the corner
+    library's), its input pin drawing its own first stage's charge, and each
+    distributional buffer's input its cell's (the Miller charge a fixed
+    Liberty C leaves out), on the SPEF's nets reduced; solved by
+    answer_line, as `--no-check` does."""
+    from ..report.report import shown_waves
+    from .answer import answer_line
+    case = run.case
+    for cell in dict.fromkeys([case.driver_cell, case.stage_cell, case.tap_buffer_cell]):
+        run.csm_models[cell] = run.library.csm[cell]
+    ans, = answer_line(run.line, run.csm_models, case.corner.vdd, [slew_in], nets=nets,
+                       pin_caps=run.pin_caps, record=shown_waves(case))
+    sol = ans.solution
+    run.csm = sol
+    pred = Prediction(ANSWER, ans.arrival, ans.slew, {}, {}, {e: sol.steps for e in EDGES})
+    pred.pins = sol.pin_times
+    return pred
+
+
 def predict_method(run, method: str, nets: list, nodes: dict, slew_in: float) -> Prediction:
     """One method on a LineRun that has its SPEF nets, reductions, Thevenin
     drivers, Ceff arc drivers and corner library (obrin.flow.run_line)."""
     net_model, driver = split_method(method)
     case = run.case
     if method == ANSWER:
-        from ..flow import predict_csm
-        return predict_csm(run, nets, nodes, slew_in)
+        return predict_answer(run, nets, nodes, slew_in)
     by_name = {n: run.nets[n] for n in ["in", "d0"] + case.taps}
     if driver == "csm":
         models = {c: run.library.csm[c] for c in

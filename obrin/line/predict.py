@@ -180,16 +180,14 @@ def _probe(terms, v0, lo, hi):
 LN4 = float(np.log(4.0))  # 20-80 % time of a single-pole step, in tau
 
 
-def solve_uncoupled(nets: dict, reductions: dict, drivers: list, arc_drivers: dict, input_port: str,
-                    input_slew: float, nodes: dict) -> Prediction:
-    """The "pi" method: each driver alone on its split net, Ceff from the pi,
-    load pins by Elmore with slew degraded in quadrature (PERI). No coupling:
-    this is what a per-net delay calculator sees, kept to show what the
-    ladder's coupling is worth.
-
-    arc_drivers: cell -> output edge -> ArcDriver (dcalc.ceff)."""
-    from ..dcalc.ceff import ceff_thevenin
-    pred = Prediction("pi", {}, {}, {}, {}, {})
+def propagate_uncoupled(method: str, nets: dict, reductions: dict, drivers: list, input_port: str,
+                        input_slew: float, nodes: dict, stage) -> Prediction:
+    """Each driver alone on its split net: its output pin's (delay, slew)
+    from stage(driver, input edge, input slew, its net's NetReduction,
+    prediction), load pins by Elmore with slew degraded in quadrature (PERI).
+    No coupling: what a per-net delay calculator sees, kept to show what the
+    ladder's coupling is worth."""
+    pred = Prediction(method, {}, {}, {}, {}, {})
     net_of_pin = {pin: name for name, net in nets.items() for pin in [net.driver, *net.loads]}
     for edge in EDGES:
         at = {input_port: (0.0, input_slew)}
@@ -203,12 +201,8 @@ def solve_uncoupled(nets: dict, reductions: dict, drivers: list, arc_drivers: di
         for d in drivers:
             load_pin(d.in_pin)
             t_in, s_in = at[d.in_pin]
-            e_out = out_edge(d.sense, edge)
-            net = net_of_pin[d.out_pin]
-            r = ceff_thevenin(arc_drivers[d.cell][e_out], s_in, reductions[net].pi)
-            at[d.out_pin] = (t_in + r.t50, r.slew)
-            if arc_drivers[d.cell][e_out].extrapolated(s_in, r.ceff):
-                pred.extrapolated.append((edge, d.inst, s_in, r.ceff))
+            delay, slew = stage(d, edge, s_in, reductions[net_of_pin[d.out_pin]], pred)
+            at[d.out_pin] = (t_in + delay, slew)
         for pin in nodes.values():
             load_pin(pin)
         pred.arrival[edge] = {n: at[p][0] for n, p in nodes.items()}
@@ -216,6 +210,23 @@ def solve_uncoupled(nets: dict, reductions: dict, drivers: list, arc_drivers: di
         pred.pins[edge] = {p: at[p] for d in drivers for p in (d.in_pin, d.out_pin)}
         pred.iterations[edge] = 1
     return pred
+
+
+def solve_uncoupled(nets: dict, reductions: dict, drivers: list, arc_drivers: dict, input_port: str,
+                    input_slew: float, nodes: dict) -> Prediction:
+    """The "pi" method with Thevenin drivers: Ceff from the pi (dcalc.ceff).
+
+    arc_drivers: cell -> output edge -> ArcDriver."""
+    from ..dcalc.ceff import ceff_thevenin
+
+    def stage(d, edge, s_in, red, pred):
+        arc = arc_drivers[d.cell][out_edge(d.sense, edge)]
+        r = ceff_thevenin(arc, s_in, red.pi)
+        if arc.extrapolated(s_in, r.ceff):
+            pred.extrapolated.append((edge, d.inst, s_in, r.ceff))
+        return r.t50, r.slew
+
+    return propagate_uncoupled("pi", nets, reductions, drivers, input_port, input_slew, nodes, stage)
 
 
 def node_waves(pred_sources: dict, nets, joins, pin_caps: dict, drivers: list, input_port: str,
