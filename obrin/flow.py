@@ -28,7 +28,7 @@ from .parasitics.spef import read_spef, write_spef
 from .progress import note
 from .rcnet.build import build_line
 from .reduction import reduce_net
-from .spec import load_spec
+from .spec import load_spec, sdf_ocv
 
 REPO = Path(__file__).resolve().parents[1]
 EDGES = ("rise", "fall")
@@ -295,7 +295,7 @@ def _fill_run(run: LineRun, t0: float, t_lib: float, spice: bool, sta: bool, rep
         from .sta.opensta import time_line
         pred = run.predictions[run.answer]
         sdf = write_sdf(run.line, sdf_arrivals(run, pred), run_dir / f"{case.name}.sdf",
-                        cell_delays=tap_buffer_delays(run, pred))
+                        cell_delays=tap_buffer_delays(run, pred), ocv=sdf_ocv())
         run.files["sdf"] = sdf
         note(f"OpenSTA on {case.name} with OBRIN's SDF (1 run)")
         run.sta = time_line(run.line, load_spec(), run.lib_path, run.spef_path, run_dir / "sta", sdf=sdf)

@@ -19,5 +19,23 @@ def limits() -> dict:
     return load_spec()["limits"]
 
 
+def shipped_median_rel() -> float:
+    """[limits] shipped_median_rel: the characterisation against the shipped
+    tables, median |relative error| per cell and table type."""
+    return float(limits()["shipped_median_rel"])
+
+
+def corner_pairs() -> list:
+    """[corners] pairs: (cornerMOSlv section, cornerRES section) allowed together."""
+    return [tuple(p) for p in load_spec()["corners"]["pairs"]]
+
+
 def res_corner_for(mos: str) -> str:
-    return dict(load_spec()["corners"]["pairs"])[mos]
+    return dict(corner_pairs())[mos]
+
+
+def sdf_ocv() -> dict:
+    """[sdf_ocv] early and late: the factors OBRIN's SDF writes into the min and
+    max fields of each (min:typ:max) triple of the SDF round trip."""
+    t = load_spec()["sdf_ocv"]
+    return {"early": float(t["early"]), "late": float(t["late"])}

@@ -1,6 +1,10 @@
+import functools
+import math
+import numbers
 import os
 import tempfile
 
+import numpy as np
 import pytest
 
 from obrin.threads import pin_blas
@@ -12,18 +16,104 @@ pin_blas()
 # matplotlib writes a font cache under HOME, which CI leaves empty
 os.environ.setdefault("MPLCONFIGDIR", tempfile.mkdtemp(prefix="obrin-mpl-"))
 
+# pytester: tests/test_planted.py runs a pytest of its own to show a crash
+# under an unmet mark is reported as a failure
+pytest_plugins = ["pytester"]
 
-def pytest_collection_modifyitems(config, items):
+
+# --- pytest.approx must say its absolute tolerance on small values ----------
+# approx's default abs is 1e-12: on farads it passes anything (0 == approx(7e-15)),
+# on picoseconds it turns rel into about 1 ps. A call without abs= whose
+# expected value holds a non-zero magnitude where that default dominates, or
+# comes within APPROX_FACTOR of rel x |x|, is refused before it compares.
+APPROX_DEFAULT_REL, APPROX_DEFAULT_ABS, APPROX_FACTOR = 1e-6, 1e-12, 10.0
+
+
+class ApproxScaleError(ValueError):
+    pass
+
+
+def _magnitudes(expected, where=""):
+    """(where, |x|) of every number in expected: scalars, arrays, lists,
+    tuples, sets, dicts (values), nested."""
+    if isinstance(expected, bool):
+        return
+    if isinstance(expected, numbers.Number):
+        try:
+            yield where, float(abs(expected))
+        except (TypeError, ValueError):
+            pass
+    elif isinstance(expected, np.ndarray):
+        if expected.dtype.kind in "iufc":
+            for idx, v in np.ndenumerate(expected):
+                yield f"{where}{list(idx)}", float(abs(v))
+        elif expected.dtype.kind == "O":
+            for idx, v in np.ndenumerate(expected):
+                yield from _magnitudes(v, f"{where}{list(idx)}")
+    elif isinstance(expected, dict):
+        for k, v in expected.items():
+            yield from _magnitudes(v, f"{where}[{k!r}]")
+    elif isinstance(expected, (list, tuple)):
+        for i, v in enumerate(expected):
+            yield from _magnitudes(v, f"{where}[{i}]")
+    elif isinstance(expected, (set, frozenset)):
+        for v in expected:
+            yield from _magnitudes(v, f"{where}{{}}")
+
+
+def approx_scale_problem(expected, rel=None):
+    """The first value of expected that approx without abs= would compare
+    with the default 1e-12 in charge, as a message; None if there is none."""
+    r = APPROX_DEFAULT_REL if rel is None else float(rel)
+    for where, m in _magnitudes(expected):
+        if m and math.isfinite(m) and APPROX_DEFAULT_ABS * APPROX_FACTOR >= r * m:
+            return (f"pytest.approx without abs= on expected{where} = {m:.6g}: rel {r:g} x |x| = "
+                    f"{r * m:.3g} is not {APPROX_FACTOR:g} x above approx's default abs "
+                    f"{APPROX_DEFAULT_ABS:g}; give abs= in the quantity's own scale (s, F, ohm, ...)")
+    return None
+
+
+def _guard_approx(approx):
+    if getattr(approx, "obrin_guarded", False):
+        return approx
+
+    @functools.wraps(approx)
+    def guarded(expected, rel=None, abs=None, nan_ok=False):
+        if abs is None:
+            why = approx_scale_problem(expected, rel)
+            if why:
+                raise ApproxScaleError(why)
+        return approx(expected, rel=rel, abs=abs, nan_ok=nan_ok)
+
+    guarded.obrin_guarded = True
+    guarded.unguarded = approx
+    return guarded
+
+
+# at import, before any test module binds pytest.approx
+pytest.approx = _guard_approx(pytest.approx)
+
+
+# --- unmet rows ---------------------------------------------------------------
+
+def mark_unmet(items, rows: dict) -> None:
     """A test marked unmet(row) is a strict expected failure while its row is
-    in unmet.toml, and an ordinary test once the row is gone."""
-    rows = load_unmet()
+    in `rows`, and an ordinary test once the row is gone. It is expected to
+    fail on its assertion (unmet(row, raises=GateError) for a test that
+    asserts through a gate): any other exception, a fixture's crash or an
+    OpenSTA error, is a failure."""
     for item in items:
         for mark in item.iter_markers("unmet"):
             row = mark.args[0]
             if row in rows:
                 r = rows[row]
                 item.add_marker(pytest.mark.xfail(
-                    strict=True, reason=f"unmet {row}: {r.get('figure')} measured {r.get('measured')}"))
+                    strict=True, raises=mark.kwargs.get("raises", AssertionError),
+                    reason=f"unmet {row}: {r.get('figure')} measured {r.get('measured')}"))
+
+
+def pytest_collection_modifyitems(config, items):
+    mark_unmet(items, load_unmet())
 
 
 def pytest_report_header(config):

@@ -1,10 +1,11 @@
-"""What OBRIN writes against the one spec file: SDC, derates and thresholds,
-limits, corner-RC pairs."""
+"""What OBRIN writes and uses against the one spec file: SDC, SDF, derates and
+thresholds, limits, corner-RC pairs."""
 import re
 
 import pytest
 
 from obrin.kit import load_kit
+from obrin.kit.pdk import KitError
 from obrin.liberty import read_library_header
 from obrin.spec import load_spec
 
@@ -47,6 +48,74 @@ def test_case_corner_is_a_spec_pair(line_run):
     assert [c.mos, c.res] in SPEC["corners"]["pairs"]
 
 
+MOS = ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")
+RES = ("res_typ", "res_bcs", "res_wcs")
+
+
+def test_kit_allows_exactly_the_spec_pairs():
+    """Kit.check_corner, which the flow and the library run on every case,
+    takes a MOS/RES pair iff spec.toml [corners] lists it."""
+    kit = load_kit("sg13g2")
+    pairs = {tuple(p) for p in SPEC["corners"]["pairs"]}
+    for m in MOS:
+        for r in RES:
+            if (m, r) in pairs:
+                kit.check_corner(m, r, "case.toml")
+            else:
+                with pytest.raises(KitError, match=rf"^case.toml: corner mos = '{m}' with res = '{r}' "
+                                                   rf"is not a pair of spec.toml \[corners\]"):
+                    kit.check_corner(m, r, "case.toml")
+
+
+def test_a_case_off_the_spec_pairs_is_refused_naming_its_line(tmp_path):
+    """A case whose corner is two valid kit sections the spec does not pair:
+    refused before any simulation, naming the case file and its res line."""
+    from obrin.flow import run_line
+    from obrin.geometry.case import builtin_case
+    text = builtin_case("line4").read_text()
+    assert text.count('res = "res_typ"') == 1
+    bad = tmp_path / "case.toml"
+    bad.write_text(text.replace('res = "res_typ"', 'res = "res_wcs"'))
+    no = text.splitlines().index('res = "res_typ"') + 1
+    with pytest.raises(KitError, match=rf"^{re.escape(str(bad))}:{no}: corner mos = 'mos_tt' with "
+                                       rf"res = 'res_wcs' is not a pair .*res_typ"):
+        run_line(bad, run_dir=tmp_path / "run", lib_dir=tmp_path / "lib")
+    assert not (tmp_path / "run").exists() and not (tmp_path / "lib").exists()
+
+
+def test_planted_corner_pair_mismatch_is_caught(monkeypatch):
+    """The pairs are read from the spec, not from a copy: dropping tt/typ
+    from the spec refuses the built-in case; pairing tt with bcs moves the
+    shipped-table comparison's corner."""
+    from obrin import spec as spec_mod
+    from obrin.charz.gates import shipped_corner
+    from obrin.geometry.case import builtin_case, load_case
+    kit = load_kit("sg13g2")
+    case = load_case(builtin_case("line4"))
+    head = read_library_header(kit.shipped_liberty())
+    kit.check_corner(case.corner.mos, case.corner.res, str(case.path))
+    assert shipped_corner(head).res == dict(SPEC["corners"]["pairs"])["mos_tt"] == "res_typ"
+    planted = {**SPEC, "corners": {**SPEC["corners"], "pairs": [["mos_tt", "res_bcs"], ["mos_ss", "res_wcs"]]}}
+    monkeypatch.setattr(spec_mod, "load_spec", lambda path=None: planted)
+    with pytest.raises(KitError, match=r"line4/case.toml:\d+: corner mos = 'mos_tt' with res = 'res_typ'"):
+        kit.check_corner(case.corner.mos, case.corner.res, str(case.path))
+    assert shipped_corner(head).res == "res_bcs"
+
+
+def test_shipped_median_rel_is_read_from_the_spec(monkeypatch):
+    """The shipped-table gate's limit is the spec's; a planted other value
+    in the spec moves the gate."""
+    from obrin import spec as spec_mod
+    from obrin.charz import gates
+    lim = SPEC["limits"]["shipped_median_rel"]
+    assert gates.SHIPPED_MEDIAN_REL == lim
+    assert gates.median_rel_gate([0.99 * lim])[1] and not gates.median_rel_gate([1.01 * lim])[1]
+    planted = {**SPEC, "limits": {**SPEC["limits"], "shipped_median_rel": 0.5 * lim}}
+    monkeypatch.setattr(spec_mod, "load_spec", lambda path=None: planted)
+    assert not gates.median_rel_gate([0.99 * lim])[1]
+    assert gates.median_rel_gate([0.49 * lim])[1]
+
+
 def test_derates_and_thresholds_from_the_shipped_header_match_spec():
     kit = load_kit("sg13g2")
     head = read_library_header(kit.shipped_liberty())
@@ -64,19 +133,69 @@ def test_written_liberty_carries_the_spec_derates(line_run):
         assert v == d[k], k
 
 
+def sdc_vs_spec(sdc: str, lib_path, case) -> list:
+    """What the written SDC says against spec.toml [sdc], in SI units: a list of
+    mismatches (empty when it holds)."""
+    head = read_library_header(lib_path)
+    out = []
+    want_t = SPEC["sdc"]["input_transition_ps"] * 1e-12
+    trans = [float(x) * head.time_scale for x in re.findall(r"set_input_transition\s+([0-9.eE+-]+)", sdc)]
+    if len(trans) != 1 or abs(trans[0] - want_t) > 1e-6 * want_t:
+        out.append(("set_input_transition", trans, want_t))
+    want_c = SPEC["sdc"]["tap_buffer_load_ff"] * 1e-15
+    loads = [float(x) * head.cap_scale for x in re.findall(r"set_load\s+(?:-pin_load\s+)?([0-9.eE+-]+)", sdc)]
+    if len(loads) != len(case.node_names):
+        out.append(("set_load count", len(loads), len(case.node_names)))
+    out += [("set_load", c, want_c) for c in loads if abs(c - want_c) > 1e-6 * want_c]
+    return out
+
+
+def port_loads_vs_spec(sta_run, ports) -> list:
+    """The load OpenSTA put on each output port against spec.toml [sdc]."""
+    want = SPEC["sdc"]["tap_buffer_load_ff"] * 1e-15
+    if set(sta_run.port_loads) != set(ports):
+        return [("ports", sorted(sta_run.port_loads), sorted(ports))]
+    return [(p, c, want) for p, c in sta_run.port_loads.items() if abs(c - want) > 1e-6 * want]
+
+
+def output_ports(run) -> list:
+    return [p for p, d in run.line.ports.items() if d == "output"]
+
+
 def test_written_sdc_matches_spec(line_run):
-    sdc = (line_run.sta.run_dir / f"{line_run.case.name}.sdc").read_text()
-    head = read_library_header(line_run.lib_path)
-    t = float(re.search(r"set_input_transition\s+([0-9.eE+-]+)", sdc).group(1))
-    assert t * head.time_scale == pytest.approx(SPEC["sdc"]["input_transition_ps"] * 1e-12, rel=1e-6, abs=1e-17)
-    loads = [float(x) for x in re.findall(r"set_load\s+(?:-pin_load\s+)?([0-9.eE+-]+)", sdc)]
-    assert len(loads) == len(line_run.case.node_names)
-    for c in loads:
-        assert c * head.cap_scale == pytest.approx(SPEC["sdc"]["tap_buffer_load_ff"] * 1e-15, rel=1e-6, abs=1e-21)
+    for sta_run in (line_run.sta, line_run.sta_own):
+        sdc = (sta_run.run_dir / f"{line_run.case.name}.sdc").read_text()
+        assert sdc_vs_spec(sdc, line_run.lib_path, line_run.case) == []
     assert line_run.case.input_slew_ps == SPEC["sdc"]["input_transition_ps"]
     assert line_run.case.tap_buffer_load_ff == SPEC["sdc"]["tap_buffer_load_ff"]
 
 
 def test_opensta_saw_the_spec_loads(line_run):
-    for port, c in line_run.sta.port_loads.items():
-        assert c == pytest.approx(SPEC["sdc"]["tap_buffer_load_ff"] * 1e-15, rel=1e-6, abs=1e-21), port
+    """Every output port (one per node), in both OpenSTA runs, carries the spec's load."""
+    ports = output_ports(line_run)
+    assert len(ports) == len(line_run.case.node_names)
+    for sta_run in (line_run.sta, line_run.sta_own):
+        assert port_loads_vs_spec(sta_run, ports) == []
+
+
+TRIPLE = re.compile(r"\(([0-9.eE+-]+):([0-9.eE+-]+):([0-9.eE+-]+)\)")
+
+
+def sdf_vs_spec(sdf: str) -> list:
+    """Every (min:typ:max) of a written SDF against spec.toml [sdf_ocv]:
+    min = early x typ and max = late x typ, to the file's 0.1 fs digits."""
+    ocv = SPEC["sdf_ocv"]
+    out, n = [], 0
+    for m in TRIPLE.finditer(sdf):
+        lo, typ, hi = (float(x) for x in m.groups())
+        n += 1
+        for what, got, f in (("min", lo, ocv["early"]), ("max", hi, ocv["late"])):
+            if abs(got - f * typ) > 1.5e-4:      # ps: both fields rounded to 1e-4
+                out.append((m.group(0), what, got, f * typ))
+    return out if n else [("no triples", sdf[:200])]
+
+
+def test_written_sdf_matches_spec(line_run):
+    sdf = line_run.files["sdf"].read_text()
+    assert len(TRIPLE.findall(sdf)) > 4 * len(line_run.case.node_names)
+    assert sdf_vs_spec(sdf) == []

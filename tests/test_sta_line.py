@@ -1,12 +1,15 @@
 """Step 6: OpenSTA reads OBRIN's Liberty, Verilog, SPEF and SDF of line4 with
 no warning, no unannotated driver and no loop cut, and times the line."""
+import dataclasses
+
 import pytest
 
 from obrin.checks.gates import GateError
 from obrin.checks.line_gates import line_gates, sta_gate
 from obrin.flow import sdf_arrivals
-from obrin.spec import limits
-from obrin.sta.opensta import arrival_mismatches
+from obrin.spec import limits, load_spec
+
+SPEC = load_spec()
 
 EDGES = ("rise", "fall")
 
@@ -21,11 +24,42 @@ def test_opensta_runs_were_clean(line_run):
         assert "Warning" not in log and "Error" not in log
 
 
+def round_trip_mismatches(sta_run, expected: dict, ocv: dict, tol: float = 0.1e-12) -> list:
+    """(pin, edge, "min"/"max", OpenSTA s, wanted s) wherever OpenSTA's min is
+    not early x OBRIN's arrival or its max not late x it, within tol.
+    expected: {pin node: {"rise": s, "fall": s}}, OBRIN's arrivals."""
+    out = []
+    for pin, edges in expected.items():
+        for edge, t in edges.items():
+            for which, f in (("min", ocv["early"]), ("max", ocv["late"])):
+                got = sta_run.arrival(pin, edge, which)
+                if not abs(got - f * t) <= tol:
+                    out.append((pin, edge, which, got, f * t))
+    return out
+
+
+def tap_expectations(run) -> dict:
+    exp = sdf_arrivals(run, run.predictions[run.answer])
+    return {run.line.measure_pin(n): exp[run.line.measure_pin(n)] for n in run.case.taps}
+
+
 def test_opensta_carries_obrin_sdf(line_run):
-    """With OBRIN's SDF, OpenSTA's max and min arrivals are OBRIN's (0.1 ps)."""
-    exp = sdf_arrivals(line_run, line_run.predictions[line_run.answer])
-    taps = {line_run.line.measure_pin(n): exp[line_run.line.measure_pin(n)] for n in line_run.case.taps}
-    assert arrival_mismatches(line_run.sta, taps, tol=0.1e-12) == []
+    """The SDF round trip: OpenSTA's min arrival at every tap and edge is the
+    spec's early factor x OBRIN's, its max the late factor x OBRIN's (0.1 ps)."""
+    ocv = SPEC["sdf_ocv"]
+    assert ocv["early"] < 1 < ocv["late"]
+    assert round_trip_mismatches(line_run.sta, tap_expectations(line_run), ocv) == []
+
+
+def test_round_trip_min_and_max_differ_at_every_tap(line_run):
+    """So that min for max is caught on a value: at every tap and edge the two
+    differ by (late - early) x the arrival, over 1 ps on line4."""
+    for pin, edges in tap_expectations(line_run).items():
+        for e, t in edges.items():
+            lo, hi = line_run.sta.arrival(pin, e, "min"), line_run.sta.arrival(pin, e, "max")
+            assert hi - lo == pytest.approx((SPEC["sdf_ocv"]["late"] - SPEC["sdf_ocv"]["early"]) * t,
+                                            rel=1e-3, abs=0.1e-12), (pin, e)
+            assert hi - lo > 1e-12, (pin, e)
 
 
 def test_opensta_tap_arrivals_within_gate(line_run):
@@ -49,11 +83,17 @@ def test_sta_gate_just_past_limit(edge, which, sign):
         sta_gate(bad, spice, ["t1"], rel, what=f"{which} ").check()
 
 
+def _swapped(sta_run, swap):
+    """A copy of an StaRun whose arrivals are rearranged by swap(edges) per pin."""
+    return dataclasses.replace(sta_run, arrivals={p: swap(v) for p, v in sta_run.arrivals.items()})
+
+
 def test_min_for_max_is_caught(line_run):
-    """OpenSTA's own min arrival (no SDF) differs from its max where the
-    Liberty has ranges; ours has none, so min equals max there; and an SDF
-    whose values were taken from the wrong edge fails the SDF comparison."""
-    exp = sdf_arrivals(line_run, line_run.predictions[line_run.answer])
-    pin = line_run.line.measure_pin(line_run.case.taps[-1])
-    swapped = {pin: {"rise": exp[pin]["fall"], "fall": exp[pin]["rise"]}}
-    assert arrival_mismatches(line_run.sta, swapped, tol=0.1e-12)
+    """min read for max (and back) fails the round trip at every tap and edge;
+    so does an SDF value taken from the wrong edge."""
+    exp, ocv = tap_expectations(line_run), SPEC["sdf_ocv"]
+    minmax = _swapped(line_run.sta, lambda v: {e: {"min": w["max"], "max": w["min"]} for e, w in v.items()})
+    bad = round_trip_mismatches(minmax, exp, ocv)
+    assert len(bad) == 2 * 2 * len(exp), bad
+    rf = _swapped(line_run.sta, lambda v: {"rise": v["fall"], "fall": v["rise"]})
+    assert round_trip_mismatches(rf, exp, ocv)

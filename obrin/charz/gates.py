@@ -1,8 +1,8 @@
 """Pass/fail gates of the characterisation: agreement with the shipped tables
 (a comparison only) and the tolerances of the independent check.
 
-Every limit is a parameter; the module constants are the defaults until the
-spec file carries them.
+Every limit is a parameter; the shipped-table limit defaults to the spec's
+[limits] shipped_median_rel, read when a gate is made.
 """
 from __future__ import annotations
 
@@ -14,11 +14,13 @@ import numpy as np
 from ..kit.corner import Corner
 from ..liberty.model import TABLE_TYPES
 from ..liberty.reader import read_library_header, read_liberty_tables
+from ..spec import res_corner_for, shipped_median_rel
 from .cells import CharzError, cell_inputs, cell_spec
 from .characterise import SHIPPED_HEADER_LIB, pin_capacitance, simulate_grid, tables_from_rows
 
 # spec [limits] shipped_median_rel: median |relative error| per cell and table type
-SHIPPED_MEDIAN_REL = 0.25
+# (as the spec held it at import; the gates read the spec when called)
+SHIPPED_MEDIAN_REL = shipped_median_rel()
 # which 4 of the shipped 7 index values are simulated (spread over the whole range)
 SHIPPED_SUBSET = (0, 2, 4, 6)
 
@@ -65,8 +67,10 @@ def excess(predicted: float, simulated: float, tol: Tolerance) -> float:
     return float(abs(predicted - simulated) / tol.allowed(simulated))
 
 
-def median_rel_gate(rel_errors, limit: float = SHIPPED_MEDIAN_REL) -> tuple:
-    """(median |relative error|, passed) of one cell's table type."""
+def median_rel_gate(rel_errors, limit: float | None = None) -> tuple:
+    """(median |relative error|, passed) of one cell's table type; limit
+    default: the spec's shipped_median_rel."""
+    limit = shipped_median_rel() if limit is None else limit
     e = np.abs(np.asarray(rel_errors, float))
     if e.size == 0 or not np.all(np.isfinite(e)):
         raise CharzError(f"median gate: {e.size} errors, not all finite")
@@ -92,20 +96,22 @@ class ShippedComparison:
 
 
 def shipped_corner(header) -> Corner:
-    """The shipped typical library's conditions: tt models at its nominal
-    temperature and voltage."""
-    return Corner("mos_tt", "res_typ", header.nom_temperature,
+    """The shipped typical library's conditions: tt models, with the resistor
+    corner the spec pairs them with, at its nominal temperature and voltage."""
+    return Corner("mos_tt", res_corner_for("mos_tt"), header.nom_temperature,
                   header.nom_voltage * header.voltage_scale)
 
 
 def compare_with_shipped(kit, cells=("sg13g2_buf_2", "sg13g2_inv_1", "sg13g2_nor2_1"),
                          run_dir="runs/charz_shipped", workers=None,
-                         limit: float = SHIPPED_MEDIAN_REL, corner: Corner | None = None,
+                         limit: float | None = None, corner: Corner | None = None,
                          shipped: str = SHIPPED_HEADER_LIB, subset=SHIPPED_SUBSET,
                          ) -> ShippedComparison:
     """Simulate the cells at a subset of each shipped table's own index points
     and compare with the shipped values there. Nothing from the shipped
-    tables is used by OBRIN's models; this only gates the simulation setup."""
+    tables is used by OBRIN's models; this only gates the simulation setup.
+    limit default: the spec's shipped_median_rel."""
+    limit = shipped_median_rel() if limit is None else limit
     path = kit.shipped_liberty(shipped)
     header = read_library_header(path)
     corner = corner or shipped_corner(header)

@@ -3,7 +3,7 @@
 OpenSTA's tap arrivals (relative)."""
 from __future__ import annotations
 
-from ..line.metrics import linearity
+from ..line.metrics import bin_labels, linearity
 from ..spec import limits as spec_limits
 from .gates import abs_gate, rel_abs_gate
 
@@ -44,8 +44,8 @@ def linearity_gates(pred: dict, spice: dict, nodes: list, tol_lsb: float, what: 
         vals, refs = {}, {}
         for e in EDGES:
             p, s = linearity(pred[e], nodes), linearity(spice[e], nodes)
-            labels = ([f"{a}-{b}" for a, b in zip(nodes, nodes[1:])] if kind == "dnl" else nodes)
-            for lab, pv, sv in zip(labels, getattr(p, kind), getattr(s, kind)):
+            labels = bin_labels(nodes) if kind == "dnl" else nodes
+            for lab, pv, sv in zip(labels, getattr(p, kind), getattr(s, kind), strict=True):
                 vals[f"{lab} {e}"] = pv
                 refs[f"{lab} {e}"] = sv
         out.append(abs_gate(f"{what}{kind}", vals, refs, tol_lsb, "LSB"))

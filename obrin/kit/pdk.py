@@ -76,14 +76,38 @@ class Kit:
         return run_dir
 
     def check_corner(self, mos: str, res: str, where: str = "") -> None:
-        at = f"{where}: " if where else ""
+        """mos and res are sections of the kit's corner files, and a pair the
+        spec allows (spec.toml [corners] pairs). where: the case file (its
+        [corner] line is named) or any prefix for the message."""
+        from ..spec import SPEC_PATH, corner_pairs
         if mos not in MOS_CORNERS:
-            raise KitError(f"{at}MOS corner '{mos}' is not a section of cornerMOSlv.lib "
-                           f"(one of {', '.join(MOS_CORNERS)})")
+            raise KitError(f"{_corner_where(where, 'mos')}MOS corner '{mos}' is not a section of "
+                           f"cornerMOSlv.lib (one of {', '.join(MOS_CORNERS)})")
         if res not in RES_CORNERS:
-            raise KitError(f"{at}resistor corner '{res}' is not a section of cornerRES.lib "
-                           f"(one of {', '.join(RES_CORNERS)})")
+            raise KitError(f"{_corner_where(where, 'res')}resistor corner '{res}' is not a section of "
+                           f"cornerRES.lib (one of {', '.join(RES_CORNERS)})")
+        pairs = corner_pairs()
+        if (mos, res) not in pairs:
+            allowed = [r for m, r in pairs if m == mos]
+            raise KitError(f"{_corner_where(where, 'res')}corner mos = '{mos}' with res = '{res}' is not a "
+                           f"pair of {SPEC_PATH.name} [corners] (with {mos}: "
+                           f"{', '.join(allowed) or 'none'})")
 
+
+def _corner_where(where: str, key: str) -> str:
+    """`FILE:LINE: ` of [corner] key when where is a case file, else `where: `."""
+    if not where:
+        return ""
+    path = Path(where)
+    if path.is_dir():
+        path = path / "case.toml"
+    if path.suffix == ".toml" and path.is_file():
+        from ..geometry.tomlfile import TomlDoc
+        try:
+            return f"{TomlDoc(path).where('corner', key)}: "
+        except ObrinError:
+            pass
+    return f"{where}: "
 
 def load_kit(name: str = "sg13g2") -> Kit:
     if name not in KIT_DIRS:

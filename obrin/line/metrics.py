@@ -20,6 +20,16 @@ class Linearity:
     inl_bestfit: np.ndarray   # LSB of the best-fit slope, per node
     lsb_bestfit: float        # s: slope of the best-fit line
 
+    @property
+    def bins(self) -> list:
+        """The label of each DNL bin, in dnl's order."""
+        return bin_labels(self.nodes)
+
+
+def bin_labels(nodes: list) -> list:
+    """Bin k lies between nodes k and k+1: labelled "<node k>-<node k+1>"."""
+    return [f"{a}-{b}" for a, b in zip(nodes, nodes[1:])]
+
 
 def linearity(arrival: dict, nodes: list) -> Linearity:
     t = np.array([arrival[n] for n in nodes], float)

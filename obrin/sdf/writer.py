@@ -20,8 +20,12 @@ Conventions:
 * SDF delay values name the transition at the arc's end (IOPATH: the output
   pin; INTERCONNECT: the load pin): `(IOPATH A Y (rise) (fall))` for an
   inverter is the delay to Y rising (caused by A falling), then to Y falling.
-* Each value is written as a triple (min:typ:max) with min = typ = max: the
-  prediction is one number per edge. Timescale 1 ps, 0.1 fs resolution.
+* Each value is written as a triple (min:typ:max): typ is the prediction
+  (one number per edge); min and max are typ x `ocv` early and late (the
+  spec's [sdf_ocv] in the flow; without it min = typ = max). OpenSTA 3.1.0
+  reads min into its min (early) and max into its max (late) arrivals, so an
+  arrival there is early or late x OBRIN's; a set_timing_derate would apply
+  on top. Timescale 1 ps, 0.1 fs resolution.
 * An output port whose arrival is not given gets no INTERCONNECT: that wire
   feeds no tap, and OpenSTA calculates it from the SPEF.
 """
@@ -136,16 +140,32 @@ def line_arcs(line, arrivals: dict, cell_delays: dict | None = None) -> list:
     return arcs
 
 
-def _triple(seconds: float, digits: int) -> str:
-    v = f"{seconds * 1e12:.{digits}f}"
-    return f"({v}:{v}:{v})"
+def check_ocv(ocv: dict | None) -> tuple:
+    """(early, late) of an ocv {"early": f, "late": f}, 0 < early <= 1 <= late; None: (1, 1)."""
+    if ocv is None:
+        return 1.0, 1.0
+    try:
+        early, late = float(ocv["early"]), float(ocv["late"])
+    except (KeyError, TypeError, ValueError):
+        raise SdfError(f"ocv: need {{'early': factor, 'late': factor}}, got {ocv!r}") from None
+    if not (0 < early <= 1 <= late < 2):
+        raise SdfError(f"ocv: early {early} and late {late} must satisfy 0 < early <= 1 <= late < 2")
+    return early, late
+
+
+def _triple(seconds: float, digits: int, early: float = 1.0, late: float = 1.0) -> str:
+    """(min:typ:max) in ps: typ the value, min and max it times early and late."""
+    v = [f"{seconds * f * 1e12:.{digits}f}" for f in (early, 1.0, late)]
+    return f"({v[0]}:{v[1]}:{v[2]})"
 
 
 def sdf_text(line, arrivals: dict, cell_delays: dict | None = None, *, design: str | None = None,
-             digits: int = 4) -> str:
+             digits: int = 4, ocv: dict | None = None) -> str:
     design = design or line.case.name
+    early, late = check_ocv(ocv)
     arcs = line_arcs(line, arrivals, cell_delays)
-    rf = lambda a: f"{_triple(a.delay['rise'], digits)} {_triple(a.delay['fall'], digits)}"
+    tri = lambda s: _triple(s, digits, early, late)
+    rf = lambda a: f"{tri(a.delay['rise'])} {tri(a.delay['fall'])}"
     out = ["(DELAYFILE",
            '  (SDFVERSION "3.0")',
            f'  (DESIGN "{design}")',
@@ -172,7 +192,7 @@ def sdf_text(line, arrivals: dict, cell_delays: dict | None = None, *, design: s
 
 
 def write_sdf(line, arrivals: dict, path, cell_delays: dict | None = None, *, design: str | None = None,
-              digits: int = 4) -> Path:
+              digits: int = 4, ocv: dict | None = None) -> Path:
     """Write the line's SDF.
 
     line:        LineNetwork (its nets, cells and ports name the arcs)
@@ -182,7 +202,9 @@ def write_sdf(line, arrivals: dict, path, cell_delays: dict | None = None, *, de
     cell_delays: {instance: {"rise": s, "fall": s}} IOPATH delay per output
                  edge, for cells whose output arrival is not given (the inv_1
                  distributional buffers)
+    ocv:         {"early": f, "late": f}: min and max of every triple are the
+                 value times these (obrin.spec.sdf_ocv() in the flow)
     """
     path = Path(path)
-    write_whole(path, sdf_text(line, arrivals, cell_delays, design=design, digits=digits))
+    write_whole(path, sdf_text(line, arrivals, cell_delays, design=design, digits=digits, ocv=ocv))
     return path
