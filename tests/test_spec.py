@@ -199,3 +199,16 @@ def test_written_sdf_matches_spec(line_run):
     sdf = line_run.files["sdf"].read_text()
     assert len(TRIPLE.findall(sdf)) > 4 * len(line_run.case.node_names)
     assert sdf_vs_spec(sdf) == []
+
+
+def test_sdf_ocv_is_read_and_checked():
+    """The flow's SDF margin is the spec's; the writer refuses a margin that
+    would put min above typ or max below it."""
+    from obrin.sdf.writer import SdfError, check_ocv
+    from obrin.spec import sdf_ocv
+    ocv = SPEC["sdf_ocv"]
+    assert sdf_ocv() == {"early": ocv["early"], "late": ocv["late"]}
+    assert check_ocv(sdf_ocv()) == (ocv["early"], ocv["late"]) and check_ocv(None) == (1.0, 1.0)
+    for bad in ({"early": 1.03, "late": 0.97}, {"early": 0.0, "late": 1.0}, {"early": 0.97}):
+        with pytest.raises(SdfError, match="ocv"):
+            check_ocv(bad)

@@ -97,3 +97,12 @@ def test_min_for_max_is_caught(line_run):
     assert len(bad) == 2 * 2 * len(exp), bad
     rf = _swapped(line_run.sta, lambda v: {"rise": v["fall"], "fall": v["rise"]})
     assert round_trip_mismatches(rf, exp, ocv)
+
+
+def test_own_delay_run_has_no_ocv(line_run):
+    """The spec's SDF margin reaches only the SDF round trip: OpenSTA's own
+    delay calculation reads no SDF and no derate."""
+    own = line_run.sta_own
+    assert "set obrin(sdf) {}" in own.script.read_text()
+    sdc = (own.run_dir / f"{line_run.case.name}.sdc").read_text()
+    assert "derate" not in sdc and "set_timing_derate" not in own.script.read_text()
