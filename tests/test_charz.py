@@ -1,13 +1,20 @@
 """Cell characterisation: tables from OBRIN's own runs, the shipped-table
-gate, the independent check with real drivers, and planted faults.
+gate, the independent check with real drivers, and planted faults: in the
+Liberty (swaps, factor 2, timing_sense, slew thresholds in the header) and in
+the check's own measurement (which shares no code with characterisation's:
+a static test and a run-time guard say so, and ramp runs at grid points show
+the two measurements agree).
 
 One characterisation, one shipped comparison and one set of check runs per
 module (module-scoped fixtures under tmp_path_factory).
 """
+import ast
 import copy
 import csv
 import dataclasses
+import importlib
 import time
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -15,8 +22,9 @@ import pytest
 from obrin.charz.cells import CELLS, CharzError, eval_function, side_values
 from obrin.charz.characterise import (SHIPPED_HEADER_LIB, characterise, measure_edge,
                                       ramp_0_100, run_point, timing_sense_from)
-from obrin.charz.check import (CHECK_POINTS, check_liberty, simulate_checks,
-                               swap_rise_fall, swap_visibility)
+from obrin.charz.check import (CAP_POINTS, CHECK_POINTS, RampPoint, check_liberty,
+                               simulate_checks, source_edge_time, swap_rise_fall,
+                               swap_visibility)
 from obrin.charz.gates import (CHECK_TOLERANCES, SHIPPED_MEDIAN_REL, SWAP_EXCESS, Tolerance,
                                compare_with_shipped, excess, median_rel_gate, within)
 from obrin.charz.sample import sample_path
@@ -27,6 +35,10 @@ from obrin.liberty.reader import read_library_header, read_liberty_tables
 from obrin.liberty.verify import sta_read_liberty, yosys_read_liberty
 from obrin.liberty.writer import write_liberty
 
+# the modules themselves (obrin.charz's own `characterise` is the function)
+charz_module = importlib.import_module("obrin.charz.characterise")
+check_module = importlib.import_module("obrin.charz.check")
+spice_measure = importlib.import_module("obrin.spice.measure")
 CELL_NAMES = ("sg13g2_buf_2", "sg13g2_inv_1", "sg13g2_nor2_1")
 TIMING_ENTRIES = TABLE_TYPES + ("timing_sense",)
 
@@ -59,9 +71,50 @@ def lib_read(lib_file):
     return read_liberty_tables(lib_file)
 
 
+# Characterisation's measurement, stimulus and crossing code: the check's
+# runs are made with each of these replaced by a function that raises, so the
+# check cannot reach them at run time (pool workers fork with the patch).
+CHARZ_MEASUREMENT = ((charz_module, "measure_edge"), (charz_module, "ramp_0_100"),
+                     (charz_module, "edge_windows"), (charz_module, "max_step"),
+                     (spice_measure, "crossing"), (spice_measure, "edge_times"))
+# Grid points (index_1, index_2) at which the check's ramp runs repeat a
+# characterisation run: the sharpest and lightest, a middle one, the slowest.
+RAMP_GRID = ((0, 0), (2, 3), (4, 1))
+
+
+def _forbidden(name):
+    def call(*a, **k):
+        raise AssertionError(f"the independent check called characterisation's {name}")
+    return call
+
+
+def independent_checks(*args, **kw):
+    """simulate_checks with characterisation's measurement code out of reach."""
+    with pytest.MonkeyPatch.context() as mp:
+        for mod, name in CHARZ_MEASUREMENT:
+            mp.setattr(mod, name, _forbidden(name))
+        return simulate_checks(*args, **kw)
+
+
 @pytest.fixture(scope="module")
 def sims(kit, charz, run_root):
-    return simulate_checks(kit, Corner(), charz.header, run_root / "check")
+    return independent_checks(kit, Corner(), charz.header, run_root / "check")
+
+
+def grid_ramp_points(lib):
+    pts = []
+    for name, cell in lib.cells.items():
+        for arc in cell.outputs[0].timing:
+            t = arc.tables["cell_rise"]
+            pts += [RampPoint(name, arc.related_pin, float(t.index_1[i]), float(t.index_2[j]))
+                    for i, j in RAMP_GRID]
+    return tuple(pts)
+
+
+@pytest.fixture(scope="module")
+def ramp_sims(kit, charz, run_root):
+    return independent_checks(kit, Corner(), charz.header, run_root / "ramp", points=(),
+                              cap_points=(), ramp_points=grid_ramp_points(charz))
 
 
 @pytest.fixture(scope="module")
@@ -282,6 +335,7 @@ def test_planted_swap_on_nor2(lib_read, sims, tmp_path):
         pytest.approx(lib_read.cells["sg13g2_nor2_1"].arc("A").tables["cell_fall"].values[0, 0],
                       rel=1e-6, abs=1e-17)
     f = fails(check_liberty(bad, sims))
+    _seen("rise/fall swapped on nor2_1 A and B", f)
     assert f
     assert {(r.cell, r.related_pin) for r in f} == {("sg13g2_nor2_1", "A"), ("sg13g2_nor2_1", "B")}
     assert {r.entry for r in f} <= set(TABLE_TYPES)
@@ -295,6 +349,7 @@ def test_planted_swap_on_buf2_and_inv1(lib_read, sims, tmp_path):
     for cell in ("sg13g2_buf_2", "sg13g2_inv_1"):
         bad = faulty_copy(lib_read, tmp_path, lambda lib: swap_rise_fall(lib, cell, "A"))
         f = fails(check_liberty(bad, sims))
+        _seen(f"rise/fall swapped on {cell}", f)
         assert {r.cell for r in f} == {cell}
         assert len({r.where for r in f}) == 2 * sum(1 for p in CHECK_POINTS if p.cell == cell)
 
@@ -306,6 +361,7 @@ def test_planted_wrong_timing_sense_on_inv1(lib_read, sims, tmp_path):
     assert bad.cells["sg13g2_inv_1"].arc("A").timing_sense == "positive_unate"
     res = check_liberty(bad, sims)
     f = fails(res)
+    _seen("positive_unate on inv_1", f)
     assert {r.cell for r in f} == {"sg13g2_inv_1"}
     sense = [r for r in res if r.cell == "sg13g2_inv_1" and r.entry == "timing_sense"]
     assert sense and all(not r.passed and r.excess > 5 for r in sense)
@@ -319,6 +375,7 @@ def test_planted_factor_two(lib_read, sims, tmp_path):
                 t = lib.cells["sg13g2_buf_2"].arc("A").tables[kind]
                 t.values = t.values * factor
             f = fails(check_liberty(faulty_copy(lib_read, tmp_path, plant), sims))
+            _seen(f"{kind} of buf_2 x{factor:g}", f)
             assert {(r.cell, r.entry) for r in f} == {("sg13g2_buf_2", kind)}, (kind, factor)
     for kind in ("rise_capacitance", "fall_capacitance", "capacitance"):
         def plant(lib):
@@ -326,6 +383,278 @@ def test_planted_factor_two(lib_read, sims, tmp_path):
             setattr(pin, kind, 2 * getattr(pin, kind))
         f = fails(check_liberty(faulty_copy(lib_read, tmp_path, plant), sims))
         assert {(r.cell, r.related_pin, r.entry) for r in f} == {("sg13g2_nor2_1", "B", kind)}
+
+
+# --- the check's own measurement path -------------------------------------------
+
+def _imports(path):
+    """(module, names) of every import in a source file, relative ones resolved
+    against obrin.charz."""
+    out = []
+    for node in ast.walk(ast.parse(Path(path).read_text())):
+        if isinstance(node, ast.Import):
+            out += [(a.name, ()) for a in node.names]
+        elif isinstance(node, ast.ImportFrom):
+            mod = node.module or ""
+            if node.level == 1:
+                mod = f"obrin.charz.{mod}" if mod else "obrin.charz"
+            elif node.level == 2:
+                mod = f"obrin.{mod}" if mod else "obrin"
+            out.append((mod, tuple(a.name for a in node.names)))
+    return out
+
+
+def _defined_in(module):
+    """Public functions and classes a module defines, and its upper-case constants."""
+    return {n for n, v in vars(module).items() if not n.startswith("_") and
+            (getattr(v, "__module__", None) == module.__name__
+             or (n.isupper() and isinstance(v, (int, float, str))))}
+
+
+def test_check_imports_no_measurement_of_the_characterisation():
+    """check.py imports nothing from characterise.py nor from spice/measure.py
+    (whose crossing() the characterisation uses), names nothing they define,
+    and renders its own deck, not charz_arc.sp."""
+    src = Path(check_module.__file__)
+    imports = _imports(src)
+    mods = {m for m, _ in imports}
+    assert "obrin.charz.characterise" not in mods and "obrin.spice.measure" not in mods, imports
+    theirs = _defined_in(charz_module) | _defined_in(spice_measure)
+    assert theirs >= {"measure_edge", "ramp_0_100", "crossing", "edge_times", "T_FIRST",
+                      "T_GUARD", "edge_windows", "max_step"}
+    tree = ast.parse(src.read_text())
+    used = {n.id for n in ast.walk(tree) if isinstance(n, ast.Name)}
+    used |= {n.attr for n in ast.walk(tree) if isinstance(n, ast.Attribute)}
+    used |= {n for _, ns in imports for n in ns}
+    assert not used & theirs, used & theirs
+    decks = {c.args[0].value for c in ast.walk(tree) if isinstance(c, ast.Call)
+             and getattr(c.func, "id", None) == "template"}
+    assert decks == {"charz_check.sp"}
+    # and at run time: nothing in the check module comes from those two
+    for v in vars(check_module).values():
+        assert getattr(v, "__module__", None) not in (charz_module.__name__,
+                                                      spice_measure.__name__), v
+    deck = (src.parent.parent / "spice" / "decks" / "charz_check.sp").read_text()
+    assert "${measures}" in deck and "wrdata" in deck
+
+
+def test_planted_use_of_characterisation_is_seen(kit, charz, tmp_path):
+    """The run-time guard bites: the check made to use measure_edge fails."""
+    def borrowed(*a, **k):
+        return charz_module.measure_edge(*a, **k)
+    with pytest.MonkeyPatch.context() as mp:
+        mp.setattr(check_module, "_timing_edges",
+                   lambda *a, **k: borrowed(np.zeros(4), np.zeros(4), np.zeros(4), 1.2,
+                                            charz.header, 0.0, 1.0))
+        with pytest.raises(AssertionError, match="called characterisation's measure_edge"):
+            independent_checks(kit, Corner(), charz.header, tmp_path, points=CHECK_POINTS[:1],
+                               cap_points=(), workers=1)
+
+
+def test_source_edge_follows_the_header(charz):
+    """The PULSE's 0-100 % edge: threshold-to-threshold time over the derate
+    is the Liberty slew, for the header's own thresholds."""
+    h = charz.header
+    lo, hi = h.slew_thresholds("rise")
+    assert (lo, hi) == (0.2, 0.8) and h.slew_derate_from_library == 1.0
+    assert source_edge_time(h, 60e-12, "rise") == pytest.approx(100e-12, rel=1e-9, abs=1e-20)
+    other = dataclasses.replace(h, slew_derate_from_library=0.8, thresholds={
+        **h.thresholds, "slew_lower_threshold_pct_fall": 10.0,
+        "slew_upper_threshold_pct_fall": 90.0})
+    assert source_edge_time(other, 60e-12, "fall") == pytest.approx(60e-12, rel=1e-9, abs=1e-20)
+    assert source_edge_time(other, 60e-12, "rise") == pytest.approx(80e-12, rel=1e-9, abs=1e-20)
+    bad = dataclasses.replace(h, thresholds={**h.thresholds, "slew_lower_threshold_pct_rise": 90.0})
+    with pytest.raises(CharzError, match="slew thresholds 0.9/0.8 of rise"):
+        source_edge_time(bad, 60e-12, "rise")
+
+
+# The check's ramp runs and characterisation simulate the same circuit with
+# the same linear edge; ngspice's meas (check) and Python's crossings
+# (characterisation) agree to 0.003 ps on the same time grid (measured Dec
+# 2026 with the check forced to characterisation's step; 0.003 ps is
+# ngspice's echo of 6 digits). On their own grids they differ by
+# characterisation's coarser step (edge or output time constant / 25, 4.2 ps
+# at slew 75 ps, 18 fF, against the check's 0.5 ps), whose linear reading of
+# a curved edge costs up to 0.25 % of an output slew (0.17 ps) there. So:
+# 0.5 % or 0.1 ps. A threshold off by 10 % of VDD moves a delay by 1 ps at
+# the sharpest point and by 5-30 % elsewhere.
+AGREE_S = dict(rel=5e-3, abs=0.1e-12)
+# Pin charge to the delay threshold over the swing to it: both integrate the
+# pin current trapezoidally on their own time grids; 0.5 % or 0.005 fF (a
+# tenth of the check's own absolute capacitance tolerance, 0.05 fF).
+AGREE_F = dict(rel=5e-3, abs=0.005e-15)
+
+
+def _charz_rows(charz):
+    rows = {}
+    for name in CELL_NAMES:
+        with open(charz.raw_csv[name]) as f:
+            for r in csv.DictReader(f):
+                key = (r["cell"], r["related_pin"], float(r["slew"]), float(r["load"]),
+                       r["input_edge"])
+                rows[key] = r
+    return rows
+
+
+def test_check_measures_like_characterisation_at_grid_points(charz, ramp_sims):
+    rows = _charz_rows(charz)
+    diffs = []      # (quantity, point, edge, check's value, characterisation's)
+    for sim in ramp_sims:
+        p = sim.point
+        assert {e["input_edge"] for e in sim.edges} == {"rise", "fall"}
+        for e in sim.edges:
+            r = rows[(p.cell, p.pin, p.slew, p.load, e["input_edge"])]
+            assert e["output_edge"] == r["output_edge"]
+            for k, ours, theirs in (("delay", e["delay"], float(r["delay"])),
+                                    ("output_slew", e["output_slew"], float(r["output_slew"])),
+                                    ("input_slew", e["input_slew"], float(r["input_slew"])),
+                                    ("c_in", e["c_in"], float(r["c_in"]))):
+                diffs.append((k, p, e["input_edge"], ours, theirs))
+    assert len(diffs) == 4 * 2 * 4 * len(RAMP_GRID)
+    print()
+    for k, p, edge, ours, theirs in diffs:
+        unit = 1e15 if k == "c_in" else 1e12
+        print(f"{k:12s} {p.cell:14s} {p.pin} slew {p.slew * 1e12:5g} ps load {p.load * 1e15:5g} fF "
+              f"{edge:4s} check {ours * unit:9.4f} charz {theirs * unit:9.4f} "
+              f"diff {(ours - theirs) * unit:+8.4f} {'fF' if k == 'c_in' else 'ps'}")
+    for k, p, edge, ours, theirs in diffs:
+        assert ours == pytest.approx(theirs, **(AGREE_F if k == "c_in" else AGREE_S)), \
+            (k, p, edge)
+    # the stimulus: the measured slew at the pin is the index slew
+    for sim in ramp_sims:
+        for e in sim.edges:
+            assert e["input_slew"] == pytest.approx(sim.point.slew, **AGREE_S)
+
+
+def test_agreement_tolerances_just_past_limit():
+    for scale, tol in ((1e-12, AGREE_S), (1e-15, AGREE_F)):
+        # absolute branch at a small value, relative branch at a large one
+        small, large = 0.1 * tol["abs"] / tol["rel"], 100 * tol["abs"] / tol["rel"]
+        for sign in (1, -1):
+            assert small + sign * 1.01 * tol["abs"] != pytest.approx(small, **tol)
+            assert small + sign * 0.99 * tol["abs"] == pytest.approx(small, **tol)
+            assert large * (1 + sign * 1.01 * tol["rel"]) != pytest.approx(large, **tol)
+            assert large * (1 + sign * 0.99 * tol["rel"]) == pytest.approx(large, **tol)
+        assert tol["abs"] <= 0.1 * scale          # in the quantity's scale: 0.1 ps / 0.1 fF at most
+
+
+# Planted faults in the check's own measurement: each must make the clean
+# Liberty fail on a value, at every point it touches.
+
+def _planted_sims(kit, charz, tmp_path, patch, **kw):
+    with pytest.MonkeyPatch.context() as mp:
+        patch(mp)
+        return independent_checks(kit, Corner(), charz.header, tmp_path, **kw)
+
+
+def _seen(plant, f):
+    """One line per planted fault: how many values failed, by how much."""
+    ex = [r.excess for r in f]
+    print(f"\nplanted {plant}: {len(f)} values fail on {len({(r.cell, r.where) for r in f})} "
+          f"edges, entries {sorted({r.entry for r in f})}, excess "
+          f"{min(ex, default=0):.2f}-{max(ex, default=0):.2f}")
+
+
+def _levels_patch(role, th=None, slew=None):
+    real = check_module._levels
+
+    def levels(header, r, edge):
+        t, a, b = real(header, r, edge)
+        if r == role and th is not None:
+            t = th
+        if r == role and slew is not None:
+            a, b = slew if edge == "rise" else slew[::-1]
+        return t, a, b
+    return lambda mp: mp.setattr(check_module, "_levels", levels)
+
+
+def test_planted_output_delay_at_40_percent(lib_read, sims, kit, charz, tmp_path):
+    bad = _planted_sims(kit, charz, tmp_path, _levels_patch("out", th=0.4), cap_points=())
+    res = check_liberty(lib_read, bad)
+    f = fails(res)
+    _seen("output delay at 40 %", f)
+    assert {r.entry for r in f} == {"cell_rise", "cell_fall"}
+    assert all(r.excess > 1 for r in f)
+    # the measured delays moved: earlier on rising outputs, later on falling ones
+    for s, b in zip(sims, bad):
+        for e, eb in zip(s.edges, b.edges):
+            moved = eb["delay"] - e["delay"]
+            assert (moved < -1e-12) if e["output_edge"] == "rise" else (moved > 1e-12)
+
+
+def test_planted_output_slew_at_10_90(lib_read, kit, charz, tmp_path):
+    bad = _planted_sims(kit, charz, tmp_path, _levels_patch("out", slew=(0.1, 0.9)),
+                        cap_points=())
+    f = fails(check_liberty(lib_read, bad))
+    _seen("output slew at 10/90 %", f)
+    assert {r.entry for r in f} == {"rise_transition", "fall_transition"}
+    assert all(r.excess > 1 for r in f)
+    # every edge of every point
+    assert len({(r.cell, r.where) for r in f}) == 2 * len(CHECK_POINTS)
+
+
+def test_planted_output_edge_of_the_other_window(lib_read, kit, charz, tmp_path):
+    """The output measured on the other input edge's window: wrong edge."""
+    real = check_module._either_edge
+
+    def either(p, node, role, t0, t1, *a, **k):
+        if role == "out":
+            half = t1 - t0
+            t0, t1 = (t0 + half, t1 + half) if p.startswith("w0") else (t0 - half, t1 - half)
+        return real(p, node, role, t0, t1, *a, **k)
+    bad = _planted_sims(kit, charz, tmp_path,
+                        lambda mp: mp.setattr(check_module, "_either_edge", either), cap_points=())
+    res = check_liberty(lib_read, bad)
+    f = fails(res)
+    _seen("output of the other window", f)
+    sense = [r for r in res if r.entry == "timing_sense"]
+    assert len(sense) == 2 * len(CHECK_POINTS) and all(not r.passed for r in sense)
+    assert all(abs(r.predicted - r.simulated) > 0.9 for r in sense)
+    delays = [r for r in f if r.entry.startswith("cell_")]
+    assert len({(r.cell, r.where) for r in delays}) == 2 * len(CHECK_POINTS)
+    assert all(r.excess > 1 for r in f)
+
+
+def test_planted_pin_capacitance_at_40_percent(lib_read, kit, charz, tmp_path):
+    """Pin and source timed at 40 % while C is worked out for the header's
+    50 %: about -26 % on rising and +32 % on falling edges; the two cancel in
+    the mean (`capacitance`), so the per-edge values are what must catch it."""
+    bad = _planted_sims(kit, charz, tmp_path, _levels_patch("in", th=0.4), points=())
+    res = check_liberty(lib_read, bad)
+    assert len(res) == 3 * len(CAP_POINTS)
+    edges = [r for r in res if r.entry != "capacitance"]
+    _seen("pin capacitance timed at 40 %", fails(res))
+    assert all(not r.passed and r.excess > 1 for r in edges), [(r.cell, r.entry, r.excess)
+                                                              for r in edges if r.passed]
+    for r in edges:
+        assert (r.simulated < r.predicted) == (r.entry == "rise_capacitance")
+
+
+def test_planted_slew_thresholds_10_90_in_the_header(lib_read, sims, kit, tmp_path):
+    """Tables measured at 20/80 under a header that says 10/90: the check reads
+    the thresholds from the Liberty it checks, so it times the slews at 10/90
+    and the transitions fail on their values."""
+    def plant(lib):
+        lib.header = dataclasses.replace(lib.header, thresholds={
+            **lib.header.thresholds,
+            **{f"slew_lower_threshold_pct_{e}": 10.0 for e in ("rise", "fall")},
+            **{f"slew_upper_threshold_pct_{e}": 90.0 for e in ("rise", "fall")}})
+    bad = faulty_copy(lib_read, tmp_path, plant)
+    assert bad.header.slew_thresholds("fall") == (0.1, 0.9)
+    with pytest.raises(CharzError, match="thresholds or slew derate differ"):
+        check_liberty(bad, sims)        # runs measured with another header are refused
+    ramp = RampPoint("sg13g2_inv_1", "A", 75e-12, 18e-15)
+    bad_sims = independent_checks(kit, Corner(), bad.header, tmp_path / "check", cap_points=(),
+                                  ramp_points=(ramp,))
+    # the stimulus follows the header: a 10/90 slew of 75 ps at the pin
+    for e in bad_sims[-1].edges:
+        assert e["input_slew"] == pytest.approx(75e-12, **AGREE_S)
+    f = fails(check_liberty(bad, bad_sims))
+    _seen("10/90 slew thresholds in a 20/80 Liberty's header", f)
+    assert {"rise_transition", "fall_transition"} <= {r.entry for r in f} <= set(TABLE_TYPES)
+    assert all(r.excess > 1 for r in f)
+    trans = [r for r in f if r.entry.endswith("_transition")]
+    assert len({(r.cell, r.where) for r in trans}) == 2 * (len(CHECK_POINTS) + 1)
 
 
 # --- tolerance gates just past their limits ------------------------------------

@@ -1,11 +1,11 @@
 ${header}
-* OBRIN independent check: ${driver} (ramp ${src_slew_ps} ps 20-80 %) drives ${cell}
-* pin ${pin} with ${c_net_ff} fF more on that net; ${cell} ${output} loaded with ${load_ff} fF
+* OBRIN independent check of a Liberty: ${what}
+* ${cell} ${output} loaded with ${load_ff} fF; stimulus: ${stimulus_note}
+* Measured by ngspice itself (meas in .control, thresholds from the Liberty
+* header): nothing here is shared with the characterisation deck charz_arc.sp.
 VDD vdd 0 ${vdd}
 VSS vss 0 0
-VSRC src 0 pwl(${pwl})
-XDRV ${driver_ports} ${driver}
-CNET in 0 ${c_net}
+${stimulus}
 ${side_sources}
 XDUT ${ports} ${cell}
 CLOAD out 0 ${load}
@@ -15,6 +15,8 @@ tran ${tstep} ${tstop} 0 ${tmax}
 set wr_singlescale
 set wr_vecnames
 wrdata ${table} v(src) v(in) v(out)
+echo "tstop ${tstop}" > ${meas}
+${measures}
 quit
 .endc
 .end
