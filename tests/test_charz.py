@@ -478,11 +478,16 @@ def test_source_edge_follows_the_header(charz):
 # a curved edge costs up to 0.25 % of an output slew (0.17 ps) there. So:
 # 0.5 % or 0.1 ps. A threshold off by 10 % of VDD moves a delay by 1 ps at
 # the sharpest point and by 5-30 % elsewhere.
-AGREE_S = dict(rel=5e-3, abs=0.1e-12)
+AGREE_S = (5e-3, 0.1e-12)          # (rel, abs in s)
 # Pin charge to the delay threshold over the swing to it: both integrate the
 # pin current trapezoidally on their own time grids; 0.5 % or 0.005 fF (a
 # tenth of the check's own absolute capacitance tolerance, 0.05 fF).
-AGREE_F = dict(rel=5e-3, abs=0.005e-15)
+AGREE_F = (5e-3, 0.005e-15)        # (rel, abs in F)
+
+
+def agrees(x, tol):
+    rel, ab = tol
+    return pytest.approx(x, rel=rel, abs=ab)
 
 
 def _charz_rows(charz):
@@ -518,24 +523,25 @@ def test_check_measures_like_characterisation_at_grid_points(charz, ramp_sims):
               f"{edge:4s} check {ours * unit:9.4f} charz {theirs * unit:9.4f} "
               f"diff {(ours - theirs) * unit:+8.4f} {'fF' if k == 'c_in' else 'ps'}")
     for k, p, edge, ours, theirs in diffs:
-        assert ours == pytest.approx(theirs, **(AGREE_F if k == "c_in" else AGREE_S)), \
+        assert ours == agrees(theirs, AGREE_F if k == "c_in" else AGREE_S), \
             (k, p, edge)
     # the stimulus: the measured slew at the pin is the index slew
     for sim in ramp_sims:
         for e in sim.edges:
-            assert e["input_slew"] == pytest.approx(sim.point.slew, **AGREE_S)
+            assert e["input_slew"] == agrees(sim.point.slew, AGREE_S)
 
 
 def test_agreement_tolerances_just_past_limit():
     for scale, tol in ((1e-12, AGREE_S), (1e-15, AGREE_F)):
+        rel, ab = tol
         # absolute branch at a small value, relative branch at a large one
-        small, large = 0.1 * tol["abs"] / tol["rel"], 100 * tol["abs"] / tol["rel"]
+        small, large = 0.1 * ab / rel, 100 * ab / rel
         for sign in (1, -1):
-            assert small + sign * 1.01 * tol["abs"] != pytest.approx(small, **tol)
-            assert small + sign * 0.99 * tol["abs"] == pytest.approx(small, **tol)
-            assert large * (1 + sign * 1.01 * tol["rel"]) != pytest.approx(large, **tol)
-            assert large * (1 + sign * 0.99 * tol["rel"]) == pytest.approx(large, **tol)
-        assert tol["abs"] <= 0.1 * scale          # in the quantity's scale: 0.1 ps / 0.1 fF at most
+            assert small + sign * 1.01 * ab != agrees(small, tol)
+            assert small + sign * 0.99 * ab == agrees(small, tol)
+            assert large * (1 + sign * 1.01 * rel) != agrees(large, tol)
+            assert large * (1 + sign * 0.99 * rel) == agrees(large, tol)
+        assert ab <= 0.1 * scale          # in the quantity's scale: 0.1 ps / 0.1 fF at most
 
 
 # Planted faults in the check's own measurement: each must make the clean
@@ -648,7 +654,7 @@ def test_planted_slew_thresholds_10_90_in_the_header(lib_read, sims, kit, tmp_pa
                                   ramp_points=(ramp,))
     # the stimulus follows the header: a 10/90 slew of 75 ps at the pin
     for e in bad_sims[-1].edges:
-        assert e["input_slew"] == pytest.approx(75e-12, **AGREE_S)
+        assert e["input_slew"] == agrees(75e-12, AGREE_S)
     f = fails(check_liberty(bad, bad_sims))
     _seen("10/90 slew thresholds in a 20/80 Liberty's header", f)
     assert {"rise_transition", "fall_transition"} <= {r.entry for r in f} <= set(TABLE_TYPES)
