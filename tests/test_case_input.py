@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from obrin.geometry.case import builtin_case, load_case
+from obrin.geometry.case import CASES_DIR, builtin_case, load_case
 from obrin.geometry.tomlfile import InputError
 from obrin.kit import KitError, load_kit
 from obrin.kit.corner import Corner
@@ -115,15 +115,16 @@ def test_wrong_type(tmp_path, old, new, fragment, value):
 
 
 @pytest.mark.parametrize("old,new,fragment,value,why", [
-    ("rppd_w_um = 0.5", "rppd_w_um = 0.4", "rppd_w_um", "0.4", "minimum width is 0.5 um"),
-    ("rppd_l_um = 0.5", "rppd_l_um = 0.1", "rppd_l_um", "0.1", "minimum length is 0.5 um"),
+    ("rppd_w_um = 0.5", "rppd_w_um = 0.4", "rppd_w_um", "0.4", "0.5-10 um wide: 0.5 um is the kit's minimum"),
+    ("rppd_l_um = 0.5", "rppd_l_um = 0.1", "rppd_l_um", "0.1", "0.5-20 um long: 0.5 um is the kit's minimum"),
     ('mos = "mos_tt"', 'mos = "mos_xx"', "mos = ", "'mos_xx'", "cornerMOSlv.lib"),
     ('res = "res_typ"', 'res = "res_xyz"', "res = ", "'res_xyz'", "cornerRES.lib"),
     ('stage_wire_layer = "Metal2"', 'stage_wire_layer = "Metal6"', "stage_wire_layer", "'Metal6'",
      "not a routing layer"),
     ('stage_to_ladder = { layer = "Metal1"', 'stage_to_ladder = { layer = "Metal9"', "stage_to_ladder",
      "'Metal9'", "not a routing layer"),
-    ('cell = "sg13g2_inv_1"', 'cell = "inv_1"', 'cell = "inv_1"', "'inv_1'", "sg13g2 standard cell"),
+    ('cell = "sg13g2_inv_1"', 'cell = "inv_1"', 'cell = "inv_1"', "'inv_1'",
+     "cannot model it as the tap buffer"),
     ('wire_rc_source = "tech_lef"', 'wire_rc_source = "itf"', "wire_rc_source", "'itf'", "tech_lef"),
     ("rppd_l_um = 0.5", "rppd_l_um = inf", "rppd_l_um", "inf", "finite"),
     ("length_um = 3.0", "length_um = nan", "node_to_tap_buffer", "nan", "finite"),
@@ -136,20 +137,20 @@ def test_bad_value(tmp_path, old, new, fragment, value, why):
 def test_unknown_wire_connection(tmp_path):
     path = variant(tmp_path, "[wires]\n",
                    '[wires]\nstage_to_moon = { layer = "Metal1", length_um = 1.0 }\n')
-    expect_error(path, "stage_to_moon", "'stage_to_moon'", "unknown connection")
+    expect_error(path, "stage_to_moon", "wires.stage_to_moon = {", "unknown connection")
 
 
 def test_unknown_key_of_a_wire(tmp_path):
     path = variant(tmp_path, 'ladder_link = { layer = "Metal1", length_um = 0.8 }',
                    'ladder_link = { layer = "Metal1", length_um = 0.8, width_um = 0.3 }')
-    expect_error(path, "ladder_link", "'width_um'", "unknown key")
+    expect_error(path, "ladder_link", "wires.ladder_link.width_um = 0.3", "unknown key")
 
 
 def test_unknown_key_and_table(tmp_path):
     path = variant(tmp_path, "rppd_l_um = 0.5\n", "rppd_l_um = 0.5\nrppd_m = 2\n")
-    expect_error(path, "rppd_m", "'rppd_m'", "unknown key in [ladder]")
+    expect_error(path, "rppd_m", "ladder.rppd_m = 2", "unknown key in [ladder]")
     path = variant(tmp_path, "[tap_buffer]", "[tap_bufer]", "t2.toml")
-    expect_error(path, "[tap_bufer]", "'tap_bufer'", "unknown table")
+    expect_error(path, "[tap_bufer]", "tap_bufer = {", "unknown table")
 
 
 @pytest.mark.parametrize("old,new,fragment,key", [
@@ -180,20 +181,26 @@ def test_dotted_keys_are_located(tmp_path):
 RANGES = [
     # (old text, template, passing value, failing value, Case attribute)
     ("rppd_w_um = 0.5", "rppd_w_um = {}", "0.5", "0.49", "rppd_w_um"),
+    ("rppd_w_um = 0.5", "rppd_w_um = {}", "10.0", "10.01", "rppd_w_um"),
     ("rppd_l_um = 0.5", "rppd_l_um = {}", "0.5", "0.49", "rppd_l_um"),
+    ("rppd_l_um = 0.5", "rppd_l_um = {}", "20.0", "20.01", "rppd_l_um"),
     ("stages = 4", "stages = {}", "2", "1", "stages"),
     ("stages = 4", "stages = {}", "64", "65", "stages"),
     ("interpolation = 4", "interpolation = {}", "1", "0", "interpolation"),
     ("interpolation = 4", "interpolation = {}", "16", "17", "interpolation"),
-    ("temp_c = 27.0", "temp_c = {}", "-273.1", "-273.15", "corner.temp_c"),
-    ("temp_c = 27.0", "temp_c = {}", "399.9", "400.0", "corner.temp_c"),
-    ("vdd = 1.2", "vdd = {}", "0.5", "0.49", "corner.vdd"),
-    ("vdd = 1.2", "vdd = {}", "2.0", "2.01", "corner.vdd"),
-    ("input_slew_ps = 50.0", "input_slew_ps = {}", "1e-06", "0.0", "input_slew_ps"),
+    ("temp_c = 27.0", "temp_c = {}", "-55.0", "-55.01", "corner.temp_c"),
+    ("temp_c = 27.0", "temp_c = {}", "175.0", "175.01", "corner.temp_c"),
+    ("vdd = 1.2", "vdd = {}", "0.8", "0.79", "corner.vdd"),
+    ("vdd = 1.2", "vdd = {}", "1.5", "1.51", "corner.vdd"),
+    ("input_slew_ps = 50.0", "input_slew_ps = {}", "1.0", "0.99", "input_slew_ps"),
+    ("input_slew_ps = 50.0", "input_slew_ps = {}", "500.0", "500.01", "input_slew_ps"),
     ("load_ff = 5.0", "load_ff = {}", "0.0", "-1e-06", "tap_buffer_load_ff"),
+    ("load_ff = 5.0", "load_ff = {}", "50.0", "50.01", "tap_buffer_load_ff"),
     ("cell_pitch_um = 9.6", "cell_pitch_um = {}", "1e-06", "0.0", "cell_pitch_um"),
+    ("cell_pitch_um = 9.6", "cell_pitch_um = {}", "100.0", "100.01", "cell_pitch_um"),
     ("length_um = 0.8", "length_um = {}", "1e-06", "0.0", "wires.ladder_link"),
     ("length_um = 0.8", "length_um = {}", "1e-06", "-0.8", "wires.ladder_link"),
+    ("length_um = 0.8", "length_um = {}", "100.0", "100.01", "wires.ladder_link"),
 ]
 
 
@@ -226,12 +233,15 @@ def test_temperature_outside_spec_range_loads_but_is_extrapolation(tmp_path):
 
 # ------------------------------------------------------------------------ kit
 
-def test_nokit_case_loads_but_load_kit_fails(tmp_path):
-    c = load_case(variant(tmp_path, 'kit = "sg13g2"', 'kit = "nokit"'))
-    assert c.kit == "nokit"
-    with pytest.raises(KitError, match="'nokit'") as err:
-        load_kit(c.kit)
-    assert "sg13g2" in str(err.value)      # says what is supported
+def test_nokit_is_refused_at_load_time_with_file_and_line(tmp_path):
+    path = variant(tmp_path, 'kit = "sg13g2"', 'kit = "nokit"')
+    msg = expect_error(path, 'kit = "nokit"', "case.kit = 'nokit'", "unknown process kit 'nokit'")
+    assert "sg13g2" in msg.split("nokit")[-1]      # says what is supported
+    expect_error(CASES_DIR / "nokit" / "case.toml", 'kit = "nokit"', "unknown process kit 'nokit'")
+    with pytest.raises(KitError, match="'nokit'"):
+        load_kit("nokit")
+    with pytest.raises(KitError, match=r"^case\.toml:8: unknown process kit 'nokit'"):
+        load_kit("nokit", where="case.toml:8")
 
 
 def test_kit_needs_pdk_root(monkeypatch, tmp_path):
@@ -340,3 +350,132 @@ def test_tech_lef_via_without_resistance(tech_lef, tmp_path):
 def test_tech_lef_unreadable(tmp_path):
     with pytest.raises(LefError, match=re.escape(str(tmp_path / "none.lef"))):
         read_tech_lef(tmp_path / "none.lef")
+
+
+# ------------------------------------------- the bad-case corpus (tests/cases/bad/case)
+
+BAD_CASES = CASES_DIR / "bad" / "case"
+
+
+def corpus(folder: Path, comment: str) -> list:
+    """(file, regex) of every corpus file: the regex from its `expect:` line,
+    or from the sidecar <file>.expect for a file that cannot hold a comment."""
+    out = []
+    for path in sorted(folder.iterdir()):
+        if path.suffix == ".expect":
+            continue
+        side = path.with_name(path.name + ".expect")
+        if side.exists():
+            rx = side.read_text().strip()
+        else:
+            rx = [ln.split("expect:", 1)[1].strip().removesuffix("*/").strip()
+                  for ln in path.read_text().splitlines() if ln.lstrip().startswith(comment)
+                  and "expect:" in ln]
+            assert len(rx) == 1, f"{path}: {len(rx)} expect lines"
+            rx = rx[0]
+        out.append((path, rx))
+    return out
+
+
+def expected_line(path: Path, rx: str) -> int:
+    """Every corpus regex opens with the line the error must name, ':N: '."""
+    m = re.match(r":(\d+): ", rx)
+    assert m, f"{path}: expect regex does not start with ':LINE: ': {rx}"
+    return int(m.group(1))
+
+
+CASE_CORPUS = corpus(BAD_CASES, "#")
+
+
+def test_case_corpus_is_there():
+    names = {p.name for p, _ in CASE_CORPUS}
+    # the issue's faults, each in a file of its own
+    for n in ("binary.toml", "gzip.toml", "latin1.toml", "cell_unknown.toml", "slew_huge.toml",
+              "temp_absolute_zero.toml", "wire_1m.toml", "name_escapes.toml", "kit_unknown.toml",
+              "mos_corner_unknown.toml", "vdd_high.toml"):
+        assert n in names, n
+    assert len(CASE_CORPUS) >= 50
+
+
+@pytest.mark.parametrize("path,rx", CASE_CORPUS, ids=[p.name for p, _ in CASE_CORPUS])
+def test_bad_case_is_refused_at_load(path, rx):
+    """load_case: an InputError starting FILE:LINE: at the line the corpus names."""
+    line = expected_line(path, rx)
+    with pytest.raises(InputError) as err:
+        load_case(path)
+    msg = str(err.value)
+    assert msg.startswith(f"{path}:{line}: "), msg
+    assert re.search(rx, msg), f"/{rx}/ not in: {msg}"
+
+
+@pytest.mark.parametrize("path,rx", CASE_CORPUS, ids=[p.name for p, _ in CASE_CORPUS])
+def test_bad_case_stops_obrin_line_before_ngspice(path, rx, tmp_path, monkeypatch, capsys):
+    """`obrin line BAD`: exit 1, FILE:LINE: and the regex, no traceback, no
+    ngspice run started (run log and the runner both), nothing written."""
+    from obrin.cli import main
+    import obrin.spice.run as spice_run
+
+    log = tmp_path / "spice.log"
+    monkeypatch.setenv("OBRIN_SPICE_LOG", str(log))
+    started = []
+    monkeypatch.setattr(spice_run, "run_deck", lambda *a, **k: started.append(a) or 1 / 0)
+    rc = main(["line", str(path), "--run-dir", str(tmp_path / "run"), "--lib-dir", str(tmp_path / "lib")])
+    err = capsys.readouterr().err
+    assert rc == 1, err
+    assert f"{path}:{expected_line(path, rx)}: " in err and re.search(rx, err), err
+    assert "Traceback" not in err
+    assert not started and not log.exists()
+    assert not (tmp_path / "run").exists() and not (tmp_path / "lib").exists()
+
+
+# ---------------------------------------------------------- bytes that are not text
+
+def test_bad_bytes_name_their_line(tmp_path):
+    path = tmp_path / "case.toml"
+    text = BASE.replace("vdd = 1.2", "vdd = 1.2 # \xb5V").encode("latin-1")
+    path.write_bytes(text)
+    no = BASE.splitlines().index("vdd = 1.2") + 1
+    with pytest.raises(InputError, match=rf"^{re.escape(str(path))}:{no}: byte 0xb5 at column 13 "):
+        load_case(path)
+    path.write_bytes(BASE.encode() + b"\x00")
+    with pytest.raises(InputError, match=rf"^{re.escape(str(path))}:1: a binary file"):
+        load_case(path)
+    # UTF-8 with a byte-order mark is still text
+    path.write_bytes(b"\xef\xbb\xbf" + BASE.encode())
+    assert load_case(path).name == "line4"
+
+
+def test_a_file_too_large_to_be_a_case(tmp_path):
+    from obrin.geometry.tomlfile import MAX_BYTES
+    path = tmp_path / "case.toml"
+    pad = "#" * 99 + "\n"
+    path.write_text(BASE + pad * ((MAX_BYTES - len(BASE)) // len(pad)))
+    assert path.stat().st_size <= MAX_BYTES
+    assert load_case(path).name == "line4"
+    path.write_text(BASE + pad * ((MAX_BYTES - len(BASE)) // len(pad) + 1))
+    with pytest.raises(InputError, match=rf"^{re.escape(str(path))}:1: \d+ bytes: not a case file"):
+        load_case(path)
+
+
+# ------------------------------------------------------------ names and cells
+
+@pytest.mark.parametrize("name,ok", [
+    ("a" * 64, True), ("a" * 65, False), ("_x9", True), ("9x", False), ("line-4", False),
+    ("bench", False), ("benches", True), ("wire", False), ("a.b", False), ("ä", False),
+])
+def test_case_names(tmp_path, name, ok):
+    path = variant(tmp_path, 'name = "line4"', f'name = "{name}"')
+    if ok:
+        assert load_case(path).name == name
+    else:
+        expect_error(path, "name = ", f"case.name = {name!r}", "not a plain name")
+
+
+def test_role_cells_come_from_the_characterised_cells(monkeypatch):
+    """A cell is refused in a role it cannot fill; add one to CELLS and it is taken."""
+    from obrin.charz.cells import CELLS, CellSpec
+    from obrin.geometry.case import role_cells
+    assert role_cells("stage") == ["sg13g2_buf_2"] == role_cells("driver")
+    assert role_cells("tap buffer") == ["sg13g2_inv_1"]
+    monkeypatch.setitem(CELLS, "sg13g2_buf_4", CellSpec("sg13g2_buf_4", "X", "A", (1e-15,), 1e3))
+    assert "sg13g2_buf_4" in role_cells("stage")

@@ -1,11 +1,13 @@
 """A delay-line case: the design under test, its corner and its geometry."""
 from __future__ import annotations
 
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..charz.cells import CELLS, SLEW_INDEX
 from ..kit.corner import Corner
-from ..kit.pdk import MOS_CORNERS, RES_CORNERS
+from ..kit.pdk import KIT_DIRS, MOS_CORNERS, RES_CORNERS, unknown_kit_why
 from .tomlfile import InputError, TomlDoc
 
 CASES_DIR = Path(__file__).resolve().parents[2] / "tests" / "cases"
@@ -70,55 +72,122 @@ def _positive(x):
     return x > 0
 
 
+# Hard bounds of a case, each with the reason a library engineer would give.
+# Inside them a case loads; spec.toml [limits] temp_min_c/temp_max_c mark
+# where a result is an extrapolation (noted, not refused).
+TEMP_C = (-55.0, 175.0)
+TEMP_WHY = ("outside -55..175 C, the widest range any kit's MOS models are used over "
+            "(military low end, automotive grade-0 junction high end); -40..125 C is "
+            "sg13g2's qualified range, beyond it a result is marked as an extrapolation")
+VDD_V = (0.8, 1.5)
+VDD_WHY = ("outside 0.8-1.5 V: the cells are sg13g2's 1.2 V low-voltage cells (corners "
+           "1.08-1.32 V); below 0.8 V they approach threshold, above 1.5 V the thin oxide "
+           "is overstressed")
+SLEW_PS = (1.0, SLEW_INDEX[-1] * 1e12)
+SLEW_WHY = (f"outside {SLEW_PS[0]:g}-{SLEW_PS[1]:g} ps: the cells are characterised for "
+            f"20-80 % input slews up to {SLEW_PS[1]:g} ps (obrin/charz/cells.py SLEW_INDEX), "
+            f"and the simulation windows grow with the input ramp")
+WIRE_UM = 100.0
+WIRE_WHY = (f"must be > 0 and at most {WIRE_UM:g} um: each wire is one lumped RC section "
+            f"(obrin/rcnet/build.py), right for the line's local hook-ups, not for a long route")
+RPPD_W_UM, RPPD_L_UM = (0.5, 10.0), (0.5, 20.0)
+RPPD_WHY = ("an interpolation rppd is {:g}-{:g} um {}: 0.5 um is the kit's minimum; the "
+            "device is lumped (body C at its two ends), which a larger resistor outgrows")
+# a case name becomes runs/<name>/, file names and the Verilog module: a plain
+# identifier, and not a folder OBRIN keeps beside the runs
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]{0,63}\Z")
+NAMES_TAKEN = ("lib", "bench")
+# (input, output) pins obrin/rcnet/build.py wires in each role
+ROLE_PINS = {"stage": ("A", "X"), "driver": ("A", "X"), "tap buffer": ("A", "Y")}
+
+
+def role_cells(role: str) -> list:
+    """The characterised cells (obrin/charz/cells.py CELLS) that fit a role:
+    one input and the role's pins."""
+    inp, out = ROLE_PINS[role]
+    return [c for c, spec in CELLS.items()
+            if spec.output == out and set(re.findall(r"[A-Za-z_]\w*", spec.function)) == {inp}]
+
+
+def _cell_why(role: str) -> str:
+    inp, out = ROLE_PINS[role]
+    fits = role_cells(role)
+    return (f"OBRIN cannot model it as the {role}: a {role} is a one-input cell {inp} -> {out} "
+            f"that OBRIN characterises ({', '.join(fits) or 'none'}); characterised cells: "
+            f"{', '.join(CELLS)} (obrin/charz/cells.py)")
+
+
+def _name_ok(s: str) -> bool:
+    from ..sta.verilog import _RESERVED
+    return bool(NAME.match(s)) and s not in NAMES_TAKEN and s not in _RESERVED
+
+
 def load_case(path) -> Case:
+    """Read and check a case file: every value a bad case could hold is
+    refused here, naming file, line, key and value, before any ngspice run."""
     path = Path(path)
     if path.is_dir():
         path = path / "case.toml"
     doc = TomlDoc(path)
     doc.check_keys(CASE_KEYS)
     g = doc.get
+    name = g("case", "name", kind=str, check=_name_ok,
+             why="not a plain name: letters, digits and _ (at most 64, not starting with a digit), "
+                 f"not a Verilog keyword nor {' or '.join(NAMES_TAKEN)}; it names runs/<name>/ "
+                 "and the Verilog module")
+    kit = g("case", "kit", kind=str, check=lambda s: s in KIT_DIRS, why=unknown_kit_why)
     mos = g("corner", "mos", kind=str, check=lambda s: s in MOS_CORNERS,
             why=f"not a cornerMOSlv.lib section ({', '.join(MOS_CORNERS)})")
     res = g("corner", "res", kind=str, check=lambda s: s in RES_CORNERS,
             why=f"not a cornerRES.lib section ({', '.join(RES_CORNERS)})")
     corner = Corner(mos=mos, res=res,
-                    temp_c=g("corner", "temp_c", kind=float, check=lambda t: -273.15 < t < 400,
-                             why="not a temperature in C"),
-                    vdd=g("corner", "vdd", kind=float, check=lambda v: 0.5 <= v <= 2.0,
-                          why="supply outside 0.5-2.0 V"))
+                    temp_c=g("corner", "temp_c", kind=float, check=lambda t: TEMP_C[0] <= t <= TEMP_C[1],
+                             why=TEMP_WHY),
+                    vdd=g("corner", "vdd", kind=float, check=lambda v: VDD_V[0] <= v <= VDD_V[1],
+                          why=VDD_WHY))
+    for conn in doc.data.get("wires", {}):
+        if conn not in CONNECTIONS:
+            raise doc.error(("wires", conn), doc.data["wires"][conn], f"unknown connection (one of {', '.join(CONNECTIONS)})")
+        body = doc.data["wires"][conn]
+        for k in body if isinstance(body, dict) else ():
+            if k not in WIRE_KEYS:
+                raise doc.error(("wires", conn, k), body[k], f"unknown key of a wire (one of {', '.join(WIRE_KEYS)})")
     wires = {}
     for conn in CONNECTIONS:
         layer = g("wires", conn, "layer", kind=str, check=lambda s: s in LAYERS,
                   why=f"not a routing layer ({', '.join(LAYERS)})")
-        length = g("wires", conn, "length_um", kind=float, check=_positive, why="must be > 0 um")
+        length = g("wires", conn, "length_um", kind=float, check=lambda x: 0 < x <= WIRE_UM,
+                   why=WIRE_WHY)
         wires[conn] = Wire(layer, length)
-    for conn in doc.data.get("wires", {}):
-        if conn not in CONNECTIONS:
-            raise doc.error(("wires", conn), conn, f"unknown connection (one of {', '.join(CONNECTIONS)})")
-        for k in doc.data["wires"][conn]:
-            if k not in WIRE_KEYS:
-                raise doc.error(("wires", conn, k), k, f"unknown key of a wire (one of {', '.join(WIRE_KEYS)})")
-    cell = lambda *k: g(*k, kind=str, check=lambda s: s.startswith("sg13g2_"),
-                         why="not an sg13g2 standard cell")
+
+    def cell(role, *keys):
+        return g(*keys, kind=str, check=lambda s: s in role_cells(role), why=_cell_why(role))
+
+    tap_cell = cell("tap buffer", "tap_buffer", "cell")
+    max_load_ff = CELLS[tap_cell].loads[-1] * 1e15
     return Case(
-        name=g("case", "name", kind=str),
+        name=name,
         path=path,
-        kit=g("case", "kit", kind=str),
+        kit=kit,
         corner=corner,
         stages=g("line", "stages", kind=int, check=lambda n: 2 <= n <= 64, why="2 to 64 stages"),
-        stage_cell=cell("line", "stage_cell"),
-        driver_cell=cell("line", "driver_cell"),
-        input_slew_ps=g("line", "input_slew_ps", kind=float, check=_positive, why="must be > 0 ps"),
+        stage_cell=cell("stage", "line", "stage_cell"),
+        driver_cell=cell("driver", "line", "driver_cell"),
+        input_slew_ps=g("line", "input_slew_ps", kind=float,
+                        check=lambda x: SLEW_PS[0] <= x <= SLEW_PS[1], why=SLEW_WHY),
         interpolation=g("ladder", "interpolation", kind=int, check=lambda n: 1 <= n <= 16,
                         why="1 to 16 resistors between taps"),
-        rppd_w_um=g("ladder", "rppd_w_um", kind=float, check=lambda w: w >= 0.5,
-                    why="rppd minimum width is 0.5 um"),
-        rppd_l_um=g("ladder", "rppd_l_um", kind=float, check=lambda w: w >= 0.5,
-                    why="rppd minimum length is 0.5 um"),
-        tap_buffer_cell=cell("tap_buffer", "cell"),
-        tap_buffer_load_ff=g("tap_buffer", "load_ff", kind=float, check=lambda c: c >= 0,
-                             why="must be >= 0 fF"),
-        cell_pitch_um=g("geometry", "cell_pitch_um", kind=float, check=_positive, why="must be > 0 um"),
+        rppd_w_um=g("ladder", "rppd_w_um", kind=float, check=lambda w: RPPD_W_UM[0] <= w <= RPPD_W_UM[1],
+                    why=RPPD_WHY.format(*RPPD_W_UM, "wide")),
+        rppd_l_um=g("ladder", "rppd_l_um", kind=float, check=lambda x: RPPD_L_UM[0] <= x <= RPPD_L_UM[1],
+                    why=RPPD_WHY.format(*RPPD_L_UM, "long")),
+        tap_buffer_cell=tap_cell,
+        tap_buffer_load_ff=g("tap_buffer", "load_ff", kind=float,
+                             check=lambda c: 0 <= c <= max_load_ff,
+                             why=f"outside 0-{max_load_ff:g} fF: {tap_cell} is characterised for "
+                                 f"loads up to {max_load_ff:g} fF (obrin/charz/cells.py)"),
+        cell_pitch_um=g("geometry", "cell_pitch_um", kind=float, check=lambda x: 0 < x <= WIRE_UM,
+                        why=WIRE_WHY),
         stage_wire_layer=g("geometry", "stage_wire_layer", kind=str, check=lambda s: s in LAYERS,
                            why=f"not a routing layer ({', '.join(LAYERS)})"),
         wires=wires,

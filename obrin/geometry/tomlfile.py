@@ -13,20 +13,44 @@ class InputError(ObrinError):
     pass
 
 
+MAX_BYTES = 1 << 20     # a case is a few kB: anything past 1 MiB is the wrong file
+
+
 class TomlDoc:
     """A parsed TOML file that remembers on which line each key was written."""
 
     def __init__(self, path: Path):
         self.path = Path(path)
-        try:
-            text = self.path.read_text()
-        except OSError as e:
-            raise InputError(f"{self.path}: cannot read ({e.strerror})") from None
+        text = self._read_text()
         try:
             self.data = tomllib.loads(text)
         except tomllib.TOMLDecodeError as e:
             raise self._syntax_error(text, str(e)) from None
         self.lines = self._key_lines(text)
+
+    def _read_text(self) -> str:
+        """The file as text, or an error at the line of the first byte that is
+        not text (line 1 for a file that is not text at all)."""
+        try:
+            size = self.path.stat().st_size
+            if size > MAX_BYTES:
+                raise InputError(f"{self.path}:1: {size} bytes: not a case file (a case is a few "
+                                 f"kB of TOML; at most {MAX_BYTES} bytes are read)")
+            raw = self.path.read_bytes()
+        except OSError as e:
+            raise InputError(f"{self.path}:1: cannot read ({e.strerror})") from None
+        if raw[:2] == b"\x1f\x8b":
+            raise InputError(f"{self.path}:1: gzip-compressed data, not TOML text")
+        if b"\0" in raw:
+            raise InputError(f"{self.path}:1: a binary file (NUL byte at offset {raw.index(0)}), "
+                             f"not TOML text")
+        try:
+            return raw.decode("utf-8-sig")
+        except UnicodeDecodeError as e:
+            line = raw.count(b"\n", 0, e.start) + 1
+            col = e.start - (raw.rfind(b"\n", 0, e.start) + 1) + 1
+            raise InputError(f"{self.path}:{line}: byte 0x{raw[e.start]:02x} at column {col} is "
+                             f"not UTF-8: TOML is UTF-8 text") from None
 
     def _syntax_error(self, text: str, msg: str) -> InputError:
         """A TOML syntax error as file:line: message: 'the text of that line'."""
@@ -88,7 +112,7 @@ class TomlDoc:
         if isinstance(node, float) and not math.isfinite(node):
             raise self.error(keys, node, "not a finite number")
         if check is not None and not check(node):
-            raise self.error(keys, node, why or "value out of range")
+            raise self.error(keys, node, (why(node) if callable(why) else why) or "value out of range")
         return node
 
     def check_keys(self, allowed: dict) -> None:
@@ -96,7 +120,7 @@ class TomlDoc:
         a table mapped to None may hold any keys (checked by the caller)."""
         for table, body in self.data.items():
             if table not in allowed:
-                raise self.error((table,), table, f"unknown table (one of {', '.join(allowed)})")
+                raise self.error((table,), body, f"unknown table (one of {', '.join(allowed)})")
             keys = allowed[table]
             if keys is None:
                 continue
@@ -104,4 +128,4 @@ class TomlDoc:
                 raise self.error((table,), body, "expected a table")
             for k in body:
                 if k not in keys:
-                    raise self.error((table, k), k, f"unknown key in [{table}] (one of {', '.join(keys)})")
+                    raise self.error((table, k), body[k], f"unknown key in [{table}] (one of {', '.join(keys)})")

@@ -18,6 +18,10 @@ MOS_CORNERS = ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")
 RES_CORNERS = ("res_typ", "res_bcs", "res_wcs")
 
 
+def unknown_kit_why(name: str) -> str:
+    return f"unknown process kit '{name}': OBRIN supports only sg13g2 (IHP ihp-sg13g2 under $PDK_ROOT)"
+
+
 class KitError(ObrinError):
     pass
 
@@ -85,17 +89,18 @@ class Kit:
                            f"(one of {', '.join(RES_CORNERS)})")
 
 
-def load_kit(name: str = "sg13g2") -> Kit:
+def load_kit(name: str = "sg13g2", where: str = "") -> Kit:
+    """The kit on this machine; where (a case's FILE:LINE) leads every error."""
+    at = f"{where}: " if where else ""
     if name not in KIT_DIRS:
-        raise KitError(f"unknown process kit '{name}': OBRIN supports only sg13g2 "
-                       f"(IHP ihp-sg13g2 under $PDK_ROOT)")
+        raise KitError(f"{at}{unknown_kit_why(name)}")
     pdk_root = os.environ.get("PDK_ROOT")
     if not pdk_root:
-        raise KitError("PDK_ROOT is not set: it must point at the folder holding ihp-sg13g2")
+        raise KitError(f"{at}PDK_ROOT is not set: it must point at the folder holding ihp-sg13g2")
     root = Path(pdk_root) / KIT_DIRS[name]
     kit = Kit(name="sg13g2", root=root)
     for path in (kit.spiceinit, kit.stdcell_spice, kit.tech_lef,
                  kit.models_dir / "cornerMOSlv.lib", kit.models_dir / "cornerRES.lib"):
         if not path.exists():
-            raise KitError(f"kit {name}: {path} is missing")
+            raise KitError(f"{at}kit {name}: {path} is missing")
     return kit
