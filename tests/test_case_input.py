@@ -191,7 +191,7 @@ RANGES = [
     ("temp_c = 27.0", "temp_c = {}", "-55.0", "-55.01", "corner.temp_c"),
     ("temp_c = 27.0", "temp_c = {}", "175.0", "175.01", "corner.temp_c"),
     ("vdd = 1.2", "vdd = {}", "0.8", "0.79", "corner.vdd"),
-    ("vdd = 1.2", "vdd = {}", "1.5", "1.51", "corner.vdd"),
+    ("vdd = 1.2", "vdd = {}", "1.65", "1.66", "corner.vdd"),
     ("input_slew_ps = 50.0", "input_slew_ps = {}", "1.0", "0.99", "input_slew_ps"),
     ("input_slew_ps = 50.0", "input_slew_ps = {}", "500.0", "500.01", "input_slew_ps"),
     ("load_ff = 5.0", "load_ff = {}", "0.0", "-1e-06", "tap_buffer_load_ff"),

@@ -79,10 +79,10 @@ TEMP_C = (-55.0, 175.0)
 TEMP_WHY = ("outside -55..175 C, the widest range any kit's MOS models are used over "
             "(military low end, automotive grade-0 junction high end); -40..125 C is "
             "sg13g2's qualified range, beyond it a result is marked as an extrapolation")
-VDD_V = (0.8, 1.5)
-VDD_WHY = ("outside 0.8-1.5 V: the cells are sg13g2's 1.2 V low-voltage cells (corners "
-           "1.08-1.32 V); below 0.8 V they approach threshold, above 1.5 V the thin oxide "
-           "is overstressed")
+VDD_V = (0.8, 1.65)
+VDD_WHY = ("outside 0.8-1.65 V: the kit ships its 1.2 V low-voltage cells' tables from 1.08 V "
+           "(slow) up to 1.65 V (sg13g2_stdcell_fast_1p65V_m40C.lib); above that the thin oxide "
+           "is overstressed, below 0.8 V the cells approach threshold")
 SLEW_PS = (1.0, SLEW_INDEX[-1] * 1e12)
 SLEW_WHY = (f"outside {SLEW_PS[0]:g}-{SLEW_PS[1]:g} ps: the cells are characterised for "
             f"20-80 % input slews up to {SLEW_PS[1]:g} ps (obrin/charz/cells.py SLEW_INDEX), "

@@ -1,5 +1,5 @@
 # bad case: a 5 V supply on 1.2 V cells (line4 otherwise).
-# expect: :12: corner\.vdd = 5\.0: outside 0\.8-1\.5 V
+# expect: :12: corner\.vdd = 5\.0: outside 0\.8-1\.65 V
 
 [case]
 name = "line4"

@@ -1,5 +1,5 @@
 # bad case: a 0.3 V supply (line4 otherwise).
-# expect: :12: corner\.vdd = 0\.3: outside 0\.8-1\.5 V
+# expect: :12: corner\.vdd = 0\.3: outside 0\.8-1\.65 V
 
 [case]
 name = "line4"
