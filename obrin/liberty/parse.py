@@ -26,6 +26,17 @@ class Group:
     attrs: dict = field(default_factory=dict)     # simple: name -> str
     complex: dict = field(default_factory=dict)   # complex: name -> list of arg lists
     groups: list = field(default_factory=list)
+    attr_lines: dict = field(default_factory=dict)     # simple: name -> line of its last statement
+    complex_lines: dict = field(default_factory=dict)  # complex: name -> per statement, each arg's line
+    twice: list = field(default_factory=list)          # (name, first line, line): a simple attribute given again
+
+    def line_of(self, name: str) -> int:
+        """Line of attribute `name` (simple or complex), else of the group."""
+        if name in self.attr_lines:
+            return self.attr_lines[name]
+        if name in self.complex_lines:
+            return self.complex_lines[name][0][0] if self.complex_lines[name][0] else self.line
+        return self.line
 
     @property
     def name(self) -> str:
@@ -93,14 +104,14 @@ def parse_text(text: str, where: str = "<liberty>") -> Group:
             raise LibertyError(f"{where}:{line}: expected '{text_}' after {after}, found '{got}'")
         pos += 1
 
-    def args_list(after):
+    def args_list(after, lines=None):
         nonlocal pos
         expect("(", after)
         args = []
         while True:
             skip_nl()
             if pos >= len(toks):
-                raise LibertyError(f"{where}: file ends inside the arguments of {after}")
+                raise LibertyError(f"{where}:{last_line}: file ends inside the arguments of {after}")
             kind, text_, line = toks[pos]
             if text_ == ")":
                 pos += 1
@@ -111,6 +122,8 @@ def parse_text(text: str, where: str = "<liberty>") -> Group:
             if kind not in ("word", "string"):
                 raise LibertyError(f"{where}:{line}: '{text_}' inside the arguments of {after}")
             args.append(_unquote(toks[pos]))
+            if lines is not None:
+                lines.append(line)
             pos += 1
 
     def body(group: Group):
@@ -118,7 +131,7 @@ def parse_text(text: str, where: str = "<liberty>") -> Group:
         while True:
             skip_nl()
             if pos >= len(toks):
-                raise LibertyError(f"{where}: file ends inside {group.kind} ({group.name}) "
+                raise LibertyError(f"{where}:{last_line}: file ends inside {group.kind} ({group.name}) "
                                    f"opened at line {group.line}")
             kind, text_, line = toks[pos]
             if text_ == "}":
@@ -144,9 +157,13 @@ def parse_text(text: str, where: str = "<liberty>") -> Group:
                     pos += 1
                 if not parts:
                     raise LibertyError(f"{where}:{line}: attribute '{name}' has no value")
+                if name in group.attrs:
+                    group.twice.append((name, group.attr_lines[name], line))
                 group.attrs[name] = " ".join(parts)
+                group.attr_lines[name] = line
             elif nxt == "(":
-                args = args_list(f"'{name}' at line {line}")
+                arg_lines = []
+                args = args_list(f"'{name}' at line {line}", arg_lines)
                 skip_nl()
                 if pos < len(toks) and toks[pos][1] == "{":
                     pos += 1
@@ -155,13 +172,16 @@ def parse_text(text: str, where: str = "<liberty>") -> Group:
                     group.groups.append(child)
                 else:
                     group.complex.setdefault(name, []).append(args)
+                    group.complex_lines.setdefault(name, []).append(arg_lines or [line])
             else:
                 raise LibertyError(f"{where}:{line}: '{name}' is followed by '{nxt}', "
                                    f"not ':' or '('")
 
+    last_line = max(1, text.count("\n") + (0 if text.endswith("\n") else 1))
     skip_nl()
     if pos >= len(toks) or toks[pos][1] != "library":
-        raise LibertyError(f"{where}: does not start with a library group")
+        line = toks[pos][2] if pos < len(toks) else 1
+        raise LibertyError(f"{where}:{line}: does not start with a library group")
     line = toks[pos][2]
     pos += 1
     root = Group("library", args_list("library"), line)
@@ -173,15 +193,34 @@ def parse_text(text: str, where: str = "<liberty>") -> Group:
     return root
 
 
+def read_text(path: Path, where: str) -> str:
+    """A Liberty file's text, or an error at the line of the first byte that
+    is not text (line 1 for a file that is not text at all)."""
+    raw = path.read_bytes()
+    if raw[:2] == b"\x1f\x8b":
+        raise LibertyError(f"{where}:1: gzip-compressed data, not Liberty text (gunzip it first)")
+    if b"\0" in raw:
+        raise LibertyError(f"{where}:1: a binary file (NUL byte at offset {raw.index(0)}), "
+                           f"not Liberty text")
+    try:
+        return raw.decode("utf-8")
+    except UnicodeDecodeError as e:
+        line = raw.count(b"\n", 0, e.start) + 1
+        col = e.start - (raw.rfind(b"\n", 0, e.start) + 1) + 1
+        raise LibertyError(f"{where}:{line}: byte 0x{raw[e.start]:02x} at column {col} is not "
+                           f"UTF-8 (nor ASCII, which Liberty is)") from None
+
+
 @lru_cache(maxsize=8)
-def _parse_cached(path: str, mtime_ns: int, size: int) -> Group:
-    return parse_text(Path(path).read_text(errors="replace"), path)
+def _parse_cached(path: str, where: str, mtime_ns: int, size: int) -> Group:
+    return parse_text(read_text(Path(path), where), where)
 
 
 def parse_file(path) -> Group:
-    """Parse a Liberty file (cached while the file is unchanged)."""
+    """Parse a Liberty file (cached while the file is unchanged); errors name
+    the file as it was given."""
     path = Path(path)
     if not path.is_file():
-        raise LibertyError(f"{path}: Liberty file not found")
+        raise LibertyError(f"{path}:1: Liberty file not found")
     st = path.stat()
-    return _parse_cached(str(path.resolve()), st.st_mtime_ns, st.st_size)
+    return _parse_cached(str(path.resolve()), str(path), st.st_mtime_ns, st.st_size)

@@ -1,24 +1,41 @@
 """Read Liberty meaning: the library header (units, thresholds, derate,
 nominal conditions) and the NLDM timing tables and pin capacitances of cells.
 
-Values are returned in SI (s, F) using the file's own units.
+Values are returned in SI (s, F) using the file's own units. Whatever OBRIN
+reads is checked as it is read, and what OpenSTA accepts silently (no
+delay_model, missing units or thresholds, negative values, a missing
+cell_fall) or crashes on (a function naming a pin the cell lacks) is an error
+`FILE:LINE: cell C pin P arc R->P ...: value: why`: check_liberty_file runs
+every check on every cell before a tool reads the file.
 """
 from __future__ import annotations
 
+import math
+import re
 from pathlib import Path
 
 import numpy as np
 
-from .model import (TABLE_TYPES, THRESHOLD_NAMES, Cell, LibraryData, LibraryHeader, Pin, Table,
-                    TimingArc)
+from .model import (TABLE_TYPES, THRESHOLD_NAMES, TIMING_SENSES, Cell, LibraryData, LibraryHeader,
+                    Pin, Table, TimingArc)
 from .parse import Group, LibertyError, parse_file
+
+DIRECTIONS = ("input", "output", "inout", "internal")
+CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance")
+# the arcs whose four NLDM tables OBRIN reads; other timing types (setup,
+# hold, ...) carry constraint tables OBRIN does not use
+COMBINATIONAL = ("combinational",)
+_NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_\[\]]*")
 
 
 def _float(value: str, what: str) -> float:
     try:
-        return float(value)
+        x = float(value)
     except (TypeError, ValueError):
         raise LibertyError(f"{what}: '{value}' is not a number") from None
+    if not math.isfinite(x):
+        raise LibertyError(f"{what}: '{value}' is not a finite number")
+    return x
 
 
 def read_library_header(path) -> LibraryHeader:
@@ -27,113 +44,269 @@ def read_library_header(path) -> LibraryHeader:
     where = str(path)
     a = lib.attrs
 
+    def at(name):
+        return f"{where}:{lib.line_of(name)}: library {name}"
+
     def need(name):
         if name not in a:
-            raise LibertyError(f"{where}: library attribute '{name}' is missing")
+            raise LibertyError(f"{where}:{lib.line}: library attribute '{name}' is missing "
+                               f"(OpenSTA would use a default without a word)")
         return a[name]
 
     if "capacitive_load_unit" not in lib.complex:
-        raise LibertyError(f"{where}: library attribute 'capacitive_load_unit' is missing")
+        raise LibertyError(f"{where}:{lib.line}: library attribute 'capacitive_load_unit' is missing "
+                           f"(OpenSTA would use a default without a word)")
     cl = lib.complex["capacitive_load_unit"][0]
     if len(cl) != 2:
-        raise LibertyError(f"{where}: capacitive_load_unit {cl} is not (value, unit)")
+        raise LibertyError(f"{at('capacitive_load_unit')} {cl} is not (value, unit)")
+    dm = need("delay_model")
+    if dm != "table_lookup":
+        raise LibertyError(f"{at('delay_model')} = '{dm}': OBRIN reads NLDM tables (table_lookup); "
+                           f"OpenSTA drops every arc of another model silently")
+    thresholds = {}
+    for n in THRESHOLD_NAMES:
+        t = _float(need(n), at(n))
+        if not 0 < t < 100:
+            raise LibertyError(f"{at(n)} = {t:g}: a threshold is a percentage of the swing, "
+                               f"strictly between 0 and 100")
+        thresholds[n] = t
+    for e in ("rise", "fall"):
+        lo, hi = (thresholds[f"slew_{k}_threshold_pct_{e}"] for k in ("lower", "upper"))
+        if not lo < hi:
+            raise LibertyError(f"{at(f'slew_upper_threshold_pct_{e}')} = {hi:g}: not above "
+                               f"slew_lower_threshold_pct_{e} = {lo:g}")
+    derate = _float(need("slew_derate_from_library"), at("slew_derate_from_library"))
+    if not 0 < derate <= 1:
+        raise LibertyError(f"{at('slew_derate_from_library')} = {derate:g}: must be in (0, 1] "
+                           f"(table slew x derate = measured slew)")
+    nom_voltage = _float(need("nom_voltage"), at("nom_voltage"))
+    if not nom_voltage > 0:
+        raise LibertyError(f"{at('nom_voltage')} = {nom_voltage:g}: must be > 0")
     header = LibraryHeader(
         name=lib.name,
-        delay_model=need("delay_model"),
+        delay_model=dm,
         time_unit=need("time_unit"),
-        capacitive_load_unit=(_float(cl[0], f"{where}: capacitive_load_unit"), cl[1]),
+        capacitive_load_unit=(_float(cl[0], at("capacitive_load_unit")), cl[1]),
         voltage_unit=need("voltage_unit"),
         current_unit=need("current_unit"),
         pulling_resistance_unit=need("pulling_resistance_unit"),
         leakage_power_unit=need("leakage_power_unit"),
-        thresholds={n: _float(need(n), f"{where}: {n}") for n in THRESHOLD_NAMES},
-        slew_derate_from_library=_float(need("slew_derate_from_library"),
-                                        f"{where}: slew_derate_from_library"),
-        nom_process=_float(need("nom_process"), f"{where}: nom_process"),
-        nom_temperature=_float(need("nom_temperature"), f"{where}: nom_temperature"),
-        nom_voltage=_float(need("nom_voltage"), f"{where}: nom_voltage"),
+        thresholds=thresholds,
+        slew_derate_from_library=derate,
+        nom_process=_float(need("nom_process"), at("nom_process")),
+        nom_temperature=_float(need("nom_temperature"), at("nom_temperature")),
+        nom_voltage=nom_voltage,
         source=where,
     )
-    # touch the unit scales so a bad unit is reported here, naming the file
-    header.time_scale, header.cap_scale, header.voltage_scale
+    # touch the unit scales so a bad unit is reported here, naming its line
+    for name, scale in (("time_unit", "time_scale"), ("capacitive_load_unit", "cap_scale"),
+                        ("voltage_unit", "voltage_scale")):
+        try:
+            if not getattr(header, scale) > 0:
+                raise LibertyError("the unit is not > 0")
+        except LibertyError as e:
+            raise LibertyError(f"{at(name)}: {str(e).removeprefix(where + ': ')}") from None
     return header
 
 
-def _numbers(args: list, what: str) -> np.ndarray:
-    out = []
-    for a in args:
-        for part in a.replace("\\", " ").split(","):
-            if part.strip():
-                out.append(_float(part.strip(), what))
-    return np.array(out)
+def _numbers(args: list, lines: list, what) -> list:
+    """Each argument's numbers, as (line, [numbers]); what(line) leads an error."""
+    return [(line, [_float(part.strip(), what(line))
+                    for part in a.replace("\\", " ").split(",") if part.strip()])
+            for a, line in zip(args, lines)]
 
 
-def _table(group: Group, templates: dict, header: LibraryHeader, where: str) -> Table:
+def _table(group: Group, templates: dict, header: LibraryHeader, where: str, what: str) -> Table:
+    """One NLDM table; what: 'cell C pin P arc R->P' for messages."""
     tmpl = templates.get(group.name)
-    what = f"{where} {group.kind} line {group.line}"
+    head = f"{where}:{group.line}: {what} {group.kind}"
+
+    def msg(line, text):
+        return f"{where}:{line}: {what} {group.kind}: {text}"
 
     def index(n):
         key = f"index_{n}"
-        if key in group.complex:
-            return _numbers(group.complex[key][0], what)
-        if tmpl is not None and key in tmpl.complex:
-            return _numbers(tmpl.complex[key][0], what)
-        raise LibertyError(f"{what}: no {key} in the table or its template '{group.name}'")
+        src = group if key in group.complex else tmpl if tmpl is not None and key in tmpl.complex else None
+        if src is None:
+            raise LibertyError(f"{head}: no {key} in the table or its template '{group.name}'")
+        lines = src.complex_lines[key][0]
+        rows = _numbers(src.complex[key][0], lines, lambda ln: msg(ln, key))
+        line, v = lines[0], np.array([x for _, row in rows for x in row])
+        if v.size == 0:
+            raise LibertyError(msg(line, f"{key} is empty"))
+        if (v < 0).any():
+            raise LibertyError(msg(line, f"{key} value {v[v < 0][0]:g} is negative"))
+        bad = np.nonzero(np.diff(v) <= 0)[0]
+        if bad.size:
+            i = bad[0]
+            raise LibertyError(msg(line, f"{key} is not increasing: {v[i]:g} then {v[i + 1]:g} "
+                                         f"(entries {i + 1} and {i + 2})"))
+        return v
 
-    if tmpl is None and group.name not in ("scalar",):
-        raise LibertyError(f"{what}: table template '{group.name}' is not defined")
-    if tmpl is not None:
-        variables = (tmpl.attrs.get("variable_1"), tmpl.attrs.get("variable_2"))
-        if variables != ("input_net_transition", "total_output_net_capacitance"):
-            raise LibertyError(f"{what}: template '{group.name}' has variables {variables}; "
-                               f"OBRIN reads input_net_transition x total_output_net_capacitance")
+    if tmpl is None:
+        raise LibertyError(f"{head}: table template '{group.name}' is not defined")
+    variables = (tmpl.attrs.get("variable_1"), tmpl.attrs.get("variable_2"))
+    if variables != ("input_net_transition", "total_output_net_capacitance"):
+        raise LibertyError(f"{head}: template '{group.name}' has variables {variables}; "
+                           f"OBRIN reads input_net_transition x total_output_net_capacitance")
     if "values" not in group.complex:
-        raise LibertyError(f"{what}: no values")
-    rows = [_numbers([r], what) for r in group.complex["values"][0]]
+        raise LibertyError(f"{head}: no values")
     i1, i2 = index(1), index(2)
-    values = np.array(rows)
-    if values.shape != (i1.size, i2.size):
-        raise LibertyError(f"{what}: values are {values.shape}, indexes {i1.size} x {i2.size}")
+    rows = _numbers(group.complex["values"][0], group.complex_lines["values"][0],
+                    lambda ln: msg(ln, "values"))
+    for k, (line, row) in enumerate(rows, 1):
+        if len(row) != i2.size:
+            raise LibertyError(msg(line, f"values row {k} holds {len(row)} numbers, index_2 "
+                                         f"{i2.size}"))
+        neg = [x for x in row if x < 0]
+        if neg:
+            raise LibertyError(msg(line, f"values row {k}: {neg[0]:g} is negative (a delay or a "
+                                         f"transition of this cell is >= 0; OpenSTA takes it silently)"))
+        if group.kind.endswith("_transition") and 0 in row:
+            raise LibertyError(msg(line, f"values row {k}: a transition of 0"))
+    if len(rows) != i1.size:
+        line = rows[-1][0] if rows else group.line
+        raise LibertyError(msg(line, f"values hold {len(rows)} rows, index_1 {i1.size}"))
+    values = np.array([row for _, row in rows], float)
     return Table(i1 * header.time_scale, i2 * header.cap_scale, values * header.time_scale)
+
+
+def _cell(cg: Group, templates: dict, header: LibraryHeader, where: str) -> Cell:
+    cw = f"cell {cg.name}"
+
+    def twice(g: Group, what: str):
+        if g.twice:
+            name, first, line = g.twice[0]
+            raise LibertyError(f"{where}:{line}: {what}: '{name}' given again (first at line "
+                               f"{first}); tools keep one of them without a word")
+
+    twice(cg, cw)
+    pin_groups = {}
+    for pg in cg.sub("pin"):
+        if pg.name in pin_groups:
+            raise LibertyError(f"{where}:{pg.line}: {cw}: pin {pg.name} defined again (first at "
+                               f"line {pin_groups[pg.name].line})")
+        pin_groups[pg.name] = pg
+    for pg in pin_groups.values():
+        pw = f"{cw} pin {pg.name}"
+        twice(pg, pw)
+        direction = pg.attrs.get("direction")
+        if direction is None:
+            raise LibertyError(f"{where}:{pg.line}: {pw}: no direction (one of {', '.join(DIRECTIONS)})")
+        if direction not in DIRECTIONS:
+            raise LibertyError(f"{where}:{pg.line_of('direction')}: {pw}: direction '{direction}' "
+                               f"is not one of {', '.join(DIRECTIONS)}")
+    # names a function may use: the cell's pins and its ff/latch state variables
+    state = {a for kind in ("ff", "latch", "ff_bank", "latch_bank") for g in cg.sub(kind) for a in g.args}
+    pins = {}
+    for pg in pin_groups.values():
+        pw = f"{cw} pin {pg.name}"
+        direction = pg.attrs["direction"]
+        cap = {}
+        for k in CAPACITANCES:
+            if k not in pg.attrs:
+                cap[k] = None
+                continue
+            c = _float(pg.attrs[k], f"{where}:{pg.line_of(k)}: {pw} {k}")
+            if c < 0 or (k == "max_capacitance" and c == 0):
+                raise LibertyError(f"{where}:{pg.line_of(k)}: {pw} {k} = {c:g}: must be "
+                                   f"{'> 0' if k == 'max_capacitance' else '>= 0'}")
+            cap[k] = c * header.cap_scale
+        function = pg.attrs.get("function")
+        if function is not None:
+            for n in _NAME.findall(function):
+                if n not in pin_groups and n not in state:
+                    raise LibertyError(f"{where}:{pg.line_of('function')}: {pw} function '{function}' "
+                                       f"names '{n}', which is no pin of the cell (pins "
+                                       f"{', '.join(pin_groups)}); OpenSTA crashes on it")
+                if n in pin_groups and pin_groups[n].attrs["direction"] not in ("input", "inout"):
+                    raise LibertyError(f"{where}:{pg.line_of('function')}: {pw} function '{function}' "
+                                       f"reads pin '{n}', which is an "
+                                       f"{pin_groups[n].attrs.get('direction')}, not an input")
+        pin = Pin(pg.name, direction, function, **cap)
+        arcs = {}
+        for tg in pg.sub("timing"):
+            rp = tg.attrs.get("related_pin")
+            if rp is None:
+                raise LibertyError(f"{where}:{tg.line}: {pw}: timing group has no related_pin")
+            aw = f"{pw} arc {rp}->{pg.name}"
+            twice(tg, aw)
+            for r in rp.split():
+                if r not in pin_groups:
+                    raise LibertyError(f"{where}:{tg.line_of('related_pin')}: {aw}: related_pin "
+                                       f"'{r}' is no pin of the cell (pins {', '.join(pin_groups)})")
+                if pin_groups[r].attrs.get("direction") not in ("input", "inout"):
+                    raise LibertyError(f"{where}:{tg.line_of('related_pin')}: {aw}: related_pin "
+                                       f"'{r}' is an {pin_groups[r].attrs['direction']}, "
+                                       f"not an input")
+            sense = tg.attrs.get("timing_sense", "")
+            if sense and sense not in TIMING_SENSES:
+                raise LibertyError(f"{where}:{tg.line_of('timing_sense')}: {aw}: timing_sense "
+                                   f"'{sense}' is not one of {', '.join(TIMING_SENSES)}")
+            ttype = tg.attrs.get("timing_type", "combinational")
+            key = (rp, ttype, tg.attrs.get("when"))
+            if key in arcs:
+                raise LibertyError(f"{where}:{tg.line}: {aw}: a second {ttype} arc from {rp} "
+                                   f"(first at line {arcs[key]}); OBRIN would read only one")
+            arcs[key] = tg.line
+            tables = {}
+            for kind in TABLE_TYPES:
+                found = tg.sub(kind)
+                if len(found) > 1:
+                    raise LibertyError(f"{where}:{found[1].line}: {aw}: {kind} given again (first "
+                                       f"at line {found[0].line})")
+                if found:
+                    tables[kind] = _table(found[0], templates, header, where, aw)
+            missing = [k for k in TABLE_TYPES if k not in tables]
+            if ttype in COMBINATIONAL and missing:
+                raise LibertyError(f"{where}:{tg.line}: {aw}: no {', '.join(missing)} table "
+                                   f"(a combinational arc needs all of {', '.join(TABLE_TYPES)}; "
+                                   f"OpenSTA would time that edge as 0 without a word)")
+            pin.timing.append(TimingArc(rp, sense, tables, ttype))
+        if direction == "input" and any(t.timing_type in COMBINATIONAL for t in pin.timing):
+            raise LibertyError(f"{where}:{pg.line}: {pw}: an input pin with a combinational arc "
+                               f"(delay arcs end on outputs)")
+        pins[pg.name] = pin
+    area = float("nan")
+    if "area" in cg.attrs:
+        area = _float(cg.attrs["area"], f"{where}:{cg.line_of('area')}: {cw} area")
+        if area < 0:
+            raise LibertyError(f"{where}:{cg.line_of('area')}: {cw} area = {area:g}: must be >= 0")
+    return Cell(cg.name, area, pins)
 
 
 def read_liberty_tables(path, cells=None) -> LibraryData:
     """Cells of a Liberty file (all, or the names in `cells`): pins, directions,
-    functions, capacitances (F) and combinational NLDM tables (s, F)."""
+    functions, capacitances (F) and combinational NLDM tables (s, F), each
+    checked as it is read."""
     path = Path(path)
     header = read_library_header(path)
     lib = parse_file(path)
     where = str(path)
-    templates = {g.name: g for g in lib.sub("lu_table_template")}
+    templates = {}
+    for g in lib.sub("lu_table_template"):
+        if g.name in templates:
+            raise LibertyError(f"{where}:{g.line}: lu_table_template {g.name} defined again (first "
+                               f"at line {templates[g.name].line})")
+        templates[g.name] = g
     wanted = None if cells is None else list(cells)
-    found = {}
+    groups = {}
     for cg in lib.sub("cell"):
-        if wanted is not None and cg.name not in wanted:
-            continue
-        cw = f"{where}: cell {cg.name}"
-        pins = {}
-        for pg in cg.sub("pin"):
-            pw = f"{cw} pin {pg.name}"
-            cap = {k: (_float(pg.attrs[k], f"{pw} {k}") * header.cap_scale if k in pg.attrs else None)
-                   for k in ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance")}
-            pin = Pin(pg.name, pg.attrs.get("direction", ""), pg.attrs.get("function"), **cap)
-            for tg in pg.sub("timing"):
-                rp = tg.attrs.get("related_pin")
-                if rp is None:
-                    raise LibertyError(f"{pw}: timing group at line {tg.line} has no related_pin")
-                tables = {}
-                for kind in TABLE_TYPES:
-                    g = tg.one(kind)
-                    if g is not None:
-                        tables[kind] = _table(g, templates, header, f"{pw} arc {rp}")
-                pin.timing.append(TimingArc(rp, tg.attrs.get("timing_sense", ""), tables,
-                                            tg.attrs.get("timing_type", "combinational")))
-            pins[pg.name] = pin
-        area = _float(cg.attrs["area"], f"{cw} area") if "area" in cg.attrs else float("nan")
-        found[cg.name] = Cell(cg.name, area, pins)
+        if cg.name in groups:
+            raise LibertyError(f"{where}:{cg.line}: cell {cg.name} defined again (first at line "
+                               f"{groups[cg.name].line}); tools keep the last without a word")
+        groups[cg.name] = cg
+    found = {name: _cell(cg, templates, header, where) for name, cg in groups.items()
+             if wanted is None or name in wanted}
     if wanted is not None:
         missing = [c for c in wanted if c not in found]
         if missing:
-            raise LibertyError(f"{where}: no cell {', '.join(missing)}")
+            raise LibertyError(f"{where}:{lib.line}: no cell {', '.join(missing)}")
         found = {c: found[c] for c in wanted}
     return LibraryData(lib.name, header, found)
+
+
+def check_liberty_file(path) -> LibraryData:
+    """Every check on every cell: call before a tool reads the file (OpenSTA
+    crashes on some faults and takes others silently)."""
+    return read_liberty_tables(path)

@@ -33,6 +33,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import ObrinError
+from ..liberty.reader import check_liberty_file
 from .sdc import write_sdc
 from .verilog import write_verilog
 
@@ -186,6 +187,7 @@ def run_opensta(run_dir, *, liberty, verilog, top: str, sdc, spef, pins, sdf=Non
     for what, p in files.items():
         if p is not None and not Path(p).is_file():
             raise StaError(f"{what} file {p} not found")
+    check_liberty_file(liberty)     # OpenSTA crashes on some Liberty faults and takes others silently
     extra = ""
     if extra_tcl:
         extra = run_dir / "extra.tcl"

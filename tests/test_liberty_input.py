@@ -1,0 +1,188 @@
+"""Liberty input: every fault of the corpus tests/cases/bad/liberty (written
+from OBRIN's own sample, one fault a file) is a LibertyError naming file,
+line, cell, pin, arc and value, never a traceback, and is refused before
+OpenSTA starts (which crashes on some of them and takes the others silently).
+"""
+from __future__ import annotations
+
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from obrin.liberty import samples_path
+from obrin.liberty.parse import LibertyError, parse_text
+from obrin.liberty.reader import check_liberty_file, read_library_header, read_liberty_tables
+
+CASES = Path(__file__).parent / "cases"
+BAD = CASES / "bad" / "liberty"
+SAMPLE = samples_path()
+SHIPPED = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
+
+
+def corpus() -> list:
+    """(file, regex): the regex from the file's `/* expect: ... */` line, or
+    from the sidecar <file>.expect for a file that cannot hold a comment."""
+    out = []
+    for path in sorted(BAD.iterdir()):
+        if path.suffix == ".expect":
+            continue
+        side = path.with_name(path.name + ".expect")
+        if side.exists():
+            rx = side.read_text().strip()
+        else:
+            rx = [ln.strip().removeprefix("/*").removesuffix("*/").strip().removeprefix("expect:").strip()
+                  for ln in path.read_text().splitlines()
+                  if ln.strip().startswith("/* expect:")]
+            assert len(rx) == 1, f"{path}: {len(rx)} expect lines"
+            rx = rx[0]
+        out.append((path, rx))
+    return out
+
+
+CORPUS = corpus()
+IDS = [p.name for p, _ in CORPUS]
+
+
+def expected_line(path: Path, rx: str) -> int:
+    """Every corpus regex opens with the line the error must name, ':N: '."""
+    m = re.match(r":(\d+): ", rx)
+    assert m, f"{path}: expect regex does not start with ':LINE: ': {rx}"
+    return int(m.group(1))
+
+
+def test_corpus_holds_the_issues_faults():
+    names = {p.stem for p, _ in CORPUS}
+    for n in ("missing_cell_fall", "uneven_row", "value_negative", "value_nan", "value_inf",
+              "pin_cap_negative", "duplicate_cell", "related_pin_missing", "related_pin_output",
+              "pin_no_direction", "function_missing_pin", "index_not_monotonic",
+              "index_size_mismatch", "no_time_unit", "no_threshold", "no_delay_model", "binary",
+              "gzip", "latin1"):
+        assert n in names, n
+    assert len(CORPUS) >= 45
+
+
+@pytest.mark.parametrize("path,rx", CORPUS, ids=IDS)
+def test_bad_liberty_is_an_error_naming_file_and_line(path, rx):
+    line = expected_line(path, rx)
+    for read in (read_liberty_tables, check_liberty_file):
+        with pytest.raises(LibertyError) as err:
+            read(path)
+        msg = str(err.value)
+        assert msg.startswith(f"{path}:{line}: "), msg
+        assert re.search(rx, msg), f"/{rx}/ not in: {msg}"
+
+
+@pytest.mark.parametrize("path,rx", CORPUS, ids=IDS)
+def test_bad_liberty_never_reaches_opensta(path, rx, tmp_path, monkeypatch):
+    """run_opensta checks the Liberty before it starts OpenSTA."""
+    import obrin.sta.opensta as opensta
+
+    started = []
+    monkeypatch.setattr(opensta.subprocess, "run", lambda *a, **k: started.append(a) or 1 / 0)
+    files = {}
+    for k in ("verilog", "sdc", "spef"):
+        files[k] = tmp_path / f"line.{k}"
+        files[k].write_text("")
+    with pytest.raises(LibertyError) as err:
+        opensta.run_opensta(tmp_path / "sta", liberty=path, top="line4", pins=["tb_t1:A"], **files)
+    assert str(err.value).startswith(f"{path}:{expected_line(path, rx)}: ")
+    assert not started
+
+
+# ------------------------------------------------------ good files stay good
+
+def test_sample_and_its_copy_read(tmp_path):
+    lib = check_liberty_file(SAMPLE)
+    assert set(lib.cells) == {"sg13g2_buf_2", "sg13g2_inv_1", "sg13g2_nor2_1"}
+    nor = lib.cells["sg13g2_nor2_1"]
+    assert [a.related_pin for a in nor.outputs[0].timing] == ["A", "B"]
+    # the corpus header lines shift nothing but the line numbers
+    copy = tmp_path / "copy.lib"
+    copy.write_text("/* a comment */\n" + SAMPLE.read_text())
+    again = check_liberty_file(copy)
+    np.testing.assert_array_equal(again.cells["sg13g2_buf_2"].arc("A").tables["cell_fall"].values,
+                                  lib.cells["sg13g2_buf_2"].arc("A").tables["cell_fall"].values)
+
+
+@pytest.mark.parametrize("name", sorted(p.name for p in SHIPPED.glob("*.lib")) or ["none"])
+def test_every_shipped_library_passes_the_checks(name):
+    """The checks take no well-formed library for a bad one: every cell of
+    each shipped sg13g2 Liberty reads (flops, latches, constraint arcs)."""
+    lib = check_liberty_file(SHIPPED / name)
+    assert len(lib.cells) > 50
+
+
+def test_opensta_gets_a_good_liberty_past_the_check(tmp_path, monkeypatch):
+    """The check passes the sample and lets run_opensta go on to OpenSTA."""
+    import obrin.sta.opensta as opensta
+
+    class Started(Exception):
+        pass
+
+    def fake_run(*a, **k):
+        raise Started()
+    monkeypatch.setattr(opensta.subprocess, "run", fake_run)
+    files = {}
+    for k in ("verilog", "sdc", "spef"):
+        files[k] = tmp_path / f"line.{k}"
+        files[k].write_text("")
+    with pytest.raises(Started):
+        opensta.run_opensta(tmp_path / "sta", liberty=SAMPLE, top="line4", pins=["tb_t1:A"], **files)
+
+
+# ------------------------------------------------------------- the parser
+
+def test_parser_keeps_each_row_and_attribute_line():
+    text = ('library (x) {\n  a : 1;\n  t (n) {\n    values ( \\\n      "1, 2", \\\n'
+            '      "3, 4" \\\n    );\n    a : 2;\n    a : 3;\n  }\n}\n')
+    lib = parse_text(text, "x.lib")
+    t = lib.groups[0]
+    assert lib.line_of("a") == 2 and t.line == 3
+    assert t.complex_lines["values"] == [[5, 6]]
+    assert t.twice == [("a", 8, 9)] and t.attrs["a"] == "3"
+    assert lib.line_of("nothing") == 1
+
+
+@pytest.mark.parametrize("text,line", [
+    ("library (x) {\n cell (c) {\n", 2),            # ends inside a group: the last line
+    ("library (x) {\n a (1, 2", 2),                  # ends inside arguments
+    ("\n\ncell (c) { }\n", 3),                       # no library group
+    ("", 1),
+])
+def test_parse_errors_always_name_a_line(text, line):
+    with pytest.raises(LibertyError, match=rf"^x\.lib:{line}: "):
+        parse_text(text, "x.lib")
+
+
+def test_missing_file_and_header_name_a_line(tmp_path):
+    with pytest.raises(LibertyError, match=rf"^{re.escape(str(tmp_path / 'none.lib'))}:1: "):
+        read_library_header(tmp_path / "none.lib")
+    text = SAMPLE.read_text().replace("  nom_voltage : 1.2;\n", "")
+    (tmp_path / "x.lib").write_text(text)
+    with pytest.raises(LibertyError, match=rf"x\.lib:2: library attribute 'nom_voltage' is missing"):
+        read_library_header(tmp_path / "x.lib")
+
+
+@pytest.mark.parametrize("attr,good,bad", [
+    ("slew_derate_from_library", "1", "1.01"),
+    ("slew_derate_from_library", "0.01", "0"),
+    ("input_threshold_pct_rise", "99.9", "100"),
+    ("input_threshold_pct_rise", "0.1", "0"),
+])
+def test_header_bounds_just_past_each_end(tmp_path, attr, good, bad):
+    text = SAMPLE.read_text()
+    m = re.search(rf"^  {attr} : [^;]+;$", text, re.M)
+    assert m
+    for value, ok in ((good, True), (bad, False)):
+        path = tmp_path / f"{value}.lib"
+        path.write_text(text.replace(m.group(), f"  {attr} : {value};"))
+        if ok:
+            h = read_library_header(path)
+            assert (h.slew_derate_from_library if "derate" in attr else h.thresholds[attr]) == float(value)
+        else:
+            line = text[:m.start()].count("\n") + 1
+            with pytest.raises(LibertyError, match=rf"^{re.escape(str(path))}:{line}: library {attr} = "):
+                read_library_header(path)
