@@ -15,7 +15,7 @@ from pathlib import Path
 
 from .dcalc.ceff import fit_arc_driver
 from .dcalc.thevenin import fit_driver
-from .geometry.case import builtin_case, load_case
+from .geometry.case import builtin_case, check_spec_sdc, load_case
 from .kit.layers import read_tech_lef
 from .kit.pdk import load_kit
 from .line.methods import in_order, predict_method
@@ -229,6 +229,8 @@ def run_line(case_path=None, run_dir=None, workers: int | None = None, spice: bo
     case = load_case(case_path or builtin_case())
     kit = load_kit(case.kit)
     kit.check_corner(case.corner.mos, case.corner.res, where=str(case.path))
+    if check and sta:
+        check_spec_sdc(case, load_spec().get("sdc", {}))
     library = ensure_library(case, lib_dir=lib_dir, workers=workers, rebuild=rebuild, kit=kit)
     t_lib = time.perf_counter() - t0
     run_dir = Path(run_dir or REPO / "runs" / case.name)

@@ -479,3 +479,33 @@ def test_role_cells_come_from_the_characterised_cells(monkeypatch):
     assert role_cells("tap buffer") == ["sg13g2_inv_1"]
     monkeypatch.setitem(CELLS, "sg13g2_buf_4", CellSpec("sg13g2_buf_4", "X", "A", (1e-15,), 1e3))
     assert "sg13g2_buf_4" in role_cells("stage")
+
+
+# --------------------------------------------- the spec's SDC, before any ngspice run
+
+@pytest.mark.parametrize("old,new,fragment", [
+    ("input_slew_ps = 50.0", "input_slew_ps = 50.001", "input_slew_ps"),
+    ("input_slew_ps = 50.0", "input_slew_ps = 49.999", "input_slew_ps"),
+    ("load_ff = 5.0", "load_ff = 5.001", "load_ff"),
+])
+def test_case_that_the_sdc_check_cannot_constrain(tmp_path, monkeypatch, capsys, old, new, fragment):
+    """A case whose input slew or tap load differs from spec.toml [sdc] loads
+    (--no-check answers it) but `obrin line` refuses it before any ngspice run."""
+    from obrin.cli import main
+    from obrin.geometry.case import check_spec_sdc
+    from obrin.spec import load_spec
+
+    sdc = load_spec()["sdc"]
+    check_spec_sdc(load_case(LINE4), sdc)
+    path = variant(tmp_path, old, new)
+    case = load_case(path)
+    with pytest.raises(InputError) as err:
+        check_spec_sdc(case, sdc)
+    where = f"{path}:{line_of(path, fragment)}: "
+    assert str(err.value).startswith(where) and "spec.toml [sdc]" in str(err.value)
+    log = tmp_path / "spice.log"
+    monkeypatch.setenv("OBRIN_SPICE_LOG", str(log))
+    rc = main(["line", str(path), "--run-dir", str(tmp_path / "run"), "--lib-dir", str(tmp_path / "lib")])
+    err = capsys.readouterr().err
+    assert rc == 1 and where in err and "Traceback" not in err
+    assert not log.exists() and not (tmp_path / "lib").exists()

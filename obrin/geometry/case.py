@@ -196,6 +196,21 @@ def load_case(path) -> Case:
     )
 
 
+def check_spec_sdc(case: Case, sdc: dict) -> None:
+    """The OpenSTA check constrains the line with spec.toml [sdc]'s input
+    transition and tap load (obrin/sta/sdc.py): a case that differs would stop
+    there, after every ngspice run, so it is refused before them.
+    `obrin line --no-check` answers such a case without OpenSTA."""
+    doc = TomlDoc(case.path)
+    for keys, value, name, unit in ((("line", "input_slew_ps"), case.input_slew_ps, "input_transition_ps", "ps"),
+                                    (("tap_buffer", "load_ff"), case.tap_buffer_load_ff, "tap_buffer_load_ff", "fF")):
+        want = sdc.get(name)
+        if isinstance(want, (int, float)) and abs(value - want) > 1e-9 * max(abs(value), abs(want)):
+            raise doc.error(keys, value, f"differs from spec.toml [sdc] {name} = {want:g} {unit}, "
+                                         f"the OpenSTA check's constraint; run with --no-check or "
+                                         f"change the spec")
+
+
 BUILTIN = "line16"     # the user's line: `obrin line` with no case
 QUICK = "line4"        # the same line with 4 stages, for quick runs and the bench
 
