@@ -17,7 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from .model import (TABLE_TYPES, THRESHOLD_NAMES, TIMING_SENSES, Cell, LibraryData, LibraryHeader,
-                    Pin, Table, TimingArc)
+                    Pin, Table, TimingArc, _split_unit)
 from .parse import Group, LibertyError, parse_file
 
 DIRECTIONS = ("input", "output", "inout", "internal")
@@ -98,6 +98,16 @@ def read_library_header(path) -> LibraryHeader:
         nom_voltage=nom_voltage,
         source=where,
     )
+    for name, base in (("current_unit", "A"), ("pulling_resistance_unit", "ohm"),
+                       ("leakage_power_unit", "W")):
+        try:
+            _split_unit(a[name], base, where)
+        except LibertyError as e:
+            raise LibertyError(f"{at(name)}: {str(e).removeprefix(where + ': ')}") from None
+    doc = a.get("default_operating_conditions")
+    if doc is not None and doc not in [g.name for g in lib.sub("operating_conditions")]:
+        raise LibertyError(f"{at('default_operating_conditions')} = '{doc}': no operating_conditions "
+                           f"group of that name")
     # touch the unit scales so a bad unit is reported here, naming its line
     for name, scale in (("time_unit", "time_scale"), ("capacitive_load_unit", "cap_scale"),
                         ("voltage_unit", "voltage_scale")):
@@ -198,10 +208,14 @@ def _cell(cg: Group, templates: dict, header: LibraryHeader, where: str) -> Cell
                                f"is not one of {', '.join(DIRECTIONS)}")
     # names a function may use: the cell's pins and its ff/latch state variables
     state = {a for kind in ("ff", "latch", "ff_bank", "latch_bank") for g in cg.sub(kind) for a in g.args}
+    sequential = bool(state) or bool(cg.sub("statetable"))
     pins = {}
     for pg in pin_groups.values():
         pw = f"{cw} pin {pg.name}"
         direction = pg.attrs["direction"]
+        if direction in ("input", "inout") and "capacitance" not in pg.attrs:
+            raise LibertyError(f"{where}:{pg.line}: {pw}: an {direction} without capacitance "
+                               f"(OpenSTA would take 0 fF without a word)")
         cap = {}
         for k in CAPACITANCES:
             if k not in pg.attrs:
@@ -231,6 +245,8 @@ def _cell(cg: Group, templates: dict, header: LibraryHeader, where: str) -> Cell
                 raise LibertyError(f"{where}:{tg.line}: {pw}: timing group has no related_pin")
             aw = f"{pw} arc {rp}->{pg.name}"
             twice(tg, aw)
+            if not rp.split():
+                raise LibertyError(f"{where}:{tg.line_of('related_pin')}: {pw}: related_pin is empty")
             for r in rp.split():
                 if r not in pin_groups:
                     raise LibertyError(f"{where}:{tg.line_of('related_pin')}: {aw}: related_pin "
@@ -240,10 +256,13 @@ def _cell(cg: Group, templates: dict, header: LibraryHeader, where: str) -> Cell
                                        f"'{r}' is an {pin_groups[r].attrs['direction']}, "
                                        f"not an input")
             sense = tg.attrs.get("timing_sense", "")
+            ttype = tg.attrs.get("timing_type", "combinational")
+            if not sense and ttype in COMBINATIONAL:
+                raise LibertyError(f"{where}:{tg.line}: {aw}: no timing_sense (one of "
+                                   f"{', '.join(TIMING_SENSES)}); OBRIN takes the output edge from it")
             if sense and sense not in TIMING_SENSES:
                 raise LibertyError(f"{where}:{tg.line_of('timing_sense')}: {aw}: timing_sense "
                                    f"'{sense}' is not one of {', '.join(TIMING_SENSES)}")
-            ttype = tg.attrs.get("timing_type", "combinational")
             key = (rp, ttype, tg.attrs.get("when"))
             if key in arcs:
                 raise LibertyError(f"{where}:{tg.line}: {aw}: a second {ttype} arc from {rp} "
@@ -266,6 +285,7 @@ def _cell(cg: Group, templates: dict, header: LibraryHeader, where: str) -> Cell
         if direction == "input" and any(t.timing_type in COMBINATIONAL for t in pin.timing):
             raise LibertyError(f"{where}:{pg.line}: {pw}: an input pin with a combinational arc "
                                f"(delay arcs end on outputs)")
+        _check_logic(pg, pin, pin_groups, sequential, where, pw)
         pins[pg.name] = pin
     area = float("nan")
     if "area" in cg.attrs:
@@ -273,6 +293,29 @@ def _cell(cg: Group, templates: dict, header: LibraryHeader, where: str) -> Cell
         if area < 0:
             raise LibertyError(f"{where}:{cg.line_of('area')}: {cw} area = {area:g}: must be >= 0")
     return Cell(cg.name, area, pins)
+
+
+def _check_logic(pg: Group, pin: Pin, pin_groups: dict, sequential: bool, where: str, pw: str) -> None:
+    """A combinational output: its function, and an arc from each pin it
+    reads and from no other (a misspelt timing group loses arcs silently)."""
+    if sequential or pin.direction != "output":
+        return
+    arcs = {r for t in pin.timing if t.timing_type in COMBINATIONAL for r in t.related_pin.split()}
+    if pin.function is None:
+        if arcs:
+            raise LibertyError(f"{where}:{pg.line}: {pw}: an output with arcs from "
+                               f"{', '.join(sorted(arcs))} but no function (Yosys needs it)")
+        return
+    reads = {n for n in _NAME.findall(pin.function) if n in pin_groups}
+    line = pg.line_of("function")
+    if reads - arcs:
+        raise LibertyError(f"{where}:{line}: {pw}: function '{pin.function}' reads "
+                           f"{', '.join(sorted(reads - arcs))} but the pin has no combinational arc "
+                           f"from it (OpenSTA would time no path through it)")
+    if arcs - reads:
+        raise LibertyError(f"{where}:{line}: {pw}: combinational arc from "
+                           f"{', '.join(sorted(arcs - reads))}, which function '{pin.function}' "
+                           f"does not read")
 
 
 def read_liberty_tables(path, cells=None) -> LibraryData:
