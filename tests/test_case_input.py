@@ -462,6 +462,7 @@ def test_a_file_too_large_to_be_a_case(tmp_path):
 @pytest.mark.parametrize("name,ok", [
     ("a" * 64, True), ("a" * 65, False), ("_x9", True), ("9x", False), ("line-4", False),
     ("bench", False), ("benches", True), ("wire", False), ("a.b", False), ("ä", False),
+    ("sg13g2_buf_2", False), ("sg13g2", True),
 ])
 def test_case_names(tmp_path, name, ok):
     path = variant(tmp_path, 'name = "line4"', f'name = "{name}"')

@@ -68,17 +68,13 @@ class Case:
         return [f"t{k}" for k in range(1, self.stages + 1)]
 
 
-def _positive(x):
-    return x > 0
-
-
 # Hard bounds of a case, each with the reason a library engineer would give.
 # Inside them a case loads; spec.toml [limits] temp_min_c/temp_max_c mark
 # where a result is an extrapolation (noted, not refused).
 TEMP_C = (-55.0, 175.0)
-TEMP_WHY = ("outside -55..175 C, the widest range any kit's MOS models are used over "
-            "(military low end, automotive grade-0 junction high end); -40..125 C is "
-            "sg13g2's qualified range, beyond it a result is marked as an extrapolation")
+TEMP_WHY = ("outside -55..175 C (the military low end, the automotive grade-0 junction "
+            "high end), where no library is characterised; -40..125 C is sg13g2's qualified "
+            "range, between the two a result is marked as an extrapolation")
 VDD_V = (0.8, 1.65)
 VDD_WHY = ("outside 0.8-1.65 V: the kit ships its 1.2 V low-voltage cells' tables from 1.08 V "
            "(slow) up to 1.65 V (sg13g2_stdcell_fast_1p65V_m40C.lib); above that the thin oxide "
@@ -97,6 +93,7 @@ RPPD_WHY = ("an interpolation rppd is {:g}-{:g} um {}: 0.5 um is the kit's minim
 # identifier, and not a folder OBRIN keeps beside the runs
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]{0,63}\Z")
 NAMES_TAKEN = ("lib", "bench")
+CELL_PREFIX = "sg13g2_"      # the kit's cells: a module of that name would be one of them
 # (input, output) pins obrin/rcnet/build.py wires in each role
 ROLE_PINS = {"stage": ("A", "X"), "driver": ("A", "X"), "tap buffer": ("A", "Y")}
 
@@ -119,7 +116,8 @@ def _cell_why(role: str) -> str:
 
 def _name_ok(s: str) -> bool:
     from ..sta.verilog import _RESERVED
-    return bool(NAME.match(s)) and s not in NAMES_TAKEN and s not in _RESERVED
+    return (bool(NAME.match(s)) and s not in NAMES_TAKEN and s not in _RESERVED
+            and not s.startswith(CELL_PREFIX))
 
 
 def load_case(path) -> Case:
@@ -133,8 +131,8 @@ def load_case(path) -> Case:
     g = doc.get
     name = g("case", "name", kind=str, check=_name_ok,
              why="not a plain name: letters, digits and _ (at most 64, not starting with a digit), "
-                 f"not a Verilog keyword nor {' or '.join(NAMES_TAKEN)}; it names runs/<name>/ "
-                 "and the Verilog module")
+                 f"not a Verilog keyword nor {' or '.join(NAMES_TAKEN)} nor a kit cell's "
+                 f"{CELL_PREFIX}*; it names runs/<name>/ and the Verilog module")
     kit = g("case", "kit", kind=str, check=lambda s: s in KIT_DIRS, why=unknown_kit_why)
     mos = g("corner", "mos", kind=str, check=lambda s: s in MOS_CORNERS,
             why=f"not a cornerMOSlv.lib section ({', '.join(MOS_CORNERS)})")
@@ -147,7 +145,8 @@ def load_case(path) -> Case:
                           why=VDD_WHY))
     for conn in doc.data.get("wires", {}):
         if conn not in CONNECTIONS:
-            raise doc.error(("wires", conn), doc.data["wires"][conn], f"unknown connection (one of {', '.join(CONNECTIONS)})")
+            raise doc.error(("wires", conn), doc.data["wires"][conn],
+                            f"unknown connection (one of {', '.join(CONNECTIONS)})")
         body = doc.data["wires"][conn]
         for k in body if isinstance(body, dict) else ():
             if k not in WIRE_KEYS:

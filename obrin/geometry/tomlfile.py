@@ -121,11 +121,11 @@ class TomlDoc:
         for table, body in self.data.items():
             if table not in allowed:
                 raise self.error((table,), body, f"unknown table (one of {', '.join(allowed)})")
+            if not isinstance(body, dict):
+                raise self.error((table,), body, "expected a table")
             keys = allowed[table]
             if keys is None:
                 continue
-            if not isinstance(body, dict):
-                raise self.error((table,), body, "expected a table")
             for k in body:
                 if k not in keys:
                     raise self.error((table, k), body[k], f"unknown key in [{table}] (one of {', '.join(keys)})")
