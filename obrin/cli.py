@@ -1,6 +1,7 @@
 """obrin line [CASE] [--run-dir DIR] [--workers N] [--lib-dir DIR] [--rebuild] [--no-check]
 obrin char [CASE] [--lib-dir DIR] [--workers N] [--rebuild]
-obrin bench [--stages 4,8,16,32,64] [--out DIR] [--repeats N] [--batch N] [--workers N] [--lib-dir DIR]"""
+obrin bench [--stages 4,8,16,32,64] [--out DIR] [--repeats N] [--batch N] [--workers N] [--lib-dir DIR]
+obrin check FILE... [--lib-dir DIR]"""
 from __future__ import annotations
 
 import argparse
@@ -47,7 +48,17 @@ def main(argv=None) -> int:
     b.add_argument("--workers", type=int, default=None,
                    help="ngspice runs at once if the corner library must be built (default: cores)")
     b.add_argument("--lib-dir", help="corner library folder (default: runs/lib/<kit>_<corner>)")
+    k = sub.add_parser("check", help="check case, SPEF and Liberty files as the flow reads them: "
+                                     "FILE:LINE: message per problem, exit 1 on any")
+    k.add_argument("files", nargs="+", metavar="FILE",
+                   help="case.toml or case folder, .spef, .lib; a SPEF is also checked against a case "
+                        "given with it")
+    k.add_argument("--lib-dir", help="corner library for a case's extraction (default: "
+                                     "runs/lib/<kit>_<corner>; never built here)")
     args = ap.parse_args(argv)
+    if args.cmd == "check":
+        from .checks.files import check_files
+        return check_files(args.files, lib_dir=args.lib_dir, out=lambda m: print(m, flush=True))
     workers = _workers(ap, args.workers)
     if args.cmd == "bench":
         from .bench import format_table, run_bench

@@ -15,7 +15,7 @@ from obrin.kit import load_kit
 from obrin.kit.corner import Corner
 from obrin.kit.layers import read_tech_lef
 from obrin.parasitics.checks import (NetCheckError, check_against, check_connectivity, check_net,
-                                     check_pin_cap, check_positive, check_spef)
+                                     check_positive, check_spef, check_total)
 from obrin.parasitics.spef import SpefError, read_spef, spef_text, write_spef, write_whole
 from obrin.rcnet.build import build_line
 from obrin.rcnet.network import Resistor
@@ -188,20 +188,25 @@ def test_load_pin_cut_off_in_spef_fails(text, line, tmp_path):
 def test_floating_node_fails_naming_it(line):
     net = copy.deepcopy(line.nets["d0"])
     net.add_cap("d0:99", 1e-15)                       # a cap on a node with no resistor
-    with pytest.raises(NetCheckError, match=r"node d0:99 is floating"):
+    with pytest.raises(NetCheckError, match=r"node d0:99 is isolated: its C 1 fF touches no resistor"):
+        check_connectivity(net)
+    net = copy.deepcopy(line.nets["d0"])
+    net.res.append(Resistor("R9", "d0:98", "d0:99", 5.0))   # a resistor island: no path to the driver
+    with pytest.raises(NetCheckError, match=r"nodes d0:98, d0:99 are floating \(no resistive path to "
+                                            r"driver drv:X\)"):
         check_connectivity(net)
 
 
 def test_floating_node_in_spef_fails(text, line, tmp_path):
     bad = text.replace("2 d0:2 0.446496\n", "2 d0:2 0.446496\n3 d0:77 0.2\n")
     assert bad != text
-    with pytest.raises(NetCheckError, match=r"net d0: node d0:77 is floating"):
+    with pytest.raises(NetCheckError, match=r":\d+: net d0: node d0:77 is isolated: its C 0\.2 fF"):
         read_check(tmp_path, bad, line)
 
 
 def test_empty_res_section_fails(text, line, tmp_path):
     bad = re.sub(r"(\*D_NET d0 .*?\*RES\n).*?(\*END)", r"\1\2", text, count=1, flags=re.S)
-    with pytest.raises(NetCheckError, match=r"net d0: load pin s1:A is not reached"):
+    with pytest.raises(NetCheckError, match=r"net d0: \*RES is empty: no resistive path from driver drv:X"):
         read_check(tmp_path, bad, line)
 
 
@@ -228,7 +233,7 @@ def test_positive_c(line, farads, ok):
         check_positive(net)
         check_net(net, rel=REL)
     else:
-        with pytest.raises(NetCheckError, match=rf"net d0: capacitance at d0:2 = {farads:g} F"):
+        with pytest.raises(NetCheckError, match=rf"net d0: capacitance at d0:2 = {farads * 1e15:.6g} fF"):
             check_positive(net)
 
 
@@ -240,7 +245,7 @@ def test_negative_r_in_spef_fails(text, line, tmp_path):
 
 def test_zero_c_in_spef_fails(text, line, tmp_path):
     bad = edit_spef(text, "t3", "*CAP", "3", lambda tok: [*tok[:-1], "0"])
-    with pytest.raises(NetCheckError, match=r"net t3: capacitance at t3:2 = 0 F"):
+    with pytest.raises(NetCheckError, match=r"net t3: capacitance at t3:2 = 0 fF"):
         read_check(tmp_path, bad, line)
 
 
@@ -321,37 +326,44 @@ def test_extra_cap_not_in_extraction_fails(line):
         check_against(net, line.nets["t1"], REL)
 
 
-def test_swapped_resistor_fails(line):
+def test_rewired_resistor_fails(line):
+    """Resistors are matched by the nodes they join: their order is free, a
+    resistor moved to other nodes is named twice (stray and missing)."""
     net = copy.deepcopy(line.nets["t1"])
     net.res[4], net.res[5] = net.res[5], net.res[4]
-    with pytest.raises(NetCheckError, match=r"resistor R6 joins t1:4-t1:5, extraction t1:1-t1:4"):
+    check_against(net, line.nets["t1"], REL)
+    r = net.res[5]
+    net.res[5] = Resistor(r.name, r.n1, "t1:6", r.ohms)
+    with pytest.raises(NetCheckError) as err:
         check_against(net, line.nets["t1"], REL)
+    assert re.search(rf"resistor {r.name} t1:1-t1:6 = 39\d\.\d+ ohm is not in the extraction", str(err.value))
+    assert re.search(r"the extraction's resistor t1:1-t1:4 \(39\d\.\d+ ohm\) is missing", str(err.value))
 
 
-# ------------------------------------------------------ total C >= pin caps
+# ------------------------------------------- *D_NET total = *CAP + *L
 
-def test_pin_cap_exact_edges(line):
-    net = copy.deepcopy(line.nets["t4"])
-    pins = net.pin_cap()
-    for total, ok in ((pins * (1 - 1e-9), False), (pins, True), (pins * 1.5, True)):
-        net.declared_total = total
-        if ok:
-            check_pin_cap(net, rel=0.0)
-        else:
-            with pytest.raises(NetCheckError, match=r"net t4: total C .* below the sum of its pin"):
-                check_pin_cap(net, rel=0.0)
-
-
-@pytest.mark.parametrize("k,ok", [(-1.05, False), (-0.95, True), (0.0, True), (1.0, True), (1e4, True)])
-def test_declared_total_vs_pin_caps(text, line, tmp_path, k, ok):
-    pins_ff = line.nets["t4"].pin_cap() * 1e15
-    bad = set_total(text, "t4", f"{pins_ff * (1 + k * REL):.12g}")
+@pytest.mark.parametrize("k,ok", [(-1.05, False), (-0.95, True), (0.0, True), (0.95, True), (1.05, False),
+                                  (99e4, False)])
+def test_declared_total_is_caps_plus_pins(text, line, tmp_path, k, ok):
+    """The file alone: a total scaled alone (x100 is k = 99e4) fails, just
+    past the relative limit on each side."""
+    parts = line.nets["t4"].total_cap()
+    bad = set_total(text, "t4", f"{parts * 1e15 * (1 + k * REL):.12g}")
     nets = read_spef(spef_at(tmp_path, bad))
     if ok:
+        check_total(nets["t4"], REL)
         check_spef(nets, line, REL)
     else:
-        with pytest.raises(NetCheckError, match=r"net t4: total C .* below the sum of its pin capacitances 2\.9 fF"):
-            check_spef(nets, line, REL)
+        with pytest.raises(NetCheckError, match=r":\d+: net t4: \*D_NET total C .* fF, but its \*CAP and \*L "
+                                                r"sum to 3\.35934 fF"):
+            check_spef(nets, None, REL)
+
+
+def test_zero_total_fails(line):
+    net = copy.deepcopy(line.nets["t4"])
+    net.declared_total = 0.0
+    with pytest.raises(NetCheckError, match=r"net t4: \*D_NET total C 0 fF"):
+        check_total(net, REL)
 
 
 # ---------------------------------------------------------- malformed SPEF
@@ -377,7 +389,7 @@ MALFORMED = [
     ("unknown R unit", lambda t: t.replace("*R_UNIT 1 OHM", "*R_UNIT 1 MOHM"), "*R_UNIT 1 MOHM", "unit"),
     ("unknown C unit", lambda t: t.replace("*C_UNIT 1 FF", "*C_UNIT 1 XF"), "*C_UNIT 1 XF", "unit"),
     ("unknown T unit", lambda t: t.replace("*T_UNIT 1 PS", "*T_UNIT 1 QS"), "*T_UNIT 1 QS", "unit"),
-    ("no T unit", lambda t: t.replace("*T_UNIT 1 PS\n", ""), "*D_NET in 2.66878", "*T_UNIT"),
+    ("no T unit", lambda t: t.replace("*T_UNIT 1 PS\n", ""), "*PORTS", "*T_UNIT"),
     ("short *RES entry", lambda t: t.replace("1 in drv:A 0.84375", "1 in drv:A"), "1 in drv:A", "*RES entry"),
     ("net twice", lambda t: t.replace("*D_NET d0 3.49299", "*D_NET in 3.49299"), "*D_NET in 3.49299",
      "given twice"),

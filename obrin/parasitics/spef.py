@@ -7,6 +7,7 @@ from __future__ import annotations
 
 import math
 import re
+from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import ObrinError
@@ -71,14 +72,89 @@ def write_spef(line, path: Path, **kw) -> Path:
     return write_whole(path, text)
 
 
-def read_spef(path: Path) -> dict:
-    """SPEF -> {net name: RCNet} in SI units, with each net's declared total C
-    kept as `declared_total`. Every malformed line is an error naming file,
-    line and text."""
+# IEEE 1481's header, every keyword required once, before *PORTS and the nets
+HEADER = ("*SPEF", "*DESIGN", "*DATE", "*VENDOR", "*PROGRAM", "*VERSION", "*DESIGN_FLOW", "*DIVIDER",
+          "*DELIMITER", "*BUS_DELIMITER", "*T_UNIT", "*C_UNIT", "*R_UNIT", "*L_UNIT")
+# what OBRIN writes and its node names assume (inst:pin, net:N): another
+# divider or delimiter renames every node, which OpenSTA takes silently
+NAMING = {"*DIVIDER": ("/",), "*DELIMITER": (":",), "*BUS_DELIMITER": ("[", "]")}
+RPPD_NOTE = re.compile(r"^//\s*rppd w=(\S+)u l=(\S+)u: (\S+) ohm, body C (\S+) fF")
+JOIN_NOTE = re.compile(r"^//\s+join\s+(\S+)\s+(\S+)\s*$")
+PIN_NAME = re.compile(r"^[^:\s]+:[^:\s]+$")
+
+
+@dataclass
+class SpefNet(RCNet):
+    """A net as read from a SPEF file: the RCNet plus where each part stands."""
+    path: str = ""
+    line: int = 0                                     # its *D_NET line
+    declared_total: float = 0.0                       # *D_NET's total C (F)
+    conn_lines: dict = field(default_factory=dict)    # *CONN node -> line
+    port_pins: set = field(default_factory=set)       # *CONN nodes given as *P
+    cap_lines: dict = field(default_factory=dict)     # *CAP node -> line of its first entry
+    res_lines: list = field(default_factory=list)     # line of each resistor, in order
+    sections: dict = field(default_factory=dict)      # "CONN" | "CAP" | "RES" | "END" -> line
+
+    def at(self, line: int | None = None) -> str:
+        return f"{self.path}:{line or self.line}"
+
+
+class SpefFile(dict):
+    """{net name: SpefNet} with what the file says around its nets."""
+
+    def __init__(self, path):
+        super().__init__()
+        self.path = str(path)
+        self.header = {}         # keyword -> (line, [values])
+        self.ports = {}          # port -> direction (I, O, B)
+        self.port_lines = {}     # port -> line
+        self.units = {}          # "R" | "C" | "T" -> (SI scale, line)
+        self.joins = []          # (node, node, line) from `// join a b` notes
+        self.rppd = None         # (r_ohm, c_body F, line) from the rppd note
+        self.last_line = 1
+
+    def at(self, line: int) -> str:
+        return f"{self.path}:{line}"
+
+    @property
+    def design(self) -> str:
+        return self.header.get("*DESIGN", (1, [""]))[1][0].strip('"')
+
+    @property
+    def design_line(self) -> int:
+        return self.header.get("*DESIGN", (1,))[0]
+
+
+def spef_lines(path) -> list:
+    """The file as text lines; a file that is not text (unreadable, gzip,
+    binary, not UTF-8) is an error naming its line."""
+    try:
+        data = Path(path).read_bytes()
+    except OSError as e:
+        raise SpefError(f"{path}:1: cannot read the file ({e.strerror or e})") from None
+    if data[:2] == b"\x1f\x8b":
+        raise SpefError(f"{path}:1: gzip-compressed data, not SPEF text: decompress it first")
+    nul = data.find(b"\0")
+    if nul >= 0:
+        no = data.count(b"\n", 0, nul) + 1
+        raise SpefError(f"{path}:{no}: binary data (a NUL byte at offset {nul}), not SPEF text")
+    try:
+        text = data.decode("utf-8")
+    except UnicodeDecodeError as e:
+        no, col = data.count(b"\n", 0, e.start) + 1, e.start - data.rfind(b"\n", 0, e.start)
+        raise SpefError(f"{path}:{no}: not UTF-8 text: byte 0x{data[e.start]:02x} at column {col}") from None
+    return [ln.rstrip("\r") for ln in text.split("\n")]
+
+
+def read_spef(path: Path) -> SpefFile:
+    """SPEF -> SpefFile {net name: SpefNet} in SI units. Strict: the header
+    OBRIN writes (IEEE 1481's, naming as OBRIN's), *PORTS, then *D_NETs with
+    *CONN, *CAP, *RES and *END; every malformed line is an error naming file,
+    line and text. What the nets mean is checked in checks.py."""
     path = Path(path)
-    lines = path.read_text().splitlines()
+    lines = spef_lines(path)
+    out = SpefFile(path)
     scale = {"R": None, "C": None, "T": None}
-    nets, ports = {}, {}
     net, section = None, None
 
     def fail(no, why):
@@ -93,72 +169,126 @@ def read_spef(path: Path) -> dict:
             raise fail(no, f"'{tok}' is not a finite number")
         return value
 
+    def header_done(no, key):
+        missing = [k for k in HEADER if k not in out.header]
+        if missing:
+            raise fail(no, f"{key} before the header's {', '.join(missing)}")
+
+    def conn(no, tok):
+        key = tok[0]
+        if key not in ("*P", "*I") or len(tok) < 3 or tok[2] not in ("I", "O", "B"):
+            raise fail(no, "connection must be '*P|*I name I|O|B ...'")
+        node, direction = tok[1], tok[2]
+        if key == "*I" and not PIN_NAME.match(node):
+            raise fail(no, f"*I pin '{node}' is not instance:pin (*DELIMITER ':')")
+        if node in net.conn_lines:
+            raise fail(no, f"net {net.name}: {node} given twice in *CONN (line {net.conn_lines[node]})")
+        opts, rest = {}, tok[3:]
+        while rest:
+            arity = {"*L": 1, "*D": 1, "*C": 2, "*S": 2}.get(rest[0])
+            if arity is None or len(rest) <= arity:
+                raise fail(no, f"'{rest[0]}' is not a connection attribute *L value, *D cell, *C x y "
+                               f"or *S r1 r2")
+            opts[rest[0]] = rest[1:1 + arity]
+            rest = rest[1 + arity:]
+        if direction == "O" or (key == "*P" and direction == "I"):
+            if net.driver:
+                raise fail(no, f"net {net.name} has a second driver {node} (first {net.driver})")
+            net.driver = node
+        else:
+            net.loads[node] = number(no, opts["*L"][0]) * scale["C"] if "*L" in opts else 0.0
+        if "*D" in opts:
+            net.pin_cells[node] = opts["*D"][0]
+        net.conn_lines[node] = no
+        if key == "*P":
+            net.port_pins.add(node)
+
     for no, raw in enumerate(lines, 1):
+        if "//" in raw:
+            note = raw[raw.index("//"):]
+            if (m := JOIN_NOTE.match(note)):
+                out.joins.append((m.group(1), m.group(2), no))
+            elif (m := RPPD_NOTE.match(note)):
+                try:
+                    out.rppd = (float(m.group(3)), float(m.group(4)) * 1e-15, no)
+                except ValueError:
+                    raise fail(no, "rppd note's values are not numbers") from None
         line = raw.split("//", 1)[0].strip()
         if not line:
             continue
+        out.last_line = no
         tok = line.split()
         key = tok[0]
-        if key in ("*R_UNIT", "*C_UNIT", "*T_UNIT"):
-            if net is not None:
-                raise fail(no, f"{key} inside net {net.name}")
-            table = {"*R_UNIT": R_UNITS, "*C_UNIT": C_UNITS, "*T_UNIT": T_UNITS}[key]
-            if len(tok) != 3 or tok[2].upper() not in table:
-                raise fail(no, f"unit not one of {', '.join(table)}")
-            scale[key[1]] = number(no, tok[1]) * table[tok[2].upper()]
-        elif key == "*PORTS":
-            if net is not None:
-                raise fail(no, f"*PORTS inside net {net.name}")
+        if not out.header and key != "*SPEF":
+            raise fail(no, "not a SPEF file: it must begin with *SPEF")
+        if net is None and key in HEADER:
+            if section is not None:
+                raise fail(no, f"header keyword {key} after *PORTS")
+            if key in out.header:
+                raise fail(no, f"{key} given twice (first at line {out.header[key][0]})")
+            out.header[key] = (no, tok[1:])
+            if key in NAMING and tuple(tok[1:]) != NAMING[key]:
+                raise fail(no, f"{key} must be '{' '.join(NAMING[key])}' (OBRIN's node names are "
+                               f"instance:pin and net:N; another {key[1:].lower()} renames every node)")
+            if key in ("*R_UNIT", "*C_UNIT", "*T_UNIT"):
+                table = {"*R_UNIT": R_UNITS, "*C_UNIT": C_UNITS, "*T_UNIT": T_UNITS}[key]
+                if len(tok) != 3 or tok[2].upper() not in table:
+                    raise fail(no, f"unit not one of {', '.join(table)}")
+                value = number(no, tok[1])
+                if not value > 0:
+                    raise fail(no, f"unit multiplier {tok[1]} is not > 0")
+                scale[key[1]] = value * table[tok[2].upper()]
+                out.units[key[1]] = (scale[key[1]], no)
+            continue
+        if key in HEADER:
+            raise fail(no, f"header keyword {key} inside net {net.name}")
+        if key == "*PORTS":
+            header_done(no, key)
+            if section is not None or out:
+                raise fail(no, "*PORTS after the first *D_NET or given twice")
             section = "ports"
         elif key == "*D_NET":
+            header_done(no, key)
             if net is not None:
                 raise fail(no, f"*D_NET inside net {net.name} (its *END is missing)")
-            if None in scale.values():
-                raise fail(no, "*D_NET before *T_UNIT, *C_UNIT and *R_UNIT")
             if len(tok) != 3:
                 raise fail(no, "*D_NET needs a name and a total capacitance")
-            if tok[1] in nets:
-                raise fail(no, f"net {tok[1]} given twice")
-            net = RCNet(name=tok[1], driver="")
+            if tok[1] in out:
+                raise fail(no, f"net {tok[1]} given twice (first at line {out[tok[1]].line})")
+            net = SpefNet(name=tok[1], driver="", path=str(path), line=no)
             net.declared_total = number(no, tok[2]) * scale["C"]
-            net.line = no
-            nets[tok[1]] = net
+            out[tok[1]] = net
             section = None
-        elif key in ("*CONN", "*CAP", "*RES"):
+        elif key in ("*CONN", "*CAP", "*RES", "*END"):
             if net is None:
                 raise fail(no, f"{key} outside a *D_NET")
+            order = ("*CONN", "*CAP", "*RES", "*END")
+            if len(tok) != 1 or key[1:] in net.sections or any(
+                    k[1:] in net.sections for k in order[order.index(key) + 1:]):
+                raise fail(no, f"net {net.name}: {key} out of order or given twice "
+                               f"(*CONN, *CAP, *RES, *END once each)")
+            net.sections[key[1:]] = no
             section = key[1:].lower()
-        elif key == "*END":
-            if net is None:
-                raise fail(no, "*END without *D_NET")
-            if not net.driver:
-                raise fail(no, f"net {net.name} has no driver in *CONN")
-            net, section = None, None
-        elif key.startswith("*") and section not in ("conn",):
-            if net is not None:
-                raise fail(no, f"unexpected {key} inside net {net.name}")
-            continue  # header keywords
+            if key == "*END":
+                if not net.driver:
+                    raise fail(no, f"net {net.name} has no driver in *CONN")
+                net, section = None, None
+        elif key.startswith("*") and section != "conn":
+            raise fail(no, f"'{key}' is not a keyword OBRIN's reader takes"
+                           + (f" inside net {net.name}" if net is not None else ""))
         elif section == "ports":
             if len(tok) < 2 or tok[1] not in ("I", "O", "B"):
                 raise fail(no, "port needs a direction I, O or B")
-            ports[tok[0]] = tok[1]
+            if tok[0] in out.ports:
+                raise fail(no, f"port {tok[0]} given twice (first at line {out.port_lines[tok[0]]})")
+            out.ports[tok[0]] = tok[1]
+            out.port_lines[tok[0]] = no
         elif section == "conn":
-            if key not in ("*P", "*I") or len(tok) < 3 or tok[2] not in ("I", "O", "B"):
-                raise fail(no, "connection must be '*P|*I name I|O|B ...'")
-            node, direction = tok[1], tok[2]
-            rest = tok[3:]
-            opts = dict(zip(rest[::2], rest[1::2]))
-            if direction == "O" or (key == "*P" and direction == "I"):
-                if net.driver:
-                    raise fail(no, f"net {net.name} has a second driver {node} (first {net.driver})")
-                net.driver = node
-            else:
-                net.loads[node] = number(no, opts["*L"]) * scale["C"] if "*L" in opts else 0.0
-            if "*D" in opts:
-                net.pin_cells[node] = opts["*D"]
+            conn(no, tok)
         elif section == "cap":
             if len(tok) == 3:
                 net.add_cap(tok[1], number(no, tok[2]) * scale["C"])
+                net.cap_lines.setdefault(tok[1], no)
             elif len(tok) == 4:
                 raise fail(no, "coupling capacitance is not supported by OBRIN's checks")
             else:
@@ -167,15 +297,17 @@ def read_spef(path: Path) -> dict:
             if len(tok) != 4:
                 raise fail(no, "*RES entry must be 'index node node value'")
             net.res.append(Resistor(f"R{tok[0]}", tok[1], tok[2], number(no, tok[3]) * scale["R"]))
+            net.res_lines.append(no)
         else:
             raise fail(no, "line outside any SPEF section")
+    if not out.header:
+        raise SpefError(f"{path}:1: empty: not a SPEF file")
     if net is not None:
-        raise fail(len(lines), f"file ends inside *D_NET {net.name} (no *END)")
-    if not nets:
-        raise SpefError(f"{path}: no *D_NET in file")
-    return nets
+        raise fail(out.last_line, f"file ends inside *D_NET {net.name} (no *END)")
+    if not out:
+        raise SpefError(f"{path}:{out.last_line}: no *D_NET in the file")
+    return out
 
 
 def joins_from_header(path: Path) -> list:
-    return [tuple(m.groups()) for m in
-            re.finditer(r"^//\s+join\s+(\S+)\s+(\S+)", Path(path).read_text(), re.M)]
+    return [(a, b) for a, b, _ in read_spef(path).joins]

@@ -1,0 +1,226 @@
+"""`obrin check FILE...`: a case, SPEF or Liberty file read and checked the
+way the flow reads and checks it, each problem printed as `FILE:LINE: what`.
+
+A SPEF is checked alone (its own consistency), and against the extraction
+of a case given in the same call: the case's line is built from its
+geometry with the corner library's rppd R and C and Liberty pin
+capacitances. The library is read as it is (`--lib-dir`, else the case's
+default folder), never built here: without one the command says how to build
+it (`obrin char CASE`) and exits 2.
+
+Exit status: 0 every file clean; 1 a problem in a file; 2 a check that could
+not run (no corner library, or an internal error of OBRIN, printed as one
+line naming where it happened).
+"""
+from __future__ import annotations
+
+import re
+import traceback
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import ObrinError
+
+KINDS = {".spef": "spef", ".lib": "liberty", ".toml": "case"}
+LOCATED = re.compile(r"^\S+?:\d+: ")
+
+
+class CannotCheck(ObrinError):
+    """A check that could not run: not a fault of the file."""
+
+
+@dataclass
+class Checked:
+    path: str
+    kind: str = ""
+    lines: list = field(default_factory=list)     # FILE:LINE: message
+    status: int = 0                               # 0 clean, 1 problems, 2 not checked / internal error
+    summary: str = ""                             # what was checked, when clean
+
+
+def located(path: str, msg: str) -> list:
+    """An error message as output lines, each `FILE:LINE: ...` (line 1 when
+    the message names no line: the file as a whole)."""
+    out = []
+    for m in str(msg).splitlines() or [""]:
+        if LOCATED.match(m):
+            out.append(m)
+        elif m.startswith(f"{path}: "):
+            out.append(f"{path}:1: {m[len(path) + 2:]}")
+        else:
+            out.append(f"{path}:1: {m}")
+    return out
+
+
+def internal(path: str, e: BaseException) -> str:
+    """A bug of OBRIN's, on one line: the exception and the innermost frame."""
+    frames = traceback.extract_tb(e.__traceback__)
+    ours = [f for f in frames if "/obrin/" in f.filename] or frames
+    at = f" at {Path(ours[-1].filename).name}:{ours[-1].lineno}" if ours else ""
+    return f"{path}:1: internal error: {type(e).__name__}: {e}{at}"
+
+
+def kind_of(path: Path) -> str | None:
+    """case (folder or .toml), spef or liberty by suffix (a trailing .gz
+    ignored: the reader names the compression), else by the first bytes."""
+    if path.is_dir():
+        return "case"
+    suffixes = [s.lower() for s in path.suffixes]
+    if suffixes and suffixes[-1] == ".gz":
+        suffixes.pop()
+    if suffixes and suffixes[-1] in KINDS:
+        return KINDS[suffixes[-1]]
+    try:
+        with open(path, "rb") as f:
+            head = f.read(4096)
+    except OSError:
+        return None
+    if head.lstrip().startswith(b"*SPEF"):
+        return "spef"
+    if re.match(rb"\s*(/\*.*?\*/\s*)*library\s*\(", head, re.S):
+        return "liberty"
+    if re.search(rb"^\s*\[case\]", head, re.M):
+        return "case"
+    return None
+
+
+def _guarded(res: Checked, fn) -> object:
+    """Run one reader or check; its errors become output lines."""
+    try:
+        return fn()
+    except CannotCheck as e:
+        res.lines += located(res.path, e)
+        res.status = max(res.status, 2)
+    except ObrinError as e:
+        res.lines += located(res.path, e)
+        res.status = max(res.status, 1)
+    except UnicodeDecodeError as e:
+        res.lines.append(f"{res.path}:1: not UTF-8 text (byte at offset {e.start})")
+        res.status = max(res.status, 1)
+    except OSError as e:
+        res.lines.append(f"{res.path}:1: cannot read ({e.strerror or e})")
+        res.status = max(res.status, 1)
+    except Exception as e:     # a bug of OBRIN's: named, never a traceback
+        res.lines.append(internal(res.path, e))
+        res.status = 2
+    return None
+
+
+def check_case(res: Checked):
+    """The case as the flow loads it: the file, its kit and corner."""
+    from ..geometry.case import load_case
+    from ..kit.pdk import load_kit
+    case = load_case(res.path)
+    kit = load_kit(case.kit)
+    kit.check_corner(case.corner.mos, case.corner.res, where=str(case.path))
+    res.summary = f"case {case.name}, {case.stages} stages, {case.corner.name}"
+    return case
+
+
+def case_line(case, lib_dir=None):
+    """The case's line as the flow builds it, from the corner library as it is."""
+    from ..kit.layers import read_tech_lef
+    from ..kit.pdk import load_kit
+    from ..library import LibraryError, default_lib_dir, open_library
+    from ..library.store import corner_json
+    from ..rcnet.build import build_line
+    kit = load_kit(case.kit)
+    how = f"build it with `obrin char {case.path}" + (f" --lib-dir {lib_dir}`" if lib_dir else "`")
+    lib_dir = Path(lib_dir) if lib_dir else default_lib_dir(kit, case.corner)
+    try:
+        lib = open_library(lib_dir, kit)
+        if corner_json(lib.corner) != corner_json(case.corner):
+            raise LibraryError(f"library {lib_dir} holds corner {lib.corner.name}, not {case.corner.name}")
+        rppd = lib.rppd(case.rppd_w_um, case.rppd_l_um)
+    except LibraryError as e:
+        raise CannotCheck(f"not checked against case {case.name}'s extraction: {e}; {how}") from None
+    if lib.liberty is None:
+        raise CannotCheck(f"not checked against case {case.name}'s extraction: library {lib_dir} has no "
+                          f"Liberty; {how}")
+    pin_caps = {(c, p.name): p.capacitance for c, cell in lib.liberty.cells.items() for p in cell.inputs}
+    cells = {case.driver_cell, case.stage_cell, case.tap_buffer_cell}
+    lacking = sorted(c for c in cells if c not in lib.liberty.cells)
+    if lacking:
+        raise CannotCheck(f"not checked against case {case.name}'s extraction: library {lib_dir} lacks "
+                          f"{', '.join(lacking)}; {how}")
+    return build_line(case, read_tech_lef(kit.tech_lef), rppd, pin_caps)
+
+
+def check_spef_file(res: Checked, cases: list, lib_dir=None, lines_cache=None) -> None:
+    from ..parasitics.checks import line_problems, spef_problems
+    from ..parasitics.spef import read_spef
+    from ..spec import limits
+    rel = limits()["spef_rel"]
+    spef = read_spef(res.path)
+    problems = spef_problems(spef, rel=rel)
+    against = ""
+    case = None
+    if len(cases) == 1:
+        case = cases[0]
+    elif cases:
+        case = next((c for c in cases if c.name == spef.design), None)
+        if case is None:
+            res.lines.append(f"{res.path}:{spef.design_line}: not checked against a case: *DESIGN "
+                             f"\"{spef.design}\" is none of {', '.join(c.name for c in cases)}")
+            res.status = 2
+    if case is not None:
+        cache = lines_cache if lines_cache is not None else {}
+        if case.path not in cache:
+            try:
+                cache[case.path] = case_line(case, lib_dir)
+            except CannotCheck as e:
+                cache[case.path] = e
+        if isinstance(cache[case.path], CannotCheck):
+            res.lines += located(res.path, cache[case.path])
+            res.status = 2
+        else:
+            problems += line_problems(spef, cache[case.path], rel)
+            against = f", against case {case.name}'s extraction"
+    problems.sort(key=lambda p: p.line)
+    res.lines += [str(p) for p in problems]
+    if problems:
+        res.status = max(res.status, 1)
+    res.summary = f"SPEF, {len(spef)} nets{against}"
+
+
+def check_liberty_file(res: Checked) -> None:
+    from ..liberty.reader import read_liberty_tables
+    lib = read_liberty_tables(res.path)
+    res.summary = f"Liberty, {len(lib.cells)} cells"
+
+
+def check_files(paths, lib_dir=None, out=print) -> int:
+    """Check every file, print its problems (or one ok line) and return the
+    exit status. Cases are read first: a SPEF is checked against the case
+    given with it (the one case, or the case its *DESIGN names)."""
+    results, cases = [], []
+    for p in paths:
+        res = Checked(str(p))
+        path = Path(p)
+        if not path.exists():
+            res.lines.append(f"{res.path}:1: no such file or folder")
+            res.status = 1
+        else:
+            res.kind = kind_of(path) or ""
+            if not res.kind:
+                res.lines.append(f"{res.path}:1: not a case (.toml or a folder), SPEF (.spef) or Liberty "
+                                 f"(.lib) file")
+                res.status = 1
+        results.append(res)
+    for res in results:
+        if res.kind == "case":
+            case = _guarded(res, lambda: check_case(res))
+            if case is not None:
+                cases.append(case)
+    lines_cache = {}
+    for res in results:
+        if res.kind == "spef":
+            _guarded(res, lambda: check_spef_file(res, cases, lib_dir, lines_cache))
+        elif res.kind == "liberty":
+            _guarded(res, lambda: check_liberty_file(res))
+    for res in results:
+        for line in res.lines:
+            out(line)
+        if res.status == 0:
+            out(f"{res.path}: ok ({res.summary})")
+    return max((r.status for r in results), default=0)
