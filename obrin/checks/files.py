@@ -56,7 +56,10 @@ def internal(path: str, e: BaseException) -> str:
     """A bug of OBRIN's, on one line: the exception and the innermost frame."""
     frames = traceback.extract_tb(e.__traceback__)
     ours = [f for f in frames if "/obrin/" in f.filename] or frames
-    at = f" at {Path(ours[-1].filename).name}:{ours[-1].lineno}" if ours else ""
+    at = ""
+    if ours:
+        name = ours[-1].filename
+        at = f" at {name[name.rindex('/obrin/') + 1:] if '/obrin/' in name else Path(name).name}:{ours[-1].lineno}"
     return f"{path}:1: internal error: {type(e).__name__}: {e}{at}"
 
 

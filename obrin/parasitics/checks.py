@@ -110,52 +110,68 @@ def _adjacency(net) -> dict:
     return adj
 
 
-def connectivity_problems(net, joins=None) -> list:
-    """Every load pin and node reached from the driver through resistors (a
-    broken ladder or an empty *RES loses the whole net's RC in OpenSTA, an
-    isolated C node its C). With `joins` (the cut ends the file declares),
-    an internal node that ends a resistor with no C, pin or join is named:
-    a stray resistor or a mistyped node."""
-    adj = _adjacency(net)
-    if net.loads and not net.res:
-        return [Problem(_section_at(net, "RES"), f"net {net.name}: *RES is empty: no resistive path "
-                                                 f"from driver {net.driver} to its load pins "
-                                                 f"{', '.join(net.loads)}")]
+def _reached(net, adj) -> set:
     seen, todo = {net.driver}, [net.driver]
     while todo:
-        n = todo.pop()
-        for i in adj[n]:
+        for i in adj[todo.pop()]:
             r = net.res[i]
             for m in (r.n1, r.n2):
                 if m not in seen:
                     seen.add(m)
                     todo.append(m)
-    out = []
-    for pin in net.loads:
-        if pin not in seen:
-            out.append(Problem(_conn_at(net, pin), f"net {net.name}: load pin {pin} is not reached from "
-                                                   f"driver {net.driver}"))
-    isolated = [n for n in net.caps if n not in adj and n != net.driver and n not in net.loads]
-    for node in isolated:
-        out.append(Problem(_cap_at(net, node), f"net {net.name}: node {node} is isolated: its C "
-                                               f"{_ff(net.caps[node])} touches no resistor"))
+    return seen
+
+
+def _isolated(net, adj) -> list:
+    return [n for n in net.caps if n not in adj and n != net.driver and n not in net.loads]
+
+
+def reach_problems(net) -> list:
+    """Every load pin and node reached from the driver through resistors: a
+    broken ladder or an empty *RES loses the whole net's RC in OpenSTA."""
+    if net.loads and not net.res:
+        return [Problem(_section_at(net, "RES"), f"net {net.name}: *RES is empty: no resistive path "
+                                                 f"from driver {net.driver} to its load pins "
+                                                 f"{', '.join(net.loads)}")]
+    adj = _adjacency(net)
+    seen = _reached(net, adj)
+    out = [Problem(_conn_at(net, pin), f"net {net.name}: load pin {pin} is not reached from driver "
+                                       f"{net.driver}") for pin in net.loads if pin not in seen]
+    isolated = _isolated(net, adj)
     floating = [n for n in net.nodes() if n not in seen and n not in net.loads and n not in isolated]
     if floating:
         out.append(Problem(_node_at(net, floating[0]),
                            f"net {net.name}: node{'s' if len(floating) > 1 else ''} {', '.join(floating)} "
                            f"{'are' if len(floating) > 1 else 'is'} floating (no resistive path to "
                            f"driver {net.driver})"))
-    if joins is not None:
-        internal = re.compile(rf"^{re.escape(net.name)}:\d+$")
-        for node, rs in adj.items():
-            if (len(rs) == 1 and internal.match(node) and node not in net.caps and node not in joins
-                    and node not in net.loads and node != net.driver):
-                r = net.res[rs[0]]
-                out.append(Problem(_res_at(net, rs[0]),
-                                   f"net {net.name}: node {node} ends resistor {r.name} ({r.ohms:.6g} ohm) "
-                                   f"with no C, no pin and no join: a stray resistor or a mistyped "
-                                   f"node name"))
     return out
+
+
+def isolated_problems(net) -> list:
+    """A C on a node no resistor touches (OpenSTA drops it)."""
+    return [Problem(_cap_at(net, node), f"net {net.name}: node {node} is isolated: its C "
+                                        f"{_ff(net.caps[node])} touches no resistor")
+            for node in _isolated(net, _adjacency(net))]
+
+
+def dangling_problems(net, joins: set) -> list:
+    """An internal node that ends a resistor with no C, pin or join (the cut
+    ladder ends the file declares): a stray resistor or a mistyped node."""
+    internal = re.compile(rf"^{re.escape(net.name)}:\d+$")
+    out = []
+    for node, rs in _adjacency(net).items():
+        if (len(rs) == 1 and internal.match(node) and node not in net.caps and node not in joins
+                and node not in net.loads and node != net.driver):
+            r = net.res[rs[0]]
+            out.append(Problem(_res_at(net, rs[0]),
+                               f"net {net.name}: node {node} ends resistor {r.name} ({r.ohms:.6g} ohm) "
+                               f"with no C, no pin and no join: a stray resistor or a mistyped node name"))
+    return out
+
+
+def connectivity_problems(net, joins=None) -> list:
+    return (reach_problems(net) + isolated_problems(net)
+            + (dangling_problems(net, joins) if joins is not None else []))
 
 
 def name_problems(net, ports: dict) -> list:
@@ -365,9 +381,8 @@ def against_problems(net, ref, rel: float, cells=None) -> list:
     return _limited(kinds, net)
 
 
-def line_problems(nets, line, rel: float) -> list:
-    """The nets against a LineNetwork: every net of the case present, no
-    other, each equal to its extraction."""
+def net_set_problems(nets, line) -> list:
+    """The design is the case's, every net of the case is present, no other."""
     path = getattr(nets, "path", "")
     top = f"{path}:{getattr(nets, 'design_line', 1)}" if path else ""
     case = line.case.name
@@ -386,6 +401,13 @@ def line_problems(nets, line, rel: float) -> list:
                                        f"{', '.join(extra[:SHOW])}, ... {extra[-1]}"))
     else:
         out += [Problem(_at(nets[n]), f"net {n} is not in case {case}'s extraction") for n in extra]
+    return out
+
+
+def line_problems(nets, line, rel: float) -> list:
+    """The nets against a LineNetwork: the set of nets, then each net
+    against its extraction."""
+    out = net_set_problems(nets, line)
     for name, net in nets.items():
         if name in line.nets:
             out += against_problems(net, line.nets[name], rel, line.cells)

@@ -97,6 +97,12 @@ On a terminal, `obrin char` and `obrin line` show each long step on stderr
 (`obrin: characterise sg13g2_buf_2, ...: 12/147 runs`, counted in place); piped
 or in CI they print nothing of it. `OBRIN_PROGRESS=0` turns it off, `=1` on.
 
+`obrin check FILE... [--lib-dir DIR]` reads case, SPEF and Liberty files as the
+flow does and prints `FILE:LINE: message` per problem (exit 1; 0 and one ok
+line per clean file; 2 if a check could not run); a SPEF given with a case is
+also checked against the case's extraction, from the corner library as it is
+(`obrin char CASE` builds it; the bad-input corpus is `tests/cases/bad/`).
+
 Limits, derates, SDC values and corner-RC pairs live in `spec.toml`. Figures
 not yet met live in `unmet.toml`; their tests are strict expected failures.
 A run folder holds everything a run writes; nothing there is committed.
