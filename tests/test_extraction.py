@@ -395,6 +395,25 @@ MALFORMED = [
      "given twice"),
     ("bad connection", lambda t: t.replace("*I s1:A I *L 2.6", "*I s1:A X *L 2.6"),
      "*I s1:A X *L 2.6 *D sg13g2_buf_2", "connection"),
+    ("pin without delimiter", lambda t: t.replace("*I s1:A I *L 2.6", "*I s1A I *L 2.6"),
+     "*I s1A I *L 2.6 *D sg13g2_buf_2", "not instance:pin"),
+    ("unknown connection attribute", lambda t: t.replace("*I s1:A I *L 2.6", "*I s1:A I *Q 2.6"),
+     "*I s1:A I *Q 2.6 *D sg13g2_buf_2", "not a connection attribute"),
+    ("pin twice in *CONN", lambda t: t.replace("*I s1:A I *L 2.6 *D sg13g2_buf_2",
+                                               "*I s1:A I *L 2.6 *D sg13g2_buf_2\n*I s1:A I *L 2.6", 1),
+     "*I s1:A I *L 2.6", "given twice in *CONN"),
+    ("*CAP after *RES", lambda t: t.replace("*RES\n1 in drv:A 0.84375\n*END", "*RES\n1 in drv:A 0.84375\n*CAP\n*END"),
+     "LINE *CAP", "out of order"),
+    ("no *DELIMITER", lambda t: t.replace("*DELIMITER :\n", ""), "*PORTS", "*DELIMITER"),
+    ("*DELIMITER changed", lambda t: t.replace("*DELIMITER :", "*DELIMITER ."), "*DELIMITER .",
+     "must be ':'"),
+    ("*DIVIDER changed", lambda t: t.replace("*DIVIDER /", "*DIVIDER ."), "*DIVIDER .", "must be '/'"),
+    ("header keyword twice", lambda t: t.replace("*C_UNIT 1 FF", "*C_UNIT 1 FF\n*C_UNIT 1 PF"),
+     "*C_UNIT 1 PF", "given twice"),
+    ("zero unit", lambda t: t.replace("*C_UNIT 1 FF", "*C_UNIT 0 FF"), "*C_UNIT 0 FF", "not > 0"),
+    ("name map", lambda t: t.replace("*PORTS", "*NAME_MAP\n*1 s1\n*PORTS"), "*NAME_MAP",
+     "not a keyword OBRIN's reader takes"),
+    ("not SPEF", lambda t: "library (x) {\n" + t, "library (x) {", "must begin with *SPEF"),
 ]
 
 
@@ -406,6 +425,9 @@ def test_malformed_spef(text, tmp_path, name, edit, offending, why):
     if offending == "LAST":
         no = len(bad.splitlines())
         offending = bad.splitlines()[-1].strip()
+    elif offending.startswith("LINE "):      # the second line that reads so (the first is in order)
+        offending = offending[5:]
+        no = [i for i, l in enumerate(bad.splitlines(), 1) if l == offending][1]
     else:
         no = _first_line(path, offending)
     with pytest.raises(SpefError) as err:

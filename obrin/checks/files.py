@@ -186,9 +186,11 @@ def check_spef_file(res: Checked, cases: list, lib_dir=None, lines_cache=None) -
     res.summary = f"SPEF, {len(spef)} nets{against}"
 
 
-def check_liberty_file(res: Checked) -> None:
-    from ..liberty.reader import read_liberty_tables
-    lib = read_liberty_tables(res.path)
+def check_liberty(res: Checked) -> None:
+    from ..liberty import reader
+    # the reader's own entry for every Liberty check where it has one
+    check = getattr(reader, "check_liberty_file", reader.read_liberty_tables)
+    lib = check(res.path)
     res.summary = f"Liberty, {len(lib.cells)} cells"
 
 
@@ -220,7 +222,7 @@ def check_files(paths, lib_dir=None, out=print) -> int:
         if res.kind == "spef":
             _guarded(res, lambda: check_spef_file(res, cases, lib_dir, lines_cache))
         elif res.kind == "liberty":
-            _guarded(res, lambda: check_liberty_file(res))
+            _guarded(res, lambda: check_liberty(res))
     for res in results:
         for line in res.lines:
             out(line)
