@@ -58,7 +58,13 @@ def main(argv=None) -> int:
     args = ap.parse_args(argv)
     if args.cmd == "check":
         from .checks.files import check_files
-        return check_files(args.files, lib_dir=args.lib_dir, out=lambda m: print(m, flush=True))
+        try:
+            return check_files(args.files, lib_dir=args.lib_dir, out=lambda m: print(m, flush=True))
+        except BrokenPipeError:
+            # the reader went away (obrin check ... | head): stop without a traceback
+            import os
+            os.dup2(os.open(os.devnull, os.O_WRONLY), sys.stdout.fileno())
+            return 1
     workers = _workers(ap, args.workers)
     if args.cmd == "bench":
         from .bench import format_table, run_bench

@@ -73,12 +73,10 @@ WITH_CASE = [p for p in CORPUS if expectation(p)[1] is not None]
 
 
 @pytest.fixture(scope="module")
-def lib_dir(corner_lib_dir):
-    """The session's corner library (line4's corner), built if this module
-    runs first; `obrin check` itself never builds one."""
-    from obrin.library import ensure_library
-    ensure_library(LINE4, lib_dir=corner_lib_dir)
-    return corner_lib_dir
+def lib_dir(corner_lib):
+    """The session's corner library (line4's corner; line_run builds it, as
+    test_library wants); `obrin check` itself never builds one."""
+    return corner_lib.path
 
 
 def test_corpus_is_there():
