@@ -267,7 +267,29 @@ def corpus(base: str) -> dict:
     raw = L[:i] + [note + "\udcb5m"] + L[i:]       # a latin-1 micro sign
     out["non_utf8.spef"] = "\n".join(raw + [""]).encode("utf-8", "surrogateescape")
     out["non_utf8.spef.expect"] = f":{i + 1}: not UTF-8 text: byte 0xb5 at column {len(note) + 1}\n".encode()
+    out["README.md"] = readme().encode()
     return out
+
+
+def readme() -> str:
+    rows = [(f"{n}.spef", what, "only the case's extraction" if n in WITH_CASE else "the file alone")
+            for n, what, _ in FAULTS]
+    rows += [("binary.spef", "binary bytes (an ELF header)", "the file alone"),
+             ("gzip.spef", "the good SPEF gzip-compressed", "the file alone"),
+             ("non_utf8.spef", "a latin-1 byte in a comment", "the file alone")]
+    out = ["# SPEF bad-input corpus", "",
+           "Made by `python tests/spef_corpus.py` from `tests/cases/line4/line4.spef` (the flow's",
+           "own SPEF of line4); checked by tests/test_check_cmd.py. Each file's `expect:` line",
+           "(or `<file>.expect`) holds the regex its `obrin check` output must match; a file with",
+           "`with-case: line4` is checked as `obrin check tests/cases/line4 FILE` and reads clean alone.",
+           "",
+           "Units in the file alone: every *L pin C read with *C_UNIT lies in 0.1-100 fF (sg13g2 input",
+           "pins are 1.5-10 fF, a wrong unit is 1000x off); some resistor equals the rppd R of OBRIN's",
+           "header note under *R_UNIT. A stray or mistyped node is found by its dangling end (no C, no",
+           "pin, no `// join` note) or its name (not a *CONN pin, a port, or this net's net:N).", "",
+           "| file | fault | shown by |", "|---|---|---|"]
+    out += [f"| {f} | {w} | {b} |" for f, w, b in rows]
+    return "\n".join(out) + "\n"
 
 
 def write_base(lib_dir=None) -> Path:
@@ -284,7 +306,7 @@ def main(argv) -> None:
     OUT.mkdir(parents=True, exist_ok=True)
     for name, data in corpus(BASE.read_text()).items():
         (OUT / name).write_bytes(data)
-    print(f"wrote {len(FAULTS) + 6} files in {OUT}")
+    print(f"wrote {len(FAULTS) + 7} files in {OUT}")
 
 
 if __name__ == "__main__":
