@@ -69,16 +69,18 @@ def test_kit_allows_exactly_the_spec_pairs():
 
 def test_a_case_off_the_spec_pairs_is_refused_naming_its_line(tmp_path):
     """A case whose corner is two valid kit sections the spec does not pair:
-    refused before any simulation, naming the case file and its res line."""
+    refused when the case is read, before any simulation, naming the case
+    file and its res line."""
     from obrin.flow import run_line
     from obrin.geometry.case import builtin_case
+    from obrin.geometry.tomlfile import InputError
     text = builtin_case("line4").read_text()
     assert text.count('res = "res_typ"') == 1
     bad = tmp_path / "case.toml"
     bad.write_text(text.replace('res = "res_typ"', 'res = "res_wcs"'))
     no = text.splitlines().index('res = "res_typ"') + 1
-    with pytest.raises(KitError, match=rf"^{re.escape(str(bad))}:{no}: corner mos = 'mos_tt' with "
-                                       rf"res = 'res_wcs' is not a pair .*res_typ"):
+    with pytest.raises(InputError, match=rf"^{re.escape(str(bad))}:{no}: corner.res = 'res_wcs': not "
+                                         rf"paired with mos = 'mos_tt' in spec.toml \[corners\] .*res_typ"):
         run_line(bad, run_dir=tmp_path / "run", lib_dir=tmp_path / "lib")
     assert not (tmp_path / "run").exists() and not (tmp_path / "lib").exists()
 
