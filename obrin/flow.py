@@ -62,7 +62,8 @@ class LineRun:
     answer: str = ANSWER
     spice: object = None                             # LineTiming
     sta: object = None                               # StaRun with OBRIN's SDF
-    sta_own: object = None                           # StaRun, OpenSTA's own delays from the SPEF
+    sta_own: object = None                           # StaRun, OpenSTA's own delays from the SPEF (gated pair)
+    sta_views: dict = field(default_factory=dict)    # (view, calculator) -> sta.views.ViewTiming
     files: dict = field(default_factory=dict)
     seconds: dict = field(default_factory=dict)     # wall time: library, answer, total
     method_seconds: dict = field(default_factory=dict)  # method -> wall time of its prediction
@@ -292,16 +293,24 @@ def _fill_run(run: LineRun, t0: float, t_lib: float, spice: bool, sta: bool, rep
     compare(run, methods, nets, nodes, slew_in, spice, workers)
     if sta:
         from .sdf.writer import write_sdf
-        from .sta.opensta import time_line
+        from .sta.opensta import StaError, time_line
         pred = run.predictions[run.answer]
         sdf = write_sdf(run.line, sdf_arrivals(run, pred), run_dir / f"{case.name}.sdf",
                         cell_delays=tap_buffer_delays(run, pred))
         run.files["sdf"] = sdf
         note(f"OpenSTA on {case.name} with OBRIN's SDF (1 run)")
         run.sta = time_line(run.line, load_spec(), run.lib_path, run.spef_path, run_dir / "sta", sdf=sdf)
-        note(f"OpenSTA on {case.name}, its own delays (arnoldi, 1 run)")
-        run.sta_own = time_line(run.line, load_spec(), run.lib_path, run.spef_path,
-                                run_dir / "sta_own", delay_calculator="arnoldi")
+        # OpenSTA's own delay calculation from the SPEF alone: every view x
+        # calculator (a tenth of a second each); the gated pair must run clean
+        from .sta import views
+        note(f"OpenSTA on {case.name}, its own delays ({len(views.VIEWS) * len(views.CALCULATORS)} runs)")
+        spefs = views.write_views(run.line, run_dir / "sta_own", run.spef_path)
+        run.sta_views = views.time_views(run.line, load_spec(), run.lib_path, spefs, run_dir / "sta_own")
+        gated = run.sta_views[views.GATED]
+        if not gated.clean:
+            raise StaError(f"OpenSTA's own timing of {case.name} ({gated.name}) failed: "
+                           + "; ".join(f"{e}: {why}" for e, why in gated.refused.items()))
+        run.sta_own = gated.run
     run.seconds = {"library": t_lib, "total": time.perf_counter() - t0}
     if report:
         from .report.report import write_report

@@ -167,10 +167,10 @@ def test_report_files(line_run):
     for e in EDGES:
         x = m[e]
         assert x["nodes"] == line_run.case.node_names
-        for key in ("spice_ps", "pred_ps", "sta_ps", "lsb_ps", "dnl_lsb", "inl_endpoint_lsb",
-                    "inl_bestfit_lsb"):
+        for key in ("spice_ps", "pred_ps", "sta_sdf_ps", "sta_own_ps", "lsb_ps", "dnl_lsb",
+                    "inl_endpoint_lsb", "inl_bestfit_lsb"):
             assert key in x, key
-        assert set(x["sta_ps"]) == set(line_run.case.taps)
+        assert set(x["sta_sdf_ps"]) == set(x["sta_own_ps"]) == set(line_run.case.node_names)
         for key in ("lsb_ps", "dnl_lsb", "inl_endpoint_lsb", "inl_bestfit_lsb"):
             assert set(x[key]) == {"spice", "pred"}
         # the report's figures are the run's own: spice_ps is the reference

@@ -11,7 +11,8 @@ from obrin.spec import limits
 EDGES = ("rise", "fall")
 
 
-GATES = ["arrival", "gap", "answer", "dnl", "inl_endpoint", "inl_bestfit", "sta_max", "sta_min"]
+# OpenSTA's own timing (sta_own_max/min) is an unmet row: tests/test_sta_own.py
+GATES = ["arrival", "gap", "answer", "dnl", "inl_endpoint", "inl_bestfit", "sta_sdf_max", "sta_sdf_min"]
 
 
 @pytest.mark.parametrize("gate", GATES)
@@ -63,4 +64,5 @@ def test_line16_metrics_hold_the_method_table(line16_run):
     from obrin.line.methods import METHODS
     m = json.loads(line16_run.files["metrics"].read_text())
     assert set(m["method_errors"]) == set(METHODS)
-    assert all(g["ok"] for g in m["gates"].values()), m["gates"]
+    # a gate held by an unmet row says so; every other gate passes
+    assert all(g["ok"] or g.get("unmet") for g in m["gates"].values()), m["gates"]

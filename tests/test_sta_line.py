@@ -3,7 +3,7 @@ no warning, no unannotated driver and no loop cut, and times the line."""
 import pytest
 
 from obrin.checks.gates import GateError
-from obrin.checks.line_gates import line_gates, sta_gate
+from obrin.checks.line_gates import sta_gate
 from obrin.flow import sdf_arrivals
 from obrin.spec import limits
 from obrin.sta.opensta import arrival_mismatches
@@ -26,12 +26,6 @@ def test_opensta_carries_obrin_sdf(line_run):
     exp = sdf_arrivals(line_run, line_run.predictions[line_run.answer])
     taps = {line_run.line.measure_pin(n): exp[line_run.line.measure_pin(n)] for n in line_run.case.taps}
     assert arrival_mismatches(line_run.sta, taps, tol=0.1e-12) == []
-
-
-def test_opensta_tap_arrivals_within_gate(line_run):
-    g = line_gates(line_run)
-    g["sta_max"].check()
-    g["sta_min"].check()
 
 
 @pytest.mark.parametrize("edge", EDGES)

@@ -1,6 +1,7 @@
 """The line's gates against the direct ngspice run: node arrivals and gaps
 (relative or absolute, whichever larger), DNL and INL (absolute, in LSB),
-OpenSTA's tap arrivals (relative)."""
+OpenSTA's own arrivals from OBRIN's SPEF at every node (relative); and the
+SDF round trip: OpenSTA given OBRIN's SDF against OBRIN's answer (absolute)."""
 from __future__ import annotations
 
 from ..line.metrics import linearity
@@ -52,10 +53,40 @@ def linearity_gates(pred: dict, spice: dict, nodes: list, tol_lsb: float, what: 
     return out
 
 
-def sta_gate(sta_arrival: dict, spice: dict, taps: list, rel: float, what: str = ""):
-    """sta_arrival: edge -> {tap: s}; max and min are gated by the caller."""
-    vals, refs = _per_node(sta_arrival, spice, taps)
-    return rel_abs_gate(f"{what}OpenSTA tap arrival", vals, refs, rel, 0.0, "ps", 1e12)
+def sta_gate(sta_arrival: dict, spice: dict, nodes: list, rel: float, what: str = ""):
+    """OpenSTA's own arrivals against ngspice, each within rel.
+    sta_arrival: edge -> {node: s}; max and min are gated by the caller, who
+    names the delay calculator and the SPEF view in `what`."""
+    vals, refs = _per_node(sta_arrival, spice, nodes)
+    return rel_abs_gate(f"{what}OpenSTA node arrival", vals, refs, rel, 0.0, "ps", 1e12)
+
+
+def sdf_round_trip_gate(sta_arrival: dict, answer: dict, nodes: list, abs_s: float, what: str = ""):
+    """OpenSTA given OBRIN's SDF against OBRIN's answer: a round trip of the
+    SDF, not OpenSTA timing the line. sta_arrival/answer: edge -> {node: s}."""
+    vals, refs = _per_node(sta_arrival, answer, nodes)
+    return abs_gate(f"{what}OpenSTA with OBRIN's SDF vs OBRIN's answer", vals, refs, abs_s, "ps", 1e12)
+
+
+def sta_gates(run, lim: dict) -> dict:
+    """sta_own_max/min: OpenSTA's own delay calculation (run.sta_own, its
+    calculator and view named) against ngspice at every node; sta_sdf_max/min:
+    the SDF round trip (run.sta) against the answer at every node."""
+    gates = {}
+    nodes = run.case.node_names
+    for which in ("max", "min"):
+        if run.sta_own is not None:
+            own = run.sta_own
+            sta = {e: {n: own.arrival(run.line.measure_pin(n), e, which) for n in nodes} for e in EDGES}
+            gates[f"sta_own_{which}"] = sta_gate(
+                sta, run.spice.arrival, nodes, lim["sta_rel"],
+                what=f"{which} ({own.delay_calculator}, {own.view} SPEF) ")
+        if run.sta is not None:
+            sdf = {e: {n: run.sta.arrival(run.line.measure_pin(n), e, which) for n in nodes} for e in EDGES}
+            gates[f"sta_sdf_{which}"] = sdf_round_trip_gate(
+                sdf, run.predictions[run.answer].arrival, nodes, lim["sta_sdf_abs_ps"] * 1e-12,
+                what=f"{which} ")
+    return gates
 
 
 def line_gates(run, method: str | None = None) -> dict:
@@ -72,10 +103,5 @@ def line_gates(run, method: str | None = None) -> dict:
                                       lim["answer_node_abs_ps"] * 1e-12)
     for g in linearity_gates(pred.arrival, run.spice.arrival, nodes, lim["dnl_inl_abs_lsb"]):
         gates[g.name] = g
-    if run.sta is not None:
-        for which in ("max", "min"):
-            sta = {e: {n: run.sta.arrival(run.line.measure_pin(n), e, which) for n in run.case.taps}
-                   for e in EDGES}
-            gates[f"sta_{which}"] = sta_gate(sta, run.spice.arrival, run.case.taps, lim["sta_rel"],
-                                             what=f"{which} ")
+    gates.update(sta_gates(run, lim))
     return gates

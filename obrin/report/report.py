@@ -12,6 +12,9 @@ from ..kit.corner import TEMP_RANGE_C
 from ..line.methods import METHODS, split_method
 from ..line.metrics import linearity
 from ..files import write_whole
+from ..sta.views import UNMET_ROW, VIEW_TEXT, VIEWS, best_figure, view_table
+from ..spec import limits as spec_limits
+from ..unmet import load_unmet
 
 EDGES = ("rise", "fall")
 PS = 1e12
@@ -78,8 +81,8 @@ def metrics(run) -> dict:
             "nodes": nodes,
             "spice_ps": _ps(run.spice.arrival[e]),
             "pred_ps": _ps(pred.arrival[e]),
-            "sta_ps": ({n: round(run.sta.arrival(run.line.measure_pin(n), e) * PS, 4) for n in case.taps}
-                       if run.sta is not None else None),
+            "sta_sdf_ps": ({n: round(run.sta.arrival(run.line.measure_pin(n), e) * PS, 4) for n in nodes}
+                           if run.sta is not None else None),
             "lsb_ps": {"spice": ls.lsb * PS, "pred": lp.lsb * PS},
             "dnl_lsb": {"spice": ls.dnl.tolist(), "pred": lp.dnl.tolist()},
             "inl_endpoint_lsb": {"spice": ls.inl_endpoint.tolist(), "pred": lp.inl_endpoint.tolist()},
@@ -89,9 +92,14 @@ def metrics(run) -> dict:
         if run.sta_own is not None:
             out[e]["sta_own_ps"] = {n: round(run.sta_own.arrival(run.line.measure_pin(n), e) * PS, 4)
                                     for n in nodes}
-    out["gates"] = {name: {"ok": g.ok, "failures": len(g.failures), "checked": len(g.rows),
-                           "worst": g.describe(g.worst())}
-                    for name, g in line_gates(run).items()}
+    out.update(sta_metrics(run))
+    unmet = load_unmet()
+    out["gates"] = {}
+    for name, g in line_gates(run).items():
+        out["gates"][name] = {"ok": g.ok, "failures": len(g.failures), "checked": len(g.rows),
+                              "worst": g.describe(g.worst()), "gate": g.name}
+        if name.startswith("sta_own_") and UNMET_ROW in unmet:
+            out["gates"][name]["unmet"] = UNMET_ROW
     if run.csm is not None:
         out["answer_solver"] = solver_figures(run.csm)
     out["method_errors"] = method_errors(run)
@@ -99,6 +107,47 @@ def metrics(run) -> dict:
     out["two_pole_fits"] = {e: dict(tp.fits.get(e, {})) for e in EDGES} if tp is not None else {}
     if "full/thevenin_ramp" in run.predictions:
         out["thevenin_ramp_hold"] = thevenin_hold(run)
+    return out
+
+
+def sta_metrics(run) -> dict:
+    """OpenSTA's own delay calculation (the gated pair, every view x
+    calculator, the best figure) and the SDF round trip's worst difference
+    from OBRIN's answer."""
+    out = {}
+    nodes = run.case.node_names
+    if run.sta_own is not None:
+        out["sta_own"] = {"view": run.sta_own.view, "calculator": run.sta_own.delay_calculator,
+                          "view_text": VIEW_TEXT.get(run.sta_own.view, ""),
+                          "rel_limit": spec_limits()["sta_rel"]}
+    if run.sta_views:
+        table = view_table(run.sta_views, run.line, run.spice.arrival, run.case.taps, nodes)
+        out["sta_own_views"] = {k: _round_row(row) for k, row in table.items()}
+        best = best_figure(table)
+        out["sta_own_best"] = {"pair": best[0], "worst_rel": round(best[1], 4)} if best else None
+        out["sta_own_spef"] = {v: str(vt.spef.name) for (v, _), vt in run.sta_views.items()}
+    if run.sta is not None:
+        worst = (0.0, None)
+        pred = run.predictions[run.answer].arrival
+        for e in EDGES:
+            for n in nodes:
+                for which in ("max", "min"):
+                    d = run.sta.arrival(run.line.measure_pin(n), e, which) - pred[e][n]
+                    if abs(d) >= abs(worst[0]):
+                        worst = (d, f"{n} {e} {which}")
+        out["sta_sdf"] = {"worst_diff_ps": round(worst[0] * PS, 4), "at": worst[1],
+                          "what": "OpenSTA given OBRIN's SDF against OBRIN's answer (a round trip)"}
+    return out
+
+
+def _round_row(row: dict) -> dict:
+    out = {}
+    for k, v in row.items():
+        if k in EDGES:
+            out[k] = {kk: ([vv[0], round(vv[1], 4)] if vv and kk != "which" else vv)
+                      for kk, vv in v.items()}
+        else:
+            out[k] = v
     return out
 
 
@@ -147,7 +196,7 @@ def thevenin_hold(run) -> dict:
 
 def nodes_csv(run) -> str:
     methods = list(run.predictions)
-    head = ["node", "edge", "spice_ps"] + [f"{m}_ps" for m in methods] + ["sta_ps", "sta_own_ps",
+    head = ["node", "edge", "spice_ps"] + [f"{m}_ps" for m in methods] + ["sta_sdf_ps", "sta_own_ps",
                                                                           "spice_slew_ps"]
     rows = [",".join(head)]
     for e in EDGES:
@@ -323,6 +372,76 @@ def method_section(run, m: dict) -> list:
     return L
 
 
+def _pct(cell) -> str:
+    return f"{cell[1]:+.1%} ({cell[0]})" if cell else "-"
+
+
+def sta_section(run, m: dict) -> list:
+    """OpenSTA's own delay calculation from OBRIN's SPEF: the gated pair,
+    the table of views x calculators, why a single-driver view misses, the
+    unmet figure; then the SDF round trip."""
+    if run.sta_own is None:
+        return []
+    own, table = m["sta_own"], m.get("sta_own_views", {})
+    L = ["", "## OpenSTA's own delay calculation from OBRIN's SPEF (what the ladder split costs "
+         "OpenSTA)", "",
+         f"OpenSTA reads OBRIN's Liberty, Verilog, SDC and SPEF, no SDF, and calculates every "
+         f"delay itself. Gated (`sta_own_max`, `sta_own_min`): `{own['calculator']}` on the "
+         f"`{own['view']}` view ({own['view_text']}), every tap and interpolated node, both "
+         f"edges, max and min, within {own['rel_limit']:.0%} of ngspice. Views: "
+         + "; ".join(f"`{v}` {VIEW_TEXT[v]}" for v in VIEWS) + ". Every value in a view comes from "
+         "OBRIN's extraction and reductions, none from a timing simulation.", "",
+         "Worst arrival error against ngspice (relative, max and min; tap / interpolated node):", "",
+         "| view | calculator | rise tap | rise node | fall tap | fall node |",
+         "|---|---|---|---|---|---|"]
+    for row in table.values():
+        cells = []
+        for e in EDGES:
+            refused = {k.split()[1]: v for k, v in row["refused"].items() if k.startswith(e + " ")}
+            why = "; ".join(f"{v} ({', '.join(w for w in refused if refused[w] == v)})"
+                            for v in dict.fromkeys(refused.values()))
+            if e in row:
+                only = f", {row[e]['which'][0]} only; refused {why}" if refused else ""
+                cells += [_pct(row[e]["tap"]) + only, _pct(row[e]["node"])]
+            else:
+                cells += [f"refused: {why}", ""]
+        L.append(f"| {row['view']} | {row['calculator']} | " + " | ".join(cells) + " |")
+    L += ["", "What OpenSTA 3.1.0 did with `*R_NET` (no message printed, measured by planting "
+          "values): its SPEF reader keeps the pi and the `*RC` Elmore delays for rising outputs "
+          "in max analysis only, so falling outputs and min arrivals get neither wire C nor wire "
+          "delay (refused here by OBRIN's wire-delay check: a load whose Elmore delay is 1 ps or "
+          "more must arrive after its driver); on rising outputs dmp_ceff_elmore and ccs_ceff (without CCS tables the same "
+          "calculator) use the pi and the `*RC`, dmp_ceff_two_pole uses the pi and drops every "
+          "`*RC` (it wants poles and residues, which the reader does not keep); arnoldi and prima "
+          "read no reduced net at all (every driver unannotated).", "",
+          "Why a single-driver RC view cannot hold a tap: in the line each tap's buffer drives a "
+          "ladder whose far end the next buffer still holds at the old rail, and the current "
+          "between them first loads the tap and then feeds it, while any view per driver gives "
+          "the buffer a passive load that only ever draws charge, so no choice of its R and C "
+          "reproduces the tap's edge on both edges and at every position."]
+    best = m.get("sta_own_best")
+    unmet = load_unmet().get(UNMET_ROW)
+    if best:
+        L.append(f"\nBest figure of this run: worst {best['worst_rel']:.1%} over taps, nodes and "
+                 f"edges, from `{best['pair']}`; the limit is {own['rel_limit']:.0%}.")
+    if unmet:
+        L.append(f"Unmet (unmet.toml `{UNMET_ROW}`): {unmet['figure']}; limit {unmet['limit']}; "
+                 f"measured {unmet['measured']}.")
+    L += ["", "Tap arrivals, ps:", "",
+          f"| tap | edge | ngspice | OpenSTA own ({own['calculator']}, {own['view']}) | "
+          f"OpenSTA with OBRIN SDF |", "|---|---|---|---|---|"]
+    for e in EDGES:
+        for n in run.case.taps:
+            L.append(f"| {n} | {e} | {m[e]['spice_ps'][n]:.1f} | {m[e]['sta_own_ps'][n]:.1f} | "
+                     f"{m[e]['sta_sdf_ps'][n]:.1f} |")
+    sdf = m.get("sta_sdf")
+    if sdf:
+        L += ["", f"OpenSTA given OBRIN's SDF is a round trip of OBRIN's answer, not OpenSTA timing "
+              f"the line: it repeats the answer within {abs(sdf['worst_diff_ps']):.4f} ps at every "
+              f"node (worst at {sdf['at']}; gates `sta_sdf_max`, `sta_sdf_min`)."]
+    return L
+
+
 def report_md(run, m: dict, files: dict) -> str:
     c = run.case.corner
     L = [f"# OBRIN line report: {run.case.name}", ""]
@@ -377,22 +496,7 @@ def report_md(run, m: dict, files: dict) -> str:
     for name, g in m["gates"].items():
         L.append(f"| {name} | {'pass' if g['ok'] else 'FAIL (' + str(g['failures']) + ')'} | "
                  f"{g['checked']} | {g['worst']} |")
-    if run.sta_own is not None:
-        L += ["", "## What the ladder split costs OpenSTA", "",
-              "OpenSTA cannot model two drivers on one ladder, so the SPEF gives each tap its "
-              "downstream segment with the far end cut. Its own delay calculation (arnoldi, SPEF "
-              "only) then misses the ladder current between taps; OBRIN's SDF carries the coupled "
-              "solution instead. Tap arrivals, ps:", "",
-              "| tap | edge | ngspice | OpenSTA own (SPEF) | OpenSTA with OBRIN SDF |", "|---|---|---|---|---|"]
-        for e in EDGES:
-            for n in run.case.taps:
-                L.append(f"| {n} | {e} | {m[e]['spice_ps'][n]:.1f} | {m[e]['sta_own_ps'][n]:.1f} | "
-                         f"{m[e]['sta_ps'][n]:.1f} |")
-        worst = max(abs(m[e]["sta_own_ps"][n] - m[e]["spice_ps"][n]) / m[e]["spice_ps"][n]
-                    for e in EDGES for n in run.case.taps)
-        L.append(f"\nWorst tap error of OpenSTA's own calculation: {worst:.0%}. Interpolated "
-                 f"nodes hang on a dangling ladder in the SPEF and arrive a few ps after their "
-                 f"earlier tap in OpenSTA's own calculation.")
+    L += sta_section(run, m)
     L += ["", "## Plots", ""]
     for k, f in files.items():
         L.append(f"![{k}]({Path(f).name})")

@@ -19,10 +19,12 @@ A run here is clean or it raises StaError naming the file and the message:
 
 Without an SDF the delays are OpenSTA's own, from the Liberty and the SPEF,
 with the delay calculator given (`arnoldi` by default). The SPEF is split
-per driver, so then only the taps mean anything: each interpolated node sits
-on a dangling ladder and arrives a few ps after its earlier tap. arnoldi
-exits (Critical 204) on a net with two drivers; the loop check names the
-cause first.
+per driver (obrin/sta/views.py has the views tried and what each holds):
+each interpolated node sits on a dangling ladder and arrives a few ps after
+its earlier tap. arnoldi exits (Critical 204) on a net with two drivers; the
+loop check names the cause first. arnoldi and prima read no *R_NET (every
+driver unannotated); dmp_ceff_two_pole reads its pi but drops its *RC
+Elmore delays silently (views.py checks that).
 """
 from __future__ import annotations
 
@@ -59,6 +61,8 @@ class StaRun:
     sections: dict = field(default_factory=dict)   # report name -> its text
     annotated_delay: dict = field(default_factory=dict)  # row -> (total, annotated, not annotated)
     port_loads: dict = field(default_factory=dict)  # output port -> pin C OpenSTA put on it (F)
+    delay_calculator: str = ""                      # OpenSTA's, when no SDF replaces it
+    view: str = ""                                  # which SPEF view was read (views.py)
 
     def arrival(self, node: str, edge: str, which: str = "max") -> float:
         return self.arrivals[node][edge][which]
@@ -245,7 +249,8 @@ def run_opensta(run_dir, *, liberty, verilog, top: str, sdc, spef, pins, sdf=Non
     if set(loads) != set(ports):
         raise StaError(f"{log}: no load reported for ports {sorted(set(ports) - set(loads))}")
     return StaRun(run_dir=run_dir, script=script, log=log, arrivals_file=arr_file, arrivals=arrivals,
-                  slews=slews, sections=sec, annotated_delay=rows, port_loads=loads)
+                  slews=slews, sections=sec, annotated_delay=rows, port_loads=loads,
+                  delay_calculator="" if sdf else delay_calculator)
 
 
 def arrival_mismatches(run: StaRun, expected: dict, tol: float = 0.1e-12) -> list:
@@ -272,19 +277,22 @@ def line_pins(line) -> list:
 
 
 def time_line(line, spec: dict, liberty, spef, run_dir, *, sdf=None, delay_calculator: str = "arnoldi",
-              pins=None, extra_tcl: str | None = None, sta: str = "sta") -> StaRun:
+              pins=None, extra_tcl: str | None = None, sta: str = "sta", view: str = "detailed") -> StaRun:
     """Write the line's Verilog and SDC into run_dir and time it with OpenSTA.
 
     liberty is OBRIN's Liberty (a parameter: nothing here picks a library);
     spef the line's parasitics; sdf, if given, OBRIN's predicted delays,
-    which then replace OpenSTA's own delay calculation.
+    which then replace OpenSTA's own delay calculation; view names the
+    SPEF's view (views.py) in the StaRun.
     """
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     top = line.case.name
     v = write_verilog(line, run_dir / f"{top}.v", top)
     s = write_sdc(line, spec, liberty, run_dir / f"{top}.sdc")
-    return run_opensta(run_dir, liberty=liberty, verilog=v, top=top, sdc=s, spef=spef, sdf=sdf,
-                       pins=pins or line_pins(line), delay_calculator=delay_calculator,
-                       extra_tcl=extra_tcl, sta=sta,
-                       ports=[p for p, d in line.ports.items() if d == "output"])
+    run = run_opensta(run_dir, liberty=liberty, verilog=v, top=top, sdc=s, spef=spef, sdf=sdf,
+                      pins=pins or line_pins(line), delay_calculator=delay_calculator,
+                      extra_tcl=extra_tcl, sta=sta,
+                      ports=[p for p, d in line.ports.items() if d == "output"])
+    run.view = view
+    return run

@@ -1,0 +1,98 @@
+"""SPEF's reduced form (IEEE 1481 *R_NET) from OBRIN's own reductions.
+
+Per net driven by a cell, one *R_NET holding exactly what OBRIN's reduction
+gives for the split net as written in the detailed SPEF:
+
+    *R_NET t2 <total C>
+    *DRIVER s2:X
+    *CELL sg13g2_buf_2
+    *C2_R1_C1 <near C> <R> <far C>     O'Brien-Savarino pi (reduction/pi.py)
+    *LOADS
+    *RC s3:A <Elmore delay>            reduction/elmore.py, per load pin
+    ...
+    *END
+
+SPEF's C2 is the driver side and C1 the far side (OpenSTA reads them so:
+its own reduction gives c2 = y1 - y2^2/y3 and c1 = y2^2/y3); OBRIN's PiModel
+calls them c1 (near) and c2 (far). The pi and the Elmore delays include the
+load pins' C and, on a net ending at an output port, the port's external
+load: OpenSTA takes a reduced pi as holding every pin and external C. Nets
+driven by a port (the line's input) keep their detailed *D_NET: *R_NET names
+a driving cell. No number here comes from a timing simulation.
+"""
+from __future__ import annotations
+
+import dataclasses
+from pathlib import Path
+
+from .. import ObrinError
+from ..files import write_whole
+from ..reduction import reduce_net
+from ..reduction.elmore import elmore_delays
+from .spef import C_UNITS, R_UNITS, T_UNITS, _fmt, spef_text
+
+VIEW_TEXT = ("reduced view: per cell-driven net OBRIN's O'Brien-Savarino pi of the split net "
+             "(*C2_R1_C1: near C, R, far C) and OBRIN's Elmore delay to each load (*RC); "
+             "port-driven nets detailed (*D_NET)")
+
+
+class ReducedSpefError(ObrinError):
+    pass
+
+
+def with_port_loads(net, port_loads: dict):
+    """The net with each output port's external load as a grounded C at the port node."""
+    extra = {p: c for p, c in port_loads.items() if p in net.nodes()}
+    if not extra:
+        return net
+    caps = dict(net.caps)
+    for p, c in extra.items():
+        caps[p] = caps.get(p, 0.0) + c
+    return dataclasses.replace(net, caps=caps)
+
+
+def r_net_text(net, ports: dict, port_loads: dict, c_scale: float, r_scale: float,
+               t_scale: float) -> list:
+    """One *R_NET block for a cell-driven net."""
+    cell = net.pin_cells.get(net.driver)
+    if not cell:
+        raise ReducedSpefError(f"net {net.name}: driver {net.driver} has no cell for *CELL")
+    full = with_port_loads(net, port_loads)
+    red = reduce_net(full)
+    elmore = elmore_delays(full)
+    loads = list(net.loads) + [p for p in full.nodes() if ports.get(p) == "output"]
+    pi = red.pi
+    out = [f"*R_NET {net.name} {_fmt(full.total_cap() / c_scale)}",
+           f"*DRIVER {net.driver}", f"*CELL {cell}",
+           f"*C2_R1_C1 {_fmt(pi.c1 / c_scale)} {_fmt(pi.r / r_scale)} {_fmt(pi.c2 / c_scale)}",
+           "*LOADS"]
+    for pin in loads:
+        out.append(f"*RC {pin} {_fmt(elmore[pin] / t_scale)}")
+    out.append("*END")
+    return out
+
+
+def reduced_spef_text(line, header_notes=(), r_unit="OHM", c_unit="FF", t_unit="PS") -> str:
+    """The line's nets in SPEF's reduced form; port-driven nets detailed."""
+    cs, rs, ts = C_UNITS[c_unit], R_UNITS[r_unit], T_UNITS[t_unit]
+    if t_unit != "PS":
+        raise ReducedSpefError("the reduced SPEF is written with *T_UNIT 1 PS")
+    detailed = [n for n in line.nets.values() if n.driver in line.ports]
+    # the detailed writer gives the header and the port-driven nets
+    head = spef_text(line.case.name, detailed, line.ports, [VIEW_TEXT, *header_notes],
+                     r_unit=r_unit, c_unit=c_unit).rstrip("\n").split("\n")
+    out = head
+    for net in line.nets.values():
+        if net.driver in line.ports:
+            continue
+        out += [""] + r_net_text(net, line.ports, line.port_loads, cs, rs, ts)
+    return "\n".join(out) + "\n"
+
+
+def write_reduced_spef(line, path: Path, header_notes=()) -> Path:
+    """Write the reduced view whole; returns the path."""
+    lay = line.layers
+    notes = [f"from the extracted split nets (wire R/C: {lay.source.name}; rppd "
+             f"{line.rppd.r_ohm:.6g} ohm, ngspice at {line.case.corner.name}); the ladder's cut "
+             f"ends stay cut", *header_notes]
+    return write_whole(path, reduced_spef_text(line, notes))
