@@ -265,9 +265,9 @@ def test_sdf_round_trip_gates_pass(line_run):
 def test_opensta_own_delay_calculation_within_gate(request, which_run):
     """OpenSTA's own delays from OBRIN's SPEF (the gated view and calculator)
     within sta_rel of ngspice at every tap and interpolated node, both edges,
-    max and min. Fails on the gate's assertion only."""
+    max and min. Fails on the gate's assertion only (AssertionError; which
+    pair is gated is held by test_metrics_and_report_show_opensta_own_timing)."""
     run = request.getfixturevalue(which_run)
-    assert (run.sta_own.view, run.sta_own.delay_calculator) == GATED
     g = line_gates(run)
     bad = [g[k] for k in ("sta_own_max", "sta_own_min") if not g[k].ok]
     assert not bad, "\n".join(f"gate {x.name}: " + "; ".join(x.describe(r) for r in x.failures[:4])
@@ -311,9 +311,72 @@ def test_metrics_and_report_show_opensta_own_timing(request, which_run):
     for k in ("sta_sdf_max", "sta_sdf_min"):
         assert m["gates"][k]["ok"] is True
     text = run.files["report"].read_text()
-    assert re.search(r"^\| sta_own_max \| FAIL \(\d+\) \| \d+ \| .* vs .* \(error ", text, re.M)
+    assert re.search(rf"^\| sta_own_max \| FAIL \(\d+; unmet row {UNMET_ROW}\) \| \d+ \| .* vs .* \(error ",
+                     text, re.M)
     for v in VIEWS:
         for c in CALCULATORS:
             assert re.search(rf"^\| {v} \| {c} \| ", text, re.M), (v, c)
     assert "*R_NET" in text and "single-driver RC view cannot hold a tap" in text
     assert f"unmet.toml `{UNMET_ROW}`" in text
+
+
+# ---------------------------------------------------------------- the study: fitted view, rebuilt line
+
+def test_fitted_view_meets_the_answer_where_a_passive_c_can(line_run, tmp_path):
+    """Far-end C fitted tap by tap to OBRIN's answer (never to ngspice): a tap
+    given a C > 0 lands within TOL_S of the answer; a tap left at C = 0 is
+    already late without one. Planted: a writer that drops the C is caught."""
+    from obrin.sta import fitted_view
+    from obrin.spec import load_spec
+    run = line_run
+    taps = run.case.taps
+    answer = {e: {t: run.predictions[run.answer].arrival[e][t] for t in taps} for e in EDGES}
+    sta, far = fitted_view.time_fitted(run.line, load_spec(), run.lib_path, answer, tmp_path)
+    assert sta.view == "fitted" and sta.delay_calculator == GATED[1]
+    assert set(far["rise"]) == set(far["fall"]) == set(taps[:-1])
+    for e in EDGES:
+        for t, c in far[e].items():
+            got = sta.arrival(run.line.measure_pin(t), e)
+            if c > 0:
+                assert got == pytest.approx(answer[e][t], rel=0, abs=fitted_view.TOL_S), (e, t)
+            else:
+                assert got > answer[e][t] - fitted_view.TOL_S, (e, t)
+    assert any(c > 0 for e in EDGES for c in far[e].values())
+    # the SPEF holds what it says: each C at its net's cut end, named in the header
+    spef = next((tmp_path / "fitted").glob("rise_*/*.spef")).read_text()
+    assert "// fitted view (rise edge)" in spef
+
+
+def test_fitted_view_without_its_c_is_caught(line_run, tmp_path, monkeypatch):
+    from obrin.sta import fitted_view
+    from obrin.spec import load_spec
+    run = line_run
+    taps = run.case.taps
+    answer = {e: {t: run.predictions[run.answer].arrival[e][t] for t in taps} for e in EDGES}
+    real = fitted_view.fitted_spef
+    monkeypatch.setattr(fitted_view, "fitted_spef", lambda line, far_c, path, edge: real(line, {}, path, edge))
+    sta, far = fitted_view.time_fitted(run.line, load_spec(), run.lib_path, answer, tmp_path)
+    off = [(e, t) for e in EDGES for t, c in far[e].items()
+           if c > 0 and abs(sta.arrival(run.line.measure_pin(t), e) - answer[e][t]) > fitted_view.TOL_S]
+    assert off
+
+
+def test_study_repeats_the_flow_table(line_run, corner_lib_dir):
+    """python -m obrin.sta.study on line4's run folder: the line rebuilt from
+    the case writes the run's SPEF again, and the views x calculators table
+    is the one in the run's metrics.json; the fitted row is added."""
+    from obrin.sta.study import markdown, study
+    r = study("line4", None, lib_dir=corner_lib_dir, run_dir=line_run.run_dir)
+    m = json.loads(line_run.files["metrics"].read_text())
+    assert set(r["table"]) == set(m["sta_own_views"])
+    for k, row in r["table"].items():
+        mine = m["sta_own_views"][k]
+        assert row["refused"] == mine["refused"], k
+        for e in EDGES:
+            if e in row:
+                for kk in ("tap", "node"):
+                    assert row[e][kk][0] == mine[e][kk][0]
+                    assert row[e][kk][1] == pytest.approx(mine[e][kk][1], rel=0, abs=1e-3)
+    assert r["best"][0] == m["sta_own_best"]["pair"]
+    text = markdown([r])
+    assert "| fitted | arnoldi |" in text and "| reduced | arnoldi | refused (unannotated drivers)" in text

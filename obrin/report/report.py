@@ -3,6 +3,7 @@ per node and edge) and metrics.json. Files are written whole or not at all."""
 from __future__ import annotations
 
 import json
+import re
 from pathlib import Path
 
 import numpy as np
@@ -372,6 +373,11 @@ def method_section(run, m: dict) -> list:
     return L
 
 
+def _short(reason: str) -> str:
+    m = re.match(r"no wire delay at (\d+) loads", reason)
+    return f"RC dropped at {m.group(1)} loads" if m else reason
+
+
 def _pct(cell) -> str:
     return f"{cell[1]:+.1%} ({cell[0]})" if cell else "-"
 
@@ -387,22 +393,23 @@ def sta_section(run, m: dict) -> list:
          "OpenSTA)", "",
          f"OpenSTA reads OBRIN's Liberty, Verilog, SDC and SPEF, no SDF, and calculates every "
          f"delay itself. Gated (`sta_own_max`, `sta_own_min`): `{own['calculator']}` on the "
-         f"`{own['view']}` view ({own['view_text']}), every tap and interpolated node, both "
+         f"`{own['view']}` view, every tap and interpolated node, both "
          f"edges, max and min, within {own['rel_limit']:.0%} of ngspice. Views: "
          + "; ".join(f"`{v}` {VIEW_TEXT[v]}" for v in VIEWS) + ". Every value in a view comes from "
          "OBRIN's extraction and reductions, none from a timing simulation.", "",
-         "Worst arrival error against ngspice (relative, max and min; tap / interpolated node):", "",
+         "Worst arrival error against ngspice (relative, max and min; tap / interpolated node; "
+         "`max only` where OpenSTA dropped the min arrivals' RC):", "",
          "| view | calculator | rise tap | rise node | fall tap | fall node |",
          "|---|---|---|---|---|---|"]
     for row in table.values():
         cells = []
         for e in EDGES:
-            refused = {k.split()[1]: v for k, v in row["refused"].items() if k.startswith(e + " ")}
+            refused = {k.split()[1]: _short(v) for k, v in row["refused"].items() if k.startswith(e + " ")}
             why = "; ".join(f"{v} ({', '.join(w for w in refused if refused[w] == v)})"
                             for v in dict.fromkeys(refused.values()))
             if e in row:
-                only = f", {row[e]['which'][0]} only; refused {why}" if refused else ""
-                cells += [_pct(row[e]["tap"]) + only, _pct(row[e]["node"])]
+                only = f", {row[e]['which'][0]} only" if refused else ""
+                cells += [_pct(row[e]["tap"]) + only, _pct(row[e]["node"]) + only]
             else:
                 cells += [f"refused: {why}", ""]
         L.append(f"| {row['view']} | {row['calculator']} | " + " | ".join(cells) + " |")
@@ -418,7 +425,9 @@ def sta_section(run, m: dict) -> list:
           "ladder whose far end the next buffer still holds at the old rail, and the current "
           "between them first loads the tap and then feeds it, while any view per driver gives "
           "the buffer a passive load that only ever draws charge, so no choice of its R and C "
-          "reproduces the tap's edge on both edges and at every position."]
+          "reproduces the tap's edge on both edges and at every position. `python -m obrin.sta.study` "
+          "adds a view fitted to OBRIN's own answer (a far-end C per tap and edge, too many OpenSTA "
+          "runs for every line run); its measured tables are in reports/opensta_own.md."]
     best = m.get("sta_own_best")
     unmet = load_unmet().get(UNMET_ROW)
     if best:
@@ -494,7 +503,8 @@ def report_md(run, m: dict, files: dict) -> str:
     L += method_section(run, m)
     L += ["", "## Gates (answer method)", "", "| gate | result | checked | worst |", "|---|---|---|---|"]
     for name, g in m["gates"].items():
-        L.append(f"| {name} | {'pass' if g['ok'] else 'FAIL (' + str(g['failures']) + ')'} | "
+        held = f"; unmet row {g['unmet']}" if g.get("unmet") else ""
+        L.append(f"| {name} | {'pass' if g['ok'] else 'FAIL (' + str(g['failures']) + held + ')'} | "
                  f"{g['checked']} | {g['worst']} |")
     L += sta_section(run, m)
     L += ["", "## Plots", ""]

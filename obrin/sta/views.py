@@ -12,11 +12,13 @@ timing simulation):
   Elmore delays) (obrin/parasitics/spef_reduced.py).
 
 What OpenSTA 3.1.0 does with *R_NET (measured here, no message printed):
-dmp_ceff_elmore and ccs_ceff (which without CCS tables is dmp_ceff_elmore)
-use the pi and the *RC; dmp_ceff_two_pole uses the pi and drops every *RC
-(wire delay 0: it wants poles and residues, which its SPEF reader does not
-keep), caught below; arnoldi and prima read no reduced parasitic at all
-(every driver unannotated, caught by the runner).
+its reader keeps the pi and the *RC for rising outputs in max analysis only
+(falling outputs and min arrivals get no wire C and no wire delay); there
+dmp_ceff_elmore and ccs_ceff (without CCS tables the same calculator) use
+the pi and the *RC, dmp_ceff_two_pole uses the pi and drops every *RC (it
+wants poles and residues, which the reader does not keep). All of that is
+caught below, per edge and max/min. arnoldi and prima read no reduced
+parasitic at all (every driver unannotated, caught by the runner).
 
 Why no single-driver RC view can hold a tap: in the line a tap's buffer
 drives a ladder whose other end another buffer holds at the old rail, and
@@ -43,7 +45,8 @@ VIEW_TEXT = {
     "reduced": "*R_NET: OBRIN's pi (*C2_R1_C1) of the split net and its Elmore delay to each load (*RC)",
 }
 # the pair the line's gate holds (the best tap figure measured on line4 and
-# line16; every pair is in the report's table)
+# line16, and the calculator that reads the detailed view most fully; every
+# pair is in the report's table)
 GATED = ("detailed", "arnoldi")
 # the unmet.toml row that holds the gate while no view meets it
 UNMET_ROW = "opensta_own_delay_calculation"

@@ -84,7 +84,7 @@ from it but 0.38 ps from ngspice at 0.25 ps.
 | cells | `obrin/charz`, `obrin/liberty` | NLDM characterisation by ngspice; Liberty writer/reader; checks against the shipped tables and an independent deck |
 | driver model | `obrin/dcalc` | current-source models (`csm.py`); Thevenin ramp fits; two-Ceff + Thevenin on a pi; a cell model on a pi (`csm_pi.py`); playback in ngspice |
 | line prediction | `obrin/line`, `obrin/dcalc/csm_banded.py` | the answer (`answer_line`): every tap driver's current-source model on the reduced ladder nets, one banded BDF3 solve compiled by numba (first use compiles about 10 s, cached; `obrin char` does it) that wakes only the nets the edge passes through; a batch of input slews in one call; LSB, DNL, INL; the ngspice reference; every net model x driver model (`line/methods.py`: the dense cell-model solve `dcalc/csm_line.py`, Thevenin ramps on the full line `dcalc/thevenin_line.py`, on moment-reduced transfer functions `line/predict.py`) |
-| STA, SDF | `obrin/sta`, `obrin/sdf` | Verilog, SDC, SDF, OpenSTA runs that fail on any warning |
+| STA, SDF | `obrin/sta`, `obrin/sdf` | Verilog, SDC, SDF, OpenSTA runs that fail on any warning; OpenSTA's own delay calculation from the SPEF alone on each view (split `*D_NET`, reduced `*R_NET` from OBRIN's pi and Elmore delays) with each calculator, gated against ngspice (unmet: `reports/opensta_own.md`, `python -m obrin.sta.study`); the SDF run gated as a round trip of the answer |
 | synthesis | `obrin/synth` | Yosys read and map onto buf_2, inv_1, nor2_1, equivalence proven |
 | checks | `obrin/checks` | gates (relative or absolute, whichever larger) |
 | report | `obrin/report` | report.md, nodes.csv, metrics.json, plots |
