@@ -94,6 +94,10 @@ limit from the other side: rising, t2 needs 330 fF behind the ladder, whose
 slow edge then makes t3 35 % late with no C at all; falling, the taps fit
 within 3.3 % and the interpolated nodes are still up to 20 % off.
 
+A view that hangs each interpolated node behind an RC chosen to give OBRIN's
+answer (possible in `*D_NET`, one SPEF per edge) was not tried: it would be
+the SDF round trip in another file format, not OpenSTA timing the line.
+
 ## Unmet
 
 `unmet.toml` `opensta_own_delay_calculation`: best pair
