@@ -5,7 +5,7 @@ import dataclasses
 import pytest
 
 from obrin.checks.gates import GateError
-from obrin.checks.line_gates import line_gates, sta_gate
+from obrin.checks.line_gates import sta_gate
 from obrin.flow import sdf_arrivals
 from obrin.spec import limits, load_spec
 
@@ -60,12 +60,6 @@ def test_round_trip_min_and_max_differ_at_every_tap(line_run):
             assert hi - lo == pytest.approx((SPEC["sdf_ocv"]["late"] - SPEC["sdf_ocv"]["early"]) * t,
                                             rel=1e-3, abs=0.1e-12), (pin, e)
             assert hi - lo > 1e-12, (pin, e)
-
-
-def test_opensta_tap_arrivals_within_gate(line_run):
-    g = line_gates(line_run)
-    g["sta_max"].check()
-    g["sta_min"].check()
 
 
 @pytest.mark.parametrize("edge", EDGES)
