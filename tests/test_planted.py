@@ -227,52 +227,72 @@ def test_planted_triple_order_swap_in_the_sdf_is_caught(line_run, tmp_path, monk
 
 # --- (b) the line gate reading max where min is meant ------------------------------
 
-def _sta_gate_run(rel):
-    """A LineRun-shaped object: the prediction equals ngspice; OpenSTA's min
-    arrival equals ngspice at every tap and its max is 1.5 x the gate's
-    limit late, so the min gate passes and the max gate fails."""
+def _sta_gate_run(rel, sdf_abs):
+    """A LineRun-shaped object: the prediction equals ngspice. OpenSTA's own
+    run: min arrival equals ngspice at every node, max is 1.5 x the gate's
+    limit late. The SDF round trip: min is early x the answer, max is late x
+    the answer plus 1.5 x its absolute limit. So both min gates pass and both
+    max gates fail."""
     from types import SimpleNamespace
 
+    from obrin.spec import sdf_ocv
     from obrin.sta.opensta import StaRun
     nodes = ["t1", "t1_1", "t2", "t2_1", "t3"]
     spice = {"rise": {n: 100e-12 + 50e-12 * i for i, n in enumerate(nodes)},
              "fall": {n: 90e-12 + 40e-12 * i for i, n in enumerate(nodes)}}
     pin = lambda n: f"tb_{n}:A"
-    arr = {pin(n): {e: {"min": spice[e][n], "max": spice[e][n] * (1 + 1.5 * rel)} for e in EDGES}
+    ocv = sdf_ocv()
+
+    def sta_run(arr, **kw):
+        return StaRun(run_dir=Path("."), script=Path("run.tcl"), log=Path("sta.log"),
+                      arrivals_file=Path("arrivals.tsv"), arrivals=arr, **kw)
+    own = {pin(n): {e: {"min": spice[e][n], "max": spice[e][n] * (1 + 1.5 * rel)} for e in EDGES}
            for n in nodes}
-    sta = StaRun(run_dir=Path("."), script=Path("run.tcl"), log=Path("sta.log"),
-                 arrivals_file=Path("arrivals.tsv"), arrivals=arr)
+    sdf = {pin(n): {e: {"min": ocv["early"] * spice[e][n], "max": ocv["late"] * spice[e][n] + 1.5 * sdf_abs}
+                    for e in EDGES} for n in nodes}
     return SimpleNamespace(case=SimpleNamespace(node_names=nodes, taps=["t1", "t2", "t3"]),
                            line=SimpleNamespace(measure_pin=pin), answer="full/csm",
                            predictions={"full/csm": SimpleNamespace(arrival=spice)},
-                           spice=SimpleNamespace(arrival=spice), sta=sta, sta_own=sta)
+                           spice=SimpleNamespace(arrival=spice), sta=sta_run(sdf),
+                           sta_own=sta_run(own, delay_calculator="arnoldi", view="detailed"))
 
 
 def check_sta_gates_read_min_and_max(run):
     from obrin.checks.gates import GateError
     from obrin.checks.line_gates import line_gates
     g = line_gates(run)
-    g["sta_min"].check()
-    with pytest.raises(GateError, match="max OpenSTA tap arrival failed on 6 of 6"):
-        g["sta_max"].check()
-    for which in ("min", "max"):
-        for r in g[f"sta_{which}"].rows:
-            node, edge = r.item.split()
-            assert r.value == run.sta.arrival(run.line.measure_pin(node), edge, which), (which, r)
+    n = 2 * len(run.case.node_names)
+    for kind, sta in (("own", run.sta_own), ("sdf", run.sta)):
+        g[f"sta_{kind}_min"].check()
+        with pytest.raises(GateError, match=rf"gate max .* failed on {n} of {n}"):
+            g[f"sta_{kind}_max"].check()
+        for which in ("min", "max"):
+            for r in g[f"sta_{kind}_{which}"].rows:
+                node, edge = r.item.split()
+                assert r.value == sta.arrival(run.line.measure_pin(node), edge, which), (kind, which, r)
+
+
+def _limits():
+    from obrin.spec import limits
+    return limits()["sta_rel"], limits()["sta_sdf_abs_ps"] * 1e-12
 
 
 def test_line_gate_reads_min_for_min_and_max_for_max():
-    from obrin.spec import limits
-    check_sta_gates_read_min_and_max(_sta_gate_run(limits()["sta_rel"]))
+    check_sta_gates_read_min_and_max(_sta_gate_run(*_limits()))
 
 
-def test_planted_max_for_min_in_the_line_gate_is_caught(monkeypatch):
+@pytest.mark.parametrize("gate", ["own", "sdf"])
+def test_planted_max_for_min_in_the_line_gate_is_caught(monkeypatch, gate):
+    """Each of the two OpenSTA gates with max read where min is meant: its min
+    gate then fails on every row (a value outside tolerance)."""
     from obrin.checks import line_gates as lg
     from obrin.checks.gates import GateError
-    from obrin.spec import limits
-    plant(monkeypatch, lg, "line_gates", "e, which)", 'e, {"max": "min", "min": "max"}[which])')
-    with pytest.raises(GateError, match=r"min OpenSTA tap arrival failed on 6 of 6"):
-        check_sta_gates_read_min_and_max(_sta_gate_run(limits()["sta_rel"]))
+    site = {"own": "own.arrival(run.line.measure_pin(n), e, which)",
+            "sdf": "run.sta.arrival(run.line.measure_pin(n), e, which)"}[gate]
+    plant(monkeypatch, lg, "sta_gates", site, site.replace("e, which)", 'e, {"max": "min", "min": "max"}[which])'))
+    n = 10
+    with pytest.raises(GateError, match=rf"gate min .* failed on {n} of {n}"):
+        check_sta_gates_read_min_and_max(_sta_gate_run(*_limits()))
 
 
 # --- (c) the DNL gate's bin labels shifted by one -----------------------------------

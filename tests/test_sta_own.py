@@ -19,7 +19,7 @@ from obrin.rcnet.build import build_line
 from obrin.rcnet.rppd import RppdValues
 from obrin.reduction import reduce_net
 from obrin.reduction.elmore import elmore_delays
-from obrin.spec import limits
+from obrin.spec import limits, sdf_ocv
 from obrin.sta.opensta import StaRun
 from obrin.sta.views import (CALCULATORS, GATED, UNMET_ROW, VIEWS, time_views, view_table)
 from obrin.unmet import load_unmet
@@ -225,13 +225,21 @@ def test_sdf_round_trip_gate_just_past_limit(line_run, edge, which, sign):
     passes, 1.01 at one interpolated node, edge and max/min fails that gate."""
     tol = limits()["sta_sdf_abs_ps"] * 1e-12
     ans = line_run.predictions[line_run.answer].arrival
+    # the SDF's min fields are early x the answer's delays, its max late x
+    f = {"min": sdf_ocv()["early"], "max": sdf_ocv()["late"]}
     node = f"{line_run.case.taps[0]}_1"
     ok = {e: {n: t + sign * 0.99 * tol for n, t in ans[e].items()} for e in EDGES}
     run = dataclasses.replace(line_run, sta=fake_sta(line_run, ok))
+    for pin, per_edge in run.sta.arrivals.items():
+        n = next(n for n in line_run.case.node_names if line_run.line.measure_pin(n) == pin)
+        for e in EDGES:
+            for w in WHICH:
+                per_edge[e][w] = f[w] * ans[e][n] + sign * 0.99 * tol
     g = sta_gates(run, limits())
     g["sta_sdf_max"].check()
     g["sta_sdf_min"].check()
-    run.sta.arrivals[line_run.line.measure_pin(node)][edge][which] = ans[edge][node] + sign * 1.01 * tol
+    run.sta.arrivals[line_run.line.measure_pin(node)][edge][which] = (f[which] * ans[edge][node]
+                                                                      + sign * 1.01 * tol)
     g = sta_gates(run, limits())
     g[f"sta_sdf_{'min' if which == 'max' else 'max'}"].check()
     with pytest.raises(GateError, match=rf"{node} {edge}"):

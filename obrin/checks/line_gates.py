@@ -5,7 +5,7 @@ SDF round trip: OpenSTA given OBRIN's SDF against OBRIN's answer (absolute)."""
 from __future__ import annotations
 
 from ..line.metrics import bin_labels, linearity
-from ..spec import limits as spec_limits
+from ..spec import limits as spec_limits, sdf_ocv
 from .gates import abs_gate, rel_abs_gate
 
 EDGES = ("rise", "fall")
@@ -82,10 +82,13 @@ def sta_gates(run, lim: dict) -> dict:
                 sta, run.spice.arrival, nodes, lim["sta_rel"],
                 what=f"{which} ({own.delay_calculator}, {own.view} SPEF) ")
         if run.sta is not None:
+            # the SDF carries (early x d : d : late x d): min arrivals are early x
+            # the answer's, max late x (the input arrives at 0)
+            f = sdf_ocv()["early" if which == "min" else "late"]
             sdf = {e: {n: run.sta.arrival(run.line.measure_pin(n), e, which) for n in nodes} for e in EDGES}
+            ref = {e: {n: f * t for n, t in run.predictions[run.answer].arrival[e].items()} for e in EDGES}
             gates[f"sta_sdf_{which}"] = sdf_round_trip_gate(
-                sdf, run.predictions[run.answer].arrival, nodes, lim["sta_sdf_abs_ps"] * 1e-12,
-                what=f"{which} ")
+                sdf, ref, nodes, lim["sta_sdf_abs_ps"] * 1e-12, what=f"{which} (x{f:g} OCV) ")
     return gates
 
 

@@ -14,7 +14,7 @@ from ..line.methods import METHODS, split_method
 from ..line.metrics import linearity
 from ..files import write_whole
 from ..sta.views import UNMET_ROW, VIEW_TEXT, VIEWS, best_figure, view_table
-from ..spec import limits as spec_limits
+from ..spec import limits as spec_limits, sdf_ocv
 from ..unmet import load_unmet
 
 EDGES = ("rise", "fall")
@@ -130,14 +130,17 @@ def sta_metrics(run) -> dict:
     if run.sta is not None:
         worst = (0.0, None)
         pred = run.predictions[run.answer].arrival
+        ocv = sdf_ocv()
         for e in EDGES:
             for n in nodes:
-                for which in ("max", "min"):
-                    d = run.sta.arrival(run.line.measure_pin(n), e, which) - pred[e][n]
+                for which, f in (("max", ocv["late"]), ("min", ocv["early"])):
+                    d = run.sta.arrival(run.line.measure_pin(n), e, which) - f * pred[e][n]
                     if abs(d) >= abs(worst[0]):
                         worst = (d, f"{n} {e} {which}")
-        out["sta_sdf"] = {"worst_diff_ps": round(worst[0] * PS, 4), "at": worst[1],
-                          "what": "OpenSTA given OBRIN's SDF against OBRIN's answer (a round trip)"}
+        out["sta_sdf"] = {"worst_diff_ps": round(worst[0] * PS, 4), "at": worst[1], "ocv": ocv,
+                          "what": "OpenSTA given OBRIN's SDF against OBRIN's answer (a round trip): "
+                                  "min against early x the answer, max against late x it; "
+                                  "sta_sdf_ps holds the max arrivals"}
     return out
 
 
@@ -438,7 +441,7 @@ def sta_section(run, m: dict) -> list:
                  f"measured {unmet['measured']}.")
     L += ["", "Tap arrivals, ps:", "",
           f"| tap | edge | ngspice | OpenSTA own ({own['calculator']}, {own['view']}) | "
-          f"OpenSTA with OBRIN SDF |", "|---|---|---|---|---|"]
+          f"OpenSTA with OBRIN SDF (max: late x{sdf_ocv()['late']:g}) |", "|---|---|---|---|---|"]
     for e in EDGES:
         for n in run.case.taps:
             L.append(f"| {n} | {e} | {m[e]['spice_ps'][n]:.1f} | {m[e]['sta_own_ps'][n]:.1f} | "
@@ -446,8 +449,10 @@ def sta_section(run, m: dict) -> list:
     sdf = m.get("sta_sdf")
     if sdf:
         L += ["", f"OpenSTA given OBRIN's SDF is a round trip of OBRIN's answer, not OpenSTA timing "
-              f"the line: it repeats the answer within {abs(sdf['worst_diff_ps']):.4f} ps at every "
-              f"node (worst at {sdf['at']}; gates `sta_sdf_max`, `sta_sdf_min`)."]
+              f"the line: its min arrivals are {sdf['ocv']['early']:g} x the answer and its max "
+              f"{sdf['ocv']['late']:g} x (the SDF's (min:typ:max) margin, spec.toml [sdf_ocv]), "
+              f"within {abs(sdf['worst_diff_ps']):.4f} ps at every node (worst at {sdf['at']}; "
+              f"gates `sta_sdf_max`, `sta_sdf_min`)."]
     return L
 
 
