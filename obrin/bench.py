@@ -36,6 +36,7 @@ from typing import Callable
 import numpy as np
 
 from . import ObrinError
+from .files import write_whole
 from .spec import load_spec
 
 DEFAULT_STAGES = (4, 8, 16, 32, 64)
@@ -157,22 +158,44 @@ def _ratio(num, den):
 
 def run_bench(stages=(4, 8), out: Path | str | None = None, repeats: int = 3, batch: int = 20,
               workers: int | None = None, case_path=None, lib_dir=None, log: Callable = print) -> dict:
-    from .flow import REPO, pin_cap_table
+    from .environment import require, writes_to
+    from .flow import REPO
     from .geometry.case import builtin_case, load_case
-    from .kit.layers import read_tech_lef
-    from .library import ensure_library
-    from .line.answer import answer_line
-    from .line.spice_ref import run_line_spice
-    from .rcnet.build import build_line
-    from .threads import blas_threads, pin_blas, pool_threads
+    from .runfolder import RunFolder
+    from .spice.run import stopping
+    from .threads import pin_blas
 
     if repeats < 1 or batch < 1:
         raise BenchError(f"bench: repeats ({repeats}) and batch ({batch}) must be at least 1")
     pin_blas()
     out = Path(out or REPO / "runs" / "bench")
-    out.mkdir(parents=True, exist_ok=True)
     base = load_case(case_path or builtin_case("line4"))
+    require("bench", base.kit)
     cases = {n: line_case(base, n) for n in stages}
+    # the folder held, the previous bench cleared and a manifest written
+    # before anything; marked complete after bench.json, the last output
+    with stopping(), RunFolder(out, "obrin bench", base.name, _bench_output,
+                               stages=list(stages)) as folder, writes_to(out):
+        folder.begin()
+        result = _bench(cases, base, out, repeats, batch, workers, lib_dir, log)
+        folder.complete({"bench": result["path"]})
+    return result
+
+
+def _bench_output(name: str) -> bool:
+    """Whether `name` in a bench folder is one a bench writes."""
+    return name == "bench.json" or (name.startswith("line") and name[4:].isdigit())
+
+
+def _bench(cases, base, out, repeats, batch, workers, lib_dir, log) -> dict:
+    from .flow import pin_cap_table
+    from .kit.layers import read_tech_lef
+    from .library import ensure_library
+    from .line.answer import answer_line
+    from .line.spice_ref import run_line_spice
+    from .rcnet.build import build_line
+    from .threads import blas_threads, pool_threads
+
     load_start = os.getloadavg()
 
     # corner data, once for every length (not timed)
@@ -300,9 +323,7 @@ def run_bench(stages=(4, 8), out: Path | str | None = None, repeats: int = 3, ba
         "targets": TARGETS,
         "target_met": met,
     }
-    path = out / "bench.json"
-    path.write_text(json.dumps(result, indent=1) + "\n")
-    result["path"] = str(path)
+    result["path"] = str(write_whole(out / "bench.json", json.dumps(result, indent=1) + "\n"))
     return result
 
 

@@ -7,7 +7,6 @@ from __future__ import annotations
 
 import json
 import os
-import shutil
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -27,6 +26,7 @@ from .parasitics.checks import check_spef
 from .parasitics.spef import read_spef, write_spef
 from .progress import note
 from .rcnet.build import build_line
+from .runfolder import RunFolder
 from .reduction import reduce_net
 from .spec import load_spec
 
@@ -205,17 +205,22 @@ def copy_liberty(library, run_dir: Path) -> Path:
 
 
 # what a run writes into its folder (and what runs before the corner library
-# wrote): cleared first, so a folder never mixes an answer-only run with an
+# wrote): cleared first, even in a folder without a run manifest (run.json
+# lists the rest), so a folder never mixes an answer-only run with an
 # earlier checked one
 RUN_OUTPUTS = ("report.md", "metrics.json", "nodes.csv", "error_hist.png", "dnl_inl.png",
                "tap_waveforms.png", "library.json", "spice", "sta", "sta_own", "charz", "csm", "rppd")
 
 
+def run_output(name: str, case) -> bool:
+    """Whether `name` in a run folder is a file an `obrin line` of `case` writes."""
+    return (name in RUN_OUTPUTS or name in (f"{case.name}.spef", f"{case.name}.sdf")
+            or (name.startswith("obrin_") and name.endswith(".lib")))
+
+
 def clear_run_outputs(run_dir: Path, case) -> None:
-    names = {*RUN_OUTPUTS, f"{case.name}.spef", f"{case.name}.sdf", f"obrin_{case.name}.lib"}
-    for p in run_dir.iterdir():
-        if p.name in names or (p.name.startswith("obrin_") and p.suffix == ".lib"):
-            shutil.rmtree(p) if p.is_dir() and not p.is_symlink() else p.unlink()
+    """The previous run's outputs and manifest, gone (the folder's other files stay)."""
+    RunFolder(run_dir, "obrin line", ours=lambda n: run_output(n, case)).clear_previous()
 
 
 def run_line(case_path=None, run_dir=None, workers: int | None = None, spice: bool = True,
@@ -224,28 +229,33 @@ def run_line(case_path=None, run_dir=None, workers: int | None = None, spice: bo
     """One case through the flow. Cells and rppd come from the corner library
     (built or completed first if needed; lib_dir default runs/lib/<corner>).
     check=False answers only: no ngspice reference, no OpenSTA, no other
-    method; metrics.json holds the answer."""
+    method; metrics.json holds the answer.
+
+    The tools and kit are looked for first; the run folder is held (a second
+    run into it is refused), cleared of the previous run's outputs and given
+    a manifest (run.json, incomplete) before anything is written, and marked
+    complete after the report. A run that fails or is stopped leaves no
+    outputs; one killed outright leaves its manifest saying incomplete."""
+    from .environment import require, writes_to
+    from .spice.run import stopping
     t0 = time.perf_counter()
     case = load_case(case_path or builtin_case())
+    require("line" if check and sta else "line --no-check", case.kit)
     kit = load_kit(case.kit)
     kit.check_corner(case.corner.mos, case.corner.res, where=str(case.path))
-    library = ensure_library(case, lib_dir=lib_dir, workers=workers, rebuild=rebuild, kit=kit)
-    t_lib = time.perf_counter() - t0
     run_dir = Path(run_dir or REPO / "runs" / case.name)
-    made = not run_dir.exists()
-    run_dir.mkdir(parents=True, exist_ok=True)
-    clear_run_outputs(run_dir, case)
-    os.environ.setdefault("MPLCONFIGDIR", str(run_dir / ".mpl"))
-    run = LineRun(case=case, run_dir=run_dir, kit=kit, library=library)
-    try:
-        return _fill_run(run, t0, t_lib, spice, sta, report, methods, check, workers)
-    except BaseException:
-        # a run that stops (a line that jams, say) leaves no half-written
-        # folder: a SPEF or a Liberty copy with no answer beside it
-        clear_run_outputs(run_dir, case)
-        if made:
-            shutil.rmtree(run_dir, ignore_errors=True)
-        raise
+    with stopping(), RunFolder(run_dir, "obrin line", case.name, lambda n: run_output(n, case),
+                               case_path=str(case.path), check=check) as folder:
+        folder.begin()
+        library = ensure_library(case, lib_dir=lib_dir, workers=workers, rebuild=rebuild, kit=kit)
+        t_lib = time.perf_counter() - t0
+        os.environ.setdefault("MPLCONFIGDIR", str(run_dir / ".mpl"))
+        run = LineRun(case=case, run_dir=run_dir, kit=kit, library=library)
+        with writes_to(run_dir):
+            _fill_run(run, t0, t_lib, spice, sta, report, methods, check, workers)
+        # the report is the last output; the manifest says the run finished
+        folder.complete(run.files, library=str(library.path), seconds=run.seconds)
+        return run
 
 
 def _fill_run(run: LineRun, t0: float, t_lib: float, spice: bool, sta: bool, report: bool,

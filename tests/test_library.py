@@ -109,7 +109,7 @@ def test_no_check_answers_from_the_library_alone(line_run, corner_lib_dir, tmp_p
                "--no-check"])
     assert rc == 0 and logged(log) == []
     assert sorted(p.name for p in out.iterdir() if not p.name.startswith(".")) == [
-        "library.json", "line4.spef", "metrics.json", line_run.lib_path.name]
+        "library.json", "line4.spef", "metrics.json", line_run.lib_path.name, "run.json"]
     m = json.loads((out / "metrics.json").read_text())
     assert m["checked"] is False and m["library"]["path"] == str(corner_lib_dir)
     full = line_run.predictions[line_run.answer]

@@ -217,12 +217,16 @@ def library_for(kit, corner, needs: Needs, lib_dir, workers: int | None = None,
     stamps match, missing entries added, rebuilt whole when stale (one line on
     stderr says why) or when asked; refused (LibraryError naming the folder
     and file) when incomplete or corrupt."""
+    from ..environment import why, writes_to
+    from ..spice.run import stopping
     lib_dir = Path(lib_dir)
     try:
         lib_dir.mkdir(parents=True, exist_ok=True)
     except OSError as e:
-        raise LibraryError(f"library {lib_dir}: cannot make the folder ({e.strerror})") from None
-    with locked(lib_dir):
+        raise LibraryError(f"library {lib_dir}: cannot make the folder: {why(e)}") from None
+    # a stop (signal) kills the pools' workers and their ngspice runs; a
+    # refused write (full disk, read-only) is named, not a traceback
+    with stopping(), writes_to(lib_dir), locked(lib_dir):
         stamps = current_stamps(kit)
         m, why = None, None
         if rebuild:
@@ -273,10 +277,12 @@ def ensure_library(case, lib_dir=None, workers: int | None = None, rebuild: bool
                    kit=None) -> CornerLibrary:
     """The corner library a case needs (case: a loaded case or its path),
     in lib_dir or runs/lib/<kit>_<corner>/; see library_for."""
+    from ..environment import require
     from ..geometry.case import load_case
     from ..kit.pdk import load_kit
     if not hasattr(case, "corner"):
         case = load_case(case)
+    require("char", case.kit)
     kit = kit or load_kit(case.kit)
     kit.check_corner(case.corner.mos, case.corner.res, where=str(case.path))
     lib_dir = Path(lib_dir) if lib_dir else default_lib_dir(kit, case.corner)

@@ -86,10 +86,9 @@ def template_hashes() -> dict:
 
 
 def ngspice_version() -> str:
-    """The version line of the ngspice OBRIN runs (the executable spicelib finds)."""
-    from ..spice.run import _simulator
-    exe = _simulator().spice_exe
-    cmd = [*exe, "--version"] if isinstance(exe, (list, tuple)) else [exe, "--version"]
+    """The version line of the ngspice OBRIN runs (the one on PATH)."""
+    from ..spice.run import ngspice_exe
+    cmd = [ngspice_exe(), "--version"]
     try:
         p = subprocess.run(cmd, capture_output=True, text=True, timeout=60)
     except (OSError, subprocess.TimeoutExpired) as e:

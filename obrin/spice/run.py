@@ -1,14 +1,27 @@
 """Running ngspice: one deck, one run folder, one thread.
 
 Decks are rendered from templates in decks/. Measurements are taken in Python
-from a `wrdata` table written inside `.control` (spicelib passes -r, which
-makes ngspice skip netlist .meas).
+from a `wrdata` table written inside `.control` (ngspice runs with -r, which
+makes it skip netlist .meas).
+
+Job control: the ngspice on PATH runs as a child that dies with the process
+that started it (PR_SET_PDEATHSIG on Linux); pool workers die with their
+parent too, and a parent that stops (an error, or SIGTERM/SIGINT/SIGHUP
+turned into Stopped by `stopping()`) kills its workers before it unwinds.
 """
 from __future__ import annotations
 
+import ctypes
+import errno
+import math
 import os
+import re
+import signal
 import subprocess
+import sys
+import threading
 import time
+from contextlib import contextmanager
 from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
@@ -44,10 +57,92 @@ class SpiceRun:
     tables: dict  # name -> ndarray read from wrdata files
 
 
-def _simulator():
-    from spicelib.simulators.ngspice_simulator import NGspiceSimulator
-    NGspiceSimulator.set_compatibility_mode(None)
-    return NGspiceSimulator
+def ngspice_exe() -> str:
+    """The ngspice OBRIN runs: the one on PATH (an error naming PATH if none)."""
+    from ..environment import tool_path
+    return tool_path("ngspice")
+
+
+# ----------------------------------------------------------------------------
+# children that die with their parent; signals that stop a run cleanly
+# ----------------------------------------------------------------------------
+
+_PR_SET_PDEATHSIG = 1
+try:
+    _prctl = ctypes.CDLL(None, use_errno=True).prctl if sys.platform.startswith("linux") else None
+except (OSError, AttributeError):
+    _prctl = None
+
+
+def die_with_parent(parent: int, sig: int = signal.SIGKILL) -> None:
+    """Make this process get `sig` when its parent ends (Linux); if the parent
+    `parent` has already ended, exit now. Called in a pool worker's
+    initializer and, through preexec_fn, in each ngspice child."""
+    if _prctl is not None:
+        _prctl(_PR_SET_PDEATHSIG, int(sig), 0, 0, 0)
+    if os.getppid() != parent:
+        os._exit(1)
+
+
+class Stopped(SystemExit):
+    """A signal stopped the run. Raised in the main thread, so every `finally`
+    and `except BaseException` on the way out runs (the pool's workers are
+    killed, the run folder cleared); the exit status is 128 + the signal."""
+
+    def __init__(self, signum: int):
+        self.signum = signum
+        super().__init__(128 + signum)
+
+    def __str__(self) -> str:
+        return f"stopped by {signal.Signals(self.signum).name}"
+
+
+STOP_SIGNALS = (signal.SIGTERM, signal.SIGINT, signal.SIGHUP)
+_stopping_depth = 0
+
+
+@contextmanager
+def stopping():
+    """Inside the block, SIGTERM, SIGINT and SIGHUP raise Stopped in the main
+    thread (once: the clean-up then runs with them ignored). Signals a caller
+    set to be ignored stay ignored; nested blocks share the outermost one's
+    handlers; outside the main thread it does nothing."""
+    global _stopping_depth
+    if threading.current_thread() is not threading.main_thread() or _stopping_depth:
+        _stopping_depth += 1
+        try:
+            yield
+        finally:
+            _stopping_depth -= 1
+        return
+    prev = {s: signal.getsignal(s) for s in STOP_SIGNALS}
+    mine = [s for s, h in prev.items() if h is not signal.SIG_IGN]
+
+    def stop(signum, frame):
+        for s in mine:
+            signal.signal(s, signal.SIG_IGN)
+        os.write(2, f"obrin: {Stopped(signum)}: stopping its runs and clearing its outputs\n".encode())
+        raise Stopped(signum)
+
+    for s in mine:
+        signal.signal(s, stop)
+    _stopping_depth = 1
+    try:
+        yield
+    finally:
+        _stopping_depth = 0
+        for s in mine:
+            signal.signal(s, prev[s])
+
+
+def _ngspice(exe: str, deck_path: Path, run_dir: Path, out) -> int:
+    """One ngspice batch run of deck_path in run_dir (log NAME.log, raw
+    NAME.raw beside it); its exit status. The child dies with this process."""
+    parent = os.getpid()
+    cmd = [exe, "-b", "-o", deck_path.with_suffix(".log").name,
+           "-r", deck_path.with_suffix(".raw").name, deck_path.name]
+    return subprocess.run(cmd, cwd=run_dir, stdout=out, stderr=subprocess.STDOUT,
+                          preexec_fn=lambda: die_with_parent(parent)).returncode
 
 
 def run_deck(kit, run_dir: Path, name: str, deck: str, tables=(), meas=()) -> SpiceRun:
@@ -58,40 +153,74 @@ def run_deck(kit, run_dir: Path, name: str, deck: str, tables=(), meas=()) -> Sp
 
     A failed run is an error naming the run and its log; there is no default.
     """
-    run_dir = worker_dir(kit, run_dir)
-    deck_path = run_dir / f"{name}.sp"
-    log = run_dir / f"{name}.log"
-    for t in (*tables, *meas):
-        (run_dir / t).unlink(missing_ok=True)
-    deck_path.write_text(deck)
-    sim = _simulator()
-    saved = dict(os.environ)
-    os.environ.update(kit.env())
-    log_run("start", name, run_dir)
-    rc = None
-    try:
-        with open(run_dir / f"{name}.out", "w") as out:
-            rc = sim.run(deck_path.name, cwd=str(run_dir), stdout=out, stderr=subprocess.STDOUT)
-    finally:
-        os.environ.clear()
-        os.environ.update(saved)
-        log_run("end", name, run_dir, rc)
+    from ..environment import writes_to
+    with writes_to(run_dir):
+        run_dir = worker_dir(kit, run_dir)
+        deck_path = run_dir / f"{name}.sp"
+        log = run_dir / f"{name}.log"
+        for t in (*tables, *meas):
+            (run_dir / t).unlink(missing_ok=True)
+        deck_path.write_text(deck)
+        exe = ngspice_exe()          # before the start line: a run that cannot start is not logged
+        saved = dict(os.environ)
+        os.environ.update(kit.env())
+        log_run("start", name, run_dir)
+        rc = None
+        try:
+            with open(run_dir / f"{name}.out", "w") as out:
+                rc = _ngspice(exe, deck_path, run_dir, out)
+        finally:
+            os.environ.clear()
+            os.environ.update(saved)
+            log_run("end", name, run_dir, rc)
+    what = f"ngspice run '{name}' (deck {deck_path})"
     text = log.read_text(errors="replace") if log.exists() else ""
     if rc != 0 or "Error" in _error_lines(text):
-        raise SpiceRunError(f"ngspice run '{name}' in {run_dir} failed (exit {rc}); see {log}:\n"
+        raise SpiceRunError(f"{what} failed (exit {rc}){_disk_full(run_dir)}; see {log}:\n"
                            + _error_lines(text)[-2000:])
     read = {}
     for t in tables:
         path = run_dir / t
         if not path.exists():
-            raise SpiceRunError(f"ngspice run '{name}' in {run_dir} wrote no {t}; see {log}")
-        read[t] = read_wrdata(path)
+            raise SpiceRunError(f"{what} wrote no {t}{_disk_full(run_dir)}; see {log}")
+        read[t] = read_wrdata(path, what)
+        _check_span(path, read[t], deck, what)
     for t in meas:
         path = run_dir / t
         if not path.exists():
-            raise SpiceRunError(f"ngspice run '{name}' in {run_dir} wrote no {t}; see {log}")
-        read[t] = read_meas(path, name)
+            raise SpiceRunError(f"{what} wrote no {t}{_disk_full(run_dir)}; see {log}")
+        read[t] = read_meas(path, what)
     return SpiceRun(name, deck_path, log, read)
+
+
+_TRAN = re.compile(r"^\s*\.?tran\s+(\S+)\s+(\S+)", re.I | re.M)
+
+
+def _check_span(path: Path, table: dict, deck: str, what: str) -> None:
+    """A transient table must reach the deck's stop time: a table cut at a
+    row boundary reads cleanly but ends early."""
+    m = _TRAN.search(deck)
+    if m is None or "time" not in table:
+        return
+    try:
+        tstop = float(m.group(2))
+    except ValueError:
+        raise SpiceRunError(f"{what}: the deck's tran stop time {m.group(2)!r} is not a plain number "
+                            f"(OBRIN writes its decks with plain numbers)") from None
+    t = table["time"]
+    if t[-1] < tstop * (1 - 1e-6):      # ngspice prints 9 digits; a step is far more
+        raise SpiceRunError(f"{path}:{t.size + 1}: {what} wrote a table that ends at "
+                            f"{t[-1]:.6g} s, before the run's stop time {tstop:.6g} s (a cut table)")
+
+
+def _disk_full(run_dir: Path) -> str:
+    """' (the disk holding ... is full)' when it is: ngspice then fails or
+    writes short tables without saying why."""
+    try:
+        st = os.statvfs(run_dir)
+    except OSError:
+        return ""
+    return f" (the disk holding {run_dir} is full)" if st.f_bavail * st.f_frsize < (1 << 20) else ""
 
 
 SPICE_LOG_ENV = "OBRIN_SPICE_LOG"
@@ -158,17 +287,46 @@ def most_at_once(runs: list) -> int:
     return most
 
 
-def read_meas(path: Path, run: str) -> dict:
+def read_meas(path: Path, run: str = "") -> dict:
+    """`name value` lines echoed by a run's .control: name -> float. A line
+    that is not that, a value that is not a finite number, a name twice or an
+    empty file is an error naming file, line and the run (`run`: which one)."""
+    path = Path(path)
     out = {}
-    for no, line in enumerate(Path(path).read_text().splitlines(), 1):
+    text = _read_text(path, run)
+    for no, line in enumerate(text.splitlines(), 1):
         parts = line.split()
         if not parts:
             continue
-        try:
-            out[parts[0].lower()] = float(parts[1])
-        except (IndexError, ValueError):
-            raise SpiceRunError(f"{path}:{no}: run '{run}' wrote '{line}', not 'name value'") from None
+        value = _finite(parts[1]) if len(parts) == 2 else None
+        if value is None:
+            raise SpiceRunError(f"{path}:{no}: {run or 'ngspice'} wrote {line!r}, not 'name value' "
+                                f"with a finite number")
+        key = parts[0].lower()
+        if key in out:
+            raise SpiceRunError(f"{path}:{no}: {run or 'ngspice'} wrote {parts[0]} twice")
+        out[key] = value
+    if not out:
+        raise SpiceRunError(f"{path}:1: {run or 'ngspice'} wrote no measurement (empty file)")
     return out
+
+
+def _finite(word: str):
+    try:
+        v = float(word)
+    except ValueError:
+        return None
+    return v if math.isfinite(v) else None
+
+
+def _read_text(path: Path, run: str) -> str:
+    try:
+        return path.read_text()
+    except UnicodeDecodeError as e:
+        raise SpiceRunError(f"{path}:1: {run or 'ngspice'} wrote bytes that are not text "
+                            f"({e.reason} at byte {e.start})") from None
+    except OSError as e:
+        raise SpiceRunError(f"{path}: {run or 'ngspice'}: cannot read it ({e.strerror})") from None
 
 
 def _error_lines(text: str) -> str:
@@ -178,16 +336,54 @@ def _error_lines(text: str) -> str:
     return "\n".join(keep)
 
 
-def read_wrdata(path: Path) -> np.ndarray:
-    """A wrdata table written with wr_singlescale and wr_vecnames: returns a
-    structured array keyed by vector name."""
-    with open(path) as f:
-        names = f.readline().split()
-        data = np.loadtxt(f, ndmin=2)
-    if data.shape[0] < 2 or data.shape[1] != len(names):
-        raise SpiceRunError(f"{path}: {data.shape[0]} rows x {data.shape[1]} columns, "
-                           f"header names {len(names)} vectors")
+def read_wrdata(path: Path, run: str = "") -> dict:
+    """A wrdata table written with wr_singlescale and wr_vecnames: vector name
+    (lower case) -> column. Every row must hold one finite number per name
+    and there must be at least two rows; a cut, garbled or empty table is an
+    error naming file, line and the run (`run`: which one, e.g. its deck)."""
+    path = Path(path)
+    who = run or "ngspice"
+    text = _read_text(path, run)
+    lines = text.splitlines()
+    if not lines or not lines[0].split():
+        raise SpiceRunError(f"{path}:1: {who} wrote an empty table (no vector names)")
+    names = lines[0].split()
+    bad = [n for n in names if _finite(n) is not None]
+    if bad:
+        raise SpiceRunError(f"{path}:1: {who} wrote {lines[0][:80]!r} where the vector names "
+                            f"belong (wr_vecnames missing?)")
+    if not text.endswith("\n"):
+        raise SpiceRunError(f"{path}:{len(lines)}: {who} wrote a last line without its end "
+                            f"(a cut table)")
+    body = sum(1 for l in lines[1:] if l.strip())
+    if body < 2:
+        _bad_row(path, who, lines, names)
+        raise SpiceRunError(f"{path}:{len(lines)}: {who} wrote {body} data rows, at least 2 needed "
+                            f"(a cut table?)")
+    try:
+        data = np.loadtxt(lines[1:], ndmin=2, comments=None)
+    except ValueError:
+        data = None
+    if data is None or data.shape[1:] != (len(names),) or not np.isfinite(data).all():
+        _bad_row(path, who, lines, names)
+        raise SpiceRunError(f"{path}:{len(lines)}: {who} wrote a table numpy cannot read")
     return {n.lower(): data[:, i] for i, n in enumerate(names)}
+
+
+def _bad_row(path: Path, who: str, lines: list, names: list) -> None:
+    """The first row of a table that is not one finite number per name,
+    raised as an error naming its line; returns if every row is sound."""
+    for no, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if not words:
+            continue
+        if len(words) != len(names):
+            raise SpiceRunError(f"{path}:{no}: {who} wrote {len(words)} values where the header "
+                                f"names {len(names)} vectors (a cut or garbled table): {line[:80]!r}")
+        for w, n in zip(words, names):
+            if _finite(w) is None:
+                raise SpiceRunError(f"{path}:{no}: {who} wrote {w!r} in column {n}, not a finite "
+                                    f"number")
 
 
 _WORKER_ID = None   # set in each pool worker: run_deck then writes into its own folder
@@ -202,8 +398,17 @@ def worker_dir(kit, run_dir) -> Path:
     return kit.prepare_run_dir(run_dir)
 
 
-def _init_worker(counter, lock):
-    global _WORKER_ID
+_PARENT = None      # in a pool worker: the pid of the process that started the pool
+
+
+def _init_worker(counter, lock, parent):
+    global _WORKER_ID, _PARENT
+    # the parent's handlers (stopping()) are inherited by fork: a worker ends
+    # on a signal, and when its parent ends, however that happens
+    for s in STOP_SIGNALS:
+        signal.signal(s, signal.SIG_DFL)
+    _PARENT = parent
+    die_with_parent(parent)
     from ..threads import pin_blas
     pin_blas()
     with lock:
@@ -212,8 +417,25 @@ def _init_worker(counter, lock):
 
 
 def _call(args):
+    # where PR_SET_PDEATHSIG is missing, an orphaned worker starts no new job
+    if os.getppid() != _PARENT:
+        os._exit(1)
     fn, kwargs = args
     return fn(**kwargs)
+
+
+def _stop_pool(pool, futures) -> None:
+    """Cancel the jobs not started and kill the workers running the others
+    (their ngspice runs die with them), then let the pool close."""
+    for f in futures:
+        f.cancel()
+    # no public way to end running jobs (Python 3.14 adds terminate_workers)
+    for p in list((getattr(pool, "_processes", None) or {}).values()):
+        try:
+            p.kill()
+        except (OSError, ValueError):
+            pass            # already gone
+    pool.shutdown(wait=True, cancel_futures=True)
 
 
 WORKERS_ENV = "OBRIN_WORKERS"
@@ -242,8 +464,10 @@ def run_pool(fn, jobs: list[dict], workers: int | None = None, step: str | None 
     processes (default: default_workers()), one run folder per worker (a
     `worker<N>` folder under each job's run_dir). Results come back in job
     order. The first job to fail raises its own error; jobs not yet started
-    are cancelled. With `step` named, a terminal shows `step: k/N runs` as
-    jobs finish (obrin.progress)."""
+    are cancelled and the workers running the others killed, as on Stopped
+    (a signal) or any other exception in this process. Workers die with this
+    process. With `step` named, a terminal shows `step: k/N runs` as jobs
+    finish (obrin.progress)."""
     import multiprocessing as mp
     if workers is not None and workers < 1:
         raise ObrinError(f"workers must be at least 1, not {workers}")
@@ -261,7 +485,7 @@ def run_pool(fn, jobs: list[dict], workers: int | None = None, step: str | None 
         counter, lock = ctx.Value("i", 0), ctx.Lock()
         out = [None] * len(jobs)
         with ProcessPoolExecutor(max_workers=workers, mp_context=ctx, initializer=_init_worker,
-                                 initargs=(counter, lock)) as pool:
+                                 initargs=(counter, lock, os.getpid())) as pool:
             futures = {pool.submit(_call, (fn, j)): i for i, j in enumerate(jobs)}
             try:
                 # completion order, so the count moves as runs end; each
@@ -270,8 +494,7 @@ def run_pool(fn, jobs: list[dict], workers: int | None = None, step: str | None 
                     out[futures[f]] = f.result()
                     shown.advance()
             except BaseException:
-                for f in futures:
-                    f.cancel()
+                _stop_pool(pool, futures)
                 raise
         return out
 

@@ -1,0 +1,147 @@
+"""What a command needs on this machine, looked for before any simulation
+starts: the tools on PATH and the kit's files under $PDK_ROOT.
+
+    obrin line             ngspice, the kit; OpenSTA (`sta`) unless --no-check
+    obrin line --no-check  ngspice (the corner library's stamps ask its
+                           version), the kit
+    obrin char, bench      ngspice, the kit
+
+Yosys is run by no command: only the tests use it (tests/test_yosys.py,
+test_liberty.py, test_charz.py), and obrin.synth names it when it is missing.
+
+Each missing piece is one sentence naming what and where; all of them are
+said at once, so one look at the machine finds every gap.
+
+The same module turns the operating system's refusals while writing (a full
+disk, a read-only folder, no permission) into one sentence naming the file.
+"""
+from __future__ import annotations
+
+import errno
+import os
+import shutil
+from pathlib import Path
+
+from . import ObrinError
+
+TOOLS = {   # executable: (name, what OBRIN does with it)
+    "ngspice": ("ngspice", "OBRIN runs every characterisation and reference simulation with it"),
+    "sta": ("OpenSTA ('sta')", "`obrin line` checks the line's timing with it (--no-check does not)"),
+}
+COMMANDS = {"line": ("ngspice", "sta"), "line --no-check": ("ngspice",), "char": ("ngspice",),
+            "bench": ("ngspice",)}
+
+
+class EnvironmentMissing(ObrinError):
+    """A tool or kit file a command needs is not on this machine."""
+
+
+class WriteRefused(ObrinError):
+    """The operating system refused a write: disk full, read-only, no permission."""
+
+
+def tool_path(name: str) -> str:
+    """The executable `name` on PATH (what OBRIN runs), or an error naming it."""
+    path = shutil.which(name)
+    if path is None:
+        raise EnvironmentMissing(_missing_tool(name))
+    return path
+
+
+def _missing_tool(exe: str) -> str:
+    name, use = TOOLS.get(exe, (exe, "OBRIN runs it"))
+    return (f"{name} is not on PATH ({os.environ.get('PATH', '')}): {use}; install it or put its "
+            f"folder on PATH")
+
+
+_KIT_OK = set()     # (kit, $PDK_ROOT) found whole in this process
+
+
+def kit_problem(kit_name: str = "sg13g2") -> str | None:
+    """Why the kit cannot be used (one sentence), or None: $PDK_ROOT set, the
+    kit folder under it, every file OBRIN reads from it (the corner model
+    files and all they include, .spiceinit and the OSDI models it loads, the
+    stdcell netlist and LEFs, the shipped Liberty whose header is read)."""
+    from .kit.pdk import KIT_DIRS, KitError, load_kit
+    if kit_name not in KIT_DIRS:
+        return None         # not the machine's fault: the case file's kit is named where it is read
+    root = os.environ.get("PDK_ROOT")
+    if (kit_name, root) in _KIT_OK:
+        return None
+    if not root:
+        return "PDK_ROOT is not set: it must name the folder that holds ihp-sg13g2 (the IHP kit)"
+    if not Path(root).is_dir():
+        return f"PDK_ROOT={root} is not a folder: it must name the folder that holds ihp-sg13g2"
+    kit_dir = Path(root) / KIT_DIRS[kit_name]
+    if not kit_dir.is_dir():
+        return f"the IHP kit is not under PDK_ROOT: {kit_dir} is missing"
+    try:
+        from .library.stamps import kit_files
+        files = kit_files(load_kit(kit_name))
+    except KitError as e:
+        return f"the kit is incomplete: {e}"
+    gone = [str(f) for f in files if not Path(f).is_file()]
+    if gone:
+        return f"the kit is incomplete: {', '.join(gone)} {'is' if len(gone) == 1 else 'are'} missing"
+    _KIT_OK.add((kit_name, root))
+    return None
+
+
+def missing(command: str, kit: str = "sg13g2") -> list:
+    """One sentence per thing `command` (a key of COMMANDS) needs and lacks."""
+    out = [_missing_tool(t) for t in COMMANDS[command] if shutil.which(t) is None]
+    k = kit_problem(kit)
+    if k:
+        out.append(k)
+    return out
+
+
+def require(command: str, kit: str = "sg13g2") -> None:
+    """Refuse, before anything runs, when `command` lacks a tool or kit file."""
+    gaps = missing(command, kit)
+    if gaps:
+        raise EnvironmentMissing(f"`obrin {command}` cannot run on this machine:\n  "
+                                 + "\n  ".join(gaps))
+
+
+# errors that say something about the machine, not about OBRIN
+_REFUSALS = {errno.ENOSPC: "the disk is full", errno.EDQUOT: "the disk quota is used up",
+             errno.EROFS: "it is on a read-only file system", errno.EACCES: "permission denied",
+             errno.EPERM: "the operation is not permitted", errno.ENOTDIR: "a part of its path is a file",
+             errno.EEXIST: "a file of that name is in the way"}
+
+
+def why(e: OSError) -> str:
+    """The machine's reason for an OSError, in words, with the system's own."""
+    r = _REFUSALS.get(e.errno)
+    return f"{r} ({e.strerror})" if r else str(e.strerror or e)
+
+
+def refusal(e: OSError, where=None) -> WriteRefused | None:
+    """The sentence for an OSError that the machine caused (None for others):
+    what could not be written and why. `where` names the file when the error
+    does not."""
+    if e.errno not in _REFUSALS:
+        return None
+    what = e.filename or where or "a file"
+    if e.filename2:
+        what = f"{e.filename} -> {e.filename2}"
+    return WriteRefused(f"cannot write {what}: {why(e)}")
+
+
+class writes_to:
+    """`with writes_to(folder):` turns a refused write inside the block into
+    WriteRefused naming the file (or `folder`); other errors pass unchanged."""
+
+    def __init__(self, where):
+        self.where = where
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, e, tb):
+        if isinstance(e, OSError):
+            r = refusal(e, self.where)
+            if r is not None:
+                raise r from None
+        return False
