@@ -115,7 +115,9 @@ def test_killed_line_leaves_an_incomplete_folder_and_no_process(corner_lib, tmp_
         if p.poll() is None:
             p.kill()
     assert survivors(p.pid) == []
-    assert ended_after(log, t_kill) == []           # nothing went on writing
+    assert ended_after(log, t_kill) == []           # no worker went on
+    # nor the reference's ngspice run (its table is written at its end)
+    assert list(run.rglob("line.tbl")) == [], "ngspice ran on after obrin was killed"
     m = read_manifest(run)
     assert m["state"] == "incomplete" and m["pid"] == p.pid and m["kept"] == ["notes.txt"]
     with pytest.raises(RunFolderError, match=r"did not finish \(state 'incomplete'\): its files "
