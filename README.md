@@ -97,6 +97,21 @@ On a terminal, `obrin char` and `obrin line` show each long step on stderr
 (`obrin: characterise sg13g2_buf_2, ...: 12/147 runs`, counted in place); piped
 or in CI they print nothing of it. `OBRIN_PROGRESS=0` turns it off, `=1` on.
 
+Each command looks for what it needs before any simulation starts
+(`obrin/environment.py`): ngspice on PATH (OBRIN runs the one PATH names),
+the kit's files under `$PDK_ROOT/ihp-sg13g2`, and OpenSTA (`sta`) for a
+checked `obrin line`; only the tests run Yosys. A missing one, a run folder
+that cannot be made or written, or a full disk is one sentence naming it,
+exit 1. A run folder holds `run.json` (`obrin/runfolder.py`): written first
+(state `incomplete`: command, case, start, pid), marked `complete` after the
+report; the previous run's outputs go before it is written, and a second run
+into a folder a live run holds is refused. SIGTERM, SIGINT or SIGHUP stops a
+run: its pool workers and ngspice runs are killed, its outputs cleared, exit
+128 + the signal. Workers and ngspice runs also die with a killed `obrin`
+(PR_SET_PDEATHSIG), so a SIGKILL leaves `run.json` saying incomplete and
+nothing running. A cut or garbled ngspice table is an error naming its file,
+line, run and deck.
+
 Limits, derates, SDC values and corner-RC pairs live in `spec.toml`. Figures
 not yet met live in `unmet.toml`; their tests are strict expected failures.
 A run folder holds everything a run writes; nothing there is committed.
