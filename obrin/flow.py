@@ -26,8 +26,8 @@ from .parasitics.checks import check_spef
 from .parasitics.spef import read_spef, write_spef
 from .progress import note
 from .rcnet.build import build_line
-from .runfolder import RunFolder
 from .reduction import reduce_net
+from .runfolder import RunFolder
 from .spec import load_spec
 
 REPO = Path(__file__).resolve().parents[1]

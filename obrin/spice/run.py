@@ -12,7 +12,6 @@ turned into Stopped by `stopping()`) kills its workers before it unwinds.
 from __future__ import annotations
 
 import ctypes
-import errno
 import math
 import os
 import re
