@@ -397,8 +397,8 @@ def test_a_bad_measurement_file_names_file_line_and_run(tmp_path, text, line, wh
 @pytest.mark.parametrize("table,line,what", [
     (GOOD[:-4], 4, r"wrote a last line without its end"),
     # cut at a row boundary: reads cleanly, but ends before the deck's stop
-    (GOOD[:GOOD.index(" 2e-12")], 3, r"wrote a table that ends at 1e-12 s, before the run's stop "
-                                     r"time 2e-12 s \(a cut table\)"),
+    (GOOD[:GOOD.index(" 2e-12")], 3, r"wrote a table that ends at 1e-12 s, more than a step "
+                                     r"\(5e-13 s\) before the run's stop time 2e-12 s \(a cut table\)"),
 ], ids=["mid-line", "row-boundary"])
 def test_run_deck_names_the_run_of_a_cut_table(tmp_path, monkeypatch, table, line, what):
     """run_deck reads what ngspice wrote: a cut table is an error naming the
@@ -410,7 +410,7 @@ def test_run_deck_names_the_run_of_a_cut_table(tmp_path, monkeypatch, table, lin
         (run_dir / deck_path.with_suffix(".log").name).write_text("ok\n")
         return 0
     monkeypatch.setattr(spice_run, "_ngspice", fake_run)
-    deck = "* deck\n.control\ntran 1e-12 2e-12\nwrdata t.tbl v(in) v(out)\n.endc\n"
+    deck = "* deck\n.control\ntran 5e-13 2e-12\nwrdata t.tbl v(in) v(out)\n.endc\n"
     with pytest.raises(SpiceRunError, match=rf"^{re.escape(str(tmp_path / 't.tbl'))}:{line}: ngspice "
                                             rf"run 'arc' \(deck {re.escape(str(tmp_path / 'arc.sp'))}\) "
                                             rf"{what}"):

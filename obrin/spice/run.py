@@ -196,20 +196,23 @@ _TRAN = re.compile(r"^\s*\.?tran\s+(\S+)\s+(\S+)", re.I | re.M)
 
 
 def _check_span(path: Path, table: dict, deck: str, what: str) -> None:
-    """A transient table must reach the deck's stop time: a table cut at a
-    row boundary reads cleanly but ends early."""
+    """A transient table must reach the deck's stop time, to within one
+    output step (a linearized table ends on the last whole tstep): a table
+    cut at a row boundary reads cleanly but ends early."""
     m = _TRAN.search(deck)
     if m is None or "time" not in table:
         return
     try:
-        tstop = float(m.group(2))
+        tstep, tstop = float(m.group(1)), float(m.group(2))
     except ValueError:
-        raise SpiceRunError(f"{what}: the deck's tran stop time {m.group(2)!r} is not a plain number "
-                            f"(OBRIN writes its decks with plain numbers)") from None
+        raise SpiceRunError(f"{what}: the deck's tran step and stop {m.group(1)!r} {m.group(2)!r} are "
+                            f"not plain numbers (OBRIN writes its decks with plain numbers)") from None
     t = table["time"]
-    if t[-1] < tstop * (1 - 1e-6):      # ngspice prints 9 digits; a step is far more
-        raise SpiceRunError(f"{path}:{t.size + 1}: {what} wrote a table that ends at "
-                            f"{t[-1]:.6g} s, before the run's stop time {tstop:.6g} s (a cut table)")
+    # ngspice prints 9 digits: 1e-6 of tstop is far below any step
+    if t[-1] < tstop - tstep - 1e-6 * tstop:
+        raise SpiceRunError(f"{path}:{t.size + 1}: {what} wrote a table that ends at {t[-1]:.6g} s, "
+                            f"more than a step ({tstep:.6g} s) before the run's stop time "
+                            f"{tstop:.6g} s (a cut table)")
 
 
 def _disk_full(run_dir: Path) -> str:
