@@ -442,3 +442,11 @@ def test_obrin_line_with_a_cut_reference_table(corner_lib, tmp_path, monkeypatch
     what = "a last line without its end" if cut == "mid-line" else "before the run's stop time"
     assert "/line.tbl:" in err and "ngspice run 'line' (deck " in err and what in err, err
     assert not run.exists()
+
+
+@pytest.mark.parametrize("text,value", [("2e-09", 2e-9), ("0.5p", 0.5e-12), ("10ns", 10e-9),
+                                        ("1meg", 1e6), ("1m", 1e-3), (".5n", 0.5e-9), ("abc", None)])
+def test_spice_numbers_in_a_tran_line(text, value):
+    """The cut-table check reads tran's step and stop as ngspice does."""
+    got = spice_run.spice_number(text)
+    assert got == (None if value is None else pytest.approx(value, rel=1e-12, abs=0))

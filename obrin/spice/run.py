@@ -195,6 +195,19 @@ def run_deck(kit, run_dir: Path, name: str, deck: str, tables=(), meas=()) -> Sp
 _TRAN = re.compile(r"^\s*\.?tran\s+(\S+)\s+(\S+)", re.I | re.M)
 
 
+_NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?[a-z]*$", re.I)
+_SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "mil": 25.4e-6, "u": 1e-6,
+          "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+def spice_number(text: str):
+    """A SPICE number (`2e-09`, `0.5p`, `10ns`, `1meg`) as a float, or None."""
+    m = _NUMBER.match(text.strip())
+    if m is None:
+        return None
+    return float(m.group(1)) * _SCALE.get((m.group(2) or "").lower(), 1.0)
+
+
 def _check_span(path: Path, table: dict, deck: str, what: str) -> None:
     """A transient table must reach the deck's stop time, to within one
     output step (a linearized table ends on the last whole tstep): a table
@@ -202,11 +215,10 @@ def _check_span(path: Path, table: dict, deck: str, what: str) -> None:
     m = _TRAN.search(deck)
     if m is None or "time" not in table:
         return
-    try:
-        tstep, tstop = float(m.group(1)), float(m.group(2))
-    except ValueError:
+    tstep, tstop = spice_number(m.group(1)), spice_number(m.group(2))
+    if tstep is None or tstop is None:
         raise SpiceRunError(f"{what}: the deck's tran step and stop {m.group(1)!r} {m.group(2)!r} are "
-                            f"not plain numbers (OBRIN writes its decks with plain numbers)") from None
+                            f"not SPICE numbers")
     t = table["time"]
     # ngspice prints 9 digits: 1e-6 of tstop is far below any step
     if t[-1] < tstop - tstep - 1e-6 * tstop:
