@@ -103,6 +103,21 @@ line per clean file; 2 if a check could not run); a SPEF given with a case is
 also checked against the case's extraction, from the corner library as it is
 (`obrin char CASE` builds it; the bad-input corpus is `tests/cases/bad/`).
 
+Each command looks for what it needs before any simulation starts
+(`obrin/environment.py`): ngspice on PATH (OBRIN runs the one PATH names),
+the kit's files under `$PDK_ROOT/ihp-sg13g2`, and OpenSTA (`sta`) for a
+checked `obrin line`; only the tests run Yosys. A missing one, a run folder
+that cannot be made or written, or a full disk is one sentence naming it,
+exit 1. A run folder holds `run.json` (`obrin/runfolder.py`): written first
+(state `incomplete`: command, case, start, pid), marked `complete` after the
+report; the previous run's outputs go before it is written, and a second run
+into a folder a live run holds is refused. SIGTERM, SIGINT or SIGHUP stops a
+run: its pool workers and ngspice runs are killed, its outputs cleared, exit
+128 + the signal. Workers and ngspice runs also die with a killed `obrin`
+(PR_SET_PDEATHSIG), so a SIGKILL leaves `run.json` saying incomplete and
+nothing running. A cut or garbled ngspice table is an error naming its file,
+line, run and deck.
+
 Limits, derates, SDC values and corner-RC pairs live in `spec.toml`. Figures
 not yet met live in `unmet.toml`; their tests are strict expected failures.
 A run folder holds everything a run writes; nothing there is committed.
