@@ -5,7 +5,9 @@ from a `wrdata` table written inside `.control` (ngspice runs with -r, which
 makes it skip netlist .meas).
 
 Job control: the ngspice on PATH runs as a child that dies with the process
-that started it (PR_SET_PDEATHSIG on Linux); pool workers die with their
+that started it (PR_SET_PDEATHSIG on Linux, set between fork and exec;
+spicelib 1.6.4's run() takes no preexec_fn, so OBRIN starts ngspice itself
+with the switches spicelib used, -b -o LOG -r RAW); pool workers die with their
 parent too, and a parent that stops (an error, or SIGTERM/SIGINT/SIGHUP
 turned into Stopped by `stopping()`) kills its workers before it unwinds.
 """

@@ -32,6 +32,14 @@ measured reason); the pi, with no current between taps, 240-670 ps. About 45
 s on 8 cores once the corner library exists: the ngspice reference and the
 comparison methods run side by side in one pool.
 
+OpenSTA is judged on the SPEF alone: its own delay calculation (no SDF) is
+gated at every tap and interpolated node against ngspice within 10 %, and
+misses it (56 % at best, on every calculator and SPEF view: unmet.toml; the
+report tables the views and calculators). OpenSTA reading OBRIN's SDF is a
+round trip of the answer, gated on its own; its SDF carries (min:typ:max)
+triples with the margin of spec.toml `[sdf_ocv]`, so min and max arrivals
+differ and a swap of the two is caught.
+
 The first run at a corner builds its corner library (below); later runs at
 that corner reuse it without characterising. `obrin line CASE --no-check`
 answers from the library alone (every node's arrival, LSB, DNL and INL in
@@ -96,6 +104,11 @@ runs; with `OBRIN_SPICE_LOG=FILE` each ngspice run appends its start and end.
 On a terminal, `obrin char` and `obrin line` show each long step on stderr
 (`obrin: characterise sg13g2_buf_2, ...: 12/147 runs`, counted in place); piped
 or in CI they print nothing of it. `OBRIN_PROGRESS=0` turns it off, `=1` on.
+
+A case's values are bounded when it is read (`obrin/geometry/case.py` gives
+each bound and its reason: temperature, supply, input slew, wire and rppd
+sizes, loads, cells OBRIN characterises, a plain case name, a corner pair of
+spec.toml), so a bad one stops before any ngspice run.
 
 `obrin check FILE... [--lib-dir DIR]` reads case, SPEF and Liberty files as the
 flow does and prints `FILE:LINE: message` per problem (exit 1; 0 and one ok
