@@ -1,6 +1,7 @@
 # OBRIN line report: line4
 
-Corner mos_tt / res_typ, 27 C, 1.2 V; answer method `csm`.
+Corner mos_tt / res_typ, 27 C, 1.2 V; answer method `full/csm`.
+Cells and rppd from the corner library `runs/lib/sg13g2_mos_tt_res_typ_27C_1.2V` (manifest `manifest.json`, sha256 65dfd0fdcf4b; built now: rppd/w0.5_l0.5, nldm/sg13g2_buf_2, nldm/sg13g2_inv_1, nldm/sg13g2_nor2_1, liberty, csm/sg13g2_buf_2, csm/sg13g2_inv_1).
 
 ## Extraction and reduction
 
@@ -20,47 +21,84 @@ Wire R and C from `sg13g2_tech.lef` (RPERSQ, CPERSQDIST, EDGECAPACITANCE, via RE
 | rise | 31.89 | 31.89 | 1.748 / 1.745 | 2.554 / 2.552 |
 | fall | 21.79 | 21.79 | 1.122 / 1.123 | 1.673 / 1.672 |
 
-## Each method against ngspice (node arrival error, ps)
+## The answer's solver
 
-`csm`: two-stage current-source cell models (ngspice DC and AC runs of the cells) on the extracted network; `two_pole`, `elmore`: Thevenin ramp drivers coupled through the moment-reduced ladder; `pi`: each driver alone on its split net (Ceff on the pi, Elmore to the pins).
+The ladder nets are reduced after TICER: every non-pin node with at most two neighbours and a time constant under 10 fs is eliminated (a via stack, a wire, an rppd end and its link become one resistor of the same DC value, its C shared by its neighbours); nothing is shorted, since the taps fight through the ladder and every series ohm counts. 83 nodes become 37 (43 eliminated, 3 joins merged): 36 rows in a band 10 wide once each cell's private nodes are folded in. BDF3 at 1 ps, 623 steps; only the nets the edge is passing through are solved (34697 row-steps for both edges against 44856 for the whole line). Solve 457 ms. The tests hold it against the dense solve of every extracted node within 0.05 ps.
 
-| method | rise max abs | fall max abs | rise mean | fall mean |
+## Net model x driver model against ngspice (node arrival error, ps)
+
+Every pair predicts the same line and is measured against the same ngspice run. Net models: `full` every extracted node; `two_pole` four moments (two-pole per transfer function behind a ramp; a port model, every pin kept, behind a cell); `elmore` two moments (one pole per transfer function; a port model keeping every Elmore delay); `pi` each net alone as its driving point's pi, Elmore to the pins: no ladder current. Driver models: `csm`, the corner library's current-source cell models (each load pin draws its own cell's charge, pi excepted: Liberty C there); `thevenin_ramp`, a saturated ramp behind rd fitted to the Liberty (Ceff on the pi). Down a column the driver is the same and the net model's own error shows; across a row, the driver's.
+
+| net model / driver model | rise max abs | fall max abs | rise mean | fall mean |
 |---|---|---|---|---|
-| csm (answer) | 0.16 | 0.05 | -0.10 | +0.01 |
-| two_pole | 93.09 | 112.10 | -51.92 | +35.51 |
-| elmore | 91.86 | 115.42 | -50.56 | +37.12 |
-| pi | 230.90 | 111.70 | -168.97 | -64.34 |
+| full/csm (answer) | 0.16 | 0.05 | -0.10 | +0.01 |
+| two_pole/csm | 0.16 | 0.05 | -0.10 | +0.01 |
+| elmore/csm | 0.16 | 0.05 | -0.10 | +0.01 |
+| pi/csm | 228.42 | 109.13 | -166.84 | -61.67 |
+| full/thevenin_ramp | 92.72 | 112.73 | -51.36 | +35.92 |
+| two_pole/thevenin_ramp | 93.09 | 112.10 | -51.92 | +35.51 |
+| elmore/thevenin_ramp | 91.86 | 115.42 | -50.56 | +37.12 |
+| pi/thevenin_ramp | 230.90 | 111.70 | -168.97 | -64.34 |
 
-Two-pole fits (fallbacks counted): rise: 2pole 33, direct 55, elmore 9, pade12 41; fall: 2pole 36, direct 55, elmore 10, pade12 37
+Why the Thevenin ramp misses on the ladder (measured in this run): on the full network it is off by up to 113 ps, so no net model can rescue it. Each stage was given rd 1753 ohm rising / 1415 ohm falling (median; 1745-1784 / 1406-1419 over the stages), fitted to capacitive loads, and keeps it the whole edge. The real output stage holds a rail with 558 ohm (low) / 938 ohm (high) against a pull of 10 % of VDD (chord of its CSM's current). Between taps sit 1577 ohm of rppd, the same order as rd: on a capacitive load rd only shapes the edge, on the ladder it sets how the current between a switching tap and its held neighbours divides, so each tap's edge and its neighbours' departures from their rails come out wrong, and the errors add up along the line (means above). The ramp stays a driver model for single-driver nets, held by its own gate (driver playback in ngspice), and a comparison method here, like pi.
+
+Two-pole fits of `two_pole/thevenin_ramp` (fallbacks counted): rise: 2pole 33, direct 55, elmore 9, pade12 41; fall: 2pole 35, direct 55, elmore 11, pade12 37
 
 ## Gates (answer method)
 
 | gate | result | checked | worst |
 |---|---|---|---|
-| arrival | pass | 26 | t1_1 rise: 246.1 ps vs 246.3 ps (error -0.1575 ps, tolerance 12.31 ps) |
-| gap | pass | 24 | t3_1-t3_2 rise: 30.62 ps vs 30.54 ps (error +0.07253 ps, tolerance 2 ps) |
-| dnl | pass | 24 | t1-t1_1 rise: 1.745 LSB vs 1.748 LSB (error -0.003343 LSB, tolerance 0.1 LSB) |
-| inl_endpoint | pass | 26 | t2_1 rise: 1.877 LSB vs 1.88 LSB (error -0.003348 LSB, tolerance 0.1 LSB) |
-| inl_bestfit | pass | 26 | t1 rise: -2.135 LSB vs -2.138 LSB (error +0.003113 LSB, tolerance 0.1 LSB) |
-| sta_max | pass | 8 | t2 rise: 346.5 ps vs 346.6 ps (error -0.1304 ps, tolerance 34.66 ps) |
-| sta_min | pass | 8 | t2 rise: 346.5 ps vs 346.6 ps (error -0.1304 ps, tolerance 34.66 ps) |
+| arrival | pass | 26 | t1_1 rise: 246.1 ps vs 246.3 ps (error -0.1597 ps, tolerance 12.31 ps) |
+| gap | pass | 24 | t3_1-t3_2 rise: 30.62 ps vs 30.54 ps (error +0.07378 ps, tolerance 2 ps) |
+| answer | pass | 26 | t1_1 rise: 246.1 ps vs 246.3 ps (error -0.1597 ps, tolerance 0.5 ps) |
+| dnl | pass | 24 | t1-t1_1 rise: 1.745 LSB vs 1.748 LSB (error -0.003376 LSB, tolerance 0.1 LSB) |
+| inl_endpoint | pass | 26 | t1_1 rise: 1.745 LSB vs 1.748 LSB (error -0.003376 LSB, tolerance 0.1 LSB) |
+| inl_bestfit | pass | 26 | t1 rise: -2.135 LSB vs -2.138 LSB (error +0.003139 LSB, tolerance 0.1 LSB) |
+| sta_own_max | FAIL (24; unmet row opensta_own_delay_calculation) | 26 | t1_3 rise: 145 ps vs 331.8 ps (error -186.7 ps, tolerance 33.18 ps) |
+| sta_sdf_max | pass | 26 | t3_3 fall: 422.9 ps vs 422.9 ps (error -8.577e-05 ps, tolerance 0.1 ps) |
+| sta_own_min | FAIL (24; unmet row opensta_own_delay_calculation) | 26 | t1_3 rise: 145 ps vs 331.8 ps (error -186.7 ps, tolerance 33.18 ps) |
+| sta_sdf_min | pass | 26 | t3 rise: 454.1 ps vs 454.1 ps (error -0.0001425 ps, tolerance 0.1 ps) |
 
-## What the ladder split costs OpenSTA
+## OpenSTA's own delay calculation from OBRIN's SPEF (what the ladder split costs OpenSTA)
 
-OpenSTA cannot model two drivers on one ladder, so the SPEF gives each tap its downstream segment with the far end cut. Its own delay calculation (arnoldi, SPEF only) then misses the ladder current between taps; OBRIN's SDF carries the coupled solution instead. Tap arrivals, ps:
+OpenSTA reads OBRIN's Liberty, Verilog, SDC and SPEF, no SDF, and calculates every delay itself. Gated (`sta_own_max`, `sta_own_min`): `arnoldi` on the `detailed` view, every tap and interpolated node, both edges, max and min, within 10% of ngspice. Views: `detailed` split *D_NET (each tap driver owns its downstream ladder segment, far rppd end cut); `reduced` *R_NET: OBRIN's pi (*C2_R1_C1) of the split net and its Elmore delay to each load (*RC). Every value in a view comes from OBRIN's extraction and reductions, none from a timing simulation.
 
-| tap | edge | ngspice | OpenSTA own (SPEF) | OpenSTA with OBRIN SDF |
+Worst arrival error against ngspice (relative, max and min; tap / interpolated node; `max only` where OpenSTA dropped the min arrivals' RC):
+
+| view | calculator | rise tap | rise node | fall tap | fall node |
+|---|---|---|---|---|---|
+| detailed | dmp_ceff_elmore | -37.0% (t2) | -56.3% (t1_3) | -14.9% (t2) | -39.4% (t1_3) |
+| detailed | dmp_ceff_two_pole | -37.0% (t2) | -56.2% (t1_3) | -14.9% (t2) | -39.3% (t1_3) |
+| detailed | arnoldi | -36.6% (t2) | -56.3% (t1_3) | -14.3% (t2) | -39.3% (t1_3) |
+| detailed | prima | -37.0% (t2) | -56.3% (t1_3) | -14.9% (t2) | -39.4% (t1_3) |
+| detailed | ccs_ceff | -37.0% (t2) | -56.3% (t1_3) | -14.9% (t2) | -39.4% (t1_3) |
+| reduced | dmp_ceff_elmore | -37.3% (t2), max only | -56.5% (t1_3), max only | refused: RC dropped at 9 loads (max, min) |  |
+| reduced | dmp_ceff_two_pole | refused: RC dropped at 9 loads (max, min) |  | refused: RC dropped at 9 loads (max, min) |  |
+| reduced | arnoldi | refused: 18 unannotated and 0 partially unannotated drivers (max, min) |  | refused: 18 unannotated and 0 partially unannotated drivers (max, min) |  |
+| reduced | prima | refused: 18 unannotated and 0 partially unannotated drivers (max, min) |  | refused: 18 unannotated and 0 partially unannotated drivers (max, min) |  |
+| reduced | ccs_ceff | -37.3% (t2), max only | -56.5% (t1_3), max only | refused: RC dropped at 9 loads (max, min) |  |
+
+What OpenSTA 3.1.0 did with `*R_NET` (no message printed, measured by planting values): its SPEF reader keeps the pi and the `*RC` Elmore delays for rising outputs in max analysis only, so falling outputs and min arrivals get neither wire C nor wire delay (refused here by OBRIN's wire-delay check: a load whose Elmore delay is 1 ps or more must arrive after its driver); on rising outputs dmp_ceff_elmore and ccs_ceff (without CCS tables the same calculator) use the pi and the `*RC`, dmp_ceff_two_pole uses the pi and drops every `*RC` (it wants poles and residues, which the reader does not keep); arnoldi and prima read no reduced net at all (every driver unannotated).
+
+Why a single-driver RC view cannot hold a tap: in the line each tap's buffer drives a ladder whose far end the next buffer still holds at the old rail, and the current between them first loads the tap and then feeds it, while any view per driver gives the buffer a passive load that only ever draws charge, so no choice of its R and C reproduces the tap's edge on both edges and at every position. `python -m obrin.sta.study` adds a view fitted to OBRIN's own answer (a far-end C per tap and edge, too many OpenSTA runs for every line run); its measured tables are in reports/opensta_own.md.
+
+Best figure of this run: worst 56.2% over taps, nodes and edges, from `detailed/dmp_ceff_two_pole`; the limit is 10%.
+Unmet (unmet.toml `opensta_own_delay_calculation`): OpenSTA's own delay calculation from OBRIN's SPEF (no SDF): every tap and interpolated node, both edges, max and min, against ngspice; limit within 10 % (spec.toml [limits] sta_rel); measured best pair detailed/dmp_ceff_two_pole: worst 56.3 % (line16; 56.2 % line4) at t1_3 rising, every calculator on the split *D_NET within 0.1 % of it (gated: detailed/arnoldi 56.3 %); taps alone 36.6 % rising / 14.3 % falling at t2 (detailed/arnoldi, line4 and line16). The reduced *R_NET (OBRIN's pi and Elmore delays) serves rising max arrivals only in OpenSTA 3.1.0: 37.3 % at t2, 56.5 % at t1_3 there; arnoldi and prima do not read it, dmp_ceff_two_pole drops its *RC. A far-end C per tap and edge fitted to OBRIN's own answer (python -m obrin.sta.study) cannot hold rising t3 (+35 %: t2 needs 330 fF, whose slow edge makes t3 late with no C) and leaves falling nodes 20 % off with the taps within 3.3 %. A single-driver RC view cannot hold a tap against a ladder to a held neighbour (report.md, reports/opensta_own.md).
+
+Tap arrivals, ps:
+
+| tap | edge | ngspice | OpenSTA own (arnoldi, detailed) | OpenSTA with OBRIN SDF (max: late x1.03) |
 |---|---|---|---|---|
-| t1 | rise | 158.6 | 137.6 | 158.6 |
-| t2 | rise | 346.6 | 219.9 | 346.5 |
-| t3 | rise | 468.3 | 302.3 | 468.1 |
-| t4 | rise | 541.3 | 366.2 | 541.3 |
-| t1 | fall | 157.2 | 146.4 | 157.2 |
-| t2 | fall | 267.7 | 229.5 | 267.7 |
-| t3 | fall | 360.5 | 312.7 | 360.6 |
-| t4 | fall | 418.7 | 379.3 | 418.8 |
+| t1 | rise | 158.6 | 137.6 | 163.3 |
+| t2 | rise | 346.6 | 219.9 | 356.9 |
+| t3 | rise | 468.3 | 302.3 | 482.2 |
+| t4 | rise | 541.3 | 366.2 | 557.5 |
+| t1 | fall | 157.2 | 146.4 | 162.0 |
+| t2 | fall | 267.7 | 229.5 | 275.8 |
+| t3 | fall | 360.5 | 312.7 | 371.4 |
+| t4 | fall | 418.7 | 379.3 | 431.3 |
 
-Worst tap error of OpenSTA's own calculation: 37%. Interpolated nodes hang on a dangling ladder in the SPEF and arrive a few ps after their earlier tap in OpenSTA's own calculation.
+OpenSTA given OBRIN's SDF is a round trip of OBRIN's answer, not OpenSTA timing the line: its min arrivals are 0.97 x the answer and its max 1.03 x (the SDF's (min:typ:max) margin, spec.toml [sdf_ocv]), within 0.0001 ps at every node (worst at t3 rise min; gates `sta_sdf_max`, `sta_sdf_min`).
 
 ## Plots
 
@@ -68,4 +106,4 @@ Worst tap error of OpenSTA's own calculation: 37%. Interpolated nodes hang on a 
 ![linearity](dnl_inl.png)
 ![waves](tap_waveforms.png)
 
-Files: line4.spef, obrin_line4.lib, nodes.csv, metrics.json.
+Files: line4.spef, obrin_sg13g2_mos_tt_res_typ_27C_1p2V.lib, nodes.csv, metrics.json.
