@@ -172,3 +172,19 @@ def line16_run(tmp_path_factory, line_run, corner_lib_dir):
     assert run.case.name == "line16"
     assert run.library.built == [], "line16 should need nothing line4's corner library lacks"
     return run
+
+
+@pytest.fixture(scope="session")
+def sample_line4(liberty_path):
+    """line4 built from the sample Liberty's pin caps and the rppd of facts.md
+    (0.5 x 0.5 um at tt, 27 C): a line for OpenSTA tests with no ngspice run."""
+    from obrin.geometry.case import builtin_case, load_case
+    from obrin.kit import load_kit
+    from obrin.kit.layers import read_tech_lef
+    from obrin.liberty.reader import read_liberty_tables
+    from obrin.rcnet.build import build_line
+    from obrin.rcnet.rppd import RppdValues
+    data = read_liberty_tables(liberty_path, ["sg13g2_buf_2", "sg13g2_inv_1"])
+    pin_caps = {(c, "A"): data.cells[c].pins["A"].capacitance for c in data.cells}
+    return build_line(load_case(builtin_case("line4")), read_tech_lef(load_kit().tech_lef),
+                      RppdValues(0.5, 0.5, 394.1, 1.542e-16), pin_caps)

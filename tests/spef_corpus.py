@@ -266,7 +266,8 @@ def corpus(base: str) -> dict:
     note = "// ladder link 0.8 "
     raw = L[:i] + [note + "\udcb5m"] + L[i:]       # a latin-1 micro sign
     out["non_utf8.spef"] = "\n".join(raw + [""]).encode("utf-8", "surrogateescape")
-    out["non_utf8.spef.expect"] = f":{i + 1}: not UTF-8 text: byte 0xb5 at column {len(note) + 1}\n".encode()
+    out["non_utf8.spef.expect"] = (f":{i + 1}: byte 0xb5 at column {len(note) + 1} is not UTF-8, "
+                                    f"as SPEF text must be\n").encode()
     out["README.md"] = readme().encode()
     return out
 

@@ -15,6 +15,8 @@ from obrin.kit.corner import Corner
 from obrin.kit.layers import LefError, read_tech_lef
 from obrin.spec import limits
 
+from corpus import corpus, expected_line
+
 LINE4 = builtin_case("line4")
 BASE = LINE4.read_text()
 
@@ -357,34 +359,7 @@ def test_tech_lef_unreadable(tmp_path):
 BAD_CASES = CASES_DIR / "bad" / "case"
 
 
-def corpus(folder: Path, comment: str) -> list:
-    """(file, regex) of every corpus file: the regex from its `expect:` line,
-    or from the sidecar <file>.expect for a file that cannot hold a comment."""
-    out = []
-    for path in sorted(folder.iterdir()):
-        if path.suffix == ".expect":
-            continue
-        side = path.with_name(path.name + ".expect")
-        if side.exists():
-            rx = side.read_text().strip()
-        else:
-            rx = [ln.split("expect:", 1)[1].strip().removesuffix("*/").strip()
-                  for ln in path.read_text().splitlines() if ln.lstrip().startswith(comment)
-                  and "expect:" in ln]
-            assert len(rx) == 1, f"{path}: {len(rx)} expect lines"
-            rx = rx[0]
-        out.append((path, rx))
-    return out
-
-
-def expected_line(path: Path, rx: str) -> int:
-    """Every corpus regex opens with the line the error must name, ':N: '."""
-    m = re.match(r":(\d+): ", rx)
-    assert m, f"{path}: expect regex does not start with ':LINE: ': {rx}"
-    return int(m.group(1))
-
-
-CASE_CORPUS = corpus(BAD_CASES, "#")
+CASE_CORPUS = corpus(BAD_CASES)
 
 
 def test_case_corpus_is_there():
@@ -438,7 +413,8 @@ def test_bad_bytes_name_their_line(tmp_path):
     with pytest.raises(InputError, match=rf"^{re.escape(str(path))}:{no}: byte 0xb5 at column 13 "):
         load_case(path)
     path.write_bytes(BASE.encode() + b"\x00")
-    with pytest.raises(InputError, match=rf"^{re.escape(str(path))}:1: a binary file"):
+    nul = BASE.count("\n") + 1           # the line the NUL byte stands on
+    with pytest.raises(InputError, match=rf"^{re.escape(str(path))}:{nul}: binary data \(a NUL byte"):
         load_case(path)
     # UTF-8 with a byte-order mark is still text
     path.write_bytes(b"\xef\xbb\xbf" + BASE.encode())

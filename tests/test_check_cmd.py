@@ -17,6 +17,7 @@ from pathlib import Path
 import pytest
 
 import spef_corpus
+from corpus import corpus_files, expectation
 from obrin import ObrinError
 from obrin.checks import files as files_mod
 from obrin.cli import main
@@ -26,24 +27,6 @@ CASES = Path(__file__).parent / "cases"
 BAD = CASES / "bad"
 GOOD_SPEF = spef_corpus.BASE
 LINE4 = CASES / "line4"
-
-
-def corpus_files() -> list:
-    return sorted(p for p in BAD.rglob("*") if p.is_file() and p.suffix != ".expect"
-                  and not p.name.upper().startswith("README") and "__pycache__" not in p.parts)
-
-
-def expectation(path: Path) -> tuple:
-    """(regex, case folder or None) a corpus file names."""
-    side = path.with_name(path.name + ".expect")
-    if side.exists():
-        return side.read_text().strip(), None
-    text = path.read_bytes().decode("utf-8", "replace")
-    m = re.search(r"expect: (.*)$", text, re.M)
-    assert m, f"{path}: no 'expect: <regex>' line and no {side.name}"
-    regex = re.sub(r"\s*\*/\s*$", "", m.group(1)).rstrip()
-    c = re.search(r"with-case: (\S+)", text)
-    return regex, (CASES / c.group(1) if c else None)
 
 
 def run_check(capsys, *args) -> tuple:

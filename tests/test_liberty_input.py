@@ -16,41 +16,16 @@ from obrin.liberty import samples_path
 from obrin.liberty.parse import LibertyError, parse_text
 from obrin.liberty.reader import check_liberty_file, read_library_header, read_liberty_tables
 
+from corpus import corpus, expected_line
+
 CASES = Path(__file__).parent / "cases"
 BAD = CASES / "bad" / "liberty"
 SAMPLE = samples_path()
 SHIPPED = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/lib"
 
 
-def corpus() -> list:
-    """(file, regex): the regex from the file's `/* expect: ... */` line, or
-    from the sidecar <file>.expect for a file that cannot hold a comment."""
-    out = []
-    for path in sorted(BAD.iterdir()):
-        if path.suffix == ".expect":
-            continue
-        side = path.with_name(path.name + ".expect")
-        if side.exists():
-            rx = side.read_text().strip()
-        else:
-            rx = [ln.strip().removeprefix("/*").removesuffix("*/").strip().removeprefix("expect:").strip()
-                  for ln in path.read_text().splitlines()
-                  if ln.strip().startswith("/* expect:")]
-            assert len(rx) == 1, f"{path}: {len(rx)} expect lines"
-            rx = rx[0]
-        out.append((path, rx))
-    return out
-
-
-CORPUS = corpus()
+CORPUS = corpus(BAD)
 IDS = [p.name for p, _ in CORPUS]
-
-
-def expected_line(path: Path, rx: str) -> int:
-    """Every corpus regex opens with the line the error must name, ':N: '."""
-    m = re.match(r":(\d+): ", rx)
-    assert m, f"{path}: expect regex does not start with ':LINE: ': {rx}"
-    return int(m.group(1))
 
 
 def test_corpus_holds_the_issues_faults():

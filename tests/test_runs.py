@@ -50,6 +50,21 @@ def session(sid: int) -> list:
     return out
 
 
+def sigkill(p) -> float:
+    """SIGKILL to the obrin process alone (not its group); when it was sent."""
+    t_kill = time.monotonic()
+    os.kill(p.pid, signal.SIGKILL)
+    assert p.wait(BOUND_S) == -signal.SIGKILL
+    return t_kill
+
+
+def assert_nothing_went_on(p, log, t_kill: float) -> None:
+    """No process of the killed run is left and no ngspice run of it ended
+    after the kill (no worker went on)."""
+    assert survivors(p.pid) == []
+    assert ended_after(log, t_kill) == []
+
+
 def survivors(sid: int) -> list:
     """Wait (bounded) for session `sid` to empty; what is left."""
     end = time.monotonic() + BOUND_S
@@ -108,14 +123,11 @@ def test_killed_line_leaves_an_incomplete_folder_and_no_process(corner_lib, tmp_
         assert err.startswith(f"obrin: error: run folder {run} is in use by another OBRIN run "
                               f"(`obrin line`, case line4, pid {p.pid}, started "), err
         assert len(session(p.pid)) >= 3, session(p.pid)    # obrin, two workers, ngspice
-        t_kill = time.monotonic()
-        os.kill(p.pid, signal.SIGKILL)
-        assert p.wait(BOUND_S) == -signal.SIGKILL
+        t_kill = sigkill(p)
     finally:
         if p.poll() is None:
             p.kill()
-    assert survivors(p.pid) == []
-    assert ended_after(log, t_kill) == []           # no worker went on
+    assert_nothing_went_on(p, log, t_kill)
     # nor the reference's ngspice run (its table is written at its end)
     assert list(run.rglob("line.tbl")) == [], "ngspice ran on after obrin was killed"
     m = read_manifest(run)
@@ -170,14 +182,11 @@ def test_killed_library_build_leaves_no_process(corner_lib, tmp_path, monkeypatc
     p = start(["char", str(LINE4), "--lib-dir", str(lib), "--workers", "2"], tmp_path, log, "char")
     try:
         wait_started(p, log, 3, "csm")
-        t_kill = time.monotonic()
-        os.kill(p.pid, signal.SIGKILL)
-        assert p.wait(BOUND_S) == -signal.SIGKILL
+        t_kill = sigkill(p)
     finally:
         if p.poll() is None:
             p.kill()
-    assert survivors(p.pid) == []
-    assert ended_after(log, t_kill) == []
+    assert_nothing_went_on(p, log, t_kill)
     got = json.loads((lib / "manifest.json").read_text())
     assert "csm/sg13g2_inv_1" not in got["entries"]
     log2 = tmp_path / "resumed.log"

@@ -2,17 +2,11 @@
 accepts silently. Every OpenSTA run takes well under a second."""
 import dataclasses
 import re
-from pathlib import Path
 
 import pytest
 
-from obrin.geometry.case import builtin_case, load_case
-from obrin.kit import load_kit
-from obrin.kit.layers import read_tech_lef
 from obrin.parasitics.spef import write_spef
-from obrin.rcnet.build import build_line
 from obrin.rcnet.network import RCNet, Resistor
-from obrin.rcnet.rppd import RppdValues
 from obrin.sdf.writer import SdfError, write_sdf
 from obrin.sta.libhead import read_header
 from obrin.sta.opensta import StaError, arrival_mismatches, run_opensta, time_line
@@ -23,14 +17,8 @@ CELLS = ["sg13g2_buf_2", "sg13g2_inv_1", "sg13g2_nor2_1"]
 
 
 @pytest.fixture(scope="module")
-def line(liberty_path):
-    from obrin.liberty.reader import read_liberty_tables
-    data = read_liberty_tables(liberty_path, ["sg13g2_buf_2", "sg13g2_inv_1"])
-    pin_caps = {(c, "A"): data.cells[c].pins["A"].capacitance for c in data.cells}
-    kit = load_kit()
-    # rppd 0.5 x 0.5 um at tt, 27 C (facts.md): no ngspice run needed here
-    return build_line(load_case(builtin_case("line4")), read_tech_lef(kit.tech_lef),
-                      RppdValues(0.5, 0.5, 394.1, 1.542e-16), pin_caps)
+def line(sample_line4):
+    return sample_line4
 
 
 @pytest.fixture(scope="module")

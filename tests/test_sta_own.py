@@ -10,13 +10,8 @@ import pytest
 
 from obrin.checks.gates import GateError
 from obrin.checks.line_gates import line_gates, sta_gate, sta_gates
-from obrin.geometry.case import builtin_case, load_case
-from obrin.kit import load_kit
-from obrin.kit.layers import read_tech_lef
 from obrin.parasitics.spef import write_spef
 from obrin.parasitics.spef_reduced import with_port_loads, write_reduced_spef
-from obrin.rcnet.build import build_line
-from obrin.rcnet.rppd import RppdValues
 from obrin.reduction import reduce_net
 from obrin.reduction.elmore import elmore_delays
 from obrin.spec import limits, sdf_ocv
@@ -31,14 +26,8 @@ WHICH = ("max", "min")
 # ---------------------------------------------------------------- no ngspice: line4 from the sample Liberty
 
 @pytest.fixture(scope="module")
-def line(liberty_path):
-    from obrin.liberty.reader import read_liberty_tables
-    data = read_liberty_tables(liberty_path, ["sg13g2_buf_2", "sg13g2_inv_1"])
-    pin_caps = {(c, "A"): data.cells[c].pins["A"].capacitance for c in data.cells}
-    kit = load_kit()
-    # rppd 0.5 x 0.5 um at tt, 27 C (facts.md): no ngspice run needed here
-    return build_line(load_case(builtin_case("line4")), read_tech_lef(kit.tech_lef),
-                      RppdValues(0.5, 0.5, 394.1, 1.542e-16), pin_caps)
+def line(sample_line4):
+    return sample_line4
 
 
 @pytest.fixture(scope="module")

@@ -7,6 +7,7 @@ import tomllib
 from pathlib import Path
 
 from .. import ObrinError
+from ..files import NotText, decode_text
 
 
 class InputError(ObrinError):
@@ -39,18 +40,10 @@ class TomlDoc:
             raw = self.path.read_bytes()
         except OSError as e:
             raise InputError(f"{self.path}:1: cannot read ({e.strerror})") from None
-        if raw[:2] == b"\x1f\x8b":
-            raise InputError(f"{self.path}:1: gzip-compressed data, not TOML text")
-        if b"\0" in raw:
-            raise InputError(f"{self.path}:1: a binary file (NUL byte at offset {raw.index(0)}), "
-                             f"not TOML text")
         try:
-            return raw.decode("utf-8-sig")
-        except UnicodeDecodeError as e:
-            line = raw.count(b"\n", 0, e.start) + 1
-            col = e.start - (raw.rfind(b"\n", 0, e.start) + 1) + 1
-            raise InputError(f"{self.path}:{line}: byte 0x{raw[e.start]:02x} at column {col} is "
-                             f"not UTF-8: TOML is UTF-8 text") from None
+            return decode_text(raw, "TOML")
+        except NotText as e:
+            raise InputError(f"{self.path}:{e.line}: {e.why}") from None
 
     def _syntax_error(self, text: str, msg: str) -> InputError:
         """A TOML syntax error as file:line: message: 'the text of that line'."""

@@ -12,6 +12,7 @@ from functools import lru_cache
 from pathlib import Path
 
 from .. import ObrinError
+from ..files import NotText, decode_text
 
 
 class LibertyError(ObrinError):
@@ -196,19 +197,10 @@ def parse_text(text: str, where: str = "<liberty>") -> Group:
 def read_text(path: Path, where: str) -> str:
     """A Liberty file's text, or an error at the line of the first byte that
     is not text (line 1 for a file that is not text at all)."""
-    raw = path.read_bytes()
-    if raw[:2] == b"\x1f\x8b":
-        raise LibertyError(f"{where}:1: gzip-compressed data, not Liberty text (gunzip it first)")
-    if b"\0" in raw:
-        raise LibertyError(f"{where}:1: a binary file (NUL byte at offset {raw.index(0)}), "
-                           f"not Liberty text")
     try:
-        return raw.decode("utf-8")
-    except UnicodeDecodeError as e:
-        line = raw.count(b"\n", 0, e.start) + 1
-        col = e.start - (raw.rfind(b"\n", 0, e.start) + 1) + 1
-        raise LibertyError(f"{where}:{line}: byte 0x{raw[e.start]:02x} at column {col} is not "
-                           f"UTF-8 (nor ASCII, which Liberty is)") from None
+        return decode_text(path.read_bytes(), "Liberty")
+    except NotText as e:
+        raise LibertyError(f"{where}:{e.line}: {e.why}") from None
 
 
 @lru_cache(maxsize=8)

@@ -38,6 +38,18 @@ def _float(value: str, what: str) -> float:
     return x
 
 
+def _by_name(groups: list, what: str, where: str) -> dict:
+    """name -> group; a name defined twice is an error at its second line
+    (tools keep the last one without a word)."""
+    out = {}
+    for g in groups:
+        if g.name in out:
+            raise LibertyError(f"{where}:{g.line}: {what} {g.name} defined again (first at line "
+                               f"{out[g.name].line}); tools keep the last without a word")
+        out[g.name] = g
+    return out
+
+
 def read_library_header(path) -> LibraryHeader:
     """Library-level attributes; every one OBRIN measures or writes with must be present."""
     lib = parse_file(path)
@@ -191,12 +203,7 @@ def _cell(cg: Group, templates: dict, header: LibraryHeader, where: str) -> Cell
                                f"{first}); tools keep one of them without a word")
 
     twice(cg, cw)
-    pin_groups = {}
-    for pg in cg.sub("pin"):
-        if pg.name in pin_groups:
-            raise LibertyError(f"{where}:{pg.line}: {cw}: pin {pg.name} defined again (first at "
-                               f"line {pin_groups[pg.name].line})")
-        pin_groups[pg.name] = pg
+    pin_groups = _by_name(cg.sub("pin"), f"{cw}: pin", where)
     for pg in pin_groups.values():
         pw = f"{cw} pin {pg.name}"
         twice(pg, pw)
@@ -326,19 +333,9 @@ def read_liberty_tables(path, cells=None) -> LibraryData:
     header = read_library_header(path)
     lib = parse_file(path)
     where = str(path)
-    templates = {}
-    for g in lib.sub("lu_table_template"):
-        if g.name in templates:
-            raise LibertyError(f"{where}:{g.line}: lu_table_template {g.name} defined again (first "
-                               f"at line {templates[g.name].line})")
-        templates[g.name] = g
+    templates = _by_name(lib.sub("lu_table_template"), "lu_table_template", where)
     wanted = None if cells is None else list(cells)
-    groups = {}
-    for cg in lib.sub("cell"):
-        if cg.name in groups:
-            raise LibertyError(f"{where}:{cg.line}: cell {cg.name} defined again (first at line "
-                               f"{groups[cg.name].line}); tools keep the last without a word")
-        groups[cg.name] = cg
+    groups = _by_name(lib.sub("cell"), "cell", where)
     found = {name: _cell(cg, templates, header, where) for name, cg in groups.items()
              if wanted is None or name in wanted}
     if wanted is not None:

@@ -11,7 +11,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import ObrinError
-from ..files import write_whole  # noqa: F401  (re-exported: callers write SPEF whole)
+from ..files import NotText, decode_text, write_whole  # noqa: F401  (write_whole re-exported: callers write SPEF whole)
 from ..rcnet.network import RCNet, Resistor
 
 R_UNITS = {"OHM": 1.0, "KOHM": 1e3}
@@ -132,17 +132,10 @@ def spef_lines(path) -> list:
         data = Path(path).read_bytes()
     except OSError as e:
         raise SpefError(f"{path}:1: cannot read the file ({e.strerror or e})") from None
-    if data[:2] == b"\x1f\x8b":
-        raise SpefError(f"{path}:1: gzip-compressed data, not SPEF text: decompress it first")
-    nul = data.find(b"\0")
-    if nul >= 0:
-        no = data.count(b"\n", 0, nul) + 1
-        raise SpefError(f"{path}:{no}: binary data (a NUL byte at offset {nul}), not SPEF text")
     try:
-        text = data.decode("utf-8")
-    except UnicodeDecodeError as e:
-        no, col = data.count(b"\n", 0, e.start) + 1, e.start - data.rfind(b"\n", 0, e.start)
-        raise SpefError(f"{path}:{no}: not UTF-8 text: byte 0x{data[e.start]:02x} at column {col}") from None
+        text = decode_text(data, "SPEF")
+    except NotText as e:
+        raise SpefError(f"{path}:{e.line}: {e.why}") from None
     return [ln.rstrip("\r") for ln in text.split("\n")]
 
 
