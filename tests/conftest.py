@@ -188,3 +188,10 @@ def sample_line4(liberty_path):
     pin_caps = {(c, "A"): data.cells[c].pins["A"].capacitance for c in data.cells}
     return build_line(load_case(builtin_case("line4")), read_tech_lef(load_kit().tech_lef),
                       RppdValues(0.5, 0.5, 394.1, 1.542e-16), pin_caps)
+
+
+@pytest.fixture(scope="session")
+def spec():
+    """spec.toml as the code reads it."""
+    from obrin.spec import load_spec
+    return load_spec()

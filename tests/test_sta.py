@@ -22,12 +22,6 @@ def line(sample_line4):
 
 
 @pytest.fixture(scope="module")
-def spec():
-    from obrin.spec import load_spec
-    return load_spec()
-
-
-@pytest.fixture(scope="module")
 def spef(line, tmp_path_factory):
     return write_spef(line, tmp_path_factory.mktemp("spef") / "line4.spef")
 

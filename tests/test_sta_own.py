@@ -31,12 +31,6 @@ def line(sample_line4):
 
 
 @pytest.fixture(scope="module")
-def spec():
-    from obrin.spec import load_spec
-    return load_spec()
-
-
-@pytest.fixture(scope="module")
 def spefs(line, tmp_path_factory):
     d = tmp_path_factory.mktemp("views")
     return {"detailed": write_spef(line, d / "line4.spef"),
