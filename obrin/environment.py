@@ -27,6 +27,7 @@ from . import ObrinError
 TOOLS = {   # executable: (name, what OBRIN does with it)
     "ngspice": ("ngspice", "OBRIN runs every characterisation and reference simulation with it"),
     "sta": ("OpenSTA ('sta')", "`obrin line` checks the line's timing with it (--no-check does not)"),
+    "yosys": ("Yosys", "OBRIN's tests read and map its Liberty with it"),
 }
 COMMANDS = {"line": ("ngspice", "sta"), "line --no-check": ("ngspice",), "char": ("ngspice",),
             "bench": ("ngspice",)}

@@ -242,8 +242,7 @@ def run_line(case_path=None, run_dir=None, workers: int | None = None, spice: bo
     t0 = time.perf_counter()
     case = load_case(case_path or builtin_case())
     require("line" if check and sta else "line --no-check", case.kit)
-    kit = load_kit(case.kit)
-    kit.check_corner(case.corner.mos, case.corner.res, where=str(case.path))
+    kit = load_kit(case.kit)         # load_case has checked its corner sections and pair
     if check and sta:
         check_spec_sdc(case, load_spec().get("sdc", {}))
     run_dir = Path(run_dir or REPO / "runs" / case.name)

@@ -15,9 +15,16 @@ TESTS = Path(__file__).resolve().parent
 
 # --- the approx guard (conftest) --------------------------------------------------
 
+def approx_without_abs(expected, **kw):
+    """pytest.approx called with no abs=: the one call the guard's tests make
+    on purpose, to show which values it refuses and which it lets through."""
+    assert "abs" not in kw
+    return pytest.approx(expected, **kw)
+
+
 def test_approx_on_farads_without_abs_is_refused():
     with pytest.raises(ApproxScaleError, match=r"7e-15"):
-        pytest.approx(7e-15, rel=0.01)
+        approx_without_abs(7e-15, rel=0.01)
     # the fault it stops: unguarded, 0 F passes for 7 fF
     assert 0.0 == pytest.approx.unguarded(7e-15, rel=0.01)
 
@@ -25,9 +32,9 @@ def test_approx_on_farads_without_abs_is_refused():
 def test_approx_on_picoseconds_without_abs_is_refused():
     # rel 1 % of 200 ps is 2 ps, only 2 x the default 1e-12
     with pytest.raises(ApproxScaleError, match=r"2e-10"):
-        pytest.approx(200e-12, rel=0.01)
+        approx_without_abs(200e-12, rel=0.01)
     with pytest.raises(ApproxScaleError):
-        pytest.approx(3e-6)          # default rel 1e-6: 3e-12, within 10 x of 1e-12
+        approx_without_abs(3e-6)          # default rel 1e-6: 3e-12, within 10 x of 1e-12
 
 
 def test_approx_with_abs_works_on_small_values():
@@ -37,11 +44,11 @@ def test_approx_with_abs_works_on_small_values():
 
 
 def test_approx_on_order_one_values_is_unaffected():
-    assert 1.0 + 1e-7 == pytest.approx(1.0)
-    assert 0.135 == pytest.approx(0.135)
-    assert 20.0 == pytest.approx(20.0, rel=0.01)
-    assert 0.0 == pytest.approx(0.0)            # zero has no scale to get wrong
-    assert [1e12] == pytest.approx([1e12 * (1 + 1e-7)])
+    assert 1.0 + 1e-7 == approx_without_abs(1.0)
+    assert 0.135 == approx_without_abs(0.135)
+    assert 20.0 == approx_without_abs(20.0, rel=0.01)
+    assert 0.0 == approx_without_abs(0.0)            # zero has no scale to get wrong
+    assert [1e12] == approx_without_abs([1e12 * (1 + 1e-7)])
 
 
 @pytest.mark.parametrize("expected, where", [
@@ -53,7 +60,7 @@ def test_approx_on_order_one_values_is_unaffected():
 ])
 def test_approx_guard_looks_into_containers(expected, where):
     with pytest.raises(ApproxScaleError, match=where):
-        pytest.approx(expected, rel=0.01)
+        approx_without_abs(expected, rel=0.01)
     pytest.approx(expected, rel=0.01, abs=1e-18)
 
 

@@ -110,12 +110,12 @@ def _guarded(res: Checked, fn) -> object:
 
 
 def check_case(res: Checked):
-    """The case as the flow loads it: the file, its kit and corner."""
+    """The case as the flow loads it: the file, its kit and corner (sections
+    and spec pair, checked by load_case)."""
     from ..geometry.case import load_case
     from ..kit.pdk import load_kit
     case = load_case(res.path)
-    kit = load_kit(case.kit)
-    kit.check_corner(case.corner.mos, case.corner.res, where=str(case.path))
+    load_kit(case.kit)
     res.summary = f"case {case.name}, {case.stages} stages, {case.corner.name}"
     return case
 
@@ -126,6 +126,7 @@ def case_line(case, lib_dir=None):
     from ..kit.pdk import load_kit
     from ..library import LibraryError, default_lib_dir, open_library
     from ..library.store import corner_json
+    from ..flow import pin_cap_table
     from ..rcnet.build import build_line
     kit = load_kit(case.kit)
     how = f"build it with `obrin char {case.path}" + (f" --lib-dir {lib_dir}`" if lib_dir else "`")
@@ -140,13 +141,12 @@ def case_line(case, lib_dir=None):
     if lib.liberty is None:
         raise CannotCheck(f"not checked against case {case.name}'s extraction: library {lib_dir} has no "
                           f"Liberty; {how}")
-    pin_caps = {(c, p.name): p.capacitance for c, cell in lib.liberty.cells.items() for p in cell.inputs}
-    cells = {case.driver_cell, case.stage_cell, case.tap_buffer_cell}
-    lacking = sorted(c for c in cells if c not in lib.liberty.cells)
+    cells = sorted({case.driver_cell, case.stage_cell, case.tap_buffer_cell})
+    lacking = [c for c in cells if c not in lib.liberty.cells]
     if lacking:
         raise CannotCheck(f"not checked against case {case.name}'s extraction: library {lib_dir} lacks "
                           f"{', '.join(lacking)}; {how}")
-    return build_line(case, read_tech_lef(kit.tech_lef), rppd, pin_caps)
+    return build_line(case, read_tech_lef(kit.tech_lef), rppd, pin_cap_table(lib.liberty, cells))
 
 
 def check_spef_file(res: Checked, cases: list, lib_dir=None, lines_cache=None) -> None:
@@ -187,10 +187,8 @@ def check_spef_file(res: Checked, cases: list, lib_dir=None, lines_cache=None) -
 
 
 def check_liberty(res: Checked) -> None:
-    from ..liberty import reader
-    # the reader's own entry for every Liberty check where it has one
-    check = getattr(reader, "check_liberty_file", reader.read_liberty_tables)
-    lib = check(res.path)
+    from ..liberty.reader import check_liberty_file
+    lib = check_liberty_file(res.path)
     res.summary = f"Liberty, {len(lib.cells)} cells"
 
 

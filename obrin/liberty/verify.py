@@ -7,12 +7,12 @@ Warning or Error counts. Yosys runs with `-e '.*'` (every warning an error).
 from __future__ import annotations
 
 import re
-import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import ObrinError
+from ..environment import tool_path
 
 PROBLEM = re.compile(r"^\s*(Warning|Error|ERROR)\b", re.M)
 
@@ -34,13 +34,6 @@ class ToolRead:
         return self.rc == 0 and not self.problems
 
 
-def _tool(name: str) -> str:
-    path = shutil.which(name)
-    if path is None:
-        raise ToolError(f"'{name}' is not on PATH: OBRIN checks Liberty files with it")
-    return path
-
-
 def _run(cmd: list, cwd: Path) -> tuple:
     p = subprocess.run(cmd, cwd=cwd, capture_output=True, text=True)
     return p.returncode, p.stdout + p.stderr
@@ -56,7 +49,7 @@ def run_sta(script: str, run_dir, name: str = "sta") -> tuple:
     run_dir.mkdir(parents=True, exist_ok=True)
     tcl = run_dir / f"{name}.tcl"
     tcl.write_text(script)
-    return _run([_tool("sta"), "-no_init", "-exit", str(tcl)], run_dir)
+    return _run([tool_path("sta"), "-no_init", "-exit", str(tcl)], run_dir)
 
 
 def sta_read_liberty(lib_path, run_dir) -> ToolRead:
@@ -84,7 +77,7 @@ def yosys_read_liberty(lib_path, run_dir, lib_only: bool = True) -> ToolRead:
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     flag = "-lib " if lib_only else ""
-    rc, out = _run([_tool("yosys"), "-e", ".*", "-p",
+    rc, out = _run([tool_path("yosys"), "-e", ".*", "-p",
                     f"read_liberty {flag}{Path(lib_path).resolve()}"], run_dir)
     problems = [l for l in out.splitlines() if PROBLEM.match(l)]
     return ToolRead("yosys", rc, out, out, problems)

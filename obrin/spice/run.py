@@ -457,16 +457,22 @@ def _stop_pool(pool, futures) -> None:
 WORKERS_ENV = "OBRIN_WORKERS"
 
 
+def positive_int(text: str) -> int | None:
+    """text as a whole number of at least 1, or None."""
+    try:
+        n = int(text)
+    except ValueError:
+        return None
+    return n if n >= 1 else None
+
+
 def default_workers() -> int:
     """Processes a pool may use when the caller names none: $OBRIN_WORKERS
     (to share a machine), else the cores this process may run on."""
     text = os.environ.get(WORKERS_ENV, "").strip()
     if text:
-        try:
-            n = int(text)
-        except ValueError:
-            n = 0
-        if n < 1:
+        n = positive_int(text)
+        if n is None:
             raise ObrinError(f"{WORKERS_ENV}={text!r}: not a positive whole number")
         return n
     if hasattr(os, "sched_getaffinity"):
