@@ -29,26 +29,45 @@ class CellSpec:
     name: str
     output: str
     function: str            # Liberty syntax
-    loads: tuple             # index_2, F: spans this cell's useful fanout
+    drive: float             # output drive in x1 units (output nmos width / 0.74 um): scales the loads
     r_settle: float          # Ohm, a generous drive resistance: sizes run windows only
+    t_internal: float = 0.0  # s, a generous delay of the inner stages: sizes run windows only
+
+    @property
+    def loads(self) -> tuple:
+        return tuple(c * self.drive for c in X1_LOADS)
+
+    @property
+    def footprint(self) -> str:
+        """cell_footprint: the cell's logic family, its name less kit prefix and drive."""
+        return re.sub(r"_\d+$", "", self.name.removeprefix("sg13g2_"))
 
     def load_index(self) -> np.ndarray:
         return np.array(self.loads, float)
 
 
-# index_1 (20-80 % input slew, s), shared: from a sharp driver to a slow
-# interpolated tap (the line's taps reach about 170 ps).
-SLEW_INDEX = (5e-12, 25e-12, 75e-12, 200e-12, 500e-12)
+# index_1 (20-80 % input slew, s), shared by every cell: OBRIN's own points,
+# about x2.2 apart, from a sharp driver to the slowest edge a library keeps
+# (the shipped tables span 0.0186-2.5074 ns); its top is max_transition.
+SLEW_INDEX = (20e-12, 50e-12, 110e-12, 240e-12, 520e-12, 1150e-12, 2500e-12)
 
-# index_2 (load, F) scaled with drive: inv_1 / nor2_1 are x1, buf_2 x2.
-CELLS = {
-    "sg13g2_inv_1": CellSpec("sg13g2_inv_1", "Y", "!A",
-                             (0.5e-15, 2e-15, 6e-15, 18e-15, 50e-15), 5e3),
-    "sg13g2_buf_2": CellSpec("sg13g2_buf_2", "X", "A",
-                             (1e-15, 4e-15, 12e-15, 35e-15, 100e-15), 3e3),
-    "sg13g2_nor2_1": CellSpec("sg13g2_nor2_1", "Y", "!(A|B)",
-                              (0.5e-15, 2e-15, 6e-15, 18e-15, 50e-15), 8e3),
-}
+# index_2 (load, F) of an x1 output, about x2.5 apart up to the x1 cells'
+# max_capacitance of 0.3 pF; a cell's own loads scale with its drive.
+X1_LOADS = (1e-15, 3e-15, 8e-15, 20e-15, 50e-15, 120e-15, 300e-15)
+
+# drive: output nmos width over inv_1's 0.74 um (nand2_2: 1.44 um in a stack,
+# taken as x2 like its 2.24 um pull-up pair).
+CELLS = {c.name: c for c in (
+    CellSpec("sg13g2_inv_1", "Y", "!A", 1, 5e3),
+    CellSpec("sg13g2_inv_4", "Y", "!A", 4, 1.25e3),
+    CellSpec("sg13g2_buf_2", "X", "A", 2, 3e3, 0.1e-9),
+    CellSpec("sg13g2_buf_8", "X", "A", 8, 0.75e3, 0.2e-9),
+    CellSpec("sg13g2_nand2_2", "Y", "!(A&B)", 2, 4e3),
+    CellSpec("sg13g2_nor2_1", "Y", "!(A|B)", 1, 8e3),
+    CellSpec("sg13g2_a21oi_1", "Y", "!((A1&A2)|B1)", 1, 8e3),
+    CellSpec("sg13g2_mux2_1", "X", "(A0&!S)|(A1&S)", 1, 5e3, 0.4e-9),
+    CellSpec("sg13g2_dlygate4sd3_1", "X", "A", 1, 5e3, 2.0e-9),
+)}
 
 
 def cell_spec(name: str) -> CellSpec:
@@ -189,14 +208,44 @@ def eval_function(function: str, values: dict) -> int:
     return r
 
 
-def side_values(spec: CellSpec, inputs: list, pin: str) -> dict:
-    """Values of the other inputs under which `pin` switches the output (the
-    non-controlling values); the first such set in binary order."""
+def side_states(spec: CellSpec, inputs: list, pin: str) -> list:
+    """Every set of values of the other inputs under which `pin` switches the
+    output (its sensitising states), in binary order of the other inputs."""
     others = [p for p in inputs if p != pin]
+    states = []
     for combo in itertools.product((0, 1), repeat=len(others)):
         vals = dict(zip(others, combo))
         if eval_function(spec.function, {**vals, pin: 0}) != \
                 eval_function(spec.function, {**vals, pin: 1}):
-            return vals
-    raise CharzError(f"{spec.name}: no side-input values let {pin} switch {spec.output} "
-                     f"(function {spec.function})")
+            states.append(vals)
+    if not states:
+        raise CharzError(f"{spec.name}: no side-input values let {pin} switch {spec.output} "
+                         f"(function {spec.function})")
+    return states
+
+
+def side_values(spec: CellSpec, inputs: list, pin: str) -> dict:
+    """The first sensitising state of `pin` (side_states) in binary order."""
+    return side_states(spec, inputs, pin)[0]
+
+
+def when_of(state: dict) -> str:
+    """A state as a Liberty boolean (`when`): !A1&A2."""
+    return "&".join(p if v else f"!{p}" for p, v in state.items())
+
+
+def sdf_cond_of(state: dict) -> str:
+    """A state as an SDF condition (`sdf_cond`): A1 == 1'b0 && A2 == 1'b1."""
+    return " && ".join(f"{p} == 1'b{v}" for p, v in state.items())
+
+
+def state_of(when: str, inputs: list) -> dict:
+    """The inverse of when_of for a state OBRIN wrote: pin -> 0/1."""
+    state = {}
+    for lit in when.split("&"):
+        lit = lit.strip()
+        name = lit.lstrip("!")
+        if name not in inputs:
+            raise CharzError(f"when '{when}': '{name}' is no input (inputs {', '.join(inputs)})")
+        state[name] = 0 if lit.startswith("!") else 1
+    return state

@@ -11,9 +11,11 @@ from ..kit.corner import Corner
 from ..kit.pdk import load_kit
 from ..liberty import samples_path
 from ..liberty.writer import write_liberty
+from .cells import CELLS
 from .characterise import SHIPPED_HEADER_LIB, characterise
 
-SAMPLE_CELLS = ("sg13g2_buf_2", "sg13g2_inv_1", "sg13g2_nor2_1")
+# the nine cells of the mission, as the library ships them
+SAMPLE_CELLS = tuple(CELLS)
 
 
 def sample_path(corner: Corner = Corner()) -> Path:
@@ -23,8 +25,8 @@ def sample_path(corner: Corner = Corner()) -> Path:
 def sample_comment(corner: Corner) -> str:
     return (f"Written by OBRIN from its own ngspice runs of the IHP sg13g2 stdcell spice view, "
             f"corner {corner.name}. Units, thresholds and slew_derate_from_library read from "
-            f"{SHIPPED_HEADER_LIB}.lib; area from the cell LEF. NLDM: ideal linear input ramps, "
-            f"capacitances as charge to the delay threshold.")
+            f"{SHIPPED_HEADER_LIB}.lib; area from the cell LEF. NLDM, 7 x 7 of OBRIN's own "
+            f"index points, every arc and sensitising state; leakage from operating points.")
 
 
 def write_sample(kit, corner: Corner = Corner(), run_dir="runs/charz_sample", workers=None,

@@ -122,6 +122,8 @@ class TimingArc:
     timing_sense: str
     tables: dict                    # table type -> Table
     timing_type: str = "combinational"
+    when: str | None = None         # the side inputs' state (Liberty boolean); None: the default arc
+    sdf_cond: str | None = None     # the same state in SDF's words
 
     def output_edge(self, input_edge: str) -> str:
         """Output edge this arc's sense predicts for an input edge."""
@@ -143,6 +145,17 @@ class Pin:
     fall_capacitance: float | None = None    # F
     max_capacitance: float | None = None     # F
     timing: list = field(default_factory=list)   # TimingArc, on outputs
+    min_capacitance: float | None = None     # F, outputs
+    max_transition: float | None = None      # s
+    rise_capacitance_range: tuple | None = None   # (min, max) F, inputs
+    fall_capacitance_range: tuple | None = None   # (min, max) F, inputs
+
+
+@dataclass
+class Leakage:
+    """One leakage_power group: the static power (W) in one input state."""
+    when: str
+    value: float
 
 
 @dataclass
@@ -150,6 +163,11 @@ class Cell:
     name: str
     area: float
     pins: dict                                 # name -> Pin, in subckt order
+    footprint: str | None = None               # cell_footprint
+    cell_leakage_power: float | None = None    # W
+    leakage: list = field(default_factory=list)        # Leakage, one per input state
+    driver_waveform_rise: str | None = None    # the normalized_driver_waveform its tables assume
+    driver_waveform_fall: str | None = None
 
     @property
     def inputs(self) -> list:
@@ -159,19 +177,61 @@ class Cell:
     def outputs(self) -> list:
         return [p for p in self.pins.values() if p.direction == "output"]
 
-    def arc(self, related_pin: str, output: str | None = None) -> TimingArc:
+    def arcs(self, related_pin: str, output: str | None = None) -> list:
+        """Every arc from related_pin (the default one and the state-dependent ones)."""
         outs = [self.pins[output]] if output else self.outputs
-        for pin in outs:
-            for arc in pin.timing:
-                if arc.related_pin == related_pin:
-                    return arc
-        raise LibertyError(f"cell {self.name}: no timing arc from pin {related_pin}")
+        return [a for pin in outs for a in pin.timing if a.related_pin == related_pin]
+
+    def arc(self, related_pin: str, output: str | None = None, when: str | None = None) -> TimingArc:
+        """The arc from related_pin with condition `when` (None: the default arc,
+        the one without a when)."""
+        for a in self.arcs(related_pin, output):
+            if a.when == when:
+                return a
+        state = f" when {when}" if when else " without a when (a default arc)"
+        raise LibertyError(f"cell {self.name}: no timing arc from pin {related_pin}{state}")
+
+
+@dataclass
+class DriverWaveform:
+    """A normalized_driver_waveform: for each input_net_transition index_1 (s),
+    the time (s, from the edge's start) at which the edge has covered the
+    fraction index_2 (normalized_voltage) of its swing; rising or falling
+    alike, as the fraction of the swing covered."""
+    name: str
+    index_1: np.ndarray
+    index_2: np.ndarray
+    values: np.ndarray
+
+    def __post_init__(self):
+        self.index_1 = np.asarray(self.index_1, float)
+        self.index_2 = np.asarray(self.index_2, float)
+        self.values = np.asarray(self.values, float)
+        if self.values.shape != (self.index_1.size, self.index_2.size):
+            raise LibertyError(f"driver waveform {self.name}: values {self.values.shape} do not "
+                               f"match index sizes {self.index_1.size} x {self.index_2.size}")
+
+    def times(self, slew: float) -> np.ndarray:
+        """The edge's times at index_2 for input_net_transition `slew`: the
+        row of that slew, or interpolated linearly between the two rows
+        around it (outside index_1: the end row scaled by the slew ratio)."""
+        i1 = self.index_1
+        if slew <= i1[0]:
+            return self.values[0] * (slew / i1[0])
+        if slew >= i1[-1]:
+            return self.values[-1] * (slew / i1[-1])
+        k = int(np.searchsorted(i1, slew, side="right") - 1)
+        if np.isclose(slew, i1[k], rtol=1e-9, atol=0):
+            return self.values[k].copy()
+        u = (slew - i1[k]) / (i1[k + 1] - i1[k])
+        return (1 - u) * self.values[k] + u * self.values[k + 1]
 
 
 @dataclass
 class Waveform:
-    """Where one characterisation edge lies: a wrdata table (time, v(in),
-    v(out), i(vin)) and the time window of this input edge in it."""
+    """Where one characterisation edge lies: a wrdata table and the time
+    window of this input edge in it; `columns` name its time, input voltage,
+    output voltage and the ammeter whose current flows out of the pin."""
     path: Path
     t_start: float     # input ramp starts
     t_end: float       # window ends (output settled)
@@ -183,9 +243,9 @@ class Waveform:
         """(t, v_in, v_out, i_in) inside this edge's window; i_in flows into the pin."""
         from ..spice.run import read_wrdata
         d = read_wrdata(self.path)
-        t = d["time"]
+        t = d[self.columns[0]]
         k = (t >= self.t_start) & (t <= self.t_end)
-        return t[k], d["v(in)"][k], d["v(out)"][k], -d["i(vin)"][k]
+        return t[k], d[self.columns[1]][k], d[self.columns[2]][k], -d[self.columns[3]][k]
 
 
 @dataclass
@@ -194,16 +254,30 @@ class LibraryData:
     header: LibraryHeader           # units and thresholds written (and used to measure)
     cells: dict                     # name -> Cell
     corner: object = None           # obrin.kit.corner.Corner of the runs, if simulated
-    waveforms: dict = field(default_factory=dict)  # (cell, pin, input_edge, slew, load) -> Waveform
+    waveforms: dict = field(default_factory=dict)  # (cell, pin, when, input_edge, slew, load) -> Waveform
     raw_csv: dict = field(default_factory=dict)    # cell -> Path of the raw results
+    driver_waveforms: dict = field(default_factory=dict)   # name -> DriverWaveform
+    comment: str = ""                              # how it was made: the rules its limits follow
+
+    def input_waveform(self, cell: str, edge: str) -> DriverWaveform | None:
+        """The driver waveform a cell's tables were made with for an input
+        `edge` (None: an ideal linear ramp, Liberty's default)."""
+        name = getattr(self.cells[cell], f"driver_waveform_{edge}")
+        if name is None:
+            return None
+        if name not in self.driver_waveforms:
+            raise LibertyError(f"cell {cell}: driver_waveform_{edge} '{name}' names no "
+                               f"normalized_driver_waveform of the library")
+        return self.driver_waveforms[name]
 
     def waveform(self, cell: str, related_pin: str, input_edge: str, slew: float,
-                 load: float) -> Waveform:
+                 load: float, when: str | None = None) -> Waveform:
         """The waveform of one characterisation point; slew (s) and load (F)
-        must be index values of that cell's tables."""
-        for (c, p, e, s, l), w in self.waveforms.items():
-            if (c, p, e) == (cell, related_pin, input_edge) and np.isclose(s, slew, rtol=1e-6) \
-                    and np.isclose(l, load, rtol=1e-6):
+        must be index values of that cell's tables; when: the side-input
+        state (None: any, the first found)."""
+        for (c, p, wh, e, s, l), w in self.waveforms.items():
+            if (c, p, e) == (cell, related_pin, input_edge) and (when is None or wh == when) \
+                    and np.isclose(s, slew, rtol=1e-6) and np.isclose(l, load, rtol=1e-6):
                 return w
         raise LibertyError(f"no waveform for {cell} {related_pin} {input_edge} "
                            f"slew {slew:.4g} s load {load:.4g} F")

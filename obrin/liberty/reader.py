@@ -16,8 +16,8 @@ from pathlib import Path
 
 import numpy as np
 
-from .model import (TABLE_TYPES, THRESHOLD_NAMES, TIMING_SENSES, Cell, LibraryData, LibraryHeader,
-                    Pin, Table, TimingArc, _split_unit)
+from .model import (TABLE_TYPES, THRESHOLD_NAMES, TIMING_SENSES, Cell, DriverWaveform, Leakage,
+                    LibraryData, LibraryHeader, Pin, Table, TimingArc, _split_unit)
 from .parse import Group, LibertyError, parse_file
 
 DIRECTIONS = ("input", "output", "inout", "internal")
@@ -138,8 +138,10 @@ def _numbers(args: list, lines: list, what) -> list:
             for a, line in zip(args, lines)]
 
 
-def _table(group: Group, templates: dict, header: LibraryHeader, where: str, what: str) -> Table:
-    """One NLDM table; what: 'cell C pin P arc R->P' for messages."""
+def _table(group: Group, templates: dict, header: LibraryHeader, where: str, what: str,
+           variables_wanted=("input_net_transition", "total_output_net_capacitance")) -> Table:
+    """One NLDM table (or, with other variables, a table of that template,
+    index_2 and values unscaled); what: 'cell C pin P arc R->P' for messages."""
     tmpl = templates.get(group.name)
     head = f"{where}:{group.line}: {what} {group.kind}"
 
@@ -168,9 +170,9 @@ def _table(group: Group, templates: dict, header: LibraryHeader, where: str, wha
     if tmpl is None:
         raise LibertyError(f"{head}: table template '{group.name}' is not defined")
     variables = (tmpl.attrs.get("variable_1"), tmpl.attrs.get("variable_2"))
-    if variables != ("input_net_transition", "total_output_net_capacitance"):
+    if variables != tuple(variables_wanted):
         raise LibertyError(f"{head}: template '{group.name}' has variables {variables}; "
-                           f"OBRIN reads input_net_transition x total_output_net_capacitance")
+                           f"OBRIN reads {' x '.join(variables_wanted)} there")
     if "values" not in group.complex:
         raise LibertyError(f"{head}: no values")
     i1, i2 = index(1), index(2)
@@ -190,7 +192,46 @@ def _table(group: Group, templates: dict, header: LibraryHeader, where: str, wha
         line = rows[-1][0] if rows else group.line
         raise LibertyError(msg(line, f"values hold {len(rows)} rows, index_1 {i1.size}"))
     values = np.array([row for _, row in rows], float)
-    return Table(i1 * header.time_scale, i2 * header.cap_scale, values * header.time_scale)
+    i2_scale = header.cap_scale if variables[1] == "total_output_net_capacitance" else 1.0
+    return Table(i1 * header.time_scale, i2 * i2_scale, values * header.time_scale)
+
+
+def _driver_waveforms(lib: Group, templates: dict, header: LibraryHeader, where: str) -> dict:
+    """name -> DriverWaveform of every normalized_driver_waveform group: the
+    normalized voltages run from 0 to 1 and each row's times increase."""
+    out = {}
+    for g in lib.sub("normalized_driver_waveform"):
+        name = g.attrs.get("driver_waveform_name")
+        what = f"normalized_driver_waveform {name or '(no driver_waveform_name)'}"
+        if not name:
+            raise LibertyError(f"{where}:{g.line}: {what}: no driver_waveform_name")
+        if name in out:
+            raise LibertyError(f"{where}:{g.line}: {what} defined again; tools keep one without a word")
+        t = _table(g, templates, header, where, what, ("input_net_transition", "normalized_voltage"))
+        line = g.line_of("index_2")
+        if t.index_2[0] != 0.0 or t.index_2[-1] != 1.0:
+            raise LibertyError(f"{where}:{line}: {what} index_2 runs {t.index_2[0]:g} to "
+                               f"{t.index_2[-1]:g}: normalized voltages span 0 to 1")
+        bad = np.nonzero(np.diff(t.values, axis=1) <= 0)
+        if bad[0].size:
+            k = int(bad[0][0])
+            raise LibertyError(f"{where}:{g.line_of('values')}: {what} values row {k + 1}: times do "
+                               f"not increase with the voltage (entries {bad[1][0] + 1} and "
+                               f"{bad[1][0] + 2})")
+        out[name] = DriverWaveform(name, t.index_1, t.index_2, t.values)
+    return out
+
+
+def _check_state(text: str, pin_groups: dict, line: int, where: str, what: str) -> str:
+    """A `when` or leakage state: names only pins of the cell."""
+    names = _NAME.findall(text)
+    if not names:
+        raise LibertyError(f"{where}:{line}: {what} '{text}' names no pin")
+    for n in names:
+        if n not in pin_groups:
+            raise LibertyError(f"{where}:{line}: {what} '{text}' names '{n}', which is no pin "
+                               f"of the cell (pins {', '.join(pin_groups)})")
+    return text
 
 
 def _cell(cg: Group, templates: dict, header: LibraryHeader, where: str) -> Cell:
@@ -233,6 +274,34 @@ def _cell(cg: Group, templates: dict, header: LibraryHeader, where: str) -> Cell
                 raise LibertyError(f"{where}:{pg.line_of(k)}: {pw} {k} = {c:g}: must be "
                                    f"{'> 0' if k == 'max_capacitance' else '>= 0'}")
             cap[k] = c * header.cap_scale
+        for k in ("min_capacitance", "max_transition"):
+            if k in pg.attrs:
+                v = _float(pg.attrs[k], f"{where}:{pg.line_of(k)}: {pw} {k}")
+                if v < 0 or (k == "max_transition" and v == 0):
+                    raise LibertyError(f"{where}:{pg.line_of(k)}: {pw} {k} = {v:g}: must be "
+                                       f"{'> 0' if k == 'max_transition' else '>= 0'}")
+                cap[k] = v * (header.time_scale if k == "max_transition" else header.cap_scale)
+        if cap.get("min_capacitance") is not None and cap.get("max_capacitance") is not None \
+                and cap["min_capacitance"] > cap["max_capacitance"]:
+            raise LibertyError(f"{where}:{pg.line_of('min_capacitance')}: {pw} min_capacitance "
+                               f"{cap['min_capacitance'] / header.cap_scale:g} is above max_capacitance "
+                               f"{cap['max_capacitance'] / header.cap_scale:g}")
+        for edge in ("rise", "fall"):
+            k = f"{edge}_capacitance_range"
+            if k not in pg.complex:
+                continue
+            line = pg.line_of(k)
+            args = pg.complex[k][0]
+            if len(pg.complex[k]) > 1 or len(args) != 2:
+                raise LibertyError(f"{where}:{line}: {pw} {k}: one (min, max) pair")
+            lo, hi = (_float(a, f"{where}:{line}: {pw} {k}") for a in args)
+            if not 0 <= lo <= hi:
+                raise LibertyError(f"{where}:{line}: {pw} {k} ({lo:g}, {hi:g}): needs 0 <= min <= max")
+            c = cap.get(f"{edge}_capacitance")
+            if c is not None and not lo * header.cap_scale * (1 - 1e-6) <= c <= hi * header.cap_scale * (1 + 1e-6):
+                raise LibertyError(f"{where}:{line}: {pw} {k} ({lo:g}, {hi:g}) does not hold "
+                                   f"{edge}_capacitance {c / header.cap_scale:g}")
+            cap[k] = (lo * header.cap_scale, hi * header.cap_scale)
         function = pg.attrs.get("function")
         if function is not None:
             for n in _NAME.findall(function):
@@ -270,9 +339,13 @@ def _cell(cg: Group, templates: dict, header: LibraryHeader, where: str) -> Cell
             if sense and sense not in TIMING_SENSES:
                 raise LibertyError(f"{where}:{tg.line_of('timing_sense')}: {aw}: timing_sense "
                                    f"'{sense}' is not one of {', '.join(TIMING_SENSES)}")
-            key = (rp, ttype, tg.attrs.get("when"))
+            when = tg.attrs.get("when")
+            if when is not None:
+                _check_state(when, pin_groups, tg.line_of("when"), where, f"{aw}: when")
+            key = (rp, ttype, when)
             if key in arcs:
-                raise LibertyError(f"{where}:{tg.line}: {aw}: a second {ttype} arc from {rp} "
+                state = f" when {when}" if when else ""
+                raise LibertyError(f"{where}:{tg.line}: {aw}: a second {ttype} arc from {rp}{state} "
                                    f"(first at line {arcs[key]}); OBRIN would read only one")
             arcs[key] = tg.line
             tables = {}
@@ -288,7 +361,7 @@ def _cell(cg: Group, templates: dict, header: LibraryHeader, where: str) -> Cell
                 raise LibertyError(f"{where}:{tg.line}: {aw}: no {', '.join(missing)} table "
                                    f"(a combinational arc needs all of {', '.join(TABLE_TYPES)}; "
                                    f"OpenSTA would time that edge as 0 without a word)")
-            pin.timing.append(TimingArc(rp, sense, tables, ttype))
+            pin.timing.append(TimingArc(rp, sense, tables, ttype, when, tg.attrs.get("sdf_cond")))
         if direction == "input" and any(t.timing_type in COMBINATIONAL for t in pin.timing):
             raise LibertyError(f"{where}:{pg.line}: {pw}: an input pin with a combinational arc "
                                f"(delay arcs end on outputs)")
@@ -299,7 +372,35 @@ def _cell(cg: Group, templates: dict, header: LibraryHeader, where: str) -> Cell
         area = _float(cg.attrs["area"], f"{where}:{cg.line_of('area')}: {cw} area")
         if area < 0:
             raise LibertyError(f"{where}:{cg.line_of('area')}: {cw} area = {area:g}: must be >= 0")
-    return Cell(cg.name, area, pins)
+    cell = Cell(cg.name, area, pins, footprint=cg.attrs.get("cell_footprint"))
+    ps = _split_unit(header.leakage_power_unit, "W", where)
+    if "cell_leakage_power" in cg.attrs:
+        v = _float(cg.attrs["cell_leakage_power"], f"{where}:{cg.line_of('cell_leakage_power')}: "
+                   f"{cw} cell_leakage_power")
+        if v < 0:
+            raise LibertyError(f"{where}:{cg.line_of('cell_leakage_power')}: {cw} cell_leakage_power "
+                               f"= {v:g}: must be >= 0")
+        cell.cell_leakage_power = v * ps
+    states = {}
+    for lg in cg.sub("leakage_power"):
+        lw = f"{cw} leakage_power"
+        if "value" not in lg.attrs:
+            raise LibertyError(f"{where}:{lg.line}: {lw}: no value")
+        v = _float(lg.attrs["value"], f"{where}:{lg.line_of('value')}: {lw} value")
+        if v < 0:
+            raise LibertyError(f"{where}:{lg.line_of('value')}: {lw} value = {v:g}: must be >= 0")
+        when = lg.attrs.get("when")
+        if when is None:
+            raise LibertyError(f"{where}:{lg.line}: {lw}: no when (the state it holds in)")
+        _check_state(when, pin_groups, lg.line_of("when"), where, f"{lw} when")
+        if when in states:
+            raise LibertyError(f"{where}:{lg.line}: {lw} when '{when}' given again (first at line "
+                               f"{states[when]})")
+        states[when] = lg.line
+        cell.leakage.append(Leakage(when, v * ps))
+    for edge in ("rise", "fall"):
+        cell.__setattr__(f"driver_waveform_{edge}", cg.attrs.get(f"driver_waveform_{edge}"))
+    return cell
 
 
 def _check_logic(pg: Group, pin: Pin, pin_groups: dict, sequential: bool, where: str, pw: str) -> None:
@@ -336,14 +437,23 @@ def read_liberty_tables(path, cells=None) -> LibraryData:
     templates = _by_name(lib.sub("lu_table_template"), "lu_table_template", where)
     wanted = None if cells is None else list(cells)
     groups = _by_name(lib.sub("cell"), "cell", where)
+    waves = _driver_waveforms(lib, templates, header, where)
     found = {name: _cell(cg, templates, header, where) for name, cg in groups.items()
              if wanted is None or name in wanted}
+    for name, cell in found.items():
+        for edge in ("rise", "fall"):
+            wf = getattr(cell, f"driver_waveform_{edge}")
+            if wf is not None and wf not in waves:
+                cg = groups[name]
+                raise LibertyError(f"{where}:{cg.line_of(f'driver_waveform_{edge}')}: cell {name} "
+                                   f"driver_waveform_{edge} '{wf}': no normalized_driver_waveform "
+                                   f"of that name (defined: {', '.join(waves) or 'none'})")
     if wanted is not None:
         missing = [c for c in wanted if c not in found]
         if missing:
             raise LibertyError(f"{where}:{lib.line}: no cell {', '.join(missing)}")
         found = {c: found[c] for c in wanted}
-    return LibraryData(lib.name, header, found)
+    return LibraryData(lib.name, header, found, driver_waveforms=waves)
 
 
 def check_liberty_file(path) -> LibraryData:

@@ -7,11 +7,12 @@ operating_conditions group are the corner of the runs.
 from __future__ import annotations
 
 import re
+import textwrap
 from pathlib import Path
 
 import numpy as np
 
-from .model import TABLE_TYPES, THRESHOLD_NAMES, LibraryData, Table
+from .model import TABLE_TYPES, THRESHOLD_NAMES, LibraryData, Table, _split_unit
 from .parse import LibertyError
 from ..files import write_whole
 
@@ -43,9 +44,27 @@ def _templates(libdata: LibraryData) -> dict:
     return names
 
 
+def _waveform_templates(libdata: LibraryData) -> dict:
+    """One template per distinct driver waveform index: (i1, i2) -> name."""
+    names = {}
+    for wf in libdata.driver_waveforms.values():
+        key = (tuple(wf.index_1), tuple(wf.index_2))
+        if key not in names:
+            names[key] = f"obrin_driver_waveform_{wf.index_1.size}x{wf.index_2.size}_{len(names) + 1}"
+    return names
+
+
+def _values(w, rows, indent: str) -> None:
+    w(f"{indent}values ( \\")
+    w(f"{indent}  " + f", \\\n{indent}  ".join(rows) + " \\")
+    w(f"{indent});")
+
+
 def liberty_text(libdata: LibraryData, comment: str = "") -> str:
     h = libdata.header
     ts, cs, vs = h.time_scale, h.cap_scale, h.voltage_scale
+    ps = _split_unit(h.leakage_power_unit, "W", h.source)
+    comment = "\n".join(c for c in (comment, libdata.comment) if c)
     corner = libdata.corner
     if corner is not None:
         nom_t, nom_v = corner.temp_c, corner.vdd
@@ -56,7 +75,8 @@ def liberty_text(libdata: LibraryData, comment: str = "") -> str:
     out = []
     w = out.append
     if comment:
-        w("/* " + comment.replace("*/", "* /") + " */")
+        paras = [textwrap.fill(p, 96) for p in comment.replace("*/", "* /").split("\n")]
+        w("/* " + "\n\n".join(paras).replace("\n", "\n   ") + " */")
     w(f"library ({liberty_name(libdata.name)}) {{")
     w("  delay_model : table_lookup;")
     w(f'  time_unit : "{h.time_unit}";')
@@ -85,11 +105,42 @@ def liberty_text(libdata: LibraryData, comment: str = "") -> str:
         w(f'    index_1 ("{_row(np.array(i1) / ts)}");')
         w(f'    index_2 ("{_row(np.array(i2) / cs)}");')
         w("  }")
+    wtemplates = _waveform_templates(libdata)
+    for (i1, i2), name in wtemplates.items():
+        w(f"  lu_table_template ({name}) {{")
+        w("    variable_1 : input_net_transition;")
+        w("    variable_2 : normalized_voltage;")
+        w(f'    index_1 ("{_row(np.array(i1) / ts)}");')
+        w(f'    index_2 ("{_row(i2)}");')
+        w("  }")
+    for wf in libdata.driver_waveforms.values():
+        w(f"  normalized_driver_waveform ({wtemplates[(tuple(wf.index_1), tuple(wf.index_2))]}) {{")
+        w(f'    driver_waveform_name : "{wf.name}";')
+        w(f'    index_1 ("{_row(wf.index_1 / ts)}");')
+        w(f'    index_2 ("{_row(wf.index_2)}");')
+        _values(w, [f'"{_row(r / ts)}"' for r in wf.values], "    ")
+        w("  }")
     for cell in libdata.cells.values():
         w(f"  cell ({cell.name}) {{")
         if not np.isfinite(cell.area):
             raise LibertyError(f"cell {cell.name}: no area to write")
         w(f"    area : {_g(cell.area)};")
+        if cell.footprint:
+            w(f'    cell_footprint : "{cell.footprint}";')
+        for edge in ("rise", "fall"):
+            name = getattr(cell, f"driver_waveform_{edge}")
+            if name is not None:
+                if name not in libdata.driver_waveforms:
+                    raise LibertyError(f"cell {cell.name}: driver_waveform_{edge} '{name}' is not "
+                                       f"among the library's driver waveforms")
+                w(f'    driver_waveform_{edge} : "{name}";')
+        if cell.cell_leakage_power is not None:
+            w(f"    cell_leakage_power : {_g(cell.cell_leakage_power / ps)};")
+        for lk in cell.leakage:
+            w("    leakage_power () {")
+            w(f'      when : "{lk.when}";')
+            w(f"      value : {_g(lk.value / ps)};")
+            w("    }")
         for pin in cell.pins.values():
             w(f"    pin ({pin.name}) {{")
             w(f"      direction : {pin.direction};")
@@ -99,8 +150,16 @@ def liberty_text(libdata: LibraryData, comment: str = "") -> str:
                     if v is None:
                         raise LibertyError(f"cell {cell.name} pin {pin.name}: no {k} to write")
                     w(f"      {k} : {_g(v / cs)};")
+                for edge in ("rise", "fall"):
+                    rng = getattr(pin, f"{edge}_capacitance_range")
+                    if rng is not None:
+                        w(f"      {edge}_capacitance_range ({_g(rng[0] / cs)}, {_g(rng[1] / cs)});")
             if pin.function:
                 w(f'      function : "{pin.function}";')
+            if pin.max_transition is not None:
+                w(f"      max_transition : {_g(pin.max_transition / ts)};")
+            if pin.min_capacitance is not None:
+                w(f"      min_capacitance : {_g(pin.min_capacitance / cs)};")
             if pin.max_capacitance is not None:
                 w(f"      max_capacitance : {_g(pin.max_capacitance / cs)};")
             for arc in pin.timing:
@@ -108,6 +167,10 @@ def liberty_text(libdata: LibraryData, comment: str = "") -> str:
                 w(f'        related_pin : "{arc.related_pin}";')
                 w(f"        timing_sense : {arc.timing_sense};")
                 w(f"        timing_type : {arc.timing_type};")
+                if arc.when:
+                    w(f'        when : "{arc.when}";')
+                if arc.sdf_cond:
+                    w(f'        sdf_cond : "{arc.sdf_cond}";')
                 for kind in TABLE_TYPES:
                     t: Table = arc.tables.get(kind)
                     if t is None:
@@ -117,10 +180,7 @@ def liberty_text(libdata: LibraryData, comment: str = "") -> str:
                     w(f"        {kind} ({name}) {{")
                     w(f'          index_1 ("{_row(t.index_1 / ts)}");')
                     w(f'          index_2 ("{_row(t.index_2 / cs)}");')
-                    rows = [f'"{_row(r / ts)}"' for r in t.values]
-                    w("          values ( \\")
-                    w("            " + ", \\\n            ".join(rows) + " \\")
-                    w("          );")
+                    _values(w, [f'"{_row(r / ts)}"' for r in t.values], "          ")
                     w("        }")
                 w("      }")
             w("    }")

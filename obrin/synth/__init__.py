@@ -1,1 +1,1 @@
-"""Yosys: OBRIN's Liberty read, a small design mapped onto its cells and proven equivalent."""
+"""Yosys: OBRIN's Liberty read, two small designs mapped onto its nine cells and proven equivalent."""

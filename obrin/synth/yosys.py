@@ -1,32 +1,56 @@
-"""Yosys reads OBRIN's Liberty and maps a small design onto its three cells.
+"""Yosys reads OBRIN's Liberty and maps two small designs onto its nine cells.
 
-Three runs, each with `yosys -e '.*'` so that any warning fails it:
+Runs, each with `yosys -e '.*'` so that any warning fails it:
 
+* read_liberty with and without -lib: every cell group is read as a module.
 * cells.ys: each allowed cell's Liberty `function` (read_liberty without
   -lib) is proven equal to a reference written without the Liberty
   (cells_ref.v); a wrong function would otherwise be used consistently by
   ABC and by the equivalence check and go unnoticed.
-* map.ys: read_liberty -lib, synth, `abc -liberty` with every other cell of
-  the library dont_use; no generic ($...) cell and no other cell may remain.
-* equiv.ys: a miter of source and mapped netlist, proven by SAT.
+* map.ys, per design (DESIGNS: adder4.v, mux4.v): read_liberty -lib, synth,
+  `abc -liberty` with every other cell of the library dont_use; no generic
+  ($...) cell and no other cell may remain, and the mapping must use at least
+  MIN_KINDS distinct cells (mux4.v says why it has a strobe).
+* equiv.ys, per design: a miter of source and mapped netlist, proven by SAT.
 
-ABC hangs when TMPDIR is long: every run sets TMPDIR=/tmp.
+A Liberty that lacks one of the ALLOWED cells is refused before Yosys runs.
+
+ABC hangs when TMPDIR is long, and Yosys caches the Liberty it hands ABC
+(as SCL) under $TMPDIR keyed by the Liberty's path and checked by its mtime
+in whole seconds: a Liberty rewritten at the same path within a second, or
+given an older mtime, is mapped from the stale cache (measured with Yosys
+0.69). Every run therefore gets its own short TMPDIR under /tmp, removed
+afterwards.
 """
 from __future__ import annotations
 
 import json
 import os
 import re
+import shutil
 import subprocess
+import tempfile
+from dataclasses import dataclass
 from pathlib import Path
 
 from .. import ObrinError
 
 HERE = Path(__file__).resolve().parent
-ALLOWED = ("sg13g2_buf_2", "sg13g2_inv_1", "sg13g2_nor2_1")
+ALLOWED = ("sg13g2_inv_1", "sg13g2_inv_4", "sg13g2_buf_2", "sg13g2_buf_8", "sg13g2_nand2_2",
+           "sg13g2_nor2_1", "sg13g2_a21oi_1", "sg13g2_mux2_1", "sg13g2_dlygate4sd3_1")
 SOURCE = HERE / "adder4.v"
 TOP = "adder4"
 CELLS_REF = HERE / "cells_ref.v"
+MIN_KINDS = 4          # distinct cells each mapped design must use
+
+
+@dataclass(frozen=True)
+class Design:
+    top: str
+    source: Path
+
+
+DESIGNS = (Design("adder4", HERE / "adder4.v"), Design("mux4", HERE / "mux4.v"))
 
 
 class SynthError(ObrinError):
@@ -46,6 +70,17 @@ def liberty_cells(liberty) -> list:
     return re.findall(r"^\s*cell\s*\(\s*\"?([A-Za-z0-9_]+)\"?\s*\)", text, flags=re.M)
 
 
+def require_cells(liberty, cells=ALLOWED) -> list:
+    """The Liberty's cell names; raises SynthError naming every one of
+    `cells` it lacks."""
+    have = liberty_cells(liberty)
+    missing = [c for c in cells if c not in have]
+    if missing:
+        raise SynthError(f"{liberty}: the library lacks {', '.join(missing)}; OBRIN maps onto "
+                         f"{len(cells)} cells ({', '.join(cells)}) and needs every one")
+    return have
+
+
 def _fill(template: str, **values) -> str:
     text = (HERE / template).read_text()
     for key, value in values.items():
@@ -63,7 +98,9 @@ def run_yosys(script: str, run_dir, name: str, timeout: float = 120, yosys: str 
     run_dir.mkdir(parents=True, exist_ok=True)
     ys, log = run_dir / f"{name}.ys", run_dir / f"{name}.log"
     ys.write_text(script)
-    env = dict(os.environ, TMPDIR="/tmp")
+    # short (ABC hangs on a long TMPDIR) and fresh (no stale Liberty cache)
+    tmp = tempfile.mkdtemp(prefix="oy", dir="/tmp")
+    env = dict(os.environ, TMPDIR=tmp)
     try:
         proc = subprocess.run([yosys, "-q", "-e", ".*", "-l", str(log), "-s", str(ys)], cwd=run_dir,
                               env=env, capture_output=True, text=True, timeout=timeout)
@@ -71,6 +108,8 @@ def run_yosys(script: str, run_dir, name: str, timeout: float = 120, yosys: str 
         raise SynthError(f"Yosys executable '{yosys}' not found") from None
     except subprocess.TimeoutExpired:
         raise SynthError(f"{ys}: Yosys did not finish in {timeout:g} s") from None
+    finally:
+        shutil.rmtree(tmp, ignore_errors=True)
     text = log.read_text(errors="replace") if log.exists() else ""
     if proc.returncode != 0:
         msg = [ln for ln in (text + proc.stderr).splitlines() if re.match(r"\s*(ERROR|Warning)", ln)]
@@ -83,8 +122,10 @@ def run_yosys(script: str, run_dir, name: str, timeout: float = 120, yosys: str 
     return log
 
 
-def read_liberty_check(liberty, run_dir, lib_only: bool = True) -> list:
-    """read_liberty [-lib] with warnings as errors; returns the cells read as modules."""
+def read_liberty_check(liberty, run_dir, lib_only: bool = True, cells=ALLOWED) -> list:
+    """read_liberty [-lib] with warnings as errors; returns the cells read as
+    modules. The Liberty must hold every one of `cells`."""
+    require_cells(liberty, cells)
     name = "read_liberty_lib" if lib_only else "read_liberty"
     listing = Path(run_dir).resolve() / f"{name}.modules"
     script = (f"read_liberty {'-lib ' if lib_only else ''}{_path_word(liberty)}\n"
@@ -121,29 +162,41 @@ def check_netlist(liberty, verilog, top: str, run_dir, frontend: str = "read_ver
 
 def check_cell_functions(liberty, run_dir, cells=ALLOWED) -> dict:
     """Prove each cell's Liberty function equal to its reference in cells_ref.v."""
+    require_cells(liberty, cells)
+    refs = set(re.findall(r"^\s*module\s+ref_([A-Za-z0-9_]+)", CELLS_REF.read_text(), flags=re.M))
+    if set(cells) - refs:
+        raise SynthError(f"{CELLS_REF}: no reference for {', '.join(sorted(set(cells) - refs))}")
     proofs = []
     for c in cells:
         proofs += [f"miter -equiv -flatten -make_assert ref_{c} {c} m_{c}",
                    f"sat -verify -prove-asserts m_{c}"]
     script = _fill("cells.ys", LIBERTY=_path_word(liberty), REF=_path_word(CELLS_REF),
                    PROOFS="\n".join(proofs))
-    run_yosys(script, run_dir, "cells")
+    try:
+        run_yosys(script, run_dir, "cells")
+    except SynthError as e:
+        # the proofs run in order: the last miter made is the one that failed
+        log = Path(run_dir).resolve() / "cells.log"
+        made = re.findall(r'Creating miter cell "m_([A-Za-z0-9_]+)"',
+                          log.read_text(errors="replace") if log.exists() else "")
+        if made and "proof did fail" in str(e):
+            raise SynthError(f"{made[-1]}: its Liberty function differs from {CELLS_REF.name}: {e}") from None
+        raise
     return {c: True for c in cells}
 
 
-def map_design(liberty, run_dir, source=SOURCE, top: str = TOP, cells=ALLOWED) -> dict:
-    """Map `top` onto `cells` alone; returns {"mapped": path, "cells": {type: count}}."""
+def map_design(liberty, run_dir, source=SOURCE, top: str = TOP, cells=ALLOWED,
+               min_kinds: int = MIN_KINDS) -> dict:
+    """Map `top` onto `cells` alone; returns {"mapped": path, "cells": {type: count}}.
+    Raises SynthError if the mapping uses fewer than `min_kinds` distinct cells."""
     run_dir = Path(run_dir).resolve()
-    lib_cells = liberty_cells(liberty)
-    missing = [c for c in cells if c not in lib_cells]
-    if missing:
-        raise SynthError(f"{liberty}: cells {', '.join(missing)} not in the library")
+    lib_cells = require_cells(liberty, cells)
     dont_use = " ".join(f"-dont_use {c}" for c in lib_cells if c not in cells)
     mapped, stat = run_dir / f"{top}_mapped.v", run_dir / f"{top}_stat.json"
     script = _fill("map.ys", LIBERTY=_path_word(liberty), SOURCE=_path_word(source), TOP=top,
                    DONT_USE=dont_use, ALLOWED_SEL=" ".join(f"t:{c} %d" for c in cells),
                    STAT=_path_word(stat), MAPPED=_path_word(mapped))
-    run_yosys(script, run_dir, "map")
+    run_yosys(script, run_dir, f"map_{top}")
     data = json.loads(stat.read_text())
     mod = data["modules"].get(f"\\{top}") or data["modules"].get(top)
     if mod is None:
@@ -152,6 +205,10 @@ def map_design(liberty, run_dir, source=SOURCE, top: str = TOP, cells=ALLOWED) -
     used = only_allowed(mapped, cells)
     if used != counts:
         raise SynthError(f"{mapped}: instances {used} differ from Yosys's stat {counts}")
+    if len(counts) < min_kinds:
+        raise SynthError(f"{mapped}: {top} maps onto {len(counts)} cell kind(s) "
+                         f"({', '.join(f'{k} x{n}' for k, n in sorted(counts.items()))}), "
+                         f"fewer than {min_kinds}")
     return {"mapped": mapped, "cells": counts}
 
 
@@ -190,27 +247,37 @@ def check_equivalent(liberty, run_dir, mapped, source=SOURCE, top: str = TOP) ->
     script = _fill("equiv.ys", LIBERTY=_path_word(liberty), SOURCE=_path_word(source), TOP=top,
                    MAPPED=_path_word(mapped))
     try:
-        run_yosys(script, run_dir, "equiv")
+        log = run_yosys(script, run_dir, f"equiv_{top}")
     except SynthError as e:
         raise SynthError(f"{mapped} is not proven equivalent to {source}: {e}") from None
-    log = (Path(run_dir).resolve() / "equiv.log").read_text()
-    if "SAT proof finished - no model found: SUCCESS!" not in log:
-        raise SynthError(f"{run_dir}/equiv.log: no SAT proof of equivalence")
+    if "SAT proof finished - no model found: SUCCESS!" not in log.read_text():
+        raise SynthError(f"{log}: no SAT proof of equivalence")
     return True
 
 
-def map_and_check(liberty_path, run_dir, source=SOURCE, top: str = TOP, cells=ALLOWED) -> dict:
+def map_and_check(liberty_path, run_dir, designs=DESIGNS, cells=ALLOWED,
+                  min_kinds: int = MIN_KINDS) -> dict:
     """The whole Yosys step; returns a report dict:
 
-    liberty, top, read_liberty (cells read with -lib), cell_functions
-    ({cell: True}), cells ({type: count}), cell_count, mapped (path),
-    equivalent (True). Any failure raises SynthError.
+    liberty; read_liberty (cells read with -lib) and read_liberty_nolib
+    (without); cell_functions ({cell: True}); designs ({top: {source, cells
+    ({type: count}), kinds, cell_count, mapped (path), equivalent (True)}});
+    kinds_used (the distinct cells over all designs). Any failure raises
+    SynthError: a missing cell, a warning, a wrong function, a design mapped
+    onto fewer than `min_kinds` cells or not proven equivalent.
     """
     run_dir = Path(run_dir).resolve()
-    read = read_liberty_check(liberty_path, run_dir, lib_only=True)
+    require_cells(liberty_path, cells)
+    read = read_liberty_check(liberty_path, run_dir, lib_only=True, cells=cells)
+    read_nolib = read_liberty_check(liberty_path, run_dir, lib_only=False, cells=cells)
     functions = check_cell_functions(liberty_path, run_dir, cells)
-    m = map_design(liberty_path, run_dir, source, top, cells)
-    eq = check_equivalent(liberty_path, run_dir, m["mapped"], source, top)
-    return {"liberty": str(Path(liberty_path).resolve()), "top": top, "read_liberty": read,
-            "cell_functions": functions, "cells": m["cells"],
-            "cell_count": sum(m["cells"].values()), "mapped": str(m["mapped"]), "equivalent": eq}
+    report = {}
+    for d in designs:
+        m = map_design(liberty_path, run_dir, d.source, d.top, cells, min_kinds)
+        eq = check_equivalent(liberty_path, run_dir, m["mapped"], d.source, d.top)
+        report[d.top] = {"source": str(Path(d.source).resolve()), "cells": m["cells"],
+                         "kinds": len(m["cells"]), "cell_count": sum(m["cells"].values()),
+                         "mapped": str(m["mapped"]), "equivalent": eq}
+    return {"liberty": str(Path(liberty_path).resolve()), "read_liberty": read,
+            "read_liberty_nolib": read_nolib, "cell_functions": functions, "designs": report,
+            "kinds_used": sorted({k for r in report.values() for k in r["cells"]})}
