@@ -90,7 +90,7 @@ def test_planted_corner_pair_mismatch_is_caught(monkeypatch):
     from the spec refuses the built-in case; pairing tt with bcs moves the
     shipped-table comparison's corner."""
     from obrin import spec as spec_mod
-    from obrin.charz.gates import shipped_corner
+    from obrin.charz.shipped import shipped_corner
     from obrin.geometry.case import builtin_case, load_case
     kit = load_kit("sg13g2")
     case = load_case(builtin_case("line4"))
@@ -108,14 +108,13 @@ def test_shipped_median_rel_is_read_from_the_spec(monkeypatch):
     """The shipped-table gate's limit is the spec's; a planted other value
     in the spec moves the gate."""
     from obrin import spec as spec_mod
-    from obrin.charz import gates
+    from obrin.charz.shipped import median_gate
     lim = SPEC["limits"]["shipped_median_rel"]
-    assert gates.SHIPPED_MEDIAN_REL == lim
-    assert gates.median_rel_gate([0.99 * lim])[1] and not gates.median_rel_gate([1.01 * lim])[1]
+    assert median_gate([0.99 * lim])[1] and not median_gate([1.01 * lim])[1]
     planted = {**SPEC, "limits": {**SPEC["limits"], "shipped_median_rel": 0.5 * lim}}
     monkeypatch.setattr(spec_mod, "load_spec", lambda path=None: planted)
-    assert not gates.median_rel_gate([0.99 * lim])[1]
-    assert gates.median_rel_gate([0.49 * lim])[1]
+    assert not median_gate([0.99 * lim])[1]
+    assert median_gate([0.49 * lim])[1]
 
 
 def test_derates_and_thresholds_from_the_shipped_header_match_spec():

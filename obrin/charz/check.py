@@ -1,67 +1,79 @@
 """Independent check of a Liberty file against ngspice, with real drivers.
 
-Independent of the characterisation (characterise.py, charz_arc.sp) in
-everything but the kit and the Liberty it checks: its own deck
-(charz_check.sp), its own stimulus and its own measurement. ngspice measures
-each edge itself (`meas tran ... when` in .control, written to a file read
-by read_meas); no Python crossing code is shared with the characterisation.
-Thresholds and slew derate come from the header of the Liberty under check.
+Independent of the characterisation (characterise.py, waveform.py,
+leakage.py and their decks) in everything but the kit and the Liberty it
+checks: its own decks (charz_check.sp, check_leakage.sp), its own stimulus
+and its own measurement. ngspice measures each edge itself (`meas tran ...
+when` in .control, written to a file read by read_meas); no Python crossing
+code is shared with the characterisation. Thresholds and slew derate come
+from the header of the Liberty under check.
 
-Stimulus: a SPICE PULSE source, one rising then one falling linear edge. Its
-0-100 % edge time is slew x slew_derate_from_library / (upper - lower slew
-threshold) of that edge, so the time between the header's slew thresholds,
-divided by the derate, is the Liberty slew `slew`.
+Timing (CheckPoint): a real driving cell feeds the cell under test through a
+0 V ammeter, with extra capacitance on that net to shape the slew; the
+driver is fed by a PULSE or, for a driver whose own input should be as slow
+as a path makes it, by a pre-driver of its kind loaded alike. The loads and
+the slews the drivers make sit between index points, across the whole grid
+(light loads of 2 fF per drive unit, slews from about 30 ps to 2 ns). The
+input slew is measured at the pin and the Liberty tables looked up there
+(bilinear) for the output edge the arc's timing_sense predicts; the arc is
+the one whose `when` names the point's side-input state, and where a pin has
+several states, the default arc is judged against the worst state simulated
+at the same point. timing_sense is checked as the predicted output final
+value against the simulated one. The pin's charge to its delay threshold
+(ngspice `integ` of the ammeter) over the swing to it gives the capacitance
+the point sees: the least and largest over a pin's points are judged against
+its rise/fall_capacitance_range (the points include the sharpest and the
+slowest edges, where the range's ends lie).
 
-Timing (CheckPoint): a driving cell (itself driven by the PULSE) feeds the
-cell under test, with extra capacitance on that net to shape the slew; the
-load is off the table grid. The input slew is measured at the pin and the
-Liberty tables looked up there (bilinear), for the output edge the
-Liberty's timing_sense predicts; timing_sense itself is checked as the
-predicted output final value against the simulated one.
+Agreement (RampPoint): the PULSE drives the pin itself at a grid point; the
+same measurement path, so the two paths can be compared value for value
+(tests/test_charz.py), an ideal ramp rather than the Liberty's waveform.
 
-Agreement (RampPoint): the PULSE drives the pin itself, through a 0 V
-ammeter, at a point of the table grid: the same circuit and edge as a
-characterisation run, measured by this module's path, so the two paths can
-be compared value for value (tests/test_charz.py). The pin's charge to the
-delay threshold is measured too (ngspice `integ`).
-
-Capacitance (CapPoint): a near-step through a known resistor into the pin;
-the time from the source's to the pin's delay threshold gives
-C = t / (R ln(1/(1 - f))), f the fraction of the swing covered there.
+Leakage (LeakPoint): each input state held still in a transient; the
+average power every source delivers over a quiet window, per state, against
+leakage_power, and their mean against cell_leakage_power.
 
 Simulation (simulate_checks) is separate from judging (check_liberty) so one
 set of runs checks any number of Liberty files, e.g. planted faults.
 """
 from __future__ import annotations
 
+import itertools
 import math
 from dataclasses import dataclass, field
 from pathlib import Path
+
+import numpy as np
 
 from ..kit.corner import Corner
 from ..liberty.lookup import inside, lookup
 from ..liberty.model import LibraryData, LibraryHeader
 from ..spice.run import header as deck_header
 from ..spice.run import run_deck, run_pool, template
-from .cells import CharzError, cell_inputs, cell_spec, side_values, subckt_ports
-from .gates import CHECK_TOLERANCES, excess, within
+from .cells import CELLS, CharzError, cell_inputs, cell_spec, side_states, state_of, subckt_ports
+from .gates import excess, tolerance_for, within
 
 SOURCE_SLEW = 30e-12    # Liberty slew of the PULSE edges into the driving cell
-RC_R = 20e3             # Ohm: with ~2.5 fF a 50 ps time constant, 50x the source step
-RC_STEP = 1e-12         # 0-100 % of the near-step behind the resistor
 QUIET = 150e-12         # before the first window: the DC point settles
 LEAD = 20e-12           # each window opens this long before its source edge
 SWITCHED = 0.5          # an output that moves less than this x VDD did not switch
+LEAK_HOLD = 2e-9        # leakage: each state held this long, averaged over its second half
 
 
 @dataclass(frozen=True)
 class CheckPoint:
-    """One timing check: `driver` drives `cell`.`pin` plus c_net; output load `load`."""
+    """One timing check: `driver` (behind a PULSE, or behind a pre-driver of
+    its kind loaded with c_net when `pre`) drives `cell`.`pin` plus c_net,
+    the other inputs at state `when` (None: the pin's only state); output
+    load `load`."""
     cell: str
     pin: str
     driver: str
     c_net: float
     load: float
+    when: str | None = None
+    pre: bool = False
+    kind: str = ""           # which of POINT_KINDS
 
 
 @dataclass(frozen=True)
@@ -71,45 +83,72 @@ class RampPoint:
     pin: str
     slew: float
     load: float
+    when: str | None = None
 
 
 @dataclass(frozen=True)
-class CapPoint:
-    """One capacitance check: RC_R into `cell`.`pin`; output load `load`."""
+class LeakPoint:
+    """Every input state of `cell`, held still."""
     cell: str
-    pin: str
-    load: float
-    r: float = RC_R
 
 
-# Loads and the input slews the drivers make sit between index points.
-# Loads are heavy enough that every arc's rise and fall tables differ well
-# beyond the tolerances (a swap shows) and that the driver's waveform tail,
-# which NLDM's ramp cannot carry, costs under 10 % (it reaches 15 % on the
-# rising output of x1 cells at 4 fF with a slow driver).
-CHECK_POINTS = (
-    CheckPoint("sg13g2_inv_1", "A", "sg13g2_buf_2", 8e-15, 30e-15),
-    CheckPoint("sg13g2_inv_1", "A", "sg13g2_inv_1", 2e-15, 30e-15),
-    CheckPoint("sg13g2_buf_2", "A", "sg13g2_inv_1", 8e-15, 60e-15),
-    CheckPoint("sg13g2_buf_2", "A", "sg13g2_buf_2", 20e-15, 80e-15),
-    CheckPoint("sg13g2_nor2_1", "A", "sg13g2_buf_2", 8e-15, 30e-15),
-    CheckPoint("sg13g2_nor2_1", "A", "sg13g2_inv_1", 2e-15, 30e-15),
-    CheckPoint("sg13g2_nor2_1", "B", "sg13g2_buf_2", 2e-15, 11e-15),
-    CheckPoint("sg13g2_nor2_1", "B", "sg13g2_inv_1", 2e-15, 30e-15),
+# Drivers by strength (x1 units): c_net scales with the driver so each kind
+# makes about the same slew. Point kinds per arc and state: (name, c_net per
+# driver unit, load per output drive unit, pre-driver, timing judged); the
+# drivers rotate over DRIVERS, so each arc meets each kind of driver.
+DRIVERS = (("sg13g2_inv_1", 1), ("sg13g2_buf_2", 2), ("sg13g2_inv_4", 4), ("sg13g2_buf_8", 8))
+POINT_KINDS = (
+    ("sharp_light", 6e-15, 2e-15, False, True),     # ~25-45 ps into 2 fF per drive unit
+    ("slow_light", 520e-15, 2e-15, True, True),     # ~2.2 ns rising, 1.7 falling, into 2 fF per unit
+    ("mid", 80e-15, 35e-15, False, True),           # ~250 ps into 35 fF per drive unit
+    ("slow_heavy", 240e-15, 200e-15, True, True),   # ~0.8 ns into 200 fF per drive unit
+    # the pin's charge beyond both ends of index_1 (the capacitance range's
+    # ends lie at its sharpest and slowest slews); these slews are off the
+    # tables, so their timing is not judged
+    ("sharp_cap", 0.0, 2e-15, False, False),        # ~15 ps from the driver alone
+    ("slow_cap", 760e-15, 2e-15, True, False),      # ~3 ns rising, 2.3 falling
 )
-CAP_POINTS = (
-    CapPoint("sg13g2_inv_1", "A", 10e-15),
-    CapPoint("sg13g2_buf_2", "A", 25e-15),
-    CapPoint("sg13g2_nor2_1", "A", 10e-15),
-    CapPoint("sg13g2_nor2_1", "B", 10e-15),
-)
+# the kind whose slew sits in the middle of index_1 (log scale): its pin
+# charge stands for the grid's mean, rise/fall_capacitance
+MID_KIND = "mid"
+TIMED_KINDS = tuple(k[0] for k in POINT_KINDS if k[4])
+
+
+def check_points(kit, cells=None) -> tuple:
+    """The points of `cells` (default: all OBRIN characterises): every point
+    kind for every arc and side-input state."""
+    pts = []
+    n = 0
+    for cell in (cells or CELLS):
+        spec = cell_spec(cell)
+        inputs = cell_inputs(kit, spec)
+        for pin in inputs:
+            states = side_states(spec, inputs, pin)
+            for state in states:
+                when = _when(state) if len(states) > 1 else None
+                for i, (kind, c_net, load, pre, _) in enumerate(POINT_KINDS):
+                    driver, units = DRIVERS[(n + i) % len(DRIVERS)]
+                    pts.append(CheckPoint(cell, pin, driver, c_net * units, load * spec.drive,
+                                          when, pre, kind))
+            n += 1      # a pin's states share each point (its default arc is judged there)
+    return tuple(pts)
+
+
+def leak_points(cells=None) -> tuple:
+    return tuple(LeakPoint(c) for c in (cells or CELLS))
+
+
+def _when(state: dict) -> str:
+    """The Liberty `when` of a state, as the check writes it (its own words:
+    the same syntax the characterisation writes, compared by meaning)."""
+    return "&".join(p if v else f"!{p}" for p, v in state.items())
 
 
 @dataclass
 class CheckSim:
     """Measured edges of one check point: dicts with input_edge, output_edge,
-    input_slew, delay, output_slew, v_out_start, v_out_final (timing) or
-    input_edge, c_rc, dt (capacitance); `meas` the values ngspice wrote."""
+    input_slew, delay, output_slew, v_out_start, v_out_final, c_in (timing)
+    or state, power (leakage); `meas` the values ngspice wrote."""
     point: object
     vdd: float
     header: LibraryHeader
@@ -122,7 +161,7 @@ class CheckSim:
 class CheckResult:
     cell: str
     related_pin: str
-    entry: str             # the Liberty name checked: cell_rise, ..., timing_sense
+    entry: str             # the Liberty name checked: cell_rise, ..., timing_sense, leakage_power
     where: str             # the point and edge
     predicted: float
     simulated: float
@@ -144,8 +183,11 @@ def source_edge_time(header: LibraryHeader, slew: float, edge: str) -> float:
 
 
 def _pulse(vdd, t_rise, t_fall, half):
-    """A PULSE rising at QUIET + LEAD, falling one window later; the two windows."""
+    """A PULSE rising at QUIET + LEAD, falling one window later; the two
+    windows. The window is a whole number of ps: a PULSE corner at an odd
+    fraction of a ps stalled ngspice-45 (timestep too small) at that corner."""
     t_a = QUIET + LEAD
+    half = math.ceil(half / 1e-12) * 1e-12
     width = half - t_rise
     card = (f"pulse(0 {vdd:g} {t_a:.6e} {t_rise:.6e} {t_fall:.6e} {width:.6e} "
             f"{4 * (QUIET + 2 * half):.6e})")
@@ -194,7 +236,7 @@ def _either_edge(p: str, node: str, role: str, t0: float, t1: float, header, vdd
     return lines
 
 
-def _timing_meas(wins, header, vdd, out, charge: bool) -> str:
+def _timing_meas(wins, header, vdd, out) -> str:
     lines = []
     for i, (t0, t1) in enumerate(wins):
         w = f"w{i}"
@@ -202,8 +244,7 @@ def _timing_meas(wins, header, vdd, out, charge: bool) -> str:
         def q(edge, w=w, t0=t0):   # the pin's charge from the window start to its threshold
             return [f"meas tran {w}_q integ i(vpin) from={t0:.6e} to=$&{w}_in_t",
                     f'echo "{w}_q $&{w}_q" >> {out}']
-        lines += _either_edge(f"{w}_in", "in", "in", t0, t1, header, vdd, out,
-                              q if charge else None)
+        lines += _either_edge(f"{w}_in", "in", "in", t0, t1, header, vdd, out, q)
         # delay: the output's threshold time less the input's, whichever way each went
         lines += _either_edge(f"{w}_out", "out", "out", t0, t1, header, vdd, out,
                               lambda e, w=w: [f"let {w}_d = {w}_out_t - {w}_in_t",
@@ -244,36 +285,26 @@ def _timing_edges(m: dict, nwin: int, header, vdd, what: str) -> list:
     return edges
 
 
-def _cap_meas(wins, header, vdd, out) -> str:
-    lines = []
-    for i, (t0, t1) in enumerate(wins):
-        w = f"w{i}"
-        lines += _either_edge(f"{w}_src", "src", "in", t0, t1, header, vdd, out)
-        lines += _either_edge(f"{w}_in", "in", "in", t0, t1, header, vdd, out,
-                              lambda e, w=w: [f"let {w}_dt = {w}_in_t - {w}_src_t",
-                                              f'echo "{w}_dt $&{w}_dt" >> {out}'])
-    return "\n".join(lines)
-
-
-def _cap_edges(m: dict, nwin: int, header, r: float, what: str) -> list:
-    edges = []
-    for i in range(nwin):
-        w = f"w{i}"
-        edge = _edge_of(m, f"{w}_in", what)
-        if edge == "none" or _edge_of(m, f"{w}_src", what) != edge:
-            raise CharzError(f"{what}, window {i}: the pin did not follow the source")
-        th = header.input_threshold(edge)
-        frac = th if edge == "rise" else 1.0 - th     # fraction of the swing covered there
-        dt = m[f"{w}_dt"]
-        edges.append({"input_edge": edge, "dt": dt, "c_rc": dt / (r * math.log(1.0 / (1.0 - frac)))})
-    return edges
-
-
 # --- runs -----------------------------------------------------------------------------
 
-def _nodes(kit, cell, pin, vdd):
+def _state(kit, cell: str, pin: str, when: str | None) -> dict:
+    """The side-input values of a point: its `when`, or the pin's only state."""
     spec = cell_spec(cell)
-    side = side_values(spec, cell_inputs(kit, spec), pin)
+    inputs = cell_inputs(kit, spec)
+    states = side_states(spec, inputs, pin)
+    if when is None:
+        if len(states) > 1:
+            raise CharzError(f"{cell} pin {pin} has {len(states)} sensitising states: name one")
+        return states[0]
+    state = state_of(when, inputs)
+    if state not in states:
+        raise CharzError(f"{cell} pin {pin}: state {when} does not let it switch {spec.output}")
+    return state
+
+
+def _nodes(kit, cell, pin, vdd, when=None):
+    spec = cell_spec(cell)
+    side = _state(kit, cell, pin, when)
     nodes = {spec.output: "out", pin: "in", "VDD": "vdd", "VSS": "vss"}
     nodes.update({p: f"side_{p}" for p in side})
     ports = " ".join(nodes[p] for p in subckt_ports(kit, cell))
@@ -282,11 +313,11 @@ def _nodes(kit, cell, pin, vdd):
 
 
 def _settle(spec, c):
-    return 0.2e-9 + 7.0 * spec.r_settle * (c + 3e-15)
+    return 0.2e-9 + 2 * spec.t_internal + 7.0 * spec.r_settle * (c + 3e-15)
 
 
 def _deck(kit, corner, point, name, what, stimulus, note, wins, tmax, measures):
-    spec, ports, side_src = _nodes(kit, point.cell, point.pin, corner.vdd)
+    spec, ports, side_src = _nodes(kit, point.cell, point.pin, corner.vdd, point.when)
     tstop = wins[-1][1] + 1e-12    # the last window's end inside the run (find at= it)
     return template("charz_check.sp").substitute(
         header=deck_header(f"OBRIN check {point}", corner), what=what, cell=point.cell,
@@ -300,6 +331,15 @@ def _run(kit, run_dir, name, deck, point, corner, header):
     run = run_deck(kit, Path(run_dir), name, deck, tables=[f"{name}.tab"], meas=[f"{name}.meas"])
     return CheckSim(point, corner.vdd, header, wrdata=str(run.deck.parent / f"{name}.tab"),
                     meas=run.tables[f"{name}.meas"])
+
+
+def _driver_lines(kit, driver: str, a: str, y: str, tag: str) -> str:
+    dspec = cell_spec(driver)
+    d_in = cell_inputs(kit, dspec)
+    if len(d_in) != 1:
+        raise CharzError(f"driver {driver} must have one input, has {d_in}")
+    dports = {dspec.output: y, "VDD": "vdd", "VSS": "vss", d_in[0]: a}
+    return f"X{tag} {' '.join(dports[p] for p in subckt_ports(kit, driver))} {driver}"
 
 
 def run_timing_point(kit, corner: Corner, header: LibraryHeader, point, run_dir: str,
@@ -318,58 +358,94 @@ def run_timing_point(kit, corner: Corner, header: LibraryHeader, point, run_dir:
         name = f"checkramp{index}_{point.cell}_{point.pin}"
     else:
         dspec = cell_spec(point.driver)
-        d_in = cell_inputs(kit, dspec)
-        if len(d_in) != 1:
-            raise CharzError(f"driver {point.driver} must have one input, has {d_in}")
-        dports = {dspec.output: "in", "VDD": "vdd", "VSS": "vss", d_in[0]: "src"}
         t_r, t_f = (source_edge_time(header, SOURCE_SLEW, e) for e in ("rise", "fall"))
-        half = LEAD + max(t_r, t_f) + _settle(dspec, point.c_net + 5e-15) + \
-            _settle(spec, point.load)
+        one = _settle(dspec, point.c_net + 10e-15)
+        half = LEAD + max(t_r, t_f) + one * (2 if point.pre else 1) + _settle(spec, point.load)
         pulse, wins = _pulse(vdd, t_r, t_f, half)
-        stim = (f"VSRC src 0 {pulse}\n"
-                f"XDRV {' '.join(dports[p] for p in subckt_ports(kit, point.driver))} "
-                f"{point.driver}\nCNET in 0 {point.c_net:.6e}")
-        note = (f"PULSE of Liberty slew {SOURCE_SLEW * 1e12:g} ps into {point.driver}, which "
-                f"drives pin {point.pin} with {point.c_net * 1e15:g} fF more on that net")
-        tmax = 0.5e-12
+        stim = [f"VSRC src 0 {pulse}"]
+        if point.pre:
+            stim += [_driver_lines(kit, point.driver, "src", "pre", "PRE"),
+                     f"CPRE pre 0 {point.c_net:.6e}",
+                     _driver_lines(kit, point.driver, "pre", "drv", "DRV")]
+        else:
+            stim.append(_driver_lines(kit, point.driver, "src", "drv", "DRV"))
+        stim += [f"CNET drv 0 {point.c_net:.6e}", "VPIN drv in 0"]
+        stim = "\n".join(stim)
+        behind = (f"behind a {point.driver} loaded alike" if point.pre
+                  else f"behind a PULSE of Liberty slew {SOURCE_SLEW * 1e12:g} ps")
+        note = (f"{point.driver} {behind} drives pin {point.pin} (ammeter VPIN) with "
+                f"{point.c_net * 1e15:g} fF more on that net")
+        # 25 steps over the fastest output edge: the load's time constant, or
+        # under a slow input (its driver's time constant) that over a gain of 15
+        fastest = max(spec.r_settle * (point.load + 3e-15),
+                      dspec.r_settle * (point.c_net + 3e-15) / 15)
+        tmax = float(np.clip(fastest / 25, 0.1e-12, 5e-12))
         name = f"check{index}_{point.cell}_{point.pin}"
     what = f"arc {point.pin} -> {spec.output}, rising then falling input"
     deck = _deck(kit, corner, point, name, what, stim, note, wins, tmax,
-                 _timing_meas(wins, header, vdd, f"{name}.meas", isinstance(point, RampPoint)))
+                 _timing_meas(wins, header, vdd, f"{name}.meas"))
     sim = _run(kit, run_dir, name, deck, point, corner, header)
     sim.edges = _timing_edges(sim.meas, len(wins), header, vdd, f"run '{name}' in {run_dir}")
     return sim
 
 
-def run_cap_point(kit, corner: Corner, header: LibraryHeader, point: CapPoint, run_dir: str,
-                  index: int) -> CheckSim:
+def run_leak_point(kit, corner: Corner, header: LibraryHeader, point: LeakPoint, run_dir: str,
+                   index: int) -> CheckSim:
+    """Every input state of the cell in one transient, each instance with its
+    own supply; per state the average power its sources deliver over the
+    second half of LEAK_HOLD."""
     spec = cell_spec(point.cell)
-    half = LEAD + RC_STEP + 12 * point.r * 6e-15 + _settle(spec, point.load)
-    pulse, wins = _pulse(corner.vdd, RC_STEP, RC_STEP, half)
-    name = f"checkcap{index}_{point.cell}_{point.pin}"
-    note = f"PULSE with {RC_STEP * 1e12:g} ps edges through {point.r:g} Ohm into pin {point.pin}"
-    deck = _deck(kit, corner, point, name, f"capacitance of pin {point.pin}",
-                 f"VSRC src 0 {pulse}\nRDRV src in {point.r:g}", note, wins, 0.2e-12,
-                 _cap_meas(wins, header, corner.vdd, f"{name}.meas"))
-    sim = _run(kit, run_dir, name, deck, point, corner, header)
-    sim.edges = _cap_edges(sim.meas, len(wins), header, point.r, f"run '{name}' in {run_dir}")
+    inputs = cell_inputs(kit, spec)
+    ports = subckt_ports(kit, point.cell)
+    vdd = corner.vdd
+    name = f"checkleak{index}_{point.cell}"
+    out = f"{name}.meas"
+    lines, meas, states = [], [], []
+    for k, combo in enumerate(itertools.product((0, 1), repeat=len(inputs))):
+        state = dict(zip(inputs, combo))
+        states.append(state)
+        nodes = {spec.output: f"o{k}", "VDD": f"s{k}", "VSS": "0"}
+        lines.append(f"VS{k} s{k} 0 {vdd:g}")
+        sources = [f"VS{k}"]
+        for p, v in state.items():
+            nodes[p] = f"i{k}_{p}"
+            lines.append(f"VI{k}{p} i{k}_{p} 0 {v * vdd:g}")
+            if v:
+                sources.append(f"VI{k}{p}")
+        lines.append(f"XL{k} {' '.join(nodes[p] for p in ports)} {point.cell}")
+        meas += [f"let isum{k} = {' + '.join(f'i({s.lower()})' for s in sources)}",
+                 f"meas tran a{k} avg isum{k} from={LEAK_HOLD / 2:.6e} to={LEAK_HOLD:.6e}",
+                 f"let w{k} = -{vdd:g} * a{k}", f'echo "w{k} $&w{k}" >> {out}']
+    deck = template("check_leakage.sp").substitute(
+        header=deck_header(f"OBRIN check leakage {point.cell}", corner), cell=point.cell,
+        instances="\n".join(lines), tstep=f"{LEAK_HOLD / 200:.4e}", tstop=f"{LEAK_HOLD:.6e}",
+        meas=out, measures="\n".join(meas))
+    run = run_deck(kit, Path(run_dir), name, deck, meas=[out])
+    m = run.tables[out]
+    sim = CheckSim(point, vdd, header, meas=m)
+    sim.edges = [{"state": s, "power": m[f"w{k}"]} for k, s in enumerate(states)]
     return sim
 
 
+_RUNNERS = {"timing": run_timing_point, "ramp": run_timing_point, "leak": run_leak_point}
+
+
 def _job(kind, **kw):
-    return (run_cap_point if kind == "cap" else run_timing_point)(**kw)
+    return _RUNNERS[kind](**kw)
 
 
-def simulate_checks(kit, corner: Corner, header: LibraryHeader, run_dir,
-                    points=CHECK_POINTS, cap_points=CAP_POINTS, ramp_points=(),
-                    workers=None) -> list:
-    """Run every timing, capacitance and ramp point; returns CheckSims in that order.
+def simulate_checks(kit, corner: Corner, header: LibraryHeader, run_dir, points=None,
+                    ramp_points=(), leak_points_=None, workers=None, cells=None) -> list:
+    """Run every timing, ramp and leakage point (None: those of `cells`,
+    default all OBRIN characterises); returns CheckSims in that order.
     `header` is the header of the Liberty to be checked: its thresholds and
     derate shape the stimulus and the measurement."""
     run_dir = kit.prepare_run_dir(Path(run_dir))
+    points = check_points(kit, cells) if points is None else points
+    leak_points_ = leak_points(cells) if leak_points_ is None else leak_points_
     jobs = [dict(kind="timing", point=p, index=i) for i, p in enumerate(points)]
-    jobs += [dict(kind="cap", point=p, index=i) for i, p in enumerate(cap_points)]
     jobs += [dict(kind="ramp", point=p, index=i) for i, p in enumerate(ramp_points)]
+    jobs += [dict(kind="leak", point=p, index=i) for i, p in enumerate(leak_points_)]
     for j in jobs:
         j.update(kit=kit, corner=corner, header=header, run_dir=str(run_dir))
     return run_pool(_job, jobs, workers)
@@ -377,17 +453,161 @@ def simulate_checks(kit, corner: Corner, header: LibraryHeader, run_dir,
 
 # --- judging ----------------------------------------------------------------------
 
-def _result(cell, pin, entry, where, predicted, simulated, tolerances):
-    tol = tolerances[entry]
+def _result(cell, pin, entry, where, predicted, simulated, tolerances, kind=None):
+    tol = tolerance_for(cell, kind or entry, tolerances)
     return CheckResult(cell, pin, entry, where, predicted, simulated, tol.allowed(simulated),
                        within(predicted, simulated, tol), excess(predicted, simulated, tol))
 
 
+def _same_state(a: str | None, b: str | None) -> bool:
+    """Two `when`s naming the same state (by meaning, not spelling)."""
+    if a is None or b is None:
+        return a is b
+    norm = lambda w: frozenset(t.strip().replace(" ", "") for t in w.split("&"))
+    return norm(a) == norm(b)
+
+
+def _arc_for(cell, pin: str, when: str | None):
+    for a in cell.arcs(pin):
+        if _same_state(a.when, when):
+            return a
+    raise CharzError(f"{cell.name}: no timing arc from {pin}" +
+                     (f" when {when}" if when else " without a when"))
+
+
+def _where(p, e) -> str:
+    by = (f"{p.driver}{' (pre-driven)' if p.pre else ''} + {p.c_net:.3g} F"
+          if isinstance(p, CheckPoint) else f"a ramp of slew {p.slew:.4g} s")
+    state = f" [{p.when}]" if p.when else ""
+    return (f"{by} drives {p.pin}{state} ({e['input_edge']}, slew {e['input_slew']:.4g} s), "
+            f"load {p.load:.3g} F")
+
+
+def _timing_results(cell, p, sim, tolerances) -> list:
+    arc = _arc_for(cell, p.pin, p.when)
+    out = []
+    for e in sim.edges:
+        where = _where(p, e)
+        out_edge = arc.output_edge(e["input_edge"])
+        final = 1.0 if out_edge == "rise" else 0.0
+        out.append(_result(p.cell, p.pin, "timing_sense", where, final,
+                           e["v_out_final"] / sim.vdd, tolerances))
+        if e["output_edge"] == "none":
+            continue   # the sense check above already fails by the final value
+        for kind, measured in ((f"cell_{out_edge}", e["delay"]),
+                               (f"{out_edge}_transition", e["output_slew"])):
+            table = arc.tables[kind]
+            if not inside(table, e["input_slew"], p.load):
+                raise CharzError(f"check point {where}: outside the {kind} table of "
+                                 f"{p.cell}; move the point onto the grid's span")
+            out.append(_result(p.cell, p.pin, kind, where,
+                               lookup(table, e["input_slew"], p.load), measured, tolerances))
+    return out
+
+
+def _default_results(cell, group: list, tolerances) -> list:
+    """The default arc of a pin with several states, at one point (same
+    driver, net and load) simulated in each state. Where the states share a
+    sense their output edges come from the same input edge: per table, the
+    default at the slews the states saw against the worst state simulated.
+    Where they do not (non_unate), each state's edge comes from another
+    input edge and slew: the default at each edge's own slew must not be
+    below what that state simulated (one-sided: it is the largest)."""
+    p0 = group[0].point
+    default = cell.arc(p0.pin)
+    by = f"{p0.driver}{' (pre-driven)' if p0.pre else ''} + {p0.c_net:.3g} F"
+    out = []
+    for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+        edge = "rise" if kind in ("cell_rise", "rise_transition") else "fall"
+        seen = [(e["input_slew"], e["delay"] if kind.startswith("cell_") else e["output_slew"],
+                 sim.point.when) for sim in group for e in sim.edges if e["output_edge"] == edge]
+        if not seen:
+            continue
+        if default.timing_sense != "non_unate":
+            predicted = max(lookup(default.tables[kind], s, p0.load) for s, _, _ in seen)
+            simulated = max(v for _, v, _ in seen)
+            out.append(_result(p0.cell, p0.pin, kind, f"default arc: {by} drives {p0.pin} in each "
+                               f"of {len(group)} states, load {p0.load:.3g} F, worst state's {edge}",
+                               predicted, simulated, tolerances))
+            continue
+        for s, v, when in seen:
+            predicted = lookup(default.tables[kind], s, p0.load)
+            r = _result(p0.cell, p0.pin, kind, f"default non_unate arc at least state [{when}]: "
+                        f"{by} drives {p0.pin} (slew {s:.4g} s), load {p0.load:.3g} F",
+                        predicted, v, tolerances)
+            r.excess = max(0.0, v - predicted) / r.allowed
+            r.passed = r.excess <= 1.0
+            out.append(r)
+    return out
+
+
+def _capacitance_results(cell, sims: list, tolerances) -> list:
+    """Per input pin: rise/fall_capacitance (the grid's mean) against the mean
+    charge-to-threshold capacitance of its MID_KIND points (a slew in the
+    middle of index_1, log scale), `capacitance` against the mean of the two;
+    rise/fall_capacitance_range against the least and largest over all its
+    points (the sharpest and slowest edges are among them)."""
+    out = []
+    pins = {}
+    for sim in sims:
+        pins.setdefault(sim.point.pin, []).append(sim)
+    for pin, group in pins.items():
+        lib_pin = cell.pins[pin]
+        mids = {}
+        for edge in ("rise", "fall"):
+            kind = f"{edge}_capacitance"
+            c_all = [e["c_in"] for s in group for e in s.edges if e["input_edge"] == edge]
+            c_mid = [e["c_in"] for s in group for e in s.edges
+                     if e["input_edge"] == edge and s.point.kind == MID_KIND]
+            if not c_mid:
+                raise CharzError(f"{cell.name} pin {pin}: no {MID_KIND} point measured its {kind}")
+            mids[edge] = sum(c_mid) / len(c_mid)
+            out.append(_result(cell.name, pin, kind, f"mean of {len(c_mid)} {MID_KIND} points' "
+                               f"{edge} edges", getattr(lib_pin, kind), mids[edge], tolerances))
+            rng = getattr(lib_pin, f"{kind}_range")
+            if rng is None:
+                out.append(CheckResult(cell.name, pin, f"{kind}_range", "no range written",
+                                       math.nan, min(c_all), 0.0, False, math.inf))
+                continue
+            for end, pred, sim_v in (("min", rng[0], min(c_all)), ("max", rng[1], max(c_all))):
+                out.append(_result(cell.name, pin, f"{kind}_range", f"{end} over {len(c_all)} "
+                                   f"timing points' {edge} edges", pred, sim_v, tolerances, kind))
+        out.append(_result(cell.name, pin, "capacitance", f"mean of the {MID_KIND} points' edges",
+                           lib_pin.capacitance, 0.5 * (mids["rise"] + mids["fall"]), tolerances))
+    return out
+
+
+def _leak_results(cell, sim, tolerances) -> list:
+    out = []
+    powers = []
+    for e in sim.edges:
+        state = e["state"]
+        when = _when(state)
+        lk = [x for x in cell.leakage if _same_state(x.when, when)]
+        powers.append(e["power"])
+        if not lk:
+            out.append(CheckResult(cell.name, "", "leakage_power", f"state {when}: none written",
+                                   math.nan, e["power"], 0.0, False, math.inf))
+            continue
+        out.append(_result(cell.name, "", "leakage_power", f"state {when}", lk[0].value,
+                           e["power"], tolerances))
+    mean = sum(powers) / len(powers)
+    pred = cell.cell_leakage_power if cell.cell_leakage_power is not None else math.nan
+    r = _result(cell.name, "", "cell_leakage_power", f"mean of {len(powers)} states", pred, mean,
+                tolerances, "leakage_power")
+    if math.isnan(pred):
+        r.passed, r.excess = False, math.inf
+    out.append(r)
+    return out
+
+
 def check_liberty(lib: LibraryData, sims: list, tolerances=None) -> list:
     """Judge a Liberty (read back as LibraryData) against the check runs; one
-    CheckResult per (point, edge, Liberty entry)."""
-    tolerances = tolerances or CHECK_TOLERANCES
+    CheckResult per (point, edge, Liberty entry), plus the default arcs,
+    capacitance ranges and leakage. tolerances: entry -> Tolerance for
+    every cell (default: gates.tolerance_for, the class bounds)."""
     out = []
+    timing = {}
     for sim in sims:
         p = sim.point
         if sim.header.thresholds != lib.header.thresholds or \
@@ -397,61 +617,53 @@ def check_liberty(lib: LibraryData, sims: list, tolerances=None) -> list:
         if p.cell not in lib.cells:
             raise CharzError(f"{lib.name}: no cell {p.cell} to check")
         cell = lib.cells[p.cell]
-        if isinstance(p, CapPoint):
-            pin = cell.pins[p.pin]
-            c = {e["input_edge"]: e["c_rc"] for e in sim.edges}
-            for edge in ("rise", "fall"):
-                out.append(_result(p.cell, p.pin, f"{edge}_capacitance",
-                                   f"R {p.r:g} Ohm, load {p.load:.3g} F, {edge}",
-                                   getattr(pin, f"{edge}_capacitance"), c[edge], tolerances))
-            out.append(_result(p.cell, p.pin, "capacitance", f"R {p.r:g} Ohm, mean of edges",
-                               pin.capacitance, 0.5 * (c["rise"] + c["fall"]), tolerances))
-            continue
-        arc = cell.arc(p.pin)
-        for e in sim.edges:
-            by = (f"{p.driver} + {p.c_net:.3g} F" if isinstance(p, CheckPoint)
-                  else f"a ramp of slew {p.slew:.4g} s")
-            where = (f"{by} drives {p.pin} ({e['input_edge']}, slew "
-                     f"{e['input_slew']:.4g} s), load {p.load:.3g} F")
-            out_edge = arc.output_edge(e["input_edge"])
-            final = 1.0 if out_edge == "rise" else 0.0
-            out.append(_result(p.cell, p.pin, "timing_sense", where, final,
-                               e["v_out_final"] / sim.vdd, tolerances))
-            if e["output_edge"] == "none":
-                continue   # the sense check above already fails by the final value
-            for kind, measured in ((f"cell_{out_edge}", e["delay"]),
-                                   (f"{out_edge}_transition", e["output_slew"])):
-                table = arc.tables[kind]
-                if not inside(table, e["input_slew"], p.load):
-                    raise CharzError(f"check point {where}: outside the {kind} table of "
-                                     f"{p.cell}; move the point onto the grid's span")
-                out.append(_result(p.cell, p.pin, kind, where,
-                                   lookup(table, e["input_slew"], p.load), measured, tolerances))
+        if isinstance(p, LeakPoint):
+            out += _leak_results(cell, sim, tolerances)
+        else:
+            if not isinstance(p, CheckPoint) or p.kind in TIMED_KINDS:
+                out += _timing_results(cell, p, sim, tolerances)
+            if isinstance(p, CheckPoint):
+                timing.setdefault(p.cell, []).append(sim)
+    for name, group in timing.items():
+        cell = lib.cells[name]
+        out += _capacitance_results(cell, group, tolerances)
+        points = {}
+        for sim in group:
+            p = sim.point
+            if p.when is not None and p.kind in TIMED_KINDS:
+                points.setdefault((p.pin, p.kind, p.driver, p.c_net, p.load, p.pre), []).append(sim)
+        for g in points.values():
+            if len(g) > 1:
+                out += _default_results(cell, g, tolerances)
     return out
 
 
-def swap_rise_fall(lib: LibraryData, cell: str, pin: str) -> None:
-    """Planted fault: exchange cell_rise/cell_fall and rise/fall_transition of an arc."""
-    t = lib.cells[cell].arc(pin).tables
-    t["cell_rise"], t["cell_fall"] = t["cell_fall"], t["cell_rise"]
-    t["rise_transition"], t["fall_transition"] = t["fall_transition"], t["rise_transition"]
+def swap_rise_fall(lib: LibraryData, cell: str, pin: str, what=("cell", "transition")) -> None:
+    """Planted fault: exchange cell_rise/cell_fall ('cell') and/or
+    rise/fall_transition ('transition') of every arc from `pin`."""
+    for t in (a.tables for a in lib.cells[cell].arcs(pin)):
+        if "cell" in what:
+            t["cell_rise"], t["cell_fall"] = t["cell_fall"], t["cell_rise"]
+        if "transition" in what:
+            t["rise_transition"], t["fall_transition"] = t["fall_transition"], t["rise_transition"]
 
 
-def swap_visibility(lib: LibraryData, sims: list, tolerances=None) -> dict:
-    """For each timing point and edge, (cell, pin, where) -> the largest
-    excess among its delay and transition values once that arc's rise and
-    fall tables are swapped: above 1 the check catches the swap there."""
+def swap_visibility(lib: LibraryData, sims: list, what=("cell", "transition"),
+                    tolerances=None) -> dict:
+    """For each timing point and edge, (cell, pin, when, where) -> the largest
+    excess among its delay and transition values once that pin's rise and
+    fall tables (`what`) are swapped: above 1 the check catches the swap there."""
     import copy
     out = {}
     for sim in sims:
         p = sim.point
-        if isinstance(p, CapPoint):
+        if not isinstance(p, (CheckPoint, RampPoint)) or getattr(p, "kind", "") not in (*TIMED_KINDS, ""):
             continue
         swapped = copy.deepcopy(lib)
-        swap_rise_fall(swapped, p.cell, p.pin)
-        for r in check_liberty(swapped, [sim], tolerances):
+        swap_rise_fall(swapped, p.cell, p.pin, what)
+        for r in _timing_results(swapped.cells[p.cell], p, sim, tolerances):
             if r.entry == "timing_sense":
                 continue
-            key = (r.cell, r.related_pin, r.where)
+            key = (r.cell, r.related_pin, p.when, r.where)
             out[key] = max(out.get(key, 0.0), r.excess)
     return out
