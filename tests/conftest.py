@@ -195,3 +195,46 @@ def spec():
     """spec.toml as the code reads it."""
     from obrin.spec import load_spec
     return load_spec()
+
+
+@pytest.fixture(scope="session")
+def charz_root(tmp_path_factory):
+    return tmp_path_factory.mktemp("charz")
+
+
+@pytest.fixture(scope="session")
+def charz(charz_root):
+    """The nine cells characterised afresh at tt, 27 C, 1.2 V (about 45 s on
+    8 cores): every arc and state on the 7 x 7 grid, driver waveforms,
+    leakage; raw results and waveforms kept under charz_root."""
+    import time
+    from obrin.charz.cells import CELLS
+    from obrin.charz.characterise import characterise
+    from obrin.kit.corner import Corner
+    from obrin.kit.pdk import load_kit
+    t0 = time.perf_counter()
+    lib = characterise(load_kit(), Corner(), tuple(CELLS), charz_root / "grid")
+    print(f"\ncharacterisation of {len(CELLS)} cells: {time.perf_counter() - t0:.1f} s")
+    return lib
+
+
+@pytest.fixture(scope="session")
+def charz_file(charz, charz_root):
+    from obrin.liberty.writer import write_liberty
+    return write_liberty(charz, charz_root / "obrin.lib")
+
+
+@pytest.fixture(scope="session")
+def charz_read(charz_file):
+    from obrin.liberty.reader import read_liberty_tables
+    return read_liberty_tables(charz_file)
+
+
+@pytest.fixture(scope="session")
+def check_sims(charz, charz_root):
+    """The independent check's runs for all nine cells (every point kind of
+    every arc and state, leakage), with characterisation's code out of reach."""
+    from charz_common import independent_checks
+    from obrin.kit.corner import Corner
+    from obrin.kit.pdk import load_kit
+    return independent_checks(load_kit(), Corner(), charz.header, charz_root / "check")

@@ -78,12 +78,16 @@ class CheckPoint:
 
 @dataclass(frozen=True)
 class RampPoint:
-    """The PULSE of Liberty slew `slew` drives `cell`.`pin` directly; load `load`."""
+    """The PULSE of Liberty slew `slew` drives `cell`.`pin` directly; load
+    `load`. With `wave` ((fractions of the swing), (rise times), (fall
+    times), the times from each edge's start in s) a piecewise-linear source
+    of that shape replaces the PULSE's linear edges."""
     cell: str
     pin: str
     slew: float
     load: float
     when: str | None = None
+    wave: tuple | None = None
 
 
 @dataclass(frozen=True)
@@ -94,19 +98,19 @@ class LeakPoint:
 
 # Drivers by strength (x1 units): c_net scales with the driver so each kind
 # makes about the same slew. Point kinds per arc and state: (name, c_net per
-# driver unit, load per output drive unit, pre-driver, timing judged); the
-# drivers rotate over DRIVERS, so each arc meets each kind of driver.
+# driver unit, load per output drive unit, pre-driver, timing judged, driver
+# or None: rotated over DRIVERS, so each arc meets each kind of driver).
 DRIVERS = (("sg13g2_inv_1", 1), ("sg13g2_buf_2", 2), ("sg13g2_inv_4", 4), ("sg13g2_buf_8", 8))
 POINT_KINDS = (
-    ("sharp_light", 6e-15, 2e-15, False, True),     # ~25-45 ps into 2 fF per drive unit
-    ("slow_light", 520e-15, 2e-15, True, True),     # ~2.2 ns rising, 1.7 falling, into 2 fF per unit
-    ("mid", 80e-15, 35e-15, False, True),           # ~250 ps into 35 fF per drive unit
-    ("slow_heavy", 240e-15, 200e-15, True, True),   # ~0.8 ns into 200 fF per drive unit
+    ("sharp_light", 6e-15, 2e-15, False, True, None),     # ~25-45 ps into 2 fF per drive unit
+    ("slow_light", 520e-15, 2e-15, True, True, None),     # ~2.2 ns rising, 1.7 falling, 2 fF per unit
+    ("mid", 80e-15, 35e-15, False, True, None),           # ~250 ps into 35 fF per drive unit
+    ("slow_heavy", 240e-15, 200e-15, True, True, None),   # ~0.8 ns into 200 fF per drive unit
     # the pin's charge beyond both ends of index_1 (the capacitance range's
     # ends lie at its sharpest and slowest slews); these slews are off the
     # tables, so their timing is not judged
-    ("sharp_cap", 0.0, 2e-15, False, False),        # ~15 ps from the driver alone
-    ("slow_cap", 760e-15, 2e-15, True, False),      # ~3 ns rising, 2.3 falling
+    ("sharp_cap", 0.0, 2e-15, False, False, "sg13g2_buf_8"),   # ~16 ps: buf_8 alone on the pin
+    ("slow_cap", 760e-15, 2e-15, True, False, None),      # ~3 ns rising, 2.3 falling
 )
 # the kind whose slew sits in the middle of index_1 (log scale): its pin
 # charge stands for the grid's mean, rise/fall_capacitance
@@ -116,21 +120,27 @@ TIMED_KINDS = tuple(k[0] for k in POINT_KINDS if k[4])
 
 def check_points(kit, cells=None) -> tuple:
     """The points of `cells` (default: all OBRIN characterises): every point
-    kind for every arc and side-input state."""
+    kind for every arc and side-input state. Drivers rotate by the pin's
+    place among all OBRIN's pins, so a cell's points do not depend on which
+    other cells are checked; a pin's states share each point (its default
+    arc is judged there)."""
+    order = [(c, p) for c in CELLS for p in cell_inputs(kit, cell_spec(c))]
     pts = []
-    n = 0
     for cell in (cells or CELLS):
         spec = cell_spec(cell)
         inputs = cell_inputs(kit, spec)
         for pin in inputs:
+            n = order.index((cell, pin))
             states = side_states(spec, inputs, pin)
             for state in states:
                 when = _when(state) if len(states) > 1 else None
-                for i, (kind, c_net, load, pre, _) in enumerate(POINT_KINDS):
-                    driver, units = DRIVERS[(n + i) % len(DRIVERS)]
+                for i, (kind, c_net, load, pre, _, driver) in enumerate(POINT_KINDS):
+                    if driver is None:
+                        driver, units = DRIVERS[(n + i) % len(DRIVERS)]
+                    else:
+                        units = dict(DRIVERS)[driver]
                     pts.append(CheckPoint(cell, pin, driver, c_net * units, load * spec.drive,
                                           when, pre, kind))
-            n += 1      # a pin's states share each point (its default arc is judged there)
     return tuple(pts)
 
 
@@ -347,7 +357,20 @@ def run_timing_point(kit, corner: Corner, header: LibraryHeader, point, run_dir:
     """A CheckPoint (driver cell between PULSE and pin) or a RampPoint (PULSE at the pin)."""
     spec = cell_spec(point.cell)
     vdd = corner.vdd
-    if isinstance(point, RampPoint):
+    if isinstance(point, RampPoint) and point.wave is not None:
+        frac, t_rise, t_fall = point.wave
+        half = LEAD + max(t_rise[-1], t_fall[-1]) + _settle(spec, point.load)
+        half = math.ceil(half / 1e-12) * 1e-12
+        wins = [(QUIET, QUIET + half), (QUIET + half, QUIET + 2 * half)]
+        pts = [(0.0, 0.0)]
+        for (t0, _), times, up in ((wins[0], t_rise, True), (wins[1], t_fall, False)):
+            pts += [(t0 + LEAD + t, (f if up else 1.0 - f) * vdd) for f, t in zip(frac, times)]
+        stim = (f"VSRC src 0 pwl({' '.join(f'{t:.6e} {v:.6g}' for t, v in pts)})\nVPIN src in 0")
+        note = (f"a piecewise-linear edge of {len(frac)} points given with the point, Liberty "
+                f"slew {point.slew * 1e12:g} ps, straight into the pin through the ammeter VPIN")
+        tmax = min(0.5e-12, max(0.1e-12, point.slew / 25))
+        name = f"checkwave{index}_{point.cell}_{point.pin}"
+    elif isinstance(point, RampPoint):
         t_r, t_f = (source_edge_time(header, point.slew, e) for e in ("rise", "fall"))
         half = LEAD + max(t_r, t_f) + _settle(spec, point.load)
         pulse, wins = _pulse(vdd, t_r, t_f, half)

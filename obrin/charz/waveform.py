@@ -67,8 +67,8 @@ def _ramp(vdd: float, header: LibraryHeader, slew: float, t_fall: float) -> tupl
 
 def run_slew(kit, corner, header: LibraryHeader, slew: float, run_dir: str) -> dict:
     """One deck of chains around `slew`: per load, the normalised rise and fall
-    shapes (times at levels over the 20-80 % time, 0 at the delay
-    threshold) and their 20-80 % slews."""
+    shapes (times at levels over the threshold-to-threshold time, 0 at the
+    delay threshold) and their Liberty slews."""
     spec = cell_spec(REF_DRIVER)
     loads = _loads(slew)
     ports = subckt_ports(kit, REF_DRIVER)
@@ -112,10 +112,10 @@ def run_slew(kit, corner, header: LibraryHeader, slew: float, run_dir: str) -> d
             times = np.array([_cross(tt, frac, max(min(x, 1.0 - CLIP), CLIP), f"run '{name}' chain {k} {edge}")
                               for x in lv])
             lo, hi = header.slew_thresholds(edge)
-            s = (_cross(tt, frac, hi, name) - _cross(tt, frac, lo, name)) / header.slew_derate_from_library
+            t_th = _cross(tt, frac, hi, name) - _cross(tt, frac, lo, name)
             mid = _cross(tt, frac, header.input_threshold(edge), name)
-            out[edge].append((times - mid) / s)
-            out[f"slew_{edge}"].append(s)
+            out[edge].append((times - mid) / t_th)      # in threshold-to-threshold times
+            out[f"slew_{edge}"].append(t_th / header.slew_derate_from_library)   # Liberty slew
     return out
 
 
