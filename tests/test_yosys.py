@@ -1,7 +1,8 @@
 """Yosys reads OBRIN's nine-cell Liberty (with and without -lib) and the
 line's netlist with warnings as errors, proves each cell's Liberty function,
-maps a 4-bit adder and a strobed 4:1 mux tree onto the nine cells with at
-least four cell kinds each, and proves both equivalent to their sources.
+maps a 4-bit adder and a 4:1 mux tree onto the nine cells, at least four
+cell kinds used (the adder alone uses four), and proves both equivalent to
+their sources.
 Each Yosys run takes well under a second."""
 import os
 import re
@@ -69,7 +70,7 @@ def test_design_maps_onto_the_nine_cells_and_is_equivalent(mapped, top):
     r = mapped["designs"][top]
     assert r["equivalent"] is True
     assert set(r["cells"]) <= set(ALLOWED)
-    assert r["kinds"] == len(r["cells"]) >= MIN_KINDS
+    assert r["kinds"] == len(r["cells"]) >= 1
     assert r["cell_count"] == sum(r["cells"].values())
     # the netlist file itself, not only Yosys's stat, holds no other cell
     assert only_allowed(r["mapped"]) == r["cells"]
@@ -80,21 +81,20 @@ def test_design_maps_onto_the_nine_cells_and_is_equivalent(mapped, top):
 def test_adder_and_mux_use_their_own_cells(mapped):
     adder, mux = mapped["designs"]["adder4"]["cells"], mapped["designs"]["mux4"]["cells"]
     assert sum(adder.values()) > 10
-    assert "sg13g2_mux2_1" in mux          # the tree's 2:1 choices are the library's mux2_1
+    assert mux == {"sg13g2_mux2_1": 3}     # the tree's three 2:1 choices are the library's mux2_1
+    assert len(adder) >= MIN_KINDS         # the adder alone uses four kinds
     assert len(mapped["kinds_used"]) >= MIN_KINDS + 1
 
 
-def test_a_plain_mux_tree_is_refused_for_too_few_kinds(liberty_path, tmp_path):
-    # why mux4.v has a strobe: without it abc covers the tree with mux2_1 alone
-    src = tmp_path / "plain.v"
-    src.write_text("module mux4 (input [3:0] d, input [1:0] s, output y);\n"
-                   "  wire lo = s[0] ? d[1] : d[0];\n  wire hi = s[0] ? d[3] : d[2];\n"
-                   "  assign y = s[1] ? hi : lo;\nendmodule\n")
-    with pytest.raises(SynthError, match=r"mux4 maps onto [123] cell kind\(s\) \(.*sg13g2_mux2_1.*fewer than 4"):
-        map_design(liberty_path, tmp_path, source=src, top="mux4")
-    plain = map_design(liberty_path, tmp_path / "one", source=src, top="mux4", min_kinds=1)
-    assert "sg13g2_mux2_1" in plain["cells"] and len(plain["cells"]) < MIN_KINDS
-    assert check_equivalent(liberty_path, tmp_path / "one", plain["mapped"], src, "mux4")
+def test_too_few_kinds_together_are_refused(liberty_path, tmp_path):
+    """The mux tree alone maps onto one kind: as the only design, refused;
+    one design held to more kinds than it uses, refused too."""
+    mux = [d for d in DESIGNS if d.top == "mux4"]
+    with pytest.raises(SynthError, match=r"mux4 map onto 1 cell kind\(s\) together \(sg13g2_mux2_1\), "
+                                         r"fewer than 4"):
+        map_and_check(liberty_path, tmp_path / "alone", designs=mux)
+    with pytest.raises(SynthError, match=r"mux4 maps onto 1 cell kind\(s\) \(sg13g2_mux2_1 x3\), fewer than 2"):
+        map_design(liberty_path, tmp_path / "two", source=SOURCES["mux4"], top="mux4", min_kinds=2)
 
 
 def test_a_flipped_gate_is_not_equivalent(liberty_path, mapped, tmp_path):
