@@ -157,7 +157,8 @@ def _ratio(num, den):
 
 
 def run_bench(stages=(4, 8), out: Path | str | None = None, repeats: int = 3, batch: int = 20,
-              workers: int | None = None, case_path=None, lib_dir=None, log: Callable = print) -> dict:
+              workers: int | None = None, case_path=None, lib_dir=None, log: Callable = print,
+              charz: bool = False) -> dict:
     from .environment import require, writes_to
     from .flow import REPO
     from .geometry.case import builtin_case, load_case
@@ -178,13 +179,19 @@ def run_bench(stages=(4, 8), out: Path | str | None = None, repeats: int = 3, ba
                                stages=list(stages)) as folder, writes_to(out):
         folder.begin()
         result = _bench(cases, base, out, repeats, batch, workers, lib_dir, log)
+        if charz:
+            # the nine cells' tables made afresh, after the line timing (never two at once)
+            from .charz.speed import bench_charz
+            log("obrin bench: characterising the nine cells afresh")
+            result["charz"] = bench_charz(out / "charz", workers=workers)
+            write_whole(Path(result["path"]), json.dumps(result, indent=1) + "\n")
         folder.complete({"bench": result["path"]})
     return result
 
 
 def _bench_output(name: str) -> bool:
     """Whether `name` in a bench folder is one a bench writes."""
-    return name == "bench.json" or (name.startswith("line") and name[4:].isdigit())
+    return name in ("bench.json", "charz") or (name.startswith("line") and name[4:].isdigit())
 
 
 def _bench(cases, base, out, repeats, batch, workers, lib_dir, log) -> dict:
@@ -416,6 +423,9 @@ def format_table(result: dict) -> str:
           f"{_target(sc, met['answer_scaling_64_over_16'], 'needs 16 and 64 stages')}"
           + ("" if sc is None else f" (row-steps 64 / 16: {result['answer_work_scaling_64_over_16']:.3g})"),
           f"written: {result.get('path', '')}"]
+    if "charz" in result:
+        from .charz.speed import format_charz
+        L += ["", format_charz(result["charz"])]
     return "\n".join(L)
 
 

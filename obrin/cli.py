@@ -48,6 +48,8 @@ def main(argv=None) -> int:
     b.add_argument("--workers", type=int, default=None,
                    help="ngspice runs at once if the corner library must be built (default: cores)")
     b.add_argument("--lib-dir", help="corner library folder (default: runs/lib/<kit>_<corner>)")
+    b.add_argument("--no-charz", dest="charz", action="store_false",
+                   help="leave out the timing of the nine cells' characterisation")
     k = sub.add_parser("check", help="check case, SPEF and Liberty files as the flow reads them: "
                                      "FILE:LINE: message per problem, exit 1 on any")
     k.add_argument("files", nargs="+", metavar="FILE",
@@ -70,7 +72,8 @@ def main(argv=None) -> int:
         from .bench import format_table, run_bench
         try:
             result = run_bench(args.stages, args.out, args.repeats, args.batch, workers,
-                               lib_dir=args.lib_dir, log=lambda m: print(m, file=sys.stderr, flush=True))
+                               lib_dir=args.lib_dir, log=lambda m: print(m, file=sys.stderr, flush=True),
+                               charz=args.charz)
         except ObrinError as e:
             print(f"obrin: error: {e}", file=sys.stderr)
             return 1

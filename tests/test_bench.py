@@ -103,3 +103,17 @@ def test_stage_list_and_count():
     assert count("3") == 3
     with pytest.raises(ArgumentTypeError):
         count("0")
+
+
+def test_charz_bench_counts_runs_per_cell(tmp_path):
+    """The characterisation timing of `obrin bench` on one cell: its runs (7
+    slews x 2 load groups + 1 leakage), the driver waveform's 7, per-cell
+    seconds from the run log; no CharLib ratio or target for less than the
+    nine cells."""
+    from obrin.charz.speed import bench_charz, format_charz
+    r = bench_charz(tmp_path, workers=2, cells=("sg13g2_inv_1",))
+    assert r["per_cell"]["sg13g2_inv_1"]["runs"] == 15 and r["driver_waveform"]["runs"] == 7
+    assert r["runs"] == 22 and 0 < r["per_cell"]["sg13g2_inv_1"]["run_s"] < 2 * r["workers"] * r["wall_s"]
+    assert r["ratio_to_charlib"] is None and r["target_met"] is None
+    text = format_charz(r)
+    assert "sg13g2_inv_1" in text and "15" in text and "no comparison with CharLib" in text
