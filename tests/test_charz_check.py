@@ -618,3 +618,12 @@ def test_check_tolerance_is_a_parameter(lib_read, sims):
 
 def test_leak_points_cover_every_cell(sims):
     assert {s.point.cell for s in sims if isinstance(s.point, LeakPoint)} == set(CELLS)
+
+
+@pytest.mark.unmet("liberty_timing_5pct_every_arc")
+def test_every_arc_within_five_percent(lib_read, sims):
+    """The brief's bound for every class: 5 % or 2 ps on every delay and
+    transition the check judges."""
+    five = {k: Tolerance(0.05, v.abs) if k in TIMING_ENTRIES else v for k, v in CHECK_TOLERANCES.items()}
+    f = fails(check_liberty(lib_read, sims, five))
+    assert not f, sorted({(r.cell, r.entry, round(r.excess, 2)) for r in f})

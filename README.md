@@ -79,6 +79,58 @@ the awake window, about 10 stages, fills during the first ones). On long
 lines the 1 ps ngspice run is itself off: at 32 stages the answer is 0.82 ps
 from it but 0.38 ps from ngspice at 0.25 ps.
 
+## The nine cells' Liberty
+
+OBRIN characterises sg13g2_inv_1, inv_4, buf_2, buf_8, nand2_2, nor2_1,
+a21oi_1, mux2_1 and dlygate4sd3_1 at the corner library's corner, from its own
+ngspice runs of the kit's stdcell spice view (the committed sample
+`obrin/liberty/samples/obrin_mos_tt_res_typ_27C_1p2V.lib`, written by `python -m
+obrin.charz.sample`; the file's opening comment states every rule below):
+
+- a 7 x 7 grid of OBRIN's own points: input slews 20 ps to 2.5 ns, loads 1 to
+  300 fF per drive unit (buf_8: 8 to 2400 fF); every input pin under each of
+  its sensitising side-input states, an arc per state (`when`, `sdf_cond`)
+  and a default arc of the states' worst where there are several (a21oi_1 B1;
+  mux2_1 A0, A1 and S, whose default is non_unate);
+- the input edge a real sg13g2_buf_2 makes (a ramp into a buf_2 loaded to give
+  the slew, driving a second one loaded alike), normalised, scaled to each
+  index slew and declared as `normalized_driver_waveform` with
+  `driver_waveform_rise/fall` on every cell; ideal ramps made tables 1.5-12 %
+  optimistic;
+- `max_transition` (the top slew), `max_capacitance` (the load where a
+  transition reaches it, within the table), `min_capacitance` (the lightest
+  load); `rise/fall_capacitance` as the mean charge to the delay threshold,
+  `*_capacitance_range` its least and largest over the grid; `leakage_power`
+  per input state from operating points, `cell_leakage_power` their mean;
+  area and `cell_footprint`; units, thresholds and derate from the shipped
+  header.
+
+One characterisation takes 280 transient runs of a few loads each plus 7 for
+the driver waveform and 9 for leakage: 43 s on 8 cores (`obrin bench` times it
+afresh, runs and seconds per cell, against CharLib's 41 s for the nine cells
+at 3 x 3). OpenSTA and Yosys read the file without a warning.
+
+The independent check (`obrin/charz/check.py`, its own decks and ngspice's
+own measurement) drives every arc and state with real cells (inv_1, buf_2,
+inv_4, buf_8, rotated; some behind a pre-driver) at six kinds of off-grid
+point: sharp and slow edges into 2 fF per drive unit, a mid point, a slow edge
+into 200 fF per drive unit, and the pin's charge beyond both ends of the slew
+axis. It judges cell_rise/fall, rise/fall_transition, timing_sense,
+rise/fall_capacitance and their ranges, leakage_power and cell_leakage_power
+(129 runs, 26 s on 8 cores). Buffers are held to 5 % or 2 ps; one-stage gates
+to 9 % and mux2_1 to 8 %, each with its measured reason (a sharp edge from a
+weak inverter carries a tail and the receiver's Miller kick that the declared
+waveform cannot): the brief's 5 % for those two classes is in `unmet.toml`.
+Planted in the Liberty, a factor of 2 on any entry, a rise/fall swap of the
+delays alone or of the transitions alone on any arc, a wrong sense, a range's
+min written as its max and a doubled leakage each fail on a value.
+
+Against the shipped typ tables (`python -m obrin.charz.shipped`, report
+`reports/shipped_tt.md`; a comparison, never a source) every table's median
+is within 0.3-7.5 % for delays and transitions, leakage within 0.4-2.1 % per
+cell; input capacitances run 3-18 % below the shipped ones (charge to the
+delay threshold).
+
 ## The flow, folder by folder
 
 | step | package | what |
@@ -89,11 +141,11 @@ from it but 0.38 ps from ngspice at 0.25 ps.
 | RC network | `obrin/rcnet` | nets from geometry; rppd R and C measured by ngspice at the corner; the ladder split per tap driver |
 | SPEF | `obrin/parasitics` | IEEE 1481 writer and strict reader; connectivity, sign, unit and pin-C checks |
 | reduction | `obrin/reduction` | MNA moments, Elmore, two-pole ([1/2] fallback counted), O'Brien-Savarino pi; port models for cell-model drivers (`ports.py`: a congruence keeping every pin, two or four admittance moments); for the answer, TICER-style elimination of quick series nodes (`ticer.py`: time constant below 10 fs, nothing shorted) |
-| cells | `obrin/charz`, `obrin/liberty` | NLDM characterisation by ngspice; Liberty writer/reader; checks against the shipped tables and an independent deck |
+| cells | `obrin/charz`, `obrin/liberty` | the nine cells' Liberty (below): NLDM by ngspice with a driver-shaped input edge, every arc and sensitising state, limits, ranges, leakage (`characterise.py`, `waveform.py`, `leakage.py`); Liberty writer/reader; the independent check with real drivers (`check.py`, `gates.py`); the comparison with the shipped tables (`shipped.py`, a report) |
 | driver model | `obrin/dcalc` | current-source models (`csm.py`); Thevenin ramp fits; two-Ceff + Thevenin on a pi; a cell model on a pi (`csm_pi.py`); playback in ngspice |
 | line prediction | `obrin/line`, `obrin/dcalc/csm_banded.py` | the answer (`answer_line`): every tap driver's current-source model on the reduced ladder nets, one banded BDF3 solve compiled by numba (first use compiles about 10 s, cached; `obrin char` does it) that wakes only the nets the edge passes through; a batch of input slews in one call; LSB, DNL, INL; the ngspice reference; every net model x driver model (`line/methods.py`: the dense cell-model solve `dcalc/csm_line.py`, Thevenin ramps on the full line `dcalc/thevenin_line.py`, on moment-reduced transfer functions `line/predict.py`) |
 | STA, SDF | `obrin/sta`, `obrin/sdf` | Verilog, SDC, SDF, OpenSTA runs that fail on any warning; OpenSTA's own delay calculation from the SPEF alone on each view (split `*D_NET`, reduced `*R_NET` from OBRIN's pi and Elmore delays) with each calculator, gated against ngspice (unmet: `reports/opensta_own.md`, `python -m obrin.sta.study`); the SDF run gated as a round trip of the answer |
-| synthesis | `obrin/synth` | Yosys read and map onto buf_2, inv_1, nor2_1, equivalence proven |
+| synthesis | `obrin/synth` | Yosys reads the nine-cell Liberty with and without `-lib` (warnings as errors), proves each cell's function, maps a 4-bit adder and a 4:1 mux tree onto the nine cells (five kinds used, the adder alone four), equivalence proven by SAT |
 | checks | `obrin/checks` | gates (relative or absolute, whichever larger) |
 | report | `obrin/report` | report.md, nodes.csv, metrics.json, plots |
 
