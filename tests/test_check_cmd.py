@@ -19,6 +19,7 @@ import pytest
 import spef_corpus
 from corpus import corpus_files, expectation
 from obrin import ObrinError
+from obrin.charz.cells import CELLS
 from obrin.checks import files as files_mod
 from obrin.cli import main
 from obrin.parasitics import checks, spef
@@ -178,7 +179,7 @@ def test_kind_by_content_when_the_suffix_says_nothing(capsys, tmp_path):
 
 def test_liberty_file_checks_clean(capsys, liberty_path):
     rc, out = run_check(capsys, liberty_path)
-    assert rc == 0 and out.startswith(f"{liberty_path}: ok (Liberty, 3 cells)"), out
+    assert rc == 0 and out.startswith(f"{liberty_path}: ok (Liberty, {len(CELLS)} cells)"), out
 
 
 def test_an_error_without_a_line_gets_line_1():
@@ -262,3 +263,22 @@ def test_planted_text_check_loses_its_fault(name, capsys, monkeypatch, request):
     assert not re.search(re.escape(str(path)) + regex, out), out
     # the binary and the gzip still fail, later, on *SPEF; the stray byte sat in a comment
     assert rc == (0 if name == "non_utf8" else 1), out
+
+
+def test_internal_error_names_the_package_frame_whatever_the_checkout_is_called():
+    """A checkout called obrin (as `git clone` names it), with /obrin/ twice
+    in its test paths: a test's own frame is not OBRIN's; the package's is."""
+    ns = {}
+    fake = "/tmp/work/obrin/obrin/tests/test_fake.py"       # /obrin/ twice, not the package
+    exec(compile("def boom():\n    return {}['no such key']\n", fake, "exec"), ns)
+    try:
+        ns["boom"]()
+    except KeyError as e:
+        assert not files_mod._ours(fake)
+        assert files_mod.internal("x.spef", e) == "x.spef:1: internal error: KeyError: 'no such key' at test_fake.py:2"
+    try:
+        files_mod.kind_of(None)
+    except AttributeError as e:
+        line = files_mod.internal("x.spef", e)
+        assert re.fullmatch(r"x\.spef:1: internal error: AttributeError: .* at obrin/checks/files\.py:\d+",
+                            line), line

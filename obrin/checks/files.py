@@ -52,14 +52,29 @@ def located(path: str, msg: str) -> list:
     return out
 
 
+# OBRIN's own frames: those inside the installed package's folder (not any
+# path with /obrin/ in it: a checkout is often itself called obrin)
+PACKAGE_DIR = Path(__file__).resolve().parents[1]
+
+
+def _ours(filename: str) -> bool:
+    try:
+        return Path(filename).resolve().is_relative_to(PACKAGE_DIR)
+    except (OSError, ValueError):
+        return False
+
+
 def internal(path: str, e: BaseException) -> str:
-    """A bug of OBRIN's, on one line: the exception and the innermost frame."""
+    """A bug of OBRIN's, on one line: the exception and the innermost frame
+    of OBRIN's package (named from the package's parent: obrin/...)."""
     frames = traceback.extract_tb(e.__traceback__)
-    ours = [f for f in frames if "/obrin/" in f.filename] or frames
+    ours = [f for f in frames if _ours(f.filename)]
     at = ""
     if ours:
-        name = ours[-1].filename
-        at = f" at {name[name.rindex('/obrin/') + 1:] if '/obrin/' in name else Path(name).name}:{ours[-1].lineno}"
+        name = Path(ours[-1].filename).resolve().relative_to(PACKAGE_DIR.parent).as_posix()
+        at = f" at {name}:{ours[-1].lineno}"
+    elif frames:
+        at = f" at {Path(frames[-1].filename).name}:{frames[-1].lineno}"
     return f"{path}:1: internal error: {type(e).__name__}: {e}{at}"
 
 
