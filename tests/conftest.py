@@ -231,10 +231,13 @@ def charz_read(charz_file):
 
 
 @pytest.fixture(scope="session")
-def check_sims(charz, charz_root):
+def check_sims(charz_read, charz_root):
     """The independent check's runs for all nine cells (every point kind of
-    every arc and state, leakage), with characterisation's code out of reach."""
+    every arc and state, each output at its max_capacitance, leakage), with
+    characterisation's code out of reach."""
     from charz_common import independent_checks
+    from obrin.charz.check import max_cap_points
     from obrin.kit.corner import Corner
     from obrin.kit.pdk import load_kit
-    return independent_checks(load_kit(), Corner(), charz.header, charz_root / "check")
+    return independent_checks(load_kit(), Corner(), charz_read.header, charz_root / "check",
+                              ramp_points=max_cap_points(charz_read))

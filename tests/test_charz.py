@@ -15,7 +15,7 @@ import pytest
 from obrin.charz.cells import (CELLS, SLEW_INDEX, X1_LOADS, CharzError, eval_function, sdf_cond_of,
                                side_states, side_values, state_of, when_of)
 from obrin.charz.characterise import (SHIPPED_HEADER_LIB, default_arc, load_groups,
-                                      max_capacitance, measure_edge, ramp_0_100, run_point,
+                                      max_capacitance_rule, measure_edge, ramp_0_100, run_point,
                                       timing_sense_from)
 from obrin.charz.leakage import cell_leakage, input_states
 from obrin.charz.sample import sample_path
@@ -336,14 +336,14 @@ def test_max_capacitance_rule_just_past_its_limit():
     arc = lambda last: TimingArc("A", "negative_unate", {"rise_transition": tab(last),
                                                          "fall_transition": tab(1e-12)})
     # the worst transition just at, just past and just short of max_transition at the last load
-    assert max_capacitance([arc(1e-9)], 1e-9) == pytest.approx(100e-15, rel=1e-9, abs=1e-24)
-    assert max_capacitance([arc(1.0001e-9)], 1e-9) < 100e-15
-    assert max_capacitance([arc(0.9999e-9)], 1e-9) == pytest.approx(100e-15, rel=1e-9, abs=1e-24)
+    assert max_capacitance_rule([arc(1e-9)], 1e-9) == pytest.approx(100e-15, rel=1e-9, abs=1e-24)
+    assert max_capacitance_rule([arc(1.0001e-9)], 1e-9) < 100e-15
+    assert max_capacitance_rule([arc(0.9999e-9)], 1e-9) == pytest.approx(100e-15, rel=1e-9, abs=1e-24)
     # linear between index points: half-way in transition, half-way in load
-    assert max_capacitance([arc(2e-12 + 2 * (5e-12 - 2e-12))], 5e-12) == \
+    assert max_capacitance_rule([arc(2e-12 + 2 * (5e-12 - 2e-12))], 5e-12) == \
         pytest.approx(55e-15, rel=1e-6, abs=1e-22)
     with pytest.raises(CharzError, match="already exceeds max_transition"):
-        max_capacitance([arc(1e-9)], 0.5e-12)
+        max_capacitance_rule([arc(1e-9)], 0.5e-12)
 
 
 def test_leakage_mean_and_states():

@@ -20,8 +20,8 @@ from charz_common import (CHARZ_MEASUREMENT, charz_module, check_module, fails, 
                           independent_checks, leakage_module, seen, spice_measure, waveform_module)
 from obrin.charz.cells import CELLS, CharzError, cell_spec, side_states, when_of
 from obrin.charz.check import (DRIVERS, POINT_KINDS, TIMED_KINDS, CheckPoint, LeakPoint, RampPoint,
-                               check_liberty, check_points, source_edge_time, swap_rise_fall,
-                               swap_visibility)
+                               check_liberty, check_points, max_cap_points, source_edge_time,
+                               swap_rise_fall, swap_visibility)
 from obrin.charz.gates import (ARC_CLASSES, CHECK_TOLERANCES, CLASS_TIMING_REL, SWAP_EXCESS,
                                TIMING_ENTRIES, Tolerance, arc_class, excess, tolerance_for, within)
 from obrin.kit.corner import Corner
@@ -33,7 +33,9 @@ CELL_NAMES = tuple(CELLS)
 # gate with one input, one with two, and a buffer
 SUBSET = ("sg13g2_inv_1", "sg13g2_nor2_1", "sg13g2_buf_2")
 ENTRIES = {*TIMING_ENTRIES, "timing_sense", "rise_capacitance", "fall_capacitance", "capacitance",
-           "rise_capacitance_range", "fall_capacitance_range", "leakage_power", "cell_leakage_power"}
+           "rise_capacitance_range", "fall_capacitance_range", "leakage_power", "cell_leakage_power",
+           "max_capacitance"}
+PIN_ENTRIES = ENTRIES - {"leakage_power", "cell_leakage_power", "max_capacitance"}
 
 
 @pytest.fixture(scope="module")
@@ -75,8 +77,9 @@ def test_independent_check_passes(lib_read, sims):
         got[(r.cell, r.related_pin)].add(r.entry)
     for cell in CELL_NAMES:
         for pin in [p.name for p in lib_read.cells[cell].inputs]:
-            assert ENTRIES - {"leakage_power", "cell_leakage_power"} <= got[(cell, pin)], (cell, pin)
+            assert PIN_ENTRIES <= got[(cell, pin)], (cell, pin)
         assert {"leakage_power", "cell_leakage_power"} <= got[(cell, "")]
+        assert got[(cell, CELLS[cell].output)] == {"max_capacitance"}
         n = sum(1 for r in res if r.cell == cell and r.entry == "leakage_power")
         assert n == 2 ** len(lib_read.cells[cell].inputs)
     # the default arcs are judged where a pin has several states
@@ -243,6 +246,35 @@ def test_planted_range_min_for_max(lib_read, sims, edge):
             seen(f"{cell} {pin} {key} {end} written from the other end", f)
             assert {(r.cell, r.related_pin, r.entry) for r in f} == {(cell, pin, key)}
             assert all(r.where.startswith(end) and r.excess > 1 for r in f)
+
+
+def test_max_capacitance_is_checked_where_its_rule_bites(lib_read, sims):
+    """nor2_1 and a21oi_1 stop short of the table's last load: there the
+    simulated worst transition meets max_transition two-sided; the others
+    end at the table (one-sided)."""
+    res = [r for r in check_liberty(lib_read, sims) if r.entry == "max_capacitance"]
+    assert len(res) == len(CELL_NAMES) and all(r.passed for r in res)
+    two_sided = {r.cell for r in res if "the table ends there" not in r.where}
+    assert two_sided == {"sg13g2_nor2_1", "sg13g2_a21oi_1"}
+
+
+@pytest.mark.parametrize("cell,factor", [("sg13g2_nor2_1", 2.0), ("sg13g2_nor2_1", 0.5),
+                                         ("sg13g2_inv_1", 0.5), ("sg13g2_buf_8", 2.0)])
+def test_planted_max_capacitance(kit, lib_read, sims, tmp_path, cell, factor):
+    """max_capacitance x2 or x0.5, the check run at the written load: the
+    transition there misses max_transition (two-sided where the rule set the
+    load short of the table), or the written load lies past the table's last
+    (x2 where the table ends at it); either way a value fails. Runs made
+    for another max_capacitance are refused."""
+    bad = copy.deepcopy(lib_read)
+    bad.cells[cell].outputs[0].max_capacitance *= factor
+    with pytest.raises(CharzError, match="the run was made at max_capacitance"):
+        check_liberty(bad, sims)
+    runs = independent_checks(kit, Corner(), bad.header, tmp_path, points=(),
+                              ramp_points=max_cap_points(bad, [cell]), leak_points_=())
+    f = [r for r in check_liberty(bad, runs) if r.entry == "max_capacitance"]
+    seen(f"{cell} max_capacitance x{factor:g}", f)
+    assert len(f) == 1 and not f[0].passed and f[0].excess > 1
 
 
 def test_planted_leakage_faults(lib_read, sims):

@@ -324,7 +324,7 @@ def pin_capacitance(rows: list, cell: str, pin: str) -> dict:
     return out
 
 
-def max_capacitance(arcs: list, max_transition: float) -> float:
+def max_capacitance_rule(arcs: list, max_transition: float) -> float:
     """The largest load, up to index_2's last, at which every transition table
     of the arcs stays within max_transition at every slew (linear between
     index_2 points)."""
@@ -394,7 +394,7 @@ def build_cell(kit, cell: str, rows: list, slews, leakage: list, waves: dict) ->
             arcs.append(default_arc(p, arcs))
         out.timing.extend(arcs)
     try:
-        out.max_capacitance = max_capacitance(out.timing, max_tr)
+        out.max_capacitance = max_capacitance_rule(out.timing, max_tr)
     except CharzError as e:
         raise CharzError(f"{cell} pin {spec.output}: {e}") from None
     return Cell(cell, cell_area(kit, cell), pins, footprint=spec.footprint,

@@ -88,6 +88,7 @@ class RampPoint:
     load: float
     when: str | None = None
     wave: tuple | None = None
+    kind: str = ""          # "max_capacitance": the load is the output's max_capacitance
 
 
 @dataclass(frozen=True)
@@ -141,6 +142,34 @@ def check_points(kit, cells=None) -> tuple:
                         units = dict(DRIVERS)[driver]
                     pts.append(CheckPoint(cell, pin, driver, c_net * units, load * spec.drive,
                                           when, pre, kind))
+    return tuple(pts)
+
+
+def max_cap_points(lib: LibraryData, cells=None) -> tuple:
+    """Per cell, the arc, state and index slew whose transition table is
+    largest at the output's max_capacitance, driven there by the Liberty's
+    own declared input edge (read from the file under check, given to the
+    point as its wave): the simulated transition must reach max_transition
+    there (or stay within it where the table's last load is the limit)."""
+    pts = []
+    for name in (cells or CELLS):
+        cell = lib.cells[name]
+        out = cell.outputs[0]
+        best = None
+        for arc in out.timing:
+            if arc.when is None and len(cell.arcs(arc.related_pin)) > 1:
+                continue            # the default arc is the states' worst: simulate the state
+            for kind in ("rise_transition", "fall_transition"):
+                t = arc.tables[kind]
+                for i, s in enumerate(t.index_1):
+                    v = lookup(t, s, out.max_capacitance)
+                    if best is None or v > best[0]:
+                        best = (v, arc, float(s))
+        _, arc, slew = best
+        rise, fall = (lib.input_waveform(name, e) for e in ("rise", "fall"))
+        wave = (tuple(rise.index_2), tuple(rise.times(slew)), tuple(fall.times(slew)))
+        pts.append(RampPoint(name, arc.related_pin, slew, float(out.max_capacitance), arc.when,
+                             wave, "max_capacitance"))
     return tuple(pts)
 
 
@@ -600,6 +629,32 @@ def _capacitance_results(cell, sims: list, tolerances) -> list:
     return out
 
 
+def _max_cap_results(cell, p, sim, tolerances) -> list:
+    """max_capacitance by its rule: at that load the worst transition reaches
+    max_transition, or, where the table's last load is the limit, stays
+    within it (one-sided there)."""
+    out = cell.outputs[0]
+    if abs(p.load - out.max_capacitance) > 1e-6 * out.max_capacitance:
+        raise CharzError(f"{cell.name}: the run was made at max_capacitance {p.load:.6g} F, the "
+                         f"Liberty says {out.max_capacitance:.6g} F: make its points from it "
+                         f"(max_cap_points)")
+    worst = max(e["output_slew"] for e in sim.edges if e["output_edge"] != "none")
+    top = cell.arc(p.pin, when=p.when).tables["rise_transition"].index_2[-1]
+    limited = out.max_capacitance < top * (1 - 1e-6)
+    if out.max_capacitance > top * (1 + 1e-6):
+        return [CheckResult(cell.name, out.name, "max_capacitance", f"max_capacitance "
+                            f"{out.max_capacitance:.4g} F beyond the table's last load {top:.4g} F",
+                            out.max_capacitance, top, 0.0, False, math.inf)]
+    r = _result(cell.name, out.name, "max_capacitance", f"worst transition at max_capacitance "
+                f"{p.load:.4g} F, {p.pin}{f' [{p.when}]' if p.when else ''} slew {p.slew:.4g} s"
+                f"{'' if limited else ' (the table ends there: at most max_transition)'}",
+                out.max_transition, worst, tolerances)
+    if not limited:
+        r.excess = max(0.0, worst - out.max_transition) / r.allowed
+        r.passed = r.excess <= 1.0
+    return [r]
+
+
 def _leak_results(cell, sim, tolerances) -> list:
     out = []
     powers = []
@@ -643,7 +698,9 @@ def check_liberty(lib: LibraryData, sims: list, tolerances=None) -> list:
         if isinstance(p, LeakPoint):
             out += _leak_results(cell, sim, tolerances)
         else:
-            if not isinstance(p, CheckPoint) or p.kind in TIMED_KINDS:
+            if isinstance(p, RampPoint) and p.kind == "max_capacitance":
+                out += _max_cap_results(cell, p, sim, tolerances)   # its load may lie off the table
+            elif not isinstance(p, CheckPoint) or p.kind in TIMED_KINDS:
                 out += _timing_results(cell, p, sim, tolerances)
             if isinstance(p, CheckPoint):
                 timing.setdefault(p.cell, []).append(sim)
@@ -680,7 +737,7 @@ def swap_visibility(lib: LibraryData, sims: list, what=("cell", "transition"),
     out = {}
     for sim in sims:
         p = sim.point
-        if not isinstance(p, (CheckPoint, RampPoint)) or getattr(p, "kind", "") not in (*TIMED_KINDS, ""):
+        if not isinstance(p, (CheckPoint, RampPoint)) or p.kind not in (*TIMED_KINDS, ""):
             continue
         swapped = copy.deepcopy(lib)
         swap_rise_fall(swapped, p.cell, p.pin, what)

@@ -32,6 +32,7 @@ CHECK_TOLERANCES = {
     "fall_capacitance": Tolerance(0.05, 0.05e-15),
     "capacitance": Tolerance(0.05, 0.05e-15),
     "leakage_power": Tolerance(0.05, 1e-12),
+    "max_capacitance": Tolerance(0.05, 2e-12),     # the transition at that load, s
     "timing_sense": Tolerance(0.0, 0.1),
 }
 TIMING_ENTRIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
