@@ -27,14 +27,14 @@ model (current-source, Thevenin ramp) predicting the same line, its worst and
 mean node error per edge, with error histograms. On line16 (tt, 27 C, 1.2 V)
 the answer (`full/csm`) is within 0.32 ps of ngspice at every node; the
 two-pole and Elmore port models with the same cell models within 0.33 ps;
-the Thevenin ramp 360-780 ps off on every net model (the report gives the
-measured reason); the pi, with no current between taps, 240-670 ps. About 45
+the Thevenin ramp 515-910 ps off on every net model (the report gives the
+measured reason); the pi, with no current between taps, 205-645 ps. About 45
 s on 8 cores once the corner library exists: the ngspice reference and the
 comparison methods run side by side in one pool.
 
 OpenSTA is judged on the SPEF alone: its own delay calculation (no SDF) is
 gated at every tap and interpolated node against ngspice within 10 %, and
-misses it (56 % at best, on every calculator and SPEF view: unmet.toml; the
+misses it (54 % at best, on every calculator and SPEF view: unmet.toml; the
 report tables the views and calculators). OpenSTA reading OBRIN's SDF is a
 round trip of the answer, gated on its own; its SDF carries (min:typ:max)
 triples with the margin of spec.toml `[sdf_ocv]`, so min and max arrivals
@@ -116,14 +116,17 @@ inv_4, buf_8, rotated; some behind a pre-driver) at six kinds of off-grid
 point: sharp and slow edges into 2 fF per drive unit, a mid point, a slow edge
 into 200 fF per drive unit, and the pin's charge beyond both ends of the slew
 axis. It judges cell_rise/fall, rise/fall_transition, timing_sense,
-rise/fall_capacitance and their ranges, leakage_power and cell_leakage_power
-(129 runs, 26 s on 8 cores). Buffers are held to 5 % or 2 ps; one-stage gates
+rise/fall_capacitance and their ranges, leakage_power, cell_leakage_power
+and max_capacitance, run at that load with the file's own input edge (138 runs,
+26 s on 8 cores). Buffers are held to 5 % or 2 ps; one-stage gates
 to 9 % and mux2_1 to 8 %, each with its measured reason (a sharp edge from a
 weak inverter carries a tail and the receiver's Miller kick that the declared
 waveform cannot): the brief's 5 % for those two classes is in `unmet.toml`.
 Planted in the Liberty, a factor of 2 on any entry, a rise/fall swap of the
 delays alone or of the transitions alone on any arc, a wrong sense, a range's
-min written as its max and a doubled leakage each fail on a value.
+min written as its max, a doubled leakage and a max_capacitance x2 or x0.5
+each fail on a value. OpenSTA reads the ranges: on a three-cell chain its min
+and max arrivals differ by 3-10 % (the same without ranges).
 
 Against the shipped typ tables (`python -m obrin.charz.shipped`, report
 `reports/shipped_tt.md`; a comparison, never a source) every table's median
