@@ -32,9 +32,9 @@ from .spec import load_spec, sdf_ocv
 
 REPO = Path(__file__).resolve().parents[1]
 EDGES = ("rise", "fall")
-CHARZ_CELLS = ("sg13g2_buf_2", "sg13g2_inv_1", "sg13g2_nor2_1")
 # loads the per-slew Thevenin fit of the coupled solve sees: a tap's own C is
-# under 20 fF; the 100 fF point would pull rd toward heavy loads
+# under 20 fF; heavier points (buf_2: 100 fF and up) would pull rd toward
+# heavy loads
 COUPLED_FIT_MAX_LOAD = 40e-15
 # the answer: current-source cell models on the extracted network; every
 # other pair of net model and driver model is predicted beside it
@@ -69,10 +69,11 @@ class LineRun:
     method_seconds: dict = field(default_factory=dict)  # method -> wall time of its prediction
 
 
-def pin_cap_table(lib, cells=("sg13g2_buf_2", "sg13g2_inv_1", "sg13g2_nor2_1")) -> dict:
-    """(cell, pin) -> Liberty `capacitance` (F), for SPEF *L."""
+def pin_cap_table(lib, cells=None) -> dict:
+    """(cell, pin) -> Liberty `capacitance` (F), for SPEF *L: every input pin
+    of `cells` (default: every cell of the Liberty)."""
     out = {}
-    for cell in cells:
+    for cell in (lib.cells if cells is None else cells):
         for pin in lib.cells[cell].inputs:
             out[(cell, pin.name)] = pin.capacitance
     return out
@@ -104,7 +105,7 @@ def line_drivers(line, lib, fit_max_load=COUPLED_FIT_MAX_LOAD) -> list:
             for edge in EDGES:
                 d = arc.tables[f"cell_{edge}"]
                 s = arc.tables[f"{edge}_transition"]
-                keep = d.index_2 <= fit_max_load
+                keep = d.index_2 <= fit_max_load * (1 + 1e-9)
                 per_edge[edge] = fit_driver(inst.cell, "A->X", edge, d.index_1, d.index_2[keep],
                                             d.values[:, keep], s.values[:, keep])
             models[inst.cell] = per_edge
@@ -315,7 +316,7 @@ def _fill_run(run: LineRun, t0: float, t_lib: float, spice: bool, sta: bool, rep
         # calculator (a tenth of a second each); the gated pair must run clean
         from .sta import views
         note(f"OpenSTA on {case.name}, its own delays ({len(views.VIEWS) * len(views.CALCULATORS)} runs)")
-        spefs = views.write_views(run.line, run_dir / "sta_own", run.spef_path)
+        spefs = views.write_views(run.line, run_dir / "sta_own", run.spef_path, run.lib)
         run.sta_views = views.time_views(run.line, load_spec(), run.lib_path, spefs, run_dir / "sta_own")
         gated = run.sta_views[views.GATED]
         if not gated.clean:

@@ -85,7 +85,7 @@ def isolated_cap(L):
 
 def broken_ladder(L):
     i = in_net(L, "t1", "9 t1:7 t1:8 394.148")
-    return L[:i] + L[i + 1:], in_net(L, "t1", "*I tb_t1_3:A I *L 2.67445 *D sg13g2_inv_1"), \
+    return L[:i] + L[i + 1:], in_net(L, "t1", "*I tb_t1_3:A I *L 2.76584 *D sg13g2_inv_1"), \
         r"net t1: load pin tb_t1_3:A is not reached from driver s1:X"
 
 
@@ -102,8 +102,8 @@ def node_typo(L):
 
 
 def conn_typo(L):
-    i = in_net(L, "t1", "*I tb_t1_2:A I *L 2.67445 *D sg13g2_inv_1")
-    return replace(L, i, "*I tb_tl_2:A I *L 2.67445 *D sg13g2_inv_1"), i, \
+    i = in_net(L, "t1", "*I tb_t1_2:A I *L 2.76584 *D sg13g2_inv_1")
+    return replace(L, i, "*I tb_tl_2:A I *L 2.76584 *D sg13g2_inv_1"), i, \
         r"net t1: load pin tb_tl_2:A is not reached from driver s1:X"
 
 
@@ -111,7 +111,7 @@ def pf_over_ff(L):
     i = find(L, "*C_UNIT 1 FF")
     return replace(L, i, "*C_UNIT 1 PF"), i, \
         r"\*C_UNIT 1 PF: 18 of 18 \*L pin capacitances lie outside 0\.1 fF-100 fF, e\.g\. drv:A in net in " \
-        r"\(line \d+\) = 2352\.94 fF: fF numbers under a PF unit\?"
+        r"\(line \d+\) = 2448\.16 fF: fF numbers under a PF unit\?"
 
 
 def kohm_over_ohm(L):
@@ -132,7 +132,7 @@ def truncated_in_net(L):
 
 
 def dropped_load(L):
-    i = in_net(L, "t2", "*I tb_t2_1:A I *L 2.67445 *D sg13g2_inv_1")
+    i = in_net(L, "t2", "*I tb_t2_1:A I *L 2.76584 *D sg13g2_inv_1")
     out = L[:i] + L[i + 1:]
     return out, in_net(out, "t2", "17 t2:14 tb_t2_1:A 20"), \
         r"net t2: tb_t2_1:A is not a pin of its \*CONN, a port or an internal node t2:N"
@@ -145,16 +145,16 @@ def stray_r(L):
 
 
 def wrong_d_cell(L):
-    i = in_net(L, "t2", "*I s3:A I *L 2.35294 *D sg13g2_buf_2")
-    return replace(L, i, "*I s3:A I *L 2.35294 *D sg13g2_buf_8"), \
+    i = in_net(L, "t2", "*I s3:A I *L 2.44816 *D sg13g2_buf_2")
+    return replace(L, i, "*I s3:A I *L 2.44816 *D sg13g2_buf_8"), \
         in_net(L, "t3", "*I s3:X O *D sg13g2_buf_2"), \
         rf"net t3: instance s3 is \*D sg13g2_buf_2 at pin s3:X, but \*D sg13g2_buf_8 at line {i + 3}"
 
 
 def total_c_x100(L):
     a, _ = net_span(L, "t2")
-    return set_total(L, "t2", "1594.5"), a, \
-        r"net t2: \*D_NET total C 1594\.5 fF, but its \*CAP and \*L sum to 15\.945 fF \(ratio 99\.9998\)"
+    return set_total(L, "t2", "1640.58"), a, \
+        r"net t2: \*D_NET total C 1640\.58 fF, but its \*CAP and \*L sum to 16\.4058 fF \(ratio 99\.9999\)"
 
 
 def delimiter(L):
@@ -170,9 +170,9 @@ def missing_dnet(L):
 
 
 def dropped_load_whole(L):
-    i = in_net(L, "t1", "*I tb_t1_2:A I *L 2.67445 *D sg13g2_inv_1")
+    i = in_net(L, "t1", "*I tb_t1_2:A I *L 2.76584 *D sg13g2_inv_1")
     r = in_net(L, "t1", "20 t1:16 tb_t1_2:A 20")
-    out = set_total(L, "t1", "13.1935")         # 15.8679 less the pin's 2.67445 fF
+    out = set_total(L, "t1", "13.5629")         # 16.3287 less the pin's 2.76584 fF
     out = out[:i] + out[i + 1:r] + out[r + 1:]
     return out, net_span(out, "t1")[0] + 1, \
         r"net t1: load pin tb_t1_2:A of the extraction is not in \*CONN \(a dropped load\)"
@@ -185,9 +185,9 @@ def stray_r_parallel(L):
 
 
 def wrong_d_cell_whole(L):
-    i = in_net(L, "t2", "*I tb_t2_1:A I *L 2.67445 *D sg13g2_inv_1")
+    i = in_net(L, "t2", "*I tb_t2_1:A I *L 2.76584 *D sg13g2_inv_1")
     j = in_net(L, "o_t2_1", "*I tb_t2_1:Y O *D sg13g2_inv_1")
-    out = replace(replace(L, i, "*I tb_t2_1:A I *L 2.67445 *D sg13g2_buf_2"), j,
+    out = replace(replace(L, i, "*I tb_t2_1:A I *L 2.76584 *D sg13g2_buf_2"), j,
                   "*I tb_t2_1:Y O *D sg13g2_buf_2")
     return out, i, r"net t2: tb_t2_1:A \*D sg13g2_buf_2, but the case's instance tb_t2_1 is sg13g2_inv_1"
 

@@ -195,9 +195,9 @@ RANGES = [
     ("vdd = 1.2", "vdd = {}", "0.8", "0.79", "corner.vdd"),
     ("vdd = 1.2", "vdd = {}", "1.65", "1.66", "corner.vdd"),
     ("input_slew_ps = 50.0", "input_slew_ps = {}", "1.0", "0.99", "input_slew_ps"),
-    ("input_slew_ps = 50.0", "input_slew_ps = {}", "500.0", "500.01", "input_slew_ps"),
+    ("input_slew_ps = 50.0", "input_slew_ps = {}", "2500.0", "2500.01", "input_slew_ps"),
     ("load_ff = 5.0", "load_ff = {}", "0.0", "-1e-06", "tap_buffer_load_ff"),
-    ("load_ff = 5.0", "load_ff = {}", "50.0", "50.01", "tap_buffer_load_ff"),
+    ("load_ff = 5.0", "load_ff = {}", "300.0", "300.01", "tap_buffer_load_ff"),
     ("cell_pitch_um = 9.6", "cell_pitch_um = {}", "1e-06", "0.0", "cell_pitch_um"),
     ("cell_pitch_um = 9.6", "cell_pitch_um = {}", "100.0", "100.01", "cell_pitch_um"),
     ("length_um = 0.8", "length_um = {}", "1e-06", "0.0", "wires.ladder_link"),
@@ -452,10 +452,35 @@ def test_role_cells_come_from_the_characterised_cells(monkeypatch):
     """A cell is refused in a role it cannot fill; add one to CELLS and it is taken."""
     from obrin.charz.cells import CELLS, CellSpec
     from obrin.geometry.case import role_cells
-    assert role_cells("stage") == ["sg13g2_buf_2"] == role_cells("driver")
-    assert role_cells("tap buffer") == ["sg13g2_inv_1"]
-    monkeypatch.setitem(CELLS, "sg13g2_buf_4", CellSpec("sg13g2_buf_4", "X", "A", (1e-15,), 1e3))
+    assert role_cells("stage") == ["sg13g2_buf_2", "sg13g2_buf_8"] == role_cells("driver")
+    assert role_cells("tap buffer") == ["sg13g2_inv_1", "sg13g2_inv_4"]
+    monkeypatch.setitem(CELLS, "sg13g2_buf_4", CellSpec("sg13g2_buf_4", "X", "A", 4, 1e3))
     assert "sg13g2_buf_4" in role_cells("stage")
+
+
+def test_role_cells_are_the_ones_a_current_source_model_takes():
+    """Every one-input cell of CELLS fills a role but those in NO_CSM, and
+    NO_CSM is right about the kit's netlist: split_cell takes every role
+    cell and refuses every NO_CSM cell."""
+    from obrin.charz.cells import CELLS
+    from obrin.dcalc.csm import CsmError, split_cell
+    from obrin.geometry.case import NO_CSM, ROLE_PINS, role_cells
+    from obrin.kit.pdk import load_kit
+    kit = load_kit()
+    roles = {c for r in ROLE_PINS for c in role_cells(r)}
+    assert set(NO_CSM) <= set(CELLS) and not roles & set(NO_CSM)
+    for c in roles:
+        inp, out = next(ROLE_PINS[r] for r in ROLE_PINS if c in role_cells(r))
+        assert len(split_cell(kit, c, inp, out).stages) in (1, 2), c
+    for c in NO_CSM:
+        with pytest.raises(CsmError, match="not a two-stage buffer"):
+            split_cell(kit, c, "A", CELLS[c].output)
+
+
+def test_a_cell_without_a_current_source_model_is_refused(tmp_path):
+    path = variant(tmp_path, 'stage_cell = "sg13g2_buf_2"', 'stage_cell = "sg13g2_dlygate4sd3_1"')
+    expect_error(path, "stage_cell = ", "line.stage_cell = 'sg13g2_dlygate4sd3_1'",
+                 "a one-stage inverter or a two-stage buffer (sg13g2_buf_2, sg13g2_buf_8)")
 
 
 # --------------------------------------------- the spec's SDC, before any ngspice run

@@ -11,8 +11,8 @@ import numpy as np
 import pytest
 
 from obrin.charz.characterise import characterise
-from obrin.dcalc.csm import (TABLE_ABS, TABLE_REL, CsmError, CsmModel, fit_csm, simulate_load,
-                             split_cell, table_errors)
+from obrin.dcalc.csm import (TABLE_ABS, TABLE_REL, CsmError, CsmModel, fit_csm,
+                             library_input_waves, simulate_load, split_cell, table_errors)
 from obrin.dcalc.csm_line import compare_line, line_load_models, solve_line_csm
 from obrin.geometry.case import builtin_case, load_case
 from obrin.kit.corner import Corner
@@ -79,6 +79,8 @@ def test_split_inverter_is_one_stage_and_nand_is_refused(kit):
 
 @pytest.mark.parametrize("which", ["buf", "inv"])
 def test_every_table_point_within_limit(request, lib, which):
+    """Driven by the input edge the Liberty declares for the cell (its
+    driver_waveform_rise/fall), as its tables were made."""
     model = request.getfixturevalue(which)
     err = table_errors(model, lib)
     assert model.params == {}                       # nothing fitted
@@ -89,10 +91,35 @@ def test_every_table_point_within_limit(request, lib, which):
         tol = np.maximum(TABLE_REL * np.abs(e["ref"]), TABLE_ABS)
         bad = np.abs(e["err"]) > tol
         assert not bad.any(), (name, e["err"][bad], tol[bad])
+        in_edge = name.split("_")[-1] if name.startswith("cell_") else name.split("_")[0]
+        if model.inverting:
+            in_edge = "fall" if in_edge == "rise" else "rise"
+        assert e["input"] == lib.input_waveform(model.cell, in_edge).name, name
         n += e["ref"].size
-    assert n == 100                                 # 5 x 5 x 4 tables
-    # the measured quality, well inside the limit (0.13 % / 0.4 % when written)
+    assert n == 196                                 # 7 x 7 x 4 tables
+    # the measured quality, well inside the limit (when written: worst 0.056 of
+    # it on buf_2, 0.12 ps at 240 ps / 40 fF; 0.033 on inv_1)
     assert err["worst"]["ratio"] < 0.25
+    # and the stored check is this one
+    # (the check ran on the measured tables, this on their 7 stored digits)
+    assert model.table_check["ratio"] == pytest.approx(err["worst"]["ratio"], rel=1e-4, abs=0)
+
+
+def test_check_drives_the_declared_input_edge(lib, buf):
+    """At one table point (buf_2, 50 ps, 2 fF) the model driven by the
+    declared driver waveform meets the table; driven by an ideal ramp of the
+    same 20-80 % slew it misses it (when written: -6.1 ps, 2.9 x the limit):
+    the check must use the edge the tables were made with."""
+    arc = lib.cells[BUF].arc("A")
+    t = arc.tables["cell_rise"]
+    i, j = int(np.argmin(abs(t.index_1 - 50e-12))), int(np.argmin(abs(t.index_2 - 2e-15)))
+    one = {k: Table([v.index_1[i]], [v.index_2[j]], [[v.values[i, j]]]) for k, v in arc.tables.items()}
+    waves = library_input_waves(lib, BUF)
+    assert all(w is not None for w in waves.values())
+    good = table_errors(buf, one, input_waves=waves)
+    ramp = table_errors(buf, one, input_waves={"rise": None, "fall": None})
+    assert good["worst"]["ratio"] < 0.25 and ramp["worst"]["ratio"] > 1.0
+    assert ramp["cell_rise"]["input"] == "ramp" and good["cell_rise"]["input"] == waves["rise"].name
 
 
 def _one_point_tables(model, slew, load, scale):

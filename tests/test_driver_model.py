@@ -1,12 +1,16 @@
 """Step 4: the Ceff + Thevenin ramp driver model of sg13g2_buf_2 against the
-transistor cell, on single-driver nets from line4's own geometry."""
+transistor cell, on single-driver nets from line4's own geometry, both
+driven by the input edge the Liberty declares (the edge its tables, and so
+the fits, were made with)."""
 import pytest
 
 from obrin.checks.driver_gates import DriverCase, driver_gate, driver_playback
 from obrin.checks.gates import GateError, rel_abs_gate
 from obrin.spec import limits
 
-SLEWS = (50e-12, 150e-12)   # off the characterisation grid (5, 25, 75, 200, 500 ps)
+# off the characterisation grid (obrin/charz/cells.py SLEW_INDEX: 20, 50, 110,
+# 240, 520, 1150, 2500 ps), around the line's input (50 ps) and tap (120-170 ps) slews
+SLEWS = (35e-12, 170e-12)
 
 
 @pytest.fixture(scope="module")
@@ -16,12 +20,20 @@ def playback(line_run, tmp_path_factory):
     cases = [DriverCase(run.nets[n], s, e, e) for n in ["d0"] + run.case.taps for s in SLEWS
              for e in ("rise", "fall")]
     caps = {e: run.pin_caps[e] for e in ("rise", "fall")}
+    waves = {e: run.lib.input_waveform(cell, e) for e in ("rise", "fall")}
+    assert all(w is not None for w in waves.values())
     res = []
     for e in ("rise", "fall"):
         res += driver_playback(run.kit, run.case.corner, cell, run.arc_drivers[cell], "positive_unate",
                                [c for c in cases if c.out_edge == e], tmp_path_factory.mktemp(f"drv_{e}"),
-                               pin_caps=caps[e])
+                               pin_caps=caps[e], input_waveforms=waves)
     return res
+
+
+def test_slews_are_off_the_grid(line_run):
+    index = line_run.lib.cells[line_run.case.stage_cell].arc("A").tables["cell_rise"].index_1
+    for s in SLEWS:
+        assert index[0] < s < index[-1] and not any(abs(s - x) < 0.1 * x for x in index)
 
 
 def test_nets_were_not_fitted(line_run):

@@ -128,7 +128,8 @@ def test_round_trip(sample, tmp_path):
 
 def test_sample_content(sample, kit):
     """The sample carries what STA and synthesis need, in Liberty's names and
-    the shipped units, with index sizes of 4 x 4 or more, not the shipped ones."""
+    the shipped units, with index sizes of 4 x 4 or more, not the shipped ones,
+    for every characterised cell (obrin/charz/cells.py CELLS)."""
     text = SAMPLE.read_text()
     for needed in ("delay_model : table_lookup;", 'time_unit : "1ns";',
                    "capacitive_load_unit (1, pf);", "operating_conditions (",
@@ -136,7 +137,7 @@ def test_sample_content(sample, kit):
                    "timing_type : combinational;"):
         assert needed in text
     shipped = read_liberty_tables(kit.shipped_liberty(), list(sample.cells))
-    assert set(sample.cells) == {"sg13g2_buf_2", "sg13g2_inv_1", "sg13g2_nor2_1"}
+    assert set(sample.cells) == set(CELLS) and len(CELLS) == 9
     for name, cell in sample.cells.items():
         assert cell.area == pytest.approx(shipped.cells[name].area, rel=1e-6, abs=1e-9)
         assert cell.outputs[0].function is not None
@@ -145,7 +146,7 @@ def test_sample_content(sample, kit):
             for kind in TABLE_TYPES:
                 t = arc.tables[kind]
                 assert t.values.shape[0] >= 4 and t.values.shape[1] >= 4
-                ref = shipped.cells[name].arc(arc.related_pin).tables[kind]
+                ref = shipped.cells[name].arcs(arc.related_pin)[0].tables[kind]
                 assert not np.array_equal(t.index_2, ref.index_2)
                 assert np.all(t.values > 0)
                 # delay and transition grow with load at every slew
@@ -180,7 +181,7 @@ def test_opensta_check_catches_a_warning(tmp_path):
 def test_yosys_reads_sample_cleanly(tmp_path, lib_only):
     r = yosys_read_liberty(SAMPLE, tmp_path, lib_only=lib_only)
     assert r.clean, r.output
-    assert "Imported 3 cell types" in r.output
+    assert f"Imported {len(CELLS)} cell types" in r.output
 
 
 @pytest.mark.parametrize("lib_only", [True, False])
@@ -204,7 +205,8 @@ def test_yosys_abc_maps_onto_sample(tmp_path):
 
 def test_opensta_timing_equals_table_lookup(sample, tmp_path):
     """OpenSTA on a lumped-C netlist must give the table values our lookup
-    gives: same units, index order, rise/fall pin caps and interpolation."""
+    gives: same units, index order, rise/fall pin caps and interpolation; its
+    max arrivals load a net with the top of each pin's capacitance range."""
     verilog = ("module top (a, b, y, z);\n  input a, b; output y, z;\n  wire n1;\n"
                "  sg13g2_buf_2 u1 (.A(a), .X(n1));\n  sg13g2_inv_1 u2 (.A(n1), .Y(y));\n"
                "  sg13g2_nor2_1 u3 (.A(n1), .B(b), .Y(z));\nendmodule\n")
@@ -212,13 +214,18 @@ def test_opensta_timing_equals_table_lookup(sample, tmp_path):
     sta = sta_pin_timing(SAMPLE, tmp_path, verilog, "top", s_in, {"y": c_y, "z": c_z},
                          ["u1/X", "u2/Y", "u3/Y"])
     buf, inv, nor = (sample.cells[c] for c in ("sg13g2_buf_2", "sg13g2_inv_1", "sg13g2_nor2_1"))
-    n1 = {e: getattr(inv.pins["A"], f"{e}_capacitance") + getattr(nor.pins["A"], f"{e}_capacitance")
-          for e in ("rise", "fall")}
+    n1 = {e: getattr(inv.pins["A"], f"{e}_capacitance_range")[1]
+          + getattr(nor.pins["A"], f"{e}_capacitance_range")[1] for e in ("rise", "fall")}
+    mean = {e: getattr(inv.pins["A"], f"{e}_capacitance") + getattr(nor.pins["A"], f"{e}_capacitance")
+            for e in ("rise", "fall")}
     for e in ("rise", "fall"):
         t = buf.arc("A").tables
         d = lookup(t[f"cell_{e}"], s_in, n1[e])
         s = lookup(t[f"{e}_transition"], s_in, n1[e])
         assert sta["u1/X"][f"arrival_{e}"] == pytest.approx(d, rel=2e-3, abs=1e-15)
+        # the range matters here: the mean C would be more than the 2e-3 away
+        assert sta["u1/X"][f"arrival_{e}"] != pytest.approx(lookup(t[f"cell_{e}"], s_in, mean[e]),
+                                                            rel=2e-3, abs=1e-15)
         assert sta["u1/X"][f"slew_{e}"] == pytest.approx(s, rel=2e-3, abs=1e-15)
         o = "fall" if e == "rise" else "rise"     # both loads invert
         for pin, cell, c in (("u2/Y", inv, c_y), ("u3/Y", nor, c_z)):

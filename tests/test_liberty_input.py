@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from obrin.charz.cells import CELLS
 from obrin.liberty import samples_path
 from obrin.liberty.parse import LibertyError, parse_text
 from obrin.liberty.reader import check_liberty_file, read_library_header, read_liberty_tables
@@ -71,7 +72,7 @@ def test_bad_liberty_never_reaches_opensta(path, rx, tmp_path, monkeypatch):
 
 def test_sample_and_its_copy_read(tmp_path):
     lib = check_liberty_file(SAMPLE)
-    assert set(lib.cells) == {"sg13g2_buf_2", "sg13g2_inv_1", "sg13g2_nor2_1"}
+    assert set(lib.cells) == set(CELLS)
     nor = lib.cells["sg13g2_nor2_1"]
     assert [a.related_pin for a in nor.outputs[0].timing] == ["A", "B"]
     # the corpus header lines shift nothing but the line numbers
@@ -137,7 +138,9 @@ def test_missing_file_and_header_name_a_line(tmp_path):
         read_library_header(tmp_path / "none.lib")
     text = SAMPLE.read_text().replace("  nom_voltage : 1.2;\n", "")
     (tmp_path / "x.lib").write_text(text)
-    with pytest.raises(LibertyError, match=rf"x\.lib:2: library attribute 'nom_voltage' is missing"):
+    # the library group's line (after the file's comment)
+    at = next(no for no, line in enumerate(text.splitlines(), 1) if line.startswith("library ("))
+    with pytest.raises(LibertyError, match=rf"x\.lib:{at}: library attribute 'nom_voltage' is missing"):
         read_library_header(tmp_path / "x.lib")
 
 

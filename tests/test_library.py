@@ -12,11 +12,14 @@ import signal
 import subprocess
 import sys
 import time
+from collections import Counter
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from obrin.charz.cells import CELLS, SLEW_INDEX
+from obrin.charz.characterise import arc_states, load_groups
 from obrin.cli import main
 from obrin.flow import line_drivers, run_line
 from obrin.kit.corner import Corner
@@ -62,15 +65,20 @@ def shas(m: dict) -> dict:
 def test_first_line_built_the_library(line_run, corner_lib_dir, first_line_log):
     runs = logged(first_line_log)
     build = [r for r in runs if Path(r.run_dir).is_relative_to(corner_lib_dir / "build")]
-    kinds = {r.name.split("_")[0] for r in build}
-    # 100 NLDM runs (buf_2, inv_1, nor2_1 x 25 points per input), 30 CSM, 1 rppd
-    assert len(build) == 131 and kinds == {"sg13g2", "csm", "rppd"}
+    kinds = Counter(r.name.split("_")[0] for r in build)
+    # the nine cells' NLDM: 7 slews x the load groups of each arc and state
+    # (315 runs), the driver waveform (7, one a slew), leakage (9, one a
+    # cell); 30 CSM (buf_2 two stages, inv_1 one: 10 each); 1 rppd
+    nldm = sum(len(arc_states(line_run.kit, c)) * len(SLEW_INDEX) * len(load_groups(CELLS[c].loads))
+               for c in CELLS)
+    assert nldm == 315
+    assert kinds == {"sg13g2": 315, "driverwave": 7, "leakage": 9, "csm": 30, "rppd": 1}
     assert all(r.end is not None and r.rc == "0" for r in runs)
     assert not (corner_lib_dir / "build").exists()
     m = manifest(corner_lib_dir)
     assert sorted(line_run.library.built) == sorted(m["entries"])
-    assert m["cells"] == {"nldm": ["sg13g2_buf_2", "sg13g2_inv_1", "sg13g2_nor2_1"],
-                          "csm": ["sg13g2_buf_2", "sg13g2_inv_1"]}
+    assert m["cells"] == {"nldm": sorted(CELLS), "csm": ["sg13g2_buf_2", "sg13g2_inv_1"]}
+    assert sorted(line_run.lib.cells) == sorted(CELLS)
     assert m["templates"]["charz_arc.sp"] == sha256_file(DECK_DIR / "charz_arc.sp")
     assert m["ngspice"].startswith("ngspice-")
     kit_files = m["kit"]["files"]
@@ -141,6 +149,92 @@ def test_liberty_is_the_nldm_entries_merged(corner_lib):
             assert lib.cells[cell].pins[p.name].rise_capacitance == p.rise_capacitance
 
 
+def test_liberty_declares_the_entries_input_edge_and_rules(corner_lib):
+    """The merged Liberty declares the driver waveforms every nldm entry
+    declares (the same in each), each cell names them, and it carries the
+    characterisation's rules comment."""
+    from obrin.charz.characterise import rules_comment
+    lib = corner_lib.liberty
+    text = corner_lib.liberty_path.read_text()
+    names = {"obrin_buf_2_rise", "obrin_buf_2_fall"}
+    assert set(lib.driver_waveforms) == names
+    for cell in lib.cells:
+        one = read_liberty_tables(corner_lib.path / "nldm" / f"{cell}.lib", [cell])
+        for e in EDGES:
+            a, b = lib.input_waveform(cell, e), one.input_waveform(cell, e)
+            assert a.name == b.name == f"obrin_buf_2_{e}"
+            for k in ("index_1", "index_2", "values"):
+                np.testing.assert_array_equal(getattr(a, k), getattr(b, k))
+        assert corner_lib.manifest["entries"][f"nldm/{cell}"]["rules"] == rules_comment(None)
+    # the rules comment, as the writer wraps it
+    words = " ".join(text.split("*/")[0].split())
+    assert " ".join(rules_comment(None).split()) in words
+    assert "driver-shaped input edges" in words and "ideal linear" not in words
+
+
+def test_entries_with_different_input_edges_cannot_share_a_liberty(corner_lib, tmp_path):
+    """One nldm entry whose driver waveform differs from the others' (here
+    scaled by 1.001): the merged Liberty is refused, naming the entries."""
+    from obrin.liberty.writer import write_liberty
+    lib = copy_lib(corner_lib.path, tmp_path / "lib")
+    drop_entries(lib, ["liberty"])
+    path = lib / "nldm" / "sg13g2_nor2_1.lib"
+    one = read_liberty_tables(path)
+    one.driver_waveforms["obrin_buf_2_fall"].values *= 1.001
+    write_liberty(one, path)
+    m = manifest(lib)
+    m["entries"]["nldm/sg13g2_nor2_1"]["sha256"] = sha256_file(path)
+    (lib / "manifest.json").write_text(json.dumps(m))
+    with pytest.raises(LibraryError, match=r"driver waveform obrin_buf_2_fall differs between entries "
+                                           r"nldm/sg13g2_a21oi_1 and nldm/sg13g2_nor2_1"):
+        library_for(corner_lib.kit, corner_lib.corner, Needs(nldm=tuple(CELLS)), lib, workers=1)
+    assert "liberty" not in manifest(lib)["entries"]
+
+
+def test_library_needs_every_characterised_cell_without_the_flow():
+    """The corner library takes its cells from the characterisation layer
+    (obrin/charz/cells.py CELLS), never from obrin.flow (which imports it)."""
+    code = ("import sys; from obrin.geometry.case import builtin_case, load_case; "
+            "from obrin.library.build import needs_of; n = needs_of(load_case(builtin_case('line4'))); "
+            "print(sorted(n.nldm), sorted(n.csm), 'obrin.flow' in sys.modules)")
+    out = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, check=True).stdout
+    assert out.strip() == f"{sorted(CELLS)} ['sg13g2_buf_2', 'sg13g2_inv_1'] False"
+
+
+@pytest.mark.parametrize("change", ["slews", "loads", "inputs", "states", "ref_driver", "levels",
+                                    "clip", "rules", "method"])
+def test_nldm_recipe_follows_what_the_tables_mean(monkeypatch, change):
+    """An entry is remade when its recipe differs: every input of what its
+    tables mean moves the recipe (each change alone)."""
+    import importlib
+    cells, characterise, waveform, build = (importlib.import_module(f"obrin.{m}") for m in (
+        "charz.cells", "charz.characterise", "charz.waveform", "library.build"))
+    kit = load_kit()
+    cell = "sg13g2_nor2_1"
+    base = build.nldm_recipe(kit, cell)
+    assert build.nldm_recipe(kit, cell) == base
+    if change == "slews":
+        monkeypatch.setattr(build, "SLEW_INDEX", (*SLEW_INDEX[:-1], 3e-9))
+    elif change == "loads":
+        monkeypatch.setattr(cells, "X1_LOADS", (*cells.X1_LOADS[:-1], 250e-15))
+    elif change == "inputs":
+        monkeypatch.setattr(cells, "cell_inputs", lambda kit, spec: ["B", "A"])
+        monkeypatch.setattr(build, "cell_inputs", cells.cell_inputs)
+    elif change == "states":      # nor2 read as a nand2: the side input's sensitising value flips
+        monkeypatch.setitem(CELLS, cell, cells.CellSpec(cell, "Y", "!(A&B)", 1, 8e3))
+    elif change == "ref_driver":
+        monkeypatch.setattr(waveform, "REF_DRIVER", "sg13g2_buf_8")
+    elif change == "levels":
+        monkeypatch.setattr(waveform, "LEVELS", waveform.LEVELS[:-2] + (1.0,))
+    elif change == "clip":
+        monkeypatch.setattr(waveform, "CLIP", 0.01)
+    elif change == "method":      # a change of the measurement no constant shows
+        monkeypatch.setattr(characterise, "METHOD_VERSION", characterise.METHOD_VERSION + 1)
+    else:
+        monkeypatch.setattr(characterise, "RULES", characterise.RULES + " One more rule.")
+    assert build.nldm_recipe(kit, cell) != base
+
+
 def test_thevenin_fits_are_derived_from_the_stored_liberty(line_run):
     again = line_drivers(line_run.line, read_liberty_tables(line_run.library.liberty_path))
     assert [d.inst for d in again] == [d.inst for d in line_run.drivers]
@@ -175,13 +269,17 @@ def test_char_workers_bound_every_pool(corner_lib, tmp_path, monkeypatch, capsys
     monkeypatch.setenv("OBRIN_SPICE_LOG", str(log))
     rc = main(["char", str(LINE4), "--lib-dir", str(lib), "--workers", "2"])
     out, err = capsys.readouterr()
-    assert err.strip() == (f"obrin: library {lib}: remaking entry nldm/sg13g2_inv_1 (its index "
-                           f"or inputs changed)")
-    # the merged Liberty is not remade: the new inv_1 tables hash the same
+    assert err.strip() == (f"obrin: library {lib}: remaking entry nldm/sg13g2_inv_1 (its index, "
+                           f"inputs, arcs, input edge or rules changed)")
+    # the merged Liberty is not remade: the new inv_1 tables (and the driver
+    # waveform measured again with them) hash the same
     assert rc == 0 and "built nldm/sg13g2_inv_1, csm/sg13g2_inv_1\n" in out
     runs = logged(log)
-    # the characterisation pool and the CSM pool both ran under the bound
-    assert sum(r.name.startswith("sg13g2_inv_1_") for r in runs) == 25
+    # the characterisation pools (driver waveform, tables: 7 slews x 2 load
+    # groups, leakage) and the CSM pool all ran under the bound
+    assert sum(r.name.startswith("sg13g2_inv_1_") for r in runs) == 14
+    assert sum(r.name.startswith("driverwave_") for r in runs) == 7
+    assert sum(r.name.startswith("leakage_") for r in runs) == 1
     assert sum(r.name.startswith("csm_") for r in runs) == 10
     assert most_at_once(runs) == 2      # never more than 2, and 2 at some time
     # the same runs give the same files

@@ -11,12 +11,13 @@ import pytest
 from obrin.checks.gates import GateError
 from obrin.checks.line_gates import line_gates, sta_gate, sta_gates
 from obrin.parasitics.spef import write_spef
-from obrin.parasitics.spef_reduced import with_port_loads, write_reduced_spef
+from obrin.parasitics.spef_reduced import with_pin_caps, with_port_loads
 from obrin.reduction import reduce_net
 from obrin.reduction.elmore import elmore_delays
 from obrin.spec import limits, sdf_ocv
 from obrin.sta.opensta import StaRun
-from obrin.sta.views import (CALCULATORS, GATED, UNMET_ROW, VIEWS, time_views, view_table)
+from obrin.sta.views import (CALCULATORS, GATED, REDUCED_PIN_C, UNMET_ROW, VIEWS, rise_max_pin_caps,
+                             time_views, view_table, write_views)
 from obrin.unmet import load_unmet
 
 EDGES = ("rise", "fall")
@@ -31,10 +32,17 @@ def line(sample_line4):
 
 
 @pytest.fixture(scope="module")
-def spefs(line, tmp_path_factory):
+def pin_caps(line, liberty_path):
+    """The load pins' C the reduced view holds: OpenSTA's rising max C."""
+    from obrin.liberty.reader import read_liberty_tables
+    return rise_max_pin_caps(line, read_liberty_tables(liberty_path))
+
+
+@pytest.fixture(scope="module")
+def spefs(line, liberty_path, tmp_path_factory):
+    from obrin.liberty.reader import read_liberty_tables
     d = tmp_path_factory.mktemp("views")
-    return {"detailed": write_spef(line, d / "line4.spef"),
-            "reduced": write_reduced_spef(line, d / "line4_reduced.spef")}
+    return write_views(line, d, write_spef(line, d / "line4.spef"), read_liberty_tables(liberty_path))
 
 
 def r_nets(text: str) -> dict:
@@ -58,17 +66,22 @@ def r_nets(text: str) -> dict:
     return out
 
 
-def test_reduced_spef_holds_obrin_pi_and_elmore(line, spefs):
+def test_reduced_spef_holds_obrin_pi_and_elmore(line, spefs, pin_caps):
     """*C2_R1_C1 is OBRIN's pi (SPEF's C2 the driver side), *RC OBRIN's Elmore
-    delay to every load and output port; port-driven nets stay detailed."""
+    delay to every load and output port, each load pin at the C OpenSTA gives
+    it where it reads *R_NET (rising max: the top of its capacitance range,
+    above its *L); port-driven nets stay detailed."""
     text = spefs["reduced"].read_text()
     assert "// reduced view:" in text and "*T_UNIT 1 PS" in text and "*C_UNIT 1 FF" in text
+    assert f"load pin C in the pi and *RC: {REDUCED_PIN_C}" in text
+    loads = {p: c for net in line.nets.values() for p, c in net.loads.items()}
+    assert set(pin_caps) == set(loads) and all(pin_caps[p] > loads[p] for p in loads)
     got = r_nets(text)
     cell_driven = {n for n, net in line.nets.items() if net.driver not in line.ports}
     assert set(got) == cell_driven
     assert re.findall(r"^\*D_NET (\S+)", text, re.M) == ["in"]
     for name, row in got.items():
-        net = with_port_loads(line.nets[name], line.port_loads)
+        net = with_port_loads(with_pin_caps(line.nets[name], pin_caps), line.port_loads)
         pi = reduce_net(net).pi
         assert row["driver"] == net.driver and row["cell"] == net.pin_cells[net.driver]
         near, r, far = row["pi"]
@@ -315,24 +328,35 @@ def test_metrics_and_report_show_opensta_own_timing(request, which_run):
 
 def test_fitted_view_meets_the_answer_where_a_passive_c_can(line_run, tmp_path):
     """Far-end C fitted tap by tap to OBRIN's answer (never to ngspice): a tap
-    given a C > 0 lands within TOL_S of the answer; a tap left at C = 0 is
-    already late without one. Planted: a writer that drops the C is caught."""
+    given a C > 0 lands within TOL_S of the answer, unless its arrival jumps
+    across the answer as the C grows (then no C can: the jump is pinned to
+    within C_JUMP of its C and is many TOL_S high, the tap keeps its early
+    side); a tap left at C = 0 is already late without one. Planted: a writer
+    that drops the C is caught."""
     from obrin.sta import fitted_view
     from obrin.spec import load_spec
     run = line_run
     taps = run.case.taps
     answer = {e: {t: run.predictions[run.answer].arrival[e][t] for t in taps} for e in EDGES}
-    sta, far = fitted_view.time_fitted(run.line, load_spec(), run.lib_path, answer, tmp_path)
+    sta, far, jumps = fitted_view.time_fitted(run.line, load_spec(), run.lib_path, answer, tmp_path)
     assert sta.view == "fitted" and sta.delay_calculator == GATED[1]
     assert set(far["rise"]) == set(far["fall"]) == set(taps[:-1])
     for e in EDGES:
         for t, c in far[e].items():
             got = sta.arrival(run.line.measure_pin(t), e)
-            if c > 0:
+            if t in jumps[e]:
+                j = jumps[e][t]
+                assert c == j["c_early"] > 0 and j["c_late"] - j["c_early"] <= fitted_view.C_JUMP * j["c_late"]
+                assert j["early_s"] < -fitted_view.TOL_S and j["late_s"] > 10 * fitted_view.TOL_S
+                assert got - answer[e][t] == pytest.approx(j["early_s"], rel=0, abs=1e-15), (e, t)
+            elif c > 0:
                 assert got == pytest.approx(answer[e][t], rel=0, abs=fitted_view.TOL_S), (e, t)
             else:
                 assert got > answer[e][t] - fitted_view.TOL_S, (e, t)
-    assert any(c > 0 for e in EDGES for c in far[e].values())
+    fitted = [(e, t) for e in EDGES for t, c in far[e].items() if c > 0 and t not in jumps[e]]
+    assert fitted
+    print(f"\nfitted view: far C (fF) {({e: {t: round(c * 1e15, 2) for t, c in far[e].items()} for e in EDGES})}, "
+          f"jumps {jumps}")
     # the SPEF holds what it says: each C at its net's cut end, named in the header
     spef = next((tmp_path / "fitted").glob("rise_*/*.spef")).read_text()
     assert "// fitted view (rise edge)" in spef
@@ -346,7 +370,7 @@ def test_fitted_view_without_its_c_is_caught(line_run, tmp_path, monkeypatch):
     answer = {e: {t: run.predictions[run.answer].arrival[e][t] for t in taps} for e in EDGES}
     real = fitted_view.fitted_spef
     monkeypatch.setattr(fitted_view, "fitted_spef", lambda line, far_c, path, edge: real(line, {}, path, edge))
-    sta, far = fitted_view.time_fitted(run.line, load_spec(), run.lib_path, answer, tmp_path)
+    sta, far, jumps = fitted_view.time_fitted(run.line, load_spec(), run.lib_path, answer, tmp_path)
     off = [(e, t) for e in EDGES for t, c in far[e].items()
            if c > 0 and abs(sta.arrival(run.line.measure_pin(t), e) - answer[e][t]) > fitted_view.TOL_S]
     assert off

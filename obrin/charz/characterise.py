@@ -31,6 +31,9 @@ from .leakage import cell_leakage, measure_leakage
 from .waveform import measure_driver_waveforms, pwl_points
 
 SHIPPED_HEADER_LIB = "sg13g2_stdcell_typ_1p20V_25C"
+# raised whenever the measurement changes in a way no constant of the recipe
+# shows (a corner library's nldm entries record it and are remade on a change)
+METHOD_VERSION = 2
 T_FIRST = 100e-12        # quiet time before the first edge: the DC point settles
 T_GUARD = 10e-12         # quiet lead of each window before its edge: the window holds the whole edge
 SETTLE_FRACTION = 0.02   # output within 2 % of its rail at a window's end

@@ -1,7 +1,9 @@
 """Step 4's gate: the Ceff + Thevenin driver model, played back in ngspice on
 single-driver nets the fit never saw, against the transistor cell on the same
-net. t50 and slew_20_80 at the driver pin, within a relative limit or an
-absolute floor, whichever larger."""
+net, driven by the input edge the Liberty's tables were made with (its
+declared driver waveform; an ideal ramp where it declares none). t50 and
+slew_20_80 at the driver pin, within a relative limit or an absolute floor,
+whichever larger."""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -24,23 +26,27 @@ class DriverCase:
     out_edge: str
 
 
-def _pair(kit, corner, cell, in_pin, case: DriverCase, th, run_dir, name, pin_caps):
+def _pair(kit, corner, cell, in_pin, case: DriverCase, th, run_dir, name, pin_caps, input_wave=None):
     a = transistor_on_net(kit, corner, cell, in_pin, case.net, case.slew, case.in_edge, case.out_edge,
-                          run_dir, f"{name}_cell", pin_caps)
+                          run_dir, f"{name}_cell", pin_caps, input_wave=input_wave)
     b = thevenin_on_net(kit, corner, th, case.net, case.slew, case.in_edge, case.out_edge,
-                        run_dir, f"{name}_thevenin", pin_caps)
+                        run_dir, f"{name}_thevenin", pin_caps, input_wave=input_wave)
     return a, b
 
 
 def driver_playback(kit, corner, cell: str, arc_drivers: dict, sense: str, cases: list, run_dir: Path,
-                    workers=None, pin_caps=None, cell_subckt=None) -> list:
-    """[(case, CeffResult, transistor PinTiming, Thevenin PinTiming)]"""
+                    workers=None, pin_caps=None, cell_subckt=None, input_waveforms=None) -> list:
+    """[(case, CeffResult, transistor PinTiming, Thevenin PinTiming)].
+    input_waveforms: {input edge: DriverWaveform or None}, the edge the
+    arc_drivers' tables were made with (LibraryData.input_waveform); None:
+    ideal ramps."""
     jobs, meta = [], []
+    waves = input_waveforms or {}
     for i, c in enumerate(cases):
         r = ceff_thevenin(arc_drivers[c.out_edge], c.slew, reduce_net(c.net).pi)
         jobs.append(dict(kit=kit, corner=corner, cell=cell, in_pin="A", case=c, th=r.thevenin,
                          run_dir=Path(run_dir) / f"w{i % (workers or 8)}", name=f"{c.net.name}_{i}",
-                         pin_caps=pin_caps))
+                         pin_caps=pin_caps, input_wave=waves.get(c.in_edge)))
         meta.append((c, r))
     out = run_pool(_pair, jobs, workers)
     return [(c, r, a, b) for (c, r), (a, b) in zip(meta, out)]

@@ -451,11 +451,14 @@ class _Stacked:
 
 
 def _integrate(c: _Circuit, u_of, h: float, n_steps: int, x_init, V_init, rec_net, rec_dev,
-               newton: int = 12, tol_v: float = 1e-7):
+               newton: int = 12, tol_v: float = 1e-7, done=None, check_every: int = 200):
     """BDF2 at step h from a quiet start (x_init, V_init held since t = -inf).
     rec_net: network rows to record (-1: the port); rec_dev: device-node
-    indices to record. Returns t, rec_net waves (steps, E, k), rec_dev waves,
-    the most Newton iterations any step took."""
+    indices to record. done(out_net so far): every check_every steps, whether
+    everything wanted has happened; the solve then ends there (what it
+    recorded is what the full n_steps would have recorded up to that step).
+    Returns t, rec_net waves (steps, E, k), rec_dev waves, the most Newton
+    iterations any step took."""
     a0, a1, a2 = (a / h for a in _bdf2())
     E, n = c.Cd.shape[:2]
     NP = c.P.size
@@ -547,6 +550,8 @@ def _integrate(c: _Circuit, u_of, h: float, n_steps: int, x_init, V_init, rec_ne
         u_p, u = u, u_n
         out_net[k] = np.where(on_port, u[:, None], x[:, net_rows])
         out_dev[k] = V[:, rec_dev]
+        if done is not None and k % check_every == 0 and done(out_net[:k + 1]):
+            return t[:k + 1], out_net[:k + 1], out_dev[:k + 1], most
     return t, out_net, out_dev, most
 
 
@@ -581,20 +586,61 @@ def edge_measure(t, w, vdd, rising, thresholds=(0.5, 0.2, 0.8)):
 # the cell on a capacitive load (the characterisation set-up), batched
 # ----------------------------------------------------------------------------
 
+def input_edge(slew, in_edge: str, vdd: float, thresholds, wave=None, t0: float = 5e-12):
+    """The input edge of each batch entry (lo-hi time slew[e]) from t0: an
+    ideal linear ramp (wave None), or the driver waveform a Liberty declares
+    (obrin.liberty.model.DriverWaveform: its times at slew[e], its
+    normalized voltages, piecewise linear between them as the
+    characterisation's pwl source). Returns u_of(t) -> (E,) input volts, the
+    time each entry crosses the input threshold, and the edge's full length."""
+    slew = np.asarray(slew, float)
+    mid, lo, hi = thresholds
+    rising = in_edge == "rise"
+    v_in0 = 0.0 if rising else vdd
+    sign = 1.0 if rising else -1.0
+    f_mid = mid if rising else 1.0 - mid        # the fraction of the swing covered at mid
+    if wave is None:
+        ramp = slew / (hi - lo)
+        u_of = lambda tt: v_in0 + sign * vdd * np.clip((tt - t0) / ramp, 0.0, 1.0)
+        return u_of, t0 + ramp * f_mid, ramp
+    frac = np.asarray(wave.index_2, float)
+    if np.any(np.diff(frac) <= 0) or frac[0] != 0.0 or frac[-1] != 1.0:
+        raise CsmError(f"driver waveform {wave.name}: normalized voltages must rise from 0 to 1")
+    times = np.stack([wave.times(float(x)) for x in slew]) + t0      # (E, L)
+    if np.any(np.diff(times, axis=1) < 0):
+        raise CsmError(f"driver waveform {wave.name}: times fall with the voltage")
+    rows = np.arange(slew.size)
+    L = frac.size
+
+    def u_of(tt):
+        k = np.clip(np.sum(times <= tt, axis=1) - 1, 0, L - 2)
+        ta, tb = times[rows, k], times[rows, k + 1]
+        u = np.where(tb > ta, (tt - ta) / np.where(tb > ta, tb - ta, 1.0), 1.0)
+        f = np.where(tt <= times[:, 0], 0.0, np.where(tt >= times[:, -1], 1.0,
+                     frac[k] + np.clip(u, 0.0, 1.0) * (frac[k + 1] - frac[k])))
+        return v_in0 + sign * vdd * f
+
+    t_mid = np.array([np.interp(f_mid, frac, row) for row in times])
+    return u_of, t_mid, times[:, -1] - t0
+
+
 def simulate_load(model: CsmModel, slew, load, in_edge: str, h: float = 0.25e-12,
-                  thresholds=(0.5, 0.2, 0.8), t_end: float | None = None, waves: bool = False):
-    """The cell driven by an ideal linear ramp (lo-hi time = slew) into a
-    grounded C, as in characterisation: arrays of delay (output mid minus
-    input mid) and output slew over the broadcast shape of slew and load.
-    With waves=True also (t, v_out (steps, k), v_internal or None)."""
+                  thresholds=(0.5, 0.2, 0.8), t_end: float | None = None, waves: bool = False,
+                  input_wave=None):
+    """The cell driven by an input edge (lo-hi time = slew; an ideal linear
+    ramp, or the DriverWaveform input_wave) into a grounded C, as in
+    characterisation: arrays of delay (output mid minus input mid) and output
+    slew over the broadcast shape of slew and load. With waves=True also
+    (t, v_out (steps, k), v_internal or None)."""
     slew, load = np.broadcast_arrays(np.asarray(slew, float), np.asarray(load, float))
     shape = slew.shape
     slew, load = slew.ravel(), load.ravel()
     if t_end is None:
-        ramp = slew.max() / (thresholds[2] - thresholds[1])
-        t_end = 5e-12 + ramp + 150e-12 + 12e3 * (load.max() + 3e-15)
+        _, _, length = input_edge(slew, in_edge, model.vdd, thresholds, input_wave)
+        t_end = 5e-12 + float(np.max(length)) + 150e-12 + 12e3 * (load.max() + 3e-15)
     d, s, t, out, internal = drive_network(model, slew, np.zeros((slew.size, 1, 1)), load[:, None],
-                                           in_edge, h, thresholds, t_end, what="output")
+                                           in_edge, h, thresholds, t_end, what="output",
+                                           input_wave=input_wave, whole=waves)
     res = d.reshape(shape), s.reshape(shape)
     if waves:
         return res + (t, out, internal)
@@ -602,24 +648,22 @@ def simulate_load(model: CsmModel, slew, load, in_edge: str, h: float = 0.25e-12
 
 
 def drive_network(model: CsmModel, slew, G, C, in_edge: str, h: float, thresholds, t_end: float,
-                  what: str = "driver pin"):
-    """The cell driven by an ideal linear ramp (lo-hi time slew[e]) into a
-    linear network of its own per batch entry e: conductances G (E, n, n) and
+                  what: str = "driver pin", input_wave=None, whole: bool = False):
+    """The cell driven by an input edge (lo-hi time slew[e]; an ideal linear
+    ramp by default, the DriverWaveform input_wave if given) into a linear
+    network of its own per batch entry e: conductances G (E, n, n) and
     grounded C (E, n), node 0 the cell's output pin. Returns delay (output
     mid minus input mid) and output slew per entry, then t, the output waves
-    (steps, E) and the internal node's (or None)."""
+    (steps, E) and the internal node's (or None): up to t_end if whole, else
+    until every output has passed its last slew threshold (t_end at most)."""
     slew = np.asarray(slew, float)
     E, n = C.shape
     vdd = model.vdd
-    mid, lo, hi = thresholds
     rising = in_edge == "rise"
-    ramp = slew / (hi - lo)
-    t0 = 5e-12
     n_steps = int(np.ceil(t_end / h))
     a0 = _bdf2()[0] / h
     v_in0 = 0.0 if rising else vdd
-    sign = 1.0 if rising else -1.0
-    u_of = lambda tt: v_in0 + sign * vdd * np.clip((tt - t0) / ramp, 0.0, 1.0)
+    u_of, t_in, _ = input_edge(slew, in_edge, vdd, thresholds, input_wave)
     ns = len(model.stages)
     # node list: P = [out], Q = [internal] (two stages), then the port (the input)
     NQ = ns - 1
@@ -638,13 +682,17 @@ def drive_network(model: CsmModel, slew, G, C, in_edge: str, h: float, threshold
     V_init = np.full((E, N), out_start)
     if NQ:
         V_init[:, 1] = vdd - out_start
-    t, w, wd, _ = _integrate(c, u_of, h, n_steps, x_init, V_init, [0], list(range(N)))
-    out = w[:, :, 0]
     out_rising = (not rising) if model.inverting else rising
+    mid, lo, hi = thresholds
+    last = (hi if out_rising else lo) * vdd        # the output's last threshold to cross
+    # every output past its last threshold: its crossings are all known
+    done = lambda w: bool(((w[-1, :, 0] >= last) if out_rising else (w[-1, :, 0] <= last)).all())
+    t, w, wd, _ = _integrate(c, u_of, h, n_steps, x_init, V_init, [0], list(range(N)),
+                             done=None if whole else done)
+    out = w[:, :, 0]
     t_out, s = edge_measure(t, out, vdd, out_rising, thresholds)
     if np.isnan(t_out).any() or np.isnan(s).any():
         raise CsmError(f"{model.cell}: {what} did not cross its thresholds within {t_end:.3g} s")
-    t_in = t0 + ramp * (mid if rising else 1.0 - mid)
     return t_out - t_in, s, t, out, (wd[:, :, 1] if NQ else None)
 
 
@@ -669,46 +717,68 @@ def _arc_tables(tables, cell: str, pin: str) -> dict:
     return dict(tables)
 
 
-def table_errors(model: CsmModel, tables, h: float = 0.25e-12, thresholds=None) -> dict:
+def library_input_waves(tables, cell: str) -> dict:
+    """{input edge: DriverWaveform or None} the tables were made with: the
+    library's driver_waveform_rise/fall of the cell where it declares them
+    (LibraryData), None (an ideal linear ramp, Liberty's default) otherwise."""
+    if hasattr(tables, "input_waveform") and cell in getattr(tables, "cells", {}):
+        return {e: tables.input_waveform(cell, e) for e in EDGES}
+    return {e: None for e in EDGES}
+
+
+def table_errors(model: CsmModel, tables, h: float = 0.25e-12, thresholds=None,
+                 input_waves: dict | None = None) -> dict:
     """Model against every point of the cell's NLDM tables (LibraryData, Cell
     or {table type: Table}); per table type the model values, errors (s) and
-    relative errors, and the worst point against max(3 %, 1 ps)."""
+    relative errors, and the worst point against max(3 %, 1 ps). The model is
+    driven as the tables were made: input_waves {input edge: DriverWaveform
+    or None}, by default the driver waveforms a LibraryData declares for the
+    cell (an ideal ramp where none is declared)."""
     arc = _arc_tables(tables, model.cell, model.input)
     thresholds = thresholds or _library_thresholds(tables)
+    if input_waves is None:
+        input_waves = library_input_waves(tables, model.cell)
     out = {}
     for in_edge in EDGES:
         out_edge = ("fall" if in_edge == "rise" else "rise") if model.inverting else in_edge
         T, S = arc[f"cell_{out_edge}"], arc[f"{out_edge}_transition"]
         sl, ld = np.meshgrid(T.index_1, T.index_2, indexing="ij")
-        d, s = simulate_load(model, sl, ld, in_edge, h=h, thresholds=thresholds)
+        d, s = simulate_load(model, sl, ld, in_edge, h=h, thresholds=thresholds,
+                             input_wave=input_waves.get(in_edge))
         for name, val, ref in ((f"cell_{out_edge}", d, T.values),
                                (f"{out_edge}_transition", s, S.values)):
             err = val - ref
             tol = np.maximum(TABLE_REL * np.abs(ref), TABLE_ABS)
             out[name] = {"model": val, "ref": ref, "err": err, "rel": err / ref,
-                         "ratio": np.abs(err) / tol, "index_1": T.index_1, "index_2": T.index_2}
-    worst = max(out, key=lambda k: out[k]["ratio"].max())
-    out["worst"] = {"table": worst, "ratio": float(out[worst]["ratio"].max()),
-                    "max_abs_err_s": float(max(np.abs(v["err"]).max() for k, v in out.items()
-                                               if k != "worst")),
-                    "max_rel_err": float(max(np.abs(v["rel"]).max() for k, v in out.items()
-                                             if k != "worst"))}
+                         "ratio": np.abs(err) / tol, "index_1": T.index_1, "index_2": T.index_2,
+                         "input": (input_waves.get(in_edge).name if input_waves.get(in_edge)
+                                   is not None else "ramp")}
+    tabs = [k for k in out]
+    worst = max(tabs, key=lambda k: out[k]["ratio"].max())
+    w = out[worst]
+    i, j = np.unravel_index(np.argmax(w["ratio"]), w["ratio"].shape)
+    out["worst"] = {"table": worst, "ratio": float(w["ratio"].max()),
+                    "slew_s": float(w["index_1"][i]), "load_f": float(w["index_2"][j]),
+                    "model_s": float(w["model"][i, j]), "table_s": float(w["ref"][i, j]),
+                    "input": w["input"],
+                    "max_abs_err_s": float(max(np.abs(out[k]["err"]).max() for k in tabs)),
+                    "max_rel_err": float(max(np.abs(out[k]["rel"]).max() for k in tabs))}
     return out
 
 
 def check_csm(model: CsmModel, tables, check: bool = True) -> CsmModel:
-    """Store the model's worst error against its cell's NLDM tables; with
+    """Store the model's worst error against its cell's NLDM tables (driven
+    by the input edge the tables declare, table_errors); with
     check=True every table point must be within max(3 %, 1 ps), or this
     raises naming the worst point."""
     err = table_errors(model, tables)
     model.table_check = err["worst"]
     if check and err["worst"]["ratio"] > 1.0:
-        w = err[err["worst"]["table"]]
-        i, j = np.unravel_index(np.argmax(w["ratio"]), w["ratio"].shape)
-        raise CsmError(f"{model.cell}: CSM misses {err['worst']['table']} at slew "
-                       f"{w['index_1'][i]:.3g} s, load {w['index_2'][j]:.3g} F: "
-                       f"{w['model'][i, j]:.4g} s vs {w['ref'][i, j]:.4g} s "
-                       f"(limit max({TABLE_REL:.0%}, {TABLE_ABS * 1e12:g} ps))")
+        w = err["worst"]
+        raise CsmError(f"{model.cell}: CSM misses {w['table']} at slew {w['slew_s']:.3g} s, "
+                       f"load {w['load_f']:.3g} F ({w['input']} input): {w['model_s']:.4g} s "
+                       f"vs {w['table_s']:.4g} s, {w['ratio']:.2f} x the limit "
+                       f"max({TABLE_REL:.0%}, {TABLE_ABS * 1e12:g} ps)")
     return model
 
 

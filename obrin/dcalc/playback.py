@@ -4,12 +4,16 @@ Neither OpenSTA nor Yosys reads OBRIN's driver model, so it is checked where
 it is used: the Thevenin ramp (a PWL source behind rd) drives an extracted net
 in one deck, the kit's transistor cell drives the same net in another, with
 the same input edge, and the driver pin's t50 and slew_20_80 are compared.
+The input edge is an ideal linear ramp, or the driver waveform a Liberty
+declares (the edge its tables, and the models fitted to them, assume).
 Loads are the pins' Liberty capacitances in both decks.
 """
 from __future__ import annotations
 
 from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 from ..spice.deck import cell_line, spice_node
 from ..spice.measure import edge_times
@@ -34,15 +38,34 @@ def net_elements(net, pin_caps: dict | None = None) -> str:
     return "\n".join(out)
 
 
-def _deck(corner, title, driver, net, slew, in_edge, table, pin_caps, t_stop):
-    vdd = corner.vdd
+def input_pwl(vdd: float, slew: float, in_edge: str, t_in0: float, t_stop: float,
+              input_wave=None, mid: float = 0.5) -> tuple:
+    """(pwl text, time of the input's `mid` crossing) of one input edge from
+    t_in0: an ideal 0-100 % ramp of slew / 0.6, or the DriverWaveform
+    input_wave at `slew` (its normalized voltages, linear between them)."""
     v0, v1 = (0.0, vdd) if in_edge == "rise" else (vdd, 0.0)
-    t_in0, ramp = 50e-12, slew / 0.6
+    if input_wave is None:
+        ramp = slew / 0.6
+        pts = [(0.0, v0), (t_in0, v0), (t_in0 + ramp, v1), (t_stop, v1)]
+        return " ".join(f"{t:.6g} {v:g}" for t, v in pts), t_in0 + ramp * mid
+    from ..charz.waveform import pwl_points
+    edge = list(pwl_points(input_wave, slew, vdd, in_edge, t_in0))
+    if edge[-1][0] >= t_stop:
+        raise ValueError(f"driver waveform {input_wave.name} at slew {slew:.4g} s lasts past "
+                         f"the run's end {t_stop:.4g} s")
+    pts = [(0.0, v0), *edge, (t_stop, v1)]
+    f_mid = mid if in_edge == "rise" else 1.0 - mid
+    times = input_wave.times(slew) + t_in0
+    return (" ".join(f"{t:.9g} {v:.6g}" for t, v in pts),
+            float(np.interp(f_mid, input_wave.index_2, times)))
+
+
+def _deck(corner, title, driver, net, slew, in_edge, table, pin_caps, t_stop, input_wave=None):
+    pwl, t_in50 = input_pwl(corner.vdd, slew, in_edge, 50e-12, t_stop, input_wave)
     return template("net_drive.sp").substitute(
-        header=header(title, corner), title=title, vdd=f"{vdd:g}", v0=f"{v0:g}", v1=f"{v1:g}",
-        t_in0=f"{t_in0:g}", t_in1=f"{t_in0 + ramp:g}", t_stop=f"{t_stop:g}", driver=driver,
-        net=net_elements(net, pin_caps), tstep="0.5p", table=table,
-        vectors=f"v({spice_node(net.driver)})"), t_in0 + ramp / 2
+        header=header(title, corner), title=title, vdd=f"{corner.vdd:g}", pwl=pwl,
+        t_stop=f"{t_stop:g}", driver=driver, net=net_elements(net, pin_caps), tstep="0.5p",
+        table=table, vectors=f"v({spice_node(net.driver)})"), t_in50
 
 
 def _measure(run, table, net, vdd, out_edge, t_in50):
@@ -54,27 +77,32 @@ def _measure(run, table, net, vdd, out_edge, t_in50):
 
 def transistor_on_net(kit, corner, cell: str, in_pin: str, net, slew: float, in_edge: str,
                       out_edge: str, run_dir: Path, name: str, pin_caps=None,
-                      t_stop: float = 2e-9) -> PinTiming:
+                      t_stop: float = 2e-9, input_wave=None) -> PinTiming:
+    """The kit's cell on the net, its input driven by an ideal ramp of `slew`
+    or by the DriverWaveform input_wave at `slew`."""
     inst, out_pin = net.driver.split(":")
     driver = cell_line("drv", cell, {in_pin: "in", out_pin: net.driver})
     table = f"{name}.tbl"
     deck, t_in50 = _deck(corner, f"{cell} on net {net.name}", driver, net, slew, in_edge, table,
-                         pin_caps, t_stop)
+                         pin_caps, t_stop, input_wave)
     run = run_deck(kit, run_dir, name, deck, tables=[table])
     return _measure(run, table, net, corner.vdd, out_edge, t_in50)
 
 
 def thevenin_on_net(kit, corner, th, net, slew: float, in_edge: str, out_edge: str,
-                    run_dir: Path, name: str, pin_caps=None, t_stop: float = 2e-9) -> PinTiming:
+                    run_dir: Path, name: str, pin_caps=None, t_stop: float = 2e-9,
+                    input_wave=None) -> PinTiming:
+    """The Thevenin ramp th (its start from the input's 50 % crossing) on the
+    net; the input edge as transistor_on_net's, which sets that crossing."""
     vdd = corner.vdd
-    t_in50 = 50e-12 + slew / 0.6 / 2
+    _, t_in50 = input_pwl(vdd, slew, in_edge, 50e-12, t_stop, input_wave)
     a0, a1 = (0.0, vdd) if out_edge == "rise" else (vdd, 0.0)
     s0 = t_in50 + th.t0
     driver = (f"VTH th 0 PWL(0 {a0:g} {max(s0, 1e-15):.6g} {a0:g} {max(s0, 1e-15) + th.dt:.6g} {a1:g} "
               f"{t_stop:g} {a1:g})\nRD th {spice_node(net.driver)} {th.rd:.6g}")
     table = f"{name}.tbl"
     deck, _ = _deck(corner, f"Thevenin ramp on net {net.name}", driver, net, slew, in_edge, table,
-                    pin_caps, t_stop)
+                    pin_caps, t_stop, input_wave)
     run = run_deck(kit, run_dir, name, deck, tables=[table])
     return _measure(run, table, net, vdd, out_edge, t_in50)
 

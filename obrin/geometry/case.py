@@ -97,21 +97,29 @@ NAMES_TAKEN = ("lib", "bench")
 CELL_PREFIX = "sg13g2_"      # the kit's cells: a module of that name would be one of them
 # (input, output) pins obrin/rcnet/build.py wires in each role
 ROLE_PINS = {"stage": ("A", "X"), "driver": ("A", "X"), "tap buffer": ("A", "Y")}
+# characterised one-input cells that fill no role: every role's cell gets a
+# current-source model (obrin/dcalc/csm.py split_cell), which takes a
+# one-stage inverter or a two-stage buffer (tests/test_case_input.py checks
+# this list against the kit's netlist)
+NO_CSM = {"sg13g2_dlygate4sd3_1": "four stages in the kit's netlist"}
 
 
 def role_cells(role: str) -> list:
     """The characterised cells (obrin/charz/cells.py CELLS) that fit a role:
-    one input and the role's pins."""
+    one input and the role's pins, and a current-source model can be made
+    of them (not in NO_CSM)."""
     inp, out = ROLE_PINS[role]
     return [c for c, spec in CELLS.items()
-            if spec.output == out and set(re.findall(r"[A-Za-z_]\w*", spec.function)) == {inp}]
+            if spec.output == out and set(re.findall(r"[A-Za-z_]\w*", spec.function)) == {inp}
+            and c not in NO_CSM]
 
 
 def _cell_why(role: str) -> str:
     inp, out = ROLE_PINS[role]
     fits = role_cells(role)
     return (f"OBRIN cannot model it as the {role}: a {role} is a one-input cell {inp} -> {out} "
-            f"that OBRIN characterises ({', '.join(fits) or 'none'}); characterised cells: "
+            f"that OBRIN characterises and models as a current source, a one-stage inverter or "
+            f"a two-stage buffer ({', '.join(fits) or 'none'}); characterised cells: "
             f"{', '.join(CELLS)} (obrin/charz/cells.py)")
 
 

@@ -2,11 +2,14 @@
 ngspice runs that make it.
 
 Entries and what makes them:
-  nldm/<cell>   characterise() of the cell (ideal ramps, shipped header thresholds)
-  liberty       every nldm entry in one Liberty file (derived: no ngspice run)
+  nldm/<cell>   characterise() of the cell (driver-shaped input edges, shipped header
+                thresholds); the file declares its driver waveforms and rules
+  liberty       every nldm entry in one Liberty file (derived: no ngspice run), with
+                the entries' driver waveforms and rules comment (identical in each)
   rppd/w_l      measure_rppd() of one size
-  csm/<cell>    fit_csm() of the cell, checked against the library's Liberty
-                (every table point within max(3 %, 1 ps), or the build fails)
+  csm/<cell>    fit_csm() of the cell, checked against the library's Liberty driven
+                by the input edge it declares (every table point within
+                max(3 %, 1 ps), or the build fails)
 
 The Thevenin fits of the flow (line_drivers, arc_drivers_for) are not
 stored: they are derived from the stored Liberty by least squares from a
@@ -14,6 +17,7 @@ fixed start, so the same Liberty gives the same fits.
 """
 from __future__ import annotations
 
+import hashlib
 import os
 import shutil
 import sys
@@ -22,7 +26,9 @@ from dataclasses import dataclass
 from datetime import datetime, timezone
 from pathlib import Path
 
-from ..charz.cells import SLEW_INDEX, cell_inputs, cell_spec
+import numpy as np
+
+from ..charz.cells import CELLS, SLEW_INDEX, cell_inputs, cell_spec
 from ..liberty.model import LibraryData
 from ..liberty.writer import write_liberty
 from ..progress import note
@@ -44,12 +50,11 @@ class Needs:
 
 
 def needs_of(case) -> Needs:
-    """The flow's cells (CHARZ_CELLS) and the case's driver, stage and tap
-    buffer in the Liberty; current-source models of the latter three; the
-    case's rppd size."""
-    from ..flow import CHARZ_CELLS
+    """Every characterised cell (obrin/charz/cells.py CELLS, the case's
+    driver, stage and tap buffer among them) in the Liberty; current-source
+    models of those three; the case's rppd size."""
     own = (case.driver_cell, case.stage_cell, case.tap_buffer_cell)
-    return Needs(tuple(dict.fromkeys([*CHARZ_CELLS, *own])), tuple(dict.fromkeys(own)),
+    return Needs(tuple(dict.fromkeys([*CELLS, *own])), tuple(dict.fromkeys(own)),
                  ((float(case.rppd_w_um), float(case.rppd_l_um)),))
 
 
@@ -57,10 +62,37 @@ def default_lib_dir(kit, corner) -> Path:
     return REPO / "runs" / "lib" / library_name(kit, corner)
 
 
+def waveform_recipe() -> dict:
+    """What the driver-shaped input edge is made from (obrin/charz/waveform.py):
+    the reference cell, the normalised levels and clip of its tables, and the
+    loads tried around each slew (they pick the two interpolated between)."""
+    from ..charz import waveform as wf
+    return {"ref_driver": wf.REF_DRIVER, "levels": [float(x) for x in wf.LEVELS],
+            "clip": float(wf.CLIP), "slew_per_f": float(wf.SLEW_PER_F),
+            "slew_min_s": float(wf.SLEW_MIN), "load_factors": [float(x) for x in wf.LOAD_FACTORS]}
+
+
+def rules_text() -> str:
+    """The characterisation's rules comment (how limits, ranges and the
+    input edge are made), as characterise() writes it into a Liberty."""
+    from ..charz.characterise import rules_comment
+    return rules_comment(None)
+
+
 def nldm_recipe(kit, cell: str) -> dict:
+    """Everything that sets what a cell's tables mean: its index (slews,
+    loads), its inputs and the sensitising side-input states of every arc,
+    the header, the driver waveform recipe and the rules comment. An entry
+    whose recipe differs is remade."""
+    from ..charz.characterise import METHOD_VERSION, arc_states
+    from ..charz.cells import when_of
     spec = cell_spec(cell)
+    arcs = arc_states(kit, cell)
     return {"slews_s": [float(s) for s in SLEW_INDEX], "loads_f": [float(x) for x in spec.loads],
-            "inputs": list(cell_inputs(kit, spec)), "header": HEADER_LIB}
+            "inputs": list(cell_inputs(kit, spec)),
+            "arcs": [[p, when_of(s)] for p, s in arcs], "header": HEADER_LIB,
+            "driver_waveform": waveform_recipe(), "method_version": METHOD_VERSION,
+            "rules_sha256": hashlib.sha256(rules_text().encode()).hexdigest()}
 
 
 def _now() -> str:
@@ -112,7 +144,7 @@ class _Builder:
         for c in cells:
             e = self.entry(f"nldm/{c}")
             if e is not None and e.get("recipe") != nldm_recipe(self.kit, c):
-                self.remake(f"nldm/{c}", "its index or inputs changed")
+                self.remake(f"nldm/{c}", "its index, inputs, arcs, input edge or rules changed")
             if e is None or e.get("recipe") != nldm_recipe(self.kit, c):
                 todo.append(c)
         if not todo:
@@ -122,36 +154,51 @@ class _Builder:
                            step=f"characterise {', '.join(todo)}")
         dt = (time.perf_counter() - t0) / len(todo)
         for c in todo:
+            # each entry declares the input edge its tables were made with
+            # and the rules its limits follow, as characterise gave them
             one = LibraryData(f"obrin_{library_name(self.kit, self.corner)}_{c}", lib.header,
-                              {c: lib.cells[c]}, self.corner)
+                              {c: lib.cells[c]}, self.corner,
+                              driver_waveforms=_waveforms_of(lib, c), comment=lib.comment)
             path = write_liberty(one, self.dir / "nldm" / f"{c}.lib",
                                  comment=f"OBRIN NLDM of {c} at {self.corner.name}, an entry "
                                          f"of corner library {library_name(self.kit, self.corner)}")
             _add(self.dir, self.m, f"nldm/{c}", path, kind="nldm", cell=c,
-                 recipe=nldm_recipe(self.kit, c), seconds=round(dt, 2))
+                 recipe=nldm_recipe(self.kit, c), rules=lib.comment, seconds=round(dt, 2))
             self.built.append(f"nldm/{c}")
 
     def liberty(self) -> None:
         """Every nldm entry in one Liberty, cells in name order (the file does
-        not depend on the order they were built in)."""
+        not depend on the order they were built in), with the driver
+        waveforms and rules comment the entries declare: the same in every
+        entry, or an error naming the entries that differ."""
         from ..liberty.reader import read_liberty_tables
-        src = {e["cell"]: e for e in self.m["entries"].values() if e.get("kind") == "nldm"}
+        src = {e["cell"]: (k, e) for k, e in self.m["entries"].items() if e.get("kind") == "nldm"}
         if not src:
             return
-        made_from = {c: src[c]["sha256"] for c in sorted(src)}
+        made_from = {c: src[c][1]["sha256"] for c in sorted(src)}
         e = self.entry("liberty")
         if e is not None and e.get("from") == made_from:
             return
-        cells, header = {}, None
+        cells, header, waves, rules = {}, None, {}, {}
         for c in sorted(src):
-            one = read_liberty_tables(self.dir / src[c]["file"], [c])
+            key, entry = src[c]
+            one = read_liberty_tables(self.dir / entry["file"], [c])
             header = header or one.header
             cells[c] = one.cells[c]
-        data = LibraryData(f"obrin_{library_name(self.kit, self.corner)}", header, cells, self.corner)
+            for name in {getattr(one.cells[c], f"driver_waveform_{x}") for x in ("rise", "fall")} - {None}:
+                waves.setdefault(name, []).append((key, one.driver_waveforms[name]))
+            rules.setdefault(entry.get("rules") or "", []).append(key)
+        declared = {name: _same_waveform(self.dir, name, got) for name, got in waves.items()}
+        if len(rules) > 1:
+            raise LibraryError(f"library {self.dir}: nldm entries state different rules ("
+                               + "; ".join(f"{', '.join(k)}: {r[:60]!r}..." for r, k in rules.items())
+                               + "): made by different OBRIN versions; --rebuild")
+        data = LibraryData(f"obrin_{library_name(self.kit, self.corner)}", header, cells, self.corner,
+                           driver_waveforms=declared, comment=next(iter(rules)))
         path = write_liberty(data, self.dir / liberty_file_name(self.kit, self.corner),
                              comment=f"OBRIN corner library {library_name(self.kit, self.corner)}: NLDM from OBRIN's own "
-                                     f"ngspice runs of the kit's stdcell spice view (ideal linear "
-                                     f"input ramps); units and thresholds from {HEADER_LIB}.lib; "
+                                     f"ngspice runs of the kit's stdcell spice view (driver-shaped "
+                                     f"input edges, declared below); units and thresholds from {HEADER_LIB}.lib; "
                                      f"area from the cell LEF")
         _add(self.dir, self.m, "liberty", path, kind="liberty", cells=sorted(cells), **{"from": made_from})
         self.built.append("liberty")
@@ -204,6 +251,32 @@ class _Builder:
                  checked_against=self.entry(f"nldm/{c}")["sha256"], table_check=model.table_check,
                  seconds=round(dt, 2))
             self.built.append(f"csm/{c}")
+
+
+def _waveforms_of(lib: LibraryData, cell: str) -> dict:
+    """The driver waveforms a cell of lib names (driver_waveform_rise/fall)."""
+    out = {}
+    for edge in ("rise", "fall"):
+        wf = lib.input_waveform(cell, edge)
+        if wf is not None:
+            out[wf.name] = wf
+    return out
+
+
+def _same_waveform(lib_dir: Path, name: str, got: list):
+    """The driver waveform `name` as every entry declares it: (entry, waveform)
+    pairs must agree exactly (index and values as written), else an error
+    naming the entries that differ from the first."""
+    first_key, first = got[0]
+    differ = [k for k, w in got[1:]
+              if not (np.array_equal(w.index_1, first.index_1)
+                      and np.array_equal(w.index_2, first.index_2)
+                      and np.array_equal(w.values, first.values))]
+    if differ:
+        raise LibraryError(f"library {lib_dir}: driver waveform {name} differs between entries "
+                           f"{first_key} and {', '.join(differ)}: their tables assume different "
+                           f"input edges and cannot share one Liberty; --rebuild")
+    return first
 
 
 def _check(model, tables):

@@ -16,7 +16,10 @@ SPEF's C2 is the driver side and C1 the far side (OpenSTA reads them so:
 its own reduction gives c2 = y1 - y2^2/y3 and c1 = y2^2/y3); OBRIN's PiModel
 calls them c1 (near) and c2 (far). The pi and the Elmore delays include the
 load pins' C and, on a net ending at an output port, the port's external
-load: OpenSTA takes a reduced pi as holding every pin and external C. Nets
+load: OpenSTA takes a reduced pi as holding every pin and external C. The
+pins' C are the SPEF's *L unless the caller gives the C the reader will use
+(pin_caps: obrin/sta/views.py gives OpenSTA's rising max pin C, the only
+arrivals OpenSTA 3.1.0 takes from *R_NET). Nets
 driven by a port (the line's input) keep their detailed *D_NET: *R_NET names
 a driving cell. No number here comes from a timing simulation.
 """
@@ -51,13 +54,21 @@ def with_port_loads(net, port_loads: dict):
     return dataclasses.replace(net, caps=caps)
 
 
+def with_pin_caps(net, pin_caps: dict | None):
+    """The net with its load pins' C replaced by pin_caps[pin] where given."""
+    if not pin_caps:
+        return net
+    return dataclasses.replace(net, loads={p: pin_caps.get(p, c) for p, c in net.loads.items()})
+
+
 def r_net_text(net, ports: dict, port_loads: dict, c_scale: float, r_scale: float,
-               t_scale: float) -> list:
-    """One *R_NET block for a cell-driven net."""
+               t_scale: float, pin_caps: dict | None = None) -> list:
+    """One *R_NET block for a cell-driven net (load pins' C: pin_caps where
+    given, else the net's *L)."""
     cell = net.pin_cells.get(net.driver)
     if not cell:
         raise ReducedSpefError(f"net {net.name}: driver {net.driver} has no cell for *CELL")
-    full = with_port_loads(net, port_loads)
+    full = with_port_loads(with_pin_caps(net, pin_caps), port_loads)
     red = reduce_net(full)
     elmore = elmore_delays(full)
     loads = list(net.loads) + [p for p in full.nodes() if ports.get(p) == "output"]
@@ -72,8 +83,10 @@ def r_net_text(net, ports: dict, port_loads: dict, c_scale: float, r_scale: floa
     return out
 
 
-def reduced_spef_text(line, header_notes=(), r_unit="OHM", c_unit="FF", t_unit="PS") -> str:
-    """The line's nets in SPEF's reduced form; port-driven nets detailed."""
+def reduced_spef_text(line, header_notes=(), r_unit="OHM", c_unit="FF", t_unit="PS",
+                      pin_caps: dict | None = None) -> str:
+    """The line's nets in SPEF's reduced form; port-driven nets detailed;
+    pin_caps: load pin -> the C its pi holds (default: its *L)."""
     cs, rs, ts = C_UNITS[c_unit], R_UNITS[r_unit], T_UNITS[t_unit]
     if t_unit != "PS":
         raise ReducedSpefError("the reduced SPEF is written with *T_UNIT 1 PS")
@@ -85,14 +98,18 @@ def reduced_spef_text(line, header_notes=(), r_unit="OHM", c_unit="FF", t_unit="
     for net in line.nets.values():
         if net.driver in line.ports:
             continue
-        out += [""] + r_net_text(net, line.ports, line.port_loads, cs, rs, ts)
+        out += [""] + r_net_text(net, line.ports, line.port_loads, cs, rs, ts, pin_caps)
     return "\n".join(out) + "\n"
 
 
-def write_reduced_spef(line, path: Path, header_notes=()) -> Path:
-    """Write the reduced view whole; returns the path."""
+def write_reduced_spef(line, path: Path, header_notes=(), pin_caps: dict | None = None,
+                       pin_caps_note: str = "") -> Path:
+    """Write the reduced view whole; returns the path. pin_caps: load pin ->
+    the C its pi and Elmore delays hold (default: its *L); pin_caps_note
+    says in the header where they came from."""
     lay = line.layers
     notes = [f"from the extracted split nets (wire R/C: {lay.source.name}; rppd "
              f"{line.rppd.r_ohm:.6g} ohm, ngspice at {line.case.corner.name}); the ladder's cut "
-             f"ends stay cut", *header_notes]
-    return write_whole(path, reduced_spef_text(line, notes))
+             f"ends stay cut", *([f"load pin C in the pi and *RC: {pin_caps_note}"] if pin_caps else []),
+             *header_notes]
+    return write_whole(path, reduced_spef_text(line, notes, pin_caps=pin_caps))

@@ -66,11 +66,12 @@ def study(case_name: str, runs: Path, lib_dir=None, run_dir=None) -> dict:
     nodes = line.case.node_names
     spice = {e: {n: m[e]["spice_ps"][n] * 1e-12 for n in nodes} for e in EDGES}
     answer = {e: {n: m[e]["pred_ps"][n] * 1e-12 for n in nodes} for e in EDGES}
-    spefs = views.write_views(line, out, out / f"{line.case.name}.spef")
+    from ..liberty.reader import read_liberty_tables
+    spefs = views.write_views(line, out, out / f"{line.case.name}.spef", read_liberty_tables(liberty))
     timings = views.time_views(line, load_spec(), liberty, spefs, out)
     table = views.view_table(timings, line, spice, line.case.taps, nodes)
     calc = views.GATED[1]
-    run, far = fitted_view.time_fitted(line, load_spec(), liberty,
+    run, far, jumps = fitted_view.time_fitted(line, load_spec(), liberty,
                                        {e: {t: answer[e][t] for t in line.case.taps} for e in EDGES},
                                        out, calculator=calc)
     fit_row = {"view": fitted_view.VIEW, "calculator": calc, "refused": {}}
@@ -80,7 +81,11 @@ def study(case_name: str, runs: Path, lib_dir=None, run_dir=None) -> dict:
     return {"case": case_name, "nodes": len(nodes), "table": table, "best": views.best_figure(table),
             "fitted": fit_row, "fitted_far_c_ff": {e: {n: round(c * 1e15, 2) for n, c in far[e].items()}
                                                   for e in EDGES},
-            "fitted_tap_vs_answer_ps": vs_answer * 1e12, "sdf": m.get("sta_sdf")}
+            "fitted_tap_vs_answer_ps": vs_answer * 1e12,
+            "fitted_jumps": {e: {t: {"c_ff": [round(j["c_early"] * 1e15, 3), round(j["c_late"] * 1e15, 3)],
+                                     "ps": [round(j["early_s"] * 1e12, 3), round(j["late_s"] * 1e12, 3)]}
+                                 for t, j in jumps[e].items()} for e in EDGES},
+            "sdf": m.get("sta_sdf")}
 
 
 def _cell(row, e):
@@ -105,7 +110,11 @@ def markdown(results: list) -> str:
               f"nodes, edges, max and min." if best else "No pair timed both edges.",
               "Fitted far-end C (fF), rise: " + ", ".join(f"{k} {v:g}" for k, v in r["fitted_far_c_ff"]["rise"].items())
               + "; fall: " + ", ".join(f"{k} {v:g}" for k, v in r["fitted_far_c_ff"]["fall"].items())
-              + f". Fitted taps against OBRIN's answer: worst {r['fitted_tap_vs_answer_ps']:.1f} ps.", ""]
+              + f". Fitted taps against OBRIN's answer: worst {r['fitted_tap_vs_answer_ps']:.1f} ps."
+              + "".join(f" No far C fits {e} {t}: its arrival jumps from {j['ps'][0]:+.2f} ps to "
+                        f"{j['ps'][1]:+.2f} ps of the answer between {j['c_ff'][0]:g} and "
+                        f"{j['c_ff'][1]:g} fF." for e, js in r.get("fitted_jumps", {}).items()
+                        for t, j in js.items()), ""]
     return "\n".join(L)
 
 

@@ -71,11 +71,39 @@ class ViewTiming:
         return self.run is not None and not self.refused
 
 
-def write_views(line, out_dir, detailed_spef) -> dict:
-    """view -> SPEF path; the detailed one is the flow's own SPEF."""
+# what the reduced view's pi holds of each load pin (OpenSTA reads *R_NET for
+# rising max arrivals only, and there takes a pin's C as the top of its
+# rise_capacitance_range)
+REDUCED_PIN_C = "each pin's rising max C as OpenSTA takes it (top of rise_capacitance_range)"
+
+
+def rise_max_pin_caps(line, lib) -> dict:
+    """load pin -> the C OpenSTA gives it in rising max analysis: the top of
+    the Liberty's rise_capacitance_range, rise_capacitance without a range."""
+    out = {}
+    for net in line.nets.values():
+        for pin in net.loads:
+            cell = net.pin_cells.get(pin)
+            if cell is None or cell not in lib.cells:
+                continue
+            p = lib.cells[cell].pins[pin.split(":")[1]]
+            rng = p.rise_capacitance_range
+            out[pin] = rng[1] if rng is not None else (p.rise_capacitance if p.rise_capacitance
+                                                       is not None else p.capacitance)
+    return out
+
+
+def write_views(line, out_dir, detailed_spef, lib=None) -> dict:
+    """view -> SPEF path; the detailed one is the flow's own SPEF. lib
+    (LibraryData, the Liberty OpenSTA reads): the reduced view's pi holds
+    its pins' C as OpenSTA takes them where it reads *R_NET (rise_max_pin_caps),
+    so it stands for what OpenSTA makes of the detailed net; without it,
+    the SPEF's *L."""
     out_dir = Path(out_dir)
+    caps = rise_max_pin_caps(line, lib) if lib is not None else None
     return {"detailed": Path(detailed_spef),
-            "reduced": write_reduced_spef(line, out_dir / f"{line.case.name}_reduced.spef")}
+            "reduced": write_reduced_spef(line, out_dir / f"{line.case.name}_reduced.spef",
+                                          pin_caps=caps, pin_caps_note=REDUCED_PIN_C)}
 
 
 def dropped_wire_delays(run: StaRun, line) -> dict:

@@ -1,7 +1,7 @@
 ${header}
 * ${title}: one driver alone on one extracted net
 VDD vdd 0 ${vdd}
-VIN in 0 PWL(0 ${v0} ${t_in0} ${v0} ${t_in1} ${v1} ${t_stop} ${v1})
+VIN in 0 PWL(${pwl})
 ${driver}
 ${net}
 .control

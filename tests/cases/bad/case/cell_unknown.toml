@@ -1,5 +1,5 @@
 # bad case: a stage cell OBRIN has never characterised (line4 otherwise).
-# expect: :16: line\.stage_cell = 'sg13g2_buf_4': OBRIN cannot model it as the stage.*characterised cells: sg13g2_inv_1, sg13g2_buf_2, sg13g2_nor2_1
+# expect: :16: line\.stage_cell = 'sg13g2_buf_4': OBRIN cannot model it as the stage.*characterised cells: sg13g2_inv_1, sg13g2_inv_4, sg13g2_buf_2, sg13g2_buf_8, sg13g2_nand2_2, sg13g2_nor2_1, sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_dlygate4sd3_1
 
 [case]
 name = "line4"

@@ -1,5 +1,5 @@
 # bad case: an inverter as the driver (line4 otherwise).
-# expect: :17: line\.driver_cell = 'sg13g2_inv_1': OBRIN cannot model it as the driver: a driver is a one-input cell A -> X .*\(sg13g2_buf_2\)
+# expect: :17: line\.driver_cell = 'sg13g2_inv_1': OBRIN cannot model it as the driver: a driver is a one-input cell A -> X .*\(sg13g2_buf_2, sg13g2_buf_8\)
 
 [case]
 name = "line4"

@@ -1,5 +1,5 @@
 # bad case: a negative tap load (line4 otherwise).
-# expect: :27: tap_buffer\.load_ff = -5\.0: outside 0-50 fF
+# expect: :27: tap_buffer\.load_ff = -5\.0: outside 0-300 fF
 
 [case]
 name = "line4"

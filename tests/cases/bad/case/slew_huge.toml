@@ -1,5 +1,5 @@
 # bad case: an input slew of 1e9 ps (line4 otherwise).
-# expect: :18: line\.input_slew_ps = 1000000000\.0: outside 1-500 ps
+# expect: :18: line\.input_slew_ps = 1000000000\.0: outside 1-2500 ps
 
 [case]
 name = "line4"

@@ -1,5 +1,5 @@
 # bad case: a zero input slew (line4 otherwise).
-# expect: :18: line\.input_slew_ps = 0\.0: outside 1-500 ps
+# expect: :18: line\.input_slew_ps = 0\.0: outside 1-2500 ps
 
 [case]
 name = "line4"

@@ -39,10 +39,10 @@ o_t3_2 O
 o_t3_3 O
 o_t4 O
 
-*D_NET in 2.42172
+*D_NET in 2.51694
 *CONN
 *P in I
-*I drv:A I *L 2.35294 *D sg13g2_buf_2
+*I drv:A I *L 2.44816 *D sg13g2_buf_2
 *CAP
 1 in 0.034392
 2 drv:A 0.034392
@@ -50,10 +50,10 @@ o_t4 O
 1 in drv:A 0.84375
 *END
 
-*D_NET d0 3.24593
+*D_NET d0 3.34115
 *CONN
 *I drv:X O *D sg13g2_buf_2
-*I s1:A I *L 2.35294 *D sg13g2_buf_2
+*I s1:A I *L 2.44816 *D sg13g2_buf_2
 *CAP
 1 d0:1 0.446496
 2 d0:2 0.446496
@@ -63,14 +63,14 @@ o_t4 O
 3 d0:2 s1:A 20
 *END
 
-*D_NET t1 15.8679
+*D_NET t1 16.3287
 *CONN
 *I s1:X O *D sg13g2_buf_2
-*I s2:A I *L 2.35294 *D sg13g2_buf_2
-*I tb_t1:A I *L 2.67445 *D sg13g2_inv_1
-*I tb_t1_1:A I *L 2.67445 *D sg13g2_inv_1
-*I tb_t1_2:A I *L 2.67445 *D sg13g2_inv_1
-*I tb_t1_3:A I *L 2.67445 *D sg13g2_inv_1
+*I s2:A I *L 2.44816 *D sg13g2_buf_2
+*I tb_t1:A I *L 2.76584 *D sg13g2_inv_1
+*I tb_t1_1:A I *L 2.76584 *D sg13g2_inv_1
+*I tb_t1_2:A I *L 2.76584 *D sg13g2_inv_1
+*I tb_t1_3:A I *L 2.76584 *D sg13g2_inv_1
 *CAP
 1 s1:X 0.051588
 2 t1:1 0.128688
@@ -117,14 +117,14 @@ o_t4 O
 24 t1:2 t1:3 4.944
 *END
 
-*D_NET t2 15.945
+*D_NET t2 16.4058
 *CONN
 *I s2:X O *D sg13g2_buf_2
-*I s3:A I *L 2.35294 *D sg13g2_buf_2
-*I tb_t2:A I *L 2.67445 *D sg13g2_inv_1
-*I tb_t2_1:A I *L 2.67445 *D sg13g2_inv_1
-*I tb_t2_2:A I *L 2.67445 *D sg13g2_inv_1
-*I tb_t2_3:A I *L 2.67445 *D sg13g2_inv_1
+*I s3:A I *L 2.44816 *D sg13g2_buf_2
+*I tb_t2:A I *L 2.76584 *D sg13g2_inv_1
+*I tb_t2_1:A I *L 2.76584 *D sg13g2_inv_1
+*I tb_t2_2:A I *L 2.76584 *D sg13g2_inv_1
+*I tb_t2_3:A I *L 2.76584 *D sg13g2_inv_1
 *CAP
 1 s2:X 0.051588
 2 t2:1 0.205788
@@ -170,14 +170,14 @@ o_t4 O
 23 t2:18 tb_t2_3:A 20
 *END
 
-*D_NET t3 15.945
+*D_NET t3 16.4058
 *CONN
 *I s3:X O *D sg13g2_buf_2
-*I s4:A I *L 2.35294 *D sg13g2_buf_2
-*I tb_t3:A I *L 2.67445 *D sg13g2_inv_1
-*I tb_t3_1:A I *L 2.67445 *D sg13g2_inv_1
-*I tb_t3_2:A I *L 2.67445 *D sg13g2_inv_1
-*I tb_t3_3:A I *L 2.67445 *D sg13g2_inv_1
+*I s4:A I *L 2.44816 *D sg13g2_buf_2
+*I tb_t3:A I *L 2.76584 *D sg13g2_inv_1
+*I tb_t3_1:A I *L 2.76584 *D sg13g2_inv_1
+*I tb_t3_2:A I *L 2.76584 *D sg13g2_inv_1
+*I tb_t3_3:A I *L 2.76584 *D sg13g2_inv_1
 *CAP
 1 s3:X 0.051588
 2 t3:1 0.205788
@@ -223,10 +223,10 @@ o_t4 O
 23 t3:18 tb_t3_3:A 20
 *END
 
-*D_NET t4 3.13379
+*D_NET t4 3.22518
 *CONN
 *I s4:X O *D sg13g2_buf_2
-*I tb_t4:A I *L 2.67445 *D sg13g2_inv_1
+*I tb_t4:A I *L 2.76584 *D sg13g2_inv_1
 *CAP
 1 s4:X 0.051588
 2 t4:1 0.128688
