@@ -99,6 +99,16 @@ def _split_unit(text: str, base: str, where: str) -> float:
     return unit_scale(value, t[i:], base, where)
 
 
+def _as_grid(obj, what: str) -> None:
+    """index_1, index_2 and values as float arrays, values one row per index_1."""
+    obj.index_1 = np.asarray(obj.index_1, float)
+    obj.index_2 = np.asarray(obj.index_2, float)
+    obj.values = np.asarray(obj.values, float)
+    if obj.values.shape != (obj.index_1.size, obj.index_2.size):
+        raise LibertyError(f"{what} values {obj.values.shape} do not match index sizes "
+                           f"{obj.index_1.size} x {obj.index_2.size}")
+
+
 @dataclass
 class Table:
     """One NLDM table: index_1 input_net_transition (s), index_2
@@ -108,12 +118,7 @@ class Table:
     values: np.ndarray
 
     def __post_init__(self):
-        self.index_1 = np.asarray(self.index_1, float)
-        self.index_2 = np.asarray(self.index_2, float)
-        self.values = np.asarray(self.values, float)
-        if self.values.shape != (self.index_1.size, self.index_2.size):
-            raise LibertyError(f"table values {self.values.shape} do not match index sizes "
-                               f"{self.index_1.size} x {self.index_2.size}")
+        _as_grid(self, "table")
 
 
 @dataclass
@@ -204,12 +209,7 @@ class DriverWaveform:
     values: np.ndarray
 
     def __post_init__(self):
-        self.index_1 = np.asarray(self.index_1, float)
-        self.index_2 = np.asarray(self.index_2, float)
-        self.values = np.asarray(self.values, float)
-        if self.values.shape != (self.index_1.size, self.index_2.size):
-            raise LibertyError(f"driver waveform {self.name}: values {self.values.shape} do not "
-                               f"match index sizes {self.index_1.size} x {self.index_2.size}")
+        _as_grid(self, f"driver waveform {self.name}:")
 
     def times(self, slew: float) -> np.ndarray:
         """The edge's times at index_2 for input_net_transition `slew`: the
