@@ -4,6 +4,7 @@ Uses the committed sample (written by obrin.charz.sample) and the shipped
 library's header; no simulation here (test_charz.py characterises).
 """
 import copy
+import re
 
 import numpy as np
 import pytest
@@ -192,15 +193,15 @@ def test_yosys_check_catches_missing_direction(tmp_path, lib_only):
 
 
 def test_yosys_abc_maps_onto_sample(tmp_path):
-    """abc needs a buffer, three cell classes and tables beyond 2x2."""
-    import subprocess
+    """abc needs a buffer, three cell classes and tables beyond 2x2. The run
+    goes through obrin.synth's runner: a short TMPDIR of its own, so a cached
+    copy of an older sample at this path is never read."""
+    from obrin.synth.yosys import run_yosys
     (tmp_path / "beh.v").write_text(
         "module top(input a, b, c, output y);\n  assign y = ~(a | b) & c;\nendmodule\n")
-    p = subprocess.run(["yosys", "-e", ".*", "-p",
-                        f"read_verilog beh.v; synth -top top; abc -liberty {SAMPLE}; "
-                        f"stat -liberty {SAMPLE}"], cwd=tmp_path, capture_output=True, text=True)
-    assert p.returncode == 0, p.stdout[-3000:] + p.stderr
-    assert "sg13g2_nor2_1" in p.stdout
+    log = run_yosys(f"read_verilog {tmp_path / 'beh.v'}\nsynth -top top\nabc -liberty {SAMPLE}\n"
+                    f"stat -liberty {SAMPLE}\n", tmp_path, "abc_sample")
+    assert re.search(r"^\s+\d+\s+[\d.]+\s+sg13g2_nor2_1$", log.read_text(), re.M)   # in the stat
 
 
 def test_opensta_timing_equals_table_lookup(sample, tmp_path):
