@@ -25,9 +25,12 @@ the point sees: the least and largest over a pin's points are judged against
 its rise/fall_capacitance_range (the points include the sharpest and the
 slowest edges, where the range's ends lie).
 
-Agreement (RampPoint): the PULSE drives the pin itself at a grid point; the
-same measurement path, so the two paths can be compared value for value
-(tests/test_charz.py), an ideal ramp rather than the Liberty's waveform.
+Source at the pin (RampPoint): a PULSE, or the piecewise-linear edge the
+point carries (the Liberty's declared waveform, read from the file under
+check), drives the pin itself. At grid points it repeats a characterisation
+run through this module's measurement, so the two paths can be compared
+value for value (tests/test_charz_check.py); at an output's
+max_capacitance, with the declared edge, it checks that limit's rule.
 
 Leakage (LeakPoint): each input state held still in a transient; the
 average power every source delivers over a quiet window, per state, against
