@@ -348,8 +348,8 @@ def test_max_capacitance_rule_just_past_its_limit():
 
 def test_leakage_mean_and_states():
     from obrin.liberty.model import Leakage
-    assert cell_leakage([Leakage("A", 1e-12), Leakage("!A", 3e-12)]) == pytest.approx(2e-12, rel=1e-9,
-                                                                                          abs=1e-21)
+    mean = cell_leakage([Leakage("A", 1e-12), Leakage("!A", 3e-12)])
+    assert mean == pytest.approx(2e-12, rel=1e-9, abs=1e-21)
     with pytest.raises(CharzError):
         cell_leakage([])
     assert input_states(load_kit(), "sg13g2_a21oi_1")[5] == {"A1": 1, "A2": 0, "B1": 1}

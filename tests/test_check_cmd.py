@@ -269,7 +269,7 @@ def test_internal_error_names_the_package_frame_whatever_the_checkout_is_called(
     """A checkout called obrin (as `git clone` names it), with /obrin/ twice
     in its test paths: a test's own frame is not OBRIN's; the package's is."""
     ns = {}
-    fake = "/tmp/work/obrin/obrin/tests/test_fake.py"       # /obrin/ twice, not the package
+    fake = "/srv/checkouts/obrin/obrin/tests/test_fake.py"     # /obrin/ twice, not the package
     exec(compile("def boom():\n    return {}['no such key']\n", fake, "exec"), ns)
     try:
         ns["boom"]()
