@@ -105,7 +105,7 @@ obrin.charz.sample`; the file's opening comment states every rule below):
   area and `cell_footprint`; units, thresholds and derate from the shipped
   header.
 
-One characterisation takes 280 transient runs of a few loads each plus 7 for
+One characterisation takes 315 transient runs of a few loads each plus 7 for
 the driver waveform and 9 for leakage: 43 s on 8 cores (`obrin bench` times it
 afresh, runs and seconds per cell, against CharLib's 41 s for the nine cells
 at 3 x 3). OpenSTA and Yosys read the file without a warning.
