@@ -59,12 +59,13 @@ def bench_charz(out, corner=None, workers: int | None = None, kit=None, cells=tu
         slot["run_s"] += r.end - r.start
     n = sum(v["runs"] for v in per_cell.values()) + other["driver_waveform"]["runs"]
     nine = tuple(cells) == tuple(CELLS)
+    cores = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count()
     return {"corner": corner.name, "cells": len(cells), "wall_s": wall, "runs": n,
-            "cores": os.cpu_count(), "workers": workers or default_workers(),
+            "cores": cores, "workers": workers or default_workers(),
             "per_cell": per_cell, **other,
             "charlib_s": CHARLIB_S, "charlib_cores": CHARLIB_CORES,
             "ratio_to_charlib": wall / CHARLIB_S if nine else None, "target_s": TARGET_S,
-            "target_met": bool(wall <= TARGET_S) if nine and os.cpu_count() == 8 else None}
+            "target_met": bool(wall <= TARGET_S) if nine and cores == 8 else None}
 
 
 def format_charz(res: dict) -> str:
