@@ -165,10 +165,10 @@ def test_liberty_declares_the_entries_input_edge_and_rules(corner_lib):
             assert a.name == b.name == f"obrin_buf_2_{e}"
             for k in ("index_1", "index_2", "values"):
                 np.testing.assert_array_equal(getattr(a, k), getattr(b, k))
-        assert corner_lib.manifest["entries"][f"nldm/{cell}"]["rules"] == rules_comment(None)
+        assert corner_lib.manifest["entries"][f"nldm/{cell}"]["rules"] == rules_comment()
     # the rules comment, as the writer wraps it
     words = " ".join(text.split("*/")[0].split())
-    assert " ".join(rules_comment(None).split()) in words
+    assert " ".join(rules_comment().split()) in words
     assert "driver-shaped input edges" in words and "ideal linear" not in words
 
 

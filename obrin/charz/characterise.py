@@ -19,8 +19,8 @@ from pathlib import Path
 import numpy as np
 
 from ..kit.corner import Corner
-from ..liberty.model import (TABLE_TYPES, Cell, DriverWaveform, LibraryData, LibraryHeader, Pin,
-                             Table, TimingArc, Waveform)
+from ..liberty.model import (TABLE_TYPES, Cell, LibraryData, LibraryHeader, Pin, Table, TimingArc,
+                             Waveform)
 from ..liberty.reader import read_library_header
 from ..spice.measure import MeasureError, crossing
 from ..spice.run import header as deck_header
@@ -364,7 +364,9 @@ def write_rows_csv(rows: list, path: Path) -> Path:
     return path
 
 
-def rules_comment(waves: dict) -> str:
+def rules_comment() -> str:
+    """The rules comment characterise() writes into a Liberty (how limits,
+    ranges and the input edge are made); the corner library's recipe hashes it."""
     from .waveform import REF_DRIVER
     return RULES.format(ref=REF_DRIVER)
 
@@ -429,7 +431,7 @@ def characterise(kit, corner: Corner = Corner(), cells=("sg13g2_buf_2", "sg13g2_
     leakage = measure_leakage(kit, corner, list(cells), run_dir / "leakage", workers)
     lib = LibraryData(name or f"obrin_sg13g2_{corner.name}", header, {}, corner,
                       driver_waveforms={w.name: w for w in waves.values()},
-                      comment=rules_comment(waves))
+                      comment=rules_comment())
     for cell in cells:
         crow = [r for r in rows if r["cell"] == cell]
         lib.raw_csv[cell] = write_rows_csv(crow, run_dir / f"{cell}.csv")

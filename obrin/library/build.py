@@ -72,19 +72,12 @@ def waveform_recipe() -> dict:
             "slew_min_s": float(wf.SLEW_MIN), "load_factors": [float(x) for x in wf.LOAD_FACTORS]}
 
 
-def rules_text() -> str:
-    """The characterisation's rules comment (how limits, ranges and the
-    input edge are made), as characterise() writes it into a Liberty."""
-    from ..charz.characterise import rules_comment
-    return rules_comment(None)
-
-
 def nldm_recipe(kit, cell: str) -> dict:
     """Everything that sets what a cell's tables mean: its index (slews,
     loads), its inputs and the sensitising side-input states of every arc,
     the header, the driver waveform recipe and the rules comment. An entry
     whose recipe differs is remade."""
-    from ..charz.characterise import METHOD_VERSION, arc_states
+    from ..charz.characterise import METHOD_VERSION, arc_states, rules_comment
     from ..charz.cells import when_of
     spec = cell_spec(cell)
     arcs = arc_states(kit, cell)
@@ -92,7 +85,7 @@ def nldm_recipe(kit, cell: str) -> dict:
             "inputs": list(cell_inputs(kit, spec)),
             "arcs": [[p, when_of(s)] for p, s in arcs], "header": HEADER_LIB,
             "driver_waveform": waveform_recipe(), "method_version": METHOD_VERSION,
-            "rules_sha256": hashlib.sha256(rules_text().encode()).hexdigest()}
+            "rules_sha256": hashlib.sha256(rules_comment().encode()).hexdigest()}
 
 
 def _now() -> str:
