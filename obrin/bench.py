@@ -158,7 +158,7 @@ def _ratio(num, den):
 
 def run_bench(stages=(4, 8), out: Path | str | None = None, repeats: int = 3, batch: int = 20,
               workers: int | None = None, case_path=None, lib_dir=None, log: Callable = print,
-              charz: bool = False) -> dict:
+              charz: bool = False, sweep: bool = False, library: bool = False, lib_root=None) -> dict:
     from .environment import require, writes_to
     from .flow import REPO
     from .geometry.case import builtin_case, load_case
@@ -185,13 +185,23 @@ def run_bench(stages=(4, 8), out: Path | str | None = None, repeats: int = 3, ba
             log("obrin bench: characterising the nine cells afresh")
             result["charz"] = bench_charz(out / "charz", workers=workers)
             write_whole(Path(result["path"]), json.dumps(result, indent=1) + "\n")
+        if sweep or library:
+            from .sweep.speed import bench_library, bench_sweep
+            line16 = load_case(builtin_case("line16"))
+            if sweep:
+                from .sweep.grid import grid
+                result["sweep"] = bench_sweep(line16, grid(), lib_root, out, workers=workers, log=log)
+            if library:
+                log("obrin bench: one corner's library characterised afresh on 8 and on 2 cores")
+                result["library_build"] = bench_library(line16, out / "library")
+            write_whole(Path(result["path"]), json.dumps(result, indent=1) + "\n")
         folder.complete({"bench": result["path"]})
     return result
 
 
 def _bench_output(name: str) -> bool:
     """Whether `name` in a bench folder is one a bench writes."""
-    return name in ("bench.json", "charz") or (name.startswith("line") and name[4:].isdigit())
+    return name in ("bench.json", "charz", "sweep", "library") or (name.startswith("line") and name[4:].isdigit())
 
 
 def _bench(cases, base, out, repeats, batch, workers, lib_dir, log) -> dict:
@@ -426,6 +436,12 @@ def format_table(result: dict) -> str:
     if "charz" in result:
         from .charz.speed import format_charz
         L += ["", format_charz(result["charz"])]
+    if "sweep" in result:
+        from .sweep.speed import format_sweep
+        L += ["", format_sweep(result["sweep"])]
+    if "library_build" in result:
+        from .sweep.speed import format_library
+        L += ["", format_library(result["library_build"])]
     return "\n".join(L)
 
 

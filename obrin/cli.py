@@ -1,6 +1,9 @@
 """obrin line [CASE] [--run-dir DIR] [--workers N] [--lib-dir DIR] [--rebuild] [--no-check]
 obrin char [CASE] [--lib-dir DIR] [--workers N] [--rebuild]
+obrin sweep [CASE] [--mos L] [--vdd L] [--temp L] [--point P]... [--check N] [--seed S]
+            [--run-dir DIR] [--lib-root DIR] [--workers N] [--scheduler ADDR] [--rebuild]
 obrin bench [--stages 4,8,16,32,64] [--out DIR] [--repeats N] [--batch N] [--workers N] [--lib-dir DIR]
+            [--no-charz] [--sweep] [--library] [--lib-root DIR]
 obrin check FILE... [--lib-dir DIR]"""
 from __future__ import annotations
 
@@ -38,6 +41,26 @@ def main(argv=None) -> int:
                    help="answer from the corner library alone: no ngspice reference, no OpenSTA")
     c = sub.add_parser("char", help="build or complete the corner library a case needs")
     _library_args(c)
+    w = sub.add_parser("sweep", help="answer the case's line at every point of spec.toml's grid of "
+                                     "corners, supplies and temperatures (or a subset)")
+    w.add_argument("case", nargs="?", help="case folder or case.toml (default: tests/cases/line16)")
+    w.add_argument("--mos", help="cornerMOSlv sections, comma-separated (default: every [corners] pair)")
+    w.add_argument("--vdd", help="supplies in V, comma-separated (default: spec.toml [sweep] vdd)")
+    w.add_argument("--temp", help="temperatures in C, comma-separated (default: [sweep] temp_c)")
+    w.add_argument("--point", action="append", metavar="MOS/VDD/TEMP",
+                   help="one point, e.g. mos_sf/1.08/-40 (repeatable; instead of the grid)")
+    w.add_argument("--check", type=int, metavar="N",
+                   help="run ngspice on the spec's extremes held by the sweep and N more points "
+                        "chosen with --seed, and gate each")
+    w.add_argument("--seed", type=int, default=1, help="seed of --check's choice (default 1)")
+    w.add_argument("--run-dir", help="sweep folder (default: runs/<case>/sweep)")
+    w.add_argument("--lib-root", help="folder of corner libraries, one per point (default: runs/lib)")
+    w.add_argument("--workers", type=int, default=None,
+                   help="ngspice runs at once (default: $OBRIN_WORKERS, else cores)")
+    w.add_argument("--scheduler", metavar="ADDR",
+                   help="a Dask scheduler's address (tcp://host:8786): the libraries' ngspice runs go "
+                        "to its cluster")
+    w.add_argument("--rebuild", action="store_true", help="make every point's library again")
     b = sub.add_parser("bench", help="time OBRIN's answer against full-line ngspice runs (built-in line4, "
                                      "N stages)")
     b.add_argument("--stages", type=stage_list, default=[4, 8, 16, 32, 64],
@@ -50,6 +73,13 @@ def main(argv=None) -> int:
     b.add_argument("--lib-dir", help="corner library folder (default: runs/lib/<kit>_<corner>)")
     b.add_argument("--no-charz", dest="charz", action="store_false",
                    help="leave out the timing of the nine cells' characterisation")
+    b.add_argument("--sweep", action="store_true",
+                   help="also time the 45-point sweep of line16 (libraries built first, not timed) "
+                        "against ngspice runs of its points")
+    b.add_argument("--library", action="store_true",
+                   help="also time one corner's library characterised afresh (line cells, then all "
+                        "nine) on 8 and on 2 cores")
+    b.add_argument("--lib-root", help="corner libraries of --sweep, one per point (default: runs/lib)")
     k = sub.add_parser("check", help="check case, SPEF and Liberty files as the flow reads them: "
                                      "FILE:LINE: message per problem, exit 1 on any")
     k.add_argument("files", nargs="+", metavar="FILE",
@@ -73,7 +103,8 @@ def main(argv=None) -> int:
         try:
             result = run_bench(args.stages, args.out, args.repeats, args.batch, workers,
                                lib_dir=args.lib_dir, log=lambda m: print(m, file=sys.stderr, flush=True),
-                               charz=args.charz)
+                               charz=args.charz, sweep=args.sweep, library=args.library,
+                               lib_root=args.lib_root)
         except ObrinError as e:
             print(f"obrin: error: {e}", file=sys.stderr)
             return 1
@@ -97,6 +128,8 @@ def main(argv=None) -> int:
             from .line.answer import warm_solver
             print(f"  answer's solver ready ({warm_solver(load_case(args.case or builtin_case()), lib):.1f} s)")
             return 0
+        if args.cmd == "sweep":
+            return _sweep(ap, args, workers)
         from .flow import run_line
         run = run_line(args.case, args.run_dir, workers, lib_dir=args.lib_dir, check=args.check,
                        rebuild=args.rebuild)
@@ -110,6 +143,29 @@ def main(argv=None) -> int:
         if k in run.files:
             print(f"  {k}: {run.files[k]}")
     return 0
+
+
+def _sweep(ap, args, workers) -> int:
+    from .sweep.grid import grid, parse_point
+    from .sweep.run import run_sweep
+    if args.point and (args.mos or args.vdd or args.temp):
+        ap.error("--point names points one by one: not with --mos, --vdd or --temp")
+    if args.check is not None and args.check < 0:
+        ap.error(f"--check must be a count (0 or more), not {args.check}")
+    points = [parse_point(p) for p in args.point] if args.point else grid(args.mos, args.vdd, args.temp)
+    run = run_sweep(args.case, points, args.run_dir, args.lib_root, workers, args.check, args.seed,
+                    args.scheduler, args.rebuild)
+    import json
+    v = json.loads(run.files["json"].read_text())["verdict"]
+    print(f"obrin: {run.case.name} swept over {len(run.points)} points in {run.run_dir} "
+          f"({run.seconds['total']:.1f} s): max |DNL| < goal at {v['points_dnl_ok']} of {v['points']}")
+    if run.checks:
+        bad = [c.point.name for c in run.checks if not c.ok]
+        print(f"  against ngspice at {len(run.checks)} points: "
+              + (f"FAILED at {', '.join(bad)}" if bad else "every gate passed"))
+    for k in ("md", "json", "csv", "heatmap", "worst"):
+        print(f"  {k}: {run.files[k]}")
+    return 1 if run.checks and not all(c.ok for c in run.checks) else 0
 
 
 if __name__ == "__main__":

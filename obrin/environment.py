@@ -4,7 +4,8 @@ starts: the tools on PATH and the kit's files under $PDK_ROOT.
     obrin line             ngspice, the kit; OpenSTA (`sta`) unless --no-check
     obrin line --no-check  ngspice (the corner library's stamps ask its
                            version), the kit
-    obrin char, bench      ngspice, the kit
+    obrin char, bench,     ngspice, the kit
+    sweep
 
 Yosys is run by no command: only the tests use it (tests/test_yosys.py,
 test_liberty.py, test_charz.py), and obrin.synth names it when it is missing.
@@ -30,7 +31,7 @@ TOOLS = {   # executable: (name, what OBRIN does with it)
     "yosys": ("Yosys", "OBRIN's tests read and map its Liberty with it"),
 }
 COMMANDS = {"line": ("ngspice", "sta"), "line --no-check": ("ngspice",), "char": ("ngspice",),
-            "bench": ("ngspice",)}
+            "bench": ("ngspice",), "sweep": ("ngspice",)}
 
 
 class EnvironmentMissing(ObrinError):

@@ -174,6 +174,46 @@ def line16_run(tmp_path_factory, line_run, corner_lib_dir):
     return run
 
 
+# the CI sample of `obrin sweep` on the 16-stage line: the spec's two extremes
+# and a point of each skewed corner, at the supply and temperature ends the
+# extremes leave out
+SWEEP_SAMPLE = ("mos_ss/1.08/125", "mos_ff/1.32/-40", "mos_sf/1.08/-40", "mos_fs/1.32/125")
+# line4 at the session's corner and beyond the kit's temperature range
+SWEEP_EDGE = ("mos_tt/1.2/27", "mos_tt/1.2/150")
+
+
+@pytest.fixture(scope="session")
+def sweep_lib_root(tmp_path_factory, corner_lib):
+    """A folder of corner libraries named as `obrin sweep` names them, the
+    session's library linked in at its corner (never the repository's runs/)."""
+    from obrin.library.store import library_name
+    root = tmp_path_factory.mktemp("sweep_libs")
+    (root / library_name(corner_lib.kit, corner_lib.corner)).symlink_to(corner_lib.path)
+    return root
+
+
+@pytest.fixture(scope="session")
+def sweep16(tmp_path_factory, sweep_lib_root):
+    """`obrin sweep line16` over SWEEP_SAMPLE with --check 2 (seed 1): four
+    corner libraries built, four direct ngspice runs of the whole line."""
+    from obrin.geometry.case import builtin_case
+    from obrin.sweep.grid import parse_point
+    from obrin.sweep.run import run_sweep
+    return run_sweep(builtin_case(), [parse_point(p) for p in SWEEP_SAMPLE],
+                     run_dir=tmp_path_factory.mktemp("sweep16") / "sweep", lib_root=sweep_lib_root,
+                     check=2, seed=1)
+
+
+@pytest.fixture(scope="session")
+def sweep_edge(tmp_path_factory, sweep_lib_root):
+    """line4 swept at SWEEP_EDGE (one library built: tt at 150 C)."""
+    from obrin.geometry.case import builtin_case
+    from obrin.sweep.grid import parse_point
+    from obrin.sweep.run import run_sweep
+    return run_sweep(builtin_case("line4"), [parse_point(p) for p in SWEEP_EDGE],
+                     run_dir=tmp_path_factory.mktemp("sweep4") / "sweep", lib_root=sweep_lib_root)
+
+
 @pytest.fixture(scope="session")
 def sample_line4(liberty_path):
     """line4 built from the sample Liberty's pin caps and the rppd of facts.md

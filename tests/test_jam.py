@@ -160,6 +160,24 @@ def test_slow_line_is_not_called_a_jam(line_run):
     assert "raise t_stop" not in msg
 
 
+def test_slow_line_is_solved_again_with_twice_the_time(line_run):
+    """The answer's own remedy (a mos_ss line at 1.08 V, -40 C outlasts the
+    solver's first span): line4 asked with the short span and two retries
+    ends at 2 or 4 x that span with the arrivals of the default span; with
+    none it stays slow (above)."""
+    from obrin.line.answer import SLOW_RETRIES
+    line, models = line_run.line, line_run.csm_models
+    vdd = line.case.corner.vdd
+    (a,) = answer_line(line, models, vdd, t_stop=SHORT_T_STOP, slow_retries=SLOW_RETRIES)
+    assert a.solution.options["t_stop"] in (2 * SHORT_T_STOP, 4 * SHORT_T_STOP)
+    (ref,) = answer_line(line, models, vdd)
+    for edge in EDGES:
+        for n, t in ref.arrival[edge].items():
+            assert a.arrival[edge][n] == pytest.approx(t, abs=0.01e-12), (edge, n)   # s
+    with pytest.raises(LineSlowError):
+        answer_line(line, models, vdd, t_stop=SHORT_T_STOP / 8, slow_retries=1)
+
+
 def test_dense_solver_slow_line_is_not_a_jam(line_run):
     with pytest.raises(LineSlowError) as ei:
         _dense(line_run.line, line_run.csm_models, t_stop=SHORT_T_STOP)

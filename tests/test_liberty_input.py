@@ -164,3 +164,27 @@ def test_header_bounds_just_past_each_end(tmp_path, attr, good, bad):
             line = text[:m.start()].count("\n") + 1
             with pytest.raises(LibertyError, match=rf"^{re.escape(str(path))}:{line}: library {attr} = "):
                 read_library_header(path)
+
+
+@pytest.mark.parametrize("value, refused", [("-0.074", False), ("-0.076", True)])
+def test_negative_delay_is_read_within_its_rows_slew(value, refused, tmp_path):
+    """A slow edge into a skewed cell (inv_1 at mos_sf, 2.5 ns) crosses the
+    output's threshold before the input's: a negative delay, read as long
+    as it is shorter than its row's input slew (row 3 of value_negative's
+    table: 0.075 ns), refused just past it; a transition is never negative
+    (transition_negative.lib)."""
+    text = (BAD / "value_negative.lib").read_text().replace("-0.0487872", "0.0487872")
+    text = text.replace('"0.0730314, 0.0791408', f'"{value}, 0.0791408', 1)
+    path = tmp_path / "neg.lib"
+    path.write_text(text)
+    line = next(i for i, l in enumerate(text.splitlines(), 1) if f'"{value},' in l)
+    if refused:
+        with pytest.raises(LibertyError) as e:
+            read_liberty_tables(path)
+        assert str(e.value).startswith(f"{path}:{line}: cell sg13g2_buf_2 pin X arc A->X cell_rise: "
+                                       f"values row 3: {value} is negative beyond the row's input "
+                                       f"slew 0.075")
+    else:
+        lib = read_liberty_tables(path)
+        t = lib.cells["sg13g2_buf_2"].arc("A").tables["cell_rise"]
+        assert t.values[2, 0] == pytest.approx(float(value) * 1e-9, abs=1e-15)

@@ -414,7 +414,7 @@ def test_run_deck_names_the_run_of_a_cut_table(tmp_path, monkeypatch, table, lin
     run, its deck and folder (ngspice stood in for by a writer of the table)."""
     from obrin.kit.pdk import load_kit
 
-    def fake_run(exe, deck_path, run_dir, out):
+    def fake_run(exe, deck_path, run_dir, out, env):
         (run_dir / "t.tbl").write_text(table)
         (run_dir / deck_path.with_suffix(".log").name).write_text("ok\n")
         return 0
@@ -436,8 +436,8 @@ def test_obrin_line_with_a_cut_reference_table(corner_lib, tmp_path, monkeypatch
     outputs left."""
     real = spice_run._ngspice
 
-    def cutting(exe, deck_path, run_dir, out):
-        rc = real(exe, deck_path, run_dir, out)
+    def cutting(exe, deck_path, run_dir, out, env):
+        rc = real(exe, deck_path, run_dir, out, env)
         tbl = run_dir / deck_path.with_suffix(".tbl").name
         lines = tbl.read_text().splitlines(keepends=True)
         keep = "".join(lines[:len(lines) // 2])

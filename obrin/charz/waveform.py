@@ -50,8 +50,15 @@ def levels(header: LibraryHeader) -> np.ndarray:
     return np.array(sorted(set(LEVELS) | {round(x, 9) for x in extra}))
 
 
-def _loads(slew: float) -> list:
-    c0 = max(slew - SLEW_MIN, 0.25 * slew) / SLEW_PER_F
+# at a fast corner (mos_ff, -40 C, 1.32 V) the guess is too light for the
+# fastest slew: the loads of a slew whose bracket the run misses are scaled
+# by LOAD_RETRY_SCALE and run again, at most LOAD_RETRIES times
+LOAD_RETRY_SCALE = 2.0
+LOAD_RETRIES = 3
+
+
+def _loads(slew: float, scale: float = 1.0) -> list:
+    c0 = max(slew - SLEW_MIN, 0.25 * slew) / SLEW_PER_F * scale
     return [max(c0 * f, 0.05e-15) for f in LOAD_FACTORS]
 
 
@@ -65,12 +72,13 @@ def _ramp(vdd: float, header: LibraryHeader, slew: float, t_fall: float) -> tupl
     return " ".join(f"{t:.6e} {v:g}" for t, v in [(0.0, 0.0)] + pts)
 
 
-def run_slew(kit, corner, header: LibraryHeader, slew: float, run_dir: str) -> dict:
-    """One deck of chains around `slew`: per load, the normalised rise and fall
-    shapes (times at levels over the threshold-to-threshold time, 0 at the
-    delay threshold) and their Liberty slews."""
+def run_slew(kit, corner, header: LibraryHeader, slew: float, run_dir: str, scale: float = 1.0) -> dict:
+    """One deck of chains around `slew` (loads of the first guess x scale):
+    per load, the normalised rise and fall shapes (times at levels over the
+    threshold-to-threshold time, 0 at the delay threshold) and their
+    Liberty slews."""
     spec = cell_spec(REF_DRIVER)
-    loads = _loads(slew)
+    loads = _loads(slew, scale)
     ports = subckt_ports(kit, REF_DRIVER)
     inp = [p for p in ports if p not in (spec.output, "VDD", "VSS")][0]
     chains, vectors = [], []
@@ -87,7 +95,7 @@ def run_slew(kit, corner, header: LibraryHeader, slew: float, run_dir: str) -> d
     t_fall = T0 + ramp + settle
     tstop = t_fall + ramp + settle
     tmax = float(max(slew / 40, 0.1e-12))
-    name = f"driverwave_s{slew * 1e12:g}p".replace(".", "p")
+    name = f"driverwave_s{slew * 1e12:g}p".replace(".", "p") + (f"_x{scale:g}" if scale != 1.0 else "")
     deck = template("driver_wave.sp").substitute(
         header=deck_header(f"OBRIN driver waveform {REF_DRIVER} slew {slew:.4g}", corner),
         driver=REF_DRIVER, slew_ps=f"{slew * 1e12:g}",
@@ -153,6 +161,16 @@ def measure_driver_waveforms(kit, corner, header: LibraryHeader, run_dir, worker
     jobs = [dict(kit=kit, corner=corner, header=header, slew=float(s), run_dir=str(run_dir))
             for s in slews]
     res = run_pool(run_slew, jobs, workers, step=step)
+    for _ in range(LOAD_RETRIES):
+        short = [k for k, (s, r) in enumerate(zip(slews, res))
+                 if any(max(r[f"slew_{e}"]) < s for e in ("rise", "fall"))]
+        if not short:
+            break
+        again = run_pool(run_slew, [dict(jobs[k], scale=jobs[k].get("scale", 1.0) * LOAD_RETRY_SCALE)
+                                    for k in short], workers)
+        for k, r in zip(short, again):
+            jobs[k] = dict(jobs[k], scale=jobs[k].get("scale", 1.0) * LOAD_RETRY_SCALE)
+            res[k] = r
     lv = levels(header)
     out = {}
     for edge in ("rise", "fall"):

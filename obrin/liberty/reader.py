@@ -182,10 +182,18 @@ def _table(group: Group, templates: dict, header: LibraryHeader, where: str, wha
         if len(row) != i2.size:
             raise LibertyError(msg(line, f"values row {k} holds {len(row)} numbers, index_2 "
                                          f"{i2.size}"))
-        neg = [x for x in row if x < 0]
+        if group.kind.startswith("cell_") and k <= i1.size:
+            # a slow edge into a skewed cell (inv_1 at mos_sf) crosses the
+            # output's threshold before the input's: a negative delay, but
+            # never one longer than the input's own slew
+            neg = [x for x in row if x < -i1[k - 1]]
+            why = (f"is negative beyond the row's input slew {i1[k - 1]:g} (the output cannot "
+                   f"cross before the input has begun to move; OpenSTA takes it silently)")
+        else:
+            neg = [x for x in row if x < 0]
+            why = "is negative (a transition of this cell is >= 0; OpenSTA takes it silently)"
         if neg:
-            raise LibertyError(msg(line, f"values row {k}: {neg[0]:g} is negative (a delay or a "
-                                         f"transition of this cell is >= 0; OpenSTA takes it silently)"))
+            raise LibertyError(msg(line, f"values row {k}: {neg[0]:g} {why}"))
         if group.kind.endswith("_transition") and 0 in row:
             raise LibertyError(msg(line, f"values row {k}: a transition of 0"))
     if len(rows) != i1.size:

@@ -58,6 +58,15 @@ def needs_of(case) -> Needs:
                  ((float(case.rppd_w_um), float(case.rppd_l_um)),))
 
 
+def line_needs(case) -> Needs:
+    """Only what the case's line is answered from: its driver, stage and tap
+    buffer cells (NLDM, which their current-source models are checked
+    against, and the models) and its rppd size. A sweep builds this much at
+    each point; `obrin line` or `obrin char` at that corner adds the rest."""
+    own = tuple(dict.fromkeys((case.driver_cell, case.stage_cell, case.tap_buffer_cell)))
+    return Needs(own, own, ((float(case.rppd_w_um), float(case.rppd_l_um)),))
+
+
 def default_lib_dir(kit, corner) -> Path:
     return REPO / "runs" / "lib" / library_name(kit, corner)
 
@@ -158,6 +167,21 @@ class _Builder:
             _add(self.dir, self.m, f"nldm/{c}", path, kind="nldm", cell=c,
                  recipe=nldm_recipe(self.kit, c), rules=lib.comment, seconds=round(dt, 2))
             self.built.append(f"nldm/{c}")
+
+    def prune(self, cells) -> None:
+        """An nldm entry of a cell outside `cells` whose recipe changed goes
+        (with its cell's csm entry): the merged Liberty never mixes tables
+        of two recipes, and a later build that needs the cell makes it."""
+        for key, e in sorted(self.m["entries"].items()):
+            if e.get("kind") != "nldm" or e["cell"] in cells or e.get("recipe") == nldm_recipe(self.kit, e["cell"]):
+                continue
+            for k in (key, f"csm/{e['cell']}"):
+                if k in self.m["entries"]:
+                    print(f"obrin: library {self.dir}: dropping entry {k} (made by an older recipe; "
+                          f"this build does not need it)", file=sys.stderr)
+                    gone = self.m["entries"].pop(k)
+                    write_manifest(self.dir, self.m)
+                    (self.dir / gone["file"]).unlink(missing_ok=True)
 
     def liberty(self) -> None:
         """Every nldm entry in one Liberty, cells in name order (the file does
@@ -316,6 +340,7 @@ def library_for(kit, corner, needs: Needs, lib_dir, workers: int | None = None,
         shutil.rmtree(lib_dir / BUILD_DIR, ignore_errors=True)   # a killed build's; we hold the lock
         b = _Builder(kit, corner, lib_dir, m, workers)
         b.rppd(needs.rppd)
+        b.prune(needs.nldm)
         b.nldm(needs.nldm)
         b.liberty()
         b.csm(needs.csm)

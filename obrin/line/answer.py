@@ -11,6 +11,9 @@ from __future__ import annotations
 from dataclasses import dataclass
 
 EDGES = ("rise", "fall")
+# a line still moving at the solve's end is solved again with twice the
+# time, at most this many times (mos_ss at -40 C and 1.08 V needs one)
+SLOW_RETRIES = 2
 
 
 @dataclass
@@ -47,7 +50,10 @@ def answer_line(line, models: dict, vdd: float, input_slews=None, nets=None,
     buffers with modelled tap buffers). record: node names whose waves
     the answers keep (True: all; the default none, since waves grow with
     nodes x time and the answer does not need them). solver: options of
-    solve_line_banded (reduce=False, window=False: the full network).
+    solve_line_banded (reduce=False, window=False: the full network;
+    t_stop: the time span; slow_retries: how often a line still moving at
+    its end is solved again with twice the time, default SLOW_RETRIES with
+    the solver's own span, none with the caller's).
     A line that does not switch raises obrin.dcalc.jam.LineJamError naming
     the case, its file, the stuck taps and what to change in the case."""
     from ..dcalc.csm import CsmError
@@ -68,12 +74,23 @@ def answer_line(line, models: dict, vdd: float, input_slews=None, nets=None,
         pin_caps = {e: {p: 0.0 for p in pins} for e in EDGES}
     loads = line_load_models(line, {case.tap_buffer_cell: models[case.tap_buffer_cell]},
                              list(nodes.values()))
-    try:
-        sols = solve_line_banded(nets, line.joins, pin_caps, drivers, "in", input_slews, vdd,
-                                 nodes, models, loads, record=record, taps=case.taps, **solver)
-    except (LineJamError, LineSlowError) as e:
-        # the same verdict, named for the case and its file, with the case's own values
-        raise e.in_case(case) from None
+    t_stop = solver.pop("t_stop", None)
+    # the solver's own time span is doubled on a slow line; one the caller set is kept
+    retries = solver.pop("slow_retries", SLOW_RETRIES if t_stop is None else 0)
+    for again in range(retries + 1):
+        try:
+            sols = solve_line_banded(nets, line.joins, pin_caps, drivers, "in", input_slews, vdd,
+                                     nodes, models, loads, record=record, taps=case.taps,
+                                     t_stop=t_stop, **solver)
+            break
+        except LineSlowError as e:
+            # still moving at the solve's end (a slow corner): twice the time
+            if again == retries:
+                raise e.in_case(case) from None
+            t_stop = 2.0 * e.t_stop
+        except LineJamError as e:
+            # the same verdict, named for the case and its file, with the case's own values
+            raise e.in_case(case) from None
     return [Answer(s.options["input_slew"], s.arrival, s.slew, s) for s in sols]
 
 

@@ -20,9 +20,12 @@ class LineTiming:
     waves: dict     # vector name -> array (time under "time")
 
 
-def line_stimulus(case):
+def line_stimulus(case, half: float | None = None):
+    """The input's rise then fall, each edge given `half` seconds (default
+    0.5 ns + 0.3 ns a stage: room at tt and the fast corners; a slow corner
+    asks for more)."""
     s0100 = case.input_slew_ps * 1e-12 / 0.6
-    half = 0.5e-9 + 0.3e-9 * case.stages
+    half = half or 0.5e-9 + 0.3e-9 * case.stages
     t_rise0 = 0.1e-9
     t_fall0 = t_rise0 + half
     return dict(t_rise0=t_rise0, t_rise1=t_rise0 + s0100, t_fall0=t_fall0, t_fall1=t_fall0 + s0100,
@@ -30,12 +33,13 @@ def line_stimulus(case):
 
 
 def run_line_waves(kit, line, run_dir: Path, name: str = "line", tstep: float = 1e-12,
-                   cell_subckt: dict | None = None, extra_subckts: str = "") -> dict:
+                   cell_subckt: dict | None = None, extra_subckts: str = "",
+                   half: float | None = None) -> dict:
     """The direct run's waves as they are: "time", "v(in)" and v(<pin>) of
     each node's measure pin (spice_node), both edges (line_stimulus);
     nothing measured, so a line that does not switch can still be read."""
     case = line.case
-    st = line_stimulus(case)
+    st = line_stimulus(case, half)
     pins = [line.measure_pin(n) for n in case.node_names]
     vectors = ["v(in)"] + [f"v({spice_node(p)})" for p in pins]
     table = f"{name}.tbl"
@@ -50,11 +54,18 @@ def run_line_waves(kit, line, run_dir: Path, name: str = "line", tstep: float = 
 
 def run_line_spice(kit, line, run_dir: Path, name: str = "line", tstep: float = 1e-12,
                    cell_subckt: dict | None = None, extra_subckts: str = "") -> LineTiming:
+    w = run_line_waves(kit, line, run_dir, name, tstep, cell_subckt, extra_subckts)
+    return line_timing(line, w, name)
+
+
+def line_timing(line, w: dict, name: str = "line", half: float | None = None) -> LineTiming:
+    """Every node's 50 % arrival and slew_20_80 from the direct run's waves
+    (run_line_waves); a node not at its rail at an edge's end is an error
+    naming the run."""
     case = line.case
-    st = line_stimulus(case)
+    st = line_stimulus(case, half)
     nodes = case.node_names
     pins = [line.measure_pin(n) for n in nodes]
-    w = run_line_waves(kit, line, run_dir, name, tstep, cell_subckt, extra_subckts)
     t = w["time"]
     vdd = case.corner.vdd
     arrival, slew = {e: {} for e in EDGES}, {e: {} for e in EDGES}

@@ -136,13 +136,14 @@ def stopping():
             signal.signal(s, prev[s])
 
 
-def _ngspice(exe: str, deck_path: Path, run_dir: Path, out) -> int:
+def _ngspice(exe: str, deck_path: Path, run_dir: Path, out, env: dict) -> int:
     """One ngspice batch run of deck_path in run_dir (log NAME.log, raw
-    NAME.raw beside it); its exit status. The child dies with this process."""
+    NAME.raw beside it) with environment env; its exit status. The child
+    dies with this process."""
     parent = os.getpid()
     cmd = [exe, "-b", "-o", deck_path.with_suffix(".log").name,
            "-r", deck_path.with_suffix(".raw").name, deck_path.name]
-    return subprocess.run(cmd, cwd=run_dir, stdout=out, stderr=subprocess.STDOUT,
+    return subprocess.run(cmd, cwd=run_dir, stdout=out, stderr=subprocess.STDOUT, env=env,
                           preexec_fn=lambda: die_with_parent(parent)).returncode
 
 
@@ -163,16 +164,12 @@ def run_deck(kit, run_dir: Path, name: str, deck: str, tables=(), meas=()) -> Sp
             (run_dir / t).unlink(missing_ok=True)
         deck_path.write_text(deck)
         exe = ngspice_exe()          # before the start line: a run that cannot start is not logged
-        saved = dict(os.environ)
-        os.environ.update(kit.env())
         log_run("start", name, run_dir)
         rc = None
         try:
             with open(run_dir / f"{name}.out", "w") as out:
-                rc = _ngspice(exe, deck_path, run_dir, out)
+                rc = _ngspice(exe, deck_path, run_dir, out, kit.env())
         finally:
-            os.environ.clear()
-            os.environ.update(saved)
             log_run("end", name, run_dir, rc)
     what = f"ngspice run '{name}' (deck {deck_path})"
     text = log.read_text(errors="replace") if log.exists() else ""
@@ -403,14 +400,17 @@ def _bad_row(path: Path, who: str, lines: list, names: list) -> None:
 
 
 _WORKER_ID = None   # set in each pool worker: run_deck then writes into its own folder
+_JOB = threading.local()   # .folder: a Dask job's own folder name (its worker may run threads)
 
 
 def worker_dir(kit, run_dir) -> Path:
     """The folder this process runs decks in: run_dir itself, or inside a pool
-    worker its own `worker<N>` folder under it; made ready with .spiceinit."""
+    worker its own `worker<N>` folder under it (a Dask job: `job<N>`, N its
+    place in the pool's list); made ready with .spiceinit."""
     run_dir = Path(run_dir)
-    if _WORKER_ID is not None and run_dir.name != f"worker{_WORKER_ID}":
-        run_dir = run_dir / f"worker{_WORKER_ID}"
+    sub = getattr(_JOB, "folder", None) or (f"worker{_WORKER_ID}" if _WORKER_ID is not None else None)
+    if sub is not None and run_dir.name != sub:
+        run_dir = run_dir / sub
     return kit.prepare_run_dir(run_dir)
 
 
@@ -480,6 +480,75 @@ def default_workers() -> int:
     return os.cpu_count() or 1
 
 
+_CLIENT = None    # a Dask client while dask_scheduler() holds one
+
+
+@contextmanager
+def dask_scheduler(address: str | None):
+    """Inside the block, run_pool sends its jobs to the Dask cluster whose
+    scheduler is at `address` (None: the local pool, as outside); a
+    scheduler that does not answer is named at once. The cluster's workers
+    must see this machine's files (the run folders, the kit) at the same
+    paths and run the same OBRIN; each job runs in its own folder, one
+    thread each, so the decks and results are those of the local pool bit
+    for bit."""
+    global _CLIENT
+    if not address or _CLIENT is not None:
+        yield
+        return
+    _CLIENT = _dask_client(address)
+    try:
+        yield
+    finally:
+        client, _CLIENT = _CLIENT, None
+        client.close()
+
+
+def _dask_call(fn, job: dict, index: int):
+    """One job on a Dask worker: its own run folder (job<index>), one BLAS thread."""
+    from ..threads import pin_blas
+    pin_blas()
+    _JOB.folder = f"job{index}"
+    try:
+        return fn(**job)
+    finally:
+        _JOB.folder = None
+
+
+DASK_CONNECT_S = 10
+
+
+def _dask_client(address: str):
+    try:
+        from distributed import Client
+    except ImportError:
+        raise ObrinError(f"--scheduler {address}: the Python package distributed (Dask) is not "
+                         f"installed; ./setup.sh installs it") from None
+    try:
+        return Client(address, timeout=f"{DASK_CONNECT_S}s", set_as_default=False)
+    except (OSError, TimeoutError, ValueError) as e:
+        raise ObrinError(f"--scheduler {address}: no Dask scheduler answers there within "
+                         f"{DASK_CONNECT_S} s ({type(e).__name__}: {e})") from None
+
+
+def _run_dask(fn, jobs: list, step, unit) -> list:
+    """The jobs on the held Dask cluster, results in job order; the first
+    job to fail raises its own error and the others are cancelled."""
+    from distributed import as_completed as dask_completed
+    out = [None] * len(jobs)
+    with Progress(step, len(jobs), unit) as shown:
+        futures = [_CLIENT.submit(_dask_call, fn, j, i, pure=False) for i, j in enumerate(jobs)]
+        where = {f.key: i for i, f in enumerate(futures)}
+        try:
+            for f in dask_completed(futures, loop=_CLIENT.loop):
+                out[where[f.key]] = f.result()
+                shown.advance()
+        except BaseException:
+            _CLIENT.cancel(futures)
+            raise
+    return out
+
+
 def run_pool(fn, jobs: list[dict], workers: int | None = None, step: str | None = None,
              unit: str = "runs") -> list:
     """Run fn(**job) for each job in a process pool of at most `workers`
@@ -489,13 +558,16 @@ def run_pool(fn, jobs: list[dict], workers: int | None = None, step: str | None 
     are cancelled and the workers running the others killed, as on Stopped
     (a signal) or any other exception in this process. Workers die with this
     process. With `step` named, a terminal shows `step: k/N runs` as jobs
-    finish (obrin.progress)."""
+    finish (obrin.progress). Inside dask_scheduler(address) the jobs go to
+    that Dask cluster instead (`workers` is then the cluster's own)."""
     import multiprocessing as mp
     if workers is not None and workers < 1:
         raise ObrinError(f"workers must be at least 1, not {workers}")
     workers = max(1, min(len(jobs), workers or default_workers()))
     if not jobs:
         return []
+    if _CLIENT is not None:
+        return _run_dask(fn, jobs, step, unit)
     with Progress(step, len(jobs), unit) as shown:
         if workers == 1 or len(jobs) == 1:
             out = []

@@ -1,0 +1,54 @@
+"""One sweep point answered from its corner library: the case's line built
+at the point's corner (rppd R and C and pin capacitances from that corner's
+library, wires typical) and every node's arrival from the library's
+current-source models. A line that does not switch is an answer too: the
+point says so."""
+from __future__ import annotations
+
+import dataclasses
+import time
+from dataclasses import dataclass, field
+
+from ..dcalc.jam import LineJamError
+from ..line.answer import answer_line
+from ..rcnet.build import build_line
+
+EDGES = ("rise", "fall")
+
+
+@dataclass
+class PointAnswer:
+    point: object                  # SweepPoint
+    library: str                   # the corner library's folder
+    arrival: dict = field(default_factory=dict)    # edge -> {node: s}; empty when jammed
+    slew: dict = field(default_factory=dict)       # edge -> {node: s}
+    jam: str | None = None         # the solver's verdict when the line does not switch
+    jam_edges: list = field(default_factory=list)
+    seconds: float = 0.0           # build from geometry + answer
+
+
+def case_at(case, point):
+    """The case with the point's corner in place of its own."""
+    return dataclasses.replace(case, corner=point.corner)
+
+
+def line_at(case, point, library, layers):
+    """The case's RC network at the point: its rppd from the point's library,
+    pin capacitances from that library's Liberty."""
+    from ..flow import pin_cap_table
+    c = case_at(case, point)
+    return build_line(c, layers, library.rppd(c.rppd_w_um, c.rppd_l_um), pin_cap_table(library.liberty))
+
+
+def answer_point(case, point, library, layers) -> PointAnswer:
+    t = time.perf_counter()
+    out = PointAnswer(point, str(library.path))
+    line = line_at(case, point, library, layers)
+    try:
+        a, = answer_line(line, library.csm, point.vdd)
+    except LineJamError as e:
+        out.jam, out.jam_edges = str(e), list(e.edges)
+    else:
+        out.arrival, out.slew = a.arrival, a.slew
+    out.seconds = time.perf_counter() - t
+    return out

@@ -1,0 +1,92 @@
+"""`obrin sweep --check N`: the chosen points' full lines run directly in
+ngspice (one run each, in a pool, each in its own folder) and each point
+gated as `obrin line` gates its answer: every node's arrival and every gap
+within spec.toml node_rel or node_abs_ps, DNL and INL (end-point, best-fit)
+within dnl_inl_abs_lsb. A point OBRIN calls jammed is checked the other way:
+ngspice must leave a node of that edge unsettled too."""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..checks.line_gates import arrival_gate, gap_gate, linearity_gates
+from ..spec import limits
+
+EDGES = ("rise", "fall")
+SETTLED = 0.02          # of vdd: a node this close to its rail at the window's end has switched
+
+
+@dataclass
+class PointCheck:
+    point: object                    # SweepPoint
+    run_dir: str
+    arrival: dict = field(default_factory=dict)   # ngspice: edge -> {node: s}
+    unsettled: dict = field(default_factory=dict)  # ngspice: edge -> [node] not at its rail
+    gates: list = field(default_factory=list)      # obrin.checks.gates.Gate
+    jam_agrees: bool | None = None   # for a jammed point: whether ngspice jams too
+
+    @property
+    def worst_node_ps(self) -> float | None:
+        """The answer's worst node error against ngspice (ps, any node and
+        edge; `obrin line` holds it to answer_node_abs_ps at its corner):
+        reported here, gated by the node and gap gates."""
+        g = next((g for g in self.gates if g.name.endswith("node arrival")), None)
+        return None if g is None else max(abs(r.err) for r in g.rows) * 1e12
+
+    @property
+    def ok(self) -> bool:
+        if self.jam_agrees is not None:
+            return self.jam_agrees
+        return bool(self.gates) and all(g.ok for g in self.gates)
+
+
+def window_for(answer, case) -> float | None:
+    """Seconds each edge of the reference gets: room for the answer's latest
+    node and its slew twice over (a slow corner outlasts `obrin line`'s
+    window), never less than that window; None (its default) for a jam."""
+    from ..line.spice_ref import line_stimulus
+    st = line_stimulus(case)
+    default = st["t_fall0"] - st["t_rise0"]
+    if answer.jam is not None:
+        return None
+    last = max(t + answer.slew[e][n] for e in EDGES for n, t in answer.arrival[e].items())
+    return max(default, 2.0 * last + 0.2e-9)
+
+
+def reference_job(kit, line, run_dir: str, half: float | None = None) -> tuple:
+    """One direct ngspice run of a point's line, each edge given `half`
+    seconds: (arrival, unsettled), the arrivals measured as `obrin line`
+    measures them when every node settles."""
+    from ..line.spice_ref import line_stimulus, line_timing, run_line_waves
+    from ..spice.deck import spice_node
+    case = line.case
+    st = line_stimulus(case, half)
+    half = st["t_fall0"] - st["t_rise0"]
+    w = run_line_waves(kit, line, Path(run_dir), half=half)
+    t, vdd, half_t = w["time"], case.corner.vdd, st["t_fall0"]
+    unsettled = {}
+    for edge in EDGES:
+        sel = (t < half_t) if edge == "rise" else (t >= half_t)
+        rail = vdd if edge == "rise" else 0.0
+        bad = [n for n in case.node_names
+               if abs(w[f"v({spice_node(line.measure_pin(n))})"][sel][-1] - rail) > SETTLED * vdd]
+        if bad:
+            unsettled[edge] = bad
+    if unsettled:
+        return {}, unsettled
+    return line_timing(line, w, half=half).arrival, {}
+
+
+def gate_point(answer, ref_arrival: dict, unsettled: dict, nodes: list) -> tuple:
+    """(gates, jam_agrees) of one checked point."""
+    if answer.jam is not None:
+        return [], any(unsettled.get(e) for e in answer.jam_edges)
+    if unsettled:
+        return [], None
+    lim = limits()
+    rel, ab = lim["node_rel"], lim["node_abs_ps"] * 1e-12
+    what = f"{answer.point.name}: "
+    gates = [arrival_gate(answer.arrival, ref_arrival, nodes, rel, ab, what),
+             gap_gate(answer.arrival, ref_arrival, nodes, rel, ab, what)]
+    gates += linearity_gates(answer.arrival, ref_arrival, nodes, lim["dnl_inl_abs_lsb"], what)
+    return gates, None

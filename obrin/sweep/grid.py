@@ -1,0 +1,122 @@
+"""The sweep's points: spec.toml's grid ([corners] pairs x [sweep] vdd x
+temp_c), a subset of it, or points named one by one; and which of them
+`--check N` runs against ngspice."""
+from __future__ import annotations
+
+import random
+from dataclasses import dataclass
+
+from .. import ObrinError
+from ..kit.corner import Corner
+from ..spec import corner_pairs, limits, load_spec
+
+
+class SweepInputError(ObrinError):
+    pass
+
+
+@dataclass(frozen=True)
+class SweepPoint:
+    mos: str
+    res: str
+    vdd: float
+    temp_c: float
+
+    @property
+    def corner(self) -> Corner:
+        return Corner(self.mos, self.res, float(self.temp_c), float(self.vdd))
+
+    @property
+    def name(self) -> str:
+        """mos_ss_1.08V_125C: short, one per point of a sweep (res follows mos)."""
+        return f"{self.mos}_{self.vdd:g}V_{self.temp_c:g}C"
+
+    @property
+    def extrapolated(self) -> bool:
+        """Outside spec.toml [limits] temp_min_c..temp_max_c (the kit's
+        qualified range): a result there is an extrapolation."""
+        lim = limits()
+        return not (lim["temp_min_c"] <= self.temp_c <= lim["temp_max_c"])
+
+
+def sweep_spec() -> dict:
+    return load_spec()["sweep"]
+
+
+def _numbers(text: str, what: str) -> list:
+    out = []
+    for w in text.split(","):
+        try:
+            out.append(float(w))
+        except ValueError:
+            raise SweepInputError(f"--{what} {text!r}: {w.strip()!r} is not a number") from None
+    return out
+
+
+def _pair(mos: str, where: str) -> str:
+    pairs = dict(corner_pairs())
+    if mos not in pairs:
+        raise SweepInputError(f"{where}: '{mos}' is not a cornerMOSlv section of spec.toml [corners] "
+                              f"pairs (one of {', '.join(pairs)})")
+    return pairs[mos]
+
+
+def grid(mos: str | None = None, vdd: str | None = None, temp: str | None = None) -> list:
+    """The spec's grid, or the subset the comma lists pick (each None: all of
+    the spec's). Order: corner as spec.toml pairs them, then supply, then
+    temperature."""
+    sp = sweep_spec()
+    pairs = corner_pairs()
+    mos_list = [m for m, _ in pairs] if mos is None else [m.strip() for m in mos.split(",")]
+    for m in mos_list:
+        _pair(m, f"--mos {mos}")
+    vdd_list = list(sp["vdd"]) if vdd is None else _numbers(vdd, "vdd")
+    temp_list = list(sp["temp_c"]) if temp is None else _numbers(temp, "temp")
+    for name, vals in (("mos", mos_list), ("vdd", vdd_list), ("temp", temp_list)):
+        if len(set(vals)) != len(vals):
+            raise SweepInputError(f"--{name}: a value twice in {vals}")
+    return [SweepPoint(m, _pair(m, "--mos"), float(v), float(t))
+            for m in mos_list for v in vdd_list for t in temp_list]
+
+
+def parse_point(text: str) -> SweepPoint:
+    """--point MOS/VDD/TEMP, e.g. mos_sf/1.08/-40 (res: the spec's pair)."""
+    parts = text.split("/")
+    if len(parts) != 3:
+        raise SweepInputError(f"--point {text!r}: not MOS/VDD/TEMP (e.g. mos_sf/1.08/-40)")
+    m = parts[0].strip()
+    vdd, = _numbers(parts[1], "point")
+    temp, = _numbers(parts[2], "point")
+    return SweepPoint(m, _pair(m, f"--point {text}"), vdd, temp)
+
+
+def extremes() -> list:
+    """spec.toml [sweep] extremes: the slow and the fast end of the grid."""
+    return [SweepPoint(m, _pair(m, "spec.toml [sweep] extremes"), float(v), float(t))
+            for m, v, t in sweep_spec()["extremes"]]
+
+
+def check_picks(points: list, n: int, seed: int) -> list:
+    """The points `--check n` runs against ngspice, in sweep order: the
+    spec's extremes that the sweep holds, and n more chosen with `seed`,
+    going round spec.toml [sweep] check_order one corner at a time (a corner
+    with no unchosen point left is passed over)."""
+    if n < 0:
+        raise SweepInputError(f"--check {n}: not a count")
+    held = set(points)
+    chosen = [p for p in extremes() if p in held]
+    rest = {}
+    for p in points:
+        if p not in chosen:
+            rest.setdefault(p.mos, []).append(p)
+    order = [m for m in sweep_spec()["check_order"] if m in rest] + \
+            [m for m in rest if m not in sweep_spec()["check_order"]]
+    rng = random.Random(seed)
+    while n > 0 and any(rest.get(m) for m in order):
+        for m in order:
+            if n == 0:
+                break
+            if rest.get(m):
+                chosen.append(rest[m].pop(rng.randrange(len(rest[m]))))
+                n -= 1
+    return [p for p in points if p in set(chosen)]

@@ -1,0 +1,124 @@
+"""The sweep's plots: DNL of every bin at every point (a heat map per edge:
+bins across, points down) and the worst |DNL| against supply and
+temperature per corner. An extrapolated point (temperature outside the
+kit's qualified range) is marked in both: its label ends in "(extrap.)" and
+its markers are hollow; a jammed point's row is grey and labelled so."""
+from __future__ import annotations
+
+import os
+from pathlib import Path
+
+import numpy as np
+
+from ..line.metrics import bin_labels, linearity
+
+EDGES = ("rise", "fall")
+EXTRAP = " (extrap.)"
+CLIP_GOALS = 4.0
+TEMP_COLOURS = ("tab:blue", "tab:green", "tab:red", "tab:purple", "tab:orange", "tab:brown")
+
+
+def _save(fig, path: Path) -> Path:
+    """A plot written whole: a PNG beside it, renamed over it (a refused
+    write is named by the caller's writes_to)."""
+    import matplotlib.pyplot as plt
+    tmp = path.with_name(path.name + ".part")
+    try:
+        fig.savefig(tmp, dpi=90, format="png")
+        os.replace(tmp, path)
+    finally:
+        plt.close(fig)
+        tmp.unlink(missing_ok=True)
+    return path
+
+
+def point_label(p, jammed: bool = False) -> str:
+    return p.name + (EXTRAP if p.extrapolated else "") + (" jammed" if jammed else "")
+
+
+def plot_heatmap(run, path: Path) -> Path:
+    return _save(heatmap_figure(run), path)
+
+
+def plot_worst(rows, path: Path) -> Path:
+    return _save(worst_figure(rows), path)
+
+
+def heatmap_figure(run):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from .tables import goal_lsb
+    nodes = run.case.node_names
+    bins = bin_labels(nodes)
+    goal = goal_lsb()
+    n = len(run.answers)
+    fig, axes = plt.subplots(1, 2, figsize=(min(max(10.0, 4 + 0.14 * len(bins)), 22), 2.8 + 0.26 * n),
+                             squeeze=False, constrained_layout=True)
+    dnl = {e: np.full((n, len(bins)), np.nan) for e in EDGES}
+    for i, a in enumerate(run.answers):
+        if a.jam is None:
+            for e in EDGES:
+                dnl[e][i] = linearity(a.arrival[e], nodes).dnl
+    # the colours span +-4 x the goal: the interior's pattern shows, and a
+    # first bin of several LSB saturates (the colour bar's ends say so)
+    lim = CLIP_GOALS * goal
+    cmap = plt.get_cmap("RdBu_r").with_extremes(bad="0.6")
+    labels = [point_label(a.point, a.jam is not None) for a in run.answers]
+    for ax, e in zip(axes[0], EDGES):
+        im = ax.imshow(np.ma.masked_invalid(dnl[e]), aspect="auto", cmap=cmap, vmin=-lim, vmax=lim,
+                       interpolation="nearest")
+        # the user's limit: every cell at or past it outlined
+        over = np.abs(np.nan_to_num(dnl[e])) >= goal
+        ys, xs = np.nonzero(over)
+        ax.scatter(xs, ys, s=6, marker="s", facecolors="none", edgecolors="k", linewidths=0.5)
+        ax.set_yticks(range(n), labels, fontsize=7)
+        step = max(1, len(bins) // 16)
+        ax.set_xticks(range(0, len(bins), step), [bins[k] for k in range(0, len(bins), step)],
+                      rotation=90, fontsize=6)
+        ax.set_title(f"DNL per bin, {e} edge (boxed: |DNL| >= {goal:g} LSB)", fontsize=9)
+        ax.set_xlabel("bin")
+    fig.colorbar(im, ax=axes[0].tolist(), label="DNL (LSB)", shrink=0.8, extend="both")
+    fig.suptitle(f"{run.case.name}: DNL at every point", fontsize=10)
+    return fig
+
+
+def worst_figure(rows):
+    """rows: point_rows' table. One panel per corner and edge: worst |DNL|
+    against supply, a line per temperature."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from .tables import goal_lsb
+    goal = goal_lsb()
+    corners = list(dict.fromkeys(rows["mos"]))
+    temps = sorted(set(rows["temp_c"]))
+    colors = [TEMP_COLOURS[k % len(TEMP_COLOURS)] for k in range(len(temps))]
+    fig, axes = plt.subplots(2, len(corners), figsize=(2.6 * len(corners) + 1.5, 5.2), squeeze=False,
+                             sharey=True, constrained_layout=True)
+    top = np.nanmax(rows["max_abs_dnl_lsb"].to_numpy(float)) if rows["max_abs_dnl_lsb"].notna().any() else goal
+    for i, e in enumerate(EDGES):
+        for j, m in enumerate(corners):
+            ax = axes[i][j]
+            ax.axhline(goal, color="k", lw=0.8, ls="--")
+            sub = rows[(rows["edge"] == e) & (rows["mos"] == m)]
+            for k, t in enumerate(temps):
+                s = sub[sub["temp_c"] == t].sort_values("vdd")
+                if s.empty:
+                    continue
+                extrap = bool(s["extrapolated"].any())
+                ax.plot(s["vdd"], s["max_abs_dnl_lsb"], color=colors[k], lw=1,
+                        marker="o", mfc="none" if extrap else colors[k],
+                        label=f"{t:g} C" + (EXTRAP if extrap else ""))
+                jam = s[s["status"] != "answered"]
+                ax.plot(jam["vdd"], [top * 1.05] * len(jam), "x", color=colors[k])
+            ax.set_title(f"{m} ({sub['res'].iloc[0] if len(sub) else ''}), {e}", fontsize=8)
+            ax.grid(alpha=0.3)
+            if i == 1:
+                ax.set_xlabel("supply (V)")
+            if j == 0:
+                ax.set_ylabel("worst |DNL| (LSB)")
+    axes[0][0].set_ylim(0, max(top, goal) * 1.1)       # shared by every panel
+    axes[0][-1].legend(fontsize=7, title=f"dashed: {goal:g} LSB; x: jammed", title_fontsize=6)
+    fig.suptitle("worst |DNL| against supply and temperature, per corner", fontsize=10)
+    return fig

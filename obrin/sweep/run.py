@@ -1,0 +1,137 @@
+"""`obrin sweep CASE`: the user's question (max |DNL| < 0.5 LSB) answered at
+every point of a grid of corners, supplies and temperatures.
+
+Each point's corner library is built once (the line's cells only, see
+obrin.library.line_needs) and reused by later sweeps and lines; every
+answer comes from its library. With check=N the spec's extremes and N
+seeded points are run directly in ngspice and gated (obrin.sweep.check).
+Characterisation runs in the local pool, or on a Dask cluster given its
+scheduler's address (obrin.spice.run.dask_scheduler).
+"""
+from __future__ import annotations
+
+import os
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..progress import note
+from ..runfolder import RunFolder
+from .answer import answer_point, line_at
+from .check import PointCheck, gate_point, reference_job, window_for
+from .grid import check_picks
+
+REPO = Path(__file__).resolve().parents[2]
+SWEEP_OUTPUTS = ("sweep.csv", "sweep.json", "sweep.md", "arrivals.csv", "check.csv",
+                 "dnl_heatmap.png", "worst_dnl.png", "check", ".mpl")
+
+
+@dataclass
+class SweepRun:
+    case: object
+    run_dir: Path
+    points: list                                   # SweepPoint, in sweep order
+    answers: list = field(default_factory=list)    # PointAnswer, in points' order
+    libraries: dict = field(default_factory=dict)  # point -> library folder
+    built: dict = field(default_factory=dict)      # point -> entry keys built by this sweep
+    checks: list = field(default_factory=list)     # PointCheck of the checked points
+    check_n: int | None = None
+    seed: int = 0
+    scheduler: str | None = None
+    seconds: dict = field(default_factory=dict)
+    files: dict = field(default_factory=dict)
+
+
+def default_run_dir(case) -> Path:
+    return REPO / "runs" / case.name / "sweep"
+
+
+def lib_dir_for(lib_root, kit, point) -> Path:
+    from ..library.build import default_lib_dir
+    from ..library.store import library_name
+    return Path(lib_root) / library_name(kit, point.corner) if lib_root else default_lib_dir(kit, point.corner)
+
+
+def run_sweep(case_path, points: list, run_dir=None, lib_root=None, workers: int | None = None,
+              check: int | None = None, seed: int = 0, scheduler: str | None = None,
+              rebuild: bool = False) -> SweepRun:
+    """Sweep a case over `points` (obrin.sweep.grid) into run_dir (default
+    runs/<case>/sweep): libraries first (lib_root/<kit>_<corner>, default
+    runs/lib), then every answer, then the checks; the tables and plots
+    last, the run folder marked complete after them."""
+    from ..environment import require, writes_to
+    from ..geometry.case import builtin_case, load_case
+    from ..kit.layers import read_tech_lef
+    from ..kit.pdk import load_kit
+    from ..spice.run import dask_scheduler, stopping
+    from .grid import SweepInputError
+    t0 = time.perf_counter()
+    case = load_case(case_path or builtin_case())
+    require("sweep", case.kit)
+    kit = load_kit(case.kit)
+    if not points:
+        raise SweepInputError("the sweep has no points")
+    if len(set(points)) != len(points):
+        raise SweepInputError("a point twice in the sweep: " + ", ".join(
+            sorted({p.name for p in points if points.count(p) > 1})))
+    for p in points:
+        kit.check_corner(p.mos, p.res, where=f"point {p.name}")
+    picks = check_picks(points, check, seed) if check is not None else []
+    run_dir = Path(run_dir or default_run_dir(case))
+    run = SweepRun(case, run_dir, list(points), check_n=check, seed=seed, scheduler=scheduler)
+    with stopping(), dask_scheduler(scheduler), \
+            RunFolder(run_dir, "obrin sweep", case.name, lambda n: n in SWEEP_OUTPUTS,
+                      case_path=str(case.path), points=len(points), scheduler=scheduler) as folder:
+        folder.begin()
+        os.environ.setdefault("MPLCONFIGDIR", str(run_dir / ".mpl"))
+        libraries = _libraries(run, kit, lib_root, workers, rebuild)
+        t1 = time.perf_counter()
+        layers = read_tech_lef(kit.tech_lef)
+        for k, p in enumerate(points, 1):
+            note(f"{case.name}: answer {p.name} ({k}/{len(points)})")
+            run.answers.append(answer_point(case, p, libraries[p], layers))
+        t2 = time.perf_counter()
+        if picks:
+            run.checks = _check(run, kit, libraries, layers, picks, workers)
+        t3 = time.perf_counter()
+        run.seconds = {"libraries": t1 - t0, "answers": t2 - t1, "check": t3 - t2}
+        with writes_to(run_dir):
+            from .tables import write_sweep
+            run.files.update(write_sweep(run))
+        run.seconds["total"] = time.perf_counter() - t0
+        folder.complete(run.files, seconds=run.seconds)
+    return run
+
+
+def _libraries(run, kit, lib_root, workers, rebuild) -> dict:
+    """Each point's corner library, built where missing (one at a time, each
+    build's runs in the pool or on the Dask cluster)."""
+    from ..library import library_for, line_needs
+    needs = line_needs(run.case)
+    out = {}
+    for k, p in enumerate(run.points, 1):
+        note(f"{run.case.name}: corner library of {p.name} ({k}/{len(run.points)})")
+        lib = library_for(kit, p.corner, needs, lib_dir_for(lib_root, kit, p), workers, rebuild)
+        out[p] = lib
+        run.libraries[p] = str(lib.path)
+        run.built[p] = list(lib.built)
+    return out
+
+
+def _check(run, kit, libraries, layers, picks, workers) -> list:
+    """The picked points' direct ngspice runs in one pool, then their gates."""
+    from ..spice.run import run_pool
+    answers = {a.point: a for a in run.answers}
+    jobs, checks = [], []
+    for p in picks:
+        d = run.run_dir / "check" / p.name
+        jobs.append(dict(kit=kit, line=line_at(run.case, p, libraries[p], layers), run_dir=str(d),
+                         half=window_for(answers[p], run.case)))
+        checks.append(PointCheck(p, str(d)))
+    out = run_pool(reference_job, jobs, workers, step=f"{run.case.name}: ngspice at the checked points",
+                   unit="runs")
+    nodes = run.case.node_names
+    for c, (arrival, unsettled) in zip(checks, out):
+        c.arrival, c.unsettled = arrival, unsettled
+        c.gates, c.jam_agrees = gate_point(answers[c.point], arrival, unsettled, nodes)
+    return checks

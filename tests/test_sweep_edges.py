@@ -1,0 +1,163 @@
+"""The sweep at its edges: a temperature beyond the kit's range flagged in
+every row and plot that carries it; a line that jams is a row, not a crash
+(and ngspice agrees it jams); the libraries built on a Dask cluster
+(a LocalCluster of 2 workers) are the local pool's bit for bit; the bench's
+sweep figures are what they say."""
+import json
+
+import pytest
+
+from conftest import SWEEP_EDGE
+from obrin.geometry.case import builtin_case
+from obrin.sweep.grid import parse_point
+from obrin.sweep.run import run_sweep
+
+HOT = parse_point(SWEEP_EDGE[1])     # 150 C: beyond the kit's 125 C
+
+
+def test_extrapolated_point_is_flagged_in_every_row(sweep_edge):
+    doc = json.loads((sweep_edge.run_dir / "sweep.json").read_text())
+    flags = {(r["point"], r["edge"]): r["extrapolated"] for r in doc["rows"]}
+    assert flags == {(p, e): p == HOT.name for p in (parse_point(x).name for x in SWEEP_EDGE)
+                     for e in ("rise", "fall")}
+    csv = (sweep_edge.run_dir / "sweep.csv").read_text().splitlines()
+    col = csv[0].split(",").index("extrapolated")
+    assert {l.split(",")[0]: l.split(",")[col] for l in csv[1:]} == {
+        parse_point(SWEEP_EDGE[0]).name: "False", HOT.name: "True"}
+    md = (sweep_edge.run_dir / "sweep.md").read_text()
+    assert f"Extrapolated (temperature outside the kit's -40..125 C): {HOT.name}." in md
+    assert f"| {HOT.name} | res_typ | yes |" in md
+    # answered all the same, from a library at 150 C
+    assert all(r["status"] == "answered" for r in doc["rows"])
+    assert doc["libraries"][HOT.name]["path"].endswith("sg13g2_mos_tt_res_typ_150C_1.2V")
+
+
+def test_extrapolated_point_is_flagged_in_both_plots(sweep_edge):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from obrin.sweep.plots import heatmap_figure, worst_figure
+    from obrin.sweep.tables import point_rows
+    fig = heatmap_figure(sweep_edge)
+    for ax in fig.axes[:2]:
+        labels = [t.get_text() for t in ax.get_yticklabels()]
+        assert labels == [parse_point(SWEEP_EDGE[0]).name, f"{HOT.name} (extrap.)"]
+    plt.close(fig)
+    fig = worst_figure(point_rows(sweep_edge))
+    legend = [t.get_text() for t in fig.axes[0].get_legend().get_texts()] if fig.axes[0].get_legend() \
+        else [t.get_text() for ax in fig.axes if ax.get_legend() for t in ax.get_legend().get_texts()]
+    assert "27 C" in legend and "150 C (extrap.)" in legend
+    plt.close(fig)
+
+
+@pytest.fixture(scope="module")
+def jam_sweep(sweep_edge, sweep_lib_root, tmp_path_factory):
+    """jam2 (2 rppd between taps) at both of SWEEP_EDGE's points, one checked."""
+    from obrin.geometry.case import CASES_DIR
+    return run_sweep(CASES_DIR / "jam2", [parse_point(p) for p in SWEEP_EDGE],
+                     run_dir=tmp_path_factory.mktemp("jam") / "sweep", lib_root=sweep_lib_root,
+                     check=1, seed=1)
+
+
+def test_a_jammed_line_is_a_row_not_a_crash(jam_sweep):
+    doc = json.loads((jam_sweep.run_dir / "sweep.json").read_text())
+    assert doc["verdict"]["jammed"] == sorted(parse_point(p).name for p in SWEEP_EDGE)
+    assert doc["verdict"]["points_dnl_ok"] == 0
+    for r in doc["rows"]:
+        assert r["status"].startswith("jammed") and r["dnl_ok"] is False
+        assert r["lsb_ps"] is None and r["max_abs_dnl_lsb"] is None
+    assert "does not switch" in jam_sweep.answers[0].jam
+    md = (jam_sweep.run_dir / "sweep.md").read_text()
+    assert "(jammed)" in md and "The line does not switch at" in md
+    for png in ("dnl_heatmap.png", "worst_dnl.png"):
+        assert (jam_sweep.run_dir / png).stat().st_size > 1000
+
+
+def test_ngspice_agrees_the_checked_point_jams(jam_sweep):
+    (c,) = jam_sweep.checks
+    assert c.jam_agrees is True and c.ok and c.unsettled
+    assert c.gates == []
+    rows = (jam_sweep.run_dir / "check.csv").read_text().splitlines()
+    assert len(rows) == 2 and rows[1].startswith(f"{c.point.name},jam (ngspice leaves a node unsettled")
+
+
+def test_jam_check_fails_when_ngspice_switches(jam_sweep):
+    """Planted: ngspice settling every node where OBRIN says jammed fails the check."""
+    from obrin.sweep.check import gate_point
+    (c,) = jam_sweep.checks
+    a = next(a for a in jam_sweep.answers if a.point == c.point)
+    gates, agrees = gate_point(a, {}, {}, jam_sweep.case.node_names)
+    assert gates == [] and agrees is False
+
+
+def test_dask_cluster_builds_the_local_pools_library_bit_for_bit(sweep_edge, tmp_path):
+    """The hot point's library again on a LocalCluster of 2 workers (one
+    thread each), through the sweep's own path: every entry's sha256 is the
+    local pool's, and so is every answer."""
+    from distributed import LocalCluster
+    local = json.loads((sweep_edge.run_dir / "sweep.json").read_text())["libraries"][HOT.name]
+    assert local["built_now"], "sweep_edge should have built the hot library in the local pool"
+    with LocalCluster(n_workers=2, threads_per_worker=1, processes=True, dashboard_address=None) as cl:
+        run = run_sweep(builtin_case("line4"), [HOT], run_dir=tmp_path / "sweep",
+                        lib_root=tmp_path / "libs", scheduler=cl.scheduler_address)
+    assert run.built[HOT] == local["built_now"]
+    from pathlib import Path
+    m_dask = json.loads((Path(run.libraries[HOT]) / "manifest.json").read_text())["entries"]
+    m_local = json.loads((Path(local["path"]) / "manifest.json").read_text())["entries"]
+    assert set(m_dask) == set(m_local)
+    for k in m_local:
+        assert m_dask[k]["sha256"] == m_local[k]["sha256"], k
+    hot = next(a for a in sweep_edge.answers if a.point == HOT)
+    assert run.answers[0].arrival == hot.arrival
+
+
+def test_dask_scheduler_nobody_answers_is_named(tmp_path):
+    from obrin import ObrinError
+    with pytest.raises(ObrinError) as e:
+        run_sweep(builtin_case("line4"), [parse_point("mos_tt/1.2/100")], run_dir=tmp_path / "sweep",
+                  lib_root=tmp_path / "libs", scheduler="tcp://127.0.0.1:9")
+    assert "--scheduler tcp://127.0.0.1:9: no Dask scheduler answers there" in str(e.value)
+    assert not (tmp_path / "sweep").exists()
+
+
+def test_bench_sweep_scales_ngspice_by_count(sweep_edge, sweep_lib_root, tmp_path):
+    from obrin.geometry.case import load_case
+    from obrin.sweep.speed import bench_sweep, format_sweep
+    pts = [parse_point(p) for p in SWEEP_EDGE]
+    r = bench_sweep(load_case(builtin_case("line4")), pts, sweep_lib_root, tmp_path, ngspice_points=1,
+                    log=lambda m: None)
+    assert r["libraries_built_first"] == [] and r["points"] == 2
+    assert r["ngspice_points_run"] == [pts[0].name] and len(r["ngspice_each_s"]) == 1
+    assert r["ngspice_scaled_s"] == r["ngspice_each_s"][0] * 2
+    assert r["ratio"] == r["ngspice_scaled_s"] / r["sweep_s"]
+    assert "ngspice run on 1 of 2 points" in format_sweep(r)
+
+
+@pytest.mark.parametrize("planted", [False, True])
+def test_sweep_command_checks_and_exits_on_a_miss(sweep_lib_root, tmp_path, capsys, monkeypatch, planted):
+    """`obrin sweep line4 --point mos_tt/1.2/27 --check 1`: exit 0 and the
+    files named; with every arrival of the answer planted 10 % late (past
+    the 5 % gate), exit 1 naming the point."""
+    from obrin.cli import main
+    import obrin.sweep.run as sweep_run
+    if planted:
+        real = sweep_run.answer_point
+
+        def late(*a, **k):
+            out = real(*a, **k)
+            out.arrival = {e: {n: 1.10 * t for n, t in v.items()} for e, v in out.arrival.items()}
+            return out
+        monkeypatch.setattr(sweep_run, "answer_point", late)
+    point = parse_point(SWEEP_EDGE[0])
+    rc = main(["sweep", str(builtin_case("line4")), "--point", SWEEP_EDGE[0], "--check", "1",
+               "--lib-root", str(sweep_lib_root), "--run-dir", str(tmp_path / "sw")])
+    out = capsys.readouterr().out
+    assert out.startswith("obrin: line4 swept over 1 points in ")
+    if planted:
+        assert rc == 1 and f"against ngspice at 1 points: FAILED at {point.name}" in out
+    else:
+        assert rc == 0 and "against ngspice at 1 points: every gate passed" in out
+    for k in ("md", "json", "csv", "heatmap", "worst"):
+        assert f"  {k}: {tmp_path / 'sw'}" in out
+    doc = json.loads((tmp_path / "sw" / "sweep.json").read_text())
+    assert doc["check"]["all_ok"] is (not planted)

@@ -79,6 +79,67 @@ the awake window, about 10 stages, fills during the first ones). On long
 lines the 1 ps ngspice run is itself off: at 32 stages the answer is 0.82 ps
 from it but 0.38 ps from ngspice at 0.25 ps.
 
+## The question over corners: `obrin sweep`
+
+    .venv/bin/obrin sweep [CASE] [--mos L] [--vdd L] [--temp L] [--point MOS/VDD/TEMP]...
+                          [--check N] [--seed S] [--lib-root DIR] [--scheduler ADDR]
+
+answers the user's question, max |DNL| < 0.5 LSB (spec.toml `[goal]`), at
+every point of spec.toml's grid: the five cornerMOSlv sections with their
+paired cornerRES sections (`[corners]`) x supply 1.08 / 1.2 / 1.32 V x
+temperature -40 / 27 / 125 C (`[sweep]`), 45 points; `--mos`, `--vdd` and
+`--temp` (comma lists) pick a subset, `--point` names points one by one.
+Each point's corner library is built once with the line's cells only (its
+driver, stage and tap buffer: NLDM, current-source models, rppd) into
+`runs/lib/<kit>_<corner>/` and reused by every later sweep and line; the
+answers come from the libraries, a few tens of ms a point. It writes
+`runs/<case>/sweep/`: `sweep.csv` and `sweep.json` (a row per point and edge:
+mos, res, vdd, temp_c, extrapolated, status, lsb_ps, max_abs_dnl_lsb,
+worst_bin, max_abs_inl_endpoint_lsb, max_abs_inl_bestfit_lsb, dnl_ok),
+`arrivals.csv` (every node's arrival, what the figures are made from),
+`sweep.md` (the verdict first), `dnl_heatmap.png` (DNL per bin x point, one
+panel per edge, the bins past the goal boxed) and `worst_dnl.png` (worst
+|DNL| against supply, a line per temperature, a panel per corner and edge).
+A temperature outside -40..125 C is marked `(extrap.)` in every row and plot;
+a line that does not switch at a point is a row marked `jammed`, not a crash.
+
+`--check N` runs the whole line directly in ngspice at the spec's two
+extremes (mos_ss/res_wcs/1.08 V/125 C and mos_ff/res_bcs/1.32 V/-40 C) when
+the sweep holds them and at N more points chosen with `--seed` (round the
+corners, the skewed mos_sf and mos_fs first), and gates each as `obrin line`
+does: every node and gap within 5 % or 2 ps, DNL and INL within 0.1 LSB
+(`check.csv`; exit 1 on a miss). At a jammed point ngspice must jam too.
+With `--scheduler tcp://HOST:PORT` the libraries' ngspice runs (and the
+checks) go to that Dask cluster, each job in its own folder, one thread:
+the same decks and results as the local pool, bit for bit (the workers must
+see the same files at the same paths).
+
+On this machine (8 cores, Dec 2026) the 45-point sweep of line16
+(`reports/sweep_line16/`): the user's goal is met at none of the 45 points.
+The worst |DNL| is 8.3 LSB at mos_ss/1.08 V/-40 C, always in the first
+segment (t1 to t1_1, rising), the one with no tap before it; the interior
+shows the every-fourth-bin pattern, 0.25-0.93 LSB at its worst bin away from
+the ends (so the first segment alone does not decide the verdict at every
+point). LSB runs from 14.7 ps
+(mos_ff, 1.32 V, -40 C, falling) to 79.7 ps (mos_ss, 1.08 V, -40 C, rising).
+With `--check 6` the eight checked points (the extremes, two of mos_sf, one
+each of mos_fs, mos_tt, mos_ss and mos_ff) pass every gate: DNL and INL
+within 0.009 LSB of ngspice. The answer's worst node error is 0.3-0.4 ps at
+1.2-1.32 V but grows at 1.08 V: 1.5 ps at mos_fs and 10.7 ps at mos_ss, 27 C,
+rising. That error is an offset already there at t1 (1.2 % of its 832 ps
+arrival), carried unchanged down the line, so the gaps hold. The 45 answers
+with their libraries built take 7-9 s, 0.16-0.2 s a point including reading
+its library. 45 full-line ngspice runs at 1 ps, measured on two points and
+scaled by count, take 2360 s: 256x (`obrin bench --sweep`). A point's library
+with the line's cells is 36 s on 8 cores and 68-87 s on 2; all nine cells are
+118 s on 8 cores and 359 s on 2 (`obrin bench --library`, each build in a
+child pinned to that many cores; this run was on a busier host than the
+figures above). The first sweep builds the 45 libraries in about 25 minutes
+on 6 workers. A mos_ss line at 1.08 V and -40 C is slower than the solver's
+first time span (250 ps a stage) and is solved again with twice the time.
+The reference decks of slow points get a window from the answer (twice the
+latest node's arrival plus its slew).
+
 ## The nine cells' Liberty
 
 OBRIN characterises sg13g2_inv_1, inv_4, buf_2, buf_8, nand2_2, nor2_1,
@@ -147,6 +208,7 @@ delay threshold).
 | cells | `obrin/charz`, `obrin/liberty` | the nine cells' Liberty (below): NLDM by ngspice with a driver-shaped input edge, every arc and sensitising state, limits, ranges, leakage (`characterise.py`, `waveform.py`, `leakage.py`); Liberty writer/reader; the independent check with real drivers (`check.py`, `gates.py`); the comparison with the shipped tables (`shipped.py`, a report) |
 | driver model | `obrin/dcalc` | current-source models (`csm.py`); Thevenin ramp fits; two-Ceff + Thevenin on a pi; a cell model on a pi (`csm_pi.py`); playback in ngspice |
 | line prediction | `obrin/line`, `obrin/dcalc/csm_banded.py` | the answer (`answer_line`): every tap driver's current-source model on the reduced ladder nets, one banded BDF3 solve compiled by numba (first use compiles about 10 s, cached; `obrin char` does it) that wakes only the nets the edge passes through; a batch of input slews in one call; LSB, DNL, INL; the ngspice reference; every net model x driver model (`line/methods.py`: the dense cell-model solve `dcalc/csm_line.py`, Thevenin ramps on the full line `dcalc/thevenin_line.py`, on moment-reduced transfer functions `line/predict.py`) |
+| sweep | `obrin/sweep` | the question over the spec's grid of corners, supplies and temperatures: the points and `--check`'s choice (`grid.py`), a point answered from its library (`answer.py`), the ngspice check (`check.py`), tables, report, plots; its bench (`speed.py`) |
 | STA, SDF | `obrin/sta`, `obrin/sdf` | Verilog, SDC, SDF, OpenSTA runs that fail on any warning; OpenSTA's own delay calculation from the SPEF alone on each view (split `*D_NET`, reduced `*R_NET` from OBRIN's pi and Elmore delays) with each calculator, gated against ngspice (unmet: `reports/opensta_own.md`, `python -m obrin.sta.study`); the SDF run gated as a round trip of the answer |
 | synthesis | `obrin/synth` | Yosys reads the nine-cell Liberty with and without `-lib` (warnings as errors), proves each cell's function, maps a 4-bit adder and a 4:1 mux tree onto the nine cells (five kinds used, the adder alone four), equivalence proven by SAT |
 | checks | `obrin/checks` | gates (relative or absolute, whichever larger) |
