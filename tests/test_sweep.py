@@ -51,6 +51,12 @@ def test_subsets_pick_what_they_name():
     (lambda: parse_point("mos_sf/1.08"), ["MOS/VDD/TEMP"]),
     (lambda: parse_point("mos_sf/1.08/hot"), ["'hot'"]),
     (lambda: check_picks(grid(), -1, 1), ["--check -1"]),
+    # a case's own bounds, just past each end
+    (lambda: parse_point("mos_tt/1.2/175.5"), ["temperature 175.5 C is outside -55..175 C"]),
+    (lambda: parse_point("mos_tt/1.2/-55.5"), ["temperature -55.5 C is outside -55..175 C"]),
+    (lambda: grid(vdd="1.2,1.66"), ["--vdd 1.2,1.66: supply 1.66 V is outside 0.8-1.65 V"]),
+    (lambda: grid(vdd="0.79"), ["supply 0.79 V is outside 0.8-1.65 V"]),
+    (lambda: grid(temp="176"), ["--temp 176: temperature 176 C"]),
 ])
 def test_bad_sweep_input_is_named(call, words):
     with pytest.raises(SweepInputError) as e:

@@ -61,6 +61,16 @@ def _pair(mos: str, where: str) -> str:
     return pairs[mos]
 
 
+def _bounded(vdd: float, temp: float, where: str) -> None:
+    """A point's supply and temperature inside a case's own bounds
+    (obrin/geometry/case.py gives them and their reasons)."""
+    from ..geometry.case import TEMP_C, TEMP_WHY, VDD_V, VDD_WHY
+    if not VDD_V[0] <= vdd <= VDD_V[1]:
+        raise SweepInputError(f"{where}: supply {vdd:g} V is {VDD_WHY}")
+    if not TEMP_C[0] <= temp <= TEMP_C[1]:
+        raise SweepInputError(f"{where}: temperature {temp:g} C is {TEMP_WHY}")
+
+
 def grid(mos: str | None = None, vdd: str | None = None, temp: str | None = None) -> list:
     """The spec's grid, or the subset the comma lists pick (each None: all of
     the spec's). Order: corner as spec.toml pairs them, then supply, then
@@ -75,6 +85,10 @@ def grid(mos: str | None = None, vdd: str | None = None, temp: str | None = None
     for name, vals in (("mos", mos_list), ("vdd", vdd_list), ("temp", temp_list)):
         if len(set(vals)) != len(vals):
             raise SweepInputError(f"--{name}: a value twice in {vals}")
+    for v in vdd_list:
+        _bounded(v, 27.0, f"--vdd {vdd}")
+    for t in temp_list:
+        _bounded(1.2, t, f"--temp {temp}")
     return [SweepPoint(m, _pair(m, "--mos"), float(v), float(t))
             for m in mos_list for v in vdd_list for t in temp_list]
 
@@ -87,6 +101,7 @@ def parse_point(text: str) -> SweepPoint:
     m = parts[0].strip()
     vdd, = _numbers(parts[1], "point")
     temp, = _numbers(parts[2], "point")
+    _bounded(vdd, temp, f"--point {text}")
     return SweepPoint(m, _pair(m, f"--point {text}"), vdd, temp)
 
 
