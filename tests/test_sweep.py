@@ -260,3 +260,22 @@ def test_libraries_are_built_once_and_reused(sweep16, sweep_lib_root, tmp_path):
     for a in again.answers:
         assert a.arrival == first[a.point]
     assert again.checks == [] and json.loads((tmp_path / "again" / "sweep.json").read_text())["check"] is None
+
+
+@pytest.mark.unmet("answer_node_error_every_corner")
+def test_answer_within_half_a_ps_at_every_checked_point(sweep16):
+    """The answer's worst node error at each checked point of the CI sample,
+    against spec.toml's answer_node_abs_ps (what obrin line holds at its
+    corner); from arrivals.csv."""
+    arr = {}
+    for r in _read_csv(sweep16.run_dir / "arrivals.csv"):
+        arr.setdefault((r["point"], r["source"], r["edge"], r["node"]), float(r["arrival_ps"]))
+    worst = {}
+    for (pt, src, e, n), t in arr.items():
+        if src == "obrin" and (pt, "ngspice", e, n) in arr:
+            worst[pt] = max(worst.get(pt, 0.0), abs(t - arr[(pt, "ngspice", e, n)]))
+    assert set(worst) == {c.point.name for c in sweep16.checks}
+    for c in sweep16.checks:
+        assert worst[c.point.name] == pytest.approx(c.worst_node_ps, abs=1e-5)
+    over = {p: round(w, 3) for p, w in worst.items() if w > SPEC["limits"]["answer_node_abs_ps"]}
+    assert not over

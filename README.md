@@ -127,7 +127,8 @@ each of mos_fs, mos_tt, mos_ss and mos_ff) pass every gate: DNL and INL
 within 0.009 LSB of ngspice. The answer's worst node error is 0.3-0.4 ps at
 1.2-1.32 V but grows at 1.08 V: 1.5 ps at mos_fs and 10.7 ps at mos_ss, 27 C,
 rising. That error is an offset already there at t1 (1.2 % of its 832 ps
-arrival), carried unchanged down the line, so the gaps hold. The 45 answers
+arrival), carried unchanged down the line, so the gaps hold; `obrin line`'s
+0.5 ps for the answer is thus unmet at low supply (`unmet.toml`). The 45 answers
 with their libraries built take 7-9 s, 0.16-0.2 s a point including reading
 its library. 45 full-line ngspice runs at 1 ps, measured on two points and
 scaled by count, take 2360 s: 256x (`obrin bench --sweep`). A point's library
