@@ -44,8 +44,7 @@ def test_extrapolated_point_is_flagged_in_both_plots(sweep_edge):
         assert labels == [parse_point(SWEEP_EDGE[0]).name, f"{HOT.name} (extrap.)"]
     plt.close(fig)
     fig = worst_figure(point_rows(sweep_edge))
-    legend = [t.get_text() for t in fig.axes[0].get_legend().get_texts()] if fig.axes[0].get_legend() \
-        else [t.get_text() for ax in fig.axes if ax.get_legend() for t in ax.get_legend().get_texts()]
+    legend = [t.get_text() for ax in fig.axes if ax.get_legend() for t in ax.get_legend().get_texts()]
     assert "27 C" in legend and "150 C (extrap.)" in legend
     plt.close(fig)
 

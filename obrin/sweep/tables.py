@@ -99,7 +99,7 @@ def _json_value(v):
         return int(v)
     if isinstance(v, (float, np.floating)):
         return None if math.isnan(v) else round(float(v), 6)
-    return None if v is None or (isinstance(v, float) and math.isnan(v)) else v
+    return v
 
 
 def _records(df: pd.DataFrame) -> list:
