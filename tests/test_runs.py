@@ -81,11 +81,32 @@ def started(log: Path, prefix: str = "") -> list:
 
 def start(argv, tmp_path: Path, log: Path, tag: str) -> subprocess.Popen:
     """obrin in a session of its own; output to files (a pipe held by a
-    survivor would block the test)."""
+    survivor would block the test). The stop signals are set to their
+    default in the child: a suite started in the background by a
+    non-interactive shell inherits SIGINT ignored, and OBRIN keeps an
+    ignored signal ignored, as a shell's `cmd &` asks."""
     env = dict(os.environ, OBRIN_SPICE_LOG=str(log), OBRIN_WORKERS="2")
     return subprocess.Popen([sys.executable, "-m", "obrin.cli", *argv], cwd=REPO, env=env,
                             stdout=open(tmp_path / f"{tag}.out", "w"),
-                            stderr=open(tmp_path / f"{tag}.err", "w"), start_new_session=True)
+                            stderr=open(tmp_path / f"{tag}.err", "w"), start_new_session=True,
+                            preexec_fn=_default_stop_signals)
+
+
+def _default_stop_signals() -> None:
+    for s in (signal.SIGTERM, signal.SIGINT, signal.SIGHUP):
+        signal.signal(s, signal.SIG_DFL)
+
+
+@pytest.fixture
+def parent_sigint(request):
+    """The suite's own SIGINT disposition while it starts the run: as
+    started from a terminal, or "ignored" as in the background of a script
+    (`bash -c 'pytest ... & wait'`)."""
+    prev = signal.getsignal(signal.SIGINT)
+    if request.param == "ignored":
+        signal.signal(signal.SIGINT, signal.SIG_IGN)
+    yield request.param
+    signal.signal(signal.SIGINT, prev)
 
 
 def wait_started(p, log: Path, n: int, prefix: str = "") -> None:
@@ -145,8 +166,12 @@ def test_killed_line_leaves_an_incomplete_folder_and_no_process(corner_lib, tmp_
     assert "spice" not in m["outputs"] and not (run / "spice").exists()
 
 
-@pytest.mark.parametrize("sig", [signal.SIGTERM, signal.SIGINT])
-def test_stopped_line_clears_its_outputs_and_ends_its_processes(corner_lib, tmp_path, sig):
+@pytest.mark.parametrize("sig, parent_sigint", [(signal.SIGTERM, "default"),
+                                                 (signal.SIGINT, "default"),
+                                                 (signal.SIGINT, "ignored")],
+                         indirect=["parent_sigint"])
+def test_stopped_line_clears_its_outputs_and_ends_its_processes(corner_lib, tmp_path, sig,
+                                                                parent_sigint):
     run, log = tmp_path / "run", tmp_path / "spice.log"
     run.mkdir()
     (run / "report.md").write_text("an earlier run's report\n")
