@@ -159,7 +159,8 @@ def _ratio(num, den):
 def run_bench(stages=(4, 8), out: Path | str | None = None, repeats: int = 3, batch: int = 20,
               workers: int | None = None, case_path=None, lib_dir=None, log: Callable = print,
               charz: bool = False, sweep: bool = False, library: bool = False, lib_root=None) -> dict:
-    from .environment import require, writes_to
+    from .environment import require
+    from .files import writes_to
     from .flow import REPO
     from .geometry.case import builtin_case, load_case
     from .runfolder import RunFolder
@@ -205,8 +206,8 @@ def _bench_output(name: str) -> bool:
 
 
 def _bench(cases, base, out, repeats, batch, workers, lib_dir, log) -> dict:
-    from .flow import pin_cap_table
     from .kit.layers import read_tech_lef
+    from .liberty.model import pin_cap_table
     from .library import ensure_library
     from .line.answer import answer_line
     from .line.spice_ref import run_line_spice

@@ -13,17 +13,18 @@ test_liberty.py, test_charz.py), and obrin.synth names it when it is missing.
 Each missing piece is one sentence naming what and where; all of them are
 said at once, so one look at the machine finds every gap.
 
-The same module turns the operating system's refusals while writing (a full
-disk, a read-only folder, no permission) into one sentence naming the file.
+A write the machine refuses is turned into a sentence in obrin.files.
+This module is part of the bottom layer: it reads the kit (obrin.kit.pdk)
+and imports nothing above it.
 """
 from __future__ import annotations
 
-import errno
 import os
 import shutil
 from pathlib import Path
 
 from . import ObrinError
+from .kit.pdk import KIT_DIRS, KitError, kit_files, load_kit
 
 TOOLS = {   # executable: (name, what OBRIN does with it)
     "ngspice": ("ngspice", "OBRIN runs every characterisation and reference simulation with it"),
@@ -36,10 +37,6 @@ COMMANDS = {"line": ("ngspice", "sta"), "line --no-check": ("ngspice",), "char":
 
 class EnvironmentMissing(ObrinError):
     """A tool or kit file a command needs is not on this machine."""
-
-
-class WriteRefused(ObrinError):
-    """The operating system refused a write: disk full, read-only, no permission."""
 
 
 def tool_path(name: str) -> str:
@@ -64,7 +61,6 @@ def kit_problem(kit_name: str = "sg13g2") -> str | None:
     kit folder under it, every file OBRIN reads from it (the corner model
     files and all they include, .spiceinit and the OSDI models it loads, the
     stdcell netlist and LEFs, the shipped Liberty whose header is read)."""
-    from .kit.pdk import KIT_DIRS, KitError, load_kit
     if kit_name not in KIT_DIRS:
         return None         # not the machine's fault: the case file's kit is named where it is read
     root = os.environ.get("PDK_ROOT")
@@ -78,7 +74,6 @@ def kit_problem(kit_name: str = "sg13g2") -> str | None:
     if not kit_dir.is_dir():
         return f"the IHP kit is not under PDK_ROOT: {kit_dir} is missing"
     try:
-        from .library.stamps import kit_files
         files = kit_files(load_kit(kit_name))
     except KitError as e:
         return f"the kit is incomplete: {e}"
@@ -105,45 +100,3 @@ def require(command: str, kit: str = "sg13g2") -> None:
         raise EnvironmentMissing(f"`obrin {command}` cannot run on this machine:\n  "
                                  + "\n  ".join(gaps))
 
-
-# errors that say something about the machine, not about OBRIN
-_REFUSALS = {errno.ENOSPC: "the disk is full", errno.EDQUOT: "the disk quota is used up",
-             errno.EROFS: "it is on a read-only file system", errno.EACCES: "permission denied",
-             errno.EPERM: "the operation is not permitted", errno.ENOTDIR: "a part of its path is a file",
-             errno.EEXIST: "a file of that name is in the way"}
-
-
-def why(e: OSError) -> str:
-    """The machine's reason for an OSError, in words, with the system's own."""
-    r = _REFUSALS.get(e.errno)
-    return f"{r} ({e.strerror})" if r else str(e.strerror or e)
-
-
-def refusal(e: OSError, where=None) -> WriteRefused | None:
-    """The sentence for an OSError that the machine caused (None for others):
-    what could not be written and why. `where` names the file when the error
-    does not."""
-    if e.errno not in _REFUSALS:
-        return None
-    what = e.filename or where or "a file"
-    if e.filename2:
-        what = f"{e.filename} -> {e.filename2}"
-    return WriteRefused(f"cannot write {what}: {why(e)}")
-
-
-class writes_to:
-    """`with writes_to(folder):` turns a refused write inside the block into
-    WriteRefused naming the file (or `folder`); other errors pass unchanged."""
-
-    def __init__(self, where):
-        self.where = where
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, kind, e, tb):
-        if isinstance(e, OSError):
-            r = refusal(e, self.where)
-            if r is not None:
-                raise r from None
-        return False

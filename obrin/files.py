@@ -1,10 +1,64 @@
 """Output files are written whole or not at all: into a temporary name beside
 the target, then renamed over it. A write the machine refuses (a full disk, a
-read-only folder) is an error naming the file, and leaves neither file."""
+read-only folder) is an error naming the file, and leaves neither file.
+
+The operating system's refusals while writing (a full disk, a read-only
+folder, no permission) become one sentence naming the file here, at the
+bottom, so every layer that writes can reach them without reaching up."""
 from __future__ import annotations
 
+import errno
 import os
 from pathlib import Path
+
+from . import ObrinError
+
+
+class WriteRefused(ObrinError):
+    """The operating system refused a write: disk full, read-only, no permission."""
+
+
+# errors that say something about the machine, not about OBRIN
+_REFUSALS = {errno.ENOSPC: "the disk is full", errno.EDQUOT: "the disk quota is used up",
+             errno.EROFS: "it is on a read-only file system", errno.EACCES: "permission denied",
+             errno.EPERM: "the operation is not permitted", errno.ENOTDIR: "a part of its path is a file",
+             errno.EEXIST: "a file of that name is in the way"}
+
+
+def why(e: OSError) -> str:
+    """The machine's reason for an OSError, in words, with the system's own."""
+    r = _REFUSALS.get(e.errno)
+    return f"{r} ({e.strerror})" if r else str(e.strerror or e)
+
+
+def refusal(e: OSError, where=None) -> WriteRefused | None:
+    """The sentence for an OSError that the machine caused (None for others):
+    what could not be written and why. `where` names the file when the error
+    does not."""
+    if e.errno not in _REFUSALS:
+        return None
+    what = e.filename or where or "a file"
+    if e.filename2:
+        what = f"{e.filename} -> {e.filename2}"
+    return WriteRefused(f"cannot write {what}: {why(e)}")
+
+
+class writes_to:
+    """`with writes_to(folder):` turns a refused write inside the block into
+    WriteRefused naming the file (or `folder`); other errors pass unchanged."""
+
+    def __init__(self, where):
+        self.where = where
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, kind, e, tb):
+        if isinstance(e, OSError):
+            r = refusal(e, self.where)
+            if r is not None:
+                raise r from None
+        return False
 
 
 def write_whole(path, text: str) -> Path:
@@ -15,7 +69,6 @@ def write_whole(path, text: str) -> Path:
         tmp.write_text(text)
         os.replace(tmp, path)
     except OSError as e:
-        from .environment import refusal
         # a failed write() names no file: name the one being written
         r = refusal(e, path) if e.filename is None else refusal(e)
         if r is None:

@@ -28,8 +28,7 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from . import ObrinError
-from .environment import WriteRefused, why
-from .files import write_whole
+from .files import WriteRefused, why, write_whole
 
 MANIFEST = "run.json"
 FORMAT = "obrin-run-1"

@@ -6,7 +6,9 @@ import tomllib
 from functools import lru_cache
 from pathlib import Path
 
-SPEC_PATH = Path(__file__).resolve().parents[1] / "spec.toml"
+# the checkout: spec.toml sits at its top; run folders default under its runs/
+REPO = Path(__file__).resolve().parents[1]
+SPEC_PATH = REPO / "spec.toml"
 
 
 @lru_cache(maxsize=None)
@@ -17,6 +19,11 @@ def load_spec(path: Path = SPEC_PATH) -> dict:
 
 def limits() -> dict:
     return load_spec()["limits"]
+
+
+def goal_lsb() -> float:
+    """[goal] max_abs_dnl_lsb: the user's verdict is max |DNL| below it."""
+    return float(load_spec()["goal"]["max_abs_dnl_lsb"])
 
 
 def shipped_median_rel() -> float:

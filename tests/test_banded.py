@@ -51,7 +51,7 @@ def line16(line_run):
 
 
 def _pin_caps(run):
-    from obrin.flow import pin_cap_table
+    from obrin.liberty.model import pin_cap_table
     return pin_cap_table(run.lib)
 
 

@@ -17,10 +17,9 @@ from pathlib import Path
 import pytest
 
 from obrin.cli import main
-from obrin.environment import EnvironmentMissing, WriteRefused, kit_problem, missing, require
-from obrin.files import write_whole
-from obrin.kit.pdk import load_kit
-from obrin.library.stamps import kit_files
+from obrin.environment import EnvironmentMissing, kit_problem, missing, require
+from obrin.files import WriteRefused, write_whole
+from obrin.kit.pdk import kit_files, load_kit
 
 REPO = Path(__file__).resolve().parents[1]
 LINE4 = REPO / "tests" / "cases" / "line4"

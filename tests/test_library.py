@@ -472,3 +472,17 @@ def test_killed_build_leaves_nothing_that_looks_complete(corner_lib, tmp_path, m
     assert got.built == ["csm/sg13g2_inv_1"] and not (lib / "build").exists()
     assert {r.name.split("_")[0] for r in logged(log2)} == {"csm"}
     assert shas(got.manifest) == shas(corner_lib.manifest)
+
+
+def test_library_stamps_the_decks_its_entries_are_made_with():
+    """Every template the corner library's builders fill is stamped, and a
+    deck only a check or a question uses is not (a new check must not make
+    every library stale)."""
+    import re
+    from obrin.library.stamps import LIBRARY_DECKS
+    root = Path(__file__).resolve().parents[1] / "obrin"
+    builders = ["charz/characterise.py", "charz/waveform.py", "charz/leakage.py", "dcalc/csm.py",
+                "rcnet/rppd.py", "spice/run.py"]
+    used = {m for f in builders for m in re.findall(r'template\("([^"]+)"\)', (root / f).read_text())}
+    assert used == set(LIBRARY_DECKS)
+    assert "path_chain.sp" not in LIBRARY_DECKS and "charz_check.sp" not in LIBRARY_DECKS

@@ -26,6 +26,17 @@ CASE_KEYS = {
     "wires": None,
 }
 WIRE_KEYS = ("layer", "length_um")
+# words a module, wire or instance must not be called (Verilog-2005 and the
+# SystemVerilog words read_slang would refuse): a case's names are refused
+# here when it is read; the netlist writer (obrin.sta.verilog) takes the set
+# from here, so reading a case never reaches up into timing
+VERILOG_WORDS = {
+    "always", "and", "assign", "begin", "buf", "case", "default", "else", "end", "endcase",
+    "endmodule", "for", "function", "if", "initial", "inout", "input", "integer", "module",
+    "nand", "nor", "not", "or", "output", "parameter", "reg", "supply0", "supply1", "task",
+    "wire", "xnor", "xor", "logic", "bit", "byte", "int", "interface", "package", "class",
+    "program", "property", "sequence", "type", "inside", "do", "final", "bind", "const",
+}
 
 
 @dataclass(frozen=True)
@@ -124,8 +135,7 @@ def _cell_why(role: str) -> str:
 
 
 def _name_ok(s: str) -> bool:
-    from ..sta.verilog import _RESERVED
-    return (bool(NAME.match(s)) and s not in NAMES_TAKEN and s not in _RESERVED
+    return (bool(NAME.match(s)) and s not in NAMES_TAKEN and s not in VERILOG_WORDS
             and not s.startswith(CELL_PREFIX))
 
 

@@ -6,16 +6,26 @@ nothing from the kit is copied into the repository.
 from __future__ import annotations
 
 import os
+import re
 import shutil
 from dataclasses import dataclass
 from pathlib import Path
 
 from .. import ObrinError
+from ..geometry.tomlfile import TomlDoc
+from ..spec import SPEC_PATH, corner_pairs
 
 KIT_DIRS = {"sg13g2": "ihp-sg13g2", "ihp-sg13g2": "ihp-sg13g2"}
 
 MOS_CORNERS = ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")
 RES_CORNERS = ("res_typ", "res_bcs", "res_wcs")
+# the shipped Liberty whose header (units, thresholds, slew derate) the
+# characterisation reads; its tables are not used
+HEADER_LIB = "sg13g2_stdcell_typ_1p20V_25C"
+
+_INCLUDE = re.compile(r"^\s*\.(include|inc)\s+['\"]?([^'\"\s]+)", re.I)
+_LIB_FILE = re.compile(r"^\s*\.lib\s+['\"]?([^'\"\s]+)['\"]?\s+\S+", re.I)
+_OSDI = re.compile(r"^\s*osdi\s+['\"]?([^'\"\s]+)", re.I)
 
 
 def unknown_kit_why(name: str) -> str:
@@ -83,7 +93,6 @@ class Kit:
         """mos and res are sections of the kit's corner files, and a pair the
         spec allows (spec.toml [corners] pairs). where: the case file (its
         [corner] line is named) or any prefix for the message."""
-        from ..spec import SPEC_PATH, corner_pairs
         if mos not in MOS_CORNERS:
             raise KitError(f"{_corner_where(where, 'mos')}MOS corner '{mos}' is not a section of "
                            f"cornerMOSlv.lib (one of {', '.join(MOS_CORNERS)})")
@@ -106,7 +115,6 @@ def _corner_where(where: str, key: str) -> str:
     if path.is_dir():
         path = path / "case.toml"
     if path.suffix == ".toml" and path.is_file():
-        from ..geometry.tomlfile import TomlDoc
         try:
             return f"{TomlDoc(path).where('corner', key)}: "
         except ObrinError:
@@ -129,3 +137,47 @@ def load_kit(name: str = "sg13g2", where: str = "") -> Kit:
         if not path.exists():
             raise KitError(f"{at}kit {name}: {path} is missing")
     return kit
+
+
+# Which kit files OBRIN reads is the kit's own question: the machine check
+# (obrin.environment) and the corner library's stamps (obrin.library.stamps)
+# both ask it here, below them.
+def _model_includes(path: Path, seen: dict) -> None:
+    """path and every file it includes (.include or .lib FILE SECTION),
+    recursively, relative to the including file's folder."""
+    if path in seen:
+        return
+    if not path.is_file():
+        raise KitError(f"{path}: model file missing")
+    seen[path] = None
+    for no, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        m = _INCLUDE.match(line) or _LIB_FILE.match(line)
+        if not m:
+            continue
+        name = m.group(m.lastindex)
+        inc = (path.parent / name)
+        if not inc.is_file():
+            raise KitError(f"{path}:{no}: includes {name}, which is missing")
+        _model_includes(inc, seen)
+
+
+def kit_files(kit) -> list:
+    """The kit files a library's numbers depend on: the corner model files and
+    everything they include, the .spiceinit and the OSDI models it loads, the
+    stdcell netlist, the cell LEF, and the shipped Liberty whose header gives
+    thresholds."""
+    seen = {}
+    for top in ("cornerMOSlv.lib", "cornerRES.lib"):
+        _model_includes(kit.models_dir / top, seen)
+    files = list(seen)
+    files.append(kit.spiceinit)
+    for no, line in enumerate(kit.spiceinit.read_text(errors="replace").splitlines(), 1):
+        m = _OSDI.match(line)
+        if m:
+            p = Path(m.group(1).replace("$PDK_ROOT", str(kit.root.parent)).replace("$PDK", kit.pdk))
+            if not p.is_file():
+                raise KitError(f"{kit.spiceinit}:{no}: loads {m.group(1)}, which is missing")
+            files.append(p)
+    # the cell LEF gives the Liberty's cell areas
+    files += [kit.stdcell_spice, kit.cell_lef, kit.shipped_liberty(HEADER_LIB)]
+    return files

@@ -281,3 +281,30 @@ class LibraryData:
                 return w
         raise LibertyError(f"no waveform for {cell} {related_pin} {input_edge} "
                            f"slew {slew:.4g} s load {load:.4g} F")
+
+
+# What a net's load pins take from a Liberty: read here, in the Liberty layer,
+# by every layer that builds or solves a line (the flow, the sweep, the bench,
+# the checks), none of which reaches up into another for it.
+def pin_cap_table(lib, cells=None) -> dict:
+    """(cell, pin) -> Liberty `capacitance` (F), for SPEF *L: every input pin
+    of `cells` (default: every cell of the Liberty)."""
+    out = {}
+    for cell in (lib.cells if cells is None else cells):
+        for pin in lib.cells[cell].inputs:
+            out[(cell, pin.name)] = pin.capacitance
+    return out
+
+
+def edge_pin_caps(lib, nets) -> dict:
+    """edge -> {load pin: rise_ or fall_capacitance}: every node of the line
+    moves with the input edge (buffers are positive unate)."""
+    out = {e: {} for e in EDGES}
+    for net in nets:
+        for pin, cell in net.pin_cells.items():
+            if pin not in net.loads:
+                continue
+            p = lib.cells[cell].pins[pin.split(":")[1]]
+            out["rise"][pin] = p.rise_capacitance
+            out["fall"][pin] = p.fall_capacitance
+    return out

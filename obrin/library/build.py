@@ -29,10 +29,11 @@ from pathlib import Path
 import numpy as np
 
 from ..charz.cells import CELLS, SLEW_INDEX, cell_inputs, cell_spec
+from ..kit.pdk import HEADER_LIB
 from ..liberty.model import LibraryData
 from ..liberty.writer import write_liberty
 from ..progress import note
-from .stamps import FORMAT, HEADER_LIB, current_stamps, sha256_file, stale_reason
+from .stamps import FORMAT, current_stamps, sha256_file, stale_reason
 from .store import (BUILD_DIR, ENTRY_DIRS, MANIFEST, CornerLibrary, LibraryError, corner_from_json,
                     corner_json, library_name, liberty_file_name, load_library, locked, read_manifest,
                     rppd_key, stamps_of, verify_entries, write_manifest, write_rppd)
@@ -307,7 +308,7 @@ def library_for(kit, corner, needs: Needs, lib_dir, workers: int | None = None,
     stamps match, missing entries added, rebuilt whole when stale (one line on
     stderr says why) or when asked; refused (LibraryError naming the folder
     and file) when incomplete or corrupt."""
-    from ..environment import why, writes_to
+    from ..files import why, writes_to
     from ..spice.run import stopping
     lib_dir = Path(lib_dir)
     try:

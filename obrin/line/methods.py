@@ -39,13 +39,21 @@ def in_order(methods) -> list:
     return sorted(dict.fromkeys(methods), key=METHODS.index)
 
 
+def shown_waves(case) -> list:
+    """The nodes whose waves the answer keeps (and the tap plot shows): the
+    taps and the interpolated node midway between the first two (none when
+    the taps are one rppd apart). The line layer chooses them; the report
+    draws what it is handed."""
+    mid = case.interpolation // 2
+    return case.taps + ([f"{case.taps[0]}_{mid}"] if mid else [])
+
+
 def predict_answer(run, nets, nodes: dict, slew_in: float) -> Prediction:
     """The answer: every buffer a two-stage current-source model (the corner
     library's), its input pin drawing its own first stage's charge, and each
     distributional buffer's input its cell's (the Miller charge a fixed
     Liberty C leaves out), on the SPEF's nets reduced; solved by
     answer_line, as `--no-check` does."""
-    from ..report.report import shown_waves
     from .answer import answer_line
     case = run.case
     for cell in dict.fromkeys([case.driver_cell, case.stage_cell, case.tap_buffer_cell]):

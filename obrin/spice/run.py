@@ -31,6 +31,8 @@ from string import Template
 import numpy as np
 
 from .. import ObrinError
+from ..environment import tool_path
+from ..files import writes_to
 from ..progress import Progress
 
 DECK_DIR = Path(__file__).parent / "decks"
@@ -60,7 +62,6 @@ class SpiceRun:
 
 def ngspice_exe() -> str:
     """The ngspice OBRIN runs: the one on PATH (an error naming PATH if none)."""
-    from ..environment import tool_path
     return tool_path("ngspice")
 
 
@@ -155,7 +156,6 @@ def run_deck(kit, run_dir: Path, name: str, deck: str, tables=(), meas=()) -> Sp
 
     A failed run is an error naming the run and its log; there is no default.
     """
-    from ..environment import writes_to
     with writes_to(run_dir):
         run_dir = worker_dir(kit, run_dir)
         deck_path = run_dir / f"{name}.sp"

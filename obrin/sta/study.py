@@ -28,10 +28,10 @@ REPO = Path(__file__).resolve().parents[2]
 
 def rebuild(case_name: str, run_dir: Path, lib_dir=None):
     """(line, liberty path, metrics) of a checked run."""
-    from ..flow import pin_cap_table
     from ..geometry.case import load_case
     from ..kit.layers import read_tech_lef
     from ..kit.pdk import load_kit
+    from ..liberty.model import pin_cap_table
     from ..library import ensure_library
     from ..parasitics.spef import write_spef
     from ..rcnet.build import build_line

@@ -12,19 +12,11 @@ from pathlib import Path
 
 from .. import ObrinError
 from ..files import write_whole
+from ..geometry.case import VERILOG_WORDS
 
 # plain Verilog identifiers only: an escaped name would have to be spelt the
 # same way in SPEF and SDF, and nothing in the line needs one
 _IDENT = re.compile(r"[A-Za-z_][A-Za-z0-9_$]*\Z")
-# words a module, wire or instance must not be called (Verilog-2005 and the
-# SystemVerilog words read_slang would refuse)
-_RESERVED = {
-    "always", "and", "assign", "begin", "buf", "case", "default", "else", "end", "endcase",
-    "endmodule", "for", "function", "if", "initial", "inout", "input", "integer", "module",
-    "nand", "nor", "not", "or", "output", "parameter", "reg", "supply0", "supply1", "task",
-    "wire", "xnor", "xor", "logic", "bit", "byte", "int", "interface", "package", "class",
-    "program", "property", "sequence", "type", "inside", "do", "final", "bind", "const",
-}
 
 
 class NetlistError(ObrinError):
@@ -32,7 +24,7 @@ class NetlistError(ObrinError):
 
 
 def _ident(name: str, what: str) -> str:
-    if not _IDENT.match(name) or name in _RESERVED:
+    if not _IDENT.match(name) or name in VERILOG_WORDS:
         raise NetlistError(f"{what} '{name}' is not a plain Verilog identifier")
     return name
 

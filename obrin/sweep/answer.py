@@ -10,6 +10,7 @@ import time
 from dataclasses import dataclass, field
 
 from ..dcalc.jam import LineJamError
+from ..liberty.model import pin_cap_table
 from ..line.answer import answer_line
 from ..rcnet.build import build_line
 
@@ -35,7 +36,6 @@ def case_at(case, point):
 def line_at(case, point, library, layers):
     """The case's RC network at the point: its rppd from the point's library,
     pin capacitances from that library's Liberty."""
-    from ..flow import pin_cap_table
     c = case_at(case, point)
     return build_line(c, layers, library.rppd(c.rppd_w_um, c.rppd_l_um), pin_cap_table(library.liberty))
 

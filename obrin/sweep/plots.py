@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from ..line.metrics import bin_labels, linearity
+from ..spec import goal_lsb
 
 EDGES = ("rise", "fall")
 EXTRAP = " (extrap.)"
@@ -48,7 +49,6 @@ def heatmap_figure(run):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    from .tables import goal_lsb
     nodes = run.case.node_names
     bins = bin_labels(nodes)
     goal = goal_lsb()
@@ -89,7 +89,6 @@ def worst_figure(rows):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    from .tables import goal_lsb
     goal = goal_lsb()
     corners = list(dict.fromkeys(rows["mos"]))
     temps = sorted(set(rows["temp_c"]))

@@ -3,10 +3,11 @@ against ngspice and the plots."""
 from __future__ import annotations
 
 import math
+from pathlib import Path
 
 import pandas as pd
 
-from .tables import goal_lsb
+from ..spec import REPO, goal_lsb
 
 
 def _f(v, fmt=".3f") -> str:
@@ -75,8 +76,6 @@ def sweep_md(run, rows: pd.DataFrame, checks: pd.DataFrame, files: dict) -> str:
 def _shown(path) -> str:
     """A path inside the checkout relative to it (the report reads the same
     in any clone), any other as it is."""
-    from pathlib import Path
-    from .run import REPO
     try:
         return Path(path).resolve().relative_to(REPO).as_posix()
     except ValueError:

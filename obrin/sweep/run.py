@@ -17,11 +17,12 @@ from pathlib import Path
 
 from ..progress import note
 from ..runfolder import RunFolder
+from ..spec import REPO
 from .answer import answer_point, line_at
 from .check import PointCheck, gate_point, reference_job, window_for
 from .grid import check_picks
+from .tables import write_sweep
 
-REPO = Path(__file__).resolve().parents[2]
 SWEEP_OUTPUTS = ("sweep.csv", "sweep.json", "sweep.md", "arrivals.csv", "check.csv",
                  "dnl_heatmap.png", "worst_dnl.png", "check", ".mpl")
 
@@ -59,7 +60,8 @@ def run_sweep(case_path, points: list, run_dir=None, lib_root=None, workers: int
     runs/<case>/sweep): libraries first (lib_root/<kit>_<corner>, default
     runs/lib), then every answer, then the checks; the tables and plots
     last, the run folder marked complete after them."""
-    from ..environment import require, writes_to
+    from ..environment import require
+    from ..files import writes_to
     from ..geometry.case import builtin_case, load_case
     from ..kit.layers import read_tech_lef
     from ..kit.pdk import load_kit
@@ -96,7 +98,6 @@ def run_sweep(case_path, points: list, run_dir=None, lib_root=None, workers: int
         t3 = time.perf_counter()
         run.seconds = {"libraries": t1 - t0, "answers": t2 - t1, "check": t3 - t2}
         with writes_to(run_dir):
-            from .tables import write_sweep
             run.files.update(write_sweep(run))
         run.seconds["total"] = time.perf_counter() - t0
         folder.complete(run.files, seconds=run.seconds)

@@ -13,18 +13,15 @@ import pandas as pd
 
 from ..files import write_whole
 from ..line.metrics import linearity
-from ..spec import load_spec
+from ..spec import goal_lsb
+from .plots import plot_heatmap, plot_worst
+from .report import sweep_md
 
 EDGES = ("rise", "fall")
 PS = 1e12
 ROW_COLUMNS = ["point", "mos", "res", "vdd", "temp_c", "extrapolated", "edge", "status", "lsb_ps",
                "lsb_bestfit_ps", "max_abs_dnl_lsb", "worst_bin", "worst_dnl_lsb",
                "max_abs_inl_endpoint_lsb", "max_abs_inl_bestfit_lsb", "dnl_ok", "checked", "check_ok"]
-
-
-def goal_lsb() -> float:
-    """spec.toml [goal] max_abs_dnl_lsb: the user's verdict is max |DNL| below it."""
-    return float(load_spec()["goal"]["max_abs_dnl_lsb"])
 
 
 def point_rows(run) -> pd.DataFrame:
@@ -125,8 +122,6 @@ def sweep_json(run, rows: pd.DataFrame, checks: pd.DataFrame) -> dict:
 
 
 def write_sweep(run) -> dict:
-    from .plots import plot_heatmap, plot_worst
-    from .report import sweep_md
     d = run.run_dir
     rows, arrivals, checks = point_rows(run), arrival_rows(run), check_rows(run)
     files = {"csv": write_whole(d / "sweep.csv", rows.to_csv(index=False, float_format="%.9g")),
