@@ -136,6 +136,12 @@ def main(argv=None) -> int:
     except ObrinError as e:
         print(f"obrin: error: {e}", file=sys.stderr)
         return 1
+    # the user's question first, read back from the metrics.json it wrote
+    import json
+    from .report.design import verdict_lines
+    m = json.loads(run.files["metrics"].read_text())
+    for line in verdict_lines(m["design"], m["corner"]):
+        print(f"obrin: {run.case.name} {line}" if not line.startswith(" ") else line)
     print(f"obrin: {run.case.name} done in {run.run_dir} "
           f"({'checked' if args.check else 'answer only'}, {run.seconds['total']:.1f} s)")
     print(f"  library: {run.library.path}")

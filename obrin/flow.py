@@ -22,6 +22,7 @@ from .line.predict import Driver
 from .files import write_whole
 from .library import ensure_library
 from .liberty.lookup import lookup
+from .liberty.model import edge_pin_caps, pin_cap_table
 from .parasitics.checks import check_spef
 from .parasitics.spef import read_spef, write_spef
 from .progress import note
@@ -67,30 +68,6 @@ class LineRun:
     files: dict = field(default_factory=dict)
     seconds: dict = field(default_factory=dict)     # wall time: library, answer, total
     method_seconds: dict = field(default_factory=dict)  # method -> wall time of its prediction
-
-
-def pin_cap_table(lib, cells=None) -> dict:
-    """(cell, pin) -> Liberty `capacitance` (F), for SPEF *L: every input pin
-    of `cells` (default: every cell of the Liberty)."""
-    out = {}
-    for cell in (lib.cells if cells is None else cells):
-        for pin in lib.cells[cell].inputs:
-            out[(cell, pin.name)] = pin.capacitance
-    return out
-
-
-def edge_pin_caps(lib, nets) -> dict:
-    """edge -> {load pin: rise_ or fall_capacitance}: every node of the line
-    moves with the input edge (buffers are positive unate)."""
-    out = {e: {} for e in EDGES}
-    for net in nets:
-        for pin, cell in net.pin_cells.items():
-            if pin not in net.loads:
-                continue
-            p = lib.cells[cell].pins[pin.split(":")[1]]
-            out["rise"][pin] = p.rise_capacitance
-            out["fall"][pin] = p.fall_capacitance
-    return out
 
 
 def line_drivers(line, lib, fit_max_load=COUPLED_FIT_MAX_LOAD) -> list:
@@ -238,7 +215,8 @@ def run_line(case_path=None, run_dir=None, workers: int | None = None, spice: bo
     a manifest (run.json, incomplete) before anything is written, and marked
     complete after the report. A run that fails or is stopped leaves no
     outputs; one killed outright leaves its manifest saying incomplete."""
-    from .environment import require, writes_to
+    from .environment import require
+    from .files import writes_to
     from .spice.run import stopping
     t0 = time.perf_counter()
     case = load_case(case_path or builtin_case())

@@ -282,3 +282,25 @@ def test_internal_error_names_the_package_frame_whatever_the_checkout_is_called(
         line = files_mod.internal("x.spef", e)
         assert re.fullmatch(r"x\.spef:1: internal error: AttributeError: .* at obrin/checks/files\.py:\d+",
                             line), line
+
+
+@pytest.mark.parametrize("temp,noted", [(150.0, True), (125.1, True), (125.0, False), (-40.0, False),
+                                        (-40.1, True)])
+def test_temperature_outside_the_kits_range_is_a_note(temp, noted, capsys, tmp_path):
+    """A case the kit's models only reach by extrapolation is checked clean
+    (exit 0) with one note at its temp_c line, not an error."""
+    text = (LINE4 / "case.toml").read_text()
+    assert text.count("temp_c = 27.0") == 1
+    case = tmp_path / "case.toml"
+    case.write_text(text.replace("temp_c = 27.0", f"temp_c = {temp}"))
+    line = next(i for i, ln in enumerate(text.splitlines(), 1) if ln.startswith("temp_c"))
+    rc, out = run_check(capsys, case)
+    assert rc == 0, out
+    notes = [ln for ln in out.splitlines() if ": note: " in ln]
+    if noted:
+        assert notes == [f"{case}:{line}: note: corner.temp_c = {temp:g} C is outside the kit's "
+                         f"qualified -40 to 125 C: its models, and every result of this case, are "
+                         f"extrapolated there"], out
+        assert out.splitlines()[-1].startswith(f"{case}: ok (case line4") and "extrapolated" in out
+    else:
+        assert notes == [] and "extrapolated" not in out, out

@@ -8,6 +8,10 @@ capacitances. The library is read as it is (`--lib-dir`, else the case's
 default folder), never built here: without one the command says how to build
 it (`obrin char CASE`) and exits 2.
 
+A case whose temperature lies outside the kit's qualified range gets a
+`FILE:LINE: note: ...` line and is still clean: it runs, as an
+extrapolation.
+
 Exit status: 0 every file clean; 1 a problem in a file; 2 a check that could
 not run (no corner library, or an internal error of OBRIN, printed as one
 line naming where it happened).
@@ -132,6 +136,15 @@ def check_case(res: Checked):
     case = load_case(res.path)
     load_kit(case.kit)
     res.summary = f"case {case.name}, {case.stages} stages, {case.corner.name}"
+    if case.corner.extrapolated:
+        # a note, not a problem: the case runs, its results are extrapolations
+        from ..geometry.tomlfile import TomlDoc
+        from ..kit.corner import TEMP_RANGE_C
+        res.lines.append(f"{TomlDoc(case.path).where('corner', 'temp_c')}: note: corner.temp_c = "
+                         f"{case.corner.temp_c:g} C is outside the kit's qualified "
+                         f"{TEMP_RANGE_C[0]:g} to {TEMP_RANGE_C[1]:g} C: its models, and every "
+                         f"result of this case, are extrapolated there")
+        res.summary += ", temperature extrapolated"
     return case
 
 
@@ -141,7 +154,7 @@ def case_line(case, lib_dir=None):
     from ..kit.pdk import load_kit
     from ..library import LibraryError, default_lib_dir, open_library
     from ..library.store import corner_json
-    from ..flow import pin_cap_table
+    from ..liberty.model import pin_cap_table
     from ..rcnet.build import build_line
     kit = load_kit(case.kit)
     how = f"build it with `obrin char {case.path}" + (f" --lib-dir {lib_dir}`" if lib_dir else "`")

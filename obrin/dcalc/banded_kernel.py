@@ -26,8 +26,45 @@ Coi, Coo (F); see obrin.dcalc.csm.
 """
 from __future__ import annotations
 
+import time
+
 import numpy as np
 from numba import njit
+from numba.core import event
+
+
+class _CompilerClock(event.Listener):
+    """Wall time inside numba's compiler lock, outermost holds only (the
+    lock is re-entered for every function a compiled one calls)."""
+
+    def __init__(self):
+        self.depth = 0
+        self.t0 = 0.0
+        self.seconds = 0.0
+
+    def on_start(self, ev):
+        if self.depth == 0:
+            self.t0 = time.perf_counter()
+        self.depth += 1
+
+    def on_end(self, ev):
+        self.depth -= 1
+        if self.depth == 0:
+            self.seconds += time.perf_counter() - self.t0
+
+
+# installed before any function below is first called, so a solve can
+# tell the time numba took to make them ready from its own
+_CLOCK = _CompilerClock()
+event.register("numba:compiler_lock", _CLOCK)
+
+
+def compiler_seconds() -> float:
+    """Seconds numba has spent so far in this process making compiled
+    functions ready: compiling them (a first run, or after their source
+    changed) or loading them from its disk cache. Set-up, not solving: a
+    solve reports the difference over its call apart from its own time."""
+    return _CLOCK.seconds
 
 
 @njit(cache=True)
@@ -81,7 +118,8 @@ def integrate(Gb, pat_ptr, pat_col, pat_up, low_ptr, low_row, gu, Cn, blk_row0, 
               st_slot, coef, grid, rising, t_ramp0, ramp, vdd, h, bdf, t_stop, newton, tol_v,
               eps_on, eps_off, guard, window, meas_row, levels, rec_rows, rec_dt,
               meas_tap, follow, ref_slot, merge_tap, merge_tol, snap,
-              out_cross, out_steps, out_merged, out_newton, out_work, out_waves, out_final):
+              out_cross, out_steps, out_merged, out_newton, out_work, out_waves, out_final,
+              out_solved):
     """Every instance e of the batch, one after another.
 
     Gb (n, 2bw+1): G band, Gb[i, bw + j - i] = G[i, j], the port conductance
@@ -109,7 +147,10 @@ def integrate(Gb, pat_ptr, pat_col, pat_up, low_ptr, low_row, gu, Cn, blk_row0, 
     took its reference's crossings (-1: none), out_steps (steps taken; -k:
     Newton failed at step k), out_newton (most iterations), out_work (E, 2):
     rows solved and Newton iterations, summed over steps, out_waves (E, S,
-    R), out_final (E, n + NQ)."""
+    R), out_final (E, n + NQ), out_solved (E, R, 2): the span (first, last
+    step's time) over which each recorded row was solved. Outside it the
+    row's wave holds a value nobody solved: its initial rail before the
+    window reached it, its last value once it slept or the question ended."""
     n = Gb.shape[0]
     bw = (Gb.shape[1] - 1) // 2
     NQ = Cq.shape[0]
@@ -206,6 +247,8 @@ def integrate(Gb, pat_ptr, pat_col, pat_up, low_ptr, low_row, gu, Cn, blk_row0, 
         if R > 0:
             for r in range(R):
                 out_waves[e, 0, r] = x[rec_rows[r]]
+                out_solved[e, r, 0] = np.nan
+                out_solved[e, r, 1] = np.nan
             rec_k = 1
         while k < n_max:
             k += 1
@@ -374,6 +417,11 @@ def integrate(Gb, pat_ptr, pat_col, pat_up, low_ptr, low_row, gu, Cn, blk_row0, 
                 break
             if it > most:
                 most = it
+            for r in range(R):
+                if on[rec_rows[r]]:
+                    if out_solved[e, r, 0] != out_solved[e, r, 0]:
+                        out_solved[e, r, 0] = t1
+                    out_solved[e, r, 1] = t
             # a reference keeps its whole state at the steps around each tap's mid crossing
             if rslot >= 0:
                 for j in range(KT):

@@ -307,7 +307,8 @@ def solve_line_banded(nets, joins, pin_caps_by_edge: dict, drivers, input_port: 
     when the line does not switch (the stuck nodes hold still), else
     LineSlowError naming the nodes still moving."""
     t_start = time.perf_counter()
-    from .banded_kernel import integrate
+    from .banded_kernel import compiler_seconds, integrate
+    compile0 = compiler_seconds()
     drv = [_driver_fields(d) for d in drivers]
     check_model_vdd([models[c] for _, c, _, _ in drv if c in models]
                     + [m for m, _ in load_models.values()], vdd)
@@ -356,6 +357,7 @@ def solve_line_banded(nets, joins, pin_caps_by_edge: dict, drivers, input_port: 
         o = dict(cross=np.full((E, meas_row.size, 3), np.nan), steps=np.zeros(E, np.int64),
                  newton=np.zeros(E, np.int64), work=np.zeros((E, 2), np.int64),
                  waves=np.zeros((E, S, rec_rows.size)), merged=np.full(E, -1, np.int64),
+                 solved=np.full((E, rec_rows.size, 2), np.nan),
                  t=np.arange(S) * rec_dt if rec_rows.size else np.zeros(0))
         follow = np.array([(k % len(edges)) if (merging and k >= len(edges)) else -1
                            for k in range(E)], np.int64)
@@ -364,7 +366,7 @@ def solve_line_banded(nets, joins, pin_caps_by_edge: dict, drivers, input_port: 
         snap = np.zeros((len(edges), len(tap_of), 4, n + bl.Cq.size) if merging
                         else (1, 0, 4, 1))
         out_final = np.zeros((E, n + bl.Cq.size))
-        t0 = time.perf_counter()
+        t0, c0 = time.perf_counter(), compiler_seconds()
         integrate(bl.Gb, *bl.pattern, bl.gu, Cn, bl.blk_row0, bl.block_of_row,
                   bl.Cq, bl.q_blk, bl.q_rows, bl.st_tab, bl.st_in, bl.st_out, bl.st_blo,
                   bl.st_bhi, bl.st_slot, sk.coef, grid, rising, np.full(E, t_in0),
@@ -373,8 +375,9 @@ def solve_line_banded(nets, joins, pin_caps_by_edge: dict, drivers, input_port: 
                   EPS_OFF, GUARD, bool(window), meas_row, levels, rec_rows, float(rec_dt),
                   meas_tap, follow, ref_slot, MERGE_TAP, MERGE_TOL, snap,
                   o["cross"], o["steps"], o["merged"], o["newton"], o["work"], o["waves"],
-                  out_final)
-        o["kernel_s"] = time.perf_counter() - t0
+                  out_final, o["solved"])
+        # the loop's own time: a first call also compiles it (compile_s)
+        o["kernel_s"] = time.perf_counter() - t0 - (compiler_seconds() - c0)
         o["cross"] = o["cross"][:, unsort]
         bad_newton = [(inst[k], -int(s)) for k, s in enumerate(o["steps"]) if s < 0]
         if bad_newton:
@@ -402,7 +405,7 @@ def solve_line_banded(nets, joins, pin_caps_by_edge: dict, drivers, input_port: 
     sols = []
     for si, s in enumerate(slews):
         t_in = t_in0 + 0.5 * ramps[si]
-        arrival, slew, waves, pin_times = {}, {}, {}, {}
+        arrival, slew, waves, pin_times, solved = {}, {}, {}, {}, {}
         steps = 0
         for ei, e in enumerate(edges):
             k = si * len(edges) + ei
@@ -417,6 +420,8 @@ def solve_line_banded(nets, joins, pin_caps_by_edge: dict, drivers, input_port: 
                             for i, p in enumerate(pin_list)}
             if record:
                 waves[e] = {name: out_waves[k, :, i] for i, name in enumerate(rec_names)}
+                solved[e] = {name: (float(o["solved"][k, i, 0]), float(o["solved"][k, i, 1]))
+                             for i, name in enumerate(rec_names)}
             steps = max(steps, int(out_steps[k]))
         tgrid = o["t"]
         ks = slice(si * len(edges), (si + 1) * len(edges))
@@ -431,6 +436,7 @@ def solve_line_banded(nets, joins, pin_caps_by_edge: dict, drivers, input_port: 
                             "newton_iterations": int(out_work[ks, 1].sum()),
                             "merged_at_tap": [int(v) for v in out_merged[ks]],
                             "method": method,
-                            "reduction": bl.stats}, pin_times)
+                            "compile_s": compiler_seconds() - compile0,
+                            "reduction": bl.stats}, pin_times, solved)
         sols.append(sol)
     return sols

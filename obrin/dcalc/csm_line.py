@@ -36,6 +36,9 @@ class LineSolution:
     runtime_s: float
     options: dict = field(default_factory=dict)
     pin_times: dict = field(default_factory=dict)  # edge -> {pin: (t50 from the input's, slew)}
+    # edge -> {node: (first, last) s on `time`}: when the banded solver solved
+    # each recorded node; outside that span its wave is held, not solved
+    solved: dict = field(default_factory=dict)
 
 
 def _driver_fields(d):

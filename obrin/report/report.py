@@ -1,21 +1,26 @@
-"""The run's report: report.md (short, figures and plots), nodes.csv (a row
-per node and edge) and metrics.json. Files are written whole or not at all."""
+"""The run's report: report.md (the verdict on the user's goal first, then
+figures and plots), nodes.csv (a row per node and edge) and metrics.json.
+Files are written whole or not at all. The verdict is obrin.report.design,
+the plots obrin.report.plots, the sections on methods and OpenSTA
+obrin.report.markdown."""
 from __future__ import annotations
 
 import json
-import re
 from pathlib import Path
 
 import numpy as np
+import pandas as pd
 
 from ..checks.line_gates import line_gates
-from ..kit.corner import TEMP_RANGE_C
-from ..line.methods import METHODS, split_method
+from ..line.methods import METHODS
 from ..line.metrics import linearity
 from ..files import write_whole
-from ..sta.views import UNMET_ROW, VIEW_TEXT, VIEWS, best_figure, view_table
+from ..sta.views import UNMET_ROW, VIEW_TEXT, best_figure, view_table
 from ..spec import limits as spec_limits, sdf_ocv
 from ..unmet import load_unmet
+from .design import design, verdict_md
+from .markdown import method_section, sta_section
+from .plots import write_plots
 
 EDGES = ("rise", "fall")
 PS = 1e12
@@ -39,12 +44,14 @@ def _head(run) -> dict:
 
 
 def answer_metrics(run) -> dict:
-    """metrics.json of `obrin line --no-check`: the answer alone, per edge
-    every node's arrival and slew and the line's LSB, DNL and INL."""
+    """metrics.json of `obrin line --no-check`: the verdict on the goal, and
+    the answer alone, per edge every node's arrival and slew and the line's
+    LSB, DNL and INL."""
     pred = run.predictions[run.answer]
     nodes = run.case.node_names
     out = _head(run)
     out["checked"] = False
+    out["design"] = design(pred.arrival, nodes, answer=run.answer)
     for e in EDGES:
         lp = linearity(pred.arrival[e], nodes)
         out[e] = {"nodes": nodes, "pred_ps": _ps(pred.arrival[e]), "pred_slew_ps": _ps(pred.slew[e]),
@@ -56,11 +63,16 @@ def answer_metrics(run) -> dict:
 
 
 def solver_figures(sol) -> dict:
-    """What the answer's solver did: reduction, band, window, steps, time."""
+    """What the answer's solver did: reduction, band, window, steps, time.
+    runtime_s is the call's wall time; compile_s of it numba took to make the
+    compiled loop ready (compiling it on a first run, else loading it from
+    its disk cache), solve_s the rest."""
     o = sol.options
     out = {k: o.get(k) for k in ("solver", "method", "reduce", "window", "rows", "bandwidth",
                                  "row_steps", "newton_iterations", "kernel_s", "reduction")}
-    out.update(steps=sol.steps, h_ps=sol.h * PS, runtime_s=sol.runtime_s)
+    compile_s = float(o.get("compile_s", 0.0))
+    out.update(steps=sol.steps, h_ps=sol.h * PS, runtime_s=sol.runtime_s, compile_s=compile_s,
+               solve_s=sol.runtime_s - compile_s)
     return out
 
 
@@ -74,8 +86,9 @@ def write_answer_metrics(run) -> dict:
 def metrics(run) -> dict:
     case, pred = run.case, run.predictions[run.answer]
     nodes = case.node_names
-    c = case.corner
     out = _head(run)
+    out["checked"] = True
+    out["design"] = design(pred.arrival, nodes, run.spice.arrival, answer=run.answer)
     for e in EDGES:
         ls, lp = linearity(run.spice.arrival[e], nodes), linearity(pred.arrival[e], nodes)
         out[e] = {
@@ -198,276 +211,39 @@ def thevenin_hold(run) -> dict:
     return out
 
 
-def nodes_csv(run) -> str:
-    methods = list(run.predictions)
-    head = ["node", "edge", "spice_ps"] + [f"{m}_ps" for m in methods] + ["sta_sdf_ps", "sta_own_ps",
-                                                                          "spice_slew_ps"]
-    rows = [",".join(head)]
+def node_table(run) -> pd.DataFrame:
+    """A row per node and edge: ngspice's arrival, every method's, OpenSTA's
+    (SDF round trip and its own delay calculation, when run) and ngspice's
+    slew, in ps."""
+    rows = []
     for e in EDGES:
         for n in run.case.node_names:
             pin = run.line.measure_pin(n)
-            vals = [n, e, f"{run.spice.arrival[e][n] * PS:.4f}"]
-            vals += [f"{run.predictions[m].arrival[e][n] * PS:.4f}" for m in methods]
-            for s in (run.sta, run.sta_own):
-                vals.append(f"{s.arrival(pin, e) * PS:.4f}" if s is not None else "")
-            vals.append(f"{run.spice.slew[e][n] * PS:.4f}")
-            rows.append(",".join(vals))
-    return "\n".join(rows) + "\n"
+            row = {"node": n, "edge": e, "spice_ps": run.spice.arrival[e][n] * PS}
+            row.update({f"{m}_ps": p.arrival[e][n] * PS for m, p in run.predictions.items()})
+            for col, s in (("sta_sdf_ps", run.sta), ("sta_own_ps", run.sta_own)):
+                row[col] = s.arrival(pin, e) * PS if s is not None else np.nan
+            row["spice_slew_ps"] = run.spice.slew[e][n] * PS
+            rows.append(row)
+    return pd.DataFrame(rows)
 
 
-def _plots(run, out_dir: Path) -> dict:
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    files = {}
-    nodes = run.case.node_names
-    # error histograms: a row per driver model, a column per net model
-    ms = [m for m in METHODS if m in run.predictions]
-    nets_ = list(dict.fromkeys(split_method(m)[0] for m in ms))
-    drivers_ = list(dict.fromkeys(split_method(m)[1] for m in ms))
-    fig, axes = plt.subplots(len(drivers_), len(nets_), figsize=(3.6 * len(nets_), 2.8 * len(drivers_)),
-                             squeeze=False)
-    for ax in axes.ravel():
-        ax.set_visible(False)
-    for m in ms:
-        net_m, drv_m = split_method(m)
-        ax = axes[drivers_.index(drv_m)][nets_.index(net_m)]
-        ax.set_visible(True)
-        for e, col in zip(EDGES, ("C0", "C3")):
-            err = [(run.predictions[m].arrival[e][n] - run.spice.arrival[e][n]) * PS for n in nodes]
-            ax.hist(err, bins=15, alpha=0.6, color=col, label=e)
-        ax.axvline(0, color="k", lw=0.8)
-        ax.set_title(f"{m}{' (answer)' if m == run.answer else ''}", fontsize=9)
-        ax.set_xlabel("arrival error vs ngspice (ps)", fontsize=8)
-        ax.set_ylabel("nodes", fontsize=8)
-    axes[0][0].legend(fontsize=7)
-    fig.tight_layout()
-    files["hist"] = out_dir / "error_hist.png"
-    fig.savefig(files["hist"], dpi=90)
-    plt.close(fig)
-    # DNL / INL per bin: ngspice against the answer
-    pred = run.predictions[run.answer]
-    fig, axes = plt.subplots(2, 2, figsize=(10, 5), sharex="col")
-    for col, e in enumerate(EDGES):
-        ls, lp = linearity(run.spice.arrival[e], nodes), linearity(pred.arrival[e], nodes)
-        k = np.arange(len(ls.dnl))
-        axes[0][col].bar(k - 0.2, ls.dnl, 0.4, label="ngspice")
-        axes[0][col].bar(k + 0.2, lp.dnl, 0.4, label=run.answer)
-        axes[0][col].set_title(f"DNL ({e})")
-        axes[1][col].plot(ls.inl_endpoint, "o-", label="ngspice end-point")
-        axes[1][col].plot(lp.inl_endpoint, "s--", label=f"{run.answer} end-point")
-        axes[1][col].plot(ls.inl_bestfit, "o:", label="ngspice best-fit")
-        axes[1][col].set_title(f"INL ({e})")
-        axes[1][col].set_xlabel("bin / node")
-    axes[0][0].set_ylabel("LSB")
-    axes[1][0].set_ylabel("LSB")
-    axes[0][0].legend(fontsize=7)
-    axes[1][0].legend(fontsize=7)
-    fig.tight_layout()
-    files["linearity"] = out_dir / "dnl_inl.png"
-    fig.savefig(files["linearity"], dpi=90)
-    plt.close(fig)
-    # where the predicted tap waveforms depart from ngspice's: the answer
-    # (dashed) and the Thevenin ramp through the two-pole ladder (dotted)
-    show = shown_waves(run.case)
-    ramp = _thevenin_waves(run, show)
-    w = run.spice.waves
-    t = w["time"]
-    from ..line.spice_ref import line_stimulus
-    from ..spice.deck import spice_node
-    st = line_stimulus(run.case)
-    fig, axes = plt.subplots(1, 2, figsize=(12, 4))
-    for ax, e in zip(axes, EDGES):
-        t_in = (st["t_rise0"] + st["t_rise1"]) / 2 if e == "rise" else (st["t_fall0"] + st["t_fall1"]) / 2
-        span = 1.3 * max(run.spice.arrival[e].values()) + 0.1e-9
-        sel = (t >= t_in - 0.05e-9) & (t <= t_in + span)
-        for i, n in enumerate(show):
-            pin = run.line.measure_pin(n)
-            ax.plot((t[sel] - t_in) * PS, w[f"v({spice_node(pin)})"][sel], f"C{i}", label=n)
-            if run.csm is not None:
-                tc = run.csm.time - run.csm.t_in
-                k = tc <= span
-                ax.plot(tc[k] * PS, run.csm.waves[e][n][k], f"C{i}--", lw=1)
-            if ramp is not None:
-                tr, pw = ramp
-                ax.plot(tr * PS, pw[e][pin], f"C{i}:", lw=1)
-        ax.set_title(f"{e}: ngspice (solid), {run.answer} (dashed), Thevenin ramp (dotted)", fontsize=9)
-        ax.set_xlabel("time from input 50 % (ps)")
-        ax.grid(alpha=0.3)
-    axes[0].set_ylabel("V")
-    axes[0].legend(fontsize=7)
-    fig.tight_layout()
-    files["waves"] = out_dir / "tap_waveforms.png"
-    fig.savefig(files["waves"], dpi=90)
-    plt.close(fig)
-    return files
-
-
-def shown_waves(case) -> list:
-    """The nodes whose waves the tap plot shows (and the answer keeps): the
-    taps and the interpolated node midway between the first two (none when
-    the taps are one rppd apart)."""
-    mid = case.interpolation // 2
-    return case.taps + ([f"{case.taps[0]}_{mid}"] if mid else [])
-
-
-def _thevenin_waves(run, show):
-    from ..line.predict import node_waves
-    if "two_pole/thevenin_ramp" not in run.predictions:
-        return None
-    pred = run.predictions["two_pole/thevenin_ramp"]
-    nets = [run.nets[n] for n in ["in", "d0"] + run.case.taps]
-    t = np.linspace(-0.05e-9, 1.3 * max(run.spice.arrival["rise"].values()) + 0.1e-9, 600)
-    pins = [run.line.measure_pin(n) for n in show]
-    return t, node_waves(pred.sources, nets, run.line.joins, run.pin_caps, run.drivers, "in",
-                         run.case.input_slew_ps * 1e-12, run.case.corner.vdd, pins, t, method="two_pole")
-
-
-NET_MODEL_TEXT = {
-    "full": "every extracted node",
-    "two_pole": "four moments (two-pole per transfer function behind a ramp; a port model, "
-                "every pin kept, behind a cell)",
-    "elmore": "two moments (one pole per transfer function; a port model keeping every Elmore "
-              "delay)",
-    "pi": "each net alone as its driving point's pi, Elmore to the pins: no ladder current",
-}
-
-
-def method_section(run, m: dict) -> list:
-    """The net model x driver model table, with the measured reason the
-    Thevenin ramp misses on the ladder."""
-    L = ["", "## Net model x driver model against ngspice (node arrival error, ps)", "",
-         "Every pair predicts the same line and is measured against the same ngspice run. Net "
-         "models: " + "; ".join(f"`{k}` {v}" for k, v in NET_MODEL_TEXT.items()) + ". Driver "
-         "models: `csm`, the corner library's current-source cell models (each load pin draws its "
-         "own cell's charge, pi excepted: Liberty C there); `thevenin_ramp`, a saturated ramp "
-         "behind rd fitted to the Liberty (Ceff on the pi). Down a column the driver is the same "
-         "and the net model's own error shows; across a row, the driver's.", "",
-         "| net model / driver model | rise max abs | fall max abs | rise mean | fall mean |",
-         "|---|---|---|---|---|"]
-    for key, row in m["method_errors"].items():
-        L.append(f"| {key}{' (answer)' if key == run.answer else ''} | {row['rise_max_abs_ps']:.2f} | "
-                 f"{row['fall_max_abs_ps']:.2f} | {row['rise_mean_ps']:+.2f} | "
-                 f"{row['fall_mean_ps']:+.2f} |")
-    hold = m.get("thevenin_ramp_hold")
-    if hold:
-        me = m["method_errors"]
-        worst = max(me["full/thevenin_ramp"][f"{e}_max_abs_ps"] for e in EDGES)
-        L += ["", f"Why the Thevenin ramp misses on the ladder (measured in this run): on the full "
-              f"network it is off by up to {worst:.0f} ps, so no net model can rescue it. Each "
-              f"stage was given rd {hold['rise_rd_ohm']['median']:.0f} ohm rising / "
-              f"{hold['fall_rd_ohm']['median']:.0f} ohm falling (median; "
-              f"{hold['rise_rd_ohm']['min']:.0f}-{hold['rise_rd_ohm']['max']:.0f} / "
-              f"{hold['fall_rd_ohm']['min']:.0f}-{hold['fall_rd_ohm']['max']:.0f} over the stages), "
-              f"fitted to capacitive loads, and keeps it the whole edge. The real output stage "
-              f"holds a rail with {hold['hold_low_ohm']:.0f} ohm (low) / {hold['hold_high_ohm']:.0f} "
-              f"ohm (high) against a pull of 10 % of VDD (chord of its CSM's current). Between "
-              f"taps sit {hold['rppd_between_taps_ohm']:.0f} ohm of rppd, the same order as rd: "
-              f"on a capacitive load rd only shapes the edge, on the ladder it sets how the "
-              f"current between a switching tap and its held neighbours divides, so each tap's "
-              f"edge and its neighbours' departures from their rails come out wrong, and the "
-              f"errors add up along the line (means above). The ramp stays a "
-              f"driver model for single-driver nets, held by its own gate (driver playback in "
-              f"ngspice), and a comparison method here, like pi."]
-    fits = m.get("two_pole_fits")
-    if fits:
-        L += ["", "Two-pole fits of `two_pole/thevenin_ramp` (fallbacks counted): " + "; ".join(
-            f"{e}: " + ", ".join(f"{k} {v}" for k, v in sorted(fits[e].items())) for e in EDGES)]
-    return L
-
-
-def _short(reason: str) -> str:
-    m = re.match(r"no wire delay at (\d+) loads", reason)
-    return f"RC dropped at {m.group(1)} loads" if m else reason
-
-
-def _pct(cell) -> str:
-    return f"{cell[1]:+.1%} ({cell[0]})" if cell else "-"
-
-
-def sta_section(run, m: dict) -> list:
-    """OpenSTA's own delay calculation from OBRIN's SPEF: the gated pair,
-    the table of views x calculators, why a single-driver view misses, the
-    unmet figure; then the SDF round trip."""
-    if run.sta_own is None:
-        return []
-    own, table = m["sta_own"], m.get("sta_own_views", {})
-    L = ["", "## OpenSTA's own delay calculation from OBRIN's SPEF (what the ladder split costs "
-         "OpenSTA)", "",
-         f"OpenSTA reads OBRIN's Liberty, Verilog, SDC and SPEF, no SDF, and calculates every "
-         f"delay itself. Gated (`sta_own_max`, `sta_own_min`): `{own['calculator']}` on the "
-         f"`{own['view']}` view, every tap and interpolated node, both "
-         f"edges, max and min, within {own['rel_limit']:.0%} of ngspice. Views: "
-         + "; ".join(f"`{v}` {VIEW_TEXT[v]}" for v in VIEWS) + ". Every value in a view comes from "
-         "OBRIN's extraction and reductions, none from a timing simulation.", "",
-         "Worst arrival error against ngspice (relative, max and min; tap / interpolated node; "
-         "`max only` where OpenSTA dropped the min arrivals' RC):", "",
-         "| view | calculator | rise tap | rise node | fall tap | fall node |",
-         "|---|---|---|---|---|---|"]
-    for row in table.values():
-        cells = []
-        for e in EDGES:
-            refused = {k.split()[1]: _short(v) for k, v in row["refused"].items() if k.startswith(e + " ")}
-            why = "; ".join(f"{v} ({', '.join(w for w in refused if refused[w] == v)})"
-                            for v in dict.fromkeys(refused.values()))
-            if e in row:
-                only = f", {row[e]['which'][0]} only" if refused else ""
-                cells += [_pct(row[e]["tap"]) + only, _pct(row[e]["node"]) + only]
-            else:
-                cells += [f"refused: {why}", ""]
-        L.append(f"| {row['view']} | {row['calculator']} | " + " | ".join(cells) + " |")
-    L += ["", "What OpenSTA 3.1.0 did with `*R_NET` (no message printed, measured by planting "
-          "values): its SPEF reader keeps the pi and the `*RC` Elmore delays for rising outputs "
-          "in max analysis only, so falling outputs and min arrivals get neither wire C nor wire "
-          "delay (refused here by OBRIN's wire-delay check: a load whose Elmore delay is 1 ps or "
-          "more must arrive after its driver); on rising outputs dmp_ceff_elmore and ccs_ceff (without CCS tables the same "
-          "calculator) use the pi and the `*RC`, dmp_ceff_two_pole uses the pi and drops every "
-          "`*RC` (it wants poles and residues, which the reader does not keep); arnoldi and prima "
-          "read no reduced net at all (every driver unannotated).", "",
-          "Why a single-driver RC view cannot hold a tap: in the line each tap's buffer drives a "
-          "ladder whose far end the next buffer still holds at the old rail, and the current "
-          "between them first loads the tap and then feeds it, while any view per driver gives "
-          "the buffer a passive load that only ever draws charge, so no choice of its R and C "
-          "reproduces the tap's edge on both edges and at every position. `python -m obrin.sta.study` "
-          "adds a view fitted to OBRIN's own answer (a far-end C per tap and edge, too many OpenSTA "
-          "runs for every line run); its measured tables are in reports/opensta_own.md."]
-    best = m.get("sta_own_best")
-    unmet = load_unmet().get(UNMET_ROW)
-    if best:
-        L.append(f"\nBest figure of this run: worst {best['worst_rel']:.1%} over taps, nodes and "
-                 f"edges, from `{best['pair']}`; the limit is {own['rel_limit']:.0%}.")
-    if unmet:
-        L.append(f"Unmet (unmet.toml `{UNMET_ROW}`): {unmet['figure']}; limit {unmet['limit']}; "
-                 f"measured {unmet['measured']}.")
-    L += ["", "Tap arrivals, ps:", "",
-          f"| tap | edge | ngspice | OpenSTA own ({own['calculator']}, {own['view']}) | "
-          f"OpenSTA with OBRIN SDF (max: late x{sdf_ocv()['late']:g}) |", "|---|---|---|---|---|"]
-    for e in EDGES:
-        for n in run.case.taps:
-            L.append(f"| {n} | {e} | {m[e]['spice_ps'][n]:.1f} | {m[e]['sta_own_ps'][n]:.1f} | "
-                     f"{m[e]['sta_sdf_ps'][n]:.1f} |")
-    sdf = m.get("sta_sdf")
-    if sdf:
-        L += ["", f"OpenSTA given OBRIN's SDF is a round trip of OBRIN's answer, not OpenSTA timing "
-              f"the line: its min arrivals are {sdf['ocv']['early']:g} x the answer and its max "
-              f"{sdf['ocv']['late']:g} x (the SDF's (min:typ:max) margin, spec.toml [sdf_ocv]), "
-              f"within {abs(sdf['worst_diff_ps']):.4f} ps at every node (worst at {sdf['at']}; "
-              f"gates `sta_sdf_max`, `sta_sdf_min`)."]
-    return L
+def nodes_csv(run) -> str:
+    """nodes.csv: node_table to 4 decimals in ps; a tool not run is empty."""
+    return node_table(run).to_csv(index=False, float_format="%.4f", lineterminator="\n")
 
 
 def report_md(run, m: dict, files: dict) -> str:
     c = run.case.corner
     L = [f"# OBRIN line report: {run.case.name}", ""]
     L.append(f"Corner {c.mos} / {c.res}, {c.temp_c:g} C, {c.vdd:g} V; answer method `{run.answer}`.")
+    # the user's question first: does the line meet the goal
+    L += verdict_md(m["design"], m["corner"])
     lib = getattr(run, "library", None)
     if lib is not None:
         how = f"built now: {', '.join(lib.built)}" if lib.built else "reused"
-        L.append(f"Cells and rppd from the corner library `{lib.path}` (manifest "
-                 f"`{lib.manifest_path.name}`, sha256 {lib.manifest_sha256[:12]}; {how}).")
-    if c.extrapolated:
-        L.append(f"**Extrapolation:** {c.temp_c:g} C is outside the kit's {TEMP_RANGE_C[0]:g} to "
-                 f"{TEMP_RANGE_C[1]:g} C range.")
+        L += ["", f"Cells and rppd from the corner library `{lib.path}` (manifest "
+                  f"`{lib.manifest_path.name}`, sha256 {lib.manifest_sha256[:12]}; {how})."]
     lay, rp = run.line.layers, run.line.rppd
     L += ["", "## Extraction and reduction", "",
           f"Wire R and C from `{lay.source.name}` (RPERSQ, CPERSQDIST, EDGECAPACITANCE, via "
@@ -481,14 +257,6 @@ def report_md(run, m: dict, files: dict) -> str:
         net = run.nets[n]
         L.append(f"| {n} | {sum(r.ohms for r in net.res):.0f} | {net.total_cap() * 1e15:.2f} | "
                  f"{red.pi.c1 * 1e15:.2f} / {red.pi.r:.0f} / {red.pi.c2 * 1e15:.2f} |")
-    L += ["", "| edge | LSB ngspice (ps) | LSB pred (ps) | max abs DNL ngspice / pred (LSB) | "
-          "max abs INL end-point ngspice / pred (LSB) |", "|---|---|---|---|---|"]
-    for e in EDGES:
-        x = m[e]
-        L.append(f"| {e} | {x['lsb_ps']['spice']:.2f} | {x['lsb_ps']['pred']:.2f} | "
-                 f"{max(map(abs, x['dnl_lsb']['spice'])):.3f} / {max(map(abs, x['dnl_lsb']['pred'])):.3f} | "
-                 f"{max(map(abs, x['inl_endpoint_lsb']['spice'])):.3f} / "
-                 f"{max(map(abs, x['inl_endpoint_lsb']['pred'])):.3f} |")
     if "answer_solver" in m:
         a = m["answer_solver"]
         st = a["reduction"]
@@ -503,8 +271,11 @@ def report_md(run, m: dict, files: dict) -> str:
               f"are folded in. {a['method'].upper()} at {a['h_ps']:g} ps, {a['steps']} steps; only the "
               f"nets the edge is passing through are solved ({a['row_steps']} row-steps for both "
               f"edges against {a['rows'] * a['steps'] * 2} for the whole line). "
-              f"Solve {a['runtime_s'] * 1e3:.0f} ms. The tests hold it against the dense solve of "
-              f"every extracted node within 0.05 ps."]
+              f"Solve {a['solve_s'] * 1e3:.0f} ms, and before it {a['compile_s'] * 1e3:.0f} ms of "
+              f"numba making the compiled step loop ready (compiling it on the first run after "
+              f"its source changed, else loading it from numba's disk cache): set-up, not "
+              f"solving. The tests hold it against the dense solve of every extracted node "
+              f"within 0.05 ps."]
     L += method_section(run, m)
     L += ["", "## Gates (answer method)", "", "| gate | result | checked | worst |", "|---|---|---|---|"]
     for name, g in m["gates"].items():
@@ -515,14 +286,45 @@ def report_md(run, m: dict, files: dict) -> str:
     L += ["", "## Plots", ""]
     for k, f in files.items():
         L.append(f"![{k}]({Path(f).name})")
-    L += ["", f"Files: {run.spef_path.name}, {run.lib_path.name}, nodes.csv, metrics.json."]
+    L += ["", "## Files of this run", "", "| file | what it holds |", "|---|---|"]
+    L += [f"| {name} | {what} |" for name, what in run_files(run, files)]
     return "\n".join(L) + "\n"
+
+
+# the written report: the first three, then the plots; cleared with the run
+# (obrin.flow RUN_OUTPUTS)
+REPORT_FILES = {"report.md": "this report", "metrics.json": "its figures, the design verdict first",
+                "nodes.csv": "every node's arrival per edge: ngspice, each method, OpenSTA"}
+
+
+def run_files(run, files: dict) -> list:
+    """(name, what it holds) of every file or folder the run writes that a
+    reader looks for: the report's own, then what stands in the folder."""
+    case, d = run.case, run.run_dir
+    out = list(REPORT_FILES.items())
+    out += [(Path(f).name, f"plot: {PLOT_TEXT.get(k, k)}") for k, f in files.items()]
+    held = [(f"{case.name}.spef", "the line's extraction (SPEF) the answer and OpenSTA read"),
+            (f"{case.name}.sdf", "the answer's delays as SDF, which OpenSTA's round trip reads"),
+            (run.lib_path.name if run.lib_path else "", "the Liberty the cells were timed with, "
+                                                        "copied from the corner library"),
+            ("library.json", "the corner library and manifest this run used"),
+            ("run.json", "the run's manifest: command, case, every output, complete or not"),
+            ("spice", "the full-line ngspice deck, its log and waves (the check)"),
+            ("sta", "OpenSTA given OBRIN's SDF: Verilog, SDC, script, log"),
+            ("sta_own", "OpenSTA's own delay calculation: a SPEF per view, script, log")]
+    out += [(n, w) for n, w in held if n and (d / n).exists()]
+    return [(n + ("/" if (d / n).is_dir() else ""), w) for n, w in out]
+
+
+PLOT_TEXT = {"hist": "arrival error against ngspice, every net model x driver model",
+             "linearity": "DNL and INL per bin, the goal, the answer's error against ngspice",
+             "waves": "the tap waves: ngspice, the answer (as far as solved), the Thevenin ramp"}
 
 
 def write_report(run) -> dict:
     out = run.run_dir
     m = metrics(run)
-    files = _plots(run, out)
+    files = write_plots(run, out)
     paths = {"metrics": write_whole(out / "metrics.json", json.dumps(m, indent=1) + "\n"),
              "nodes": write_whole(out / "nodes.csv", nodes_csv(run)),
              "report": write_whole(out / "report.md", report_md(run, m, files))}
