@@ -83,6 +83,27 @@ def yosys_read_liberty(lib_path, run_dir, lib_only: bool = True) -> ToolRead:
     return ToolRead("yosys", rc, out, out, problems)
 
 
+def sta_pin_properties(setup: list, pins: list, props: tuple, run_dir, name: str) -> dict:
+    """OpenSTA on `setup` (Tcl lines that read, link and constrain a design),
+    then each property in `props` of each instance pin, as OpenSTA prints it
+    (in the command units the setup chose): pin -> {property: value}."""
+    lines = [*setup, "sta::find_timing 1"]
+    for p in pins:
+        vals = " ".join(f"[get_property [get_pins {p}] {k}]" for k in props)
+        lines.append(f'puts "OBRIN_PIN {p} {vals}"')
+    rc, out = run_sta("\n".join(lines) + "\n", run_dir, name)
+    if rc != 0:
+        raise ToolError(f"OpenSTA run {name} in {run_dir} failed (rc {rc}):\n{out[-2000:]}")
+    pattern = r"^OBRIN_PIN (\S+)" + r" (\S+)" * len(props) + "$"
+    res = {m.group(1): dict(zip(props, map(float, m.groups()[1:])))
+           for m in re.finditer(pattern, out, re.M)}
+    missing = [p for p in pins if p not in res]
+    if missing:
+        raise ToolError(f"OpenSTA run {name} in {run_dir} reported no timing for {missing}:\n"
+                        f"{out[-2000:]}")
+    return res
+
+
 def sta_pin_timing(lib_path, run_dir, verilog: str, top: str, input_transition: float,
                    loads: dict, pins: list) -> dict:
     """Arrival and slew (s) at instance pins of a small netlist, inputs at
@@ -92,25 +113,12 @@ def sta_pin_timing(lib_path, run_dir, verilog: str, top: str, input_transition: 
     run_dir.mkdir(parents=True, exist_ok=True)
     v = run_dir / "libcheck_netlist.v"
     v.write_text(verilog)
-    lines = [f"read_liberty {_tcl_path(lib_path)}", f"read_verilog {_tcl_path(v)}",
+    setup = [f"read_liberty {_tcl_path(lib_path)}", f"read_verilog {_tcl_path(v)}",
              f"link_design {top}", "set_cmd_units -time ns -capacitance pF",
              f"set_input_transition {input_transition * 1e9:.9g} [all_inputs]"]
-    lines += [f"set_load {c * 1e12:.9g} [get_ports {p}]" for p, c in loads.items()]
-    lines.append("sta::find_timing 1")
-    for p in pins:
-        props = " ".join(f"[get_property [get_pins {p}] {k}]" for k in
-                         ("arrival_max_rise", "arrival_max_fall", "slew_max_rise", "slew_max_fall"))
-        lines.append(f'puts "OBRIN_PIN {p} {props}"')
-    rc, out = run_sta("\n".join(lines) + "\n", run_dir, "libcheck_sta_timing")
-    if rc != 0:
-        raise ToolError(f"OpenSTA timing run in {run_dir} failed (rc {rc}):\n{out[-2000:]}")
-    res = {}
-    for m in re.finditer(r"^OBRIN_PIN (\S+) (\S+) (\S+) (\S+) (\S+)$", out, re.M):
-        vals = [float(x) * 1e-9 for x in m.groups()[1:]]   # set_cmd_units: ns
-        res[m.group(1)] = dict(zip(("arrival_rise", "arrival_fall", "slew_rise", "slew_fall"),
-                                   vals))
-    missing = [p for p in pins if p not in res]
-    if missing:
-        raise ToolError(f"OpenSTA run in {run_dir} reported no timing for {missing}:\n"
-                        f"{out[-2000:]}")
-    return res
+    setup += [f"set_load {c * 1e12:.9g} [get_ports {p}]" for p, c in loads.items()]
+    props = ("arrival_max_rise", "arrival_max_fall", "slew_max_rise", "slew_max_fall")
+    got = sta_pin_properties(setup, pins, props, run_dir, "libcheck_sta_timing")
+    names = ("arrival_rise", "arrival_fall", "slew_rise", "slew_fall")
+    return {p: {n: got[p][k] * 1e-9 for n, k in zip(names, props)}    # set_cmd_units: ns
+            for p in pins}
