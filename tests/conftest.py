@@ -281,3 +281,19 @@ def check_sims(charz_read, charz_root):
     from obrin.kit.pdk import load_kit
     return independent_checks(load_kit(), Corner(), charz_read.header, charz_root / "check",
                               ramp_points=max_cap_points(charz_read))
+
+
+@pytest.fixture
+def obrin_cli(capsys):
+    """`obrin ARGV...` in process as the console script runs it: (exit code,
+    stdout, stderr). A command obrin does not have is argparse's exit 2."""
+    from obrin.cli import main
+
+    def run(argv):
+        try:
+            rc = main([str(a) for a in argv])
+        except SystemExit as e:
+            rc = e.code if isinstance(e.code, int) else 1
+        out = capsys.readouterr()
+        return rc, out.out, out.err
+    return run

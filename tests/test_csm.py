@@ -245,3 +245,62 @@ def test_line_gate_just_inside_and_just_past(reference, line):
         arr["fall"][nodes[1]] += factor * lim["dnl_inl_abs_lsb"] * lsb
         dnl = compare_line(arr, sl, ref, sl, nodes)["fall"].gates[2]
         assert dnl.ok is ok, (factor, dnl.worst())
+
+
+# ---------------------------------------------------------------- the nine cells
+
+@pytest.mark.unmet("csm_nine_cells")
+def test_every_cell_and_arc_has_a_checked_csm(line_run, tmp_path):
+    """Each of the nine cells, every input pin (its side inputs held by the
+    cut), cut into channel-connected stages; then each fitted and checked
+    against the corner library's NLDM like buf_2 and inv_1 are."""
+    from obrin.charz.cells import CELLS, cell_inputs
+    kit = line_run.kit
+    cut = {}
+    for cell, spec in CELLS.items():
+        for pin in cell_inputs(kit, spec):
+            try:
+                cut[(cell, pin)] = split_cell(kit, cell, input_pin=pin)
+            except CsmError as e:
+                cut[(cell, pin)] = e
+    bad = {k: str(v) for k, v in cut.items() if isinstance(v, CsmError)}
+    assert not bad, "cells and pins with no cut: " + "; ".join(f"{c}/{p}: {e}" for (c, p), e in bad.items())
+    tables = line_run.library.liberty
+    for cell, pin in cut:
+        try:
+            fit_csm(kit, line_run.case.corner, cell, tmp_path / f"{cell}_{pin}", tables, input_pin=pin)
+        except CsmError as e:
+            raise AssertionError(f"{cell}/{pin}: {e}") from None
+
+
+@pytest.mark.unmet("csm_playback_ngspice")
+def test_every_csm_played_back_in_ngspice(line_run, tmp_path):
+    """The current-source models, which neither OpenSTA nor Yosys reads, as
+    behavioural netlists in ngspice against the transistor cell: on a
+    capacitive load and on an RC net of the case's geometry, both edges,
+    output t50 and slew_20_80 within 5 % or 2 ps."""
+    from obrin.charz.cells import CELLS
+    from obrin.checks.gates import rel_abs_gate
+    from obrin.dcalc import playback
+    run = line_run
+    csm_on_net = getattr(playback, "csm_on_net", None)
+    played = [c for c in CELLS if csm_on_net is not None and c in run.library.csm]
+    assert played == list(CELLS), (f"current-source models played back in ngspice: "
+                                   f"{', '.join(played) or 'none'} of the nine")
+    lim = limits()
+    vals, refs = {}, {}
+    for cell in CELLS:
+        model = run.library.csm_model(cell)
+        for n in run.case.taps[:1]:
+            net = run.nets[n]
+            for e in ("rise", "fall"):
+                a = playback.transistor_on_net(run.kit, run.case.corner, cell, "A", net, 120e-12, e,
+                                               e if not model.inverting else {"rise": "fall",
+                                                                              "fall": "rise"}[e],
+                                               tmp_path, f"{cell}_{n}_{e}_cell", run.pin_caps[e])
+                b = csm_on_net(run.kit, run.case.corner, model, net, 120e-12, e, tmp_path,
+                               f"{cell}_{n}_{e}_csm", run.pin_caps[e])
+                for q in ("t50", "slew"):
+                    vals[(cell, n, e, q)], refs[(cell, n, e, q)] = getattr(b, q), getattr(a, q)
+    g = rel_abs_gate("csm playback", vals, refs, lim["node_rel"], lim["node_abs_ps"] * 1e-12, "ps", 1e12)
+    assert g.ok, [g.describe(r) for r in g.failures]

@@ -238,3 +238,21 @@ def test_obrin_line_clears_an_earlier_run_folder(tmp_path, corner_lib_dir, corne
     assert len(lines) == 1 and lines[0].startswith("obrin: error: case jam2 ("), p.stderr
     assert "does not switch" in lines[0] and "Traceback" not in p.stderr
     assert sorted(x.name for x in run.iterdir()) == ["notes.txt"]
+
+
+CROSS = Path(__file__).parent / "cases" / "line4_ss_bcs"
+
+
+@pytest.mark.unmet("cross_corners")
+def test_crossed_corner_loads_and_its_jam_is_named(tmp_path, obrin_cli):
+    """Any cornerMOSlv section with any cornerRES section: line4 at mos_ss
+    with res_bcs (125 C, 1.08 V) is read, and its answer names the jam."""
+    try:
+        load_case(CROSS)
+        refused = None
+    except ObrinError as e:
+        refused = str(e)
+    assert refused is None, refused
+    rc, out, err = obrin_cli(["line", CROSS, "--no-check", "--run-dir", tmp_path / "run",
+                              "--lib-dir", tmp_path / "lib"])
+    assert rc == 1 and "the line does not switch" in err, (rc, err[-400:])

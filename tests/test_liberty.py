@@ -234,3 +234,27 @@ def test_opensta_timing_equals_table_lookup(sample, tmp_path):
             d2 = lookup(t2[f"cell_{o}"], sta["u1/X"][f"slew_{e}"], c)
             assert sta[pin][f"arrival_{o}"] == pytest.approx(sta["u1/X"][f"arrival_{e}"] + d2,
                                                              rel=2e-3, abs=1e-15)
+
+
+# --- CCS ----------------------------------------------------------------------------
+
+@pytest.mark.unmet("ccs_liberty_nine_cells")
+def test_ccs_output_current_in_every_timing_group(line_run):
+    """The current-source models in Liberty's own words: every timing group
+    of the nine cells in the corner library's Liberty carries
+    output_current_rise and output_current_fall, under a library that maps
+    VDD (voltage_map), which OpenSTA's ccs_ceff and prima need."""
+    from obrin.liberty.parse import parse_file
+    lib = parse_file(line_run.lib_path)
+    assert "voltage_map" in lib.complex, "no voltage_map (VDD, ...) in the library group"
+    missing = []
+    for cell in CELLS:
+        g = lib.one("cell", cell)
+        assert g is not None, cell
+        for pin in g.sub("pin"):
+            for t in pin.sub("timing"):
+                for kind in ("output_current_rise", "output_current_fall"):
+                    if t.one(kind) is None:
+                        missing.append(f"{cell}/{pin.name} from {t.attrs.get('related_pin')} "
+                                       f"{t.attrs.get('when', '')} {kind}")
+    assert not missing, f"{len(missing)} CCS groups missing, e.g. {missing[:4]}"

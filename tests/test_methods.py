@@ -16,6 +16,7 @@ import json
 import numpy as np
 import pytest
 
+from obrin.checks.gates import rel_abs_gate
 from obrin.dcalc.csm import TABLE_ABS, TABLE_REL
 from obrin.dcalc.csm_pi import simulate_pi
 from obrin.dcalc.playback import thevenin_line_playback, transistor_on_net
@@ -190,3 +191,28 @@ def test_holding_resistance_matches_the_transistor_cell(line_run, tmp_path, held
     i = w["i(vout)"]
     r_ref = abs((v_pulled - v_rail) / (i[-1] - i[0]))
     assert hold[f"hold_{held}_ohm"] == pytest.approx(r_ref, rel=TABLE_REL, abs=1.0), (held, r_ref)
+
+
+@pytest.mark.unmet("reduced_net_with_answer_driver")
+@pytest.mark.parametrize("which", ["line_run", "line16_run"])
+def test_every_reduced_net_with_the_answers_driver_within_gate(request, which):
+    """Each net model (full, two-pole, Elmore, pi) with the answer's driver
+    model (the current-source models) against ngspice at every node and
+    edge, within the line gate (5 % or 2 ps)."""
+    run = request.getfixturevalue(which)
+    lim = limits()
+    vals, refs = {}, {}
+    for m in METHODS:
+        if split_method(m)[1] != split_method(ANSWER)[1]:
+            continue
+        for e in EDGES:
+            for n in run.case.node_names:
+                vals[(m, e, n)] = run.predictions[m].arrival[e][n]
+                refs[(m, e, n)] = run.spice.arrival[e][n]
+    g = rel_abs_gate(f"reduced nets with {split_method(ANSWER)[1]} ({run.case.name})", vals, refs,
+                     lim["node_rel"], lim["node_abs_ps"] * 1e-12, "ps", 1e12)
+    worst = {}
+    for r in g.failures:
+        m = r.item.split("'")[1]
+        worst[m] = max(worst.get(m, 0.0), abs(r.err) * 1e12)
+    assert g.ok, f"{len(g.failures)} of {len(g.rows)} node-edges past the gate; worst ps by model: {worst}"

@@ -20,6 +20,10 @@ def test_limits_are_the_issue_values():
     assert lim["answer_node_abs_ps"] == 0.5 and lim["solver_abs_ps"] == 0.05
     assert lim["sta_rel"] == 0.10
     assert lim["shipped_median_rel"] == 0.25
+    assert lim["shipped_median_extracted_rel"] == 0.10 and lim["path_rel"] == 0.10
+    assert lim["mc_sigma_rel"] == 0.10 and lim["mc_sigma_abs_ps"] == 0.3
+    assert lim["jitter_rel"] == 0.10 and lim["extraction_rel"] == 0.10
+    assert lim["supply_sens_rel"] == 0.05 and lim["supply_sens_abs_ps_per_v"] == 20.0
     assert (lim["temp_min_c"], lim["temp_max_c"]) == (-40.0, 125.0)
 
 

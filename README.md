@@ -19,12 +19,24 @@ same line with 4 stages, the quick case):
 
     ./setup.sh && .venv/bin/obrin line
 
+It answers the user's question first, on the terminal and at the top of
+`report.md`: per edge the LSB, max |DNL| and the bin where it lies against
+the goal (spec.toml `[goal] max_abs_dnl_lsb = 0.5`), max |INL| end-point and
+best-fit, pass or fail, from the answer with ngspice's figures beside it
+(`design` in metrics.json). The user's line16 at tt, 27 C, 1.2 V misses it:
+1.94 LSB rising at t1-t1_1 (LSB 29.8 ps), 1.01 LSB falling at t1_1-t1_2
+(LSB 23.1 ps); ngspice agrees within 0.004 LSB. A temperature outside -40 to
+125 C is named there as an extrapolation (and by `obrin check` as a note).
 It writes `report.md`, `metrics.json` and `nodes.csv`: every node's arrival
 from OBRIN's answer against the direct ngspice run, LSB, DNL and INL, the
 gates, and the net model x driver model table (`method_errors` in
 metrics.json): each pair of net model (full, two-pole, Elmore, pi) and driver
 model (current-source, Thevenin ramp) predicting the same line, its worst and
-mean node error per edge, with error histograms. On line16 (tt, 27 C, 1.2 V)
+mean node error per edge, with error histograms; the DNL and INL per bin
+with the goal drawn and the answer's error per bin; the tap waveforms, the
+answer drawn only as far as it was solved. The answer's solve time is
+reported apart from numba's compilation (first run about 9-14 s, cached
+after). On line16 (tt, 27 C, 1.2 V)
 the answer (`full/csm`) is within 0.32 ps of ngspice at every node; the
 two-pole and Elmore port models with the same cell models within 0.33 ps;
 the Thevenin ramp 515-910 ps off on every net model (the report gives the
@@ -212,7 +224,7 @@ delay threshold).
 | sweep | `obrin/sweep` | the question over the spec's grid of corners, supplies and temperatures: the points and `--check`'s choice (`grid.py`), a point answered from its library (`answer.py`), the ngspice check (`check.py`), tables, report, plots; its bench (`speed.py`) |
 | STA, SDF | `obrin/sta`, `obrin/sdf` | Verilog, SDC, SDF, OpenSTA runs that fail on any warning; OpenSTA's own delay calculation from the SPEF alone on each view (split `*D_NET`, reduced `*R_NET` from OBRIN's pi and Elmore delays) with each calculator, gated against ngspice (unmet: `reports/opensta_own.md`, `python -m obrin.sta.study`); the SDF run gated as a round trip of the answer |
 | synthesis | `obrin/synth` | Yosys reads the nine-cell Liberty with and without `-lib` (warnings as errors), proves each cell's function, maps a 4-bit adder and a 4:1 mux tree onto the nine cells (five kinds used, the adder alone four), equivalence proven by SAT |
-| checks | `obrin/checks` | gates (relative or absolute, whichever larger) |
+| checks | `obrin/checks` | gates (relative or absolute, whichever larger); whole timed paths (`paths.py`: a chain of the nine cells timed by OpenSTA from OBRIN's Liberty against ngspice of the same chain) |
 | report | `obrin/report` | report.md, nodes.csv, metrics.json, plots |
 
 `obrin char CASE [--lib-dir DIR] [--workers N] [--rebuild]` builds or
@@ -249,6 +261,47 @@ run: its pool workers and ngspice runs are killed, its outputs cleared, exit
 nothing running. A cut or garbled ngspice table is an error naming its file,
 line, run and deck.
 
-Limits, derates, SDC values and corner-RC pairs live in `spec.toml`. Figures
-not yet met live in `unmet.toml`; their tests are strict expected failures.
+Limits, derates, SDC values and corner-RC pairs live in `spec.toml`. What is
+not met yet lives in `unmet.toml`, one row each with its measured value: the
+figures missed (answer scaling, OpenSTA's own delay calculation, the one-stage
+gates' 5 %, the answer's 0.5 ps at slow corners, the pi with the cell models)
+and every part of the brief not built (current-source models and their
+ngspice playback for the nine cells, their CCS Liberty, the Thevenin gate of
+the nine, extracted cells, crossed corners, Monte Carlo, the CharLib peer,
+ladder sizing, jitter, supply sensitivity, layout and sign-off). Each row's
+test is a strict expected failure of the assertion that will hold it once
+built; CI prints the list.
+
+A test that sends a stop signal sets the child's disposition itself: a suite
+started in the background of a script (`bash -c 'pytest ... & wait'`)
+inherits SIGINT ignored, and OBRIN keeps an ignored signal ignored, as a
+shell's `cmd &` asks (`tests/test_runs.py` runs the stop test both ways).
+
+## Packages
+
+OBRIN imports numpy, scipy, pandas (the tables it writes and reads: nodes.csv,
+the sweep's, the shipped and path comparisons), matplotlib, numba (the
+answer's banded solve), threadpoolctl (one BLAS thread a process) and Dask's
+`distributed` (`--scheduler`), and pytest for the tests; pyproject.toml
+declares exactly these. spicelib is not used: its runner (1.6.4) starts
+ngspice with no way to make the child die with its parent, so a killed
+`obrin` would leave ngspice running; OBRIN starts ngspice itself with the
+switches spicelib used (`-b -o LOG -r RAW`, `obrin/spice/run.py`).
+
+## Whole timed paths
+
+`tests/test_paths.py` times a chain of the nine cells (a buf_2 driving inv_1,
+inv_4, buf_8, nand2_2, nor2_1, a21oi_1, mux2_1, dlygate4sd3_1 and inv_1, 10 fF
+on every net, side inputs held by case analysis) with OpenSTA from the corner
+library's Liberty, against an ngspice run of the same chain measured by
+ngspice's own `meas` (`obrin/checks/paths.py`, `obrin/spice/decks/path_chain.sp`):
+every net's arrival from the driver's output and every cell's own delay,
+within 10 % (spec.toml `[limits] path_rel`). At tt, 27 C, 1.2 V the max
+arrivals are within 0.5 % at the path's end (1.20 ns rising, 1.10 ns
+falling) and 6.7 % at worst (inv_1 into inv_4, the first cell); each cell's
+own delay within 6.7 %. OpenSTA's min arrivals are a bound from below: there
+it takes the fastest of a pin's `when` states (mux2_1 A0 17 % faster than in
+the path's state), so the min is held only to be no later than 10 % past
+ngspice's. A factor of 2 on one cell, a rise/fall swap (nor2_1, a21oi_1) or a
+wrong timing sense fails the path from that cell's output on.
 A run folder holds everything a run writes; nothing there is committed.
