@@ -62,11 +62,22 @@ class writes_to:
 
 
 def write_whole(path, text: str) -> Path:
+    return _whole(path, lambda tmp: tmp.write_text(text))
+
+
+def save_figure(fig, path, dpi: int = 90) -> Path:
+    """A matplotlib figure written whole as a PNG, as write_whole writes text."""
+    return _whole(path, lambda tmp: fig.savefig(tmp, dpi=dpi, format="png"))
+
+
+def _whole(path, write) -> Path:
+    """write(tmp) beside path, renamed over it once whole; a refusal names
+    the file."""
     path = Path(path)
     tmp = path.with_name(path.name + ".part")
     try:
         path.parent.mkdir(parents=True, exist_ok=True)
-        tmp.write_text(text)
+        write(tmp)
         os.replace(tmp, path)
     except OSError as e:
         # a failed write() names no file: name the one being written

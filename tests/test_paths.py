@@ -112,9 +112,19 @@ def test_path_gate_just_past_its_limit(ref):
             path_gate(_row(sta_max, sta_min, ref), REL).check()
 
 
-def test_one_net_past_the_gate_among_many_is_named(chain_table):
+@pytest.mark.parametrize("col, ref, side, term", [
+    ("sta_max_ps", "spice_ps", 1, "arrival"), ("sta_max_ps", "spice_ps", -1, "arrival"),
+    ("sta_min_ps", "spice_ps", 1, "arrival"),
+    ("stage_max_ps", "stage_spice_ps", 1, "stage"), ("stage_max_ps", "stage_spice_ps", -1, "stage"),
+    ("stage_min_ps", "stage_spice_ps", 1, "stage")])
+def test_one_net_past_the_gate_among_many_is_named(chain_table, col, ref, side, term):
+    """One value just past its limit at n5 (falling input), each side of
+    each term; the rest of the path as measured. Just inside, it passes."""
+    m = "max" if "max" in col else "min"
     d = chain_table.copy()
     k = d.index[(d["net"] == "n5") & (d["input_edge"] == "fall")][0]
-    d.loc[k, "sta_max_ps"] = d.loc[k, "spice_ps"] * (1 + 1.01 * REL)
+    d.loc[k, col] = d.loc[k, ref] * (1 + side * 0.99 * REL)
+    path_gate(d, REL).check()
+    d.loc[k, col] = d.loc[k, ref] * (1 + side * 1.01 * REL)
     g = path_gate(d, REL)
-    assert [r.item for r in g.failures] == ["arrival n5 fall (input fall) max"]
+    assert [r.item for r in g.failures] == [f"{term} n5 fall (input fall) {m}"]

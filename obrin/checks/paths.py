@@ -51,7 +51,7 @@ NINE_CHAIN = (
 class Chain:
     stages: tuple = NINE_CHAIN
     slew: float = 100e-12      # the input's 20-80 % slew (s)
-    net_c: float = 10e-15      # each inner net's wire C (s)
+    net_c: float = 10e-15      # each inner net's wire C (F)
     out_c: float = 20e-15      # the output port's load (F)
 
     def nets(self) -> list:
@@ -59,11 +59,12 @@ class Chain:
         k = len(self.stages)
         return [f"n{i}" for i in range(k - 1)] + ["y"]
 
-    def inverting(self, kit_sense: dict) -> list:
-        """For each net, whether the edge there is the input's inverted."""
+    def inverting(self, negative: dict) -> list:
+        """For each net, whether the edge there is the input's inverted;
+        negative: cell -> its arc is negative_unate."""
         out, inv = [], False
         for s in self.stages:
-            inv ^= kit_sense[s.cell]
+            inv ^= negative[s.cell]
             out.append(inv)
         return out
 

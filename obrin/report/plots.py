@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from ..files import save_figure
 from ..line.methods import METHODS, split_method
 from ..line.metrics import linearity
 from ..spec import goal_lsb, limits
@@ -203,6 +204,5 @@ def write_plots(run, out_dir: Path) -> dict:
     """Every plot saved into out_dir: key -> path."""
     files = {}
     for key, name, build in PLOTS:
-        files[key] = Path(out_dir) / name
-        build(run).savefig(files[key], dpi=90)
+        files[key] = save_figure(build(run), Path(out_dir) / name)
     return files

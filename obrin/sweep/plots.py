@@ -5,11 +5,11 @@ kit's qualified range) is marked in both: its label ends in "(extrap.)" and
 its markers are hollow; a jammed point's row is grey and labelled so."""
 from __future__ import annotations
 
-import os
 from pathlib import Path
 
 import numpy as np
 
+from ..files import save_figure
 from ..line.metrics import bin_labels, linearity
 from ..spec import goal_lsb
 
@@ -20,17 +20,12 @@ TEMP_COLOURS = ("tab:blue", "tab:green", "tab:red", "tab:purple", "tab:orange", 
 
 
 def _save(fig, path: Path) -> Path:
-    """A plot written whole: a PNG beside it, renamed over it (a refused
-    write is named by the caller's writes_to)."""
+    """A pyplot figure written whole, then closed."""
     import matplotlib.pyplot as plt
-    tmp = path.with_name(path.name + ".part")
     try:
-        fig.savefig(tmp, dpi=90, format="png")
-        os.replace(tmp, path)
+        return save_figure(fig, path)
     finally:
         plt.close(fig)
-        tmp.unlink(missing_ok=True)
-    return path
 
 
 def point_label(p, jammed: bool = False) -> str:
