@@ -37,7 +37,7 @@ import numpy as np
 
 from . import ObrinError
 from .files import write_whole
-from .spec import load_spec
+from .spec import load_spec, runs_root
 
 DEFAULT_STAGES = (4, 8, 16, 32, 64)
 NGSPICE_MAX_STAGES = 32
@@ -161,7 +161,6 @@ def run_bench(stages=(4, 8), out: Path | str | None = None, repeats: int = 3, ba
               charz: bool = False, sweep: bool = False, library: bool = False, lib_root=None) -> dict:
     from .environment import require
     from .files import writes_to
-    from .flow import REPO
     from .geometry.case import builtin_case, load_case
     from .runfolder import RunFolder
     from .spice.run import stopping
@@ -170,33 +169,40 @@ def run_bench(stages=(4, 8), out: Path | str | None = None, repeats: int = 3, ba
     if repeats < 1 or batch < 1:
         raise BenchError(f"bench: repeats ({repeats}) and batch ({batch}) must be at least 1")
     pin_blas()
-    out = Path(out or REPO / "runs" / "bench")
+    out = Path(out or runs_root() / "bench")
     base = load_case(case_path or builtin_case("line4"))
     require("bench", base.kit)
     cases = {n: line_case(base, n) for n in stages}
-    # the folder held, the previous bench cleared and a manifest written
-    # before anything; marked complete after bench.json, the last output
+    # the folder held and a stage made before anything; the stage swapped in
+    # for the previous bench after bench.json, the last output
     with stopping(), RunFolder(out, "obrin bench", base.name, _bench_output,
                                stages=list(stages)) as folder, writes_to(out):
         folder.begin()
-        result = _bench(cases, base, out, repeats, batch, workers, lib_dir, log)
+        work = folder.work              # made in the folder's stage, swapped in at the end
+        result = _bench(cases, base, work, repeats, batch, workers, lib_dir, log)
+        bench_json = Path(result["path"])
+        result["path"] = str(folder.final(bench_json))
+
+        def write_result():
+            write_whole(bench_json, json.dumps(result, indent=1) + "\n")
+        write_result()
         if charz:
             # the nine cells' tables made afresh, after the line timing (never two at once)
             from .charz.speed import bench_charz
             log("obrin bench: characterising the nine cells afresh")
-            result["charz"] = bench_charz(out / "charz", workers=workers)
-            write_whole(Path(result["path"]), json.dumps(result, indent=1) + "\n")
+            result["charz"] = bench_charz(work / "charz", workers=workers)
+            write_result()
         if sweep or library:
             from .sweep.speed import bench_library, bench_sweep
             line16 = load_case(builtin_case("line16"))
             if sweep:
                 from .sweep.grid import grid
-                result["sweep"] = bench_sweep(line16, grid(), lib_root, out, workers=workers, log=log)
+                result["sweep"] = bench_sweep(line16, grid(), lib_root, work, workers=workers, log=log)
             if library:
                 log("obrin bench: one corner's library characterised afresh on 8 and on 2 cores")
-                result["library_build"] = bench_library(line16, out / "library")
-            write_whole(Path(result["path"]), json.dumps(result, indent=1) + "\n")
-        folder.complete({"bench": result["path"]})
+                result["library_build"] = bench_library(line16, work / "library")
+            write_result()
+        folder.complete({"bench": bench_json})
     return result
 
 
@@ -208,7 +214,7 @@ def _bench_output(name: str) -> bool:
 def _bench(cases, base, out, repeats, batch, workers, lib_dir, log) -> dict:
     from .kit.layers import read_tech_lef
     from .liberty.model import pin_cap_table
-    from .library import ensure_library
+    from .library import ensure_library, line_needs
     from .line.answer import answer_line
     from .line.spice_ref import run_line_spice
     from .rcnet.build import build_line
@@ -217,7 +223,7 @@ def _bench(cases, base, out, repeats, batch, workers, lib_dir, log) -> dict:
     load_start = os.getloadavg()
 
     # corner data, once for every length (not timed)
-    lib = ensure_library(base, lib_dir=lib_dir, workers=workers)
+    lib = ensure_library(base, lib_dir=lib_dir, workers=workers, needs=line_needs(base))
     log(f"bench: corner library {lib.path}" + (f" (built {', '.join(lib.built)})" if lib.built else ""))
     rppd = lib.rppd(base.rppd_w_um, base.rppd_l_um)
     layers = read_tech_lef(lib.kit.tech_lef)

@@ -1,5 +1,5 @@
 """obrin line [CASE] [--run-dir DIR] [--workers N] [--lib-dir DIR] [--rebuild] [--no-check]
-obrin char [CASE] [--lib-dir DIR] [--workers N] [--rebuild]
+obrin char [CASE] [--lib-dir DIR] [--workers N] [--rebuild] [--keep-runs DIR]
 obrin sweep [CASE] [--mos L] [--vdd L] [--temp L] [--point P]... [--check N] [--seed S]
             [--run-dir DIR] [--lib-root DIR] [--workers N] [--scheduler ADDR] [--rebuild]
 obrin bench [--stages 4,8,16,32,64] [--out DIR] [--repeats N] [--batch N] [--workers N] [--lib-dir DIR]
@@ -8,16 +8,52 @@ obrin check FILE... [--lib-dir DIR]"""
 from __future__ import annotations
 
 import argparse
+import re
 import sys
 
 from . import ObrinError
 
 
+class Once(argparse.Action):
+    """An option that takes one value: given twice it is refused, never half-used
+    (a list is one comma-separated value)."""
+
+    def __call__(self, parser, ns, values, option_string=None):
+        seen = f"_given_{self.dest}"
+        if getattr(ns, seen, False):
+            parser.error(f"argument {option_string}: given twice ({getattr(ns, self.dest)!r}, then "
+                         f"{values!r}); give it once (a comma-separated list where it takes several)")
+        setattr(ns, seen, True)
+        setattr(ns, self.dest, values)
+
+
+# options whose value may be a negative number or a list of them: argparse
+# takes `--temp -40` but reads `--temp -40,125` as an unknown option
+NUMBER_OPTIONS = ("--temp", "--vdd", "--point", "--check", "--seed", "--workers", "--repeats",
+                  "--batch", "--stages")
+NEGATIVE = re.compile(r"-[0-9.]")
+
+
+def joined_negatives(argv: list) -> list:
+    """`--temp -40,125` as `--temp=-40,125`, so that argparse takes the value."""
+    out, k = [], 0
+    while k < len(argv):
+        a = argv[k]
+        if a in NUMBER_OPTIONS and k + 1 < len(argv) and NEGATIVE.match(argv[k + 1]):
+            out.append(f"{a}={argv[k + 1]}")
+            k += 2
+        else:
+            out.append(a)
+            k += 1
+    return out
+
+
 def _library_args(p) -> None:
     p.add_argument("case", nargs="?", help="case folder or case.toml (default: tests/cases/line16)")
-    p.add_argument("--workers", type=int, default=None,
+    p.add_argument("--workers", action=Once, type=int, default=None,
                    help="ngspice runs at once (default: $OBRIN_WORKERS, else cores)")
-    p.add_argument("--lib-dir", help="corner library folder (default: runs/lib/<kit>_<corner>)")
+    p.add_argument("--lib-dir", action=Once,
+                   help="corner library folder (default: runs/lib/<kit>_<corner>)")
     p.add_argument("--rebuild", action="store_true",
                    help="make the corner library again, even if it is current or damaged")
 
@@ -28,49 +64,59 @@ def _workers(ap, n):
     return n
 
 
-def main(argv=None) -> int:
+def parser() -> argparse.ArgumentParser:
+    """The command line: every subcommand and option (main parses with it)."""
     from .bench import count, stage_list
-    from .threads import pin_blas
-    pin_blas()
     ap = argparse.ArgumentParser(prog="obrin", description="Interpolating delay lines timed as interconnect")
     sub = ap.add_subparsers(dest="cmd", required=True)
     p = sub.add_parser("line", help="run a case through every step (default: built-in line16)")
     _library_args(p)
-    p.add_argument("--run-dir", help="run folder (default: runs/<case>)")
+    p.add_argument("--run-dir", action=Once,
+                   help="run folder (default: runs/line/<case>; with --no-check runs/answer/<case>)")
     p.add_argument("--no-check", dest="check", action="store_false",
                    help="answer from the corner library alone: no ngspice reference, no OpenSTA")
     c = sub.add_parser("char", help="build or complete the corner library a case needs")
     _library_args(c)
+    c.add_argument("--keep-runs", action=Once, metavar="DIR",
+                   help="keep the characterisation's ngspice runs (decks, raw tables, waveforms) in DIR")
     w = sub.add_parser("sweep", help="answer the case's line at every point of spec.toml's grid of "
                                      "corners, supplies and temperatures (or a subset)")
     w.add_argument("case", nargs="?", help="case folder or case.toml (default: tests/cases/line16)")
-    w.add_argument("--mos", help="cornerMOSlv sections, comma-separated (default: every [corners] pair)")
-    w.add_argument("--vdd", help="supplies in V, comma-separated (default: spec.toml [sweep] vdd)")
-    w.add_argument("--temp", help="temperatures in C, comma-separated (default: [sweep] temp_c)")
+    w.add_argument("--mos", action=Once,
+                   help="cornerMOSlv sections, comma-separated (default: every [corners] pair)")
+    w.add_argument("--vdd", action=Once,
+                   help="supplies in V, comma-separated (default: spec.toml [sweep] vdd)")
+    w.add_argument("--temp", action=Once,
+                   help="temperatures in C, comma-separated, e.g. --temp -40,125 (default: [sweep] temp_c)")
     w.add_argument("--point", action="append", metavar="MOS/VDD/TEMP",
                    help="one point, e.g. mos_sf/1.08/-40 (repeatable; instead of the grid)")
-    w.add_argument("--check", type=int, metavar="N",
+    w.add_argument("--check", action=Once, type=int, metavar="N",
                    help="run ngspice on the spec's extremes held by the sweep and N more points "
                         "chosen with --seed, and gate each")
-    w.add_argument("--seed", type=int, default=1, help="seed of --check's choice (default 1)")
-    w.add_argument("--run-dir", help="sweep folder (default: runs/<case>/sweep)")
-    w.add_argument("--lib-root", help="folder of corner libraries, one per point (default: runs/lib)")
-    w.add_argument("--workers", type=int, default=None,
+    w.add_argument("--seed", action=Once, type=int, default=1,
+                   help="seed of --check's choice (default 1)")
+    w.add_argument("--run-dir", action=Once, help="sweep folder (default: runs/sweep/<case>)")
+    w.add_argument("--lib-root", action=Once,
+                   help="folder of corner libraries, one per point (default: runs/lib)")
+    w.add_argument("--workers", action=Once, type=int, default=None,
                    help="ngspice runs at once (default: $OBRIN_WORKERS, else cores)")
-    w.add_argument("--scheduler", metavar="ADDR",
+    w.add_argument("--scheduler", action=Once, metavar="ADDR",
                    help="a Dask scheduler's address (tcp://host:8786): the libraries' ngspice runs go "
                         "to its cluster")
     w.add_argument("--rebuild", action="store_true", help="make every point's library again")
     b = sub.add_parser("bench", help="time OBRIN's answer against full-line ngspice runs (built-in line4, "
                                      "N stages)")
-    b.add_argument("--stages", type=stage_list, default=[4, 8, 16, 32, 64],
+    b.add_argument("--stages", action=Once, type=stage_list, default=[4, 8, 16, 32, 64],
                    help="line lengths, comma-separated (default: 4,8,16,32,64)")
-    b.add_argument("--out", help="bench folder (default: runs/bench)")
-    b.add_argument("--repeats", type=count, default=3, help="timed answers after the warm-up (median)")
-    b.add_argument("--batch", type=count, default=20, help="input slews in the batch call")
-    b.add_argument("--workers", type=int, default=None,
+    b.add_argument("--out", action=Once, help="bench folder (default: runs/bench)")
+    b.add_argument("--repeats", action=Once, type=count, default=3,
+                   help="timed answers after the warm-up (median)")
+    b.add_argument("--batch", action=Once, type=count, default=20,
+                   help="input slews in the batch call")
+    b.add_argument("--workers", action=Once, type=int, default=None,
                    help="ngspice runs at once if the corner library must be built (default: cores)")
-    b.add_argument("--lib-dir", help="corner library folder (default: runs/lib/<kit>_<corner>)")
+    b.add_argument("--lib-dir", action=Once,
+                   help="corner library folder (default: runs/lib/<kit>_<corner>)")
     b.add_argument("--no-charz", dest="charz", action="store_false",
                    help="leave out the timing of the nine cells' characterisation")
     b.add_argument("--sweep", action="store_true",
@@ -79,15 +125,23 @@ def main(argv=None) -> int:
     b.add_argument("--library", action="store_true",
                    help="also time one corner's library characterised afresh (line cells, then all "
                         "nine) on 8 and on 2 cores")
-    b.add_argument("--lib-root", help="corner libraries of --sweep, one per point (default: runs/lib)")
+    b.add_argument("--lib-root", action=Once,
+                   help="corner libraries of --sweep, one per point (default: runs/lib)")
     k = sub.add_parser("check", help="check case, SPEF and Liberty files as the flow reads them: "
                                      "FILE:LINE: message per problem, exit 1 on any")
     k.add_argument("files", nargs="+", metavar="FILE",
                    help="case.toml or case folder, .spef, .lib; a SPEF is also checked against a case "
                         "given with it")
-    k.add_argument("--lib-dir", help="corner library for a case's extraction (default: "
+    k.add_argument("--lib-dir", action=Once, help="corner library for a case's extraction (default: "
                                      "runs/lib/<kit>_<corner>; never built here)")
-    args = ap.parse_args(argv)
+    return ap
+
+
+def main(argv=None) -> int:
+    from .threads import pin_blas
+    pin_blas()
+    ap = parser()
+    args = ap.parse_args(joined_negatives(list(sys.argv[1:] if argv is None else argv)))
     if args.cmd == "check":
         from .checks.files import check_files
         try:
@@ -118,7 +172,7 @@ def main(argv=None) -> int:
             from .geometry.case import builtin_case
             from .library import ensure_library
             lib = ensure_library(args.case or builtin_case(), lib_dir=args.lib_dir, workers=workers,
-                                 rebuild=args.rebuild)
+                                 rebuild=args.rebuild, keep_runs=args.keep_runs)
             n = len(lib.manifest["entries"])
             what = f"built {', '.join(lib.built)}" if lib.built else "up to date, nothing built"
             print(f"obrin: library {lib.path}: {n} entries; {what}")
@@ -158,6 +212,9 @@ def _sweep(ap, args, workers) -> int:
         ap.error("--point names points one by one: not with --mos, --vdd or --temp")
     if args.check is not None and args.check < 0:
         ap.error(f"--check must be a count (0 or more), not {args.check}")
+    if args.scheduler is not None and not args.scheduler.strip():
+        raise ObrinError(f"--scheduler {args.scheduler!r}: an empty address; give the scheduler's, "
+                         f"e.g. tcp://HOST:8786, or leave --scheduler out for the local pool")
     points = [parse_point(p) for p in args.point] if args.point else grid(args.mos, args.vdd, args.temp)
     run = run_sweep(args.case, points, args.run_dir, args.lib_root, workers, args.check, args.seed,
                     args.scheduler, args.rebuild)

@@ -61,6 +61,33 @@ class writes_to:
         return False
 
 
+# a run's stage inside its run folder (obrin.runfolder): moved into place whole
+STAGE_PREFIX = ".obrin-stage-"
+
+
+def _stage_of(p: Path):
+    return next((a for a in (p, *p.parents) if a.name.startswith(STAGE_PREFIX)), None)
+
+
+def portable_path(path, cwd) -> str:
+    """path as a script run in cwd should name it: relative to cwd when both
+    lie in one run's stage (the stage's names move into the run folder when
+    the run ends, and a relative name still holds there), else absolute."""
+    path, cwd = Path(path).resolve(), Path(cwd).resolve()
+    stage = _stage_of(path)
+    if stage is not None and _stage_of(cwd) == stage:
+        return os.path.relpath(path, cwd)
+    return str(path)
+
+
+def matplotlib_config() -> None:
+    """matplotlib's font cache in a folder of this user's under the temporary
+    folder, never in a run folder (a run writes only its outputs there) nor
+    under HOME (CI leaves HOME empty); a MPLCONFIGDIR already set is kept."""
+    import tempfile
+    os.environ.setdefault("MPLCONFIGDIR", os.path.join(tempfile.gettempdir(), f"obrin-mpl-{os.getuid()}"))
+
+
 def write_whole(path, text: str) -> Path:
     return _whole(path, lambda tmp: tmp.write_text(text))
 

@@ -6,7 +6,6 @@ line prediction -> checks against ngspice and OpenSTA -> report.
 from __future__ import annotations
 
 import json
-import os
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -19,8 +18,8 @@ from .kit.layers import read_tech_lef
 from .kit.pdk import load_kit
 from .line.methods import in_order, predict_method
 from .line.predict import Driver
-from .files import write_whole
-from .library import ensure_library
+from .files import matplotlib_config, write_whole
+from .library import ensure_library, line_needs
 from .liberty.lookup import lookup
 from .liberty.model import edge_pin_caps, pin_cap_table
 from .parasitics.checks import check_spef
@@ -29,9 +28,8 @@ from .progress import note
 from .rcnet.build import build_line
 from .reduction import reduce_net
 from .runfolder import RunFolder
-from .spec import load_spec, sdf_ocv
+from .spec import load_spec, runs_root, sdf_ocv
 
-REPO = Path(__file__).resolve().parents[1]
 EDGES = ("rise", "fall")
 # loads the per-slew Thevenin fit of the coupled solve sees: a tap's own C is
 # under 20 fF; heavier points (buf_2: 100 fF and up) would pull rd toward
@@ -183,12 +181,11 @@ def copy_liberty(library, run_dir: Path) -> Path:
     return dst
 
 
-# what a run writes into its folder (and what runs before the corner library
-# wrote): cleared first, even in a folder without a run manifest (run.json
-# lists the rest), so a folder never mixes an answer-only run with an
-# earlier checked one
+# what an `obrin line` may write into its folder: a name of these that the
+# folder holds and no finished run there listed is refused (the run would
+# write over it); run.json lists what a run did write
 RUN_OUTPUTS = ("report.md", "metrics.json", "nodes.csv", "error_hist.png", "dnl_inl.png",
-               "tap_waveforms.png", "library.json", "spice", "sta", "sta_own", "charz", "csm", "rppd")
+               "tap_waveforms.png", "library.json", "spice", "sta", "sta_own")
 
 
 def run_output(name: str, case) -> bool:
@@ -197,9 +194,12 @@ def run_output(name: str, case) -> bool:
             or (name.startswith("obrin_") and name.endswith(".lib")))
 
 
-def clear_run_outputs(run_dir: Path, case) -> None:
-    """The previous run's outputs and manifest, gone (the folder's other files stay)."""
-    RunFolder(run_dir, "obrin line", ours=lambda n: run_output(n, case)).clear_previous()
+def default_run_dir(case, check: bool = True) -> Path:
+    """runs/line/<case> for a checked run, runs/answer/<case> for an answer
+    alone: a quick answer never replaces a checked run's result, and no
+    command's default folder lies inside another's (runs/sweep, runs/lib,
+    runs/bench)."""
+    return runs_root() / ("line" if check else "answer") / case.name
 
 
 def run_line(case_path=None, run_dir=None, workers: int | None = None, spice: bool = True,
@@ -224,19 +224,35 @@ def run_line(case_path=None, run_dir=None, workers: int | None = None, spice: bo
     kit = load_kit(case.kit)         # load_case has checked its corner sections and pair
     if check and sta:
         check_spec_sdc(case, load_spec().get("sdc", {}))
-    run_dir = Path(run_dir or REPO / "runs" / case.name)
+    run_dir = Path(run_dir or default_run_dir(case, check))
     with stopping(), RunFolder(run_dir, "obrin line", case.name, lambda n: run_output(n, case),
                                case_path=str(case.path), check=check) as folder:
         folder.begin()
-        library = ensure_library(case, lib_dir=lib_dir, workers=workers, rebuild=rebuild, kit=kit)
+        library = ensure_library(case, lib_dir=lib_dir, workers=workers, rebuild=rebuild, kit=kit,
+                                 needs=line_needs(case))
         t_lib = time.perf_counter() - t0
-        os.environ.setdefault("MPLCONFIGDIR", str(run_dir / ".mpl"))
-        run = LineRun(case=case, run_dir=run_dir, kit=kit, library=library)
+        matplotlib_config()
+        # the run is made in the folder's stage and swapped in whole at the end
+        run = LineRun(case=case, run_dir=folder.work, kit=kit, library=library)
         with writes_to(run_dir):
             _fill_run(run, t0, t_lib, spice, sta, report, methods, check, workers)
-        # the report is the last output; the manifest says the run finished
-        folder.complete(run.files, library=str(library.path), seconds=run.seconds)
+            # the report is the last output; the manifest says the run finished
+            folder.complete(run.files, library=str(library.path), seconds=run.seconds)
+        _moved(run, folder)
         return run
+
+
+def _moved(run: LineRun, folder) -> None:
+    """The run's paths where the swap put them (they were made in the stage)."""
+    run.run_dir = folder.path
+    run.files = {k: folder.final(v) for k, v in run.files.items()}
+    run.lib_path, run.spef_path = folder.final(run.lib_path), folder.final(run.spef_path)
+    for v in run.sta_views.values():
+        v.spef = folder.final(v.spef)
+    stas = {id(s): s for s in [run.sta, run.sta_own, *(v.run for v in run.sta_views.values())] if s}
+    for s in stas.values():
+        s.run_dir, s.script = folder.final(s.run_dir), folder.final(s.script)
+        s.log, s.arrivals_file = folder.final(s.log), folder.final(s.arrivals_file)
 
 
 def _fill_run(run: LineRun, t0: float, t_lib: float, spice: bool, sta: bool, report: bool,

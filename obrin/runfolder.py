@@ -1,20 +1,25 @@
 """A run folder: one run's outputs, and whether that run finished.
 
-run.json, the run manifest, is written before any output (state
-"incomplete": which command, case, when, pid, and the names the folder held
-that are not the run's) and rewritten whole after the last output (state
-"complete", the names the run wrote). A folder whose manifest is missing or
-says incomplete holds no result: read_run refuses it.
+A run writes into a stage, `.obrin-stage-<pid>` inside its folder, never
+into the folder itself: the previous result stays whole and readable while
+the new one is made. At its end the run swaps: the previous run's outputs
+(the names its manifest lists, nothing else) go, the stage's names move into
+the folder, and run.json, the run manifest, is rewritten whole (state
+"complete", the names this run wrote). The swap is journalled in run.json
+(state "swapping") first, so a kill during it is finished by the next run.
+
+A run removes nothing it did not write: a name in the folder that no
+finished run there listed (the user's notes, another command's folder) is
+left alone, and a run that would write over such a name is refused before
+it starts, naming it. A folder holding another command's result is
+refused too. A run that fails or is stopped removes its stage; one killed
+outright leaves its stage, which the next run in the folder removes (run
+manifests in stages say incomplete: not a result).
 
 While a run lives it holds its folder (flock on the folder itself, shared
 with its forked pool workers and released when the last of them dies, so a
 killed run leaves no stale lock): a second run into the same folder is
 refused, and a folder never mixes two runs.
-
-Before a run writes anything, the previous run's outputs go: the names its
-manifest lists, or, for a run that never finished, every name it did not
-find there when it began; and the names OBRIN runs write (for folders from
-before manifests). A run that fails or is stopped clears what it wrote.
 """
 from __future__ import annotations
 
@@ -28,10 +33,15 @@ from datetime import datetime, timezone
 from pathlib import Path
 
 from . import ObrinError
-from .files import WriteRefused, why, write_whole
+from .files import STAGE_PREFIX, WriteRefused, why, write_whole
 
 MANIFEST = "run.json"
-FORMAT = "obrin-run-1"
+FORMAT = "obrin-run-2"
+# run manifests of earlier OBRIN versions: a complete one lists its outputs
+FORMATS = ("obrin-run-1", FORMAT)
+STAGE = STAGE_PREFIX
+TRASH = ".obrin-trash-"
+PROBE = ".obrin-probe-"
 
 
 class RunFolderError(ObrinError):
@@ -49,7 +59,7 @@ def read_manifest(run_dir) -> dict | None:
         m = json.loads((Path(run_dir) / MANIFEST).read_text())
     except (OSError, UnicodeDecodeError, ValueError):
         return None
-    return m if isinstance(m, dict) and m.get("format") == FORMAT else None
+    return m if isinstance(m, dict) and m.get("format") in FORMATS else None
 
 
 def read_run(run_dir) -> dict:
@@ -58,8 +68,15 @@ def read_run(run_dir) -> dict:
     run_dir = Path(run_dir)
     m = read_manifest(run_dir)
     if m is None:
+        killed = _stages(run_dir)
+        also = (f" (a run that did not finish left {', '.join(p.name for p in killed)}; the next "
+                f"run there removes it)") if killed else ""
         raise RunFolderError(f"{run_dir / MANIFEST}: no run manifest: {run_dir} holds no finished "
-                             f"OBRIN run")
+                             f"OBRIN run{also}")
+    if m.get("state") == "swapping":
+        raise RunFolderError(f"{run_dir / MANIFEST}: the run there ({_who(m)}) stopped while it "
+                             f"replaced the previous result; the next OBRIN run in the folder "
+                             f"finishes that")
     if m.get("state") != "complete":
         raise RunFolderError(f"{run_dir / MANIFEST}: the run there ({_who(m)}) did not finish "
                              f"(state {m.get('state')!r}): its files are not a result; run it again")
@@ -79,6 +96,19 @@ def _names(m: dict, key: str) -> set:
     return {n for n in v if isinstance(n, str) and n and "/" not in n and n not in (".", "..")}
 
 
+def _internal(name: str) -> bool:
+    """Names the run folder itself keeps: never a run's output, never the user's."""
+    return (name == MANIFEST or name == MANIFEST + ".part" or name.startswith(STAGE)
+            or name.startswith(TRASH) or name.startswith(PROBE))
+
+
+def _stages(run_dir: Path) -> list:
+    try:
+        return sorted(p for p in Path(run_dir).iterdir() if p.name.startswith(STAGE))
+    except OSError:
+        return []
+
+
 def _remove(path: Path) -> None:
     if path.is_dir() and not path.is_symlink():
         shutil.rmtree(path)
@@ -86,16 +116,23 @@ def _remove(path: Path) -> None:
         path.unlink(missing_ok=True)
 
 
+def _shown(names) -> str:
+    names = sorted(names)
+    return ", ".join(names[:8]) + (f" and {len(names) - 8} more" if len(names) > 8 else "")
+
+
 class RunFolder:
     """`with RunFolder(path, "obrin line", case="line4", ours=...) as f:` holds
-    the folder (made if missing); f.begin() clears the previous run's outputs
-    and writes the manifest; f.complete() marks the run finished. Leaving the
-    block by an exception after begin() clears what this run wrote (and the
-    folder, if this run made it); a stopped run that could not clear (killed)
-    leaves its manifest saying incomplete.
+    the folder (made if missing); f.begin() makes the stage, f.work, that
+    the run writes into; f.complete() swaps the stage's outputs in for the
+    previous run's and marks the run finished; f.final(p) is where a path in
+    the stage lies after the swap. Leaving the block by an exception
+    removes the stage (and the folder, if this run made it and nothing else
+    came into it); the previous result is never touched before the swap.
 
-    ours(name): whether a name is one an OBRIN run of this kind writes
-    (cleared even without a manifest)."""
+    ours(name): whether a name is one an OBRIN run of this kind may write
+    (a name in the folder that it matches and no finished run there wrote
+    is refused at begin(): the run would write over it)."""
 
     def __init__(self, path, command: str, case: str | None = None, ours=lambda name: False,
                  **info):
@@ -103,6 +140,9 @@ class RunFolder:
         self.command, self.case, self.ours, self.info = command, case, ours, info
         self.made = False
         self.manifest = None
+        self.work: Path | None = None
+        self._stage: Path | None = None      # the stage's path, kept for final() after the swap
+        self._previous: set = set()
         self._fd = None
 
     # ------------------------------------------------------------- holding
@@ -121,12 +161,12 @@ class RunFolder:
         except BlockingIOError:
             os.close(self._fd)
             self._fd = None
-            m = read_manifest(self.path)
-            held = f" ({_who(m)})" if m else ""
-            raise RunFolderError(f"run folder {self.path} is in use by another OBRIN run{held}: wait "
-                                 f"for it to end or choose another folder") from None
+            raise RunFolderError(f"run folder {self.path} is in use by another OBRIN run"
+                                 f"{self._holder()}: wait for it to end or choose another "
+                                 f"folder") from None
         try:
             self._probe()
+            self._recover()
         except BaseException as e:
             self.__exit__(type(e), e, None)
             raise
@@ -142,83 +182,153 @@ class RunFolder:
                 self._fd = None
         return False
 
+    def _holder(self) -> str:
+        """Who holds the folder, from the live run's stage manifest."""
+        for st in reversed(_stages(self.path)):
+            m = read_manifest(st)
+            if m is not None:
+                return f" ({_who(m)})"
+        return ""
+
     # ------------------------------------------------------------- a run
     def _listing(self) -> set:
         return {p.name for p in self.path.iterdir()}
 
-    def _write(self) -> None:
+    def _write(self, where: Path) -> None:
         try:
-            write_whole(self.path / MANIFEST, json.dumps(self.manifest, indent=1) + "\n")
+            write_whole(where / MANIFEST, json.dumps(self.manifest, indent=1) + "\n")
         except WriteRefused as e:
             raise RunFolderError(f"run folder {self.path}: {e}") from None
 
     def _probe(self) -> None:
         """A folder the run cannot write in is named before anything runs (as
         root, permission bits do not stop writes; a read-only mount does)."""
-        probe = self.path / f".obrin-probe-{os.getpid()}"
+        probe = self.path / f"{PROBE}{os.getpid()}"
         try:
             probe.touch()
             probe.unlink()
         except OSError as e:
             raise RunFolderError(f"cannot write in run folder {self.path}: {why(e)}") from None
 
-    def clear_previous(self) -> None:
-        """Remove the previous run's outputs, and its manifest."""
-        prev = read_manifest(self.path)
-        names = self._listing()
-        gone = {n for n in names if self.ours(n) or n.endswith(".part")}
-        if prev is not None:
-            if prev.get("state") == "complete":
-                gone |= _names(prev, "outputs")
-            else:
-                # a run that never finished: whatever it did not find is its
-                gone |= names - _names(prev, "kept")
-        gone.discard(MANIFEST)
+    def _recover(self) -> None:
+        """With the folder held, what dead runs left: a swap stopped half-way
+        is finished, their stages and trash go (only those names)."""
         try:
-            for n in sorted(gone & names):
-                _remove(self.path / n)
-            if (self.path / MANIFEST).exists():
-                (self.path / MANIFEST).unlink()
+            m = read_manifest(self.path)
+            if m is not None and m.get("state") == "swapping":
+                _roll_forward(self.path, m)
+            for p in sorted(self.path.iterdir()):
+                if p.name.startswith(STAGE) or p.name.startswith(TRASH):
+                    _remove(p)
         except OSError as e:
-            raise RunFolderError(f"run folder {self.path}: cannot clear the previous run's "
-                                 f"{e.filename or 'files'}: {why(e)}") from None
+            raise RunFolderError(f"run folder {self.path}: cannot clear what a stopped run left "
+                                 f"({e.filename or 'files'}): {why(e)}") from None
+
+    def previous_outputs(self) -> set:
+        """The names the folder's finished run wrote (its manifest's list)."""
+        prev = read_manifest(self.path)
+        if prev is None or prev.get("state") != "complete":
+            return set()
+        return _names(prev, "outputs")
 
     def begin(self) -> None:
-        """Clear the previous run, then write this run's manifest (incomplete)."""
-        self.clear_previous()
+        """Refuse a folder this run would take from someone, then make the
+        stage and write this run's manifest there (incomplete)."""
+        prev = read_manifest(self.path)
+        if prev is not None and prev.get("state") == "complete" and prev.get("command") != self.command:
+            raise RunFolderError(f"run folder {self.path} holds the result of {_who(prev)}: "
+                                 f"`{self.command}` would replace it; choose another folder")
+        self._previous = self.previous_outputs()
+        foreign = {n for n in self._listing() - self._previous
+                   if not _internal(n) and (self.ours(n) or n.endswith(".part"))}
+        if foreign:
+            raise RunFolderError(f"run folder {self.path} holds {_shown(foreign)}, which no finished "
+                                 f"OBRIN run there lists as its own: this run would write over "
+                                 f"{'them' if len(foreign) > 1 else 'it'}; move "
+                                 f"{'them' if len(foreign) > 1 else 'it'} away or choose another "
+                                 f"folder")
+        self.work = self._stage = self.path / f"{STAGE}{os.getpid()}"
+        try:
+            self.work.mkdir()
+        except OSError as e:
+            raise RunFolderError(f"run folder {self.path}: cannot make {self.work.name}: {why(e)}") from None
         self.manifest = {"format": FORMAT, "state": "incomplete", "command": self.command,
                          "case": self.case, "argv": sys.argv[1:] if sys.argv else [],
                          "started": _now(), "pid": os.getpid(), "host": socket.gethostname(),
-                         **self.info, "kept": sorted(self._listing())}
-        self._write()
+                         **self.info}
+        self._write(self.work)
+
+    def final(self, p):
+        """Where a path written into the stage lies once the run is complete."""
+        p = Path(p)
+        if self._stage is None or not p.is_relative_to(self._stage):
+            return p
+        return self.path / p.relative_to(self._stage)
 
     def complete(self, files: dict | None = None, **info) -> None:
-        """Mark the run finished: its outputs listed, state complete."""
+        """Swap the stage's outputs in for the previous run's and mark the
+        run finished: run.json lists the names this run wrote."""
         m = self.manifest
         m.update(info)
-        m["outputs"] = sorted(self._listing() - _names(m, "kept") - {MANIFEST})
+        new = {p.name for p in self.work.iterdir()} - {MANIFEST}
+        taken = {n for n in new & (self._listing() - self._previous) if not _internal(n)}
+        if taken:
+            raise RunFolderError(f"run folder {self.path}: {_shown(taken)} appeared there while "
+                                 f"this run was making {'them' if len(taken) > 1 else 'it'}; "
+                                 f"nothing was replaced")
+        (self.work / MANIFEST).unlink(missing_ok=True)
+        m["outputs"] = sorted(new)
         if files:
-            m["files"] = {k: _rel(self.path, v) for k, v in files.items()}
+            m["files"] = {k: _rel(self.path, self.final(v)) for k, v in files.items()}
         m["finished"] = _now()
-        m["state"] = "complete"
-        self._write()
+        m.update(state="swapping", stage=self.work.name, replaces=sorted(self._previous))
+        try:
+            self._write(self.path)
+            _roll_forward(self.path, m)
+        except OSError as e:
+            raise RunFolderError(f"run folder {self.path}: cannot swap in this run's "
+                                 f"{e.filename or 'files'}: {why(e)}") from None
+        self.work = None
 
     def abandon(self) -> None:
-        """After a failure or a stop: what this run wrote goes, its manifest
-        too; a folder this run made goes whole. Before begin(), nothing of
-        the previous run is touched."""
+        """After a failure or a stop: the stage goes; a folder this run made
+        goes too if nothing else came into it. The previous result stays."""
+        if self.work is not None:
+            shutil.rmtree(self.work, ignore_errors=True)
+            self.work = None
         if self.made:
-            shutil.rmtree(self.path, ignore_errors=True)
-            return
-        if self.manifest is None:
-            return
-        kept = _names(self.manifest, "kept")
-        for n in sorted(self._listing() - kept - {MANIFEST}):
             try:
-                _remove(self.path / n)
+                self.path.rmdir()
             except OSError:
-                pass
-        (self.path / MANIFEST).unlink(missing_ok=True)
+                pass        # something else is in it now: it stays
+
+
+def _roll_forward(run_dir: Path, m: dict) -> None:
+    """The swap journalled in m (state "swapping"), done or finished: the
+    previous outputs to a trash folder, the stage's names into the folder,
+    the manifest marked complete, trash and stage removed. Each step is
+    safe to repeat after a kill."""
+    stage = run_dir / str(m.get("stage", ""))
+    if not str(m.get("stage", "")).startswith(STAGE):
+        raise RunFolderError(f"{run_dir / MANIFEST}: a swap that names no stage")
+    trash = run_dir / f"{TRASH}{stage.name[len(STAGE):]}"
+    new, old = _names(m, "outputs"), _names(m, "replaces")
+    for n in sorted(old):
+        here = run_dir / n
+        # a name both runs write is the old one while the stage still holds the new
+        if os.path.lexists(here) and (n not in new or os.path.lexists(stage / n)):
+            trash.mkdir(exist_ok=True)
+            os.rename(here, trash / n)
+    for n in sorted(new):
+        if os.path.lexists(stage / n):
+            os.rename(stage / n, run_dir / n)
+    for k in ("stage", "replaces"):
+        m.pop(k, None)
+    m["state"] = "complete"
+    write_whole(run_dir / MANIFEST, json.dumps(m, indent=1) + "\n")
+    for p in (trash, stage):
+        if p.exists():
+            shutil.rmtree(p)
 
 
 def _rel(root: Path, p) -> str:

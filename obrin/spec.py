@@ -11,6 +11,12 @@ REPO = Path(__file__).resolve().parents[1]
 SPEC_PATH = REPO / "spec.toml"
 
 
+def runs_root() -> Path:
+    """Where every command's default folder lies: the checkout's runs/, one
+    folder a command (line, answer, sweep, lib, bench), none inside another."""
+    return REPO / "runs"
+
+
 @lru_cache(maxsize=None)
 def load_spec(path: Path = SPEC_PATH) -> dict:
     with open(path, "rb") as f:

@@ -133,33 +133,47 @@ def liberty_path():
 
 @pytest.fixture(scope="session")
 def corner_lib_dir(tmp_path_factory):
-    """The session's one corner library (line4's corner): built by line_run,
+    """The session's one corner library (line4's corner): built by corner_lib,
     shared by every test that needs it, never by the repository's runs/."""
     return tmp_path_factory.mktemp("corner_lib") / "lib"
 
 
 @pytest.fixture(scope="session")
-def first_line_log(corner_lib_dir):
-    """The ngspice run log of line_run, the first `obrin line` on its corner."""
-    return corner_lib_dir.parent / "first_line_spice.log"
+def library_build_log(corner_lib_dir):
+    """The ngspice run log of corner_lib's build."""
+    return corner_lib_dir.parent / "library_build_spice.log"
 
 
 @pytest.fixture(scope="session")
-def line_run(tmp_path_factory, corner_lib_dir, first_line_log):
-    """line4 through every step once: the corner library (characterisation,
-    CSM, rppd), SPEF, reduction, driver models, prediction, the direct
-    ngspice run, OpenSTA, report; its ngspice runs logged."""
+def charz_root(tmp_path_factory):
+    return tmp_path_factory.mktemp("charz")
+
+
+@pytest.fixture(scope="session")
+def corner_lib(corner_lib_dir, library_build_log, charz_root):
+    """The corner library at line4's corner (tt, 27 C, 1.2 V), as `obrin char
+    line4` builds it: the nine cells characterised once, their ngspice runs
+    kept under charz_root/grid (what the charz tests read), current-source
+    models of the line's cells, its rppd; its runs logged."""
+    from obrin.geometry.case import builtin_case
+    from obrin.library import ensure_library
+    with pytest.MonkeyPatch.context() as mp:
+        mp.setenv("OBRIN_SPICE_LOG", str(library_build_log))
+        return ensure_library(builtin_case("line4"), lib_dir=corner_lib_dir,
+                              keep_runs=charz_root / "grid")
+
+
+@pytest.fixture(scope="session")
+def line_run(tmp_path_factory, corner_lib, corner_lib_dir):
+    """line4 through every step once from the session's library (nothing
+    characterised): SPEF, reduction, driver models, prediction, the direct
+    ngspice run, OpenSTA, report."""
     from obrin.flow import run_line
     from obrin.geometry.case import builtin_case
-    with pytest.MonkeyPatch.context() as mp:
-        mp.setenv("OBRIN_SPICE_LOG", str(first_line_log))
-        return run_line(builtin_case("line4"), run_dir=tmp_path_factory.mktemp("line4"),
-                        lib_dir=corner_lib_dir)
-
-
-@pytest.fixture(scope="session")
-def corner_lib(line_run):
-    return line_run.library
+    run = run_line(builtin_case("line4"), run_dir=tmp_path_factory.mktemp("line4"),
+                   lib_dir=corner_lib_dir)
+    assert run.library.built == [], "line4 should need nothing its corner library lacks"
+    return run
 
 
 @pytest.fixture(scope="session")
@@ -238,23 +252,15 @@ def spec():
 
 
 @pytest.fixture(scope="session")
-def charz_root(tmp_path_factory):
-    return tmp_path_factory.mktemp("charz")
-
-
-@pytest.fixture(scope="session")
-def charz(charz_root):
-    """The nine cells characterised afresh at tt, 27 C, 1.2 V (about 45 s on
-    8 cores): every arc and state on the 7 x 7 grid, driver waveforms,
-    leakage; raw results and waveforms kept under charz_root."""
-    import time
+def charz(corner_lib):
+    """The nine cells characterised at tt, 27 C, 1.2 V: the session library's
+    own characterisation (every arc and state on the 7 x 7 grid, driver
+    waveforms, leakage), its raw results and waveforms kept under
+    charz_root/grid. One characterisation serves the library and these tests."""
     from obrin.charz.cells import CELLS
-    from obrin.charz.characterise import characterise
-    from obrin.kit.corner import Corner
-    from obrin.kit.pdk import load_kit
-    t0 = time.perf_counter()
-    lib = characterise(load_kit(), Corner(), tuple(CELLS), charz_root / "grid")
-    print(f"\ncharacterisation of {len(CELLS)} cells: {time.perf_counter() - t0:.1f} s")
+    lib = corner_lib.characterised
+    assert lib is not None and list(lib.cells) == list(CELLS), \
+        "the session library was not characterised in this session"
     return lib
 
 

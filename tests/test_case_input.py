@@ -197,11 +197,17 @@ RANGES = [
     ("input_slew_ps = 50.0", "input_slew_ps = {}", "1.0", "0.99", "input_slew_ps"),
     ("input_slew_ps = 50.0", "input_slew_ps = {}", "2500.0", "2500.01", "input_slew_ps"),
     ("load_ff = 5.0", "load_ff = {}", "0.0", "-1e-06", "tap_buffer_load_ff"),
+    # bounded from below too: a load typed in farads is refused, not taken as 0 fF
+    ("load_ff = 5.0", "load_ff = {}", "0.1", "0.099", "tap_buffer_load_ff"),
+    ("load_ff = 5.0", "load_ff = {}", "0.1", "5e-15", "tap_buffer_load_ff"),
     ("load_ff = 5.0", "load_ff = {}", "300.0", "300.01", "tap_buffer_load_ff"),
-    ("cell_pitch_um = 9.6", "cell_pitch_um = {}", "1e-06", "0.0", "cell_pitch_um"),
+    ("cell_pitch_um = 9.6", "cell_pitch_um = {}", "0.48", "0.479", "cell_pitch_um"),
+    ("cell_pitch_um = 9.6", "cell_pitch_um = {}", "0.48", "9.6e-06", "cell_pitch_um"),
     ("cell_pitch_um = 9.6", "cell_pitch_um = {}", "100.0", "100.01", "cell_pitch_um"),
-    ("length_um = 0.8", "length_um = {}", "1e-06", "0.0", "wires.ladder_link"),
-    ("length_um = 0.8", "length_um = {}", "1e-06", "-0.8", "wires.ladder_link"),
+    ("length_um = 0.8", "length_um = {}", "0.1", "0.099", "wires.ladder_link"),
+    ("length_um = 0.8", "length_um = {}", "0.1", "8e-07", "wires.ladder_link"),
+    ("length_um = 0.8", "length_um = {}", "0.1", "0.0", "wires.ladder_link"),
+    ("length_um = 0.8", "length_um = {}", "0.1", "-0.8", "wires.ladder_link"),
     ("length_um = 0.8", "length_um = {}", "100.0", "100.01", "wires.ladder_link"),
 ]
 
@@ -437,7 +443,7 @@ def test_a_file_too_large_to_be_a_case(tmp_path):
 
 @pytest.mark.parametrize("name,ok", [
     ("a" * 64, True), ("a" * 65, False), ("_x9", True), ("9x", False), ("line-4", False),
-    ("bench", False), ("benches", True), ("wire", False), ("a.b", False), ("ä", False),
+    ("bench", True), ("lib", True), ("wire", False), ("a.b", False), ("ä", False),
     ("sg13g2_buf_2", False), ("sg13g2", True),
 ])
 def test_case_names(tmp_path, name, ok):

@@ -247,7 +247,9 @@ def test_full_disk_at_the_first_write(tmpfs, tmp_path, spice_log, capsys):
     run = fs / "run"
     assert main(["line", str(LINE4), "--run-dir", str(run), "--lib-dir", str(tmp_path / "lib")]) == 1
     err = capsys.readouterr().err
-    assert err.strip() == (f"obrin: error: run folder {run}: cannot write {run / 'run.json'}: the disk "
+    # the run's manifest, written first into its stage
+    manifest = run / f".obrin-stage-{os.getpid()}" / "run.json"
+    assert err.strip() == (f"obrin: error: run folder {run}: cannot write {manifest}: the disk "
                            f"is full (No space left on device)"), err
     assert started_runs(spice_log) == [] and not (tmp_path / "lib").exists()
     assert list(run.iterdir()) == []
@@ -261,7 +263,7 @@ def test_full_disk_in_the_middle_of_a_run(tmpfs, corner_lib, spice_log, capsys):
     assert main(["line", str(LINE4), "--run-dir", str(run), "--lib-dir", str(corner_lib.path),
                  "--no-check"]) == 1
     err = capsys.readouterr().err
-    lib = run / corner_lib.liberty_path.name
+    lib = run / f".obrin-stage-{os.getpid()}" / corner_lib.liberty_path.name    # made in the stage
     assert err.strip() == (f"obrin: error: cannot write {lib}: the disk is full (No space left on "
                            f"device)"), err
     assert started_runs(spice_log) == []

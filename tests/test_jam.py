@@ -221,23 +221,25 @@ def test_obrin_line_stops_on_the_jam_and_writes_nothing(tmp_path, corner_lib_dir
     assert not run.exists()
 
 
-def test_obrin_line_clears_an_earlier_run_folder(tmp_path, corner_lib_dir, corner_lib):
+def test_obrin_line_on_the_jam_keeps_an_earlier_result(tmp_path, corner_lib_dir, corner_lib):
     """The command as a user runs it, into a folder an earlier run filled:
-    exit 1, one error line, the earlier outputs gone and nothing of this run
-    left, the user's own file kept."""
+    exit 1, one error line, nothing of this run left, the earlier result and
+    the user's own file kept."""
+    from obrin.runfolder import read_run
     run = tmp_path / "run"
-    run.mkdir()
-    (run / "report.md").write_text("an earlier run's report\n")
-    (run / "jam2.spef").write_text("an earlier run's SPEF\n")
+    argv = ["--run-dir", str(run), "--lib-dir", str(corner_lib_dir), "--no-check"]
+    assert main(["line", str(CASES / "line4"), *argv]) == 0
+    before = read_run(run)
+    earlier = {n: (run / n).read_bytes() for n in before["outputs"]}
     (run / "notes.txt").write_text("mine\n")
-    p = subprocess.run([sys.executable, "-m", "obrin.cli", "line", str(CASES / "jam2"),
-                        "--run-dir", str(run), "--lib-dir", str(corner_lib_dir), "--no-check"],
+    p = subprocess.run([sys.executable, "-m", "obrin.cli", "line", str(CASES / "jam2"), *argv],
                        cwd=REPO, capture_output=True, text=True)
     assert p.returncode == 1, p.stderr
     lines = p.stderr.strip().splitlines()
     assert len(lines) == 1 and lines[0].startswith("obrin: error: case jam2 ("), p.stderr
     assert "does not switch" in lines[0] and "Traceback" not in p.stderr
-    assert sorted(x.name for x in run.iterdir()) == ["notes.txt"]
+    assert sorted(x.name for x in run.iterdir()) == sorted(["notes.txt", "run.json", *before["outputs"]])
+    assert read_run(run) == before and {n: (run / n).read_bytes() for n in before["outputs"]} == earlier
 
 
 CROSS = Path(__file__).parent / "cases" / "line4_ss_bcs"

@@ -1,17 +1,16 @@
 """The corner library (obrin.library): built once per corner, reused with no
 ngspice run, completed when a case needs more, rebuilt when its stamps are
-stale, refused when damaged; --workers bounds every pool; a killed build
-leaves nothing that looks complete.
+stale; a damaged entry named and remade alone, a damaged manifest refused
+with advice that works; what a build makes said and its folders tried before
+any run; --workers bounds every pool (a killed build: tests/test_runs.py).
 
-The session's library (line_run's) is copied before any test changes it.
+The session's library (conftest corner_lib) is copied before any test changes it.
 """
 import json
 import os
 import shutil
-import signal
 import subprocess
 import sys
-import time
 from collections import Counter
 from pathlib import Path
 
@@ -62,10 +61,16 @@ def shas(m: dict) -> dict:
 
 # ---------------------------------------------------------------- built once, then reused
 
-def test_first_line_built_the_library(line_run, corner_lib_dir, first_line_log):
-    runs = logged(first_line_log)
+def test_the_library_was_built_once(corner_lib, line_run, corner_lib_dir, library_build_log,
+                                    charz_root):
+    """`obrin char line4` (ensure_library, every characterised cell) built the
+    session's library; line4 through every step then built nothing."""
+    runs = logged(library_build_log)
+    # the characterisation's runs kept where asked (keep_runs), the rest in the build folder
+    kept = [r for r in runs if Path(r.run_dir).is_relative_to(charz_root / "grid")]
     build = [r for r in runs if Path(r.run_dir).is_relative_to(corner_lib_dir / "build")]
-    kinds = Counter(r.name.split("_")[0] for r in build)
+    assert len(kept) + len(build) == len(runs) and len(kept) == 315 + 7 + 9
+    kinds = Counter(r.name.split("_")[0] for r in runs)
     # the nine cells' NLDM: 7 slews x the load groups of each arc and state
     # (315 runs), the driver waveform (7, one a slew), leakage (9, one a
     # cell); 30 CSM (buf_2 two stages, inv_1 one: 10 each); 1 rppd
@@ -76,7 +81,7 @@ def test_first_line_built_the_library(line_run, corner_lib_dir, first_line_log):
     assert all(r.end is not None and r.rc == "0" for r in runs)
     assert not (corner_lib_dir / "build").exists()
     m = manifest(corner_lib_dir)
-    assert sorted(line_run.library.built) == sorted(m["entries"])
+    assert sorted(corner_lib.built) == sorted(m["entries"]) and line_run.library.built == []
     assert m["cells"] == {"nldm": sorted(CELLS), "csm": ["sg13g2_buf_2", "sg13g2_inv_1"]}
     assert sorted(line_run.lib.cells) == sorted(CELLS)
     assert m["templates"]["charz_arc.sp"] == sha256_file(DECK_DIR / "charz_arc.sp")
@@ -95,9 +100,9 @@ def test_first_line_built_the_library(line_run, corner_lib_dir, first_line_log):
     assert str(corner_lib_dir) in line_run.files["report"].read_text()
 
 
-def test_second_line_runs_no_characterisation(line_run, corner_lib_dir, first_line_log, tmp_path,
+def test_second_line_runs_no_characterisation(line_run, corner_lib_dir, library_build_log, tmp_path,
                                               monkeypatch):
-    assert len(logged(first_line_log)) > 100          # the first one did characterise
+    assert len(logged(library_build_log)) > 100          # the build did characterise
     log = tmp_path / "second.log"
     monkeypatch.setenv("OBRIN_SPICE_LOG", str(log))
     run = run_line(line_run.case.path, run_dir=tmp_path / "run", lib_dir=corner_lib_dir,
@@ -269,8 +274,11 @@ def test_char_workers_bound_every_pool(corner_lib, tmp_path, monkeypatch, capsys
     monkeypatch.setenv("OBRIN_SPICE_LOG", str(log))
     rc = main(["char", str(LINE4), "--lib-dir", str(lib), "--workers", "2"])
     out, err = capsys.readouterr()
-    assert err.strip() == (f"obrin: library {lib}: remaking entry nldm/sg13g2_inv_1 (its index, "
-                           f"inputs, arcs, input edge or rules changed)")
+    assert err.strip().splitlines() == [
+        f"obrin: library {lib}: remaking entry nldm/sg13g2_inv_1 (its index, inputs, arcs, input "
+        f"edge or rules changed)",
+        f"obrin: library {lib}: building nldm/sg13g2_inv_1, csm/sg13g2_inv_1 (and liberty if the "
+        f"cells' tables come out different)"]
     # the merged Liberty is not remade: the new inv_1 tables (and the driver
     # waveform measured again with them) hash the same
     assert rc == 0 and "built nldm/sg13g2_inv_1, csm/sg13g2_inv_1\n" in out
@@ -338,7 +346,8 @@ def test_stale_stamps_rebuild(tiny, monkeypatch, capsys, path, value, why):
     monkeypatch.setenv("OBRIN_SPICE_LOG", str(log))
     again = library_for(kit, Corner(), Needs(rppd=RPPD), d)
     err = [l for l in capsys.readouterr().err.splitlines() if l.strip()]
-    assert len(err) == 1 and f"library {d} is stale ({why}" in err[0], err
+    assert len(err) == 2 and f"library {d} is stale ({why}" in err[0], err
+    assert err[1] == f"obrin: library {d}: building rppd/w0.5_l0.5", err
     assert again.built == ["rppd/w0.5_l0.5"] and len(logged(log)) == 1
     now = manifest(d)
     assert now["templates"]["rppd.sp"] == sha256_file(DECK_DIR / "rppd.sp")
@@ -373,46 +382,132 @@ def _contents(lib: Path) -> dict:
     return {p: p.read_bytes() for p in lib.rglob("*") if p.is_file() and p.name != ".lock"}
 
 
+# (file damaged, what a build remakes); None: the manifest itself, which no
+# build can trust: refused with the advice to --rebuild
 PLANTS = {
-    "truncated nldm": ("nldm/sg13g2_buf_2.lib", _truncate),
-    "truncated liberty": ("obrin_sg13g2_mos_tt_res_typ_27C_1p2V.lib", _truncate),
-    "csm byte": ("csm/sg13g2_buf_2.json", _change_a_digit),
-    "manifest deleted": ("manifest.json", Path.unlink),
-    "manifest garbage": ("manifest.json", lambda p: p.write_text('{"format": "obrin-lib')),
-    "entry missing": ("rppd/w0.5_l0.5.json", Path.unlink),
-    "entry unparsable": ("rppd/w0.5_l0.5.json", _unparsable_with_its_hash),
+    "truncated nldm": ("nldm/sg13g2_buf_2.lib", _truncate, ["nldm/sg13g2_buf_2"]),
+    "truncated liberty": ("obrin_sg13g2_mos_tt_res_typ_27C_1p2V.lib", _truncate, ["liberty"]),
+    "csm byte": ("csm/sg13g2_buf_2.json", _change_a_digit, ["csm/sg13g2_buf_2"]),
+    "manifest deleted": ("manifest.json", Path.unlink, None),
+    "manifest garbage": ("manifest.json", lambda p: p.write_text('{"format": "obrin-lib'), None),
+    "entry missing": ("rppd/w0.5_l0.5.json", Path.unlink, ["rppd/w0.5_l0.5"]),
+    "entry unparsable": ("rppd/w0.5_l0.5.json", _unparsable_with_its_hash, ["rppd/w0.5_l0.5"]),
 }
 
 
 @pytest.mark.parametrize("plant", list(PLANTS))
-def test_damaged_library_is_refused_naming_the_file(corner_lib, tmp_path, capsys, monkeypatch, plant):
-    bad, fault = PLANTS[plant]
+def test_a_damaged_entry_is_remade_alone_and_named(corner_lib, tmp_path, capsys, monkeypatch, plant):
+    """A reader that never builds (obrin check's open_library) refuses the
+    library naming the file; a build (here `obrin line --no-check`) names it,
+    remakes that entry alone and keeps the rest (the same files as before
+    the damage: the runs are repeatable). A damaged manifest is refused with
+    the advice to --rebuild, and nothing is touched."""
+    bad, fault, remade = PLANTS[plant]
     lib = copy_lib(corner_lib.path, tmp_path / "lib")
     fault(lib / bad)
     files = _contents(lib)
+    with pytest.raises(LibraryError) as e:
+        open_library(lib)
+    assert str(lib / bad) in str(e.value) or (bad == "manifest.json" and str(lib) in str(e.value))
     log = tmp_path / "damaged.log"
     monkeypatch.setenv("OBRIN_SPICE_LOG", str(log))
-    with pytest.raises(LibraryError) as e:
-        ensure_library(LINE4, lib_dir=lib)
-    msg = str(e.value)
-    assert f"library {lib}" in msg and str(lib / bad) in msg, msg
     run_dir = tmp_path / "run"
+    capsys.readouterr()
     rc = main(["line", str(LINE4), "--lib-dir", str(lib), "--run-dir", str(run_dir), "--no-check"])
     err = capsys.readouterr().err
-    assert rc == 1 and str(lib / bad) in err and "Traceback" not in err
-    # neither used nor quietly repaired
-    assert not run_dir.exists() and logged(log) == []
-    assert _contents(lib) == files
+    assert str(lib / bad) in err and "Traceback" not in err, err
+    if remade is None:
+        assert rc == 1 and "--rebuild" in err and not run_dir.exists() and logged(log) == []
+        assert _contents(lib) == files
+        return
+    assert rc == 0, err
+    said = [l for l in err.splitlines() if l.endswith("; remaking it")]
+    assert len(said) == 1 and said[0].startswith(f"obrin: library {lib}: entry {remade[0]}: {lib / bad}"), err
+    assert f"obrin: library {lib}: building {', '.join(remade)}" in err, err
+    got = json.loads((run_dir / "library.json").read_text())
+    assert sorted(got["built_now"]) == sorted(remade)
+    kinds = {r.name.split("_")[0] for r in logged(log)}
+    assert kinds <= {"sg13g2", "driverwave", "leakage", "csm", "rppd"}
+    if remade == ["liberty"]:
+        assert logged(log) == []
+    assert shas(manifest(lib)) == shas(corner_lib.manifest)
 
 
-def test_rebuild_makes_a_damaged_library_again(tiny, monkeypatch):
+def test_the_advice_to_rebuild_works(tiny, tmp_path, capsys, monkeypatch):
+    """manifest.json gone: `obrin line` says --rebuild, passes --rebuild to
+    the library build, and a build asked to rebuild makes the library again
+    (the folder's other files kept)."""
+    kit, d = tiny
+    (d / "manifest.json").unlink()
+    (d / "notes.txt").write_text("mine\n")
+    argv = ["line", str(LINE4), "--lib-dir", str(d), "--run-dir", str(tmp_path / "run"), "--no-check"]
+    assert main(argv) == 1
+    err = capsys.readouterr().err
+    assert f"{d / 'manifest.json'} is missing" in err and "--rebuild to make it again" in err, err
+    import obrin.library.build as build
+    asked = []
+
+    def recorded(kit_, corner, needs, lib_dir, workers=None, rebuild=False, keep_runs=None):
+        asked.append((Path(lib_dir), rebuild))
+        raise LibraryError("recorded")
+    monkeypatch.setattr(build, "library_for", recorded)
+    assert main([*argv, "--rebuild"]) == 1 and asked == [(d, True)]
+    monkeypatch.undo()
+    again = library_for(kit, Corner(), Needs(rppd=RPPD), d, rebuild=True)
+    assert again.built == ["rppd/w0.5_l0.5"] and (d / "notes.txt").read_text() == "mine\n"
+    assert library_for(kit, Corner(), Needs(rppd=RPPD), d).built == []
+
+
+@pytest.mark.parametrize("plant", ["entry is a folder", "entry folder is a file"])
+def test_an_entry_that_cannot_be_written_is_named_before_any_run(corner_lib, tmp_path, monkeypatch,
+                                                                 plant):
+    lib = copy_lib(corner_lib.path, tmp_path / "lib")
+    if plant == "entry is a folder":
+        drop_entries(lib, ["csm/sg13g2_inv_1"])
+        (lib / "csm" / "sg13g2_inv_1.json").mkdir()
+        want = rf"entry csm/sg13g2_inv_1 cannot be written: {lib / 'csm' / 'sg13g2_inv_1.json'} is a folder"
+    else:
+        drop_entries(lib, ["rppd/w0.5_l0.5"])
+        shutil.rmtree(lib / "rppd")
+        (lib / "rppd").write_text("in the way\n")
+        want = rf"cannot write in {lib / 'rppd'}: a file of that name is in the way"
+    log = tmp_path / "w.log"
+    monkeypatch.setenv("OBRIN_SPICE_LOG", str(log))
+    with pytest.raises(LibraryError, match=want + r".*nothing was simulated"):
+        ensure_library(LINE4, lib_dir=lib)
+    assert logged(log) == []
+
+
+def test_a_line_builds_only_the_cells_it_uses(corner_lib, tmp_path, monkeypatch, capsys):
+    """A library with the line's cells only (as `obrin sweep` builds one)
+    answers `obrin line --no-check` and `obrin line` with no ngspice run of a
+    library; `obrin char` says what it adds before adding it."""
+    from obrin.library import line_needs
+    from obrin.geometry.case import load_case
+    lib = copy_lib(corner_lib.path, tmp_path / "lib")
+    case = load_case(LINE4)
+    line_cells = set(line_needs(case).nldm)
+    drop_entries(lib, [k for k, e in manifest(lib)["entries"].items()
+                       if e.get("kind") == "nldm" and e["cell"] not in line_cells])
+    library_for(load_kit(), case.corner, line_needs(case), lib)     # the sweep's build: the Liberty again
+    log = tmp_path / "line.log"
+    monkeypatch.setenv("OBRIN_SPICE_LOG", str(log))
+    capsys.readouterr()
+    assert main(["line", str(LINE4), "--lib-dir", str(lib), "--run-dir", str(tmp_path / "r"),
+                 "--no-check"]) == 0
+    assert logged(log) == [] and "building" not in capsys.readouterr().err
+    assert manifest(lib)["cells"]["nldm"] == sorted(line_cells)
+
+
+@pytest.mark.parametrize("rebuild", [False, True])
+def test_a_build_or_rebuild_makes_a_damaged_entry_again(tiny, monkeypatch, rebuild):
     kit, d = tiny
     _truncate(d / "rppd/w0.5_l0.5.json")
     with pytest.raises(LibraryError, match="rppd/w0.5_l0.5.json"):
-        library_for(kit, Corner(), Needs(rppd=RPPD), d)
+        open_library(d)
     log = d.parent / "rebuild.log"
     monkeypatch.setenv("OBRIN_SPICE_LOG", str(log))
-    again = library_for(kit, Corner(), Needs(rppd=RPPD), d, rebuild=True)
+    again = library_for(kit, Corner(), Needs(rppd=RPPD), d, rebuild=rebuild)
     assert again.built == ["rppd/w0.5_l0.5"] and len(logged(log)) == 1
     assert again.rppd(0.5, 0.5).r_ohm == pytest.approx(394, abs=2)
 
@@ -432,46 +527,7 @@ def test_other_folders_are_not_taken(tiny, tmp_path):
 
 # ---------------------------------------------------------------- a killed build
 
-def _ended(log: Path) -> int:
-    if not log.exists():
-        return 0
-    return sum(1 for l in log.read_text().splitlines(keepends=True)
-               if l.startswith("end\t") and l.endswith("\n"))
-
-
-def test_killed_build_leaves_nothing_that_looks_complete(corner_lib, tmp_path, monkeypatch):
-    lib = copy_lib(corner_lib.path, tmp_path / "lib")
-    drop_entries(lib, ["csm/sg13g2_inv_1"])
-    log = tmp_path / "killed.log"
-    p = subprocess.Popen([sys.executable, "-m", "obrin.cli", "char", str(LINE4), "--lib-dir", str(lib),
-                          "--workers", "2"], env=dict(os.environ, OBRIN_SPICE_LOG=str(log)),
-                         stdout=subprocess.DEVNULL, stderr=subprocess.DEVNULL, start_new_session=True)
-    try:
-        deadline = time.monotonic() + 120
-        while _ended(log) < 3:          # in the middle of the CSM pool (10 runs)
-            assert p.poll() is None, "the build ended before it was killed"
-            assert time.monotonic() < deadline, "no CSM run ended within 120 s"
-            time.sleep(0.05)
-    finally:
-        os.killpg(p.pid, signal.SIGKILL)
-        p.wait()
-    m = manifest(lib)
-    assert "csm/sg13g2_inv_1" not in m["entries"]
-    for k, e in m["entries"].items():
-        assert sha256_file(lib / e["file"]) == e["sha256"], k
-    listed = {lib / e["file"] for e in m["entries"].values()}
-    for f in lib.rglob("*"):
-        if f.is_file() and f not in listed:
-            assert f.name in ("manifest.json", ".lock") or f.name.endswith(".part") \
-                or (lib / "build") in f.parents, f
-    assert (lib / "build").is_dir()
-    # the next build clears the killed one's runs and makes only the missing entry
-    log2 = tmp_path / "resumed.log"
-    monkeypatch.setenv("OBRIN_SPICE_LOG", str(log2))
-    got = ensure_library(LINE4, lib_dir=lib)
-    assert got.built == ["csm/sg13g2_inv_1"] and not (lib / "build").exists()
-    assert {r.name.split("_")[0] for r in logged(log2)} == {"csm"}
-    assert shas(got.manifest) == shas(corner_lib.manifest)
+# a killed build: tests/test_runs.py test_killed_library_build_leaves_no_process
 
 
 def test_library_stamps_the_decks_its_entries_are_made_with():

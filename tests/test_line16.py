@@ -47,14 +47,16 @@ def test_answer_gate_just_past_limit(edge, sign):
 
 
 def test_the_builtin_case_is_the_users_line():
-    """`obrin line` with no case runs line16 (tests/cases/line16) into runs/line16/."""
+    """`obrin line` with no case runs line16 (tests/cases/line16) into runs/line/line16/."""
     import inspect
 
-    from obrin.flow import REPO, run_line
+    from obrin.flow import default_run_dir, run_line
     from obrin.geometry.case import builtin_case, load_case
+    from obrin.spec import REPO
     case = load_case(builtin_case())
     assert case.name == "line16" and case.stages == 16 and case.interpolation == 4
     assert builtin_case() == REPO / "tests" / "cases" / "line16" / "case.toml"
+    assert default_run_dir(case) == REPO / "runs" / "line" / "line16"
     assert inspect.signature(run_line).parameters["case_path"].default is None
 
 

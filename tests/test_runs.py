@@ -128,11 +128,12 @@ def line_argv(run: Path, lib: Path, *extra) -> list:
 
 # ---------------------------------------------------------------- killed runs
 
-def test_killed_line_leaves_an_incomplete_folder_and_no_process(corner_lib, tmp_path, capsys):
+def test_killed_line_keeps_the_last_result_and_leaves_no_process(corner_lib, tmp_path, capsys):
     run, log = tmp_path / "run", tmp_path / "spice.log"
     # an earlier, finished run in the folder, and a file of the user's
     assert main(line_argv(run, corner_lib.path, "--no-check")) == 0
-    assert read_run(run)["state"] == "complete" and (run / "metrics.json").exists()
+    before = read_run(run)
+    earlier = {n: (run / n).read_bytes() for n in before["outputs"]}
     (run / "notes.txt").write_text("mine\n")
     p = start(line_argv(run, corner_lib.path), tmp_path, log, "killed")
     try:
@@ -144,6 +145,8 @@ def test_killed_line_leaves_an_incomplete_folder_and_no_process(corner_lib, tmp_
         assert err.startswith(f"obrin: error: run folder {run} is in use by another OBRIN run "
                               f"(`obrin line`, case line4, pid {p.pid}, started "), err
         assert len(session(p.pid)) >= 3, session(p.pid)    # obrin, two workers, ngspice
+        # while it runs, the earlier result stands whole and readable
+        assert read_run(run) == before
         t_kill = sigkill(p)
     finally:
         if p.poll() is None:
@@ -151,30 +154,33 @@ def test_killed_line_leaves_an_incomplete_folder_and_no_process(corner_lib, tmp_
     assert_nothing_went_on(p, log, t_kill)
     # nor the reference's ngspice run (its table is written at its end)
     assert list(run.rglob("line.tbl")) == [], "ngspice ran on after obrin was killed"
-    m = read_manifest(run)
-    assert m["state"] == "incomplete" and m["pid"] == p.pid and m["kept"] == ["notes.txt"]
-    with pytest.raises(RunFolderError, match=r"did not finish \(state 'incomplete'\): its files "
-                                             r"are not a result"):
-        read_run(run)
-    # the earlier run's results went before this one wrote anything
-    assert not (run / "metrics.json").exists() and not (run / "report.md").exists()
-    # a rerun takes the folder, clears the killed run's files and finishes
+    # the earlier result is still there, whole; the killed run's work is in its stage only
+    assert read_run(run) == before
+    assert {n: (run / n).read_bytes() for n in before["outputs"]} == earlier
+    stages = [x.name for x in run.iterdir() if x.name.startswith(".obrin-stage-")]
+    assert stages == [f".obrin-stage-{p.pid}"]
+    assert read_manifest(run / stages[0])["state"] == "incomplete"
+    # the user adds files after the kill: a rerun keeps them, clears the stage and finishes
+    (run / "my_data").mkdir()
+    (run / "my_data" / "a.csv").write_text("1,2\n")
     assert main(line_argv(run, corner_lib.path, "--no-check")) == 0
     m = read_run(run)
-    assert m["kept"] == ["notes.txt"] and m["pid"] == os.getpid()
-    assert sorted(x.name for x in run.iterdir()) == sorted([MANIFEST, "notes.txt", *m["outputs"]])
-    assert "spice" not in m["outputs"] and not (run / "spice").exists()
+    assert m["pid"] == os.getpid() and m["outputs"] == before["outputs"]
+    assert sorted(x.name for x in run.iterdir()) == sorted([MANIFEST, "notes.txt", "my_data",
+                                                            *m["outputs"]])
+    assert (run / "my_data" / "a.csv").read_text() == "1,2\n"
 
 
 @pytest.mark.parametrize("sig, parent_sigint", [(signal.SIGTERM, "default"),
                                                  (signal.SIGINT, "default"),
                                                  (signal.SIGINT, "ignored")],
                          indirect=["parent_sigint"])
-def test_stopped_line_clears_its_outputs_and_ends_its_processes(corner_lib, tmp_path, sig,
-                                                                parent_sigint):
+def test_stopped_line_keeps_the_last_result_and_ends_its_processes(corner_lib, tmp_path, sig,
+                                                                   parent_sigint):
     run, log = tmp_path / "run", tmp_path / "spice.log"
-    run.mkdir()
-    (run / "report.md").write_text("an earlier run's report\n")
+    assert main(line_argv(run, corner_lib.path, "--no-check")) == 0
+    before = read_run(run)
+    earlier = {n: (run / n).read_bytes() for n in before["outputs"]}
     (run / "notes.txt").write_text("mine\n")
     p = start(line_argv(run, corner_lib.path), tmp_path, log, "stopped")
     try:
@@ -191,12 +197,17 @@ def test_stopped_line_clears_its_outputs_and_ends_its_processes(corner_lib, tmp_
                            f"clearing its outputs"), err
     assert survivors(p.pid) == []
     assert ended_after(log, t_kill) == []
-    assert sorted(x.name for x in run.iterdir()) == ["notes.txt"]
+    # the stopped run's stage is gone; the last good result and the user's file stay
+    assert sorted(x.name for x in run.iterdir()) == sorted([MANIFEST, "notes.txt", *before["outputs"]])
+    assert read_run(run) == before
+    assert {n: (run / n).read_bytes() for n in before["outputs"]} == earlier
 
 
 def test_killed_library_build_leaves_no_process(corner_lib, tmp_path, monkeypatch):
     """SIGKILL to `obrin char` alone (its workers and ngspice runs are not
-    signalled): they end with it, and the next build makes what is missing."""
+    signalled) in the middle of the CSM pool: they end with it, the library
+    holds nothing that looks complete and is not, and the next build makes
+    only what is missing."""
     import shutil
     lib = tmp_path / "lib"
     shutil.copytree(corner_lib.path, lib, ignore=shutil.ignore_patterns(".lock"))
@@ -212,13 +223,27 @@ def test_killed_library_build_leaves_no_process(corner_lib, tmp_path, monkeypatc
         if p.poll() is None:
             p.kill()
     assert_nothing_went_on(p, log, t_kill)
+    # nothing looks complete that is not: every listed entry is whole, the
+    # missing one unlisted, the rest only .part files and the build's runs
+    from obrin.library.stamps import sha256_file
     got = json.loads((lib / "manifest.json").read_text())
     assert "csm/sg13g2_inv_1" not in got["entries"]
+    for k, e in got["entries"].items():
+        assert sha256_file(lib / e["file"]) == e["sha256"], k
+    listed = {lib / e["file"] for e in got["entries"].values()}
+    for f in lib.rglob("*"):
+        if f.is_file() and f not in listed:
+            assert f.name in ("manifest.json", ".lock") or f.name.endswith(".part") \
+                or (lib / "build") in f.parents, f
+    assert (lib / "build").is_dir()
+    # the next build clears the killed one's runs and makes only the missing entry
     log2 = tmp_path / "resumed.log"
     monkeypatch.setenv("OBRIN_SPICE_LOG", str(log2))
     again = ensure_library(LINE4, lib_dir=lib, workers=2)
-    assert again.built == ["csm/sg13g2_inv_1"]
+    assert again.built == ["csm/sg13g2_inv_1"] and not (lib / "build").exists()
     assert {r.name.split("_")[0] for r in read_run_log(log2)} == {"csm"}
+    assert {k: e["sha256"] for k, e in again.manifest["entries"].items()} == \
+        {k: e["sha256"] for k, e in corner_lib.manifest["entries"].items()}
 
 
 _POOL_SCRIPT = """
@@ -228,7 +253,9 @@ from obrin.spice.run import run_pool
 d = Path(sys.argv[1])
 
 def job(k):
-    (d / f"{k}.pid").write_text(str(os.getpid()))
+    # written whole, then named: a reader never sees an empty pid file
+    (d / f"{k}.pid.part").write_text(str(os.getpid()))
+    os.replace(d / f"{k}.pid.part", d / f"{k}.pid")
     if k == 0:
         while len(list(d.glob("*.pid"))) < 2:    # the other worker is in its job
             time.sleep(0.01)
@@ -275,61 +302,135 @@ def test_a_worker_whose_parent_died_exits(tmp_path):
 
 # ---------------------------------------------------------------- the run folder
 
-def test_run_folder_lock_manifest_and_clearing(tmp_path):
+def _ours(n):
+    return n in ("report.md", "out.txt", "extra")
+
+
+def test_run_folder_stage_swap_and_lock(tmp_path):
     run = tmp_path / "run"
     run.mkdir()
     (run / "notes.txt").write_text("mine\n")
-    (run / "report.md").write_text("an earlier run's\n")
-    ours = lambda n: n in ("report.md", "out.txt")                      # noqa: E731
-    with RunFolder(run, "obrin test", "c1", ours) as f:
+    with RunFolder(run, "obrin test", "c1", _ours) as f:
         with pytest.raises(RunFolderError, match=r"is in use by another OBRIN run"):
-            with RunFolder(run, "obrin test", "c2", ours):
+            with RunFolder(run, "obrin test", "c2", _ours):
                 pass
         f.begin()
-        assert not (run / "report.md").exists()
-        m = read_manifest(run)
-        assert m["state"] == "incomplete" and m["kept"] == ["notes.txt"] and m["case"] == "c1"
-        with pytest.raises(RunFolderError, match="did not finish"):
+        assert f.work.parent == run and f.work.name.startswith(".obrin-stage-")
+        assert read_manifest(f.work)["state"] == "incomplete" and read_manifest(run) is None
+        with pytest.raises(RunFolderError, match="no run manifest"):
             read_run(run)
-        (run / "out.txt").write_text("x")
-        (run / "extra").mkdir()
-        f.complete({"out": run / "out.txt"})
+        (f.work / "out.txt").write_text("x")
+        (f.work / "extra").mkdir()
+        # nothing of the run is in the folder before the swap
+        assert sorted(x.name for x in run.iterdir()) == sorted([f.work.name, "notes.txt"])
+        out = f.work / "out.txt"
+        f.complete({"out": out})
+        assert f.final(out) == run / "out.txt" and f.final(tmp_path / "x") == tmp_path / "x"
     m = read_run(run)
     assert m["outputs"] == ["extra", "out.txt"] and m["files"] == {"out": "out.txt"}
-    # released: the next run holds it and clears what the manifest lists,
-    # a name it does not know (extra) too
-    with RunFolder(run, "obrin test", "c2", ours) as f:
+    assert sorted(x.name for x in run.iterdir()) == sorted([MANIFEST, "extra", "notes.txt", "out.txt"])
+    # the next run replaces what the manifest lists, and nothing else
+    (run / "later.txt").write_text("mine too\n")
+    with RunFolder(run, "obrin test", "c2", _ours) as f:
         f.begin()
-    assert sorted(x.name for x in run.iterdir()) == ["notes.txt", MANIFEST]
+        (f.work / "out.txt").write_text("y")
+        f.complete()
+    assert read_run(run)["outputs"] == ["out.txt"] and (run / "out.txt").read_text() == "y"
+    assert sorted(x.name for x in run.iterdir()) == sorted([MANIFEST, "later.txt", "notes.txt", "out.txt"])
 
 
-def test_an_incomplete_run_is_cleared_by_what_it_kept(tmp_path):
-    """After a kill (no complete manifest), everything the run did not find
-    when it began goes; what it kept stays."""
+def test_a_run_refuses_to_write_over_what_it_did_not_write(tmp_path):
+    """A name the run would write that no finished run there lists (the
+    user's report.md) is refused at begin, naming it; so is a folder holding
+    another command's result. Nothing is removed."""
     run = tmp_path / "run"
     run.mkdir()
-    (run / "notes.txt").write_text("mine\n")
+    (run / "report.md").write_text("my own report\n")
+    with pytest.raises(RunFolderError, match=r"holds report\.md, which no finished OBRIN run there "
+                                             r"lists as its own: this run would write over it"):
+        with RunFolder(run, "obrin test", "c1", _ours) as f:
+            f.begin()
+    assert sorted(x.name for x in run.iterdir()) == sorted(["report.md"])
+    (run / "report.md").unlink()
+    with RunFolder(run, "obrin test", "c1", _ours) as f:
+        f.begin()
+        (f.work / "out.txt").write_text("x")
+        f.complete()
+    with pytest.raises(RunFolderError, match=r"holds the result of `obrin test`, case c1.*"
+                                             r"`obrin other` would replace it"):
+        with RunFolder(run, "obrin other", "c1", _ours) as f:
+            f.begin()
+    assert read_run(run)["outputs"] == ["out.txt"] and (run / "out.txt").read_text() == "x"
+
+
+def test_a_killed_run_leaves_its_stage_and_the_next_run_clears_only_that(tmp_path):
+    run = tmp_path / "run"
+    run.mkdir()
+    with RunFolder(run, "obrin test", "c1", _ours) as f:
+        f.begin()
+        (f.work / "out.txt").write_text("first")
+        f.complete()
     with RunFolder(run, "obrin test") as f:
         f.begin()
-        (run / "half.spef").write_text("cut")
-        (run / "spice").mkdir()
+        (f.work / "out.txt").write_text("cut")
+        (f.work / "spice").mkdir()
+        stage = f.work
     # (left without complete() or an exception: as a SIGKILL leaves it)
-    assert read_manifest(run)["state"] == "incomplete"
+    assert stage.is_dir() and read_manifest(stage)["state"] == "incomplete"
+    assert read_run(run)["state"] == "complete" and (run / "out.txt").read_text() == "first"
+    (run / "notes.txt").write_text("mine, added after the kill\n")
     with RunFolder(run, "obrin test") as f:
+        assert not stage.exists()
         f.begin()
-    assert sorted(x.name for x in run.iterdir()) == ["notes.txt", MANIFEST]
+        (f.work / "out.txt").write_text("second")
+        f.complete()
+    assert sorted(x.name for x in run.iterdir()) == sorted([MANIFEST, "notes.txt", "out.txt"])
+    assert (run / "out.txt").read_text() == "second"
 
 
-def test_a_failed_run_leaves_no_outputs_and_no_manifest(tmp_path):
+def test_a_swap_killed_half_way_is_finished_by_the_next_run(tmp_path):
+    """run.json says swapping: the next holder finishes the swap from the
+    journal (old outputs out, the stage's in) before anything else."""
+    run = tmp_path / "run"
+    run.mkdir()
+    with RunFolder(run, "obrin test", "c1", _ours) as f:
+        f.begin()
+        (f.work / "out.txt").write_text("old")
+        (f.work / "extra").mkdir()
+        f.complete()
+    # a swap cut after the old out.txt went to the trash and before the new one came
+    stage = run / ".obrin-stage-99999"
+    stage.mkdir()
+    (stage / "out.txt").write_text("new")
+    (run / ".obrin-trash-99999").mkdir()
+    os.rename(run / "out.txt", run / ".obrin-trash-99999" / "out.txt")
+    m = read_run(run)
+    m.update(state="swapping", stage=stage.name, replaces=m["outputs"], outputs=["out.txt"], pid=99999)
+    (run / MANIFEST).write_text(json.dumps(m))
+    with pytest.raises(RunFolderError, match="stopped while it replaced the previous result"):
+        read_run(run)
+    (run / "notes.txt").write_text("mine\n")
+    with RunFolder(run, "obrin test") as f:
+        pass
+    assert read_run(run)["outputs"] == ["out.txt"] and (run / "out.txt").read_text() == "new"
+    assert sorted(x.name for x in run.iterdir()) == sorted([MANIFEST, "notes.txt", "out.txt"])
+
+
+def test_a_failed_run_leaves_the_previous_result(tmp_path):
     run = tmp_path / "run"
     run.mkdir()
     (run / "notes.txt").write_text("mine\n")
+    with RunFolder(run, "obrin test", "c1", _ours) as f:
+        f.begin()
+        (f.work / "out.txt").write_text("good")
+        f.complete()
     with pytest.raises(ObrinError, match="planted"):
         with RunFolder(run, "obrin test") as f:
             f.begin()
-            (run / "half.spef").write_text("cut")
+            (f.work / "out.txt").write_text("half")
             raise ObrinError("planted")
-    assert sorted(x.name for x in run.iterdir()) == ["notes.txt"]
+    assert sorted(x.name for x in run.iterdir()) == sorted([MANIFEST, "notes.txt", "out.txt"])
+    assert (run / "out.txt").read_text() == "good" and read_run(run)["state"] == "complete"
     made = tmp_path / "made"
     with pytest.raises(ObrinError, match="planted"):
         with RunFolder(made, "obrin test") as f:
@@ -357,21 +458,31 @@ def _fake_bench(write):
     return fake
 
 
-def test_bench_folder_is_held_cleared_and_marked(tmp_path, monkeypatch):
+def test_bench_folder_is_held_swapped_and_marked(tmp_path, monkeypatch):
     out = tmp_path / "bench"
     out.mkdir()
-    (out / "bench.json").write_text("an earlier bench\n")
-    (out / "line8").mkdir()
     (out / "notes.txt").write_text("mine\n")
     monkeypatch.setattr(bench, "_bench", _fake_bench(write=True))
     r = bench.run_bench([4], out)
     m = read_run(out)
     assert r["path"] == str(out / "bench.json") and m["outputs"] == ["bench.json", "line4"]
-    assert sorted(x.name for x in out.iterdir()) == ["bench.json", "line4", "notes.txt", MANIFEST]
+    assert json.loads((out / "bench.json").read_text())["path"] == str(out / "bench.json")
+    assert sorted(x.name for x in out.iterdir()) == sorted(["bench.json", "line4", "notes.txt", MANIFEST])
+    earlier = (out / "bench.json").read_text()
     monkeypatch.setattr(bench, "_bench", _fake_bench(write=False))
     with pytest.raises(bench.BenchError, match="planted"):
         bench.run_bench([4], out)
-    assert sorted(x.name for x in out.iterdir()) == ["notes.txt"]
+    # the failed bench's stage is gone; the earlier bench stays whole
+    assert sorted(x.name for x in out.iterdir()) == sorted(["bench.json", "line4", "notes.txt", MANIFEST])
+    assert (out / "bench.json").read_text() == earlier and read_run(out) == m
+    # a bench.json no finished bench wrote is the user's: refused, kept
+    other = tmp_path / "other"
+    other.mkdir()
+    (other / "bench.json").write_text("an earlier bench of my own\n")
+    monkeypatch.setattr(bench, "_bench", _fake_bench(write=True))
+    with pytest.raises(RunFolderError, match=r"holds bench\.json, which no finished OBRIN run"):
+        bench.run_bench([4], other)
+    assert (other / "bench.json").read_text() == "an earlier bench of my own\n"
 
 
 # ---------------------------------------------------------------- ngspice tables

@@ -95,16 +95,25 @@ SLEW_PS = (1.0, SLEW_INDEX[-1] * 1e12)
 SLEW_WHY = (f"outside {SLEW_PS[0]:g}-{SLEW_PS[1]:g} ps: the cells are characterised for "
             f"20-80 % input slews up to {SLEW_PS[1]:g} ps (obrin/charz/cells.py SLEW_INDEX), "
             f"and the simulation windows grow with the input ramp")
-WIRE_UM = 100.0
-WIRE_WHY = (f"must be > 0 and at most {WIRE_UM:g} um: each wire is one lumped RC section "
-            f"(obrin/rcnet/build.py), right for the line's local hook-ups, not for a long route")
+WIRE_UM = (0.1, 100.0)
+WIRE_WHY = (f"outside {WIRE_UM[0]:g}-{WIRE_UM[1]:g} um: each wire is one lumped RC section "
+            f"(obrin/rcnet/build.py), right for the line's local hook-ups, not for a long route; "
+            f"a wire shorter than {WIRE_UM[0]:g} um is shorter than the narrowest metal is wide "
+            f"(Metal1 0.16 um), and a length in metres (5e-06) is one in the wrong unit")
+# a stage's pitch: one placement site (sg13g2's core site is 0.48 um wide) up to a wire's length
+PITCH_UM = (0.48, WIRE_UM[1])
+PITCH_WHY = (f"outside {PITCH_UM[0]:g}-{PITCH_UM[1]:g} um: cells stand at least one placement "
+             f"site apart (sg13g2's core site is {PITCH_UM[0]:g} um wide; a pitch in metres, "
+             f"9.6e-06, is one in the wrong unit), and the stage wire is one lumped RC section of "
+             f"at most {PITCH_UM[1]:g} um")
+# an extra load: none (0), or one a cell notices
+LOAD_MIN_FF = 0.1
 RPPD_W_UM, RPPD_L_UM = (0.5, 10.0), (0.5, 20.0)
 RPPD_WHY = ("an interpolation rppd is {:g}-{:g} um {}: 0.5 um is the kit's minimum; the "
             "device is lumped (body C at its two ends), which a larger resistor outgrows")
-# a case name becomes runs/<name>/, file names and the Verilog module: a plain
-# identifier, and not a folder OBRIN keeps beside the runs
+# a case name becomes run folders (runs/line/<name>, runs/sweep/<name>), file
+# names and the Verilog module: a plain identifier
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]{0,63}\Z")
-NAMES_TAKEN = ("lib", "bench")
 CELL_PREFIX = "sg13g2_"      # the kit's cells: a module of that name would be one of them
 # (input, output) pins obrin/rcnet/build.py wires in each role
 ROLE_PINS = {"stage": ("A", "X"), "driver": ("A", "X"), "tap buffer": ("A", "Y")}
@@ -135,8 +144,7 @@ def _cell_why(role: str) -> str:
 
 
 def _name_ok(s: str) -> bool:
-    return (bool(NAME.match(s)) and s not in NAMES_TAKEN and s not in VERILOG_WORDS
-            and not s.startswith(CELL_PREFIX))
+    return bool(NAME.match(s)) and s not in VERILOG_WORDS and not s.startswith(CELL_PREFIX)
 
 
 def load_case(path) -> Case:
@@ -150,8 +158,8 @@ def load_case(path) -> Case:
     g = doc.get
     name = g("case", "name", kind=str, check=_name_ok,
              why="not a plain name: letters, digits and _ (at most 64, not starting with a digit), "
-                 f"not a Verilog keyword nor {' or '.join(NAMES_TAKEN)} nor a kit cell's "
-                 f"{CELL_PREFIX}*; it names runs/<name>/ and the Verilog module")
+                 f"not a Verilog keyword nor a kit cell's {CELL_PREFIX}*; it names run "
+                 f"folders (runs/line/<name>) and the Verilog module")
     kit = g("case", "kit", kind=str, check=lambda s: s in KIT_DIRS, why=unknown_kit_why)
     mos = g("corner", "mos", kind=str, check=lambda s: s in MOS_CORNERS,
             why=f"not a cornerMOSlv.lib section ({', '.join(MOS_CORNERS)})")
@@ -180,8 +188,8 @@ def load_case(path) -> Case:
     for conn in CONNECTIONS:
         layer = g("wires", conn, "layer", kind=str, check=lambda s: s in LAYERS,
                   why=f"not a routing layer ({', '.join(LAYERS)})")
-        length = g("wires", conn, "length_um", kind=float, check=lambda x: 0 < x <= WIRE_UM,
-                   why=WIRE_WHY)
+        length = g("wires", conn, "length_um", kind=float,
+                   check=lambda x: WIRE_UM[0] <= x <= WIRE_UM[1], why=WIRE_WHY)
         wires[conn] = Wire(layer, length)
 
     def cell(role, *keys):
@@ -207,11 +215,14 @@ def load_case(path) -> Case:
                     why=RPPD_WHY.format(*RPPD_L_UM, "long")),
         tap_buffer_cell=tap_cell,
         tap_buffer_load_ff=g("tap_buffer", "load_ff", kind=float,
-                             check=lambda c: 0 <= c <= max_load_ff,
-                             why=f"outside 0-{max_load_ff:g} fF: {tap_cell} is characterised for "
-                                 f"loads up to {max_load_ff:g} fF (obrin/charz/cells.py)"),
-        cell_pitch_um=g("geometry", "cell_pitch_um", kind=float, check=lambda x: 0 < x <= WIRE_UM,
-                        why=WIRE_WHY),
+                             check=lambda c: c == 0 or LOAD_MIN_FF <= c <= max_load_ff,
+                             why=f"outside 0-{max_load_ff:g} fF or above 0 but under "
+                                 f"{LOAD_MIN_FF:g} fF: {tap_cell} is characterised for loads up to {max_load_ff:g} "
+                                 f"fF (obrin/charz/cells.py); below {LOAD_MIN_FF:g} fF (a few "
+                                 f"tenths of a micron of Metal1) no cell notices a load, and a load "
+                                 f"in farads (5e-15) is one in the wrong unit: load_ff is in fF"),
+        cell_pitch_um=g("geometry", "cell_pitch_um", kind=float,
+                        check=lambda x: PITCH_UM[0] <= x <= PITCH_UM[1], why=PITCH_WHY),
         stage_wire_layer=g("geometry", "stage_wire_layer", kind=str, check=lambda s: s in LAYERS,
                            why=f"not a routing layer ({', '.join(LAYERS)})"),
         wires=wires,

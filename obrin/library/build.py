@@ -34,11 +34,10 @@ from ..liberty.model import LibraryData
 from ..liberty.writer import write_liberty
 from ..progress import note
 from .stamps import FORMAT, current_stamps, sha256_file, stale_reason
-from .store import (BUILD_DIR, ENTRY_DIRS, MANIFEST, CornerLibrary, LibraryError, corner_from_json,
-                    corner_json, library_name, liberty_file_name, load_library, locked, read_manifest,
+from .store import (BUILD_DIR, ENTRY_DIRS, MANIFEST, CornerLibrary, EntryError, LibraryError,
+                    corner_from_json, corner_json, library_name, liberty_file_name, load_library, locked, read_manifest,
                     rppd_key, stamps_of, verify_entries, write_manifest, write_rppd)
 
-REPO = Path(__file__).resolve().parents[2]
 # the CSM measurement grid: stored with each entry, so a change rebuilds it
 CSM_RECIPE = {"dc_step": 0.01, "cap_step": 0.05, "margin": 0.2}
 
@@ -69,7 +68,8 @@ def line_needs(case) -> Needs:
 
 
 def default_lib_dir(kit, corner) -> Path:
-    return REPO / "runs" / "lib" / library_name(kit, corner)
+    from ..spec import runs_root
+    return runs_root() / "lib" / library_name(kit, corner)
 
 
 def waveform_recipe() -> dict:
@@ -130,31 +130,62 @@ def _add(lib_dir: Path, m: dict, key: str, path: Path, **info) -> None:
 
 
 class _Builder:
-    def __init__(self, kit, corner, lib_dir: Path, m: dict, workers):
+    def __init__(self, kit, corner, lib_dir: Path, m: dict, workers, keep_runs=None):
         self.kit, self.corner, self.dir, self.m, self.workers = kit, corner, lib_dir, m, workers
         self.bdir = lib_dir / BUILD_DIR / f"{os.getpid()}-{time.time_ns()}"
+        self.keep_runs = Path(keep_runs) if keep_runs else None
+        self.characterised = None      # the LibraryData characterise() gave, raw results and all
         self.built = []
 
     def entry(self, key):
         return self.m["entries"].get(key)
 
-    def remake(self, key: str, why: str) -> None:
-        print(f"obrin: library {self.dir}: remaking entry {key} ({why})", file=sys.stderr)
-
-    def nldm(self, cells) -> None:
-        from ..charz.characterise import characterise
-        todo = []
-        for c in cells:
+    def plan(self, needs: Needs) -> tuple:
+        """(the entries a build for `needs` will make, those it makes only if a
+        remade cell's tables come out different: its csm and the merged
+        Liberty); an nldm entry made by another recipe is named with why."""
+        sure = [rppd_key(w, l) for w, l in needs.rppd if self.entry(rppd_key(w, l)) is None]
+        nldm = []
+        for c in needs.nldm:
             e = self.entry(f"nldm/{c}")
             if e is not None and e.get("recipe") != nldm_recipe(self.kit, c):
                 self.remake(f"nldm/{c}", "its index, inputs, arcs, input edge or rules changed")
             if e is None or e.get("recipe") != nldm_recipe(self.kit, c):
-                todo.append(c)
+                nldm.append(c)
+        sure += [f"nldm/{c}" for c in nldm]
+        # the merged Liberty: made again for certain when missing or made from
+        # other cells or tables than those kept; perhaps, when only remade ones differ
+        listed = {e["cell"]: e["sha256"] for e in self.m["entries"].values() if e.get("kind") == "nldm"}
+        kept = {c: h for c, h in listed.items() if c not in nldm}
+        made_from = (self.entry("liberty") or {}).get("from")
+        if (needs.nldm or listed) and (not isinstance(made_from, dict)
+                                       or set(made_from) != set(listed) | set(nldm)
+                                       or any(made_from[c] != h for c, h in kept.items())):
+            sure.append("liberty")
+        sure += [f"csm/{c}" for c in needs.csm if (self.entry(f"csm/{c}") or {}).get("recipe")
+                 != CSM_RECIPE]
+        maybe = [f"csm/{c}" for c in needs.csm if c in nldm and f"csm/{c}" not in sure]
+        if nldm and "liberty" not in sure:
+            maybe.insert(0, "liberty")
+        return sure, maybe
+
+    def remake(self, key: str, why: str) -> None:
+        print(f"obrin: library {self.dir}: remaking entry {key} ({why})", file=sys.stderr)
+
+    def nldm(self, cells) -> None:
+        """Characterise every cell whose entry is missing or of another recipe
+        (plan() has named the latter)."""
+        from ..charz.characterise import characterise
+        todo = [c for c in cells
+                if (self.entry(f"nldm/{c}") or {}).get("recipe") != nldm_recipe(self.kit, c)]
         if not todo:
             return
         t0 = time.perf_counter()
-        lib = characterise(self.kit, self.corner, todo, self.bdir / "nldm", self.workers,
-                           step=f"characterise {', '.join(todo)}")
+        # the runs go to the build folder (removed after the build) or, kept,
+        # to keep_runs: raw tables and waveforms beside the entries they made
+        lib = characterise(self.kit, self.corner, todo, self.keep_runs or self.bdir / "nldm",
+                           self.workers, step=f"characterise {', '.join(todo)}")
+        self.characterised = lib
         dt = (time.perf_counter() - t0) / len(todo)
         for c in todo:
             # each entry declares the input edge its tables were made with
@@ -303,11 +334,16 @@ def _check(model, tables):
 
 
 def library_for(kit, corner, needs: Needs, lib_dir, workers: int | None = None,
-                rebuild: bool = False) -> CornerLibrary:
+                rebuild: bool = False, keep_runs=None) -> CornerLibrary:
     """The corner library in lib_dir with at least `needs`: reused where its
-    stamps match, missing entries added, rebuilt whole when stale (one line on
-    stderr says why) or when asked; refused (LibraryError naming the folder
-    and file) when incomplete or corrupt."""
+    stamps match; missing entries added and damaged ones (missing file, wrong
+    sha256, unreadable) remade alone, each named on stderr; rebuilt whole
+    when stale (one line on stderr says why) or when asked. What is to be
+    built is said on stderr, and the folders it goes to are tried for
+    writing, before any ngspice run. keep_runs: a folder that keeps the
+    characterisation's ngspice runs (raw tables, waveforms; the cells'
+    LibraryData as the library's `characterised`) instead of the build
+    folder, which goes after the build."""
     from ..files import why, writes_to
     from ..spice.run import stopping
     lib_dir = Path(lib_dir)
@@ -336,39 +372,119 @@ def library_for(kit, corner, needs: Needs, lib_dir, workers: int | None = None,
         if m is None or why:
             m = _fresh_manifest(kit, corner, stamps)
             _reset(lib_dir, m)
-        else:
-            verify_entries(lib_dir, m)
-        shutil.rmtree(lib_dir / BUILD_DIR, ignore_errors=True)   # a killed build's; we hold the lock
-        b = _Builder(kit, corner, lib_dir, m, workers)
-        b.rppd(needs.rppd)
-        b.prune(needs.nldm)
-        b.nldm(needs.nldm)
-        b.liberty()
-        b.csm(needs.csm)
-        shutil.rmtree(lib_dir / BUILD_DIR, ignore_errors=True)
-        lib = load_library(lib_dir, kit, corner, m, b.built)
+        for key, fault in _damaged(lib_dir, m):
+            needs = _drop(lib_dir, m, key, fault, needs)
+        for attempt in (1, 2):
+            b = _build(kit, corner, lib_dir, m, workers, needs, keep_runs)
+            try:
+                lib = load_library(lib_dir, kit, corner, m, b.built)
+                lib.characterised = b.characterised
+                break
+            except EntryError as e:
+                if attempt == 2 or e.key in b.built:
+                    raise
+                needs = _drop(lib_dir, m, e.key, e.fault, needs)
         missing = [c for c in needs.csm if c not in lib.csm]
         if (needs.nldm and lib.liberty is None) or missing:
             raise LibraryError(f"library {lib_dir}: built, but lacks {missing or 'its Liberty'}")
         return lib
 
 
+def _build(kit, corner, lib_dir: Path, m: dict, workers, needs: Needs, keep_runs=None) -> "_Builder":
+    """Add what `needs` lacks: said first, its folders tried for writing,
+    then rppd, nldm, the merged Liberty, csm (a killed build's runs cleared
+    first: we hold the lock)."""
+    shutil.rmtree(lib_dir / BUILD_DIR, ignore_errors=True)
+    b = _Builder(kit, corner, lib_dir, m, workers, keep_runs)
+    todo, maybe = b.plan(needs)
+    if todo:
+        also = f" (and {', '.join(maybe)} if the cells' tables come out different)" if maybe else ""
+        print(f"obrin: library {lib_dir}: building {', '.join(todo)}{also}", file=sys.stderr)
+        _try_writing(lib_dir, todo + maybe)
+    b.rppd(needs.rppd)
+    b.prune(needs.nldm)
+    b.nldm(needs.nldm)
+    b.liberty()
+    b.csm(needs.csm)
+    shutil.rmtree(lib_dir / BUILD_DIR, ignore_errors=True)
+    return b
+
+
+def _damaged(lib_dir: Path, m: dict) -> list:
+    """(key, why) of every listed entry whose file is missing or not the one listed."""
+    from .store import entry_fault
+    out = []
+    for key, e in sorted(m["entries"].items()):
+        try:
+            fault = entry_fault(lib_dir, key, e)
+        except LibraryError as err:         # a file named outside the library
+            fault = str(err)
+        if fault:
+            out.append((key, fault))
+    return out
+
+
+def _drop(lib_dir: Path, m: dict, key: str, fault: str, needs: Needs) -> Needs:
+    """A damaged entry out of the manifest (its file too), and into what the
+    build makes again, so the rest of the library is kept."""
+    print(f"obrin: library {lib_dir}: entry {key}: {fault}; remaking it", file=sys.stderr)
+    e = m["entries"].pop(key)
+    write_manifest(lib_dir, m)
+    f = Path(e.get("file", ""))
+    if e.get("file") and not f.is_absolute() and ".." not in f.parts and (lib_dir / f).is_file():
+        (lib_dir / f).unlink()
+    kind = e.get("kind")
+    if kind == "nldm":
+        return Needs(tuple(dict.fromkeys([*needs.nldm, e["cell"]])), needs.csm, needs.rppd)
+    if kind == "csm":
+        cell = e["cell"]
+        return Needs(tuple(dict.fromkeys([*needs.nldm, cell])), tuple(dict.fromkeys([*needs.csm, cell])),
+                     needs.rppd)
+    if kind == "rppd":
+        size = (float(e["w_um"]), float(e["l_um"]))
+        return Needs(needs.nldm, needs.csm, tuple(dict.fromkeys([*needs.rppd, size])))
+    return needs        # the merged Liberty: made again from the nldm entries
+
+
+def _try_writing(lib_dir: Path, todo: list) -> None:
+    """Every folder the build will write an entry into, tried before any
+    ngspice run: a folder that cannot be made or written in, or an entry's
+    place taken by a folder, is named now, not after the simulations."""
+    from ..files import why
+    dirs = {lib_dir, lib_dir / BUILD_DIR} | {lib_dir / k.split("/")[0] for k in todo if "/" in k}
+    for d in sorted(dirs):
+        probe = d / f".obrin-probe-{os.getpid()}"
+        try:
+            d.mkdir(parents=True, exist_ok=True)
+            probe.touch()
+            probe.unlink()
+        except OSError as e:
+            raise LibraryError(f"library {lib_dir}: cannot write in {d}: {why(e)}; nothing was "
+                               f"simulated") from None
+    for k in todo:
+        target = lib_dir / (f"{k}.json" if k.startswith(("csm/", "rppd/")) else f"{k}.lib")
+        if k != "liberty" and target.is_dir():
+            raise LibraryError(f"library {lib_dir}: entry {k} cannot be written: {target} is a "
+                               f"folder; nothing was simulated")
+
+
 def _check_rebuildable(lib_dir: Path) -> None:
     """--rebuild clears only a library's own files: a folder without a
-    manifest that holds anything else is refused."""
-    if not (lib_dir / MANIFEST).exists():
-        read_manifest(lib_dir)
-    else:
-        try:
-            read_manifest(lib_dir)
-        except LibraryError:
-            pass        # unreadable or incomplete: what --rebuild is for
+    manifest that holds none of them but holds something else is refused."""
+    from .store import own_name
+    if (lib_dir / MANIFEST).exists():
+        return
+    names = sorted(p.name for p in lib_dir.iterdir() if p.name != ".lock")
+    if names and not any(own_name(n) for n in names):
+        read_manifest(lib_dir)          # refuses: not a corner library
 
 
 def ensure_library(case, lib_dir=None, workers: int | None = None, rebuild: bool = False,
-                   kit=None) -> CornerLibrary:
+                   kit=None, needs: Needs | None = None, keep_runs=None) -> CornerLibrary:
     """The corner library a case needs (case: a loaded case or its path),
-    in lib_dir or runs/lib/<kit>_<corner>/; see library_for."""
+    in lib_dir or runs/lib/<kit>_<corner>/; see library_for. needs: what
+    the caller's question uses (line_needs(case) for a line); default every
+    characterised cell (needs_of: `obrin char`)."""
     from ..environment import require
     from ..geometry.case import load_case
     from ..kit.pdk import load_kit
@@ -378,7 +494,8 @@ def ensure_library(case, lib_dir=None, workers: int | None = None, rebuild: bool
     kit = kit or load_kit(case.kit)
     kit.check_corner(case.corner.mos, case.corner.res, where=str(case.path))
     lib_dir = Path(lib_dir) if lib_dir else default_lib_dir(kit, case.corner)
-    return library_for(kit, case.corner, needs_of(case), lib_dir, workers, rebuild)
+    return library_for(kit, case.corner, needs or needs_of(case), lib_dir, workers, rebuild,
+                       keep_runs)
 
 
 def open_library(lib_dir, kit=None) -> CornerLibrary:
@@ -395,6 +512,6 @@ def open_library(lib_dir, kit=None) -> CornerLibrary:
         kit = kit or load_kit(m.get("kit", {}).get("name", "sg13g2"))
         why = stale_reason(stamps_of(m), current_stamps(kit))
         if why:
-            raise LibraryError(f"library {lib_dir} is stale ({why}); ensure_library rebuilds it")
+            raise LibraryError(f"library {lib_dir} is stale ({why}); `obrin char CASE` rebuilds it")
         verify_entries(lib_dir, m)
         return load_library(lib_dir, kit, corner_from_json(m["corner"]), m)

@@ -88,7 +88,8 @@ def locked(lib_dir: Path):
         os.close(fd)
 
 
-def _ours(name: str) -> bool:
+def own_name(name: str) -> bool:
+    """Whether a name in a library folder is one a library keeps."""
     return (name in (MANIFEST, LOCK, BUILD_DIR, *ENTRY_DIRS) or name.endswith(".part")
             or (name.startswith("obrin_") and name.endswith(".lib")))
 
@@ -99,7 +100,7 @@ def read_manifest(lib_dir: Path) -> dict | None:
     path = lib_dir / MANIFEST
     if not path.exists():
         names = sorted(p.name for p in lib_dir.iterdir() if p.name not in (LOCK, BUILD_DIR))
-        if any(_ours(n) for n in names):
+        if any(own_name(n) for n in names):
             raise LibraryError(f"library {lib_dir}: {path} is missing but the folder holds "
                                f"{', '.join(names)}: incomplete; --rebuild to make it again")
         if names:
@@ -137,17 +138,35 @@ def entry_path(lib_dir: Path, key: str, e: dict) -> Path:
     return lib_dir / f
 
 
+class EntryError(LibraryError):
+    """One entry is missing, damaged or unreadable: `key` names it (a build
+    remakes that entry alone)."""
+
+    def __init__(self, key: str, message: str, fault: str = ""):
+        super().__init__(message)
+        self.key, self.fault = key, fault or message
+
+
+def entry_fault(lib_dir: Path, key: str, e: dict) -> str | None:
+    """Why an entry's file cannot be used as the manifest lists it (missing,
+    or not the sha256 listed), None when it can."""
+    path = entry_path(lib_dir, key, e)
+    if not path.is_file():
+        return f"{path} is missing"
+    if sha256_file(path) != e["sha256"]:
+        return f"{path} does not match the sha256 in {lib_dir / MANIFEST} (changed or cut short)"
+    return None
+
+
+REPAIR = "`obrin char CASE` (or any build) remakes that entry alone"
+
+
 def verify_entries(lib_dir: Path, m: dict) -> None:
     """Every listed entry's file is there with the manifest's sha256."""
     for key, e in sorted(m["entries"].items()):
-        path = entry_path(lib_dir, key, e)
-        if not path.is_file():
-            raise LibraryError(f"library {lib_dir}: entry {key}: {path} is missing; --rebuild "
-                               f"to make the library again")
-        if sha256_file(path) != e["sha256"]:
-            raise LibraryError(f"library {lib_dir}: entry {key}: {path} does not match the "
-                               f"sha256 in {lib_dir / MANIFEST} (changed or cut short); --rebuild "
-                               f"to make the library again")
+        fault = entry_fault(lib_dir, key, e)
+        if fault:
+            raise EntryError(key, f"library {lib_dir}: entry {key}: {fault}; {REPAIR}", fault)
 
 
 def write_rppd(path: Path, values, corner) -> Path:
@@ -182,6 +201,7 @@ class CornerLibrary:
     built: list = field(default_factory=list)       # entry keys this call built
     rppd_values: dict = field(default_factory=dict)  # (w_um, l_um) -> RppdValues
     manifest_sha256: str = ""
+    characterised: object = None      # LibraryData of this call's characterisation (keep_runs)
 
     @property
     def name(self) -> str:
@@ -211,8 +231,8 @@ def _parse(lib_dir: Path, key: str, path: Path, read):
     try:
         return read()
     except (OSError, ValueError, KeyError, TypeError, IndexError, ObrinError) as e:
-        raise LibraryError(f"library {lib_dir}: entry {key}: {path} does not parse ({e}); "
-                           f"--rebuild to make the library again") from None
+        raise EntryError(key, f"library {lib_dir}: entry {key}: {path} does not parse ({e}); "
+                              f"{REPAIR}", f"{path} does not parse ({e})") from None
 
 
 def load_library(lib_dir: Path, kit, corner, m: dict, built=()) -> CornerLibrary:
@@ -236,8 +256,8 @@ def load_library(lib_dir: Path, kit, corner, m: dict, built=()) -> CornerLibrary
             model = _parse(lib_dir, key, path, lambda: CsmModel.from_json(path))
             got = {k: float(v) if k in ("temp_c", "vdd") else v for k, v in model.corner.items()}
             if model.cell != e["cell"] or got != want_corner:
-                raise LibraryError(f"library {lib_dir}: entry {key}: {path} holds {model.cell} at "
-                                   f"{model.corner}, not {e['cell']} at {want_corner}")
+                fault = f"{path} holds {model.cell} at {model.corner}, not {e['cell']} at {want_corner}"
+                raise EntryError(key, f"library {lib_dir}: entry {key}: {fault}", fault)
             lib.csm[model.cell] = model
         elif kind == "rppd":
             v = _parse(lib_dir, key, path, lambda: read_rppd(path, float(e["w_um"]), float(e["l_um"])))

@@ -267,9 +267,13 @@ class LoggedRun:
 
 def read_run_log(path) -> list:
     """The runs of an OBRIN_SPICE_LOG file, start paired with end per
-    (pid, run, folder), in start order; a malformed line names file and line."""
+    (pid, run, folder), in start order; a malformed line names file and line
+    (a last line still being written is not read yet)."""
     runs, open_ = [], {}
-    for no, line in enumerate(Path(path).read_text().splitlines(), 1):
+    text = Path(path).read_text()
+    # a last line without its newline is still being written (one append per line)
+    lines = text.split("\n")[:-1]
+    for no, line in enumerate(lines, 1):
         f = line.split("\t")
         if len(f) != 7 or f[0] not in ("start", "end"):
             raise ObrinError(f"{path}:{no}: not a run log line: {line!r}")
@@ -518,12 +522,58 @@ def _dask_call(fn, job: dict, index: int):
 DASK_CONNECT_S = 10
 
 
+def _dask_address(address: str) -> tuple:
+    """(host, port) of a scheduler address tcp://HOST:PORT (or HOST:PORT), or
+    an error saying what it is not."""
+    a = address.strip()
+    proto, sep, rest = a.partition("://")
+    if not sep:
+        proto, rest = "tcp", a
+    if proto != "tcp":
+        raise ObrinError(f"--scheduler {address}: protocol '{proto}' is not one OBRIN speaks; give "
+                         f"tcp://HOST:PORT")
+    host, colon, port = rest.rpartition(":")
+    host = host.strip("[]")
+    if not colon or not host or not port.isdigit() or not 0 < int(port) < 65536:
+        raise ObrinError(f"--scheduler {address}: not a scheduler address of the form "
+                         f"tcp://HOST:PORT (e.g. tcp://127.0.0.1:8786)")
+    return host, int(port)
+
+
+def _dask_probe(address: str) -> None:
+    """A Dask scheduler speaks first: on a new connection it sends its
+    handshake (msgpack naming compression and pickle-protocol). Whatever
+    listens there and does not, within DASK_CONNECT_S, is not one: named
+    here, before distributed's Client, which can wait on it for ever."""
+    import socket
+    host, port = _dask_address(address)
+    try:
+        with socket.create_connection((host, port), timeout=DASK_CONNECT_S) as s:
+            s.settimeout(DASK_CONNECT_S)
+            got = b""
+            while b"pickle-protocol" not in got and len(got) < 4096:
+                chunk = s.recv(4096)
+                if not chunk:
+                    break
+                got += chunk
+    except socket.timeout:
+        raise ObrinError(f"--scheduler {address}: something listens there but sent no Dask "
+                         f"handshake within {DASK_CONNECT_S} s: not a Dask scheduler") from None
+    except OSError as e:
+        raise ObrinError(f"--scheduler {address}: no Dask scheduler answers there "
+                         f"({e.strerror or e})") from None
+    if b"pickle-protocol" not in got:
+        raise ObrinError(f"--scheduler {address}: what answers there is not a Dask scheduler "
+                         f"(its first bytes: {got[:24]!r})")
+
+
 def _dask_client(address: str):
     try:
         from distributed import Client
     except ImportError:
         raise ObrinError(f"--scheduler {address}: the Python package distributed (Dask) is not "
                          f"installed; ./setup.sh installs it") from None
+    _dask_probe(address)
     try:
         return Client(address, timeout=f"{DASK_CONNECT_S}s", set_as_default=False)
     except (OSError, TimeoutError, ValueError) as e:

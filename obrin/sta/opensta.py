@@ -35,6 +35,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import ObrinError
+from ..files import portable_path
 from ..liberty.reader import check_liberty_file
 from .sdc import write_sdc
 from .verilog import write_verilog
@@ -202,11 +203,15 @@ def run_opensta(run_dir, *, liberty, verilog, top: str, sdc, spef, pins, sdf=Non
     pin_names = [_node_to_pin(p) for p in pins]
     if not pin_names:
         raise StaError("no pins to report")
+    # paths inside a run's stage are written relative to the script's folder
+    # (the run folder's swap moves them; OpenSTA runs with cwd = run_dir)
+    where = {k: portable_path(p, run_dir) if p else ""
+             for k, p in (("liberty", liberty), ("verilog", verilog), ("sdc", sdc), ("spef", spef),
+                          ("sdf", sdf), ("extra", extra), ("arrivals", arr_file), ("log", log))}
     params = {
-        "liberty": Path(liberty).resolve(), "verilog": Path(verilog).resolve(), "top": top,
-        "sdc": Path(sdc).resolve(), "spef": Path(spef).resolve() if spef else "",
-        "sdf": Path(sdf).resolve() if sdf else "", "dcalc": delay_calculator,
-        "extra": extra, "arrivals": arr_file, "log": log,
+        "liberty": where["liberty"], "verilog": where["verilog"], "top": top,
+        "sdc": where["sdc"], "spef": where["spef"], "sdf": where["sdf"], "dcalc": delay_calculator,
+        "extra": where["extra"], "arrivals": where["arrivals"], "log": where["log"],
     }
     script = run_dir / "run.tcl"
     body = [f"set obrin({k}) {_tcl_word(v)}" for k, v in params.items()]

@@ -6,7 +6,7 @@ OBRIN's answer (fitted_view.py, tens of OpenSTA runs, so not in the flow).
 
 CASE is a built-in case name (tests/cases; default: line4 line16) whose
 run folder DIR/CASE
-(default runs/) holds a checked `obrin line` run: its metrics.json gives
+(default runs/line/) holds a checked `obrin line` run: its metrics.json gives
 ngspice's and the answer's arrivals, its SPEF and Liberty what OpenSTA
 reads. The line is rebuilt from the case and its corner library and must
 write the run's SPEF again byte for byte. Prints (or writes) markdown.
@@ -20,10 +20,10 @@ from pathlib import Path
 
 from .. import ObrinError
 from ..files import write_whole
+from ..spec import REPO, runs_root
 from . import fitted_view, views
 
 EDGES = ("rise", "fall")
-REPO = Path(__file__).resolve().parents[2]
 
 
 def rebuild(case_name: str, run_dir: Path, lib_dir=None):
@@ -32,7 +32,7 @@ def rebuild(case_name: str, run_dir: Path, lib_dir=None):
     from ..kit.layers import read_tech_lef
     from ..kit.pdk import load_kit
     from ..liberty.model import pin_cap_table
-    from ..library import ensure_library
+    from ..library import ensure_library, line_needs
     from ..parasitics.spef import write_spef
     from ..rcnet.build import build_line
     metrics_path = run_dir / "metrics.json"
@@ -43,7 +43,7 @@ def rebuild(case_name: str, run_dir: Path, lib_dir=None):
         raise ObrinError(f"{metrics_path}:1: an answer-only run; the study needs a checked one")
     case = load_case(REPO / "tests" / "cases" / case_name / "case.toml")
     kit = load_kit(case.kit)
-    lib = ensure_library(case, lib_dir=lib_dir, kit=kit)
+    lib = ensure_library(case, lib_dir=lib_dir, kit=kit, needs=line_needs(case))
     line = build_line(case, read_tech_lef(kit.tech_lef), lib.rppd(case.rppd_w_um, case.rppd_l_um),
                       pin_cap_table(lib.liberty))
     out = run_dir / "sta_study"
@@ -58,7 +58,7 @@ def rebuild(case_name: str, run_dir: Path, lib_dir=None):
 
 
 def study(case_name: str, runs: Path, lib_dir=None, run_dir=None) -> dict:
-    """The tables of one checked run (run_dir, default runs/case_name)."""
+    """The tables of one checked run (run_dir, default runs/line/case_name)."""
     from ..spec import load_spec
     run_dir = Path(run_dir or Path(runs) / case_name)
     line, liberty, m = rebuild(case_name, run_dir, lib_dir)
@@ -122,7 +122,7 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m obrin.sta.study",
                                  description="OpenSTA's own delay calculation: views x calculators")
     ap.add_argument("cases", nargs="*", default=["line4", "line16"])
-    ap.add_argument("--runs", type=Path, default=REPO / "runs")
+    ap.add_argument("--runs", type=Path, default=runs_root() / "line")
     ap.add_argument("--lib-dir", type=Path, help="corner library (default runs/lib/<kit>_<corner>)")
     ap.add_argument("--out", type=Path)
     a = ap.parse_args(argv)

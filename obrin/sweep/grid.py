@@ -53,6 +53,16 @@ def _numbers(text: str, what: str) -> list:
     return out
 
 
+def _one_number(text: str, word: str, what: str) -> float:
+    """One number of --point MOS/VDD/TEMP; a decimal comma is named as such."""
+    try:
+        return float(word)
+    except ValueError:
+        comma = " (a decimal comma? write 1.2, not 1,2)" if "," in word else ""
+        raise SweepInputError(f"--point {text!r}: the {what} {word.strip()!r} is not a number"
+                              f"{comma}") from None
+
+
 def _pair(mos: str, where: str) -> str:
     pairs = dict(corner_pairs())
     if mos not in pairs:
@@ -99,8 +109,7 @@ def parse_point(text: str) -> SweepPoint:
     if len(parts) != 3:
         raise SweepInputError(f"--point {text!r}: not MOS/VDD/TEMP (e.g. mos_sf/1.08/-40)")
     m = parts[0].strip()
-    vdd, = _numbers(parts[1], "point")
-    temp, = _numbers(parts[2], "point")
+    vdd, temp = (_one_number(text, w, what) for w, what in ((parts[1], "supply"), (parts[2], "temperature")))
     _bounded(vdd, temp, f"--point {text}")
     return SweepPoint(m, _pair(m, f"--point {text}"), vdd, temp)
 

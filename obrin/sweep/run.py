@@ -10,21 +10,22 @@ scheduler's address (obrin.spice.run.dask_scheduler).
 """
 from __future__ import annotations
 
-import os
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from ..files import matplotlib_config
 from ..progress import note
 from ..runfolder import RunFolder
-from ..spec import REPO
+from ..spec import runs_root
 from .answer import answer_point, line_at
 from .check import PointCheck, gate_point, reference_job, window_for
 from .grid import check_picks
 from .tables import write_sweep
 
+# what an `obrin sweep` may write into its folder (obrin.runfolder)
 SWEEP_OUTPUTS = ("sweep.csv", "sweep.json", "sweep.md", "arrivals.csv", "check.csv",
-                 "dnl_heatmap.png", "worst_dnl.png", "check", ".mpl")
+                 "dnl_heatmap.png", "worst_dnl.png", "check")
 
 
 @dataclass
@@ -44,7 +45,8 @@ class SweepRun:
 
 
 def default_run_dir(case) -> Path:
-    return REPO / "runs" / case.name / "sweep"
+    """runs/sweep/<case>: beside the line's runs/line/<case>, never inside it."""
+    return runs_root() / "sweep" / case.name
 
 
 def lib_dir_for(lib_root, kit, point) -> Path:
@@ -85,7 +87,8 @@ def run_sweep(case_path, points: list, run_dir=None, lib_root=None, workers: int
             RunFolder(run_dir, "obrin sweep", case.name, lambda n: n in SWEEP_OUTPUTS,
                       case_path=str(case.path), points=len(points), scheduler=scheduler) as folder:
         folder.begin()
-        os.environ.setdefault("MPLCONFIGDIR", str(run_dir / ".mpl"))
+        matplotlib_config()
+        run.run_dir = folder.work        # made in the stage, swapped in at the end
         libraries = _libraries(run, kit, lib_root, workers, rebuild)
         t1 = time.perf_counter()
         layers = read_tech_lef(kit.tech_lef)
@@ -100,7 +103,12 @@ def run_sweep(case_path, points: list, run_dir=None, lib_root=None, workers: int
         with writes_to(run_dir):
             run.files.update(write_sweep(run))
         run.seconds["total"] = time.perf_counter() - t0
-        folder.complete(run.files, seconds=run.seconds)
+        with writes_to(run_dir):
+            folder.complete(run.files, seconds=run.seconds)
+    run.run_dir = run_dir
+    run.files = {k: folder.final(v) for k, v in run.files.items()}
+    for c in run.checks:
+        c.run_dir = str(folder.final(c.run_dir))
     return run
 
 

@@ -1,5 +1,5 @@
 # bad case: a 1 m cell pitch (line4 otherwise).
-# expect: :30: geometry\.cell_pitch_um = 1000000\.0: must be > 0 and at most 100 um
+# expect: :30: geometry\.cell_pitch_um = 1000000\.0: outside 0\.48-100 um
 
 [case]
 name = "line4"

@@ -1,5 +1,5 @@
 # bad case: a 1 m wire (line4 otherwise).
-# expect: :36: wires\.ladder_link\.length_um = 1000000\.0: must be > 0 and at most 100 um
+# expect: :36: wires\.ladder_link\.length_um = 1000000\.0: outside 0\.1-100 um
 
 [case]
 name = "line4"

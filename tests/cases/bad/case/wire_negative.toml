@@ -1,5 +1,5 @@
 # bad case: a negative wire length (line4 otherwise).
-# expect: :38: wires\.input_to_driver\.length_um = -1\.0: must be > 0
+# expect: :38: wires\.input_to_driver\.length_um = -1\.0: outside 0\.1-100 um
 
 [case]
 name = "line4"

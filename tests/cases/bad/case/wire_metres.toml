@@ -1,8 +1,8 @@
-# bad case: the corner libraries' folder as the name (line4 otherwise).
-# expect: :5: case\.name = 'lib': not a plain name.*not a Verilog keyword nor lib or bench
+# bad case: a wire length typed in metres, 8e-07 (line4 otherwise).
+# expect: :36: wires\.ladder_link\.length_um = 8e-07: outside 0\.1-100 um
 
 [case]
-name = "lib"
+name = "line4"
 kit = "sg13g2"
 
 [corner]
@@ -33,7 +33,7 @@ wire_rc_source = "tech_lef"
 
 [wires]
 stage_to_ladder = { layer = "Metal1", length_um = 1.5 }     # buf X pin to the ladder's tap point
-ladder_link = { layer = "Metal1", length_um = 0.8 }         # rppd head to next rppd head
+ladder_link = { layer = "Metal1", length_um = 8e-07 }         # rppd head to next rppd head
 node_to_tap_buffer = { layer = "Metal2", length_um = 3.0 }  # ladder node to inv_1 A pin
 input_to_driver = { layer = "Metal1", length_um = 1.0 }     # input port to the first buf_2 A pin
 tap_buffer_out = { layer = "Metal1", length_um = 1.0 }      # inv_1 Y pin to its 5 fF load

@@ -14,7 +14,7 @@ kit under `$PDK_ROOT/ihp-sg13g2` (OBRIN sets `PDK=ihp-sg13g2` for its runs).
 ## Two commands
 
 Run the main job on the built-in example, the user's 16-stage line
-(`tests/cases/line16`, written to `runs/line16/`; `tests/cases/line4` is the
+(`tests/cases/line16`, written to `runs/line/line16/`; `tests/cases/line4` is the
 same line with 4 stages, the quick case):
 
     ./setup.sh && .venv/bin/obrin line
@@ -52,10 +52,13 @@ round trip of the answer, gated on its own; its SDF carries (min:typ:max)
 triples with the margin of spec.toml `[sdf_ocv]`, so min and max arrivals
 differ and a swap of the two is caught.
 
-The first run at a corner builds its corner library (below); later runs at
-that corner reuse it without characterising. `obrin line CASE --no-check`
-answers from the library alone (every node's arrival, LSB, DNL and INL in
-`metrics.json`; no ngspice reference, no OpenSTA).
+The first run at a corner builds what its corner library lacks of the cells
+the line uses (below), saying on stderr what it builds before it does; later
+runs at that corner reuse it without characterising. `obrin line CASE
+--no-check` answers from the library alone (every node's arrival, LSB, DNL
+and INL in `metrics.json`; no ngspice reference, no OpenSTA) into
+`runs/answer/<case>/`, so a quick answer never replaces a checked run's
+result in `runs/line/<case>/`.
 
 A line that does not switch is an error, not an answer: `obrin line
 tests/cases/jam2` (2 rppd between taps) stops with `obrin: error: case jam2
@@ -100,12 +103,13 @@ answers the user's question, max |DNL| < 0.5 LSB (spec.toml `[goal]`), at
 every point of spec.toml's grid: the five cornerMOSlv sections with their
 paired cornerRES sections (`[corners]`) x supply 1.08 / 1.2 / 1.32 V x
 temperature -40 / 27 / 125 C (`[sweep]`), 45 points; `--mos`, `--vdd` and
-`--temp` (comma lists) pick a subset, `--point` names points one by one.
+`--temp` (comma lists, `--temp -40,125`; each option once) pick a subset,
+`--point` names points one by one (`--point mos_sf/1.08/-40`, repeatable).
 Each point's corner library is built once with the line's cells only (its
 driver, stage and tap buffer: NLDM, current-source models, rppd) into
 `runs/lib/<kit>_<corner>/` and reused by every later sweep and line; the
 answers come from the libraries, a few tens of ms a point. It writes
-`runs/<case>/sweep/`: `sweep.csv` and `sweep.json` (a row per point and edge:
+`runs/sweep/<case>/`: `sweep.csv` and `sweep.json` (a row per point and edge:
 mos, res, vdd, temp_c, extrapolated, status, lsb_ps, max_abs_dnl_lsb,
 worst_bin, max_abs_inl_endpoint_lsb, max_abs_inl_bestfit_lsb, dnl_ok),
 `arrivals.csv` (every node's arrival, what the figures are made from),
@@ -124,7 +128,9 @@ does: every node and gap within 5 % or 2 ps, DNL and INL within 0.1 LSB
 With `--scheduler tcp://HOST:PORT` the libraries' ngspice runs (and the
 checks) go to that Dask cluster, each job in its own folder, one thread:
 the same decks and results as the local pool, bit for bit (the workers must
-see the same files at the same paths).
+see the same files at the same paths). An address that is not one, or a
+listener that does not send a Dask scheduler's handshake within 10 s, is one
+sentence and exit 1 before anything runs.
 
 On this machine (8 cores, Dec 2026) the 45-point sweep of line16
 (`reports/sweep_line16/`): the user's goal is met at none of the 45 points.
@@ -213,7 +219,7 @@ delay threshold).
 | step | package | what |
 |---|---|---|
 | kit | `obrin/kit` | paths under `$PDK_ROOT`, corners, wire R/C per layer from `sg13g2_tech.lef` |
-| corner library | `obrin/library` | what a case needs at its corner (Liberty, current-source models, rppd R and C), built once by ngspice into `runs/lib/<kit>_<corner>/` with a manifest of sha256 stamps; reused while kit, deck templates and ngspice match, rebuilt when stale, refused when damaged |
+| corner library | `obrin/library` | what a case needs at its corner (Liberty, current-source models, rppd R and C), built once by ngspice into `runs/lib/<kit>_<corner>/` with a manifest of sha256 stamps; reused while kit, deck templates and ngspice match, rebuilt when stale; a damaged or missing entry is named and remade alone |
 | geometry | `obrin/geometry` | the case file (TOML; errors name file, line and value) |
 | RC network | `obrin/rcnet` | nets from geometry; rppd R and C measured by ngspice at the corner; the ladder split per tap driver |
 | SPEF | `obrin/parasitics` | IEEE 1481 writer and strict reader; connectivity, sign, unit and pin-C checks |
@@ -227,8 +233,15 @@ delay threshold).
 | checks | `obrin/checks` | gates (relative or absolute, whichever larger); whole timed paths (`paths.py`: a chain of the nine cells timed by OpenSTA from OBRIN's Liberty against ngspice of the same chain) |
 | report | `obrin/report` | report.md, nodes.csv, metrics.json, plots |
 
-`obrin char CASE [--lib-dir DIR] [--workers N] [--rebuild]` builds or
-completes the corner library a case needs, and nothing else. `--workers`
+`obrin char CASE [--lib-dir DIR] [--workers N] [--rebuild] [--keep-runs DIR]`
+builds or completes the corner library of a case's corner with all nine
+cells, and nothing else (`--keep-runs` keeps the characterisation's ngspice
+runs, raw tables and waveforms in DIR). A library entry whose file is
+missing, cut or changed (its sha256 in manifest.json) is named on stderr and
+remade alone, the rest kept; a missing or unreadable manifest.json is
+refused with the advice to `--rebuild`, which makes the library again and
+clears only the library's own files. Before any ngspice run a build says
+what it will make and tries every folder it will write into. `--workers`
 (default `$OBRIN_WORKERS`, else the core count) bounds every pool of ngspice
 runs; with `OBRIN_SPICE_LOG=FILE` each ngspice run appends its start and end.
 On a terminal, `obrin char` and `obrin line` show each long step on stderr
@@ -251,15 +264,29 @@ Each command looks for what it needs before any simulation starts
 the kit's files under `$PDK_ROOT/ihp-sg13g2`, and OpenSTA (`sta`) for a
 checked `obrin line`; only the tests run Yosys. A missing one, a run folder
 that cannot be made or written, or a full disk is one sentence naming it,
-exit 1. A run folder holds `run.json` (`obrin/runfolder.py`): written first
-(state `incomplete`: command, case, start, pid), marked `complete` after the
-report; the previous run's outputs go before it is written, and a second run
-into a folder a live run holds is refused. SIGTERM, SIGINT or SIGHUP stops a
-run: its pool workers and ngspice runs are killed, its outputs cleared, exit
-128 + the signal. Workers and ngspice runs also die with a killed `obrin`
-(PR_SET_PDEATHSIG), so a SIGKILL leaves `run.json` saying incomplete and
-nothing running. A cut or garbled ngspice table is an error naming its file,
-line, run and deck.
+exit 1.
+
+Run folders keep the user's work (`obrin/runfolder.py`). Each command has
+its own default folder under `runs/`, none inside another: `runs/line/<case>`,
+`runs/answer/<case>` (`--no-check`), `runs/sweep/<case>`, `runs/lib/<kit>_<corner>`,
+`runs/bench`. A run is made in a stage inside its folder
+(`.obrin-stage-<pid>`, its `run.json` saying incomplete) while the previous
+result stays whole; at the end the previous run's outputs, the names its
+`run.json` lists and nothing else, are swapped for the stage's, and `run.json`
+is rewritten complete (the swap is journalled there, so a kill during it is
+finished by the next run). Whatever else is in the folder, the user's notes,
+a sweep or libraries laid inside it, is never touched; a run that would
+write over a name no finished run there lists (a `report.md` of the user's)
+is refused before it starts, naming it, and so is a folder holding another
+command's result. A second run into a folder a live run holds is refused.
+SIGTERM, SIGINT or SIGHUP stops a run: its pool workers and ngspice runs are
+killed, its stage removed, exit 128 + the signal, the last good result left
+as it was. Workers and ngspice runs also die with a killed `obrin`
+(PR_SET_PDEATHSIG), so a SIGKILL leaves the last good result, a stage the
+next run removes, and nothing running (`tests/test_user_data.py` runs a
+sweep, a checked line, an answer and a sweep again with the user's files in
+every folder and finds them all). A cut or garbled ngspice table is an error
+naming its file, line, run and deck.
 
 Limits, derates, SDC values and corner-RC pairs live in `spec.toml`. What is
 not met yet lives in `unmet.toml`, one row each with its measured value: the
