@@ -9,6 +9,7 @@ nothing) and the corpus file it stands for must then lose its message."""
 from __future__ import annotations
 
 import gzip
+import os
 import re
 import subprocess
 import sys
@@ -179,7 +180,9 @@ def test_kind_by_content_when_the_suffix_says_nothing(capsys, tmp_path):
 
 def test_liberty_file_checks_clean(capsys, liberty_path):
     rc, out = run_check(capsys, liberty_path)
-    assert rc == 0 and out.startswith(f"{liberty_path}: ok (Liberty, {len(CELLS)} cells)"), out
+    # the operating_conditions group is named by default_operating_conditions, its values unread
+    assert rc == 0 and out == (f"{liberty_path}: ok (Liberty, {len(CELLS)} cells; read as syntax "
+                               f"only: operating_conditions)\n"), out
 
 
 def test_an_error_without_a_line_gets_line_1():
@@ -304,3 +307,61 @@ def test_temperature_outside_the_kits_range_is_a_note(temp, noted, capsys, tmp_p
         assert out.splitlines()[-1].startswith(f"{case}: ok (case line4") and "extrapolated" in out
     else:
         assert notes == [] and "extrapolated" not in out, out
+
+
+# --------------------------------------------- every valid file the kit ships
+
+KIT_LIBS = sorted((Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2" / "libs.ref")
+                  .glob("*/lib/*.lib"))
+
+
+def test_obrin_check_accepts_every_liberty_file_the_kit_ships(capsys):
+    """The kit's stdcell, io and sram Liberty files (97, all read by OpenSTA
+    3.1 without a warning): each is ok, and the ok line names the groups
+    read as syntax only, so a clean file is not taken for one checked
+    through and through."""
+    libs = {p.parent.parent.name: 0 for p in KIT_LIBS}
+    for p in KIT_LIBS:
+        libs[p.parent.parent.name] += 1
+    assert libs == {"sg13g2_io": 7, "sg13g2_sram": 84, "sg13g2_stdcell": 6}, libs
+    rc, out = run_check(capsys, *KIT_LIBS)
+    lines = out.splitlines()
+    assert rc == 0 and len(lines) == len(KIT_LIBS), out[-3000:]
+    for p, line in zip(KIT_LIBS, lines):
+        assert line.startswith(f"{p}: ok (Liberty, "), line
+    sram = next(l for l in lines if "sg13g2_sram" in l)
+    assert "read as syntax only: " in sram and "internal_power" in sram and "pg_pin" in sram
+
+
+CONSTRUCTS = Path(__file__).parent / "cases" / "liberty"
+
+
+@pytest.mark.parametrize("name,check", [
+    # a bus: its bits read as pins with the bus's direction; the range member needs no capacitance
+    ("bus_pins", lambda lib: (lib.cells["bus_reg"].pins["A[0]"].direction == "input"
+                              and lib.cells["bus_reg"].pins["A[1]"].capacitance == pytest.approx(1.2e-15, abs=1e-20)
+                              and lib.cells["bus_reg"].pins["A[1:0]"].timing[0].timing_type == "setup_rising")),
+    # leakage without when: the cell's in any state, once a supply
+    ("leakage_no_when", lambda lib: [(k.when, k.value) for k in lib.cells["sg13g2_inv_1"].leakage]
+     == [(None, pytest.approx(2.5e-12, abs=1e-18))]),
+    ("leakage_per_supply", lambda lib: [k.when for k in lib.cells["sg13g2_inv_1"].leakage] == [None, None]),
+    # no timing_sense: the function !(A|B) decides, negative_unate
+    ("no_timing_sense", lambda lib: lib.cells["sg13g2_nor2_1"].arc("B").timing_sense == "negative_unate"),
+    # a pad cell's input with no capacitance: loaded by the board
+    ("pad_no_capacitance", lambda lib: lib.cells["pad_in"].pins["A"].capacitance is None),
+])
+def test_each_construct_the_kit_uses_reads(capsys, name, check):
+    from obrin.liberty.reader import read_liberty_tables
+    path = CONSTRUCTS / f"{name}.lib"
+    rc, out = run_check(capsys, path)
+    assert rc == 0 and out.startswith(f"{path}: ok (Liberty, "), out
+    assert check(read_liberty_tables(path))
+
+
+def test_a_derived_timing_sense_follows_the_function():
+    from obrin.liberty.logic import unateness
+    assert unateness("!(A|B)", "B") == "negative_unate"
+    assert unateness("(A0&!S)|(A1&S)", "A1") == "positive_unate"
+    assert unateness("(A0&!S)|(A1&S)", "S") == "non_unate"
+    assert unateness("A^B", "A") == "non_unate"
+    assert unateness("A", "B") == "non_unate"

@@ -10,11 +10,12 @@ node it was planted in, never by a simulator error:
 Two more Liberty faults on the sample library (a swap on each cell, a wrong
 timing sense on sg13g2_inv_1) are in tests/test_charz.py."""
 import copy
+import dataclasses
 
 import pytest
 
 from obrin import ObrinError
-from obrin.charz.check import check_liberty, simulate_checks, swap_rise_fall
+from obrin.charz.check import check_liberty, swap_rise_fall
 from obrin.checks.line_gates import gap_gate
 from obrin.kit.corner import Corner
 from obrin.liberty.reader import read_liberty_tables
@@ -53,12 +54,16 @@ def test_ladder_in_kohm_read_as_ohm_at_tap_7(line16_run, tmp_path):
 
 
 @pytest.fixture(scope="module")
-def liberty_sims(line16_run, tmp_path_factory):
-    """The independent check decks at the line's corner (obrin.charz.check)."""
-    run = line16_run
-    c = run.case.corner
-    return simulate_checks(run.kit, Corner(c.mos, c.res, c.temp_c, c.vdd), run.lib.header,
-                           tmp_path_factory.mktemp("liberty_check"))
+def liberty_sims(line16_run, check_sims, charz_read):
+    """The independent check decks at the line's corner (obrin.charz.check):
+    the session's own (conftest check_sims), run at the same corner with the
+    same header as the line's Liberty, so they are not run twice."""
+    c = line16_run.case.corner
+    assert Corner(c.mos, c.res, c.temp_c, c.vdd) == Corner()
+    # the same header but for the library's name and the file it was read from
+    assert dataclasses.replace(line16_run.lib.header, name="", source="") == \
+        dataclasses.replace(charz_read.header, name="", source="")
+    return check_sims
 
 
 def test_nor2_swap_in_the_lines_liberty(line16_run, liberty_sims, tmp_path):

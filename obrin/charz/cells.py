@@ -16,6 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import ObrinError
+from ..liberty.logic import eval_function  # noqa: F401  (the cells' functions are read with it)
 
 SUPPLY_PINS = ("VDD", "VSS")
 
@@ -127,86 +128,6 @@ def cell_area(kit, cell: str) -> float:
 
 
 # --- Liberty function strings: enough to find sensitising side inputs ----
-
-_FN_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
-
-
-def eval_function(function: str, values: dict) -> int:
-    """Value of a Liberty function (! ' & * | + ^, juxtaposition = AND) for pin values."""
-    toks = []
-    for name, const, op in _FN_TOKEN.findall(function):
-        if name:
-            toks.append(("pin", name))
-        elif const:
-            toks.append(("const", int(const)))
-        elif op.strip():
-            toks.append(("op", op))
-    pos = 0
-
-    def peek():
-        return toks[pos] if pos < len(toks) else ("end", None)
-
-    def primary():
-        nonlocal pos
-        kind, v = peek()
-        if kind == "op" and v == "!":
-            pos += 1
-            r = 1 - primary()
-        elif kind == "op" and v == "(":
-            pos += 1
-            r = expr()
-            if peek() != ("op", ")"):
-                raise CharzError(f"function '{function}': missing ')'")
-            pos += 1
-        elif kind == "pin":
-            if v not in values:
-                raise CharzError(f"function '{function}' names pin {v}, not an input")
-            pos += 1
-            r = values[v]
-        elif kind == "const":
-            pos += 1
-            r = v
-        else:
-            raise CharzError(f"function '{function}': unexpected '{v}'")
-        while peek() == ("op", "'"):
-            pos += 1
-            r = 1 - r
-        return r
-
-    def term():
-        nonlocal pos
-        r = primary()
-        while True:
-            kind, v = peek()
-            if kind == "op" and v in "&*":
-                pos += 1
-                r &= primary()
-            elif kind in ("pin", "const") or (kind == "op" and v in "(!"):
-                r &= primary()
-            else:
-                return r
-
-    def xor_term():
-        nonlocal pos
-        r = term()
-        while peek() == ("op", "^"):
-            pos += 1
-            r ^= term()
-        return r
-
-    def expr():
-        nonlocal pos
-        r = xor_term()
-        while peek()[0] == "op" and peek()[1] in "|+":
-            pos += 1
-            r |= xor_term()
-        return r
-
-    r = expr()
-    if pos != len(toks):
-        raise CharzError(f"function '{function}': cannot read from token {toks[pos]}")
-    return r
-
 
 def side_states(spec: CellSpec, inputs: list, pin: str) -> list:
     """Every set of values of the other inputs under which `pin` switches the

@@ -215,9 +215,22 @@ def check_spef_file(res: Checked, cases: list, lib_dir=None, lines_cache=None) -
 
 
 def check_liberty(res: Checked) -> None:
-    from ..liberty.reader import check_liberty_file
+    """The Liberty checks; the ok line also names the kinds of group the file
+    holds that OBRIN reads as syntax only (power, pg pins, constraints...),
+    so a clean file is not taken for one checked through and through."""
+    from ..liberty.reader import CHECKED_GROUPS, check_liberty_file
+    from ..liberty.parse import parse_file
     lib = check_liberty_file(res.path)
     res.summary = f"Liberty, {len(lib.cells)} cells"
+    unread = sorted({g.kind for g in _groups(parse_file(res.path))} - set(CHECKED_GROUPS))
+    if unread:
+        res.summary += f"; read as syntax only: {', '.join(unread)}"
+
+
+def _groups(g):
+    yield g
+    for c in g.groups:
+        yield from _groups(c)
 
 
 def check_files(paths, lib_dir=None, out=print) -> int:

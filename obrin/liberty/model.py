@@ -158,8 +158,9 @@ class Pin:
 
 @dataclass
 class Leakage:
-    """One leakage_power group: the static power (W) in one input state."""
-    when: str
+    """One leakage_power group: the static power (W) in one input state
+    (when None: in any state, the cell's one such group)."""
+    when: str | None
     value: float
 
 

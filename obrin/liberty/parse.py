@@ -120,6 +120,12 @@ def parse_text(text: str, where: str = "<liberty>") -> Group:
             if text_ == ",":
                 pos += 1
                 continue
+            # a bus range, pin(A_ADDR[9:0]): the ':' inside brackets joins one name
+            if (text_ == ":" and args and "[" in args[-1] and "]" not in args[-1]
+                    and pos + 1 < len(toks) and toks[pos + 1][0] == "word"):
+                args[-1] += ":" + toks[pos + 1][1]
+                pos += 2
+                continue
             if kind not in ("word", "string"):
                 raise LibertyError(f"{where}:{line}: '{text_}' inside the arguments of {after}")
             args.append(_unquote(toks[pos]))

@@ -25,6 +25,9 @@ CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance", "max_capa
 # the arcs whose four NLDM tables OBRIN reads; other timing types (setup,
 # hold, ...) carry constraint tables OBRIN does not use
 COMBINATIONAL = ("combinational",)
+# the groups whose meaning is checked here; any other is read as syntax only
+CHECKED_GROUPS = ("library", "cell", "pin", "bus", "timing", "lu_table_template",
+                  "normalized_driver_waveform", "leakage_power", *TABLE_TYPES)
 _NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_\[\]]*")
 
 
@@ -252,7 +255,9 @@ def _cell(cg: Group, templates: dict, header: LibraryHeader, where: str) -> Cell
                                f"{first}); tools keep one of them without a word")
 
     twice(cg, cw)
-    pin_groups = _by_name(cg.sub("pin"), f"{cw}: pin", where)
+    pin_groups = _by_name(cg.sub("pin") + _bus_members(cg, cw, where), f"{cw}: pin", where)
+    # a bus is named as a whole too (related_pin : "A_ADDR")
+    bus_names = {bg.name: bg for bg in cg.sub("bus")}
     for pg in pin_groups.values():
         pw = f"{cw} pin {pg.name}"
         twice(pg, pw)
@@ -269,7 +274,11 @@ def _cell(cg: Group, templates: dict, header: LibraryHeader, where: str) -> Cell
     for pg in pin_groups.values():
         pw = f"{cw} pin {pg.name}"
         direction = pg.attrs["direction"]
-        if direction in ("input", "inout") and "capacitance" not in pg.attrs:
+        # a pad's pin (is_pad, or any pin of a pad_cell) is loaded by the board
+        # and the package: there the format's default 0 is meant
+        pad = pg.attrs.get("is_pad") == "true" or cg.attrs.get("pad_cell") == "true"
+        if direction in ("input", "inout") and "capacitance" not in pg.attrs \
+                and not getattr(pg, "bus_covered", False) and not pad:
             raise LibertyError(f"{where}:{pg.line}: {pw}: an {direction} without capacitance "
                                f"(OpenSTA would take 0 fF without a word)")
         cap = {}
@@ -332,18 +341,15 @@ def _cell(cg: Group, templates: dict, header: LibraryHeader, where: str) -> Cell
             if not rp.split():
                 raise LibertyError(f"{where}:{tg.line_of('related_pin')}: {pw}: related_pin is empty")
             for r in rp.split():
-                if r not in pin_groups:
+                if r not in pin_groups and r not in bus_names:
                     raise LibertyError(f"{where}:{tg.line_of('related_pin')}: {aw}: related_pin "
                                        f"'{r}' is no pin of the cell (pins {', '.join(pin_groups)})")
-                if pin_groups[r].attrs.get("direction") not in ("input", "inout"):
+                if (pin_groups.get(r) or bus_names[r]).attrs.get("direction") not in ("input", "inout"):
                     raise LibertyError(f"{where}:{tg.line_of('related_pin')}: {aw}: related_pin "
-                                       f"'{r}' is an {pin_groups[r].attrs['direction']}, "
+                                       f"'{r}' is an {(pin_groups.get(r) or bus_names[r]).attrs['direction']}, "
                                        f"not an input")
             sense = tg.attrs.get("timing_sense", "")
             ttype = tg.attrs.get("timing_type", "combinational")
-            if not sense and ttype in COMBINATIONAL:
-                raise LibertyError(f"{where}:{tg.line}: {aw}: no timing_sense (one of "
-                                   f"{', '.join(TIMING_SENSES)}); OBRIN takes the output edge from it")
             if sense and sense not in TIMING_SENSES:
                 raise LibertyError(f"{where}:{tg.line_of('timing_sense')}: {aw}: timing_sense "
                                    f"'{sense}' is not one of {', '.join(TIMING_SENSES)}")
@@ -369,6 +375,9 @@ def _cell(cg: Group, templates: dict, header: LibraryHeader, where: str) -> Cell
                 raise LibertyError(f"{where}:{tg.line}: {aw}: no {', '.join(missing)} table "
                                    f"(a combinational arc needs all of {', '.join(TABLE_TYPES)}; "
                                    f"OpenSTA would time that edge as 0 without a word)")
+            if not sense and ttype in COMBINATIONAL:
+                # left out, the format lets the function decide (no function: non_unate)
+                sense = _sense_of(function, rp, where, tg.line, aw)
             pin.timing.append(TimingArc(rp, sense, tables, ttype, when, tg.attrs.get("sdf_cond")))
         if direction == "input" and any(t.timing_type in COMBINATIONAL for t in pin.timing):
             raise LibertyError(f"{where}:{pg.line}: {pw}: an input pin with a combinational arc "
@@ -398,17 +407,56 @@ def _cell(cg: Group, templates: dict, header: LibraryHeader, where: str) -> Cell
         if v < 0:
             raise LibertyError(f"{where}:{lg.line_of('value')}: {lw} value = {v:g}: must be >= 0")
         when = lg.attrs.get("when")
-        if when is None:
-            raise LibertyError(f"{where}:{lg.line}: {lw}: no when (the state it holds in)")
-        _check_state(when, pin_groups, lg.line_of("when"), where, f"{lw} when")
-        if when in states:
-            raise LibertyError(f"{where}:{lg.line}: {lw} when '{when}' given again (first at line "
-                               f"{states[when]})")
-        states[when] = lg.line
+        if when is not None:
+            _check_state(when, pin_groups, lg.line_of("when"), where, f"{lw} when")
+        # one group a state and supply (related_pg_pin); without when, the cell's in any state
+        key = (when, lg.attrs.get("related_pg_pin"))
+        if key in states:
+            state = f"when '{when}'" if when is not None else "without when (the cell's in any state)"
+            pg_pin = f" of {key[1]}" if key[1] else ""
+            raise LibertyError(f"{where}:{lg.line}: {lw}{pg_pin} {state} given again (first at line "
+                               f"{states[key]})")
+        states[key] = lg.line
         cell.leakage.append(Leakage(when, v * ps))
     for edge in ("rise", "fall"):
         cell.__setattr__(f"driver_waveform_{edge}", cg.attrs.get(f"driver_waveform_{edge}"))
     return cell
+
+
+def _bus_members(cg: Group, cw: str, where: str) -> list:
+    """The pin groups inside a cell's bus groups, read as pins: each takes the
+    bus's direction where it gives none; a member naming a range of bits
+    (A_ADDR[9:0]) or one in a bus that has a capacitance needs none of its
+    own. A bus must give a direction and a bus_type."""
+    out = []
+    for bg in cg.sub("bus"):
+        bw = f"{cw} bus {bg.name}"
+        for k in ("direction", "bus_type"):
+            if k not in bg.attrs:
+                raise LibertyError(f"{where}:{bg.line}: {bw}: no {k}")
+        for pg in bg.sub("pin"):
+            if not pg.name.startswith(bg.name + "["):
+                raise LibertyError(f"{where}:{pg.line}: {bw}: member pin '{pg.name}' is not a bit "
+                                   f"of {bg.name} ({bg.name}[i] or {bg.name}[i:j])")
+            pg.attrs.setdefault("direction", bg.attrs["direction"])
+            pg.bus_covered = "capacitance" in bg.attrs or ":" in pg.name
+            out.append(pg)
+    return out
+
+
+def _sense_of(function, related: str, where: str, line: int, aw: str) -> str:
+    """The timing_sense an arc leaves out, from its output's function."""
+    from .logic import LogicError, unateness
+    if function is None:
+        return "non_unate"
+    senses = set()
+    for r in related.split():
+        try:
+            senses.add(unateness(function, r))
+        except LogicError as e:
+            raise LibertyError(f"{where}:{line}: {aw}: no timing_sense, and the function that "
+                               f"would give it does not read: {e}") from None
+    return senses.pop() if len(senses) == 1 else "non_unate"
 
 
 def _check_logic(pg: Group, pin: Pin, pin_groups: dict, sequential: bool, where: str, pw: str) -> None:

@@ -138,7 +138,8 @@ def liberty_text(libdata: LibraryData, comment: str = "") -> str:
             w(f"    cell_leakage_power : {_g(cell.cell_leakage_power / ps)};")
         for lk in cell.leakage:
             w("    leakage_power () {")
-            w(f'      when : "{lk.when}";')
+            if lk.when is not None:          # none: the cell's leakage in any state
+                w(f'      when : "{lk.when}";')
             w(f"      value : {_g(lk.value / ps)};")
             w("    }")
         for pin in cell.pins.values():

@@ -1,5 +1,4 @@
-/* bad liberty: an arc without timing_sense (OBRIN's sample otherwise). */
-/* expect: :223: cell sg13g2_nor2_1 pin Y arc B->Y: no timing_sense */
+/* a valid construct: an arc without timing_sense (nor2_1 B->Y), which the format lets the function !(A|B) decide: negative_unate (OBRIN's sample otherwise). */
 /* Written by OBRIN from its own ngspice runs of the IHP sg13g2 stdcell spice view, corner mos_tt_res_typ_27C_1.2V. Units, thresholds and slew_derate_from_library read from sg13g2_stdcell_typ_1p20V_25C.lib; area from the cell LEF. NLDM: ideal linear input ramps, capacitances as charge to the delay threshold. */
 library (obrin_sg13g2_mos_tt_res_typ_27C_1p2V) {
   delay_model : table_lookup;
