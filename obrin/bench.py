@@ -158,7 +158,8 @@ def _ratio(num, den):
 
 def run_bench(stages=(4, 8), out: Path | str | None = None, repeats: int = 3, batch: int = 20,
               workers: int | None = None, case_path=None, lib_dir=None, log: Callable = print,
-              charz: bool = False, sweep: bool = False, library: bool = False, lib_root=None) -> dict:
+              charz: bool = False, sweep: bool = False, library: bool = False, lib_root=None,
+              mc: int = 0) -> dict:
     from .environment import require
     from .files import writes_to
     from .geometry.case import builtin_case, load_case
@@ -192,6 +193,12 @@ def run_bench(stages=(4, 8), out: Path | str | None = None, repeats: int = 3, ba
             log("obrin bench: characterising the nine cells afresh")
             result["charz"] = bench_charz(work / "charz", workers=workers)
             write_result()
+        if mc:
+            from .mc.speed import bench_mc
+            result["mc"] = bench_mc(load_case(builtin_case("line16")), lib_dir, work, mc,
+                                    workers=workers, log=log)
+            result["target_met"]["mc_ratio_16"] = result["mc"]["met"]
+            write_result()
         if sweep or library:
             from .sweep.speed import bench_library, bench_sweep
             line16 = load_case(builtin_case("line16"))
@@ -208,7 +215,7 @@ def run_bench(stages=(4, 8), out: Path | str | None = None, repeats: int = 3, ba
 
 def _bench_output(name: str) -> bool:
     """Whether `name` in a bench folder is one a bench writes."""
-    return name in ("bench.json", "charz", "sweep", "library") or (name.startswith("line") and name[4:].isdigit())
+    return name in ("bench.json", "charz", "sweep", "library", "mc") or (name.startswith("line") and name[4:].isdigit())
 
 
 def _bench(cases, base, out, repeats, batch, workers, lib_dir, log) -> dict:
@@ -321,6 +328,7 @@ def _bench(cases, base, out, repeats, batch, workers, lib_dir, log) -> dict:
         else r16["batch_ratio_1ps"] >= TARGETS["batch_ratio_1ps_16"],
         "answer_scaling_64_over_16": None if scaling is None
         else scaling <= TARGETS["answer_scaling_64_over_16"],
+        "mc_ratio_16": None,            # set by --mc N
     }
     result = {
         "case": base.name, "case_path": str(base.path),
@@ -439,10 +447,15 @@ def format_table(result: dict) -> str:
           f"  answer time 64 / 16 stages <= {t['answer_scaling_64_over_16']:g}: "
           f"{_target(sc, met['answer_scaling_64_over_16'], 'needs 16 and 64 stages')}"
           + ("" if sc is None else f" (row-steps 64 / 16: {result['answer_work_scaling_64_over_16']:.3g})"),
+          f"  Monte Carlo, 16 stages, a sample's ngspice run / its answer >= {t['mc_ratio_16']:g}: "
+          f"{_target(result.get('mc', {}).get('ratio'), met['mc_ratio_16'], 'needs --mc N')}",
           f"written: {result.get('path', '')}"]
     if "charz" in result:
         from .charz.speed import format_charz
         L += ["", format_charz(result["charz"])]
+    if "mc" in result:
+        from .mc.speed import format_mc
+        L += ["", format_mc(result["mc"])]
     if "sweep" in result:
         from .sweep.speed import format_sweep
         L += ["", format_sweep(result["sweep"])]

@@ -3,7 +3,8 @@ obrin char [CASE] [--lib-dir DIR] [--workers N] [--rebuild] [--keep-runs DIR]
 obrin sweep [CASE] [--mos L] [--vdd L] [--temp L] [--point P]... [--check N] [--seed S]
             [--run-dir DIR] [--lib-root DIR] [--workers N] [--scheduler ADDR] [--rebuild]
 obrin bench [--stages 4,8,16,32,64] [--out DIR] [--repeats N] [--batch N] [--workers N] [--lib-dir DIR]
-            [--no-charz] [--sweep] [--library] [--lib-root DIR]
+            [--no-charz] [--sweep] [--library] [--lib-root DIR] [--mc N]
+obrin mc [CASE] [--samples N] [--seed S] [--run-dir DIR] [--lib-dir DIR] [--workers N]
 obrin check FILE... [--lib-dir DIR]"""
 from __future__ import annotations
 
@@ -30,7 +31,7 @@ class Once(argparse.Action):
 # options whose value may be a negative number or a list of them: argparse
 # takes `--temp -40` but reads `--temp -40,125` as an unknown option
 NUMBER_OPTIONS = ("--temp", "--vdd", "--point", "--check", "--seed", "--workers", "--repeats",
-                  "--batch", "--stages")
+                  "--batch", "--stages", "--samples", "--mc")
 NEGATIVE = re.compile(r"-[0-9.]")
 
 
@@ -104,6 +105,18 @@ def parser() -> argparse.ArgumentParser:
                    help="a Dask scheduler's address (tcp://host:8786): the libraries' ngspice runs go "
                         "to its cluster")
     w.add_argument("--rebuild", action="store_true", help="make every point's library again")
+    m = sub.add_parser("mc", help="Monte Carlo of the line's local mismatch, sample for sample "
+                                  "against ngspice")
+    m.add_argument("case", nargs="?", help="case folder or case.toml (default: tests/cases/line16)")
+    m.add_argument("--samples", action=Once, type=int, default=None,
+                   help="samples (default: spec.toml [mc] samples)")
+    m.add_argument("--seed", action=Once, type=int, default=None,
+                   help="the run's seed; each sample's own is derived from it (default: spec.toml [mc] seed)")
+    m.add_argument("--run-dir", action=Once, help="Monte Carlo folder (default: runs/mc/<case>)")
+    m.add_argument("--lib-dir", action=Once,
+                   help="corner library folder (default: runs/lib/<kit>_<corner>)")
+    m.add_argument("--workers", action=Once, type=int, default=None,
+                   help="ngspice runs at once (default: $OBRIN_WORKERS, else cores)")
     b = sub.add_parser("bench", help="time OBRIN's answer against full-line ngspice runs (built-in line4, "
                                      "N stages)")
     b.add_argument("--stages", action=Once, type=stage_list, default=[4, 8, 16, 32, 64],
@@ -125,6 +138,8 @@ def parser() -> argparse.ArgumentParser:
     b.add_argument("--library", action="store_true",
                    help="also time one corner's library characterised afresh (line cells, then all "
                         "nine) on 8 and on 2 cores")
+    b.add_argument("--mc", action=Once, type=count, default=0, metavar="N",
+                   help="also time N Monte Carlo samples of line16, answered against ngspice")
     b.add_argument("--lib-root", action=Once,
                    help="corner libraries of --sweep, one per point (default: runs/lib)")
     k = sub.add_parser("check", help="check case, SPEF and Liberty files as the flow reads them: "
@@ -158,7 +173,7 @@ def main(argv=None) -> int:
             result = run_bench(args.stages, args.out, args.repeats, args.batch, workers,
                                lib_dir=args.lib_dir, log=lambda m: print(m, file=sys.stderr, flush=True),
                                charz=args.charz, sweep=args.sweep, library=args.library,
-                               lib_root=args.lib_root)
+                               lib_root=args.lib_root, mc=args.mc)
         except ObrinError as e:
             print(f"obrin: error: {e}", file=sys.stderr)
             return 1
@@ -184,6 +199,8 @@ def main(argv=None) -> int:
             return 0
         if args.cmd == "sweep":
             return _sweep(ap, args, workers)
+        if args.cmd == "mc":
+            return _mc(args, workers)
         from .flow import run_line
         run = run_line(args.case, args.run_dir, workers, lib_dir=args.lib_dir, check=args.check,
                        rebuild=args.rebuild)
@@ -203,6 +220,26 @@ def main(argv=None) -> int:
         if k in run.files:
             print(f"  {k}: {run.files[k]}")
     return 0
+
+
+def _mc(args, workers) -> int:
+    import json
+    from .mc.run import run_mc
+    run = run_mc(args.case, args.samples, args.seed, args.run_dir, args.lib_dir, workers)
+    s = json.loads(run.files["json"].read_text())["summary"]
+    print(f"obrin: {run.case.name} Monte Carlo of {s['samples']} samples in {run.run_dir} "
+          f"({run.seconds['total']:.1f} s)")
+    for e in ("rise", "fall"):
+        p, q = s[e]["pred"], s[e]["spice"]
+        w = s[e]["tap_sigma_worst"]
+        print(f"  {e}: yield (max |DNL| < {s['goal_max_abs_dnl_lsb']:g} LSB) {p['yield']:.0%} "
+              f"(ngspice {q['yield']:.0%}); tap spacing sigma missed most at {w['interval']}: "
+              f"{w['sigma_pred_ps']:.3f} ps against {w['sigma_spice_ps']:.3f}")
+    for g in run.gates.values():
+        print(f"  {g.name}: {'pass' if g.ok else 'FAIL: ' + g.describe(g.worst())}")
+    for k in ("md", "json"):
+        print(f"  {k}: {run.files[k]}")
+    return 0 if run.ok else 1
 
 
 def _sweep(ap, args, workers) -> int:

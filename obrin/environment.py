@@ -32,7 +32,7 @@ TOOLS = {   # executable: (name, what OBRIN does with it)
     "yosys": ("Yosys", "OBRIN's tests read and map its Liberty with it"),
 }
 COMMANDS = {"line": ("ngspice", "sta"), "line --no-check": ("ngspice",), "char": ("ngspice",),
-            "bench": ("ngspice",), "sweep": ("ngspice",)}
+            "bench": ("ngspice",), "sweep": ("ngspice",), "mc": ("ngspice",)}
 
 
 class EnvironmentMissing(ObrinError):

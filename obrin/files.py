@@ -97,6 +97,12 @@ def save_figure(fig, path, dpi: int = 90) -> Path:
     return _whole(path, lambda tmp: fig.savefig(tmp, dpi=dpi, format="png"))
 
 
+def write_with(path, write) -> Path:
+    """write(tmp) makes the file at tmp (any format: numpy's .npz, ...); it
+    is renamed over path once whole, as write_whole does with text."""
+    return _whole(path, write)
+
+
 def _whole(path, write) -> Path:
     """write(tmp) beside path, renamed over it once whole; a refusal names
     the file."""

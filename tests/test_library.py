@@ -385,9 +385,9 @@ def _contents(lib: Path) -> dict:
 # (file damaged, what a build remakes); None: the manifest itself, which no
 # build can trust: refused with the advice to --rebuild
 PLANTS = {
-    "truncated nldm": ("nldm/sg13g2_buf_2.lib", _truncate, ["nldm/sg13g2_buf_2"]),
+    "truncated nldm": ("nldm/sg13g2_inv_1.lib", _truncate, ["nldm/sg13g2_inv_1"]),
     "truncated liberty": ("obrin_sg13g2_mos_tt_res_typ_27C_1p2V.lib", _truncate, ["liberty"]),
-    "csm byte": ("csm/sg13g2_buf_2.json", _change_a_digit, ["csm/sg13g2_buf_2"]),
+    "csm byte": ("csm/sg13g2_inv_1.json", _change_a_digit, ["csm/sg13g2_inv_1"]),
     "manifest deleted": ("manifest.json", Path.unlink, None),
     "manifest garbage": ("manifest.json", lambda p: p.write_text('{"format": "obrin-lib'), None),
     "entry missing": ("rppd/w0.5_l0.5.json", Path.unlink, ["rppd/w0.5_l0.5"]),
@@ -542,3 +542,14 @@ def test_library_stamps_the_decks_its_entries_are_made_with():
     used = {m for f in builders for m in re.findall(r'template\("([^"]+)"\)', (root / f).read_text())}
     assert used == set(LIBRARY_DECKS)
     assert "path_chain.sp" not in LIBRARY_DECKS and "charz_check.sp" not in LIBRARY_DECKS
+    # the mismatch entries stamp their own decks (and the kit's mismatch
+    # files) in their recipes: a change remakes those entries alone
+    from obrin.dcalc import csm_mismatch
+    from obrin.library.build import mismatch_recipe
+    from obrin.rcnet import rppd_mismatch
+    for mod, f in ((csm_mismatch, "dcalc/csm_mismatch.py"), (rppd_mismatch, "rcnet/rppd_mismatch.py")):
+        own = set(re.findall(r'template\("([^"]+)"\)', (root / f).read_text()))
+        assert own == set(mod.TEMPLATES) and not own & set(LIBRARY_DECKS)
+        r = mismatch_recipe(load_kit(), mod.TEMPLATES)
+        assert set(r["templates"]) == own and set(r["kit_files"]) == {
+            "sg13g2_moslv_mod_mismatch.lib", "sg13g2_moslv_mismatch.lib", "resistors_mod_mismatch.lib"}

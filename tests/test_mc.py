@@ -1,48 +1,263 @@
-"""Monte Carlo, sample for sample (not built: unmet.toml row
-monte_carlo_sample_for_sample). The test is the gate the user set: 100
-fixed-seed samples of the line, each sample's whole line in one ngspice deck
-with the kit's mismatch sections, OBRIN fed the same draws; the sigma of
-every tap spacing within 10 % or 0.3 ps of ngspice's, and every sample's
-arrivals within the line gate. Its figures are recomputed here from mc.json's
-per-sample arrivals, without the mc code path."""
+"""Monte Carlo, sample for sample: 100 fixed-seed samples of the user's
+16-stage line, each sample's whole line in one ngspice deck with OBRIN's
+draws of the kit's mismatch written in, OBRIN's answer fed the same draws.
+The gate the user set: the sigma of every tap spacing within 10 % or 0.3 ps
+of ngspice's (spec.toml mc_sigma_rel, mc_sigma_abs_ps), and every sample's
+arrivals and gaps within the line gate (node_rel, node_abs_ps). Its figures
+are recomputed here from mc.json's per-sample arrivals, without the mc
+code path. The library is a copy of the session's (its mismatch entries
+added to the copy alone)."""
 import json
+import shutil
 from pathlib import Path
 
 import numpy as np
+import pandas as pd
 import pytest
 
-from obrin.spec import limits
+from obrin.spec import goal_lsb, limits
 
 REPO = Path(__file__).resolve().parents[1]
 LINE16 = REPO / "tests" / "cases" / "line16"
+LINE4 = REPO / "tests" / "cases" / "line4"
 SAMPLES, SEED = 100, 1
+EDGES = ("rise", "fall")
 
 
-def _spacings(sample: dict, edge: str, key: str, taps: list) -> np.ndarray:
-    t = np.array([sample[edge][key][n] for n in taps])
-    return np.diff(t)
+@pytest.fixture(scope="module")
+def mc_lib(corner_lib, tmp_path_factory):
+    return shutil.copytree(corner_lib.path, tmp_path_factory.mktemp("mc_lib") / "lib",
+                           ignore=shutil.ignore_patterns(".lock"))
 
 
-@pytest.mark.unmet("monte_carlo_sample_for_sample")
-def test_mc_sigma_of_every_tap_spacing_sample_for_sample(tmp_path, obrin_cli):
-    run = tmp_path / "mc"
-    rc, out, err = obrin_cli(["mc", LINE16, "--samples", SAMPLES, "--seed", SEED, "--run-dir", run])
-    assert rc == 0, f"obrin mc exited {rc}: {err.strip()[-400:]}"
-    mc = json.loads((run / "mc.json").read_text())
+@pytest.fixture(scope="module")
+def mc16(mc_lib, tmp_path_factory):
+    """`obrin mc line16 --samples 100 --seed 1`: (exit code, stderr, folder)."""
+    from obrin.cli import main
+    run = tmp_path_factory.mktemp("mc16") / "mc"
+    rc = main(["mc", str(LINE16), "--samples", str(SAMPLES), "--seed", str(SEED), "--run-dir", str(run),
+               "--lib-dir", str(mc_lib)])
+    return rc, run
+
+
+def _doc(run: Path) -> dict:
+    return json.loads((run / "mc.json").read_text())
+
+
+def _spacings(sample: dict, edge: str, key: str, names: list) -> np.ndarray:
+    return np.diff(np.array([sample[edge][key][n] for n in names]))
+
+
+def test_mc_sigma_of_every_tap_spacing_sample_for_sample(mc16):
+    rc, run = mc16
+    assert rc == 0, f"obrin mc exited {rc}"
+    mc = _doc(run)
     samples = mc["samples"]
     assert len(samples) == SAMPLES
     assert len({s["seed"] for s in samples}) == SAMPLES, "a seed used twice"
     lim = limits()
-    taps = [n for n in samples[0]["rise"]["spice_ps"] if "_" not in n]
-    for edge in ("rise", "fall"):
+    nodes = list(samples[0]["rise"]["spice_ps"])
+    taps = [n for n in nodes if "_" not in n]
+    assert len(taps) == 16 and len(nodes) == 61
+    for edge in EDGES:
         spice = np.array([_spacings(s, edge, "spice_ps", taps) for s in samples])
         pred = np.array([_spacings(s, edge, "pred_ps", taps) for s in samples])
         sd_s, sd_p = spice.std(axis=0, ddof=1), pred.std(axis=0, ddof=1)
         tol = np.maximum(lim["mc_sigma_rel"] * sd_s, lim["mc_sigma_abs_ps"])
         bad = np.flatnonzero(np.abs(sd_p - sd_s) > tol)
         assert bad.size == 0, (edge, [(taps[k], taps[k + 1], sd_p[k], sd_s[k]) for k in bad])
+        # the mismatch is there to be matched: every spacing's sigma above the floor
+        assert (sd_s > lim["mc_sigma_abs_ps"]).all(), sd_s
         for s in samples:
             for n, ref in s[edge]["spice_ps"].items():
                 got = s[edge]["pred_ps"][n]
                 assert abs(got - ref) <= max(lim["node_rel"] * abs(ref), lim["node_abs_ps"]), \
                     (s["seed"], edge, n, got, ref)
+            gs, gp = _spacings(s, edge, "spice_ps", nodes), _spacings(s, edge, "pred_ps", nodes)
+            tol_g = np.maximum(lim["node_rel"] * np.abs(gs), lim["node_abs_ps"])
+            assert (np.abs(gp - gs) <= tol_g).all(), (s["seed"], edge, np.max(np.abs(gp - gs)))
+
+
+def _linearity(t: np.ndarray):
+    gaps = np.diff(t)
+    lsb = (t[-1] - t[0]) / gaps.size
+    k = np.arange(t.size)
+    slope, icpt = np.polyfit(k, t, 1)
+    return lsb, gaps / lsb - 1.0, (t - t[0]) / lsb - k, (t - (icpt + slope * k)) / slope
+
+
+def test_every_figure_is_the_samples_arrivals_recomputed(mc16):
+    """The summary, samples.csv and spacings.csv from mc.json's arrivals, by
+    this test's own arithmetic."""
+    rc, run = mc16
+    mc = _doc(run)
+    samples, goal = mc["samples"], goal_lsb()
+    nodes = list(samples[0]["rise"]["spice_ps"])
+    taps = [n for n in nodes if "_" not in n]
+    per = pd.read_csv(run / "samples.csv")
+    sp = pd.read_csv(run / "spacings.csv")
+    for e in EDGES:
+        for who in ("spice", "pred"):
+            worst, ok, lsbs = [], [], []
+            for s in samples:
+                t = np.array([s[e][f"{who}_ps"][n] for n in nodes])
+                lsb, dnl, inl_e, inl_b = _linearity(t)
+                row = per[(per["sample"] == s["index"]) & (per["edge"] == e) & (per["who"] == who)].iloc[0]
+                assert row["seed"] == s["seed"]
+                # (samples.csv keeps 6 significant digits)
+                assert row["lsb_ps"] == pytest.approx(lsb, rel=1e-5, abs=1e-6)
+                assert row["max_abs_dnl_lsb"] == pytest.approx(np.max(np.abs(dnl)), rel=1e-5, abs=1e-6)
+                assert row["max_abs_inl_endpoint_lsb"] == pytest.approx(np.max(np.abs(inl_e)), rel=1e-5,
+                                                                        abs=1e-6)
+                assert row["max_abs_inl_bestfit_lsb"] == pytest.approx(np.max(np.abs(inl_b)), rel=1e-5,
+                                                                       abs=1e-6)
+                worst.append(np.max(np.abs(dnl)))
+                ok.append(np.max(np.abs(dnl)) < goal)
+                lsbs.append(lsb)
+            d = mc["summary"][e][who]
+            assert d["yield"] == pytest.approx(np.mean(ok), abs=1e-12)
+            assert d["max_abs_dnl_lsb"]["worst"] == pytest.approx(max(worst), abs=1e-9)
+            assert d["max_abs_dnl_lsb"]["median"] == pytest.approx(np.median(worst), abs=1e-9)
+            assert d["max_abs_dnl_lsb"]["p95"] == pytest.approx(np.percentile(worst, 95), abs=1e-9)
+            assert d["lsb_ps"]["sigma"] == pytest.approx(np.std(lsbs, ddof=1), abs=1e-9)
+        for kind, names in (("tap", taps), ("gap", nodes)):
+            s_ = np.array([_spacings(s, e, "spice_ps", names) for s in samples])
+            p_ = np.array([_spacings(s, e, "pred_ps", names) for s in samples])
+            rows = sp[(sp["edge"] == e) & (sp["kind"] == kind)]
+            assert len(rows) == len(names) - 1
+            # (spacings.csv keeps 6 significant digits)
+            assert rows["sigma_spice_ps"].to_numpy() == pytest.approx(s_.std(axis=0, ddof=1), rel=1e-5, abs=1e-6)
+            assert rows["sigma_pred_ps"].to_numpy() == pytest.approx(p_.std(axis=0, ddof=1), rel=1e-5, abs=1e-6)
+            assert rows["max_abs_sample_err_ps"].to_numpy() == pytest.approx(
+                np.max(np.abs(p_ - s_), axis=0), rel=1e-5, abs=1e-6)
+        k = np.argmax(np.abs(sp[(sp["edge"] == e) & (sp["kind"] == "tap")]["sigma_err_ps"].to_numpy()))
+        assert mc["summary"][e]["tap_sigma_worst"]["interval"] == f"{taps[k]}-{taps[k + 1]}"
+
+
+def test_the_run_is_the_users_folder_and_report(mc16):
+    rc, run = mc16
+    from obrin.runfolder import read_run
+    m = read_run(run)
+    assert sorted(m["outputs"]) == sorted(["max_dnl_hist.png", "mc.json", "mc.md", "samples.csv",
+                                           "sigma_per_gap.png", "spacings.csv", "spice"])
+    md = (run / "mc.md").read_text()
+    assert md.startswith("# OBRIN Monte Carlo: line16") and "## The user's question over the samples" in md
+    # each sample's deck carries its draws; its waves are not kept
+    deck = next((run / "spice" / "s0").rglob("mc0.sp")).read_text()
+    assert "obrin_mm_sg13_lv_nmos" in deck and "obrin_d_delvto=" in deck and "obrin_mm_rppd" in deck
+    assert list((run / "spice").rglob("*.tbl")) == []
+
+
+def test_a_wrong_seed_for_one_reference_fails_the_sample_gate(mc16, mc_lib, tmp_path):
+    """Planted: sample 3's reference run with sample 4's draws (as if its deck
+    had been written from another seed) while the answer keeps its own: the
+    sample-for-sample gate fails on that sample's values, and only on it."""
+    from obrin.geometry.case import load_case
+    from obrin.kit.layers import read_tech_lef
+    from obrin.liberty.model import pin_cap_table
+    from obrin.library import mc_needs, ensure_library
+    from obrin.mc.draws import draw_sample, sample_seeds
+    from obrin.mc.figures import arrival_gate
+    from obrin.mc.sample import reference_job
+    from obrin.rcnet.build import build_line
+    rc, run = mc16
+    samples = _doc(run)["samples"]
+    case = load_case(LINE16)
+    lib = ensure_library(case, lib_dir=mc_lib, needs=mc_needs(case))
+    line = build_line(case, read_tech_lef(lib.kit.tech_lef), lib.rppd(case.rppd_w_um, case.rppd_l_um),
+                      pin_cap_table(lib.liberty))
+    seeds = sample_seeds(SEED, SAMPLES)
+    assert [s["seed"] for s in samples] == seeds
+    wrong = draw_sample(lib.kit, line, 3, seeds[4])
+    arrival, _ = reference_job(lib.kit, line, wrong, str(tmp_path / "wrong"), 5e-12)
+    bad = [dict(s) for s in samples]
+    bad[3] = {**samples[3], **{e: {"spice_ps": {n: arrival[e][n] * 1e12 for n in case.node_names},
+                                   "pred_ps": samples[3][e]["pred_ps"]} for e in EDGES}}
+    lim = limits()
+    assert arrival_gate(samples, case.node_names, lim).ok
+    g = arrival_gate(bad, case.node_names, lim)
+    assert not g.ok
+    assert {r.item.split(" (")[0] for r in g.failures} == {"sample 3"}
+
+
+def test_the_same_seed_gives_the_same_numbers(mc_lib, tmp_path):
+    """Two runs of three samples with one seed: the same draws, the same
+    ngspice arrivals and answers, bit for bit; another seed, others."""
+    from obrin.cli import main
+    docs = []
+    for k, seed in enumerate((5, 5, 6)):
+        run = tmp_path / f"r{k}"
+        # (three samples are too few for the sigma gate: its verdict is not the point here)
+        assert main(["mc", str(LINE4), "--samples", "3", "--seed", str(seed), "--run-dir", str(run),
+                     "--lib-dir", str(mc_lib)]) in (0, 1)
+        docs.append(_doc(run)["samples"])
+    assert docs[0] == docs[1]
+    assert [s["seed"] for s in docs[0]] != [s["seed"] for s in docs[2]]
+    assert docs[0][0]["rise"]["spice_ps"] != docs[2][0]["rise"]["spice_ps"]
+
+
+def test_one_sample_is_refused(obrin_cli, tmp_path):
+    rc, out, err = obrin_cli(["mc", LINE4, "--samples", "1", "--run-dir", tmp_path / "r"])
+    assert rc == 1 and "a sigma needs at least 2 samples" in err and not (tmp_path / "r").exists()
+
+
+def test_a_mismatch_entry_is_remade_when_its_recipe_changes(mc_lib, mc16, capsys):
+    """The rppd's mismatch entry made with another deck or kit file (its
+    recipe's stamp) is remade, alone."""
+    from obrin.geometry.case import load_case
+    from obrin.library import ensure_library, mc_needs
+    m = json.loads((mc_lib / "manifest.json").read_text())
+    key = "rppd_mm/w0.5_l0.5"
+    m["entries"][key]["recipe"]["kit_files"]["resistors_mod_mismatch.lib"] = "0" * 64
+    (mc_lib / "manifest.json").write_text(json.dumps(m))
+    case = load_case(LINE16)
+    got = ensure_library(case, lib_dir=mc_lib, needs=mc_needs(case))
+    assert got.built == [key]
+
+
+def test_a_copy_that_is_not_the_kits_device_is_refused(corner_lib, monkeypatch, tmp_path):
+    """Planted: OBRIN's copy of the kit's nmos with a delvto of 10 mV where
+    the kit has 0: its all-nominal run no longer gives the model's table,
+    and the measurement stops on that value."""
+    import dataclasses
+    from obrin.dcalc import csm_mismatch
+    from obrin.dcalc.csm import CsmError
+    from obrin.kit.mismatch import mos_mismatch
+    real = mos_mismatch
+
+    def shifted(kit, device):
+        mm = real(kit, device)
+        if device != "sg13_lv_nmos":
+            return mm
+        assert "(0+obrin_d_delvto)" in mm.text
+        return dataclasses.replace(mm, text=mm.text.replace("(0+obrin_d_delvto)", "(0.01+obrin_d_delvto)"))
+    monkeypatch.setattr(csm_mismatch, "mos_mismatch", shifted)
+    model = corner_lib.csm["sg13g2_inv_1"]
+    with pytest.raises(CsmError, match=r"sg13g2_inv_1: OBRIN's copy of the kit's mismatch subcircuit "
+                                       r"with every deviation 0 differs from the model's table by "
+                                       r"0\.\d+ of its largest current"):
+        csm_mismatch.measure_mismatch(corner_lib.kit, corner_lib.corner, model, tmp_path / "mm", workers=2)
+
+
+def test_the_basis_and_the_explicit_tables_agree(mc_lib):
+    """A draw as weights of the model's basis channels is the draw made into
+    the model's own J table (CsmMismatch.sample), at points off the grid."""
+    from obrin.geometry.case import load_case
+    from obrin.library import ensure_library, mc_needs
+    case = load_case(LINE16)
+    lib = ensure_library(case, lib_dir=mc_lib, needs=mc_needs(case))
+    mm, model = lib.mismatch["sg13g2_buf_2"], lib.csm["sg13g2_buf_2"]
+    rng = np.random.default_rng(3)
+    dev = {d["name"]: {p: float(rng.normal(0, 2 * d["sigma"][p])) for p in mm.params} for d in mm.devices}
+    basis, explicit = mm.basis_model(model), mm.sample(model, dev)
+    vi, vo = rng.uniform(-0.1, 1.3, 50), rng.uniform(-0.1, 1.3, 50)
+    for s in range(len(model.stages)):
+        g = basis.stages[s].merged
+        f, _, _ = g(vi, vo)
+        w = mm.weights(s, dev)
+        j = f[:, 0] + f[:, 5:5 + w.size] @ w
+        e, _, _ = explicit.stages[s].current(vi, vo)
+        assert j == pytest.approx(e[:, 0], rel=1e-9, abs=1e-12)
+        # and the draw moved the current: not a zero weight
+        n, _, _ = model.stages[s].current(vi, vo)
+        assert np.max(np.abs(e[:, 0] - n[:, 0])) > 1e-6

@@ -30,7 +30,8 @@ def test_limits_are_the_issue_values():
 def test_speed_targets_are_the_issue_values():
     from obrin.bench import TARGETS
     sp = SPEC["speed"]
-    assert sp == {"ratio_1ps_16": 100.0, "batch_ratio_1ps_16": 1000.0, "answer_scaling_64_over_16": 4.5}
+    assert sp == {"ratio_1ps_16": 100.0, "batch_ratio_1ps_16": 1000.0, "answer_scaling_64_over_16": 4.5,
+                  "mc_ratio_16": 100.0}
     assert TARGETS == sp
 
 

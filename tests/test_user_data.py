@@ -233,9 +233,13 @@ def http_server():
     ("http", "sent no Dask handshake within 10 s: not a Dask scheduler"),
 ])
 def test_a_scheduler_that_is_not_one_is_named_within_a_bound(obrin_cli, http_server, tmp_path,
-                                                             address, said):
+                                                             monkeypatch, address, said):
+    from obrin.spice import run as spice_run
     if address == "http":
         address = http_server
+        # the product waits DASK_CONNECT_S (10 s) for the handshake; 2 s here says the same
+        monkeypatch.setattr(spice_run, "DASK_CONNECT_S", 2)
+        said = said.replace("10 s", "2 s")
     run_dir = tmp_path / "sweep"
     t0 = time.monotonic()
     rc, out, err = obrin_cli(["sweep", str(LINE4), "--point", POINT, "--run-dir", str(run_dir),

@@ -68,8 +68,10 @@ def compiler_seconds() -> float:
 
 
 @njit(cache=True)
-def _lookup(coef, stride, tab, x0, rx, y0, ry, nx, ny, vi, vo, out):
-    """Bilinear J, Cii, Cio, Coi, Coo at (vi, vo) into out[0:5]; dJ/dvi, dJ/dvo into out[5:7]."""
+def _lookup(coef, stride, tab, x0, rx, y0, ry, nx, ny, vi, vo, out, wts):
+    """Bilinear J, Cii, Cio, Coi, Coo at (vi, vo) into out[0:5]; dJ/dvi, dJ/dvo into out[5:7].
+    wts: the instance's weight of each basis channel (5 on): their weighted
+    sum, and its derivatives, are added to J (a mismatch draw)."""
     u = (vi - x0) * rx
     w = (vo - y0) * ry
     i = int(u)
@@ -95,6 +97,18 @@ def _lookup(coef, stride, tab, x0, rx, y0, ry, nx, ny, vi, vo, out):
         if c == 0:
             out[5] = (bx + bxy * fw) * rx
             out[6] = dy * ry
+    for m in range(wts.shape[0]):
+        wm = wts[m]
+        if wm == 0.0:
+            continue
+        a = coef[k, 0, 5 + m]
+        bx = coef[k, 1, 5 + m]
+        by = coef[k, 2, 5 + m]
+        bxy = coef[k, 3, 5 + m]
+        dy = by + bxy * fu
+        out[0] += wm * (a + bx * fu + dy * fw)
+        out[5] += wm * (bx + bxy * fw) * rx
+        out[6] += wm * dy * ry
 
 
 @njit(cache=True)
@@ -115,7 +129,7 @@ def fill_pattern(pat):
 @njit(cache=True)
 def integrate(Gb, pat_ptr, pat_col, pat_up, low_ptr, low_row, gu, Cn, blk_row0, row_blk,
               Cq, q_blk, q_rows, st_tab, st_in, st_out, st_blo, st_bhi,
-              st_slot, coef, grid, rising, t_ramp0, ramp, vdd, h, bdf, t_stop, newton, tol_v,
+              st_slot, st_w, coef, grid, rising, t_ramp0, ramp, vdd, h, bdf, t_stop, newton, tol_v,
               eps_on, eps_off, guard, window, meas_row, levels, rec_rows, rec_dt,
               meas_tap, follow, ref_slot, merge_tap, merge_tol, snap,
               out_cross, out_steps, out_merged, out_newton, out_work, out_waves, out_final,
@@ -131,8 +145,9 @@ def integrate(Gb, pat_ptr, pat_col, pat_up, low_ptr, low_row, gu, Cn, blk_row0, 
     private node couples to (-1: none); stages sorted by st_blo: table, in
     and out terminal (0..n-1 a network row, n + q a private node), block
     span, st_slot (T,): the slot of the network terminal in its private
-    node's q_rows. grid: (x0, rx, y0, ry, nx, ny, stride). bdf: (a0, b1, b2,
-    b3). meas_row non-decreasing; levels: fractions of vdd timed at every
+    node's q_rows, st_w (T, M): each stage's weights of its table's M
+    basis channels (mismatch draws; M = 0: none). grid: (x0, rx, y0, ry,
+    nx, ny, stride). bdf: (a0, b1, b2, b3). meas_row non-decreasing; levels: fractions of vdd timed at every
     meas_row (first crossing in the edge's direction). Waves of rec_rows are
     sampled every rec_dt.
     A batch of questions that differ only in their input edge: instance e
@@ -309,7 +324,7 @@ def integrate(Gb, pat_ptr, pat_col, pat_up, low_ptr, low_row, gu, Cn, blk_row0, 
                     vb = x[b]
                     Da = (a0h * va - hist[a]) if a_on else 0.0
                     Db = (a0h * vb - hist[b]) if b_on else 0.0
-                    _lookup(coef, stride, st_tab[s_], x0g, rx, y0g, ry, nx, ny, va, vb, f)
+                    _lookup(coef, stride, st_tab[s_], x0g, rx, y0g, ry, nx, ny, va, vb, f, st_w[s_])
                     Ia = f[1] * Da + f[2] * Db
                     Ib = f[0] + f[3] * Da + f[4] * Db
                     dIa_a = a0h * f[1]

@@ -203,18 +203,25 @@ class Grid2:
 @dataclass
 class StageTables:
     """One stage (in -> out) over (v_in, v_out): the DC current into its
-    output terminal (A) and its transcapacitances Cii, Cio, Coi, Coo (F)."""
+    output terminal (A) and its transcapacitances Cii, Cio, Coi, Coo (F).
+    basis: channels on the current's grid whose weighted sum each instance
+    adds to J (mismatch draws, obrin.dcalc.csm_mismatch); None: none."""
     current: Grid2
     caps: Grid2
+    basis: Grid2 | None = None
 
     @cached_property
     def merged(self) -> Grid2:
-        """J and the four C on the current's grid (one lookup per evaluation)."""
+        """J, the four C and the basis channels on the current's grid (one
+        lookup per evaluation)."""
         xs, ys = self.current.axes()
         X, Y = np.meshgrid(xs, ys, indexing="ij")
         c = self.caps(X, Y)[0]
+        parts = [self.current.values[..., :1], c]
+        if self.basis is not None:
+            parts.append(self.basis.values)
         return Grid2(self.current.x0, self.current.dx, self.current.y0, self.current.dy,
-                     np.concatenate([self.current.values[..., :1], c], axis=-1))
+                     np.concatenate(parts, axis=-1))
 
 
 @dataclass
@@ -431,8 +438,15 @@ class _Stacked:
                                "measure them with the same dc_step and margin")
         self.x0, self.y0, self.rx, self.ry = g0.x0, g0.y0, 1.0 / g0.dx, 1.0 / g0.dy
         self.nx, self.ny = g0.nx, g0.ny
+        # every table padded with zero channels to the most basis channels of any
+        width = max(g.values.shape[-1] for g in grids)
+        self.basis = width - 5
+
+        def padded(a):
+            return np.pad(a, [(0, 0)] * (a.ndim - 1) + [(0, width - a.shape[-1])])
         # (table, i, j, 4 coefficients, channel) flattened over (table, i, j)
-        coef = np.stack([np.stack([g._a, g._bx, g._by, g._bxy], axis=-2) for g in grids])
+        coef = np.stack([np.stack([padded(g._a), padded(g._bx), padded(g._by), padded(g._bxy)],
+                                  axis=-2) for g in grids])
         self.coef = coef.reshape(-1, 4, coef.shape[-1])
         self.stride = (self.nx - 1) * (self.ny - 1)
 
@@ -467,6 +481,9 @@ def _integrate(c: _Circuit, u_of, h: float, n_steps: int, x_init, V_init, rec_ne
     Zpp = c.Ainv[:, c.P][:, :, c.P]          # (E, NP, NP): volts at P per amp drawn at P
     Zxp = c.Ainv[:, :, c.P]                  # (E, n, NP)
     tables = list({id(g[0]): g[0] for g in c.groups}.values())
+    if any(t.basis is not None for t in tables):
+        raise CsmError("stage tables with mismatch channels are solved by the banded answer "
+                       "(obrin.dcalc.csm_banded) alone")
     slot = {id(tb): k for k, tb in enumerate(tables)}
     stack = _Stacked(tables)
     tab = np.concatenate([np.full(g[1].size, slot[id(g[0])]) for g in c.groups])
@@ -726,7 +743,13 @@ def library_input_waves(tables, cell: str) -> dict:
     return {e: None for e in EDGES}
 
 
-def table_errors(model: CsmModel, tables, h: float = 0.25e-12, thresholds=None,
+# the check's own step: at 0.5 ps its delays and slews move by at most
+# 0.012 ps against 0.25 ps (buf_2, inv_1, every table point at tt), a
+# hundredth of the check's 1 ps floor, in half the time
+CHECK_STEP = 0.5e-12
+
+
+def table_errors(model: CsmModel, tables, h: float = CHECK_STEP, thresholds=None,
                  input_waves: dict | None = None) -> dict:
     """Model against every point of the cell's NLDM tables (LibraryData, Cell
     or {table type: Table}); per table type the model values, errors (s) and

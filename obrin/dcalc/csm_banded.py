@@ -71,6 +71,7 @@ class BandedLine:
     st_blo: np.ndarray
     st_bhi: np.ndarray
     st_slot: np.ndarray
+    st_w: np.ndarray           # (stages, basis channels): each stage's mismatch weights
     stack: object              # _Stacked tables
     drivers: list
     stats: dict = field(default_factory=dict)
@@ -148,12 +149,15 @@ def _lu_pattern(Gb: np.ndarray, q_rows) -> tuple:
 
 
 def build_banded(nets, joins, drivers, input_port: str, models: dict, load_models: dict,
-                 extra_pins=(), reduce: bool = True, tau_node: float = TAU_NODE) -> BandedLine:
+                 extra_pins=(), reduce: bool = True, tau_node: float = TAU_NODE,
+                 stage_weights: dict | None = None) -> BandedLine:
     """nets in signal order (each its own block of rows); drivers as for
     solve_line_csm; load_models {pin: (CsmModel, C at its output)};
     extra_pins: nodes that must stay rows (timed pins). reduce=False keeps
     every node of the extracted network (only 0-ohm joins merged): the
-    full-network check."""
+    full-network check. stage_weights: {(driver instance or load pin, stage
+    index): weights of that stage table's basis channels} (a mismatch
+    draw, obrin.dcalc.csm_mismatch); a stage left out has none."""
     drv = [_driver_fields(d) for d in drivers]
     check_line_models(drv, models, load_models)
     res, caps, net_of, loads = [], {}, {}, set()
@@ -218,7 +222,9 @@ def build_banded(nets, joins, drivers, input_port: str, models: dict, load_model
         return tab_id[id(st)]
 
     Cq, q_blk, q_rows = [], [], []
-    st = []     # (table, in, out, slot)
+    st = []     # (table, in, out, slot, weights)
+    weights = stage_weights or {}
+    none = np.zeros(0)
 
     def private(c, blk, touch):
         q = len(Cq)
@@ -231,19 +237,19 @@ def build_banded(nets, joins, drivers, input_port: str, models: dict, load_model
         m = models[cell]
         ra, rx_ = row[a_pin], row[x_pin]
         q = private(0.0, blocks[rx_], [ra, rx_])
-        st.append((tab(m.stages[0]), ra, q, 0))
-        st.append((tab(m.stages[1]), q, rx_, 1))
+        st.append((tab(m.stages[0]), ra, q, 0, weights.get((inst, 0), none)))
+        st.append((tab(m.stages[1]), q, rx_, 1, weights.get((inst, 1), none)))
     for pin, (m, c_out) in load_models.items():
         rp = row[pin]
         q = private(c_out, blocks[rp], [rp])
-        st.append((tab(m.stages[0]), rp, q, 0))
+        st.append((tab(m.stages[0]), rp, q, 0, weights.get((pin, 0), none)))
     stack = _stacked(tables)
     # private nodes and stages in line order: the kernel walks them in ranges
     qo = sorted(range(len(Cq)), key=lambda q: q_blk[q])
     new_q = {q: i for i, q in enumerate(qo)}
     Cq, q_blk, q_rows = [Cq[q] for q in qo], [q_blk[q] for q in qo], [q_rows[q] for q in qo]
     ext = lambda t: t if t < n else n + new_q[t - n]
-    st = [(tb, ext(a), ext(b), sl) for tb, a, b, sl in st]
+    st = [(tb, ext(a), ext(b), sl, w) for tb, a, b, sl, w in st]
     blk_of = lambda t: blocks[t] if t < n else q_blk[t - n]
     st.sort(key=lambda z: min(blk_of(z[1]), blk_of(z[2])))
     st_tab = np.array([s[0] for s in st], np.int64)
@@ -252,10 +258,16 @@ def build_banded(nets, joins, drivers, input_port: str, models: dict, load_model
     st_blo = np.array([min(blk_of(s[1]), blk_of(s[2])) for s in st], np.int64)
     st_bhi = np.array([max(blk_of(s[1]), blk_of(s[2])) for s in st], np.int64)
     st_slot = np.array([s[3] for s in st], np.int64)
+    st_w = np.zeros((len(st), stack.basis))
+    for k, s in enumerate(st):
+        if s[4].size > stack.basis:
+            raise CsmError(f"a stage given {s[4].size} mismatch weights; its table has "
+                           f"{stack.basis} basis channels")
+        st_w[k, :s[4].size] = s[4]
     return BandedLine(rows, row, blocks, blk_row0, Gb, _lu_pattern(Gb, q_rows), gu, cap,
                       {p: row[p] for p in unmodelled},
                       np.array(Cq), np.array(q_blk, np.int64), np.array(q_rows, np.int64),
-                      st_tab, st_in, st_out, st_blo, st_bhi, st_slot, stack, drv,
+                      st_tab, st_in, st_out, st_blo, st_bhi, st_slot, st_w, stack, drv,
                       dict(red.stats, rows=n, bandwidth=bw, private_nodes=len(Cq),
                            stages=len(st), blocks=nb))
 
@@ -285,7 +297,7 @@ def solve_line_banded(nets, joins, pin_caps_by_edge: dict, drivers, input_port: 
                       t_stop: float | None = None, slew_probe=(0.2, 0.8),
                       reduce: bool = True, window: bool = True, record=True,
                       edges=EDGES, banded: BandedLine | None = None, taps=None,
-                      merge: bool = True) -> list:
+                      merge: bool = True, stage_weights: dict | None = None) -> list:
     """One LineSolution per input slew (s), each with every edge; the
     questions of a batch share the set-up and run one after another.
 
@@ -300,6 +312,8 @@ def solve_line_banded(nets, joins, pin_caps_by_edge: dict, drivers, input_port: 
     shifted in time. A line forgets its input edge within a few taps (on
     line16, inputs of 20 and 200 ps arrive 68.388-68.389 ps apart from t2
     to t16), so the rest of the line need not be solved again.
+
+    stage_weights: each stage instance's mismatch weights (build_banded).
 
     Same arguments as solve_line_csm (driver_input "csm"); pin_caps_by_edge
     gives the C of load pins without a cell model. A line whose nodes do not
@@ -316,7 +330,8 @@ def solve_line_banded(nets, joins, pin_caps_by_edge: dict, drivers, input_port: 
     meas = list(nodes.items())
     timed = [p for _, p in meas] + pin_list
     bl = banded or build_banded(nets, joins, drivers, input_port, models, load_models,
-                                extra_pins=[p for _, p in meas], reduce=reduce)
+                                extra_pins=[p for _, p in meas], reduce=reduce,
+                                stage_weights=stage_weights)
     n = len(bl.rows)
     slews = np.atleast_1d(np.asarray(input_slews, float))
     lo, hi = slew_probe
@@ -369,7 +384,7 @@ def solve_line_banded(nets, joins, pin_caps_by_edge: dict, drivers, input_port: 
         t0, c0 = time.perf_counter(), compiler_seconds()
         integrate(bl.Gb, *bl.pattern, bl.gu, Cn, bl.blk_row0, bl.block_of_row,
                   bl.Cq, bl.q_blk, bl.q_rows, bl.st_tab, bl.st_in, bl.st_out, bl.st_blo,
-                  bl.st_bhi, bl.st_slot, sk.coef, grid, rising, np.full(E, t_in0),
+                  bl.st_bhi, bl.st_slot, bl.st_w, sk.coef, grid, rising, np.full(E, t_in0),
                   np.array([ramps[si] for si, _ in inst]), float(vdd), float(h),
                   np.array(METHODS[method]), float(t_end), NEWTON, float(tol_v), EPS_ON,
                   EPS_OFF, GUARD, bool(window), meas_row, levels, rec_rows, float(rec_dt),

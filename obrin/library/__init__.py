@@ -1,9 +1,9 @@
 """The corner library: what a case needs at its corner (Liberty, current-source
 models, rppd R and C), characterised by ngspice once and reused while the
 kit, OBRIN's deck templates and ngspice stay the same."""
-from .build import (Needs, default_lib_dir, ensure_library, library_for, line_needs, needs_of,
+from .build import (Needs, default_lib_dir, ensure_library, library_for, line_needs, mc_needs, needs_of,
                     open_library)
 from .store import CornerLibrary, LibraryError
 
-__all__ = ["CornerLibrary", "LibraryError", "Needs", "default_lib_dir", "ensure_library",
+__all__ = ["CornerLibrary", "LibraryError", "Needs", "default_lib_dir", "ensure_library", "mc_needs",
            "library_for", "line_needs", "needs_of", "open_library"]

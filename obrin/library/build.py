@@ -22,7 +22,7 @@ import os
 import shutil
 import sys
 import time
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from datetime import datetime, timezone
 from pathlib import Path
 
@@ -36,7 +36,7 @@ from ..progress import note
 from .stamps import FORMAT, current_stamps, sha256_file, stale_reason
 from .store import (BUILD_DIR, ENTRY_DIRS, MANIFEST, CornerLibrary, EntryError, LibraryError,
                     corner_from_json, corner_json, library_name, liberty_file_name, load_library, locked, read_manifest,
-                    rppd_key, stamps_of, verify_entries, write_manifest, write_rppd)
+                    rppd_key, rppd_mm_key, stamps_of, verify_entries, write_manifest, write_rppd)
 
 # the CSM measurement grid: stored with each entry, so a change rebuilds it
 CSM_RECIPE = {"dc_step": 0.01, "cap_step": 0.05, "margin": 0.2}
@@ -47,6 +47,8 @@ class Needs:
     nldm: tuple = ()      # cells characterised into the Liberty
     csm: tuple = ()       # cells with a current-source model
     rppd: tuple = ()      # (w_um, l_um) sizes
+    mismatch: tuple = ()  # cells whose current-source model carries mismatch draws
+    rppd_mismatch: tuple = ()   # (w_um, l_um) sizes whose R carries mismatch draws
 
 
 def needs_of(case) -> Needs:
@@ -65,6 +67,22 @@ def line_needs(case) -> Needs:
     each point; `obrin line` or `obrin char` at that corner adds the rest."""
     own = tuple(dict.fromkeys((case.driver_cell, case.stage_cell, case.tap_buffer_cell)))
     return Needs(own, own, ((float(case.rppd_w_um), float(case.rppd_l_um)),))
+
+
+def mc_needs(case) -> Needs:
+    """A Monte Carlo of the case's line: line_needs, and the mismatch
+    sensitivities of its cells' current-source models and of its rppd."""
+    n = line_needs(case)
+    return Needs(n.nldm, n.csm, n.rppd, n.csm, n.rppd)
+
+
+def mismatch_recipe(kit, templates) -> dict:
+    """What a mismatch entry is made from: its deck templates and the kit's
+    mismatch files (obrin.kit.mismatch reads them at run time)."""
+    from ..kit.mismatch import FILES
+    from ..spice.run import DECK_DIR
+    return {"templates": {t: sha256_file(DECK_DIR / t) for t in templates},
+            "kit_files": {f: sha256_file(kit.models_dir / f) for f in FILES}}
 
 
 def default_lib_dir(kit, corner) -> Path:
@@ -164,10 +182,59 @@ class _Builder:
             sure.append("liberty")
         sure += [f"csm/{c}" for c in needs.csm if (self.entry(f"csm/{c}") or {}).get("recipe")
                  != CSM_RECIPE]
+        sure += [f"mm/{c}" for c in needs.mismatch if self._mm_stale(c)]
+        sure += [rppd_mm_key(w, l) for w, l in needs.rppd_mismatch if self._rppd_mm_stale(w, l)]
         maybe = [f"csm/{c}" for c in needs.csm if c in nldm and f"csm/{c}" not in sure]
         if nldm and "liberty" not in sure:
             maybe.insert(0, "liberty")
         return sure, maybe
+
+    def _mm_stale(self, cell: str) -> bool:
+        from ..dcalc.csm_mismatch import TEMPLATES
+        e, c = self.entry(f"mm/{cell}"), self.entry(f"csm/{cell}")
+        return (e is None or c is None or e.get("recipe") != mismatch_recipe(self.kit, TEMPLATES)
+                or e.get("checked_against") != c["sha256"])
+
+    def _rppd_mm_stale(self, w: float, l: float) -> bool:
+        from ..rcnet.rppd_mismatch import TEMPLATES
+        e = self.entry(rppd_mm_key(w, l))
+        return e is None or e.get("recipe") != mismatch_recipe(self.kit, TEMPLATES)
+
+    def mismatch(self, cells) -> None:
+        """The mismatch sensitivities of each cell's current-source model
+        (obrin.dcalc.csm_mismatch), made again when the model, the decks or
+        the kit's mismatch files change."""
+        from ..dcalc.csm_mismatch import TEMPLATES, measure_mismatch
+        for c in cells:
+            if not self._mm_stale(c):
+                continue
+            if self.entry(f"csm/{c}") is None:
+                raise LibraryError(f"library {self.dir}: no csm/{c} to measure the mismatch of")
+            from ..dcalc.csm import CsmModel
+            model = CsmModel.from_json(self.dir / self.entry(f"csm/{c}")["file"])
+            t0 = time.perf_counter()
+            mm = measure_mismatch(self.kit, self.corner, model, self.bdir / "mm" / c, self.workers,
+                                  step=f"measure the mismatch draws of {c}")
+            path = mm.save(self.dir / "mm" / f"{c}.npz")
+            _add(self.dir, self.m, f"mm/{c}", path, kind="mm", cell=c,
+                 recipe=mismatch_recipe(self.kit, TEMPLATES),
+                 checked_against=self.entry(f"csm/{c}")["sha256"],
+                 nominal_match=mm.nominal_match, seconds=round(time.perf_counter() - t0, 2))
+            self.built.append(f"mm/{c}")
+
+    def rppd_mismatch(self, sizes) -> None:
+        from ..rcnet.rppd_mismatch import TEMPLATES, measure_rppd_mismatch
+        for w, l in sizes:
+            key = rppd_mm_key(w, l)
+            if not self._rppd_mm_stale(w, l):
+                continue
+            t0 = time.perf_counter()
+            note(f"measure rppd w {w:g} um, l {l:g} um against its mismatch draws (7 runs)")
+            v = measure_rppd_mismatch(self.kit, self.corner, w, l, self.bdir / "rppd_mm", self.workers)
+            path = v.to_json(self.dir / f"{key}.json")
+            _add(self.dir, self.m, key, path, kind="rppd_mm", w_um=float(w), l_um=float(l),
+                 recipe=mismatch_recipe(self.kit, TEMPLATES), seconds=round(time.perf_counter() - t0, 2))
+            self.built.append(key)
 
     def remake(self, key: str, why: str) -> None:
         print(f"obrin: library {self.dir}: remaking entry {key} ({why})", file=sys.stderr)
@@ -384,7 +451,8 @@ def library_for(kit, corner, needs: Needs, lib_dir, workers: int | None = None,
                 if attempt == 2 or e.key in b.built:
                     raise
                 needs = _drop(lib_dir, m, e.key, e.fault, needs)
-        missing = [c for c in needs.csm if c not in lib.csm]
+        missing = [c for c in needs.csm if c not in lib.csm] + \
+            [f"the mismatch of {c}" for c in needs.mismatch if c not in lib.mismatch]
         if (needs.nldm and lib.liberty is None) or missing:
             raise LibraryError(f"library {lib_dir}: built, but lacks {missing or 'its Liberty'}")
         return lib
@@ -406,6 +474,8 @@ def _build(kit, corner, lib_dir: Path, m: dict, workers, needs: Needs, keep_runs
     b.nldm(needs.nldm)
     b.liberty()
     b.csm(needs.csm)
+    b.mismatch(needs.mismatch)
+    b.rppd_mismatch(needs.rppd_mismatch)
     shutil.rmtree(lib_dir / BUILD_DIR, ignore_errors=True)
     return b
 
@@ -435,14 +505,22 @@ def _drop(lib_dir: Path, m: dict, key: str, fault: str, needs: Needs) -> Needs:
         (lib_dir / f).unlink()
     kind = e.get("kind")
     if kind == "nldm":
-        return Needs(tuple(dict.fromkeys([*needs.nldm, e["cell"]])), needs.csm, needs.rppd)
+        return replace(needs, nldm=tuple(dict.fromkeys([*needs.nldm, e["cell"]])))
     if kind == "csm":
         cell = e["cell"]
-        return Needs(tuple(dict.fromkeys([*needs.nldm, cell])), tuple(dict.fromkeys([*needs.csm, cell])),
-                     needs.rppd)
+        return replace(needs, nldm=tuple(dict.fromkeys([*needs.nldm, cell])),
+                       csm=tuple(dict.fromkeys([*needs.csm, cell])))
     if kind == "rppd":
         size = (float(e["w_um"]), float(e["l_um"]))
-        return Needs(needs.nldm, needs.csm, tuple(dict.fromkeys([*needs.rppd, size])))
+        return replace(needs, rppd=tuple(dict.fromkeys([*needs.rppd, size])))
+    if kind == "mm":
+        cell = e["cell"]
+        return replace(needs, nldm=tuple(dict.fromkeys([*needs.nldm, cell])),
+                       csm=tuple(dict.fromkeys([*needs.csm, cell])),
+                       mismatch=tuple(dict.fromkeys([*needs.mismatch, cell])))
+    if kind == "rppd_mm":
+        size = (float(e["w_um"]), float(e["l_um"]))
+        return replace(needs, rppd_mismatch=tuple(dict.fromkeys([*needs.rppd_mismatch, size])))
     return needs        # the merged Liberty: made again from the nldm entries
 
 
@@ -462,7 +540,9 @@ def _try_writing(lib_dir: Path, todo: list) -> None:
             raise LibraryError(f"library {lib_dir}: cannot write in {d}: {why(e)}; nothing was "
                                f"simulated") from None
     for k in todo:
-        target = lib_dir / (f"{k}.json" if k.startswith(("csm/", "rppd/")) else f"{k}.lib")
+        suffix = ".npz" if k.startswith("mm/") else \
+            ".json" if k.startswith(("csm/", "rppd/", "rppd_mm/")) else ".lib"
+        target = lib_dir / f"{k}{suffix}"
         if k != "liberty" and target.is_dir():
             raise LibraryError(f"library {lib_dir}: entry {k} cannot be written: {target} is a "
                                f"folder; nothing was simulated")

@@ -34,7 +34,7 @@ from .stamps import sha256_file
 MANIFEST = "manifest.json"
 LOCK = ".lock"
 BUILD_DIR = "build"
-ENTRY_DIRS = ("nldm", "csm", "rppd")
+ENTRY_DIRS = ("nldm", "csm", "rppd", "mm", "rppd_mm")
 RPPD_FORMAT = "obrin-rppd-1"
 
 
@@ -52,6 +52,10 @@ def liberty_file_name(kit, corner) -> str:
 
 def rppd_key(w_um: float, l_um: float) -> str:
     return f"rppd/w{w_um:g}_l{l_um:g}"
+
+
+def rppd_mm_key(w_um: float, l_um: float) -> str:
+    return f"rppd_mm/w{w_um:g}_l{l_um:g}"
 
 
 def corner_json(corner) -> dict:
@@ -200,6 +204,8 @@ class CornerLibrary:
     csm: dict = field(default_factory=dict)         # cell -> CsmModel
     built: list = field(default_factory=list)       # entry keys this call built
     rppd_values: dict = field(default_factory=dict)  # (w_um, l_um) -> RppdValues
+    mismatch: dict = field(default_factory=dict)     # cell -> CsmMismatch (the CSM's draws)
+    rppd_mismatch: dict = field(default_factory=dict)  # (w_um, l_um) -> RppdMismatch
     manifest_sha256: str = ""
     characterised: object = None      # LibraryData of this call's characterisation (keep_runs)
 
@@ -262,6 +268,17 @@ def load_library(lib_dir: Path, kit, corner, m: dict, built=()) -> CornerLibrary
         elif kind == "rppd":
             v = _parse(lib_dir, key, path, lambda: read_rppd(path, float(e["w_um"]), float(e["l_um"])))
             lib.rppd_values[(v.w_um, v.l_um)] = v
+        elif kind == "mm":
+            from ..dcalc.csm_mismatch import CsmMismatch
+            mm = _parse(lib_dir, key, path, lambda: CsmMismatch.load(path))
+            if mm.cell != e["cell"]:
+                fault = f"{path} holds the draws of {mm.cell}, not {e['cell']}"
+                raise EntryError(key, f"library {lib_dir}: entry {key}: {fault}", fault)
+            lib.mismatch[mm.cell] = mm
+        elif kind == "rppd_mm":
+            from ..rcnet.rppd_mismatch import RppdMismatch
+            v = _parse(lib_dir, key, path, lambda: RppdMismatch.from_json(path))
+            lib.rppd_mismatch[(v.w_um, v.l_um)] = v
         else:
             raise LibraryError(f"library {lib_dir}: entry {key} in {lib_dir / MANIFEST} has "
                                f"unknown kind {kind!r}")

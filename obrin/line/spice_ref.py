@@ -34,7 +34,7 @@ def line_stimulus(case, half: float | None = None):
 
 def run_line_waves(kit, line, run_dir: Path, name: str = "line", tstep: float = 1e-12,
                    cell_subckt: dict | None = None, extra_subckts: str = "",
-                   half: float | None = None) -> dict:
+                   half: float | None = None, rppd_subckt: dict | None = None) -> dict:
     """The direct run's waves as they are: "time", "v(in)" and v(<pin>) of
     each node's measure pin (spice_node), both edges (line_stimulus);
     nothing measured, so a line that does not switch can still be read."""
@@ -45,7 +45,8 @@ def run_line_waves(kit, line, run_dir: Path, name: str = "line", tstep: float = 
     table = f"{name}.tbl"
     deck = template("line.sp").substitute(
         header=header(f"{case.name} line", case.corner), title=case.name, subckts=extra_subckts,
-        vdd=f"{case.corner.vdd:g}", body=line_body(line, cell_subckt), tstep=f"{tstep:g}",
+        vdd=f"{case.corner.vdd:g}", body=line_body(line, cell_subckt, rppd_subckt),
+        tstep=f"{tstep:g}",
         tstop=f"{st['tstop']:g}", table=table, vectors=" ".join(vectors),
         **{k: f"{v:g}" for k, v in st.items() if k != "tstop"})
     run = run_deck(kit, run_dir, name, deck, tables=[table])

@@ -53,10 +53,14 @@ def scaled_length_subckt(kit, cell: str, device: str, factor: float, new_name: s
     return "\n".join(lines)
 
 
-def line_body(line, cell_subckt: dict | None = None) -> str:
+def line_body(line, cell_subckt: dict | None = None, rppd_subckt: dict | None = None) -> str:
     """All instances and parasitics of a LineNetwork; the split's cut ends are
-    joined, each ladder resistor is the kit's rppd with its own body C."""
+    joined, each ladder resistor is the kit's rppd with its own body C.
+    cell_subckt: instance -> the subcircuit it is instead of its cell;
+    rppd_subckt: (net, resistor) -> (subcircuit, extra instance parameters)
+    instead of the kit's rppd (a Monte Carlo sample's draws)."""
     cell_subckt = cell_subckt or {}
+    rppd_subckt = rppd_subckt or {}
     join = {a: b for a, b in line.joins}
     node = lambda n: spice_node(join.get(n, n))
     rppd = {(net, r): (a, b) for net, r, a, b in line.rppd_devices}
@@ -71,8 +75,9 @@ def line_body(line, cell_subckt: dict | None = None) -> str:
         out.append(f"* net {net.name}")
         for r in net.res:
             if (net.name, r.name) in rppd:
-                out.append(f"XR_{net.name}_{r.name} {node(r.n1)} {node(r.n2)} 0 rppd "
-                           f"w={line.rppd.w_um:g}u l={line.rppd.l_um:g}u")
+                name, extra = rppd_subckt.get((net.name, r.name), ("rppd", ""))
+                out.append(f"XR_{net.name}_{r.name} {node(r.n1)} {node(r.n2)} 0 {name} "
+                           f"w={line.rppd.w_um:g}u l={line.rppd.l_um:g}u{' ' + extra if extra else ''}")
             else:
                 out.append(f"R_{net.name}_{r.name} {node(r.n1)} {node(r.n2)} {r.ohms:.6g}")
         for n, c in net.caps.items():

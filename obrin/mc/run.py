@@ -1,0 +1,155 @@
+"""`obrin mc CASE --samples N --seed S`: the line's local mismatch, sample
+for sample against ngspice.
+
+Each sample has its own seed (obrin.mc.draws, from S), OBRIN draws every
+transistor's and every rppd's deviations from the kit's definitions, runs
+the sample's whole line in one ngspice deck with the draws written in
+(spec.toml [mc] tstep_ps) and answers the same sample from the corner
+library's current-source models with their mismatch channels. The figures
+(obrin.mc.figures) and the two gates follow; mc.json keeps every sample's
+arrivals, which every figure is made from.
+"""
+from __future__ import annotations
+
+import json
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import ObrinError
+from ..runfolder import RunFolder
+from ..spec import goal_lsb, limits, load_spec, runs_root
+
+# what an `obrin mc` may write into its folder (obrin.runfolder)
+MC_OUTPUTS = ("mc.json", "mc.md", "samples.csv", "spacings.csv", "sigma_per_gap.png",
+              "max_dnl_hist.png", "spice")
+
+
+class McError(ObrinError):
+    pass
+
+
+@dataclass
+class McRun:
+    case: object
+    run_dir: Path
+    samples: list = field(default_factory=list)   # dicts: index, seed, rise/fall spice_ps, pred_ps
+    gates: dict = field(default_factory=dict)     # name -> Gate
+    seconds: dict = field(default_factory=dict)
+    files: dict = field(default_factory=dict)
+    library: object = None
+
+    @property
+    def ok(self) -> bool:
+        return all(g.ok for g in self.gates.values())
+
+
+def mc_spec() -> dict:
+    return load_spec()["mc"]
+
+
+def default_run_dir(case) -> Path:
+    """runs/mc/<case>: beside the line's and the sweep's folders, never inside them."""
+    return runs_root() / "mc" / case.name
+
+
+def _reference(kit, line, draws, run_dir: str, tstep: float):
+    """A sample's ngspice run (obrin.mc.sample.reference_job) in a pool
+    worker, its waves not kept (the deck and the log are)."""
+    from .sample import reference_job
+    arrival, _ = reference_job(kit, line, draws, run_dir, tstep)
+    for t in Path(run_dir).rglob(f"mc{draws.index}.tbl"):
+        t.unlink()
+    return arrival
+
+
+def run_mc(case_path, samples: int | None = None, seed: int | None = None, run_dir=None,
+           lib_dir=None, workers: int | None = None, tstep: float | None = None) -> McRun:
+    """Samples of the case's line into run_dir (default runs/mc/<case>)."""
+    from ..environment import require
+    from ..files import matplotlib_config, writes_to
+    from ..geometry.case import builtin_case, load_case
+    from ..kit.layers import read_tech_lef
+    from ..kit.pdk import load_kit
+    from ..liberty.model import pin_cap_table
+    from ..library import ensure_library, mc_needs
+    from ..progress import note
+    from ..rcnet.build import build_line
+    from ..spice.run import run_pool, stopping
+    from .draws import draw_sample, sample_seeds
+    from .sample import answer_sample, mismatch_models
+    t0 = time.perf_counter()
+    spec = mc_spec()
+    samples = int(spec["samples"]) if samples is None else samples
+    seed = int(spec["seed"]) if seed is None else seed
+    tstep = float(spec["tstep_ps"]) * 1e-12 if tstep is None else tstep
+    if samples < 2:
+        raise McError(f"--samples {samples}: a sigma needs at least 2 samples")
+    case = load_case(case_path or builtin_case())
+    require("mc", case.kit)
+    kit = load_kit(case.kit)
+    run_dir = Path(run_dir or default_run_dir(case))
+    run = McRun(case, run_dir)
+    with stopping(), RunFolder(run_dir, "obrin mc", case.name, lambda n: n in MC_OUTPUTS,
+                               case_path=str(case.path), samples=samples, seed=seed) as folder:
+        folder.begin()
+        matplotlib_config()
+        work = folder.work
+        lib = ensure_library(case, lib_dir=lib_dir, workers=workers, kit=kit, needs=mc_needs(case))
+        run.library = lib
+        t_lib = time.perf_counter()
+        line = build_line(case, read_tech_lef(kit.tech_lef), lib.rppd(case.rppd_w_um, case.rppd_l_um),
+                          pin_cap_table(lib.liberty))
+        mm = mismatch_models(lib, line)
+        draws = [draw_sample(kit, line, k, s) for k, s in enumerate(sample_seeds(seed, samples))]
+        t_draw = time.perf_counter()
+        note(f"{case.name}: answer {samples} samples")
+        answers = [answer_sample(line, mm, d)[0] for d in draws]
+        t_ans = time.perf_counter()
+        refs = run_pool(_reference, [dict(kit=kit, line=line, draws=d, tstep=tstep,
+                                          run_dir=str(work / "spice" / f"s{d.index}")) for d in draws],
+                        workers, step=f"{case.name}: ngspice of {samples} samples", unit="runs")
+        t_ref = time.perf_counter()
+        nodes = case.node_names
+        for d, a, r in zip(draws, answers, refs):
+            run.samples.append({"index": d.index, "seed": d.seed, **{
+                e: {"spice_ps": {n: r[e][n] * 1e12 for n in nodes},
+                    "pred_ps": {n: a[e][n] * 1e12 for n in nodes}} for e in ("rise", "fall")}})
+        run.seconds = {"library": t_lib - t0, "draws": t_draw - t_lib, "answers": t_ans - t_draw,
+                       "answer_per_sample": (t_ans - t_draw) / samples,
+                       "ngspice": t_ref - t_ans, "tstep_ps": tstep * 1e12}
+        with writes_to(run_dir):
+            run.files = write_mc(run, work, seed, tstep)
+            run.seconds["total"] = time.perf_counter() - t0
+            folder.complete(run.files, seconds=run.seconds, ok=run.ok)
+        run.files = {k: folder.final(v) for k, v in run.files.items()}
+    run.run_dir = run_dir
+    return run
+
+
+def write_mc(run: McRun, out: Path, seed: int, tstep: float) -> dict:
+    """mc.json, samples.csv, spacings.csv, mc.md and the plots into `out`."""
+    from ..files import write_whole
+    from . import figures, report
+    case = run.case
+    nodes, taps = case.node_names, case.taps
+    lim, goal = limits(), goal_lsb()
+    per = figures.per_sample(run.samples, nodes, goal)
+    table = figures.spacing_table(run.samples, nodes, taps, lim)
+    run.gates = {"sigma": figures.sigma_gate(table),
+                 "arrival": figures.arrival_gate(run.samples, nodes, lim)}
+    summ = figures.summary(run.samples, per, table, goal)
+    doc = {"case": case.name, "case_path": str(case.path), "corner": case.corner.name,
+           "seed": seed, "tstep_ps": tstep * 1e12, "library": str(run.library.path),
+           "limits": {k: lim[k] for k in ("mc_sigma_rel", "mc_sigma_abs_ps", "node_rel", "node_abs_ps")},
+           "gates": {k: {"ok": g.ok, "rows": len(g.rows),
+                         "failures": [g.describe(r) for r in g.failures]}
+                     for k, g in run.gates.items()},
+           "summary": summ, "seconds": {k: round(v, 4) for k, v in run.seconds.items()},
+           "samples": run.samples}
+    files = {"json": write_whole(out / "mc.json", json.dumps(doc, indent=1) + "\n"),
+             "samples": write_whole(out / "samples.csv", per.to_csv(index=False, float_format="%.6g")),
+             "spacings": write_whole(out / "spacings.csv", table.to_csv(index=False, float_format="%.6g"))}
+    files.update(report.plots(run, table, per, out))
+    files["md"] = write_whole(out / "mc.md", report.markdown(run, doc, table, files))
+    return files

@@ -1,0 +1,63 @@
+"""How fast the Monte Carlo is (part of `obrin bench --mc N`): N samples of
+line16 answered one after another in this process (after one warm-up
+answer that is not timed) against the same N samples' ngspice runs, each
+timed on its own inside its pool worker (one thread each), at the step
+`obrin mc` uses (spec.toml [mc] tstep_ps). The corner library with its
+mismatch entries is built first and not timed. Nothing here asserts a time."""
+from __future__ import annotations
+
+import statistics
+import time
+from pathlib import Path
+
+
+def _timed_reference(kit, line, draws, run_dir: str, tstep: float) -> float:
+    from .run import _reference
+    t = time.perf_counter()
+    _reference(kit, line, draws, run_dir, tstep)
+    return time.perf_counter() - t
+
+
+def bench_mc(case, lib_dir, out, samples: int, workers=None, log=print) -> dict:
+    from ..kit.layers import read_tech_lef
+    from ..kit.pdk import load_kit
+    from ..liberty.model import pin_cap_table
+    from ..library import ensure_library, mc_needs
+    from ..rcnet.build import build_line
+    from ..spec import load_spec
+    from ..spice.run import run_pool
+    from .draws import draw_sample, sample_seeds
+    from .run import mc_spec
+    from .sample import answer_sample, mismatch_models
+    kit = load_kit(case.kit)
+    lib = ensure_library(case, lib_dir=lib_dir, workers=workers, kit=kit, needs=mc_needs(case))
+    line = build_line(case, read_tech_lef(kit.tech_lef), lib.rppd(case.rppd_w_um, case.rppd_l_um),
+                      pin_cap_table(lib.liberty))
+    mm = mismatch_models(lib, line)
+    spec = mc_spec()
+    tstep = float(spec["tstep_ps"]) * 1e-12
+    draws = [draw_sample(kit, line, k, s) for k, s in enumerate(sample_seeds(int(spec["seed"]), samples))]
+    answer_sample(line, mm, draws[0])            # warm-up: the solver compiled or loaded
+    log(f"bench: {samples} Monte Carlo samples of {case.name} answered")
+    answer_s = []
+    for d in draws:
+        t = time.perf_counter()
+        answer_sample(line, mm, d)
+        answer_s.append(time.perf_counter() - t)
+    log(f"bench: {samples} Monte Carlo samples of {case.name} in ngspice ({tstep * 1e12:g} ps step)")
+    ngspice_s = run_pool(_timed_reference, [dict(kit=kit, line=line, draws=d, tstep=tstep,
+                                                 run_dir=str(Path(out) / "mc" / f"s{d.index}"))
+                                            for d in draws], workers, unit="runs")
+    target = float(load_spec()["speed"]["mc_ratio_16"])
+    ratio = sum(ngspice_s) / sum(answer_s)
+    return {"case": case.name, "samples": samples, "tstep_ps": tstep * 1e12,
+            "answer_s_median": statistics.median(answer_s), "answer_s_total": sum(answer_s),
+            "ngspice_s_median": statistics.median(ngspice_s), "ngspice_s_total": sum(ngspice_s),
+            "ratio": ratio, "target_ratio": target, "met": ratio >= target}
+
+
+def format_mc(r: dict) -> str:
+    return (f"Monte Carlo, {r['case']}, {r['samples']} samples (ngspice at {r['tstep_ps']:g} ps, one "
+            f"thread a run): answer {r['answer_s_median'] * 1e3:.1f} ms a sample (median), ngspice "
+            f"{r['ngspice_s_median']:.2f} s; {r['ratio']:.0f}x in total (target >= "
+            f"{r['target_ratio']:g}x: {'met' if r['met'] else 'not met'})")

@@ -159,6 +159,51 @@ first time span (250 ps a stage) and is solved again with twice the time.
 The reference decks of slow points get a window from the answer (twice the
 latest node's arrival plus its slew).
 
+## Monte Carlo, sample for sample: `obrin mc`
+
+    .venv/bin/obrin mc [CASE] [--samples N] [--seed S] [--run-dir DIR] [--lib-dir DIR] [--workers N]
+
+answers the user's question over local mismatch: N samples (spec.toml `[mc]`:
+100, seed 1), each with its own seed derived from S. OBRIN draws every
+transistor's w, l, delvto and factuo and every rppd's nsmm_rsh, nsmm_w and
+nsmm_l from the kit's own mismatch definitions, read at run time from
+sg13g2_moslv_mod_mismatch.lib, sg13g2_moslv_mismatch.lib and
+resistors_mod_mismatch.lib (`obrin/kit/mismatch.py`: each `agauss`/`gauss`
+call found in the kit's text, its mean and sigma evaluated per instance,
+OBRIN's copy of the subcircuit taking the deviation as an instance
+parameter). The kit centres its rppd draws one sigma high (gauss(1, 1, ...));
+OBRIN draws what the kit defines. Each sample's whole line runs in one
+ngspice deck with the draws written in (5 ps step, `[mc] tstep_ps`); OBRIN
+answers the same sample from the corner library's current-source models,
+whose DC current tables carry each device's draws as basis channels measured
+once per corner at +-1 sigma (slope and curvature per device and parameter,
+`obrin/dcalc/csm_mismatch.py`, library entries `mm/<cell>`), and from each
+rppd's R at its draws (`rppd_mm/<size>`). The transcapacitances and the tap
+buffers' own draws are kept nominal (the answer reads a tap buffer's input as
+a linear pin C); the check against ngspice measures what that leaves out.
+
+It writes `runs/mc/<case>/`: `mc.json` (per sample its `seed` and, per edge,
+`spice_ps` and `pred_ps` keyed by node; the summary; the gates), `samples.csv`
+(per sample and edge: LSB, max |DNL| and its bin, INL, both sides),
+`spacings.csv` (per edge and interval, tap spacings and every gap: mean and
+sigma of both, the error, the tolerance, the worst sample), `mc.md` (the
+user's yield first), `sigma_per_gap.png` and `max_dnl_hist.png`; each sample's
+deck and log under `spice/` (its waves are not kept). Gates: the sigma of
+every tap spacing within 10 % or 0.3 ps of ngspice's (`[limits]
+mc_sigma_rel`, `mc_sigma_abs_ps`), every sample's node arrivals and gaps
+within 5 % or 2 ps; exit 1 on a miss.
+
+On this machine (Dec 2026), `obrin mc tests/cases/line16 --samples 100
+--seed 1` (tt, 27 C, 1.2 V; 116 s on 5 cores): every tap spacing's sigma
+within 0.083 ps of ngspice's (rising 3.1-14.1 ps, falling 1.2-3.4 ps; the
+first segment widest), every gap's sigma within 3.6 %, one gap of one sample
+at most 1.27 ps off; the user's yield is 0 % on both edges (max |DNL| median
+1.76 LSB rising, 0.97 falling), as ngspice says. A sample's answer takes
+52 ms against 5.3 s of its ngspice run at 5 ps: 102x (`obrin bench --stages
+4 --no-charz --mc 10`, spec.toml `[speed] mc_ratio_16` 100x). CI runs the 100
+samples of line16 (`tests/test_mc.py`) and checks that OBRIN's draws have the
+kit's statistics against the kit's own mismatch run (`tests/test_mc_draws.py`).
+
 ## The nine cells' Liberty
 
 OBRIN characterises sg13g2_inv_1, inv_4, buf_2, buf_8, nand2_2, nor2_1,
@@ -227,6 +272,7 @@ delay threshold).
 | cells | `obrin/charz`, `obrin/liberty` | the nine cells' Liberty (below): NLDM by ngspice with a driver-shaped input edge, every arc and sensitising state, limits, ranges, leakage (`characterise.py`, `waveform.py`, `leakage.py`); Liberty writer/reader; the independent check with real drivers (`check.py`, `gates.py`); the comparison with the shipped tables (`shipped.py`, a report) |
 | driver model | `obrin/dcalc` | current-source models (`csm.py`); Thevenin ramp fits; two-Ceff + Thevenin on a pi; a cell model on a pi (`csm_pi.py`); playback in ngspice |
 | line prediction | `obrin/line`, `obrin/dcalc/csm_banded.py` | the answer (`answer_line`): every tap driver's current-source model on the reduced ladder nets, one banded BDF3 solve compiled by numba (first use compiles about 10 s, cached; `obrin char` does it) that wakes only the nets the edge passes through; a batch of input slews in one call; LSB, DNL, INL; the ngspice reference; every net model x driver model (`line/methods.py`: the dense cell-model solve `dcalc/csm_line.py`, Thevenin ramps on the full line `dcalc/thevenin_line.py`, on moment-reduced transfer functions `line/predict.py`) |
+| Monte Carlo | `obrin/mc`, `obrin/kit/mismatch.py`, `obrin/dcalc/csm_mismatch.py`, `obrin/rcnet/rppd_mismatch.py` | the kit's mismatch read at run time; each sample's draws (`draws.py`), its ngspice deck and its answer (`sample.py`), the figures and gates (`figures.py`), mc.json and the report (`run.py`, `report.py`), its bench (`speed.py`) |
 | sweep | `obrin/sweep` | the question over the spec's grid of corners, supplies and temperatures: the points and `--check`'s choice (`grid.py`), a point answered from its library (`answer.py`), the ngspice check (`check.py`), tables, report, plots; its bench (`speed.py`) |
 | STA, SDF | `obrin/sta`, `obrin/sdf` | Verilog, SDC, SDF, OpenSTA runs that fail on any warning; OpenSTA's own delay calculation from the SPEF alone on each view (split `*D_NET`, reduced `*R_NET` from OBRIN's pi and Elmore delays) with each calculator, gated against ngspice (unmet: `reports/opensta_own.md`, `python -m obrin.sta.study`); the SDF run gated as a round trip of the answer |
 | synthesis | `obrin/synth` | Yosys reads the nine-cell Liberty with and without `-lib` (warnings as errors), proves each cell's function, maps a 4-bit adder and a 4:1 mux tree onto the nine cells (five kinds used, the adder alone four), equivalence proven by SAT |
@@ -294,7 +340,7 @@ figures missed (answer scaling, OpenSTA's own delay calculation, the one-stage
 gates' 5 %, the answer's 0.5 ps at slow corners, the pi with the cell models)
 and every part of the brief not built (current-source models and their
 ngspice playback for the nine cells, their CCS Liberty, the Thevenin gate of
-the nine, extracted cells, crossed corners, Monte Carlo, the CharLib peer,
+the nine, extracted cells, crossed corners, the CharLib peer,
 ladder sizing, jitter, supply sensitivity, layout and sign-off). Each row's
 test is a strict expected failure of the assertion that will hold it once
 built; CI prints the list.
