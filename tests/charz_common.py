@@ -6,6 +6,7 @@ import importlib
 
 import pytest
 
+from obrin.charz import check
 from obrin.charz.check import simulate_checks
 from obrin.liberty.reader import read_liberty_tables
 from obrin.liberty.writer import write_liberty
@@ -58,3 +59,36 @@ def seen(plant, f):
     print(f"\nplanted {plant}: {len(f)} values fail on {len({(r.cell, r.where) for r in f})} "
           f"edges, entries {sorted({r.entry for r in f})}, excess "
           f"{min(ex, default=0):.2f}-{max(ex, default=0):.2f}")
+
+
+# --- planted faults in a Liberty's data -------------------------------------------
+
+def swap_rise_fall(lib, cell: str, pin: str, what=("cell", "transition")) -> None:
+    """A planted fault in a Liberty's data (made here, never by OBRIN):
+    exchange cell_rise/cell_fall ('cell') and/or rise/fall_transition
+    ('transition') of every arc from `pin`."""
+    for t in (a.tables for a in lib.cells[cell].arcs(pin)):
+        if "cell" in what:
+            t["cell_rise"], t["cell_fall"] = t["cell_fall"], t["cell_rise"]
+        if "transition" in what:
+            t["rise_transition"], t["fall_transition"] = t["fall_transition"], t["rise_transition"]
+
+
+def swap_visibility(lib, sims: list, what=("cell", "transition"),
+                    tolerances=None) -> dict:
+    """For each timing point and edge, (cell, pin, when, where) -> the largest
+    excess among its delay and transition values once that pin's rise and
+    fall tables (`what`) are swapped: above 1 the check catches the swap there."""
+    out = {}
+    for sim in sims:
+        p = sim.point
+        if not isinstance(p, (check.CheckPoint, check.RampPoint)) or p.kind not in (*check.TIMED_KINDS, ""):
+            continue
+        swapped = copy.deepcopy(lib)
+        swap_rise_fall(swapped, p.cell, p.pin, what)
+        for r in check._timing_results(swapped.cells[p.cell], p, sim, tolerances):
+            if r.entry == "timing_sense":
+                continue
+            key = (r.cell, r.related_pin, p.when, r.where)
+            out[key] = max(out.get(key, 0.0), r.excess)
+    return out

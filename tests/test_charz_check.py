@@ -17,11 +17,11 @@ import numpy as np
 import pytest
 
 from charz_common import (CHARZ_MEASUREMENT, charz_module, check_module, fails, faulty_copy,
-                          independent_checks, leakage_module, seen, spice_measure, waveform_module)
+                          independent_checks, leakage_module, seen, spice_measure, swap_rise_fall,
+                          swap_visibility, waveform_module)
 from obrin.charz.cells import CELLS, CharzError, cell_spec, side_states, when_of
 from obrin.charz.check import (DRIVERS, POINT_KINDS, TIMED_KINDS, CheckPoint, LeakPoint, RampPoint,
-                               check_liberty, check_points, max_cap_points, source_edge_time,
-                               swap_rise_fall, swap_visibility)
+                               check_liberty, check_points, max_cap_points, source_edge_time)
 from obrin.charz.gates import (ARC_CLASSES, CHECK_TOLERANCES, CLASS_TIMING_REL, SWAP_EXCESS,
                                TIMING_ENTRIES, Tolerance, arc_class, excess, tolerance_for, within)
 from obrin.kit.corner import Corner

@@ -257,8 +257,16 @@ def _named_resistor(msg: str) -> tuple:
     return m.group(1), m.group(2)
 
 
+def _header_says(text: str, unit: str) -> str:
+    """A SPEF whose R numbers stay as written while its header claims `unit`
+    (the fault is in the data: made here, not by OBRIN's writer)."""
+    head = re.search(r"^\*R_UNIT 1 \S+$", text, flags=re.M)
+    assert head, "no *R_UNIT line"
+    return text[:head.start()] + f"*R_UNIT 1 {unit}" + text[head.end():]
+
+
 def test_kohm_numbers_read_as_ohm_whole_file(line, tmp_path):
-    text = spef_text("line4", line.nets.values(), line.ports, r_unit="OHM", r_scale=1e3)
+    text = _header_says(spef_text("line4", line.nets.values(), line.ports, r_unit="KOHM"), "OHM")
     with pytest.raises(NetCheckError, match=r"ratio 0\.001\)") as err:
         read_check(tmp_path, text, line)
     assert _named_resistor(str(err.value)) == ("in", "R1")
@@ -276,7 +284,7 @@ def test_rppd_in_kohm_read_as_ohm_names_rppd(text, line, tmp_path):
 
 
 def test_ohm_numbers_under_kohm_header(line, tmp_path):
-    text = spef_text("line4", line.nets.values(), line.ports, r_unit="KOHM", r_scale=1.0)
+    text = _header_says(spef_text("line4", line.nets.values(), line.ports, r_unit="OHM"), "KOHM")
     with pytest.raises(NetCheckError, match=r"ratio 1000\)"):
         read_check(tmp_path, text, line)
     # only the rppd left in ohm numbers in a kOhm file

@@ -11,11 +11,13 @@ Two more Liberty faults on the sample library (a swap on each cell, a wrong
 timing sense on sg13g2_inv_1) are in tests/test_charz.py."""
 import copy
 import dataclasses
+import re
 
 import pytest
 
+from charz_common import swap_rise_fall
 from obrin import ObrinError
-from obrin.charz.check import check_liberty, swap_rise_fall
+from obrin.charz.check import check_liberty
 from obrin.checks.line_gates import gap_gate
 from obrin.kit.corner import Corner
 from obrin.liberty.reader import read_liberty_tables
@@ -26,7 +28,25 @@ from obrin.parasitics.spef import read_spef, spef_text, write_whole
 from obrin.rcnet.network import Resistor
 from obrin.reduction.pi import PiModel, check_pi
 from obrin.spec import limits
-from obrin.spice.deck import scaled_length_subckt
+from obrin.spice.deck import kit_subckt
+
+
+def scaled_length_subckt(kit, cell: str, device: str, factor: float, new_name: str) -> str:
+    """A planted fault in a netlist's data (made here, never by OBRIN): a copy
+    of a kit cell with one transistor's channel length scaled."""
+    text = kit_subckt(kit, cell)
+    lines = text.splitlines()
+    for i, line in enumerate(lines):
+        if line.split()[0] == device:
+            def scale(m):
+                return f"l={float(m.group(1)) * factor:g}{m.group(2)}"
+            lines[i] = re.sub(r"\bl=([0-9.]+)([a-z]*)", scale, line, count=1)
+            break
+    else:
+        raise AssertionError(f"{cell}: no device {device}")
+    lines[0] = re.sub(rf"\b{cell}\b", new_name, lines[0])
+    return "\n".join(lines)
+
 
 EDGES = ("rise", "fall")
 TAP = 7

@@ -2,6 +2,7 @@
 accepts silently. Every OpenSTA run takes well under a second."""
 import dataclasses
 import re
+from pathlib import Path
 
 import pytest
 
@@ -212,10 +213,26 @@ def test_missing_net_is_an_unannotated_driver(line, spec, spef, liberty_path, tm
         time_line(line, spec, liberty_path, broken, tmp_path / "sta")
 
 
-def test_warning_from_a_bogus_command_raises(line, spec, spef, liberty_path, tmp_path):
-    with pytest.raises(StaError, match=r"sta\.log: OpenSTA: Warning \d+: extra\.tcl line 1, port "
+def planted_template(monkeypatch, tmp_path, tcl: str, what: str) -> Path:
+    """A planted fault in a copy of OBRIN's OpenSTA script (tests only): `tcl`
+    run right after read_sdf; the copy says so in its first lines."""
+    from obrin.sta import opensta
+    text = opensta.TEMPLATE.read_text()
+    anchor = "    read_sdf $obrin(sdf)\n  }\n"
+    assert anchor in text, "the template's read_sdf step moved"
+    copy = tmp_path / "line_planted.tcl"
+    copy.write_text(f"# deliberate test bug: {what}\n# (a copy of obrin/sta/tcl/line.tcl made by "
+                    f"tests/test_sta.py)\n" + text.replace(anchor, anchor + tcl, 1))
+    monkeypatch.setattr(opensta, "TEMPLATE", copy)
+    return copy
+
+
+def test_warning_from_a_bogus_command_raises(line, spec, spef, liberty_path, tmp_path, monkeypatch):
+    copy = planted_template(monkeypatch, tmp_path, "  set_load 1 [get_ports no_such_port]\n",
+                            "a load on a port the netlist does not have")
+    with pytest.raises(StaError, match=rf"sta\.log: OpenSTA: Warning \d+: {copy.name} line \d+, port "
                                        r"'no_such_port' not found"):
-        time_line(line, spec, liberty_path, spef, tmp_path, extra_tcl="set_load 1 [get_ports no_such_port]\n")
+        time_line(line, spec, liberty_path, spef, tmp_path / "sta")
 
 
 def test_sdc_in_wrong_units_raises(line, spec, spef, liberty_path, tmp_path):
@@ -241,8 +258,10 @@ def test_loop_through_the_ladder_raises_on_the_disabled_edge(line, spec, liberty
         time_line(loop, spec, liberty_path, spef, tmp_path / "sta")
 
 
-def test_a_crash_inside_the_capture_still_names_its_message(line, spec, spef, liberty_path, tmp_path):
+def test_a_crash_inside_the_capture_still_names_its_message(line, spec, spef, liberty_path, tmp_path,
+                                                            monkeypatch):
     # a Critical message exits OpenSTA while its output is being captured
+    planted_template(monkeypatch, tmp_path, '  puts "Critical 999: planted"\n  exit 1\n',
+                     "OpenSTA exits with a Critical message inside the capture")
     with pytest.raises(StaError, match=r"exited 1 in step 'read'[\s\S]*Critical 999: planted"):
-        time_line(line, spec, liberty_path, spef, tmp_path,
-                  extra_tcl='puts "Critical 999: planted"\nexit 1\n')
+        time_line(line, spec, liberty_path, spef, tmp_path / "sta")

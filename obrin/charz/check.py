@@ -37,7 +37,7 @@ average power every source delivers over a quiet window, per state, against
 leakage_power, and their mean against cell_leakage_power.
 
 Simulation (simulate_checks) is separate from judging (check_liberty) so one
-set of runs checks any number of Liberty files, e.g. planted faults.
+set of runs checks any number of Liberty files (a test gives it faulty copies).
 """
 from __future__ import annotations
 
@@ -718,35 +718,4 @@ def check_liberty(lib: LibraryData, sims: list, tolerances=None) -> list:
         for g in points.values():
             if len(g) > 1:
                 out += _default_results(cell, g, tolerances)
-    return out
-
-
-def swap_rise_fall(lib: LibraryData, cell: str, pin: str, what=("cell", "transition")) -> None:
-    """Planted fault: exchange cell_rise/cell_fall ('cell') and/or
-    rise/fall_transition ('transition') of every arc from `pin`."""
-    for t in (a.tables for a in lib.cells[cell].arcs(pin)):
-        if "cell" in what:
-            t["cell_rise"], t["cell_fall"] = t["cell_fall"], t["cell_rise"]
-        if "transition" in what:
-            t["rise_transition"], t["fall_transition"] = t["fall_transition"], t["rise_transition"]
-
-
-def swap_visibility(lib: LibraryData, sims: list, what=("cell", "transition"),
-                    tolerances=None) -> dict:
-    """For each timing point and edge, (cell, pin, when, where) -> the largest
-    excess among its delay and transition values once that pin's rise and
-    fall tables (`what`) are swapped: above 1 the check catches the swap there."""
-    import copy
-    out = {}
-    for sim in sims:
-        p = sim.point
-        if not isinstance(p, (CheckPoint, RampPoint)) or p.kind not in (*TIMED_KINDS, ""):
-            continue
-        swapped = copy.deepcopy(lib)
-        swap_rise_fall(swapped, p.cell, p.pin, what)
-        for r in _timing_results(swapped.cells[p.cell], p, sim, tolerances):
-            if r.entry == "timing_sense":
-                continue
-            key = (r.cell, r.related_pin, p.when, r.where)
-            out[key] = max(out.get(key, 0.0), r.excess)
     return out

@@ -27,10 +27,8 @@ def _fmt(x: float) -> str:
     return f"{x:.6g}"
 
 
-def spef_text(design: str, nets, ports: dict, header_notes=(), r_unit="OHM", c_unit="FF",
-              r_scale: float | None = None) -> str:
-    """`r_scale` overrides the factor R values are divided by (planted faults only)."""
-    rs = R_UNITS[r_unit] if r_scale is None else r_scale
+def spef_text(design: str, nets, ports: dict, header_notes=(), r_unit="OHM", c_unit="FF") -> str:
+    rs = R_UNITS[r_unit]
     cs = C_UNITS[c_unit]
     out = ['*SPEF "IEEE 1481-1998"', f'*DESIGN "{design}"', '*DATE "OBRIN"',
            '*VENDOR "OBRIN"', '*PROGRAM "obrin"', '*VERSION "0.1.0"',

@@ -37,22 +37,6 @@ def kit_subckt(kit, cell: str) -> str:
     return m.group(0)
 
 
-def scaled_length_subckt(kit, cell: str, device: str, factor: float, new_name: str) -> str:
-    """A copy of a kit cell with one transistor's channel length scaled (a planted fault)."""
-    text = kit_subckt(kit, cell)
-    lines = text.splitlines()
-    for i, line in enumerate(lines):
-        if line.split()[0] == device:
-            def scale(m):
-                return f"l={float(m.group(1)) * factor:g}{m.group(2)}"
-            lines[i] = re.sub(r"\bl=([0-9.]+)([a-z]*)", scale, line, count=1)
-            break
-    else:
-        raise ObrinError(f"{cell}: no device {device}")
-    lines[0] = re.sub(rf"\b{cell}\b", new_name, lines[0])
-    return "\n".join(lines)
-
-
 def line_body(line, cell_subckt: dict | None = None, rppd_subckt: dict | None = None) -> str:
     """All instances and parasitics of a LineNetwork; the split's cut ends are
     joined, each ladder resistor is the kit's rppd with its own body C.

@@ -174,15 +174,13 @@ def _read_port_loads(text: str, ports) -> dict:
 
 
 def run_opensta(run_dir, *, liberty, verilog, top: str, sdc, spef, pins, sdf=None,
-                delay_calculator: str = "arnoldi", extra_tcl: str | None = None,
-                ports=(), sta: str = "sta", timeout: float = 120) -> StaRun:
+                delay_calculator: str = "arnoldi", ports=(), sta: str = "sta",
+                timeout: float = 120) -> StaRun:
     """Run OpenSTA in `run_dir` and return arrivals and slews (s) at `pins`.
 
     pins: pin nodes (`tb_t1:A`) or OpenSTA pin names (`tb_t1/A`).
     ports: output ports whose load (pin C, as OpenSTA read the SDC) is
     reported in StaRun.port_loads.
-    extra_tcl: commands run after read_sdf and before the reports (tests
-    plant faults with it).
     """
     if delay_calculator not in DELAY_CALCULATORS:
         raise StaError(f"delay calculator '{delay_calculator}' is not one of {', '.join(DELAY_CALCULATORS)}")
@@ -193,10 +191,6 @@ def run_opensta(run_dir, *, liberty, verilog, top: str, sdc, spef, pins, sdf=Non
         if p is not None and not Path(p).is_file():
             raise StaError(f"{what} file {p} not found")
     check_liberty_file(liberty)     # OpenSTA crashes on some Liberty faults and takes others silently
-    extra = ""
-    if extra_tcl:
-        extra = run_dir / "extra.tcl"
-        extra.write_text(extra_tcl)
     log, arr_file = run_dir / "sta.log", run_dir / "arrivals.tsv"
     for stale in (log, arr_file):
         stale.unlink(missing_ok=True)
@@ -207,11 +201,11 @@ def run_opensta(run_dir, *, liberty, verilog, top: str, sdc, spef, pins, sdf=Non
     # (the run folder's swap moves them; OpenSTA runs with cwd = run_dir)
     where = {k: portable_path(p, run_dir) if p else ""
              for k, p in (("liberty", liberty), ("verilog", verilog), ("sdc", sdc), ("spef", spef),
-                          ("sdf", sdf), ("extra", extra), ("arrivals", arr_file), ("log", log))}
+                          ("sdf", sdf), ("arrivals", arr_file), ("log", log))}
     params = {
         "liberty": where["liberty"], "verilog": where["verilog"], "top": top,
         "sdc": where["sdc"], "spef": where["spef"], "sdf": where["sdf"], "dcalc": delay_calculator,
-        "extra": where["extra"], "arrivals": where["arrivals"], "log": where["log"],
+        "arrivals": where["arrivals"], "log": where["log"],
     }
     script = run_dir / "run.tcl"
     body = [f"set obrin({k}) {_tcl_word(v)}" for k, v in params.items()]
@@ -284,7 +278,7 @@ def line_pins(line) -> list:
 
 
 def time_line(line, spec: dict, liberty, spef, run_dir, *, sdf=None, delay_calculator: str = "arnoldi",
-              pins=None, extra_tcl: str | None = None, sta: str = "sta", view: str = "detailed") -> StaRun:
+              pins=None, sta: str = "sta", view: str = "detailed") -> StaRun:
     """Write the line's Verilog and SDC into run_dir and time it with OpenSTA.
 
     liberty is OBRIN's Liberty (a parameter: nothing here picks a library);
@@ -299,7 +293,7 @@ def time_line(line, spec: dict, liberty, spef, run_dir, *, sdf=None, delay_calcu
     s = write_sdc(line, spec, liberty, run_dir / f"{top}.sdc")
     run = run_opensta(run_dir, liberty=liberty, verilog=v, top=top, sdc=s, spef=spef, sdf=sdf,
                       pins=pins or line_pins(line), delay_calculator=delay_calculator,
-                      extra_tcl=extra_tcl, sta=sta,
+                      sta=sta,
                       ports=[p for p, d in line.ports.items() if d == "output"])
     run.view = view
     return run

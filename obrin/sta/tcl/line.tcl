@@ -1,6 +1,6 @@
 # OBRIN: time the line with OpenSTA. Sourced by a run script that sets the
 # array `obrin` (liberty verilog top sdc spef sdf dcalc pins ports arrivals
-# log extra capture).
+# log capture).
 #
 # OpenSTA has no warnings-as-errors switch, so every step's output is
 # captured with sta::redirect_string_begin/end and appended to $obrin(log)
@@ -47,9 +47,6 @@ obrin_step read {
   }
   if {$obrin(sdf) ne ""} {
     read_sdf $obrin(sdf)
-  }
-  if {$obrin(extra) ne ""} {
-    source $obrin(extra)
   }
 }
 

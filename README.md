@@ -345,6 +345,20 @@ ladder sizing, jitter, supply sensitivity, layout and sign-off). Each row's
 test is a strict expected failure of the assertion that will hold it once
 built; CI prints the list.
 
+Planted bugs live in the tests, never in the product: a fault in data (a
+SPEF in the wrong unit, a Liberty with rise and fall swapped, a netlist with
+one length doubled) is made by test code; a fault in OBRIN's code is a patch
+under `tests/faults/` (19 today: the sweep's verdict, rows, arrivals.csv,
+sweep.md and heat map, --check's choice and window, the line's verdict and
+terminal lines, the shipped comparison's headline, the whole path's min
+arrivals, the Liberty writer's sdf_cond and templates, the check's default
+arc, the NLDM lookup below its grid), whose first lines say it is a
+deliberate test bug and name the tests that catch it. `tests/test_planted_code.py`
+applies each to a copy of `obrin/` and runs those tests there: each must
+fail on an assertion, and pass on the unpatched copy (`tests/test_verdicts.py`
+and `tests/test_readback.py` read back what the sweep, the verdict and the
+Liberty writer write, against their own arithmetic on made-up data).
+
 A test that sends a stop signal sets the child's disposition itself: a suite
 started in the background of a script (`bash -c 'pytest ... & wait'`)
 inherits SIGINT ignored, and OBRIN keeps an ignored signal ignored, as a
