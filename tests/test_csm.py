@@ -304,3 +304,33 @@ def test_every_csm_played_back_in_ngspice(line_run, tmp_path):
                     vals[(cell, n, e, q)], refs[(cell, n, e, q)] = getattr(b, q), getattr(a, q)
     g = rel_abs_gate("csm playback", vals, refs, lim["node_rel"], lim["node_abs_ps"] * 1e-12, "ps", 1e12)
     assert g.ok, [g.describe(r) for r in g.failures]
+
+
+@pytest.mark.parametrize("side", (1, -1))
+def test_table_check_names_the_one_point_among_many(buf, side):
+    """3 x 3 tables that are the model's own values but one delay, off by
+    just past the limit (above or below): the check names that table, slew
+    and load; just inside, it passes."""
+    slews, loads = np.array([25e-12, 100e-12, 400e-12]), np.array([2e-15, 8e-15, 30e-15])
+    S, L = np.meshgrid(slews, loads, indexing="ij")
+    base = {}
+    for in_edge in ("rise", "fall"):
+        d, s = simulate_load(buf, S, L, in_edge)
+        base[f"cell_{in_edge}"], base[f"{in_edge}_transition"] = d, s
+    i, j = 1, 2
+    for factor, bad in ((1.02, True), (0.98, False)):
+        tabs = {}
+        for k, v in base.items():
+            vals = v.copy()
+            if k == "cell_fall":
+                ref = vals[i, j]
+                vals[i, j] = ref / (1 + side * factor * TABLE_REL)
+            tabs[k] = Table(slews, loads, vals)
+        err = table_errors(buf, tabs)
+        w = err["worst"]
+        if bad:
+            assert w["ratio"] > 1.0 and (w["table"], w["slew_s"], w["load_f"]) == ("cell_fall", slews[i], loads[j])
+            over = {k: int((v["ratio"] > 1.0).sum()) for k, v in err.items() if k != "worst"}
+            assert over == {"cell_rise": 0, "cell_fall": 1, "rise_transition": 0, "fall_transition": 0}, over
+        else:
+            assert w["ratio"] < 1.0

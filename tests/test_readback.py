@@ -241,3 +241,59 @@ def test_the_answers_table_lookup_extends_its_edge_cells():
         _lookup(coef, stack.stride, 0, stack.x0, stack.rx, stack.y0, stack.ry, stack.nx, stack.ny,
                 x, y, out, np.zeros(0))
         assert out[:5] == pytest.approx(want, rel=1e-9, abs=1e-15), (x, y)
+
+
+# --------------------------------------------------------------- the tap buffers' SDF
+
+def test_tap_buffer_iopaths_take_each_output_edge_from_its_input_edge(sample_line4, sample):
+    """The IOPATH OBRIN writes for each distributional buffer (an inverter):
+    its falling output looked up at the node's rising slew in cell_fall, its
+    rising output at the falling slew in cell_rise, at its output net's load."""
+    from obrin.flow import tap_buffer_delays
+    line = sample_line4
+    case = line.case
+    nodes = case.node_names
+    slew = {"rise": {n: (20 + 3 * k) * 1e-12 for k, n in enumerate(nodes)},
+            "fall": {n: (200 + 5 * k) * 1e-12 for k, n in enumerate(nodes)}}
+    run = SimpleNamespace(case=case, line=line, lib=sample)
+    got = tap_buffer_delays(run, SimpleNamespace(slew=slew))
+    arc = sample.cells[case.tap_buffer_cell].arc("A")
+    assert arc.timing_sense == "negative_unate"
+    for n in nodes:
+        onet = line.nets[f"o_{n}"]
+        load = onet.wire_cap() + line.port_loads[f"o_{n}"]
+        d = got[f"tb_{n}"]
+        assert d["fall"] == pytest.approx(lookup(arc.tables["cell_fall"], slew["rise"][n], load),
+                                          rel=1e-12, abs=1e-18)
+        assert d["rise"] == pytest.approx(lookup(arc.tables["cell_rise"], slew["fall"][n], load),
+                                          rel=1e-12, abs=1e-18)
+        assert abs(d["fall"] - lookup(arc.tables["cell_fall"], slew["fall"][n], load)) > 1e-13
+
+
+# --------------------------------------------------------------- OpenSTA's own figure
+
+def test_a_views_worst_error_reads_max_and_min_each_as_itself():
+    """worst_errors on made-up arrivals whose min is far off at one node and
+    whose max is off elsewhere: over both, the min's node is the worst; with
+    the max skipped it still is; with the min skipped the max's node is."""
+    from obrin.sta.views import worst_errors
+    nodes = ["t1", "t1_1", "t1_2", "t2"]
+    taps = ["t1", "t2"]
+    spice = {e: {n: 100e-12 * (k + 1) for k, n in enumerate(nodes)} for e in ("rise", "fall")}
+    arr = {}
+    for k, n in enumerate(nodes):
+        for e in ("rise", "fall"):
+            t = spice[e][n]
+            arr[(f"{n}:A", e, "max")] = t * (1.10 if n == "t1_1" else 1.01)
+            arr[(f"{n}:A", e, "min")] = t * (0.70 if n == "t1_2" else 0.99)
+    run = SimpleNamespace(arrival=lambda pin, e, which: arr[(pin, e, which)])
+    line = SimpleNamespace(measure_pin=lambda n: f"{n}:A")
+    both = worst_errors(run, line, spice, taps, nodes)
+    for e in ("rise", "fall"):
+        assert both[e]["node"][0] == "t1_2" and both[e]["node"][1] == pytest.approx(-0.30, abs=1e-9)
+        assert both[e]["tap"][1] == pytest.approx(0.01, abs=1e-9)
+    no_max = worst_errors(run, line, spice, taps, nodes, skip=("rise max", "fall max"))
+    assert no_max["rise"]["node"] == ["t1_2", pytest.approx(-0.30, abs=1e-9)]
+    no_min = worst_errors(run, line, spice, taps, nodes, skip=("rise min", "fall min"))
+    assert no_min["fall"]["node"] == ["t1_1", pytest.approx(0.10, abs=1e-9)]
+    assert no_min["fall"]["tap"][1] == pytest.approx(0.01, abs=1e-9)

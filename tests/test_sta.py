@@ -265,3 +265,22 @@ def test_a_crash_inside_the_capture_still_names_its_message(line, spec, spef, li
                      "OpenSTA exits with a Critical message inside the capture")
     with pytest.raises(StaError, match=r"exited 1 in step 'read'[\s\S]*Critical 999: planted"):
         time_line(line, spec, liberty_path, spef, tmp_path / "sta")
+
+
+@pytest.mark.parametrize("edit, what", [
+    (("slew_lower_threshold_pct_rise : 20;", "slew_lower_threshold_pct_rise : 10;"), "10"),
+    (("slew_upper_threshold_pct_fall : 80;", "slew_upper_threshold_pct_fall : 90;"), "90"),
+    (("slew_derate_from_library : 1;", "slew_derate_from_library : 0.5;"), "derate 0.5"),
+])
+def test_sdc_refuses_a_library_whose_slews_are_not_20_80_underated(line, spec, liberty_path, tmp_path,
+                                                                 edit, what):
+    """The SDC's input transition is a 20-80 % slew: a library measuring
+    slews between other thresholds, or derating them, is refused (each
+    condition alone); the sample itself is taken."""
+    sdc_text(line, spec, liberty_path)
+    text = liberty_path.read_text()
+    assert text.count(edit[0]) == 1, edit[0]
+    bad = tmp_path / "other_slews.lib"
+    bad.write_text(text.replace(*edit))
+    with pytest.raises(SdcError, match=rf"slew thresholds .*{what}.*is not converted|{what}.*is not converted"):
+        sdc_text(line, spec, bad)

@@ -100,3 +100,21 @@ def test_own_delay_run_has_no_ocv(line_run):
     assert "set obrin(sdf) {}" in own.script.read_text()
     sdc = (own.run_dir / f"{line_run.case.name}.sdc").read_text()
     assert "derate" not in sdc and "set_timing_derate" not in own.script.read_text()
+
+
+@pytest.mark.parametrize("edge", EDGES)
+def test_one_triple_swapped_is_named_alone(line_run, edge):
+    """min and max exchanged at one tap and edge only: the round trip names
+    that tap and edge, both min and max, and nothing else."""
+    exp, ocv = tap_expectations(line_run), SPEC["sdf_ocv"]
+    pin = line_run.line.measure_pin(line_run.case.taps[2])
+
+    def one(v, p):
+        if p != pin:
+            return v
+        w = dict(v)
+        w[edge] = {"min": v[edge]["max"], "max": v[edge]["min"]}
+        return w
+    run = dataclasses.replace(line_run.sta, arrivals={p: one(v, p) for p, v in line_run.sta.arrivals.items()})
+    bad = round_trip_mismatches(run, exp, ocv)
+    assert sorted((b[0], b[1], b[2]) for b in bad) == [(pin, edge, "max"), (pin, edge, "min")]

@@ -282,3 +282,63 @@ def test_the_worst_dnl_plot_draws_each_points_figure(made_up):
                 assert drawn == want, (e, m)
     finally:
         plt.close(fig)
+
+
+# ------------------------------------------------------------------ metrics.json and nodes.csv
+
+@pytest.fixture(scope="module")
+def made_up_line():
+    """A checked line4 run made up: the answer's and ngspice's arrivals and
+    slews differ by edge and node (and the answer from ngspice), no tools."""
+    from types import SimpleNamespace
+    case = load_case(builtin_case("line4"))
+    nodes = case.node_names
+    rng = np.random.default_rng(12)
+    spice = {e: arrivals(nodes, {k: 1.0 + rng.uniform(-0.3, 0.3) for k in range(12)},
+                         lsb_ps=30.0 if e == "rise" else 22.0) for e in EDGES}
+    pred = {e: {n: t * (1 + rng.uniform(-0.01, 0.01)) for n, t in spice[e].items()} for e in EDGES}
+    slew = {e: {n: (40.0 + k + (100 if e == "fall" else 0)) * PS for k, n in enumerate(nodes)} for e in EDGES}
+    line = SimpleNamespace(measure_pin=lambda n: f"tb_{n}:A")
+    return SimpleNamespace(case=case, answer="full/csm", line=line, csm=None, sta=None, sta_own=None,
+                           sta_views={}, library=None, seconds={},
+                           predictions={"full/csm": SimpleNamespace(arrival=pred, slew=slew)},
+                           spice=SimpleNamespace(arrival=spice, slew=slew))
+
+
+def _lin(arr: dict, nodes: list) -> tuple:
+    t = np.array([arr[n] for n in nodes])
+    lsb = (t[-1] - t[0]) / (t.size - 1)
+    k = np.arange(t.size)
+    slope, icpt = np.polyfit(k, t, 1)
+    return lsb, np.diff(t) / lsb - 1, (t - t[0]) / lsb - k, (t - (icpt + slope * k)) / slope
+
+
+def test_metrics_json_is_the_runs_arrivals_and_their_figures(made_up_line):
+    """metrics.json per edge: pred_ps and spice_ps are that edge's arrivals;
+    LSB, DNL, both INLs of each side recomputed here."""
+    from obrin.report.report import metrics
+    m = json.loads(json.dumps(metrics(made_up_line)))
+    nodes = made_up_line.case.node_names
+    for e in EDGES:
+        for key, side in (("pred", made_up_line.predictions["full/csm"]), ("spice", made_up_line.spice)):
+            arr = side.arrival[e]
+            assert m[e][f"{key}_ps"] == {n: pytest.approx(arr[n] / PS, abs=1e-4) for n in nodes}, (e, key)
+            lsb, dnl, inl_e, inl_b = _lin(arr, nodes)
+            assert m[e]["lsb_ps"][key] == pytest.approx(lsb / PS, rel=1e-9, abs=1e-9)
+            assert m[e]["dnl_lsb"][key] == pytest.approx(dnl.tolist(), abs=1e-9)
+            assert m[e]["inl_endpoint_lsb"][key] == pytest.approx(inl_e.tolist(), abs=1e-9)
+            assert m[e]["inl_bestfit_lsb"][key] == pytest.approx(inl_b.tolist(), abs=1e-9)
+        assert np.max(np.abs(np.array(m[e]["inl_endpoint_lsb"]["pred"])
+                             - np.array(m[e]["inl_bestfit_lsb"]["pred"]))) > 1e-3
+
+
+def test_nodes_csv_rows_are_their_own_nodes(made_up_line):
+    from io import StringIO
+    from obrin.report.report import nodes_csv
+    df = pd.read_csv(StringIO(nodes_csv(made_up_line)))
+    for r in df.itertuples():
+        assert r.spice_ps == pytest.approx(made_up_line.spice.arrival[r.edge][r.node] / PS, abs=1e-4)
+        pred = made_up_line.predictions["full/csm"].arrival[r.edge][r.node] / PS
+        assert df.loc[r.Index, "full/csm_ps"] == pytest.approx(pred, abs=1e-4)
+        assert r.spice_slew_ps == pytest.approx(made_up_line.spice.slew[r.edge][r.node] / PS, abs=1e-4)
+    assert len(df) == 2 * 13
