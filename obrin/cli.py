@@ -49,10 +49,18 @@ def joined_negatives(argv: list) -> list:
     return out
 
 
-def _library_args(p) -> None:
+def _case_arg(p) -> None:
     p.add_argument("case", nargs="?", help="case folder or case.toml (default: tests/cases/line16)")
+
+
+def _workers_arg(p) -> None:
     p.add_argument("--workers", action=Once, type=int, default=None,
                    help="ngspice runs at once (default: $OBRIN_WORKERS, else cores)")
+
+
+def _library_args(p) -> None:
+    _case_arg(p)
+    _workers_arg(p)
     p.add_argument("--lib-dir", action=Once,
                    help="corner library folder (default: runs/lib/<kit>_<corner>)")
     p.add_argument("--rebuild", action="store_true",
@@ -82,7 +90,7 @@ def parser() -> argparse.ArgumentParser:
                    help="keep the characterisation's ngspice runs (decks, raw tables, waveforms) in DIR")
     w = sub.add_parser("sweep", help="answer the case's line at every point of spec.toml's grid of "
                                      "corners, supplies and temperatures (or a subset)")
-    w.add_argument("case", nargs="?", help="case folder or case.toml (default: tests/cases/line16)")
+    _case_arg(w)
     w.add_argument("--mos", action=Once,
                    help="cornerMOSlv sections, comma-separated (default: every [corners] pair)")
     w.add_argument("--vdd", action=Once,
@@ -99,15 +107,14 @@ def parser() -> argparse.ArgumentParser:
     w.add_argument("--run-dir", action=Once, help="sweep folder (default: runs/sweep/<case>)")
     w.add_argument("--lib-root", action=Once,
                    help="folder of corner libraries, one per point (default: runs/lib)")
-    w.add_argument("--workers", action=Once, type=int, default=None,
-                   help="ngspice runs at once (default: $OBRIN_WORKERS, else cores)")
+    _workers_arg(w)
     w.add_argument("--scheduler", action=Once, metavar="ADDR",
                    help="a Dask scheduler's address (tcp://host:8786): the libraries' ngspice runs go "
                         "to its cluster")
     w.add_argument("--rebuild", action="store_true", help="make every point's library again")
     m = sub.add_parser("mc", help="Monte Carlo of the line's local mismatch, sample for sample "
                                   "against ngspice")
-    m.add_argument("case", nargs="?", help="case folder or case.toml (default: tests/cases/line16)")
+    _case_arg(m)
     m.add_argument("--samples", action=Once, type=int, default=None,
                    help="samples (default: spec.toml [mc] samples)")
     m.add_argument("--seed", action=Once, type=int, default=None,
@@ -115,8 +122,7 @@ def parser() -> argparse.ArgumentParser:
     m.add_argument("--run-dir", action=Once, help="Monte Carlo folder (default: runs/mc/<case>)")
     m.add_argument("--lib-dir", action=Once,
                    help="corner library folder (default: runs/lib/<kit>_<corner>)")
-    m.add_argument("--workers", action=Once, type=int, default=None,
-                   help="ngspice runs at once (default: $OBRIN_WORKERS, else cores)")
+    _workers_arg(m)
     b = sub.add_parser("bench", help="time OBRIN's answer against full-line ngspice runs (built-in line4, "
                                      "N stages)")
     b.add_argument("--stages", action=Once, type=stage_list, default=[4, 8, 16, 32, 64],

@@ -651,3 +651,26 @@ def test_rppd_corners_move_the_right_way(kit, rppd, tmp_path):
     assert bcs.r_ohm == pytest.approx(368.5, rel=0.003, abs=0.1)
     assert wcs.r_ohm == pytest.approx(419.3, rel=0.003, abs=0.1)
     assert bcs.c_body == pytest.approx(rppd.c_body, rel=1e-3, abs=1e-19)   # corners move R only
+
+
+@pytest.mark.parametrize("factor", (1e3, 1e-3))
+def test_one_pin_capacitance_out_of_range_is_named(text, line, tmp_path, factor):
+    """One *L pin capacitance of one net a thousand times high (and, apart,
+    low) while every other pin is right: the check names that pin and net."""
+    from obrin.parasitics.checks import pin_cap_problems
+    net, pin = "t2", "tb_t2:A"
+    out, cur, hit = [], None, 0
+    for raw in text.splitlines():
+        tok = raw.split()
+        if tok and tok[0] == "*D_NET":
+            cur = tok[1]
+        if cur == net and tok[:2] == ["*I", pin] and "*L" in tok:
+            k = tok.index("*L") + 1
+            tok[k] = f"{float(tok[k]) * factor:.6g}"
+            raw, hit = " ".join(tok), hit + 1
+        out.append(raw)
+    assert hit == 1
+    spef = read_spef(spef_at(tmp_path, "\n".join(out) + "\n"))
+    probs = pin_cap_problems(spef)
+    assert len(probs) == 1 and "1 of " in str(probs[0]) and f"e.g. {pin} in net {net} " in str(probs[0]), probs
+    assert pin_cap_problems(read_spef(spef_at(tmp_path, text, "good.spef"))) == []
