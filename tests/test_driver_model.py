@@ -117,3 +117,31 @@ def test_thevenin_driver_gate_every_cell(line_run, tmp_path):
         except (ObrinError, KeyError) as e:
             problems[cell] = f"not built: {type(e).__name__}: {e}"
     assert not problems, "\n".join(f"{c}: {p}" for c, p in problems.items())
+
+
+@pytest.mark.parametrize("edge", ("rise", "fall"))
+@pytest.mark.parametrize("term", ("t50", "slew"))
+@pytest.mark.parametrize("side", (1, -1))
+def test_driver_gate_names_one_net_slew_edge_and_term(edge, term, side):
+    """driver_gate over nets x slews x edges x (t50, slew), made up: one
+    item just past its limit (each term, each edge, each side) fails alone,
+    named; just inside, the gate passes."""
+    from types import SimpleNamespace
+    lim = limits()
+    rel, ab = lim["driver_rel"], lim["driver_abs_ps"] * 1e-12
+    results = []
+    for net in ("t1", "t2"):
+        for slew in (50e-12, 200e-12):
+            for e in ("rise", "fall"):
+                c = SimpleNamespace(net=SimpleNamespace(name=net), slew=slew, out_edge=e)
+                cell = SimpleNamespace(t50=150e-12, slew=120e-12)
+                results.append([c, None, cell, SimpleNamespace(t50=150e-12, slew=120e-12)])
+    target = next(r for r in results if r[0].net.name == "t2" and r[0].slew == 200e-12 and r[0].out_edge == edge)
+    ref = getattr(target[2], term)
+    tol = max(rel * ref, ab)
+    for factor, ok in ((1.01, False), (0.99, True)):
+        target[3] = SimpleNamespace(**{**vars(target[2]), term: ref + side * factor * tol})
+        g = driver_gate(results, rel, ab)
+        assert g.ok is ok
+        if not ok:
+            assert [r.item for r in g.failures] == [f"t2 slew 200ps {edge} {term}"]

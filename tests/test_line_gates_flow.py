@@ -184,3 +184,35 @@ def test_the_characterisation_check_and_the_shipped_median_pass_at_their_limits(
         assert not within(1.0 + side * (0.0625 + hair), 1.0, tol)
     assert median_gate([0.25, -0.25, 0.5], limit=0.25) == (0.25, True)
     assert median_gate([0.25 + hair, -(0.25 + hair), 0.5], limit=0.25)[1] is False
+
+
+@pytest.mark.parametrize("edge", EDGES)
+@pytest.mark.parametrize("side", (1, -1))
+def test_compare_line_names_one_gap_bin_and_node(edge, side):
+    """csm_line.compare_line (the dense solver's own gates): one gap just past
+    its floor fails alone (two gaps share a moved node: the node after t1
+    moves, so t1-t1_1 and t1_1-t1_2 both fail, named); one DNL bin alone
+    (every node after it moved); one node's end-point INL alone. Both sides,
+    both edges; just inside passes."""
+    from obrin.dcalc.csm_line import compare_line
+    lim = limits()
+    ref = reference()
+    slew = {e: {n: 1e-11 for n in NODES} for e in EDGES}
+
+    def gates(pred):
+        g = compare_line(pred, slew, ref, slew, NODES)[edge].gates
+        return {x.name.split(" ", 1)[1]: x for x in g}
+    ab = lim["node_abs_ps"] * 1e-12
+    nxt = NODES[1]
+    past = gates(shifted(nxt, edge, side * 1.01 * ab))
+    assert sorted(r.item for r in past["gap"].failures) == sorted([f"{NODES[0]}-{nxt}", f"{nxt}-{NODES[2]}"])
+    assert gates(shifted(nxt, edge, side * 0.99 * ab))["gap"].ok
+    tol = lim["dnl_inl_abs_lsb"]
+    k = NODES.index("t2_2")
+    past = gates(shifted("t2_2", edge, _bin_shift(1.01 * tol, side), after=True))
+    assert [r.item for r in past["DNL"].failures] == [f"bin {NODES[k - 1]}-t2_2"]
+    assert gates(shifted("t2_2", edge, _bin_shift(0.99 * tol, side), after=True))["DNL"].ok
+    per = _inl_per_shift("inl_endpoint", "t2_2")
+    past = gates(shifted("t2_2", edge, side * 1.01 * tol / per * LSB))
+    assert [r.item for r in past["INL"].failures] == ["t2_2"]
+    assert gates(shifted("t2_2", edge, side * 0.99 * tol / per * LSB))["INL"].ok

@@ -284,3 +284,36 @@ def test_sdc_refuses_a_library_whose_slews_are_not_20_80_underated(line, spec, l
     bad.write_text(text.replace(*edit))
     with pytest.raises(SdcError, match=rf"slew thresholds .*{what}.*is not converted|{what}.*is not converted"):
         sdc_text(line, spec, bad)
+
+
+def test_one_port_high_and_one_low_are_named(line, spec, spef, liberty_path, tmp_path):
+    """The written SDC with one output port's set_load doubled and another's
+    halved (a fault in the data, made here): OpenSTA reads exactly those two
+    off, and the comparison with spec.toml names those two ports alone."""
+    from test_spec import port_loads_vs_spec
+    text = sdc_text(line, spec, liberty_path)
+    ports = [p for p, d in line.ports.items() if d == "output"]
+    hi, lo = ports[1], ports[4]
+    edits = 0
+
+    def edit(m):
+        nonlocal edits
+        f = 2.0 if m.group(2) == hi else 0.5 if m.group(2) == lo else None
+        if f is None:
+            return m.group(0)
+        edits += 1
+        return f"set_load {float(m.group(1)) * f:.9g} [get_ports {{{m.group(2)}}}]"
+    bad = re.sub(r"^set_load (\S+) \[get_ports \{(\S+)\}\]$", edit, text, flags=re.M)
+    assert edits == 2
+    sdc = tmp_path / "one_off.sdc"
+    sdc.write_text(bad)
+    v = tmp_path / "line4.v"
+    v.write_text(verilog_text(line))
+    run = run_opensta(tmp_path / "sta", liberty=liberty_path, verilog=v, top="line4", sdc=sdc, spef=spef,
+                      pins=["tb_t1:A"], ports=ports)
+    off = port_loads_vs_spec(run, ports)
+    want = spec["sdc"]["tap_buffer_load_ff"] * 1e-15
+    assert sorted(p for p, _, _ in off) == sorted([hi, lo])
+    got = {p: c for p, c, _ in off}
+    assert got[hi] == pytest.approx(2 * want, rel=1e-3, abs=1e-18)
+    assert got[lo] == pytest.approx(0.5 * want, rel=1e-3, abs=1e-18)
