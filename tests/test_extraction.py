@@ -674,3 +674,29 @@ def test_one_pin_capacitance_out_of_range_is_named(text, line, tmp_path, factor)
     probs = pin_cap_problems(spef)
     assert len(probs) == 1 and "1 of " in str(probs[0]) and f"e.g. {pin} in net {net} " in str(probs[0]), probs
     assert pin_cap_problems(read_spef(spef_at(tmp_path, text, "good.spef"))) == []
+
+
+@pytest.mark.parametrize("factor", (1e3, 1e-3))
+def test_one_net_rppd_in_another_unit_is_named(text, line, tmp_path, factor):
+    """One net's four rppd written 1000x high (and, apart, 1/1000) while every
+    other net keeps the header's unit: the file-alone check names that net and
+    nothing else; within its 1e-4 window on both sides, and not beyond it."""
+    from obrin.parasitics.checks import rppd_unit_problems
+    mine = [r for net, r, _, _ in line.rppd_devices if net == "t2"]
+    assert len(mine) == 4 and any(net != "t2" for net, _, _, _ in line.rppd_devices)
+
+    def planted(k):
+        bad = text
+        for r in mine:
+            bad = edit_spef(bad, "t2", "*RES", r[1:], scale_value(k))
+        return read_spef(spef_at(tmp_path, bad, f"x{k:.9g}.spef"))
+
+    probs = rppd_unit_problems(planted(factor), REL)
+    assert len(probs) == 1, probs
+    msg = str(probs[0])
+    assert "net t2: 4 resistors at " in msg and f"{factor:g}x the rppd's" in msg, msg
+    for side in (0.95, -0.95):
+        assert len(rppd_unit_problems(planted(factor * (1 + side * REL)), REL)) == 1
+    for side in (1.05, -1.05):
+        assert rppd_unit_problems(planted(factor * (1 + side * REL)), REL) == []
+    assert rppd_unit_problems(read_spef(spef_at(tmp_path, text, "good.spef")), REL) == []

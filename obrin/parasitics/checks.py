@@ -266,9 +266,9 @@ def rppd_unit_problems(spef, rel: float) -> list:
         return []
     r_note, _, note_line = spef.rppd
     res = [(net, i, r) for net in spef.values() for i, r in enumerate(net.res)]
-    if any(abs(r.ohms - r_note) <= rel * r_note for _, _, r in res):
-        return []
     line = spef.units.get("R", (0, note_line))[1]
+    if any(abs(r.ohms - r_note) <= rel * r_note for _, _, r in res):
+        return _rppd_unit_by_net(spef, res, r_note, note_line, rel)
     for k, guess in ((1e3, "ohm numbers under a KOHM unit?"), (1e-3, "kohm numbers under an OHM unit?")):
         hits = [(net, i, r) for net, i, r in res if abs(r.ohms - k * r_note) <= rel * k * r_note]
         if hits:
@@ -279,6 +279,23 @@ def rppd_unit_problems(spef, rel: float) -> list:
                                            f"(line {net.res_lines[i]}) = {r.ohms:.6g} ohm: {guess}")]
     return [Problem(spef.at(line), f"{_unit_text(spef, 'R')}: no resistor has the rppd's {r_note:.6g} ohm "
                                    f"that the header note at line {note_line} gives")]
+
+
+def _rppd_unit_by_net(spef, res, r_note: float, note_line: int, rel: float) -> list:
+    """The file's unit holds for most rppd: a net whose rppd stand at 1000x
+    or 1/1000 of the note was written (or edited) in another unit. A wire
+    segment within rel (1e-4) of those values is not expected."""
+    out = []
+    for net in spef.values():
+        for k in (1e3, 1e-3):
+            hits = [(i, r) for n, i, r in res if n is net and abs(r.ohms - k * r_note) <= rel * k * r_note]
+            if hits:
+                i, r = hits[0]
+                out.append(Problem(spef.at(net.res_lines[i]), f"net {net.name}: {len(hits)} resistors at "
+                                   f"{k:g}x the rppd's {r_note:.6g} ohm (header note, line {note_line}), "
+                                   f"e.g. {r.name} = {r.ohms:.6g} ohm, while other resistors of the file "
+                                   f"have it: this net's R numbers in another unit?"))
+    return out
 
 
 def cell_problems(spef) -> list:
