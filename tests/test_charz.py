@@ -12,12 +12,13 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from obrin.charz.cells import (CELLS, SLEW_INDEX, X1_LOADS, CharzError, eval_function, sdf_cond_of,
-                               side_states, side_values, state_of, when_of)
+from obrin.charz.cells import (CELLS, SLEW_INDEX, X1_LOADS, CharzError, sdf_cond_of, side_states,
+                               side_values, state_of, when_of)
 from obrin.charz.characterise import (SHIPPED_HEADER_LIB, default_arc, load_groups,
                                       max_capacitance_rule, measure_edge, ramp_0_100, run_point,
                                       timing_sense_from)
 from obrin.charz.leakage import cell_leakage, input_states
+from obrin.liberty.logic import eval_function
 from obrin.charz.sample import sample_path
 from obrin.charz.waveform import CLIP, levels, measure_driver_waveforms
 from obrin.kit.corner import Corner

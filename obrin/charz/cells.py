@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import ObrinError
-from ..liberty.logic import eval_function  # noqa: F401  (the cells' functions are read with it)
+from ..liberty.logic import eval_function
 
 SUPPLY_PINS = ("VDD", "VSS")
 

@@ -39,7 +39,8 @@ from ..liberty.lookup import lookup
 from ..liberty.model import TABLE_TYPES, Cell, LibraryData
 from ..liberty.reader import read_liberty_tables
 from ..spec import shipped_median_rel
-from .cells import CELLS, CharzError, eval_function
+from ..liberty.logic import eval_function
+from .cells import CELLS, CharzError
 
 SHIPPED_TYP = "sg13g2_stdcell_typ_1p20V_25C"
 REPORT_PATH = Path(__file__).resolve().parents[2] / "reports" / "shipped_tt.md"

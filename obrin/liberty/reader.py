@@ -344,10 +344,10 @@ def _cell(cg: Group, templates: dict, header: LibraryHeader, where: str) -> Cell
                 if r not in pin_groups and r not in bus_names:
                     raise LibertyError(f"{where}:{tg.line_of('related_pin')}: {aw}: related_pin "
                                        f"'{r}' is no pin of the cell (pins {', '.join(pin_groups)})")
-                if (pin_groups.get(r) or bus_names[r]).attrs.get("direction") not in ("input", "inout"):
+                rg = pin_groups.get(r) or bus_names[r]
+                if rg.attrs.get("direction") not in ("input", "inout"):
                     raise LibertyError(f"{where}:{tg.line_of('related_pin')}: {aw}: related_pin "
-                                       f"'{r}' is an {(pin_groups.get(r) or bus_names[r]).attrs['direction']}, "
-                                       f"not an input")
+                                       f"'{r}' is an {rg.attrs['direction']}, not an input")
             sense = tg.attrs.get("timing_sense", "")
             ttype = tg.attrs.get("timing_type", "combinational")
             if sense and sense not in TIMING_SENSES:

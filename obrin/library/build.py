@@ -504,24 +504,15 @@ def _drop(lib_dir: Path, m: dict, key: str, fault: str, needs: Needs) -> Needs:
     if e.get("file") and not f.is_absolute() and ".." not in f.parts and (lib_dir / f).is_file():
         (lib_dir / f).unlink()
     kind = e.get("kind")
-    if kind == "nldm":
-        return replace(needs, nldm=tuple(dict.fromkeys([*needs.nldm, e["cell"]])))
-    if kind == "csm":
-        cell = e["cell"]
-        return replace(needs, nldm=tuple(dict.fromkeys([*needs.nldm, cell])),
-                       csm=tuple(dict.fromkeys([*needs.csm, cell])))
-    if kind == "rppd":
-        size = (float(e["w_um"]), float(e["l_um"]))
-        return replace(needs, rppd=tuple(dict.fromkeys([*needs.rppd, size])))
-    if kind == "mm":
-        cell = e["cell"]
-        return replace(needs, nldm=tuple(dict.fromkeys([*needs.nldm, cell])),
-                       csm=tuple(dict.fromkeys([*needs.csm, cell])),
-                       mismatch=tuple(dict.fromkeys([*needs.mismatch, cell])))
-    if kind == "rppd_mm":
-        size = (float(e["w_um"]), float(e["l_um"]))
-        return replace(needs, rppd_mismatch=tuple(dict.fromkeys([*needs.rppd_mismatch, size])))
-    return needs        # the merged Liberty: made again from the nldm entries
+    cell = e.get("cell")
+    size = (float(e["w_um"]), float(e["l_um"])) if kind in ("rppd", "rppd_mm") else None
+    # what remaking the entry takes: an nldm entry its cell, a csm also its
+    # tables, a mismatch entry also its csm; the merged Liberty nothing (it
+    # is made again from the nldm entries)
+    more = {"nldm": dict(nldm=cell), "csm": dict(nldm=cell, csm=cell),
+            "mm": dict(nldm=cell, csm=cell, mismatch=cell), "rppd": dict(rppd=size),
+            "rppd_mm": dict(rppd_mismatch=size)}.get(kind, {})
+    return replace(needs, **{k: tuple(dict.fromkeys([*getattr(needs, k), v])) for k, v in more.items()})
 
 
 def _try_writing(lib_dir: Path, todo: list) -> None:

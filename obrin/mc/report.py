@@ -99,7 +99,7 @@ def markdown(run, doc: dict, table, files: dict) -> str:
     sec = doc["seconds"]
     L += ["", "## Time", "",
           f"Answers {sec['answers']:.2f} s ({sec['answer_per_sample'] * 1e3:.1f} ms a sample); the "
-          f"ngspice samples {sec['ngspice']:.1f} s in the pool; the library {sec['library']:.1f} s "
+          f"ngspice samples {sec['ngspice']:.1f} s in the pool; the library, the line and the draws {sec['library']:.1f} s "
           f"(`obrin bench --mc` times both on one core each).", "",
           "## Files", "",
           "| file | what |", "|---|---|",

@@ -63,21 +63,41 @@ def _reference(kit, line, draws, run_dir: str, tstep: float):
     return arrival
 
 
+@dataclass
+class McSetup:
+    library: object
+    line: object
+    models: object        # obrin.mc.sample.MismatchModels
+    draws: list           # SampleDraws, one a sample
+
+
+def prepare(case, kit, lib_dir, workers, seed: int, samples: int) -> McSetup:
+    """The corner library with its mismatch entries (built if missing), the
+    line, its mismatch models and every sample's draws: what `obrin mc` and
+    `obrin bench --mc` both start from."""
+    from ..kit.layers import read_tech_lef
+    from ..liberty.model import pin_cap_table
+    from ..library import ensure_library, mc_needs
+    from ..rcnet.build import build_line
+    from .draws import draw_sample, sample_seeds
+    from .sample import mismatch_models
+    lib = ensure_library(case, lib_dir=lib_dir, workers=workers, kit=kit, needs=mc_needs(case))
+    line = build_line(case, read_tech_lef(kit.tech_lef), lib.rppd(case.rppd_w_um, case.rppd_l_um),
+                      pin_cap_table(lib.liberty))
+    draws = [draw_sample(kit, line, k, s) for k, s in enumerate(sample_seeds(seed, samples))]
+    return McSetup(lib, line, mismatch_models(lib, line), draws)
+
+
 def run_mc(case_path, samples: int | None = None, seed: int | None = None, run_dir=None,
            lib_dir=None, workers: int | None = None, tstep: float | None = None) -> McRun:
     """Samples of the case's line into run_dir (default runs/mc/<case>)."""
     from ..environment import require
     from ..files import matplotlib_config, writes_to
     from ..geometry.case import builtin_case, load_case
-    from ..kit.layers import read_tech_lef
     from ..kit.pdk import load_kit
-    from ..liberty.model import pin_cap_table
-    from ..library import ensure_library, mc_needs
     from ..progress import note
-    from ..rcnet.build import build_line
     from ..spice.run import run_pool, stopping
-    from .draws import draw_sample, sample_seeds
-    from .sample import answer_sample, mismatch_models
+    from .sample import answer_sample
     t0 = time.perf_counter()
     spec = mc_spec()
     samples = int(spec["samples"]) if samples is None else samples
@@ -95,14 +115,9 @@ def run_mc(case_path, samples: int | None = None, seed: int | None = None, run_d
         folder.begin()
         matplotlib_config()
         work = folder.work
-        lib = ensure_library(case, lib_dir=lib_dir, workers=workers, kit=kit, needs=mc_needs(case))
-        run.library = lib
-        t_lib = time.perf_counter()
-        line = build_line(case, read_tech_lef(kit.tech_lef), lib.rppd(case.rppd_w_um, case.rppd_l_um),
-                          pin_cap_table(lib.liberty))
-        mm = mismatch_models(lib, line)
-        draws = [draw_sample(kit, line, k, s) for k, s in enumerate(sample_seeds(seed, samples))]
-        t_draw = time.perf_counter()
+        s = prepare(case, kit, lib_dir, workers, seed, samples)
+        run.library, line, mm, draws = s.library, s.line, s.models, s.draws
+        t_lib = time.perf_counter()        # the library, the line and every sample's draws
         note(f"{case.name}: answer {samples} samples")
         answers = [answer_sample(line, mm, d)[0] for d in draws]
         t_ans = time.perf_counter()
@@ -115,8 +130,8 @@ def run_mc(case_path, samples: int | None = None, seed: int | None = None, run_d
             run.samples.append({"index": d.index, "seed": d.seed, **{
                 e: {"spice_ps": {n: r[e][n] * 1e12 for n in nodes},
                     "pred_ps": {n: a[e][n] * 1e12 for n in nodes}} for e in ("rise", "fall")}})
-        run.seconds = {"library": t_lib - t0, "draws": t_draw - t_lib, "answers": t_ans - t_draw,
-                       "answer_per_sample": (t_ans - t_draw) / samples,
+        run.seconds = {"library": t_lib - t0, "answers": t_ans - t_lib,
+                       "answer_per_sample": (t_ans - t_lib) / samples,
                        "ngspice": t_ref - t_ans, "tstep_ps": tstep * 1e12}
         with writes_to(run_dir):
             run.files = write_mc(run, work, seed, tstep)

@@ -19,24 +19,16 @@ def _timed_reference(kit, line, draws, run_dir: str, tstep: float) -> float:
 
 
 def bench_mc(case, lib_dir, out, samples: int, workers=None, log=print) -> dict:
-    from ..kit.layers import read_tech_lef
     from ..kit.pdk import load_kit
-    from ..liberty.model import pin_cap_table
-    from ..library import ensure_library, mc_needs
-    from ..rcnet.build import build_line
     from ..spec import load_spec
     from ..spice.run import run_pool
-    from .draws import draw_sample, sample_seeds
-    from .run import mc_spec
-    from .sample import answer_sample, mismatch_models
+    from .run import mc_spec, prepare
+    from .sample import answer_sample
     kit = load_kit(case.kit)
-    lib = ensure_library(case, lib_dir=lib_dir, workers=workers, kit=kit, needs=mc_needs(case))
-    line = build_line(case, read_tech_lef(kit.tech_lef), lib.rppd(case.rppd_w_um, case.rppd_l_um),
-                      pin_cap_table(lib.liberty))
-    mm = mismatch_models(lib, line)
     spec = mc_spec()
     tstep = float(spec["tstep_ps"]) * 1e-12
-    draws = [draw_sample(kit, line, k, s) for k, s in enumerate(sample_seeds(int(spec["seed"]), samples))]
+    s = prepare(case, kit, lib_dir, workers, int(spec["seed"]), samples)
+    line, mm, draws = s.line, s.models, s.draws
     answer_sample(line, mm, draws[0])            # warm-up: the solver compiled or loaded
     log(f"bench: {samples} Monte Carlo samples of {case.name} answered")
     answer_s = []

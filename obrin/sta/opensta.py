@@ -202,11 +202,7 @@ def run_opensta(run_dir, *, liberty, verilog, top: str, sdc, spef, pins, sdf=Non
     where = {k: portable_path(p, run_dir) if p else ""
              for k, p in (("liberty", liberty), ("verilog", verilog), ("sdc", sdc), ("spef", spef),
                           ("sdf", sdf), ("arrivals", arr_file), ("log", log))}
-    params = {
-        "liberty": where["liberty"], "verilog": where["verilog"], "top": top,
-        "sdc": where["sdc"], "spef": where["spef"], "sdf": where["sdf"], "dcalc": delay_calculator,
-        "arrivals": where["arrivals"], "log": where["log"],
-    }
+    params = {**where, "top": top, "dcalc": delay_calculator}
     script = run_dir / "run.tcl"
     body = [f"set obrin({k}) {_tcl_word(v)}" for k, v in params.items()]
     body.append("set obrin(pins) [list " + " ".join(_tcl_word(p) for p in pin_names) + "]")

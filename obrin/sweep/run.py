@@ -102,8 +102,7 @@ def run_sweep(case_path, points: list, run_dir=None, lib_root=None, workers: int
         run.seconds = {"libraries": t1 - t0, "answers": t2 - t1, "check": t3 - t2}
         with writes_to(run_dir):
             run.files.update(write_sweep(run))
-        run.seconds["total"] = time.perf_counter() - t0
-        with writes_to(run_dir):
+            run.seconds["total"] = time.perf_counter() - t0
             folder.complete(run.files, seconds=run.seconds)
     run.run_dir = run_dir
     run.files = {k: folder.final(v) for k, v in run.files.items()}
