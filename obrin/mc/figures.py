@@ -9,11 +9,34 @@ from __future__ import annotations
 import numpy as np
 import pandas as pd
 
-from ..checks.gates import Gate, GateRow, tolerance
+from .. import ObrinError
+from ..checks.gates import Gate, GateError, GateRow, tolerance
 from ..line.metrics import bin_labels, linearity
 
 EDGES = ("rise", "fall")
 WHO = ("spice", "pred")
+
+
+def check_samples(samples: list, nodes: list) -> None:
+    """Every sample has a finite arrival (ps) of every node, both edges and
+    sides: a figure made from fewer would look like one made from all."""
+    if len(samples) < 2:
+        raise ObrinError(f"Monte Carlo figures: {len(samples)} samples; a sigma needs at least 2")
+    for s in samples:
+        for e in EDGES:
+            for who in WHO:
+                got = s.get(e, {}).get(f"{who}_ps", {})
+                for n in nodes:
+                    v = got.get(n)
+                    if not isinstance(v, (int, float)) or not np.isfinite(v):
+                        raise ObrinError(f"Monte Carlo sample {s.get('index')} (seed {s.get('seed')}): "
+                                         f"{e} {who}_ps of {n} is {v!r}, not an arrival in ps")
+
+
+def _filled(g: Gate) -> Gate:
+    if not g.rows:
+        raise GateError(f"gate {g.name}: nothing to check")
+    return g
 
 
 def per_sample(samples: list, nodes: list, goal: float) -> pd.DataFrame:
@@ -66,7 +89,7 @@ def sigma_gate(table: pd.DataFrame) -> Gate:
     g = Gate("Monte Carlo sigma of every tap spacing", "ps")
     for r in table[table["kind"] == "tap"].itertuples():
         g.rows.append(GateRow(f"{r.interval} {r.edge}", r.sigma_pred_ps, r.sigma_spice_ps, r.tol_ps))
-    return g
+    return _filled(g)
 
 
 def arrival_gate(samples: list, nodes: list, lim: dict) -> Gate:
@@ -84,7 +107,7 @@ def arrival_gate(samples: list, nodes: list, lim: dict) -> Gate:
                 ref = sp[b] - sp[a]
                 g.rows.append(GateRow(f"{who} gap {a}-{b} {e}", pr[b] - pr[a], ref,
                                       tolerance(ref, lim["node_rel"], lim["node_abs_ps"])))
-    return g
+    return _filled(g)
 
 
 def summary(samples: list, per: pd.DataFrame, table: pd.DataFrame, goal: float) -> dict:

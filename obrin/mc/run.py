@@ -149,6 +149,7 @@ def write_mc(run: McRun, out: Path, seed: int, tstep: float) -> dict:
     case = run.case
     nodes, taps = case.node_names, case.taps
     lim, goal = limits(), goal_lsb()
+    figures.check_samples(run.samples, nodes)
     per = figures.per_sample(run.samples, nodes, goal)
     table = figures.spacing_table(run.samples, nodes, taps, lim)
     run.gates = {"sigma": figures.sigma_gate(table),
