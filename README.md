@@ -201,8 +201,11 @@ at most 1.27 ps off; the user's yield is 0 % on both edges (max |DNL| median
 1.76 LSB rising, 0.97 falling), as ngspice says. A sample's answer takes
 52 ms against 5.3 s of its ngspice run at 5 ps: 102x (`obrin bench --stages
 4 --no-charz --mc 10`, spec.toml `[speed] mc_ratio_16` 100x). CI runs the 100
-samples of line16 (`tests/test_mc.py`) and checks that OBRIN's draws have the
-kit's statistics against the kit's own mismatch run (`tests/test_mc_draws.py`).
+samples of line16 (`tests/test_mc.py`), checks that OBRIN's draws have the
+kit's statistics against the kit's own mismatch run (`tests/test_mc_draws.py`),
+and holds both gates just past and just inside their limits on made-up
+samples, one interval or node of one sample failing alone
+(`tests/test_mc_gates.py`).
 
 ## The nine cells' Liberty
 
@@ -314,8 +317,8 @@ exit 1.
 
 Run folders keep the user's work (`obrin/runfolder.py`). Each command has
 its own default folder under `runs/`, none inside another: `runs/line/<case>`,
-`runs/answer/<case>` (`--no-check`), `runs/sweep/<case>`, `runs/lib/<kit>_<corner>`,
-`runs/bench`. A run is made in a stage inside its folder
+`runs/answer/<case>` (`--no-check`), `runs/sweep/<case>`, `runs/mc/<case>`,
+`runs/lib/<kit>_<corner>`, `runs/bench`. A run is made in a stage inside its folder
 (`.obrin-stage-<pid>`, its `run.json` saying incomplete) while the previous
 result stays whole; at the end the previous run's outputs, the names its
 `run.json` lists and nothing else, are swapped for the stage's, and `run.json`
@@ -348,16 +351,20 @@ built; CI prints the list.
 Planted bugs live in the tests, never in the product: a fault in data (a
 SPEF in the wrong unit, a Liberty with rise and fall swapped, a netlist with
 one length doubled) is made by test code; a fault in OBRIN's code is a patch
-under `tests/faults/` (19 today: the sweep's verdict, rows, arrivals.csv,
+under `tests/faults/` (33 today: the sweep's verdict, rows, arrivals.csv,
 sweep.md and heat map, --check's choice and window, the line's verdict and
 terminal lines, the shipped comparison's headline, the whole path's min
 arrivals, the Liberty writer's sdf_cond and templates, the check's default
-arc, the NLDM lookup below its grid), whose first lines say it is a
+arc, the NLDM lookup below its grid; the line's gates as the flow calls
+them, each limit inclusive at its edge, the SDC's 20-80 % guard,
+metrics.json and nodes.csv, the tap buffers' IOPATH edges, a view's worst
+min), whose first lines say it is a
 deliberate test bug and name the tests that catch it. `tests/test_planted_code.py`
 applies each to a copy of `obrin/` and runs those tests there: each must
 fail on an assertion, and pass on the unpatched copy (`tests/test_verdicts.py`
-and `tests/test_readback.py` read back what the sweep, the verdict and the
-Liberty writer write, against their own arithmetic on made-up data).
+, `tests/test_readback.py` and `tests/test_line_gates_flow.py` read back what
+the sweep, the verdict, the line's gates and the Liberty writer write,
+against their own arithmetic on made-up data).
 
 A test that sends a stop signal sets the child's disposition itself: a suite
 started in the background of a script (`bash -c 'pytest ... & wait'`)
