@@ -66,6 +66,7 @@ class LineRun:
     files: dict = field(default_factory=dict)
     seconds: dict = field(default_factory=dict)     # wall time: library, answer, total
     method_seconds: dict = field(default_factory=dict)  # method -> wall time of its prediction
+    driver_check: object = None                      # checks.driver_models.DriverModelCheck
 
 
 def line_drivers(line, lib, fit_max_load=COUPLED_FIT_MAX_LOAD) -> list:
@@ -173,6 +174,21 @@ def compare(run: LineRun, methods, nets, nodes, slew_in, spice: bool, workers) -
         run.method_seconds[j] = sec
 
 
+def check_drivers(run: LineRun, workers):
+    """The driver models played back in ngspice against the transistor cells
+    (obrin.checks.driver_models): the current-source models of the cells the
+    line uses, and the Thevenin fit of every arc of every cell of the run's
+    Liberty, on the case's first tap nets."""
+    from .checks.driver_models import TAP_NETS, check_driver_models
+    case, lib = run.case, run.library
+    used = dict.fromkeys((case.driver_cell, case.stage_cell, case.tap_buffer_cell))
+    models = {c: lib.csm[c] for c in used if c in lib.csm}
+    nets = [run.nets[n] for n in case.taps[:TAP_NETS]]
+    return check_driver_models(run.kit, case.corner, run.lib, models, nets, run.pin_caps,
+                               run.run_dir / "drivers", load_spec()["limits"], workers,
+                               step=f"{case.name}: driver models played back in ngspice")
+
+
 def copy_liberty(library, run_dir: Path) -> Path:
     """The library's Liberty copied whole into the run folder (OpenSTA reads
     a path; the run keeps what it was timed with if the library is rebuilt)."""
@@ -185,7 +201,7 @@ def copy_liberty(library, run_dir: Path) -> Path:
 # folder holds and no finished run there listed is refused (the run would
 # write over it); run.json lists what a run did write
 RUN_OUTPUTS = ("report.md", "metrics.json", "nodes.csv", "error_hist.png", "dnl_inl.png",
-               "tap_waveforms.png", "library.json", "spice", "sta", "sta_own")
+               "tap_waveforms.png", "library.json", "spice", "sta", "sta_own", "drivers")
 
 
 def run_output(name: str, case) -> bool:
@@ -297,6 +313,8 @@ def _fill_run(run: LineRun, t0: float, t_lib: float, spice: bool, sta: bool, rep
     run.predictions[ANSWER] = predict_method(run, ANSWER, nets, nodes, slew_in)
     run.method_seconds[ANSWER] = time.perf_counter() - t_m
     compare(run, methods, nets, nodes, slew_in, spice, workers)
+    if spice:
+        run.driver_check = check_drivers(run, workers)
     if sta:
         from .sdf.writer import write_sdf
         from .sta.opensta import StaError, time_line

@@ -75,48 +75,7 @@ def test_driver_gate_just_past_limit():
                     bad.check()
 
 
-# --- the nine cells ------------------------------------------------------------
-
-def _driven_by(net, pin: str):
-    """A copy of a single-driver net with its driver pin renamed (the net's
-    own cell drives X; an inverter drives Y)."""
-    from dataclasses import replace
-    from obrin.rcnet.network import Resistor
-    old = net.driver
-    ren = (lambda n: pin if n == old else n)
-    return replace(net, driver=pin, caps={ren(n): c for n, c in net.caps.items()},
-                   res=[Resistor(r.name, ren(r.n1), ren(r.n2), r.ohms, r.kind, r.layer) for r in net.res])
-
-
-@pytest.mark.unmet("thevenin_driver_nine_cells")
-def test_thevenin_driver_gate_every_cell(line_run, tmp_path):
-    """The Ceff + Thevenin ramp of each of the nine cells, fitted from the
-    corner library's NLDM, on single-driver RC nets of line4 it never saw, at
-    one slew off the grid, both output edges, through the flow's own gate
-    (driver_playback, driver_gate). A cell the gate cannot yet take (an arc
-    from a pin other than A, side inputs held) is named with the reason."""
-    from obrin import ObrinError
-    from obrin.charz.cells import CELLS, cell_spec
-    from obrin.flow import arc_drivers_for
-    run, lim = line_run, limits()
-    lib = run.lib
-    problems = {}
-    for cell in CELLS:
-        try:
-            arc = lib.cells[cell].arc("A")
-            drivers = arc_drivers_for(lib, [cell])[cell]
-            out = f"drv:{cell_spec(cell).output}"
-            cases = [DriverCase(_driven_by(run.nets[n], out), SLEWS[1], arc.output_edge(e), e)
-                     for n in run.case.taps[:2] for e in ("rise", "fall")]
-            waves = {e: lib.input_waveform(cell, e) for e in ("rise", "fall")}
-            res = driver_playback(run.kit, run.case.corner, cell, drivers, arc.timing_sense, cases,
-                                  tmp_path / cell, pin_caps=run.pin_caps["rise"], input_waveforms=waves)
-            g = driver_gate(res, lim["driver_rel"], lim["driver_abs_ps"] * 1e-12)
-            if not g.ok:
-                problems[cell] = "; ".join(g.describe(r) for r in g.failures)
-        except (ObrinError, KeyError) as e:
-            problems[cell] = f"not built: {type(e).__name__}: {e}"
-    assert not problems, "\n".join(f"{c}: {p}" for c, p in problems.items())
+# the nine cells, every arc and state: tests/test_driver_models.py (the flow's playback)
 
 
 @pytest.mark.parametrize("edge", ("rise", "fall"))

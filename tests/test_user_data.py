@@ -116,8 +116,11 @@ def test_a_day_of_commands_keeps_every_result_and_the_users_files(corner_lib, tm
         assert again[name] == swept[name], name
     for f, text in users.items():
         assert f.read_bytes() == text, f
-    # the one ngspice run was the checked line's reference: no library was built
-    assert [r.name for r in ngspice_runs(log)] == ["line"]
+    # the ngspice runs were the checked line's: its reference and its driver
+    # models' playback (obrin.checks.driver_models, decks play_*); no library was built
+    names = [r.name for r in ngspice_runs(log)]
+    assert [n for n in names if not n.startswith("play_")] == ["line"]
+    assert {"play_sg13g2_buf_2_model", "play_sg13g2_buf_2_cell"} <= set(names)
     # no output names the stage it was made in
     for folder in (sweep, line, answer):
         for name, data in snapshot(folder).items():

@@ -153,3 +153,121 @@ def thevenin_line_playback(kit, corner, nets, joins, pin_caps: dict, sources: di
     t_in = edge_times(t, w["v(in)"], vdd, rising, what=f"run {name} in")[0]
     return {n_: edge_times(t, w[f"v({node(p)})"], vdd, rising, what=f"run {name} node {n_}")[0] - t_in
             for n_, p in nodes.items()}
+
+
+# ----------------------------------------------------------------------------
+# many single-driver cases in one deck: each its own input source, driver and
+# copy of its net (ngspice's start-up, 0.4 s, is most of a small run)
+# ----------------------------------------------------------------------------
+
+T_IN0 = 50e-12       # the input edge starts here in every case
+
+
+@dataclass
+class PlayCase:
+    """One driver alone on one net. driver: netlist lines with $in (the
+    driver's input node), $out (the net's driver pin) and $k (the case's
+    number, for unique names); pin_caps: load pin -> C (None: the net's own)."""
+    net: object
+    slew: float
+    in_edge: str
+    out_edge: str
+    driver: str
+    input_wave: object = None
+    pin_caps: dict | None = None
+
+
+def _case_text(k: int, c: PlayCase, vdd: float, t_stop: float) -> tuple:
+    from string import Template
+    node = lambda n: "0" if n == "0" else f"{spice_node(n)}_{k}"
+    pwl, t_in50 = input_pwl(vdd, c.slew, c.in_edge, T_IN0, t_stop, c.input_wave)
+    out = [f"* case {k}: net {c.net.name}, input {c.in_edge} slew {c.slew * 1e12:.4g} ps",
+           f"VIN_{k} in_{k} 0 PWL({pwl})",
+           Template(c.driver).substitute(k=str(k), **{"in": f"in_{k}", "out": node(c.net.driver)})]
+    for r in c.net.res:
+        out.append(f"R{k}_{r.name} {node(r.n1)} {node(r.n2)} {r.ohms:.6g}")
+    for i, (n, cap) in enumerate(c.net.node_caps(with_pins=False).items()):
+        cap += (c.pin_caps if c.pin_caps is not None else c.net.loads).get(n, 0.0)
+        if cap > 0:
+            out.append(f"C{k}_{i} {node(n)} 0 {cap:.6g}")
+    return "\n".join(out), node(c.net.driver), t_in50
+
+
+# the batch's largest step: 2 ps moved no t50 or slew by more than 0.02 ps
+# against 0.5 ps (8 mux2_1 cases on line4's tap nets) in 40 % of the time
+TMAX = 2e-12
+
+
+def play(kit, corner, cases: list, run_dir: Path, name: str, includes: dict | None = None,
+         t_stop: float = 2e-9, tstep: float = 0.5e-12, tmax: float = TMAX) -> list:
+    """Every case in one ngspice run; includes: {file name: text} written
+    beside the deck first (a model's netlist and tables) and .include'd where
+    they end in .sub. The driver pin's t50 (from the input's 50 % crossing)
+    and slew_20_80 per case, as PinTiming."""
+    from ..spice.run import worker_dir
+    vdd = corner.vdd
+    folder = worker_dir(kit, run_dir)
+    inc = []
+    for f, text in (includes or {}).items():
+        (folder / f).write_text(text)
+        if f.endswith(".sub"):
+            inc.append(f".include {f}")
+    body, pins, t_in = [*inc], [], []
+    for k, c in enumerate(cases):
+        text, pin, t50 = _case_text(k, c, vdd, t_stop)
+        body.append(text)
+        pins.append(pin)
+        t_in.append(t50)
+    table = f"{name}.tbl"
+    deck = template("drivers_batch.sp").substitute(
+        header=header(f"{name}: {len(cases)} drivers", corner), title=name, count=str(len(cases)),
+        vdd=f"{vdd:g}", body="\n".join(body), tstep=f"{tstep:g}", t_stop=f"{t_stop:g}", tmax=f"{tmax:g}",
+        table=table, vectors=" ".join(f"v({p})" for p in pins))
+    run = run_deck(kit, folder, name, deck, tables=[table])
+    w = run.tables[table]
+    out = []
+    for c, p, t50_in in zip(cases, pins, t_in):
+        t50, s = edge_times(w["time"], w[f"v({p})"], vdd, c.out_edge == "rise",
+                            what=f"run {name} ({run.deck}) pin {c.net.driver} of net {c.net.name}")
+        out.append(PinTiming(t50 - t50_in, s))
+    # the waves are measured: the deck beside the log makes them again
+    (folder / table).unlink()
+    return out
+
+
+def transistor_driver(cell: str, in_pin: str, out_pin: str, held: dict | None = None) -> str:
+    """PlayCase.driver of the kit's cell: in_pin driven, side inputs held
+    (pin -> 0 or 1: at VSS or VDD)."""
+    from ..spice.deck import CELL_PINS
+    pins = {in_pin: "$in", out_pin: "$out"}
+    pins.update({p: ("vdd" if v else "0") for p, v in (held or {}).items()})
+    loose = [p for p in CELL_PINS.get(cell, ()) if p not in pins]
+    if loose:       # cell_line would tie them low: say which state, never assume one
+        raise ValueError(f"{cell}: input {', '.join(loose)} neither driven nor held "
+                         f"(driven {in_pin}, held {held or {}})")
+    return cell_line("drv_$k", cell, pins)
+
+
+def thevenin_driver(th, vdd: float, out_edge: str, t_in50: float, t_stop: float) -> str:
+    """PlayCase.driver of a Thevenin ramp th, started th.t0 after the
+    input's 50 % crossing t_in50 (input_pwl's, from T_IN0)."""
+    a0, a1 = (0.0, vdd) if out_edge == "rise" else (vdd, 0.0)
+    s0 = max(t_in50 + th.t0, 1e-15)
+    return (f"VTH_$k th_$k 0 PWL(0 {a0:g} {s0:.9g} {a0:g} {s0 + th.dt:.9g} {a1:g} {t_stop:g} {a1:g})\n"
+            f"RD_$k th_$k $out {th.rd:.6g}")
+
+
+def csm_driver(subckt: str) -> str:
+    """PlayCase.driver of a current-source model's netlist (csm_netlist)."""
+    return f"XCSM_$k $out $in {subckt}"
+
+
+def csm_on_net(kit, corner, model, net, slew: float, in_edge: str, run_dir: Path, name: str,
+               pin_caps=None, t_stop: float = 2e-9, input_wave=None) -> PinTiming:
+    """The current-source model, as a behavioural netlist, on the net: the
+    counterpart of transistor_on_net."""
+    from .csm_netlist import netlist_files
+    out_edge = ({"rise": "fall", "fall": "rise"}[in_edge] if model.inverting else in_edge)
+    sub, files = netlist_files(model)
+    case = PlayCase(net, slew, in_edge, out_edge, csm_driver(sub), input_wave, pin_caps)
+    return play(kit, corner, [case], run_dir, name, files, t_stop)[0]

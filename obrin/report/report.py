@@ -15,6 +15,7 @@ from ..checks.line_gates import line_gates
 from ..line.methods import METHODS
 from ..line.metrics import linearity
 from ..files import write_whole
+from .driver_models import answer_caveat, driver_metrics, driver_section
 from ..sta.views import UNMET_ROW, VIEW_TEXT, best_figure, view_table
 from ..spec import limits as spec_limits, sdf_ocv
 from ..unmet import load_unmet
@@ -114,6 +115,9 @@ def metrics(run) -> dict:
                               "worst": g.describe(g.worst()), "gate": g.name}
         if name.startswith("sta_own_") and UNMET_ROW in unmet:
             out["gates"][name]["unmet"] = UNMET_ROW
+    if run.driver_check is not None:
+        out["driver_models"] = driver_metrics(run)
+        out["gates"].update(out["driver_models"].pop("gates"))
     if run.csm is not None:
         out["answer_solver"] = solver_figures(run.csm)
     out["method_errors"] = method_errors(run)
@@ -239,6 +243,7 @@ def report_md(run, m: dict, files: dict) -> str:
     L.append(f"Corner {c.mos} / {c.res}, {c.temp_c:g} C, {c.vdd:g} V; answer method `{run.answer}`.")
     # the user's question first: does the line meet the goal
     L += verdict_md(m["design"], m["corner"])
+    L += answer_caveat(m)
     lib = getattr(run, "library", None)
     if lib is not None:
         how = f"built now: {', '.join(lib.built)}" if lib.built else "reused"
@@ -277,7 +282,8 @@ def report_md(run, m: dict, files: dict) -> str:
               f"solving. The tests hold it against the dense solve of every extracted node "
               f"within 0.05 ps."]
     L += method_section(run, m)
-    L += ["", "## Gates (answer method)", "", "| gate | result | checked | worst |", "|---|---|---|---|"]
+    L += driver_section(m)
+    L += ["", "## Gates", "", "| gate | result | checked | worst |", "|---|---|---|---|"]
     for name, g in m["gates"].items():
         held = f"; unmet row {g['unmet']}" if g.get("unmet") else ""
         L.append(f"| {name} | {'pass' if g['ok'] else 'FAIL (' + str(g['failures']) + held + ')'} | "
@@ -311,7 +317,8 @@ def run_files(run, files: dict) -> list:
             ("run.json", "the run's manifest: command, case, every output, complete or not"),
             ("spice", "the full-line ngspice deck, its log and waves (the check)"),
             ("sta", "OpenSTA given OBRIN's SDF: Verilog, SDC, script, log"),
-            ("sta_own", "OpenSTA's own delay calculation: a SPEF per view, script, log")]
+            ("sta_own", "OpenSTA's own delay calculation: a SPEF per view, script, log"),
+            ("drivers", "the driver models' playback: a deck per cell or arc and model, logs")]
     out += [(n, w) for n, w in held if n and (d / n).exists()]
     return [(n + ("/" if (d / n).is_dir() else ""), w) for n, w in out]
 

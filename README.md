@@ -44,6 +44,23 @@ measured reason); the pi, with no current between taps, 205-645 ps. About 45
 s on 8 cores once the corner library exists: the ngspice reference and the
 comparison methods run side by side in one pool.
 
+Neither OpenSTA nor Yosys reads the driver models, so `obrin line` plays
+them back in ngspice against the kit's transistor cells (report.md "Driver
+models played back in ngspice", `driver_models` and the gates
+`csm_playback` and `thevenin_arcs` in metrics.json; the decks in
+`drivers/`): each current-source model the line uses, written as a
+behavioural netlist (`obrin/dcalc/csm_netlist.py`, the template
+`csm_stage.sp`: XSPICE table2d tables of its current and four
+transcapacitances), on 4 and 30 fF and on the case's tap nets t1, t2, input
+slews 35 and 170 ps, both edges, gated within 5 % or 2 ps; and the Ceff +
+Thevenin ramp of every arc of every cell of the run's Liberty (each input
+pin under each sensitising state, the side inputs held as its `when` says),
+on the same nets. On line4 at tt, 27 C, 1.2 V with the nine-cell library
+(`obrin char tests/cases/line4`, then `obrin line tests/cases/line4`):
+buf_2's and inv_1's models within 0.030 and 0.014 ps of their transistor
+cells; 15 of the 20 Thevenin arcs within 5 % or 2 ps, the other five on
+unmet.toml by name with their figures.
+
 OpenSTA is judged on the SPEF alone: its own delay calculation (no SDF) is
 gated at every tap and interpolated node against ngspice within 10 %, and
 misses it (54 % at best, on every calculator and SPEF view: unmet.toml; the
@@ -273,13 +290,13 @@ delay threshold).
 | SPEF | `obrin/parasitics` | IEEE 1481 writer and strict reader; connectivity, sign, unit and pin-C checks |
 | reduction | `obrin/reduction` | MNA moments, Elmore, two-pole ([1/2] fallback counted), O'Brien-Savarino pi; port models for cell-model drivers (`ports.py`: a congruence keeping every pin, two or four admittance moments); for the answer, TICER-style elimination of quick series nodes (`ticer.py`: time constant below 10 fs, nothing shorted) |
 | cells | `obrin/charz`, `obrin/liberty` | the nine cells' Liberty (below): NLDM by ngspice with a driver-shaped input edge, every arc and sensitising state, limits, ranges, leakage (`characterise.py`, `waveform.py`, `leakage.py`); Liberty writer/reader; the independent check with real drivers (`check.py`, `gates.py`); the comparison with the shipped tables (`shipped.py`, a report) |
-| driver model | `obrin/dcalc` | current-source models (`csm.py`); Thevenin ramp fits; two-Ceff + Thevenin on a pi; a cell model on a pi (`csm_pi.py`); playback in ngspice |
+| driver model | `obrin/dcalc` | current-source models (`csm.py`) and their behavioural netlist for ngspice (`csm_netlist.py`); Thevenin ramp fits; two-Ceff + Thevenin on a pi; a cell model on a pi (`csm_pi.py`); playback in ngspice, one driver per deck or many side by side (`playback.py`) |
 | line prediction | `obrin/line`, `obrin/dcalc/csm_banded.py` | the answer (`answer_line`): every tap driver's current-source model on the reduced ladder nets, one banded BDF3 solve compiled by numba (first use compiles about 10 s, cached; `obrin char` does it) that wakes only the nets the edge passes through; a batch of input slews in one call; LSB, DNL, INL; the ngspice reference; every net model x driver model (`line/methods.py`: the dense cell-model solve `dcalc/csm_line.py`, Thevenin ramps on the full line `dcalc/thevenin_line.py`, on moment-reduced transfer functions `line/predict.py`) |
 | Monte Carlo | `obrin/mc`, `obrin/kit/mismatch.py`, `obrin/dcalc/csm_mismatch.py`, `obrin/rcnet/rppd_mismatch.py` | the kit's mismatch read at run time; each sample's draws (`draws.py`), its ngspice deck and its answer (`sample.py`), the figures and gates (`figures.py`), mc.json and the report (`run.py`, `report.py`), its bench (`speed.py`) |
 | sweep | `obrin/sweep` | the question over the spec's grid of corners, supplies and temperatures: the points and `--check`'s choice (`grid.py`), a point answered from its library (`answer.py`), the ngspice check (`check.py`), tables, report, plots; its bench (`speed.py`) |
 | STA, SDF | `obrin/sta`, `obrin/sdf` | Verilog, SDC, SDF, OpenSTA runs that fail on any warning; OpenSTA's own delay calculation from the SPEF alone on each view (split `*D_NET`, reduced `*R_NET` from OBRIN's pi and Elmore delays) with each calculator, gated against ngspice (unmet: `reports/opensta_own.md`, `python -m obrin.sta.study`); the SDF run gated as a round trip of the answer |
 | synthesis | `obrin/synth` | Yosys reads the nine-cell Liberty with and without `-lib` (warnings as errors), proves each cell's function, maps a 4-bit adder and a 4:1 mux tree onto the nine cells (five kinds used, the adder alone four), equivalence proven by SAT |
-| checks | `obrin/checks` | gates (relative or absolute, whichever larger); whole timed paths (`paths.py`: a chain of the nine cells timed by OpenSTA from OBRIN's Liberty against ngspice of the same chain) |
+| checks | `obrin/checks` | gates (relative or absolute, whichever larger); the driver models played back against the transistor cells (`driver_models.py`); whole timed paths (`paths.py`: a chain of the nine cells timed by OpenSTA from OBRIN's Liberty against ngspice of the same chain) |
 | report | `obrin/report` | report.md, nodes.csv, metrics.json, plots |
 
 `obrin char CASE [--lib-dir DIR] [--workers N] [--rebuild] [--keep-runs DIR]`
@@ -340,10 +357,10 @@ naming its file, line, run and deck.
 Limits, derates, SDC values and corner-RC pairs live in `spec.toml`. What is
 not met yet lives in `unmet.toml`, one row each with its measured value: the
 figures missed (answer scaling, OpenSTA's own delay calculation, the one-stage
-gates' 5 %, the answer's 0.5 ps at slow corners, the pi with the cell models)
-and every part of the brief not built (current-source models and their
-ngspice playback for the nine cells, their CCS Liberty, the Thevenin gate of
-the nine, extracted cells, crossed corners, the CharLib peer,
+gates' 5 %, the answer's 0.5 ps at slow corners, the pi with the cell models,
+five Thevenin arcs of the nine cells) and every part of the brief not built
+(current-source models and their ngspice playback for the seven cells the
+line does not use, their CCS Liberty, extracted cells, crossed corners, the CharLib peer,
 ladder sizing, jitter, supply sensitivity, layout and sign-off). Each row's
 test is a strict expected failure of the assertion that will hold it once
 built; CI prints the list.
@@ -351,14 +368,14 @@ built; CI prints the list.
 Planted bugs live in the tests, never in the product: a fault in data (a
 SPEF in the wrong unit, a Liberty with rise and fall swapped, a netlist with
 one length doubled) is made by test code; a fault in OBRIN's code is a patch
-under `tests/faults/` (33 today: the sweep's verdict, rows, arrivals.csv,
+under `tests/faults/` (35 today: the sweep's verdict, rows, arrivals.csv,
 sweep.md and heat map, --check's choice and window, the line's verdict and
 terminal lines, the shipped comparison's headline, the whole path's min
 arrivals, the Liberty writer's sdf_cond and templates, the check's default
 arc, the NLDM lookup below its grid; the line's gates as the flow calls
 them, each limit inclusive at its edge, the SDC's 20-80 % guard,
 metrics.json and nodes.csv, the tap buffers' IOPATH edges, a view's worst
-min), whose first lines say it is a
+min, the CSM netlist's current doubled or its two edges exchanged), whose first lines say it is a
 deliberate test bug and name the tests that catch it. `tests/test_planted_code.py`
 applies each to a copy of `obrin/` and runs those tests there: each must
 fail on an assertion, and pass on the unpatched copy (`tests/test_verdicts.py`
