@@ -16,7 +16,7 @@ import numpy as np
 import pandas as pd
 import pytest
 
-from obrin.checks.driver_models import (EDGES, LOADS, SLEWS, DriverModelCheck, cell_arcs,
+from obrin.checks.driver_models import (CSM_SLEWS, EDGES, LOADS, DriverModelCheck, cell_arcs,
                                         csm_playback, driven_by, load_net)
 from obrin.checks.gates import GateError
 from obrin.dcalc.csm import measure_csm, simulate_load
@@ -68,7 +68,7 @@ def test_inv1_csm_played_back_within_the_gate(played):
     """The netlist of inv_1's CSM against the transistor cell: every load,
     slew, edge and term within 5 % or 2 ps (spec.toml node_rel, node_abs_ps)."""
     g = played.gate("csm")
-    assert len(g.rows) == (len(LOADS) + 1) * len(SLEWS) * 2 * 2
+    assert len(g.rows) == (len(LOADS) + 1) * len(CSM_SLEWS) * 2 * 2
     assert g.ok, [g.describe(r) for r in g.failures]
 
 
@@ -231,13 +231,13 @@ def test_driven_by_renames_the_driver_pin_only():
 def test_every_csm_the_line_uses_is_played_back_within_the_gate(line_run):
     """`obrin line` plays back the CSM of every cell the line uses (buf_2,
     inv_1) on capacitive loads and line4's tap nets t1, t2, both edges,
-    two slews, within 5 % or 2 ps."""
+    three slews, within 5 % or 2 ps."""
     chk = line_run.driver_check
     used = {line_run.case.stage_cell, line_run.case.driver_cell, line_run.case.tap_buffer_cell}
     assert set(chk.cells["csm"]) == used & set(line_run.library.csm) == {"sg13g2_buf_2", INV}
     for cell in chk.cells["csm"]:
         g = chk.gate("csm", cell)
-        assert len(g.rows) == (len(LOADS) + 2) * len(SLEWS) * 2 * 2
+        assert len(g.rows) == (len(LOADS) + 2) * len(CSM_SLEWS) * 2 * 2
         assert g.ok, [g.describe(r) for r in g.failures]
 
 

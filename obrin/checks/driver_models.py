@@ -37,11 +37,13 @@ EDGES = ("rise", "fall")
 # input slew_20_80: off the characterisation grid (charz.cells SLEW_INDEX 20,
 # 50, 110, 240 ps ...), near the line's input (50 ps) and its taps (120-170 ps)
 SLEWS = (35e-12, 170e-12)
+# the CSM playback adds a slow edge (between the grid's 520 and 1150 ps)
+CSM_SLEWS = SLEWS + (700e-12,)
 # capacitive loads of the CSM playback, off the grid (X1_LOADS 1, 3, 8, 20, 50 fF)
 LOADS = (4e-15, 30e-15)
 # the case's first taps: the nets a stage drives, with the ladder on them
 TAP_NETS = 2
-T_STOP = 1.2e-9      # plus the cell's inner delay (charz.cells CellSpec.t_internal)
+T_STOP = 1.2e-9      # after the input edge, plus the cell's inner delay (CellSpec.t_internal)
 
 
 @dataclass
@@ -141,6 +143,13 @@ def _rows(model, cases, got, ref, rel, ab, cell):
     return rows
 
 
+def _t_stop(cell: str, slews) -> float:
+    """The run's end: the slowest input edge (its 0-100 % ramp of slew /
+    0.6, or a driver waveform about as long), then T_STOP and the cell's
+    inner delay."""
+    return T_IN0 + max(slews) / 0.6 + T_STOP + cell_spec(cell).t_internal
+
+
 def _play_pair(kit, corner, cell, cases, model_driver, files, run_dir, t_stop):
     """(model timings, transistor timings) of one cell's cases, each set in one deck."""
     mod = [replace(c, driver=d) for (_, c), d in zip(cases, model_driver)]
@@ -162,21 +171,21 @@ def csm_playback(kit, corner, model, nets, pin_caps, waves, run_dir, rel, ab) ->
         [(driven_by(n, f"drv:{model.output}"), pin_caps) for n in nets]
     cases = []
     for net, caps_of in loads:
-        for s in SLEWS:
+        for s in CSM_SLEWS:
             for e in EDGES:
                 oe = _other(e) if model.inverting else e
                 caps = caps_of[oe] if caps_of is not None else None
                 cases.append((f"{cell} {model.input}->{model.output}",
                               PlayCase(net, s, e, oe, transistor_driver(cell, model.input, model.output),
                                        waves.get(e), caps)))
-    t_stop = T_STOP + cell_spec(cell).t_internal
-    got, ref = _play_pair(kit, corner, cell, cases, [csm_driver(sub)] * len(cases), files, run_dir, t_stop)
+    got, ref = _play_pair(kit, corner, cell, cases, [csm_driver(sub)] * len(cases), files, run_dir,
+                          _t_stop(cell, CSM_SLEWS))
     return _rows("csm", cases, got, ref, rel, ab, cell), {}
 
 
 def _thevenin_job(kit, corner, cell, arcs, nets, pin_caps, waves, run_dir, rel, ab):
     vdd = corner.vdd
-    t_stop = T_STOP + cell_spec(cell).t_internal
+    t_stop = _t_stop(cell, SLEWS)
     cases, drivers, left = [], [], {}
     c_max = max(n.total_cap() + sum(pin_caps[e].get(p, 0.0) for p in n.loads)
                 for n in nets for e in EDGES)

@@ -3,7 +3,7 @@ metrics.json and report.md: a row per current-source model and per
 Thevenin arc, each with its worst error against the transistor cell."""
 from __future__ import annotations
 
-from ..checks.driver_models import LOADS, SLEWS, TAP_NETS
+from ..checks.driver_models import CSM_SLEWS, LOADS, SLEWS, TAP_NETS
 from ..unmet import load_unmet
 
 # the unmet rows these tables stand for while a model or arc misses
@@ -18,7 +18,7 @@ def driver_metrics(run) -> dict:
     chk = run.driver_check
     case = run.case
     out = {"nets": list(case.taps[:TAP_NETS]), "slews_ps": [round(s * 1e12, 3) for s in SLEWS],
-           "loads_ff": [round(c * 1e15, 3) for c in LOADS], "cells": dict(chk.cells),
+           "csm_slews_ps": [round(s * 1e12, 3) for s in CSM_SLEWS], "loads_ff": [round(c * 1e15, 3) for c in LOADS], "cells": dict(chk.cells),
            "left": dict(chk.left), "unfitted": dict(chk.unfitted), "gates": {}}
     for kind, by in (("csm", "cell"), ("thevenin", "arc")):
         rows = chk.rows[chk.rows.model == kind]
@@ -79,8 +79,8 @@ def driver_section(m: dict) -> list:
     if d.get("csm"):
         lim = d["csm_limit"]
         L += ["", f"Current-source models (neither OpenSTA nor Yosys reads them) as behavioural "
-                  f"netlists (XSPICE table2d tables of J and the four transcapacitances), also on "
-                  f"capacitive loads of {', '.join(f'{c:g}' for c in d['loads_ff'])} fF; gate "
+                  f"netlists (XSPICE table2d tables of J and the four transcapacitances), also at "
+                  f"{d['csm_slews_ps'][-1]:g} ps and on capacitive loads of {', '.join(f'{c:g}' for c in d['loads_ff'])} fF; gate "
                   f"{lim['rel']:.0%} or {lim['abs_ps']:g} ps (spec.toml [limits] node_rel, "
                   f"node_abs_ps):", "",
               *_table("cell", d["csm"])]

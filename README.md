@@ -52,12 +52,12 @@ models played back in ngspice", `driver_models` and the gates
 behavioural netlist (`obrin/dcalc/csm_netlist.py`, the template
 `csm_stage.sp`: XSPICE table2d tables of its current and four
 transcapacitances), on 4 and 30 fF and on the case's tap nets t1, t2, input
-slews 35 and 170 ps, both edges, gated within 5 % or 2 ps; and the Ceff +
+slews 35, 170 and 700 ps, both edges, gated within 5 % or 2 ps; and the Ceff +
 Thevenin ramp of every arc of every cell of the run's Liberty (each input
 pin under each sensitising state, the side inputs held as its `when` says),
-on the same nets. On line4 at tt, 27 C, 1.2 V with the nine-cell library
+on the same nets at 35 and 170 ps. On line4 at tt, 27 C, 1.2 V with the nine-cell library
 (`obrin char tests/cases/line4`, then `obrin line tests/cases/line4`):
-buf_2's and inv_1's models within 0.030 and 0.014 ps of their transistor
+buf_2's and inv_1's models within 0.030 and 0.009 ps of their transistor
 cells; 15 of the 20 Thevenin arcs within 5 % or 2 ps, the other five on
 unmet.toml by name with their figures.
 
