@@ -159,7 +159,7 @@ def _ratio(num, den):
 def run_bench(stages=(4, 8), out: Path | str | None = None, repeats: int = 3, batch: int = 20,
               workers: int | None = None, case_path=None, lib_dir=None, log: Callable = print,
               charz: bool = False, sweep: bool = False, library: bool = False, lib_root=None,
-              mc: int = 0) -> dict:
+              mc: int = 0, peer: str | None = None, venv=None) -> dict:
     from .environment import require
     from .files import writes_to
     from .geometry.case import builtin_case, load_case
@@ -193,6 +193,15 @@ def run_bench(stages=(4, 8), out: Path | str | None = None, repeats: int = 3, ba
             log("obrin bench: characterising the nine cells afresh")
             result["charz"] = bench_charz(work / "charz", workers=workers)
             write_result()
+        if peer:
+            # CharLib and OBRIN on the same cells and grid (peer: "3x3" or "CELLS@3x3")
+            from .charz.cells import CELLS
+            from .peer.run import parse_grid
+            from .peer.speed import bench_peer
+            cells, _, g = peer.rpartition("@")
+            result["peer"] = bench_peer(work / "peer", cells.split(",") if cells else list(CELLS),
+                                        parse_grid(g), workers, venv, log=log)
+            write_result()
         if mc:
             from .mc.speed import bench_mc
             result["mc"] = bench_mc(load_case(builtin_case("line16")), lib_dir, work, mc,
@@ -215,7 +224,7 @@ def run_bench(stages=(4, 8), out: Path | str | None = None, repeats: int = 3, ba
 
 def _bench_output(name: str) -> bool:
     """Whether `name` in a bench folder is one a bench writes."""
-    return name in ("bench.json", "charz", "sweep", "library", "mc") or (name.startswith("line") and name[4:].isdigit())
+    return name in ("bench.json", "charz", "sweep", "library", "mc", "peer") or (name.startswith("line") and name[4:].isdigit())
 
 
 def _bench(cases, base, out, repeats, batch, workers, lib_dir, log) -> dict:
@@ -453,6 +462,9 @@ def format_table(result: dict) -> str:
     if "charz" in result:
         from .charz.speed import format_charz
         L += ["", format_charz(result["charz"])]
+    if "peer" in result:
+        from .peer.speed import format_peer
+        L += ["", format_peer(result["peer"])]
     if "mc" in result:
         from .mc.speed import format_mc
         L += ["", format_mc(result["mc"])]

@@ -3,9 +3,11 @@ obrin char [CASE] [--lib-dir DIR] [--workers N] [--rebuild] [--keep-runs DIR]
 obrin sweep [CASE] [--mos L] [--vdd L] [--temp L] [--point P]... [--check N] [--seed S]
             [--run-dir DIR] [--lib-root DIR] [--workers N] [--scheduler ADDR] [--rebuild]
 obrin bench [--stages 4,8,16,32,64] [--out DIR] [--repeats N] [--batch N] [--workers N] [--lib-dir DIR]
-            [--no-charz] [--sweep] [--library] [--lib-root DIR] [--mc N]
+            [--no-charz] [--sweep] [--library] [--lib-root DIR] [--mc N] [--peer [CELLS@]NxM]
 obrin mc [CASE] [--samples N] [--seed S] [--run-dir DIR] [--lib-dir DIR] [--workers N]
-obrin check FILE... [--lib-dir DIR]"""
+obrin check FILE... [--lib-dir DIR]
+obrin peer charlib [CASE] [--cells C,...] [--grid NxM] [--run-dir DIR] [--lib-dir DIR] [--venv DIR]
+            [--workers N]"""
 from __future__ import annotations
 
 import argparse
@@ -148,6 +150,26 @@ def parser() -> argparse.ArgumentParser:
                    help="also time N Monte Carlo samples of line16, answered against ngspice")
     b.add_argument("--lib-root", action=Once,
                    help="corner libraries of --sweep, one per point (default: runs/lib)")
+    b.add_argument("--peer", action=Once, metavar="[CELLS@]NxM",
+                   help="also time CharLib and OBRIN's characterisation side by side on the same "
+                        "cells (default the nine) and grid, e.g. 3x3")
+    b.add_argument("--venv", action=Once,
+                   help="CharLib's environment for --peer (default: runs/venv/charlib-1.0.0)")
+    pr = sub.add_parser("peer", help="a peer characteriser beside OBRIN's tables (CharLib)")
+    prs = pr.add_subparsers(dest="peer", required=True)
+    ch = prs.add_parser("charlib", help="CharLib 1.0.0 on the nine cells (or --cells) at the case's "
+                                        "corner, its tables against OBRIN's (a report, not a gate)")
+    _case_arg(ch)
+    ch.add_argument("--cells", action=Once, help="cells, comma-separated (default: the nine)")
+    ch.add_argument("--grid", action=Once, default="3x3",
+                    help="slews x loads of OBRIN's index points per cell (default 3x3; 7x7 is all)")
+    ch.add_argument("--run-dir", action=Once, help="run folder (default: runs/peer/<case>)")
+    ch.add_argument("--lib-dir", action=Once,
+                    help="corner library folder (default: runs/lib/<kit>_<corner>)")
+    ch.add_argument("--venv", action=Once,
+                    help="CharLib's own Python environment, made there if missing "
+                         "(default: runs/venv/charlib-1.0.0)")
+    _workers_arg(ch)
     k = sub.add_parser("check", help="check case, SPEF and Liberty files as the flow reads them: "
                                      "FILE:LINE: message per problem, exit 1 on any")
     k.add_argument("files", nargs="+", metavar="FILE",
@@ -179,7 +201,7 @@ def main(argv=None) -> int:
             result = run_bench(args.stages, args.out, args.repeats, args.batch, workers,
                                lib_dir=args.lib_dir, log=lambda m: print(m, file=sys.stderr, flush=True),
                                charz=args.charz, sweep=args.sweep, library=args.library,
-                               lib_root=args.lib_root, mc=args.mc)
+                               lib_root=args.lib_root, mc=args.mc, peer=args.peer, venv=args.venv)
         except ObrinError as e:
             print(f"obrin: error: {e}", file=sys.stderr)
             return 1
@@ -207,6 +229,8 @@ def main(argv=None) -> int:
             return _sweep(ap, args, workers)
         if args.cmd == "mc":
             return _mc(args, workers)
+        if args.cmd == "peer":
+            return _peer(args, workers)
         from .flow import run_line
         run = run_line(args.case, args.run_dir, workers, lib_dir=args.lib_dir, check=args.check,
                        rebuild=args.rebuild)
@@ -225,6 +249,24 @@ def main(argv=None) -> int:
     for k in ("report", "metrics", "nodes"):
         if k in run.files:
             print(f"  {k}: {run.files[k]}")
+    return 0
+
+
+def _peer(args, workers) -> int:
+    from .peer.run import parse_grid, run_peer
+    cells = [c.strip() for c in args.cells.split(",") if c.strip()] if args.cells else None
+    run = run_peer(args.case, cells, parse_grid(args.grid), args.run_dir, args.lib_dir, workers,
+                   args.venv, log=lambda m: print(m, file=sys.stderr, flush=True))
+    d = run.doc
+    print(f"obrin: CharLib beside OBRIN on {len(run.cells)} cells at {d['corner']} in {run.run_dir}: "
+          f"{d['past_5pct']} of {d['points']} table points differ by more than 5 % "
+          f"(CharLib {d['seconds']['charlib']:.1f} s)")
+    if "referee" in d:
+        r = d["referee"]
+        print(f"  a real driver agreed better with OBRIN at {r['obrin_closer']} and with CharLib at "
+              f"{r['charlib_closer']} of {r['judged']} judged")
+    for k in ("md", "json"):
+        print(f"  {k}: {run.files[k]}")
     return 0
 
 

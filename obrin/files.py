@@ -150,3 +150,26 @@ def decode_text(raw: bytes, kind: str) -> str:
         line, col = raw.count(b"\n", 0, e.start) + 1, e.start - raw.rfind(b"\n", 0, e.start)
         raise NotText(line, f"byte 0x{raw[e.start]:02x} at column {col} is not UTF-8, "
                             f"as {kind} text must be") from None
+
+
+def tool_word(p, run_dir) -> str:
+    """p as one word of a tool's script or command run in run_dir (Yosys):
+    its path relative to run_dir when it lies inside; a file from elsewhere
+    (the repository's, the user's) is copied in first under inputs/, so no
+    folder name on its way (a checkout named with a space) reaches the
+    script. ValueError if the word would still need quoting."""
+    import hashlib
+    import re
+    import shutil
+    run_dir = Path(run_dir).resolve()
+    p = Path(p).resolve()
+    if not p.is_relative_to(run_dir):
+        tag = hashlib.sha1(str(p.parent).encode()).hexdigest()[:8]
+        dst = run_dir / "inputs" / f"{tag}_{re.sub(r'[^A-Za-z0-9_.-]', '_', p.name)}"
+        dst.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copyfile(p, dst)
+        p = dst
+    s = p.relative_to(run_dir).as_posix()
+    if re.search(r"[\s\"';#]", s):
+        raise ValueError(f"path '{s}' in {run_dir} has a character a tool's script cannot take unquoted")
+    return s

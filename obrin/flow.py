@@ -201,7 +201,7 @@ def copy_liberty(library, run_dir: Path) -> Path:
 # folder holds and no finished run there listed is refused (the run would
 # write over it); run.json lists what a run did write
 RUN_OUTPUTS = ("report.md", "metrics.json", "nodes.csv", "error_hist.png", "dnl_inl.png",
-               "tap_waveforms.png", "library.json", "spice", "sta", "sta_own", "drivers")
+               "tap_waveforms.png", "library.json", "spice", "sta", "sta_own", "drivers", "bins.csv")
 
 
 def run_output(name: str, case) -> bool:

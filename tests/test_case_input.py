@@ -517,3 +517,22 @@ def test_case_that_the_sdc_check_cannot_constrain(tmp_path, monkeypatch, capsys,
     err = capsys.readouterr().err
     assert rc == 1 and where in err and "Traceback" not in err
     assert not log.exists() and not (tmp_path / "lib").exists()
+
+
+@pytest.mark.parametrize("old, new, fragment, key, want", [
+    ("input_slew_ps = 50.0", "input_slew_ps = 60.0", "input_slew_ps", "line.input_slew_ps", "50"),
+    ("load_ff = 5.0", "load_ff = 4.0", "load_ff", "tap_buffer.load_ff", "5"),
+])
+def test_obrin_check_and_obrin_line_agree_on_the_sdc(tmp_path, capsys, old, new, fragment, key, want):
+    """`obrin check` refuses the case `obrin line` refuses, at the same line,
+    and the message names the value to set here and the spec's to change."""
+    from obrin.cli import main
+    path = variant(tmp_path, old, new)
+    where = f"{path}:{line_of(path, fragment)}: "
+    rc = main(["check", str(path)])
+    out = capsys.readouterr().out
+    assert rc == 1 and where in out, out
+    assert f"set {key} = {want} here, or [sdc]" in out and "obrin line --no-check" in out
+    rc = main(["line", str(path), "--run-dir", str(tmp_path / "run"), "--lib-dir", str(tmp_path / "lib")])
+    err = capsys.readouterr().err
+    assert rc == 1 and where in err and f"set {key} = {want} here" in err

@@ -196,11 +196,13 @@ def test_yosys_abc_maps_onto_sample(tmp_path):
     """abc needs a buffer, three cell classes and tables beyond 2x2. The run
     goes through obrin.synth's runner: a short TMPDIR of its own, so a cached
     copy of an older sample at this path is never read."""
+    from obrin.files import tool_word
     from obrin.synth.yosys import run_yosys
     (tmp_path / "beh.v").write_text(
         "module top(input a, b, c, output y);\n  assign y = ~(a | b) & c;\nendmodule\n")
-    log = run_yosys(f"read_verilog {tmp_path / 'beh.v'}\nsynth -top top\nabc -liberty {SAMPLE}\n"
-                    f"stat -liberty {SAMPLE}\n", tmp_path, "abc_sample")
+    lib = tool_word(SAMPLE, tmp_path)      # the checkout's name may hold a space
+    log = run_yosys(f"read_verilog beh.v\nsynth -top top\nabc -liberty {lib}\n"
+                    f"stat -liberty {lib}\n", tmp_path, "abc_sample")
     assert re.search(r"^\s+\d+\s+[\d.]+\s+sg13g2_nor2_1$", log.read_text(), re.M)   # in the stat
 
 
@@ -258,3 +260,17 @@ def test_ccs_output_current_in_every_timing_group(line_run):
                         missing.append(f"{cell}/{pin.name} from {t.attrs.get('related_pin')} "
                                        f"{t.attrs.get('when', '')} {kind}")
     assert not missing, f"{len(missing)} CCS groups missing, e.g. {missing[:4]}"
+
+
+def test_liberty_names_read_as_the_kits_do():
+    """-40 C is m40C (as sg13g2_stdcell_fast_1p32V_m40C.lib), not _40C, which
+    reads as +40 C; +40 C stays 40C; a decimal point is p."""
+    from obrin.kit.corner import Corner
+    from obrin.liberty.writer import liberty_name
+    from obrin.library.store import liberty_file_name
+    from obrin.kit.pdk import load_kit
+    kit = load_kit()
+    cold, warm = Corner("mos_ff", "res_bcs", -40.0, 1.32), Corner("mos_ff", "res_bcs", 40.0, 1.32)
+    assert liberty_file_name(kit, cold) == "obrin_sg13g2_mos_ff_res_bcs_m40C_1p32V.lib"
+    assert liberty_file_name(kit, warm) == "obrin_sg13g2_mos_ff_res_bcs_40C_1p32V.lib"
+    assert liberty_name("a-b.c") == "a_bpc"

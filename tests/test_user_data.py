@@ -56,11 +56,17 @@ def test_no_commands_default_folder_lies_inside_another(tmp_path, monkeypatch):
     from obrin.kit.pdk import load_kit
     from obrin.library.build import default_lib_dir
     from obrin.sweep.run import default_run_dir as sweep_dir
+    from obrin.mc.run import default_run_dir as mc_dir
+    from obrin.peer.charlib import default_venv
+    from obrin.peer.run import default_run_dir as peer_dir
     monkeypatch.setattr(obrin.spec, "REPO", tmp_path)
     case = load_case(builtin_case("line4"))
     folders = {"line": default_run_dir(case, check=True), "answer": default_run_dir(case, check=False),
                "sweep": sweep_dir(case), "lib": default_lib_dir(load_kit(), case.corner),
-               "bench": obrin.spec.runs_root() / "bench"}    # obrin.bench.run_bench's default
+               "bench": obrin.spec.runs_root() / "bench",    # obrin.bench.run_bench's default
+               "mc": mc_dir(case), "peer": peer_dir(case), "venv": default_venv()}
+    assert folders["peer"] == tmp_path / "runs" / "peer" / "line4"
+    assert folders["venv"] == tmp_path / "runs" / "venv" / "charlib-1.0.0"
     assert folders["line"] == tmp_path / "runs" / "line" / "line4"
     assert folders["answer"] == tmp_path / "runs" / "answer" / "line4"
     assert folders["sweep"] == tmp_path / "runs" / "sweep" / "line4"
@@ -69,7 +75,7 @@ def test_no_commands_default_folder_lies_inside_another(tmp_path, monkeypatch):
             if a != b:
                 assert not pa.is_relative_to(pb), (a, b)
     # a case named as another command's folder cannot reach it either
-    for name in ("lib", "bench", "sweep"):
+    for name in ("lib", "bench", "sweep", "peer", "venv", "mc"):
         other = load_case(builtin_case("line4"))
         other.name = name
         assert default_run_dir(other).parent == tmp_path / "runs" / "line"

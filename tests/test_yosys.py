@@ -193,3 +193,20 @@ def test_yosys_reads_the_line_netlist(liberty_path, tmp_path, frontend):
     bad.write_text(v.read_text().replace(".X(t2)", ".Z(t2)"))
     with pytest.raises(SynthError, match="ERROR"):
         check_netlist(liberty_path, bad, "line4", tmp_path / "bad", frontend)
+
+
+def test_files_in_a_folder_named_with_a_space_are_read(liberty_path, tmp_path):
+    """A Liberty and a design whose folder names hold a space (a checkout
+    cloned into 'tdc line'): the script gets copies in its run folder, named
+    without one, and maps as from anywhere else."""
+    import shutil
+    from obrin.liberty.verify import yosys_read_liberty
+    from obrin.synth.yosys import map_design, read_liberty_check
+    odd = tmp_path / "tdc line" / "lib dir"
+    odd.mkdir(parents=True)
+    lib = Path(shutil.copy(liberty_path, odd / "my lib.lib"))
+    src = Path(shutil.copy(DESIGNS[1].source, odd / "mux4.v"))
+    assert set(read_liberty_check(lib, tmp_path / "read")) >= set(ALLOWED)
+    assert yosys_read_liberty(lib, tmp_path / "verify").clean
+    got = map_design(lib, tmp_path / "map", source=src, top=DESIGNS[1].top)
+    assert sum(got["cells"].values()) > 0

@@ -371,15 +371,17 @@ def rules_comment() -> str:
     return RULES.format(ref=REF_DRIVER)
 
 
-def build_cell(kit, cell: str, rows: list, slews, leakage: list, waves: dict) -> Cell:
+def build_cell(kit, cell: str, rows: list, slews, leakage: list, waves: dict, loads=None) -> Cell:
     """A Cell from its result rows: arcs (per state, and the default where a
-    pin has several), pins with capacitances, ranges and limits, leakage."""
+    pin has several), pins with capacitances, ranges and limits, leakage.
+    loads: the index_2 the rows were run at (default the cell's own)."""
     spec = cell_spec(cell)
+    loads = spec.load_index() if loads is None else np.asarray(loads, float)
     inputs = cell_inputs(kit, spec)
     slews = np.asarray(slews, float)
     max_tr = float(slews[-1])
     out = Pin(spec.output, "output", spec.function, max_transition=max_tr,
-              min_capacitance=float(spec.load_index()[0]))
+              min_capacitance=float(loads[0]))
     pins = {}
     for p in subckt_ports(kit, cell):
         if p in inputs:
@@ -391,7 +393,7 @@ def build_cell(kit, cell: str, rows: list, slews, leakage: list, waves: dict) ->
         arcs = []
         for state in states:
             when = when_of(state)
-            sense, tables = tables_from_rows(rows, cell, p, slews, spec.load_index(), when)
+            sense, tables = tables_from_rows(rows, cell, p, slews, loads, when)
             several = len(states) > 1
             arcs.append(TimingArc(p, sense, tables, when=when if several else None,
                                   sdf_cond=sdf_cond_of(state) if several else None))
@@ -407,15 +409,20 @@ def build_cell(kit, cell: str, rows: list, slews, leakage: list, waves: dict) ->
                 driver_waveform_rise=waves["rise"].name, driver_waveform_fall=waves["fall"].name)
 
 
+def _loads(cell: str, loads: dict | None) -> np.ndarray:
+    return np.asarray(loads[cell], float) if loads and cell in loads else cell_spec(cell).load_index()
+
+
 def characterise(kit, corner: Corner = Corner(), cells=("sg13g2_buf_2", "sg13g2_inv_1",
                  "sg13g2_nor2_1"), run_dir="runs/charz", workers: int | None = None,
                  header: LibraryHeader | None = None, slews=SLEW_INDEX,
                  name: str | None = None, step: str | None = None,
-                 waves: dict | None = None) -> LibraryData:
+                 waves: dict | None = None, loads: dict | None = None) -> LibraryData:
     """Characterise `cells` at `corner`; returns LibraryData (SI units) with
     each cell's tables, pins, limits and leakage, its driver waveforms, raw
     CSV paths and waveform references. waves: {'rise', 'fall'} driver
-    waveforms over `slews` (default: measured here, waveform.py)."""
+    waveforms over `slews` (default: measured here, waveform.py); loads:
+    {cell: index_2} instead of the cell's own (a grid another tool uses)."""
     if header is None:
         header = read_library_header(kit.shipped_liberty(SHIPPED_HEADER_LIB))
     run_dir = Path(run_dir)
@@ -426,7 +433,7 @@ def characterise(kit, corner: Corner = Corner(), cells=("sg13g2_buf_2", "sg13g2_
     grids = {}
     for cell in cells:
         for pin, state in arc_states(kit, cell):
-            grids[(cell, pin, when_of(state))] = (state, slews, cell_spec(cell).load_index())
+            grids[(cell, pin, when_of(state))] = (state, slews, _loads(cell, loads))
     rows = simulate_grid(kit, corner, header, grids, waves, run_dir, workers, step=step)
     leakage = measure_leakage(kit, corner, list(cells), run_dir / "leakage", workers)
     lib = LibraryData(name or f"obrin_sg13g2_{corner.name}", header, {}, corner,
@@ -435,7 +442,7 @@ def characterise(kit, corner: Corner = Corner(), cells=("sg13g2_buf_2", "sg13g2_
     for cell in cells:
         crow = [r for r in rows if r["cell"] == cell]
         lib.raw_csv[cell] = write_rows_csv(crow, run_dir / f"{cell}.csv")
-        lib.cells[cell] = build_cell(kit, cell, crow, slews, leakage[cell], waves)
+        lib.cells[cell] = build_cell(kit, cell, crow, slews, leakage[cell], waves, _loads(cell, loads))
         for r in crow:
             key = (cell, r["related_pin"], r["when"], r["input_edge"], r["slew"], r["load"])
             k = r["instance"]

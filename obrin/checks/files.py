@@ -145,6 +145,10 @@ def check_case(res: Checked):
                          f"{TEMP_RANGE_C[0]:g} to {TEMP_RANGE_C[1]:g} C: its models, and every "
                          f"result of this case, are extrapolated there")
         res.summary += ", temperature extrapolated"
+    # as `obrin line` reads it: a case its OpenSTA check would refuse is a problem here too
+    from ..geometry.case import check_spec_sdc
+    from ..spec import load_spec
+    check_spec_sdc(case, load_spec().get("sdc", {}))
     return case
 
 

@@ -242,8 +242,10 @@ def check_spec_sdc(case: Case, sdc: dict) -> None:
         want = sdc.get(name)
         if isinstance(want, (int, float)) and abs(value - want) > 1e-9 * max(abs(value), abs(want)):
             raise doc.error(keys, value, f"differs from spec.toml [sdc] {name} = {want:g} {unit}, "
-                                         f"the OpenSTA check's constraint; run with --no-check or "
-                                         f"change the spec")
+                                         f"the OpenSTA check's constraint, so `obrin line` refuses "
+                                         f"it: set {'.'.join(keys)} = {want:g} here, or [sdc] "
+                                         f"{name} = {value:g} in spec.toml, or answer it alone "
+                                         f"with `obrin line --no-check`")
 
 
 BUILTIN = "line16"     # the user's line: `obrin line` with no case

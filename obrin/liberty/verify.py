@@ -13,6 +13,7 @@ from pathlib import Path
 
 from .. import ObrinError
 from ..environment import tool_path
+from ..files import tool_word
 
 PROBLEM = re.compile(r"^\s*(Warning|Error|ERROR)\b", re.M)
 
@@ -78,7 +79,7 @@ def yosys_read_liberty(lib_path, run_dir, lib_only: bool = True) -> ToolRead:
     run_dir.mkdir(parents=True, exist_ok=True)
     flag = "-lib " if lib_only else ""
     rc, out = _run([tool_path("yosys"), "-e", ".*", "-p",
-                    f"read_liberty {flag}{Path(lib_path).resolve()}"], run_dir)
+                    f"read_liberty {flag}{tool_word(lib_path, run_dir)}"], run_dir)
     problems = [l for l in out.splitlines() if PROBLEM.match(l)]
     return ToolRead("yosys", rc, out, out, problems)
 

@@ -26,8 +26,10 @@ def _row(values) -> str:
 
 
 def liberty_name(text: str) -> str:
-    """A name Liberty readers take unquoted: letters, digits and underscores."""
-    return re.sub(r"[^A-Za-z0-9_]", "_", text.replace(".", "p"))
+    """A name Liberty readers take unquoted: letters, digits and underscores;
+    a minus sign before a digit as `m`, a decimal point as `p`, as the kit
+    names its files (sg13g2_stdcell_fast_1p32V_m40C.lib)."""
+    return re.sub(r"[^A-Za-z0-9_]", "_", re.sub(r"-(?=\d)", "m", text).replace(".", "p"))
 
 
 def _templates(libdata: LibraryData) -> dict:

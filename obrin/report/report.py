@@ -13,8 +13,9 @@ import pandas as pd
 
 from ..checks.line_gates import line_gates
 from ..line.methods import METHODS
-from ..line.metrics import linearity
+from ..line.metrics import bin_labels, linearity
 from ..files import write_whole
+from .bins import LSB_DEFINITION, bin_table, bins_md, dnl_regions, end_reason
 from .driver_models import answer_caveat, driver_metrics, driver_section
 from ..sta.views import UNMET_ROW, VIEW_TEXT, best_figure, view_table
 from ..spec import limits as spec_limits, sdf_ocv
@@ -56,7 +57,8 @@ def answer_metrics(run) -> dict:
     for e in EDGES:
         lp = linearity(pred.arrival[e], nodes)
         out[e] = {"nodes": nodes, "pred_ps": _ps(pred.arrival[e]), "pred_slew_ps": _ps(pred.slew[e]),
-                  "lsb_ps": {"pred": lp.lsb * PS}, "dnl_lsb": {"pred": lp.dnl.tolist()},
+                  "lsb_ps": {"pred": lp.lsb * PS}, "bins": bin_labels(nodes),
+                  "dnl_lsb": {"pred": lp.dnl.tolist()},
                   "inl_endpoint_lsb": {"pred": lp.inl_endpoint.tolist()},
                   "inl_bestfit_lsb": {"pred": lp.inl_bestfit.tolist()}}
     out["seconds"] = {k: round(v, 3) for k, v in run.seconds.items()}
@@ -99,6 +101,7 @@ def metrics(run) -> dict:
             "sta_sdf_ps": ({n: round(run.sta.arrival(run.line.measure_pin(n), e) * PS, 4) for n in nodes}
                            if run.sta is not None else None),
             "lsb_ps": {"spice": ls.lsb * PS, "pred": lp.lsb * PS},
+            "bins": bin_labels(nodes),
             "dnl_lsb": {"spice": ls.dnl.tolist(), "pred": lp.dnl.tolist()},
             "inl_endpoint_lsb": {"spice": ls.inl_endpoint.tolist(), "pred": lp.inl_endpoint.tolist()},
             "inl_bestfit_lsb": {"spice": ls.inl_bestfit.tolist(), "pred": lp.inl_bestfit.tolist()},
@@ -108,6 +111,10 @@ def metrics(run) -> dict:
             out[e]["sta_own_ps"] = {n: round(run.sta_own.arrival(run.line.measure_pin(n), e) * PS, 4)
                                     for n in nodes}
     out.update(sta_metrics(run))
+    bt = bin_table(nodes, case.taps, pred.arrival, run.spice.arrival)
+    out["bins"] = {"lsb": LSB_DEFINITION, "file": "bins.csv",
+                   "dnl_regions": {"answer": dnl_regions(bt, "answer"), "spice": dnl_regions(bt, "spice")},
+                   "end_reason_spice": end_reason(case.taps, run.spice.arrival, run.spice.slew)}
     unmet = load_unmet()
     out["gates"] = {}
     for name, g in line_gates(run).items():
@@ -115,7 +122,7 @@ def metrics(run) -> dict:
                               "worst": g.describe(g.worst()), "gate": g.name}
         if name.startswith("sta_own_") and UNMET_ROW in unmet:
             out["gates"][name]["unmet"] = UNMET_ROW
-    if run.driver_check is not None:
+    if getattr(run, "driver_check", None) is not None:
         out["driver_models"] = driver_metrics(run)
         out["gates"].update(out["driver_models"].pop("gates"))
     if run.csm is not None:
@@ -282,6 +289,7 @@ def report_md(run, m: dict, files: dict) -> str:
               f"solving. The tests hold it against the dense solve of every extracted node "
               f"within 0.05 ps."]
     L += method_section(run, m)
+    L += bins_md(m["bins"]["dnl_regions"]["answer"], m["bins"]["end_reason_spice"])
     L += driver_section(m)
     L += ["", "## Gates", "", "| gate | result | checked | worst |", "|---|---|---|---|"]
     for name, g in m["gates"].items():
@@ -300,7 +308,8 @@ def report_md(run, m: dict, files: dict) -> str:
 # the written report: the first three, then the plots; cleared with the run
 # (obrin.flow RUN_OUTPUTS)
 REPORT_FILES = {"report.md": "this report", "metrics.json": "its figures, the design verdict first",
-                "nodes.csv": "every node's arrival per edge: ngspice, each method, OpenSTA"}
+                "nodes.csv": "every node's arrival per edge: ngspice, each method, OpenSTA",
+                "bins.csv": "every bin per edge: its nodes, segment, gap, DNL and INL, answer and ngspice"}
 
 
 def run_files(run, files: dict) -> list:
@@ -332,8 +341,12 @@ def write_report(run) -> dict:
     out = run.run_dir
     m = metrics(run)
     files = write_plots(run, out)
+    bt = bin_table(run.case.node_names, run.case.taps, run.predictions[run.answer].arrival,
+                   run.spice.arrival)
     paths = {"metrics": write_whole(out / "metrics.json", json.dumps(m, indent=1) + "\n"),
              "nodes": write_whole(out / "nodes.csv", nodes_csv(run)),
+             "bins": write_whole(out / "bins.csv", bt.to_csv(index=False, float_format="%.6g",
+                                                             lineterminator="\n")),
              "report": write_whole(out / "report.md", report_md(run, m, files))}
     paths.update(files)
     return paths

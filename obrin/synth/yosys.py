@@ -35,6 +35,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import ObrinError
+from ..files import tool_word
 
 HERE = Path(__file__).resolve().parent
 ALLOWED = ("sg13g2_inv_1", "sg13g2_inv_4", "sg13g2_buf_2", "sg13g2_buf_8", "sg13g2_nand2_2",
@@ -58,11 +59,12 @@ class SynthError(ObrinError):
     pass
 
 
-def _path_word(p) -> str:
-    s = str(Path(p).resolve())
-    if re.search(r"[\s\"';#]", s):
-        raise SynthError(f"path '{s}' has a character a Yosys script cannot take unquoted")
-    return s
+def _path_word(p, run_dir) -> str:
+    """p as a word of a Yosys script run in run_dir (obrin.files.tool_word)."""
+    try:
+        return tool_word(p, run_dir)
+    except ValueError as e:
+        raise SynthError(str(e)) from None
 
 
 def liberty_cells(liberty) -> list:
@@ -129,8 +131,8 @@ def read_liberty_check(liberty, run_dir, lib_only: bool = True, cells=ALLOWED) -
     require_cells(liberty, cells)
     name = "read_liberty_lib" if lib_only else "read_liberty"
     listing = Path(run_dir).resolve() / f"{name}.modules"
-    script = (f"read_liberty {'-lib ' if lib_only else ''}{_path_word(liberty)}\n"
-              f"tee -q -o {_path_word(listing)} select -list =*\n")
+    script = (f"read_liberty {'-lib ' if lib_only else ''}{_path_word(liberty, run_dir)}\n"
+              f"tee -q -o {_path_word(listing, run_dir)} select -list =*\n")
     run_yosys(script, run_dir, name)
     # `=*` lists blackboxes too; objects inside a module come as module/name
     mods = [ln.strip() for ln in listing.read_text().splitlines() if ln.strip() and "/" not in ln]
@@ -149,10 +151,10 @@ def check_netlist(liberty, verilog, top: str, run_dir, frontend: str = "read_ver
         raise SynthError(f"frontend '{frontend}' is neither read_verilog nor read_slang")
     run_dir = Path(run_dir).resolve()
     stat = run_dir / f"{top}_{frontend}_stat.json"
-    read = (f"read_verilog {_path_word(verilog)}" if frontend == "read_verilog"
-            else f"read_slang {_path_word(verilog)} --top {top}")
-    script = (f"read_liberty -lib {_path_word(liberty)}\n{read}\nhierarchy -check -top {top}\n"
-              f"tee -q -o {_path_word(stat)} stat -json\n")
+    read = (f"read_verilog {_path_word(verilog, run_dir)}" if frontend == "read_verilog"
+            else f"read_slang {_path_word(verilog, run_dir)} --top {top}")
+    script = (f"read_liberty -lib {_path_word(liberty, run_dir)}\n{read}\nhierarchy -check -top {top}\n"
+              f"tee -q -o {_path_word(stat, run_dir)} stat -json\n")
     run_yosys(script, run_dir, f"netlist_{frontend}")
     mods = json.loads(stat.read_text())["modules"]
     mod = mods.get(f"\\{top}") or mods.get(top)
@@ -171,7 +173,7 @@ def check_cell_functions(liberty, run_dir, cells=ALLOWED) -> dict:
     for c in cells:
         proofs += [f"miter -equiv -flatten -make_assert ref_{c} {c} m_{c}",
                    f"sat -verify -prove-asserts m_{c}"]
-    script = _fill("cells.ys", LIBERTY=_path_word(liberty), REF=_path_word(CELLS_REF),
+    script = _fill("cells.ys", LIBERTY=_path_word(liberty, run_dir), REF=_path_word(CELLS_REF, run_dir),
                    PROOFS="\n".join(proofs))
     try:
         run_yosys(script, run_dir, "cells")
@@ -194,9 +196,9 @@ def map_design(liberty, run_dir, source=SOURCE, top: str = TOP, cells=ALLOWED,
     lib_cells = require_cells(liberty, cells)
     dont_use = " ".join(f"-dont_use {c}" for c in lib_cells if c not in cells)
     mapped, stat = run_dir / f"{top}_mapped.v", run_dir / f"{top}_stat.json"
-    script = _fill("map.ys", LIBERTY=_path_word(liberty), SOURCE=_path_word(source), TOP=top,
-                   DONT_USE=dont_use, ALLOWED_SEL=" ".join(f"t:{c} %d" for c in cells),
-                   STAT=_path_word(stat), MAPPED=_path_word(mapped))
+    script = _fill("map.ys", LIBERTY=_path_word(liberty, run_dir), SOURCE=_path_word(source, run_dir),
+                   TOP=top, DONT_USE=dont_use, ALLOWED_SEL=" ".join(f"t:{c} %d" for c in cells),
+                   STAT=_path_word(stat, run_dir), MAPPED=_path_word(mapped, run_dir))
     run_yosys(script, run_dir, f"map_{top}")
     data = json.loads(stat.read_text())
     mod = data["modules"].get(f"\\{top}") or data["modules"].get(top)
@@ -245,8 +247,8 @@ def netlist_cells(verilog) -> dict:
 
 def check_equivalent(liberty, run_dir, mapped, source=SOURCE, top: str = TOP) -> bool:
     """SAT proof that `mapped` computes what `source` does; raises SynthError if not."""
-    script = _fill("equiv.ys", LIBERTY=_path_word(liberty), SOURCE=_path_word(source), TOP=top,
-                   MAPPED=_path_word(mapped))
+    script = _fill("equiv.ys", LIBERTY=_path_word(liberty, run_dir), SOURCE=_path_word(source, run_dir),
+                   TOP=top, MAPPED=_path_word(mapped, run_dir))
     try:
         log = run_yosys(script, run_dir, f"equiv_{top}")
     except SynthError as e:

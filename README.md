@@ -296,6 +296,7 @@ delay threshold).
 | sweep | `obrin/sweep` | the question over the spec's grid of corners, supplies and temperatures: the points and `--check`'s choice (`grid.py`), a point answered from its library (`answer.py`), the ngspice check (`check.py`), tables, report, plots; its bench (`speed.py`) |
 | STA, SDF | `obrin/sta`, `obrin/sdf` | Verilog, SDC, SDF, OpenSTA runs that fail on any warning; OpenSTA's own delay calculation from the SPEF alone on each view (split `*D_NET`, reduced `*R_NET` from OBRIN's pi and Elmore delays) with each calculator, gated against ngspice (unmet: `reports/opensta_own.md`, `python -m obrin.sta.study`); the SDF run gated as a round trip of the answer |
 | synthesis | `obrin/synth` | Yosys reads the nine-cell Liberty with and without `-lib` (warnings as errors), proves each cell's function, maps a 4-bit adder and a 4:1 mux tree onto the nine cells (five kinds used, the adder alone four), equivalence proven by SAT |
+| peer | `obrin/peer` | CharLib run in its own environment (`charlib.py`), its Liberty dialect read (`charlib_liberty.py`), the comparison (`compare.py`), the real-driver referee (`referee.py`), the report, the bench (`speed.py`) |
 | checks | `obrin/checks` | gates (relative or absolute, whichever larger); the driver models played back against the transistor cells (`driver_models.py`); whole timed paths (`paths.py`: a chain of the nine cells timed by OpenSTA from OBRIN's Liberty against ngspice of the same chain) |
 | report | `obrin/report` | report.md, nodes.csv, metrics.json, plots |
 
@@ -318,6 +319,30 @@ A case's values are bounded when it is read (`obrin/geometry/case.py` gives
 each bound and its reason: temperature, supply, input slew, wire and rppd
 sizes, loads, cells OBRIN characterises, a plain case name, a corner pair of
 spec.toml), so a bad one stops before any ngspice run.
+
+`obrin peer charlib [CASE] [--cells C,...] [--grid NxM] [--run-dir DIR]
+[--lib-dir DIR] [--venv DIR] [--workers N]` runs CharLib 1.0.0 beside OBRIN
+on the nine cells (or `--cells`) at the case's corner, N of OBRIN's slews by M
+of each cell's loads (default 3x3; 7x7 is OBRIN's whole grid), into
+`runs/peer/<case>/`. CharLib runs as a subprocess in an environment of its
+own, made once by pip from the package index with its versions pinned
+(`runs/venv/charlib-1.0.0`; `obrin/peer/charlib.py` lists what it takes:
+PyPI's PySpice 1.5 mended at two places by `obrin/peer/venv_scripts/charlib_main`,
+the kit's .spiceinit in its folder, a fixed hash seed, its 0-100 % ramp as the
+Liberty slew / 0.6); OBRIN imports nothing of it. Every delay and transition
+table both write is compared at CharLib's index points (OBRIN's value bilinear
+where its index differs, marked), per cell and table the median and worst of
+OBRIN / CharLib - 1, the input capacitances too (`compare.md`,
+`compare.json`, `points.csv`); where they differ by more than 5 %, the
+project's independent real-driver check is run at that slew and load
+(`obrin/peer/referee.py`: a real sg13g2 cell driving the pin, its net's C
+searched until the pin's slew is within 3 % of the point's, and an ideal
+ramp at the pin beside it) and says which table the cell agrees with, and
+when CharLib's ideal ramp is the reason (`referee.csv`). A report, not a gate
+on CharLib; the tests recompute its figures from both Liberty files with
+their own reading. The nine cells on OBRIN's whole 7 x 7 grid are in
+`reports/charlib.md`. `obrin bench --peer [CELLS@]NxM` times CharLib and
+OBRIN's characterisation of the same cells and grid on the same cores.
 
 `obrin check FILE... [--lib-dir DIR]` reads case, SPEF and Liberty files as the
 flow does and prints `FILE:LINE: message` per problem (exit 1; 0 and one ok
@@ -360,7 +385,7 @@ figures missed (answer scaling, OpenSTA's own delay calculation, the one-stage
 gates' 5 %, the answer's 0.5 ps at slow corners, the pi with the cell models,
 five Thevenin arcs of the nine cells) and every part of the brief not built
 (current-source models and their ngspice playback for the seven cells the
-line does not use, their CCS Liberty, extracted cells, crossed corners, the CharLib peer,
+line does not use, their CCS Liberty, extracted cells, crossed corners,
 ladder sizing, jitter, supply sensitivity, layout and sign-off). Each row's
 test is a strict expected failure of the assertion that will hold it once
 built; CI prints the list.
