@@ -184,7 +184,9 @@ def main(argv=None) -> int:
     from .threads import pin_blas
     pin_blas()
     ap = parser()
-    args = ap.parse_args(joined_negatives(list(sys.argv[1:] if argv is None else argv)))
+    argv = list(sys.argv[1:] if argv is None else argv)
+    args = ap.parse_args(joined_negatives(argv))
+    args.argv = [str(a) for a in argv]
     if args.cmd == "check":
         from .checks.files import check_files
         try:
@@ -256,7 +258,8 @@ def _peer(args, workers) -> int:
     from .peer.run import parse_grid, run_peer
     cells = [c.strip() for c in args.cells.split(",") if c.strip()] if args.cells else None
     run = run_peer(args.case, cells, parse_grid(args.grid), args.run_dir, args.lib_dir, workers,
-                   args.venv, log=lambda m: print(m, file=sys.stderr, flush=True))
+                   args.venv, log=lambda m: print(m, file=sys.stderr, flush=True),
+                   command=" ".join(["obrin", *args.argv]))
     d = run.doc
     print(f"obrin: CharLib beside OBRIN on {len(run.cells)} cells at {d['corner']} in {run.run_dir}: "
           f"{d['past_5pct']} of {d['points']} table points differ by more than 5 % "
@@ -305,8 +308,12 @@ def _sweep(ap, args, workers) -> int:
                     args.scheduler, args.rebuild)
     import json
     v = json.loads(run.files["json"].read_text())["verdict"]
+    rows = [r for r in json.loads(run.files["json"].read_text())["rows"] if r.get("max_abs_dnl_lsb") is not None]
+    worst = max(rows, key=lambda r: r["max_abs_dnl_lsb"]) if rows else None
     print(f"obrin: {run.case.name} swept over {len(run.points)} points in {run.run_dir} "
-          f"({run.seconds['total']:.1f} s): max |DNL| < goal at {v['points_dnl_ok']} of {v['points']}")
+          f"({run.seconds['total']:.1f} s): max |DNL| < goal at {v['points_dnl_ok']} of {v['points']}"
+          + (f"; worst {worst['max_abs_dnl_lsb']:.3f} LSB at {worst['point']} ({worst['edge']}, bin "
+             f"{worst['worst_bin']})" if worst else ""))
     if run.checks:
         bad = [c.point.name for c in run.checks if not c.ok]
         print(f"  against ngspice at {len(run.checks)} points: "

@@ -100,3 +100,23 @@ def require(command: str, kit: str = "sg13g2") -> None:
         raise EnvironmentMissing(f"`obrin {command}` cannot run on this machine:\n  "
                                  + "\n  ".join(gaps))
 
+
+
+def run_context(command: str) -> str:
+    """One line a committed report carries: when, the commit (and whether
+    the checkout had uncommitted changes), the command, cores and load."""
+    import subprocess
+    from datetime import datetime, timezone
+    repo = Path(__file__).resolve().parents[1]
+    try:
+        commit = subprocess.run(["git", "-C", str(repo), "rev-parse", "--short", "HEAD"],
+                                capture_output=True, text=True).stdout.strip() or "unknown"
+        dirty = subprocess.run(["git", "-C", str(repo), "status", "--porcelain", "--untracked-files=no"],
+                               capture_output=True, text=True).stdout.strip()
+    except OSError:
+        commit, dirty = "unknown", ""
+    cores = len(os.sched_getaffinity(0)) if hasattr(os, "sched_getaffinity") else os.cpu_count()
+    load = ", ".join(f"{x:.1f}" for x in os.getloadavg())
+    return (f"Made {datetime.now(timezone.utc):%Y-%m-%d %H:%M} UTC at commit {commit}"
+            + (" (with uncommitted changes)" if dirty else "") + f" by `{command}`, on {cores} "
+            f"cores at load {load} (1, 5, 15 min).")

@@ -8,6 +8,7 @@ from __future__ import annotations
 
 import os
 import sys
+import time
 
 from . import ObrinError
 
@@ -59,9 +60,17 @@ class Progress:
         self.on = step is not None and shown(self.stream)
         self.done = 0
         self._width = _width(self.stream) if self.on else None
+        self._t0 = time.monotonic()
+
+    def left(self) -> str:
+        """The rest's time at the pace so far ("" before the first is done)."""
+        if not self.done or self.done >= self.total:
+            return ""
+        rest = (time.monotonic() - self._t0) / self.done * (self.total - self.done)
+        return f", about {rest / 60:.0f} min left" if rest >= 90 else f", about {rest:.0f} s left"
 
     def _line(self) -> str:
-        count = f": {self.done}/{self.total} {self.unit}"
+        count = f": {self.done}/{self.total} {self.unit}{self.left()}"
         step = self.step
         # a line wider than the terminal wraps, and \r then rewrites only its
         # last part: shorten the step's name, never the count

@@ -81,3 +81,21 @@ def test_bins_csv_recomputed_from_the_runs_arrivals(line_run):
             assert w["max_abs_dnl_lsb"] == pytest.approx(part.dnl_answer_lsb.abs().max(), abs=1e-3)
     md = (d / "report.md").read_text()
     assert "## Where the DNL lies" in md and m["bins"]["lsb"] in md
+
+
+def test_the_report_gives_its_own_figures_and_names_unmet_rows(line_run):
+    """report.md pastes no unmet.toml text (the row's figures are of the run
+    that filed it); every FAIL says how many of how many items are outside."""
+    import re
+    from obrin.unmet import load_unmet
+    md = (line_run.run_dir / "report.md").read_text()
+    for name, row in load_unmet().items():
+        assert row["measured"][:80] not in md, name
+    fails = re.findall(r"^\| (\w+) \| FAIL \((\d+) of (\d+) outside[^|]*\| (\d+) \|", md, re.M)
+    m = json.loads((line_run.run_dir / "metrics.json").read_text())
+    assert fails, "line4 has failing gates (OpenSTA's own, Thevenin arcs)"
+    for name, bad, of, checked in fails:
+        g = m["gates"][name]
+        assert (int(bad), int(of), int(checked)) == (g["failures"], g["checked"], g["checked"])
+    for x in re.findall(r"FAIL \(([^)]*)\)", md):
+        assert re.match(r"\d+ of \d+ outside", x), x

@@ -553,3 +553,18 @@ def test_library_stamps_the_decks_its_entries_are_made_with():
         r = mismatch_recipe(load_kit(), mod.TEMPLATES)
         assert set(r["templates"]) == own and set(r["kit_files"]) == {
             "sg13g2_moslv_mod_mismatch.lib", "sg13g2_moslv_mismatch.lib", "resistors_mod_mismatch.lib"}
+
+
+def test_a_plan_counts_the_runs_a_build_takes(corner_lib, corner_lib_dir, library_build_log, tmp_path):
+    """build_plan, read before building: on an empty folder every entry the
+    session's build made, and planned_runs the very count of ngspice runs
+    that build logged; on the built library nothing, and so no run."""
+    from obrin.geometry.case import builtin_case, load_case
+    from obrin.library.build import build_plan, needs_of, planned_runs
+    case = load_case(builtin_case("line4"))
+    kit, corner = corner_lib.kit, corner_lib.corner
+    plan = build_plan(kit, corner, needs_of(case), tmp_path / "none")
+    assert sorted(plan) == sorted(manifest(corner_lib_dir)["entries"])
+    assert planned_runs(kit, plan, corner) == len(logged(library_build_log)) == 362
+    assert build_plan(kit, corner, needs_of(case), corner_lib_dir) == []
+    assert sorted(build_plan(kit, corner, needs_of(case), corner_lib_dir, rebuild=True)) == sorted(plan)

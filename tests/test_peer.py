@@ -179,7 +179,7 @@ def test_config_gives_charlib_its_ramp_and_units():
     text = config_text(load_kit(), corner, {"sg13g2_nand2_2": (["A", "B"], "Y", "!(A&B)", 7.26,
                                                                   [20e-12, 2.5e-9], [2e-15, 600e-15])},
                        Path("/x/results"))
-    assert "slews: [0.0333333, 4.16667]" in text and "loads: [0.002, 0.6]" in text
+    assert "slews: [0.03333333333, 4.166666667]" in text and "loads: [0.002, 0.6]" in text
     assert f"cornerMOSlv.lib {corner.mos}" in text and f"voltage: {corner.vdd:g}" in text
     assert f"temperature: {corner.temp_c:g}" in text and '"Y=!(A&B)"' in text
 
@@ -343,3 +343,10 @@ def test_a_failed_referee_run_leaves_the_point_unjudged(monkeypatch, tmp_path):
     got = referee._point_job(load_kit(), Corner(), None, "sg13g2_inv_1", "A", None, "rise", 100e-12,
                              10e-15, tmp_path, 1)
     assert got == (None, "ngspice run check1 failed (its deck and log are under referee/sg13g2_inv_1/)", 0)
+
+
+def test_charlib_on_obrins_points_is_not_marked_interpolated(peer_run):
+    """At 3 x 3 CharLib runs at OBRIN's own index points: its slews, given
+    as ramps of s / 0.6 to ten digits and read back x 0.6, land on them."""
+    pts = pd.read_csv(peer_run / "points.csv")
+    assert not pts.interpolated.any(), pts[pts.interpolated].head()

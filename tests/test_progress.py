@@ -101,4 +101,24 @@ def test_long_step_name_is_cut_to_the_terminal_not_the_count(monkeypatch):
     with Progress("characterise " + ", ".join(["sg13g2_buf_2"] * 5), 147, stream=term) as p:
         p.advance(12)
     last = term.getvalue().split("\r")[-1].rstrip("\n")
-    assert last.endswith("...: 12/147 runs") and len(last) == 39, last
+    assert re.search(r"\.\.\.: 12/147 runs, about \d+ s left$", last) and len(last) == 39, last
+
+
+def test_the_count_line_says_what_is_left(monkeypatch):
+    """Runs done of runs to do, and the rest's time at the pace so far:
+    seconds, minutes from 90 s, nothing before the first or after the last."""
+    import obrin.progress as progress
+    clock = [100.0]
+    monkeypatch.setattr(progress.time, "monotonic", lambda: clock[0])
+    term = Terminal()
+    with Progress("characterise", 40, stream=term) as p:
+        assert p.left() == ""
+        clock[0] += 20.0
+        p.advance(10)
+        assert p.left() == ", about 60 s left"
+        clock[0] += 20.0
+        p.advance(2)      # 40 s for 12: 28 more take 93 s
+        assert p.left() == ", about 2 min left"
+        p.advance(28)
+        assert p.left() == ""
+    assert "10/40 runs, about 60 s left" in term.getvalue()

@@ -317,6 +317,18 @@ def test_tap_waves_keep_their_colours_apart(line16_run):
     assert len(set(map(tuple, colours.values()))) == 17
     names = {t.get_text().strip() for t in ax.texts}
     assert {g.split(":")[1] for g in colours} <= names
+    # the taps in colour, thick; an interpolated node grey and thin; the 50 % line drawn
+    from matplotlib.colors import to_rgba
+    from obrin.report.plots import HALF_GID, INTERPOLATED_COLOUR
+    taps = set(line16_run.case.taps)
+    for ln in ax.get_lines():
+        gid = ln.get_gid() or ""
+        if gid.startswith("ngspice:"):
+            n = gid.split(":")[1]
+            grey = to_rgba(ln.get_color())[:3] == to_rgba(INTERPOLATED_COLOUR)[:3]
+            assert grey is (n not in taps) and (ln.get_linewidth() > 2) is (n in taps), n
+    half = [ln for ln in ax.get_lines() if ln.get_gid() == HALF_GID]
+    assert len(half) == 1 and half[0].get_ydata()[0] == pytest.approx(0.5 * line16_run.case.corner.vdd)
 
 
 # --- the solver's time: compiling apart from solving ---------------------------------

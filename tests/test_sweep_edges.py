@@ -160,3 +160,22 @@ def test_sweep_command_checks_and_exits_on_a_miss(sweep_lib_root, tmp_path, caps
         assert f"  {k}: {tmp_path / 'sw'}" in out
     doc = json.loads((tmp_path / "sw" / "sweep.json").read_text())
     assert doc["check"]["all_ok"] is (not planted)
+
+
+def test_the_sweep_says_its_points_and_what_it_builds_first(sweep_lib_root, tmp_path, capsys):
+    """Before any library is built or point answered: the points, and how many
+    of their libraries a build makes with the runs it takes (here none: the
+    session's library serves tt 27 C 1.2 V); the CLI's last line names the
+    worst point."""
+    from obrin.cli import main
+    rc = main(["sweep", str(builtin_case("line4")), "--point", "mos_tt/1.2/27", "--run-dir",
+               str(tmp_path / "sw"), "--lib-root", str(sweep_lib_root)])
+    out = capsys.readouterr()
+    assert rc == 0, out.err
+    first = next(l for l in out.err.splitlines() if "corner libraries to build" in l)
+    name = parse_point("mos_tt/1.2/27").name
+    assert first == f"obrin: line4: 1 points ({name}); corner libraries to build: 0 of 1"
+    doc = json.loads((tmp_path / "sw" / "sweep.json").read_text())
+    w = max(doc["rows"], key=lambda r: r["max_abs_dnl_lsb"])
+    assert (f"; worst {w['max_abs_dnl_lsb']:.3f} LSB at {name} ({w['edge']}, bin {w['worst_bin']})"
+            in out.out.splitlines()[0])

@@ -187,6 +187,14 @@ def test_the_heat_map_shows_each_edge_and_boxes_the_misses(made_up):
             ys, xs = np.nonzero(np.abs(np.nan_to_num(want)) >= goal - 1e-12)
             assert boxes == set(zip(xs.tolist(), ys.tolist())), e
             assert len(boxes) > 0
+            # the cells past the colour scale carry their value, and only they
+            lim = ax.images[0].norm.vmax
+            written = {(round(t.get_position()[0]), round(t.get_position()[1])): t.get_text()
+                       for t in ax.texts if t.get_gid() == "past_scale"}
+            ys, xs = np.nonzero(np.abs(np.nan_to_num(want)) > lim)
+            assert set(written) == set(zip(xs.tolist(), ys.tolist())), e
+            for (x, y), text in written.items():
+                assert float(text) == pytest.approx(want[y, x], abs=0.051)
     finally:
         plt.close(fig)
 
@@ -342,3 +350,51 @@ def test_nodes_csv_rows_are_their_own_nodes(made_up_line):
         assert df.loc[r.Index, "full/csm_ps"] == pytest.approx(pred, abs=1e-4)
         assert r.spice_slew_ps == pytest.approx(made_up_line.spice.slew[r.edge][r.node] / PS, abs=1e-4)
     assert len(df) == 2 * 13
+
+
+def test_the_heat_map_writes_what_its_colours_cannot_show(made_up, monkeypatch):
+    """With the colour scale's ends at +-1 LSB (CLIP_GOALS 2), the made-up
+    1.2 LSB rising bin lies past it: its value is written in its cell, and
+    no other cell's is."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    from obrin.sweep import plots
+    monkeypatch.setattr(plots, "CLIP_GOALS", 2.0)
+    fig = plots.heatmap_figure(made_up)
+    try:
+        nodes = made_up.case.node_names
+        rise = np.array([dnl_of(a.arrival["rise"], nodes) if a.jam is None else np.full(len(nodes) - 1, np.nan)
+                         for a in made_up.answers])
+        ax = fig.axes[0]
+        assert ax.images[0].norm.vmax == pytest.approx(2.0 * goal_lsb())
+        written = [(round(t.get_position()[0]), round(t.get_position()[1]), t.get_text())
+                   for t in ax.texts if t.get_gid() == "past_scale"]
+        ys, xs = np.nonzero(np.abs(np.nan_to_num(rise)) > 2.0 * goal_lsb())
+        assert len(written) == len(xs) > 0
+        assert {(x, y) for x, y, _ in written} == set(zip(xs.tolist(), ys.tolist()))
+    finally:
+        plt.close(fig)
+
+
+def test_sweep_rows_tell_the_ends_from_the_interior(made_up):
+    """Per point and edge, the end segments' and the interior's max |DNL|
+    and their bins, recomputed here from the arrivals and the taps; sweep.md
+    tables them."""
+    from obrin.sweep.tables import point_rows
+    rows = point_rows(made_up)
+    nodes, taps = made_up.case.node_names, made_up.case.taps
+    first, last = nodes.index(taps[1]), nodes.index(taps[-2])
+    for a in made_up.answers:
+        if a.jam is not None:
+            continue
+        for e in EDGES:
+            d = dnl_of(a.arrival[e], nodes)
+            ends = [k for k in range(len(d)) if k < first or k >= last]
+            mid = [k for k in range(len(d)) if first <= k < last]
+            r = rows[(rows.point == a.point.name) & (rows.edge == e)].iloc[0]
+            ke, km = max(ends, key=lambda k: abs(d[k])), max(mid, key=lambda k: abs(d[k]))
+            assert r.max_abs_dnl_ends_lsb == pytest.approx(abs(d[ke]), abs=1e-9)
+            assert r.worst_bin_ends == f"{nodes[ke]}-{nodes[ke + 1]}"
+            assert r.max_abs_dnl_interior_lsb == pytest.approx(abs(d[km]), abs=1e-9)
+            assert r.worst_bin_interior == f"{nodes[km]}-{nodes[km + 1]}"

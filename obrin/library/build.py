@@ -116,6 +116,51 @@ def nldm_recipe(kit, cell: str) -> dict:
             "rules_sha256": hashlib.sha256(rules_comment().encode()).hexdigest()}
 
 
+def planned_runs(kit, todo: list, corner) -> int:
+    """The ngspice runs that making the entries `todo` (plan()'s keys) takes,
+    counted as their builders make jobs: a characterisation's driver
+    waveforms (one per slew, when any cell is characterised), per arc and
+    state one run per slew and load group, one leakage run per cell; per CSM
+    stage one DC run and a small-signal deck per AC_ROWS_PER_DECK input rows;
+    one run per rppd size; a mismatch entry's own count is not known ahead
+    and counts none. Retries of short driver-waveform loads are not counted."""
+    from ..charz.characterise import arc_states, load_groups
+    from ..dcalc.csm import AC_ROWS_PER_DECK, _grid, split_cell
+    n = 0
+    cells = [k.split("/", 1)[1] for k in todo if k.startswith("nldm/")]
+    if cells:
+        n += len(SLEW_INDEX)
+    for c in cells:
+        groups = len(load_groups(cell_spec(c).load_index()))
+        n += len(arc_states(kit, c)) * len(SLEW_INDEX) * groups + 1
+    for k in todo:
+        if k.startswith("csm/"):
+            stages = len(split_cell(kit, k.split("/", 1)[1]).stages)
+            rows = _grid(-CSM_RECIPE["margin"], corner.vdd + CSM_RECIPE["margin"], CSM_RECIPE["cap_step"]).size
+            n += stages * (1 + int(np.ceil(rows / AC_ROWS_PER_DECK)))
+        elif k.startswith("rppd/"):
+            n += 1
+    return n
+
+
+def build_plan(kit, corner, needs: "Needs", lib_dir, rebuild: bool = False) -> list:
+    """What a build of lib_dir for `needs` would make, read from its
+    manifest without building (a missing, stale or other corner's library,
+    or rebuild: everything): the entry keys."""
+    from .stamps import current_stamps
+    lib_dir = Path(lib_dir)
+    try:
+        m = read_manifest(lib_dir) if (lib_dir / MANIFEST).exists() and not rebuild else None
+    except LibraryError:              # the build names it; a plan counts it whole
+        m = None
+    if m is None or stale_reason(stamps_of(m), current_stamps(kit)) or m["corner"] != corner_json(corner):
+        m = {"entries": {}}
+    b = _Builder(kit, corner, lib_dir, m, None)
+    b.remake = lambda key, why: None        # a plan says nothing of remakes
+    sure, _ = b.plan(needs)
+    return sure
+
+
 def _now() -> str:
     return datetime.now(timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ")
 

@@ -99,7 +99,7 @@ def charlib_function(function: str, output: str) -> str:
 
 
 def _yaml_list(values) -> str:
-    return "[" + ", ".join(f"{v:.6g}" for v in values) + "]"
+    return "[" + ", ".join(f"{v:.10g}" for v in values) + "]"
 
 
 def config_text(kit, corner, cells: dict, results: Path) -> str:

@@ -53,7 +53,7 @@ def _pct(x) -> str:
 
 
 def compare_md(doc: dict) -> str:
-    L = [f"# CharLib beside OBRIN: {', '.join(doc['cells'])}", "",
+    L = [f"# CharLib beside OBRIN: {', '.join(doc['cells'])}", "", doc.get("made", ""), "",
          f"Corner {doc['corner']} (case {doc['case']}); grid {doc['grid']['slews_x_loads'][0]} x "
          f"{doc['grid']['slews_x_loads'][1]} of OBRIN's own index points per cell. {doc['what']}. "
          f"A report, not a gate. {doc['past_5pct']} of {doc['points']} points differ by more than "

@@ -69,9 +69,9 @@ def default_run_dir(case) -> Path:
 
 
 def run_peer(case_path=None, cells=None, grid=(3, 3), run_dir=None, lib_dir=None, workers=None,
-             venv=None, referee_points: bool = True, log=print) -> PeerRun:
+             venv=None, referee_points: bool = True, log=print, command: str = "obrin peer charlib") -> PeerRun:
     from ..charz.cells import CELLS
-    from ..environment import require
+    from ..environment import require, run_context
     from ..files import write_whole, writes_to
     from ..geometry.case import builtin_case, load_case
     from ..kit.pdk import load_kit
@@ -122,6 +122,7 @@ def run_peer(case_path=None, cells=None, grid=(3, 3), run_dir=None, lib_dir=None
                                                    refereed.to_csv(index=False, float_format="%.6g"))
             run.seconds["total"] = time.perf_counter() - t0
             run.doc = report.compare_doc(run, library, points, refereed, peer, ours, got)
+            run.doc["made"] = run_context(command)
             run.files["json"] = write_whole(work / "compare.json", json.dumps(run.doc, indent=1) + "\n")
             run.files["md"] = write_whole(work / "compare.md", report.compare_md(run.doc))
             folder.complete(run.files, seconds=run.seconds)

@@ -125,8 +125,9 @@ def sta_section(run, m: dict) -> list:
         L.append(f"\nBest figure of this run: worst {best['worst_rel']:.1%} over taps, nodes and "
                  f"edges, from `{best['pair']}`; the limit is {own['rel_limit']:.0%}.")
     if unmet:
-        L.append(f"Unmet (unmet.toml `{UNMET_ROW}`): {unmet['figure']}; limit {unmet['limit']}; "
-                 f"measured {unmet['measured']}.")
+        # the row by name: its text holds the figures of the run that filed it, not this run's
+        L.append(f"This figure stands on the unmet list (unmet.toml row `{UNMET_ROW}`, limit "
+                 f"{unmet['limit']}).")
     L += ["", "Tap arrivals, ps:", "",
           f"| tap | edge | ngspice | OpenSTA own ({own['calculator']}, {own['view']}) | "
           f"OpenSTA with OBRIN SDF (max: late x{sdf_ocv()['late']:g}) |", "|---|---|---|---|---|"]

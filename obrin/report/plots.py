@@ -18,6 +18,8 @@ EDGES = ("rise", "fall")
 PS = 1e12
 GOAL_GID = "goal"              # the gid of the goal's lines on a DNL panel
 EDGE_COLOURS = {"rise": "C0", "fall": "C3"}
+INTERPOLATED_COLOUR = "0.35"   # every interpolated node's trace on the tap waves
+HALF_GID = "half_vdd"          # the 50 % line on the tap waves
 
 
 def _figure(w: float, h: float):
@@ -25,14 +27,38 @@ def _figure(w: float, h: float):
     return Figure(figsize=(w, h))
 
 
+HIST_GID = "gate"              # the gid of the gates' lines on a histogram panel
+
+
+def _error_bins(worst: float, floor: float) -> np.ndarray:
+    """Bin edges shared by every panel: linear within +-floor, then a
+    factor of 2 apart outward past the largest error, symmetric about 0."""
+    lin = np.linspace(-floor, floor, 9)
+    out = [floor]
+    while out[-1] < worst:
+        out.append(out[-1] * 2)
+    out = np.array(out[1:])
+    return np.concatenate([-out[::-1], lin, out])
+
+
 def error_hist_figure(run):
-    """Arrival error against ngspice: a row per driver model, a column per net model."""
+    """Arrival error against ngspice, every node and edge: a row per driver
+    model, a column per net model, every panel on the same axes (a
+    symmetric log scale, linear within the answer's gate) so they compare;
+    the answer's gate (spec.toml answer_node_abs_ps) and the line gate's
+    absolute floor (node_abs_ps) drawn on each."""
+    lim = limits()
+    gate, floor = lim["answer_node_abs_ps"], lim["node_abs_ps"]
     nodes = run.case.node_names
     ms = [m for m in METHODS if m in run.predictions]
     nets_ = list(dict.fromkeys(split_method(m)[0] for m in ms))
     drivers_ = list(dict.fromkeys(split_method(m)[1] for m in ms))
+    errs = {m: {e: np.array([(run.predictions[m].arrival[e][n] - run.spice.arrival[e][n]) * PS
+                             for n in nodes]) for e in EDGES} for m in ms}
+    worst = max(float(np.abs(v).max()) for d in errs.values() for v in d.values())
+    bins = _error_bins(max(worst, gate), gate)
     fig = _figure(3.6 * len(nets_), 2.8 * len(drivers_))
-    axes = fig.subplots(len(drivers_), len(nets_), squeeze=False)
+    axes = fig.subplots(len(drivers_), len(nets_), squeeze=False, sharex=True, sharey=True)
     for ax in axes.ravel():
         ax.set_visible(False)
     for m in ms:
@@ -40,13 +66,23 @@ def error_hist_figure(run):
         ax = axes[drivers_.index(drv_m)][nets_.index(net_m)]
         ax.set_visible(True)
         for e in EDGES:
-            err = [(run.predictions[m].arrival[e][n] - run.spice.arrival[e][n]) * PS for n in nodes]
-            ax.hist(err, bins=15, alpha=0.6, color=EDGE_COLOURS[e], label=e)
-        ax.axvline(0, color="k", lw=0.8)
-        ax.set_title(f"{m}{' (answer)' if m == run.answer else ''}", fontsize=9)
-        ax.set_xlabel("arrival error vs ngspice (ps)", fontsize=8)
+            ax.hist(errs[m][e], bins=bins, alpha=0.6, color=EDGE_COLOURS[e], label=e)
+        for x, style, what in ((gate, "-", f"answer gate +-{gate:g} ps"),
+                               (floor, ":", f"line gate floor +-{floor:g} ps")):
+            for sign in (1, -1):
+                ax.axvline(sign * x, color="k", ls=style, lw=0.9, gid=HIST_GID,
+                           label=what if sign > 0 else "_" + what)
+        ax.set_xscale("symlog", linthresh=gate, linscale=0.5)
+        ticks = [0.0, gate, floor] + [10.0 ** k for k in range(1, 6) if 10.0 ** k < 2 * bins[-1]]
+        ticks = sorted({-t for t in ticks if t} | set(ticks))
+        ax.set_xticks(ticks)
+        ax.set_xticklabels([f"{t:g}" for t in ticks], fontsize=6)
+        w = max(float(np.abs(errs[m][e]).max()) for e in EDGES)
+        ax.set_title(f"{m}{' (answer)' if m == run.answer else ''}: worst {w:.3g} ps", fontsize=9)
+        ax.set_xlabel("arrival error vs ngspice (ps, symmetric log)", fontsize=8)
         ax.set_ylabel("nodes", fontsize=8)
-    axes[0][0].legend(fontsize=7)
+        ax.grid(axis="x", alpha=0.3)
+    axes[0][0].legend(fontsize=6)
     fig.tight_layout()
     return fig
 
@@ -139,11 +175,13 @@ def waves_figure(run):
     t = w["time"]
     st = line_stimulus(run.case)
     vdd = run.case.corner.vdd
-    # a colour per node from a map, in line order: no two alike however many taps
+    # a colour per tap from a map, in line order: no two alike however many
+    # taps; an interpolated node in grey, drawn thin, apart from the taps
     cmap = colormaps["turbo"]
-    order = sorted(show, key=run.case.node_names.index)
-    colours = [cmap(x) for x in np.linspace(0.05, 0.95, len(show))]
-    colours = [colours[order.index(n)] for n in show]
+    taps = [n for n in run.case.taps if n in show]
+    tap_colour = dict(zip(taps, (cmap(x) for x in np.linspace(0.05, 0.95, len(taps)))))
+    colours = [tap_colour.get(n, INTERPOLATED_COLOUR) for n in show]
+    widths = [2.6 if n in tap_colour else 1.3 for n in show]
     fig = _figure(13, 5.5)
     axes = fig.subplots(1, 2)
     for ax, e in zip(axes, EDGES):
@@ -156,7 +194,8 @@ def waves_figure(run):
             pin = run.line.measure_pin(n)
             ts, vs = (t[sel] - t_in) * PS, w[f"v({spice_node(pin)})"][sel]
             # ngspice wide and pale, the answer dashed on top: where they agree both show
-            ax.plot(ts, vs, color=colours[i], lw=2.6, alpha=0.45, gid=f"ngspice:{n}")
+            ax.plot(ts, vs, color=colours[i], lw=widths[i], alpha=0.45 if n in tap_colour else 0.8,
+                    gid=f"ngspice:{n}")
             level = vdd * (0.15 + 0.2 * (along.index(n) % 4))
             cross = np.nonzero((vs >= level) if e == "rise" else (vs <= level))[0]
             if cross.size:
@@ -170,7 +209,9 @@ def waves_figure(run):
             if ramp is not None:
                 tr, pw = ramp
                 ax.plot(tr * PS, pw[e][pin], ":", color=colours[i], lw=1)
-        ax.set_title(f"{e}: tap waves, a colour per node", fontsize=9)
+        ax.axhline(0.5 * vdd, color="k", ls="-.", lw=0.8, gid=HALF_GID)
+        ax.text(ax.get_xlim()[0], 0.5 * vdd, " 50 %", fontsize=7, va="bottom")
+        ax.set_title(f"{e}: tap waves, a colour per tap, interpolated nodes grey", fontsize=9)
         ax.set_xlabel("time from input 50 % (ps)")
         ax.grid(alpha=0.3)
     axes[0].set_ylabel("V")
@@ -178,9 +219,11 @@ def waves_figure(run):
            Line2D([], [], color="k", ls="--", lw=1.2, label=f"{run.answer}, as far as it was solved"),
            Line2D([], [], color="k", ls="", marker="o", mfc="white", ms=5, mew=1.3,
                   label=f"{run.answer} stops solving the node (asleep at its rail, or every node timed)"),
-           Line2D([], [], color="k", ls=":", lw=1, label="Thevenin ramp, two-pole ladder")]
-    fig.legend(handles=key, fontsize=8, loc="lower center", ncol=4, frameon=False)
-    fig.tight_layout(rect=(0, 0.06, 1, 1))
+           Line2D([], [], color="k", ls=":", lw=1, label="Thevenin ramp, two-pole ladder"),
+           Line2D([], [], color=INTERPOLATED_COLOUR, lw=1.3, label="an interpolated node (ngspice)"),
+           Line2D([], [], color="k", ls="-.", lw=0.8, label="50 % of VDD (where t50 is read)")]
+    fig.legend(handles=key, fontsize=8, loc="lower center", ncol=3, frameon=False)
+    fig.tight_layout(rect=(0, 0.09, 1, 1))
     return fig
 
 

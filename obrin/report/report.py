@@ -291,11 +291,14 @@ def report_md(run, m: dict, files: dict) -> str:
     L += method_section(run, m)
     L += bins_md(m["bins"]["dnl_regions"]["answer"], m["bins"]["end_reason_spice"])
     L += driver_section(m)
-    L += ["", "## Gates", "", "| gate | result | checked | worst |", "|---|---|---|---|"]
+    L += ["", "## Gates", "",
+          "Each gate checks every item it lists (nodes, bins, cases) against its limit; a FAIL "
+          "says how many of them are outside, and the unmet row that holds the figure where one "
+          "does.", "", "| gate | result | checked | worst |", "|---|---|---|---|"]
     for name, g in m["gates"].items():
-        held = f"; unmet row {g['unmet']}" if g.get("unmet") else ""
-        L.append(f"| {name} | {'pass' if g['ok'] else 'FAIL (' + str(g['failures']) + held + ')'} | "
-                 f"{g['checked']} | {g['worst']} |")
+        held = f"; unmet row `{g['unmet']}`" if g.get("unmet") else ""
+        result = "pass" if g["ok"] else f"FAIL ({g['failures']} of {g['checked']} outside{held})"
+        L.append(f"| {name} | {result} | {g['checked']} | {g['worst']} |")
     L += sta_section(run, m)
     L += ["", "## Plots", ""]
     for k, f in files.items():

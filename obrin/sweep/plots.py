@@ -48,8 +48,11 @@ def heatmap_figure(run):
     bins = bin_labels(nodes)
     goal = goal_lsb()
     n = len(run.answers)
-    fig, axes = plt.subplots(1, 2, figsize=(min(max(10.0, 4 + 0.14 * len(bins)), 22), 2.8 + 0.26 * n),
-                             squeeze=False, constrained_layout=True)
+    size = (min(max(10.0, 4 + 0.14 * len(bins)), 22), 2.8 + 0.26 * n)
+    fig, axes = plt.subplots(1, 2, figsize=size, squeeze=False, constrained_layout=True)
+    # a box the size of a cell (in points^2, from the panels' rough size)
+    cell = min((size[0] - 2.5) / 2 * 72 / len(bins), (size[1] - 1.6) * 72 / max(n, 1))
+    box = (0.9 * cell) ** 2
     dnl = {e: np.full((n, len(bins)), np.nan) for e in EDGES}
     for i, a in enumerate(run.answers):
         if a.jam is None:
@@ -66,12 +69,17 @@ def heatmap_figure(run):
         # the user's limit: every cell at or past it outlined
         over = np.abs(np.nan_to_num(dnl[e])) >= goal
         ys, xs = np.nonzero(over)
-        ax.scatter(xs, ys, s=6, marker="s", facecolors="none", edgecolors="k", linewidths=0.5)
+        ax.scatter(xs, ys, s=box, marker="s", facecolors="none", edgecolors="k", linewidths=0.8)
+        # past the colour scale's ends the colour says nothing more: the value is written
+        for y, x in zip(*np.nonzero(np.abs(np.nan_to_num(dnl[e])) > lim)):
+            ax.text(x, y, f"{dnl[e][y, x]:+.1f}", ha="center", va="center", fontsize=5,
+                    color="w", gid="past_scale")
         ax.set_yticks(range(n), labels, fontsize=7)
         step = max(1, len(bins) // 16)
         ax.set_xticks(range(0, len(bins), step), [bins[k] for k in range(0, len(bins), step)],
                       rotation=90, fontsize=6)
-        ax.set_title(f"DNL per bin, {e} edge (boxed: |DNL| >= {goal:g} LSB)", fontsize=9)
+        ax.set_title(f"DNL per bin, {e} edge (boxed: |DNL| >= {goal:g} LSB; past +-{lim:g} LSB "
+                     f"the value written)", fontsize=9)
         ax.set_xlabel("bin")
     fig.colorbar(im, ax=axes[0].tolist(), label="DNL (LSB)", shrink=0.8, extend="both")
     fig.suptitle(f"{run.case.name}: DNL at every point", fontsize=10)

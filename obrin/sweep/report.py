@@ -49,6 +49,18 @@ def sweep_md(run, rows: pd.DataFrame, checks: pd.DataFrame, files: dict) -> str:
                    f"| {_f(r['rise']['max_abs_dnl_lsb'])} / {_f(r['fall']['max_abs_dnl_lsb'])} "
                    f"| {w['worst_bin'] if isinstance(w['worst_bin'], str) else '-'} ({w['edge']}) "
                    f"| {_f(inl if inl >= 0 else None)} / {_f(inlb if inlb >= 0 else None)} | {'yes' if ok[name] else 'NO'} | {chk} |")
+    ans = rows[rows["status"] == "answered"]
+    if not ans.empty:
+        out += ["", "## Where the DNL lies", "",
+                "The end segments (the bins between the first two taps and between the last two) "
+                "apart from the interior ones, per point and edge (sweep.csv, sweep.json; report.md "
+                "of `obrin line` gives the measured reason at its corner):", "",
+                "| point | edge | ends: max abs DNL (LSB) | at | interior: max abs DNL (LSB) | at |",
+                "|---|---|---|---|---|---|"]
+        for r in ans.itertuples():
+            out.append(f"| {r.point} | {r.edge} | {_f(r.max_abs_dnl_ends_lsb)} | {r.worst_bin_ends} | "
+                       f"{_f(r.max_abs_dnl_interior_lsb)} | "
+                       f"{r.worst_bin_interior if isinstance(r.worst_bin_interior, str) else '-'} |")
     if run.check_n is not None:
         out += ["", f"## Against ngspice (--check {run.check_n}, seed {run.seed})", ""]
         if not run.checks:

@@ -10,6 +10,8 @@ scheduler's address (obrin.spice.run.dask_scheduler).
 """
 from __future__ import annotations
 
+import sys
+
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -115,7 +117,17 @@ def _libraries(run, kit, lib_root, workers, rebuild) -> dict:
     """Each point's corner library, built where missing (one at a time, each
     build's runs in the pool or on the Dask cluster)."""
     from ..library import library_for, line_needs
+    from ..library.build import build_plan, planned_runs
     needs = line_needs(run.case)
+    # said before any is built: the points, and which libraries a build makes
+    plans = {p: build_plan(kit, p.corner, needs, lib_dir_for(lib_root, kit, p), rebuild)
+             for p in run.points}
+    todo = [p for p in run.points if plans[p]]
+    runs = sum(planned_runs(kit, plans[p], p.corner) for p in todo)
+    print(f"obrin: {run.case.name}: {len(run.points)} points ({', '.join(p.name for p in run.points)}); "
+          f"corner libraries to build: {len(todo)} of {len(run.points)}"
+          + (f", {runs} ngspice runs ({', '.join(p.name for p in todo)})" if todo else ""),
+          file=sys.stderr, flush=True)
     out = {}
     for k, p in enumerate(run.points, 1):
         note(f"{run.case.name}: corner library of {p.name} ({k}/{len(run.points)})")

@@ -13,6 +13,7 @@ import pandas as pd
 
 from ..files import write_whole
 from ..line.metrics import linearity
+from ..report.bins import segments
 from ..spec import goal_lsb
 from .plots import plot_heatmap, plot_worst
 from .report import sweep_md
@@ -21,7 +22,9 @@ EDGES = ("rise", "fall")
 PS = 1e12
 ROW_COLUMNS = ["point", "mos", "res", "vdd", "temp_c", "extrapolated", "edge", "status", "lsb_ps",
                "lsb_bestfit_ps", "max_abs_dnl_lsb", "worst_bin", "worst_dnl_lsb",
-               "max_abs_inl_endpoint_lsb", "max_abs_inl_bestfit_lsb", "dnl_ok", "checked", "check_ok"]
+               "max_abs_inl_endpoint_lsb", "max_abs_inl_bestfit_lsb", "max_abs_dnl_ends_lsb",
+               "worst_bin_ends", "max_abs_dnl_interior_lsb", "worst_bin_interior", "dnl_ok", "checked",
+               "check_ok"]
 
 
 def point_rows(run) -> pd.DataFrame:
@@ -30,6 +33,7 @@ def point_rows(run) -> pd.DataFrame:
     checked = {c.point: c.ok for c in run.checks}
     nodes = run.case.node_names
     goal = goal_lsb()
+    seg = segments(nodes, run.case.taps)
     rows = []
     for a in run.answers:
         p = a.point
@@ -48,6 +52,13 @@ def point_rows(run) -> pd.DataFrame:
                          worst_dnl_lsb=float(lin.dnl[k]),
                          max_abs_inl_endpoint_lsb=float(np.max(np.abs(lin.inl_endpoint))),
                          max_abs_inl_bestfit_lsb=float(np.max(np.abs(lin.inl_bestfit))))
+                # the end segments (first two taps, last two) apart from the interior
+                for part in ("ends", "interior"):
+                    ks = [i for i, g in enumerate(seg) if (g != "interior") == (part == "ends")]
+                    if ks:
+                        w = max(ks, key=lambda i: abs(lin.dnl[i]))
+                        r.update({f"max_abs_dnl_{part}_lsb": float(abs(lin.dnl[w])),
+                                  f"worst_bin_{part}": lin.bins[w]})
                 r["dnl_ok"] = bool(r["max_abs_dnl_lsb"] < goal)
             rows.append(r)
     return pd.DataFrame(rows).reindex(columns=ROW_COLUMNS)

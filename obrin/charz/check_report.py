@@ -1,0 +1,135 @@
+"""The independent real-driver check (check.py) of corner libraries'
+Liberty, as a committed report:
+
+    python -m obrin.charz.check_report LIB_DIR [LIB_DIR ...] --out FILE [--workers N]
+
+Each library (built by `obrin char`, all nine cells) is opened as it is
+(nothing built), its Liberty checked at every point the check makes (every
+point kind of every arc and state, each output at its max_capacitance,
+leakage), judged twice: by the class bounds the check holds (gates.py) and
+by the brief's 5 % or 2 ps on every delay and transition. The report
+records the commit, the command line, the cores and the load it ran at.
+"""
+from __future__ import annotations
+
+import argparse
+import shutil
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+from ..environment import run_context
+
+TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+
+
+def check_library(lib_dir, workers=None) -> dict:
+    """The check of one library: its corner, records judged, misses at the
+    class bounds and at 5 % or 2 ps, the timing records' median error and
+    the worst of them."""
+    from ..library import open_library
+    from .check import check_liberty, check_points, max_cap_points, simulate_checks
+    from .gates import CHECK_TOLERANCES, Tolerance
+    lib = open_library(lib_dir)
+    data = lib.liberty
+    cells = sorted(data.cells)
+    tmp = Path(tempfile.mkdtemp(prefix="obrin-check-"))
+    try:
+        sims = simulate_checks(lib.kit, lib.corner, data.header, tmp, points=check_points(lib.kit, cells),
+                               ramp_points=max_cap_points(data, cells), workers=workers, cells=cells)
+    finally:
+        shutil.rmtree(tmp, ignore_errors=True)
+    # the check's point kinds are placed for tt (27 C, 1.2 V): at a slow or
+    # fast corner a timed point's edge may fall outside the tables' span,
+    # where a table says nothing; such a point is set aside and counted
+    from .check import CheckPoint, TIMED_KINDS, _arc_for
+    from ..liberty.lookup import inside
+    kept, outside = [], []
+    for sim in sims:
+        p = sim.point
+        if isinstance(p, CheckPoint) and p.kind in TIMED_KINDS:
+            arc = _arc_for(data.cells[p.cell], p.pin, p.when)
+            t = arc.tables["cell_rise"]
+            if not all(inside(t, e["input_slew"], p.load) for e in sim.edges):
+                outside.append(sim)
+                continue
+        kept.append(sim)
+    sims = kept
+    res = check_liberty(data, sims)
+    five = {k: Tolerance(0.05, v.abs) if k in TIMING else v for k, v in CHECK_TOLERANCES.items()}
+    res5 = check_liberty(data, sims, five)
+    timing = [r for r in res5 if r.entry in TIMING]
+    rel = np.array([r.predicted / r.simulated - 1 for r in timing])
+    worst = max(timing, key=lambda r: r.excess)
+    return {"corner": lib.corner.name, "library": str(lib.path), "created": lib.manifest.get("created"),
+            "cells": cells, "records": len(res),
+            "timing_records": len(timing), "median_abs_rel": float(np.median(np.abs(rel))),
+            "fail_class": [r for r in res if not r.passed], "fail_five": [r for r in timing if not r.passed],
+            "worst": worst, "outside": [f"{s.point.cell} {s.point.pin} {s.point.kind} ({s.point.driver}): "
+                                        + ", ".join(f"{e['input_edge']} {e['input_slew'] * 1e12:.0f} ps"
+                                                    for e in s.edges) for s in outside]}
+
+
+def _row(r) -> str:
+    scale, unit = (1e15, "fF") if "capacitance" in r.entry else (1e12, "ps")
+    return (f"| {r.cell} | {r.related_pin} | {r.entry} | {r.where} | {r.predicted * scale:.3f} {unit} | "
+            f"{r.simulated * scale:.3f} {unit} | {(r.predicted / r.simulated - 1) * 100:+.1f} % | "
+            f"{(r.predicted - r.simulated) * scale:+.3f} {unit} |")
+
+
+def report_md(results: list, argv: list) -> str:
+    L = ["# The nine cells' Liberty against the independent real-driver check, by corner", ""]
+    L.append(run_context(" ".join(argv)))
+    L += ["", "Libraries (each built by `obrin char` for line4 at its corner, nine cells): "
+              + "; ".join(f"{s['corner']}: {s['library']} (made {s['created']})" for s in results) + "."]
+    L += ["", "The check (obrin/charz/check.py) drives each pin with a real sg13g2 cell at every "
+              "point kind of every arc and state; each delay and transition is judged by its "
+              "class's bound (obrin/charz/gates.py: one-stage gates 9 %, mux2_1 8 %, buffers 5 %, "
+              "or 2 ps) and by the brief's 5 % or 2 ps.", "",
+          "| corner | timing records | median abs error | past the class bounds (all entries) | "
+          "past 5 % or 2 ps | worst | points set aside |", "|---|---|---|---|---|---|---|"]
+    for s in results:
+        w = s["worst"]
+        L.append(f"| {s['corner']} | {s['timing_records']} | {s['median_abs_rel'] * 100:.2f} % | "
+                 f"{len(s['fail_class'])} of {s['records']} | {len(s['fail_five'])} | {w.cell} "
+                 f"{w.entry} {(w.predicted / w.simulated - 1) * 100:+.1f} % "
+                 f"({(w.predicted - w.simulated) * 1e12:+.2f} ps) at {w.where} | {len(s['outside'])} |")
+    L += ["", "A point set aside is a timed point whose input edge at this corner fell outside the "
+              "tables' slew span (the check places its points for tt, 27 C, 1.2 V); a table says "
+              "nothing there, so it is not judged."]
+    for s in results:
+        if s["outside"]:
+            L += ["", f"Set aside at {s['corner']}: " + "; ".join(s["outside"]) + "."]
+    for s in results:
+        if s["fail_five"] or s["fail_class"]:
+            L += ["", f"## {s['corner']}: the records past a bound", "",
+                  "| cell | pin | entry | where | Liberty | ngspice | error | |", "|---|---|---|---|---|---|---|---|"]
+            seen = set()
+            for r in sorted(s["fail_five"] + s["fail_class"], key=lambda r: -r.excess):
+                key = (r.cell, r.related_pin, r.entry, r.where)
+                if key not in seen:
+                    seen.add(key)
+                    L.append(_row(r))
+    return "\n".join(L) + "\n"
+
+
+def main(argv=None) -> int:
+    argv = list(sys.argv[1:] if argv is None else argv)
+    ap = argparse.ArgumentParser(prog="python -m obrin.charz.check_report")
+    ap.add_argument("libs", nargs="+", help="corner library folders (nine cells each)")
+    ap.add_argument("--out", required=True, help="the report (markdown)")
+    ap.add_argument("--workers", type=int, default=None)
+    args = ap.parse_args(argv)
+    results = [check_library(d, args.workers) for d in args.libs]
+    from ..files import write_whole
+    write_whole(Path(args.out), report_md(results, ["python -m obrin.charz.check_report", *argv]))
+    for s in results:
+        print(f"{s['corner']}: {len(s['fail_five'])} timing records past 5 % or 2 ps of "
+              f"{s['timing_records']}; median {s['median_abs_rel'] * 100:.2f} %")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -27,9 +27,13 @@ best-fit, pass or fail, from the answer with ngspice's figures beside it
 1.94 LSB rising at t1-t1_1 (LSB 29.8 ps), 1.01 LSB falling at t1_1-t1_2
 (LSB 23.1 ps); ngspice agrees within 0.004 LSB. A temperature outside -40 to
 125 C is named there as an extrapolation (and by `obrin check` as a note).
-It writes `report.md`, `metrics.json` and `nodes.csv`: every node's arrival
-from OBRIN's answer against the direct ngspice run, LSB, DNL and INL, the
-gates, and the net model x driver model table (`method_errors` in
+It writes `report.md`, `metrics.json`, `nodes.csv` (every node's arrival
+from OBRIN's answer against the direct ngspice run, each method's, OpenSTA's)
+and `bins.csv` (every bin per edge, labelled by its two nodes and its segment:
+gap, DNL and INL end-point and best-fit at its end node, answer and ngspice;
+LSB = (t_last - t_first) / bins), report.md's "Where the DNL lies" (the first
+and last segments apart from the interior ones, with the tap slews and
+spacings ngspice measured there), the gates, and the net model x driver model table (`method_errors` in
 metrics.json): each pair of net model (full, two-pole, Elmore, pi) and driver
 model (current-source, Thevenin ramp) predicting the same line, its worst and
 mean node error per edge, with error histograms; the DNL and INL per bin
@@ -272,6 +276,14 @@ delays alone or of the transitions alone on any arc, a wrong sense, a range's
 min written as its max, a doubled leakage and a max_capacitance x2 or x0.5
 each fail on a value. OpenSTA reads the ranges: on a three-cell chain its min
 and max arrivals differ by 3-10 % (the same without ranges).
+
+The same check at a slow and a fast corner (`python -m obrin.charz.check_report
+LIB_DIR ...` on the libraries `obrin char` builds there; report
+`reports/liberty_corners.md`, which records its commit, command, cores and
+load; run on this machine, not in CI): at mos_ss/res_wcs/125 C/1.08 V median
+0.72 %, 11 of 300 delays and transitions past 5 % or 2 ps; at
+mos_ff/res_bcs/-40 C/1.32 V median 0.68 %, 1 of 372, and 7 capacitance-range
+records past the check's 5 % (unmet.toml `liberty_timing_5pct_every_arc`).
 
 Against the shipped typ tables (`python -m obrin.charz.shipped`, report
 `reports/shipped_tt.md`; a comparison, never a source) every table's median
