@@ -1,73 +1,75 @@
 # CharLib beside OBRIN: the nine cells on OBRIN's whole 7 x 7 grid
 
-Made 2026-12-18 03:50 UTC at commit 38a2a68 by `obrin peer charlib tests/cases/line4 --grid 7x7 --lib-dir <line4's nine-cell corner library, made by obrin char tests/cases/line4> --workers 8` (CharLib 1.0.0 on PyPI's PySpice 1.5, its environment made by the command), on 8 cores; the load was not recorded (the run predates the context line `obrin peer charlib` now writes). The run folder's compare.md, copied here whole below this paragraph.
+Made 2026-12-18 04:18 UTC at commit 8e3c992 by `obrin peer charlib tests/cases/line4 --grid 7x7 --lib-dir <line4's nine-cell corner library, made by obrin char tests/cases/line4> --venv <CharLib's environment> --workers 8`, on 8 cores at load 7.2, 6.8, 6.7 (1, 5, 15 min).
 
-Speed, the same machine: `obrin bench --stages 4 --no-charz --peer 3x3` (8 workers on 8 cores): CharLib 29.3 s against OBRIN's characterisation of the same nine cells and 3 x 3 grid 13.2 s (x0.45 CharLib's time; OBRIN's includes its driver-shaped input edges, every sensitising state and leakage).
+The run folder's compare.md follows whole (CharLib 1.0.0 on PyPI's PySpice 1.5, its environment made by the command).
+
+Speed, the same machine, at commit 38a2a68: `obrin bench --stages 4 --no-charz --peer 3x3` (8 workers on 8 cores): CharLib 29.3 s against OBRIN's characterisation of the same nine cells and 3 x 3 grid 13.2 s (x0.45 CharLib's time; OBRIN's includes its driver-shaped input edges, every sensitising state and leakage).
 
 Corner mos_tt_res_typ_27C_1.2V (case line4); grid 7 x 7 of OBRIN's own index points per cell. rel = OBRIN / CharLib - 1 at each of CharLib's index points (OBRIN's default arc, bilinear where its index differs: 'interpolated'); CharLib's index_1 is its 0-100 % ramp, read as the 20-80 % slew x 0.6. A report, not a gate. 715 of 2940 points differ by more than 5%.
 
 | cell | pin/table | points | median abs | worst | at (slew, load) | past 5 % | interpolated |
 |---|---|---|---|---|---|---|---|
-| sg13g2_inv_1 | A/cell_rise | 49 | 1.6 % | +9.7 % | 1150 ps, 300 fF | 12 | 21 |
-| sg13g2_inv_1 | A/cell_fall | 49 | 3.0 % | +13.8 % | 1150 ps, 300 fF | 22 | 21 |
-| sg13g2_inv_1 | A/rise_transition | 49 | 1.8 % | +14.8 % | 2500 ps, 300 fF | 13 | 21 |
-| sg13g2_inv_1 | A/fall_transition | 49 | 2.7 % | +22.3 % | 2500 ps, 300 fF | 20 | 21 |
-| sg13g2_inv_4 | A/cell_rise | 49 | 1.6 % | +9.7 % | 1150 ps, 1200 fF | 12 | 21 |
-| sg13g2_inv_4 | A/cell_fall | 49 | 3.0 % | +13.8 % | 1150 ps, 1200 fF | 22 | 21 |
-| sg13g2_inv_4 | A/rise_transition | 49 | 1.9 % | +14.8 % | 2500 ps, 1200 fF | 14 | 21 |
-| sg13g2_inv_4 | A/fall_transition | 49 | 2.9 % | +22.3 % | 2500 ps, 1200 fF | 20 | 21 |
-| sg13g2_buf_2 | A/cell_rise | 49 | 1.0 % | +8.9 % | 50 ps, 2 fF | 9 | 21 |
-| sg13g2_buf_2 | A/cell_fall | 49 | 0.6 % | +5.9 % | 50 ps, 2 fF | 2 | 21 |
-| sg13g2_buf_2 | A/rise_transition | 49 | 0.3 % | +10.4 % | 110 ps, 2 fF | 3 | 21 |
-| sg13g2_buf_2 | A/fall_transition | 49 | 0.2 % | -7.7 % | 20 ps, 2 fF | 2 | 21 |
-| sg13g2_buf_8 | A/cell_rise | 49 | 0.9 % | +9.3 % | 50 ps, 8 fF | 9 | 21 |
-| sg13g2_buf_8 | A/cell_fall | 49 | 0.6 % | +6.0 % | 50 ps, 8 fF | 2 | 21 |
-| sg13g2_buf_8 | A/rise_transition | 49 | 0.3 % | +10.3 % | 110 ps, 8 fF | 3 | 21 |
-| sg13g2_buf_8 | A/fall_transition | 49 | 0.2 % | +6.3 % | 110 ps, 24 fF | 2 | 21 |
-| sg13g2_nand2_2 | A/cell_rise | 49 | 1.7 % | +9.7 % | 1150 ps, 600 fF | 12 | 21 |
-| sg13g2_nand2_2 | A/cell_fall | 49 | 3.1 % | +10.7 % | 240 ps, 100 fF | 17 | 21 |
-| sg13g2_nand2_2 | A/rise_transition | 49 | 1.8 % | +14.8 % | 2500 ps, 600 fF | 14 | 21 |
-| sg13g2_nand2_2 | A/fall_transition | 49 | 2.2 % | +17.3 % | 240 ps, 40 fF | 17 | 21 |
-| sg13g2_nand2_2 | B/cell_rise | 49 | 1.9 % | +9.7 % | 1150 ps, 600 fF | 15 | 21 |
-| sg13g2_nand2_2 | B/cell_fall | 49 | 2.2 % | +7.4 % | 240 ps, 100 fF | 13 | 21 |
-| sg13g2_nand2_2 | B/rise_transition | 49 | 1.5 % | +14.8 % | 2500 ps, 600 fF | 17 | 21 |
-| sg13g2_nand2_2 | B/fall_transition | 49 | 2.1 % | +11.8 % | 240 ps, 40 fF | 15 | 21 |
-| sg13g2_nor2_1 | A/cell_rise | 49 | 0.8 % | +4.6 % | 2500 ps, 300 fF | 0 | 21 |
-| sg13g2_nor2_1 | A/cell_fall | 49 | 3.3 % | +13.9 % | 1150 ps, 300 fF | 23 | 21 |
-| sg13g2_nor2_1 | A/rise_transition | 49 | 1.4 % | +9.2 % | 110 ps, 3 fF | 13 | 21 |
-| sg13g2_nor2_1 | A/fall_transition | 49 | 3.6 % | +22.4 % | 2500 ps, 300 fF | 22 | 21 |
-| sg13g2_nor2_1 | B/cell_rise | 49 | 1.4 % | +7.7 % | 2500 ps, 300 fF | 10 | 21 |
-| sg13g2_nor2_1 | B/cell_fall | 49 | 3.2 % | +13.8 % | 1150 ps, 300 fF | 22 | 21 |
-| sg13g2_nor2_1 | B/rise_transition | 49 | 1.3 % | +9.8 % | 240 ps, 20 fF | 12 | 21 |
-| sg13g2_nor2_1 | B/fall_transition | 49 | 3.2 % | +22.3 % | 2500 ps, 300 fF | 22 | 21 |
-| sg13g2_a21oi_1 | A1/cell_rise | 49 | 1.3 % | -4.9 % | 240 ps, 1 fF | 0 | 21 |
-| sg13g2_a21oi_1 | A1/cell_fall | 49 | 3.7 % | +10.6 % | 240 ps, 50 fF | 19 | 21 |
-| sg13g2_a21oi_1 | A1/rise_transition | 49 | 1.3 % | +10.1 % | 110 ps, 1 fF | 14 | 21 |
-| sg13g2_a21oi_1 | A1/fall_transition | 49 | 2.2 % | +17.1 % | 520 ps, 50 fF | 19 | 21 |
-| sg13g2_a21oi_1 | A2/cell_rise | 49 | 0.9 % | +4.6 % | 2500 ps, 300 fF | 0 | 21 |
-| sg13g2_a21oi_1 | A2/cell_fall | 49 | 3.1 % | +7.4 % | 520 ps, 120 fF | 14 | 21 |
-| sg13g2_a21oi_1 | A2/rise_transition | 49 | 1.3 % | +9.4 % | 110 ps, 1 fF | 12 | 21 |
-| sg13g2_a21oi_1 | A2/fall_transition | 49 | 2.2 % | +11.6 % | 110 ps, 3 fF | 16 | 21 |
-| sg13g2_a21oi_1 | B1/cell_rise | 49 | 1.6 % | +7.7 % | 2500 ps, 300 fF | 11 | 21 |
-| sg13g2_a21oi_1 | B1/cell_fall | 49 | 3.0 % | +13.9 % | 1150 ps, 300 fF | 22 | 21 |
-| sg13g2_a21oi_1 | B1/rise_transition | 49 | 1.0 % | +9.7 % | 110 ps, 3 fF | 12 | 21 |
-| sg13g2_a21oi_1 | B1/fall_transition | 49 | 4.1 % | +22.8 % | 50 ps, 3 fF | 23 | 21 |
-| sg13g2_mux2_1 | A0/cell_rise | 49 | 0.9 % | +7.6 % | 50 ps, 1 fF | 7 | 21 |
-| sg13g2_mux2_1 | A0/cell_fall | 49 | 1.3 % | +11.3 % | 110 ps, 1 fF | 11 | 21 |
-| sg13g2_mux2_1 | A0/rise_transition | 49 | 4.0 % | +34.8 % | 240 ps, 1 fF | 23 | 21 |
-| sg13g2_mux2_1 | A0/fall_transition | 49 | 0.3 % | -7.9 % | 2500 ps, 1 fF | 8 | 21 |
-| sg13g2_mux2_1 | A1/cell_rise | 49 | 0.9 % | +7.7 % | 50 ps, 1 fF | 7 | 21 |
-| sg13g2_mux2_1 | A1/cell_fall | 49 | 1.3 % | +11.4 % | 110 ps, 1 fF | 11 | 21 |
-| sg13g2_mux2_1 | A1/rise_transition | 49 | 4.0 % | +34.7 % | 240 ps, 1 fF | 23 | 21 |
-| sg13g2_mux2_1 | A1/fall_transition | 49 | 0.3 % | -7.9 % | 2500 ps, 1 fF | 8 | 21 |
-| sg13g2_mux2_1 | S/cell_rise | 49 | 0.6 % | +15.6 % | 2500 ps, 20 fF | 8 | 21 |
-| sg13g2_mux2_1 | S/cell_fall | 49 | 0.8 % | +5.6 % | 2500 ps, 50 fF | 2 | 21 |
-| sg13g2_mux2_1 | S/rise_transition | 49 | 1.2 % | +142.9 % | 2500 ps, 1 fF | 17 | 21 |
-| sg13g2_mux2_1 | S/fall_transition | 49 | 1.2 % | +132.3 % | 2500 ps, 1 fF | 17 | 21 |
-| sg13g2_dlygate4sd3_1 | A/cell_rise | 49 | 0.8 % | +2.7 % | 110 ps, 1 fF | 0 | 21 |
-| sg13g2_dlygate4sd3_1 | A/cell_fall | 49 | 1.1 % | +3.3 % | 240 ps, 1 fF | 0 | 21 |
-| sg13g2_dlygate4sd3_1 | A/rise_transition | 49 | 0.2 % | -3.4 % | 50 ps, 1 fF | 0 | 21 |
-| sg13g2_dlygate4sd3_1 | A/fall_transition | 49 | 0.2 % | -2.3 % | 50 ps, 1 fF | 0 | 21 |
+| sg13g2_inv_1 | A/cell_rise | 49 | 1.6 % | +9.7 % | 1150 ps, 300 fF | 12 | 0 |
+| sg13g2_inv_1 | A/cell_fall | 49 | 3.0 % | +13.8 % | 1150 ps, 300 fF | 22 | 0 |
+| sg13g2_inv_1 | A/rise_transition | 49 | 1.8 % | +14.8 % | 2500 ps, 300 fF | 13 | 0 |
+| sg13g2_inv_1 | A/fall_transition | 49 | 2.7 % | +22.3 % | 2500 ps, 300 fF | 20 | 0 |
+| sg13g2_inv_4 | A/cell_rise | 49 | 1.6 % | +9.7 % | 1150 ps, 1200 fF | 12 | 0 |
+| sg13g2_inv_4 | A/cell_fall | 49 | 3.0 % | +13.8 % | 1150 ps, 1200 fF | 22 | 0 |
+| sg13g2_inv_4 | A/rise_transition | 49 | 1.9 % | +14.8 % | 2500 ps, 1200 fF | 14 | 0 |
+| sg13g2_inv_4 | A/fall_transition | 49 | 2.9 % | +22.3 % | 2500 ps, 1200 fF | 20 | 0 |
+| sg13g2_buf_2 | A/cell_rise | 49 | 1.0 % | +8.9 % | 50 ps, 2 fF | 9 | 0 |
+| sg13g2_buf_2 | A/cell_fall | 49 | 0.6 % | +5.9 % | 50 ps, 2 fF | 2 | 0 |
+| sg13g2_buf_2 | A/rise_transition | 49 | 0.3 % | +10.4 % | 110 ps, 2 fF | 3 | 0 |
+| sg13g2_buf_2 | A/fall_transition | 49 | 0.2 % | -7.7 % | 20 ps, 2 fF | 2 | 0 |
+| sg13g2_buf_8 | A/cell_rise | 49 | 0.9 % | +9.3 % | 50 ps, 8 fF | 9 | 0 |
+| sg13g2_buf_8 | A/cell_fall | 49 | 0.6 % | +6.0 % | 50 ps, 8 fF | 2 | 0 |
+| sg13g2_buf_8 | A/rise_transition | 49 | 0.3 % | +10.3 % | 110 ps, 8 fF | 3 | 0 |
+| sg13g2_buf_8 | A/fall_transition | 49 | 0.2 % | +6.3 % | 110 ps, 24 fF | 2 | 0 |
+| sg13g2_nand2_2 | A/cell_rise | 49 | 1.7 % | +9.7 % | 1150 ps, 600 fF | 12 | 0 |
+| sg13g2_nand2_2 | A/cell_fall | 49 | 3.1 % | +10.7 % | 240 ps, 100 fF | 17 | 0 |
+| sg13g2_nand2_2 | A/rise_transition | 49 | 1.8 % | +14.8 % | 2500 ps, 600 fF | 14 | 0 |
+| sg13g2_nand2_2 | A/fall_transition | 49 | 2.2 % | +17.3 % | 240 ps, 40 fF | 17 | 0 |
+| sg13g2_nand2_2 | B/cell_rise | 49 | 1.9 % | +9.7 % | 1150 ps, 600 fF | 15 | 0 |
+| sg13g2_nand2_2 | B/cell_fall | 49 | 2.2 % | +7.4 % | 240 ps, 100 fF | 13 | 0 |
+| sg13g2_nand2_2 | B/rise_transition | 49 | 1.5 % | +14.8 % | 2500 ps, 600 fF | 17 | 0 |
+| sg13g2_nand2_2 | B/fall_transition | 49 | 2.1 % | +11.8 % | 240 ps, 40 fF | 15 | 0 |
+| sg13g2_nor2_1 | A/cell_rise | 49 | 0.8 % | +4.6 % | 2500 ps, 300 fF | 0 | 0 |
+| sg13g2_nor2_1 | A/cell_fall | 49 | 3.3 % | +13.9 % | 1150 ps, 300 fF | 23 | 0 |
+| sg13g2_nor2_1 | A/rise_transition | 49 | 1.4 % | +9.2 % | 110 ps, 3 fF | 13 | 0 |
+| sg13g2_nor2_1 | A/fall_transition | 49 | 3.6 % | +22.4 % | 2500 ps, 300 fF | 22 | 0 |
+| sg13g2_nor2_1 | B/cell_rise | 49 | 1.4 % | +7.7 % | 2500 ps, 300 fF | 10 | 0 |
+| sg13g2_nor2_1 | B/cell_fall | 49 | 3.2 % | +13.8 % | 1150 ps, 300 fF | 22 | 0 |
+| sg13g2_nor2_1 | B/rise_transition | 49 | 1.3 % | +9.8 % | 240 ps, 20 fF | 12 | 0 |
+| sg13g2_nor2_1 | B/fall_transition | 49 | 3.2 % | +22.3 % | 2500 ps, 300 fF | 22 | 0 |
+| sg13g2_a21oi_1 | A1/cell_rise | 49 | 1.3 % | -4.9 % | 240 ps, 1 fF | 0 | 0 |
+| sg13g2_a21oi_1 | A1/cell_fall | 49 | 3.7 % | +10.6 % | 240 ps, 50 fF | 19 | 0 |
+| sg13g2_a21oi_1 | A1/rise_transition | 49 | 1.3 % | +10.1 % | 110 ps, 1 fF | 14 | 0 |
+| sg13g2_a21oi_1 | A1/fall_transition | 49 | 2.2 % | +17.1 % | 520 ps, 50 fF | 19 | 0 |
+| sg13g2_a21oi_1 | A2/cell_rise | 49 | 0.9 % | +4.6 % | 2500 ps, 300 fF | 0 | 0 |
+| sg13g2_a21oi_1 | A2/cell_fall | 49 | 3.1 % | +7.4 % | 520 ps, 120 fF | 14 | 0 |
+| sg13g2_a21oi_1 | A2/rise_transition | 49 | 1.3 % | +9.4 % | 110 ps, 1 fF | 12 | 0 |
+| sg13g2_a21oi_1 | A2/fall_transition | 49 | 2.2 % | +11.6 % | 110 ps, 3 fF | 16 | 0 |
+| sg13g2_a21oi_1 | B1/cell_rise | 49 | 1.6 % | +7.7 % | 2500 ps, 300 fF | 11 | 0 |
+| sg13g2_a21oi_1 | B1/cell_fall | 49 | 3.0 % | +13.9 % | 1150 ps, 300 fF | 22 | 0 |
+| sg13g2_a21oi_1 | B1/rise_transition | 49 | 1.0 % | +9.7 % | 110 ps, 3 fF | 12 | 0 |
+| sg13g2_a21oi_1 | B1/fall_transition | 49 | 4.1 % | +22.8 % | 50 ps, 3 fF | 23 | 0 |
+| sg13g2_mux2_1 | A0/cell_rise | 49 | 0.9 % | +7.6 % | 50 ps, 1 fF | 7 | 0 |
+| sg13g2_mux2_1 | A0/cell_fall | 49 | 1.3 % | +11.3 % | 110 ps, 1 fF | 11 | 0 |
+| sg13g2_mux2_1 | A0/rise_transition | 49 | 4.0 % | +34.8 % | 240 ps, 1 fF | 23 | 0 |
+| sg13g2_mux2_1 | A0/fall_transition | 49 | 0.3 % | -7.9 % | 2500 ps, 1 fF | 8 | 0 |
+| sg13g2_mux2_1 | A1/cell_rise | 49 | 0.9 % | +7.7 % | 50 ps, 1 fF | 7 | 0 |
+| sg13g2_mux2_1 | A1/cell_fall | 49 | 1.3 % | +11.4 % | 110 ps, 1 fF | 11 | 0 |
+| sg13g2_mux2_1 | A1/rise_transition | 49 | 4.0 % | +34.6 % | 240 ps, 1 fF | 23 | 0 |
+| sg13g2_mux2_1 | A1/fall_transition | 49 | 0.3 % | -7.9 % | 2500 ps, 1 fF | 8 | 0 |
+| sg13g2_mux2_1 | S/cell_rise | 49 | 0.6 % | +15.6 % | 2500 ps, 20 fF | 8 | 0 |
+| sg13g2_mux2_1 | S/cell_fall | 49 | 0.8 % | +5.6 % | 2500 ps, 50 fF | 2 | 0 |
+| sg13g2_mux2_1 | S/rise_transition | 49 | 1.2 % | +142.9 % | 2500 ps, 1 fF | 17 | 0 |
+| sg13g2_mux2_1 | S/fall_transition | 49 | 1.2 % | +132.3 % | 2500 ps, 1 fF | 17 | 0 |
+| sg13g2_dlygate4sd3_1 | A/cell_rise | 49 | 0.8 % | +2.7 % | 110 ps, 1 fF | 0 | 0 |
+| sg13g2_dlygate4sd3_1 | A/cell_fall | 49 | 1.1 % | +3.3 % | 240 ps, 1 fF | 0 | 0 |
+| sg13g2_dlygate4sd3_1 | A/rise_transition | 49 | 0.2 % | -3.4 % | 50 ps, 1 fF | 0 | 0 |
+| sg13g2_dlygate4sd3_1 | A/fall_transition | 49 | 0.2 % | -2.3 % | 50 ps, 1 fF | 0 | 0 |
 
 ## Input capacitance
 
@@ -109,6 +111,6 @@ CharLib writes no leakage: none is compared.
 
 | step | s |
 |---|---|
-| charlib | 331.2 |
-| referee | 302.04 |
-| total | 633.52 |
+| charlib | 323.61 |
+| referee | 305.45 |
+| total | 629.37 |
