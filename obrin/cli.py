@@ -235,7 +235,7 @@ def main(argv=None) -> int:
             return _peer(args, workers)
         from .flow import run_line
         run = run_line(args.case, args.run_dir, workers, lib_dir=args.lib_dir, check=args.check,
-                       rebuild=args.rebuild)
+                       rebuild=args.rebuild, command=" ".join(["obrin", *args.argv]))
     except ObrinError as e:
         print(f"obrin: error: {e}", file=sys.stderr)
         return 1
@@ -276,7 +276,8 @@ def _peer(args, workers) -> int:
 def _mc(args, workers) -> int:
     import json
     from .mc.run import run_mc
-    run = run_mc(args.case, args.samples, args.seed, args.run_dir, args.lib_dir, workers)
+    run = run_mc(args.case, args.samples, args.seed, args.run_dir, args.lib_dir, workers,
+                 command=" ".join(["obrin", *args.argv]))
     s = json.loads(run.files["json"].read_text())["summary"]
     print(f"obrin: {run.case.name} Monte Carlo of {s['samples']} samples in {run.run_dir} "
           f"({run.seconds['total']:.1f} s)")
@@ -305,7 +306,7 @@ def _sweep(ap, args, workers) -> int:
                          f"e.g. tcp://HOST:8786, or leave --scheduler out for the local pool")
     points = [parse_point(p) for p in args.point] if args.point else grid(args.mos, args.vdd, args.temp)
     run = run_sweep(args.case, points, args.run_dir, args.lib_root, workers, args.check, args.seed,
-                    args.scheduler, args.rebuild)
+                    args.scheduler, args.rebuild, command=" ".join(["obrin", *args.argv]))
     import json
     v = json.loads(run.files["json"].read_text())["verdict"]
     rows = [r for r in json.loads(run.files["json"].read_text())["rows"] if r.get("max_abs_dnl_lsb") is not None]

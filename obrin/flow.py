@@ -66,6 +66,7 @@ class LineRun:
     files: dict = field(default_factory=dict)
     seconds: dict = field(default_factory=dict)     # wall time: library, answer, total
     method_seconds: dict = field(default_factory=dict)  # method -> wall time of its prediction
+    command: str = ""                                # the command line the run was made by
     driver_check: object = None                      # checks.driver_models.DriverModelCheck
 
 
@@ -220,7 +221,7 @@ def default_run_dir(case, check: bool = True) -> Path:
 
 def run_line(case_path=None, run_dir=None, workers: int | None = None, spice: bool = True,
              sta: bool = True, report: bool = True, methods=METHODS, lib_dir=None,
-             check: bool = True, rebuild: bool = False) -> LineRun:
+             check: bool = True, rebuild: bool = False, command: str | None = None) -> LineRun:
     """One case through the flow. Cells and rppd come from the corner library
     (built or completed first if needed; lib_dir default runs/lib/<corner>).
     check=False answers only: no ngspice reference, no OpenSTA, no other
@@ -249,7 +250,8 @@ def run_line(case_path=None, run_dir=None, workers: int | None = None, spice: bo
         t_lib = time.perf_counter() - t0
         matplotlib_config()
         # the run is made in the folder's stage and swapped in whole at the end
-        run = LineRun(case=case, run_dir=folder.work, kit=kit, library=library)
+        run = LineRun(case=case, run_dir=folder.work, kit=kit, library=library,
+                      command=command or f"obrin line {case.path}" + ("" if check else " --no-check"))
         with writes_to(run_dir):
             _fill_run(run, t0, t_lib, spice, sta, report, methods, check, workers)
             # the report is the last output; the manifest says the run finished

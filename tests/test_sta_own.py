@@ -315,13 +315,13 @@ def test_metrics_and_report_show_opensta_own_timing(request, which_run):
     for k in ("sta_sdf_max", "sta_sdf_min"):
         assert m["gates"][k]["ok"] is True
     text = run.files["report"].read_text()
-    assert re.search(rf"^\| sta_own_max \| FAIL \(\d+; unmet row {UNMET_ROW}\) \| \d+ \| .* vs .* \(error ",
-                     text, re.M)
+    assert re.search(rf"^\| sta_own_max \| FAIL \(\d+ of \d+ outside; unmet row `{UNMET_ROW}`\) \| \d+ \| "
+                     rf".* vs .* \(error ", text, re.M)
     for v in VIEWS:
         for c in CALCULATORS:
             assert re.search(rf"^\| {v} \| {c} \| ", text, re.M), (v, c)
     assert "*R_NET" in text and "single-driver RC view cannot hold a tap" in text
-    assert f"unmet.toml `{UNMET_ROW}`" in text
+    assert f"unmet.toml row `{UNMET_ROW}`" in text
 
 
 # ---------------------------------------------------------------- the study: fitted view, rebuilt line

@@ -179,3 +179,5 @@ def test_the_sweep_says_its_points_and_what_it_builds_first(sweep_lib_root, tmp_
     w = max(doc["rows"], key=lambda r: r["max_abs_dnl_lsb"])
     assert (f"; worst {w['max_abs_dnl_lsb']:.3f} LSB at {name} ({w['edge']}, bin {w['worst_bin']})"
             in out.out.splitlines()[0])
+    md = (tmp_path / "sw" / "sweep.md").read_text()
+    assert f"by `obrin sweep {builtin_case('line4')} --point mos_tt/1.2/27 --run-dir" in md

@@ -63,7 +63,7 @@ def plots(run, table, per, out: Path) -> dict:
 def markdown(run, doc: dict, table, files: dict) -> str:
     s = doc["summary"]
     case = run.case
-    L = [f"# OBRIN Monte Carlo: {case.name}", "",
+    L = [f"# OBRIN Monte Carlo: {case.name}", "", doc.get("made", ""), "",
          f"Corner {doc['corner']}; {s['samples']} samples, seed {doc['seed']} (each sample's own "
          f"seed in mc.json); each sample's whole line in one ngspice deck at a "
          f"{doc['tstep_ps']:g} ps step with OBRIN's draws of the kit's mismatch written in "

@@ -38,6 +38,7 @@ class McRun:
     seconds: dict = field(default_factory=dict)
     files: dict = field(default_factory=dict)
     library: object = None
+    command: str = ""                             # the command line the run was made by
 
     @property
     def ok(self) -> bool:
@@ -89,7 +90,8 @@ def prepare(case, kit, lib_dir, workers, seed: int, samples: int) -> McSetup:
 
 
 def run_mc(case_path, samples: int | None = None, seed: int | None = None, run_dir=None,
-           lib_dir=None, workers: int | None = None, tstep: float | None = None) -> McRun:
+           lib_dir=None, workers: int | None = None, tstep: float | None = None,
+           command: str | None = None) -> McRun:
     """Samples of the case's line into run_dir (default runs/mc/<case>)."""
     from ..environment import require
     from ..files import matplotlib_config, writes_to
@@ -109,7 +111,7 @@ def run_mc(case_path, samples: int | None = None, seed: int | None = None, run_d
     require("mc", case.kit)
     kit = load_kit(case.kit)
     run_dir = Path(run_dir or default_run_dir(case))
-    run = McRun(case, run_dir)
+    run = McRun(case, run_dir, command=command or f"obrin mc {case.path}")
     with stopping(), RunFolder(run_dir, "obrin mc", case.name, lambda n: n in MC_OUTPUTS,
                                case_path=str(case.path), samples=samples, seed=seed) as folder:
         folder.begin()
@@ -155,7 +157,9 @@ def write_mc(run: McRun, out: Path, seed: int, tstep: float) -> dict:
     run.gates = {"sigma": figures.sigma_gate(table),
                  "arrival": figures.arrival_gate(run.samples, nodes, lim)}
     summ = figures.summary(run.samples, per, table, goal)
-    doc = {"case": case.name, "case_path": str(case.path), "corner": case.corner.name,
+    from ..environment import run_context
+    doc = {"made": run_context(run.command or f"obrin mc {case.name}"),
+           "case": case.name, "case_path": str(case.path), "corner": case.corner.name,
            "seed": seed, "tstep_ps": tstep * 1e12, "library": str(run.library.path),
            "limits": {k: lim[k] for k in ("mc_sigma_rel", "mc_sigma_abs_ps", "node_rel", "node_abs_ps")},
            "gates": {k: {"ok": g.ok, "rows": len(g.rows),

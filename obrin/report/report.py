@@ -14,6 +14,7 @@ import pandas as pd
 from ..checks.line_gates import line_gates
 from ..line.methods import METHODS
 from ..line.metrics import bin_labels, linearity
+from ..environment import run_context
 from ..files import write_whole
 from .bins import LSB_DEFINITION, bin_table, bins_md, dnl_regions, end_reason
 from .driver_models import answer_caveat, driver_metrics, driver_section
@@ -91,6 +92,7 @@ def metrics(run) -> dict:
     nodes = case.node_names
     out = _head(run)
     out["checked"] = True
+    out["made"] = run_context(getattr(run, "command", "") or f"obrin line {run.case.name}")
     out["design"] = design(pred.arrival, nodes, run.spice.arrival, answer=run.answer)
     for e in EDGES:
         ls, lp = linearity(run.spice.arrival[e], nodes), linearity(pred.arrival[e], nodes)
@@ -246,7 +248,7 @@ def nodes_csv(run) -> str:
 
 def report_md(run, m: dict, files: dict) -> str:
     c = run.case.corner
-    L = [f"# OBRIN line report: {run.case.name}", ""]
+    L = [f"# OBRIN line report: {run.case.name}", "", m.get("made", ""), ""]
     L.append(f"Corner {c.mos} / {c.res}, {c.temp_c:g} C, {c.vdd:g} V; answer method `{run.answer}`.")
     # the user's question first: does the line meet the goal
     L += verdict_md(m["design"], m["corner"])

@@ -20,7 +20,9 @@ def sweep_md(run, rows: pd.DataFrame, checks: pd.DataFrame, files: dict) -> str:
     per_point = rows.groupby("point", sort=False)
     ok = per_point["dnl_ok"].all()
     worst = rows.loc[rows["max_abs_dnl_lsb"].idxmax()] if rows["max_abs_dnl_lsb"].notna().any() else None
-    out = [f"# {case.name}: max |DNL| < {goal:g} LSB over {len(run.points)} points", ""]
+    from ..environment import run_context
+    out = [f"# {case.name}: max |DNL| < {goal:g} LSB over {len(run.points)} points", "",
+           run_context(getattr(run, "command", "") or f"obrin sweep {case.name}"), ""]
     verdict = "met at every point" if ok.all() else f"met at {int(ok.sum())} of {ok.size} points"
     out.append(f"**Verdict: the user's goal (max |DNL| < {goal:g} LSB, both edges) is {verdict}.**")
     if worst is not None:

@@ -44,6 +44,7 @@ class SweepRun:
     scheduler: str | None = None
     seconds: dict = field(default_factory=dict)
     files: dict = field(default_factory=dict)
+    command: str = ""                              # the command line the sweep was made by
 
 
 def default_run_dir(case) -> Path:
@@ -59,7 +60,7 @@ def lib_dir_for(lib_root, kit, point) -> Path:
 
 def run_sweep(case_path, points: list, run_dir=None, lib_root=None, workers: int | None = None,
               check: int | None = None, seed: int = 0, scheduler: str | None = None,
-              rebuild: bool = False) -> SweepRun:
+              rebuild: bool = False, command: str | None = None) -> SweepRun:
     """Sweep a case over `points` (obrin.sweep.grid) into run_dir (default
     runs/<case>/sweep): libraries first (lib_root/<kit>_<corner>, default
     runs/lib), then every answer, then the checks; the tables and plots
@@ -84,7 +85,8 @@ def run_sweep(case_path, points: list, run_dir=None, lib_root=None, workers: int
         kit.check_corner(p.mos, p.res, where=f"point {p.name}")
     picks = check_picks(points, check, seed) if check is not None else []
     run_dir = Path(run_dir or default_run_dir(case))
-    run = SweepRun(case, run_dir, list(points), check_n=check, seed=seed, scheduler=scheduler)
+    run = SweepRun(case, run_dir, list(points), check_n=check, seed=seed, scheduler=scheduler,
+                   command=command or f"obrin sweep {case.path}")
     with stopping(), dask_scheduler(scheduler), \
             RunFolder(run_dir, "obrin sweep", case.name, lambda n: n in SWEEP_OUTPUTS,
                       case_path=str(case.path), points=len(points), scheduler=scheduler) as folder:
