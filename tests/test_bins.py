@@ -102,11 +102,13 @@ def test_the_report_gives_its_own_figures_and_names_unmet_rows(line_run):
 
 
 def test_the_report_names_the_run_that_made_it(line_run):
-    """report.md's second paragraph and metrics.json's `made`: when, the
-    commit, the command, cores and load."""
+    """report.md's last line and metrics.json's `made`: when, the commit,
+    the command, cores and load."""
     import re
     m = json.loads((line_run.run_dir / "metrics.json").read_text())
     md = (line_run.run_dir / "report.md").read_text()
     assert re.match(r"Made \d{4}-\d\d-\d\d \d\d:\d\d UTC at commit \S+ .*by `obrin line .*line4.*`, "
                     r"on \d+ cores at load [\d.]+, [\d.]+, [\d.]+ \(1, 5, 15 min\)\.$", m["made"]), m["made"]
-    assert md.splitlines()[2] == m["made"]
+    lines = md.splitlines()
+    # the user's question first, the run that made the report last
+    assert lines[-1] == m["made"] and lines[2].startswith("Corner ")

@@ -63,7 +63,7 @@ def plots(run, table, per, out: Path) -> dict:
 def markdown(run, doc: dict, table, files: dict) -> str:
     s = doc["summary"]
     case = run.case
-    L = [f"# OBRIN Monte Carlo: {case.name}", "", doc.get("made", ""), "",
+    L = [f"# OBRIN Monte Carlo: {case.name}", "",
          f"Corner {doc['corner']}; {s['samples']} samples, seed {doc['seed']} (each sample's own "
          f"seed in mc.json); each sample's whole line in one ngspice deck at a "
          f"{doc['tstep_ps']:g} ps step with OBRIN's draws of the kit's mismatch written in "
@@ -109,4 +109,6 @@ def markdown(run, doc: dict, table, files: dict) -> str:
           f"| {Path(files['sigma']).name} | sigma of every gap, ngspice and the answer |",
           f"| {Path(files['hist']).name} | max abs DNL over the samples, both, with the goal |",
           "| spice/ | each sample's deck and log (its waves are not kept) |"]
+    if doc.get("made"):
+        L += ["", doc["made"]]
     return "\n".join(L) + "\n"

@@ -248,7 +248,7 @@ def nodes_csv(run) -> str:
 
 def report_md(run, m: dict, files: dict) -> str:
     c = run.case.corner
-    L = [f"# OBRIN line report: {run.case.name}", "", m.get("made", ""), ""]
+    L = [f"# OBRIN line report: {run.case.name}", ""]
     L.append(f"Corner {c.mos} / {c.res}, {c.temp_c:g} C, {c.vdd:g} V; answer method `{run.answer}`.")
     # the user's question first: does the line meet the goal
     L += verdict_md(m["design"], m["corner"])
@@ -307,6 +307,9 @@ def report_md(run, m: dict, files: dict) -> str:
         L.append(f"![{k}]({Path(f).name})")
     L += ["", "## Files of this run", "", "| file | what it holds |", "|---|---|"]
     L += [f"| {name} | {what} |" for name, what in run_files(run, files)]
+    # the user's question comes first; the run that made the report last
+    if m.get("made"):
+        L += ["", m["made"]]
     return "\n".join(L) + "\n"
 
 

@@ -21,8 +21,7 @@ def sweep_md(run, rows: pd.DataFrame, checks: pd.DataFrame, files: dict) -> str:
     ok = per_point["dnl_ok"].all()
     worst = rows.loc[rows["max_abs_dnl_lsb"].idxmax()] if rows["max_abs_dnl_lsb"].notna().any() else None
     from ..environment import run_context
-    out = [f"# {case.name}: max |DNL| < {goal:g} LSB over {len(run.points)} points", "",
-           run_context(getattr(run, "command", "") or f"obrin sweep {case.name}"), ""]
+    out = [f"# {case.name}: max |DNL| < {goal:g} LSB over {len(run.points)} points", ""]
     verdict = "met at every point" if ok.all() else f"met at {int(ok.sum())} of {ok.size} points"
     out.append(f"**Verdict: the user's goal (max |DNL| < {goal:g} LSB, both edges) is {verdict}.**")
     if worst is not None:
@@ -83,7 +82,9 @@ def sweep_md(run, rows: pd.DataFrame, checks: pd.DataFrame, files: dict) -> str:
             f"Figures per point and edge: sweep.csv, sweep.json; every node's arrival: arrivals.csv. "
             f"Libraries: {_f(run.seconds.get('libraries'), '.1f')} s, answers "
             f"{_f(run.seconds.get('answers'), '.2f')} s for {len(run.points)} points, checks "
-            f"{_f(run.seconds.get('check'), '.1f')} s.", ""]
+            f"{_f(run.seconds.get('check'), '.1f')} s.", "",
+            # the user's verdict comes first; the run that made the report last
+            run_context(getattr(run, "command", "") or f"obrin sweep {case.name}"), ""]
     return "\n".join(out)
 
 
