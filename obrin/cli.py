@@ -309,8 +309,8 @@ def _sweep(ap, args, workers) -> int:
                     args.scheduler, args.rebuild, command=" ".join(["obrin", *args.argv]))
     import json
     v = json.loads(run.files["json"].read_text())["verdict"]
-    rows = [r for r in json.loads(run.files["json"].read_text())["rows"] if r.get("max_abs_dnl_lsb") is not None]
-    worst = max(rows, key=lambda r: r["max_abs_dnl_lsb"]) if rows else None
+    from .sweep.tables import worst_row
+    worst = worst_row(json.loads(run.files["json"].read_text())["rows"])
     print(f"obrin: {run.case.name} swept over {len(run.points)} points in {run.run_dir} "
           f"({run.seconds['total']:.1f} s): max |DNL| < goal at {v['points_dnl_ok']} of {v['points']}"
           + (f"; worst {worst['max_abs_dnl_lsb']:.3f} LSB at {worst['point']} ({worst['edge']}, bin "

@@ -31,3 +31,13 @@ def test_report_table_and_listing(order):
     assert "## ff" not in md        # nothing past a bound there: no listing
     # listed worst first: the larger excess (the capacitance, 1.6) before the 1.19
     assert md.index("fall_capacitance_range | sg13g2_nand2_2 point") < md.index("rise_transition | sg13g2_inv_1 point")
+
+
+@pytest.mark.parametrize("order", (1, -1))
+def test_worst_record_is_the_furthest_past_in_either_order(order):
+    """A larger error with a larger tolerance against a smaller error past a
+    smaller one: the worst is the larger excess, whichever comes first."""
+    from obrin.charz.check_report import worst_record
+    big = _r("a", "cell_rise", 110e-12, 100e-12, False, 1.1)     # 10 ps of 9 ps allowed
+    small = _r("b", "cell_fall", 13e-12, 10e-12, False, 1.5)     # 3 ps of 2 ps allowed
+    assert worst_record([big, small][::order]) is small

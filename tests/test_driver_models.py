@@ -127,7 +127,7 @@ def test_table2d_layout_rows_are_the_output_voltage():
     nums = [l for l in text.splitlines() if not l.startswith("*")]
     assert nums[0] == "3" and nums[1] == "4"
     assert [float(x) for x in nums[2].split()] == [0.0, 0.5, 1.0]
-    assert [float(x) for x in nums[3].split()] == pytest.approx([-0.1, 0.1, 0.3, 0.5])
+    assert [float(x) for x in nums[3].split()] == pytest.approx([-0.1, 0.1, 0.3, 0.5], abs=1e-9)
     body = np.array([[float(x) for x in l.split()] for l in nums[4:]])
     assert body.shape == (4, 3) and np.array_equal(body, v.T)
 
@@ -193,7 +193,7 @@ def test_summary_worst_is_the_greatest_ratio_in_either_order(order):
     _set(rows, b, 30.0 - 1.9)      # 1.9 ps of 2 ps: 0.95
     rows = rows[::order]
     s = DriverModelCheck(pd.DataFrame(rows)).summary("thevenin", "arc").iloc[0]
-    assert s.ratio == pytest.approx(0.95) and s.worst_err_ps == pytest.approx(-1.9)
+    assert s.ratio == pytest.approx(0.95, abs=1e-9) and s.worst_err_ps == pytest.approx(-1.9, abs=1e-9)
     assert s["at"].endswith("slew") and s.ok
 
 
@@ -295,3 +295,41 @@ def test_the_answer_says_when_a_model_it_rests_on_misses(which):
     assert f"{cells[which]} by +2.500 ps" in text and cells[1 - which] not in text
     m["driver_models"]["csm"][cells[which]] = row(True, 0.1)
     assert answer_caveat(m) == []
+
+
+def _made_up_check(shift_ps=0.0, unfitted=None, garble=False):
+    """A DriverModelCheck of made-up rows (one CSM cell, one Thevenin arc),
+    one Thevenin row moved by shift_ps; garble: one value NaN."""
+    rows = []
+    for model, cell, arc in (("csm", "c0", "c0 A->Y"), ("thevenin", "c1", "c1 A->Y")):
+        for r in _rows(1):
+            rows.append({**r, "model": model, "cell": cell, "arc": arc})
+    k = next(i for i, r in enumerate(rows) if r["model"] == "thevenin" and r["term"] == "t50"
+             and r["out_edge"] == "rise" and r["load"] == "t2" and r["slew_ps"] == 170.0)
+    _set(rows, k, rows[k]["cell_ps"] + shift_ps)
+    if garble:
+        rows[k]["model_s"] = float("nan")
+    return DriverModelCheck(pd.DataFrame(rows), {"csm": ["c0"], "thevenin": ["c1"]}, {}, unfitted or {})
+
+
+@pytest.mark.parametrize("factor, ok", ((0.99, True), (1.01, False)))
+def test_metrics_gates_as_the_flow_writes_them(factor, ok):
+    """driver_metrics (what `obrin line` writes into metrics.json): the
+    Thevenin gate just inside and just past on one row (5 ps of 100 ps),
+    the CSM gate untouched; an arc no ramp fits fails the gate by itself."""
+    from types import SimpleNamespace
+    from obrin.report.driver_models import driver_metrics
+    run = SimpleNamespace(driver_check=_made_up_check(factor * 5.0), case=SimpleNamespace(taps=["t1", "t2"]))
+    g = driver_metrics(run)["gates"]
+    assert g["thevenin_arcs"]["ok"] is ok and g["csm_playback"]["ok"] is True
+    assert g["thevenin_arcs"]["failures"] == (0 if ok else 1)
+    run.driver_check = _made_up_check(0.0, unfitted={"c9 A->Y": "DriverFitError: did not converge"})
+    m = driver_metrics(run)
+    assert m["gates"]["thevenin_arcs"]["ok"] is False and m["gates"]["thevenin_arcs"]["failures"] == 1
+    assert m["unfitted"] == {"c9 A->Y": "DriverFitError: did not converge"}
+
+
+def test_a_garbled_row_fails_the_gate():
+    """A model value lost (NaN) is never within: the gate fails on that row."""
+    g = _made_up_check(garble=True).gate("thevenin")
+    assert not g.ok and [r.item for r in g.failures] == ["c1 A->Y t2 slew 170ps rise t50"]

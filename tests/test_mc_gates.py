@@ -160,9 +160,9 @@ def test_summary_worst_and_greatest_on_unequal_samples(order):
     table = figures.spacing_table(samples, NODES, TAPS, LIM)
     s = figures.summary(samples, per, table, 0.5)
     pred = per[(per["edge"] == "rise") & (per["who"] == "pred")]
-    assert s["rise"]["pred"]["max_abs_dnl_lsb"]["worst"] == pytest.approx(pred["max_abs_dnl_lsb"].max())
+    assert s["rise"]["pred"]["max_abs_dnl_lsb"]["worst"] == pytest.approx(pred["max_abs_dnl_lsb"].max(), abs=1e-9)
     assert s["rise"]["pred"]["max_abs_dnl_lsb"]["worst"] > pred["max_abs_dnl_lsb"].min() + 0.1
-    assert s["rise"]["gap_worst_sample_err_ps"] == pytest.approx(2.0)
+    assert s["rise"]["gap_worst_sample_err_ps"] == pytest.approx(2.0, abs=1e-9)
     assert s["fall"]["gap_worst_sample_err_ps"] == pytest.approx(0.0, abs=1e-9)
 
 

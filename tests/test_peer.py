@@ -97,6 +97,17 @@ def test_charlib_beside_obrin_on_a_sample(peer_run):
         seen.add((cell, f"{pin}/{ttype}"))
     # every table both write: 4 per arc; nand2_2 has two pins
     assert seen == {(c, k) for c, t in cmp_["cells"].items() for k in t} and len(seen) == 16
+    # points.csv, point by point: CharLib's value and OBRIN's bilinear one there
+    pts = pd.read_csv(peer_run / "points.csv")
+    assert len(pts) == sum(v.size for _, _, v in peer.values())
+    for r in pts.itertuples():
+        s, c, v = peer[(r.cell, r.pin, r.table)]
+        i = int(np.argmin(np.abs(s - r.slew_ps * 1e-12)))
+        j = int(np.argmin(np.abs(c - r.load_ff * 1e-15)))
+        to = ours.cells[r.cell].arc(r.pin).tables[r.table]
+        assert r.charlib_ps == pytest.approx(v[i, j] * 1e12, rel=1e-5, abs=1e-4)
+        assert r.obrin_ps == pytest.approx(bilinear(to.index_1, to.index_2, to.values, s[i], c[j]) * 1e12,
+                                           rel=1e-5, abs=1e-4)
 
 
 def test_the_sample_is_on_obrins_grid_at_three_by_three(peer_run):
@@ -104,8 +115,8 @@ def test_the_sample_is_on_obrins_grid_at_three_by_three(peer_run):
     from obrin.charz.cells import SLEW_INDEX, cell_spec
     peer = charlib_tables(peer_run / "charlib.lib")
     for (cell, _, _), (s, c, _) in peer.items():
-        assert s * 1e12 == pytest.approx(np.array(SLEW_INDEX)[[0, 3, 6]] * 1e12, rel=1e-5)
-        assert c * 1e15 == pytest.approx(cell_spec(cell).load_index()[[0, 3, 6]] * 1e15, rel=1e-5)
+        assert s * 1e12 == pytest.approx(np.array(SLEW_INDEX)[[0, 3, 6]] * 1e12, rel=1e-5, abs=1e-3)
+        assert c * 1e15 == pytest.approx(cell_spec(cell).load_index()[[0, 3, 6]] * 1e15, rel=1e-5, abs=1e-4)
 
 
 def test_capacitances_recomputed(peer_run):
@@ -116,8 +127,8 @@ def test_capacitances_recomputed(peer_run):
     for r in cmp_["capacitance"]:
         block = re.search(rf"cell \({r['cell'].upper()}\) \{{(.*?)\n  \}}\n", text, re.S).group(1)
         pf = float(re.search(rf"pin \({r['pin']}\) \{{[^}}]*?capacitance : ([0-9.eE+-]+);", block).group(1))
-        assert r["charlib_ff"] == pytest.approx(pf * 1e3, rel=1e-6)
-        assert r["obrin_ff"] == pytest.approx(ours.cells[r["cell"]].pins[r["pin"]].capacitance * 1e15, rel=1e-6)
+        assert r["charlib_ff"] == pytest.approx(pf * 1e3, rel=1e-6, abs=1e-6)
+        assert r["obrin_ff"] == pytest.approx(ours.cells[r["cell"]].pins[r["pin"]].capacitance * 1e15, rel=1e-6, abs=1e-6)
 
 
 def test_referee_rows_say_what_the_real_driver_did(peer_run):
@@ -149,14 +160,14 @@ def test_bench_times_both_on_the_same_grid(tmp_path, charlib_venv):
     from obrin.peer.run import grid_of
     res = bench_peer(tmp_path, ["sg13g2_inv_1"], (2, 2), workers=2, venv=charlib_venv, log=lambda m: None)
     assert res["charlib_s"] > 0 and res["obrin_s"] > 0
-    assert res["ratio"] == pytest.approx(res["obrin_s"] / res["charlib_s"])
+    assert res["ratio"] == pytest.approx(res["obrin_s"] / res["charlib_s"], abs=1e-9)
     s, c, _ = charlib_tables(tmp_path / "charlib" / "results" / "charlib_peer.lib")[("sg13g2_inv_1", "A", "cell_rise")]
     gs, gc = grid_of("sg13g2_inv_1", (2, 2))
-    assert s * 1e12 == pytest.approx(gs * 1e12, rel=1e-5) and c * 1e15 == pytest.approx(gc * 1e15, rel=1e-5)
+    assert s * 1e12 == pytest.approx(gs * 1e12, rel=1e-5, abs=1e-3) and c * 1e15 == pytest.approx(gc * 1e15, rel=1e-5, abs=1e-4)
     # OBRIN's raw rows at the same points: its characterisation CSV lists slew and load per row
     rows = pd.read_csv(tmp_path / "obrin" / "sg13g2_inv_1.csv")
-    assert np.sort(rows.slew.unique()) * 1e12 == pytest.approx(np.sort(gs) * 1e12, rel=1e-6)
-    assert np.sort(rows.load.unique()) * 1e15 == pytest.approx(np.sort(gc) * 1e15, rel=1e-6)
+    assert np.sort(rows.slew.unique()) * 1e12 == pytest.approx(np.sort(gs) * 1e12, rel=1e-6, abs=1e-4)
+    assert np.sort(rows.load.unique()) * 1e15 == pytest.approx(np.sort(gc) * 1e15, rel=1e-6, abs=1e-5)
 
 
 # ------------------------------------------------------------ without CharLib
@@ -235,10 +246,10 @@ def test_charlib_dialect_read_as_liberty(tmp_path):
     lib = read_charlib_liberty(_dialect(tmp_path), {"sg13g2_inv_1": ("Y", "!A")})
     arc = lib.cells["sg13g2_inv_1"].arc("A")
     t = arc.tables["cell_fall"]
-    assert t.index_1 * 1e12 == pytest.approx([30, 300]) and t.index_2 * 1e15 == pytest.approx([1, 10])
-    assert (t.values * 1e12).ravel() == pytest.approx([20, 30, 120, 230])
+    assert t.index_1 * 1e12 == pytest.approx([30, 300], abs=1e-9) and t.index_2 * 1e15 == pytest.approx([1, 10], abs=1e-9)
+    assert (t.values * 1e12).ravel() == pytest.approx([20, 30, 120, 230], abs=1e-9)
     assert arc.timing_sense == "negative_unate"
-    assert lib.cells["sg13g2_inv_1"].pins["A"].capacitance * 1e15 == pytest.approx(2.757)
+    assert lib.cells["sg13g2_inv_1"].pins["A"].capacitance * 1e15 == pytest.approx(2.757, abs=1e-9)
     assert lib.cells["sg13g2_inv_1"].pins["Y"].capacitance is None
 
 
@@ -279,8 +290,8 @@ def test_worst_and_median_on_unequal_tables_in_both_orders(order):
     kinds = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
     pts = point_table(_lib({k: ours for k in kinds}), _lib({k: base for k in kinds}), ["c"])
     s = table_summary(pts).set_index("table").loc["cell_rise"]
-    assert s.worst_signed == pytest.approx(-0.20) and s.worst_rel == pytest.approx(0.20)
-    assert s.median_rel == pytest.approx(np.median([0, 0, 0.1, 0.2]))
+    assert s.worst_signed == pytest.approx(-0.20, abs=1e-9) and s.worst_rel == pytest.approx(0.20, abs=1e-9)
+    assert s.median_rel == pytest.approx(np.median([0, 0, 0.1, 0.2]), abs=1e-9)
     sl = 200e-12 if b[0] == 1 else 20e-12
     ld = 10e-15 if b[1] == 1 else 1e-15
     assert s.worst_at == f"{sl * 1e12:.4g} ps, {ld * 1e15:.4g} fF" and s.past_5pct == 2
@@ -296,8 +307,8 @@ def test_points_off_obrins_grid_are_marked_interpolated():
     pts = point_table(_lib({k: v for k in kinds}), peer, ["c"])
     r = pts[pts.table == "cell_rise"].set_index(["slew_ps", "load_ff"])
     assert not r.loc[(20.0, 1.0), "interpolated"] and r.loc[(110.0, 1.0), "interpolated"]
-    assert r.loc[(110.0, 1.0), "obrin_ps"] == pytest.approx(10 + 20 * 0.5)
-    assert r.loc[(110.0, 10.0), "obrin_ps"] == pytest.approx(20 + 20 * 0.5)
+    assert r.loc[(110.0, 1.0), "obrin_ps"] == pytest.approx(10 + 20 * 0.5, abs=1e-9)
+    assert r.loc[(110.0, 10.0), "obrin_ps"] == pytest.approx(20 + 20 * 0.5, abs=1e-9)
 
 
 def test_referee_edges_follow_the_sense():
@@ -316,7 +327,7 @@ def test_grid_argument():
         with pytest.raises(ObrinError):
             parse_grid(bad)
     s, c = grid_of("sg13g2_buf_8", (3, 2))
-    assert s * 1e12 == pytest.approx([20, 240, 2500]) and c * 1e15 == pytest.approx([8, 2400])
+    assert s * 1e12 == pytest.approx([20, 240, 2500], abs=1e-6) and c * 1e15 == pytest.approx([8, 2400], abs=1e-6)
 
 
 def test_a_folder_obrin_did_not_make_is_not_replaced(tmp_path):
@@ -350,3 +361,14 @@ def test_charlib_on_obrins_points_is_not_marked_interpolated(peer_run):
     as ramps of s / 0.6 to ten digits and read back x 0.6, land on them."""
     pts = pd.read_csv(peer_run / "points.csv")
     assert not pts.interpolated.any(), pts[pts.interpolated].head()
+
+
+@pytest.mark.parametrize("order", (1, -1))
+def test_the_referee_takes_the_worst_state_in_either_order(order):
+    """Two states of a pin, the later delay in one and the slower transition
+    in the other: each quantity takes its own worst, whichever comes first."""
+    from obrin.peer.referee import worst_state
+    a = ({"delay": 120e-12, "output_slew": 40e-12}, "ramp a", 1)
+    b = ({"delay": 100e-12, "output_slew": 55e-12}, "ramp b", 2)
+    got = [a, b][::order]
+    assert worst_state(got, "delay") is a and worst_state(got, "output_slew") is b

@@ -328,7 +328,7 @@ def test_tap_waves_keep_their_colours_apart(line16_run):
             grey = to_rgba(ln.get_color())[:3] == to_rgba(INTERPOLATED_COLOUR)[:3]
             assert grey is (n not in taps) and (ln.get_linewidth() > 2) is (n in taps), n
     half = [ln for ln in ax.get_lines() if ln.get_gid() == HALF_GID]
-    assert len(half) == 1 and half[0].get_ydata()[0] == pytest.approx(0.5 * line16_run.case.corner.vdd)
+    assert len(half) == 1 and half[0].get_ydata()[0] == pytest.approx(0.5 * line16_run.case.corner.vdd, abs=1e-9)
 
 
 # --- the solver's time: compiling apart from solving ---------------------------------

@@ -367,7 +367,7 @@ def test_the_heat_map_writes_what_its_colours_cannot_show(made_up, monkeypatch):
         rise = np.array([dnl_of(a.arrival["rise"], nodes) if a.jam is None else np.full(len(nodes) - 1, np.nan)
                          for a in made_up.answers])
         ax = fig.axes[0]
-        assert ax.images[0].norm.vmax == pytest.approx(2.0 * goal_lsb())
+        assert ax.images[0].norm.vmax == pytest.approx(2.0 * goal_lsb(), abs=1e-12)
         written = [(round(t.get_position()[0]), round(t.get_position()[1]), t.get_text())
                    for t in ax.texts if t.get_gid() == "past_scale"]
         ys, xs = np.nonzero(np.abs(np.nan_to_num(rise)) > 2.0 * goal_lsb())
@@ -398,3 +398,14 @@ def test_sweep_rows_tell_the_ends_from_the_interior(made_up):
             assert r.worst_bin_ends == f"{nodes[ke]}-{nodes[ke + 1]}"
             assert r.max_abs_dnl_interior_lsb == pytest.approx(abs(d[km]), abs=1e-9)
             assert r.worst_bin_interior == f"{nodes[km]}-{nodes[km + 1]}"
+
+
+@pytest.mark.parametrize("order", (1, -1))
+def test_the_sweeps_worst_row_in_either_order(order):
+    """sweep.json rows of unequal max |DNL| and a jammed one (none): the
+    greatest is taken whichever comes first; all jammed, none."""
+    from obrin.sweep.tables import worst_row
+    rows = [{"point": "a", "max_abs_dnl_lsb": 1.2}, {"point": "b", "max_abs_dnl_lsb": 2.4},
+            {"point": "c", "max_abs_dnl_lsb": None}, {"point": "d", "max_abs_dnl_lsb": float("nan")}]
+    assert worst_row(rows[::order])["point"] == "b"
+    assert worst_row([{"point": "c", "max_abs_dnl_lsb": None}]) is None

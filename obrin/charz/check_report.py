@@ -25,6 +25,11 @@ from ..environment import run_context
 TIMING = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 
 
+def worst_record(records: list):
+    """The record furthest past its tolerance (its error over the allowed)."""
+    return max(records, key=lambda r: r.excess)
+
+
 def check_library(lib_dir, workers=None) -> dict:
     """The check of one library: its corner, records judged, misses at the
     class bounds and at 5 % or 2 ps, the timing records' median error and
@@ -62,7 +67,7 @@ def check_library(lib_dir, workers=None) -> dict:
     res5 = check_liberty(data, sims, five)
     timing = [r for r in res5 if r.entry in TIMING]
     rel = np.array([r.predicted / r.simulated - 1 for r in timing])
-    worst = max(timing, key=lambda r: r.excess)
+    worst = worst_record(timing)
     return {"corner": lib.corner.name, "library": str(lib.path), "created": lib.manifest.get("created"),
             "cells": cells, "records": len(res),
             "timing_records": len(timing), "median_abs_rel": float(np.median(np.abs(rel))),

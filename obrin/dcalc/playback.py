@@ -26,15 +26,18 @@ class PinTiming:
     slew: float   # slew_20_80
 
 
-def net_elements(net, pin_caps: dict | None = None) -> str:
-    """R and C of an RCNet (linear), with load pin caps as grounded C."""
+def net_elements(net, pin_caps: dict | None = None, node=spice_node, tag: str = "") -> str:
+    """R and C of an RCNet (linear), with load pin caps as grounded C
+    (pin_caps: pin -> C; None: the net's own loads). node: the netlist's
+    name of a node; tag: added to element names (several copies in a deck)."""
+    caps = pin_caps if pin_caps is not None else net.loads
     out = [f"* net {net.name}"]
     for r in net.res:
-        out.append(f"R_{r.name} {spice_node(r.n1)} {spice_node(r.n2)} {r.ohms:.6g}")
+        out.append(f"R{tag}_{r.name} {node(r.n1)} {node(r.n2)} {r.ohms:.6g}")
     for i, (n, c) in enumerate(net.node_caps(with_pins=False).items()):
-        c += (pin_caps or net.loads).get(n, 0.0)
+        c += caps.get(n, 0.0)
         if c > 0:
-            out.append(f"C{i} {spice_node(n)} 0 {c:.6g}")
+            out.append(f"C{tag}_{i} {node(n)} 0 {c:.6g}")
     return "\n".join(out)
 
 
@@ -183,13 +186,8 @@ def _case_text(k: int, c: PlayCase, vdd: float, t_stop: float) -> tuple:
     pwl, t_in50 = input_pwl(vdd, c.slew, c.in_edge, T_IN0, t_stop, c.input_wave)
     out = [f"* case {k}: net {c.net.name}, input {c.in_edge} slew {c.slew * 1e12:.4g} ps",
            f"VIN_{k} in_{k} 0 PWL({pwl})",
-           Template(c.driver).substitute(k=str(k), **{"in": f"in_{k}", "out": node(c.net.driver)})]
-    for r in c.net.res:
-        out.append(f"R{k}_{r.name} {node(r.n1)} {node(r.n2)} {r.ohms:.6g}")
-    for i, (n, cap) in enumerate(c.net.node_caps(with_pins=False).items()):
-        cap += (c.pin_caps if c.pin_caps is not None else c.net.loads).get(n, 0.0)
-        if cap > 0:
-            out.append(f"C{k}_{i} {node(n)} 0 {cap:.6g}")
+           Template(c.driver).substitute(k=str(k), **{"in": f"in_{k}", "out": node(c.net.driver)}),
+           net_elements(c.net, c.pin_caps, node, str(k))]
     return "\n".join(out), node(c.net.driver), t_in50
 
 

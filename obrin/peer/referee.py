@@ -93,6 +93,13 @@ def _point_job(kit, corner, header, cell, pin, when, in_edge, slew, load, run_di
     return _pick(real, in_edge), _pick(ramp, in_edge), runs
 
 
+def worst_state(got: list, q: str):
+    """Of a pin's states' (real edge, ramp edge, runs), the one whose real
+    edge is the latest delay or the slowest transition (q), as the default
+    arc is the worst of its states."""
+    return max(got, key=lambda g: g[0][q])
+
+
 def referee(kit, corner, ours, peer, points: pd.DataFrame, run_dir, workers=None) -> pd.DataFrame:
     """The points (compare.point_table's rows) refereed: per row the real
     driver's and the ideal ramp's value, both tables read at the slew the pin
@@ -140,8 +147,7 @@ def referee(kit, corner, ours, peer, points: pd.DataFrame, run_dir, workers=None
         if failed:
             rows.append({**row, "closer": f"not judged: {failed[0][1]}"})
             continue
-        real = max(got, key=lambda g: g[0][q])
-        e_real, e_ramp, runs = real
+        e_real, e_ramp, runs = worst_state(got, q)
         s_pin = e_real["input_slew"]
         if abs(s_pin / (r.slew_ps * 1e-12) - 1) > SLEW_TOL:
             rows.append({**row, "pin_slew_ps": s_pin * 1e12, "search_runs": runs,

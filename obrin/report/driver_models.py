@@ -76,22 +76,23 @@ def driver_section(m: dict) -> list:
          f"{', '.join(d['nets'])} (RC nets no fit saw; their driver pin renamed to the cell's "
          f"output); t50 and slew_20_80 at the driver pin. Each cell's or arc's cases run in one "
          f"ngspice deck per model (`drivers/`)."]
-    if d.get("csm"):
-        lim = d["csm_limit"]
-        L += ["", f"Current-source models (neither OpenSTA nor Yosys reads them) as behavioural "
-                  f"netlists (XSPICE table2d tables of J and the four transcapacitances), also at "
-                  f"{d['csm_slews_ps'][-1]:g} ps and on capacitive loads of {', '.join(f'{c:g}' for c in d['loads_ff'])} fF; gate "
-                  f"{lim['rel']:.0%} or {lim['abs_ps']:g} ps (spec.toml [limits] node_rel, "
-                  f"node_abs_ps):", "",
-              *_table("cell", d["csm"])]
-    if d.get("thevenin"):
-        lim = d["thevenin_limit"]
-        L += ["", f"Ceff + Thevenin ramp of every arc of the Liberty's cells, each input pin "
-                  f"under each sensitising state (side inputs held as `when` says), fitted from "
-                  f"that arc's tables; gate {lim['rel']:.0%} or {lim['abs_ps']:g} ps (spec.toml "
-                  f"[limits] driver_rel, driver_abs_ps). An arc that misses is not to be used "
-                  f"as a driver model: it stands on the unmet list (`{UNMET['thevenin']}`).", "",
-              *_table("arc", d["thevenin"])]
+    intro = {
+        "csm": ("cell", "Current-source models (neither OpenSTA nor Yosys reads them) as behavioural "
+                        "netlists (XSPICE table2d tables of J and the four transcapacitances), also at "
+                        f"{d['csm_slews_ps'][-1]:g} ps and on capacitive loads of "
+                        f"{', '.join(f'{c:g}' for c in d['loads_ff'])} fF; gate {{rel}} or {{abs}} ps "
+                        "(spec.toml [limits] node_rel, node_abs_ps):"),
+        "thevenin": ("arc", "Ceff + Thevenin ramp of every arc of the Liberty's cells, each input pin "
+                            "under each sensitising state (side inputs held as `when` says), fitted from "
+                            "that arc's tables; gate {rel} or {abs} ps (spec.toml [limits] driver_rel, "
+                            "driver_abs_ps). An arc that misses is not to be used as a driver model: it "
+                            f"stands on the unmet list (`{UNMET['thevenin']}`)."),
+    }
+    for kind, (key, text) in intro.items():
+        if d.get(kind):
+            lim = d[f"{kind}_limit"]
+            L += ["", text.format(rel=f"{lim['rel']:.0%}", abs=f"{lim['abs_ps']:g}"), "",
+                  *_table(key, d[kind])]
     for arc, why in d["unfitted"].items():
         L += ["", f"FAIL, no ramp fitted: {arc}: {why}"]
     for cell, why in d["left"].items():

@@ -87,7 +87,14 @@ def write_answer_metrics(run) -> dict:
     return {"metrics": write_whole(run.run_dir / "metrics.json", json.dumps(m, indent=1) + "\n")}
 
 
-def metrics(run) -> dict:
+def run_bins(run):
+    """bins.csv's table of a checked run (obrin.report.bins.bin_table)."""
+    return bin_table(run.case.node_names, run.case.taps, run.predictions[run.answer].arrival,
+                     run.spice.arrival)
+
+
+def metrics(run, bins=None) -> dict:
+    """metrics.json of a checked run; bins: its run_bins table, if made already."""
     case, pred = run.case, run.predictions[run.answer]
     nodes = case.node_names
     out = _head(run)
@@ -113,7 +120,7 @@ def metrics(run) -> dict:
             out[e]["sta_own_ps"] = {n: round(run.sta_own.arrival(run.line.measure_pin(n), e) * PS, 4)
                                     for n in nodes}
     out.update(sta_metrics(run))
-    bt = bin_table(nodes, case.taps, pred.arrival, run.spice.arrival)
+    bt = run_bins(run) if bins is None else bins
     out["bins"] = {"lsb": LSB_DEFINITION, "file": "bins.csv",
                    "dnl_regions": {"answer": dnl_regions(bt, "answer"), "spice": dnl_regions(bt, "spice")},
                    "end_reason_spice": end_reason(case.taps, run.spice.arrival, run.spice.slew)}
@@ -347,10 +354,9 @@ PLOT_TEXT = {"hist": "arrival error against ngspice, every net model x driver mo
 
 def write_report(run) -> dict:
     out = run.run_dir
-    m = metrics(run)
+    bt = run_bins(run)
+    m = metrics(run, bt)
     files = write_plots(run, out)
-    bt = bin_table(run.case.node_names, run.case.taps, run.predictions[run.answer].arrival,
-                   run.spice.arrival)
     paths = {"metrics": write_whole(out / "metrics.json", json.dumps(m, indent=1) + "\n"),
              "nodes": write_whole(out / "nodes.csv", nodes_csv(run)),
              "bins": write_whole(out / "bins.csv", bt.to_csv(index=False, float_format="%.6g",

@@ -64,6 +64,14 @@ def point_rows(run) -> pd.DataFrame:
     return pd.DataFrame(rows).reindex(columns=ROW_COLUMNS)
 
 
+def worst_row(rows: list) -> dict | None:
+    """Of sweep.json's rows, the one of the greatest max |DNL| (a jammed
+    row, with none, left out); None when every row is jammed."""
+    answered = [r for r in rows if r.get("max_abs_dnl_lsb") is not None
+                and not math.isnan(r["max_abs_dnl_lsb"])]
+    return max(answered, key=lambda r: r["max_abs_dnl_lsb"]) if answered else None
+
+
 def arrival_rows(run) -> pd.DataFrame:
     """Every node's arrival and slew (ps): OBRIN's at every answered point,
     ngspice's at every checked point where it settled."""
