@@ -31,7 +31,7 @@ from ..dcalc.playback import (T_IN0, PlayCase, csm_driver, input_pwl, play, thev
                               transistor_driver)
 from ..rcnet.network import RCNet, Resistor
 from ..reduction import reduce_net
-from .gates import rel_abs_gate
+from .gates import rel_abs_gate, tolerance
 
 EDGES = ("rise", "fall")
 # input slew_20_80: off the characterisation grid (charz.cells SLEW_INDEX 20,
@@ -134,7 +134,7 @@ def _rows(model, cases, got, ref, rel, ab, cell):
     for (arc_name, c), g, t in zip(cases, got, ref):
         for term in ("t50", "slew"):
             v, r = getattr(g, term), getattr(t, term)
-            tol = max(rel * abs(r), ab)
+            tol = tolerance(r, rel, ab)         # as the gate (rel_abs_gate) allows it
             rows.append({"model": model, "cell": cell, "arc": arc_name, "load": c.net.name,
                          "slew_ps": c.slew * 1e12, "in_edge": c.in_edge, "out_edge": c.out_edge,
                          "term": term, "cell_s": r, "model_s": v, "cell_ps": r * 1e12,
@@ -161,7 +161,7 @@ def _play_pair(kit, corner, cell, cases, model_driver, files, run_dir, t_stop):
 def csm_playback(kit, corner, model, nets, pin_caps, waves, run_dir, rel, ab) -> tuple:
     """The model as a behavioural netlist against the transistor cell on
     LOADS and on nets (their driver pin renamed to the cell's output; load
-    pins at pin_caps[output edge]), SLEWS, both input edges, driven by waves
+    pins at pin_caps[output edge]), CSM_SLEWS, both input edges, driven by waves
     {input edge: DriverWaveform or None}: (rows, {}) for DriverModelCheck."""
     from ..dcalc.csm_netlist import netlist_files
     cell = model.cell
