@@ -142,7 +142,9 @@ def _comparison_job(what: str):
     t = time.perf_counter()
     if what == "reference":
         from .line.spice_ref import run_line_spice
-        out = run_line_spice(s["run"].kit, s["run"].line, s["run"].run_dir / "spice")
+        run = s["run"]
+        out = run_line_spice(run.kit, run.line, run.run_dir / "spice",
+                             answer=run.predictions.get(run.answer))
     else:
         out = predict_method(s["run"], what, s["nets"], s["nodes"], s["slew_in"])
     return out, time.perf_counter() - t

@@ -1,7 +1,9 @@
+import atexit
 import functools
 import math
 import numbers
 import os
+import shutil
 import tempfile
 
 import numpy as np
@@ -13,8 +15,11 @@ from obrin.unmet import load_unmet
 # one BLAS thread in the test process and everything it starts
 pin_blas()
 
-# matplotlib writes a font cache under HOME, which CI leaves empty
-os.environ.setdefault("MPLCONFIGDIR", tempfile.mkdtemp(prefix="obrin-mpl-"))
+# matplotlib writes a font cache under HOME, which CI leaves empty; the
+# session's own folder goes when the session ends (pytester's inner sessions too)
+if "MPLCONFIGDIR" not in os.environ:
+    os.environ["MPLCONFIGDIR"] = tempfile.mkdtemp(prefix="obrin-mpl-")
+    atexit.register(shutil.rmtree, os.environ["MPLCONFIGDIR"], ignore_errors=True)
 
 # pytester: tests/test_planted.py runs a pytest of its own to show a crash
 # under an unmet mark is reported as a failure

@@ -6,7 +6,8 @@ th taken at that pin's slew_20_80), but on the full network instead of a
 reduced transfer function: this is the Thevenin ramp's own error, with no
 net reduction in it.
 
-One fixed-step BDF2 transient per sweep. Each ramp starts when its input pin
+One fixed-step BDF2 transient per sweep (the compiled loop of
+obrin.dcalc.thevenin_kernel, a sparse LU of the network a sweep). Each ramp starts when its input pin
 crosses 50 % during the run, so arrival times are consistent within a sweep;
 only the slews (and with them t0, dt and rd) come from the sweep before.
 Sweeps stop when no driver's input slew or rd moves, limited by count.
@@ -14,11 +15,14 @@ Sweeps stop when no driver's input slew or rd moves, limited by count.
 from __future__ import annotations
 
 import numpy as np
+from scipy import sparse
+from scipy.sparse.linalg import splu
 
 from .. import ObrinError
 from ..line.predict import EDGES, Prediction, flat_network
 from ..reduction.mna import build_mna
 from .csm import edge_measure
+from .thevenin_kernel import lu_arrays, thevenin_steps
 
 H_STEP = 0.25e-12
 MAX_SWEEPS = 20
@@ -57,7 +61,7 @@ def solve_thevenin_line(nets, joins, pin_caps: dict, drivers: list, input_port: 
     if t_stop is None:
         t_stop = t_in0 + ramp_in + 250e-12 * (K + 1)
     n_steps = int(np.ceil(t_stop / h))
-    a0, a1, a2 = 1.5 / h, 2.0 / h, 0.5 / h
+    a0 = 1.5 / h
     t = np.arange(n_steps + 1) * h
     pred = Prediction("thevenin_full", {}, {}, {}, {}, {})
     ports = [input_port] + [d.out_pin for d in drivers]
@@ -72,38 +76,21 @@ def solve_thevenin_line(nets, joins, pin_caps: dict, drivers: list, input_port: 
             rd = {d.out_pin: th.rd for d, th in zip(drivers, ths)}
             mna = build_mna(res, caps, ports, rd=rd, name=f"{edge} line")
             row = lambda p: mna.row[p]
-            A = mna.G.toarray() + a0 * np.diag(mna.C)
-            Ainv = np.linalg.inv(A)
-            AB = Ainv @ mna.B
-            AC = Ainv * mna.C[None, :]
+            lu = splu(sparse.csc_matrix(mna.G + sparse.diags(a0 * mna.C)), permc_spec="COLAMD")
             in_rows = np.array([row(d.in_pin) for d in drivers])
             if (in_rows < 0).any():
                 raise TheveninLineError("a driver input sits on the ideal input port")
-            rec = [row(p) for _, p in meas] + list(in_rows) + [row(d.out_pin) for d in drivers]
+            rec = np.array([row(p) for _, p in meas] + list(in_rows) + [row(d.out_pin) for d in drivers])
+            if (rec < 0).any():
+                raise TheveninLineError("a measured pin sits on an ideal port")
             t0 = np.array([th.t0 for th in ths])
             dt = np.array([th.dt for th in ths])
-            start = np.full(K, np.inf)
-            x = np.full(len(mna.unknowns), v0)
-            x_p = x.copy()
-            w = np.empty((n_steps + 1, len(rec)))
-            w[0] = x[rec]
-            u = np.empty(K + 1)
-            late = 0
-            for k in range(1, n_steps + 1):
-                tk = t[k]
-                u[0] = v0 + amp * min(max((tk - t_in0) / ramp_in, 0.0), 1.0)
-                u[1:] = v0 + amp * np.clip((tk - start) / dt, 0.0, 1.0)
-                x_n = AB @ u + AC @ (a1 * x - a2 * x_p)
-                x_p, x = x, x_n
-                w[k] = x[rec]
-                # ramps start th.t0 after their input's 50 % crossing, found as it happens
-                vin_prev, vin = w[k - 1, len(meas):len(meas) + K], w[k, len(meas):len(meas) + K]
-                hit = np.isinf(start) & ((vin - 0.5 * vdd) * (vin_prev - 0.5 * vdd) <= 0) \
-                    & (vin != vin_prev)
-                if hit.any():
-                    tc = t[k - 1] + (0.5 * vdd - vin_prev[hit]) / (vin[hit] - vin_prev[hit]) * h
-                    start[hit] = tc + t0[hit]
-                    late += int(np.count_nonzero(start[hit] < tk))
+            w, start, late_k = thevenin_steps(
+                *lu_arrays(lu), np.ascontiguousarray(mna.B, dtype=float), np.asarray(mna.C, dtype=float),
+                np.full(len(mna.unknowns), v0), rec.astype(np.int64),
+                np.arange(len(meas), len(meas) + K, dtype=np.int64), t, h, v0, amp, t_in0, ramp_in,
+                t0, dt, vdd)
+            late = int(late_k)
             t50, sl = edge_measure(t, w, vdd, rising, (0.5, lo, hi))
             names = [n for n, _ in meas] + [f"{d.inst} input" for d in drivers] + \
                     [f"{d.inst} output" for d in drivers]

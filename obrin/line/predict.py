@@ -173,8 +173,8 @@ def solve_coupled(nets, joins, pin_caps: dict, drivers: list, input_port: str, i
 
 
 def _probe(terms, v0, lo, hi):
-    from ..reduction.twopole import crossing_time
-    return crossing_time(terms, lo, v0), crossing_time(terms, hi, v0)
+    from ..reduction.twopole import crossing_times
+    return tuple(crossing_times(terms, [lo, hi], v0))
 
 
 LN4 = float(np.log(4.0))  # 20-80 % time of a single-pole step, in tau

@@ -1,6 +1,7 @@
 """The reference: one direct ngspice run of the whole line, both edges."""
 from __future__ import annotations
 
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -53,10 +54,81 @@ def run_line_waves(kit, line, run_dir: Path, name: str = "line", tstep: float = 
     return run.tables[table]
 
 
+# A reference whose answer is known is given the answer's window: the
+# latest node's end of edge (arrival + slew_20_80 after the input's 50 %) and
+# the input's first half, a quarter more, and 0.3 ns to settle. Past that the
+# line sits at its rails and ngspice still steps it (on line16 at tt the
+# default 5.3 ns an edge took 5.2 s at a 5 ps step, 2.6 ns 3.3 s, every
+# arrival the same to 1e-12 ps). A run that ends unsettled is run again at
+# the fallback window: a wrong answer costs a run, never the reference.
+WINDOW_GROWTH, WINDOW_SETTLE_S, WINDOW_GRAIN_S = 1.25, 0.3e-9, 10e-12
+SETTLED = 0.02          # of vdd: a node this close to its rail at the window's end has switched
+
+
+def answer_half(case, arrival: dict, slew: dict) -> float | None:
+    """Seconds each edge of the reference gets from an answer's arrivals and
+    slews (edge -> {node: s}); None when the answer lacks a node (a jam)."""
+    try:
+        last = max(arrival[e][n] + slew[e][n] for e in EDGES for n in case.node_names)
+    except KeyError:
+        return None
+    st = line_stimulus(case)
+    in50 = 0.5 * (st["t_rise1"] - st["t_rise0"])
+    half = WINDOW_GROWTH * (in50 + max(last, 0.0)) + WINDOW_SETTLE_S
+    # up to 10 ps: the deck writes times to 6 digits, the measurement splits the edges there
+    return math.ceil(half / WINDOW_GRAIN_S) * WINDOW_GRAIN_S
+
+
+def default_half(case) -> float:
+    st = line_stimulus(case)
+    return st["t_fall0"] - st["t_rise0"]
+
+
+def unsettled_nodes(line, w: dict, half: float | None = None) -> dict:
+    """edge -> [node] not within SETTLED x vdd of its rail at its window's end."""
+    case = line.case
+    st = line_stimulus(case, half)
+    t, vdd, half_t = w["time"], case.corner.vdd, st["t_fall0"]
+    out = {}
+    for edge in EDGES:
+        sel = (t < half_t) if edge == "rise" else (t >= half_t)
+        rail = vdd if edge == "rise" else 0.0
+        bad = [n for n in case.node_names
+               if abs(w[f"v({spice_node(line.measure_pin(n))})"][sel][-1] - rail) > SETTLED * vdd]
+        if bad:
+            out[edge] = bad
+    return out
+
+
+def run_line_waves_sized(kit, line, run_dir: Path, name: str = "line", tstep: float = 1e-12,
+                         cell_subckt: dict | None = None, extra_subckts: str = "",
+                         half: float | None = None, fallback: float | None = None,
+                         rppd_subckt: dict | None = None) -> tuple:
+    """run_line_waves at `half`, and again at `fallback` if a node ends an
+    edge unsettled and the fallback is longer: (waves, the half they ran at)."""
+    w = run_line_waves(kit, line, run_dir, name, tstep, cell_subckt, extra_subckts, half=half,
+                       rppd_subckt=rppd_subckt)
+    ran = half or default_half(line.case)
+    if fallback is not None and fallback > ran and unsettled_nodes(line, w, ran):
+        w = run_line_waves(kit, line, run_dir, name, tstep, cell_subckt, extra_subckts, half=fallback,
+                           rppd_subckt=rppd_subckt)
+        ran = fallback
+    return w, ran
+
+
 def run_line_spice(kit, line, run_dir: Path, name: str = "line", tstep: float = 1e-12,
-                   cell_subckt: dict | None = None, extra_subckts: str = "") -> LineTiming:
-    w = run_line_waves(kit, line, run_dir, name, tstep, cell_subckt, extra_subckts)
-    return line_timing(line, w, name)
+                   cell_subckt: dict | None = None, extra_subckts: str = "",
+                   answer=None) -> LineTiming:
+    """The direct run, measured; given the answer (arrival and slew per edge
+    and node), in the answer's window with the default one as its fallback."""
+    half = fallback = None
+    if answer is not None:
+        half = answer_half(line.case, answer.arrival, answer.slew)
+        if half is not None:
+            fallback = max(default_half(line.case), 2.0 * half)
+    w, ran = run_line_waves_sized(kit, line, run_dir, name, tstep, cell_subckt, extra_subckts,
+                                  half=half, fallback=fallback)
+    return line_timing(line, w, name, half=ran)
 
 
 def line_timing(line, w: dict, name: str = "line", half: float | None = None) -> LineTiming:
@@ -78,7 +150,7 @@ def line_timing(line, w: dict, name: str = "line", half: float | None = None) ->
         for n, p in zip(nodes, pins):
             v = w[f"v({spice_node(p)})"]
             settled = v[sel][-1]
-            if abs(settled - (vdd if rising else 0.0)) > 0.02 * vdd:
+            if abs(settled - (vdd if rising else 0.0)) > SETTLED * vdd:
                 raise SpiceRunError(f"run '{name}': node {n} ({p}) ends the {edge} window at "
                                     f"{settled:.4g} V, not settled")
             t50, s = edge_times(t[sel], v[sel], vdd, rising, what=f"run {name} node {n} {edge}")

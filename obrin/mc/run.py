@@ -54,11 +54,11 @@ def default_run_dir(case) -> Path:
     return runs_root() / "mc" / case.name
 
 
-def _reference(kit, line, draws, run_dir: str, tstep: float):
+def _reference(kit, line, draws, run_dir: str, tstep: float, half=None, fallback=None):
     """A sample's ngspice run (obrin.mc.sample.reference_job) in a pool
     worker, its waves not kept (the deck and the log are)."""
     from .sample import reference_job
-    arrival, _ = reference_job(kit, line, draws, run_dir, tstep)
+    arrival, _ = reference_job(kit, line, draws, run_dir, tstep, half, fallback)
     for t in Path(run_dir).rglob(f"mc{draws.index}.tbl"):
         t.unlink()
     return arrival
@@ -99,6 +99,7 @@ def run_mc(case_path, samples: int | None = None, seed: int | None = None, run_d
     from ..kit.pdk import load_kit
     from ..progress import note
     from ..spice.run import run_pool, stopping
+    from ..line.spice_ref import answer_half, default_half
     from .sample import answer_sample
     t0 = time.perf_counter()
     spec = mc_spec()
@@ -121,10 +122,15 @@ def run_mc(case_path, samples: int | None = None, seed: int | None = None, run_d
         run.library, line, mm, draws = s.library, s.line, s.models, s.draws
         t_lib = time.perf_counter()        # the library, the line and every sample's draws
         note(f"{case.name}: answer {samples} samples")
-        answers = [answer_sample(line, mm, d)[0] for d in draws]
+        answered = [answer_sample(line, mm, d) for d in draws]
+        answers = [a for a, _ in answered]
         t_ans = time.perf_counter()
-        refs = run_pool(_reference, [dict(kit=kit, line=line, draws=d, tstep=tstep,
-                                          run_dir=str(work / "spice" / f"s{d.index}")) for d in draws],
+        # each sample's run in its answer's window (obrin.line.spice_ref.answer_half)
+        halves = [answer_half(case, a, s) for a, s in answered]
+        refs = run_pool(_reference, [dict(kit=kit, line=line, draws=d, tstep=tstep, half=h,
+                                          fallback=None if h is None else max(default_half(case), 2 * h),
+                                          run_dir=str(work / "spice" / f"s{d.index}"))
+                                     for d, h in zip(draws, halves)],
                         workers, step=f"{case.name}: ngspice of {samples} samples", unit="runs")
         t_ref = time.perf_counter()
         nodes = case.node_names

@@ -57,14 +57,17 @@ def reference_subckts(kit, line, draws: SampleDraws) -> tuple:
     return "\n".join(text) + "\n", cells, rppd
 
 
-def reference_job(kit, line, draws: SampleDraws, run_dir: str, tstep: float, half=None):
-    """The sample's ngspice run: (arrival, slew) per edge and node (s)."""
-    from ..line.spice_ref import line_timing, run_line_waves
+def reference_job(kit, line, draws: SampleDraws, run_dir: str, tstep: float, half=None,
+                  fallback=None):
+    """The sample's ngspice run: (arrival, slew) per edge and node (s); each
+    edge given `half` seconds, and `fallback` if a node ends it unsettled
+    (obrin.line.spice_ref.run_line_waves_sized)."""
+    from ..line.spice_ref import line_timing, run_line_waves_sized
     subckts, cells, rppd = reference_subckts(kit, line, draws)
     name = f"mc{draws.index}"
-    w = run_line_waves(kit, line, Path(run_dir), name, tstep, cells, subckts, half=half,
-                       rppd_subckt=rppd)
-    t = line_timing(line, w, name, half=half)
+    w, ran = run_line_waves_sized(kit, line, Path(run_dir), name, tstep, cells, subckts, half=half,
+                                  fallback=fallback, rppd_subckt=rppd)
+    t = line_timing(line, w, name, half=ran)
     return t.arrival, t.slew
 
 

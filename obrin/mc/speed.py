@@ -2,7 +2,8 @@
 line16 answered one after another in this process (after one warm-up
 answer that is not timed) against the same N samples' ngspice runs, each
 timed on its own inside its pool worker (one thread each), at the step
-`obrin mc` uses (spec.toml [mc] tstep_ps). The corner library with its
+and in the window `obrin mc` uses (spec.toml [mc] tstep_ps; each sample's
+answer's window, obrin.line.spice_ref.answer_half). The corner library with its
 mismatch entries is built first and not timed. Nothing here asserts a time."""
 from __future__ import annotations
 
@@ -11,15 +12,16 @@ import time
 from pathlib import Path
 
 
-def _timed_reference(kit, line, draws, run_dir: str, tstep: float) -> float:
+def _timed_reference(kit, line, draws, run_dir: str, tstep: float, half=None, fallback=None) -> float:
     from .run import _reference
     t = time.perf_counter()
-    _reference(kit, line, draws, run_dir, tstep)
+    _reference(kit, line, draws, run_dir, tstep, half, fallback)
     return time.perf_counter() - t
 
 
 def bench_mc(case, lib_dir, out, samples: int, workers=None, log=print) -> dict:
     from ..kit.pdk import load_kit
+    from ..line.spice_ref import answer_half, default_half
     from ..spec import load_spec
     from ..spice.run import run_pool
     from .run import mc_spec, prepare
@@ -31,15 +33,18 @@ def bench_mc(case, lib_dir, out, samples: int, workers=None, log=print) -> dict:
     line, mm, draws = s.line, s.models, s.draws
     answer_sample(line, mm, draws[0])            # warm-up: the solver compiled or loaded
     log(f"bench: {samples} Monte Carlo samples of {case.name} answered")
-    answer_s = []
+    answer_s, halves = [], []
     for d in draws:
         t = time.perf_counter()
-        answer_sample(line, mm, d)
+        a, sl = answer_sample(line, mm, d)
         answer_s.append(time.perf_counter() - t)
+        halves.append(answer_half(case, a, sl))
     log(f"bench: {samples} Monte Carlo samples of {case.name} in ngspice ({tstep * 1e12:g} ps step)")
-    ngspice_s = run_pool(_timed_reference, [dict(kit=kit, line=line, draws=d, tstep=tstep,
-                                                 run_dir=str(Path(out) / "mc" / f"s{d.index}"))
-                                            for d in draws], workers, unit="runs")
+    ngspice_s = run_pool(_timed_reference, [
+        dict(kit=kit, line=line, draws=d, tstep=tstep, half=h,
+             fallback=None if h is None else max(default_half(case), 2 * h),
+             run_dir=str(Path(out) / "mc" / f"s{d.index}")) for d, h in zip(draws, halves)],
+        workers, unit="runs")
     target = float(load_spec()["speed"]["mc_ratio_16"])
     ratio = sum(ngspice_s) / sum(answer_s)
     return {"case": case.name, "samples": samples, "tstep_ps": tstep * 1e12,

@@ -175,6 +175,51 @@ class Ramp:
     amp: float = 1.0
 
 
+class _Stacked:
+    """Many (H, ramp) terms evaluated at a few times at once (the root
+    search's single points): each term's poles and residues padded to the
+    longest (a pad has residue 0, so it adds exactly 0) and summed term by
+    term in the given order, as superpose does. On a long time grid the
+    per-term loop of superpose is the faster."""
+
+    def __init__(self, terms):
+        terms = list(terms)
+        n = max((h.poles.size for h, _ in terms), default=0)
+        self.P = np.full((len(terms), n), -1.0)
+        self.K = np.zeros((len(terms), n))
+        for j, (h, _) in enumerate(terms):
+            self.P[j, :h.poles.size], self.K[j, :h.poles.size] = h.poles, h.residues
+        self.direct = np.array([h.direct for h, _ in terms], dtype=float)
+        self.dc = np.array([h.dc for h, _ in terms], dtype=float)
+        self.amp = np.array([u.amp for _, u in terms], dtype=float)
+        self.t0 = np.array([u.t0 for _, u in terms], dtype=float)
+        tr = np.array([u.tr for _, u in terms], dtype=float)
+        self.step = tr <= 0
+        self.tr = np.where(self.step, 1.0, tr)        # a step's own formula below
+        self.kp = self.K / self.P
+        self.kp2 = self.K / self.P ** 2
+        self.tail = self.kp2 * np.expm1(self.P * self.tr[:, None])
+
+    def __call__(self, t, v0: float = 0.0) -> np.ndarray:
+        t = np.asarray(t, dtype=float)
+        tau = t[..., None] - self.t0                          # (..., terms)
+        on = tau >= 0
+        x = np.where(on, tau, 0.0)[..., None] * self.P
+        y_step = np.where(on, self.direct + np.sum(self.kp * np.expm1(x), axis=-1), 0.0)
+        rising = on & (tau < self.tr)
+        tau_r = np.where(rising, tau, 0.0)
+        y_rise = (self.direct * tau_r
+                  + np.sum(self.kp2 * _expm1_minus_x(tau_r[..., None] * self.P), axis=-1)) / self.tr
+        after = tau >= self.tr
+        x_end = np.where(after, tau - self.tr, 0.0)[..., None] * self.P
+        y_after = self.dc + np.sum(np.exp(x_end) * self.tail, axis=-1) / self.tr
+        y = np.where(self.step, y_step, np.where(rising, y_rise, np.where(after, y_after, 0.0)))
+        v = np.full(t.shape, float(v0))
+        for j in range(y.shape[-1]):
+            v = v + self.amp[j] * y[..., j]
+        return v
+
+
 def superpose(terms, t, v0: float = 0.0) -> np.ndarray:
     """v(t) = v0 + sum over (H, ramp) of amp * (H * unit ramp)(t)."""
     t = np.asarray(t, dtype=float)
@@ -198,37 +243,46 @@ def _span(terms) -> tuple:
     return t_lo, t_end + 40.0 * tau + 1e-3 * max(t_end - t_lo, tau, 1e-15)
 
 
-def crossing_time(terms, frac: float, v0: float = 0.0, which: str = "first",
-                  n_grid: int = 4001) -> float:
-    """Time at which v(t) passes v0 + frac * (v_final - v0), in the edge's direction."""
+def crossing_times(terms, fracs, v0: float = 0.0, which: str = "first",
+                   n_grid: int = 4001) -> list:
+    """Times at which v(t) passes v0 + frac * (v_final - v0) for each frac, in
+    the edge's direction: one dense scan brackets every level, brentq refines."""
     terms = list(terms)
     v1 = final_value(terms, v0)
     swing = v1 - v0
     if swing == 0:
         raise ObrinError("the superposed response has no swing: final value equals the start")
-    level = v0 + frac * swing
     sign = 1.0 if swing > 0 else -1.0
     t_lo, t_hi = _span(terms)
     kinks = [u.t0 for _, u in terms] + [u.t0 + u.tr for _, u in terms]
     t = np.union1d(np.linspace(t_lo, t_hi, n_grid), kinks)
-    g = sign * (superpose(terms, t, v0) - level)
-    past = g >= 0
-    if past[0]:
-        return float(t[0])
-    up = np.nonzero(past[1:] & ~past[:-1])[0]
-    if up.size == 0:
-        raise ObrinError(f"the response never crosses {frac:.0%} of its swing "
-                         f"({level:.6g}) between {t_lo:.4g} s and {t_hi:.4g} s")
-    i = up[0] if which == "first" else up[-1]
-    f = lambda x: sign * (float(superpose(terms, np.array([x]), v0)[0]) - level)
-    return float(brentq(f, t[i], t[i + 1], xtol=1e-18, rtol=1e-12))
+    v = superpose(terms, t, v0)
+    stacked = _Stacked(terms)
+    out = []
+    for frac in fracs:
+        level = v0 + frac * swing
+        past = sign * (v - level) >= 0
+        if past[0]:
+            out.append(float(t[0]))
+            continue
+        up = np.nonzero(past[1:] & ~past[:-1])[0]
+        if up.size == 0:
+            raise ObrinError(f"the response never crosses {frac:.0%} of its swing "
+                             f"({level:.6g}) between {t_lo:.4g} s and {t_hi:.4g} s")
+        i = up[0] if which == "first" else up[-1]
+        f = lambda x, level=level: sign * (float(stacked(np.array([x]), v0)[0]) - level)
+        out.append(float(brentq(f, t[i], t[i + 1], xtol=1e-18, rtol=1e-12)))
+    return out
+
+
+def crossing_time(terms, frac: float, v0: float = 0.0, which: str = "first",
+                  n_grid: int = 4001) -> float:
+    """Time at which v(t) passes v0 + frac * (v_final - v0), in the edge's direction."""
+    return crossing_times(terms, [frac], v0, which, n_grid)[0]
 
 
 def delay_slew(terms, v0: float = 0.0, lo: float = 0.2, hi: float = 0.8) -> tuple:
     """(t50, slew): the 50 % crossing time and the lo-hi transition time of the
     superposed response (fractions of the swing, so falling edges work alike)."""
-    terms = list(terms)
-    t50 = crossing_time(terms, 0.5, v0)
-    t_lo = crossing_time(terms, lo, v0)
-    t_hi = crossing_time(terms, hi, v0)
+    t50, t_lo, t_hi = crossing_times(terms, [0.5, lo, hi], v0)
     return t50, abs(t_hi - t_lo)

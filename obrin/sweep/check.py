@@ -13,7 +13,6 @@ from ..checks.line_gates import arrival_gate, gap_gate, linearity_gates
 from ..spec import limits
 
 EDGES = ("rise", "fall")
-SETTLED = 0.02          # of vdd: a node this close to its rail at the window's end has switched
 
 
 @dataclass
@@ -41,40 +40,39 @@ class PointCheck:
 
 
 def window_for(answer, case) -> float | None:
-    """Seconds each edge of the reference gets: room for the answer's latest
-    node and its slew twice over (a slow corner outlasts `obrin line`'s
-    window), never less than that window; None (its default) for a jam."""
-    from ..line.spice_ref import line_stimulus
-    st = line_stimulus(case)
-    default = st["t_fall0"] - st["t_rise0"]
+    """Fallback seconds each edge of the reference gets: room for the
+    answer's latest node and its slew twice over (a slow corner outlasts
+    `obrin line`'s window), never less than that window; None (its default)
+    for a jam. The run is tried first in the answer's own window
+    (answer_window)."""
+    from ..line.spice_ref import default_half
     if answer.jam is not None:
         return None
     last = max(t + answer.slew[e][n] for e in EDGES for n, t in answer.arrival[e].items())
-    return max(default, 2.0 * last + 0.2e-9)
+    return max(default_half(case), 2.0 * last + 0.2e-9)
 
 
-def reference_job(kit, line, run_dir: str, half: float | None = None) -> tuple:
+def answer_window(answer, case) -> float | None:
+    """The first try's seconds an edge (obrin.line.spice_ref.answer_half);
+    None for a jam, which runs at the default window alone."""
+    from ..line.spice_ref import answer_half
+    if answer.jam is not None:
+        return None
+    return answer_half(case, answer.arrival, answer.slew)
+
+
+def reference_job(kit, line, run_dir: str, half: float | None = None,
+                  fallback: float | None = None) -> tuple:
     """One direct ngspice run of a point's line, each edge given `half`
-    seconds: (arrival, unsettled), the arrivals measured as `obrin line`
-    measures them when every node settles."""
-    from ..line.spice_ref import line_stimulus, line_timing, run_line_waves
-    from ..spice.deck import spice_node
-    case = line.case
-    st = line_stimulus(case, half)
-    half = st["t_fall0"] - st["t_rise0"]
-    w = run_line_waves(kit, line, Path(run_dir), half=half)
-    t, vdd, half_t = w["time"], case.corner.vdd, st["t_fall0"]
-    unsettled = {}
-    for edge in EDGES:
-        sel = (t < half_t) if edge == "rise" else (t >= half_t)
-        rail = vdd if edge == "rise" else 0.0
-        bad = [n for n in case.node_names
-               if abs(w[f"v({spice_node(line.measure_pin(n))})"][sel][-1] - rail) > SETTLED * vdd]
-        if bad:
-            unsettled[edge] = bad
+    seconds (and `fallback` if a node ends it unsettled): (arrival,
+    unsettled), the arrivals measured as `obrin line` measures them when
+    every node settles."""
+    from ..line.spice_ref import line_timing, run_line_waves_sized, unsettled_nodes
+    w, ran = run_line_waves_sized(kit, line, Path(run_dir), half=half, fallback=fallback)
+    unsettled = unsettled_nodes(line, w, ran)
     if unsettled:
         return {}, unsettled
-    return line_timing(line, w, half=half).arrival, {}
+    return line_timing(line, w, half=ran).arrival, {}
 
 
 def gate_point(answer, ref_arrival: dict, unsettled: dict, nodes: list) -> tuple:

@@ -21,7 +21,7 @@ from ..progress import note
 from ..runfolder import RunFolder
 from ..spec import runs_root
 from .answer import answer_point, line_at
-from .check import PointCheck, gate_point, reference_job, window_for
+from .check import PointCheck, answer_window, gate_point, reference_job, window_for
 from .grid import check_picks
 from .tables import write_sweep
 
@@ -148,7 +148,8 @@ def _check(run, kit, libraries, layers, picks, workers) -> list:
     for p in picks:
         d = run.run_dir / "check" / p.name
         jobs.append(dict(kit=kit, line=line_at(run.case, p, libraries[p], layers), run_dir=str(d),
-                         half=window_for(answers[p], run.case)))
+                         half=answer_window(answers[p], run.case),
+                         fallback=window_for(answers[p], run.case)))
         checks.append(PointCheck(p, str(d)))
     out = run_pool(reference_job, jobs, workers, step=f"{run.case.name}: ngspice at the checked points",
                    unit="runs")

@@ -177,8 +177,14 @@ child pinned to that many cores; this run was on a busier host than the
 figures above). The first sweep builds the 45 libraries in about 25 minutes
 on 6 workers. A mos_ss line at 1.08 V and -40 C is slower than the solver's
 first time span (250 ps a stage) and is solved again with twice the time.
-The reference decks of slow points get a window from the answer (twice the
-latest node's arrival plus its slew).
+Every full-line reference (`obrin line`, the sweep's checked points, each
+Monte Carlo sample) runs first in the answer's window: the latest node's
+arrival plus its slew, a quarter more and 0.3 ns, where the default is 0.5 ns
+and 0.3 ns a stage (past the last node ngspice still steps a line that sits
+at its rails). A node that ends that window more than 2 % of VDD from its rail
+gets the run again in a longer window (the default, or twice the latest
+node's arrival plus its slew at a slow point), so a wrong answer costs one
+more run, never a wrong reference (`obrin/line/spice_ref.py`).
 
 ## Monte Carlo, sample for sample: `obrin mc`
 
@@ -405,14 +411,15 @@ built; CI prints the list.
 Planted bugs live in the tests, never in the product: a fault in data (a
 SPEF in the wrong unit, a Liberty with rise and fall swapped, a netlist with
 one length doubled) is made by test code; a fault in OBRIN's code is a patch
-under `tests/faults/` (35 today: the sweep's verdict, rows, arrivals.csv,
+under `tests/faults/` (36 today: the sweep's verdict, rows, arrivals.csv,
 sweep.md and heat map, --check's choice and window, the line's verdict and
 terminal lines, the shipped comparison's headline, the whole path's min
 arrivals, the Liberty writer's sdf_cond and templates, the check's default
 arc, the NLDM lookup below its grid; the line's gates as the flow calls
 them, each limit inclusive at its edge, the SDC's 20-80 % guard,
 metrics.json and nodes.csv, the tap buffers' IOPATH edges, a view's worst
-min, the CSM netlist's current doubled or its two edges exchanged), whose first lines say it is a
+min, the CSM netlist's current doubled or its two edges exchanged, the
+full-line reference's first window), whose first lines say it is a
 deliberate test bug and name the tests that catch it. `tests/test_planted_code.py`
 applies each to a copy of `obrin/` and runs those tests there: each must
 fail on an assertion, and pass on the unpatched copy (`tests/test_verdicts.py`
