@@ -7,7 +7,8 @@ obrin bench [--stages 4,8,16,32,64] [--out DIR] [--repeats N] [--batch N] [--wor
 obrin mc [CASE] [--samples N] [--seed S] [--run-dir DIR] [--lib-dir DIR] [--workers N]
 obrin check FILE... [--lib-dir DIR]
 obrin peer charlib [CASE] [--cells C,...] [--grid NxM] [--run-dir DIR] [--lib-dir DIR] [--venv DIR]
-            [--workers N]"""
+            [--workers N]
+obrin reports [NAME...] [--list]"""
 from __future__ import annotations
 
 import argparse
@@ -170,6 +171,10 @@ def parser() -> argparse.ArgumentParser:
                     help="CharLib's own Python environment, made there if missing "
                          "(default: runs/venv/charlib-1.0.0)")
     _workers_arg(ch)
+    r = sub.add_parser("reports", help="make every committed report under reports/ again, each by the "
+                                       "commands README.md names (obrin/report/committed.py)")
+    r.add_argument("names", nargs="*", help="reports to make (default: all, in order)")
+    r.add_argument("--list", action="store_true", help="print the reports and their commands")
     k = sub.add_parser("check", help="check case, SPEF and Liberty files as the flow reads them: "
                                      "FILE:LINE: message per problem, exit 1 on any")
     k.add_argument("files", nargs="+", metavar="FILE",
@@ -196,6 +201,9 @@ def main(argv=None) -> int:
             import os
             os.dup2(os.open(os.devnull, os.O_WRONLY), sys.stdout.fileno())
             return 1
+    if args.cmd == "reports":
+        from .report.committed import main as reports_main
+        return reports_main([*args.names, *(["--list"] if args.list else [])])
     workers = _workers(ap, args.workers)
     if args.cmd == "bench":
         from .bench import format_table, run_bench

@@ -111,7 +111,9 @@ def run_context(command: str) -> str:
     try:
         commit = subprocess.run(["git", "-C", str(repo), "rev-parse", "--short", "HEAD"],
                                 capture_output=True, text=True).stdout.strip() or "unknown"
-        dirty = subprocess.run(["git", "-C", str(repo), "status", "--porcelain", "--untracked-files=no"],
+        # the committed reports being made again do not make the code's commit dirty
+        dirty = subprocess.run(["git", "-C", str(repo), "status", "--porcelain", "--untracked-files=no",
+                                "--", ".", ":(exclude)reports"],
                                capture_output=True, text=True).stdout.strip()
     except OSError:
         commit, dirty = "unknown", ""

@@ -1,0 +1,218 @@
+"""`obrin reports [NAME...]`: every report committed under reports/ made
+again by the commands that make it, in order, each run in its own folder
+under runs/reports/ and its small outputs copied into reports/ (never
+waveforms, decks or bulk tables). Each report says when, at which commit,
+by which command, on how many cores and at what load it was made
+(obrin.environment.run_context): the command's own writer says it where it
+has one, else the copy here opens with it. README.md cites these files for
+its figures (tests/test_readme_figures.py).
+
+What each takes on this machine is in the report itself: the sweep builds 45
+corner libraries when runs/lib lacks them (about 25 minutes on 6 workers),
+the bench with --library characterises afresh on 8 and on 2 cores."""
+from __future__ import annotations
+
+import argparse
+import shutil
+import subprocess
+import sys
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from ..environment import run_context
+from ..files import write_whole
+
+REPO = Path(__file__).resolve().parents[2]
+REPORTS = REPO / "reports"
+RUNS = REPO / "runs" / "reports"
+
+LINE_OUTPUTS = ("report.md", "metrics.json", "nodes.csv", "bins.csv", "dnl_inl.png", "error_hist.png",
+                "tap_waveforms.png")
+SWEEP_OUTPUTS = ("sweep.md", "sweep.csv", "check.csv", "dnl_heatmap.png", "worst_dnl.png")
+MC_OUTPUTS = ("mc.md", "samples.csv", "spacings.csv", "sigma_per_gap.png", "max_dnl_hist.png")
+
+# the nine-cell libraries of the Liberty check at a slow and a fast corner:
+# line4 at each, built by obrin char (reused when runs/lib holds them)
+CORNER_CASES = {"line4_ss": ("mos_ss", "res_wcs", 125.0, 1.08), "line4_ff": ("mos_ff", "res_bcs", -40.0, 1.32)}
+
+
+@dataclass
+class Report:
+    name: str
+    steps: list                 # argv lists; "obrin ..." or "python -m ..."; {run} = runs/reports/<name>
+    copy: tuple = ()            # files of the run folder copied into reports/<name>/
+    out: str = ""               # a file the last step writes itself (under reports/)
+    stdout_to: str = ""         # the last step's stdout kept as this file (under reports/)
+    about: str = ""
+    run: Path = field(init=False)
+
+    def __post_init__(self):
+        self.run = RUNS / self.name
+
+
+def corner_case(name: str) -> Path:
+    """line4 at one of CORNER_CASES' corners, written into runs/reports/cases/."""
+    mos, res, temp, vdd = CORNER_CASES[name]
+    text = (REPO / "tests" / "cases" / "line4" / "case.toml").read_text()
+    import re
+    text = re.sub(r'(?m)^name = "line4"', f'name = "{name}"', text)
+    text = re.sub(r'(?m)^mos = ".*"', f'mos = "{mos}"', text)
+    text = re.sub(r'(?m)^res = ".*"', f'res = "{res}"', text)
+    text = re.sub(r'(?m)^temp_c = .*', f'temp_c = {temp}', text)
+    text = re.sub(r'(?m)^vdd = .*', f'vdd = {vdd}', text)
+    path = RUNS / "cases" / name / "case.toml"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    write_whole(path, text)
+    return path.parent
+
+
+def _lib(name: str) -> str:
+    mos, res, temp, vdd = CORNER_CASES[name]
+    return f"runs/lib/sg13g2_{mos}_{res}_{temp:g}C_{vdd:g}V"
+
+
+def all_reports() -> list:
+    L4, L16 = "tests/cases/line4", "tests/cases/line16"
+    return [
+        Report("line4", [["obrin", "char", L4], ["obrin", "line", L4, "--run-dir", "{run}"]], LINE_OUTPUTS,
+               about="line4 at tt with the nine-cell library: the driver models played back"),
+        Report("line16", [["obrin", "line", L16, "--run-dir", "{run}"]], LINE_OUTPUTS,
+               about="the user's line at tt: verdict, methods, OpenSTA"),
+        Report("first_run", [["obrin", "line", L16, "--run-dir", "{run}/line", "--lib-dir", "{run}/lib"]],
+               out="first_run.md",
+               about="obrin line from an empty corner library: what a first run costs"),
+        Report("sweep_line16", [["obrin", "sweep", L16, "--check", "6", "--run-dir", "{run}"]], SWEEP_OUTPUTS,
+               about="the 45-point sweep of line16, eight points checked in ngspice"),
+        Report("mc_line16", [["obrin", "mc", L16, "--run-dir", "{run}"]], MC_OUTPUTS,
+               about="100 Monte Carlo samples of line16, each against its own ngspice run"),
+        Report("bench", [["obrin", "bench", "--sweep", "--library", "--mc", "10", "--peer", "3x3",
+                          "--out", "{run}"]], ("bench.json",), stdout_to="bench/bench.txt",
+               about="speed against ngspice: the answer, the batch, the sweep, a library, Monte Carlo, "
+                     "CharLib"),
+        Report("charlib", [["obrin", "peer", "charlib", L4, "--grid", "7x7", "--run-dir", "{run}"]],
+               out="charlib.md", about="CharLib beside OBRIN's tables on the whole 7 x 7 grid"),
+        Report("liberty_corners", [["obrin", "char", "{case:line4_ss}"], ["obrin", "char", "{case:line4_ff}"],
+                                   ["python", "-m", "obrin.charz.check_report", _lib("line4_ss"),
+                                    _lib("line4_ff"), "--out", "reports/liberty_corners.md"]],
+               about="the nine cells' Liberty checked at a slow and a fast corner"),
+        Report("shipped_tt", [["python", "-m", "obrin.charz.shipped", "--out", "reports/shipped_tt.md"]],
+               about="the committed sample against the kit's shipped typ tables"),
+        Report("paths", [["python", "-m", "obrin.checks.paths", "--run-dir", "{run}"]], stdout_to="paths.md",
+               about="a chain of the nine cells: OpenSTA from OBRIN's Liberty against ngspice"),
+        Report("opensta_own", [["python", "-m", "obrin.sta.study", "line4", "line16", "--runs", str(RUNS)]],
+               stdout_to="opensta_own_tables.md",
+               about="OpenSTA's own delay calculation from the SPEF: every view and calculator "
+                     "(after line4 and line16)"),
+    ]
+
+
+def _argv(step: list, rep: Report) -> list:
+    out = []
+    for a in step:
+        a = a.replace("{run}", str(rep.run))
+        if a.startswith("{case:"):
+            a = str(corner_case(a[6:-1]))
+        out.append(a)
+    return out
+
+
+def _shown(argv: list) -> str:
+    """The command as a user types it from the checkout."""
+    return " ".join(str(a).replace(str(REPO) + "/", "") for a in argv)
+
+
+def _exe(argv: list) -> list:
+    if argv[0] == "obrin":
+        return [sys.executable, "-c", "import sys; from obrin.cli import main; sys.exit(main())", *argv[1:]]
+    if argv[0] == "python":
+        return [sys.executable, *argv[1:]]
+    raise ValueError(f"not a step: {argv}")
+
+
+def _copy(src: Path, dst: Path) -> None:
+    dst.parent.mkdir(parents=True, exist_ok=True)
+    tmp = dst.with_name(dst.name + ".part")
+    shutil.copyfile(src, tmp)
+    tmp.replace(dst)
+
+
+def make(rep: Report, log=print) -> dict:
+    """Run one report's steps and copy what it keeps; (seconds, commands)."""
+    rep.run.mkdir(parents=True, exist_ok=True)
+    if rep.name == "first_run":
+        # its library must start empty: the one this command made last time goes
+        shutil.rmtree(rep.run / "lib", ignore_errors=True)
+    shown, seconds, out = [], [], ""
+    for step in rep.steps:
+        argv = _argv(step, rep)
+        shown.append(_shown(argv))
+        log(f"obrin reports: {rep.name}: {shown[-1]}")
+        t = time.perf_counter()
+        p = subprocess.run(_exe(argv), cwd=REPO, stdout=subprocess.PIPE, text=True)
+        seconds.append(time.perf_counter() - t)
+        out = p.stdout
+        # a run whose own gate misses still writes its report (exit 1); anything else is an error
+        if p.returncode not in (0, 1):
+            raise SystemExit(f"obrin reports: {rep.name}: `{shown[-1]}` exited {p.returncode}")
+    context = run_context(" && ".join(shown))
+    dest = REPORTS / rep.name
+    for f in rep.copy:
+        src = rep.run / f
+        if not src.exists():
+            raise SystemExit(f"obrin reports: {rep.name}: {src} was not written")
+        _copy(src, dest / f)
+    if rep.stdout_to:
+        write_whole(REPORTS / rep.stdout_to, f"# {rep.about}\n\n{context}\n\n```\n{out}```\n")
+    if rep.name == "first_run":
+        write_whole(REPORTS / rep.out, first_run_md(rep, context, seconds[-1]))
+    elif rep.name == "charlib":
+        write_whole(REPORTS / rep.out, f"# {rep.about}\n\n{context}\n"
+                    f"The run folder's compare.md follows whole.\n\n" + (rep.run / "compare.md").read_text())
+    if rep.copy:
+        write_whole(dest / "MADE.md", f"# {rep.about}\n\n{context}\n\nFiles: "
+                    + ", ".join(f"`{f}`" for f in rep.copy) + f" (copied from `{_shown([rep.run])}`).\n")
+    return {"seconds": seconds, "commands": shown}
+
+
+def first_run_md(rep: Report, context: str, wall: float) -> str:
+    import json
+    doc = json.loads((rep.run / "line" / "run.json").read_text())
+    s = doc.get("seconds", {})
+    return (f"# {rep.about}\n\n{context}\n\n"
+            f"`obrin line` on the user's line16 with an empty corner library folder: the library of the "
+            f"line's cells (buf_2, inv_1: NLDM, current-source models, rppd) built first, then every "
+            f"step of the checked run. Wall time {wall:.0f} s, of which the library "
+            f"{s.get('library', float('nan')):.0f} s (run.json `seconds`: library "
+            f"{s.get('library', float('nan')):.1f}, total {s.get('total', float('nan')):.1f}). "
+            f"numba's compiled step loop comes from its disk cache when this checkout has run it "
+            f"before (the report says how long making it ready took).\n")
+
+
+def main(argv=None) -> int:
+    reps = all_reports()
+    ap = argparse.ArgumentParser(prog="obrin reports",
+                                 description="make every committed report under reports/ again")
+    ap.add_argument("names", nargs="*", help="reports to make (default: all, in order): "
+                    + ", ".join(r.name for r in reps))
+    ap.add_argument("--list", action="store_true", help="print the reports and their commands")
+    a = ap.parse_args(argv)
+    by = {r.name: r for r in reps}
+    unknown = [n for n in a.names if n not in by]
+    if unknown:
+        ap.error(f"no report {', '.join(unknown)} (there are: {', '.join(by)})")
+    chosen = [by[n] for n in a.names] if a.names else reps
+    if a.list:
+        for r in chosen:
+            print(f"{r.name}: {r.about}")
+            for s in r.steps:
+                print(f"    {_shown(s)}")
+        return 0
+    for r in chosen:
+        got = make(r)
+        print(f"obrin reports: {r.name} made in {sum(got['seconds']):.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
