@@ -97,7 +97,7 @@ def all_reports() -> list:
                                     _lib("line4_ff"), "--out", "reports/liberty_corners.md"]],
                about="the nine cells' Liberty checked at a slow and a fast corner"),
         Report("shipped_tt", [["python", "-m", "obrin.charz.shipped", "--out", "reports/shipped_tt.md"]],
-               about="the committed sample against the kit's shipped typ tables"),
+               out="shipped_tt.md", about="the committed sample against the kit's shipped typ tables"),
         Report("paths", [["python", "-m", "obrin.checks.paths", "--run-dir", "{run}"]], stdout_to="paths.md",
                about="a chain of the nine cells: OpenSTA from OBRIN's Liberty against ngspice"),
         Report("opensta_own", [["python", "-m", "obrin.sta.study", "line4", "line16", "--runs", str(RUNS)]],
@@ -164,6 +164,12 @@ def make(rep: Report, log=print) -> dict:
         _copy(src, dest / f)
     if rep.stdout_to:
         write_whole(REPORTS / rep.stdout_to, f"# {rep.about}\n\n{context}\n\n```\n{out}```\n")
+    if rep.out and rep.name not in ("first_run", "charlib"):
+        # a writer that does not say how it was made gets the line after its title
+        path = REPORTS / rep.out
+        head, _, rest = path.read_text().partition("\n\n")
+        if " at commit " not in rest.partition("\n\n")[0]:
+            write_whole(path, f"{head}\n\n{context}\n\n{rest}")
     if rep.name == "first_run":
         write_whole(REPORTS / rep.out, first_run_md(rep, context, seconds[-1]))
     elif rep.name == "charlib":

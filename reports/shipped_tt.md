@@ -1,5 +1,7 @@
 # OBRIN against the shipped sg13g2 typ Liberty
 
+Made 2026-12-18 07:36 UTC at commit fa3632e (with uncommitted changes) by `python -m obrin.charz.shipped --out reports/shipped_tt.md`, on 4 cores at load 3.9, 3.3, 2.6 (1, 5, 15 min).
+
 **PASS**: 228 tables and values (80 NLDM tables, 4068 points), all medians within 25.0 % (spec [limits] shipped_median_rel); worst median 17.6 % (sg13g2_inv_4 A fall_capacitance_range_max), of an NLDM table 7.5 % (sg13g2_buf_8 A cell_fall); max |rel| 37.2 % (sg13g2_mux2_1 S cell_rise, 0.0186 ns, 0.001 pF, extrapolated); 1220 of 4068 points extrapolated; 4 items on one side only.
 
 - OBRIN: `obrin_mos_tt_res_typ_27C_1p2V.lib` (obrin_sg13g2_mos_tt_res_typ_27C_1p2V: 27 C, 1.2 V, process 1), its own ngspice runs (tt models, res_typ, schematic netlists, driver-shaped input edge).
