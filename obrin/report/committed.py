@@ -101,7 +101,7 @@ def all_reports() -> list:
         Report("paths", [["python", "-m", "obrin.checks.paths", "--run-dir", "{run}"]], stdout_to="paths.md",
                about="a chain of the nine cells: OpenSTA from OBRIN's Liberty against ngspice"),
         Report("opensta_own", [["python", "-m", "obrin.sta.study", "line4", "line16", "--runs", str(RUNS)]],
-               stdout_to="opensta_own_tables.md",
+               out="opensta_own.md",
                about="OpenSTA's own delay calculation from the SPEF: every view and calculator "
                      "(after line4 and line16)"),
     ]
@@ -164,7 +164,9 @@ def make(rep: Report, log=print) -> dict:
         _copy(src, dest / f)
     if rep.stdout_to:
         write_whole(REPORTS / rep.stdout_to, f"# {rep.about}\n\n{context}\n\n```\n{out}```\n")
-    if rep.out and rep.name not in ("first_run", "charlib"):
+    if rep.name == "opensta_own":
+        write_whole(REPORTS / rep.out, spliced_study(REPORTS / rep.out, out, context))
+    elif rep.out and rep.name not in ("first_run", "charlib"):
         # a writer that does not say how it was made gets the line after its title
         path = REPORTS / rep.out
         head, _, rest = path.read_text().partition("\n\n")
@@ -179,6 +181,24 @@ def make(rep: Report, log=print) -> dict:
         write_whole(dest / "MADE.md", f"# {rep.about}\n\n{context}\n\nFiles: "
                     + ", ".join(f"`{f}`" for f in rep.copy) + f" (copied from `{_shown([rep.run])}`).\n")
     return {"seconds": seconds, "commands": shown}
+
+
+STUDY_NOTE = ("The tables between this line and the next section are `python -m obrin.sta.study`'s output "
+              "of the run named above; the sections after them record what was measured when the views "
+              "were built and are not made again by it.")
+
+
+def spliced_study(path: Path, tables: str, context: str) -> str:
+    """reports/opensta_own.md with the study's tables and the context line
+    made anew, its written sections kept."""
+    text = path.read_text()
+    head, _, rest = text.partition("\n\n")
+    body = rest.split("\n### ", 1)
+    after = body[1].split("\n## ", 1)[1] if len(body) > 1 else ""
+    intro = "\n".join(l for l in body[0].split("\n")
+                      if not l.startswith("Made ") and not l.startswith("The tables between"))
+    return (f"{head}\n\n{context}\n\n{intro.strip()}\n\n{STUDY_NOTE}\n\n{tables.strip()}\n\n"
+            + (f"## {after}" if after else ""))
 
 
 def first_run_md(rep: Report, context: str, wall: float) -> str:
