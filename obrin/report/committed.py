@@ -155,7 +155,8 @@ def make(rep: Report, log=print) -> dict:
         # a run whose own gate misses still writes its report (exit 1); anything else is an error
         if p.returncode not in (0, 1):
             raise SystemExit(f"obrin reports: {rep.name}: `{shown[-1]}` exited {p.returncode}")
-    context = run_context(" && ".join(shown))
+    context = run_context(" && ".join(shown)) + " Wall time " + ", ".join(
+        f"{t:.0f} s" for t in seconds) + (" (one a command)." if len(seconds) > 1 else ".")
     dest = REPORTS / rep.name
     for f in rep.copy:
         src = rep.run / f
