@@ -13,7 +13,9 @@ the bench with --library characterises afresh on 8 and on 2 cores."""
 from __future__ import annotations
 
 import argparse
+import os
 import shutil
+import signal
 import subprocess
 import sys
 import time
@@ -22,6 +24,7 @@ from pathlib import Path
 
 from ..environment import run_context
 from ..files import write_whole
+from ..spice.run import die_with_parent
 
 REPO = Path(__file__).resolve().parents[2]
 REPORTS = REPO / "reports"
@@ -149,7 +152,9 @@ def make(rep: Report, log=print) -> dict:
         shown.append(_shown(argv))
         log(f"obrin reports: {rep.name}: {shown[-1]}")
         t = time.perf_counter()
-        p = subprocess.run(_exe(argv), cwd=REPO, stdout=subprocess.PIPE, text=True)
+        # the command stops (SIGTERM, its stage cleared) if this one ends first
+        p = subprocess.run(_exe(argv), cwd=REPO, stdout=subprocess.PIPE, text=True,
+                           preexec_fn=lambda parent=os.getpid(): die_with_parent(parent, signal.SIGTERM))
         seconds.append(time.perf_counter() - t)
         out = p.stdout
         # a run whose own gate misses still writes its report (exit 1); anything else is an error
