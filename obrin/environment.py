@@ -102,6 +102,10 @@ def require(command: str, kit: str = "sg13g2") -> None:
 
 
 
+# what a committed report's figures depend on, for its "with uncommitted changes"
+RESULT_INPUTS = ("obrin", "spec.toml", "unmet.toml", "pyproject.toml", "tests/cases")
+
+
 def run_context(command: str) -> str:
     """One line a committed report carries: when, the commit (and whether
     the checkout had uncommitted changes), the command, cores and load."""
@@ -111,9 +115,10 @@ def run_context(command: str) -> str:
     try:
         commit = subprocess.run(["git", "-C", str(repo), "rev-parse", "--short", "HEAD"],
                                 capture_output=True, text=True).stdout.strip() or "unknown"
-        # the committed reports being made again do not make the code's commit dirty
+        # dirty: a change to what makes a result (the code, the spec, the cases), not
+        # to the reports being made again or the docs
         dirty = subprocess.run(["git", "-C", str(repo), "status", "--porcelain", "--untracked-files=no",
-                                "--", ".", ":(exclude)reports"],
+                                "--", *RESULT_INPUTS],
                                capture_output=True, text=True).stdout.strip()
     except OSError:
         commit, dirty = "unknown", ""
