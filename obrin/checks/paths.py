@@ -216,8 +216,12 @@ def main(argv=None) -> int:
     corner = Corner("mos_tt", "res_typ", 27.0, 1.2)
     df = path_table(lib, lib_path, load_kit(), corner, Chain(), args.run_dir)
     g = path_gate(df, limits()["path_rel"])
-    with pd.option_context("display.width", 160):
-        print(df.round(2).to_string(index=False))
+    # the printed table: the arrival's and each cell's own delay's error, in % of ngspice
+    shown = df.assign(max_err_pct=100 * (df["sta_max_ps"] / df["spice_ps"] - 1),
+                      stage_max_err_pct=100 * (df["stage_max_ps"] / df["stage_spice_ps"] - 1),
+                      min_err_pct=100 * (df["sta_min_ps"] / df["spice_ps"] - 1))
+    with pd.option_context("display.width", 200):
+        print(shown.round(2).to_string(index=False))
     w = g.worst()
     print(f"{'PASS' if g.ok else 'FAIL'}: worst {g.describe(w)}")
     return 0 if g.ok else 1
