@@ -19,6 +19,7 @@ from .csm import (_CII, _CIO, EDGES, CsmError, Grid2, StageTables, _bdf2, _Circu
 # ----------------------------------------------------------------------------
 
 _R_HOLD = 1e15   # ohm: lets build_mna take a driver pin as a port; removed again below
+SETTLED_END = 0.005  # of vdd: a timed node this close to its final rail has finished its edge
 
 
 @dataclass
@@ -223,11 +224,15 @@ def solve_line_csm(nets, joins, pin_caps_by_edge: dict, drivers, input_port: str
     dpins = list(dict.fromkeys([p for _, _, i, o in drv for p in (i, o)]))
     rec_net = [row(p) if row(p) >= 0 else -1 for p in [p for _, p in meas] + dpins]
     rec_dev = [NP + k for k in range(K)]
+    # the solve ends once every timed node of every edge sits within SETTLED_END of its
+    # final rail (checked every 100 ps): past that a step changes no crossing
+    nm = len(meas)
+    rail = np.where(rising, vdd, 0.0)[:, None]
+    settled = lambda w: bool((np.abs(w[-1, :, :nm] - rail) <= SETTLED_END * vdd).all())
     t, w, wd, most = _integrate(circ, u_of, h, n_steps, x_init, V_init, rec_net, rec_dev,
-                                newton, tol_v)
+                                newton, tol_v, done=settled, check_every=max(1, int(round(100e-12 / h))))
 
     arrival, slew, waves, pins, internal = {}, {}, {}, {}, {}
-    nm = len(meas)
     stuck = {}
     for e, edge in enumerate(edges):
         wm = w[:, e, :nm]
@@ -256,7 +261,7 @@ def solve_line_csm(nets, joins, pin_caps_by_edge: dict, drivers, input_port: str
         waves[edge] = {name: wm[:, i] for i, (name, _) in enumerate(meas)}
         pins[edge] = {p: w[:, e, nm + i] for i, p in enumerate(dpins)}
         internal[edge] = {d[0]: wd[:, e, i] for i, d in enumerate(drv)}
-    return LineSolution(arrival, slew, t, waves, pins, internal, t_in, n_steps, h, most,
+    return LineSolution(arrival, slew, t, waves, pins, internal, t_in, len(t) - 1, h, most,
                         time.perf_counter() - t_start,
                         {"driver_input": driver_input, "load_models": sorted(load_models),
                          "t_stop": t_stop, "input_slew": input_slew, "net_model": net_model,
