@@ -143,9 +143,13 @@ def _copy(src: Path, dst: Path) -> None:
 def make(rep: Report, log=print) -> dict:
     """Run one report's steps and copy what it keeps; (seconds, commands)."""
     rep.run.mkdir(parents=True, exist_ok=True)
+    env = None
     if rep.name == "first_run":
-        # its library must start empty: the one this command made last time goes
-        shutil.rmtree(rep.run / "lib", ignore_errors=True)
+        # its library and numba's cache must start empty, as on a fresh machine:
+        # the ones this command made last time go (the checkout's own cache is left)
+        for d in ("lib", "numba_cache"):
+            shutil.rmtree(rep.run / d, ignore_errors=True)
+        env = dict(os.environ, NUMBA_CACHE_DIR=str(rep.run / "numba_cache"))
     shown, seconds, out = [], [], ""
     for step in rep.steps:
         argv = _argv(step, rep)
@@ -153,7 +157,7 @@ def make(rep: Report, log=print) -> dict:
         log(f"obrin reports: {rep.name}: {shown[-1]}")
         t = time.perf_counter()
         # the command stops (SIGTERM, its stage cleared) if this one ends first
-        p = subprocess.run(_exe(argv), cwd=REPO, stdout=subprocess.PIPE, text=True,
+        p = subprocess.run(_exe(argv), cwd=REPO, stdout=subprocess.PIPE, text=True, env=env,
                            preexec_fn=lambda parent=os.getpid(): die_with_parent(parent, signal.SIGTERM))
         seconds.append(time.perf_counter() - t)
         out = p.stdout
@@ -211,14 +215,17 @@ def first_run_md(rep: Report, context: str, wall: float) -> str:
     import json
     doc = json.loads((rep.run / "line" / "run.json").read_text())
     s = doc.get("seconds", {})
+    solver = json.loads((rep.run / "line" / "metrics.json").read_text()).get("answer_solver", {})
     return (f"# {rep.about}\n\n{context}\n\n"
             f"`obrin line` on the user's line16 with an empty corner library folder: the library of the "
             f"line's cells (buf_2, inv_1: NLDM, current-source models, rppd) built first, then every "
             f"step of the checked run. Wall time {wall:.0f} s, of which the library "
             f"{s.get('library', float('nan')):.0f} s (run.json `seconds`: library "
             f"{s.get('library', float('nan')):.1f}, total {s.get('total', float('nan')):.1f}). "
-            f"numba's compiled step loop comes from its disk cache when this checkout has run it "
-            f"before (the report says how long making it ready took).\n")
+            f"numba's cache started empty (NUMBA_CACHE_DIR in the run folder): compiling the "
+            f"answer's step loop took {solver.get('compile_s', float('nan')):.1f} s of it "
+            f"(metrics.json `answer_solver.compile_s`). Not counted: `./setup.sh` making the "
+            f"environment.\n")
 
 
 def main(argv=None) -> int:
