@@ -117,8 +117,11 @@ def long_channel_reference(line16_run, tmp_path_factory):
     doubled channel length on its output PMOS (XP1)."""
     run = line16_run
     sub = scaled_length_subckt(run.kit, run.case.stage_cell, "XP1", 2.0, "obrin_buf_2_long")
+    # in the clean line's answer window: the fault moves t7 by about 30 ps, well
+    # inside the window's margin; a node left unsettled is run again in the default one
     return run_line_spice(run.kit, run.line, tmp_path_factory.mktemp("fault_l2x"),
-                          cell_subckt={f"s{TAP}": "obrin_buf_2_long"}, extra_subckts=sub)
+                          cell_subckt={f"s{TAP}": "obrin_buf_2_long"}, extra_subckts=sub,
+                          answer=run.predictions[run.answer])
 
 
 def _gaps(arrival, edge, nodes):
