@@ -2,8 +2,9 @@
 line16 answered one after another in this process (after one warm-up
 answer that is not timed) against the same N samples' ngspice runs, each
 timed on its own inside its pool worker (one thread each), at the step
-and in the window `obrin mc` uses (spec.toml [mc] tstep_ps; each sample's
-answer's window, obrin.line.spice_ref.answer_half). The corner library with its
+`obrin mc` uses (spec.toml [mc] tstep_ps): judged in `obrin line`'s default
+window, the run a user without OBRIN's answer makes, and reported too in the
+answer's window `obrin mc` gives it (obrin.line.spice_ref.answer_half). The corner library with its
 mismatch entries is built first and not timed. Nothing here asserts a time."""
 from __future__ import annotations
 
@@ -40,21 +41,31 @@ def bench_mc(case, lib_dir, out, samples: int, workers=None, log=print) -> dict:
         answer_s.append(time.perf_counter() - t)
         halves.append(answer_half(case, a, sl))
     log(f"bench: {samples} Monte Carlo samples of {case.name} in ngspice ({tstep * 1e12:g} ps step)")
+    # judged: the run a user without OBRIN's answer makes (obrin line's default
+    # window); reported beside it: the run obrin mc makes, in the answer's window
     ngspice_s = run_pool(_timed_reference, [
+        dict(kit=kit, line=line, draws=d, tstep=tstep,
+             run_dir=str(Path(out) / "mc" / f"s{d.index}")) for d in draws], workers, unit="runs")
+    windowed_s = run_pool(_timed_reference, [
         dict(kit=kit, line=line, draws=d, tstep=tstep, half=h,
              fallback=None if h is None else max(default_half(case), 2 * h),
-             run_dir=str(Path(out) / "mc" / f"s{d.index}")) for d, h in zip(draws, halves)],
+             run_dir=str(Path(out) / "mc_window" / f"s{d.index}")) for d, h in zip(draws, halves)],
         workers, unit="runs")
     target = float(load_spec()["speed"]["mc_ratio_16"])
     ratio = sum(ngspice_s) / sum(answer_s)
     return {"case": case.name, "samples": samples, "tstep_ps": tstep * 1e12,
             "answer_s_median": statistics.median(answer_s), "answer_s_total": sum(answer_s),
             "ngspice_s_median": statistics.median(ngspice_s), "ngspice_s_total": sum(ngspice_s),
-            "ratio": ratio, "target_ratio": target, "met": ratio >= target}
+            "ngspice_answer_window_s_median": statistics.median(windowed_s),
+            "ngspice_answer_window_s_total": sum(windowed_s),
+            "ratio": ratio, "ratio_answer_window": sum(windowed_s) / sum(answer_s),
+            "target_ratio": target, "met": ratio >= target}
 
 
 def format_mc(r: dict) -> str:
     return (f"Monte Carlo, {r['case']}, {r['samples']} samples (ngspice at {r['tstep_ps']:g} ps, one "
             f"thread a run): answer {r['answer_s_median'] * 1e3:.1f} ms a sample (median), ngspice "
-            f"{r['ngspice_s_median']:.2f} s; {r['ratio']:.0f}x in total (target >= "
-            f"{r['target_ratio']:g}x: {'met' if r['met'] else 'not met'})")
+            f"{r['ngspice_s_median']:.2f} s in obrin line's default window; {r['ratio']:.0f}x in "
+            f"total (target >= {r['target_ratio']:g}x: {'met' if r['met'] else 'not met'}); in the "
+            f"answer's window, as obrin mc runs it, ngspice {r['ngspice_answer_window_s_median']:.2f} "
+            f"s, {r['ratio_answer_window']:.0f}x")
