@@ -1,0 +1,71 @@
+"""`obrin reports`: one command makes every committed report (the suite's
+own timing, reports/ci_time.md, comes from the pytest run it describes)."""
+from pathlib import Path
+
+import pytest
+
+from obrin.report import committed
+
+REPO = Path(__file__).resolve().parents[1]
+# made by the 2-core pytest runs it records (issue 32), not by obrin reports
+BY_THE_SUITE = {"ci_time.md"}
+
+
+def _made_by_reports() -> set:
+    out = set()
+    for r in committed.all_reports():
+        if r.copy:
+            out.add(r.name)
+        for f in (r.out, r.stdout_to):
+            if f:
+                out.add(f.split("/")[0])
+        for step in r.steps:
+            for a in step:
+                if a.startswith("reports/"):
+                    out.add(a.split("/")[1])
+    return out
+
+
+def test_every_committed_report_is_made_by_obrin_reports():
+    committed_names = {p.name for p in (REPO / "reports").iterdir()}
+    assert committed_names - BY_THE_SUITE <= _made_by_reports(), \
+        sorted(committed_names - BY_THE_SUITE - _made_by_reports())
+    # and every report it makes is committed
+    assert _made_by_reports() <= committed_names, sorted(_made_by_reports() - committed_names)
+
+
+def test_list_names_every_report_and_its_commands(obrin_cli):
+    rc, out, err = obrin_cli(["reports", "--list"])
+    assert rc == 0, err
+    for r in committed.all_reports():
+        assert f"{r.name}: " in out
+    assert "obrin sweep tests/cases/line16 --check 6" in out
+
+
+def test_an_unknown_report_is_refused(obrin_cli):
+    rc, out, err = obrin_cli(["reports", "line32"])
+    assert rc == 2 and "no report line32" in err
+
+
+@pytest.mark.parametrize("name", sorted(committed.CORNER_CASES))
+def test_the_corner_cases_are_line4_at_their_corners(name, tmp_path, monkeypatch):
+    from obrin.geometry.case import load_case
+    monkeypatch.setattr(committed, "RUNS", tmp_path)
+    case = load_case(committed.corner_case(name))
+    line4 = load_case(REPO / "tests" / "cases" / "line4")
+    mos, res, temp, vdd = committed.CORNER_CASES[name]
+    c = case.corner
+    assert (c.mos, c.res, c.temp_c, c.vdd) == (mos, res, temp, vdd)
+    assert case.name == name and case.stages == line4.stages and case.rppd_w_um == line4.rppd_w_um
+
+
+def test_the_study_is_spliced_in_and_the_written_sections_kept(tmp_path):
+    p = tmp_path / "opensta_own.md"
+    p.write_text("# Title\n\nIntro 1.\n\n### line4\n\nold table\n\n## Written\n\nkept 217 ps.\n")
+    once = committed.spliced_study(p, "### line4\n\nnew table\n", "Made then at commit a by `x`.")
+    assert "old table" not in once and "new table" in once and "kept 217 ps." in once
+    assert once.index("Made then") < once.index("Intro 1.") < once.index("new table") < once.index("## Written")
+    p.write_text(once)
+    twice = committed.spliced_study(p, "### line4\n\nnewer table\n", "Made now at commit b by `x`.")
+    assert twice.count("Made ") == 1 and "Made now" in twice and "new table" not in twice
+    assert twice.count(committed.STUDY_NOTE) == 1 and "kept 217 ps." in twice

@@ -23,10 +23,8 @@ It answers the user's question first, on the terminal and at the top of
 `report.md`: per edge the LSB, max |DNL| and the bin where it lies against
 the goal (spec.toml `[goal] max_abs_dnl_lsb = 0.5`), max |INL| end-point and
 best-fit, pass or fail, from the answer with ngspice's figures beside it
-(`design` in metrics.json). The user's line16 at tt, 27 C, 1.2 V misses it:
-1.94 LSB rising at t1-t1_1 (LSB 29.8 ps), 1.01 LSB falling at t1_1-t1_2
-(LSB 23.1 ps); ngspice agrees within 0.004 LSB. A temperature outside -40 to
-125 C is named there as an extrapolation (and by `obrin check` as a note).
+(`design` in metrics.json). A temperature outside -40 to 125 C is named
+there as an extrapolation (and by `obrin check` as a note).
 It writes `report.md`, `metrics.json`, `nodes.csv` (every node's arrival
 from OBRIN's answer against the direct ngspice run, each method's, OpenSTA's)
 and `bins.csv` (every bin per edge, labelled by its two nodes and its segment:
@@ -39,14 +37,23 @@ model (current-source, Thevenin ramp) predicting the same line, its worst and
 mean node error per edge, with error histograms; the DNL and INL per bin
 with the goal drawn and the answer's error per bin; the tap waveforms, the
 answer drawn only as far as it was solved. The answer's solve time is
-reported apart from numba's compilation (first run about 9-14 s, cached
-after). On line16 (tt, 27 C, 1.2 V)
-the answer (`full/csm`) is within 0.32 ps of ngspice at every node; the
-two-pole and Elmore port models with the same cell models within 0.33 ps;
-the Thevenin ramp 515-910 ps off on every net model (the report gives the
-measured reason); the pi, with no current between taps, 205-645 ps. About 45
-s on 8 cores once the corner library exists: the ngspice reference and the
-comparison methods run side by side in one pool.
+reported apart from numba's making its compiled loop ready (compiled on the
+first run after its source changes, then loaded from numba's disk cache).
+
+The user's line16 at tt, 27 C, 1.2 V (`obrin line tests/cases/line16`, made
+again by `obrin reports line16`: `reports/line16/`) misses the goal: 1.94 LSB
+rising at t1-t1_1 (LSB 29.8 ps), 1.01 LSB falling at t1_1-t1_2 (LSB 23.1 ps);
+ngspice says 1.944 and 1.006 LSB. The answer (`full/csm`) is within 0.32 ps
+of ngspice at every node; the two-pole and Elmore port models with the same
+cell models within 0.33 ps; the Thevenin ramp 515-907 ps off on every net
+model (the report gives the measured reason); the pi, with no current between
+taps, 206-645 ps. The answer's solve took 303 ms after 147 ms of loading its
+compiled loop. The checked run took 53 s on 4 cores of a loaded machine once
+the corner library existed: the ngspice reference and the comparison methods
+run side by side in one pool. From an empty library folder and an empty
+numba cache, as on a fresh machine, the same command took 52 s on 8 cores,
+17 s of it building the line's cells and 8.2 s compiling the answer's loop
+(`obrin reports first_run`: `reports/first_run.md`).
 
 Neither OpenSTA nor Yosys reads the driver models, so `obrin line` plays
 them back in ngspice against the kit's transistor cells (report.md "Driver
@@ -59,16 +66,19 @@ transcapacitances), on 4 and 30 fF and on the case's tap nets t1, t2, input
 slews 35, 170 and 700 ps, both edges, gated within 5 % or 2 ps; and the Ceff +
 Thevenin ramp of every arc of every cell of the run's Liberty (each input
 pin under each sensitising state, the side inputs held as its `when` says),
-on the same nets at 35 and 170 ps. On line4 at tt, 27 C, 1.2 V with the nine-cell library
-(`obrin char tests/cases/line4`, then `obrin line tests/cases/line4`):
-buf_2's and inv_1's models within 0.030 and 0.009 ps of their transistor
-cells; 15 of the 20 Thevenin arcs within 5 % or 2 ps, the other five on
-unmet.toml by name with their figures.
+on the same nets at 35 and 170 ps. On line4 at tt, 27 C, 1.2 V with the
+nine-cell library (`obrin char tests/cases/line4`, then `obrin line
+tests/cases/line4`; `obrin reports line4`: `reports/line4/`): buf_2's and
+inv_1's models within 0.030 and 0.009 ps of their transistor cells; 15 of
+the 20 Thevenin arcs within 5 % or 2 ps, the other five on unmet.toml by
+name with their figures (a21oi_1 A1->Y fits no ramp, so the report's table
+has 19 rows).
 
 OpenSTA is judged on the SPEF alone: its own delay calculation (no SDF) is
 gated at every tap and interpolated node against ngspice within 10 %, and
-misses it (54 % at best, on every calculator and SPEF view: unmet.toml; the
-report tables the views and calculators). OpenSTA reading OBRIN's SDF is a
+misses it (54 % at best on line16, on every calculator and SPEF view: unmet.toml;
+`obrin line tests/cases/line16`, `reports/line16/report.md` tables the views
+and calculators). OpenSTA reading OBRIN's SDF is a
 round trip of the answer, gated on its own; its SDF carries (min:typ:max)
 triples with the margin of spec.toml `[sdf_ocv]`, so min and max arrivals
 differ and a swap of the two is caught.
@@ -96,6 +106,25 @@ Pass the tests:
 `.ci/run` does the second, after printing the unmet list (`unmet.toml`), and
 then runs `obrin bench --stages 4`.
 
+## The committed reports: `obrin reports`
+
+    .venv/bin/obrin reports [NAME...] [--list]
+
+makes every report under `reports/` again, in order, by the commands that
+make it (`--list` prints them; `obrin/report/committed.py`): line4, line16,
+the first run from an empty library, the 45-point sweep, 100 Monte Carlo
+samples, the bench, CharLib on the 7 x 7 grid, the Liberty check at a slow
+and a fast corner, the shipped comparison, the timed path, OpenSTA's own
+delay calculation. Each runs in its own folder under `runs/reports/` and its
+small outputs are copied (never waveforms, decks or bulk tables); each
+report says when, at which commit (and whether the code, spec or cases
+differed from it), by which command, on how many cores, at what load and in
+how long it was made. Every figure below names its report and command, and
+`tests/test_readme_figures.py` holds each figure of this file to the report
+it cites. `reports/ci_time.md` is the suite's own timing, made by the pytest
+runs it records. The wall times the reports state add up to about an hour on
+4 to 8 cores, most of it the sweep's 45 libraries and CharLib.
+
 ## How fast, measured
 
 `obrin bench [--stages 4,8,16,32,64] [--repeats N] [--batch N]` stretches line4
@@ -108,12 +137,14 @@ memory, plus thread and core counts and which targets are met. The corner
 library is read (built if missing) before timing and is in no time; no test
 asserts a speed. Every process runs one BLAS thread (`obrin/threads.py`).
 
-On this machine (8 cores, Dec 2026), 16 stages: ngspice 30 s at 1 ps, the
-answer 43 ms (700x), 8 ms a question in a batch of 20 (3700x), within 0.32 ps
-of ngspice at every node. 64 stages take 4.9x the 16-stage time (unmet.toml:
+On this machine (8 cores, Dec 2026; `obrin bench --sweep --library --mc 10
+--peer 3x3`, made again by `obrin reports bench`: `reports/bench/bench.txt`),
+16 stages: ngspice 22.5 s at 1 ps, the answer 50.2 ms (448x), 9.89 ms a
+question in a batch of 20 (2270x), within 0.32 ps of ngspice at every node.
+64 stages take 4.49x the 16-stage time and 4.7x its row-steps (unmet.toml:
 the awake window, about 10 stages, fills during the first ones). On long
-lines the 1 ps ngspice run is itself off: at 32 stages the answer is 0.82 ps
-from it but 0.38 ps from ngspice at 0.25 ps.
+lines the 1 ps ngspice run is itself off: at 32 stages the answer is 0.818
+ps from it and the 5 ps run 0.989 ps.
 
 ## The question over corners: `obrin sweep`
 
@@ -153,30 +184,33 @@ see the same files at the same paths). An address that is not one, or a
 listener that does not send a Dask scheduler's handshake within 10 s, is one
 sentence and exit 1 before anything runs.
 
-On this machine (8 cores, Dec 2026) the 45-point sweep of line16
-(`reports/sweep_line16/`): the user's goal is met at none of the 45 points.
-The worst |DNL| is 8.3 LSB at mos_ss/1.08 V/-40 C, always in the first
-segment (t1 to t1_1, rising), the one with no tap before it; the interior
-shows the every-fourth-bin pattern, 0.25-0.93 LSB at its worst bin away from
-the ends (so the first segment alone does not decide the verdict at every
-point). LSB runs from 14.7 ps
-(mos_ff, 1.32 V, -40 C, falling) to 79.7 ps (mos_ss, 1.08 V, -40 C, rising).
-With `--check 6` the eight checked points (the extremes, two of mos_sf, one
-each of mos_fs, mos_tt, mos_ss and mos_ff) pass every gate: DNL and INL
-within 0.009 LSB of ngspice. The answer's worst node error is 0.3-0.4 ps at
-1.2-1.32 V but grows at 1.08 V: 1.5 ps at mos_fs and 10.7 ps at mos_ss, 27 C,
-rising. That error is an offset already there at t1 (1.2 % of its 832 ps
-arrival), carried unchanged down the line, so the gaps hold; `obrin line`'s
-0.5 ps for the answer is thus unmet at low supply (`unmet.toml`). The 45 answers
-with their libraries built take 7-9 s, 0.16-0.2 s a point including reading
-its library. 45 full-line ngspice runs at 1 ps, measured on two points and
-scaled by count, take 2360 s: 256x (`obrin bench --sweep`). A point's library
-with the line's cells is 36 s on 8 cores and 68-87 s on 2; all nine cells are
-118 s on 8 cores and 359 s on 2 (`obrin bench --library`, each build in a
-child pinned to that many cores; this run was on a busier host than the
-figures above). The first sweep builds the 45 libraries in about 25 minutes
-on 6 workers. A mos_ss line at 1.08 V and -40 C is slower than the solver's
-first time span (250 ps a stage) and is solved again with twice the time.
+The 45-point sweep of line16 with eight points checked (`obrin sweep
+tests/cases/line16 --check 6`, made again by `obrin reports sweep_line16`:
+`reports/sweep_line16/`): the user's goal is met at none of the 45 points.
+The worst |DNL| is 8.31 LSB at mos_ss/1.08 V/-40 C, always in the first
+segment (between t1 and t2, rising or falling), the one with no tap before
+it; the interior shows the every-fourth-bin pattern, 0.42-0.93 LSB at its
+worst bin away from the ends (the worse edge of each point), so the first
+segment alone does not decide the verdict anywhere. LSB runs from 14.73 ps
+(mos_ff, 1.32 V, -40 C, falling) to 79.67 ps (mos_ss, 1.08 V, -40 C,
+rising). The eight checked points (the extremes, two of mos_sf, one each of
+mos_fs, mos_tt, mos_ss and mos_ff) pass every gate: DNL and INL within
+0.008 LSB of ngspice. The answer's worst node error is 0.04-0.44 ps at 1.2
+and 1.32 V but grows at 1.08 V: 1.47 ps at mos_fs, 27 C, and 10.06 ps at
+mos_ss, 27 C, rising, at t1 itself (inside its 5 % of 41.58 ps) and carried
+down the line, so the gaps hold; `obrin line`'s 0.5 ps for the answer is
+thus unmet at low supply (`unmet.toml`). The libraries it lacked took
+1013.2 s to build on 4 cores of a loaded machine, the 45 answers 5.52 s, the
+eight checks 42.3 s. A mos_ss line at 1.08 V and -40 C is slower than the
+solver's first time span (a fixed span a stage) and is solved again with twice
+the time.
+The 45 answers from built libraries take 5.60 s, 124 ms a point including
+reading its library; 45 full-line ngspice runs at 1 ps, measured on two
+points and scaled by count, take 1064 s: 190x. A point's library with the
+line's cells is built in 16.5 s on 8 cores and 39.2 s on 2; all nine cells
+in 56.0 s on 8 cores and 188.6 s on 2, each build in a child pinned to that
+many cores (`obrin bench --sweep --library`, `reports/bench/bench.txt`).
+
 Every full-line reference (`obrin line`, the sweep's checked points, each
 Monte Carlo sample) runs first in the answer's window: the latest node's
 arrival plus its slew, a quarter more and 0.3 ns, where the default is 0.5 ns
@@ -220,14 +254,19 @@ every tap spacing within 10 % or 0.3 ps of ngspice's (`[limits]
 mc_sigma_rel`, `mc_sigma_abs_ps`), every sample's node arrivals and gaps
 within 5 % or 2 ps; exit 1 on a miss.
 
-On this machine (Dec 2026), `obrin mc tests/cases/line16 --samples 100
---seed 1` (tt, 27 C, 1.2 V; 116 s on 5 cores): every tap spacing's sigma
-within 0.083 ps of ngspice's (rising 3.1-14.1 ps, falling 1.2-3.4 ps; the
+On this machine (Dec 2026), `obrin mc tests/cases/line16` (100 samples,
+seed 1; tt, 27 C, 1.2 V; 111 s on 4 cores of a loaded machine, made again by
+`obrin reports mc_line16`: `reports/mc_line16/`): every tap spacing's sigma
+within 0.17 ps of ngspice's (rising 3.1-14.05 ps, falling 1.2-3.4 ps; the
 first segment widest), every gap's sigma within 3.6 %, one gap of one sample
-at most 1.27 ps off; the user's yield is 0 % on both edges (max |DNL| median
-1.76 LSB rising, 0.97 falling), as ngspice says. A sample's answer takes
-52 ms against 5.3 s of its ngspice run at 5 ps: 102x (`obrin bench --stages
-4 --no-charz --mc 10`, spec.toml `[speed] mc_ratio_16` 100x). CI runs the 100
+at most 1.95 ps off; the user's yield is 0 % on both edges (max |DNL| median
+1.76 LSB rising, 0.98 falling; ngspice 1.76 and 0.97), as ngspice says.
+A sample's answer takes 52.3 ms against 5.33 s of its ngspice run at 5 ps in
+`obrin line`'s default window, the run a user without the answer makes: 101x
+(spec.toml `[speed] mc_ratio_16` 100x); `obrin mc` runs each sample in its
+answer's window, 3.54 s (`obrin bench --mc 10`, `reports/bench/bench.txt`).
+
+CI runs the 100
 samples of line16 (`tests/test_mc.py`), checks that OBRIN's draws have the
 kit's statistics against the kit's own mismatch run (`tests/test_mc_draws.py`),
 and holds both gates just past and just inside their limits on made-up
@@ -238,20 +277,24 @@ samples, one interval or node of one sample failing alone
 
 OBRIN characterises sg13g2_inv_1, inv_4, buf_2, buf_8, nand2_2, nor2_1,
 a21oi_1, mux2_1 and dlygate4sd3_1 at the corner library's corner, from its own
-ngspice runs of the kit's stdcell spice view (the committed sample
-`obrin/liberty/samples/obrin_mos_tt_res_typ_27C_1p2V.lib`, written by `python -m
-obrin.charz.sample`; the file's opening comment states every rule below):
+ngspice runs of the kit's stdcell spice view. The rules below are stated in
+the opening comment of the committed sample, whose index values hold the
+grid's figures (`obrin/liberty/samples/obrin_mos_tt_res_typ_27C_1p2V.lib`,
+written by `python -m obrin.charz.sample`):
 
 - a 7 x 7 grid of OBRIN's own points: input slews 20 ps to 2.5 ns, loads 1 to
-  300 fF per drive unit (buf_8: 8 to 2400 fF); every input pin under each of
+  300 fF per drive unit (buf_8: 8 to 2400 fF; the index values of
+  `obrin/liberty/samples/obrin_mos_tt_res_typ_27C_1p2V.lib`, `python -m
+  obrin.charz.sample`); every input pin under each of
   its sensitising side-input states, an arc per state (`when`, `sdf_cond`)
   and a default arc of the states' worst where there are several (a21oi_1 B1;
   mux2_1 A0, A1 and S, whose default is non_unate);
 - the input edge a real sg13g2_buf_2 makes (a ramp into a buf_2 loaded to give
   the slew, driving a second one loaded alike), normalised, scaled to each
   index slew and declared as `normalized_driver_waveform` with
-  `driver_waveform_rise/fall` on every cell; ideal ramps made tables 1.5-12 %
-  optimistic;
+  `driver_waveform_rise/fall` on every cell (ideal ramps made the tables
+  optimistic, by as much as the check's bounds when it was introduced;
+  `obrin/charz/gates.py` says by how much);
 - `max_transition` (the top slew), `max_capacitance` (the load where a
   transition reaches it, within the table), `min_capacitance` (the lightest
   load); `rise/fall_capacitance` as the mean charge to the delay threshold,
@@ -261,9 +304,11 @@ obrin.charz.sample`; the file's opening comment states every rule below):
   header.
 
 One characterisation takes 315 transient runs of a few loads each plus 7 for
-the driver waveform and 9 for leakage: 43 s on 8 cores (`obrin bench` times it
-afresh, runs and seconds per cell, against CharLib's 41 s for the nine cells
-at 3 x 3). OpenSTA and Yosys read the file without a warning.
+the driver waveform and 9 for leakage: 42.3 s on 8 cores (`obrin bench` times
+it afresh, runs and seconds per cell: `reports/bench/bench.txt`). On the same
+8 cores CharLib made the nine cells at 3 x 3 in 29.1 s and OBRIN the same
+grid in 12.7 s (`obrin bench --peer 3x3`). OpenSTA and Yosys read the file
+without a warning.
 
 The independent check (`obrin/charz/check.py`, its own decks and ngspice's
 own measurement) drives every arc and state with real cells (inv_1, buf_2,
@@ -272,11 +317,13 @@ point: sharp and slow edges into 2 fF per drive unit, a mid point, a slow edge
 into 200 fF per drive unit, and the pin's charge beyond both ends of the slew
 axis. It judges cell_rise/fall, rise/fall_transition, timing_sense,
 rise/fall_capacitance and their ranges, leakage_power, cell_leakage_power
-and max_capacitance, run at that load with the file's own input edge (138 runs,
-26 s on 8 cores). Buffers are held to 5 % or 2 ps; one-stage gates
-to 9 % and mux2_1 to 8 %, each with its measured reason (a sharp edge from a
-weak inverter carries a tail and the receiver's Miller kick that the declared
-waveform cannot): the brief's 5 % for those two classes is in `unmet.toml`.
+and max_capacitance, run at that load with the file's own input edge.
+Buffers are held to 5 % or 2 ps; one-stage gates to 9 % and mux2_1 to 8 %
+(`obrin/charz/gates.py`, as `reports/liberty_corners.md` states them; `python
+-m obrin.charz.check_report`), each with its measured reason (a sharp edge
+from a weak inverter carries a tail and the receiver's Miller kick that the
+declared waveform cannot): the brief's 5 % for those two classes is in
+`unmet.toml`, and the wider bounds are the project's own, not spec.toml's.
 Planted in the Liberty, a factor of 2 on any entry, a rise/fall swap of the
 delays alone or of the transitions alone on any arc, a wrong sense, a range's
 min written as its max, a doubled leakage and a max_capacitance x2 or x0.5
@@ -309,7 +356,7 @@ delay threshold).
 | reduction | `obrin/reduction` | MNA moments, Elmore, two-pole ([1/2] fallback counted), O'Brien-Savarino pi; port models for cell-model drivers (`ports.py`: a congruence keeping every pin, two or four admittance moments); for the answer, TICER-style elimination of quick series nodes (`ticer.py`: time constant below 10 fs, nothing shorted) |
 | cells | `obrin/charz`, `obrin/liberty` | the nine cells' Liberty (below): NLDM by ngspice with a driver-shaped input edge, every arc and sensitising state, limits, ranges, leakage (`characterise.py`, `waveform.py`, `leakage.py`); Liberty writer/reader; the independent check with real drivers (`check.py`, `gates.py`); the comparison with the shipped tables (`shipped.py`, a report) |
 | driver model | `obrin/dcalc` | current-source models (`csm.py`) and their behavioural netlist for ngspice (`csm_netlist.py`); Thevenin ramp fits; two-Ceff + Thevenin on a pi; a cell model on a pi (`csm_pi.py`); playback in ngspice, one driver per deck or many side by side (`playback.py`) |
-| line prediction | `obrin/line`, `obrin/dcalc/csm_banded.py` | the answer (`answer_line`): every tap driver's current-source model on the reduced ladder nets, one banded BDF3 solve compiled by numba (first use compiles about 10 s, cached; `obrin char` does it) that wakes only the nets the edge passes through; a batch of input slews in one call; LSB, DNL, INL; the ngspice reference; every net model x driver model (`line/methods.py`: the dense cell-model solve `dcalc/csm_line.py`, Thevenin ramps on the full line `dcalc/thevenin_line.py`, on moment-reduced transfer functions `line/predict.py`) |
+| line prediction | `obrin/line`, `obrin/dcalc/csm_banded.py` | the answer (`answer_line`): every tap driver's current-source model on the reduced ladder nets, one banded BDF3 solve compiled by numba (on first use, 8.2 s in `reports/first_run.md`, then cached; `obrin char` does it) that wakes only the nets the edge passes through; a batch of input slews in one call; LSB, DNL, INL; the ngspice reference; every net model x driver model (`line/methods.py`: the dense cell-model solve `dcalc/csm_line.py`, Thevenin ramps on the full line `dcalc/thevenin_line.py`, on moment-reduced transfer functions `line/predict.py`) |
 | Monte Carlo | `obrin/mc`, `obrin/kit/mismatch.py`, `obrin/dcalc/csm_mismatch.py`, `obrin/rcnet/rppd_mismatch.py` | the kit's mismatch read at run time; each sample's draws (`draws.py`), its ngspice deck and its answer (`sample.py`), the figures and gates (`figures.py`), mc.json and the report (`run.py`, `report.py`), its bench (`speed.py`) |
 | sweep | `obrin/sweep` | the question over the spec's grid of corners, supplies and temperatures: the points and `--check`'s choice (`grid.py`), a point answered from its library (`answer.py`), the ngspice check (`check.py`), tables, report, plots; its bench (`speed.py`) |
 | STA, SDF | `obrin/sta`, `obrin/sdf` | Verilog, SDC, SDF, OpenSTA runs that fail on any warning; OpenSTA's own delay calculation from the SPEF alone on each view (split `*D_NET`, reduced `*R_NET` from OBRIN's pi and Elmore delays) with each calculator, gated against ngspice (unmet: `reports/opensta_own.md`, `python -m obrin.sta.study`); the SDF run gated as a round trip of the answer |
@@ -451,12 +498,14 @@ on every net, side inputs held by case analysis) with OpenSTA from the corner
 library's Liberty, against an ngspice run of the same chain measured by
 ngspice's own `meas` (`obrin/checks/paths.py`, `obrin/spice/decks/path_chain.sp`):
 every net's arrival from the driver's output and every cell's own delay,
-within 10 % (spec.toml `[limits] path_rel`). At tt, 27 C, 1.2 V the max
-arrivals are within 0.5 % at the path's end (1.20 ns rising, 1.10 ns
-falling) and 6.7 % at worst (inv_1 into inv_4, the first cell); each cell's
-own delay within 6.7 %. OpenSTA's min arrivals are a bound from below: there
-it takes the fastest of a pin's `when` states (mux2_1 A0 17 % faster than in
-the path's state), so the min is held only to be no later than 10 % past
+within 10 % (spec.toml `[limits] path_rel`). At tt, 27 C, 1.2 V from the
+committed sample (`python -m obrin.checks.paths`, made again by `obrin
+reports paths`: `reports/paths.md`) the max arrivals are within 0.43 % and
+0.51 % at the path's end (1.20 ns rising, 1.09 ns falling in ngspice) and
+6.74 % at worst (inv_1 into inv_4, the first cell); each cell's own delay
+within 6.74 %. OpenSTA's min arrivals are a bound from below: there it takes
+the fastest of a pin's `when` states (mux2_1 A0 is faster in another state
+than in the path's), so the min is held only to be no later than 10 % past
 ngspice's. A factor of 2 on one cell, a rise/fall swap (nor2_1, a21oi_1) or a
 wrong timing sense fails the path from that cell's output on.
 A run folder holds everything a run writes; nothing there is committed.

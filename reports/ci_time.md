@@ -1,72 +1,165 @@
 # The suite's time on 2 cores (issue 32)
 
-Both runs at once on one 8-core machine (Dec 2026), each in a fresh clone with an empty HOME, pinned to two cores of its own (`taskset -c 2,3` and `taskset -c 4,5`, `OBRIN_WORKERS=2`), the other cores idle but for light editing:
+Each run in a fresh clone with an empty HOME, pinned to two cores of its own
+(`taskset -c 0,1`, `2,3`; `OBRIN_WORKERS=2`) on one 8-core machine, the other
+cores running the other measurement or `obrin reports` (so each figure holds
+the load of its day):
 
     .venv/bin/python -m pytest -q -p no:cacheprovider --durations=25
 
+The "a8fa1b7 set" is the 1218 tests whose ids a8fa1b7 (before issue 26) and
+this issue's commits both have (of a8fa1b7's 1249; the 31 others were
+renamed or replaced by issues 26 and 32), selected by a plugin that keeps
+those ids; both commits ran it at the same time, Dec 18 2026.
+
 | commit | what | tests | time |
 |---|---|---|---|
-| a8fa1b7 | before issue 26 | 1229 passed, 19 xfailed, 1 failed (the pool test's pid race, issue 32 item 3) | 1530 s |
-| 9790085 | issues 26, 32 (so far) and 11 | 1287 passed, 18 xfailed | 1565 s, of which the Monte Carlo tests 346 s (100 samples of line16: 320 s) |
+| a8fa1b7 | the a8fa1b7 set | 1200 passed, 18 xfailed | 1324 s |
+| 194de66 | the a8fa1b7 set | 1202 passed, 16 xfailed | 1349 s, of which the Monte Carlo test 203 s and the CharLib test 74 s (setups), both strict expected failures at a8fa1b7 (obrin mc and the peer not built), so about 1073 s for what a8fa1b7 checked: 19 % less |
+| 99b6a87 | the whole suite, before this session | 1508 passed, 17 xfailed | 1804 s |
+| 8629aa8 | the whole suite, after this session's first change | 1514 passed, 17 xfailed | 1599 s (11 % less, with 6 more tests) |
 
-Without the Monte Carlo, 9790085 takes about 1219 s: 20.3 % less than a8fa1b7, with every check kept and about 60 s of new tests (issues 26 and 32). Issue 32 asked for a quarter: not reached. Where the time went: the nine cells are characterised once for the corner library and the charz tests (the library build keeps its runs), the faults test uses the session's own independent-check decks, the two killed-build tests are one, the CSM table check runs at a 0.5 ps step (0.012 ps from 0.25 ps), the refused Dask address no longer waits 10 s.
+Earlier (Dec 17, `taskset -c 2,3`, another 2-core run beside it): a8fa1b7's
+whole suite 1530 s (1229 passed, 19 xfailed, 1 failed: the pool test's pid
+race). 99b6a87's run had the machine's other cores mostly idle; 8629aa8's ran
+beside the 194de66 run and `obrin reports`.
 
-## a8fa1b7 (before)
+A quarter less for the same checks is not reached: 19 % on the a8fa1b7 set.
+What the suite runs once now: the nine cells characterised once for the
+corner library and the charz tests; the faults test on the session's own
+independent-check decks; one killed-build test; the CSM table check at a
+0.5 ps step. What each run costs less now: every full-line ngspice reference
+(`obrin line`, the sweep's checked points, each Monte Carlo sample, the
+long-channel fault) runs in its answer's window (line16 at tt: 5.2 -> 3.3 s
+a run at 5 ps); the two-pole and Elmore ramp methods scan each response once
+(line16: 37 -> 12 s, 30 -> 9 s of one core); the full-network Thevenin ramp
+is a compiled loop on a sparse LU (25 -> 5 s); the dense cell-model solve
+ends when every node has settled (after 8629aa8: not in its figure). Where
+the rest goes: the corner library with its nine cells and line4's checked
+run (the first setup below, 262 s), the sweep sample's four corner libraries
+(167 s of its 204 s, its sweep.json `seconds`) and the 100 Monte Carlo
+samples (203 s), each a simulation the suite makes once.
 
-```
-283.60s setup    tests/test_sweep.py::test_ci_sample_passes_every_gate_against_ngspice
-244.94s setup    tests/test_banded.py::test_same_equations_as_the_full_network_solve
-168.23s setup    tests/test_charz.py::test_tables_and_pins
-111.98s setup    tests/test_charz_check.py::test_independent_check_passes
-107.00s setup    tests/test_faults.py::test_line16_is_the_faults_line
-85.34s setup    tests/test_faults.py::test_nor2_swap_in_the_lines_liberty
-53.05s call     tests/test_sweep_edges.py::test_dask_cluster_builds_the_local_pools_library_bit_for_bit
-52.40s setup    tests/test_sweep_edges.py::test_extrapolated_point_is_flagged_in_every_row
-34.45s call     tests/test_library.py::test_char_workers_bound_every_pool
-27.58s setup    tests/test_faults.py::test_long_channel_is_a_real_fault
-22.69s call     tests/test_library.py::test_killed_build_leaves_nothing_that_looks_complete
-21.72s call     tests/test_driver_model.py::test_thevenin_driver_gate_every_cell
-17.75s call     tests/test_runs.py::test_killed_library_build_leaves_no_process
-15.05s call     tests/test_charz_check.py::test_planted_output_slew_at_10_90
-14.85s call     tests/test_charz_check.py::test_planted_output_edge_of_the_other_window
-14.82s call     tests/test_charz_check.py::test_planted_output_delay_at_40_percent
-14.56s call     tests/test_charz_check.py::test_planted_pin_charge_to_40_percent
-14.03s call     tests/test_bench.py::test_charz_bench_counts_runs_per_cell
-11.65s call     tests/test_report.py::test_a_warm_solver_compiles_nothing_and_a_cold_one_says_so
-10.50s call     tests/test_csm.py::test_every_table_point_within_limit[inv]
-10.00s call     tests/test_sweep_edges.py::test_dask_scheduler_nobody_answers_is_named
-9.88s call     tests/test_csm.py::test_every_table_point_within_limit[buf]
-8.33s setup    tests/test_driver_model.py::test_driver_model_within_gate
-8.24s call     tests/test_charz_check.py::test_planted_max_capacitance[sg13g2_nor2_1-2.0]
-7.16s call     tests/test_runs.py::test_killed_line_leaves_an_incomplete_folder_and_no_process
-```
-
-## 9790085 (after, with the Monte Carlo)
+## 8629aa8, the whole suite
 
 ```
-320.23s setup    tests/test_mc.py::test_mc_sigma_of_every_tap_spacing_sample_for_sample
-264.66s setup    tests/test_sweep.py::test_ci_sample_passes_every_gate_against_ngspice
-229.99s setup    tests/test_banded.py::test_same_equations_as_the_full_network_solve
-107.43s setup    tests/test_faults.py::test_line16_is_the_faults_line
-104.38s setup    tests/test_charz_check.py::test_independent_check_passes
-46.91s call     tests/test_sweep_edges.py::test_dask_cluster_builds_the_local_pools_library_bit_for_bit
-46.50s setup    tests/test_sweep_edges.py::test_extrapolated_point_is_flagged_in_every_row
-26.52s call     tests/test_driver_model.py::test_thevenin_driver_gate_every_cell
-23.90s call     tests/test_library.py::test_char_workers_bound_every_pool
-23.30s setup    tests/test_faults.py::test_long_channel_is_a_real_fault
-19.19s call     tests/test_user_data.py::test_a_day_of_commands_keeps_every_result_and_the_users_files
-16.55s call     tests/test_charz_check.py::test_planted_pin_charge_to_40_percent
-16.10s call     tests/test_charz_check.py::test_planted_output_edge_of_the_other_window
-15.35s call     tests/test_charz_check.py::test_planted_output_slew_at_10_90
+205.03s setup    tests/test_sweep.py::test_ci_sample_passes_every_gate_against_ngspice
+203.02s setup    tests/test_mc.py::test_mc_sigma_of_every_tap_spacing_sample_for_sample
+119.78s setup    tests/test_faults.py::test_line16_is_the_faults_line
+100.58s setup    tests/test_charz_check.py::test_independent_check_passes
+74.20s setup    tests/test_peer.py::test_charlib_beside_obrin_on_a_sample
+70.72s call     tests/test_user_data.py::test_a_day_of_commands_keeps_every_result_and_the_users_files
+43.53s call     tests/test_sweep_edges.py::test_dask_cluster_builds_the_local_pools_library_bit_for_bit
+40.75s setup    tests/test_sweep_edges.py::test_extrapolated_point_is_flagged_in_every_row
+24.21s call     tests/test_library.py::test_char_workers_bound_every_pool
+23.36s setup    tests/test_faults.py::test_long_channel_is_a_real_fault
+15.09s call     tests/test_charz_check.py::test_planted_output_edge_of_the_other_window
+14.91s call     tests/test_charz_check.py::test_planted_output_slew_at_10_90
+14.59s call     tests/test_charz_check.py::test_planted_pin_charge_to_40_percent
+14.52s call     tests/test_charz_check.py::test_planted_output_delay_at_40_percent
+13.05s call     tests/test_library.py::test_a_damaged_entry_is_remade_alone_and_named[truncated nldm]
+12.66s call     tests/test_runs.py::test_killed_library_build_leaves_no_process
+12.66s call     tests/test_bench.py::test_charz_bench_counts_runs_per_cell
+11.28s call     tests/test_library.py::test_a_damaged_entry_is_remade_alone_and_named[csm byte]
+10.60s call     tests/test_planted_code.py::test_the_same_tests_pass_on_the_copy_as_it_is
+9.60s call     tests/test_report.py::test_a_warm_solver_compiles_nothing_and_a_cold_one_says_so
+8.40s setup    tests/test_driver_model.py::test_driver_model_within_gate
+7.99s call     tests/test_planted_code.py::test_a_planted_bug_fails_its_tests_on_a_value[34_csm_netlist_current_doubled]
+7.95s call     tests/test_planted_code.py::test_a_planted_bug_fails_its_tests_on_a_value[35_csm_netlist_edges_exchanged]
+6.80s call     tests/test_mc.py::test_the_same_seed_gives_the_same_numbers
+1514 passed, 17 xfailed in 1599.34s (0:26:39)
+rc=0 secs=1601
+```
+
+## 194de66, the a8fa1b7 set
+
+```
+203.83s setup    tests/test_sweep.py::test_ci_sample_passes_every_gate_against_ngspice
+202.88s setup    tests/test_mc.py::test_mc_sigma_of_every_tap_spacing_sample_for_sample
+119.55s setup    tests/test_faults.py::test_line16_is_the_faults_line
+103.69s setup    tests/test_charz_check.py::test_independent_check_passes
+73.52s setup    tests/test_peer.py::test_charlib_beside_obrin_on_a_sample
+43.76s call     tests/test_sweep_edges.py::test_dask_cluster_builds_the_local_pools_library_bit_for_bit
+40.70s setup    tests/test_sweep_edges.py::test_extrapolated_point_is_flagged_in_every_row
+23.95s call     tests/test_library.py::test_char_workers_bound_every_pool
+23.13s setup    tests/test_faults.py::test_long_channel_is_a_real_fault
 14.79s call     tests/test_charz_check.py::test_planted_output_delay_at_40_percent
-14.46s call     tests/test_bench.py::test_charz_bench_counts_runs_per_cell
-13.24s call     tests/test_library.py::test_a_damaged_entry_is_remade_alone_and_named[truncated nldm]
-12.95s call     tests/test_runs.py::test_killed_library_build_leaves_no_process
-11.30s call     tests/test_library.py::test_a_damaged_entry_is_remade_alone_and_named[csm byte]
-9.87s call     tests/test_report.py::test_a_warm_solver_compiles_nothing_and_a_cold_one_says_so
-9.35s setup    tests/test_driver_model.py::test_driver_model_within_gate
-7.84s call     tests/test_runs.py::test_obrin_line_with_a_cut_reference_table[mid-line]
-7.37s call     tests/test_mc.py::test_the_same_seed_gives_the_same_numbers
-6.94s call     tests/test_runs.py::test_obrin_line_with_a_cut_reference_table[row boundary]
-6.67s call     tests/test_csm.py::test_every_table_point_within_limit[inv]
+14.50s call     tests/test_charz_check.py::test_planted_pin_charge_to_40_percent
+14.49s call     tests/test_charz_check.py::test_planted_output_edge_of_the_other_window
+14.41s call     tests/test_charz_check.py::test_planted_output_slew_at_10_90
+13.14s call     tests/test_bench.py::test_charz_bench_counts_runs_per_cell
+12.52s call     tests/test_runs.py::test_killed_library_build_leaves_no_process
+9.03s call     tests/test_report.py::test_a_warm_solver_compiles_nothing_and_a_cold_one_says_so
+8.31s setup    tests/test_driver_model.py::test_driver_model_within_gate
+6.06s call     tests/test_charz_check.py::test_planted_max_capacitance[sg13g2_nor2_1-2.0]
+5.89s call     tests/test_csm.py::test_every_table_point_within_limit[inv]
+5.58s call     tests/test_csm.py::test_every_table_point_within_limit[buf]
+5.53s setup    tests/test_paths.py::test_whole_path_within_gate
+5.38s setup    tests/test_charz_check.py::test_check_measures_like_characterisation_at_grid_points
+5.15s call     tests/test_charz.py::test_thresholds_come_from_the_header
+4.94s call     tests/test_sta_own.py::test_fitted_view_without_its_c_is_caught
+1202 passed, 313 deselected, 16 xfailed, 1 warning in 1349.10s (0:22:29)
+rc=0 secs=1351
+```
+
+## a8fa1b7, the a8fa1b7 set
+
+```
+221.54s setup    tests/test_banded.py::test_same_equations_as_the_full_network_solve
+164.76s setup    tests/test_charz.py::test_tables_and_pins
+102.07s setup    tests/test_faults.py::test_line16_is_the_faults_line
+101.51s setup    tests/test_charz_check.py::test_independent_check_passes
+82.95s setup    tests/test_faults.py::test_nor2_swap_in_the_lines_liberty
+47.86s call     tests/test_sweep_edges.py::test_dask_cluster_builds_the_local_pools_library_bit_for_bit
+44.92s setup    tests/test_sweep_edges.py::test_extrapolated_point_is_flagged_in_every_row
+28.43s call     tests/test_library.py::test_char_workers_bound_every_pool
+22.99s setup    tests/test_faults.py::test_long_channel_is_a_real_fault
+17.03s call     tests/test_runs.py::test_killed_library_build_leaves_no_process
+14.87s call     tests/test_charz_check.py::test_planted_output_slew_at_10_90
+14.63s call     tests/test_charz_check.py::test_planted_output_edge_of_the_other_window
+14.60s call     tests/test_charz_check.py::test_planted_pin_charge_to_40_percent
+14.55s call     tests/test_charz_check.py::test_planted_output_delay_at_40_percent
+12.85s call     tests/test_bench.py::test_charz_bench_counts_runs_per_cell
+10.24s call     tests/test_csm.py::test_every_table_point_within_limit[buf]
+10.20s call     tests/test_csm.py::test_every_table_point_within_limit[inv]
+10.00s call     tests/test_sweep_edges.py::test_dask_scheduler_nobody_answers_is_named
+9.01s call     tests/test_report.py::test_a_warm_solver_compiles_nothing_and_a_cold_one_says_so
+8.21s setup    tests/test_driver_model.py::test_driver_model_within_gate
+6.17s call     tests/test_charz_check.py::test_planted_max_capacitance[sg13g2_nor2_1-2.0]
+5.94s call     tests/test_runs.py::test_obrin_line_with_a_cut_reference_table[row boundary]
+5.92s call     tests/test_runs.py::test_obrin_line_with_a_cut_reference_table[mid-line]
+5.60s setup    tests/test_paths.py::test_whole_path_within_gate
+1200 passed, 31 deselected, 18 xfailed in 1324.47s (0:22:04)
+rc=0 secs=1326
+```
+
+## 99b6a87, the whole suite
+
+```
+273.05s setup    tests/test_banded.py::test_same_equations_as_the_full_network_solve
+235.24s setup    tests/test_sweep.py::test_ci_sample_passes_every_gate_against_ngspice
+162.98s setup    tests/test_faults.py::test_line16_is_the_faults_line
+105.85s setup    tests/test_charz_check.py::test_independent_check_passes
+76.03s setup    tests/test_peer.py::test_charlib_beside_obrin_on_a_sample
+74.33s call     tests/test_user_data.py::test_a_day_of_commands_keeps_every_result_and_the_users_files
+43.90s call     tests/test_sweep_edges.py::test_dask_cluster_builds_the_local_pools_library_bit_for_bit
+41.50s setup    tests/test_sweep_edges.py::test_extrapolated_point_is_flagged_in_every_row
+24.62s call     tests/test_library.py::test_char_workers_bound_every_pool
+23.31s setup    tests/test_faults.py::test_long_channel_is_a_real_fault
+15.17s call     tests/test_charz_check.py::test_planted_output_edge_of_the_other_window
+15.13s call     tests/test_charz_check.py::test_planted_output_slew_at_10_90
+14.90s call     tests/test_charz_check.py::test_planted_output_delay_at_40_percent
+14.63s call     tests/test_charz_check.py::test_planted_pin_charge_to_40_percent
+13.42s call     tests/test_bench.py::test_charz_bench_counts_runs_per_cell
+13.25s call     tests/test_library.py::test_a_damaged_entry_is_remade_alone_and_named[truncated nldm]
+12.73s call     tests/test_runs.py::test_killed_library_build_leaves_no_process
+11.49s call     tests/test_library.py::test_a_damaged_entry_is_remade_alone_and_named[csm byte]
+10.87s call     tests/test_planted_code.py::test_the_same_tests_pass_on_the_copy_as_it_is
+10.15s call     tests/test_report.py::test_a_warm_solver_compiles_nothing_and_a_cold_one_says_so
+8.23s setup    tests/test_driver_model.py::test_driver_model_within_gate
+8.14s call     tests/test_planted_code.py::test_a_planted_bug_fails_its_tests_on_a_value[34_csm_netlist_current_doubled]
+8.00s call     tests/test_planted_code.py::test_a_planted_bug_fails_its_tests_on_a_value[35_csm_netlist_edges_exchanged]
+7.66s call     tests/test_planted_code.py::test_a_planted_bug_fails_its_tests_on_a_value[01_sweep_verdict_any_edge]
+7.31s call     tests/test_mc.py::test_the_same_seed_gives_the_same_numbers
+6.68s call     tests/test_peer.py::test_bench_times_both_on_the_same_grid
 ```

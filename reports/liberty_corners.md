@@ -1,6 +1,6 @@
 # The nine cells' Liberty against the independent real-driver check, by corner
 
-Made 2026-12-18 04:08 UTC at commit 38a2a68 (with uncommitted changes) by `python -m obrin.charz.check_report runs/lib/sg13g2_mos_ss_res_wcs_125C_1.08V runs/lib/sg13g2_mos_ff_res_bcs_-40C_1.32V --out reports/liberty_corners.md --workers 8`, on 8 cores at load 6.1, 5.8, 6.4 (1, 5, 15 min).
+Made 2026-12-18 09:13 UTC at commit 0c5b135 by `python -m obrin.charz.check_report runs/lib/sg13g2_mos_ss_res_wcs_125C_1.08V runs/lib/sg13g2_mos_ff_res_bcs_-40C_1.32V --out reports/liberty_corners.md`, on 8 cores at load 5.3, 3.2, 2.2 (1, 5, 15 min).
 
 Libraries (each built by `obrin char` for line4 at its corner, nine cells): mos_ss_res_wcs_125C_1.08V: runs/lib/sg13g2_mos_ss_res_wcs_125C_1.08V (made 2026-12-18T04:02:42Z); mos_ff_res_bcs_-40C_1.32V: runs/lib/sg13g2_mos_ff_res_bcs_-40C_1.32V (made 2026-12-18T04:03:40Z).
 

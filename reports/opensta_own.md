@@ -1,5 +1,7 @@
 # OpenSTA's own delay calculation from OBRIN's SPEF (issue 7, section 2)
 
+Made 2026-12-18 09:13 UTC at commit 0c5b135 by `python -m obrin.sta.study line4 line16 --runs runs/reports`, on 8 cores at load 4.2, 3.1, 2.1 (1, 5, 15 min). Wall time 16 s.
+
 The user's criterion: "OpenSTA, given the SPEF, times the line within 10 % of
 SPICE" (spec.toml `sta_rel`). OpenSTA 3.1.0 reads OBRIN's Liberty, Verilog,
 SDC and a SPEF view, no SDF, and calculates every delay itself; each tap and
@@ -30,6 +32,8 @@ Cells: worst relative arrival error against ngspice, over max and min
 arrivals (the node where it occurs); "node" means interpolated node. Max and
 min differ: the Liberty's input pins declare capacitance ranges, and OpenSTA
 loads a net with the top of each range for max arrivals, the bottom for min.
+
+The tables between this line and the next section are `python -m obrin.sta.study`'s output of the run named above; the sections after them record what was measured when the views were built and are not made again by it.
 
 ### line4 (13 nodes)
 

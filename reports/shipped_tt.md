@@ -1,6 +1,6 @@
 # OBRIN against the shipped sg13g2 typ Liberty
 
-Made 2026-12-18 07:36 UTC at commit fa3632e (with uncommitted changes) by `python -m obrin.charz.shipped --out reports/shipped_tt.md`, on 4 cores at load 3.9, 3.3, 2.6 (1, 5, 15 min).
+Made 2026-12-18 09:13 UTC at commit 0c5b135 by `python -m obrin.charz.shipped --out reports/shipped_tt.md`, on 8 cores at load 5.0, 3.1, 2.2 (1, 5, 15 min). Wall time 1 s.
 
 **PASS**: 228 tables and values (80 NLDM tables, 4068 points), all medians within 25.0 % (spec [limits] shipped_median_rel); worst median 17.6 % (sg13g2_inv_4 A fall_capacitance_range_max), of an NLDM table 7.5 % (sg13g2_buf_8 A cell_fall); max |rel| 37.2 % (sg13g2_mux2_1 S cell_rise, 0.0186 ns, 0.001 pF, extrapolated); 1220 of 4068 points extrapolated; 4 items on one side only.
 

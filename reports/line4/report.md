@@ -1,7 +1,19 @@
 # OBRIN line report: line4
 
 Corner mos_tt / res_typ, 27 C, 1.2 V; answer method `full/csm`.
-Cells and rppd from the corner library `runs/lib/sg13g2_mos_tt_res_typ_27C_1.2V` (manifest `manifest.json`, sha256 7efc97c1f863; built now: rppd/w0.5_l0.5, nldm/sg13g2_inv_1, nldm/sg13g2_inv_4, nldm/sg13g2_buf_2, nldm/sg13g2_buf_8, nldm/sg13g2_nand2_2, nldm/sg13g2_nor2_1, nldm/sg13g2_a21oi_1, nldm/sg13g2_mux2_1, nldm/sg13g2_dlygate4sd3_1, liberty, csm/sg13g2_buf_2, csm/sg13g2_inv_1).
+
+## Verdict: max |DNL| < 0.5 LSB (spec.toml [goal])
+
+**The line misses the goal**: max |DNL| 1.745 LSB rising at t1-t1_1; max |DNL| 1.123 LSB falling at t1_1-t1_2, against < 0.5 LSB.
+
+From the answer's arrivals (`full/csm`); ngspice's figures in [brackets].
+
+| edge | LSB (ps) | max abs DNL (LSB) | worst bin | max abs INL end-point (LSB) | max abs INL best-fit (LSB) | goal (LSB) | verdict |
+|---|---|---|---|---|---|---|---|
+| rise | 31.89 [31.89] | 1.745 [1.748] | t1-t1_1 [t1-t1_1] | 2.552 [2.554] | 2.135 [2.138] | < 0.5 | FAIL [FAIL] |
+| fall | 21.79 [21.79] | 1.123 [1.122] | t1_1-t1_2 [t1_1-t1_2] | 1.672 [1.673] | 0.949 [0.950] | < 0.5 | FAIL [FAIL] |
+
+Cells and rppd from the corner library `/work/main/runs/lib/sg13g2_mos_tt_res_typ_27C_1.2V` (manifest `manifest.json`, sha256 0115bf8d8ad7; reused).
 
 ## Extraction and reduction
 
@@ -16,14 +28,9 @@ Wire R and C from `sg13g2_tech.lef` (RPERSQ, CPERSQDIST, EDGECAPACITANCE, via RE
 | t3 | 1791 | 16.41 | 7.03 / 688 / 9.38 |
 | t4 | 43 | 3.23 | 0.23 / 41 / 3.00 |
 
-| edge | LSB ngspice (ps) | LSB pred (ps) | max abs DNL ngspice / pred (LSB) | max abs INL end-point ngspice / pred (LSB) |
-|---|---|---|---|---|
-| rise | 31.89 | 31.89 | 1.748 / 1.745 | 2.554 / 2.552 |
-| fall | 21.79 | 21.79 | 1.122 / 1.123 | 1.673 / 1.672 |
-
 ## The answer's solver
 
-The ladder nets are reduced after TICER: every non-pin node with at most two neighbours and a time constant under 10 fs is eliminated (a via stack, a wire, an rppd end and its link become one resistor of the same DC value, its C shared by its neighbours); nothing is shorted, since the taps fight through the ladder and every series ohm counts. 83 nodes become 37 (43 eliminated, 3 joins merged): 36 rows in a band 10 wide once each cell's private nodes are folded in. BDF3 at 1 ps, 623 steps; only the nets the edge is passing through are solved (34697 row-steps for both edges against 44856 for the whole line). Solve 355 ms. The tests hold it against the dense solve of every extracted node within 0.05 ps.
+The ladder nets are reduced after TICER: every non-pin node with at most two neighbours and a time constant under 10 fs is eliminated (a via stack, a wire, an rppd end and its link become one resistor of the same DC value, its C shared by its neighbours); nothing is shorted, since the taps fight through the ladder and every series ohm counts. 83 nodes become 37 (43 eliminated, 3 joins merged): 36 rows in a band 10 wide once each cell's private nodes are folded in. BDF3 at 1 ps, 623 steps; only the nets the edge is passing through are solved (34697 row-steps for both edges against 44856 for the whole line). Solve 214 ms, and before it 138 ms of numba making the compiled step loop ready (compiling it on the first run after its source changed, else loading it from numba's disk cache): set-up, not solving. The tests hold it against the dense solve of every extracted node within 0.05 ps.
 
 ## Net model x driver model against ngspice (node arrival error, ps)
 
@@ -44,7 +51,62 @@ Why the Thevenin ramp misses on the ladder (measured in this run): on the full n
 
 Two-pole fits of `two_pole/thevenin_ramp` (fallbacks counted): rise: 2pole 34, direct 55, elmore 9, pade12 40; fall: 2pole 35, direct 55, elmore 11, pade12 37
 
-## Gates (answer method)
+## Where the DNL lies
+
+LSB = (t_last - t_first) / bins: the end-point mean gap over every node in signal order. Every bin per edge, labelled, with its gap, DNL and INL from the answer and from ngspice, is in bins.csv. The first and last segments (the bins between the first two taps and between the last two) apart from the interior ones:
+
+| edge | ends: max abs DNL (LSB) | at | interior: max abs DNL (LSB) | at |
+|---|---|---|---|---|
+| rise | 1.745 | t1-t1_1 (first) | 0.571 | t2_1-t2_2 |
+| fall | 1.123 | t1_1-t1_2 (first) | 0.444 | t2_1-t2_2 |
+
+Why the ends: an interior tap is pulled through the ladder by its switched neighbour and held by its unswitched one; the first tap has no earlier tap on the ladder and the last no later one. Measured in ngspice (slew_20_80 of the tap edges, tap-to-tap spacing):
+
+| edge | first tap slew | interior taps (median) | last tap slew | first spacing | interior (median) | last spacing |
+|---|---|---|---|---|---|---|
+| rise | 242.8 ps | 180.4 ps | 69.2 ps | 188.0 ps | 121.6 ps | 73.1 ps |
+| fall | 126.8 ps | 127.3 ps | 74.8 ps | 110.5 ps | 92.8 ps | 58.2 ps |
+
+## Driver models played back in ngspice
+
+Each model against the kit's transistor cell, both driven by the input edge the Liberty declares, at input slews 35, 170 ps (off the characterisation grid), both edges, on the case's tap nets t1, t2 (RC nets no fit saw; their driver pin renamed to the cell's output); t50 and slew_20_80 at the driver pin. Each cell's or arc's cases run in one ngspice deck per model (`drivers/`).
+
+Current-source models (neither OpenSTA nor Yosys reads them) as behavioural netlists (XSPICE table2d tables of J and the four transcapacitances), also at 700 ps and on capacitive loads of 4, 30 fF; gate 5% or 2 ps (spec.toml [limits] node_rel, node_abs_ps):
+
+| cell | cases | worst error (ps) | relative | at | of the limit | result |
+|---|---|---|---|---|---|---|
+| sg13g2_buf_2 | 24 | -0.030 | -0.08% | t1 slew 35ps fall slew | 0.01 | pass |
+| sg13g2_inv_1 | 24 | -0.009 | -0.02% | C4fF slew 35ps rise t50 | 0.00 | pass |
+
+Ceff + Thevenin ramp of every arc of the Liberty's cells, each input pin under each sensitising state (side inputs held as `when` says), fitted from that arc's tables; gate 5% or 2 ps (spec.toml [limits] driver_rel, driver_abs_ps). An arc that misses is not to be used as a driver model: it stands on the unmet list (`thevenin_driver_nine_cells`).
+
+| arc | cases | worst error (ps) | relative | at | of the limit | result |
+|---|---|---|---|---|---|---|
+| sg13g2_a21oi_1 A2->Y | 8 | -6.210 | -3.02% | t1 slew 170ps rise t50 | 0.60 | pass |
+| sg13g2_a21oi_1 B1->Y when !A1&!A2 | 8 | +3.037 | +5.24% | t1 slew 35ps fall slew | 1.05 | FAIL |
+| sg13g2_a21oi_1 B1->Y when !A1&A2 | 8 | +3.041 | +5.25% | t1 slew 35ps fall slew | 1.05 | FAIL |
+| sg13g2_a21oi_1 B1->Y when A1&!A2 | 8 | -3.919 | -3.09% | t1 slew 170ps fall t50 | 0.62 | pass |
+| sg13g2_buf_2 A->X | 8 | -3.003 | -2.21% | t1 slew 170ps rise t50 | 0.44 | pass |
+| sg13g2_buf_8 A->X | 8 | -1.125 | -4.29% | t1 slew 170ps rise slew | 0.56 | pass |
+| sg13g2_dlygate4sd3_1 A->X | 8 | -0.740 | -0.94% | t1 slew 35ps fall slew | 0.19 | pass |
+| sg13g2_inv_1 A->Y | 8 | +3.856 | +6.87% | t1 slew 35ps fall slew | 1.37 | FAIL |
+| sg13g2_inv_4 A->Y | 8 | -2.773 | -4.09% | t2 slew 170ps rise t50 | 0.82 | pass |
+| sg13g2_mux2_1 A0->X when !A1&!S | 8 | -6.712 | -3.21% | t1 slew 170ps fall t50 | 0.64 | pass |
+| sg13g2_mux2_1 A0->X when A1&!S | 8 | -3.346 | -1.83% | t1 slew 170ps rise t50 | 0.37 | pass |
+| sg13g2_mux2_1 A1->X when !A0&S | 8 | -6.714 | -3.21% | t1 slew 170ps fall t50 | 0.64 | pass |
+| sg13g2_mux2_1 A1->X when A0&S | 8 | -3.344 | -1.83% | t1 slew 170ps rise t50 | 0.37 | pass |
+| sg13g2_mux2_1 S->X when !A0&A1 | 8 | -5.522 | -2.64% | t1 slew 170ps fall t50 | 0.53 | pass |
+| sg13g2_mux2_1 S->X when A0&!A1 | 8 | -4.782 | -2.25% | t1 slew 170ps rise t50 | 0.45 | pass |
+| sg13g2_nand2_2 A->Y | 8 | -1.335 | -2.77% | t1 slew 35ps rise t50 | 0.55 | pass |
+| sg13g2_nand2_2 B->Y | 8 | -2.473 | -2.40% | t1 slew 170ps rise t50 | 0.48 | pass |
+| sg13g2_nor2_1 A->Y | 8 | +5.507 | +3.54% | t1 slew 35ps rise slew | 0.71 | pass |
+| sg13g2_nor2_1 B->Y | 8 | +3.042 | +5.25% | t1 slew 35ps fall slew | 1.05 | FAIL |
+
+FAIL, no ramp fitted: sg13g2_a21oi_1 A1->Y: DriverFitError: sg13g2_a21oi_1 A1->Y rise slew 5e-11 load 5e-14: Thevenin fit did not converge (The maximum number of function evaluations is exceeded.)
+
+## Gates
+
+Each gate checks every item it lists (nodes, bins, cases) against its limit; a FAIL says how many of them are outside, and the unmet row that holds the figure where one does.
 
 | gate | result | checked | worst |
 |---|---|---|---|
@@ -54,10 +116,12 @@ Two-pole fits of `two_pole/thevenin_ramp` (fallbacks counted): rise: 2pole 34, d
 | dnl | pass | 24 | t1-t1_1 rise: 1.745 LSB vs 1.748 LSB (error -0.003376 LSB, tolerance 0.1 LSB) |
 | inl_endpoint | pass | 26 | t1_1 rise: 1.745 LSB vs 1.748 LSB (error -0.003376 LSB, tolerance 0.1 LSB) |
 | inl_bestfit | pass | 26 | t1 rise: -2.135 LSB vs -2.138 LSB (error +0.003139 LSB, tolerance 0.1 LSB) |
-| sta_own_max | FAIL (19; unmet row opensta_own_delay_calculation) | 26 | t1_3 rise: 158.9 ps vs 331.8 ps (error -172.9 ps, tolerance 33.18 ps) |
+| sta_own_max | FAIL (19 of 26 outside; unmet row `opensta_own_delay_calculation`) | 26 | t1_3 rise: 158.9 ps vs 331.8 ps (error -172.9 ps, tolerance 33.18 ps) |
 | sta_sdf_max | pass | 26 | t3_3 fall: 422.9 ps vs 422.9 ps (error -8.577e-05 ps, tolerance 0.1 ps) |
-| sta_own_min | FAIL (23; unmet row opensta_own_delay_calculation) | 26 | t1_3 rise: 152.3 ps vs 331.8 ps (error -179.5 ps, tolerance 33.18 ps) |
+| sta_own_min | FAIL (23 of 26 outside; unmet row `opensta_own_delay_calculation`) | 26 | t1_3 rise: 152.3 ps vs 331.8 ps (error -179.5 ps, tolerance 33.18 ps) |
 | sta_sdf_min | pass | 26 | t3 rise: 454.1 ps vs 454.1 ps (error -0.0001425 ps, tolerance 0.1 ps) |
+| csm_playback | pass | 96 | sg13g2_buf_2 A->X t1 slew 35ps fall slew: 36.26 ps vs 36.29 ps (error -0.02967 ps, tolerance 2 ps) |
+| thevenin_arcs | FAIL (11 of 304 outside; unmet row `thevenin_driver_nine_cells`) | 304 | sg13g2_inv_1 A->Y t1 slew 35ps fall slew: 59.98 ps vs 56.13 ps (error +3.856 ps, tolerance 2.806 ps) |
 
 ## OpenSTA's own delay calculation from OBRIN's SPEF (what the ladder split costs OpenSTA)
 
@@ -83,7 +147,7 @@ What OpenSTA 3.1.0 did with `*R_NET` (no message printed, measured by planting v
 Why a single-driver RC view cannot hold a tap: in the line each tap's buffer drives a ladder whose far end the next buffer still holds at the old rail, and the current between them first loads the tap and then feeds it, while any view per driver gives the buffer a passive load that only ever draws charge, so no choice of its R and C reproduces the tap's edge on both edges and at every position. `python -m obrin.sta.study` adds a view fitted to OBRIN's own answer (a far-end C per tap and edge, too many OpenSTA runs for every line run); its measured tables are in reports/opensta_own.md.
 
 Best figure of this run: worst 54.1% over taps, nodes and edges, from `detailed/dmp_ceff_two_pole`; the limit is 10%.
-Unmet (unmet.toml `opensta_own_delay_calculation`): OpenSTA's own delay calculation from OBRIN's SPEF (no SDF): every tap and interpolated node, both edges, max and min, against ngspice; limit within 10 % (spec.toml [limits] sta_rel); measured best pair detailed/dmp_ceff_two_pole: worst 54.1 % (line4 and line16) at t1_3 rising (min arrivals: the Liberty's capacitance ranges make min and max differ; max 52.1 %), every calculator on the split *D_NET within 0.1 % of it (gated: detailed/arnoldi 54.1 %); taps alone 33.3 % rising / 12.0 % falling at t2 (detailed/arnoldi, line4 and line16). The reduced *R_NET (OBRIN's pi and Elmore delays, pins at their rising max C) serves rising max arrivals only in OpenSTA 3.1.0: 30.4 % at t2, 52.1 % at t1_3 there; arnoldi and prima do not read it, dmp_ceff_two_pole drops its *RC. A far-end C per tap and edge fitted to OBRIN's own answer (python -m obrin.sta.study) cannot hold rising t3 (+60 %: t2 needs 966 fF, whose slow edge makes t3 late with no C) and cannot fit falling t2 at all (its arrival jumps from -0.9 ps to +93 ps of the answer at 219.5 fF), leaving falling taps 28-30 % and nodes 67 % off. A single-driver RC view cannot hold a tap against a ladder to a held neighbour (report.md, reports/opensta_own.md).
+This figure stands on the unmet list (unmet.toml row `opensta_own_delay_calculation`, limit within 10 % (spec.toml [limits] sta_rel)).
 
 Tap arrivals, ps:
 
@@ -106,4 +170,25 @@ OpenSTA given OBRIN's SDF is a round trip of OBRIN's answer, not OpenSTA timing 
 ![linearity](dnl_inl.png)
 ![waves](tap_waveforms.png)
 
-Files: line4.spef, obrin_sg13g2_mos_tt_res_typ_27C_1p2V.lib, nodes.csv, metrics.json.
+## Files of this run
+
+| file | what it holds |
+|---|---|
+| report.md | this report |
+| metrics.json | its figures, the design verdict first |
+| nodes.csv | every node's arrival per edge: ngspice, each method, OpenSTA |
+| bins.csv | every bin per edge: its nodes, segment, gap, DNL and INL, answer and ngspice |
+| error_hist.png | plot: arrival error against ngspice, every net model x driver model |
+| dnl_inl.png | plot: DNL and INL per bin, the goal, the answer's error against ngspice |
+| tap_waveforms.png | plot: the tap waves: ngspice, the answer (as far as solved), the Thevenin ramp |
+| line4.spef | the line's extraction (SPEF) the answer and OpenSTA read |
+| line4.sdf | the answer's delays as SDF, which OpenSTA's round trip reads |
+| obrin_sg13g2_mos_tt_res_typ_27C_1p2V.lib | the Liberty the cells were timed with, copied from the corner library |
+| library.json | the corner library and manifest this run used |
+| run.json | the run's manifest: command, case, every output, complete or not |
+| spice/ | the full-line ngspice deck, its log and waves (the check) |
+| sta/ | OpenSTA given OBRIN's SDF: Verilog, SDC, script, log |
+| sta_own/ | OpenSTA's own delay calculation: a SPEF per view, script, log |
+| drivers/ | the driver models' playback: a deck per cell or arc and model, logs |
+
+Made 2026-12-18 07:40 UTC at commit 194de66 by `obrin line tests/cases/line4 --run-dir /work/main/runs/reports/line4`, on 4 cores at load 4.9, 4.4, 3.3 (1, 5, 15 min).

@@ -53,6 +53,103 @@ Case tests/cases/line16/case.toml; every point answered from its own corner libr
 | mos_fs_1.32V_27C | res_typ |  | 22.59 / 18.91 | 2.000 / 0.719 | t1-t1_1 (rise) | 2.709 / 2.269 | NO | - |
 | mos_fs_1.32V_125C | res_typ |  | 23.01 / 19.86 | 2.170 / 0.975 | t1-t1_1 (rise) | 2.762 / 2.351 | NO | - |
 
+## Where the DNL lies
+
+The end segments (the bins between the first two taps and between the last two) apart from the interior ones, per point and edge (sweep.csv, sweep.json; report.md of `obrin line` gives the measured reason at its corner):
+
+| point | edge | ends: max abs DNL (LSB) | at | interior: max abs DNL (LSB) | at |
+|---|---|---|---|---|---|
+| mos_tt_1.08V_-40C | rise | 3.310 | t1-t1_1 | 0.539 | t2_1-t2_2 |
+| mos_tt_1.08V_-40C | fall | 1.287 | t1_1-t1_2 | 0.289 | t14-t14_1 |
+| mos_tt_1.08V_27C | rise | 3.556 | t1-t1_1 | 0.548 | t2_1-t2_2 |
+| mos_tt_1.08V_27C | fall | 1.237 | t1_1-t1_2 | 0.286 | t2_1-t2_2 |
+| mos_tt_1.08V_125C | rise | 3.047 | t1-t1_1 | 0.564 | t2_1-t2_2 |
+| mos_tt_1.08V_125C | fall | 1.351 | t1_1-t1_2 | 0.401 | t2_1-t2_2 |
+| mos_tt_1.2V_-40C | rise | 1.418 | t1-t1_1 | 0.723 | t2_1-t2_2 |
+| mos_tt_1.2V_-40C | fall | 0.954 | t1_1-t1_2 | 0.404 | t2_1-t2_2 |
+| mos_tt_1.2V_27C | rise | 1.940 | t1-t1_1 | 0.712 | t2_1-t2_2 |
+| mos_tt_1.2V_27C | fall | 1.006 | t1_1-t1_2 | 0.412 | t2_1-t2_2 |
+| mos_tt_1.2V_125C | rise | 1.996 | t1-t1_1 | 0.683 | t2_1-t2_2 |
+| mos_tt_1.2V_125C | fall | 1.221 | t1_1-t1_2 | 0.518 | t2_1-t2_2 |
+| mos_tt_1.32V_-40C | rise | 1.319 | t1_1-t1_2 | 0.866 | t2_1-t2_2 |
+| mos_tt_1.32V_-40C | fall | 0.871 | t1_1-t1_2 | 0.528 | t2_1-t2_2 |
+| mos_tt_1.32V_27C | rise | 1.214 | t1-t1_1 | 0.821 | t2_1-t2_2 |
+| mos_tt_1.32V_27C | fall | 0.942 | t1_1-t1_2 | 0.537 | t2_1-t2_2 |
+| mos_tt_1.32V_125C | rise | 1.441 | t1-t1_1 | 0.758 | t2_1-t2_2 |
+| mos_tt_1.32V_125C | fall | 1.142 | t1_1-t1_2 | 0.620 | t2_1-t2_2 |
+| mos_ss_1.08V_-40C | rise | 8.310 | t1-t1_1 | 0.423 | t2_1-t2_2 |
+| mos_ss_1.08V_-40C | fall | 1.865 | t1_1-t1_2 | 0.303 | t14-t14_1 |
+| mos_ss_1.08V_27C | rise | 5.760 | t1-t1_1 | 0.468 | t2_1-t2_2 |
+| mos_ss_1.08V_27C | fall | 1.638 | t1_1-t1_2 | 0.279 | t14-t14_1 |
+| mos_ss_1.08V_125C | rise | 4.774 | t1-t1_1 | 0.463 | t2_1-t2_2 |
+| mos_ss_1.08V_125C | fall | 1.491 | t1_1-t1_2 | 0.254 | t14-t14_1 |
+| mos_ss_1.2V_-40C | rise | 3.071 | t1-t1_1 | 0.637 | t2_1-t2_2 |
+| mos_ss_1.2V_-40C | fall | 1.088 | t1_1-t1_2 | 0.298 | t14-t14_1 |
+| mos_ss_1.2V_27C | rise | 3.572 | t1-t1_1 | 0.610 | t2_1-t2_2 |
+| mos_ss_1.2V_27C | fall | 1.120 | t1_1-t1_2 | 0.288 | t7_2-t7_3 |
+| mos_ss_1.2V_125C | rise | 3.295 | t1-t1_1 | 0.592 | t2_1-t2_2 |
+| mos_ss_1.2V_125C | fall | 1.317 | t1_1-t1_2 | 0.369 | t2_1-t2_2 |
+| mos_ss_1.32V_-40C | rise | 1.376 | t1-t1_1 | 0.793 | t2_1-t2_2 |
+| mos_ss_1.32V_-40C | fall | 0.869 | t1_1-t1_2 | 0.406 | t2_1-t2_2 |
+| mos_ss_1.32V_27C | rise | 2.016 | t1-t1_1 | 0.751 | t2_1-t2_2 |
+| mos_ss_1.32V_27C | fall | 0.943 | t1_1-t1_2 | 0.400 | t2_1-t2_2 |
+| mos_ss_1.32V_125C | rise | 2.222 | t1-t1_1 | 0.697 | t2_1-t2_2 |
+| mos_ss_1.32V_125C | fall | 1.179 | t1_1-t1_2 | 0.482 | t2_1-t2_2 |
+| mos_ff_1.08V_-40C | rise | 1.329 | t1_1-t1_2 | 0.647 | t2_1-t2_2 |
+| mos_ff_1.08V_-40C | fall | 1.149 | t1_1-t1_2 | 0.437 | t2_1-t2_2 |
+| mos_ff_1.08V_27C | rise | 1.414 | t1-t1_1 | 0.668 | t2_1-t2_2 |
+| mos_ff_1.08V_27C | fall | 1.195 | t1_1-t1_2 | 0.468 | t2_1-t2_2 |
+| mos_ff_1.08V_125C | rise | 1.313 | t1-t1_1 | 0.661 | t2_1-t2_2 |
+| mos_ff_1.08V_125C | fall | 1.301 | t1_1-t1_2 | 0.585 | t2_1-t2_2 |
+| mos_ff_1.2V_-40C | rise | 1.417 | t1_1-t1_2 | 0.818 | t2_1-t2_2 |
+| mos_ff_1.2V_-40C | fall | 1.031 | t1_1-t1_2 | 0.587 | t2_1-t2_2 |
+| mos_ff_1.2V_27C | rise | 1.260 | t1_1-t1_2 | 0.804 | t2_1-t2_2 |
+| mos_ff_1.2V_27C | fall | 1.109 | t1_1-t1_2 | 0.614 | t2_1-t2_2 |
+| mos_ff_1.2V_125C | rise | 1.178 | t1_1-t1_2 | 0.758 | t2_1-t2_2 |
+| mos_ff_1.2V_125C | fall | 1.245 | t1_1-t1_2 | 0.694 | t2_1-t2_2 |
+| mos_ff_1.32V_-40C | rise | 1.370 | t1_1-t1_2 | 0.934 | t2_1-t2_2 |
+| mos_ff_1.32V_-40C | fall | 1.024 | t1_1-t1_2 | 0.729 | t2_1-t2_2 |
+| mos_ff_1.32V_27C | rise | 1.264 | t1_1-t1_2 | 0.890 | t2_1-t2_2 |
+| mos_ff_1.32V_27C | fall | 1.093 | t1_1-t1_2 | 0.742 | t2_1-t2_2 |
+| mos_ff_1.32V_125C | rise | 1.180 | t1_1-t1_2 | 0.821 | t2_1-t2_2 |
+| mos_ff_1.32V_125C | fall | 1.199 | t1_1-t1_2 | 0.777 | t2_1-t2_2 |
+| mos_sf_1.08V_-40C | rise | 1.653 | t1_1-t1_2 | 0.464 | t2_1-t2_2 |
+| mos_sf_1.08V_-40C | fall | 1.378 | t1_1-t1_2 | 0.422 | t2_1-t2_2 |
+| mos_sf_1.08V_27C | rise | 1.594 | t1-t1_1 | 0.499 | t2_1-t2_2 |
+| mos_sf_1.08V_27C | fall | 1.318 | t1_1-t1_2 | 0.428 | t2_1-t2_2 |
+| mos_sf_1.08V_125C | rise | 1.461 | t1_1-t1_2 | 0.519 | t2_1-t2_2 |
+| mos_sf_1.08V_125C | fall | 1.410 | t1-t1_1 | 0.518 | t2_1-t2_2 |
+| mos_sf_1.2V_-40C | rise | 1.604 | t1_1-t1_2 | 0.664 | t2_1-t2_2 |
+| mos_sf_1.2V_-40C | fall | 1.225 | t1_1-t1_2 | 0.542 | t2_1-t2_2 |
+| mos_sf_1.2V_27C | rise | 1.478 | t1_1-t1_2 | 0.683 | t2_1-t2_2 |
+| mos_sf_1.2V_27C | fall | 1.256 | t1_1-t1_2 | 0.552 | t2_1-t2_2 |
+| mos_sf_1.2V_125C | rise | 1.414 | t1_1-t1_2 | 0.672 | t2_1-t2_2 |
+| mos_sf_1.2V_125C | fall | 1.206 | t1_1-t1_2 | 0.624 | t2_1-t2_2 |
+| mos_sf_1.32V_-40C | rise | 1.491 | t1_1-t1_2 | 0.833 | t2_1-t2_2 |
+| mos_sf_1.32V_-40C | fall | 1.101 | t1_1-t1_2 | 0.661 | t2_1-t2_2 |
+| mos_sf_1.32V_27C | rise | 1.435 | t1_1-t1_2 | 0.825 | t2_1-t2_2 |
+| mos_sf_1.32V_27C | fall | 1.160 | t1_1-t1_2 | 0.667 | t2_1-t2_2 |
+| mos_sf_1.32V_125C | rise | 1.367 | t1_1-t1_2 | 0.780 | t2_1-t2_2 |
+| mos_sf_1.32V_125C | fall | 1.199 | t1_1-t1_2 | 0.708 | t2_1-t2_2 |
+| mos_fs_1.08V_-40C | rise | 4.548 | t1-t1_1 | 0.530 | t2_1-t2_2 |
+| mos_fs_1.08V_-40C | fall | 0.841 | t1_1-t1_2 | 0.273 | t14-t14_1 |
+| mos_fs_1.08V_27C | rise | 3.507 | t1-t1_1 | 0.520 | t2_1-t2_2 |
+| mos_fs_1.08V_27C | fall | 0.825 | t1_1-t1_2 | 0.313 | t2_2-t2_3 |
+| mos_fs_1.08V_125C | rise | 3.195 | t1-t1_1 | 0.521 | t2_1-t2_2 |
+| mos_fs_1.08V_125C | fall | 1.122 | t1_1-t1_2 | 0.307 | t9_2-t9_3 |
+| mos_fs_1.2V_-40C | rise | 2.484 | t1-t1_1 | 0.712 | t2_1-t2_2 |
+| mos_fs_1.2V_-40C | fall | 0.657 | t1_1-t1_2 | 0.378 | t9_2-t9_3 |
+| mos_fs_1.2V_27C | rise | 2.878 | t1-t1_1 | 0.644 | t2_1-t2_2 |
+| mos_fs_1.2V_27C | fall | 0.708 | t1_1-t1_2 | 0.381 | t9_2-t9_3 |
+| mos_fs_1.2V_125C | rise | 2.796 | t1-t1_1 | 0.599 | t9_1-t9_2 |
+| mos_fs_1.2V_125C | fall | 1.005 | t1_1-t1_2 | 0.399 | t2_1-t2_2 |
+| mos_fs_1.32V_-40C | rise | 1.484 | t1-t1_1 | 0.836 | t2_1-t2_2 |
+| mos_fs_1.32V_-40C | fall | 0.655 | t1_1-t1_2 | 0.425 | t14_3-t15 |
+| mos_fs_1.32V_27C | rise | 2.000 | t1-t1_1 | 0.749 | t6_1-t6_2 |
+| mos_fs_1.32V_27C | fall | 0.719 | t1_1-t1_2 | 0.431 | t14_3-t15 |
+| mos_fs_1.32V_125C | rise | 2.170 | t1-t1_1 | 0.674 | t9_1-t9_2 |
+| mos_fs_1.32V_125C | fall | 0.975 | t1_1-t1_2 | 0.518 | t2_1-t2_2 |
+
 ## Against ngspice (--check 6, seed 1)
 
 Checked: mos_tt_1.2V_27C, mos_ss_1.08V_27C, mos_ss_1.08V_125C, mos_ff_1.32V_-40C, mos_ff_1.32V_125C, mos_sf_1.08V_125C, mos_sf_1.32V_125C, mos_fs_1.08V_27C: every node and gap within the line's limits, DNL and INL within 0.1 LSB (spec.toml [limits]); all pass. The answer's worst node error (any node, either edge): mos_tt_1.2V_27C 0.32 ps, mos_ss_1.08V_27C 10.73 ps, mos_ss_1.08V_125C 3.64 ps, mos_ff_1.32V_-40C 0.44 ps, mos_ff_1.32V_125C 0.31 ps, mos_sf_1.08V_125C 0.26 ps, mos_sf_1.32V_125C 0.40 ps, mos_fs_1.08V_27C 1.47 ps.
@@ -65,7 +162,7 @@ Checked: mos_tt_1.2V_27C, mos_ss_1.08V_27C, mos_ss_1.08V_125C, mos_ff_1.32V_-40C
 | mos_tt_1.2V_27C | inl_endpoint | t4_1 rise | -0.005 LSB | 0.100 LSB | yes |
 | mos_tt_1.2V_27C | inl_bestfit | t1 rise | 0.005 LSB | 0.100 LSB | yes |
 | mos_ss_1.08V_27C | node arrival | t1 rise | -10.064 ps | 41.578 ps | yes |
-| mos_ss_1.08V_27C | gap | t1-t1_1 fall | -0.187 ps | 2.920 ps | yes |
+| mos_ss_1.08V_27C | gap | t1-t1_1 fall | -0.189 ps | 2.920 ps | yes |
 | mos_ss_1.08V_27C | dnl | t1-t1_1 rise | 0.005 LSB | 0.100 LSB | yes |
 | mos_ss_1.08V_27C | inl_endpoint | t2_2 fall | -0.005 LSB | 0.100 LSB | yes |
 | mos_ss_1.08V_27C | inl_bestfit | t1 fall | 0.005 LSB | 0.100 LSB | yes |
@@ -104,4 +201,6 @@ Checked: mos_tt_1.2V_27C, mos_ss_1.08V_27C, mos_ss_1.08V_125C, mos_ff_1.32V_-40C
 
 ![worst |DNL| against supply and temperature](worst_dnl.png)
 
-Figures per point and edge: sweep.csv, sweep.json; every node's arrival: arrivals.csv. Libraries: 3.1 s, answers 8.21 s for 45 points, checks 89.0 s.
+Figures per point and edge: sweep.csv, sweep.json; every node's arrival: arrivals.csv. Libraries: 1013.2 s, answers 5.52 s for 45 points, checks 42.3 s.
+
+Made 2026-12-18 08:21 UTC at commit 177fb09 by `obrin sweep tests/cases/line16 --check 6 --run-dir /work/main/runs/reports/sweep_line16`, on 4 cores at load 6.8, 6.7, 6.4 (1, 5, 15 min).
