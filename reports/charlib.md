@@ -1,10 +1,11 @@
-# CharLib beside OBRIN: the nine cells on OBRIN's whole 7 x 7 grid
+# CharLib beside OBRIN's tables on the whole 7 x 7 grid
 
-Made 2026-12-18 04:18 UTC at commit 8e3c992 by `obrin peer charlib tests/cases/line4 --grid 7x7 --lib-dir <line4's nine-cell corner library, made by obrin char tests/cases/line4> --venv <CharLib's environment> --workers 8`, on 8 cores at load 7.2, 6.8, 6.7 (1, 5, 15 min).
+Made 2026-12-18 09:24 UTC at commit cc93c45 by `obrin peer charlib tests/cases/line4 --grid 7x7 --run-dir runs/reports/charlib`, on 8 cores at load 7.2, 6.6, 4.3 (1, 5, 15 min). Wall time 668 s.
+The run folder's compare.md follows whole.
 
-The run folder's compare.md follows whole (CharLib 1.0.0 on PyPI's PySpice 1.5, its environment made by the command).
+# CharLib beside OBRIN: sg13g2_inv_1, sg13g2_inv_4, sg13g2_buf_2, sg13g2_buf_8, sg13g2_nand2_2, sg13g2_nor2_1, sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_dlygate4sd3_1
 
-Speed, the same machine, at commit 38a2a68: `obrin bench --stages 4 --no-charz --peer 3x3` (8 workers on 8 cores): CharLib 29.3 s against OBRIN's characterisation of the same nine cells and 3 x 3 grid 13.2 s (x0.45 CharLib's time; OBRIN's includes its driver-shaped input edges, every sensitising state and leakage).
+Made 2026-12-18 09:24 UTC at commit cc93c45 by `obrin peer charlib tests/cases/line4 --grid 7x7 --run-dir /work/main/runs/reports/charlib`, on 8 cores at load 7.2, 6.6, 4.3 (1, 5, 15 min).
 
 Corner mos_tt_res_typ_27C_1.2V (case line4); grid 7 x 7 of OBRIN's own index points per cell. rel = OBRIN / CharLib - 1 at each of CharLib's index points (OBRIN's default arc, bilinear where its index differs: 'interpolated'); CharLib's index_1 is its 0-100 % ramp, read as the 20-80 % slew x 0.6. A report, not a gate. 715 of 2940 points differ by more than 5%.
 
@@ -111,6 +112,6 @@ CharLib writes no leakage: none is compared.
 
 | step | s |
 |---|---|
-| charlib | 323.61 |
-| referee | 305.45 |
-| total | 629.37 |
+| charlib | 348.62 |
+| referee | 315.14 |
+| total | 664.08 |
