@@ -43,6 +43,16 @@ def corner_pairs() -> list:
     return [tuple(p) for p in load_spec()["corners"]["pairs"]]
 
 
+def corner_cross() -> list:
+    """[corners] cross: the crossed (cornerMOSlv, cornerRES) pairs a case may name."""
+    return [tuple(p) for p in load_spec()["corners"].get("cross", [])]
+
+
+def corner_allowed() -> list:
+    """Every pair a case may name: the delay pairs, then the crossed ones."""
+    return corner_pairs() + [p for p in corner_cross() if p not in corner_pairs()]
+
+
 def res_corner_for(mos: str) -> str:
     return dict(corner_pairs())[mos]
 

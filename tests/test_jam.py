@@ -245,16 +245,54 @@ def test_obrin_line_on_the_jam_keeps_an_earlier_result(tmp_path, corner_lib_dir,
 CROSS = Path(__file__).parent / "cases" / "line4_ss_bcs"
 
 
-@pytest.mark.unmet("cross_corners")
-def test_crossed_corner_loads_and_its_jam_is_named(tmp_path, obrin_cli):
-    """Any cornerMOSlv section with any cornerRES section: line4 at mos_ss
-    with res_bcs (125 C, 1.08 V) is read, and its answer names the jam."""
-    try:
-        load_case(CROSS)
-        refused = None
-    except ObrinError as e:
-        refused = str(e)
-    assert refused is None, refused
+@pytest.fixture(scope="module")
+def cross_lib(tmp_path_factory):
+    """line4_ss_bcs's corner library (mos_ss / res_bcs / 125 C / 1.08 V: the
+    line's cells and its rppd), built here."""
+    from obrin.library import ensure_library, line_needs
+    case = load_case(CROSS)
+    return ensure_library(case, lib_dir=tmp_path_factory.mktemp("cross_lib") / "lib", needs=line_needs(case))
+
+
+@pytest.fixture(scope="module")
+def cross_line(cross_lib):
+    case = load_case(CROSS)
+    pins = {(c.name, p.name): p.capacitance for c in cross_lib.liberty.cells.values() for p in c.inputs}
+    return build_line(case, read_tech_lef(cross_lib.kit.tech_lef),
+                      cross_lib.rppd(case.rppd_w_um, case.rppd_l_um), pins)
+
+
+def test_crossed_corner_loads_and_its_jam_is_named(cross_lib, tmp_path, obrin_cli):
+    """A crossed pair (spec.toml [corners] cross): line4 at mos_ss with
+    res_bcs (125 C, 1.08 V) is read, and `obrin line` names the jam."""
+    c = load_case(CROSS).corner
+    assert (c.mos, c.res) == ("mos_ss", "res_bcs")
     rc, out, err = obrin_cli(["line", CROSS, "--no-check", "--run-dir", tmp_path / "run",
-                              "--lib-dir", tmp_path / "lib"])
+                              "--lib-dir", cross_lib.path])
     assert rc == 1 and "the line does not switch" in err, (rc, err[-400:])
+    assert f"case line4_ss_bcs ({CROSS / 'case.toml'})" in err
+
+
+def test_crossed_corner_jam_held_against_ngspice(cross_line, cross_lib, tmp_path):
+    """The stuck voltages of the crossed corner's jam against the project's
+    direct ngspice deck of the same line, within STUCK_ABS_V like jam2's:
+    ngspice jams too (t1 held below mid-supply, every node still), and each
+    node the answer names stuck sits where ngspice leaves it."""
+    case = cross_line.case
+    with pytest.raises(LineJamError) as ei:
+        answer_line(cross_line, cross_lib.csm, case.corner.vdd)
+    e = ei.value
+    w = run_line_waves(cross_lib.kit, cross_line, tmp_path / "spice")
+    t = w["time"]
+    st = line_stimulus(case)
+    print("\nedge node   answer V   ngspice V   diff mV")
+    for edge in e.edges:
+        sel = (t < st["t_fall0"]) if edge == "rise" else (t >= st["t_fall0"])
+        t_end = t[sel][-1]
+        for n, v in e.stuck[edge].items():
+            wv = w[f"v({spice_node(cross_line.measure_pin(n))})"]
+            ref, drift = float(wv[sel][-1]), float(abs(wv[sel][-1] - np.interp(t_end - 300e-12, t, wv)))
+            print(f"{edge:4s} {n:6s} {v:9.4f} {ref:11.4f} {(v - ref) * 1e3:9.2f}")
+            assert drift < JAM_DV, (edge, n, drift)
+            assert v == pytest.approx(ref, abs=STUCK_ABS_V), (edge, n)   # V
+    assert "rise" in e.edges and e.stuck["rise"]["t1"] < 0.5 * case.corner.vdd

@@ -1,6 +1,7 @@
 """What OBRIN writes and uses against the one spec file: SDC, SDF, derates and
 thresholds, limits, corner-RC pairs."""
 import re
+from pathlib import Path
 
 import pytest
 
@@ -36,14 +37,23 @@ def test_speed_targets_are_the_issue_values():
 
 
 def test_corner_rc_pairs():
+    """The delay pairs and the crossed pairs, each exactly as the spec states
+    them, every section one of the kit's; together every cornerMOSlv section
+    with every cornerRES section, once."""
     pairs = [tuple(p) for p in SPEC["corners"]["pairs"]]
     assert pairs == [("mos_tt", "res_typ"), ("mos_ss", "res_wcs"), ("mos_ff", "res_bcs"),
                      ("mos_sf", "res_typ"), ("mos_fs", "res_typ")]
+    cross = [tuple(p) for p in SPEC["corners"]["cross"]]
+    assert cross == [("mos_tt", "res_bcs"), ("mos_tt", "res_wcs"), ("mos_ss", "res_typ"),
+                     ("mos_ss", "res_bcs"), ("mos_ff", "res_typ"), ("mos_ff", "res_wcs"),
+                     ("mos_sf", "res_bcs"), ("mos_sf", "res_wcs"), ("mos_fs", "res_bcs"),
+                     ("mos_fs", "res_wcs")]
+    assert not set(pairs) & set(cross) and len(set(pairs) | set(cross)) == len(MOS) * len(RES)
     assert SPEC["corners"]["wire_rc"] == "typical"
     kit = load_kit("sg13g2")
     mos = (kit.models_dir / "cornerMOSlv.lib").read_text()
     res = (kit.models_dir / "cornerRES.lib").read_text()
-    for m, r in pairs:
+    for m, r in pairs + cross:
         assert re.search(rf"^\.lib\s+{m}\s*$", mos, re.M | re.I), m
         assert re.search(rf"^\.lib\s+{r}\s*$", res, re.M | re.I), r
 
@@ -57,35 +67,54 @@ MOS = ("mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs")
 RES = ("res_typ", "res_bcs", "res_wcs")
 
 
-def test_kit_allows_exactly_the_spec_pairs():
+def _spec_without(monkeypatch, gone):
+    """spec.toml as read, with the pair `gone` taken out of [corners] cross."""
+    from obrin import spec as spec_mod
+    planted = {**SPEC, "corners": {**SPEC["corners"],
+                                   "cross": [p for p in SPEC["corners"]["cross"] if tuple(p) != gone]}}
+    monkeypatch.setattr(spec_mod, "load_spec", lambda path=None: planted)
+
+
+def test_kit_allows_exactly_the_spec_pairs_and_cross(monkeypatch):
     """Kit.check_corner, which the flow and the library run on every case,
-    takes a MOS/RES pair iff spec.toml [corners] lists it."""
+    takes every pair of [corners] pairs and cross (all fifteen today), and
+    refuses one the spec does not list, naming both sets."""
     kit = load_kit("sg13g2")
-    pairs = {tuple(p) for p in SPEC["corners"]["pairs"]}
     for m in MOS:
         for r in RES:
-            if (m, r) in pairs:
-                kit.check_corner(m, r, "case.toml")
-            else:
-                with pytest.raises(KitError, match=rf"^case.toml: corner mos = '{m}' with res = '{r}' "
-                                                   rf"is not a pair of spec.toml \[corners\]"):
-                    kit.check_corner(m, r, "case.toml")
+            kit.check_corner(m, r, "case.toml")
+    _spec_without(monkeypatch, ("mos_ss", "res_bcs"))
+    kit.check_corner("mos_ss", "res_typ", "case.toml")
+    with pytest.raises(KitError, match=r"^case.toml: corner mos = 'mos_ss' with res = 'res_bcs' "
+                                       r"is not a pair of spec.toml \[corners\] pairs or cross "
+                                       r"\(with mos_ss: res_wcs, res_typ\)"):
+        kit.check_corner("mos_ss", "res_bcs", "case.toml")
 
 
-def test_a_case_off_the_spec_pairs_is_refused_naming_its_line(tmp_path):
-    """A case whose corner is two valid kit sections the spec does not pair:
-    refused when the case is read, before any simulation, naming the case
-    file and its res line."""
+def test_a_crossed_case_loads():
+    """line4 at mos_ss with res_bcs (tests/cases/line4_ss_bcs) is read as it is written."""
+    from obrin.geometry.case import load_case
+    c = load_case(Path(__file__).parent / "cases" / "line4_ss_bcs").corner
+    assert (c.mos, c.res, c.temp_c, c.vdd) == ("mos_ss", "res_bcs", 125.0, 1.08)
+
+
+def test_a_case_off_the_spec_pairs_is_refused_naming_its_line(tmp_path, monkeypatch):
+    """A case whose corner is two valid kit sections the spec lists in
+    neither set (a spec with mos_tt / res_wcs taken out of cross): refused
+    when the case is read, before any simulation, naming the case file and
+    its res line."""
     from obrin.flow import run_line
     from obrin.geometry.case import builtin_case
     from obrin.geometry.tomlfile import InputError
+    _spec_without(monkeypatch, ("mos_tt", "res_wcs"))
     text = builtin_case("line4").read_text()
     assert text.count('res = "res_typ"') == 1
     bad = tmp_path / "case.toml"
     bad.write_text(text.replace('res = "res_typ"', 'res = "res_wcs"'))
     no = text.splitlines().index('res = "res_typ"') + 1
     with pytest.raises(InputError, match=rf"^{re.escape(str(bad))}:{no}: corner.res = 'res_wcs': not "
-                                         rf"paired with mos = 'mos_tt' in spec.toml \[corners\] .*res_typ"):
+                                         rf"paired with mos = 'mos_tt' in spec.toml \[corners\] pairs or "
+                                         rf"cross \(with mos_tt: res_typ, res_bcs\)"):
         run_line(bad, run_dir=tmp_path / "run", lib_dir=tmp_path / "lib")
     assert not (tmp_path / "run").exists() and not (tmp_path / "lib").exists()
 

@@ -181,3 +181,17 @@ def test_the_sweep_says_its_points_and_what_it_builds_first(sweep_lib_root, tmp_
             in out.out.splitlines()[0])
     md = (tmp_path / "sw" / "sweep.md").read_text()
     assert f"by `obrin sweep {builtin_case('line4')} --point mos_tt/1.2/27 --run-dir" in md
+
+
+@pytest.mark.unmet("cross_corners")
+def test_sweep_over_every_pair_shares_the_cell_and_rppd_parts(tmp_path, obrin_cli):
+    """`obrin sweep --pairs all` (issue 21): every cornerMOSlv section with
+    every cornerRES section, here at one supply and temperature (15 points of
+    line4), answered from a library split where the physics splits: the
+    cells' part built once per MOS section (5), the rppd's once per RES
+    section (3), not once per pair."""
+    rc, out, err = obrin_cli(["sweep", "tests/cases/line4", "--pairs", "all", "--vdd", "1.2", "--temp", "27",
+                              "--run-dir", tmp_path / "sweep", "--lib-root", tmp_path / "libs"])
+    assert rc == 0, err[-400:]
+    rows = json.loads((tmp_path / "sweep" / "sweep.json").read_text())["rows"]
+    assert len({r["point"] for r in rows}) == 15

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from ..charz.cells import CELLS, SLEW_INDEX
 from ..kit.corner import Corner
-from ..spec import SPEC_PATH, corner_pairs
+from ..spec import SPEC_PATH, corner_allowed
 from ..kit.pdk import KIT_DIRS, MOS_CORNERS, RES_CORNERS, unknown_kit_why
 from .tomlfile import InputError, TomlDoc
 
@@ -165,11 +165,11 @@ def load_case(path) -> Case:
             why=f"not a cornerMOSlv.lib section ({', '.join(MOS_CORNERS)})")
     res = g("corner", "res", kind=str, check=lambda s: s in RES_CORNERS,
             why=f"not a cornerRES.lib section ({', '.join(RES_CORNERS)})")
-    # the pair is the spec's too: the resistor corner a MOS corner is timed with
-    pairs = corner_pairs()
+    # the pair is the spec's too: a delay pair or a crossed one
+    pairs = corner_allowed()
     if (mos, res) not in pairs:
         raise doc.error(("corner", "res"), res,
-                        f"not paired with mos = '{mos}' in {SPEC_PATH.name} [corners] pairs "
+                        f"not paired with mos = '{mos}' in {SPEC_PATH.name} [corners] pairs or cross "
                         f"(with {mos}: {', '.join(r for m, r in pairs if m == mos) or 'none'})")
     corner = Corner(mos=mos, res=res,
                     temp_c=g("corner", "temp_c", kind=float, check=lambda t: TEMP_C[0] <= t <= TEMP_C[1],

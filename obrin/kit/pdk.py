@@ -13,7 +13,7 @@ from pathlib import Path
 
 from .. import ObrinError
 from ..geometry.tomlfile import TomlDoc
-from ..spec import SPEC_PATH, corner_pairs
+from ..spec import SPEC_PATH, corner_allowed
 
 KIT_DIRS = {"sg13g2": "ihp-sg13g2", "ihp-sg13g2": "ihp-sg13g2"}
 
@@ -91,7 +91,7 @@ class Kit:
 
     def check_corner(self, mos: str, res: str, where: str = "") -> None:
         """mos and res are sections of the kit's corner files, and a pair the
-        spec allows (spec.toml [corners] pairs). where: the case file (its
+        spec allows (spec.toml [corners] pairs or cross). where: the case file (its
         [corner] line is named) or any prefix for the message."""
         if mos not in MOS_CORNERS:
             raise KitError(f"{_corner_where(where, 'mos')}MOS corner '{mos}' is not a section of "
@@ -99,11 +99,11 @@ class Kit:
         if res not in RES_CORNERS:
             raise KitError(f"{_corner_where(where, 'res')}resistor corner '{res}' is not a section of "
                            f"cornerRES.lib (one of {', '.join(RES_CORNERS)})")
-        pairs = corner_pairs()
+        pairs = corner_allowed()
         if (mos, res) not in pairs:
             allowed = [r for m, r in pairs if m == mos]
             raise KitError(f"{_corner_where(where, 'res')}corner mos = '{mos}' with res = '{res}' is not a "
-                           f"pair of {SPEC_PATH.name} [corners] (with {mos}: "
+                           f"pair of {SPEC_PATH.name} [corners] pairs or cross (with {mos}: "
                            f"{', '.join(allowed) or 'none'})")
 
 

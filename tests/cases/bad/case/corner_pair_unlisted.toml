@@ -1,39 +1,0 @@
-# bad case: a corner pair spec.toml [corners] does not list (mos_tt with res_wcs; line4 otherwise).
-# expect: :10: corner\.res = 'res_wcs': not paired with mos = 'mos_tt' in spec\.toml \[corners\] pairs \(with mos_tt: res_typ\)
-
-[case]
-name = "line4"
-kit = "sg13g2"
-
-[corner]
-mos = "mos_tt"
-res = "res_wcs"
-temp_c = 27.0
-vdd = 1.2
-
-[line]
-stages = 4
-stage_cell = "sg13g2_buf_2"
-driver_cell = "sg13g2_buf_2"
-input_slew_ps = 50.0            # 20-80 % of the linear input ramp
-
-[ladder]
-interpolation = 4               # rppd resistors in series between two taps
-rppd_w_um = 0.5
-rppd_l_um = 0.5
-
-[tap_buffer]
-cell = "sg13g2_inv_1"
-load_ff = 5.0
-
-[geometry]
-cell_pitch_um = 9.6             # stage X pin to next stage A pin
-stage_wire_layer = "Metal2"
-wire_rc_source = "tech_lef"
-
-[wires]
-stage_to_ladder = { layer = "Metal1", length_um = 1.5 }     # buf X pin to the ladder's tap point
-ladder_link = { layer = "Metal1", length_um = 0.8 }         # rppd head to next rppd head
-node_to_tap_buffer = { layer = "Metal2", length_um = 3.0 }  # ladder node to inv_1 A pin
-input_to_driver = { layer = "Metal1", length_um = 1.0 }     # input port to the first buf_2 A pin
-tap_buffer_out = { layer = "Metal1", length_um = 1.0 }      # inv_1 Y pin to its 5 fF load

@@ -383,7 +383,14 @@ or in CI they print nothing of it. `OBRIN_PROGRESS=0` turns it off, `=1` on.
 A case's values are bounded when it is read (`obrin/geometry/case.py` gives
 each bound and its reason: temperature, supply, input slew, wire and rppd
 sizes, loads, cells OBRIN characterises, a plain case name, a corner pair of
-spec.toml), so a bad one stops before any ngspice run.
+spec.toml), so a bad one stops before any ngspice run. A case may name any
+cornerMOSlv section with any cornerRES section: spec.toml `[corners]` gives
+the delay pairs (slow transistors with high resistance, the sweep's grid)
+and the crossed ones beside them with the reason (for the ladder's DNL and a
+jam the two work against each other). `tests/cases/line4_ss_bcs`, line4 at
+mos_ss with res_bcs, 125 C, 1.08 V, does not switch: `obrin line` names the
+jam, and its stuck voltages are held against the project's ngspice deck of
+the same line (`tests/test_jam.py`).
 
 `obrin peer charlib [CASE] [--cells C,...] [--grid NxM] [--run-dir DIR]
 [--lib-dir DIR] [--venv DIR] [--workers N]` runs CharLib 1.0.0 beside OBRIN
@@ -450,7 +457,8 @@ figures missed (answer scaling, OpenSTA's own delay calculation, the one-stage
 gates' 5 %, the answer's 0.5 ps at slow corners, the pi with the cell models,
 five Thevenin arcs of the nine cells) and every part of the brief not built
 (current-source models and their ngspice playback for the seven cells the
-line does not use, their CCS Liberty, extracted cells, crossed corners,
+line does not use, their CCS Liberty, extracted cells, the sweep over the
+crossed corners with a library split into cell and rppd parts,
 ladder sizing, jitter, supply sensitivity, layout and sign-off). Each row's
 test is a strict expected failure of the assertion that will hold it once
 built; CI prints the list.
