@@ -69,3 +69,20 @@ def test_the_study_is_spliced_in_and_the_written_sections_kept(tmp_path):
     twice = committed.spliced_study(p, "### line4\n\nnewer table\n", "Made now at commit b by `x`.")
     assert twice.count("Made ") == 1 and "Made now" in twice and "new table" not in twice
     assert twice.count(committed.STUDY_NOTE) == 1 and "kept 217 ps." in twice
+
+
+def test_committed_reports_name_no_machine_path():
+    """Files are named relative to the checkout: no absolute path of the
+    machine that made a report (its checkout, /tmp, a home folder)."""
+    import re
+    bad = []
+    for f in (REPO / "reports").rglob("*"):
+        if f.suffix in committed.TEXT_OUTPUTS:
+            for m in re.finditer(r"(?<![\w.])/(?:work|tmp|home|root|opt)/[\w./-]+", f.read_text()):
+                bad.append(f"{f.relative_to(REPO)}: {m.group(0)}")
+    assert str(REPO) not in "".join(bad) and bad == [], bad[:10]
+
+
+def test_a_machine_path_is_made_relative():
+    text = f"library `{committed.REPO}/runs/lib/x` in {committed.REPO}"
+    assert committed.checkout_relative(text) == "library `runs/lib/x` in ."

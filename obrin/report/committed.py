@@ -133,8 +133,19 @@ def _exe(argv: list) -> list:
     raise ValueError(f"not a step: {argv}")
 
 
+TEXT_OUTPUTS = (".md", ".json", ".csv", ".txt")
+
+
+def checkout_relative(text: str) -> str:
+    """A committed report names files relative to the checkout, never this machine's path to it."""
+    return text.replace(str(REPO) + "/", "").replace(str(REPO), ".")
+
+
 def _copy(src: Path, dst: Path) -> None:
     dst.parent.mkdir(parents=True, exist_ok=True)
+    if dst.suffix in TEXT_OUTPUTS:
+        write_whole(dst, checkout_relative(src.read_text()))
+        return
     tmp = dst.with_name(dst.name + ".part")
     shutil.copyfile(src, tmp)
     tmp.replace(dst)
@@ -173,7 +184,7 @@ def make(rep: Report, log=print) -> dict:
             raise SystemExit(f"obrin reports: {rep.name}: {src} was not written")
         _copy(src, dest / f)
     if rep.stdout_to:
-        write_whole(REPORTS / rep.stdout_to, f"# {rep.about}\n\n{context}\n\n```\n{out}```\n")
+        write_whole(REPORTS / rep.stdout_to, f"# {rep.about}\n\n{context}\n\n```\n{checkout_relative(out)}```\n")
     if rep.name == "opensta_own":
         write_whole(REPORTS / rep.out, spliced_study(REPORTS / rep.out, out, context))
     elif rep.out and rep.name not in ("first_run", "charlib"):
@@ -186,7 +197,8 @@ def make(rep: Report, log=print) -> dict:
         write_whole(REPORTS / rep.out, first_run_md(rep, context, seconds[-1]))
     elif rep.name == "charlib":
         write_whole(REPORTS / rep.out, f"# {rep.about}\n\n{context}\n"
-                    f"The run folder's compare.md follows whole.\n\n" + (rep.run / "compare.md").read_text())
+                    f"The run folder's compare.md follows whole.\n\n"
+                    + checkout_relative((rep.run / "compare.md").read_text()))
     if rep.copy:
         write_whole(dest / "MADE.md", f"# {rep.about}\n\n{context}\n\nFiles: "
                     + ", ".join(f"`{f}`" for f in rep.copy) + f" (copied from `{_shown([rep.run])}`).\n")

@@ -5,7 +5,7 @@ The run folder's compare.md follows whole.
 
 # CharLib beside OBRIN: sg13g2_inv_1, sg13g2_inv_4, sg13g2_buf_2, sg13g2_buf_8, sg13g2_nand2_2, sg13g2_nor2_1, sg13g2_a21oi_1, sg13g2_mux2_1, sg13g2_dlygate4sd3_1
 
-Made 2026-12-18 09:24 UTC at commit cc93c45 by `obrin peer charlib tests/cases/line4 --grid 7x7 --run-dir /work/main/runs/reports/charlib`, on 8 cores at load 7.2, 6.6, 4.3 (1, 5, 15 min).
+Made 2026-12-18 09:24 UTC at commit cc93c45 by `obrin peer charlib tests/cases/line4 --grid 7x7 --run-dir runs/reports/charlib`, on 8 cores at load 7.2, 6.6, 4.3 (1, 5, 15 min).
 
 Corner mos_tt_res_typ_27C_1.2V (case line4); grid 7 x 7 of OBRIN's own index points per cell. rel = OBRIN / CharLib - 1 at each of CharLib's index points (OBRIN's default arc, bilinear where its index differs: 'interpolated'); CharLib's index_1 is its 0-100 % ramp, read as the 20-80 % slew x 0.6. A report, not a gate. 715 of 2940 points differ by more than 5%.
 

@@ -13,7 +13,7 @@ From the answer's arrivals (`full/csm`); ngspice's figures in [brackets].
 | rise | 29.81 [29.80] | 1.940 [1.944] | t1-t1_1 [t1-t1_1] | 3.083 [3.086] | 2.769 [2.773] | < 0.5 | FAIL [FAIL] |
 | fall | 23.13 [23.13] | 1.006 [1.006] | t1_1-t1_2 [t1_1-t1_2] | 1.922 [1.923] | 1.509 [1.510] | < 0.5 | FAIL [FAIL] |
 
-Cells and rppd from the corner library `/work/main/runs/lib/sg13g2_mos_tt_res_typ_27C_1.2V` (manifest `manifest.json`, sha256 0115bf8d8ad7; reused).
+Cells and rppd from the corner library `runs/lib/sg13g2_mos_tt_res_typ_27C_1.2V` (manifest `manifest.json`, sha256 0115bf8d8ad7; reused).
 
 ## Extraction and reduction
 
@@ -227,4 +227,4 @@ OpenSTA given OBRIN's SDF is a round trip of OBRIN's answer, not OpenSTA timing 
 | sta_own/ | OpenSTA's own delay calculation: a SPEF per view, script, log |
 | drivers/ | the driver models' playback: a deck per cell or arc and model, logs |
 
-Made 2026-12-18 07:41 UTC at commit 194de66 by `obrin line tests/cases/line16 --run-dir /work/main/runs/reports/line16`, on 4 cores at load 5.6, 4.7, 3.4 (1, 5, 15 min).
+Made 2026-12-18 07:41 UTC at commit 194de66 by `obrin line tests/cases/line16 --run-dir runs/reports/line16`, on 4 cores at load 5.6, 4.7, 3.4 (1, 5, 15 min).

@@ -13,7 +13,7 @@ From the answer's arrivals (`full/csm`); ngspice's figures in [brackets].
 | rise | 31.89 [31.89] | 1.745 [1.748] | t1-t1_1 [t1-t1_1] | 2.552 [2.554] | 2.135 [2.138] | < 0.5 | FAIL [FAIL] |
 | fall | 21.79 [21.79] | 1.123 [1.122] | t1_1-t1_2 [t1_1-t1_2] | 1.672 [1.673] | 0.949 [0.950] | < 0.5 | FAIL [FAIL] |
 
-Cells and rppd from the corner library `/work/main/runs/lib/sg13g2_mos_tt_res_typ_27C_1.2V` (manifest `manifest.json`, sha256 0115bf8d8ad7; reused).
+Cells and rppd from the corner library `runs/lib/sg13g2_mos_tt_res_typ_27C_1.2V` (manifest `manifest.json`, sha256 0115bf8d8ad7; reused).
 
 ## Extraction and reduction
 
@@ -191,4 +191,4 @@ OpenSTA given OBRIN's SDF is a round trip of OBRIN's answer, not OpenSTA timing 
 | sta_own/ | OpenSTA's own delay calculation: a SPEF per view, script, log |
 | drivers/ | the driver models' playback: a deck per cell or arc and model, logs |
 
-Made 2026-12-18 07:40 UTC at commit 194de66 by `obrin line tests/cases/line4 --run-dir /work/main/runs/reports/line4`, on 4 cores at load 4.9, 4.4, 3.3 (1, 5, 15 min).
+Made 2026-12-18 07:40 UTC at commit 194de66 by `obrin line tests/cases/line4 --run-dir runs/reports/line4`, on 4 cores at load 4.9, 4.4, 3.3 (1, 5, 15 min).

@@ -1,6 +1,6 @@
 # OBRIN Monte Carlo: line16
 
-Corner mos_tt_res_typ_27C_1.2V; 100 samples, seed 1 (each sample's own seed in mc.json); each sample's whole line in one ngspice deck at a 5 ps step with OBRIN's draws of the kit's mismatch written in (every transistor's w, l, delvto, factuo; every rppd's nsmm_rsh, nsmm_w, nsmm_l, drawn about the kit's own mean, one sigma high for the rppd); OBRIN's answer fed the same draws. Library: /work/main/runs/lib/sg13g2_mos_tt_res_typ_27C_1.2V.
+Corner mos_tt_res_typ_27C_1.2V; 100 samples, seed 1 (each sample's own seed in mc.json); each sample's whole line in one ngspice deck at a 5 ps step with OBRIN's draws of the kit's mismatch written in (every transistor's w, l, delvto, factuo; every rppd's nsmm_rsh, nsmm_w, nsmm_l, drawn about the kit's own mean, one sigma high for the rppd); OBRIN's answer fed the same draws. Library: runs/lib/sg13g2_mos_tt_res_typ_27C_1.2V.
 
 ## The user's question over the samples
 
@@ -66,4 +66,4 @@ Answers 5.94 s (59.4 ms a sample); the ngspice samples 89.8 s in the pool; the l
 | max_dnl_hist.png | max abs DNL over the samples, both, with the goal |
 | spice/ | each sample's deck and log (its waves are not kept) |
 
-Made 2026-12-18 07:44 UTC at commit 194de66 by `obrin mc tests/cases/line16 --run-dir /work/main/runs/reports/mc_line16`, on 4 cores at load 6.6, 5.5, 4.0 (1, 5, 15 min).
+Made 2026-12-18 07:44 UTC at commit 194de66 by `obrin mc tests/cases/line16 --run-dir runs/reports/mc_line16`, on 4 cores at load 6.6, 5.5, 4.0 (1, 5, 15 min).

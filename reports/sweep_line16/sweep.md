@@ -203,4 +203,4 @@ Checked: mos_tt_1.2V_27C, mos_ss_1.08V_27C, mos_ss_1.08V_125C, mos_ff_1.32V_-40C
 
 Figures per point and edge: sweep.csv, sweep.json; every node's arrival: arrivals.csv. Libraries: 1013.2 s, answers 5.52 s for 45 points, checks 42.3 s.
 
-Made 2026-12-18 08:21 UTC at commit 177fb09 by `obrin sweep tests/cases/line16 --check 6 --run-dir /work/main/runs/reports/sweep_line16`, on 4 cores at load 6.8, 6.7, 6.4 (1, 5, 15 min).
+Made 2026-12-18 08:21 UTC at commit 177fb09 by `obrin sweep tests/cases/line16 --check 6 --run-dir runs/reports/sweep_line16`, on 4 cores at load 6.8, 6.7, 6.4 (1, 5, 15 min).
