@@ -73,11 +73,12 @@ def test_the_library_was_built_once(corner_lib, line_run, corner_lib_dir, librar
     kinds = Counter(r.name.split("_")[0] for r in runs)
     # the nine cells' NLDM: 7 slews x the load groups of each arc and state
     # (315 runs), the driver waveform (7, one a slew), leakage (9, one a
-    # cell); 30 CSM (buf_2 two stages, inv_1 one: 10 each); 1 rppd
+    # cell); 6 CSM (buf_2 two stages, inv_1 one: a DC sweep and a
+    # small-signal loop each); 1 rppd
     nldm = sum(len(arc_states(line_run.kit, c)) * len(SLEW_INDEX) * len(load_groups(CELLS[c].loads))
                for c in CELLS)
     assert nldm == 315
-    assert kinds == {"sg13g2": 315, "driverwave": 7, "leakage": 9, "csm": 30, "rppd": 1}
+    assert kinds == {"sg13g2": 315, "driverwave": 7, "leakage": 9, "csm": 6, "rppd": 1}
     assert all(r.end is not None and r.rc == "0" for r in runs)
     assert not (corner_lib_dir / "build").exists()
     m = manifest(corner_lib_dir)
@@ -288,7 +289,7 @@ def test_char_workers_bound_every_pool(corner_lib, tmp_path, monkeypatch, capsys
     assert sum(r.name.startswith("sg13g2_inv_1_") for r in runs) == 14
     assert sum(r.name.startswith("driverwave_") for r in runs) == 7
     assert sum(r.name.startswith("leakage_") for r in runs) == 1
-    assert sum(r.name.startswith("csm_") for r in runs) == 10
+    assert sum(r.name.startswith("csm_") for r in runs) == 2
     assert most_at_once(runs) == 2      # never more than 2, and 2 at some time
     # the same runs give the same files
     assert shas(manifest(lib)) == shas(corner_lib.manifest)
@@ -565,6 +566,6 @@ def test_a_plan_counts_the_runs_a_build_takes(corner_lib, corner_lib_dir, librar
     kit, corner = corner_lib.kit, corner_lib.corner
     plan = build_plan(kit, corner, needs_of(case), tmp_path / "none")
     assert sorted(plan) == sorted(manifest(corner_lib_dir)["entries"])
-    assert planned_runs(kit, plan, corner) == len(logged(library_build_log)) == 362
+    assert planned_runs(kit, plan, corner) == len(logged(library_build_log)) == 338
     assert build_plan(kit, corner, needs_of(case), corner_lib_dir) == []
     assert sorted(build_plan(kit, corner, needs_of(case), corner_lib_dir, rebuild=True)) == sorted(plan)

@@ -51,8 +51,6 @@ from ..spice.run import run_deck, run_pool, template
 
 EDGES = ("rise", "fall")
 AC_FREQ = 1e6            # Hz: far below any pole of a forced terminal, so Im(Y)/w = C
-AC_VECTORS_PER_FILE = 400
-AC_ROWS_PER_DECK = 4     # input-voltage rows of the bias grid per small-signal deck
 TABLE_REL = 0.03         # fit_csm's check against the characterisation tables ...
 TABLE_ABS = 1e-12        # ... or this, whichever is larger
 _J, _CII, _CIO, _COI, _COO = range(5)   # channels of a merged stage table
@@ -314,43 +312,39 @@ def _dc_run(kit, corner, split: CellSplit, run_dir: Path, stage: int, v: np.ndar
 def _ac_run(kit, corner, split: CellSplit, run_dir: Path, stage: int, v: np.ndarray,
             vin: np.ndarray) -> np.ndarray:
     """C[i, j, (Cii, Cio, Coi, Coo)] of one stage at (v_in = vin[i], v_out = v[j]):
-    Cxy = charge into terminal x per volt at terminal y."""
+    Cxy = charge into terminal x per volt at terminal y. One deck: its
+    control loop visits the bias points in row order, one table row each."""
     run_dir = worker_dir(kit, run_dir)
     sub = run_dir / "csm_cell.sub"
     sub.write_text(split.subckt_text())
-    inst, vecs = [], []
-    for i, a in enumerate(vin):
-        for j, b in enumerate(v):
-            for e in "io":
-                t = f"{e}{i}_{j}"
-                inst.append(f"VI{t} i{t} 0 dc {a:.6g} ac {1 if e == 'i' else 0}")
-                inst.append(f"VO{t} o{t} 0 dc {b:.6g} ac {1 if e == 'o' else 0}")
-                inst.append(f"X{t} {_stage_ports(split, f'o{t}', f'i{t}')} {split.stage_name(stage)}")
-                vecs += [f"imag(i(VI{t}))", f"imag(i(VO{t}))"]
-    chunks = [vecs[k:k + AC_VECTORS_PER_FILE] for k in range(0, len(vecs), AC_VECTORS_PER_FILE)]
-    tables = [f"csm_ac{stage}_{k}.tbl" for k in range(len(chunks))]
-    for t in tables:
-        (run_dir / t).unlink(missing_ok=True)
+    table = f"csm_ac{stage}.tbl"
+    (run_dir / table).unlink(missing_ok=True)      # the deck appends
     deck = template("csm_ac.sp").substitute(
         header=deck_header(f"OBRIN CSM AC {split.cell} stage {stage}", corner), cell=split.cell,
         stage=f"stage {stage}", subckt_file=sub.name, vdd=f"{corner.vdd:g}",
-        instances="\n".join(inst), freq=f"{AC_FREQ:g}", freq2=f"{3 * AC_FREQ:g}",
-        writes="\n".join(f"wrdata {t} {' '.join(c)}" for t, c in zip(tables, chunks)))
+        ports_i=_stage_ports(split, "oi", "ii"), ports_o=_stage_ports(split, "oo", "io"),
+        stage_cell=split.stage_name(stage), freq=f"{AC_FREQ:g}", table=table,
+        vin_list=" ".join(f"{a:.6g}" for a in vin), vout_list=" ".join(f"{b:.6g}" for b in v))
     run_deck(kit, run_dir, f"csm_ac{stage}", deck)
-    vals = {}
-    for t in tables:
-        path = run_dir / t
-        if not path.exists():
-            raise CsmError(f"ngspice run csm_ac{stage} in {run_dir} wrote no {t}")
-        names, d = _read_table(path)
-        vals.update(zip(names[1:], d[0, 1:]))
+    path = run_dir / table
+    if not path.exists():
+        raise CsmError(f"ngspice run csm_ac{stage} in {run_dir} wrote no {table}")
+    try:
+        d = np.loadtxt(path, ndmin=2)
+    except ValueError as e:
+        raise CsmError(f"{path}: does not parse ({e})") from None
+    # columns: frequency, v_in, v_out, Im i(VIi), Im i(VOi), Im i(VIo), Im i(VOo)
+    want_in, want_out = np.repeat(vin, v.size), np.tile(v, vin.size)
+    if d.shape != (vin.size * v.size, 7):
+        raise CsmError(f"{path}: {d.shape[0]} rows of {d.shape[1]} values, not "
+                       f"{vin.size * v.size} bias points of 7")
+    if np.abs(d[:, 1] - want_in).max() > 1e-6 or np.abs(d[:, 2] - want_out).max() > 1e-6:
+        raise CsmError(f"{path}: its bias points are not the grid's, in row order")
     w = 2 * np.pi * AC_FREQ
-    C = np.empty((vin.size, v.size, 4))
-    for i in range(vin.size):
-        for j in range(v.size):
-            g = lambda s, e: -vals[f"imag(i(v{s}{e}{i}_{j}))"] / w   # into the stage's terminal
-            C[i, j] = (g("i", "i"), g("i", "o"), g("o", "i"), g("o", "o"))
-    return C
+    # into the stage's terminal: minus the source's current
+    C = -d[:, 3:7].reshape(vin.size, v.size, 4) / w
+    # (Cii, Coi) from the input-excited pair, (Cio, Coo) from the output-excited one
+    return C[:, :, [0, 2, 1, 3]]
 
 
 def _measure_job(kind, kit, corner, split, run_dir, stage, v, vin=None):
@@ -371,21 +365,17 @@ def measure_csm(kit, corner, cell: str, run_dir, dc_step: float = 0.01, cap_step
     vdd = corner.vdd
     vdc = _grid(-margin, vdd + margin, dc_step)
     vac = _grid(-margin, vdd + margin, cap_step)
-    # ngspice slows down more than linearly with the instance count: a few
-    # input-voltage rows per small-signal deck, all decks in parallel
-    parts = np.array_split(np.arange(vac.size), max(1, int(np.ceil(vac.size / AC_ROWS_PER_DECK))))
+    # per stage one DC sweep and one small-signal deck that visits the whole
+    # bias grid in its control loop
     jobs = []
     for k in range(1, len(split.stages) + 1):
         jobs.append(dict(kind="dc", kit=kit, corner=corner, split=split,
                          run_dir=str(run_dir / f"dc{k}"), stage=k, v=vdc))
-        for p, rows in enumerate(parts):
-            jobs.append(dict(kind="ac", kit=kit, corner=corner, split=split,
-                             run_dir=str(run_dir / f"ac{k}_{p}"), stage=k, v=vac, vin=vac[rows]))
+        jobs.append(dict(kind="ac", kit=kit, corner=corner, split=split,
+                         run_dir=str(run_dir / f"ac{k}"), stage=k, v=vac, vin=vac))
     out = run_pool(_measure_job, jobs, workers=workers, step=step)
-    per = 1 + len(parts)
-    stages = [StageTables(Grid2(vdc[0], dc_step, vdc[0], dc_step, out[per * k]),
-                          Grid2(vac[0], cap_step, vac[0], cap_step,
-                                np.concatenate(out[per * k + 1:per * (k + 1)], axis=0)))
+    stages = [StageTables(Grid2(vdc[0], dc_step, vdc[0], dc_step, out[2 * k]),
+                          Grid2(vac[0], cap_step, vac[0], cap_step, out[2 * k + 1]))
               for k in range(len(split.stages))]
     return CsmModel(cell, input_pin, split.output, split.internal,
                     {"mos": corner.mos, "res": corner.res, "temp_c": corner.temp_c, "vdd": vdd},

@@ -121,11 +121,11 @@ def planned_runs(kit, todo: list, corner) -> int:
     counted as their builders make jobs: a characterisation's driver
     waveforms (one per slew, when any cell is characterised), per arc and
     state one run per slew and load group, one leakage run per cell; per CSM
-    stage one DC run and a small-signal deck per AC_ROWS_PER_DECK input rows;
+    stage one DC run and one small-signal run;
     one run per rppd size; a mismatch entry's own count is not known ahead
     and counts none. Retries of short driver-waveform loads are not counted."""
     from ..charz.characterise import arc_states, load_groups
-    from ..dcalc.csm import AC_ROWS_PER_DECK, _grid, split_cell
+    from ..dcalc.csm import split_cell
     n = 0
     cells = [k.split("/", 1)[1] for k in todo if k.startswith("nldm/")]
     if cells:
@@ -135,9 +135,7 @@ def planned_runs(kit, todo: list, corner) -> int:
         n += len(arc_states(kit, c)) * len(SLEW_INDEX) * groups + 1
     for k in todo:
         if k.startswith("csm/"):
-            stages = len(split_cell(kit, k.split("/", 1)[1]).stages)
-            rows = _grid(-CSM_RECIPE["margin"], corner.vdd + CSM_RECIPE["margin"], CSM_RECIPE["cap_step"]).size
-            n += stages * (1 + int(np.ceil(rows / AC_ROWS_PER_DECK)))
+            n += 2 * len(split_cell(kit, k.split("/", 1)[1]).stages)
         elif k.startswith("rppd/"):
             n += 1
     return n
