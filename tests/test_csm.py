@@ -334,3 +334,54 @@ def test_table_check_names_the_one_point_among_many(buf, side):
             assert over == {"cell_rise": 0, "cell_fall": 1, "rise_transition": 0, "fall_transition": 0}, over
         else:
             assert w["ratio"] < 1.0
+
+
+# ---------------------------------------------------------------- the small-signal loop's table
+
+def _fake_ac(kit, monkeypatch, tmp_path, rows):
+    """_ac_run with ngspice replaced by a writer of `rows` (the deck's own
+    columns: frequency, v_in, v_out, Im i(VIi), Im i(VOi), Im i(VIo), Im i(VOo))."""
+    from obrin.dcalc import csm
+    decks = []
+
+    def fake_run_deck(kit_, run_dir, name, deck, **kw):
+        decks.append(deck)
+        np.savetxt(run_dir / "csm_ac1.tbl", rows)
+    monkeypatch.setattr(csm, "run_deck", fake_run_deck)
+    split = split_cell(kit, INV)
+    return csm._ac_run(kit, Corner(), split, tmp_path, 1, np.array([0.0, 0.5, 1.0]),
+                       np.array([0.2, 0.4])), decks
+
+
+def _rows(vin, v, cols):
+    w = 2 * np.pi * 1e6
+    return np.array([[1e6, a, b, *(-w * c for c in cols(i, j))]
+                     for i, a in enumerate(vin) for j, b in enumerate(v)])
+
+
+def test_ac_loop_reads_each_channel_at_its_bias_point(monkeypatch, tmp_path):
+    """Every bias point its own values, each source column its own channel:
+    Cii and Coi from the input-excited pair, Cio and Coo from the output-excited."""
+    vin, v = [0.2, 0.4], [0.0, 0.5, 1.0]
+    cols = lambda i, j: tuple((k + i + 10 * j) * 1e-15 for k in (1, 2, 3, 4))     # F
+    C, decks = _fake_ac(load_kit(), monkeypatch, tmp_path, _rows(vin, v, cols))
+    assert C.shape == (2, 3, 4)
+    for i in range(2):
+        for j in range(3):
+            cii, coi, cio, coo = cols(i, j)
+            assert C[i, j] == pytest.approx([cii, cio, coi, coo], rel=1e-9, abs=1e-24)
+    deck = decks[0]
+    assert "foreach vin 0.2 0.4" in deck and "foreach vout 0 0.5 1" in deck
+    assert "alter VIi dc = $vin" in deck and "ac lin 1 1e+06 1e+06" in deck
+
+
+@pytest.mark.parametrize("garble, words", [
+    (lambda r: r[:-1], "5 rows of 7 values, not 6 bias points of 7"),
+    (lambda r: r[:, :6], "6 rows of 6 values"),
+    (lambda r: r[[1, 0, 2, 3, 4, 5]], "its bias points are not the grid's"),
+])
+def test_ac_loop_table_cut_or_out_of_order_is_refused(monkeypatch, tmp_path, garble, words):
+    rows = _rows([0.2, 0.4], [0.0, 0.5, 1.0], lambda i, j: (1e-15, 2e-15, 3e-15, 4e-15))
+    with pytest.raises(CsmError) as e:
+        _fake_ac(load_kit(), monkeypatch, tmp_path, garble(rows))
+    assert words in str(e.value) and "csm_ac1.tbl" in str(e.value)
