@@ -1,6 +1,6 @@
 """obrin line [CASE] [--run-dir DIR] [--workers N] [--lib-dir DIR] [--rebuild] [--no-check]
 obrin char [CASE] [--lib-dir DIR] [--workers N] [--rebuild] [--keep-runs DIR]
-obrin sweep [CASE] [--mos L] [--vdd L] [--temp L] [--point P]... [--check N] [--seed S]
+obrin sweep [CASE] [--mos L] [--vdd L] [--temp L] [--pairs spec|all] [--point P]... [--check N] [--seed S]
             [--run-dir DIR] [--lib-root DIR] [--workers N] [--scheduler ADDR] [--rebuild]
 obrin bench [--stages 4,8,16,32,64] [--out DIR] [--repeats N] [--batch N] [--workers N] [--lib-dir DIR]
             [--no-charz] [--sweep] [--library] [--lib-root DIR] [--mc N] [--peer [CELLS@]NxM]
@@ -65,9 +65,10 @@ def _library_args(p) -> None:
     _case_arg(p)
     _workers_arg(p)
     p.add_argument("--lib-dir", action=Once,
-                   help="corner library folder (default: runs/lib/<kit>_<corner>)")
+                   help="library folder: the corner's cells part and rppd part go in it, each shared "
+                        "with every corner it serves (default: runs/lib)")
     p.add_argument("--rebuild", action="store_true",
-                   help="make the corner library again, even if it is current or damaged")
+                   help="make the corner's library parts again, even if they are current or damaged")
 
 
 def _workers(ap, n):
@@ -100,8 +101,12 @@ def parser() -> argparse.ArgumentParser:
                    help="supplies in V, comma-separated (default: spec.toml [sweep] vdd)")
     w.add_argument("--temp", action=Once,
                    help="temperatures in C, comma-separated, e.g. --temp -40,125 (default: [sweep] temp_c)")
-    w.add_argument("--point", action="append", metavar="MOS/VDD/TEMP",
-                   help="one point, e.g. mos_sf/1.08/-40 (repeatable; instead of the grid)")
+    w.add_argument("--pairs", action=Once, choices=("spec", "all"), default=None,
+                   help="spec: each cornerMOSlv section with its [corners] pairs cornerRES section "
+                        "(default); all: with every cornerRES section ([corners] pairs and cross)")
+    w.add_argument("--point", action="append", metavar="MOS[/RES]/VDD/TEMP",
+                   help="one point, e.g. mos_sf/1.08/-40 or mos_ss/res_bcs/1.08/125 (repeatable; "
+                        "instead of the grid)")
     w.add_argument("--check", action=Once, type=int, metavar="N",
                    help="run ngspice on the spec's extremes held by the sweep and N more points "
                         "chosen with --seed, and gate each")
@@ -109,7 +114,7 @@ def parser() -> argparse.ArgumentParser:
                    help="seed of --check's choice (default 1)")
     w.add_argument("--run-dir", action=Once, help="sweep folder (default: runs/sweep/<case>)")
     w.add_argument("--lib-root", action=Once,
-                   help="folder of corner libraries, one per point (default: runs/lib)")
+                   help="library folder holding the points' cells and rppd parts (default: runs/lib)")
     _workers_arg(w)
     w.add_argument("--scheduler", action=Once, metavar="ADDR",
                    help="a Dask scheduler's address (tcp://host:8786): the libraries' ngspice runs go "
@@ -124,7 +129,7 @@ def parser() -> argparse.ArgumentParser:
                    help="the run's seed; each sample's own is derived from it (default: spec.toml [mc] seed)")
     m.add_argument("--run-dir", action=Once, help="Monte Carlo folder (default: runs/mc/<case>)")
     m.add_argument("--lib-dir", action=Once,
-                   help="corner library folder (default: runs/lib/<kit>_<corner>)")
+                   help="library folder holding the corner's cells and rppd parts (default: runs/lib)")
     _workers_arg(m)
     b = sub.add_parser("bench", help="time OBRIN's answer against full-line ngspice runs (built-in line4, "
                                      "N stages)")
@@ -138,7 +143,7 @@ def parser() -> argparse.ArgumentParser:
     b.add_argument("--workers", action=Once, type=int, default=None,
                    help="ngspice runs at once if the corner library must be built (default: cores)")
     b.add_argument("--lib-dir", action=Once,
-                   help="corner library folder (default: runs/lib/<kit>_<corner>)")
+                   help="library folder holding the corner's cells and rppd parts (default: runs/lib)")
     b.add_argument("--no-charz", dest="charz", action="store_false",
                    help="leave out the timing of the nine cells' characterisation")
     b.add_argument("--sweep", action="store_true",
@@ -150,7 +155,7 @@ def parser() -> argparse.ArgumentParser:
     b.add_argument("--mc", action=Once, type=count, default=0, metavar="N",
                    help="also time N Monte Carlo samples of line16, answered against ngspice")
     b.add_argument("--lib-root", action=Once,
-                   help="corner libraries of --sweep, one per point (default: runs/lib)")
+                   help="library folder of --sweep's points (default: runs/lib)")
     b.add_argument("--peer", action=Once, metavar="[CELLS@]NxM",
                    help="also time CharLib and OBRIN's characterisation side by side on the same "
                         "cells (default the nine) and grid, e.g. 3x3")
@@ -166,7 +171,7 @@ def parser() -> argparse.ArgumentParser:
                     help="slews x loads of OBRIN's index points per cell (default 3x3; 7x7 is all)")
     ch.add_argument("--run-dir", action=Once, help="run folder (default: runs/peer/<case>)")
     ch.add_argument("--lib-dir", action=Once,
-                    help="corner library folder (default: runs/lib/<kit>_<corner>)")
+                    help="library folder holding the corner's cells and rppd parts (default: runs/lib)")
     ch.add_argument("--venv", action=Once,
                     help="CharLib's own Python environment, made there if missing "
                          "(default: runs/venv/charlib-1.0.0)")
@@ -180,8 +185,8 @@ def parser() -> argparse.ArgumentParser:
     k.add_argument("files", nargs="+", metavar="FILE",
                    help="case.toml or case folder, .spef, .lib; a SPEF is also checked against a case "
                         "given with it")
-    k.add_argument("--lib-dir", action=Once, help="corner library for a case's extraction (default: "
-                                     "runs/lib/<kit>_<corner>; never built here)")
+    k.add_argument("--lib-dir", action=Once, help="library folder for a case's extraction (default: "
+                                     "runs/lib; never built here)")
     return ap
 
 
@@ -228,8 +233,9 @@ def main(argv=None) -> int:
                                  rebuild=args.rebuild, keep_runs=args.keep_runs)
             n = len(lib.manifest["entries"])
             what = f"built {', '.join(lib.built)}" if lib.built else "up to date, nothing built"
-            print(f"obrin: library {lib.path}: {n} entries; {what}")
-            print(f"  manifest: {lib.manifest_path}")
+            print(f"obrin: library {lib.path} at {lib.corner.name}: {n} entries; {what}")
+            for part, p in lib.parts.items():
+                print(f"  {part} part: {p.manifest_path}")
             print(f"  liberty: {lib.liberty_path}")
             from .geometry.case import load_case
             from .line.answer import warm_solver
@@ -305,14 +311,15 @@ def _mc(args, workers) -> int:
 def _sweep(ap, args, workers) -> int:
     from .sweep.grid import grid, parse_point
     from .sweep.run import run_sweep
-    if args.point and (args.mos or args.vdd or args.temp):
-        ap.error("--point names points one by one: not with --mos, --vdd or --temp")
+    if args.point and (args.mos or args.vdd or args.temp or args.pairs):
+        ap.error("--point names points one by one: not with --mos, --vdd, --temp or --pairs")
     if args.check is not None and args.check < 0:
         ap.error(f"--check must be a count (0 or more), not {args.check}")
     if args.scheduler is not None and not args.scheduler.strip():
         raise ObrinError(f"--scheduler {args.scheduler!r}: an empty address; give the scheduler's, "
                          f"e.g. tcp://HOST:8786, or leave --scheduler out for the local pool")
-    points = [parse_point(p) for p in args.point] if args.point else grid(args.mos, args.vdd, args.temp)
+    points = [parse_point(p) for p in args.point] if args.point else \
+        grid(args.mos, args.vdd, args.temp, args.pairs or "spec")
     run = run_sweep(args.case, points, args.run_dir, args.lib_root, workers, args.check, args.seed,
                     args.scheduler, args.rebuild, command=" ".join(["obrin", *args.argv]))
     import json

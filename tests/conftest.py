@@ -203,11 +203,12 @@ SWEEP_EDGE = ("mos_tt/1.2/27", "mos_tt/1.2/150")
 
 @pytest.fixture(scope="session")
 def sweep_lib_root(tmp_path_factory, corner_lib):
-    """A folder of corner libraries named as `obrin sweep` names them, the
-    session's library linked in at its corner (never the repository's runs/)."""
-    from obrin.library.store import library_name
+    """A library folder for the sweeps and the crossed corner (never the
+    repository's runs/), the session library's two parts linked in: a part
+    one of them builds serves the others' points at its corner."""
     root = tmp_path_factory.mktemp("sweep_libs")
-    (root / library_name(corner_lib.kit, corner_lib.corner)).symlink_to(corner_lib.path)
+    for part in corner_lib.parts.values():
+        (root / part.path.name).symlink_to(part.path)
     return root
 
 

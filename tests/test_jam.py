@@ -246,12 +246,14 @@ CROSS = Path(__file__).parent / "cases" / "line4_ss_bcs"
 
 
 @pytest.fixture(scope="module")
-def cross_lib(tmp_path_factory):
+def cross_lib(sweep_lib_root):
     """line4_ss_bcs's corner library (mos_ss / res_bcs / 125 C / 1.08 V: the
-    line's cells and its rppd), built here."""
+    line's cells and its rppd) in the sweeps' library folder: its cells'
+    part is the one the sweep's point mos_ss/1.08/125 (res_wcs) answers
+    from, built by whichever comes first."""
     from obrin.library import ensure_library, line_needs
     case = load_case(CROSS)
-    return ensure_library(case, lib_dir=tmp_path_factory.mktemp("cross_lib") / "lib", needs=line_needs(case))
+    return ensure_library(case, lib_dir=sweep_lib_root, needs=line_needs(case))
 
 
 @pytest.fixture(scope="module")

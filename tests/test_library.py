@@ -38,8 +38,25 @@ def logged(path: Path) -> list:
     return read_run_log(path) if path.exists() else []
 
 
+# the parts of the session's corner (tt, 27 C, 1.2 V; res_typ) in a library folder
+CELLS_PART, RPPD_PART = "sg13g2_mos_tt_27C_1.2V", "sg13g2_res_typ_27C"
+
+
+def part(lib: Path, key: str = "cells") -> Path:
+    """The folder of the part that holds entry `key` ("cells"/"rppd": that part)."""
+    return lib / (RPPD_PART if key == "rppd" or key.startswith(("rppd/", "rppd_mm/")) else CELLS_PART)
+
+
+def part_manifest(d: Path) -> dict:
+    return json.loads((d / "manifest.json").read_text())
+
+
 def manifest(lib: Path) -> dict:
-    return json.loads((lib / "manifest.json").read_text())
+    """Both parts' manifests read as one (as CornerLibrary.manifest reads them)."""
+    ms = [part_manifest(d) for d in (lib / CELLS_PART, lib / RPPD_PART) if (d / "manifest.json").exists()]
+    return {"entries": {k: e for m in ms for k, e in m["entries"].items()},
+            "cells": ms[0].get("cells") if (lib / CELLS_PART / "manifest.json").exists() else None,
+            **{k: ms[0][k] for k in ("templates", "ngspice", "kit", "format")}}
 
 
 def copy_lib(src: Path, dst: Path) -> Path:
@@ -49,10 +66,11 @@ def copy_lib(src: Path, dst: Path) -> Path:
 
 def drop_entries(lib: Path, keys) -> None:
     """A library that lacks these entries, as if made for a smaller case."""
-    m = manifest(lib)
     for k in keys:
-        (lib / m["entries"].pop(k)["file"]).unlink()
-    (lib / "manifest.json").write_text(json.dumps(m))
+        d = part(lib, k)
+        m = part_manifest(d)
+        (d / m["entries"].pop(k)["file"]).unlink()
+        (d / "manifest.json").write_text(json.dumps(m))
 
 
 def shas(m: dict) -> dict:
@@ -68,7 +86,8 @@ def test_the_library_was_built_once(corner_lib, line_run, corner_lib_dir, librar
     runs = logged(library_build_log)
     # the characterisation's runs kept where asked (keep_runs), the rest in the build folder
     kept = [r for r in runs if Path(r.run_dir).is_relative_to(charz_root / "grid")]
-    build = [r for r in runs if Path(r.run_dir).is_relative_to(corner_lib_dir / "build")]
+    build = [r for r in runs if any(Path(r.run_dir).is_relative_to(part(corner_lib_dir, k) / "build")
+                                    for k in ("cells", "rppd"))]
     assert len(kept) + len(build) == len(runs) and len(kept) == 315 + 7 + 9
     kinds = Counter(r.name.split("_")[0] for r in runs)
     # the nine cells' NLDM: 7 slews x the load groups of each arc and state
@@ -80,7 +99,9 @@ def test_the_library_was_built_once(corner_lib, line_run, corner_lib_dir, librar
     assert nldm == 315
     assert kinds == {"sg13g2": 315, "driverwave": 7, "leakage": 9, "csm": 6, "rppd": 1}
     assert all(r.end is not None and r.rc == "0" for r in runs)
-    assert not (corner_lib_dir / "build").exists()
+    assert not (part(corner_lib_dir) / "build").exists() and not (part(corner_lib_dir, "rppd") / "build").exists()
+    # the library folder holds the corner's two parts and nothing else
+    assert sorted(p.name for p in corner_lib_dir.iterdir()) == [CELLS_PART, RPPD_PART]
     m = manifest(corner_lib_dir)
     assert sorted(corner_lib.built) == sorted(m["entries"]) and line_run.library.built == []
     assert m["cells"] == {"nldm": sorted(CELLS), "csm": ["sg13g2_buf_2", "sg13g2_inv_1"]}
@@ -97,7 +118,9 @@ def test_the_library_was_built_once(corner_lib, line_run, corner_lib_dir, librar
     assert line_run.lib_path.read_bytes() == line_run.library.liberty_path.read_bytes()
     ref = json.loads(line_run.files["library"].read_text())
     assert ref["library"] == str(corner_lib_dir)
-    assert ref["manifest_sha256"] == sha256_file(corner_lib_dir / "manifest.json")
+    for k in ("cells", "rppd"):
+        assert ref["parts"][k]["manifest_sha256"] == sha256_file(part(corner_lib_dir, k) / "manifest.json")
+        assert ref["parts"][k]["path"] == str(part(corner_lib_dir, k))
     assert str(corner_lib_dir) in line_run.files["report"].read_text()
 
 
@@ -146,7 +169,7 @@ def test_liberty_is_the_nldm_entries_merged(corner_lib):
     lib = corner_lib.liberty
     assert sorted(lib.cells) == corner_lib.manifest["cells"]["nldm"]
     for cell in lib.cells:
-        one = read_liberty_tables(corner_lib.path / "nldm" / f"{cell}.lib", [cell])
+        one = read_liberty_tables(part(corner_lib.path) / "nldm" / f"{cell}.lib", [cell])
         for a, b in zip(lib.cells[cell].outputs[0].timing, one.cells[cell].outputs[0].timing):
             assert a.timing_sense == b.timing_sense
             for k in a.tables:
@@ -165,7 +188,7 @@ def test_liberty_declares_the_entries_input_edge_and_rules(corner_lib):
     names = {"obrin_buf_2_rise", "obrin_buf_2_fall"}
     assert set(lib.driver_waveforms) == names
     for cell in lib.cells:
-        one = read_liberty_tables(corner_lib.path / "nldm" / f"{cell}.lib", [cell])
+        one = read_liberty_tables(part(corner_lib.path) / "nldm" / f"{cell}.lib", [cell])
         for e in EDGES:
             a, b = lib.input_waveform(cell, e), one.input_waveform(cell, e)
             assert a.name == b.name == f"obrin_buf_2_{e}"
@@ -184,13 +207,13 @@ def test_entries_with_different_input_edges_cannot_share_a_liberty(corner_lib, t
     from obrin.liberty.writer import write_liberty
     lib = copy_lib(corner_lib.path, tmp_path / "lib")
     drop_entries(lib, ["liberty"])
-    path = lib / "nldm" / "sg13g2_nor2_1.lib"
+    path = part(lib) / "nldm" / "sg13g2_nor2_1.lib"
     one = read_liberty_tables(path)
     one.driver_waveforms["obrin_buf_2_fall"].values *= 1.001
     write_liberty(one, path)
-    m = manifest(lib)
+    m = part_manifest(part(lib))
     m["entries"]["nldm/sg13g2_nor2_1"]["sha256"] = sha256_file(path)
-    (lib / "manifest.json").write_text(json.dumps(m))
+    (part(lib) / "manifest.json").write_text(json.dumps(m))
     with pytest.raises(LibraryError, match=r"driver waveform obrin_buf_2_fall differs between entries "
                                            r"nldm/sg13g2_a21oi_1 and nldm/sg13g2_nor2_1"):
         library_for(corner_lib.kit, corner_lib.corner, Needs(nldm=tuple(CELLS)), lib, workers=1)
@@ -251,16 +274,24 @@ def test_thevenin_fits_are_derived_from_the_stored_liberty(line_run):
 
 
 def test_open_library_reads_as_is_and_refuses_stale(corner_lib, tmp_path):
-    got = open_library(corner_lib.path)
+    got = open_library(corner_lib.path, corner=corner_lib.corner)
     assert got.built == [] and sorted(got.csm) == sorted(corner_lib.csm)
     assert got.corner == corner_lib.corner and got.rppd(0.5, 0.5) == corner_lib.rppd(0.5, 0.5)
+    assert got.liberty_path == corner_lib.liberty_path and sorted(got.parts) == ["cells", "rppd"]
+    # one part's folder read alone, at the part's own corner
+    cells = open_library(part(corner_lib.path))
+    assert sorted(cells.parts) == ["cells"] and sorted(cells.csm) == sorted(corner_lib.csm)
+    assert cells.corner == Corner(res=None) and cells.rppd_values == {}
+    # a library folder without the corner to read is refused, saying so
+    with pytest.raises(LibraryError, match="name the corner whose parts to read"):
+        open_library(corner_lib.path)
     lib = copy_lib(corner_lib.path, tmp_path / "lib")
-    m = manifest(lib)
+    m = part_manifest(part(lib))
     m["templates"]["csm_ac.sp"] = "0" * 64
-    (lib / "manifest.json").write_text(json.dumps(m))
+    (part(lib) / "manifest.json").write_text(json.dumps(m))
     with pytest.raises(LibraryError, match="stale .deck template csm_ac.sp changed"):
-        open_library(lib)
-    assert manifest(lib) == m                 # not rebuilt
+        open_library(lib, corner=corner_lib.corner)
+    assert part_manifest(part(lib)) == m                 # not rebuilt
 
 
 # ---------------------------------------------------------------- workers and additions
@@ -268,17 +299,17 @@ def test_open_library_reads_as_is_and_refuses_stale(corner_lib, tmp_path):
 def test_char_workers_bound_every_pool(corner_lib, tmp_path, monkeypatch, capsys):
     lib = copy_lib(corner_lib.path, tmp_path / "lib")
     drop_entries(lib, ["csm/sg13g2_inv_1"])
-    m = manifest(lib)      # inv_1's tables as if made with another slew index: remade
+    m = part_manifest(part(lib))      # inv_1's tables as if made with another slew index: remade
     m["entries"]["nldm/sg13g2_inv_1"]["recipe"]["slews_s"][0] = 1e-12
-    (lib / "manifest.json").write_text(json.dumps(m))
+    (part(lib) / "manifest.json").write_text(json.dumps(m))
     log = tmp_path / "char.log"
     monkeypatch.setenv("OBRIN_SPICE_LOG", str(log))
     rc = main(["char", str(LINE4), "--lib-dir", str(lib), "--workers", "2"])
     out, err = capsys.readouterr()
     assert err.strip().splitlines() == [
-        f"obrin: library {lib}: remaking entry nldm/sg13g2_inv_1 (its index, inputs, arcs, input "
+        f"obrin: library {part(lib)}: remaking entry nldm/sg13g2_inv_1 (its index, inputs, arcs, input "
         f"edge or rules changed)",
-        f"obrin: library {lib}: building nldm/sg13g2_inv_1, csm/sg13g2_inv_1 (and liberty if the "
+        f"obrin: library {part(lib)}: building nldm/sg13g2_inv_1, csm/sg13g2_inv_1 (and liberty if the "
         f"cells' tables come out different)"]
     # the merged Liberty is not remade: the new inv_1 tables (and the driver
     # waveform measured again with them) hash the same
@@ -336,25 +367,27 @@ def _set(m: dict, path: tuple, value):
      "kit file libs.tech/ngspice/models/cornerRES.lib changed"),
     (("ngspice",), "ngspice-44 : Circuit level simulation program", "made with 'ngspice-44"),
     (("format",), "obrin-library-0", "format 'obrin-library-0'"),
+    (("format",), "obrin-library-1", "format 'obrin-library-1'"),
 ])
 def test_stale_stamps_rebuild(tiny, monkeypatch, capsys, path, value, why):
-    kit, d = tiny
-    m = manifest(d)
+    kit, root = tiny
+    d = part(root, "rppd")
+    m = part_manifest(d)
     _set(m, path, value)
     (d / "manifest.json").write_text(json.dumps(m))
     capsys.readouterr()
     log = d.parent / "stale.log"
     monkeypatch.setenv("OBRIN_SPICE_LOG", str(log))
-    again = library_for(kit, Corner(), Needs(rppd=RPPD), d)
+    again = library_for(kit, Corner(), Needs(rppd=RPPD), root)
     err = [l for l in capsys.readouterr().err.splitlines() if l.strip()]
     assert len(err) == 2 and f"library {d} is stale ({why}" in err[0], err
     assert err[1] == f"obrin: library {d}: building rppd/w0.5_l0.5", err
     assert again.built == ["rppd/w0.5_l0.5"] and len(logged(log)) == 1
-    now = manifest(d)
+    now = part_manifest(d)
     assert now["templates"]["rppd.sp"] == sha256_file(DECK_DIR / "rppd.sp")
-    assert now["format"] == "obrin-library-1" and now["ngspice"] != "ngspice-44"
+    assert now["format"] == "obrin-library-2" and now["ngspice"] != "ngspice-44"
     # and the rebuilt one is current: reused with no run
-    assert library_for(kit, Corner(), Needs(rppd=RPPD), d).built == [] and len(logged(log)) == 1
+    assert library_for(kit, Corner(), Needs(rppd=RPPD), root).built == [] and len(logged(log)) == 1
 
 
 def _truncate(p: Path):
@@ -373,10 +406,10 @@ def _change_a_digit(p: Path):
 
 def _unparsable_with_its_hash(p: Path):
     p.write_text('{"format": "obrin-rppd-1", "w_um": 0.5}\n')
-    lib = p.parents[1]
-    m = manifest(lib)
+    d = p.parents[1]
+    m = part_manifest(d)
     m["entries"]["rppd/w0.5_l0.5"]["sha256"] = sha256_file(p)
-    (lib / "manifest.json").write_text(json.dumps(m))
+    (d / "manifest.json").write_text(json.dumps(m))
 
 
 def _contents(lib: Path) -> dict:
@@ -386,13 +419,14 @@ def _contents(lib: Path) -> dict:
 # (file damaged, what a build remakes); None: the manifest itself, which no
 # build can trust: refused with the advice to --rebuild
 PLANTS = {
-    "truncated nldm": ("nldm/sg13g2_inv_1.lib", _truncate, ["nldm/sg13g2_inv_1"]),
-    "truncated liberty": ("obrin_sg13g2_mos_tt_res_typ_27C_1p2V.lib", _truncate, ["liberty"]),
-    "csm byte": ("csm/sg13g2_inv_1.json", _change_a_digit, ["csm/sg13g2_inv_1"]),
-    "manifest deleted": ("manifest.json", Path.unlink, None),
-    "manifest garbage": ("manifest.json", lambda p: p.write_text('{"format": "obrin-lib'), None),
-    "entry missing": ("rppd/w0.5_l0.5.json", Path.unlink, ["rppd/w0.5_l0.5"]),
-    "entry unparsable": ("rppd/w0.5_l0.5.json", _unparsable_with_its_hash, ["rppd/w0.5_l0.5"]),
+    "truncated nldm": (f"{CELLS_PART}/nldm/sg13g2_inv_1.lib", _truncate, ["nldm/sg13g2_inv_1"]),
+    "truncated liberty": (f"{CELLS_PART}/obrin_sg13g2_mos_tt_27C_1p2V.lib", _truncate, ["liberty"]),
+    "csm byte": (f"{CELLS_PART}/csm/sg13g2_inv_1.json", _change_a_digit, ["csm/sg13g2_inv_1"]),
+    "manifest deleted": (f"{CELLS_PART}/manifest.json", Path.unlink, None),
+    "manifest garbage": (f"{CELLS_PART}/manifest.json", lambda p: p.write_text('{"format": "obrin-lib'), None),
+    "rppd manifest deleted": (f"{RPPD_PART}/manifest.json", Path.unlink, None),
+    "entry missing": (f"{RPPD_PART}/rppd/w0.5_l0.5.json", Path.unlink, ["rppd/w0.5_l0.5"]),
+    "entry unparsable": (f"{RPPD_PART}/rppd/w0.5_l0.5.json", _unparsable_with_its_hash, ["rppd/w0.5_l0.5"]),
 }
 
 
@@ -405,11 +439,12 @@ def test_a_damaged_entry_is_remade_alone_and_named(corner_lib, tmp_path, capsys,
     the advice to --rebuild, and nothing is touched."""
     bad, fault, remade = PLANTS[plant]
     lib = copy_lib(corner_lib.path, tmp_path / "lib")
+    pdir = lib / Path(bad).parts[0]          # the damaged part's folder
     fault(lib / bad)
     files = _contents(lib)
     with pytest.raises(LibraryError) as e:
-        open_library(lib)
-    assert str(lib / bad) in str(e.value) or (bad == "manifest.json" and str(lib) in str(e.value))
+        open_library(lib, corner=corner_lib.corner)
+    assert str(lib / bad) in str(e.value) or (bad.endswith("manifest.json") and str(pdir) in str(e.value))
     log = tmp_path / "damaged.log"
     monkeypatch.setenv("OBRIN_SPICE_LOG", str(log))
     run_dir = tmp_path / "run"
@@ -423,8 +458,8 @@ def test_a_damaged_entry_is_remade_alone_and_named(corner_lib, tmp_path, capsys,
         return
     assert rc == 0, err
     said = [l for l in err.splitlines() if l.endswith("; remaking it")]
-    assert len(said) == 1 and said[0].startswith(f"obrin: library {lib}: entry {remade[0]}: {lib / bad}"), err
-    assert f"obrin: library {lib}: building {', '.join(remade)}" in err, err
+    assert len(said) == 1 and said[0].startswith(f"obrin: library {pdir}: entry {remade[0]}: {lib / bad}"), err
+    assert f"obrin: library {pdir}: building {', '.join(remade)}" in err, err
     got = json.loads((run_dir / "library.json").read_text())
     assert sorted(got["built_now"]) == sorted(remade)
     kinds = {r.name.split("_")[0] for r in logged(log)}
@@ -439,12 +474,13 @@ def test_the_advice_to_rebuild_works(tiny, tmp_path, capsys, monkeypatch):
     the library build, and a build asked to rebuild makes the library again
     (the folder's other files kept)."""
     kit, d = tiny
-    (d / "manifest.json").unlink()
-    (d / "notes.txt").write_text("mine\n")
+    p = part(d, "rppd")
+    (p / "manifest.json").unlink()
+    (p / "notes.txt").write_text("mine\n")
     argv = ["line", str(LINE4), "--lib-dir", str(d), "--run-dir", str(tmp_path / "run"), "--no-check"]
     assert main(argv) == 1
     err = capsys.readouterr().err
-    assert f"{d / 'manifest.json'} is missing" in err and "--rebuild to make it again" in err, err
+    assert f"{p / 'manifest.json'} is missing" in err and "--rebuild to make it again" in err, err
     import obrin.library.build as build
     asked = []
 
@@ -455,7 +491,7 @@ def test_the_advice_to_rebuild_works(tiny, tmp_path, capsys, monkeypatch):
     assert main([*argv, "--rebuild"]) == 1 and asked == [(d, True)]
     monkeypatch.undo()
     again = library_for(kit, Corner(), Needs(rppd=RPPD), d, rebuild=True)
-    assert again.built == ["rppd/w0.5_l0.5"] and (d / "notes.txt").read_text() == "mine\n"
+    assert again.built == ["rppd/w0.5_l0.5"] and (p / "notes.txt").read_text() == "mine\n"
     assert library_for(kit, Corner(), Needs(rppd=RPPD), d).built == []
 
 
@@ -465,13 +501,13 @@ def test_an_entry_that_cannot_be_written_is_named_before_any_run(corner_lib, tmp
     lib = copy_lib(corner_lib.path, tmp_path / "lib")
     if plant == "entry is a folder":
         drop_entries(lib, ["csm/sg13g2_inv_1"])
-        (lib / "csm" / "sg13g2_inv_1.json").mkdir()
-        want = rf"entry csm/sg13g2_inv_1 cannot be written: {lib / 'csm' / 'sg13g2_inv_1.json'} is a folder"
+        (part(lib) / "csm" / "sg13g2_inv_1.json").mkdir()
+        want = rf"entry csm/sg13g2_inv_1 cannot be written: {part(lib) / 'csm' / 'sg13g2_inv_1.json'} is a folder"
     else:
         drop_entries(lib, ["rppd/w0.5_l0.5"])
-        shutil.rmtree(lib / "rppd")
-        (lib / "rppd").write_text("in the way\n")
-        want = rf"cannot write in {lib / 'rppd'}: a file of that name is in the way"
+        shutil.rmtree(part(lib, "rppd") / "rppd")
+        (part(lib, "rppd") / "rppd").write_text("in the way\n")
+        want = rf"cannot write in {part(lib, 'rppd') / 'rppd'}: a file of that name is in the way"
     log = tmp_path / "w.log"
     monkeypatch.setenv("OBRIN_SPICE_LOG", str(log))
     with pytest.raises(LibraryError, match=want + r".*nothing was simulated"):
@@ -503,9 +539,9 @@ def test_a_line_builds_only_the_cells_it_uses(corner_lib, tmp_path, monkeypatch,
 @pytest.mark.parametrize("rebuild", [False, True])
 def test_a_build_or_rebuild_makes_a_damaged_entry_again(tiny, monkeypatch, rebuild):
     kit, d = tiny
-    _truncate(d / "rppd/w0.5_l0.5.json")
+    _truncate(part(d, "rppd") / "rppd/w0.5_l0.5.json")
     with pytest.raises(LibraryError, match="rppd/w0.5_l0.5.json"):
-        open_library(d)
+        open_library(part(d, "rppd"))
     log = d.parent / "rebuild.log"
     monkeypatch.setenv("OBRIN_SPICE_LOG", str(log))
     again = library_for(kit, Corner(), Needs(rppd=RPPD), d, rebuild=rebuild)
@@ -513,17 +549,42 @@ def test_a_build_or_rebuild_makes_a_damaged_entry_again(tiny, monkeypatch, rebui
     assert again.rppd(0.5, 0.5).r_ohm == pytest.approx(394, abs=2)
 
 
-def test_other_folders_are_not_taken(tiny, tmp_path):
+def test_other_folders_are_not_taken(tiny, tmp_path, capsys):
+    """A part's folder holding another part, a folder that is no library in
+    a part's place, and a library folder that is itself a corner library of
+    the one-folder layout are each refused (the last cleared only with
+    --rebuild); nothing of theirs is lost."""
     kit, d = tiny
-    with pytest.raises(LibraryError, match="holds corner mos_tt_res_typ_27C_1.2V, not mos_tt_res_typ_50C"):
-        library_for(kit, Corner(temp_c=50.0), Needs(rppd=RPPD), d)
+    hot = Corner(temp_c=50.0)
+    shutil.copytree(part(d, "rppd"), d / "sg13g2_res_typ_50C", ignore=shutil.ignore_patterns(".lock"))
+    with pytest.raises(LibraryError, match="holds the rppd part of res_typ_27C, not the rppd part of res_typ_50C"):
+        library_for(kit, hot, Needs(rppd=RPPD), d)
     mine = tmp_path / "mine"
-    mine.mkdir()
-    (mine / "notes.txt").write_text("keep")
+    (mine / RPPD_PART).mkdir(parents=True)
+    (mine / RPPD_PART / "notes.txt").write_text("keep")
     for rebuild in (False, True):
         with pytest.raises(LibraryError, match="not a corner library"):
             library_for(kit, Corner(), Needs(rppd=RPPD), mine, rebuild=rebuild)
-    assert sorted(p.name for p in mine.iterdir()) == [".lock", "notes.txt"]
+    assert sorted(p.name for p in (mine / RPPD_PART).iterdir()) == [".lock", "notes.txt"]
+    # a corner library of the old layout (manifest and entries in the folder itself)
+    old = tmp_path / "old"
+    shutil.copytree(part(d, "rppd"), old, ignore=shutil.ignore_patterns(".lock"))
+    m = part_manifest(old)
+    m["format"] = "obrin-library-1"
+    del m["part"]
+    (old / "manifest.json").write_text(json.dumps(m))
+    (old / "notes.txt").write_text("keep")
+    with pytest.raises(LibraryError, match=r"is a corner library of the one-folder layout .*format "
+                                           r"'obrin-library-1'.*--rebuild to clear its files"):
+        library_for(kit, Corner(), Needs(rppd=RPPD), old)
+    with pytest.raises(LibraryError, match="one-folder layout"):
+        open_library(old)
+    assert (old / "manifest.json").exists() and (old / "rppd" / "w0.5_l0.5.json").exists()
+    capsys.readouterr()
+    again = library_for(kit, Corner(), Needs(rppd=RPPD), old, rebuild=True)
+    assert "clearing a corner library of the one-folder layout" in capsys.readouterr().err
+    assert again.built == ["rppd/w0.5_l0.5"] and (old / "notes.txt").read_text() == "keep"
+    assert sorted(p.name for p in old.iterdir()) == ["notes.txt", RPPD_PART]
 
 
 # ---------------------------------------------------------------- a killed build

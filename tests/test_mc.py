@@ -206,11 +206,14 @@ def test_a_mismatch_entry_is_remade_when_its_recipe_changes(mc_lib, mc16, capsys
     recipe's stamp) is remade, alone."""
     from obrin.geometry.case import load_case
     from obrin.library import ensure_library, mc_needs
-    m = json.loads((mc_lib / "manifest.json").read_text())
+    from obrin.kit.pdk import load_kit
+    from obrin.library.store import part_dir
+    case = load_case(LINE16)
+    rppd = part_dir(mc_lib, load_kit(), case.corner, "rppd")      # the part the entry is in
+    m = json.loads((rppd / "manifest.json").read_text())
     key = "rppd_mm/w0.5_l0.5"
     m["entries"][key]["recipe"]["kit_files"]["resistors_mod_mismatch.lib"] = "0" * 64
-    (mc_lib / "manifest.json").write_text(json.dumps(m))
-    case = load_case(LINE16)
+    (rppd / "manifest.json").write_text(json.dumps(m))
     got = ensure_library(case, lib_dir=mc_lib, needs=mc_needs(case))
     assert got.built == [key]
 

@@ -209,13 +209,16 @@ def test_killed_library_build_leaves_no_process(corner_lib, tmp_path, monkeypatc
     holds nothing that looks complete and is not, and the next build makes
     only what is missing."""
     import shutil
-    lib = tmp_path / "lib"
-    shutil.copytree(corner_lib.path, lib, ignore=shutil.ignore_patterns(".lock"))
+    root = tmp_path / "lib"
+    shutil.copytree(corner_lib.path, root, ignore=shutil.ignore_patterns(".lock"))
+    lib = root / corner_lib.parts["cells"].path.name     # the cells' part, where the CSMs go
     m = json.loads((lib / "manifest.json").read_text())
-    (lib / m["entries"].pop("csm/sg13g2_inv_1")["file"]).unlink()
+    gone = ["csm/sg13g2_buf_2", "csm/sg13g2_inv_1"]      # six CSM runs: 4 + 2
+    for k in gone:
+        (lib / m["entries"].pop(k)["file"]).unlink()
     (lib / "manifest.json").write_text(json.dumps(m))
     log = tmp_path / "spice.log"
-    p = start(["char", str(LINE4), "--lib-dir", str(lib), "--workers", "2"], tmp_path, log, "char")
+    p = start(["char", str(LINE4), "--lib-dir", str(root), "--workers", "2"], tmp_path, log, "char")
     try:
         wait_started(p, log, 3, "csm")
         t_kill = sigkill(p)
@@ -224,10 +227,10 @@ def test_killed_library_build_leaves_no_process(corner_lib, tmp_path, monkeypatc
             p.kill()
     assert_nothing_went_on(p, log, t_kill)
     # nothing looks complete that is not: every listed entry is whole, the
-    # missing one unlisted, the rest only .part files and the build's runs
+    # missing ones unlisted, the rest only .part files and the build's runs
     from obrin.library.stamps import sha256_file
     got = json.loads((lib / "manifest.json").read_text())
-    assert "csm/sg13g2_inv_1" not in got["entries"]
+    assert not set(gone) & set(got["entries"])
     for k, e in got["entries"].items():
         assert sha256_file(lib / e["file"]) == e["sha256"], k
     listed = {lib / e["file"] for e in got["entries"].values()}
@@ -236,11 +239,11 @@ def test_killed_library_build_leaves_no_process(corner_lib, tmp_path, monkeypatc
             assert f.name in ("manifest.json", ".lock") or f.name.endswith(".part") \
                 or (lib / "build") in f.parents, f
     assert (lib / "build").is_dir()
-    # the next build clears the killed one's runs and makes only the missing entry
+    # the next build clears the killed one's runs and makes only the missing entries
     log2 = tmp_path / "resumed.log"
     monkeypatch.setenv("OBRIN_SPICE_LOG", str(log2))
-    again = ensure_library(LINE4, lib_dir=lib, workers=2)
-    assert again.built == ["csm/sg13g2_inv_1"] and not (lib / "build").exists()
+    again = ensure_library(LINE4, lib_dir=root, workers=2)
+    assert sorted(again.built) == gone and not (lib / "build").exists()
     assert {r.name.split("_")[0] for r in read_run_log(log2)} == {"csm"}
     assert {k: e["sha256"] for k, e in again.manifest["entries"].items()} == \
         {k: e["sha256"] for k, e in corner_lib.manifest["entries"].items()}

@@ -310,5 +310,5 @@ def test_extracted_cells_within_ten_percent_median(tmp_path, obrin_cli):
     lib_dir = tmp_path / "lib_extracted"
     rc, out, err = obrin_cli(["char", "--netlist", "extracted", "--lib-dir", lib_dir])
     assert rc == 0, f"obrin char --netlist extracted exited {rc}: {err.strip()[-400:]}"
-    res = compare_files(next(lib_dir.glob("*.lib")), limit=limits()["shipped_median_extracted_rel"])
+    res = compare_files(next(lib_dir.glob("*/obrin_*.lib")), limit=limits()["shipped_median_extracted_rel"])
     assert res.all_passed, res.failed_tables.to_string()

@@ -35,6 +35,24 @@ def test_full_grid_is_spec_pairs_by_supplies_by_temperatures():
     assert SPEC["goal"]["max_abs_dnl_lsb"] == 0.5
 
 
+def test_every_pair_is_the_pairs_and_the_cross():
+    """--pairs all: every MOS section with every RES section spec.toml lets a
+    case name (15 pairs x 3 supplies x 3 temperatures), each MOS section's
+    paired RES first; a paired point keeps its short name, a crossed one
+    names its res; --point takes MOS/RES/VDD/TEMP."""
+    pts = grid(pairs="all")
+    allowed = [tuple(p) for p in SPEC["corners"]["pairs"] + SPEC["corners"]["cross"]]
+    assert len(pts) == 135 and len({p.name for p in pts}) == 135
+    assert {(p.mos, p.res) for p in pts} == set(allowed) and len(set(allowed)) == 15
+    assert [p.res for p in pts if p.mos == "mos_ss" and p.vdd == 1.2 and p.temp_c == 27.0] == [
+        "res_wcs", "res_typ", "res_bcs"]
+    assert grid(pairs="spec") == grid()
+    assert [p.name for p in grid("mos_ss", "1.08", "125", pairs="all")] == [
+        "mos_ss_1.08V_125C", "mos_ss_res_typ_1.08V_125C", "mos_ss_res_bcs_1.08V_125C"]
+    assert parse_point("mos_ss/res_bcs/1.08/125") == SweepPoint("mos_ss", "res_bcs", 1.08, 125.0)
+    assert parse_point("mos_ss/res_wcs/1.08/125") == parse_point("mos_ss/1.08/125")
+
+
 def test_subsets_pick_what_they_name():
     pts = grid("mos_sf,mos_fs", "1.08", "-40,125")
     assert [(p.mos, p.res, p.vdd, p.temp_c) for p in pts] == [
@@ -48,7 +66,9 @@ def test_subsets_pick_what_they_name():
     (lambda: grid(mos="mos_xx"), ["'mos_xx'", "mos_tt, mos_ss"]),
     (lambda: grid(vdd="1.2,abc"), ["--vdd", "'abc'"]),
     (lambda: grid(temp="27,27"), ["--temp", "twice"]),
-    (lambda: parse_point("mos_sf/1.08"), ["MOS/VDD/TEMP"]),
+    (lambda: parse_point("mos_sf/1.08"), ["MOS/VDD/TEMP", "MOS/RES/VDD/TEMP"]),
+    (lambda: parse_point("mos_sf/res_xx/1.08/27"), ["'mos_sf' with 'res_xx'", "pairs or cross"]),
+    (lambda: grid(pairs="some"), ["--pairs 'some'", "spec, all"]),
     (lambda: parse_point("mos_sf/1.08/hot"), ["'hot'"]),
     (lambda: check_picks(grid(), -1, 1), ["--check -1"]),
     # a case's own bounds, just past each end
@@ -67,11 +87,20 @@ def test_bad_sweep_input_is_named(call, words):
 
 def test_extremes_are_spec_values_and_always_checked():
     assert [(p.mos, p.res, p.vdd, p.temp_c) for p in extremes()] == [
-        ("mos_ss", "res_wcs", 1.08, 125.0), ("mos_ff", "res_bcs", 1.32, -40.0)]
+        ("mos_ss", "res_wcs", 1.08, 125.0), ("mos_ff", "res_bcs", 1.32, -40.0),
+        *[tuple(x) for x in SPEC["sweep"]["cross_extremes"]]]
+    assert [tuple(x) for x in SPEC["sweep"]["cross_extremes"]] == [
+        ("mos_ss", "res_bcs", 1.08, 125.0), ("mos_ss", "res_bcs", 1.32, -40.0),
+        ("mos_ff", "res_wcs", 1.08, 125.0), ("mos_ff", "res_wcs", 1.32, -40.0)]
+    # over every pair the crossed extremes are checked too
+    every = grid(pairs="all")
+    for n in (0, 2):
+        picks = check_picks(every, n, seed=7)
+        assert len(picks) == 6 + n and all(x in picks for x in extremes())
     pts = grid()
     for n in (0, 1, 3):
         picks = check_picks(pts, n, seed=7)
-        assert len(picks) == 2 + n and all(x in picks for x in extremes())
+        assert len(picks) == 2 + n and all(x in picks for x in extremes()[:2])
     # the seeded picks go round the corners, skewed ones first: one of each
     five = [p for p in check_picks(pts, 5, seed=3) if p not in extremes()]
     assert sorted(p.mos for p in five) == sorted(SPEC["sweep"]["check_order"])

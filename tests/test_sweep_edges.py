@@ -4,6 +4,7 @@ every row and plot that carries it; a line that jams is a row, not a crash
 (a LocalCluster of 2 workers) are the local pool's bit for bit; the bench's
 sweep figures are what they say."""
 import json
+from pathlib import Path
 
 import pytest
 
@@ -29,7 +30,8 @@ def test_extrapolated_point_is_flagged_in_every_row(sweep_edge):
     assert f"| {HOT.name} | res_typ | yes |" in md
     # answered all the same, from a library at 150 C
     assert all(r["status"] == "answered" for r in doc["rows"])
-    assert doc["libraries"][HOT.name]["path"].endswith("sg13g2_mos_tt_res_typ_150C_1.2V")
+    assert doc["libraries"][HOT.name]["parts"]["cells"].endswith("sg13g2_mos_tt_150C_1.2V")
+    assert doc["libraries"][HOT.name]["parts"]["rppd"].endswith("sg13g2_res_typ_150C")
 
 
 def test_extrapolated_point_is_flagged_in_both_plots(sweep_edge):
@@ -101,11 +103,13 @@ def test_dask_cluster_builds_the_local_pools_library_bit_for_bit(sweep_edge, tmp
                         lib_root=tmp_path / "libs", scheduler=cl.scheduler_address)
     assert run.built[HOT] == local["built_now"]
     from pathlib import Path
-    m_dask = json.loads((Path(run.libraries[HOT]) / "manifest.json").read_text())["entries"]
-    m_local = json.loads((Path(local["path"]) / "manifest.json").read_text())["entries"]
-    assert set(m_dask) == set(m_local)
-    for k in m_local:
-        assert m_dask[k]["sha256"] == m_local[k]["sha256"], k
+    assert sorted(run.libraries[HOT]) == sorted(local["parts"]) == ["cells", "rppd"]
+    for part in ("cells", "rppd"):
+        m_dask = json.loads((Path(run.libraries[HOT][part]) / "manifest.json").read_text())["entries"]
+        m_local = json.loads((Path(local["parts"][part]) / "manifest.json").read_text())["entries"]
+        assert set(m_dask) == set(m_local) and m_local
+        for k in m_local:
+            assert m_dask[k]["sha256"] == m_local[k]["sha256"], k
     hot = next(a for a in sweep_edge.answers if a.point == HOT)
     assert run.answers[0].arrival == hot.arrival
 
@@ -183,15 +187,68 @@ def test_the_sweep_says_its_points_and_what_it_builds_first(sweep_lib_root, tmp_
     assert f"by `obrin sweep {builtin_case('line4')} --point mos_tt/1.2/27 --run-dir" in md
 
 
-@pytest.mark.unmet("cross_corners")
-def test_sweep_over_every_pair_shares_the_cell_and_rppd_parts(tmp_path, obrin_cli):
+def test_sweep_over_every_pair_shares_the_cell_and_rppd_parts(tmp_path, obrin_cli, monkeypatch):
     """`obrin sweep --pairs all` (issue 21): every cornerMOSlv section with
     every cornerRES section, here at one supply and temperature (15 points of
     line4), answered from a library split where the physics splits: the
     cells' part built once per MOS section (5), the rppd's once per RES
-    section (3), not once per pair."""
+    section (3), not once per pair; each part's manifest says what it
+    serves, and sweep.md and the plot show every pair."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import pandas as pd
+    from obrin.spice.run import read_run_log
+    from obrin.sweep.plots import worst_figure
+    from obrin.sweep.tables import point_rows
+    log = tmp_path / "spice.log"
+    monkeypatch.setenv("OBRIN_SPICE_LOG", str(log))
+    libs = tmp_path / "libs"
     rc, out, err = obrin_cli(["sweep", "tests/cases/line4", "--pairs", "all", "--vdd", "1.2", "--temp", "27",
-                              "--run-dir", tmp_path / "sweep", "--lib-root", tmp_path / "libs"])
+                              "--run-dir", tmp_path / "sweep", "--lib-root", libs])
     assert rc == 0, err[-400:]
-    rows = json.loads((tmp_path / "sweep" / "sweep.json").read_text())["rows"]
-    assert len({r["point"] for r in rows}) == 15
+    doc = json.loads((tmp_path / "sweep" / "sweep.json").read_text())
+    rows = doc["rows"]
+    points = list(dict.fromkeys(r["point"] for r in rows))
+    assert len(points) == 15
+    pairs = {(r["mos"], r["res"]) for r in rows}
+    assert len(pairs) == 15 and {m for m, _ in pairs} == {"mos_tt", "mos_ss", "mos_ff", "mos_sf", "mos_fs"}
+    assert {r for _, r in pairs} == {"res_typ", "res_bcs", "res_wcs"}
+    # a paired point keeps its short name, a crossed one names its res
+    assert "mos_ss_1.2V_27C" in points and "mos_ss_res_bcs_1.2V_27C" in points
+    # every point names its two parts: one cells' part per MOS section, one rppd's per RES section
+    used = doc["libraries"]
+    by_mos = {r["mos"]: used[r["point"]]["parts"]["cells"] for r in rows}
+    by_res = {r["res"]: used[r["point"]]["parts"]["rppd"] for r in rows}
+    for r in rows:
+        assert used[r["point"]]["parts"] == {"cells": by_mos[r["mos"]], "rppd": by_res[r["res"]]}
+    assert len(set(by_mos.values())) == 5 and len(set(by_res.values())) == 3
+    assert sorted(p.name for p in libs.iterdir()) == sorted(
+        [f"sg13g2_{m}_27C_1.2V" for m in by_mos] + [f"sg13g2_{r}_27C" for r in by_res])
+    # each part built once, by the first point that needed it
+    built = {p: used[p]["built_now"] for p in points}
+    assert sum("nldm/sg13g2_buf_2" in b for b in built.values()) == 5
+    assert sum("rppd/w0.5_l0.5" in b for b in built.values()) == 3
+    runs = read_run_log(log)
+    kinds = [r.name.split("_")[0] for r in runs]
+    assert kinds.count("driverwave") == 5 * 7 and kinds.count("rppd") == 3
+    for m, d in by_mos.items():
+        man = json.loads((Path(d) / "manifest.json").read_text())
+        assert man["part"] == "cells" and man["corner"]["mos"] == m and man["corner"]["res"] is None
+        assert "whatever its resistor section" in man["serves"] and not any(
+            k.startswith("rppd") for k in man["entries"])
+    for r_, d in by_res.items():
+        man = json.loads((Path(d) / "manifest.json").read_text())
+        assert man["part"] == "rppd" and man["corner"]["res"] == r_ and man["corner"]["mos"] is None
+        assert "whatever its MOS section and supply" in man["serves"] and sorted(man["entries"]) == [
+            "rppd/w0.5_l0.5"]
+    # sweep.md: a row per pair; the plot: a panel per pair and edge
+    md = (tmp_path / "sweep" / "sweep.md").read_text()
+    table = md.split("## Per pair")[1].split("\n\n")[1].splitlines()
+    assert sorted(l.split(" | ")[0].lstrip("| ") for l in table[2:]) == sorted(f"{m} / {r}" for m, r in pairs)
+    fig = worst_figure(pd.read_csv(tmp_path / "sweep" / "sweep.csv"))
+    try:
+        titles = {ax.get_title() for ax in fig.axes if ax.get_visible()}
+        assert titles == {f"{m} / {r}, {e}" for m, r in pairs for e in ("rise", "fall")}
+    finally:
+        plt.close(fig)

@@ -17,7 +17,6 @@ import pytest
 import obrin.spec
 from obrin.cli import joined_negatives, main, parser
 from obrin.geometry.case import builtin_case, load_case
-from obrin.library.store import library_name
 from obrin.runfolder import MANIFEST, read_run
 from obrin.spice.run import read_run_log
 
@@ -92,7 +91,8 @@ def test_a_day_of_commands_keeps_every_result_and_the_users_files(corner_lib, tm
     monkeypatch.setenv("OBRIN_SPICE_LOG", str(log))
     runs = tmp_path / "runs"
     (runs / "lib").mkdir(parents=True)
-    (runs / "lib" / library_name(corner_lib.kit, corner_lib.corner)).symlink_to(corner_lib.path)
+    for part in corner_lib.parts.values():       # the session library's parts, linked in
+        (runs / "lib" / part.path.name).symlink_to(part.path)
     users = {runs / "lib" / "notes.txt": mine(runs / "lib")}
 
     def run(*argv) -> None:
@@ -152,7 +152,8 @@ def test_folders_laid_inside_one_another(corner_lib, tmp_path, capsys):
                "--no-check")[0] == 0
     users = {x / "notes.txt": mine(x)}
     lib_root.mkdir()
-    (lib_root / library_name(corner_lib.kit, corner_lib.corner)).symlink_to(corner_lib.path)
+    for part in corner_lib.parts.values():
+        (lib_root / part.path.name).symlink_to(part.path)
     sweep_argv = ("sweep", str(LINE4), "--point", POINT, "--run-dir", str(x / "sweep"),
                   "--lib-root", str(lib_root))
     assert run(*sweep_argv)[0] == 0

@@ -68,7 +68,7 @@ def check_library(lib_dir, workers=None) -> dict:
     timing = [r for r in res5 if r.entry in TIMING]
     rel = np.array([r.predicted / r.simulated - 1 for r in timing])
     worst = worst_record(timing)
-    return {"corner": lib.corner.name, "library": str(lib.path), "created": lib.manifest.get("created"),
+    return {"corner": lib.corner.name, "library": str(lib.path), "created": lib.parts["cells"].manifest.get("created"),
             "cells": cells, "records": len(res),
             "timing_records": len(timing), "median_abs_rel": float(np.median(np.abs(rel))),
             "fail_class": [r for r in res if not r.passed], "fail_five": [r for r in timing if not r.passed],

@@ -157,16 +157,13 @@ def case_line(case, lib_dir=None):
     from ..kit.layers import read_tech_lef
     from ..kit.pdk import load_kit
     from ..library import LibraryError, default_lib_dir, open_library
-    from ..library.store import corner_json
     from ..liberty.model import pin_cap_table
     from ..rcnet.build import build_line
     kit = load_kit(case.kit)
     how = f"build it with `obrin char {case.path}" + (f" --lib-dir {lib_dir}`" if lib_dir else "`")
     lib_dir = Path(lib_dir) if lib_dir else default_lib_dir(kit, case.corner)
     try:
-        lib = open_library(lib_dir, kit)
-        if corner_json(lib.corner) != corner_json(case.corner):
-            raise LibraryError(f"library {lib_dir} holds corner {lib.corner.name}, not {case.corner.name}")
+        lib = open_library(lib_dir, kit, case.corner)
         rppd = lib.rppd(case.rppd_w_um, case.rppd_l_um)
     except LibraryError as e:
         raise CannotCheck(f"not checked against case {case.name}'s extraction: {e}; {how}") from None

@@ -1,4 +1,8 @@
-"""A simulation corner: MOS and resistor sections, temperature, supply."""
+"""A simulation corner: MOS and resistor sections, temperature, supply.
+
+A part of a corner library leaves out the section its models do not read
+(obrin.library.store): the cells' part has no resistor section (res None),
+the rppd's part no MOS section and no supply (mos and vdd None)."""
 from __future__ import annotations
 
 from dataclasses import dataclass
@@ -9,14 +13,15 @@ TEMP_RANGE_C = (-40.0, 125.0)
 
 @dataclass(frozen=True)
 class Corner:
-    mos: str = "mos_tt"
-    res: str = "res_typ"
+    mos: str | None = "mos_tt"
+    res: str | None = "res_typ"
     temp_c: float = 27.0
-    vdd: float = 1.2
+    vdd: float | None = 1.2
 
     @property
     def name(self) -> str:
-        return f"{self.mos}_{self.res}_{self.temp_c:g}C_{self.vdd:g}V"
+        parts = [x for x in (self.mos, self.res) if x is not None] + [f"{self.temp_c:g}C"]
+        return "_".join(parts + ([f"{self.vdd:g}V"] if self.vdd is not None else []))
 
     @property
     def extrapolated(self) -> bool:

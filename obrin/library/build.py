@@ -1,5 +1,10 @@
 """Building a corner library: what a case needs, what is missing, and the
-ngspice runs that make it.
+ngspice runs that make it. A corner's library is two parts of a library
+folder (obrin.library.store): the cells' part (nldm, liberty, csm, mm),
+made at the corner's MOS section, temperature and supply with no resistor
+section, and the rppd's part (rppd, rppd_mm), made at its resistor section
+and temperature with no MOS section; each part is built once for every
+corner it serves.
 
 Entries and what makes them:
   nldm/<cell>   characterise() of the cell (driver-shaped input edges, shipped header
@@ -34,9 +39,10 @@ from ..liberty.model import LibraryData
 from ..liberty.writer import write_liberty
 from ..progress import note
 from .stamps import FORMAT, current_stamps, sha256_file, stale_reason
-from .store import (BUILD_DIR, ENTRY_DIRS, MANIFEST, CornerLibrary, EntryError, LibraryError,
-                    corner_from_json, corner_json, library_name, liberty_file_name, load_library, locked, read_manifest,
-                    rppd_key, rppd_mm_key, stamps_of, verify_entries, write_manifest, write_rppd)
+from .store import (BUILD_DIR, ENTRY_DIRS, MANIFEST, PARTS, SERVES, CornerLibrary, EntryError, LibraryError,
+                    corner_from_json, corner_json, library_name, liberty_file_name, load_part, locked,
+                    part_corner, part_dir, read_manifest, rppd_key, rppd_mm_key, stamps_of, verify_entries,
+                    write_manifest, write_rppd)
 
 # the CSM measurement grid: stored with each entry, so a change rebuilds it
 CSM_RECIPE = {"dc_step": 0.01, "cap_step": 0.05, "margin": 0.2}
@@ -85,9 +91,22 @@ def mismatch_recipe(kit, templates) -> dict:
             "kit_files": {f: sha256_file(kit.models_dir / f) for f in FILES}}
 
 
-def default_lib_dir(kit, corner) -> Path:
+def default_lib_dir(kit=None, corner=None) -> Path:
+    """The library folder: runs/lib, holding the parts of every corner built
+    (kit and corner are not needed: kept for callers that name them)."""
     from ..spec import runs_root
-    return runs_root() / "lib" / library_name(kit, corner)
+    return runs_root() / "lib"
+
+
+def part_needs(needs: Needs, part: str) -> Needs:
+    """What of `needs` a part holds."""
+    if part == "cells":
+        return Needs(nldm=needs.nldm, csm=needs.csm, mismatch=needs.mismatch)
+    return Needs(rppd=needs.rppd, rppd_mismatch=needs.rppd_mismatch)
+
+
+def _needs_any(needs: Needs) -> bool:
+    return any((needs.nldm, needs.csm, needs.rppd, needs.mismatch, needs.rppd_mismatch))
 
 
 def waveform_recipe() -> dict:
@@ -142,11 +161,20 @@ def planned_runs(kit, todo: list, corner) -> int:
 
 
 def build_plan(kit, corner, needs: "Needs", lib_dir, rebuild: bool = False) -> list:
-    """What a build of lib_dir for `needs` would make, read from its
-    manifest without building (a missing, stale or other corner's library,
-    or rebuild: everything): the entry keys."""
+    """What a build of the library folder lib_dir for `needs` at `corner`
+    would make, read from its parts' manifests without building (a missing,
+    stale or other corner's part, or rebuild: everything): the entry keys."""
+    sure = []
+    for part in PARTS:
+        pn = part_needs(needs, part)
+        if _needs_any(pn):
+            sure += _part_plan(kit, part_corner(corner, part), pn, part_dir(lib_dir, kit, corner, part),
+                               rebuild)
+    return sure
+
+
+def _part_plan(kit, corner, needs, lib_dir: Path, rebuild: bool) -> list:
     from .stamps import current_stamps
-    lib_dir = Path(lib_dir)
     try:
         m = read_manifest(lib_dir) if (lib_dir / MANIFEST).exists() and not rebuild else None
     except LibraryError:              # the build names it; a plan counts it whole
@@ -163,9 +191,10 @@ def _now() -> str:
     return datetime.now(timezone.utc).strftime("%Y-%m-%dT%H:%M:%SZ")
 
 
-def _fresh_manifest(kit, corner, stamps: dict) -> dict:
+def _fresh_manifest(kit, corner, stamps: dict, part: str) -> dict:
     from .. import __version__
     return {"format": FORMAT, "library": library_name(kit, corner), "corner": corner_json(corner),
+            "part": part, "serves": SERVES[part],
             "kit": {"name": kit.name, "root": str(kit.root), "files": stamps["kit_files"]},
             "templates": stamps["templates"], "ngspice": stamps["ngspice"],
             "obrin_version": __version__, "created": _now(), "entries": {}}
@@ -175,6 +204,10 @@ def _reset(lib_dir: Path, manifest: dict) -> None:
     """An empty library: the new manifest first (so a kill here leaves a valid,
     empty library), then the old entries and build folders."""
     write_manifest(lib_dir, manifest)
+    _reset_files(lib_dir)
+
+
+def _reset_files(lib_dir: Path) -> None:
     for d in (*ENTRY_DIRS, BUILD_DIR):
         shutil.rmtree(lib_dir / d, ignore_errors=True)
     for p in lib_dir.iterdir():
@@ -305,7 +338,7 @@ class _Builder:
                               driver_waveforms=_waveforms_of(lib, c), comment=lib.comment)
             path = write_liberty(one, self.dir / "nldm" / f"{c}.lib",
                                  comment=f"OBRIN NLDM of {c} at {self.corner.name}, an entry "
-                                         f"of corner library {library_name(self.kit, self.corner)}")
+                                         f"of library part {library_name(self.kit, self.corner)}")
             _add(self.dir, self.m, f"nldm/{c}", path, kind="nldm", cell=c,
                  recipe=nldm_recipe(self.kit, c), rules=lib.comment, seconds=round(dt, 2))
             self.built.append(f"nldm/{c}")
@@ -355,8 +388,9 @@ class _Builder:
         data = LibraryData(f"obrin_{library_name(self.kit, self.corner)}", header, cells, self.corner,
                            driver_waveforms=declared, comment=next(iter(rules)))
         path = write_liberty(data, self.dir / liberty_file_name(self.kit, self.corner),
-                             comment=f"OBRIN corner library {library_name(self.kit, self.corner)}: NLDM from OBRIN's own "
-                                     f"ngspice runs of the kit's stdcell spice view (driver-shaped "
+                             comment=f"OBRIN library part {library_name(self.kit, self.corner)} (the "
+                                     f"cells of every corner at its MOS section, temperature and "
+                                     f"supply): NLDM from OBRIN's own ngspice runs of the kit's stdcell spice view (driver-shaped "
                                      f"input edges, declared below); units and thresholds from {HEADER_LIB}.lib; "
                                      f"area from the cell LEF")
         _add(self.dir, self.m, "liberty", path, kind="liberty", cells=sorted(cells), **{"from": made_from})
@@ -445,18 +479,41 @@ def _check(model, tables):
 
 def library_for(kit, corner, needs: Needs, lib_dir, workers: int | None = None,
                 rebuild: bool = False, keep_runs=None) -> CornerLibrary:
-    """The corner library in lib_dir with at least `needs`: reused where its
-    stamps match; missing entries added and damaged ones (missing file, wrong
-    sha256, unreadable) remade alone, each named on stderr; rebuilt whole
-    when stale (one line on stderr says why) or when asked. What is to be
-    built is said on stderr, and the folders it goes to are tried for
-    writing, before any ngspice run. keep_runs: a folder that keeps the
-    characterisation's ngspice runs (raw tables, waveforms; the cells'
-    LibraryData as the library's `characterised`) instead of the build
-    folder, which goes after the build."""
+    """The corner library in the library folder lib_dir with at least
+    `needs`: the cells' part and the rppd's part (those `needs` asks of),
+    each reused where its stamps match; missing entries added and damaged
+    ones (missing file, wrong sha256, unreadable) remade alone, each named on
+    stderr; a part rebuilt whole when stale (one line on stderr says why) or
+    when asked. What is to be built is said on stderr, and the folders it
+    goes to are tried for writing, before any ngspice run. keep_runs: a
+    folder that keeps the characterisation's ngspice runs (raw tables,
+    waveforms; the cells' LibraryData as the library's `characterised`)
+    instead of the build folder, which goes after the build."""
+    from ..files import why
+    lib_dir = Path(lib_dir)
+    try:
+        lib_dir.mkdir(parents=True, exist_ok=True)
+    except OSError as e:
+        raise LibraryError(f"library {lib_dir}: cannot make the folder: {why(e)}") from None
+    _refuse_old_layout(lib_dir, rebuild)
+    lib = CornerLibrary(lib_dir, corner, kit)
+    for part in PARTS:
+        pn = part_needs(needs, part)
+        if _needs_any(pn):
+            _part_for(lib, part, pn, part_dir(lib_dir, kit, corner, part), workers, rebuild, keep_runs)
+    missing = [c for c in needs.csm if c not in lib.csm] + \
+        [f"the mismatch of {c}" for c in needs.mismatch if c not in lib.mismatch]
+    if (needs.nldm and lib.liberty is None) or missing:
+        raise LibraryError(f"library {lib_dir}: built, but lacks {missing or 'its Liberty'}")
+    return lib
+
+
+def _part_for(lib: CornerLibrary, part: str, needs: Needs, lib_dir: Path, workers, rebuild: bool,
+              keep_runs) -> None:
+    """One part of `lib` in its folder lib_dir, built where it lacks `needs`."""
     from ..files import why, writes_to
     from ..spice.run import stopping
-    lib_dir = Path(lib_dir)
+    kit, corner = lib.kit, part_corner(lib.corner, part)
     try:
         lib_dir.mkdir(parents=True, exist_ok=True)
     except OSError as e:
@@ -474,31 +531,54 @@ def library_for(kit, corner, needs: Needs, lib_dir, workers: int | None = None,
             m = read_manifest(lib_dir)
         if m is not None:
             why = stale_reason(stamps_of(m), stamps)
-            if why is None and m["corner"] != corner_json(corner):
-                raise LibraryError(f"library {lib_dir} holds corner {m['corner'].get('name')}, "
-                                   f"not {corner.name}: choose another folder or --rebuild")
+            if why is None and (m["corner"] != corner_json(corner) or m.get("part") != part):
+                raise LibraryError(f"library {lib_dir} holds the {m.get('part')} part of "
+                                   f"{m['corner'].get('name')}, not the {part} part of {corner.name}: "
+                                   f"choose another folder or --rebuild")
             if why:
                 print(f"obrin: library {lib_dir} is stale ({why}); rebuilding it", file=sys.stderr)
         if m is None or why:
-            m = _fresh_manifest(kit, corner, stamps)
+            m = _fresh_manifest(kit, corner, stamps, part)
             _reset(lib_dir, m)
         for key, fault in _damaged(lib_dir, m):
             needs = _drop(lib_dir, m, key, fault, needs)
         for attempt in (1, 2):
             b = _build(kit, corner, lib_dir, m, workers, needs, keep_runs)
+            got = CornerLibrary(lib.path, lib.corner, kit)
             try:
-                lib = load_library(lib_dir, kit, corner, m, b.built)
-                lib.characterised = b.characterised
+                load_part(got, part, lib_dir, corner, m, b.built)
                 break
             except EntryError as e:
                 if attempt == 2 or e.key in b.built:
                     raise
                 needs = _drop(lib_dir, m, e.key, e.fault, needs)
-        missing = [c for c in needs.csm if c not in lib.csm] + \
-            [f"the mismatch of {c}" for c in needs.mismatch if c not in lib.mismatch]
-        if (needs.nldm and lib.liberty is None) or missing:
-            raise LibraryError(f"library {lib_dir}: built, but lacks {missing or 'its Liberty'}")
-        return lib
+        lib.take(got)
+        if b.characterised is not None:
+            lib.characterised = b.characterised
+
+
+def _refuse_old_layout(lib_dir: Path, rebuild: bool) -> None:
+    """A folder that is itself a corner library of the one-folder layout
+    (format obrin-library-1: cells and rppd together) is never mixed with
+    parts: refused, or with --rebuild its own files cleared first."""
+    path = lib_dir / MANIFEST
+    if not path.exists():
+        return
+    try:
+        import json
+        fmt = json.loads(path.read_text()).get("format")
+    except (OSError, ValueError, AttributeError):
+        fmt = None
+    if not rebuild:
+        raise LibraryError(f"library {lib_dir} is a corner library of the one-folder layout "
+                           f"({path}, format {fmt!r}: cells and rppd together); OBRIN keeps a "
+                           f"corner's cells and rppd in parts of their own inside the library folder "
+                           f"now: choose another folder, or --rebuild to clear its files and build "
+                           f"the parts there")
+    print(f"obrin: library {lib_dir}: clearing a corner library of the one-folder layout "
+          f"(--rebuild)", file=sys.stderr)
+    _reset_files(lib_dir)
+    path.unlink()
 
 
 def _build(kit, corner, lib_dir: Path, m: dict, workers, needs: Needs, keep_runs=None) -> "_Builder":
@@ -596,7 +676,7 @@ def _check_rebuildable(lib_dir: Path) -> None:
 def ensure_library(case, lib_dir=None, workers: int | None = None, rebuild: bool = False,
                    kit=None, needs: Needs | None = None, keep_runs=None) -> CornerLibrary:
     """The corner library a case needs (case: a loaded case or its path),
-    in lib_dir or runs/lib/<kit>_<corner>/; see library_for. needs: what
+    its parts in the library folder lib_dir or runs/lib; see library_for. needs: what
     the caller's question uses (line_needs(case) for a line); default every
     characterised cell (needs_of: `obrin char`)."""
     from ..environment import require
@@ -612,20 +692,51 @@ def ensure_library(case, lib_dir=None, workers: int | None = None, rebuild: bool
                        keep_runs)
 
 
-def open_library(lib_dir, kit=None) -> CornerLibrary:
+def open_library(lib_dir, kit=None, corner=None) -> CornerLibrary:
     """A library as it is, built by someone else: refused when stale,
-    incomplete or corrupt; nothing is built."""
+    incomplete or corrupt; nothing is built. lib_dir: a library folder and
+    the corner whose two parts to read, or one part's own folder (corner
+    None: the part alone, at the part's corner)."""
     from ..kit.pdk import load_kit
     lib_dir = Path(lib_dir)
     if not lib_dir.is_dir():
         raise LibraryError(f"library {lib_dir}: no such folder")
+    if (lib_dir / MANIFEST).exists():
+        m = read_manifest(lib_dir)
+        if m.get("part") not in PARTS:
+            _refuse_old_layout(lib_dir, rebuild=False)
+        if corner is not None:
+            raise LibraryError(f"library {lib_dir} is the {m['part']} part of {m['corner'].get('name')}, "
+                               f"not a library folder holding the parts of {corner.name}")
+        kit = kit or load_kit(m.get("kit", {}).get("name", "sg13g2"))
+        part_c = corner_from_json(m["corner"])
+        lib = CornerLibrary(lib_dir, part_c, kit)
+        _open_part(lib, m["part"], lib_dir, part_c)
+        return lib
+    if corner is None:
+        raise LibraryError(f"library {lib_dir} holds no {MANIFEST}: a library folder; name the corner "
+                           f"whose parts to read, or one part's folder")
+    kit = kit or load_kit()
+    lib = CornerLibrary(lib_dir, corner, kit)
+    for part in PARTS:
+        d = part_dir(lib_dir, kit, corner, part)
+        if not (d / MANIFEST).exists():
+            raise LibraryError(f"library {lib_dir}: no {part} part of {corner.name} ({d} holds no "
+                               f"{MANIFEST}); `obrin char CASE` builds it")
+        _open_part(lib, part, d, part_corner(corner, part))
+    return lib
+
+
+def _open_part(lib: CornerLibrary, part: str, lib_dir: Path, corner) -> None:
     with locked(lib_dir):
         m = read_manifest(lib_dir)
         if m is None:
             raise LibraryError(f"library {lib_dir}: empty (no {MANIFEST})")
-        kit = kit or load_kit(m.get("kit", {}).get("name", "sg13g2"))
-        why = stale_reason(stamps_of(m), current_stamps(kit))
+        why = stale_reason(stamps_of(m), current_stamps(lib.kit))
         if why:
             raise LibraryError(f"library {lib_dir} is stale ({why}); `obrin char CASE` rebuilds it")
+        if m["corner"] != corner_json(corner) or m.get("part") != part:
+            raise LibraryError(f"library {lib_dir} holds the {m.get('part')} part of "
+                               f"{m['corner'].get('name')}, not the {part} part of {corner.name}")
         verify_entries(lib_dir, m)
-        return load_library(lib_dir, kit, corner_from_json(m["corner"]), m)
+        load_part(lib, part, lib_dir, corner, m)

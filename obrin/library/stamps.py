@@ -11,7 +11,7 @@ from pathlib import Path
 from ..kit.pdk import kit_files
 from ..spice.run import DECK_DIR, SpiceRunError, ngspice_exe
 
-FORMAT = "obrin-library-1"
+FORMAT = "obrin-library-2"   # 2: a corner in two parts (cells, rppd), each its own folder
 
 
 def sha256_file(path) -> str:

@@ -1,13 +1,26 @@
-"""A corner library on disk: its manifest, its entries, and reading them back.
+"""A corner library on disk: its parts, their manifests and entries, and
+reading them back.
 
-Layout of a library folder (one corner of one kit):
+A corner's models split where the physics splits: the cells' NLDM tables,
+Liberty, current-source models and their mismatch draws depend on the MOS
+section, temperature and supply; the rppd's R, body C and mismatch draws on
+the resistor section and temperature. A library folder (default runs/lib)
+holds one folder per part, each shared by every corner it serves:
 
-    manifest.json        stamps (format, corner, kit file and template hashes,
-                         ngspice version) and every entry's file and sha256
+    <kit>_<mos>_<T>C_<V>V/    the cells' part (mos_tt_27C_1.2V: every res section)
+    <kit>_<res>_<T>C/         the rppd's part (res_typ_27C: every MOS section and supply)
+
+Layout of a part folder:
+
+    manifest.json        stamps (format, the part's corner, kit file and
+                         template hashes, ngspice version) and every entry's
+                         file and sha256
     obrin_<corner>.lib   the Liberty of every characterised cell (what STA reads)
     nldm/<cell>.lib      one cell's NLDM tables, as characterised
     csm/<cell>.json      one cell's current-source model
+    mm/<cell>.npz        its mismatch draws
     rppd/w<W>_l<L>.json  one rppd size's R and body C
+    rppd_mm/w<W>_l<L>.json  its mismatch draws
     build/<pid>-<n>/     ngspice run folders of a build in progress (removed
                          after it; a killed build's are removed by the next)
 
@@ -22,7 +35,7 @@ import json
 import os
 import sys
 from contextlib import contextmanager
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 from .. import ObrinError
@@ -36,6 +49,12 @@ LOCK = ".lock"
 BUILD_DIR = "build"
 ENTRY_DIRS = ("nldm", "csm", "rppd", "mm", "rppd_mm")
 RPPD_FORMAT = "obrin-rppd-1"
+PARTS = ("cells", "rppd")
+# what each part serves, said in its manifest
+SERVES = {"cells": "every corner of this MOS section, temperature and supply, whatever its "
+                   "resistor section",
+          "rppd": "every corner of this resistor section and temperature, whatever its MOS "
+                  "section and supply"}
 
 
 class LibraryError(ObrinError):
@@ -44,6 +63,25 @@ class LibraryError(ObrinError):
 
 def library_name(kit, corner) -> str:
     return f"{kit.name}_{corner.name}"
+
+
+def part_corner(corner, part: str):
+    """The corner a part's runs are made at: the sections it does not read left out."""
+    if part == "cells":
+        return replace(corner, res=None)
+    if part == "rppd":
+        return replace(corner, mos=None, vdd=None)
+    raise ValueError(f"no library part {part!r}")
+
+
+def part_dir(root, kit, corner, part: str) -> Path:
+    """Where a corner's part lives in the library folder `root`."""
+    return Path(root) / library_name(kit, part_corner(corner, part))
+
+
+def part_of(key: str) -> str:
+    """The part an entry key belongs to."""
+    return "rppd" if key.startswith(("rppd/", "rppd_mm/")) else "cells"
 
 
 def liberty_file_name(kit, corner) -> str:
@@ -60,11 +98,11 @@ def rppd_mm_key(w_um: float, l_um: float) -> str:
 
 def corner_json(corner) -> dict:
     return {"name": corner.name, "mos": corner.mos, "res": corner.res,
-            "temp_c": float(corner.temp_c), "vdd": float(corner.vdd)}
+            "temp_c": float(corner.temp_c), "vdd": None if corner.vdd is None else float(corner.vdd)}
 
 
 def corner_from_json(d: dict) -> Corner:
-    return Corner(d["mos"], d["res"], float(d["temp_c"]), float(d["vdd"]))
+    return Corner(d["mos"], d["res"], float(d["temp_c"]), None if d["vdd"] is None else float(d["vdd"]))
 
 
 def stamps_of(manifest: dict) -> dict:
@@ -193,12 +231,32 @@ def read_rppd(path: Path, w_um: float, l_um: float):
 
 
 @dataclass
+class LibraryPart:
+    """One part of a corner library as read: its folder, the part's corner
+    (obrin.kit.corner: the sections it does not read left out), manifest."""
+    part: str
+    path: Path
+    corner: Corner
+    manifest: dict
+    manifest_sha256: str
+
+    @property
+    def manifest_path(self) -> Path:
+        return self.path / MANIFEST
+
+    def reference(self) -> dict:
+        return {"path": str(self.path), "corner": self.corner.name, "serves": SERVES[self.part],
+                "manifest_sha256": self.manifest_sha256}
+
+
+@dataclass
 class CornerLibrary:
-    """One corner's cells and rppd values, read back from its files."""
+    """One corner's cells and rppd values, read back from the parts of the
+    library folder `path` that serve the corner."""
     path: Path
     corner: Corner
     kit: object
-    manifest: dict
+    parts: dict = field(default_factory=dict)       # "cells" / "rppd" -> LibraryPart
     liberty: object = None            # LibraryData of the merged Liberty
     liberty_path: Path | None = None
     csm: dict = field(default_factory=dict)         # cell -> CsmModel
@@ -206,29 +264,46 @@ class CornerLibrary:
     rppd_values: dict = field(default_factory=dict)  # (w_um, l_um) -> RppdValues
     mismatch: dict = field(default_factory=dict)     # cell -> CsmMismatch (the CSM's draws)
     rppd_mismatch: dict = field(default_factory=dict)  # (w_um, l_um) -> RppdMismatch
-    manifest_sha256: str = ""
     characterised: object = None      # LibraryData of this call's characterisation (keep_runs)
 
     @property
     def name(self) -> str:
-        return self.path.name
+        return library_name(self.kit, self.corner)
 
     @property
-    def manifest_path(self) -> Path:
-        return self.path / MANIFEST
+    def manifest(self) -> dict:
+        """The parts' manifests read as one: every entry (their keys differ by
+        part), the cells and rppd sizes, and the ngspice they were made with."""
+        ms = [p.manifest for p in self.parts.values()]
+        return {"entries": {k: e for m in ms for k, e in m["entries"].items()},
+                "cells": (self.parts["cells"].manifest.get("cells") if "cells" in self.parts
+                          else {"nldm": [], "csm": []}),
+                "rppd": self.parts["rppd"].manifest.get("rppd", []) if "rppd" in self.parts else [],
+                "ngspice": next((m.get("ngspice") for m in ms), None),
+                "created": {p: x.manifest.get("created") for p, x in self.parts.items()}}
+
+    def take(self, other: "CornerLibrary") -> None:
+        """Another reading's parts and what they hold, added to this one's."""
+        self.parts.update(other.parts)
+        self.built += [k for k in other.built if k not in self.built]
+        if other.liberty is not None:
+            self.liberty, self.liberty_path = other.liberty, other.liberty_path
+        for name in ("csm", "rppd_values", "mismatch", "rppd_mismatch"):
+            getattr(self, name).update(getattr(other, name))
 
     def rppd(self, w_um: float, l_um: float):
         v = self.rppd_values.get((float(w_um), float(l_um)))
         if v is None:
             held = ", ".join(f"{w:g}/{l:g}" for w, l in sorted(self.rppd_values)) or "none"
-            raise LibraryError(f"library {self.path}: no rppd w={w_um:g} um l={l_um:g} um (holds "
+            where = self.parts["rppd"].path if "rppd" in self.parts else self.path
+            raise LibraryError(f"library {where}: no rppd w={w_um:g} um l={l_um:g} um (holds "
                                f"w/l {held}); ensure_library with a case that needs it adds it")
         return v
 
     def reference(self) -> dict:
         """What a run folder records of the library it used."""
-        return {"library": str(self.path), "manifest": str(self.manifest_path),
-                "manifest_sha256": self.manifest_sha256, "corner": corner_json(self.corner),
+        return {"library": str(self.path), "corner": corner_json(self.corner),
+                "parts": {p: x.reference() for p, x in self.parts.items()},
                 "ngspice": self.manifest.get("ngspice"), "built_now": list(self.built),
                 "entries": {k: e["sha256"] for k, e in sorted(self.manifest["entries"].items())}}
 
@@ -241,17 +316,21 @@ def _parse(lib_dir: Path, key: str, path: Path, read):
                               f"{REPAIR}", f"{path} does not parse ({e})") from None
 
 
-def load_library(lib_dir: Path, kit, corner, m: dict, built=()) -> CornerLibrary:
-    """Read every entry of a verified manifest; a file that does not parse,
-    or holds another corner or cell than its entry says, is an error naming it."""
+def load_part(lib: CornerLibrary, part: str, lib_dir: Path, corner, m: dict, built=()) -> CornerLibrary:
+    """Read every entry of a part's verified manifest into `lib`; a file that
+    does not parse, or holds another corner or cell than its entry says, is
+    an error naming it."""
     from ..dcalc.csm import CsmModel
     from ..liberty.reader import read_liberty_tables
-    lib = CornerLibrary(lib_dir, corner, kit, m, built=list(built),
-                        manifest_sha256=sha256_file(lib_dir / MANIFEST))
+    lib.parts[part] = LibraryPart(part, lib_dir, corner, m, sha256_file(lib_dir / MANIFEST))
+    lib.built += list(built)
     want_corner = {k: v for k, v in corner_json(corner).items() if k != "name"}
     for key, e in sorted(m["entries"].items()):
         path = entry_path(lib_dir, key, e)
         kind = e.get("kind")
+        if part_of(key) != part:
+            raise LibraryError(f"library {lib_dir}: entry {key} in {lib_dir / MANIFEST} belongs to "
+                               f"the {part_of(key)} part, not this {part} part")
         if kind in ("nldm", "liberty"):
             cells = [e["cell"]] if kind == "nldm" else list(e.get("cells", []))
             data = _parse(lib_dir, key, path, lambda: read_liberty_tables(path, cells))
@@ -260,7 +339,8 @@ def load_library(lib_dir: Path, kit, corner, m: dict, built=()) -> CornerLibrary
                 lib.liberty, lib.liberty_path = data, path
         elif kind == "csm":
             model = _parse(lib_dir, key, path, lambda: CsmModel.from_json(path))
-            got = {k: float(v) if k in ("temp_c", "vdd") else v for k, v in model.corner.items()}
+            got = {k: float(v) if k in ("temp_c", "vdd") and v is not None else v
+                   for k, v in model.corner.items()}
             if model.cell != e["cell"] or got != want_corner:
                 fault = f"{path} holds {model.cell} at {model.corner}, not {e['cell']} at {want_corner}"
                 raise EntryError(key, f"library {lib_dir}: entry {key}: {fault}", fault)

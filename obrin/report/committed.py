@@ -72,7 +72,7 @@ def corner_case(name: str) -> Path:
 
 def _lib(name: str) -> str:
     mos, res, temp, vdd = CORNER_CASES[name]
-    return f"runs/lib/sg13g2_{mos}_{res}_{temp:g}C_{vdd:g}V"
+    return f"runs/lib/sg13g2_{mos}_{temp:g}C_{vdd:g}V"     # the cells' part: its Liberty
 
 
 def all_reports() -> list:

@@ -41,8 +41,8 @@ def _head(run) -> dict:
            "answer_method": run.answer}
     lib = getattr(run, "library", None)
     if lib is not None:
-        out["library"] = {"path": str(lib.path), "manifest": str(lib.manifest_path),
-                          "manifest_sha256": lib.manifest_sha256, "built_now": list(lib.built)}
+        out["library"] = {"path": str(lib.path), "parts": {p: x.reference() for p, x in lib.parts.items()},
+                          "built_now": list(lib.built)}
     return out
 
 
@@ -263,8 +263,9 @@ def report_md(run, m: dict, files: dict) -> str:
     lib = getattr(run, "library", None)
     if lib is not None:
         how = f"built now: {', '.join(lib.built)}" if lib.built else "reused"
-        L += ["", f"Cells and rppd from the corner library `{lib.path}` (manifest "
-                  f"`{lib.manifest_path.name}`, sha256 {lib.manifest_sha256[:12]}; {how})."]
+        L += ["", f"Cells and rppd from the library `{lib.path}`: "
+              + "; ".join(f"the {p} part `{x.path.name}` (manifest sha256 {x.manifest_sha256[:12]})"
+                          for p, x in lib.parts.items()) + f" ({how})."]
     lay, rp = run.line.layers, run.line.rppd
     L += ["", "## Extraction and reduction", "",
           f"Wire R and C from `{lay.source.name}` (RPERSQ, CPERSQDIST, EDGECAPACITANCE, via "

@@ -47,9 +47,24 @@ def template(name: str) -> Template:
 
 
 def header(title: str, corner, options: str = "") -> str:
+    """The deck's models at `corner`: a section left out (None, a library
+    part's corner) is not loaded, so the deck cannot depend on it."""
+    models, said = [], []
+    if corner.mos is not None:
+        models.append(f".lib cornerMOSlv.lib {corner.mos}")
+    if corner.res is not None:
+        models.append(f".lib cornerRES.lib {corner.res}")
+    if corner.mos is not None:
+        models.append(".include sg13g2_stdcell.spice")
+    said.append(" / ".join(x for x in (corner.mos, corner.res) if x is not None)
+                + (" (no resistor section)" if corner.res is None else "")
+                + (" (no MOS section)" if corner.mos is None else ""))
+    said.append(f"{corner.temp_c:g} C")
+    if corner.vdd is not None:
+        said.append(f"VDD {corner.vdd:g} V")
     return template("header.sp").substitute(
-        title=title, mos=corner.mos, res=corner.res, temp_c=f"{corner.temp_c:g}",
-        vdd=f"{corner.vdd:g}", options=options)
+        title=title, corner=", ".join(said), models="\n".join(models),
+        temp_c=f"{corner.temp_c:g}", options=options)
 
 
 @dataclass

@@ -1,5 +1,6 @@
 """The sweep's points: spec.toml's grid ([corners] pairs x [sweep] vdd x
-temp_c), a subset of it, or points named one by one; and which of them
+temp_c), with --pairs all every pair a case may name ([corners] pairs and
+cross), a subset of it, or points named one by one; and which of them
 `--check N` runs against ngspice."""
 from __future__ import annotations
 
@@ -8,7 +9,7 @@ from dataclasses import dataclass
 
 from .. import ObrinError
 from ..kit.corner import Corner
-from ..spec import corner_pairs, limits, load_spec
+from ..spec import corner_allowed, corner_pairs, limits, load_spec
 
 
 class SweepInputError(ObrinError):
@@ -28,8 +29,15 @@ class SweepPoint:
 
     @property
     def name(self) -> str:
-        """mos_ss_1.08V_125C: short, one per point of a sweep (res follows mos)."""
-        return f"{self.mos}_{self.vdd:g}V_{self.temp_c:g}C"
+        """mos_ss_1.08V_125C: short, one per point of a sweep (res follows mos
+        as spec.toml pairs them); a crossed pair names its res:
+        mos_ss_res_bcs_1.08V_125C."""
+        res = "" if dict(corner_pairs()).get(self.mos) == self.res else f"{self.res}_"
+        return f"{self.mos}_{res}{self.vdd:g}V_{self.temp_c:g}C"
+
+    @property
+    def pair(self) -> str:
+        return f"{self.mos}/{self.res}"
 
     @property
     def extrapolated(self) -> bool:
@@ -81,13 +89,22 @@ def _bounded(vdd: float, temp: float, where: str) -> None:
         raise SweepInputError(f"{where}: temperature {temp:g} C is {TEMP_WHY}")
 
 
-def grid(mos: str | None = None, vdd: str | None = None, temp: str | None = None) -> list:
+PAIRS = ("spec", "all")
+
+
+def grid(mos: str | None = None, vdd: str | None = None, temp: str | None = None,
+         pairs: str = "spec") -> list:
     """The spec's grid, or the subset the comma lists pick (each None: all of
-    the spec's). Order: corner as spec.toml pairs them, then supply, then
+    the spec's). pairs: "spec" ([corners] pairs: a MOS section with its
+    cornerRES section) or "all" (every pair of [corners] pairs and cross:
+    each MOS section with every cornerRES section). Order: MOS section as
+    spec.toml pairs them, its paired RES section first, then supply, then
     temperature."""
+    if pairs not in PAIRS:
+        raise SweepInputError(f"--pairs {pairs!r}: one of {', '.join(PAIRS)}")
     sp = sweep_spec()
-    pairs = corner_pairs()
-    mos_list = [m for m, _ in pairs] if mos is None else [m.strip() for m in mos.split(",")]
+    spec_pairs = corner_pairs()
+    mos_list = [m for m, _ in spec_pairs] if mos is None else [m.strip() for m in mos.split(",")]
     for m in mos_list:
         _pair(m, f"--mos {mos}")
     vdd_list = list(sp["vdd"]) if vdd is None else _numbers(vdd, "vdd")
@@ -99,30 +116,45 @@ def grid(mos: str | None = None, vdd: str | None = None, temp: str | None = None
         _bounded(v, 27.0, f"--vdd {vdd}")
     for t in temp_list:
         _bounded(1.2, t, f"--temp {temp}")
-    return [SweepPoint(m, _pair(m, "--mos"), float(v), float(t))
-            for m in mos_list for v in vdd_list for t in temp_list]
+    allowed = corner_allowed()
+    res_of = {m: [_pair(m, "--mos")] + ([r for mm, r in allowed if mm == m and r != _pair(m, "--mos")]
+                                        if pairs == "all" else []) for m in mos_list}
+    return [SweepPoint(m, r, float(v), float(t))
+            for m in mos_list for r in res_of[m] for v in vdd_list for t in temp_list]
 
 
 def parse_point(text: str) -> SweepPoint:
-    """--point MOS/VDD/TEMP, e.g. mos_sf/1.08/-40 (res: the spec's pair)."""
+    """--point MOS/VDD/TEMP, e.g. mos_sf/1.08/-40 (res: the spec's pair), or
+    MOS/RES/VDD/TEMP, e.g. mos_ss/res_bcs/1.08/125 (any pair of spec.toml
+    [corners] pairs or cross)."""
     parts = text.split("/")
-    if len(parts) != 3:
-        raise SweepInputError(f"--point {text!r}: not MOS/VDD/TEMP (e.g. mos_sf/1.08/-40)")
+    if len(parts) not in (3, 4):
+        raise SweepInputError(f"--point {text!r}: not MOS/VDD/TEMP (e.g. mos_sf/1.08/-40) or "
+                              f"MOS/RES/VDD/TEMP (e.g. mos_ss/res_bcs/1.08/125)")
     m = parts[0].strip()
-    vdd, temp = (_one_number(text, w, what) for w, what in ((parts[1], "supply"), (parts[2], "temperature")))
+    vdd, temp = (_one_number(text, w, what) for w, what in ((parts[-2], "supply"), (parts[-1], "temperature")))
     _bounded(vdd, temp, f"--point {text}")
-    return SweepPoint(m, _pair(m, f"--point {text}"), vdd, temp)
+    res = _pair(m, f"--point {text}")
+    if len(parts) == 4:
+        res = parts[1].strip()
+        if (m, res) not in corner_allowed():
+            raise SweepInputError(f"--point {text}: '{m}' with '{res}' is not a pair of spec.toml "
+                                  f"[corners] pairs or cross")
+    return SweepPoint(m, res, vdd, temp)
 
 
 def extremes() -> list:
-    """spec.toml [sweep] extremes: the slow and the fast end of the grid."""
+    """spec.toml [sweep] extremes: the slow and the fast end of the grid;
+    then cross_extremes: the crossed pairs where cells and ladder work
+    against each other most, at both ends of supply and temperature."""
     return [SweepPoint(m, _pair(m, "spec.toml [sweep] extremes"), float(v), float(t))
-            for m, v, t in sweep_spec()["extremes"]]
+            for m, v, t in sweep_spec()["extremes"]] + \
+        [SweepPoint(m, r, float(v), float(t)) for m, r, v, t in sweep_spec().get("cross_extremes", [])]
 
 
 def check_picks(points: list, n: int, seed: int) -> list:
     """The points `--check n` runs against ngspice, in sweep order: the
-    spec's extremes that the sweep holds, and n more chosen with `seed`,
+    spec's extremes (crossed ones too) that the sweep holds, and n more chosen with `seed`,
     going round spec.toml [sweep] check_order one corner at a time (a corner
     with no unchosen point left is passed over)."""
     if n < 0:

@@ -1,6 +1,6 @@
 """The sweep's plots: DNL of every bin at every point (a heat map per edge:
 bins across, points down) and the worst |DNL| against supply and
-temperature per corner. An extrapolated point (temperature outside the
+temperature per pair of cornerMOSlv and cornerRES sections. An extrapolated point (temperature outside the
 kit's qualified range) is marked in both: its label ends in "(extrap.)" and
 its markers are hollow; a jammed point's row is grey and labelled so."""
 from __future__ import annotations
@@ -87,23 +87,34 @@ def heatmap_figure(run):
 
 
 def worst_figure(rows):
-    """rows: point_rows' table. One panel per corner and edge: worst |DNL|
-    against supply, a line per temperature."""
+    """rows: point_rows' table. One panel per pair (cornerMOSlv with
+    cornerRES section) and edge: worst |DNL| against supply, a line per
+    temperature, a jammed point an x at the top. Columns are the MOS
+    sections; a MOS section swept with several RES sections has a row of
+    panels per RES section (its paired one first), per edge."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     goal = goal_lsb()
-    corners = list(dict.fromkeys(rows["mos"]))
+    pairs = list(dict.fromkeys(zip(rows["mos"], rows["res"])))
+    corners = list(dict.fromkeys(m for m, _ in pairs))
+    rank = {}
+    for m, r in pairs:
+        rank[(m, r)] = sum(1 for q in rank if q[0] == m)
+    per = max(rank.values()) + 1 if rank else 1
     temps = sorted(set(rows["temp_c"]))
     colors = [TEMP_COLOURS[k % len(TEMP_COLOURS)] for k in range(len(temps))]
-    fig, axes = plt.subplots(2, len(corners), figsize=(2.6 * len(corners) + 1.5, 5.2), squeeze=False,
-                             sharey=True, constrained_layout=True)
+    fig, axes = plt.subplots(2 * per, len(corners), figsize=(2.6 * len(corners) + 1.5, 2.6 * 2 * per),
+                             squeeze=False, sharey=True, constrained_layout=True)
     top = np.nanmax(rows["max_abs_dnl_lsb"].to_numpy(float)) if rows["max_abs_dnl_lsb"].notna().any() else goal
+    used = set()
     for i, e in enumerate(EDGES):
-        for j, m in enumerate(corners):
-            ax = axes[i][j]
+        for (m, r), k_res in rank.items():
+            row, j = i * per + k_res, corners.index(m)
+            ax = axes[row][j]
+            used.add((row, j))
             ax.axhline(goal, color="k", lw=0.8, ls="--")
-            sub = rows[(rows["edge"] == e) & (rows["mos"] == m)]
+            sub = rows[(rows["edge"] == e) & (rows["mos"] == m) & (rows["res"] == r)]
             for k, t in enumerate(temps):
                 s = sub[sub["temp_c"] == t].sort_values("vdd")
                 if s.empty:
@@ -114,13 +125,18 @@ def worst_figure(rows):
                         label=f"{t:g} C" + (EXTRAP if extrap else ""))
                 jam = s[s["status"] != "answered"]
                 ax.plot(jam["vdd"], [top * 1.05] * len(jam), "x", color=colors[k])
-            ax.set_title(f"{m} ({sub['res'].iloc[0] if len(sub) else ''}), {e}", fontsize=8)
+            ax.set_title(f"{m} / {r}, {e}", fontsize=8)
             ax.grid(alpha=0.3)
-            if i == 1:
+            if row == 2 * per - 1:
                 ax.set_xlabel("supply (V)")
             if j == 0:
                 ax.set_ylabel("worst |DNL| (LSB)")
+    for row in range(2 * per):
+        for j in range(len(corners)):
+            if (row, j) not in used:
+                axes[row][j].set_visible(False)
     axes[0][0].set_ylim(0, max(top, goal) * 1.1)       # shared by every panel
     axes[0][-1].legend(fontsize=7, title=f"dashed: {goal:g} LSB; x: jammed", title_fontsize=6)
-    fig.suptitle("worst |DNL| against supply and temperature, per corner", fontsize=10)
+    fig.suptitle("worst |DNL| against supply and temperature, per pair (cornerMOSlv / cornerRES)",
+                 fontsize=10)
     return fig

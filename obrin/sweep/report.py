@@ -34,7 +34,9 @@ def sweep_md(run, rows: pd.DataFrame, checks: pd.DataFrame, files: dict) -> str:
     if extrap:
         out.append(f"Extrapolated (temperature outside the kit's -40..125 C): {', '.join(extrap)}.")
     out += ["", f"Case {_shown(case.path)}; every point answered from its own corner library (the line's "
-                f"cells; wires typical, rppd at the point's cornerRES section and temperature).", ""]
+                f"cells at the point's cornerMOSlv section, supply and temperature; wires typical, rppd "
+                f"at its cornerRES section and temperature).", ""]
+    out += per_pair_md(rows)
     out += ["| point | res | extrap. | LSB rise / fall (ps) | max abs DNL rise / fall (LSB) | worst bin "
             "| max abs INL end-point / best-fit (LSB) | DNL ok | checked |",
             "|---|---|---|---|---|---|---|---|---|"]
@@ -86,6 +88,33 @@ def sweep_md(run, rows: pd.DataFrame, checks: pd.DataFrame, files: dict) -> str:
             # the user's verdict comes first; the run that made the report last
             run_context(getattr(run, "command", "") or f"obrin sweep {case.name}"), ""]
     return "\n".join(out)
+
+
+def per_pair_md(rows: pd.DataFrame) -> list:
+    """Per pair (cornerMOSlv / cornerRES): the worst |DNL| of both edges at
+    each supply and temperature swept, "jam" where the line stops switching."""
+    combos = sorted(set(zip(rows["vdd"], rows["temp_c"])))
+    pairs = list(dict.fromkeys(zip(rows["mos"], rows["res"])))
+    out = ["## Per pair: worst |DNL| (LSB, either edge) against supply and temperature", "",
+           "| pair | " + " | ".join(f"{v:g} V, {t:g} C" for v, t in combos) + " | worst |",
+           "|---|" + "---|" * (len(combos) + 1)]
+    for m, r in pairs:
+        sub = rows[(rows["mos"] == m) & (rows["res"] == r)]
+        cells, worst = [], None
+        for v, t in combos:
+            at = sub[(sub["vdd"] == v) & (sub["temp_c"] == t)]
+            if at.empty:
+                cells.append("")
+            elif (at["status"] != "answered").any():
+                cells.append("jam")
+            else:
+                x = float(at["max_abs_dnl_lsb"].max())
+                cells.append(_f(x))
+                if worst is None or x > worst[0]:
+                    worst = (x, v, t)
+        w = "-" if worst is None else f"{worst[0]:.3f} at {worst[1]:g} V, {worst[2]:g} C"
+        out.append(f"| {m} / {r} | " + " | ".join(cells) + f" | {w} |")
+    return out + [""]
 
 
 def _shown(path) -> str:

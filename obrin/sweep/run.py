@@ -2,7 +2,9 @@
 every point of a grid of corners, supplies and temperatures.
 
 Each point's corner library is built once (the line's cells only, see
-obrin.library.line_needs) and reused by later sweeps and lines; every
+obrin.library.line_needs) and reused by later sweeps and lines: its cells'
+part serves every point of its MOS section, temperature and supply, its
+rppd's part every point of its resistor section and temperature. Every
 answer comes from its library. With check=N the spec's extremes and N
 seeded points are run directly in ngspice and gated (obrin.sweep.check).
 Characterisation runs in the local pool, or on a Dask cluster given its
@@ -36,7 +38,7 @@ class SweepRun:
     run_dir: Path
     points: list                                   # SweepPoint, in sweep order
     answers: list = field(default_factory=list)    # PointAnswer, in points' order
-    libraries: dict = field(default_factory=dict)  # point -> library folder
+    libraries: dict = field(default_factory=dict)  # point -> {part: its folder}
     built: dict = field(default_factory=dict)      # point -> entry keys built by this sweep
     checks: list = field(default_factory=list)     # PointCheck of the checked points
     check_n: int | None = None
@@ -53,16 +55,16 @@ def default_run_dir(case) -> Path:
 
 
 def lib_dir_for(lib_root, kit, point) -> Path:
+    """The library folder that holds the point's parts (default runs/lib)."""
     from ..library.build import default_lib_dir
-    from ..library.store import library_name
-    return Path(lib_root) / library_name(kit, point.corner) if lib_root else default_lib_dir(kit, point.corner)
+    return Path(lib_root) if lib_root else default_lib_dir()
 
 
 def run_sweep(case_path, points: list, run_dir=None, lib_root=None, workers: int | None = None,
               check: int | None = None, seed: int = 0, scheduler: str | None = None,
               rebuild: bool = False, command: str | None = None) -> SweepRun:
     """Sweep a case over `points` (obrin.sweep.grid) into run_dir (default
-    runs/<case>/sweep): libraries first (lib_root/<kit>_<corner>, default
+    runs/<case>/sweep): libraries first (their parts in lib_root, default
     runs/lib), then every answer, then the checks; the tables and plots
     last, the run folder marked complete after them."""
     from ..environment import require
@@ -135,7 +137,7 @@ def _libraries(run, kit, lib_root, workers, rebuild) -> dict:
         note(f"{run.case.name}: corner library of {p.name} ({k}/{len(run.points)})")
         lib = library_for(kit, p.corner, needs, lib_dir_for(lib_root, kit, p), workers, rebuild)
         out[p] = lib
-        run.libraries[p] = str(lib.path)
+        run.libraries[p] = {part: str(x.path) for part, x in lib.parts.items()}
         run.built[p] = list(lib.built)
     return out
 

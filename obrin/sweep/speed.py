@@ -41,12 +41,12 @@ def bench_sweep(case, points: list, lib_root, out, ngspice_points: int = 2, work
     t0 = time.perf_counter()
     answers = []
     for p in points:
-        lib = open_library(lib_dir_for(lib_root, kit, p), kit)
+        lib = open_library(lib_dir_for(lib_root, kit, p), kit, p.corner)
         answers.append(answer_point(case, p, lib, layers))
     sweep_s = time.perf_counter() - t0
     ng = []
     for p in points[:ngspice_points]:
-        lib = open_library(lib_dir_for(lib_root, kit, p), kit)
+        lib = open_library(lib_dir_for(lib_root, kit, p), kit, p.corner)
         log(f"bench: ngspice, the whole line at {p.name} (1 ps step)")
         t = time.perf_counter()
         run_line_spice(kit, line_at(case, p, lib, layers), Path(out) / "sweep" / p.name, tstep=1e-12)

@@ -128,7 +128,7 @@ def sweep_json(run, rows: pd.DataFrame, checks: pd.DataFrame) -> dict:
             "verdict": {"points": int(ok.size), "points_dnl_ok": int(ok.sum()),
                         "all_dnl_ok": bool(ok.all()),
                         "jammed": sorted({a.point.name for a in run.answers if a.jam is not None})},
-            "libraries": {p.name: {"path": run.libraries[p], "built_now": run.built[p]}
+            "libraries": {p.name: {"parts": run.libraries[p], "built_now": run.built[p]}
                           for p in run.points},
             "check": None if run.check_n is None else {
                 "n": run.check_n, "seed": run.seed, "points": [c.point.name for c in run.checks],

@@ -148,32 +148,46 @@ ps from it and the 5 ps run 0.989 ps.
 
 ## The question over corners: `obrin sweep`
 
-    .venv/bin/obrin sweep [CASE] [--mos L] [--vdd L] [--temp L] [--point MOS/VDD/TEMP]...
-                          [--check N] [--seed S] [--lib-root DIR] [--scheduler ADDR]
+    .venv/bin/obrin sweep [CASE] [--mos L] [--vdd L] [--temp L] [--pairs spec|all]
+                          [--point MOS[/RES]/VDD/TEMP]... [--check N] [--seed S]
+                          [--lib-root DIR] [--scheduler ADDR]
 
 answers the user's question, max |DNL| < 0.5 LSB (spec.toml `[goal]`), at
 every point of spec.toml's grid: the five cornerMOSlv sections with their
 paired cornerRES sections (`[corners]`) x supply 1.08 / 1.2 / 1.32 V x
 temperature -40 / 27 / 125 C (`[sweep]`), 45 points; `--mos`, `--vdd` and
 `--temp` (comma lists, `--temp -40,125`; each option once) pick a subset,
-`--point` names points one by one (`--point mos_sf/1.08/-40`, repeatable).
-Each point's corner library is built once with the line's cells only (its
-driver, stage and tap buffer: NLDM, current-source models, rppd) into
-`runs/lib/<kit>_<corner>/` and reused by every later sweep and line; the
-answers come from the libraries, a few tens of ms a point. It writes
+`--point` names points one by one (`--point mos_sf/1.08/-40`, or with a
+crossed pair `--point mos_ss/res_bcs/1.08/125`; repeatable). `--pairs all`
+takes every cornerMOSlv section with every cornerRES section (spec.toml
+`[corners]` pairs and cross: 15 pairs, 135 points); a crossed point's name
+carries its res (`mos_ss_res_bcs_1.08V_125C`). Each point's corner library is
+built once with the line's cells only (its driver, stage and tap buffer:
+NLDM, current-source models, rppd) and reused by every later sweep and line;
+the answers come from the libraries, a few tens of ms a point. A corner's
+library is two parts of the library folder (`runs/lib`, `--lib-root`), split
+where the physics splits: the cells' part `runs/lib/<kit>_<mos>_<T>C_<V>V/`
+(made with no resistor section loaded) serves every corner of its MOS
+section, temperature and supply, the rppd's part `runs/lib/<kit>_<res>_<T>C/`
+(no MOS section) every corner of its RES section and temperature; each
+part's manifest.json says so. 135 points take 45 cell parts and 9 rppd parts
+(`tests/test_sweep_edges.py` counts the builds of a 15-pair sweep). It writes
 `runs/sweep/<case>/`: `sweep.csv` and `sweep.json` (a row per point and edge:
 mos, res, vdd, temp_c, extrapolated, status, lsb_ps, max_abs_dnl_lsb,
 worst_bin, max_abs_inl_endpoint_lsb, max_abs_inl_bestfit_lsb, dnl_ok),
 `arrivals.csv` (every node's arrival, what the figures are made from),
 `sweep.md` (the verdict first), `dnl_heatmap.png` (DNL per bin x point, one
 panel per edge, the bins past the goal boxed) and `worst_dnl.png` (worst
-|DNL| against supply, a line per temperature, a panel per corner and edge).
+|DNL| against supply, a line per temperature, a panel per pair and edge);
+sweep.md gives per pair the worst |DNL| at each supply and temperature, `jam`
+where the line stops switching.
 A temperature outside -40..125 C is marked `(extrap.)` in every row and plot;
 a line that does not switch at a point is a row marked `jammed`, not a crash.
 
 `--check N` runs the whole line directly in ngspice at the spec's two
-extremes (mos_ss/res_wcs/1.08 V/125 C and mos_ff/res_bcs/1.32 V/-40 C) when
-the sweep holds them and at N more points chosen with `--seed` (round the
+extremes (mos_ss/res_wcs/1.08 V/125 C and mos_ff/res_bcs/1.32 V/-40 C) and the
+four crossed ones (mos_ss/res_bcs and mos_ff/res_wcs at 1.08 V/125 C and
+1.32 V/-40 C, `[sweep] cross_extremes`) when the sweep holds them and at N more points chosen with `--seed` (round the
 corners, the skewed mos_sf and mos_fs first), and gates each as `obrin line`
 does: every node and gap within 5 % or 2 ps, DNL and INL within 0.1 LSB
 (`check.csv`; exit 1 on a miss). At a jammed point ngspice must jam too.
@@ -349,7 +363,7 @@ delay threshold).
 | step | package | what |
 |---|---|---|
 | kit | `obrin/kit` | paths under `$PDK_ROOT`, corners, wire R/C per layer from `sg13g2_tech.lef` |
-| corner library | `obrin/library` | what a case needs at its corner (Liberty, current-source models, rppd R and C), built once by ngspice into `runs/lib/<kit>_<corner>/` with a manifest of sha256 stamps; reused while kit, deck templates and ngspice match, rebuilt when stale; a damaged or missing entry is named and remade alone |
+| corner library | `obrin/library` | what a case needs at its corner (Liberty, current-source models, rppd R and C), built once by ngspice into two parts of `runs/lib` (the cells' per MOS section, temperature and supply, the rppd's per RES section and temperature; a folder of the older one-folder layout is refused, or cleared with `--rebuild`), each with a manifest of sha256 stamps; reused while kit, deck templates and ngspice match, rebuilt when stale; a damaged or missing entry is named and remade alone |
 | geometry | `obrin/geometry` | the case file (TOML; errors name file, line and value) |
 | RC network | `obrin/rcnet` | nets from geometry; rppd R and C measured by ngspice at the corner; the ladder split per tap driver |
 | SPEF | `obrin/parasitics` | IEEE 1481 writer and strict reader; connectivity, sign, unit and pin-C checks |
@@ -432,7 +446,7 @@ exit 1.
 Run folders keep the user's work (`obrin/runfolder.py`). Each command has
 its own default folder under `runs/`, none inside another: `runs/line/<case>`,
 `runs/answer/<case>` (`--no-check`), `runs/sweep/<case>`, `runs/mc/<case>`,
-`runs/lib/<kit>_<corner>`, `runs/bench`. A run is made in a stage inside its folder
+`runs/lib` (the libraries' parts), `runs/bench`. A run is made in a stage inside its folder
 (`.obrin-stage-<pid>`, its `run.json` saying incomplete) while the previous
 result stays whole; at the end the previous run's outputs, the names its
 `run.json` lists and nothing else, are swapped for the stage's, and `run.json`
