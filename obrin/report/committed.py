@@ -7,8 +7,8 @@ by which command, on how many cores and at what load it was made
 has one, else the copy here opens with it. README.md cites these files for
 its figures (tests/test_readme_figures.py).
 
-What each takes on this machine is in the report itself: the sweep builds 45
-corner libraries when runs/lib lacks them (about 25 minutes on 6 workers),
+What each takes on this machine is in the report itself: the sweeps build
+the cells' parts of 45 corners when runs/lib lacks them,
 the bench with --library characterises afresh on 8 and on 2 cores."""
 from __future__ import annotations
 
@@ -87,6 +87,10 @@ def all_reports() -> list:
                about="obrin line from an empty corner library: what a first run costs"),
         Report("sweep_line16", [["obrin", "sweep", L16, "--check", "6", "--run-dir", "{run}"]], SWEEP_OUTPUTS,
                about="the 45-point sweep of line16, eight points checked in ngspice"),
+        Report("sweep_pairs_line16", [["obrin", "sweep", L16, "--pairs", "all", "--check", "2", "--run-dir",
+                                       "{run}"]], SWEEP_OUTPUTS,
+               about="line16 over every pair of cornerMOSlv and cornerRES sections (135 points): "
+                     "45 cell parts and 9 rppd parts, the crossed extremes checked in ngspice"),
         Report("mc_line16", [["obrin", "mc", L16, "--run-dir", "{run}"]], MC_OUTPUTS,
                about="100 Monte Carlo samples of line16, each against its own ngspice run"),
         Report("bench", [["obrin", "bench", "--sweep", "--library", "--mc", "10", "--peer", "3x3",

@@ -471,8 +471,7 @@ figures missed (answer scaling, OpenSTA's own delay calculation, the one-stage
 gates' 5 %, the answer's 0.5 ps at slow corners, the pi with the cell models,
 five Thevenin arcs of the nine cells) and every part of the brief not built
 (current-source models and their ngspice playback for the seven cells the
-line does not use, their CCS Liberty, extracted cells, the sweep over the
-crossed corners with a library split into cell and rppd parts,
+line does not use, their CCS Liberty, extracted cells,
 ladder sizing, jitter, supply sensitivity, layout and sign-off). Each row's
 test is a strict expected failure of the assertion that will hold it once
 built; CI prints the list.
