@@ -176,9 +176,9 @@ def test_the_sweep_says_its_points_and_what_it_builds_first(sweep_lib_root, tmp_
                str(tmp_path / "sw"), "--lib-root", str(sweep_lib_root)])
     out = capsys.readouterr()
     assert rc == 0, out.err
-    first = next(l for l in out.err.splitlines() if "corner libraries to build" in l)
+    first = next(l for l in out.err.splitlines() if "library parts to build" in l)
     name = parse_point("mos_tt/1.2/27").name
-    assert first == f"obrin: line4: 1 points ({name}); corner libraries to build: 0 of 1"
+    assert first == f"obrin: line4: 1 points ({name}); library parts to build: 0 of 2"
     doc = json.loads((tmp_path / "sw" / "sweep.json").read_text())
     w = max(doc["rows"], key=lambda r: r["max_abs_dnl_lsb"])
     assert (f"; worst {w['max_abs_dnl_lsb']:.3f} LSB at {name} ({w['edge']}, bin {w['worst_bin']})"
@@ -252,3 +252,33 @@ def test_sweep_over_every_pair_shares_the_cell_and_rppd_parts(tmp_path, obrin_cl
         assert titles == {f"{m} / {r}, {e}" for m, r in pairs for e in ("rise", "fall")}
     finally:
         plt.close(fig)
+
+
+def test_a_rebuilt_sweep_makes_each_shared_part_again_once(tmp_path, monkeypatch):
+    """--rebuild over points that share parts: the first point that uses a
+    part makes it again, the others reuse it (recorded in place of the
+    builds: no ngspice run)."""
+    from types import SimpleNamespace
+    import obrin.library
+    import obrin.sweep.run as sweep_run
+    from obrin.sweep.grid import grid
+    asked = []
+
+    def recorded(kit, corner, needs, lib_dir, workers=None, rebuild=False, keep_runs=None):
+        asked.append((corner.res, sorted(rebuild)))
+        return SimpleNamespace(parts={}, built=[])
+
+    class Stop(Exception):
+        pass
+
+    def stop(*a, **k):
+        raise Stop
+    monkeypatch.setattr(obrin.library, "library_for", recorded)
+    monkeypatch.setattr(sweep_run, "answer_point", stop)
+    pts = grid("mos_tt,mos_ss", "1.2", "27", pairs="all")
+    with pytest.raises(Stop):
+        run_sweep(builtin_case("line4"), pts, run_dir=tmp_path / "sweep", lib_root=tmp_path / "libs",
+                  rebuild=True)
+    # mos_tt with typ, bcs, wcs, then mos_ss with wcs, typ, bcs
+    assert asked == [("res_typ", ["cells", "rppd"]), ("res_bcs", ["rppd"]), ("res_wcs", ["rppd"]),
+                     ("res_wcs", ["cells"]), ("res_typ", []), ("res_bcs", [])]

@@ -168,12 +168,14 @@ def build_plan(kit, corner, needs: "Needs", lib_dir, rebuild: bool = False) -> l
     for part in PARTS:
         pn = part_needs(needs, part)
         if _needs_any(pn):
-            sure += _part_plan(kit, part_corner(corner, part), pn, part_dir(lib_dir, kit, corner, part),
+            sure += part_plan(kit, part_corner(corner, part), pn, part_dir(lib_dir, kit, corner, part),
                                rebuild)
     return sure
 
 
-def _part_plan(kit, corner, needs, lib_dir: Path, rebuild: bool) -> list:
+def part_plan(kit, corner, needs, lib_dir: Path, rebuild: bool) -> list:
+    """What a build of one part (its folder lib_dir, the part's corner) for
+    `needs` would make: the entry keys."""
     from .stamps import current_stamps
     try:
         m = read_manifest(lib_dir) if (lib_dir / MANIFEST).exists() and not rebuild else None
@@ -488,19 +490,22 @@ def library_for(kit, corner, needs: Needs, lib_dir, workers: int | None = None,
     goes to are tried for writing, before any ngspice run. keep_runs: a
     folder that keeps the characterisation's ngspice runs (raw tables,
     waveforms; the cells' LibraryData as the library's `characterised`)
-    instead of the build folder, which goes after the build."""
+    instead of the build folder, which goes after the build. rebuild: True
+    (both parts), or the set of parts to make again (a sweep makes a shared
+    part again once)."""
     from ..files import why
     lib_dir = Path(lib_dir)
     try:
         lib_dir.mkdir(parents=True, exist_ok=True)
     except OSError as e:
         raise LibraryError(f"library {lib_dir}: cannot make the folder: {why(e)}") from None
-    _refuse_old_layout(lib_dir, rebuild)
+    _refuse_old_layout(lib_dir, bool(rebuild))
     lib = CornerLibrary(lib_dir, corner, kit)
     for part in PARTS:
         pn = part_needs(needs, part)
+        again = part in rebuild if isinstance(rebuild, (set, frozenset, tuple, list)) else bool(rebuild)
         if _needs_any(pn):
-            _part_for(lib, part, pn, part_dir(lib_dir, kit, corner, part), workers, rebuild, keep_runs)
+            _part_for(lib, part, pn, part_dir(lib_dir, kit, corner, part), workers, again, keep_runs)
     missing = [c for c in needs.csm if c not in lib.csm] + \
         [f"the mismatch of {c}" for c in needs.mismatch if c not in lib.mismatch]
     if (needs.nldm and lib.liberty is None) or missing:

@@ -118,24 +118,37 @@ def run_sweep(case_path, points: list, run_dir=None, lib_root=None, workers: int
 
 
 def _libraries(run, kit, lib_root, workers, rebuild) -> dict:
-    """Each point's corner library, built where missing (one at a time, each
-    build's runs in the pool or on the Dask cluster)."""
+    """Each point's corner library, its parts built where missing (one at a
+    time, each build's runs in the pool or on the Dask cluster): a part
+    shared by several points is built, or with rebuild made again, once."""
     from ..library import library_for, line_needs
-    from ..library.build import build_plan, planned_runs
+    from ..library.build import part_needs, part_plan, planned_runs
+    from ..library.store import PARTS, part_corner, part_dir
     needs = line_needs(run.case)
-    # said before any is built: the points, and which libraries a build makes
-    plans = {p: build_plan(kit, p.corner, needs, lib_dir_for(lib_root, kit, p), rebuild)
-             for p in run.points}
-    todo = [p for p in run.points if plans[p]]
-    runs = sum(planned_runs(kit, plans[p], p.corner) for p in todo)
+    root = lib_dir_for(lib_root, kit, None)
+    # said before any is built: the points, and which parts a build makes
+    parts = {}
+    for p in run.points:
+        for part in PARTS:
+            parts.setdefault(part_dir(root, kit, p.corner, part), (part, p.corner))
+    plans = {d: part_plan(kit, part_corner(c, part), part_needs(needs, part), d, rebuild)
+             for d, (part, c) in parts.items()}
+    todo = [d for d in parts if plans[d]]
+    runs = sum(planned_runs(kit, plans[d], parts[d][1]) for d in todo)
+    cells = sum(1 for d in todo if parts[d][0] == "cells")
     print(f"obrin: {run.case.name}: {len(run.points)} points ({', '.join(p.name for p in run.points)}); "
-          f"corner libraries to build: {len(todo)} of {len(run.points)}"
-          + (f", {runs} ngspice runs ({', '.join(p.name for p in todo)})" if todo else ""),
+          f"library parts to build: {len(todo)} of {len(parts)}"
+          + (f" ({cells} cells', {len(todo) - cells} rppd's), {runs} ngspice runs "
+             f"({', '.join(d.name for d in todo)})" if todo else ""),
           file=sys.stderr, flush=True)
-    out = {}
+    out, remade = {}, set()
     for k, p in enumerate(run.points, 1):
         note(f"{run.case.name}: corner library of {p.name} ({k}/{len(run.points)})")
-        lib = library_for(kit, p.corner, needs, lib_dir_for(lib_root, kit, p), workers, rebuild)
+        again = set()
+        if rebuild:
+            again = {part for part in PARTS if part_dir(root, kit, p.corner, part) not in remade}
+            remade |= {part_dir(root, kit, p.corner, part) for part in again}
+        lib = library_for(kit, p.corner, needs, root, workers, again)
         out[p] = lib
         run.libraries[p] = {part: str(x.path) for part, x in lib.parts.items()}
         run.built[p] = list(lib.built)
