@@ -84,6 +84,12 @@ def default_half(case) -> float:
     return st["t_fall0"] - st["t_rise0"]
 
 
+def fallback_half(case, half: float | None) -> float | None:
+    """The window a run tried in `half` gets again if a node ends unsettled:
+    twice the answer's, never less than the default; None with no half."""
+    return None if half is None else max(default_half(case), 2.0 * half)
+
+
 def unsettled_nodes(line, w: dict, half: float | None = None) -> dict:
     """edge -> [node] not within SETTLED x vdd of its rail at its window's end."""
     case = line.case
@@ -124,8 +130,7 @@ def run_line_spice(kit, line, run_dir: Path, name: str = "line", tstep: float = 
     half = fallback = None
     if answer is not None:
         half = answer_half(line.case, answer.arrival, answer.slew)
-        if half is not None:
-            fallback = max(default_half(line.case), 2.0 * half)
+        fallback = fallback_half(line.case, half)
     w, ran = run_line_waves_sized(kit, line, run_dir, name, tstep, cell_subckt, extra_subckts,
                                   half=half, fallback=fallback)
     return line_timing(line, w, name, half=ran)

@@ -99,7 +99,7 @@ def run_mc(case_path, samples: int | None = None, seed: int | None = None, run_d
     from ..kit.pdk import load_kit
     from ..progress import note
     from ..spice.run import run_pool, stopping
-    from ..line.spice_ref import answer_half, default_half
+    from ..line.spice_ref import answer_half, fallback_half
     from .sample import answer_sample
     t0 = time.perf_counter()
     spec = mc_spec()
@@ -128,7 +128,7 @@ def run_mc(case_path, samples: int | None = None, seed: int | None = None, run_d
         # each sample's run in its answer's window (obrin.line.spice_ref.answer_half)
         halves = [answer_half(case, a, s) for a, s in answered]
         refs = run_pool(_reference, [dict(kit=kit, line=line, draws=d, tstep=tstep, half=h,
-                                          fallback=None if h is None else max(default_half(case), 2 * h),
+                                          fallback=fallback_half(case, h),
                                           run_dir=str(work / "spice" / f"s{d.index}"))
                                      for d, h in zip(draws, halves)],
                         workers, step=f"{case.name}: ngspice of {samples} samples", unit="runs")

@@ -22,7 +22,7 @@ def _timed_reference(kit, line, draws, run_dir: str, tstep: float, half=None, fa
 
 def bench_mc(case, lib_dir, out, samples: int, workers=None, log=print) -> dict:
     from ..kit.pdk import load_kit
-    from ..line.spice_ref import answer_half, default_half
+    from ..line.spice_ref import answer_half, fallback_half
     from ..spec import load_spec
     from ..spice.run import run_pool
     from .run import mc_spec, prepare
@@ -48,7 +48,7 @@ def bench_mc(case, lib_dir, out, samples: int, workers=None, log=print) -> dict:
              run_dir=str(Path(out) / "mc" / f"s{d.index}")) for d in draws], workers, unit="runs")
     windowed_s = run_pool(_timed_reference, [
         dict(kit=kit, line=line, draws=d, tstep=tstep, half=h,
-             fallback=None if h is None else max(default_half(case), 2 * h),
+             fallback=fallback_half(case, h),
              run_dir=str(Path(out) / "mc_window" / f"s{d.index}")) for d, h in zip(draws, halves)],
         workers, unit="runs")
     target = float(load_spec()["speed"]["mc_ratio_16"])
