@@ -354,11 +354,11 @@ from obrin.line.answer import answer_line
 from obrin.library import open_library
 from obrin.kit.pdk import load_kit
 from obrin.geometry.case import load_case
+case = load_case({str(LINE4)!r})
 from obrin.kit.layers import read_tech_lef
 from obrin.rcnet.build import build_line
 from obrin.liberty.model import pin_cap_table
-lib = open_library({str(line_run.library.path)!r}, load_kit())
-case = load_case({str(LINE4)!r})
+lib = open_library({str(line_run.library.path)!r}, load_kit(), case.corner)
 line = build_line(case, read_tech_lef(lib.kit.tech_lef), lib.rppd(case.rppd_w_um, case.rppd_l_um),
                   pin_cap_table(lib.liberty))
 out = []
