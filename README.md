@@ -218,6 +218,18 @@ thus unmet at low supply (`unmet.toml`). The libraries it lacked took
 eight checks 42.3 s. A mos_ss line at 1.08 V and -40 C is slower than the
 solver's first time span (a fixed span a stage) and is solved again with twice
 the time.
+
+Over every pair of cornerMOSlv and cornerRES sections (`obrin sweep
+tests/cases/line16 --pairs all --check 2`, made again by `obrin reports
+sweep_pairs_line16`: `reports/sweep_pairs_line16/sweep.md`), 135 points from
+54 library parts (45 cells', 9 rppd's): the goal is met at none. The line
+does not switch at mos_ss/res_bcs at 1.08 V at all three temperatures (slow
+cells against the low-resistance ladder); at 1.2 V that pair's worst is
+5.111 LSB, worse than the paired mos_ss/res_wcs's 3.572 LSB at 27 C, while the
+worst of all stays the paired 8.310 LSB at mos_ss/res_wcs, 1.08 V, -40 C. The
+six extremes (among them the crossed jam at 1.08 V, 125 C, where ngspice
+too leaves nodes unsettled) and two seeded points pass every gate against
+ngspice.
 The 45 answers from built libraries take 5.60 s, 124 ms a point including
 reading its library; 45 full-line ngspice runs at 1 ps, measured on two
 points and scaled by count, take 1064 s: 190x. A point's library with the
