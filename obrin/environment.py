@@ -30,6 +30,8 @@ TOOLS = {   # executable: (name, what OBRIN does with it)
     "ngspice": ("ngspice", "OBRIN runs every characterisation and reference simulation with it"),
     "sta": ("OpenSTA ('sta')", "`obrin line` checks the line's timing with it (--no-check does not)"),
     "yosys": ("Yosys", "OBRIN's tests read and map its Liberty with it"),
+    "magic": ("Magic", "OBRIN extracts the kit's cells from their layout with it"),
+    "netgen": ("netgen", "OBRIN compares each extracted cell with the kit's CDL with it"),
 }
 COMMANDS = {"line": ("ngspice", "sta"), "line --no-check": ("ngspice",), "char": ("ngspice",),
             "bench": ("ngspice",), "sweep": ("ngspice",), "mc": ("ngspice",)}
