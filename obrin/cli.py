@@ -1,5 +1,5 @@
 """obrin line [CASE] [--run-dir DIR] [--workers N] [--lib-dir DIR] [--rebuild] [--no-check]
-obrin char [CASE] [--lib-dir DIR] [--workers N] [--rebuild] [--keep-runs DIR]
+obrin char [CASE] [--lib-dir DIR] [--workers N] [--rebuild] [--keep-runs DIR] [--netlist schematic|extracted]
 obrin sweep [CASE] [--mos L] [--vdd L] [--temp L] [--pairs spec|all] [--point P]... [--check N] [--seed S]
             [--run-dir DIR] [--lib-root DIR] [--workers N] [--scheduler ADDR] [--rebuild]
 obrin bench [--stages 4,8,16,32,64] [--out DIR] [--repeats N] [--batch N] [--workers N] [--lib-dir DIR]
@@ -92,6 +92,11 @@ def parser() -> argparse.ArgumentParser:
     _library_args(c)
     c.add_argument("--keep-runs", action=Once, metavar="DIR",
                    help="keep the characterisation's ngspice runs (decks, raw tables, waveforms) in DIR")
+    c.add_argument("--netlist", action=Once, choices=("schematic", "extracted"), default="schematic",
+                   help="the cells' netlist: the kit's schematic one (default), or each cell extracted "
+                        "from the kit's GDS with its parasitic capacitance and matched to the kit's "
+                        "CDL by LVS (Magic, netgen): the nine cells' NLDM and Liberty in a part of "
+                        "their own")
     w = sub.add_parser("sweep", help="answer the case's line at every point of spec.toml's grid of "
                                      "corners, supplies and temperatures (or a subset)")
     _case_arg(w)
@@ -230,13 +235,15 @@ def main(argv=None) -> int:
             from .geometry.case import builtin_case
             from .library import ensure_library
             lib = ensure_library(args.case or builtin_case(), lib_dir=args.lib_dir, workers=workers,
-                                 rebuild=args.rebuild, keep_runs=args.keep_runs)
+                                 rebuild=args.rebuild, keep_runs=args.keep_runs, netlist=args.netlist)
             n = len(lib.manifest["entries"])
             what = f"built {', '.join(lib.built)}" if lib.built else "up to date, nothing built"
             print(f"obrin: library {lib.path} at {lib.corner.name}: {n} entries; {what}")
             for part, p in lib.parts.items():
                 print(f"  {part} part: {p.manifest_path}")
             print(f"  liberty: {lib.liberty_path}")
+            if args.netlist == "extracted":      # no current-source models: no answer's solver
+                return 0
             from .geometry.case import load_case
             from .line.answer import warm_solver
             print(f"  answer's solver ready ({warm_solver(load_case(args.case or builtin_case()), lib):.1f} s)")

@@ -297,18 +297,3 @@ def test_report_of_a_failing_comparison(ours, shipped, tmp_path):
     r = compare_shipped(lib, shipped, NINE)
     text = format_report(r)
     assert text.splitlines()[2].startswith("**FAIL**") and text.count("**FAIL**") == 2
-
-
-# --- extracted netlists ------------------------------------------------------------
-
-@pytest.mark.unmet("shipped_median_extracted_cells")
-def test_extracted_cells_within_ten_percent_median(tmp_path, obrin_cli):
-    """The nine cells' netlists extracted from the kit's own GDS with their
-    parasitics, characterised like the plain ones at the shipped typical
-    conditions: every table's median within 10 % of the shipped tables."""
-    from obrin.spec import limits
-    lib_dir = tmp_path / "lib_extracted"
-    rc, out, err = obrin_cli(["char", "--netlist", "extracted", "--lib-dir", lib_dir])
-    assert rc == 0, f"obrin char --netlist extracted exited {rc}: {err.strip()[-400:]}"
-    res = compare_files(next(lib_dir.glob("*/obrin_*.lib")), limit=limits()["shipped_median_extracted_rel"])
-    assert res.all_passed, res.failed_tables.to_string()

@@ -8,7 +8,11 @@ Why Magic: the kit ships its Magic technology (libs.tech/magic) and its
 netgen set-up, both on this machine; Magic extracts a cell from the GDS in
 tens of milliseconds and writes the kit's own device subcircuits
 (sg13_lv_nmos / sg13_lv_pmos with w, l, ad, as, pd, ps), so ngspice runs the
-netlist with the kit's models as they are. Resistance is not extracted:
+netlist with the kit's models as they are. Each extracted device is given
+pre_layout=0: the kit's MOS subcircuit adds, by default (pre_layout=1),
+an estimate of the overlap and fringe capacitance a layout brings
+(sg13g2_moslv_parm.lib: lov, dlq, cfrw), which the extraction now gives
+(it is what that switch is for). Resistance is not extracted:
 Magic's extresist keeps each net's lumped capacitance and adds distributed
 capacitance on the split nodes as well, counting part of it twice.
 
@@ -142,14 +146,17 @@ def kit_ports(kit, cell: str) -> tuple:
 
 
 def write_cell(path: Path, cell: str, ports: tuple, devices: list, caps: list, source: str) -> Path:
-    """The extracted cell as the kit names its subcircuit and orders its pins."""
+    """The extracted cell as the kit names its subcircuit and orders its pins;
+    devices and capacitors in a fixed order (Magic's differs run to run), so
+    the same layout gives the same file."""
     from ..files import write_whole
     lines = [f"* {cell} extracted by OBRIN from {source} (Magic, every parasitic capacitance)",
              f".subckt {cell} {' '.join(ports)}"]
-    for name, model, params, nodes in devices:
-        p = " ".join(f"{k}={v:.6g}" for k, v in params.items())
+    for name, model, params, nodes in sorted(devices, key=lambda d: (len(d[0]), d[0])):
+        params = {**params, "pre_layout": 0.0}       # the layout's capacitance is extracted
+        p = " ".join(f"{k}={v:.6g}" for k, v in sorted(params.items()))
         lines.append(f"{name} {' '.join(nodes)} {model} {p}")
-    for k, (a, b, c) in enumerate(caps):
+    for k, (a, b, c) in enumerate(sorted((*sorted((a, b)), c) for a, b, c in caps)):
         lines.append(f"Cpar{k} {a} {b} {c:.6g}")
     lines.append(f".ends {cell}")
     return write_whole(path, "\n".join(lines) + "\n")
@@ -216,3 +223,17 @@ def extract_cells(kit, cells, run_dir, lvs: bool = True) -> dict:
                                    f"({why}; netgen's report {ex.lvs.report})")
         out[cell] = ex
     return out
+
+
+CELLS_FILE = "sg13g2_stdcell_extracted.spice"
+
+
+def extracted_netlist(kit, cells, folder) -> Path:
+    """Every cell of `cells` extracted and matched (extract_cells) into one
+    SPICE file, folder/sg13g2_stdcell_extracted.spice, written whole: what a
+    deck includes in place of the kit's schematic netlist."""
+    from ..files import write_whole
+    folder = Path(folder)
+    ex = extract_cells(kit, cells, folder / "cells")
+    text = "\n".join(ex[c].path.read_text() for c in cells)
+    return write_whole(folder / CELLS_FILE, text)

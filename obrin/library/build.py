@@ -536,7 +536,11 @@ def _part_for(lib: CornerLibrary, part: str, needs: Needs, lib_dir: Path, worker
             m = read_manifest(lib_dir)
         if m is not None:
             why = stale_reason(stamps_of(m), stamps)
-            if why is None and (m["corner"] != corner_json(corner) or m.get("part") != part):
+            here = corner_json(corner)
+            if why is None and m["corner"].get("netlist_sha256") != here.get("netlist_sha256") \
+                    and {**m["corner"], "netlist_sha256": None} == {**here, "netlist_sha256": None}:
+                why = f"its cells' netlist {here['netlist']} changed"
+            if why is None and (m["corner"] != here or m.get("part") != part):
                 raise LibraryError(f"library {lib_dir} holds the {m.get('part')} part of "
                                    f"{m['corner'].get('name')}, not the {part} part of {corner.name}: "
                                    f"choose another folder or --rebuild")
@@ -679,11 +683,14 @@ def _check_rebuildable(lib_dir: Path) -> None:
 
 
 def ensure_library(case, lib_dir=None, workers: int | None = None, rebuild: bool = False,
-                   kit=None, needs: Needs | None = None, keep_runs=None) -> CornerLibrary:
+                   kit=None, needs: Needs | None = None, keep_runs=None,
+                   netlist: str = "schematic") -> CornerLibrary:
     """The corner library a case needs (case: a loaded case or its path),
     its parts in the library folder lib_dir or runs/lib; see library_for. needs: what
     the caller's question uses (line_needs(case) for a line); default every
-    characterised cell (needs_of: `obrin char`)."""
+    characterised cell (needs_of: `obrin char`). netlist "extracted": the
+    cells extracted from the kit's layout (extracted_corner) in a cells'
+    part of their own, their NLDM and Liberty only."""
     from ..environment import require
     from ..geometry.case import load_case
     from ..kit.pdk import load_kit
@@ -693,8 +700,25 @@ def ensure_library(case, lib_dir=None, workers: int | None = None, rebuild: bool
     kit = kit or load_kit(case.kit)
     kit.check_corner(case.corner.mos, case.corner.res, where=str(case.path))
     lib_dir = Path(lib_dir) if lib_dir else default_lib_dir(kit, case.corner)
+    if netlist == "extracted":
+        corner = extracted_corner(kit, case.corner, lib_dir)
+        return library_for(kit, corner, Needs(nldm=(needs or needs_of(case)).nldm), lib_dir, workers,
+                           {"cells"} if rebuild else False, keep_runs)
+    if netlist != "schematic":
+        raise LibraryError(f"netlist {netlist!r}: one of schematic, extracted")
     return library_for(kit, case.corner, needs or needs_of(case), lib_dir, workers, rebuild,
                        keep_runs)
+
+
+def extracted_corner(kit, corner, lib_dir):
+    """`corner` with the nine cells extracted from the kit's layout and each
+    matched to its CDL by LVS (obrin.kit.extract), written into the library
+    folder's <kit>_extracted/: made again on each call (a few seconds), so a
+    changed layout or extraction changes the file whose sha256 the part's
+    corner records, and the part is made again."""
+    from ..kit.extract import extracted_netlist
+    path = extracted_netlist(kit, list(CELLS), Path(lib_dir) / f"{kit.name}_extracted")
+    return replace(corner, netlist=str(path))
 
 
 def open_library(lib_dir, kit=None, corner=None) -> CornerLibrary:

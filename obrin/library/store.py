@@ -70,7 +70,7 @@ def part_corner(corner, part: str):
     if part == "cells":
         return replace(corner, res=None)
     if part == "rppd":
-        return replace(corner, mos=None, vdd=None)
+        return replace(corner, mos=None, vdd=None, netlist=None)
     raise ValueError(f"no library part {part!r}")
 
 
@@ -97,12 +97,18 @@ def rppd_mm_key(w_um: float, l_um: float) -> str:
 
 
 def corner_json(corner) -> dict:
-    return {"name": corner.name, "mos": corner.mos, "res": corner.res,
-            "temp_c": float(corner.temp_c), "vdd": None if corner.vdd is None else float(corner.vdd)}
+    out = {"name": corner.name, "mos": corner.mos, "res": corner.res,
+           "temp_c": float(corner.temp_c), "vdd": None if corner.vdd is None else float(corner.vdd)}
+    if corner.netlist:          # the cells' own netlist: its file and what it held
+        out["netlist"] = str(corner.netlist)
+        p = Path(corner.netlist)
+        out["netlist_sha256"] = sha256_file(p) if p.is_file() else None
+    return out
 
 
 def corner_from_json(d: dict) -> Corner:
-    return Corner(d["mos"], d["res"], float(d["temp_c"]), None if d["vdd"] is None else float(d["vdd"]))
+    return Corner(d["mos"], d["res"], float(d["temp_c"]), None if d["vdd"] is None else float(d["vdd"]),
+                  d.get("netlist"))
 
 
 def stamps_of(manifest: dict) -> dict:
@@ -324,7 +330,8 @@ def load_part(lib: CornerLibrary, part: str, lib_dir: Path, corner, m: dict, bui
     from ..liberty.reader import read_liberty_tables
     lib.parts[part] = LibraryPart(part, lib_dir, corner, m, sha256_file(lib_dir / MANIFEST))
     lib.built += list(built)
-    want_corner = {k: v for k, v in corner_json(corner).items() if k != "name"}
+    # a current-source model states its sections, temperature and supply
+    want_corner = {k: v for k, v in corner_json(corner).items() if k in ("mos", "res", "temp_c", "vdd")}
     for key, e in sorted(m["entries"].items()):
         path = entry_path(lib_dir, key, e)
         kind = e.get("kind")

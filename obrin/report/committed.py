@@ -103,6 +103,10 @@ def all_reports() -> list:
                                    ["python", "-m", "obrin.charz.check_report", _lib("line4_ss"),
                                     _lib("line4_ff"), "--out", "reports/liberty_corners.md"]],
                about="the nine cells' Liberty checked at a slow and a fast corner"),
+        Report("shipped_extracted", [["python", "-m", "obrin.charz.extracted", "--out",
+                                      "reports/shipped_extracted.md"]], out="shipped_extracted.md",
+               about="the nine cells extracted from the kit's layout beside the plain ones, against the "
+                     "shipped tables at typ, slow and fast"),
         Report("shipped_tt", [["python", "-m", "obrin.charz.shipped", "--out", "reports/shipped_tt.md"]],
                out="shipped_tt.md", about="the committed sample against the kit's shipped typ tables"),
         Report("paths", [["python", "-m", "obrin.checks.paths", "--run-dir", "{run}"]], stdout_to="paths.md",

@@ -55,10 +55,12 @@ def header(title: str, corner, options: str = "") -> str:
     if corner.res is not None:
         models.append(f".lib cornerRES.lib {corner.res}")
     if corner.mos is not None:
-        models.append(".include sg13g2_stdcell.spice")
+        netlist = getattr(corner, "netlist", None)
+        models.append(f'.include "{netlist}"' if netlist else ".include sg13g2_stdcell.spice")
     said.append(" / ".join(x for x in (corner.mos, corner.res) if x is not None)
                 + (" (no resistor section)" if corner.res is None else "")
-                + (" (no MOS section)" if corner.mos is None else ""))
+                + (" (no MOS section)" if corner.mos is None else "")
+                + (", cells extracted from the layout" if getattr(corner, "netlist", None) else ""))
     said.append(f"{corner.temp_c:g} C")
     if corner.vdd is not None:
         said.append(f"VDD {corner.vdd:g} V")

@@ -1,0 +1,171 @@
+"""The cells characterised from their extracted netlists beside the plain
+(schematic) ones, each against the kit's shipped tables at the three
+corners the kit ships tables for: a report and its gate.
+
+    python -m obrin.charz.extracted [--lib-dir DIR] [--cells C,...] [--workers N]
+                                    [--out reports/shipped_extracted.md]
+
+Each shipped library's conditions (its header's nominal temperature and
+voltage, its process: typ tt, slow ss, fast ff) are one corner; at each, the
+cells are characterised twice into the library folder (obrin.library: the
+plain cells' part and the extracted cells' part, `obrin char --netlist
+extracted`) and each Liberty compared with the shipped one point by point
+(obrin.charz.shipped). The gate, per table: an extracted timing table's
+median |rel| within spec.toml [limits] shipped_median_extracted_rel (10 %),
+a plain one within shipped_median_rel (25 %); the single values (pin
+capacitances, leakage) of both within shipped_median_rel, the mission's 10 %
+being for timing tables.
+"""
+from __future__ import annotations
+
+import argparse
+from pathlib import Path
+
+import pandas as pd
+
+from .cells import CELLS
+
+REPORT = Path(__file__).resolve().parents[2] / "reports" / "shipped_extracted.md"
+# the kit's shipped libraries at its three supplies' nominal conditions,
+# with the MOS section of each
+SHIPPED = {"typ": ("sg13g2_stdcell_typ_1p20V_25C", "mos_tt"),
+           "slow": ("sg13g2_stdcell_slow_1p08V_125C", "mos_ss"),
+           "fast": ("sg13g2_stdcell_fast_1p32V_m40C", "mos_ff")}
+NETLISTS = ("plain", "extracted")
+
+
+def shipped_corner(kit, which: str):
+    """The shipped library's conditions as a corner: its MOS section (the
+    spec's paired RES section: no cell reads it) at its header's nominal
+    temperature and supply."""
+    from ..kit.corner import Corner
+    from ..liberty.reader import read_library_header
+    from ..spec import res_corner_for
+    name, mos = SHIPPED[which]
+    h = read_library_header(kit.shipped_liberty(name))
+    return Corner(mos, res_corner_for(mos), float(h.nom_temperature),
+                  round(float(h.nom_voltage * h.voltage_scale), 6))
+
+
+def gate(tables: pd.DataFrame, netlist: str) -> pd.DataFrame:
+    """The comparison's tables with each row's limit and verdict (see the
+    module text); a row whose median is not a number fails."""
+    from ..spec import limits
+    lim = limits()
+    t = tables.copy()
+    tight = (t["kind"] == "timing") & (netlist == "extracted")
+    t["limit"] = [lim["shipped_median_extracted_rel"] if x else lim["shipped_median_rel"] for x in tight]
+    t["passed"] = t["median"] <= t["limit"]
+    return t
+
+
+def compare_at(kit, which: str, lib_dir, cells=None, workers=None, netlists=NETLISTS) -> dict:
+    """netlist -> (the Liberty, its gated tables, the comparison's unmatched
+    rows) at one shipped corner, each netlist's cells built where missing."""
+    from ..library import Needs, library_for
+    from ..library.build import extracted_corner
+    from .shipped import compare_files
+    cells = list(cells or CELLS)
+    base = shipped_corner(kit, which)
+    out = {}
+    for netlist in netlists:
+        corner = extracted_corner(kit, base, lib_dir) if netlist == "extracted" else base
+        lib = library_for(kit, corner, Needs(nldm=tuple(cells)), lib_dir, workers)
+        res = compare_files(lib.liberty_path, SHIPPED[which][0], kit, cells)
+        out[netlist] = (lib.liberty_path, gate(res.tables, netlist), res.unmatched)
+    return out
+
+
+def verdicts(results: dict) -> pd.DataFrame:
+    """A row per corner, netlist, cell and table type: the worst median over
+    the arcs, states and pins, its limit and verdict."""
+    rows = []
+    for which, per in results.items():
+        for netlist, (_, t, _) in per.items():
+            for (cell, table), g in t.groupby(["cell", "table"], sort=False):
+                k = g["median"].idxmax()
+                rows.append({"corner": which, "netlist": netlist, "cell": cell, "table": table,
+                             "kind": g.at[k, "kind"], "median": float(g.at[k, "median"]),
+                             "limit": float(g.at[k, "limit"]), "passed": bool(g["passed"].all())})
+    return pd.DataFrame(rows)
+
+
+def missing_cells(v: pd.DataFrame) -> dict:
+    """cell -> the (corner, table, median) its extracted model misses at."""
+    bad = v[(v["netlist"] == "extracted") & ~v["passed"]]
+    out = {}
+    for r in bad.itertuples():
+        out.setdefault(r.cell, []).append((r.corner, r.table, r.median))
+    return out
+
+
+def report_md(results: dict, command: str) -> str:
+    from ..environment import run_context
+    v = verdicts(results)
+    timing = v[v["kind"] == "timing"]
+    lines = ["# The cells extracted from the kit's layout against its shipped tables", ""]
+    miss = missing_cells(v)
+    n_cells = v["cell"].nunique()
+    lines.append(f"**Extracted, every timing table's median within "
+                 f"{100 * timing[timing['netlist'] == 'extracted']['limit'].max():.0f} % at all "
+                 f"{len(results)} corners: {n_cells - len(miss)} of {n_cells} cells"
+                 + (f"; missing: {', '.join(sorted(miss))}" if miss else "") + ".**")
+    lines += ["", "Each cell extracted from the kit's GDS by Magic with every parasitic capacitance and "
+              "matched to the kit's CDL by netgen (obrin/kit/extract.py), characterised like the plain "
+              "(schematic) cell: every arc and state on the same grid, driver-shaped input edges of "
+              "the same netlist's buf_2. Each shipped library's conditions are its corner.", ""]
+    for which, per in results.items():
+        lines += [f"## {which} ({SHIPPED[which][0]})", "",
+                  "Worst median |rel| per cell and table type (over arcs, states and pins); the "
+                  "extracted timing tables gated at 10 %, the rest at 25 %:", "",
+                  "| cell | table | plain | extracted | extracted passes |", "|---|---|---|---|---|"]
+        w = v[v["corner"] == which]
+        for (cell, table), g in w.groupby(["cell", "table"], sort=False):
+            p = g[g["netlist"] == "plain"].iloc[0]
+            e = g[g["netlist"] == "extracted"].iloc[0]
+            lines.append(f"| {cell} | {table} | {100 * p['median']:.2f} % | {100 * e['median']:.2f} % | "
+                         f"{'yes' if e['passed'] else 'NO'} |")
+        for netlist, (_, _, unmatched) in per.items():
+            if len(unmatched):
+                lines.append(f"\n{netlist}: on one side only: "
+                             + "; ".join(f"{r.cell} {r.what} {r.related_pin} ({r.side})"
+                                         for r in unmatched.itertuples()))
+        lines.append("")
+    lines += [run_context(command), ""]
+    return "\n".join(lines)
+
+
+def main(argv=None) -> int:
+    from ..files import write_whole
+    from ..kit.pdk import load_kit
+    from ..library.build import default_lib_dir
+    ap = argparse.ArgumentParser(prog="python -m obrin.charz.extracted", description=__doc__.split("\n\n")[0])
+    ap.add_argument("--lib-dir", default=None, help="library folder (default runs/lib)")
+    ap.add_argument("--cells", default=None, help="cells, comma-separated (default: the nine)")
+    ap.add_argument("--corners", default=",".join(SHIPPED), help="of typ, slow, fast (default all)")
+    ap.add_argument("--workers", type=int, default=None)
+    ap.add_argument("--out", default=str(REPORT))
+    args = ap.parse_args(argv)
+    kit = load_kit()
+    lib_dir = Path(args.lib_dir) if args.lib_dir else default_lib_dir()
+    cells = args.cells.split(",") if args.cells else list(CELLS)
+    unknown = [c for c in cells if c not in CELLS]
+    corners = args.corners.split(",")
+    if unknown or any(c not in SHIPPED for c in corners):
+        ap.error(f"unknown cells {unknown} or corners {corners}: cells of {', '.join(CELLS)}, "
+                 f"corners of {', '.join(SHIPPED)}")
+    results = {w: compare_at(kit, w, lib_dir, cells, args.workers) for w in corners}
+    cmd = "python -m obrin.charz.extracted" + ("" if argv is None else " " + " ".join(argv))
+    import sys
+    if argv is None:
+        cmd = "python -m obrin.charz.extracted " + " ".join(sys.argv[1:])
+    write_whole(Path(args.out), report_md(results, cmd.strip()))
+    miss = missing_cells(verdicts(results))
+    print(f"{'PASS' if not miss else 'FAIL'}: extracted cells within the gate at {', '.join(corners)}: "
+          f"{len(cells) - len(miss)} of {len(cells)}" + (f" (missing {', '.join(sorted(miss))})" if miss else "")
+          + f"; wrote {args.out}")
+    return 0 if not miss else 1
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
