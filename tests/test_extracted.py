@@ -77,3 +77,14 @@ def test_one_table_failing_among_many_is_named_and_the_worst_arc_counts(order):
     assert missing_cells(v) == {"sg13g2_nand2_2": [("typ", "cell_fall", pytest.approx(1.5 * lim, rel=1e-12, abs=1e-12))]}
     row = v[(v["cell"] == "sg13g2_nand2_2") & (v["table"] == "cell_fall")].iloc[0]
     assert row["median"] == pytest.approx(1.5 * lim, rel=1e-12, abs=1e-12) and not row["passed"]
+
+
+def test_the_bench_names_the_extracted_build_and_its_extraction():
+    from obrin.sweep.speed import format_library
+    rows = [{"cells": "line", "cores": 2, "workers": 2, "build_s": 28.4, "entries": 6},
+            {"cells": "extracted", "cores": 2, "workers": 2, "build_s": 190.0, "entries": 10,
+             "extract_s": 2.3}]
+    text = format_library(rows).splitlines()
+    assert text[1] == "  the line cells  on 2 cores (2 workers): 28.4 s (6 entries)"
+    assert text[2] == ("  nine extracted  on 2 cores (2 workers): 190.0 s (10 entries, extraction and "
+                       "LVS 2.3 s of it)")

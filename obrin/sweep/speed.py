@@ -72,13 +72,15 @@ def format_sweep(r: dict) -> str:
 
 def bench_library(case, out, cores=(8, 2)) -> list:
     """One corner's library characterised afresh for each core count: the
-    line's cells, then all nine; each in a child process pinned to that many
-    of this machine's cores (fewer if it has fewer), with as many workers."""
+    line's cells, then all nine, then all nine extracted from the kit's
+    layout (extraction and LVS timed apart); each in a child process pinned
+    to that many of this machine's cores (fewer if it has fewer), with as
+    many workers."""
     have = sorted(os.sched_getaffinity(0))
     rows = []
     for n in cores:
         use = have[:n]
-        for what in ("line", "nine"):
+        for what in ("line", "nine", "extracted"):
             d = Path(out) / f"library_{what}_{n}cores"
             cmd = [sys.executable, "-m", "obrin.sweep.speed", str(case.path), what, str(d), str(len(use))]
             t = time.perf_counter()
@@ -95,10 +97,11 @@ def bench_library(case, out, cores=(8, 2)) -> list:
 
 def format_library(rows: list) -> str:
     out = ["corner library characterised afresh (one corner):"]
+    names = {"line": "the line cells", "nine": "all nine cells", "extracted": "nine extracted"}
     for r in rows:
-        out.append(f"  {'the line cells' if r['cells'] == 'line' else 'all nine cells':15s} on "
-                   f"{r['cores']} cores ({r['workers']} workers): {r['build_s']:.1f} s "
-                   f"({r['entries']} entries)")
+        ext = f", extraction and LVS {r['extract_s']:.1f} s of it" if "extract_s" in r else ""
+        out.append(f"  {names[r['cells']]:15s} on {r['cores']} cores ({r['workers']} workers): "
+                   f"{r['build_s']:.1f} s ({r['entries']} entries{ext})")
     return "\n".join(out)
 
 
@@ -107,16 +110,22 @@ def _build(case_path: str, what: str, lib_dir: str, workers: int) -> None:
     import shutil
     from ..geometry.case import load_case
     from ..kit.pdk import load_kit
-    from ..library import library_for, line_needs, needs_of
+    from ..library import Needs, library_for, line_needs, needs_of
+    from ..library.build import extracted_corner
     from ..threads import pin_blas
     pin_blas()
     case = load_case(case_path)
+    kit = load_kit(case.kit)
     shutil.rmtree(lib_dir, ignore_errors=True)
     t = time.perf_counter()
-    lib = library_for(load_kit(case.kit), case.corner, line_needs(case) if what == "line" else needs_of(case),
-                      lib_dir, workers)
+    more = {}
+    corner, needs = case.corner, line_needs(case) if what == "line" else needs_of(case)
+    if what == "extracted":
+        corner, needs = extracted_corner(kit, case.corner, lib_dir), Needs(nldm=needs_of(case).nldm)
+        more["extract_s"] = time.perf_counter() - t
+    lib = library_for(kit, corner, needs, lib_dir, workers)
     print(json.dumps({"build_s": time.perf_counter() - t, "entries": len(lib.manifest["entries"]),
-                      "built": lib.built}))
+                      "built": lib.built, **more}))
 
 
 if __name__ == "__main__":
