@@ -6,6 +6,9 @@ starts: the tools on PATH and the kit's files under $PDK_ROOT.
                            version), the kit
     obrin char, bench,     ngspice, the kit
     sweep
+    obrin char --netlist   Magic and netgen too (the cells extracted from the
+      extracted            kit's GDS and compared with its CDL), asked for
+                           when the extraction starts, before any ngspice run
 
 Yosys is run by no command: only the tests use it (tests/test_yosys.py,
 test_liberty.py, test_charz.py), and obrin.synth names it when it is missing.
