@@ -106,10 +106,20 @@ def report_md(results: dict, command: str) -> str:
     lines = ["# The cells extracted from the kit's layout against its shipped tables", ""]
     miss = missing_cells(v)
     n_cells = v["cell"].nunique()
-    lines.append(f"**Extracted, every timing table's median within "
-                 f"{100 * timing[timing['netlist'] == 'extracted']['limit'].max():.0f} % at all "
-                 f"{len(results)} corners: {n_cells - len(miss)} of {n_cells} cells"
-                 + (f"; missing: {', '.join(sorted(miss))}" if miss else "") + ".**")
+    ext = v[v["netlist"] == "extracted"]
+    t_ok = ext[ext["kind"] == "timing"]
+    worst_t = t_ok.loc[t_ok["median"].idxmax()] if len(t_ok) else None
+    lines.append(f"**Extracted cells within the gate at all {len(results)} corners (every timing "
+                 f"table's median within {100 * timing[timing['netlist'] == 'extracted']['limit'].max():.0f} %, "
+                 f"pin capacitances and leakage within "
+                 f"{100 * ext[ext['kind'] != 'timing']['limit'].max():.0f} %): {n_cells - len(miss)} of "
+                 f"{n_cells} cells"
+                 + (f"; missing: " + "; ".join(
+                     f"{c} ({', '.join(f'{tb} {100 * m:.2f} % at {w}' for w, tb, m in got)})"
+                     for c, got in sorted(miss.items())) if miss else "") + ".**")
+    if worst_t is not None:
+        lines.append(f"The worst extracted timing table: {100 * worst_t['median']:.2f} % "
+                     f"({worst_t['cell']} {worst_t['table']} at {worst_t['corner']}).")
     lines += ["", "Each cell extracted from the kit's GDS by Magic with every parasitic capacitance and "
               "matched to the kit's CDL by netgen (obrin/kit/extract.py), characterised like the plain "
               "(schematic) cell: every arc and state on the same grid, driver-shaped input edges of "
