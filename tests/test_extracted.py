@@ -88,3 +88,18 @@ def test_the_bench_names_the_extracted_build_and_its_extraction():
     assert text[1] == "  the line cells  on 2 cores (2 workers): 28.4 s (6 entries)"
     assert text[2] == ("  nine extracted  on 2 cores (2 workers): 190.0 s (10 entries, extraction and "
                        "LVS 2.3 s of it)")
+
+
+@pytest.mark.unmet("shipped_median_extracted_cells")
+def test_every_extracted_cell_within_the_gate_at_the_three_corners():
+    """The committed comparison of the nine extracted cells at typ, slow and
+    fast (reports/shipped_extracted.md, python -m obrin.charz.extracted):
+    every cell within the gate at every corner, else the cell left out of
+    the extracted Liberty."""
+    import re
+    from pathlib import Path
+    text = (Path(__file__).resolve().parents[1] / "reports" / "shipped_extracted.md").read_text()
+    m = re.search(r"\): (\d+) of (\d+) cells", text)
+    assert m and m.group(2) == "9", "the report's headline is missing"
+    assert sorted(re.findall(r"^## (typ|slow|fast) ", text, re.M)) == ["fast", "slow", "typ"]
+    assert m.group(1) == "9", text.split("\n\n")[2]

@@ -370,11 +370,25 @@ is within 0.3-7.5 % for delays and transitions, leakage within 0.4-2.1 % per
 cell; input capacitances run 3-18 % below the shipped ones (charge to the
 delay threshold).
 
+`obrin char --netlist extracted` characterises the nine cells from their
+layout instead: Magic extracts each from the kit's GDS with every parasitic
+capacitance, netgen matches it to the kit's CDL with the kit's set-up
+(devices, connections, w and l; `obrin/kit/extract.py`, which says why Magic
+and why no resistance), each device gets the kit's `pre_layout=0`, and the
+decks include that netlist in place of the schematic one, into a cells' part
+of its own. Against the shipped tables at typ, slow and fast (`python -m
+obrin.charz.extracted`, made again by `obrin reports shipped_extracted`:
+`reports/shipped_extracted.md`), every extracted timing table's median is
+within 0.27-8.81 % (the gate 10 %, spec.toml), and 8 of 9 cells pass the
+whole gate: mux2_1's extracted input capacitance misses the 25 % (27.22 %
+at typ; unmet.toml `shipped_median_extracted_cells`). CI extracts all nine
+and gates three (inv_1, nand2_2, buf_2) at typ (`tests/test_extracted.py`).
+
 ## The flow, folder by folder
 
 | step | package | what |
 |---|---|---|
-| kit | `obrin/kit` | paths under `$PDK_ROOT`, corners, wire R/C per layer from `sg13g2_tech.lef` |
+| kit | `obrin/kit` | paths under `$PDK_ROOT`, corners, wire R/C per layer from `sg13g2_tech.lef`; the cells extracted from the kit's GDS and matched to its CDL (`extract.py`, Magic and netgen) |
 | corner library | `obrin/library` | what a case needs at its corner (Liberty, current-source models, rppd R and C), built once by ngspice into two parts of `runs/lib` (the cells' per MOS section, temperature and supply, the rppd's per RES section and temperature; a folder of the older one-folder layout is refused, or cleared with `--rebuild`), each with a manifest of sha256 stamps; reused while kit, deck templates and ngspice match, rebuilt when stale; a damaged or missing entry is named and remade alone |
 | geometry | `obrin/geometry` | the case file (TOML; errors name file, line and value) |
 | RC network | `obrin/rcnet` | nets from geometry; rppd R and C measured by ngspice at the corner; the ladder split per tap driver |
@@ -483,7 +497,8 @@ figures missed (answer scaling, OpenSTA's own delay calculation, the one-stage
 gates' 5 %, the answer's 0.5 ps at slow corners, the pi with the cell models,
 five Thevenin arcs of the nine cells) and every part of the brief not built
 (current-source models and their ngspice playback for the seven cells the
-line does not use, their CCS Liberty, extracted cells,
+line does not use, their CCS Liberty, an extracted cell that misses its
+gate left out of the extracted Liberty (mux2_1's input capacitance),
 ladder sizing, jitter, supply sensitivity, layout and sign-off). Each row's
 test is a strict expected failure of the assertion that will hold it once
 built; CI prints the list.
