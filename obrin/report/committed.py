@@ -107,6 +107,12 @@ def all_reports() -> list:
                                       "reports/shipped_extracted.md"]], out="shipped_extracted.md",
                about="the nine cells extracted from the kit's layout beside the plain ones, against the "
                      "shipped tables at typ, slow and fast"),
+        Report("liberty_extracted", [["python", "-m", "obrin.charz.check_report",
+                                      *[f"runs/lib/sg13g2_{c}_extracted" for c in
+                                        ("mos_tt_25C_1.2V", "mos_ss_125C_1.08V", "mos_ff_-40C_1.32V")],
+                                      "--out", "reports/liberty_extracted.md"]], out="liberty_extracted.md",
+               about="the extracted cells' Liberty at typ, slow and fast against the independent "
+                     "real-driver check (after shipped_extracted, which builds them)"),
         Report("shipped_tt", [["python", "-m", "obrin.charz.shipped", "--out", "reports/shipped_tt.md"]],
                out="shipped_tt.md", about="the committed sample against the kit's shipped typ tables"),
         Report("paths", [["python", "-m", "obrin.checks.paths", "--run-dir", "{run}"]], stdout_to="paths.md",
