@@ -87,7 +87,9 @@ def _row(r) -> str:
 def report_md(results: list, argv: list) -> str:
     L = ["# The nine cells' Liberty against the independent real-driver check, by corner", ""]
     L.append(run_context(" ".join(argv)))
-    L += ["", "Libraries (each built by `obrin char` for line4 at its corner, nine cells): "
+    L += ["", "Libraries (the cells' part of each corner, nine cells; a corner named `_extracted` "
+              "holds the cells extracted from the kit's layout, whose netlist the check's own "
+              "decks include too): "
               + "; ".join(f"{s['corner']}: {s['library']} (made {s['created']})" for s in results) + "."]
     L += ["", "The check (obrin/charz/check.py) drives each pin with a real sg13g2 cell at every "
               "point kind of every arc and state; each delay and transition is judged by its "
