@@ -383,6 +383,12 @@ within 0.27-8.81 % (the gate 10 %, spec.toml), and 8 of 9 cells pass the
 whole gate: mux2_1's extracted input capacitance misses the 25 % (27.22 %
 at typ; unmet.toml `shipped_median_extracted_cells`). CI extracts all nine
 and gates three (inv_1, nand2_2, buf_2) at typ (`tests/test_extracted.py`).
+The extracted Liberty against the independent real-driver check (whose
+decks drive the extracted cells too; `python -m obrin.charz.check_report`,
+made again by `obrin reports liberty_extracted`:
+`reports/liberty_extracted.md`): median 0.75 % at typ, 0.66 % at slow and
+fast; past the check's class bounds 0 of 717 records at typ, 1 of 577 at
+slow, 3 of 677 at fast.
 
 ## The flow, folder by folder
 
