@@ -139,9 +139,9 @@ asserts a speed. Every process runs one BLAS thread (`obrin/threads.py`).
 
 On this machine (8 cores, Dec 2026; `obrin bench --sweep --library --mc 10
 --peer 3x3`, made again by `obrin reports bench`: `reports/bench/bench.txt`),
-16 stages: ngspice 22.5 s at 1 ps, the answer 50.2 ms (448x), 9.89 ms a
-question in a batch of 20 (2270x), within 0.32 ps of ngspice at every node.
-64 stages take 4.49x the 16-stage time and 4.7x its row-steps (unmet.toml:
+16 stages: ngspice 23.0 s at 1 ps, the answer 51.3 ms (449x), 10.2 ms a
+question in a batch of 20 (2260x), within 0.32 ps of ngspice at every node.
+64 stages take 4.5x the 16-stage time and 4.7x its row-steps (unmet.toml:
 the awake window, about 10 stages, fills during the first ones). On long
 lines the 1 ps ngspice run is itself off: at 32 stages the answer is 0.818
 ps from it and the 5 ps run 0.989 ps.
@@ -218,6 +218,14 @@ thus unmet at low supply (`unmet.toml`). The libraries it lacked took
 eight checks 42.3 s. A mos_ss line at 1.08 V and -40 C is slower than the
 solver's first time span (a fixed span a stage) and is solved again with twice
 the time.
+The 45 answers from built libraries take 6.37 s, 142 ms a point including
+reading its library; 45 full-line ngspice runs at 1 ps, measured on two
+points and scaled by count, take 1054 s: 165x. A point's library with the
+line's cells is built in 12.9 s on 8 cores and 25.7 s on 2; all nine cells
+in 50.2 s on 8 cores and 169.8 s on 2, the nine extracted from the layout in
+52.3 s and 194.2 s (extraction and LVS 1.5 s of it), each build in a child
+pinned to that many cores (`obrin bench --sweep --library`,
+`reports/bench/bench.txt`).
 
 Over every pair of cornerMOSlv and cornerRES sections (`obrin sweep
 tests/cases/line16 --pairs all --check 2`, made again by `obrin reports
@@ -230,12 +238,6 @@ worst of all stays the paired 8.310 LSB at mos_ss/res_wcs, 1.08 V, -40 C. The
 six extremes (among them the crossed jam at 1.08 V, 125 C, where ngspice
 too leaves nodes unsettled) and two seeded points pass every gate against
 ngspice.
-The 45 answers from built libraries take 5.60 s, 124 ms a point including
-reading its library; 45 full-line ngspice runs at 1 ps, measured on two
-points and scaled by count, take 1064 s: 190x. A point's library with the
-line's cells is built in 16.5 s on 8 cores and 39.2 s on 2; all nine cells
-in 56.0 s on 8 cores and 188.6 s on 2, each build in a child pinned to that
-many cores (`obrin bench --sweep --library`, `reports/bench/bench.txt`).
 
 Every full-line reference (`obrin line`, the sweep's checked points, each
 Monte Carlo sample) runs first in the answer's window: the latest node's
@@ -287,10 +289,10 @@ within 0.17 ps of ngspice's (rising 3.1-14.05 ps, falling 1.2-3.4 ps; the
 first segment widest), every gap's sigma within 3.6 %, one gap of one sample
 at most 1.95 ps off; the user's yield is 0 % on both edges (max |DNL| median
 1.76 LSB rising, 0.98 falling; ngspice 1.76 and 0.97), as ngspice says.
-A sample's answer takes 52.3 ms against 5.33 s of its ngspice run at 5 ps in
-`obrin line`'s default window, the run a user without the answer makes: 101x
+A sample's answer takes 52.4 ms against 5.36 s of its ngspice run at 5 ps in
+`obrin line`'s default window, the run a user without the answer makes: 102x
 (spec.toml `[speed] mc_ratio_16` 100x); `obrin mc` runs each sample in its
-answer's window, 3.54 s (`obrin bench --mc 10`, `reports/bench/bench.txt`).
+answer's window, 3.59 s (`obrin bench --mc 10`, `reports/bench/bench.txt`).
 
 CI runs the 100
 samples of line16 (`tests/test_mc.py`), checks that OBRIN's draws have the
@@ -330,10 +332,10 @@ written by `python -m obrin.charz.sample`):
   header.
 
 One characterisation takes 315 transient runs of a few loads each plus 7 for
-the driver waveform and 9 for leakage: 42.3 s on 8 cores (`obrin bench` times
+the driver waveform and 9 for leakage: 43.0 s on 8 cores (`obrin bench` times
 it afresh, runs and seconds per cell: `reports/bench/bench.txt`). On the same
-8 cores CharLib made the nine cells at 3 x 3 in 29.1 s and OBRIN the same
-grid in 12.7 s (`obrin bench --peer 3x3`). OpenSTA and Yosys read the file
+8 cores CharLib made the nine cells at 3 x 3 in 29.5 s and OBRIN the same
+grid in 13.0 s (`obrin bench --peer 3x3`). OpenSTA and Yosys read the file
 without a warning.
 
 The independent check (`obrin/charz/check.py`, its own decks and ngspice's
