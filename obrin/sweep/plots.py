@@ -48,7 +48,10 @@ def heatmap_figure(run):
     bins = bin_labels(nodes)
     goal = goal_lsb()
     n = len(run.answers)
-    size = (min(max(10.0, 4 + 0.14 * len(bins)), 22), 2.8 + 0.26 * n)
+    # a row a point: past the spec's 45 points (--pairs all) the rows and
+    # their labels are drawn half as tall, so the figure stays a page or two
+    row, label_pt = (0.26, 7) if n <= 45 else (0.13, 5)
+    size = (min(max(10.0, 4 + 0.14 * len(bins)), 22), 2.8 + row * n)
     fig, axes = plt.subplots(1, 2, figsize=size, squeeze=False, constrained_layout=True)
     # a box the size of a cell (in points^2, from the panels' rough size)
     cell = min((size[0] - 2.5) / 2 * 72 / len(bins), (size[1] - 1.6) * 72 / max(n, 1))
@@ -74,7 +77,7 @@ def heatmap_figure(run):
         for y, x in zip(*np.nonzero(np.abs(np.nan_to_num(dnl[e])) > lim)):
             ax.text(x, y, f"{dnl[e][y, x]:+.1f}", ha="center", va="center", fontsize=5,
                     color="w", gid="past_scale")
-        ax.set_yticks(range(n), labels, fontsize=7)
+        ax.set_yticks(range(n), labels, fontsize=label_pt)
         step = max(1, len(bins) // 16)
         ax.set_xticks(range(0, len(bins), step), [bins[k] for k in range(0, len(bins), step)],
                       rotation=90, fontsize=6)
