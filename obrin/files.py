@@ -93,8 +93,21 @@ def write_whole(path, text: str) -> Path:
 
 
 def save_figure(fig, path, dpi: int = 90) -> Path:
-    """A matplotlib figure written whole as a PNG, as write_whole writes text."""
-    return _whole(path, lambda tmp: fig.savefig(tmp, dpi=dpi, format="png"))
+    """A matplotlib figure written whole as a PNG, as write_whole writes text:
+    a 256-colour palette image (a plot holds fewer colours than that; the
+    file is a third to a quarter of the full-colour one)."""
+    import io
+
+    from PIL import Image
+
+    def write(tmp):
+        buf = io.BytesIO()
+        fig.savefig(buf, dpi=dpi, format="png")
+        buf.seek(0)
+        with Image.open(buf) as im:
+            im.convert("RGB").quantize(colors=256, method=Image.Quantize.MEDIANCUT).save(
+                tmp, format="PNG", optimize=True)
+    return _whole(path, write)
 
 
 def write_with(path, write) -> Path:
