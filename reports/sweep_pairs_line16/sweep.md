@@ -482,6 +482,6 @@ Checked: mos_ss_1.08V_125C, mos_ss_res_bcs_1.08V_125C, mos_ss_res_bcs_1.32V_-40C
 
 ![worst |DNL| against supply and temperature](worst_dnl.png)
 
-Figures per point and edge: sweep.csv, sweep.json; every node's arrival: arrivals.csv. Libraries: 8.7 s, answers 18.10 s for 135 points, checks 24.4 s.
+Figures per point and edge: sweep.csv, sweep.json; every node's arrival: arrivals.csv. Libraries: 8.2 s, answers 17.88 s for 135 points, checks 24.2 s.
 
-Made 2026-12-18 16:17 UTC at commit 1894cab by `obrin sweep tests/cases/line16 --pairs all --check 2 --run-dir runs/reports/sweep_pairs_line16`, on 8 cores at load 1.9, 0.5, 0.4 (1, 5, 15 min).
+Made 2026-12-18 16:30 UTC at commit bca3163 by `obrin sweep tests/cases/line16 --pairs all --check 2 --run-dir runs/reports/sweep_pairs_line16`, on 8 cores at load 1.9, 0.6, 0.3 (1, 5, 15 min).
