@@ -165,11 +165,9 @@ def main(argv=None) -> int:
         ap.error(f"unknown cells {unknown} or corners {corners}: cells of {', '.join(CELLS)}, "
                  f"corners of {', '.join(SHIPPED)}")
     results = {w: compare_at(kit, w, lib_dir, cells, args.workers) for w in corners}
-    cmd = "python -m obrin.charz.extracted" + ("" if argv is None else " " + " ".join(argv))
     import sys
-    if argv is None:
-        cmd = "python -m obrin.charz.extracted " + " ".join(sys.argv[1:])
-    write_whole(Path(args.out), report_md(results, cmd.strip()))
+    cmd = " ".join(["python -m obrin.charz.extracted", *(sys.argv[1:] if argv is None else argv)])
+    write_whole(Path(args.out), report_md(results, cmd))
     miss = missing_cells(verdicts(results))
     print(f"{'PASS' if not miss else 'FAIL'}: extracted cells within the gate at {', '.join(corners)}: "
           f"{len(cells) - len(miss)} of {len(cells)}" + (f" (missing {', '.join(sorted(miss))})" if miss else "")
