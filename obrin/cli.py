@@ -272,7 +272,27 @@ def main(argv=None) -> int:
     for k in ("report", "metrics", "nodes"):
         if k in run.files:
             print(f"  {k}: {run.files[k]}")
-    return 0
+    return line_exit(m)
+
+
+def line_exit(m: dict, stream=None) -> int:
+    """A checked run's exit from its metrics.json: 1 if a gate failed that
+    no unmet.toml row holds (each named on stderr with its worst item), else
+    0. A gate the unmet list holds is named as a listed miss and does not
+    fail the run; everything is written either way."""
+    stream = stream or sys.stderr
+    failed = 0
+    for name, g in (m.get("gates") or {}).items():
+        if g["ok"]:
+            continue
+        if g.get("unmet"):
+            print(f"obrin: gate {name}: FAIL, a listed miss (unmet.toml {g['unmet']}): {g['worst']}",
+                  file=stream)
+        else:
+            failed += 1
+            print(f"obrin: gate {name}: FAIL on {g['failures']} of {g['checked']}: {g['worst']}",
+                  file=stream)
+    return 1 if failed else 0
 
 
 def _peer(args, workers) -> int:

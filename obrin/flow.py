@@ -68,6 +68,14 @@ class LineRun:
     method_seconds: dict = field(default_factory=dict)  # method -> wall time of its prediction
     command: str = ""                                # the command line the run was made by
     driver_check: object = None                      # checks.driver_models.DriverModelCheck
+    method_failed: dict = field(default_factory=dict)  # comparison method -> why it made no prediction
+
+
+@dataclass
+class MethodFailed:
+    """A comparison method that could not predict this line (its row in
+    report.md says why); the answer, the reference and the gates go on."""
+    why: str
 
 
 def line_drivers(line, lib, fit_max_load=COUPLED_FIT_MAX_LOAD) -> list:
@@ -146,7 +154,14 @@ def _comparison_job(what: str):
         out = run_line_spice(run.kit, run.line, run.run_dir / "spice",
                              answer=run.predictions.get(run.answer))
     else:
-        out = predict_method(s["run"], what, s["nets"], s["nodes"], s["slew_in"])
+        from . import ObrinError
+        try:
+            out = predict_method(s["run"], what, s["nets"], s["nodes"], s["slew_in"])
+        except ObrinError as e:
+            # a comparison method, not the answer: its failure is its row's, not
+            # the run's (the full-line Thevenin ramp at mos_ss/125 C/1.08 V on
+            # line16 did not finish its edge in its window)
+            out = MethodFailed(f"{type(e).__name__}: {e}")
     return out, time.perf_counter() - t
 
 
@@ -172,6 +187,8 @@ def compare(run: LineRun, methods, nets, nodes, slew_in, spice: bool, workers) -
     for j, (res, sec) in zip(jobs, out):
         if j == "reference":
             run.spice = res
+        elif isinstance(res, MethodFailed):
+            run.method_failed[j] = res.why
         else:
             run.predictions[j] = res
         run.method_seconds[j] = sec

@@ -48,15 +48,18 @@ def test_an_unknown_report_is_refused(obrin_cli):
 
 
 @pytest.mark.parametrize("name", sorted(committed.CORNER_CASES))
-def test_the_corner_cases_are_line4_at_their_corners(name, tmp_path, monkeypatch):
+def test_the_corner_cases_are_line4_or_line16_at_their_corners(name, tmp_path, monkeypatch):
     from obrin.geometry.case import load_case
     monkeypatch.setattr(committed, "RUNS", tmp_path)
     case = load_case(committed.corner_case(name))
-    line4 = load_case(REPO / "tests" / "cases" / "line4")
+    base = name.split("_")[0]
+    assert base in ("line4", "line16")
+    line = load_case(REPO / "tests" / "cases" / base)
     mos, res, temp, vdd = committed.CORNER_CASES[name]
     c = case.corner
     assert (c.mos, c.res, c.temp_c, c.vdd) == (mos, res, temp, vdd)
-    assert case.name == name and case.stages == line4.stages and case.rppd_w_um == line4.rppd_w_um
+    assert case.name == name and case.stages == line.stages and case.rppd_w_um == line.rppd_w_um
+    assert case.rppd_l_um == line.rppd_l_um and case.stage_cell == line.stage_cell
 
 
 def test_the_study_is_spliced_in_and_the_written_sections_kept(tmp_path):

@@ -22,15 +22,17 @@ from __future__ import annotations
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
+import numpy as np
 import pandas as pd
 
 from .. import ObrinError
 from ..charz.cells import cell_inputs, cell_spec, side_states, when_of
 from ..dcalc.ceff import ceff_thevenin, fit_arc_driver
-from ..dcalc.playback import (T_IN0, PlayCase, csm_driver, input_pwl, play, thevenin_driver,
-                              transistor_driver)
+from ..dcalc.playback import (T_IN0, PlayCase, csm_driver, input_pwl, not_measured, play,
+                              thevenin_driver, transistor_driver)
 from ..rcnet.network import RCNet, Resistor
 from ..reduction import reduce_net
+from ..spice.run import SpiceRunError
 from .gates import rel_abs_gate, tolerance
 
 EDGES = ("rise", "fall")
@@ -111,35 +113,53 @@ class DriverModelCheck:
                              + (f" arc {arc}" if arc else ""))
         rel, ab = r.rel_limit.iloc[0], r.abs_limit_ps.iloc[0] * 1e-12
         keys = [f"{x.arc} {x.load} slew {x.slew_ps:.0f}ps {x.out_edge} {x.term}" for x in r.itertuples()]
-        return rel_abs_gate(f"{model} playback vs transistor" + (f" ({cell})" if cell else ""),
-                            dict(zip(keys, r.model_s)), dict(zip(keys, r.cell_s)), rel, ab, "ps", 1e12)
+        g = rel_abs_gate(f"{model} playback vs transistor" + (f" ({cell})" if cell else ""),
+                         dict(zip(keys, r.model_s)), dict(zip(keys, r.cell_s)), rel, ab, "ps", 1e12)
+        for row, why in zip(g.rows, _whys(r)):
+            row.why = why            # not measured: fails the gate, named (GateRow.ok)
+        return g
 
     def summary(self, model: str, by: str = "cell") -> pd.DataFrame:
         """Per cell (or arc): cases, worst error (ps), its item, worst ratio
         of error to tolerance, pass."""
         out = []
-        r = self.rows[self.rows.model == model]
+        r = self.rows[self.rows.model == model].assign(why=lambda d: _whys(d))
         for key, grp in r.groupby(by, sort=False):
+            # a case not measured is the worst (its ratio infinite), named with why
             w = grp.loc[grp.ratio.idxmax()]
+            measured = not w.why
             out.append({by: key, "cell": w.cell, "cases": int(len(grp) // 2),
-                        "worst_err_ps": round(float(w.err_ps), 3),
-                        "worst_rel": round(float(w.err_ps / w.cell_ps), 4),
+                        "worst_err_ps": round(float(w.err_ps), 3) if measured else None,
+                        "worst_rel": round(float(w.err_ps / w.cell_ps), 4) if measured else None,
                         "at": f"{w.load} slew {w.slew_ps:.0f}ps {w.out_edge} {w.term}",
-                        "ratio": round(float(w.ratio), 3), "ok": bool((grp.ratio <= 1.0).all())})
+                        "ratio": round(float(w.ratio), 3) if measured else None,
+                        "ok": bool((grp.ratio <= 1.0).all()),
+                        "not_measured": int((grp.why != "").sum() // 2), "why": w.why})
         return pd.DataFrame(out)
 
 
+def _whys(rows: pd.DataFrame) -> list:
+    """Each row's reason it was not measured ("": measured); rows made
+    before the column existed were all measured."""
+    return list(rows["why"].fillna("")) if "why" in rows else [""] * len(rows)
+
+
 def _rows(model, cases, got, ref, rel, ab, cell):
+    """A row per case and term; a case the model or the cell did not make
+    measurable is a failing row (ratio infinite) saying why."""
     rows = []
     for (arc_name, c), g, t in zip(cases, got, ref):
+        why = "; ".join(f"{who} not measured: {p.why}" for who, p in (("model", g), ("cell", t))
+                        if not p.measured)
         for term in ("t50", "slew"):
             v, r = getattr(g, term), getattr(t, term)
-            tol = tolerance(r, rel, ab)         # as the gate (rel_abs_gate) allows it
+            tol = tolerance(r, rel, ab) if np.isfinite(r) else float("nan")   # as rel_abs_gate
             rows.append({"model": model, "cell": cell, "arc": arc_name, "load": c.net.name,
                          "slew_ps": c.slew * 1e12, "in_edge": c.in_edge, "out_edge": c.out_edge,
                          "term": term, "cell_s": r, "model_s": v, "cell_ps": r * 1e12,
                          "model_ps": v * 1e12, "err_ps": (v - r) * 1e12, "tol_ps": tol * 1e12,
-                         "ratio": abs(v - r) / tol, "rel_limit": rel, "abs_limit_ps": ab * 1e12})
+                         "ratio": abs(v - r) / tol if not why else float("inf"),
+                         "rel_limit": rel, "abs_limit_ps": ab * 1e12, "why": why})
     return rows
 
 
@@ -151,11 +171,17 @@ def _t_stop(cell: str, slews) -> float:
 
 
 def _play_pair(kit, corner, cell, cases, model_driver, files, run_dir, t_stop):
-    """(model timings, transistor timings) of one cell's cases, each set in one deck."""
+    """(model timings, transistor timings) of one cell's cases, each set in
+    one deck. A deck whose run fails leaves each of its cases not measured,
+    with the run's error: the check's failure, never the whole run's."""
     mod = [replace(c, driver=d) for (_, c), d in zip(cases, model_driver)]
-    got = play(kit, corner, mod, run_dir, f"play_{cell}_model", files, t_stop)
-    ref = play(kit, corner, [c for _, c in cases], run_dir, f"play_{cell}_cell", None, t_stop)
-    return got, ref
+
+    def one(which, deck_cases, includes):
+        try:
+            return play(kit, corner, deck_cases, run_dir, f"play_{cell}_{which}", includes, t_stop)
+        except SpiceRunError as e:
+            return [not_measured(" ".join(str(e).split())[:600])] * len(deck_cases)
+    return one("model", mod, files), one("cell", [c for _, c in cases], None)
 
 
 def csm_playback(kit, corner, model, nets, pin_caps, waves, run_dir, rel, ab) -> tuple:

@@ -18,6 +18,7 @@ class GateRow:
     value: float
     ref: float
     tol: float
+    why: str = ""      # the value or reference could not be measured: why
 
     @property
     def err(self) -> float:
@@ -25,7 +26,14 @@ class GateRow:
 
     @property
     def ok(self) -> bool:
-        return abs(self.err) <= self.tol
+        # NaN (a value not measured) fails: abs(nan) <= tol is False
+        return not self.why and abs(self.err) <= self.tol
+
+    @property
+    def ratio(self) -> float:
+        """|error| / tolerance; infinite where not measured or no tolerance."""
+        r = abs(self.err) / self.tol if self.tol else float("inf")
+        return float("inf") if self.why or r != r else r
 
 
 @dataclass
@@ -44,10 +52,12 @@ class Gate:
         return [r for r in self.rows if not r.ok]
 
     def worst(self) -> GateRow:
-        return max(self.rows, key=lambda r: abs(r.err) / r.tol if r.tol else float("inf"))
+        return max(self.rows, key=lambda r: r.ratio)
 
     def describe(self, row: GateRow) -> str:
         s, u = self.scale, self.unit
+        if row.why:
+            return f"{row.item}: not measured ({row.why})"
         return (f"{row.item}: {row.value * s:.4g} {u} vs {row.ref * s:.4g} {u} "
                 f"(error {row.err * s:+.4g} {u}, tolerance {row.tol * s:.4g} {u})")
 

@@ -14,7 +14,7 @@ from __future__ import annotations
 from ..spice.run import template
 from .csm import _CII, _CIO, _COI, _COO, _J, CsmModel, Grid2
 
-CAP_UNIT = 1e-15       # the capacitance tables are written in fF (the template's 1e-3 factor)
+CAP_UNIT = 1e-15       # the capacitance tables are written in fF (the template's 1 fF sensors)
 _CAPS = (("cii", _CII), ("cio", _CIO), ("coi", _COI), ("coo", _COO))
 
 

@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 
 from ..spice.deck import cell_line, spice_node
-from ..spice.measure import edge_times
+from ..spice.measure import MeasureError, edge_times
 from ..spice.run import header, run_deck, template
 
 
@@ -24,6 +24,15 @@ from ..spice.run import header, run_deck, template
 class PinTiming:
     t50: float    # from the input's 50 % crossing
     slew: float   # slew_20_80
+    why: str = ""  # a case that could not be measured: why (t50 and slew NaN)
+
+    @property
+    def measured(self) -> bool:
+        return not self.why
+
+
+def not_measured(why: str) -> PinTiming:
+    return PinTiming(float("nan"), float("nan"), why)
 
 
 def net_elements(net, pin_caps: dict | None = None, node=spice_node, tag: str = "") -> str:
@@ -201,7 +210,9 @@ def play(kit, corner, cases: list, run_dir: Path, name: str, includes: dict | No
     """Every case in one ngspice run; includes: {file name: text} written
     beside the deck first (a model's netlist and tables) and .include'd where
     they end in .sub. The driver pin's t50 (from the input's 50 % crossing)
-    and slew_20_80 per case, as PinTiming."""
+    and slew_20_80 per case, as PinTiming; a case whose pin makes no edge
+    comes back not measured (PinTiming.why), the run's table kept beside the
+    deck for it. A run that fails is an error (SpiceRunError)."""
     from ..spice.run import worker_dir
     vdd = corner.vdd
     folder = worker_dir(kit, run_dir)
@@ -225,11 +236,19 @@ def play(kit, corner, cases: list, run_dir: Path, name: str, includes: dict | No
     w = run.tables[table]
     out = []
     for c, p, t50_in in zip(cases, pins, t_in):
-        t50, s = edge_times(w["time"], w[f"v({p})"], vdd, c.out_edge == "rise",
-                            what=f"run {name} ({run.deck}) pin {c.net.driver} of net {c.net.name}")
+        # a case whose pin never makes its edge is that case's failure, named
+        # with its net, edge and the voltages reached; the others are measured
+        try:
+            t50, s = edge_times(w["time"], w[f"v({p})"], vdd, c.out_edge == "rise",
+                                what=f"run {name} ({run.deck}) pin {c.net.driver} of net {c.net.name}, "
+                                     f"output {c.out_edge}")
+        except MeasureError as e:
+            out.append(not_measured(str(e)))
+            continue
         out.append(PinTiming(t50 - t50_in, s))
     # the waves are measured: the deck beside the log makes them again
-    (folder / table).unlink()
+    if all(p.measured for p in out):
+        (folder / table).unlink()
     return out
 
 
@@ -268,4 +287,7 @@ def csm_on_net(kit, corner, model, net, slew: float, in_edge: str, run_dir: Path
     out_edge = ({"rise": "fall", "fall": "rise"}[in_edge] if model.inverting else in_edge)
     sub, files = netlist_files(model)
     case = PlayCase(net, slew, in_edge, out_edge, csm_driver(sub), input_wave, pin_caps)
-    return play(kit, corner, [case], run_dir, name, files, t_stop)[0]
+    got = play(kit, corner, [case], run_dir, name, files, t_stop)[0]
+    if not got.measured:
+        raise MeasureError(got.why)
+    return got

@@ -34,6 +34,7 @@ import fcntl
 import json
 import os
 import sys
+import time
 from contextlib import contextmanager
 from dataclasses import dataclass, field, replace
 from pathlib import Path
@@ -117,10 +118,32 @@ def stamps_of(manifest: dict) -> dict:
             "templates": manifest.get("templates"), "ngspice": manifest.get("ngspice")}
 
 
+# while waiting for a library's lock, say so again this often (s)
+LOCK_SAY_EVERY = 60.0
+LOCK_POLL = 0.25
+
+
+def lock_holder(fd: int) -> str:
+    """Who holds a library's lock, from what the holder wrote into the lock
+    file when it took it: pid, command and since when."""
+    try:
+        d = json.loads(os.pread(fd, 4096, 0).decode())
+        since = float(d["since"])
+        return (f"pid {int(d['pid'])} ({d['command']}), holding it since "
+                f"{time.strftime('%Y-%m-%d %H:%M:%S', time.localtime(since))} "
+                f"({time.time() - since:.0f} s ago)")
+    except (OSError, ValueError, KeyError, TypeError):
+        return "a process that wrote no name into the lock file"
+
+
 @contextmanager
-def locked(lib_dir: Path):
+def locked(lib_dir: Path, stream=None):
     """One build of a library at a time, across processes (flock is released
-    when its holder dies, so a killed build leaves no stale lock)."""
+    when its holder dies, so a killed build leaves no stale lock). The holder
+    writes its pid, command and start into the lock file; a run that has to
+    wait says for whom and since when, and again every LOCK_SAY_EVERY s,
+    whether on a terminal or not."""
+    stream = stream or sys.stderr
     try:
         fd = os.open(lib_dir / LOCK, os.O_RDWR | os.O_CREAT, 0o644)
     except OSError as e:
@@ -129,8 +152,29 @@ def locked(lib_dir: Path):
         try:
             fcntl.flock(fd, fcntl.LOCK_EX | fcntl.LOCK_NB)
         except BlockingIOError:
-            print(f"obrin: library {lib_dir}: waiting for another process using it", file=sys.stderr)
-            fcntl.flock(fd, fcntl.LOCK_EX)
+            t0 = time.monotonic()
+            print(f"obrin: library {lib_dir}: waiting for its lock, held by {lock_holder(fd)}",
+                  file=stream, flush=True)
+            said = t0
+            while True:
+                time.sleep(LOCK_POLL)
+                try:
+                    fcntl.flock(fd, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                    break
+                except BlockingIOError:
+                    if time.monotonic() - said >= LOCK_SAY_EVERY:
+                        said = time.monotonic()
+                        print(f"obrin: library {lib_dir}: still waiting ({said - t0:.0f} s) for its "
+                              f"lock, held by {lock_holder(fd)}", file=stream, flush=True)
+            print(f"obrin: library {lib_dir}: lock taken after {time.monotonic() - t0:.0f} s of waiting",
+                  file=stream, flush=True)
+        me = json.dumps({"pid": os.getpid(), "since": time.time(),
+                         "command": " ".join([Path(sys.argv[0]).name, *sys.argv[1:]])[:500]})
+        try:
+            os.ftruncate(fd, 0)
+            os.pwrite(fd, me.encode(), 0)
+        except OSError:
+            pass            # who holds it is a courtesy to a waiter; the flock is the lock
         yield
     finally:
         os.close(fd)

@@ -35,9 +35,13 @@ LINE_OUTPUTS = ("report.md", "metrics.json", "nodes.csv", "bins.csv", "dnl_inl.p
 SWEEP_OUTPUTS = ("sweep.md", "sweep.csv", "check.csv", "dnl_heatmap.png", "worst_dnl.png")
 MC_OUTPUTS = ("mc.md", "samples.csv", "spacings.csv", "sigma_per_gap.png", "max_dnl_hist.png")
 
-# the nine-cell libraries of the Liberty check at a slow and a fast corner:
-# line4 at each, built by obrin char (reused when runs/lib holds them)
-CORNER_CASES = {"line4_ss": ("mos_ss", "res_wcs", 125.0, 1.08), "line4_ff": ("mos_ff", "res_bcs", -40.0, 1.32)}
+# the sweep's slow and fast ends (spec.toml [sweep] extremes with their
+# [corners] pairs): the nine-cell libraries of the Liberty check (line4 at
+# each, built by obrin char, reused when runs/lib holds them) and the driver
+# models' playback there (line4 and line16)
+CORNER_CASES = {"line4_ss": ("mos_ss", "res_wcs", 125.0, 1.08), "line4_ff": ("mos_ff", "res_bcs", -40.0, 1.32),
+                "line16_ss": ("mos_ss", "res_wcs", 125.0, 1.08),
+                "line16_ff": ("mos_ff", "res_bcs", -40.0, 1.32)}
 
 
 @dataclass
@@ -55,11 +59,13 @@ class Report:
 
 
 def corner_case(name: str) -> Path:
-    """line4 at one of CORNER_CASES' corners, written into runs/reports/cases/."""
+    """line4 or line16 (the name's first part) at one of CORNER_CASES'
+    corners, written into runs/reports/cases/."""
     mos, res, temp, vdd = CORNER_CASES[name]
-    text = (REPO / "tests" / "cases" / "line4" / "case.toml").read_text()
+    base = name.split("_")[0]
+    text = (REPO / "tests" / "cases" / base / "case.toml").read_text()
     import re
-    text = re.sub(r'(?m)^name = "line4"', f'name = "{name}"', text)
+    text = re.sub(rf'(?m)^name = "{base}"', f'name = "{name}"', text)
     text = re.sub(r'(?m)^mos = ".*"', f'mos = "{mos}"', text)
     text = re.sub(r'(?m)^res = ".*"', f'res = "{res}"', text)
     text = re.sub(r'(?m)^temp_c = .*', f'temp_c = {temp}', text)
@@ -103,6 +109,13 @@ def all_reports() -> list:
                                    ["python", "-m", "obrin.charz.check_report", _lib("line4_ss"),
                                     _lib("line4_ff"), "--out", "reports/liberty_corners.md"]],
                about="the nine cells' Liberty checked at a slow and a fast corner"),
+        Report("playback_corners", [["obrin", "line", f"{{case:{c}}}", "--run-dir", f"{{run}}/{c}"]
+                                    for c in ("line4_ss", "line4_ff", "line16_ss", "line16_ff")],
+               tuple(f"{c}/{f}" for c in ("line4_ss", "line4_ff", "line16_ss", "line16_ff")
+                     for f in ("report.md", "metrics.json")),
+               about="the driver models played back in ngspice at the sweep's slow and fast ends "
+                     "(line4 and line16 checked at mos_ss/res_wcs/125 C/1.08 V and "
+                     "mos_ff/res_bcs/-40 C/1.32 V)"),
         Report("shipped_extracted", [["python", "-m", "obrin.charz.extracted", "--out",
                                       "reports/shipped_extracted.md"]], out="shipped_extracted.md",
                about="the nine cells extracted from the kit's layout beside the plain ones, against the "

@@ -6,8 +6,9 @@ from __future__ import annotations
 from ..checks.driver_models import CSM_SLEWS, LOADS, SLEWS, TAP_NETS
 from ..unmet import load_unmet
 
-# the unmet rows these tables stand for while a model or arc misses
-UNMET = {"csm": "csm_playback_ngspice", "thevenin": "thevenin_driver_nine_cells"}
+# the unmet rows these tables stand for while an arc misses. A current-source
+# model the answer rests on has none: its playback failing fails the run
+UNMET = {"thevenin": "thevenin_driver_nine_cells"}
 GATE = {"csm": "csm_playback", "thevenin": "thevenin_arcs"}
 
 
@@ -23,7 +24,7 @@ def driver_metrics(run) -> dict:
     for kind, by in (("csm", "cell"), ("thevenin", "arc")):
         rows = chk.rows[chk.rows.model == kind]
         out[kind] = {r[by]: {k: r[k] for k in ("cell", "cases", "worst_err_ps", "worst_rel", "at",
-                                               "ratio", "ok")}
+                                               "ratio", "ok", "not_measured", "why")}
                      for r in chk.summary(kind, by).to_dict("records")} if not rows.empty else {}
         if not rows.empty:
             lim = rows.iloc[0]
@@ -37,7 +38,7 @@ def driver_metrics(run) -> dict:
     unmet = load_unmet()
     for kind, name in GATE.items():
         g = out["gates"].get(name)
-        if g is not None and not g["ok"] and UNMET[kind] in unmet:
+        if g is not None and not g["ok"] and UNMET.get(kind) in unmet:
             g["unmet"] = UNMET[kind]
     return out
 
@@ -52,6 +53,8 @@ def answer_caveat(m: dict) -> list:
     return ["", "The answer rests on current-source models that miss their playback in ngspice "
                 "against the transistor cell: " + "; ".join(
                     f"{c} by {r['worst_err_ps']:+.3f} ps ({r['worst_rel']:+.2%}) at {r['at']}"
+                    if r.get("worst_err_ps") is not None else
+                    f"{c}: {r['not_measured']} of {r['cases']} cases not measured, first at {r['at']}"
                     for c, r in bad.items()) + " (see 'Driver models played back in ngspice')."]
 
 
@@ -59,8 +62,15 @@ def _table(key: str, rows: dict) -> list:
     L = [f"| {key} | cases | worst error (ps) | relative | at | of the limit | result |",
          "|---|---|---|---|---|---|---|"]
     for k, r in rows.items():
+        if r.get("worst_err_ps") is None:       # a case not measured: the row's failure
+            L.append(f"| {k} | {r['cases']} | not measured | | {r['at']} | | FAIL |")
+            continue
         L.append(f"| {k} | {r['cases']} | {r['worst_err_ps']:+.3f} | {r['worst_rel']:+.2%} | "
                  f"{r['at']} | {r['ratio']:.2f} | {'pass' if r['ok'] else 'FAIL'} |")
+    for k, r in rows.items():
+        if r.get("not_measured"):
+            L += ["", f"FAIL, not measured: {k}: {r['not_measured']} of {r['cases']} cases, "
+                      f"first at {r['at']}: {r['why']}"]
     return L
 
 

@@ -34,11 +34,14 @@ def method_section(run, m: dict) -> list:
          "| net model / driver model | rise max abs | fall max abs | rise mean | fall mean |",
          "|---|---|---|---|---|"]
     for key, row in m["method_errors"].items():
+        if "failed" in row:     # a comparison method that made no prediction of this line
+            L.append(f"| {key} | no prediction: {row['failed']} | | | |")
+            continue
         L.append(f"| {key}{' (answer)' if key == run.answer else ''} | {row['rise_max_abs_ps']:.2f} | "
                  f"{row['fall_max_abs_ps']:.2f} | {row['rise_mean_ps']:+.2f} | "
                  f"{row['fall_mean_ps']:+.2f} |")
     hold = m.get("thevenin_ramp_hold")
-    if hold:
+    if hold and "failed" not in m["method_errors"].get("full/thevenin_ramp", {}):
         me = m["method_errors"]
         worst = max(me["full/thevenin_ramp"][f"{e}_max_abs_ps"] for e in EDGES)
         L += ["", f"Why the Thevenin ramp misses on the ladder (measured in this run): on the full "

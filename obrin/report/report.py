@@ -19,6 +19,8 @@ from ..files import write_whole
 from .bins import LSB_DEFINITION, bin_table, bins_md, dnl_regions, end_reason
 from .driver_models import answer_caveat, driver_metrics, driver_section
 from ..sta.views import UNMET_ROW, VIEW_TEXT, best_figure, view_table
+
+ANSWER_CORNERS_ROW = "answer_node_error_every_corner"
 from ..spec import limits as spec_limits, sdf_ocv
 from ..unmet import load_unmet
 from .design import design, verdict_md
@@ -131,6 +133,10 @@ def metrics(run, bins=None) -> dict:
                               "worst": g.describe(g.worst()), "gate": g.name}
         if name.startswith("sta_own_") and UNMET_ROW in unmet:
             out["gates"][name]["unmet"] = UNMET_ROW
+        # the answer's half picosecond away from tt, at slow corners and low
+        # supply, is a listed miss (the sweep's points); at tt the tests hold it
+        if name == "answer" and not g.ok and ANSWER_CORNERS_ROW in unmet:
+            out["gates"][name]["unmet"] = ANSWER_CORNERS_ROW
     if getattr(run, "driver_check", None) is not None:
         out["driver_models"] = driver_metrics(run)
         out["gates"].update(out["driver_models"].pop("gates"))
@@ -203,6 +209,9 @@ def method_errors(run) -> dict:
             row[f"{e}_max_abs_ps"] = round(float(np.abs(err).max()), 4)
             row[f"{e}_mean_ps"] = round(float(err.mean()), 4)
         out[m] = row
+    for m in METHODS:
+        if m in getattr(run, "method_failed", {}):
+            out[m] = {"failed": run.method_failed[m]}
     return out
 
 

@@ -190,7 +190,9 @@ def run_deck(kit, run_dir: Path, name: str, deck: str, tables=(), meas=()) -> Sp
             log_run("end", name, run_dir, rc)
     what = f"ngspice run '{name}' (deck {deck_path})"
     text = log.read_text(errors="replace") if log.exists() else ""
-    if rc != 0 or "Error" in _error_lines(text):
+    # an aborted analysis (time step too small) exits 0, and `linearize` then
+    # stretches its last point over the whole run: a flat, full-length table
+    if rc != 0 or _failed(_error_lines(text)):
         raise SpiceRunError(f"{what} failed (exit {rc}){_disk_full(run_dir)}; see {log}:\n"
                            + _error_lines(text)[-2000:])
     read = {}
@@ -361,6 +363,11 @@ def _read_text(path: Path, run: str) -> str:
                             f"({e.reason} at byte {e.start})") from None
     except OSError as e:
         raise SpiceRunError(f"{path}: {run or 'ngspice'}: cannot read it ({e.strerror})") from None
+
+
+def _failed(lines: str) -> bool:
+    low = lines.lower()
+    return "error" in low or "fatal" in low or "aborted" in low or "timestep too small" in low
 
 
 def _error_lines(text: str) -> str:

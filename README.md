@@ -74,6 +74,29 @@ the 20 Thevenin arcs within 5 % or 2 ps, the other five on unmet.toml by
 name with their figures (a21oi_1 A1->Y fits no ramp, so the report's table
 has 19 rows).
 
+The playback holds at the two ends of the sweep's grid too (spec.toml
+`[sweep] extremes` with their `[corners]` pairs). There the behavioural
+netlist first never switched: its dv/dt sensors were 1 pF capacitors, whose
+branch currents (a thousand times the charge current they stand for) failed
+Newton at the first steps of a 24-case deck, ngspice aborted the transient
+with exit 0, and `linearize` stretched its first point over the whole run.
+The sensors are 1 fF now (the stage's own size), and a run ngspice aborts
+is an error (`obrin/spice/run.py`). A case whose pin makes no edge, or a
+deck whose run fails, is a FAIL row of its gate naming the cell, net, edge
+and the voltages reached ("not measured" in report.md and metrics.json),
+and the run still writes everything. `obrin line` then exits 1: it does so
+whenever a gate fails that unmet.toml does not hold, naming each failed
+gate on stderr (a gate unmet.toml holds is named as a listed miss).
+`obrin reports playback_corners` runs line4 and line16 checked at
+mos_ss/res_wcs/125 C/1.08 V and mos_ff/res_bcs/-40 C/1.32 V
+(`reports/playback_corners/`): every playback row measured, buf_2's and
+inv_1's models within 0.039 and 0.013 ps of their transistor cells at the
+slow end and 0.040 and 0.008 ps at the fast end, on both lines; CI runs
+line4 at both (`tests/test_playback_corners.py`). A comparison method that
+cannot predict the line is a row saying why, not a lost run: the full-line
+Thevenin ramp does not finish line16's rising edge in its window at the
+slow end.
+
 OpenSTA is judged on the SPEF alone: its own delay calculation (no SDF) is
 gated at every tap and interpolated node against ngspice within 10 %, and
 misses it (54 % at best on line16, on every calculator and SPEF view: unmet.toml;
@@ -421,7 +444,10 @@ missing, cut or changed (its sha256 in manifest.json) is named on stderr and
 remade alone, the rest kept; a missing or unreadable manifest.json is
 refused with the advice to `--rebuild`, which makes the library again and
 clears only the library's own files. Before any ngspice run a build says
-what it will make and tries every folder it will write into. `--workers`
+what it will make and tries every folder it will write into. One process
+at a time builds or reads a library part (a lock file in its folder); a run
+that has to wait says on stderr whose lock it is (pid and command) and since
+when, again each minute it waits, and when it has it. `--workers`
 (default `$OBRIN_WORKERS`, else the core count) bounds every pool of ngspice
 runs; with `OBRIN_SPICE_LOG=FILE` each ngspice run appends its start and end.
 On a terminal, `obrin char` and `obrin line` show each long step on stderr
@@ -514,7 +540,7 @@ built; CI prints the list.
 Planted bugs live in the tests, never in the product: a fault in data (a
 SPEF in the wrong unit, a Liberty with rise and fall swapped, a netlist with
 one length doubled) is made by test code; a fault in OBRIN's code is a patch
-under `tests/faults/` (36 today: the sweep's verdict, rows, arrivals.csv,
+under `tests/faults/` (38 today: the sweep's verdict, rows, arrivals.csv,
 sweep.md and heat map, --check's choice and window, the line's verdict and
 terminal lines, the shipped comparison's headline, the whole path's min
 arrivals, the Liberty writer's sdf_cond and templates, the check's default
@@ -522,7 +548,8 @@ arc, the NLDM lookup below its grid; the line's gates as the flow calls
 them, each limit inclusive at its edge, the SDC's 20-80 % guard,
 metrics.json and nodes.csv, the tap buffers' IOPATH edges, a view's worst
 min, the CSM netlist's current doubled or its two edges exchanged, the
-full-line reference's first window), whose first lines say it is a
+full-line reference's first window, an ngspice run that aborted taken as
+finished, a playback case not measured counted as within), whose first lines say it is a
 deliberate test bug and name the tests that catch it. `tests/test_planted_code.py`
 applies each to a copy of `obrin/` and runs those tests there: each must
 fail on an assertion, and pass on the unpatched copy (`tests/test_verdicts.py`
