@@ -69,7 +69,7 @@ pin under each sensitising state, the side inputs held as its `when` says),
 on the same nets at 35 and 170 ps. On line4 at tt, 27 C, 1.2 V with the
 nine-cell library (`obrin char tests/cases/line4`, then `obrin line
 tests/cases/line4`; `obrin reports line4`: `reports/line4/`): buf_2's and
-inv_1's models within 0.030 and 0.009 ps of their transistor cells; 15 of
+inv_1's models within 0.028 and 0.010 ps of their transistor cells; 15 of
 the 20 Thevenin arcs within 5 % or 2 ps, the other five on unmet.toml by
 name with their figures (a21oi_1 A1->Y fits no ramp, so the report's table
 has 19 rows).

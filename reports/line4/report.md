@@ -13,7 +13,7 @@ From the answer's arrivals (`full/csm`); ngspice's figures in [brackets].
 | rise | 31.89 [31.89] | 1.745 [1.748] | t1-t1_1 [t1-t1_1] | 2.552 [2.554] | 2.135 [2.138] | < 0.5 | FAIL [FAIL] |
 | fall | 21.79 [21.79] | 1.123 [1.122] | t1_1-t1_2 [t1_1-t1_2] | 1.672 [1.673] | 0.949 [0.950] | < 0.5 | FAIL [FAIL] |
 
-Cells and rppd from the corner library `runs/lib/sg13g2_mos_tt_res_typ_27C_1.2V` (manifest `manifest.json`, sha256 0115bf8d8ad7; reused).
+Cells and rppd from the library `runs/lib`: the cells part `sg13g2_mos_tt_27C_1.2V` (manifest sha256 4463b74c843d); the rppd part `sg13g2_res_typ_27C` (manifest sha256 256ba1bde370) (reused).
 
 ## Extraction and reduction
 
@@ -30,7 +30,7 @@ Wire R and C from `sg13g2_tech.lef` (RPERSQ, CPERSQDIST, EDGECAPACITANCE, via RE
 
 ## The answer's solver
 
-The ladder nets are reduced after TICER: every non-pin node with at most two neighbours and a time constant under 10 fs is eliminated (a via stack, a wire, an rppd end and its link become one resistor of the same DC value, its C shared by its neighbours); nothing is shorted, since the taps fight through the ladder and every series ohm counts. 83 nodes become 37 (43 eliminated, 3 joins merged): 36 rows in a band 10 wide once each cell's private nodes are folded in. BDF3 at 1 ps, 623 steps; only the nets the edge is passing through are solved (34697 row-steps for both edges against 44856 for the whole line). Solve 214 ms, and before it 138 ms of numba making the compiled step loop ready (compiling it on the first run after its source changed, else loading it from numba's disk cache): set-up, not solving. The tests hold it against the dense solve of every extracted node within 0.05 ps.
+The ladder nets are reduced after TICER: every non-pin node with at most two neighbours and a time constant under 10 fs is eliminated (a via stack, a wire, an rppd end and its link become one resistor of the same DC value, its C shared by its neighbours); nothing is shorted, since the taps fight through the ladder and every series ohm counts. 83 nodes become 37 (43 eliminated, 3 joins merged): 36 rows in a band 10 wide once each cell's private nodes are folded in. BDF3 at 1 ps, 623 steps; only the nets the edge is passing through are solved (34697 row-steps for both edges against 44856 for the whole line). Solve 254 ms, and before it 142 ms of numba making the compiled step loop ready (compiling it on the first run after its source changed, else loading it from numba's disk cache): set-up, not solving. The tests hold it against the dense solve of every extracted node within 0.05 ps.
 
 ## Net model x driver model against ngspice (node arrival error, ps)
 
@@ -75,8 +75,8 @@ Current-source models (neither OpenSTA nor Yosys reads them) as behavioural netl
 
 | cell | cases | worst error (ps) | relative | at | of the limit | result |
 |---|---|---|---|---|---|---|
-| sg13g2_buf_2 | 24 | -0.030 | -0.08% | t1 slew 35ps fall slew | 0.01 | pass |
-| sg13g2_inv_1 | 24 | -0.009 | -0.02% | C4fF slew 35ps rise t50 | 0.00 | pass |
+| sg13g2_buf_2 | 24 | +0.028 | +0.06% | C4fF slew 700ps fall slew | 0.01 | pass |
+| sg13g2_inv_1 | 24 | -0.010 | -0.03% | C4fF slew 35ps rise t50 | 0.01 | pass |
 
 Ceff + Thevenin ramp of every arc of the Liberty's cells, each input pin under each sensitising state (side inputs held as `when` says), fitted from that arc's tables; gate 5% or 2 ps (spec.toml [limits] driver_rel, driver_abs_ps). An arc that misses is not to be used as a driver model: it stands on the unmet list (`thevenin_driver_nine_cells`).
 
@@ -120,7 +120,7 @@ Each gate checks every item it lists (nodes, bins, cases) against its limit; a F
 | sta_sdf_max | pass | 26 | t3_3 fall: 422.9 ps vs 422.9 ps (error -8.577e-05 ps, tolerance 0.1 ps) |
 | sta_own_min | FAIL (23 of 26 outside; unmet row `opensta_own_delay_calculation`) | 26 | t1_3 rise: 152.3 ps vs 331.8 ps (error -179.5 ps, tolerance 33.18 ps) |
 | sta_sdf_min | pass | 26 | t3 rise: 454.1 ps vs 454.1 ps (error -0.0001425 ps, tolerance 0.1 ps) |
-| csm_playback | pass | 96 | sg13g2_buf_2 A->X t1 slew 35ps fall slew: 36.26 ps vs 36.29 ps (error -0.02967 ps, tolerance 2 ps) |
+| csm_playback | pass | 96 | sg13g2_buf_2 A->X C4fF slew 700ps fall slew: 44.01 ps vs 43.98 ps (error +0.02817 ps, tolerance 2.199 ps) |
 | thevenin_arcs | FAIL (11 of 304 outside; unmet row `thevenin_driver_nine_cells`) | 304 | sg13g2_inv_1 A->Y t1 slew 35ps fall slew: 59.98 ps vs 56.13 ps (error +3.856 ps, tolerance 2.806 ps) |
 
 ## OpenSTA's own delay calculation from OBRIN's SPEF (what the ladder split costs OpenSTA)
@@ -183,7 +183,7 @@ OpenSTA given OBRIN's SDF is a round trip of OBRIN's answer, not OpenSTA timing 
 | tap_waveforms.png | plot: the tap waves: ngspice, the answer (as far as solved), the Thevenin ramp |
 | line4.spef | the line's extraction (SPEF) the answer and OpenSTA read |
 | line4.sdf | the answer's delays as SDF, which OpenSTA's round trip reads |
-| obrin_sg13g2_mos_tt_res_typ_27C_1p2V.lib | the Liberty the cells were timed with, copied from the corner library |
+| obrin_sg13g2_mos_tt_27C_1p2V.lib | the Liberty the cells were timed with, copied from the corner library |
 | library.json | the corner library and manifest this run used |
 | run.json | the run's manifest: command, case, every output, complete or not |
 | spice/ | the full-line ngspice deck, its log and waves (the check) |
@@ -191,4 +191,4 @@ OpenSTA given OBRIN's SDF is a round trip of OBRIN's answer, not OpenSTA timing 
 | sta_own/ | OpenSTA's own delay calculation: a SPEF per view, script, log |
 | drivers/ | the driver models' playback: a deck per cell or arc and model, logs |
 
-Made 2026-12-18 07:40 UTC at commit 194de66 by `obrin line tests/cases/line4 --run-dir runs/reports/line4`, on 4 cores at load 4.9, 4.4, 3.3 (1, 5, 15 min).
+Made 2026-12-18 21:59 UTC at commit ccedfd0 (with uncommitted changes) by `obrin line tests/cases/line4 --run-dir runs/reports/line4`, on 8 cores at load 12.2, 8.3, 5.2 (1, 5, 15 min).

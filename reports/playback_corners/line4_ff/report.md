@@ -30,7 +30,7 @@ Wire R and C from `sg13g2_tech.lef` (RPERSQ, CPERSQDIST, EDGECAPACITANCE, via RE
 
 ## The answer's solver
 
-The ladder nets are reduced after TICER: every non-pin node with at most two neighbours and a time constant under 10 fs is eliminated (a via stack, a wire, an rppd end and its link become one resistor of the same DC value, its C shared by its neighbours); nothing is shorted, since the taps fight through the ladder and every series ohm counts. 83 nodes become 37 (43 eliminated, 3 joins merged): 36 rows in a band 10 wide once each cell's private nodes are folded in. BDF3 at 1 ps, 373 steps; only the nets the edge is passing through are solved (20884 row-steps for both edges against 26856 for the whole line). Solve 311 ms, and before it 175 ms of numba making the compiled step loop ready (compiling it on the first run after its source changed, else loading it from numba's disk cache): set-up, not solving. The tests hold it against the dense solve of every extracted node within 0.05 ps.
+The ladder nets are reduced after TICER: every non-pin node with at most two neighbours and a time constant under 10 fs is eliminated (a via stack, a wire, an rppd end and its link become one resistor of the same DC value, its C shared by its neighbours); nothing is shorted, since the taps fight through the ladder and every series ohm counts. 83 nodes become 37 (43 eliminated, 3 joins merged): 36 rows in a band 10 wide once each cell's private nodes are folded in. BDF3 at 1 ps, 373 steps; only the nets the edge is passing through are solved (20884 row-steps for both edges against 26856 for the whole line). Solve 253 ms, and before it 147 ms of numba making the compiled step loop ready (compiling it on the first run after its source changed, else loading it from numba's disk cache): set-up, not solving. The tests hold it against the dense solve of every extracted node within 0.05 ps.
 
 ## Net model x driver model against ngspice (node arrival error, ps)
 
@@ -172,4 +172,4 @@ OpenSTA given OBRIN's SDF is a round trip of OBRIN's answer, not OpenSTA timing 
 | sta_own/ | OpenSTA's own delay calculation: a SPEF per view, script, log |
 | drivers/ | the driver models' playback: a deck per cell or arc and model, logs |
 
-Made 2026-12-18 21:52 UTC at commit 8f84452 (with uncommitted changes) by `obrin line runs/reports/cases/line4_ff --run-dir runs/reports/playback_corners/line4_ff`, on 8 cores at load 5.3, 4.3, 3.1 (1, 5, 15 min).
+Made 2026-12-18 21:56 UTC at commit ccedfd0 by `obrin line runs/reports/cases/line4_ff --run-dir runs/reports/playback_corners/line4_ff`, on 8 cores at load 3.5, 4.1, 3.3 (1, 5, 15 min).
