@@ -333,3 +333,50 @@ def test_a_garbled_row_fails_the_gate():
     """A model value lost (NaN) is never within: the gate fails on that row."""
     g = _made_up_check(garble=True).gate("thevenin")
     assert not g.ok and [r.item for r in g.failures] == ["c1 A->Y t2 slew 170ps rise t50"]
+
+
+# ------------------------------------------------ the tolerance's reference, the fit's span
+
+def test_each_rows_tolerance_is_taken_from_the_transistor_cells_value():
+    """A model 20 % off the cell (t50 120 ps against 100 ps; slew 30 ps
+    against 28 ps): the tolerance is 5 % of the cell's 100 ps (5 ps, not 6
+    of the model's 120) on the relative branch and 2 ps on the absolute;
+    'of the limit' (ratio) is the error over that tolerance."""
+    from obrin.checks.driver_models import _rows
+    from obrin.dcalc.playback import PinTiming
+    case = PlayCase(load_net("Y", 4e-15), 35e-12, "rise", "fall", "X")
+    rows = _rows("csm", [("c A->Y", case)], [PinTiming(120e-12, 30e-12)], [PinTiming(100e-12, 28e-12)],
+                 0.05, 2e-12, "c")
+    by = {r["term"]: r for r in rows}
+    assert by["t50"]["tol_ps"] == pytest.approx(5.0, abs=1e-9)
+    assert by["t50"]["ratio"] == pytest.approx(20.0 / 5.0, abs=1e-9)
+    assert by["slew"]["tol_ps"] == pytest.approx(2.0, abs=1e-9)
+    assert by["slew"]["ratio"] == pytest.approx(2.0 / 2.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("slew_max", (170e-12, 110e-12, 20e-12))
+def test_the_thevenin_fit_spans_the_playbacks_largest_slew(monkeypatch, slew_max):
+    """The ramp is fitted over the arc's slews up to the first index at or
+    past the playback's largest input slew (never extrapolated there): at
+    170 ps the fit's slews end at 240 ps; at exactly an index (110 ps) they
+    end on it; at the grid's first index (20 ps) two slews are kept."""
+    from types import SimpleNamespace
+    import obrin.checks.driver_models as dm
+    from obrin.charz.cells import SLEW_INDEX, X1_LOADS
+    from obrin.liberty.model import Table
+    seen = {}
+
+    def fake_fit(cell, name, edge, slews, loads, d, s):
+        seen.update(slews=np.asarray(slews), loads=np.asarray(loads), shape=np.shape(d))
+        return "fitted"
+    monkeypatch.setattr(dm, "fit_arc_driver", fake_fit)
+    idx1, idx2 = np.array(SLEW_INDEX), np.array(X1_LOADS)
+    vals = np.add.outer(idx1, idx2)
+    tables = {f"{k}_{e}": Table(idx1, idx2, vals) for e in EDGES for k in ("cell",)}
+    tables.update({f"{e}_transition": Table(idx1, idx2, vals) for e in EDGES})
+    arc = SimpleNamespace(cell="c", pin="A", out_pin="Y", arc=SimpleNamespace(tables=tables))
+    assert dm._fit(arc, "rise", slew_max, 30e-15) == "fitted"
+    s = seen["slews"]
+    assert s[-1] >= slew_max * (1 - 1e-12) and (s.size == 2 or s[-2] < slew_max)
+    assert s.size >= 2 and seen["loads"][-1] >= 30e-15 and seen["loads"].size >= 3
+    assert seen["shape"] == (s.size, seen["loads"].size)
