@@ -242,11 +242,18 @@ def main(argv=None) -> int:
             for part, p in lib.parts.items():
                 print(f"  {part} part: {p.manifest_path}")
             print(f"  liberty: {lib.liberty_path}")
+            for cell, why in sorted(lib.withheld.items()):
+                print(f"  left out of its Liberty: {cell} ({why})")
             if args.netlist == "extracted":      # no current-source models: no answer's solver
                 return 0
             from .geometry.case import load_case
             from .line.answer import warm_solver
-            print(f"  answer's solver ready ({warm_solver(load_case(args.case or builtin_case()), lib):.1f} s)")
+            case = load_case(args.case or builtin_case())
+            out = [c for c in (case.driver_cell, case.stage_cell, case.tap_buffer_cell) if c in lib.withheld]
+            if out:       # the line cannot be answered from this library (obrin line says so too)
+                print(f"  answer's solver not readied: the line's {', '.join(dict.fromkeys(out))} left out")
+                return 0
+            print(f"  answer's solver ready ({warm_solver(case, lib):.1f} s)")
             return 0
         if args.cmd == "sweep":
             return _sweep(ap, args, workers)

@@ -266,6 +266,7 @@ def run_line(case_path=None, run_dir=None, workers: int | None = None, spice: bo
         folder.begin()
         library = ensure_library(case, lib_dir=lib_dir, workers=workers, rebuild=rebuild, kit=kit,
                                  needs=line_needs(case))
+        left_out(library, (case.driver_cell, case.stage_cell, case.tap_buffer_cell))
         t_lib = time.perf_counter() - t0
         matplotlib_config()
         # the run is made in the folder's stage and swapped in whole at the end
@@ -277,6 +278,18 @@ def run_line(case_path=None, run_dir=None, workers: int | None = None, spice: bo
             folder.complete(run.files, library=str(library.path), seconds=run.seconds)
         _moved(run, folder)
         return run
+
+
+def left_out(library, cells) -> None:
+    """A cell a judge left out of the library's Liberty at this corner (its
+    model missed its gate there: obrin.library.build.withhold) is not used:
+    an error naming it and why."""
+    from .library.store import LibraryError
+    out = {c: library.withheld[c] for c in dict.fromkeys(cells) if c in library.withheld}
+    if out:
+        raise LibraryError(f"library {library.path} at {library.corner.name} leaves out "
+                           + "; ".join(f"{c} ({why})" for c, why in out.items())
+                           + ": a model that misses its gate is not used")
 
 
 def _moved(run: LineRun, folder) -> None:

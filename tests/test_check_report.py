@@ -13,7 +13,7 @@ def _r(cell, entry, pred, sim, passed, excess):
 
 def _summary(corner, fail_five, fail_class, worst):
     return {"corner": corner, "library": f"runs/lib/{corner}", "created": "2026-12-18T00:00:00Z",
-            "cells": ["c"], "records": 100, "timing_records": 40, "median_abs_rel": 0.0071,
+            "cells": ["sg13g2_inv_1", "sg13g2_nand2_2", "x"], "records": 100, "timing_records": 40, "median_abs_rel": 0.0071,
             "fail_class": fail_class, "fail_five": fail_five, "worst": worst, "outside": ["c A slow_light: rise 3000 ps"]}
 
 
@@ -25,7 +25,18 @@ def test_report_table_and_listing(order):
     md = report_md(results, ["python -m obrin.charz.check_report", "L1", "L2", "--out", "r.md"])
     assert "by `python -m obrin.charz.check_report L1 L2 --out r.md`" in md and "cores at load" in md
     row = next(l for l in md.splitlines() if l.startswith("| ss |"))
-    assert "| 40 | 0.71 % | 1 of 100 | 1 | sg13g2_inv_1 rise_transition -7.4 % (-2.37 ps)" in row and row.endswith("| 1 |")
+    assert "| 40 | 0.71 % | 1 of 100 | 1 | sg13g2_inv_1 rise_transition -7.4 % (-2.37 ps)" in row
+    # one point set aside; the cell past its class bound (nand2_2) left out of that corner's file
+    assert row.endswith("| 1 | 2 of 3 |"), row
+    assert next(l for l in md.splitlines() if l.startswith("| ff |")).endswith("| 1 | 3 of 3 |")
+    assert ("Left out at ss: sg13g2_nand2_2: past its class bound in the independent check: "
+            "A fall_capacitance_range +8.3 % at sg13g2_nand2_2 point.") in md
+    assert "Left out at ff" not in md and "Left out at ss: sg13g2_inv_1" not in md
+    # what the file holds after every judge: another judge's cell out too
+    results[[r["corner"] for r in results].index("ff")]["written"] = ["sg13g2_inv_1", "sg13g2_nand2_2"]
+    md = report_md(results, ["python -m obrin.charz.check_report"])
+    assert next(l for l in md.splitlines() if l.startswith("| ff |")).endswith("| 1 | 2 of 3 |")
+    assert "Left out at ff by another judge: x." in md
     assert "| sg13g2_inv_1 | A | rise_transition | sg13g2_inv_1 point | 29.460 ps | 31.830 ps | -7.4 % | -2.370 ps |" in md
     assert "| sg13g2_nand2_2 | A | fall_capacitance_range | sg13g2_nand2_2 point | 5.200 fF | 4.800 fF | +8.3 % | +0.400 fF |" in md
     assert "## ff" not in md        # nothing past a bound there: no listing

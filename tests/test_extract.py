@@ -113,9 +113,10 @@ def test_no_magic_on_path_is_named(tmp_path, monkeypatch):
 def test_the_same_layout_gives_the_same_file(extracted, tmp_path):
     """Magic's element order differs run to run; the written cell does not
     (a library part's corner records its sha256), and every device is given
-    pre_layout=0 (the layout's own capacitance is extracted)."""
+    pre_layout=1, written out (the device's own overlap, which Magic's
+    rules do not extract)."""
     again = extract_cells(load_kit(), ["sg13g2_buf_2", "sg13g2_mux2_1"], tmp_path, lvs=False)
     for cell, ex in again.items():
         assert ex.path.read_bytes() == extracted[cell].path.read_bytes(), cell
         devices = [l for l in ex.path.read_text().splitlines() if l.startswith("X")]
-        assert devices and all(" pre_layout=0 " in f"{l} " for l in devices), cell
+        assert devices and all(" pre_layout=1 " in f"{l} " for l in devices), cell

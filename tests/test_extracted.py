@@ -103,3 +103,114 @@ def test_every_extracted_cell_within_the_gate_at_the_three_corners():
     assert m and m.group(2) == "9", "the report's headline is missing"
     assert sorted(re.findall(r"^## (typ|slow|fast) ", text, re.M)) == ["fast", "slow", "typ"]
     assert m.group(1) == "9", text.split("\n\n")[2]
+
+
+# ------------------------------------------------ a cell that misses is left out
+
+def _cells_in(path) -> list:
+    import re
+    from pathlib import Path
+    return sorted(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", Path(path).read_text(), re.M))
+
+
+@pytest.fixture()
+def two_corners(typ_sample, tmp_path):
+    """Two copies of the sample's extracted part, one standing for the typ
+    part and one for a second corner's (the module's own part untouched):
+    (their Liberty paths, the gated tables, the unmatched rows)."""
+    import shutil
+    from pathlib import Path
+    lib, t, unmatched = typ_sample["extracted"]
+    part = Path(lib).parent
+    paths = []
+    for w in ("typ", "slow"):
+        shutil.copytree(part, tmp_path / w / part.name, ignore=shutil.ignore_patterns(".lock"))
+        paths.append(tmp_path / w / part.name / Path(lib).name)
+    return paths[0], paths[1], t, unmatched
+
+
+@pytest.mark.parametrize("at", ["typ", "slow"])
+def test_a_cell_that_misses_at_one_corner_is_left_out_of_every_corner(two_corners, at):
+    """nand2_2's cell_fall past the gate at one corner (either), every other
+    table within: nand2_2 alone leaves both corners' extracted Liberty, named
+    in the manifest with its figure; the library opened there says why, and
+    a judgement with no miss writes it back."""
+    import json
+    from pathlib import Path
+    from obrin.charz.extracted import leave_out
+    from obrin.library import open_library
+    from obrin.library.build import withhold
+    lib_typ, lib_slow, t, unmatched = two_corners
+    lim = limits()["shipped_median_extracted_rel"]
+    bad = t.copy()
+    k = bad[(bad["cell"] == "sg13g2_nand2_2") & (bad["table"] == "cell_fall")].index[0]
+    bad.loc[k, "median"] = lim * (1 + 1e-6)
+    bad = gate(bad, "extracted")
+    results = {w: {"extracted": (p, bad if w == at else t, unmatched)}
+               for w, p in (("typ", lib_typ), ("slow", lib_slow))}
+    written = leave_out(results, SAMPLE)
+    assert written == {"typ": ["sg13g2_buf_2", "sg13g2_inv_1"], "slow": ["sg13g2_buf_2", "sg13g2_inv_1"]}
+    for path in (lib_typ, lib_slow):
+        assert _cells_in(path) == ["sg13g2_buf_2", "sg13g2_inv_1"]
+        m = json.loads((Path(path).parent / "manifest.json").read_text())
+        why = m["withheld"]["the shipped comparison"]["sg13g2_nand2_2"]["why"]
+        assert f"cell_fall {100 * lim * (1 + 1e-6):.2f} % at {at}" in why
+        opened = open_library(Path(path).parent)
+        assert set(opened.withheld) == {"sg13g2_nand2_2"} and "sg13g2_nand2_2" not in opened.liberty.cells
+    # just inside: nothing left out, every cell written again
+    ok = t.copy()
+    ok.loc[k, "median"] = lim * (1 - 1e-6)
+    results = {w: {"extracted": (p, gate(ok, "extracted"), unmatched)} for w, p in (("typ", lib_typ), ("slow", lib_slow))}
+    assert leave_out(results, SAMPLE) == {w: sorted(SAMPLE) for w in ("typ", "slow")}
+    assert _cells_in(lib_typ) == sorted(SAMPLE)
+    assert withhold(Path(lib_typ).parent, {}) == sorted(SAMPLE)
+
+
+def test_a_left_out_cell_is_refused_by_a_line_naming_why(two_corners):
+    from pathlib import Path
+    from obrin.flow import left_out
+    from obrin.library import open_library
+    from obrin.library.build import withhold
+    from obrin.library.store import LibraryError
+    _, lib_slow, _, _ = two_corners
+    withhold(Path(lib_slow).parent, {"sg13g2_inv_1": "made up by the test: 1.5 x the limit"})
+    lib = open_library(Path(lib_slow).parent)
+    with pytest.raises(LibraryError, match=r"leaves out sg13g2_inv_1 \(judge: made up by the test: 1.5 x the limit\)"):
+        left_out(lib, ("sg13g2_buf_2", "sg13g2_inv_1"))
+    left_out(lib, ("sg13g2_buf_2",))        # a cell written is used
+    with pytest.raises(LibraryError, match="no such cell"):
+        withhold(Path(lib_slow).parent, {"sg13g2_xor2_1": "not there"})
+
+
+def test_a_cell_remade_is_judged_again(two_corners):
+    """A verdict holds only while the cell's tables are the ones judged: an
+    nldm entry changed since (another sha256) is written again."""
+    import json
+    from pathlib import Path
+    from obrin.library.build import withhold
+    from obrin.library.store import withheld_cells
+    _, lib_slow, _, _ = two_corners
+    part = Path(lib_slow).parent
+    withhold(part, {"sg13g2_buf_2": "made up"})
+    m = json.loads((part / "manifest.json").read_text())
+    assert withheld_cells(m) == {"sg13g2_buf_2": "judge: made up"}
+    m["withheld"]["judge"]["sg13g2_buf_2"]["nldm_sha256"] = "0" * 64
+    assert withheld_cells(m) == {}
+
+
+def test_one_judges_verdict_leaves_anothers_standing(two_corners):
+    """The shipped comparison leaves out nand2_2; the independent check then
+    judges every cell and leaves out buf_2, and later none: nand2_2 stays
+    out through both, named with its judge; buf_2 comes back."""
+    from pathlib import Path
+    from obrin.library import open_library
+    from obrin.library.build import withhold
+    _, lib_slow, _, _ = two_corners
+    part = Path(lib_slow).parent
+    withhold(part, {"sg13g2_nand2_2": "cell_fall 11 %"}, judged=SAMPLE, judge="the shipped comparison")
+    assert withhold(part, {"sg13g2_buf_2": "rise_transition -10 %"}, judged=SAMPLE,
+                    judge="the independent check") == ["sg13g2_inv_1"]
+    assert open_library(part).withheld == {"sg13g2_buf_2": "the independent check: rise_transition -10 %",
+                                           "sg13g2_nand2_2": "the shipped comparison: cell_fall 11 %"}
+    assert withhold(part, {}, judged=SAMPLE, judge="the independent check") == ["sg13g2_buf_2", "sg13g2_inv_1"]
+    assert _cells_in(lib_slow) == ["sg13g2_buf_2", "sg13g2_inv_1"]

@@ -299,7 +299,7 @@ STUB = """#!/bin/sh
 # the full-length flat table linearize makes of it
 log=""; while [ $# -gt 1 ]; do [ "$1" = "-o" ] && log="$2"; shift; done
 cat > "$log" <<'EOF'
-doAnalyses: TRAN:  Timestep too small; time = 1.34632e-14, timestep = 2.5e-24: trouble with node "v.xcsm_22.x1.v_dout#branch"
+doAnalyses: TRAN:  Timestep too small; time = @AT@, timestep = 2.5e-24: trouble with node "v.xcsm_22.x1.v_dout#branch"
 tran simulation(s) aborted
 EOF
 printf ' time            v(a)\\n' > flat.tbl
@@ -308,18 +308,34 @@ exit 0
 """
 
 
-def test_an_aborted_transient_is_an_error(tmp_path, monkeypatch, kit):
-    """ngspice exits 0 after `tran simulation(s) aborted` and its table
-    still spans the run: run_deck refuses it, naming the abort."""
-    from obrin.spice.run import SpiceRunError, run_deck
+def _stub_run(tmp_path, monkeypatch, kit, at: str):
+    from obrin.spice.run import run_deck
     bin_dir = tmp_path / "bin"
     bin_dir.mkdir()
-    (bin_dir / "ngspice").write_text(STUB)
+    (bin_dir / "ngspice").write_text(STUB.replace("@AT@", at))
     (bin_dir / "ngspice").chmod(0o755)
     monkeypatch.setenv("PATH", f"{bin_dir}{os.pathsep}{os.environ['PATH']}")
     deck = "* flat\n.control\ntran 1e-10 2e-09\nwrdata flat.tbl v(a)\n.endc\n.end\n"
+    return run_deck(kit, kit.prepare_run_dir(tmp_path / "r"), "flat", deck, tables=["flat.tbl"])
+
+
+@pytest.mark.parametrize("at", ("1.34632e-14", "1.99e-09"))
+def test_an_aborted_transient_is_an_error(tmp_path, monkeypatch, kit, at):
+    """ngspice exits 0 after `tran simulation(s) aborted` and its table
+    still spans the run: run_deck refuses it, naming the abort, whether it
+    stopped at the first steps (issue 48's playback) or half a percent
+    before the stop time."""
+    from obrin.spice.run import SpiceRunError
     with pytest.raises(SpiceRunError, match=r"(?s)failed \(exit 0\).*simulation\(s\) aborted"):
-        run_deck(kit, kit.prepare_run_dir(tmp_path / "r"), "flat", deck, tables=["flat.tbl"])
+        _stub_run(tmp_path, monkeypatch, kit, at)
+
+
+def test_an_abort_at_the_stop_time_itself_is_a_finished_run(tmp_path, monkeypatch, kit):
+    """ngspice-45 now and then gives up on a last step cut to nothing at
+    the stop time (a characterisation deck at mos_ss 27 C, a check deck):
+    every point was made, the run stands and its table is read."""
+    run = _stub_run(tmp_path, monkeypatch, kit, "2e-09")
+    assert run.tables["flat.tbl"]["time"][-1] == pytest.approx(2e-9, abs=1e-15)
 
 
 # ------------------------------------------------------------ a library's lock

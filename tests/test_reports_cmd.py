@@ -89,3 +89,15 @@ def test_committed_reports_name_no_machine_path():
 def test_a_machine_path_is_made_relative():
     text = f"library `{committed.REPO}/runs/lib/x` in {committed.REPO}"
     assert committed.checkout_relative(text) == "library `runs/lib/x` in ."
+
+
+@pytest.mark.parametrize("text, bad", [
+    ("", False), ("obrin: gate thevenin_arcs: FAIL, a listed miss\n", False),
+    ("Traceback (most recent call last):\n  File ...\nAttributeError: x\n", True),
+    ("obrin: library L: building nldm/x\nobrin: error: rise: t16 did not complete\n", True),
+    ("obrin: error: the case has no [line]\n", True)])
+def test_a_step_that_crashed_is_not_a_missed_gate(text, bad):
+    """A step exits 1 both when its own gate misses (its report written) and
+    when Python stops on a traceback or OBRIN on an error: the second is
+    never taken as a report made."""
+    assert committed.crashed(text) is bad

@@ -16,9 +16,7 @@ from obrin.charz.extracted import gate, report_md, verdicts
 from obrin.spec import limits
 
 
-def _tables(rows):
-    return pd.DataFrame([dict(cell=c, related_pin=p, when="", table=tb, kind=k, median=m)
-                         for c, p, tb, k, m in rows])
+from test_extracted import _tables  # noqa: E402  (the same made-up tables)
 
 
 @pytest.mark.parametrize("netlist, kind, limit_key", [
@@ -89,11 +87,17 @@ def test_the_corner_checks_median_is_a_median(monkeypatch, order, rels, median):
     timing = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
     recs = [_r(timing[i % 4], 100e-12 * (1 + x), 100e-12) for i, x in enumerate(rels)][::order]
     recs.append(_r("rise_capacitance", 3e-15, 2e-15))
+    import obrin.charz.placement as placement
+    import obrin.library.build as build
     data = SimpleNamespace(cells={"sg13g2_inv_1": None}, header=None)
     lib = SimpleNamespace(liberty=data, kit=None, corner=SimpleNamespace(name="tt"), path="made_up",
-                          parts={"cells": SimpleNamespace(manifest={"created": "made up"})})
+                          parts={"cells": SimpleNamespace(manifest={"created": "made up",
+                                                                    "cells": {"nldm": ["sg13g2_inv_1"]}},
+                                                          path="made_up")})
     monkeypatch.setattr(library, "open_library", lambda d: lib)
-    monkeypatch.setattr(check, "check_points", lambda kit, cells: ())
+    monkeypatch.setattr(build, "nldm_tables", lambda lib, cells: data)
+    monkeypatch.setattr(placement, "placed_nets", lambda *a, **k: None)
+    monkeypatch.setattr(check, "check_points", lambda kit, cells, place=None: ())
     monkeypatch.setattr(check, "max_cap_points", lambda data, cells: ())
     monkeypatch.setattr(check, "simulate_checks", lambda *a, **k: [])
     monkeypatch.setattr(check, "check_liberty", lambda data, sims, tol=None: list(recs))

@@ -122,12 +122,13 @@ MID_KIND = "mid"
 TIMED_KINDS = tuple(k[0] for k in POINT_KINDS if k[4])
 
 
-def check_points(kit, cells=None) -> tuple:
+def check_points(kit, cells=None, place=None) -> tuple:
     """The points of `cells` (default: all OBRIN characterises): every point
     kind for every arc and side-input state. Drivers rotate by the pin's
     place among all OBRIN's pins, so a cell's points do not depend on which
     other cells are checked; a pin's states share each point (its default
-    arc is judged there)."""
+    arc is judged there). place: (driver, pre, net at tt) -> the net at the
+    corner checked (obrin.charz.placement.placed_nets); None: tt's nets."""
     order = [(c, p) for c in CELLS for p in cell_inputs(kit, cell_spec(c))]
     pts = []
     for cell in (cells or CELLS):
@@ -143,8 +144,8 @@ def check_points(kit, cells=None) -> tuple:
                         driver, units = DRIVERS[(n + i) % len(DRIVERS)]
                     else:
                         units = dict(DRIVERS)[driver]
-                    pts.append(CheckPoint(cell, pin, driver, c_net * units, load * spec.drive,
-                                          when, pre, kind))
+                    net = c_net * units if place is None else place(driver, pre, c_net * units)
+                    pts.append(CheckPoint(cell, pin, driver, net, load * spec.drive, when, pre, kind))
     return tuple(pts)
 
 

@@ -24,27 +24,10 @@ from pathlib import Path
 import pandas as pd
 
 from .cells import CELLS
+from .shipped_libs import SHIPPED, shipped_corner  # noqa: F401  (their home: pincap_origin reads them too)
 
 REPORT = Path(__file__).resolve().parents[2] / "reports" / "shipped_extracted.md"
-# the kit's shipped libraries at its three supplies' nominal conditions,
-# with the MOS section of each
-SHIPPED = {"typ": ("sg13g2_stdcell_typ_1p20V_25C", "mos_tt"),
-           "slow": ("sg13g2_stdcell_slow_1p08V_125C", "mos_ss"),
-           "fast": ("sg13g2_stdcell_fast_1p32V_m40C", "mos_ff")}
 NETLISTS = ("plain", "extracted")
-
-
-def shipped_corner(kit, which: str):
-    """The shipped library's conditions as a corner: its MOS section (the
-    spec's paired RES section: no cell reads it) at its header's nominal
-    temperature and supply."""
-    from ..kit.corner import Corner
-    from ..liberty.reader import read_library_header
-    from ..spec import res_corner_for
-    name, mos = SHIPPED[which]
-    h = read_library_header(kit.shipped_liberty(name))
-    return Corner(mos, res_corner_for(mos), float(h.nom_temperature),
-                  round(float(h.nom_voltage * h.voltage_scale), 6))
 
 
 def gate(tables: pd.DataFrame, netlist: str) -> pd.DataFrame:
@@ -63,17 +46,33 @@ def compare_at(kit, which: str, lib_dir, cells=None, workers=None, netlists=NETL
     """netlist -> (the Liberty, its gated tables, the comparison's unmatched
     rows) at one shipped corner, each netlist's cells built where missing."""
     from ..library import Needs, library_for
-    from ..library.build import extracted_corner
-    from .shipped import compare_files
+    from ..library.build import extracted_corner, nldm_tables
+    from ..liberty.reader import read_liberty_tables
+    from .shipped import compare_shipped
     cells = list(cells or CELLS)
     base = shipped_corner(kit, which)
+    ref = read_liberty_tables(kit.shipped_liberty(SHIPPED[which][0]), cells)
     out = {}
     for netlist in netlists:
         corner = extracted_corner(kit, base, lib_dir) if netlist == "extracted" else base
         lib = library_for(kit, corner, Needs(nldm=tuple(cells)), lib_dir, workers)
-        res = compare_files(lib.liberty_path, SHIPPED[which][0], kit, cells)
+        # every cell as characterised, one left out of the Liberty included: judged again
+        res = compare_shipped(nldm_tables(lib, cells), ref, cells)
         out[netlist] = (lib.liberty_path, gate(res.tables, netlist), res.unmatched)
     return out
+
+
+def leave_out(results: dict, cells) -> dict:
+    """Each extracted cell that misses the gate at any corner left out of
+    every corner's extracted Liberty (obrin.library.build.withhold), the
+    judged others written: corner -> the cells its extracted Liberty holds."""
+    from ..library.build import withhold
+    miss = missing_cells(verdicts(results))
+    reasons = {c: "its extracted model misses the shipped comparison's gate: "
+               + ", ".join(f"{tb} {100 * m:.2f} % at {w}" for w, tb, m in got) for c, got in miss.items()}
+    return {which: withhold(Path(per["extracted"][0]).parent, reasons, judged=cells,
+                            judge="the shipped comparison")
+            for which, per in results.items() if "extracted" in per}
 
 
 def verdicts(results: dict) -> pd.DataFrame:
@@ -99,7 +98,25 @@ def missing_cells(v: pd.DataFrame) -> dict:
     return out
 
 
-def report_md(results: dict, command: str) -> str:
+def origin_section(origin, shipped: dict) -> list:
+    """report.md's lines on where each extracted pin's capacitance comes
+    from (obrin.charz.pincap_origin's measurement at typ)."""
+    from .pincap_origin import origin_md
+    return ["## Where each extracted pin's capacitance comes from (typ)", "",
+            "Each input pin measured in ngspice on five netlists of its cell (obrin/charz/pincap_origin.py): "
+            "the kit's schematic; the extracted cell as characterised (Magic's capacitors, pre_layout=1); "
+            "the same with pre_layout=0; Magic's devices alone with pre_layout 1 and 0. Full-swing "
+            "charge over VDD (80 ps ramps, 3 fF on the output, side inputs in the pin's first "
+            "sensitising state), fF; \"pre_layout's part\" is devices minus devices pl0 (the kit's gate "
+            "overlap lov and C-V length dlq, which Magic's rules do not extract), \"Magic's part\" "
+            "extracted minus devices; then Magic's capacitors on the pin by the node at their other "
+            "end (static, fF), and the shipped Liberty's pin capacitance (charge to the delay "
+            "threshold, a smaller measure than the full swing) for reference.", "",
+            *origin_md(origin, shipped), ""]
+
+
+def report_md(results: dict, command: str, origin=None, shipped_caps: dict | None = None,
+              written: dict | None = None) -> str:
     from ..environment import run_context
     v = verdicts(results)
     timing = v[v["kind"] == "timing"]
@@ -120,6 +137,11 @@ def report_md(results: dict, command: str) -> str:
     if worst_t is not None:
         lines.append(f"The worst extracted timing table: {100 * worst_t['median']:.2f} % "
                      f"({worst_t['cell']} {worst_t['table']} at {worst_t['corner']}).")
+    if written is not None:
+        lines.append("Written to the extracted Liberty: "
+                     + "; ".join(f"{w}: {len(c)} cells" for w, c in written.items())
+                     + (f"; left out of every corner's file: {', '.join(sorted(miss))}" if miss
+                        else "; none left out") + ".")
     lines += ["", "Each cell extracted from the kit's GDS by Magic with every parasitic capacitance and "
               "matched to the kit's CDL by netgen (obrin/kit/extract.py), characterised like the plain "
               "(schematic) cell: every arc and state on the same grid, driver-shaped input edges of "
@@ -141,6 +163,8 @@ def report_md(results: dict, command: str) -> str:
                              + "; ".join(f"{r.cell} {r.what} {r.related_pin} ({r.side})"
                                          for r in unmatched.itertuples()))
         lines.append("")
+    if origin is not None:
+        lines += origin_section(origin, shipped_caps or {})
     lines += [run_context(command), ""]
     return "\n".join(lines)
 
@@ -165,9 +189,18 @@ def main(argv=None) -> int:
         ap.error(f"unknown cells {unknown} or corners {corners}: cells of {', '.join(CELLS)}, "
                  f"corners of {', '.join(SHIPPED)}")
     results = {w: compare_at(kit, w, lib_dir, cells, args.workers) for w in corners}
+    origin, shipped_caps = None, {}
+    if "typ" in corners:
+        from ..liberty.reader import read_liberty_tables
+        from .pincap_origin import measure
+        origin = measure(kit, shipped_corner(kit, "typ"), cells, lib_dir / "pincap_origin", args.workers)
+        ship = read_liberty_tables(kit.shipped_liberty(SHIPPED["typ"][0]), cells)
+        shipped_caps = {(c, p): ship.cells[c].pins[p].capacitance for c, p in
+                        origin[["cell", "pin"]].drop_duplicates().itertuples(index=False)}
+    written = leave_out(results, cells)
     import sys
     cmd = " ".join(["python -m obrin.charz.extracted", *(sys.argv[1:] if argv is None else argv)])
-    write_whole(Path(args.out), report_md(results, cmd))
+    write_whole(Path(args.out), report_md(results, cmd, origin, shipped_caps, written))
     miss = missing_cells(verdicts(results))
     print(f"{'PASS' if not miss else 'FAIL'}: extracted cells within the gate at {', '.join(corners)}: "
           f"{len(cells) - len(miss)} of {len(cells)}" + (f" (missing {', '.join(sorted(miss))})" if miss else "")

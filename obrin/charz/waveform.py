@@ -55,6 +55,11 @@ def levels(header: LibraryHeader) -> np.ndarray:
 # by LOAD_RETRY_SCALE and run again, at most LOAD_RETRIES times
 LOAD_RETRY_SCALE = 2.0
 LOAD_RETRIES = 3
+# and a slew sharper than the guess's lightest load gives (the extracted
+# buf_2 at mos_ss 125 C 1.08 V: 31 ps at 20 ps's lightest load, 26 ps alone)
+# is run again once on loads of LIGHT_RETRY_SCALE x the guess, added to the
+# first run's loads
+LIGHT_RETRY_SCALE = 0.1
 
 
 def _loads(slew: float, scale: float = 1.0) -> list:
@@ -171,6 +176,14 @@ def measure_driver_waveforms(kit, corner, header: LibraryHeader, run_dir, worker
         for k, r in zip(short, again):
             jobs[k] = dict(jobs[k], scale=jobs[k].get("scale", 1.0) * LOAD_RETRY_SCALE)
             res[k] = r
+    sharp = [k for k, (s, r) in enumerate(zip(slews, res)) if any(min(r[f"slew_{e}"]) > s for e in ("rise", "fall"))
+             and jobs[k].get("scale", 1.0) == 1.0]
+    if sharp:
+        # the lighter loads join the first run's: together they bracket the slew
+        # where the cell can make it, else the sharpest of them stands for it
+        again = run_pool(run_slew, [dict(jobs[k], scale=LIGHT_RETRY_SCALE) for k in sharp], workers)
+        for k, r in zip(sharp, again):
+            res[k] = {key: list(r[key]) + list(res[k][key]) for key in res[k]}
     lv = levels(header)
     out = {}
     for edge in ("rise", "fall"):

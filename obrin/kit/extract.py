@@ -8,11 +8,15 @@ Why Magic: the kit ships its Magic technology (libs.tech/magic) and its
 netgen set-up, both on this machine; Magic extracts a cell from the GDS in
 tens of milliseconds and writes the kit's own device subcircuits
 (sg13_lv_nmos / sg13_lv_pmos with w, l, ad, as, pd, ps), so ngspice runs the
-netlist with the kit's models as they are. Each extracted device is given
-pre_layout=0: the kit's MOS subcircuit adds, by default (pre_layout=1),
-an estimate of the overlap and fringe capacitance a layout brings
-(sg13g2_moslv_parm.lib: lov, dlq, cfrw), which the extraction now gives
-(it is what that switch is for). Resistance is not extracted:
+netlist with the kit's models as they are. Each extracted device keeps the
+kit's pre_layout=1, written out: that switch sets the gate overlap length
+lov and the C-V length offset dlq of the kit's MOS model
+(sg13g2_moslv_parm.lib; cfrw does not depend on it), a capacitance inside
+the device that Magic's IHP rules do not extract (they hold no
+gate-to-diffusion term). With pre_layout=0 the extracted pins came out
+20-27 % below the shipped tables, 0.7-1.3 fF a pin short; where each pin's
+capacitance comes from is measured by obrin.charz.pincap_origin (issue 43).
+Resistance is not extracted:
 Magic's extresist keeps each net's lumped capacitance and adds distributed
 capacitance on the split nodes as well, counting part of it twice.
 
@@ -153,7 +157,8 @@ def write_cell(path: Path, cell: str, ports: tuple, devices: list, caps: list, s
     lines = [f"* {cell} extracted by OBRIN from {source} (Magic, every parasitic capacitance)",
              f".subckt {cell} {' '.join(ports)}"]
     for name, model, params, nodes in sorted(devices, key=lambda d: (len(d[0]), d[0])):
-        params = {**params, "pre_layout": 0.0}       # the layout's capacitance is extracted
+        # the device's own overlap: Magic extracts wiring and diffusion, not this
+        params = {**params, "pre_layout": 1.0}
         p = " ".join(f"{k}={v:.6g}" for k, v in sorted(params.items()))
         lines.append(f"{name} {' '.join(nodes)} {model} {p}")
     for k, (a, b, c) in enumerate(sorted((*sorted((a, b)), c) for a, b, c in caps)):

@@ -40,9 +40,9 @@ from ..liberty.writer import write_liberty
 from ..progress import note
 from .stamps import FORMAT, current_stamps, sha256_file, stale_reason
 from .store import (BUILD_DIR, ENTRY_DIRS, MANIFEST, PARTS, SERVES, CornerLibrary, EntryError, LibraryError,
-                    corner_from_json, corner_json, library_name, liberty_file_name, load_part, locked,
-                    part_corner, part_dir, read_manifest, rppd_key, rppd_mm_key, stamps_of, verify_entries,
-                    write_manifest, write_rppd)
+                    corner_from_json, corner_json, entry_path, library_name, liberty_file_name, load_part,
+                    locked, part_corner, part_dir, read_manifest, rppd_key, rppd_mm_key, stamps_of,
+                    verify_entries, withheld_cells, write_manifest, write_rppd)
 
 # the CSM measurement grid: stored with each entry, so a change rebuilds it
 CSM_RECIPE = {"dc_step": 0.01, "cap_step": 0.05, "margin": 0.2}
@@ -116,7 +116,8 @@ def waveform_recipe() -> dict:
     from ..charz import waveform as wf
     return {"ref_driver": wf.REF_DRIVER, "levels": [float(x) for x in wf.LEVELS],
             "clip": float(wf.CLIP), "slew_per_f": float(wf.SLEW_PER_F),
-            "slew_min_s": float(wf.SLEW_MIN), "load_factors": [float(x) for x in wf.LOAD_FACTORS]}
+            "slew_min_s": float(wf.SLEW_MIN), "load_factors": [float(x) for x in wf.LOAD_FACTORS],
+            "light_retry_scale": float(wf.LIGHT_RETRY_SCALE)}
 
 
 def nldm_recipe(kit, cell: str) -> dict:
@@ -251,7 +252,9 @@ class _Builder:
         sure += [f"nldm/{c}" for c in nldm]
         # the merged Liberty: made again for certain when missing or made from
         # other cells or tables than those kept; perhaps, when only remade ones differ
-        listed = {e["cell"]: e["sha256"] for e in self.m["entries"].values() if e.get("kind") == "nldm"}
+        out = withheld_cells(self.m)
+        listed = {e["cell"]: e["sha256"] for e in self.m["entries"].values()
+                  if e.get("kind") == "nldm" and e["cell"] not in out}
         kept = {c: h for c, h in listed.items() if c not in nldm}
         made_from = (self.entry("liberty") or {}).get("from")
         if (needs.nldm or listed) and (not isinstance(made_from, dict)
@@ -366,12 +369,14 @@ class _Builder:
         waveforms and rules comment the entries declare: the same in every
         entry, or an error naming the entries that differ."""
         from ..liberty.reader import read_liberty_tables
-        src = {e["cell"]: (k, e) for k, e in self.m["entries"].items() if e.get("kind") == "nldm"}
+        out = withheld_cells(self.m)     # left out by a judge (withhold): not written
+        src = {e["cell"]: (k, e) for k, e in self.m["entries"].items()
+               if e.get("kind") == "nldm" and e["cell"] not in out}
         if not src:
             return
         made_from = {c: src[c][1]["sha256"] for c in sorted(src)}
         e = self.entry("liberty")
-        if e is not None and e.get("from") == made_from:
+        if e is not None and e.get("from") == made_from and e.get("withheld", {}) == out:
             return
         cells, header, waves, rules = {}, None, {}, {}
         for c in sorted(src):
@@ -395,7 +400,8 @@ class _Builder:
                                      f"supply): NLDM from OBRIN's own ngspice runs of the kit's stdcell spice view (driver-shaped "
                                      f"input edges, declared below); units and thresholds from {HEADER_LIB}.lib; "
                                      f"area from the cell LEF")
-        _add(self.dir, self.m, "liberty", path, kind="liberty", cells=sorted(cells), **{"from": made_from})
+        _add(self.dir, self.m, "liberty", path, kind="liberty", cells=sorted(cells), withheld=out,
+             **{"from": made_from})
         self.built.append("liberty")
 
     def rppd(self, sizes) -> None:
@@ -708,6 +714,59 @@ def ensure_library(case, lib_dir=None, workers: int | None = None, rebuild: bool
         raise LibraryError(f"netlist {netlist!r}: one of schematic, extracted")
     return library_for(kit, case.corner, needs or needs_of(case), lib_dir, workers, rebuild,
                        keep_runs)
+
+
+def withhold(part_dir, reasons: dict, judged=None, judge: str = "judge") -> list:
+    """A judge's verdict on a cells' part (part_dir): the cells of `reasons`
+    (cell -> why) are left out of its Liberty. The verdict replaces that
+    judge's last one for the cells `judged` (default: every cell of the
+    part; a cell judged and not in `reasons` is no longer left out by this
+    judge) and holds while each cell's tables are the ones judged; another
+    judge's verdicts stand. The part's Liberty is written again without
+    every cell any judge leaves out, and its manifest says who is out, by
+    which judge and why. Returns the cells written."""
+    from ..kit.pdk import load_kit
+    part_dir = Path(part_dir)
+    with locked(part_dir):
+        m = read_manifest(part_dir)
+        if m is None or m.get("part") != "cells":
+            raise LibraryError(f"library {part_dir}: not a cells' part (no {MANIFEST} of one)")
+        unknown = sorted(c for c in reasons if f"nldm/{c}" not in m["entries"])
+        if unknown:
+            raise LibraryError(f"library {part_dir}: cannot leave out {', '.join(unknown)}: no such cell in it")
+        judged = set(m["cells"]["nldm"] if judged is None else judged) | set(reasons)
+        verdicts = dict(m.get("withheld") or {})
+        kept = {c: w for c, w in verdicts.get(judge, {}).items() if c not in judged}
+        kept.update({c: {"why": str(why), "nldm_sha256": m["entries"][f"nldm/{c}"]["sha256"]}
+                     for c, why in reasons.items()})
+        verdicts[judge] = dict(sorted(kept.items()))
+        m["withheld"] = {j: v for j, v in sorted(verdicts.items()) if v}
+        kit = load_kit(m.get("kit", {}).get("name", "sg13g2"))
+        b = _Builder(kit, corner_from_json(m["corner"]), part_dir, m, workers=1)
+        b.liberty()
+        write_manifest(part_dir, m)
+        return list(m["entries"]["liberty"]["cells"])
+
+
+def nldm_tables(lib, cells) -> LibraryData:
+    """Every cell of `cells` as characterised in the library's cells' part
+    (its nldm entries, a cell left out of the Liberty included): what a
+    judge of the part reads."""
+    from ..liberty.reader import read_liberty_tables
+    part = lib.parts["cells"]
+    if not cells:
+        raise LibraryError(f"library {part.path}: no cell to read")
+    data = None
+    for c in cells:
+        e = part.manifest["entries"].get(f"nldm/{c}")
+        if e is None:
+            raise LibraryError(f"library {part.path}: no nldm entry of {c}")
+        one = read_liberty_tables(entry_path(part.path, f"nldm/{c}", e), [c])
+        if data is None:
+            data = one
+        else:
+            data.cells[c] = one.cells[c]
+    return data
 
 
 def extracted_corner(kit, corner, lib_dir):

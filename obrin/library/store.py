@@ -180,6 +180,21 @@ def locked(lib_dir: Path, stream=None):
         os.close(fd)
 
 
+def withheld_cells(m: dict) -> dict:
+    """cell -> why, of the cells a judge left out of this part's Liberty
+    (obrin.library.build.withhold; m["withheld"]: judge -> cell -> verdict)
+    whose tables are still the ones judged (the nldm entry's sha256 then); a
+    cell made again is judged again. A cell two judges leave out gives both
+    reasons."""
+    out = {}
+    for judge, cells in sorted((m.get("withheld") or {}).items()):
+        for cell, w in cells.items():
+            e = m["entries"].get(f"nldm/{cell}")
+            if e is not None and e.get("sha256") == w.get("nldm_sha256"):
+                out[cell] = f"{out[cell]}; {judge}: {w['why']}" if cell in out else f"{judge}: {w['why']}"
+    return out
+
+
 def own_name(name: str) -> bool:
     """Whether a name in a library folder is one a library keeps."""
     return (name in (MANIFEST, LOCK, BUILD_DIR, *ENTRY_DIRS) or name.endswith(".part")
@@ -309,6 +324,7 @@ class CornerLibrary:
     parts: dict = field(default_factory=dict)       # "cells" / "rppd" -> LibraryPart
     liberty: object = None            # LibraryData of the merged Liberty
     liberty_path: Path | None = None
+    withheld: dict = field(default_factory=dict)    # cell -> why it is left out of the Liberty
     csm: dict = field(default_factory=dict)         # cell -> CsmModel
     built: list = field(default_factory=list)       # entry keys this call built
     rppd_values: dict = field(default_factory=dict)  # (w_um, l_um) -> RppdValues
@@ -338,6 +354,7 @@ class CornerLibrary:
         self.built += [k for k in other.built if k not in self.built]
         if other.liberty is not None:
             self.liberty, self.liberty_path = other.liberty, other.liberty_path
+        self.withheld.update(other.withheld)
         for name in ("csm", "rppd_values", "mismatch", "rppd_mismatch"):
             getattr(self, name).update(getattr(other, name))
 
@@ -374,6 +391,7 @@ def load_part(lib: CornerLibrary, part: str, lib_dir: Path, corner, m: dict, bui
     from ..liberty.reader import read_liberty_tables
     lib.parts[part] = LibraryPart(part, lib_dir, corner, m, sha256_file(lib_dir / MANIFEST))
     lib.built += list(built)
+    lib.withheld.update(withheld_cells(m))
     # a current-source model states its sections, temperature and supply
     want_corner = {k: v for k, v in corner_json(corner).items() if k in ("mos", "res", "temp_c", "vdd")}
     for key, e in sorted(m["entries"].items()):

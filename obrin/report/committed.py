@@ -178,6 +178,11 @@ def _copy(src: Path, dst: Path) -> None:
     tmp.replace(dst)
 
 
+def crashed(stderr: str) -> bool:
+    """Whether a step's stderr holds a Python traceback or an error line."""
+    return "Traceback (most recent call last)" in stderr or "\nobrin: error: " in f"\n{stderr}"
+
+
 def make(rep: Report, log=print) -> dict:
     """Run one report's steps and copy what it keeps; (seconds, commands)."""
     rep.run.mkdir(parents=True, exist_ok=True)
@@ -195,13 +200,16 @@ def make(rep: Report, log=print) -> dict:
         log(f"obrin reports: {rep.name}: {shown[-1]}")
         t = time.perf_counter()
         # the command stops (SIGTERM, its stage cleared) if this one ends first
-        p = subprocess.run(_exe(argv), cwd=REPO, stdout=subprocess.PIPE, text=True, env=env,
-                           preexec_fn=lambda parent=os.getpid(): die_with_parent(parent, signal.SIGTERM))
+        p = subprocess.run(_exe(argv), cwd=REPO, stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                           env=env, preexec_fn=lambda parent=os.getpid(): die_with_parent(parent, signal.SIGTERM))
         seconds.append(time.perf_counter() - t)
         out = p.stdout
-        # a run whose own gate misses still writes its report (exit 1); anything else is an error
-        if p.returncode not in (0, 1):
-            raise SystemExit(f"obrin reports: {rep.name}: `{shown[-1]}` exited {p.returncode}")
+        sys.stderr.write(p.stderr)
+        # a run whose own gate misses still writes its report (exit 1); anything
+        # else is an error, and so is a crash (Python exits 1 on a traceback too)
+        if p.returncode not in (0, 1) or crashed(p.stderr):
+            raise SystemExit(f"obrin reports: {rep.name}: `{shown[-1]}` exited {p.returncode}"
+                             + (" after a traceback" if crashed(p.stderr) else ""))
     context = run_context(" && ".join(shown)) + " Wall time " + ", ".join(
         f"{t:.0f} s" for t in seconds) + (" (one a command)." if len(seconds) > 1 else ".")
     dest = REPORTS / rep.name

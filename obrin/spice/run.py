@@ -192,7 +192,7 @@ def run_deck(kit, run_dir: Path, name: str, deck: str, tables=(), meas=()) -> Sp
     text = log.read_text(errors="replace") if log.exists() else ""
     # an aborted analysis (time step too small) exits 0, and `linearize` then
     # stretches its last point over the whole run: a flat, full-length table
-    if rc != 0 or _failed(_error_lines(text)):
+    if rc != 0 or _failed(_error_lines(text), deck):
         raise SpiceRunError(f"{what} failed (exit {rc}){_disk_full(run_dir)}; see {log}:\n"
                            + _error_lines(text)[-2000:])
     read = {}
@@ -365,15 +365,35 @@ def _read_text(path: Path, run: str) -> str:
         raise SpiceRunError(f"{path}: {run or 'ngspice'}: cannot read it ({e.strerror})") from None
 
 
-def _failed(lines: str) -> bool:
+_ABORT_AT = re.compile(r"timestep too small; time = ([-+0-9.eE]+)", re.I)
+
+
+def _failed(lines: str, deck: str = "") -> bool:
+    """Whether a run's error lines say it failed. An analysis aborted on a
+    time step too small before its stop time failed; one that aborts at its
+    stop time itself (ngspice-45 does, now and then, on a last step cut
+    to nothing: a characterisation deck at mos_ss 27 C, a check deck with
+    10-90 % thresholds) has made every point up to it, which the table's own
+    span check holds."""
     low = lines.lower()
-    return "error" in low or "fatal" in low or "aborted" in low or "timestep too small" in low
+    if "error" in low or "fatal" in low:
+        return True
+    if "aborted" not in low and "timestep too small" not in low:
+        return False
+    m = _TRAN.search(deck)
+    at = [spice_number(x) for x in _ABORT_AT.findall(lines)]
+    if m is None or not at or any(a is None for a in at):
+        return True
+    tstep, tstop = spice_number(m.group(1)), spice_number(m.group(2))
+    if tstep is None or tstop is None:
+        return True
+    return any(a < tstop * (1 - 1e-5) for a in at)     # ngspice prints 6 digits
 
 
 def _error_lines(text: str) -> str:
     keep = [l for l in text.splitlines()
             if l.lstrip().lower().startswith(("error", "fatal")) or "simulation(s) aborted" in l
-            or "timestep too small" in l]
+            or "timestep too small" in l.lower()]
     return "\n".join(keep)
 
 

@@ -381,13 +381,22 @@ min written as its max, a doubled leakage and a max_capacitance x2 or x0.5
 each fail on a value. OpenSTA reads the ranges: on a three-cell chain its min
 and max arrivals differ by 3-10 % (the same without ranges).
 
-The same check at a slow and a fast corner (`python -m obrin.charz.check_report
-LIB_DIR ...` on the libraries `obrin char` builds there; report
+The same check at the kit's slow and fast corner (`python -m
+obrin.charz.check_report LIB_DIR ...` on the libraries `obrin char` builds
+there, made again by `obrin reports liberty_corners`:
 `reports/liberty_corners.md`, which records its commit, command, cores and
-load; run on this machine, not in CI): at mos_ss/res_wcs/125 C/1.08 V median
-0.72 %, 11 of 300 delays and transitions past 5 % or 2 ps; at
-mos_ff/res_bcs/-40 C/1.32 V median 0.68 %, 1 of 372, and 7 capacitance-range
-records past the check's 5 % (unmet.toml `liberty_timing_5pct_every_arc`).
+load), each point's net set at the corner so that its driver makes the
+edge it makes at tt (`obrin/charz/placement.py`; set for tt alone, 20 timed
+points at ss and 6 at ff fell off the tables and the capacitance points
+stopped short of the ranges' ends): every point kind judged at both. At
+mos_ss 125 C 1.08 V median 0.68 %, 4 of 717 records past the class bounds;
+at mos_ff -40 C 1.32 V 0.91 %, 1 of 717. A cell with a record past its class
+bound is left out of that corner's Liberty: at ss inv_1 (fall_transition
+-10.9 %), inv_4 (-11.8 %) and nand2_2 (-11.0 %), at ff nor2_1
+(fall_capacitance -5.1 %) (unmet.toml `liberty_cells_left_out_at_corners`);
+while inv_1 is out of the ss file, `obrin line` refuses that library at ss.
+CI checks buf_2 and inv_1 at both ends on the sweep's libraries
+(`tests/test_charz_corners.py`).
 
 Against the shipped typ tables (`python -m obrin.charz.shipped`, report
 `reports/shipped_tt.md`; a comparison, never a source) every table's median
@@ -399,21 +408,36 @@ delay threshold).
 layout instead: Magic extracts each from the kit's GDS with every parasitic
 capacitance, netgen matches it to the kit's CDL with the kit's set-up
 (devices, connections, w and l; `obrin/kit/extract.py`, which says why Magic
-and why no resistance), each device gets the kit's `pre_layout=0`, and the
-decks include that netlist in place of the schematic one, into a cells' part
-of its own. Against the shipped tables at typ, slow and fast (`python -m
-obrin.charz.extracted`, made again by `obrin reports shipped_extracted`:
-`reports/shipped_extracted.md`), every extracted timing table's median is
-within 0.27-8.81 % (the gate 10 %, spec.toml), and 8 of 9 cells pass the
-whole gate: mux2_1's extracted input capacitance misses the 25 % (27.22 %
-at typ; unmet.toml `shipped_median_extracted_cells`). CI extracts all nine
+and why no resistance), each device keeps the kit's `pre_layout=1` (written
+out), and the decks include that netlist in place of the schematic one, into
+a cells' part of its own. `pre_layout` sets the gate overlap in the kit's
+MOS model, a capacitance Magic's IHP rules do not extract; with
+`pre_layout=0` the extracted pins came out short by that overlap (inv_1 A
+3.095 fF full swing against 4.182 fF with it). Where each extracted pin's
+capacitance comes from, the same pin on five netlists (schematic; extracted
+with `pre_layout` 1 and 0; Magic's devices alone with 1 and 0) and Magic's
+capacitors on it by what they join, is the last table of
+`reports/shipped_extracted.md` (`python -m obrin.charz.pincap_origin`, run
+by `python -m obrin.charz.extracted`, made again by `obrin reports
+shipped_extracted`). Against the shipped tables at typ, slow and fast in
+that report, 7 of 9 cells pass the whole gate: every timing table's median
+within 5.72 % (the gate 10 %, spec.toml), pin capacitances within
+6.16-9.98 %. mux2_1 misses (cell_fall
+16.71 % at typ and 18.31 % at slow, capacitance ranges to 30.62 %) and so
+does dlygate4sd3_1 (capacitance ranges to 29.20 %): both carry large Magic
+capacitance on internal nodes (mux2_1 A1 0.613 fF), and `python -m
+obrin.charz.extracted` leaves them out of every corner's extracted Liberty
+(the part's manifest says why; `obrin line` refuses a line that needs a cell
+left out; unmet.toml `shipped_median_extracted_cells`). CI extracts all nine
 and gates three (inv_1, nand2_2, buf_2) at typ (`tests/test_extracted.py`).
 The extracted Liberty against the independent real-driver check (whose
 decks drive the extracted cells too; `python -m obrin.charz.check_report`,
 made again by `obrin reports liberty_extracted`:
-`reports/liberty_extracted.md`): median 0.75 % at typ, 0.66 % at slow and
-fast; past the check's class bounds 0 of 717 records at typ, 1 of 577 at
-slow, 3 of 677 at fast.
+`reports/liberty_extracted.md`), its points placed at each corner: median
+0.77 % at typ, 0.73 % at slow, 0.83 % at fast; past the check's class bounds
+1 of 717 records at typ, 5 at slow, 1 at fast, and each cell with such a
+record left out of that corner's file too (nand2_2 at typ; inv_1, inv_4 and
+nand2_2 at slow; nor2_1 at fast).
 
 ## The flow, folder by folder
 
@@ -529,11 +553,12 @@ Limits, derates, SDC values and corner-RC pairs live in `spec.toml`. What is
 not met yet lives in `unmet.toml`, one row each with its measured value: the
 figures missed (answer scaling, OpenSTA's own delay calculation, the one-stage
 gates' 5 %, the answer's 0.5 ps at slow corners, the pi with the cell models,
-five Thevenin arcs of the nine cells) and every part of the brief not built
-(current-source models and their ngspice playback for the seven cells the
-line does not use, their CCS Liberty, an extracted cell that misses its
-gate left out of the extracted Liberty (mux2_1's input capacitance),
-ladder sizing, jitter, supply sensitivity, layout and sign-off). Each row's
+five Thevenin arcs of the nine cells), the cells left out of a written
+Liberty until they pass (two extracted cells against the shipped tables,
+four plain cells at the slow and fast corner), and every part of the brief
+not built (current-source models and their ngspice playback for the seven
+cells the line does not use, their CCS Liberty, ladder sizing, jitter,
+supply sensitivity, layout and sign-off). Each row's
 test is a strict expected failure of the assertion that will hold it once
 built; CI prints the list.
 
