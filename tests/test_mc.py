@@ -242,6 +242,47 @@ def test_a_copy_that_is_not_the_kits_device_is_refused(corner_lib, monkeypatch, 
         csm_mismatch.measure_mismatch(corner_lib.kit, corner_lib.corner, model, tmp_path / "mm", workers=2)
 
 
+@pytest.fixture(scope="module")
+def inv_csm(tmp_path_factory):
+    """inv_1's current-source model at tt, 27 C, 1.2 V, measured here on the
+    library's grid (a few seconds; no corner library)."""
+    from obrin.dcalc.csm import measure_csm
+    from obrin.kit.corner import Corner
+    from obrin.kit.pdk import load_kit
+    from obrin.library.build import CSM_RECIPE
+    kit, corner = load_kit(), Corner()
+    return kit, corner, measure_csm(kit, corner, "sg13g2_inv_1", tmp_path_factory.mktemp("inv_csm"),
+                                    workers=2, **CSM_RECIPE)
+
+
+@pytest.mark.parametrize("shift, refused", ((5e-4, False), (8e-4, True)))
+def test_the_copys_check_holds_at_its_limit(inv_csm, monkeypatch, tmp_path, shift, refused):
+    """The copy's check at its own limit (MATCH_REL, 1e-3 of the table's
+    largest current): a delvto of 0.5 mV planted in OBRIN's copy of the
+    nmos moves the all-nominal run by about 0.77e-3 of it and is taken,
+    its figure kept; 0.8 mV (about 1.23e-3) is refused. A check loosened to
+    1 % would take both."""
+    import dataclasses
+    from obrin.dcalc import csm_mismatch
+    from obrin.dcalc.csm import CsmError
+    from obrin.kit.mismatch import mos_mismatch
+    real = mos_mismatch
+
+    def shifted(kit, device):
+        mm = real(kit, device)
+        if device != "sg13_lv_nmos":
+            return mm
+        return dataclasses.replace(mm, text=mm.text.replace("(0+obrin_d_delvto)", f"({shift:g}+obrin_d_delvto)"))
+    monkeypatch.setattr(csm_mismatch, "mos_mismatch", shifted)
+    kit, corner, model = inv_csm
+    if refused:
+        with pytest.raises(CsmError, match=r"differs from the model's table by 0\.001\d* of its largest current"):
+            csm_mismatch.measure_mismatch(kit, corner, model, tmp_path / "mm", workers=2)
+        return
+    got = csm_mismatch.measure_mismatch(kit, corner, model, tmp_path / "mm", workers=2)
+    assert 0.5 * csm_mismatch.MATCH_REL < got.nominal_match < csm_mismatch.MATCH_REL
+
+
 def test_the_basis_and_the_explicit_tables_agree(mc_lib):
     """A draw as weights of the model's basis channels is the draw made into
     the model's own J table (CsmMismatch.sample), at points off the grid."""
@@ -264,3 +305,102 @@ def test_the_basis_and_the_explicit_tables_agree(mc_lib):
         # and the draw moved the current: not a zero weight
         n, _, _ = model.stages[s].current(vi, vo)
         assert np.max(np.abs(e[:, 0] - n[:, 0])) > 1e-6
+
+
+@pytest.fixture(scope="module")
+def inv_mm(inv_csm, tmp_path_factory):
+    from obrin.dcalc.csm_mismatch import measure_mismatch
+    kit, corner, model = inv_csm
+    return measure_mismatch(kit, corner, model, tmp_path_factory.mktemp("inv_mm"), workers=2)
+
+
+def _inv_currents(kit, corner, folder, device: str, deviations: dict, points: list) -> np.ndarray:
+    """The kit's inv_1 with `device` made OBRIN's mismatch copy at
+    `deviations` ({param: value}), in this test's own deck: the current
+    into Y at each (v_A, v_Y) of `points` (one source pair each)."""
+    import subprocess
+    from obrin.kit.mismatch import mos_mismatch
+    from obrin.spice.deck import kit_subckt
+    lines = kit_subckt(kit, "sg13g2_inv_1").splitlines()
+    model = next(l.split()[5] for l in lines if l.split() and l.split()[0] == device)
+    mm = mos_mismatch(kit, model)
+    sub = [lines[0].replace(".subckt sg13g2_inv_1 ", ".subckt inv_dev ", 1)]
+    for l in lines[1:]:
+        w = l.split()
+        if w and w[0] == device:
+            w[5] = mm.name
+            l = " ".join(w) + " " + " ".join(f"obrin_d_{p}={v:.9g}" for p, v in deviations.items())
+        sub.append(l)
+    deck = [f"* {device} at {deviations}", f".lib cornerMOSlv.lib {corner.mos}", ".include sg13g2_stdcell.spice",
+            f".temp {corner.temp_c:g}", mm.text, *sub, f"VDD vdd 0 {corner.vdd:g}"]
+    for k, (a, y) in enumerate(points):
+        deck += [f"VA{k} a{k} 0 {a:.6g}", f"VY{k} y{k} 0 {y:.6g}", f"X{k} y{k} a{k} vdd 0 inv_dev"]
+    deck += [".control", "set num_threads=1", "op",
+             "wrdata j.tbl " + " ".join(f"i(vy{k})" for k in range(len(points))), "quit", ".endc", ".end", ""]
+    kit.prepare_run_dir(folder)
+    (folder / "j.sp").write_text("\n".join(deck))
+    p = subprocess.run(["ngspice", "-b", "j.sp"], cwd=folder, capture_output=True, text=True, env=kit.env())
+    assert p.returncode == 0 and "rror" not in p.stdout, p.stdout[-1500:]
+    # ngspice's i(VY) runs from y through the source: the current into the cell's output is minus it
+    return -np.loadtxt(folder / "j.tbl").ravel()[1::2]
+
+
+def _inv_points(model, corner):
+    """Grid points of inv_1's J table with both voltages between the rails,
+    every 0.1 V: (points, their (i, j) indices)."""
+    g = model.stages[0].current
+    xs, ys = g.axes()
+    ij = [(i, j) for i in range(0, xs.size, 10) for j in range(0, ys.size, 10)
+          if 0.0 <= xs[i] <= corner.vdd + 1e-9 and 0.0 <= ys[j] <= corner.vdd + 1e-9]
+    return [(xs[i], ys[j]) for i, j in ij], ij
+
+
+@pytest.mark.parametrize("param", ("delvto", "factuo", "l"))
+@pytest.mark.parametrize("times", (1.0, -1.0))
+def test_a_draw_made_into_the_table_is_the_devices_own_current(inv_mm, inv_csm, tmp_path, param, times):
+    """inv_1's nmos drawn +-1 sigma of one parameter (the draws its slope
+    and curvature come from): the model's table with the draw made in (J0 +
+    s1 d + s2 d^2, CsmMismatch.sample) at grid points between the rails,
+    against this test's own deck of the same device at that deviation:
+    within 0.2 % of the largest change the draw makes plus 2e-4 of the
+    table's largest current (where two ngspice runs of the nominal device
+    agree: csm_mismatch.MATCH_REL's measured floor, 0.8e-4). A slope off by
+    2 moves the table by the whole change."""
+    kit, corner, model = inv_csm
+    dev = next(d for d in inv_mm.devices if d["model"] == "sg13_lv_nmos")
+    d = times * dev["sigma"][param]
+    pts, ij = _inv_points(model, corner)
+    spice = _inv_currents(kit, corner, tmp_path, dev["name"], {param: d}, pts)
+    g = model.stages[0].current
+    sample = inv_mm.sample(model, {dev["name"]: {param: d}}).stages[0].current
+    got = np.array([sample.values[i, j, 0] for i, j in ij])
+    j0 = np.array([g.values[i, j, 0] for i, j in ij])
+    change = np.abs(spice - j0).max()
+    assert change > 1e-3 * np.abs(j0).max()        # the draw moves the current at all
+    tol = 0.002 * change + 2e-4 * np.abs(g.values[..., 0]).max()
+    assert np.abs(got - spice).max() <= tol, (np.abs(got - spice).max(), tol, change)
+
+
+@pytest.mark.parametrize("param", ("delvto", "l"))
+@pytest.mark.parametrize("device_model", ("sg13_lv_nmos", "sg13_lv_pmos"))
+def test_the_curvature_is_the_devices_own_at_two_sigma(inv_mm, inv_csm, tmp_path, param, device_model):
+    """The curvature term at 2 sigma, s2 (2 sd)^2, against this test's own
+    second difference (J(+2 sd) + J(-2 sd) - 2 J(0)) / 2 of the device in
+    one deck (its quartic term is a few % of it): within 30 % of it plus
+    3e-4 of the local current at every grid point between the rails, and
+    at least one point where the curvature stands clear of that floor, so
+    a curvature off by 2 lands outside."""
+    kit, corner, model = inv_csm
+    dev = next(d for d in inv_mm.devices if d["model"] == device_model)
+    k = inv_mm.devices.index(dev)
+    p = inv_mm.params.index(param)
+    sd = dev["sigma"][param]
+    pts, ij = _inv_points(model, corner)
+    j = {s: _inv_currents(kit, corner, tmp_path / f"d{s:+d}", dev["name"], {param: s * sd}, pts)
+         for s in (2, -2, 0)}
+    c_test = (j[2] + j[-2] - 2 * j[0]) / 2
+    c_model = np.array([inv_mm.s2[k, p, a, b] for a, b in ij]) * (2 * sd) ** 2
+    floor = 3e-4 * np.abs(j[0]) + 1e-9
+    assert np.all(np.abs(c_model - c_test) <= 0.3 * np.abs(c_test) + floor), \
+        np.max(np.abs(c_model - c_test) - 0.3 * np.abs(c_test) - floor)
+    assert np.any(np.abs(c_test) > 2 * (0.3 * np.abs(c_test) + floor)), "no point where the curvature shows"
