@@ -21,10 +21,13 @@ PEER_CELLS = ("sg13g2_inv_1", "sg13g2_buf_2", "sg13g2_nand2_2")
 
 
 @pytest.fixture(scope="session")
-def charlib_venv(tmp_path_factory):
-    """CharLib's environment, made once for the session (pip from the index)."""
-    from obrin.peer.charlib import peer_python
-    venv = tmp_path_factory.mktemp("charlib") / "venv"
+def charlib_venv():
+    """CharLib's environment where `obrin peer charlib` keeps it
+    (runs/venv/charlib-1.0.0): .ci/run makes it before the tests, as a user's
+    first `obrin peer charlib` does; here it is reused, or made if missing
+    (pip from the index), never made inside a test's own folder."""
+    from obrin.peer.charlib import default_venv, peer_python
+    venv = default_venv()
     peer_python(venv, log=lambda m: None)
     return venv
 
