@@ -404,3 +404,24 @@ def test_the_curvature_is_the_devices_own_at_two_sigma(inv_mm, inv_csm, tmp_path
     assert np.all(np.abs(c_model - c_test) <= 0.3 * np.abs(c_test) + floor), \
         np.max(np.abs(c_model - c_test) - 0.3 * np.abs(c_test) - floor)
     assert np.any(np.abs(c_test) > 2 * (0.3 * np.abs(c_test) + floor)), "no point where the curvature shows"
+
+
+@pytest.mark.parametrize("x", (-2.0, 0.5, 1.0))
+def test_an_rppd_draw_moves_r_and_c_by_its_own_slope_and_curvature(x):
+    """RppdMismatch.values on made-up coefficients, every one different:
+    R and body C at a draw of x in one parameter and -x/2 in another are
+    R0/C0 plus each parameter's slope x d and curvature x d^2 (the kit's
+    rppd body C does not move with its draws today, c1 = c2 = 0 measured:
+    these coefficients stand for one that would)."""
+    from obrin.rcnet.rppd_mismatch import RppdMismatch
+    p = ("nsmm_rsh", "nsmm_w", "nsmm_l")
+    m = RppdMismatch(0.5, 0.5, p, dict.fromkeys(p, 1.0), 400.0, 1.5e-16,
+                     r1={"nsmm_rsh": 7.8, "nsmm_w": -7.0, "nsmm_l": 7.2},
+                     r2={"nsmm_rsh": 0.12, "nsmm_w": 0.19, "nsmm_l": -0.01},
+                     c1={"nsmm_rsh": 1e-19, "nsmm_w": 3e-19, "nsmm_l": -2e-19},
+                     c2={"nsmm_rsh": 5e-21, "nsmm_w": -7e-21, "nsmm_l": 1e-21})
+    r, c = m.values({"nsmm_w": x, "nsmm_l": -x / 2})
+    assert r == pytest.approx(400.0 - 7.0 * x + 0.19 * x * x + 7.2 * (-x / 2) - 0.01 * (x / 2) ** 2, abs=1e-9)
+    assert c == pytest.approx(1.5e-16 + 3e-19 * x - 7e-21 * x * x - 2e-19 * (-x / 2) + 1e-21 * (x / 2) ** 2,
+                              abs=1e-24)
+    assert m.values({}) == (400.0, 1.5e-16)
