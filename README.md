@@ -565,7 +565,7 @@ built; CI prints the list.
 Planted bugs live in the tests, never in the product: a fault in data (a
 SPEF in the wrong unit, a Liberty with rise and fall swapped, a netlist with
 one length doubled) is made by test code; a fault in OBRIN's code is a patch
-under `tests/faults/` (38 today: the sweep's verdict, rows, arrivals.csv,
+under `tests/faults/` (62 today: the sweep's verdict, rows, arrivals.csv,
 sweep.md and heat map, --check's choice and window, the line's verdict and
 terminal lines, the shipped comparison's headline, the whole path's min
 arrivals, the Liberty writer's sdf_cond and templates, the check's default
@@ -574,7 +574,17 @@ them, each limit inclusive at its edge, the SDC's 20-80 % guard,
 metrics.json and nodes.csv, the tap buffers' IOPATH edges, a view's worst
 min, the CSM netlist's current doubled or its two edges exchanged, the
 full-line reference's first window, an ngspice run that aborted taken as
-finished, a playback case not measured counted as within), whose first lines say it is a
+finished, a playback case not measured counted as within, the playback's
+tolerance from the model's value, the Thevenin fit one slew short; the
+Monte Carlo's first gap skipped, a sample at the goal in the yield, mc.md's
+columns exchanged or its pass with a failing item, the transistors drawn at
+twice the kit's sigma or the rppd at half, the copy's check loosened, the
+curvature doubled, the rppd body-C slope doubled; the interior spacing over
+all; the Liberty reader's implied AND, bus bits without capacitance, a
+several-pin arc's sense; the referee's slew check and ramp reason, the
+extracted report's worst, its gate at the limit, the corner check's median;
+a user's .part file, a file that appeared while running, the old output not
+moved aside, the fallback window under the default), whose first lines say it is a
 deliberate test bug and name the tests that catch it. `tests/test_planted_code.py`
 applies each to a copy of `obrin/` and runs those tests there: each must
 fail on an assertion, and pass on the unpatched copy (`tests/test_verdicts.py`
