@@ -132,6 +132,9 @@ def parser() -> argparse.ArgumentParser:
                    help="samples (default: spec.toml [mc] samples)")
     m.add_argument("--seed", action=Once, type=int, default=None,
                    help="the run's seed; each sample's own is derived from it (default: spec.toml [mc] seed)")
+    m.add_argument("--check", action=Once, type=int, default=None, metavar="N",
+                   help="answer every sample, run ngspice on N of them: the answers' largest and "
+                        "smallest max |DNL|, then seeded picks (default: every sample)")
     m.add_argument("--run-dir", action=Once, help="Monte Carlo folder (default: runs/mc/<case>)")
     m.add_argument("--lib-dir", action=Once,
                    help="library folder holding the corner's cells and rppd parts (default: runs/lib)")
@@ -325,7 +328,7 @@ def _mc(args, workers) -> int:
     import json
     from .mc.run import run_mc
     run = run_mc(args.case, args.samples, args.seed, args.run_dir, args.lib_dir, workers,
-                 command=" ".join(["obrin", *args.argv]))
+                 command=" ".join(["obrin", *args.argv]), check=args.check)
     s = json.loads(run.files["json"].read_text())["summary"]
     print(f"obrin: {run.case.name} Monte Carlo of {s['samples']} samples in {run.run_dir} "
           f"({run.seconds['total']:.1f} s)")
@@ -335,8 +338,12 @@ def _mc(args, workers) -> int:
         print(f"  {e}: yield (max |DNL| < {s['goal_max_abs_dnl_lsb']:g} LSB) {p['yield']:.0%} "
               f"(ngspice {q['yield']:.0%}); tap spacing sigma missed most at {w['interval']}: "
               f"{w['sigma_pred_ps']:.3f} ps against {w['sigma_spice_ps']:.3f}")
+    if s["checked"] < s["samples"]:
+        print(f"  ngspice ran {s['checked']} of the {s['samples']} samples (--check)")
     for g in run.gates.values():
         print(f"  {g.name}: {'pass' if g.ok else 'FAIL: ' + g.describe(g.worst())}")
+    for k, why in run.not_judged.items():
+        print(f"  {k} gate not judged: {why}")
     for k in ("md", "json"):
         print(f"  {k}: {run.files[k]}")
     return 0 if run.ok else 1

@@ -425,3 +425,43 @@ def test_an_rppd_draw_moves_r_and_c_by_its_own_slope_and_curvature(x):
     assert c == pytest.approx(1.5e-16 + 3e-19 * x - 7e-21 * x * x - 2e-19 * (-x / 2) + 1e-21 * (x / 2) ** 2,
                               abs=1e-24)
     assert m.values({}) == (400.0, 1.5e-16)
+
+
+@pytest.fixture(scope="module")
+def mc4_check(mc_lib, mc16, tmp_path_factory):
+    """`obrin mc line4 --samples 30 --check 5` (the library's mismatch
+    entries are mc16's: the same cells and rppd size)."""
+    from obrin.cli import main
+    run = tmp_path_factory.mktemp("mc4") / "mc"
+    rc = main(["mc", str(LINE4), "--samples", "30", "--seed", "3", "--check", "5", "--run-dir", str(run),
+               "--lib-dir", str(mc_lib)])
+    return rc, run
+
+
+def test_check_runs_ngspice_on_the_rules_picks_and_gates_them(mc4_check):
+    """Every one of 30 samples answered, ngspice on 5: the answers' largest
+    and smallest max |DNL| (recomputed here from mc.json's arrivals) among
+    them; each checked sample within the sample gate; the sigma gate not
+    judged (5 checked), mc.md naming the picks."""
+    rc, run = mc4_check
+    doc = _doc(run)
+    s = doc["samples"]
+    assert rc == 0 and len(s) == 30 and doc["summary"]["checked"] == 5
+    nodes = list(s[0]["rise"]["pred_ps"])
+
+    def max_dnl(x):
+        worst = 0.0
+        for e in EDGES:
+            t = np.array([x[e]["pred_ps"][n] for n in nodes])
+            g = np.diff(t)
+            worst = max(worst, float(np.max(np.abs(g / ((t[-1] - t[0]) / g.size) - 1))))
+        return worst
+    v = [max_dnl(x) for x in s]
+    chk = [x["index"] for x in s if x["checked"]]
+    assert chk == doc["checked"] and len(chk) == 5
+    assert int(np.argmax(v)) in chk and int(np.argmin(v)) in chk
+    assert all(x["rise"]["spice_ps"] is None for x in s if not x["checked"])
+    assert doc["gates"]["arrival"]["ok"] and "sigma" not in doc["gates"] and "sigma" in doc["not_judged"]
+    md = (run / "mc.md").read_text()
+    assert f"ngspice ran 5 of the 30 samples (`--check 5`)" in md
+    assert f"samples {', '.join(str(k) for k in chk)}." in md

@@ -214,8 +214,11 @@ def mine(samples: list) -> dict:
         d = {}
         for who in ("spice", "pred"):
             m = np.array([_max_dnl(s[e][f"{who}_ps"]) for s in samples])
+            k = int(np.sum(m < GOAL))
             d[who] = {"yield": float(np.mean(m < GOAL)), "median": float(np.median(m)),
-                      "p95": float(np.percentile(m, 95)), "worst": float(m.max())}
+                      "p95": float(np.percentile(m, 95)), "worst": float(m.max()),
+                      "mean": float(m.mean()), "sigma": float(m.std(ddof=1)), "of": len(m),
+                      "ci": _wilson(k, len(m)), "worst_sample": samples[int(np.argmax(m))]["index"]}
         lsb = np.array([_lsb(s[e]["spice_ps"]) for s in samples])
         d["lsb"] = (float(lsb.mean()), float(lsb.std(ddof=1)))
         for kind, names in (("tap", TAPS), ("gap", NODES)):
@@ -241,9 +244,22 @@ def mine(samples: list) -> dict:
                 ref = sp[b] - sp[a]
                 arr.append((f"{who} gap {a}-{b} {e}", pr[b] - pr[a], ref,
                             max(LIM["node_rel"] * abs(ref), LIM["node_abs_ps"])))
+    for who in ("spice", "pred"):
+        both = [all(_max_dnl(s[e][f"{who}_ps"]) < GOAL for e in EDGES) for s in samples]
+        out[f"both_{who}"] = (float(np.mean(both)), _wilson(int(sum(both)), len(both)), len(both))
     out["gates"] = {"Monte Carlo sigma of every tap spacing": sig,
                     "Monte Carlo arrival and gap of every node of every sample": arr}
     return out
+
+
+def _wilson(k: int, n: int) -> tuple:
+    """This file's own 95 % Wilson score interval of k successes in n:
+    (p + z^2/2n -+ z sqrt(p(1-p)/n + z^2/4n^2)) / (1 + z^2/n)."""
+    from math import sqrt
+    z, p = 1.959964, k / n
+    c = (p + z * z / (2 * n)) / (1 + z * z / n)
+    h = z * sqrt(p * (1 - p) / n + z * z / (4 * n * n)) / (1 + z * z / n)
+    return max(0.0, c - h), min(1.0, c + h)
 
 
 def printed(text: str, value: float, what: str = "") -> None:
@@ -273,6 +289,13 @@ def read_mc_md(md: str) -> dict:
         elif m := re.fullmatch(r"\| (rise|fall) \| (\d+)% \| (\d+)% \| (\S+) / (\S+) / (\S+) \| "
                                r"(\S+) / (\S+) / (\S+) \| (\S+) \((\S+)\) \|", line):
             got["yield"][m.group(1)] = m.groups()[1:]
+        elif m := re.fullmatch(r"Yield interval (rise|fall) \(Wilson score, 95 %\): answer (\S+)-(\S+) % of (\d+) "
+                               r"samples, ngspice (\S+)-(\S+) % of (\d+); the answer's max abs DNL mean (\S+) LSB "
+                               r"\(sigma (\S+)\), its worst sample (\d+) at (\S+)\.", line):
+            got.setdefault("interval", {})[m.group(1)] = m.groups()[1:]
+        elif m := re.fullmatch(r"Yield of both edges together: answer (\S+)% \((\S+)-(\S+) %\) of (\d+) samples, "
+                               r"ngspice (\S+)% \((\S+)-(\S+) %\) of (\d+)\.", line):
+            got["both"] = m.groups()
         elif m := re.fullmatch(r"- (.+?): (pass|FAIL \((\d+) of (\d+)\)); worst (.+): (\S+) ps vs (\S+) ps "
                                r"\(error (\S+) ps, tolerance (\S+) ps\)", line):
             got["gates"][m.group(1)] = m.groups()[1:]
@@ -314,6 +337,18 @@ def check_mc_md(md: str, samples: list) -> None:
             printed(rest[k], d[who][key], f"{e} {who} max abs DNL {key}")
         printed(rest[6], d["lsb"][0], f"{e} LSB mean")
         printed(rest[7], d["lsb"][1], f"{e} LSB sigma")
+        # each yield's 95 % interval, the answer's spread and worst sample
+        lo_p, hi_p, n_p, lo_s, hi_s, n_s, mean, sigma, worst_k, worst_bin = got["interval"][e]
+        for text, v, what in ((lo_p, 100 * d["pred"]["ci"][0], "answer interval low"),
+                              (hi_p, 100 * d["pred"]["ci"][1], "answer interval high"),
+                              (lo_s, 100 * d["spice"]["ci"][0], "ngspice interval low"),
+                              (hi_s, 100 * d["spice"]["ci"][1], "ngspice interval high"),
+                              (mean, d["pred"]["mean"], "answer max DNL mean"),
+                              (sigma, d["pred"]["sigma"], "answer max DNL sigma")):
+            printed(text, v, f"{e} {what}")
+        assert (int(n_p), int(n_s)) == (d["pred"]["of"], d["spice"]["of"]) == (len(samples), len(samples))
+        assert int(worst_k) == d["pred"]["worst_sample"], e
+        assert worst_bin.count("-") == 1, worst_bin
         # every tap spacing's row
         for r in d["tap"]:
             row = got["taps"][(e, r["interval"])]
@@ -329,6 +364,13 @@ def check_mc_md(md: str, samples: list) -> None:
         printed(rel, 100 * (w["sd_p"] / w["sd_s"] - 1), f"{e} gap sigma error %")
         printed(worst, max(r["worst_err"] for r in d["gap"]), f"{e} largest gap error")
     assert len(got["taps"]) == 2 * (len(TAPS) - 1)
+    # both edges together: the answer's then ngspice's, each with its interval
+    y_p, lo_p, hi_p, n_p, y_s, lo_s, hi_s, n_s = got["both"]
+    for text, v in ((y_p, 100 * me["both_pred"][0]), (lo_p, 100 * me["both_pred"][1][0]),
+                    (hi_p, 100 * me["both_pred"][1][1]), (y_s, 100 * me["both_spice"][0]),
+                    (lo_s, 100 * me["both_spice"][1][0]), (hi_s, 100 * me["both_spice"][1][1])):
+        printed(text, v, "both edges")
+    assert int(n_p) == int(n_s) == len(samples)
     # each gate: its verdict from the rows' count outside their tolerance, its worst row
     assert set(got["gates"]) == set(me["gates"])
     for name, rows in me["gates"].items():

@@ -19,6 +19,7 @@ class LineTiming:
     arrival: dict   # edge -> {node: s}
     slew: dict      # edge -> {node: s}
     waves: dict     # vector name -> array (time under "time")
+    half: float | None = None   # each edge's window in the run (line_stimulus; None: the default)
 
 
 def line_stimulus(case, half: float | None = None):
@@ -161,4 +162,4 @@ def line_timing(line, w: dict, name: str = "line", half: float | None = None) ->
             t50, s = edge_times(t[sel], v[sel], vdd, rising, what=f"run {name} node {n} {edge}")
             arrival[edge][n] = t50 - t_in
             slew[edge][n] = s
-    return LineTiming(arrival, slew, w)
+    return LineTiming(arrival, slew, w, half=st["t_fall0"] - st["t_rise0"])

@@ -17,15 +17,24 @@ EDGES = ("rise", "fall")
 WHO = ("spice", "pred")
 
 
+def checked(sample: dict) -> bool:
+    """Whether ngspice ran the sample (`obrin mc --check N` runs some)."""
+    return bool(sample.get("checked", True))
+
+
 def check_samples(samples: list, nodes: list) -> None:
-    """Every sample has a finite arrival (ps) of every node, both edges and
-    sides: a figure made from fewer would look like one made from all."""
+    """Every sample has a finite arrival (ps) of every node, both edges, the
+    answer's, and ngspice's where it was checked: a figure made from fewer
+    would look like one made from all."""
     if len(samples) < 2:
         raise ObrinError(f"Monte Carlo figures: {len(samples)} samples; a sigma needs at least 2")
     for s in samples:
         for e in EDGES:
-            for who in WHO:
+            for who in WHO if checked(s) else ("pred",):
                 got = s.get(e, {}).get(f"{who}_ps", {})
+                if not isinstance(got, dict):
+                    raise ObrinError(f"Monte Carlo sample {s.get('index')} (seed {s.get('seed')}): "
+                                     f"{e} {who}_ps is {got!r}, not arrivals")
                 for n in nodes:
                     v = got.get(n)
                     if not isinstance(v, (int, float)) or not np.isfinite(v):
@@ -45,7 +54,7 @@ def per_sample(samples: list, nodes: list, goal: float) -> pd.DataFrame:
     rows = []
     for s in samples:
         for e in EDGES:
-            for who in WHO:
+            for who in WHO if checked(s) else ("pred",):
                 lin = linearity(s[e][f"{who}_ps"], nodes)
                 k = int(np.argmax(np.abs(lin.dnl)))
                 rows.append({"sample": s["index"], "seed": s["seed"], "edge": e, "who": who,
@@ -63,14 +72,20 @@ def _matrix(samples: list, edge: str, who: str, nodes: list) -> np.ndarray:
 
 def spacing_table(samples: list, nodes: list, taps: list, lim: dict) -> pd.DataFrame:
     """A row per edge and interval, taps (tap spacings) then every gap
-    between neighbouring nodes: mean and sigma over the samples of
-    ngspice's and the answer's, the sigma's error and the gate's tolerance
-    (tap spacings only), the largest per-sample error of the interval."""
+    between neighbouring nodes: mean and sigma over the checked samples of
+    ngspice's and the answer's (sample for sample), the sigma's error and
+    the gate's tolerance (tap spacings only), the largest per-sample error
+    of the interval; and the answer's sigma over every sample."""
     rows = []
+    chk = [x for x in samples if checked(x)]
+    if len(chk) < 2:
+        raise ObrinError(f"Monte Carlo figures: {len(chk)} samples checked against ngspice; a sigma "
+                         f"needs at least 2")
     for e in EDGES:
         for kind, names in (("tap", taps), ("gap", nodes)):
-            s = np.diff(_matrix(samples, e, "spice", names), axis=1)
-            p = np.diff(_matrix(samples, e, "pred", names), axis=1)
+            s = np.diff(_matrix(chk, e, "spice", names), axis=1)
+            p = np.diff(_matrix(chk, e, "pred", names), axis=1)
+            sd_all = np.diff(_matrix(samples, e, "pred", names), axis=1).std(axis=0, ddof=1)
             sd_s, sd_p = s.std(axis=0, ddof=1), p.std(axis=0, ddof=1)
             for k, label in enumerate(bin_labels(names)):
                 tol = tolerance(sd_s[k], lim["mc_sigma_rel"], lim["mc_sigma_abs_ps"])
@@ -80,7 +95,8 @@ def spacing_table(samples: list, nodes: list, taps: list, lim: dict) -> pd.DataF
                              "sigma_err_ps": float(sd_p[k] - sd_s[k]),
                              "sigma_rel_err": float(sd_p[k] / sd_s[k] - 1.0) if sd_s[k] else float("nan"),
                              "tol_ps": float(tol) if kind == "tap" else float("nan"),
-                             "max_abs_sample_err_ps": float(np.max(np.abs(p[:, k] - s[:, k])))})
+                             "max_abs_sample_err_ps": float(np.max(np.abs(p[:, k] - s[:, k]))),
+                             "sigma_pred_all_ps": float(sd_all[k])})
     return pd.DataFrame(rows)
 
 
@@ -96,7 +112,7 @@ def arrival_gate(samples: list, nodes: list, lim: dict) -> Gate:
     """Every sample's every node and every gap between neighbouring nodes
     within max(node_rel x ngspice's, node_abs_ps), as a line is gated."""
     g = Gate("Monte Carlo arrival and gap of every node of every sample", "ps")
-    for s in samples:
+    for s in (x for x in samples if checked(x)):
         who = f"sample {s['index']} (seed {s['seed']})"
         for e in EDGES:
             sp, pr = s[e]["spice_ps"], s[e]["pred_ps"]
@@ -110,16 +126,42 @@ def arrival_gate(samples: list, nodes: list, lim: dict) -> Gate:
     return _filled(g)
 
 
+def wilson(k: int, n: int, z: float = 1.959964) -> tuple:
+    """The Wilson score interval of a proportion k of n (95 % at z 1.96):
+    inside [0, 1] at 0 and at n successes, unlike the normal approximation."""
+    if n <= 0:
+        raise ObrinError("a yield's interval needs at least one sample")
+    p = k / n
+    den = 1.0 + z * z / n
+    mid = (p + z * z / (2 * n)) / den
+    half = z * np.sqrt(p * (1 - p) / n + z * z / (4 * n * n)) / den
+    return float(max(0.0, mid - half)), float(min(1.0, mid + half))
+
+
 def summary(samples: list, per: pd.DataFrame, table: pd.DataFrame, goal: float) -> dict:
-    """The figures mc.json keeps beside the samples."""
-    out = {"samples": len(samples), "goal_max_abs_dnl_lsb": goal}
+    """The figures mc.json keeps beside the samples: the answer's over every
+    sample, ngspice's over those it checked; each yield with its 95 %
+    Wilson interval."""
+    out = {"samples": len(samples), "checked": sum(checked(s) for s in samples), "goal_max_abs_dnl_lsb": goal,
+           "yield_interval": "Wilson score, 95 %"}
+    for who in WHO:     # a sample counts when both its edges meet the goal
+        ok = per[per["who"] == who].groupby("sample")["dnl_ok"].all()
+        k = int(ok.sum())
+        out[f"yield_both_edges_{who}"] = {"yield": k / len(ok), "of": int(len(ok)),
+                                          "ci95": list(wilson(k, len(ok)))}
     for e in EDGES:
         d = {}
         for who in WHO:
             x = per[(per["edge"] == e) & (per["who"] == who)]
             dnl = x["max_abs_dnl_lsb"].to_numpy()
-            d[who] = {"yield": float(x["dnl_ok"].mean()),
-                      "max_abs_dnl_lsb": {"mean": float(dnl.mean()), "median": float(np.median(dnl)),
+            k = int(x["dnl_ok"].sum())
+            d[who] = {"yield": float(x["dnl_ok"].mean()), "of": int(len(x)),
+                      "yield_ci95": list(wilson(k, len(x))),
+                      "worst_sample": int(x["sample"].iloc[int(np.argmax(dnl))]),
+                      "worst_bin": str(x["worst_bin"].iloc[int(np.argmax(dnl))]),
+                      "max_abs_dnl_lsb": {"mean": float(dnl.mean()),
+                                          "sigma": float(dnl.std(ddof=1)) if dnl.size > 1 else float("nan"),
+                                          "median": float(np.median(dnl)),
                                           "p95": float(np.percentile(dnl, 95)),
                                           "worst": float(dnl.max())},
                       "lsb_ps": {"mean": float(x["lsb_ps"].mean()),
@@ -140,3 +182,28 @@ def _worst(t: pd.DataFrame) -> dict:
     return {"interval": r["interval"], "sigma_spice_ps": float(r["sigma_spice_ps"]),
             "sigma_pred_ps": float(r["sigma_pred_ps"]), "sigma_err_ps": float(r["sigma_err_ps"]),
             "sigma_rel_err": float(r["sigma_rel_err"])}
+
+
+def check_picks(max_dnl: list, n: int, seed: int) -> list:
+    """Which samples `obrin mc --check n` runs in ngspice, from the answers'
+    max |DNL| of each sample (the larger of its two edges): the largest,
+    then the smallest, then picks seeded by the run's seed among the rest,
+    in sample order at the end."""
+    m = len(max_dnl)
+    if not 0 <= n <= m:
+        raise ObrinError(f"--check {n}: between 0 and the {m} samples")
+    if n == 0:
+        return []
+    v = np.asarray(max_dnl, float)
+    order = [int(np.argmax(v))]
+    if n > 1:
+        low = int(np.argmin(v))
+        order.append(low if low != order[0] else next(k for k in range(m) if k != order[0]))
+    rest = [k for k in np.random.default_rng(int(seed)).permutation(m).tolist() if k not in order]
+    order += rest[:n - len(order)]
+    return sorted(order)
+
+
+def max_abs_dnl(arrival: dict, nodes: list) -> float:
+    """A sample's max |DNL| over both edges (arrival: edge -> {node: s})."""
+    return max(float(np.max(np.abs(linearity(arrival[e], nodes).dnl))) for e in EDGES)

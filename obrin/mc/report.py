@@ -80,11 +80,30 @@ def markdown(run, doc: dict, table, files: dict) -> str:
                        f"{d['max_abs_dnl_lsb']['worst']:.3f}")
         L.append(f"| {e} | {p['yield']:.0%} | {q['yield']:.0%} | {f(p)} | {f(q)} | "
                  f"{q['lsb_ps']['mean']:.3f} ({q['lsb_ps']['sigma']:.3f}) |")
+    L.append("")
+    ci = lambda d, key: f"{100 * d[key][0]:.1f}-{100 * d[key][1]:.1f} %"
+    for e in EDGES:
+        p, q = s[e]["pred"], s[e]["spice"]
+        L.append(f"Yield interval {e} ({s['yield_interval']}): answer {ci(p, 'yield_ci95')} of {p['of']} "
+                 f"samples, ngspice {ci(q, 'yield_ci95')} of {q['of']}; the answer's max abs DNL mean "
+                 f"{p['max_abs_dnl_lsb']['mean']:.3f} LSB (sigma {p['max_abs_dnl_lsb']['sigma']:.3f}), its "
+                 f"worst sample {p['worst_sample']} at {p['worst_bin']}.")
+    a, b = s["yield_both_edges_pred"], s["yield_both_edges_spice"]
+    L.append(f"Yield of both edges together: answer {a['yield']:.1%} ({100 * a['ci95'][0]:.1f}-"
+             f"{100 * a['ci95'][1]:.1f} %) of {a['of']} samples, ngspice {b['yield']:.1%} "
+             f"({100 * b['ci95'][0]:.1f}-{100 * b['ci95'][1]:.1f} %) of {b['of']}.")
     L += ["", "## Against ngspice, sample for sample", ""]
+    if s["checked"] < s["samples"]:
+        L += [f"ngspice ran {s['checked']} of the {s['samples']} samples (`--check {s['checked']}`): the "
+              f"answer's largest and smallest max abs DNL, then picks seeded by the run's seed; samples "
+              f"{', '.join(str(k) for k in doc['checked'])}. Each is gated sample for sample; the answer's "
+              f"figures above are over every sample, ngspice's over those it ran.", ""]
     for k, g in run.gates.items():
         verdict = "pass" if g.ok else f"FAIL ({len(g.failures)} of {len(g.rows)})"
         w = g.worst()
         L.append(f"- {g.name}: {verdict}; worst {g.describe(w)}")
+    for k, why in doc.get("not_judged", {}).items():
+        L.append(f"- {k} gate not judged: {why}.")
     L += ["", "| edge | interval | sigma ngspice (ps) | sigma answer (ps) | error (ps) | tolerance (ps) | "
               "worst sample error (ps) |", "|---|---|---|---|---|---|---|"]
     for r in table[table["kind"] == "tap"].itertuples():

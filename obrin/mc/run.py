@@ -33,7 +33,9 @@ class McError(ObrinError):
 class McRun:
     case: object
     run_dir: Path
-    samples: list = field(default_factory=list)   # dicts: index, seed, rise/fall spice_ps, pred_ps
+    samples: list = field(default_factory=list)   # dicts: index, seed, checked, rise/fall spice_ps, pred_ps
+    picks: list = field(default_factory=list)     # the samples ngspice ran (all, or --check's)
+    not_judged: dict = field(default_factory=dict)  # gate -> why it was not judged
     gates: dict = field(default_factory=dict)     # name -> Gate
     seconds: dict = field(default_factory=dict)
     files: dict = field(default_factory=dict)
@@ -91,8 +93,10 @@ def prepare(case, kit, lib_dir, workers, seed: int, samples: int) -> McSetup:
 
 def run_mc(case_path, samples: int | None = None, seed: int | None = None, run_dir=None,
            lib_dir=None, workers: int | None = None, tstep: float | None = None,
-           command: str | None = None) -> McRun:
-    """Samples of the case's line into run_dir (default runs/mc/<case>)."""
+           command: str | None = None, check: int | None = None) -> McRun:
+    """Samples of the case's line into run_dir (default runs/mc/<case>).
+    check: every sample is answered, and ngspice runs `check` of them chosen
+    by obrin.mc.figures.check_picks (None: all, sample for sample)."""
     from ..environment import require
     from ..files import matplotlib_config, writes_to
     from ..geometry.case import builtin_case, load_case
@@ -100,6 +104,7 @@ def run_mc(case_path, samples: int | None = None, seed: int | None = None, run_d
     from ..progress import note
     from ..spice.run import run_pool, stopping
     from ..line.spice_ref import answer_half, fallback_half
+    from .figures import check_picks, max_abs_dnl
     from .sample import answer_sample
     t0 = time.perf_counter()
     spec = mc_spec()
@@ -108,6 +113,8 @@ def run_mc(case_path, samples: int | None = None, seed: int | None = None, run_d
     tstep = float(spec["tstep_ps"]) * 1e-12 if tstep is None else tstep
     if samples < 2:
         raise McError(f"--samples {samples}: a sigma needs at least 2 samples")
+    if check is not None and not 2 <= check <= samples:
+        raise McError(f"--check {check}: between 2 (a sigma needs them) and the {samples} samples")
     case = load_case(case_path or builtin_case())
     require("mc", case.kit)
     kit = load_kit(case.kit)
@@ -125,22 +132,28 @@ def run_mc(case_path, samples: int | None = None, seed: int | None = None, run_d
         answered = [answer_sample(line, mm, d) for d in draws]
         answers = [a for a, _ in answered]
         t_ans = time.perf_counter()
-        # each sample's run in its answer's window (obrin.line.spice_ref.answer_half)
-        halves = [answer_half(case, a, s) for a, s in answered]
-        refs = run_pool(_reference, [dict(kit=kit, line=line, draws=d, tstep=tstep, half=h,
-                                          fallback=fallback_half(case, h),
-                                          run_dir=str(work / "spice" / f"s{d.index}"))
-                                     for d, h in zip(draws, halves)],
-                        workers, step=f"{case.name}: ngspice of {samples} samples", unit="runs")
-        t_ref = time.perf_counter()
         nodes = case.node_names
-        for d, a, r in zip(draws, answers, refs):
-            run.samples.append({"index": d.index, "seed": d.seed, **{
-                e: {"spice_ps": {n: r[e][n] * 1e12 for n in nodes},
+        picks = list(range(samples)) if check is None else check_picks(
+            [max_abs_dnl(a, nodes) for a in answers], check, seed)
+        run.picks = picks
+        # each checked sample's run in its answer's window (obrin.line.spice_ref.answer_half)
+        halves = {k: answer_half(case, *answered[k]) for k in picks}
+        refs = run_pool(_reference, [dict(kit=kit, line=line, draws=draws[k], tstep=tstep, half=halves[k],
+                                          fallback=fallback_half(case, halves[k]),
+                                          run_dir=str(work / "spice" / f"s{draws[k].index}"))
+                                     for k in picks],
+                        workers, step=f"{case.name}: ngspice of {len(picks)} samples", unit="runs")
+        refs = dict(zip(picks, refs))
+        t_ref = time.perf_counter()
+        for k, (d, a) in enumerate(zip(draws, answers)):
+            r = refs.get(k)
+            run.samples.append({"index": d.index, "seed": d.seed, "checked": r is not None, **{
+                e: {"spice_ps": {n: r[e][n] * 1e12 for n in nodes} if r is not None else None,
                     "pred_ps": {n: a[e][n] * 1e12 for n in nodes}} for e in ("rise", "fall")}})
         run.seconds = {"library": t_lib - t0, "answers": t_ans - t_lib,
                        "answer_per_sample": (t_ans - t_lib) / samples,
-                       "ngspice": t_ref - t_ans, "tstep_ps": tstep * 1e12}
+                       "ngspice": t_ref - t_ans, "tstep_ps": tstep * 1e12,
+                       "ngspice_per_sample": (t_ref - t_ans) / len(picks) if picks else float("nan")}
         with writes_to(run_dir):
             run.files = write_mc(run, work, seed, tstep)
             run.seconds["total"] = time.perf_counter() - t0
@@ -160,8 +173,14 @@ def write_mc(run: McRun, out: Path, seed: int, tstep: float) -> dict:
     figures.check_samples(run.samples, nodes)
     per = figures.per_sample(run.samples, nodes, goal)
     table = figures.spacing_table(run.samples, nodes, taps, lim)
-    run.gates = {"sigma": figures.sigma_gate(table),
-                 "arrival": figures.arrival_gate(run.samples, nodes, lim)}
+    run.gates = {"arrival": figures.arrival_gate(run.samples, nodes, lim)}
+    n_chk, need = sum(figures.checked(s) for s in run.samples), int(mc_spec()["samples"])
+    if n_chk == len(run.samples) or n_chk >= need:
+        run.gates = {"sigma": figures.sigma_gate(table), **run.gates}
+    else:       # a sigma of a few checked samples says little: not judged, said so
+        run.not_judged["sigma"] = (f"{n_chk} samples checked against ngspice; the sigma gate is judged "
+                                   f"on all of a run's samples or at least {need} checked (spec.toml [mc] "
+                                   f"samples)")
     summ = figures.summary(run.samples, per, table, goal)
     from ..environment import run_context
     doc = {"made": run_context(run.command or f"obrin mc {case.name}"),
@@ -171,6 +190,8 @@ def write_mc(run: McRun, out: Path, seed: int, tstep: float) -> dict:
            "gates": {k: {"ok": g.ok, "rows": len(g.rows),
                          "failures": [g.describe(r) for r in g.failures]}
                      for k, g in run.gates.items()},
+           "not_judged": dict(run.not_judged),
+           "checked": [s["index"] for s in run.samples if figures.checked(s)],
            "summary": summ, "seconds": {k: round(v, 4) for k, v in run.seconds.items()},
            "samples": run.samples}
     files = {"json": write_whole(out / "mc.json", json.dumps(doc, indent=1) + "\n"),

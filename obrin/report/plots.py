@@ -173,7 +173,9 @@ def waves_figure(run):
     ramp = _thevenin_waves(run, show)
     w = run.spice.waves
     t = w["time"]
-    st = line_stimulus(run.case)
+    # the edges' times in the window the reference ran in (the answer's, or
+    # its fallback), not the default's: the fall edge moves with the window
+    st = line_stimulus(run.case, getattr(run.spice, "half", None))
     vdd = run.case.corner.vdd
     # a colour per tap from a map, in line order: no two alike however many
     # taps; an interpolated node in grey, drawn thin, apart from the taps

@@ -273,7 +273,7 @@ more run, never a wrong reference (`obrin/line/spice_ref.py`).
 
 ## Monte Carlo, sample for sample: `obrin mc`
 
-    .venv/bin/obrin mc [CASE] [--samples N] [--seed S] [--run-dir DIR] [--lib-dir DIR] [--workers N]
+    .venv/bin/obrin mc [CASE] [--samples N] [--seed S] [--check N] [--run-dir DIR] [--lib-dir DIR] [--workers N]
 
 answers the user's question over local mismatch: N samples (spec.toml `[mc]`:
 100, seed 1), each with its own seed derived from S. OBRIN draws every
@@ -305,6 +305,20 @@ every tap spacing within 10 % or 0.3 ps of ngspice's (`[limits]
 mc_sigma_rel`, `mc_sigma_abs_ps`), every sample's node arrivals and gaps
 within 5 % or 2 ps; exit 1 on a miss.
 
+By default every sample runs in ngspice too, sample for sample, as a user
+asking for a Monte Carlo against the simulator expects. `--check N` answers
+every sample from the library and runs ngspice on N of them, chosen by a
+fixed rule (the answers' largest and smallest max |DNL|, then picks seeded
+by the run's seed; `obrin/mc/figures.py` `check_picks`): the answer's
+yields and spreads are over every sample, ngspice's over the N, each sample
+checked is gated sample for sample, and the sigma gate is judged only on at
+least spec.toml `[mc] samples` checked (else mc.md says it was not judged,
+and why). Each yield, per edge and of both edges together, carries its
+Wilson score interval at 0.95 confidence, with the answer's mean and sigma of max |DNL| and its
+worst sample and bin. Not built yet (issue 44): the same over the sweep's
+points with common draws, a yield heat map, the mismatch entries shared with
+the sweep's library parts, and the whole-grid bench.
+
 On this machine (Dec 2026), `obrin mc tests/cases/line16` (100 samples,
 seed 1; tt, 27 C, 1.2 V; 111 s on 4 cores of a loaded machine, made again by
 `obrin reports mc_line16`: `reports/mc_line16/`): every tap spacing's sigma
@@ -318,8 +332,10 @@ A sample's answer takes 52.4 ms against 5.36 s of its ngspice run at 5 ps in
 answer's window, 3.59 s (`obrin bench --mc 10`, `reports/bench/bench.txt`).
 
 CI runs the 100
-samples of line16 (`tests/test_mc.py`), checks that OBRIN's draws have the
-kit's statistics against the kit's own mismatch run (`tests/test_mc_draws.py`),
+samples of line16 and 30 of line4 with `--check 5` (`tests/test_mc.py`),
+checks that OBRIN's draws have the kit's statistics against the kit's own
+mismatch run (`tests/test_mc_draws.py`, and device by device in one
+operating point, `tests/test_mc_kit_draws.py`),
 and holds both gates just past and just inside their limits on made-up
 samples, one interval or node of one sample failing alone
 (`tests/test_mc_gates.py`).
