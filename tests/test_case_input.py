@@ -536,3 +536,35 @@ def test_obrin_check_and_obrin_line_agree_on_the_sdc(tmp_path, capsys, old, new,
     rc = main(["line", str(path), "--run-dir", str(tmp_path / "run"), "--lib-dir", str(tmp_path / "lib")])
     err = capsys.readouterr().err
     assert rc == 1 and where in err and f"set {key} = {want} here" in err
+
+
+@pytest.mark.parametrize("kind", ("fifo", "device"))
+def test_a_case_that_is_not_a_regular_file_is_refused_at_once(tmp_path, kind):
+    """A FIFO as case.toml hung `obrin check` and `obrin line`; /dev/zero
+    ended in MemoryError (issue 46, item 10): each is one sentence naming
+    the file, without reading it."""
+    import os
+    import threading
+    from obrin.geometry.case import load_case
+    from obrin.geometry.tomlfile import InputError
+    if kind == "fifo":
+        path = tmp_path / "case.toml"
+        os.mkfifo(path)
+        want = "a FIFO, not a regular file"
+    else:
+        path = "/dev/zero"
+        want = "a device, not a regular file"
+    got = {}
+    th = threading.Thread(target=lambda: got.update(e=_error(load_case, path, InputError)), daemon=True)
+    th.start()
+    th.join(10)
+    assert not th.is_alive(), "load_case hung"
+    assert got["e"] is not None and f"{path}:1: {want}: not a case file" in str(got["e"])
+
+
+def _error(f, arg, kind):
+    try:
+        f(arg)
+    except kind as e:
+        return e
+    return None

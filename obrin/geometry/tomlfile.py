@@ -32,12 +32,23 @@ class TomlDoc:
     def _read_text(self) -> str:
         """The file as text, or an error at the line of the first byte that is
         not text (line 1 for a file that is not text at all)."""
+        import stat as st_
         try:
-            size = self.path.stat().st_size
+            st = self.path.stat()
+            # a FIFO would hang the read and a device (/dev/zero) never end it
+            if not st_.S_ISREG(st.st_mode):
+                kind = ("a FIFO" if st_.S_ISFIFO(st.st_mode) else "a device" if
+                        st_.S_ISCHR(st.st_mode) or st_.S_ISBLK(st.st_mode) else "a socket"
+                        if st_.S_ISSOCK(st.st_mode) else "not a file")
+                raise InputError(f"{self.path}:1: {kind}, not a regular file: not a case file")
+            size = st.st_size
             if size > MAX_BYTES:
                 raise InputError(f"{self.path}:1: {size} bytes: not a case file (a case is a few "
                                  f"kB of TOML; at most {MAX_BYTES} bytes are read)")
-            raw = self.path.read_bytes()
+            with open(self.path, "rb") as f:
+                raw = f.read(MAX_BYTES + 1)     # bounded, whatever the size said
+            if len(raw) > MAX_BYTES:
+                raise InputError(f"{self.path}:1: more than {MAX_BYTES} bytes: not a case file")
         except OSError as e:
             raise InputError(f"{self.path}:1: cannot read ({e.strerror})") from None
         try:

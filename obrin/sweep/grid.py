@@ -51,7 +51,22 @@ def sweep_spec() -> dict:
     return load_spec()["sweep"]
 
 
+def _decimal_comma(text: str) -> bool:
+    """Two unsigned whole numbers joined by a bare comma, the second of one
+    or two digits or with a leading 0 (27,5 or 1,08): a list, or one number
+    written with a decimal comma? OBRIN does not guess."""
+    parts = text.split(",")
+    return (len(parts) == 2 and all(p.isdigit() for p in parts)
+            and (len(parts[1]) <= 2 or parts[1].startswith("0")))
+
+
 def _numbers(text: str, what: str) -> list:
+    if _decimal_comma(text):
+        a, b = text.split(",")
+        unit = " C" if what == "temp" else " V" if what == "vdd" else ""
+        raise SweepInputError(f"--{what} {text}: two values ({a} and {b}{unit}) or one written with a "
+                              f"decimal comma ({a}.{b}{unit})? Write --{what} {a}.{b} for the one, or "
+                              f"--{what} '{a}, {b}' (a space after the comma) for the two")
     out = []
     for w in text.split(","):
         try:
