@@ -47,8 +47,8 @@ ngspice says 1.944 and 1.006 LSB. The answer (`full/csm`) is within 0.32 ps
 of ngspice at every node; the two-pole and Elmore port models with the same
 cell models within 0.33 ps; the Thevenin ramp 515-907 ps off on every net
 model (the report gives the measured reason); the pi, with no current between
-taps, 206-645 ps. The answer's solve took 303 ms after 147 ms of loading its
-compiled loop. The checked run took 53 s on 4 cores of a loaded machine once
+taps, 206-645 ps. The answer's solve took 274 ms after 143 ms of loading its
+compiled loop. The checked run took 37 s on 8 cores of a loaded machine once
 the corner library existed: the ngspice reference and the comparison methods
 run side by side in one pool. From an empty library folder and an empty
 numba cache, as on a fresh machine, the same command took 52 s on 8 cores,

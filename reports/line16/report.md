@@ -13,7 +13,7 @@ From the answer's arrivals (`full/csm`); ngspice's figures in [brackets].
 | rise | 29.81 [29.80] | 1.940 [1.944] | t1-t1_1 [t1-t1_1] | 3.083 [3.086] | 2.769 [2.773] | < 0.5 | FAIL [FAIL] |
 | fall | 23.13 [23.13] | 1.006 [1.006] | t1_1-t1_2 [t1_1-t1_2] | 1.922 [1.923] | 1.509 [1.510] | < 0.5 | FAIL [FAIL] |
 
-Cells and rppd from the corner library `runs/lib/sg13g2_mos_tt_res_typ_27C_1.2V` (manifest `manifest.json`, sha256 0115bf8d8ad7; reused).
+Cells and rppd from the library `runs/lib`: the cells part `sg13g2_mos_tt_27C_1.2V` (manifest sha256 92a5a36ce383); the rppd part `sg13g2_res_typ_27C` (manifest sha256 256ba1bde370) (reused).
 
 ## Extraction and reduction
 
@@ -42,7 +42,7 @@ Wire R and C from `sg13g2_tech.lef` (RPERSQ, CPERSQDIST, EDGECAPACITANCE, via RE
 
 ## The answer's solver
 
-The ladder nets are reduced after TICER: every non-pin node with at most two neighbours and a time constant under 10 fs is eliminated (a via stack, a wire, an rppd end and its link become one resistor of the same DC value, its C shared by its neighbours); nothing is shorted, since the taps fight through the ladder and every series ohm counts. 371 nodes become 157 (199 eliminated, 15 joins merged): 156 rows in a band 10 wide once each cell's private nodes are folded in. BDF3 at 1 ps, 2028 steps; only the nets the edge is passing through are solved (307672 row-steps for both edges against 632736 for the whole line). Solve 303 ms, and before it 147 ms of numba making the compiled step loop ready (compiling it on the first run after its source changed, else loading it from numba's disk cache): set-up, not solving. The tests hold it against the dense solve of every extracted node within 0.05 ps.
+The ladder nets are reduced after TICER: every non-pin node with at most two neighbours and a time constant under 10 fs is eliminated (a via stack, a wire, an rppd end and its link become one resistor of the same DC value, its C shared by its neighbours); nothing is shorted, since the taps fight through the ladder and every series ohm counts. 371 nodes become 157 (199 eliminated, 15 joins merged): 156 rows in a band 10 wide once each cell's private nodes are folded in. BDF3 at 1 ps, 2028 steps; only the nets the edge is passing through are solved (307672 row-steps for both edges against 632736 for the whole line). Solve 274 ms, and before it 143 ms of numba making the compiled step loop ready (compiling it on the first run after its source changed, else loading it from numba's disk cache): set-up, not solving. The tests hold it against the dense solve of every extracted node within 0.05 ps.
 
 ## Net model x driver model against ngspice (node arrival error, ps)
 
@@ -87,8 +87,8 @@ Current-source models (neither OpenSTA nor Yosys reads them) as behavioural netl
 
 | cell | cases | worst error (ps) | relative | at | of the limit | result |
 |---|---|---|---|---|---|---|
-| sg13g2_buf_2 | 24 | -0.030 | -0.08% | t1 slew 35ps fall slew | 0.01 | pass |
-| sg13g2_inv_1 | 24 | -0.009 | -0.02% | C4fF slew 35ps rise t50 | 0.00 | pass |
+| sg13g2_buf_2 | 24 | +0.028 | +0.06% | C4fF slew 700ps fall slew | 0.01 | pass |
+| sg13g2_inv_1 | 24 | -0.010 | -0.03% | C4fF slew 35ps rise t50 | 0.01 | pass |
 
 Ceff + Thevenin ramp of every arc of the Liberty's cells, each input pin under each sensitising state (side inputs held as `when` says), fitted from that arc's tables; gate 5% or 2 ps (spec.toml [limits] driver_rel, driver_abs_ps). An arc that misses is not to be used as a driver model: it stands on the unmet list (`thevenin_driver_nine_cells`).
 
@@ -132,7 +132,7 @@ Each gate checks every item it lists (nodes, bins, cases) against its limit; a F
 | sta_sdf_max | pass | 122 | t13_3 fall: 1423 ps vs 1423 ps (error +0.0006495 ps, tolerance 0.1 ps) |
 | sta_own_min | FAIL (116 of 122 outside; unmet row `opensta_own_delay_calculation`) | 122 | t1_3 rise: 152.3 ps vs 331.9 ps (error -179.6 ps, tolerance 33.19 ps) |
 | sta_sdf_min | pass | 122 | t15_2 fall: 1475 ps vs 1475 ps (error -0.0005409 ps, tolerance 0.1 ps) |
-| csm_playback | pass | 96 | sg13g2_buf_2 A->X t1 slew 35ps fall slew: 36.26 ps vs 36.29 ps (error -0.02967 ps, tolerance 2 ps) |
+| csm_playback | pass | 96 | sg13g2_buf_2 A->X C4fF slew 700ps fall slew: 44.01 ps vs 43.98 ps (error +0.02817 ps, tolerance 2.199 ps) |
 | thevenin_arcs | FAIL (11 of 304 outside; unmet row `thevenin_driver_nine_cells`) | 304 | sg13g2_inv_1 A->Y t1 slew 35ps fall slew: 59.98 ps vs 56.13 ps (error +3.856 ps, tolerance 2.806 ps) |
 
 ## OpenSTA's own delay calculation from OBRIN's SPEF (what the ladder split costs OpenSTA)
@@ -219,7 +219,7 @@ OpenSTA given OBRIN's SDF is a round trip of OBRIN's answer, not OpenSTA timing 
 | tap_waveforms.png | plot: the tap waves: ngspice, the answer (as far as solved), the Thevenin ramp |
 | line16.spef | the line's extraction (SPEF) the answer and OpenSTA read |
 | line16.sdf | the answer's delays as SDF, which OpenSTA's round trip reads |
-| obrin_sg13g2_mos_tt_res_typ_27C_1p2V.lib | the Liberty the cells were timed with, copied from the corner library |
+| obrin_sg13g2_mos_tt_27C_1p2V.lib | the Liberty the cells were timed with, copied from the corner library |
 | library.json | the corner library and manifest this run used |
 | run.json | the run's manifest: command, case, every output, complete or not |
 | spice/ | the full-line ngspice deck, its log and waves (the check) |
@@ -227,4 +227,4 @@ OpenSTA given OBRIN's SDF is a round trip of OBRIN's answer, not OpenSTA timing 
 | sta_own/ | OpenSTA's own delay calculation: a SPEF per view, script, log |
 | drivers/ | the driver models' playback: a deck per cell or arc and model, logs |
 
-Made 2026-12-18 07:41 UTC at commit 194de66 by `obrin line tests/cases/line16 --run-dir runs/reports/line16`, on 4 cores at load 5.6, 4.7, 3.4 (1, 5, 15 min).
+Made 2026-12-18 23:04 UTC at commit 333a93f by `obrin line tests/cases/line16 --run-dir runs/reports/line16`, on 8 cores at load 7.6, 9.0, 7.5 (1, 5, 15 min).

@@ -13,7 +13,7 @@ From the answer's arrivals (`full/csm`); ngspice's figures in [brackets].
 | rise | 31.89 [31.89] | 1.745 [1.748] | t1-t1_1 [t1-t1_1] | 2.552 [2.554] | 2.135 [2.138] | < 0.5 | FAIL [FAIL] |
 | fall | 21.79 [21.79] | 1.123 [1.122] | t1_1-t1_2 [t1_1-t1_2] | 1.672 [1.673] | 0.949 [0.950] | < 0.5 | FAIL [FAIL] |
 
-Cells and rppd from the library `runs/lib`: the cells part `sg13g2_mos_tt_27C_1.2V` (manifest sha256 4463b74c843d); the rppd part `sg13g2_res_typ_27C` (manifest sha256 256ba1bde370) (reused).
+Cells and rppd from the library `runs/lib`: the cells part `sg13g2_mos_tt_27C_1.2V` (manifest sha256 92a5a36ce383); the rppd part `sg13g2_res_typ_27C` (manifest sha256 256ba1bde370) (reused).
 
 ## Extraction and reduction
 
@@ -30,7 +30,7 @@ Wire R and C from `sg13g2_tech.lef` (RPERSQ, CPERSQDIST, EDGECAPACITANCE, via RE
 
 ## The answer's solver
 
-The ladder nets are reduced after TICER: every non-pin node with at most two neighbours and a time constant under 10 fs is eliminated (a via stack, a wire, an rppd end and its link become one resistor of the same DC value, its C shared by its neighbours); nothing is shorted, since the taps fight through the ladder and every series ohm counts. 83 nodes become 37 (43 eliminated, 3 joins merged): 36 rows in a band 10 wide once each cell's private nodes are folded in. BDF3 at 1 ps, 623 steps; only the nets the edge is passing through are solved (34697 row-steps for both edges against 44856 for the whole line). Solve 254 ms, and before it 142 ms of numba making the compiled step loop ready (compiling it on the first run after its source changed, else loading it from numba's disk cache): set-up, not solving. The tests hold it against the dense solve of every extracted node within 0.05 ps.
+The ladder nets are reduced after TICER: every non-pin node with at most two neighbours and a time constant under 10 fs is eliminated (a via stack, a wire, an rppd end and its link become one resistor of the same DC value, its C shared by its neighbours); nothing is shorted, since the taps fight through the ladder and every series ohm counts. 83 nodes become 37 (43 eliminated, 3 joins merged): 36 rows in a band 10 wide once each cell's private nodes are folded in. BDF3 at 1 ps, 623 steps; only the nets the edge is passing through are solved (34697 row-steps for both edges against 44856 for the whole line). Solve 250 ms, and before it 146 ms of numba making the compiled step loop ready (compiling it on the first run after its source changed, else loading it from numba's disk cache): set-up, not solving. The tests hold it against the dense solve of every extracted node within 0.05 ps.
 
 ## Net model x driver model against ngspice (node arrival error, ps)
 
@@ -191,4 +191,4 @@ OpenSTA given OBRIN's SDF is a round trip of OBRIN's answer, not OpenSTA timing 
 | sta_own/ | OpenSTA's own delay calculation: a SPEF per view, script, log |
 | drivers/ | the driver models' playback: a deck per cell or arc and model, logs |
 
-Made 2026-12-18 21:59 UTC at commit ccedfd0 (with uncommitted changes) by `obrin line tests/cases/line4 --run-dir runs/reports/line4`, on 8 cores at load 12.2, 8.3, 5.2 (1, 5, 15 min).
+Made 2026-12-18 23:03 UTC at commit 333a93f by `obrin line tests/cases/line4 --run-dir runs/reports/line4`, on 8 cores at load 9.8, 9.5, 7.6 (1, 5, 15 min).
