@@ -317,3 +317,14 @@ def test_one_port_high_and_one_low_are_named(line, spec, spef, liberty_path, tmp
     got = {p: c for p, c, _ in off}
     assert got[hi] == pytest.approx(2 * want, rel=1e-3, abs=1e-18)
     assert got[lo] == pytest.approx(0.5 * want, rel=1e-3, abs=1e-18)
+
+
+def test_opensta_runs_in_a_folder_whose_path_holds_a_space(line, spec, spef, liberty_path, tmp_path):
+    """A run folder under a path with a space: OpenSTA 3.1.0 handed its
+    script's path to Tcl unquoted and stopped with `wrong # args` after all
+    of `obrin line`'s ngspice work (issue 46, item 10); the script is passed
+    relative to the folder it runs in, and the run times the line."""
+    folder = tmp_path / "a run folder" / "sta"
+    run = time_line(line, spec, liberty_path, spef, folder)
+    assert " " in str(run.run_dir) and "Found 0 unannotated drivers." in run.log.read_text()
+    assert 49e-12 < run.slews["drv:A"]["rise"]["max"] < 52e-12

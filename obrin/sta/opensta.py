@@ -29,6 +29,7 @@ Elmore delays silently (views.py checks that).
 from __future__ import annotations
 
 import math
+import os
 import re
 import subprocess
 from dataclasses import dataclass, field
@@ -140,13 +141,25 @@ def _read_arrivals(path: Path, log: Path) -> tuple:
     return arrivals, slews
 
 
+def _script_arg(script: Path, run_dir: Path) -> str:
+    """The script as OpenSTA's command line takes it: relative to the run
+    folder it runs in. OpenSTA 3.1.0 hands that argument to Tcl unquoted
+    (sta::include_file), so a path with a space in it broke the run after
+    all its ngspice work ("wrong # args"); OBRIN's own script names have none."""
+    rel = os.path.relpath(script, run_dir)
+    if any(c.isspace() for c in rel):
+        raise StaError(f"{script}: OpenSTA cannot take a script whose name relative to {run_dir} "
+                       f"holds a space")
+    return rel
+
+
 def _run(sta: str, script: Path, run_dir: Path, timeout: float, capture: bool = True):
-    cmd = [sta, "-no_init", "-no_splash", "-exit", str(script)]
+    cmd = [sta, "-no_init", "-no_splash", "-exit", _script_arg(script, run_dir)]
     if not capture:
         # rerun the same script with OpenSTA's output left on stdout
         wrapper = run_dir / "run_uncaptured.tcl"
         wrapper.write_text(f"set obrin(capture) 0\nsource {_tcl_word(script)}\n")
-        cmd[-1] = str(wrapper)
+        cmd[-1] = _script_arg(wrapper, run_dir)
     try:
         return subprocess.run(cmd, cwd=run_dir, capture_output=True, text=True, timeout=timeout)
     except FileNotFoundError:
