@@ -5,6 +5,7 @@ line prediction -> checks against ngspice and OpenSTA -> report.
 """
 from __future__ import annotations
 
+import hashlib
 import json
 import time
 from dataclasses import dataclass, field
@@ -262,7 +263,8 @@ def run_line(case_path=None, run_dir=None, workers: int | None = None, spice: bo
         check_spec_sdc(case, load_spec().get("sdc", {}))
     run_dir = Path(run_dir or default_run_dir(case, check))
     with stopping(), RunFolder(run_dir, "obrin line", case.name, lambda n: run_output(n, case),
-                               case_path=str(case.path), check=check) as folder:
+                               case_path=str(case.path), check=check,
+                               case_sha256=hashlib.sha256(case.path.read_bytes()).hexdigest()) as folder:
         folder.begin()
         library = ensure_library(case, lib_dir=lib_dir, workers=workers, rebuild=rebuild, kit=kit,
                                  needs=line_needs(case))

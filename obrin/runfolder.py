@@ -231,6 +231,19 @@ class RunFolder:
             return set()
         return _names(prev, "outputs")
 
+    def _same_question(self, prev: dict) -> None:
+        """A finished result is replaced only by a run of the same case file
+        (a case of the same name from another file goes elsewhere), and a
+        checked one not by an answer only: each is refused, named."""
+        a, b = prev.get("case_path"), self.info.get("case_path")
+        if a and b and Path(a).resolve() != Path(b).resolve():
+            raise RunFolderError(f"run folder {self.path} holds the result of case {prev.get('case')} "
+                                 f"from {a}; this run's case {self.case} is from {b}: choose another "
+                                 f"folder (--run-dir) or name the case apart")
+        if prev.get("check") is True and self.info.get("check") is False:
+            raise RunFolderError(f"run folder {self.path} holds a checked result ({_who(prev)}); an "
+                                 f"answer-only run (--no-check) would replace it: choose another folder")
+
     def begin(self) -> None:
         """Refuse a folder this run would take from someone, then make the
         stage and write this run's manifest there (incomplete)."""
@@ -238,6 +251,8 @@ class RunFolder:
         if prev is not None and prev.get("state") == "complete" and prev.get("command") != self.command:
             raise RunFolderError(f"run folder {self.path} holds the result of {_who(prev)}: "
                                  f"`{self.command}` would replace it; choose another folder")
+        if prev is not None and prev.get("state") == "complete":
+            self._same_question(prev)
         self._previous = self.previous_outputs()
         foreign = {n for n in self._listing() - self._previous
                    if not _internal(n) and (self.ours(n) or n.endswith(".part"))}

@@ -598,3 +598,52 @@ def test_spice_numbers_in_a_tran_line(text, value):
     """The cut-table check reads tran's step and stop as ngspice does."""
     got = spice_run.spice_number(text)
     assert got == (None if value is None else pytest.approx(value, rel=1e-12, abs=0))
+
+
+def _finished(run, case_path, check=True, case="line4"):
+    from obrin.runfolder import RunFolder
+    with RunFolder(run, "obrin line", case, lambda n: n == "report.md", case_path=str(case_path),
+                   check=check) as f:
+        f.begin()
+        (f.work / "report.md").write_text(f"{case_path} {check}\n")
+        f.complete()
+
+
+def test_a_case_of_the_same_name_from_another_file_is_refused(tmp_path):
+    """line4's case copied elsewhere with stages changed, its name kept,
+    run into the folder line4 wrote: refused naming both files; the first
+    result kept (issue 46, item 3). The same file again replaces it."""
+    from obrin.runfolder import RunFolderError
+    run = tmp_path / "run"
+    a, b = tmp_path / "a" / "case.toml", tmp_path / "b" / "case.toml"
+    for p in (a, b):
+        p.parent.mkdir()
+        p.write_text("made up")
+    _finished(run, a)
+    with pytest.raises(RunFolderError, match=rf"holds the result of case line4 from {re.escape(str(a))}; "
+                                             rf"this run's case line4 is from {re.escape(str(b))}"):
+        _finished(run, b)
+    assert (run / "report.md").read_text() == f"{a} True\n"
+    _finished(run, tmp_path / "a" / ".." / "a" / "case.toml")       # the same file, another spelling
+    assert (run / "report.md").read_text().endswith("True\n")
+
+
+@pytest.mark.parametrize("first, second, refused", [(True, False, True), (False, True, False),
+                                                     (False, False, False), (True, True, False)])
+def test_an_answer_only_run_does_not_replace_a_checked_result(tmp_path, first, second, refused):
+    """`obrin line CASE --no-check --run-dir <a checked run's folder>` removed
+    report.md, nodes.csv, the plots and the SDF (issue 46, item 2): refused,
+    the checked result kept; a checked run may replace an answer."""
+    from obrin.runfolder import RunFolderError
+    run = tmp_path / "run"
+    case = tmp_path / "case.toml"
+    case.write_text("made up")
+    _finished(run, case, check=first)
+    if refused:
+        with pytest.raises(RunFolderError, match="holds a checked result .*an answer-only run "
+                                                 r"\(--no-check\) would replace it"):
+            _finished(run, case, check=second)
+        assert (run / "report.md").read_text() == f"{case} True\n"
+    else:
+        _finished(run, case, check=second)
+        assert (run / "report.md").read_text() == f"{case} {second}\n"
