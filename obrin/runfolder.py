@@ -244,9 +244,24 @@ class RunFolder:
             raise RunFolderError(f"run folder {self.path} holds a checked result ({_who(prev)}); an "
                                  f"answer-only run (--no-check) would replace it: choose another folder")
 
+    def _not_a_library(self) -> None:
+        """A corner library's folder (a part's, or the folder of parts) is the
+        libraries', never a run's: refused, named (obrin sweep --run-dir
+        runs/lib wrote its files among the parts)."""
+        def library(d: Path) -> bool:
+            try:
+                return str(json.loads((d / "manifest.json").read_text()).get("format", "")).startswith(
+                    "obrin-library")
+            except (OSError, ValueError, AttributeError):
+                return False
+        if library(self.path) or any(library(d) for d in self.path.iterdir() if d.is_dir()):
+            raise RunFolderError(f"run folder {self.path} is a corner library's folder (it holds a "
+                                 f"library's manifest.json): choose another folder for `{self.command}`")
+
     def begin(self) -> None:
         """Refuse a folder this run would take from someone, then make the
         stage and write this run's manifest there (incomplete)."""
+        self._not_a_library()
         prev = read_manifest(self.path)
         if prev is not None and prev.get("state") == "complete" and prev.get("command") != self.command:
             raise RunFolderError(f"run folder {self.path} holds the result of {_who(prev)}: "
@@ -256,6 +271,10 @@ class RunFolder:
         self._previous = self.previous_outputs()
         foreign = {n for n in self._listing() - self._previous
                    if not _internal(n) and (self.ours(n) or n.endswith(".part"))}
+        tree = (prev or {}).get("tree") or {}
+        for n in sorted(self._previous):
+            if n in tree and (self.path / n).is_dir():
+                foreign |= {f"{n}/{f}" for f in set(_files_under(self.path / n)) - set(tree[n])}
         if foreign:
             raise RunFolderError(f"run folder {self.path} holds {_shown(foreign)}, which no finished "
                                  f"OBRIN run there lists as its own: this run would write over "
@@ -293,6 +312,9 @@ class RunFolder:
                                  f"nothing was replaced")
         (self.work / MANIFEST).unlink(missing_ok=True)
         m["outputs"] = sorted(new)
+        # every file inside an output folder: the next run removes that folder
+        # whole, so a file a user puts there is found and refused, not lost
+        m["tree"] = {n: _files_under(self.work / n) for n in sorted(new) if (self.work / n).is_dir()}
         if files:
             m["files"] = {k: _rel(self.path, self.final(v)) for k, v in files.items()}
         m["finished"] = _now()
@@ -316,6 +338,15 @@ class RunFolder:
                 self.path.rmdir()
             except OSError:
                 pass        # something else is in it now: it stays
+
+
+def _files_under(folder: Path) -> list:
+    """Every file and link under a folder, relative to it (sorted)."""
+    out = []
+    for root, dirs, files in os.walk(folder):
+        for f in files + [d for d in dirs if os.path.islink(os.path.join(root, d))]:
+            out.append(os.path.relpath(os.path.join(root, f), folder))
+    return sorted(out)
 
 
 def _roll_forward(run_dir: Path, m: dict) -> None:

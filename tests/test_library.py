@@ -139,9 +139,15 @@ def test_second_line_runs_no_characterisation(line_run, corner_lib_dir, library_
 def test_no_check_answers_from_the_library_alone(line_run, corner_lib_dir, tmp_path, monkeypatch):
     log = tmp_path / "nocheck.log"
     monkeypatch.setenv("OBRIN_SPICE_LOG", str(log))
-    # into a folder that holds a checked run: none of its outputs may stay beside the answer
-    out = shutil.copytree(line_run.run_dir, tmp_path / "run")
-    assert (out / "report.md").exists() and (out / "spice").is_dir()
+    # into a folder that holds a checked run: refused, the checked result
+    # kept whole (issue 46, item 2); into a folder of its own, answered
+    checked = shutil.copytree(line_run.run_dir, tmp_path / "run")
+    before = sorted(p.name for p in checked.iterdir())
+    rc = main(["line", str(LINE4), "--lib-dir", str(corner_lib_dir), "--run-dir", str(checked),
+               "--no-check"])
+    assert rc == 1 and sorted(p.name for p in checked.iterdir()) == before
+    assert (checked / "report.md").exists() and (checked / "spice").is_dir()
+    out = tmp_path / "answer"
     rc = main(["line", str(LINE4), "--lib-dir", str(corner_lib_dir), "--run-dir", str(out),
                "--no-check"])
     assert rc == 0 and logged(log) == []
@@ -630,3 +636,26 @@ def test_a_plan_counts_the_runs_a_build_takes(corner_lib, corner_lib_dir, librar
     assert planned_runs(kit, plan, corner) == len(logged(library_build_log)) == 338
     assert build_plan(kit, corner, needs_of(case), corner_lib_dir) == []
     assert sorted(build_plan(kit, corner, needs_of(case), corner_lib_dir, rebuild=True)) == sorted(plan)
+
+
+@pytest.mark.parametrize("how", ("stale", "rebuild"))
+def test_a_part_made_again_keeps_what_it_held(tmp_path, how):
+    """A cells' part holding inv_1 and nor2_1, made stale (another ngspice
+    in its manifest) or rebuilt (--rebuild), asked only for inv_1: made
+    again whole, nor2_1 with it, not dropped (issue 46, item 5)."""
+    import json
+    from obrin.kit.corner import Corner
+    from obrin.kit.pdk import load_kit
+    from obrin.library import Needs, library_for
+    kit, corner = load_kit(), Corner("mos_tt", "res_typ", 27.0, 1.2)
+    root = tmp_path / "lib"
+    lib = library_for(kit, corner, Needs(nldm=("sg13g2_inv_1", "sg13g2_nor2_1")), root, workers=2)
+    part = lib.parts["cells"].path
+    if how == "stale":
+        m = json.loads((part / "manifest.json").read_text())
+        m["ngspice"] = "ngspice-0 (made up)"
+        (part / "manifest.json").write_text(json.dumps(m))
+    again = library_for(kit, corner, Needs(nldm=("sg13g2_inv_1",)), root, workers=2,
+                        rebuild=(how == "rebuild"))
+    assert sorted(again.liberty.cells) == ["sg13g2_inv_1", "sg13g2_nor2_1"]
+    assert {"nldm/sg13g2_inv_1", "nldm/sg13g2_nor2_1"} <= set(again.built)

@@ -647,3 +647,51 @@ def test_an_answer_only_run_does_not_replace_a_checked_result(tmp_path, first, s
     else:
         _finished(run, case, check=second)
         assert (run / "report.md").read_text() == f"{case} {second}\n"
+
+
+def test_a_users_file_inside_an_output_folder_is_refused_and_kept(tmp_path):
+    """`obrin line line4; echo x > runs/line/line4/spice/mynote.txt; obrin
+    line line4` deleted the note with the old spice/ folder (issue 46, item
+    1): the run folder records every file its output folders hold, and a
+    file found there that no run wrote is refused by name; without it the
+    folder is replaced as before."""
+    from obrin.runfolder import RunFolder, RunFolderError
+    run = tmp_path / "run"
+
+    def one(text):
+        with RunFolder(run, "obrin line", "c", lambda n: n in ("spice", "report.md")) as f:
+            f.begin()
+            (f.work / "spice" / "deep").mkdir(parents=True)
+            (f.work / "spice" / "deep" / "a.log").write_text(text)
+            (f.work / "report.md").write_text(text)
+            f.complete()
+    one("first")
+    (run / "spice" / "deep" / "mynote.txt").write_text("the user's\n")
+    with pytest.raises(RunFolderError, match=r"holds spice/deep/mynote\.txt, which no finished OBRIN run "
+                                             r"there lists as its own"):
+        one("second")
+    assert (run / "spice" / "deep" / "mynote.txt").read_text() == "the user's\n"
+    assert (run / "report.md").read_text() == "first"
+    (run / "spice" / "deep" / "mynote.txt").unlink()
+    one("third")
+    assert (run / "spice" / "deep" / "a.log").read_text() == "third"
+
+
+@pytest.mark.parametrize("where", ("root", "part"))
+def test_a_library_folder_is_not_a_run_folder(tmp_path, where):
+    """`obrin sweep --run-dir runs/lib` wrote its files among the library's
+    parts (issue 46, item 4): a folder holding a library part, or a part
+    itself, is refused before anything is written into it."""
+    import json
+    from obrin.runfolder import RunFolder, RunFolderError
+    root = tmp_path / "lib"
+    part = root / "sg13g2_mos_tt_27C_1.2V"
+    part.mkdir(parents=True)
+    (part / "manifest.json").write_text(json.dumps({"format": "obrin-library-2", "part": "cells"}))
+    run = root if where == "root" else part
+    before = sorted(p.name for p in run.iterdir())
+    with pytest.raises(RunFolderError, match=r"is a corner library's folder .*choose another folder for "
+                                             r"`obrin sweep`"):
+        with RunFolder(run, "obrin sweep", "c") as f:
+            f.begin()
+    assert sorted(p.name for p in run.iterdir()) == before

@@ -553,6 +553,10 @@ def _part_for(lib: CornerLibrary, part: str, needs: Needs, lib_dir: Path, worker
             if why:
                 print(f"obrin: library {lib_dir} is stale ({why}); rebuilding it", file=sys.stderr)
         if m is None or why:
+            # made again whole: what the part held is made again too, not only
+            # what this call needs (a stale part rebuilt for a line kept its
+            # nine cells' Liberty)
+            needs = _with_held(needs, _held_entries(lib_dir, part))
             m = _fresh_manifest(kit, corner, stamps, part)
             _reset(lib_dir, m)
         for key, fault in _damaged(lib_dir, m):
@@ -570,6 +574,28 @@ def _part_for(lib: CornerLibrary, part: str, needs: Needs, lib_dir: Path, worker
         lib.take(got)
         if b.characterised is not None:
             lib.characterised = b.characterised
+
+
+def _held_entries(lib_dir: Path, part: str) -> Needs:
+    """What a part's manifest lists (an unreadable one: nothing)."""
+    try:
+        m = read_manifest(lib_dir)
+    except LibraryError:
+        return Needs()
+    if m is None or m.get("part") != part:
+        return Needs()
+    es = m.get("entries", {}).values()
+    cells = lambda kind: tuple(sorted({e["cell"] for e in es if e.get("kind") == kind and "cell" in e}))
+    sizes = lambda kind: tuple(sorted({(float(e["w_um"]), float(e["l_um"])) for e in es
+                                       if e.get("kind") == kind and "w_um" in e}))
+    return Needs(cells("nldm"), cells("csm"), sizes("rppd"), cells("mm"), sizes("rppd_mm"))
+
+
+def _with_held(needs: Needs, held: Needs) -> Needs:
+    """needs with what a part held added, each in its order, needs first."""
+    both = lambda a, b: tuple(dict.fromkeys([*a, *b]))
+    return Needs(both(needs.nldm, held.nldm), both(needs.csm, held.csm), both(needs.rppd, held.rppd),
+                 both(needs.mismatch, held.mismatch), both(needs.rppd_mismatch, held.rppd_mismatch))
 
 
 def _refuse_old_layout(lib_dir: Path, rebuild: bool) -> None:

@@ -555,7 +555,11 @@ finished by the next run). Whatever else is in the folder, the user's notes,
 a sweep or libraries laid inside it, is never touched; a run that would
 write over a name no finished run there lists (a `report.md` of the user's)
 is refused before it starts, naming it, and so is a folder holding another
-command's result. A second run into a folder a live run holds is refused.
+command's result, a result of a case of the same name from another file (a
+run folder records the case file's path and sha256), a checked result that
+an answer only would replace, a file a user put inside one of the last
+run's output folders (run.json lists every file those hold), and a corner
+library's folder. A second run into a folder a live run holds is refused.
 SIGTERM, SIGINT or SIGHUP stops a run: its pool workers and ngspice runs are
 killed, its stage removed, exit 128 + the signal, the last good result left
 as it was. Workers and ngspice runs also die with a killed `obrin`
