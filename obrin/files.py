@@ -80,6 +80,16 @@ def portable_path(path, cwd) -> str:
     return str(path)
 
 
+def shown_path(path) -> str:
+    """A path as a report a user reads names it: relative to the folder the
+    command ran in when it lies under it (runs/lib, not this machine's
+    /home/.../runs/lib), else as it is."""
+    try:
+        return str(Path(path).resolve().relative_to(Path.cwd().resolve()))
+    except (ValueError, OSError):
+        return str(path)
+
+
 def matplotlib_config() -> None:
     """matplotlib's font cache in a folder of this user's under the temporary
     folder, never in a run folder (a run writes only its outputs there) nor

@@ -389,3 +389,20 @@ def test_report_lists_every_file_the_run_wrote(which, request):
     on_disk = {p.name + ("/" if p.is_dir() else "") for p in run.run_dir.iterdir()
                if not p.name.startswith(".")}
     assert set(listed) == on_disk
+
+
+def test_a_report_names_the_library_relative_to_where_the_command_ran(line_run, monkeypatch, tmp_path):
+    """report.md wrote the library's absolute path, this machine's (issue 46,
+    item 13): under the folder the command ran in it is named relative to
+    it; elsewhere as it is."""
+    import json
+    from obrin.files import shown_path
+    from obrin.report.report import report_md
+    lib = line_run.library.path
+    m = json.loads((line_run.run_dir / "metrics.json").read_text())
+    monkeypatch.chdir(lib.parent)
+    assert shown_path(lib) == lib.name
+    assert f"Cells and rppd from the library `{lib.name}`:" in report_md(line_run, m, {})
+    monkeypatch.chdir(tmp_path)
+    assert shown_path(lib) == str(lib)
+    assert f"Cells and rppd from the library `{lib}`:" in report_md(line_run, m, {})

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ..files import save_figure
+from ..files import save_figure, shown_path
 from ..spec import goal_lsb
 
 EDGES = ("rise", "fall")
@@ -69,7 +69,7 @@ def markdown(run, doc: dict, table, files: dict) -> str:
          f"{doc['tstep_ps']:g} ps step with OBRIN's draws of the kit's mismatch written in "
          f"(every transistor's w, l, delvto, factuo; every rppd's nsmm_rsh, nsmm_w, nsmm_l, "
          f"drawn about the kit's own mean, one sigma high for the rppd); OBRIN's answer fed the "
-         f"same draws. Library: {doc['library']}.", "",
+         f"same draws. Library: {shown_path(doc['library'])}.", "",
          "## The user's question over the samples", "",
          f"| edge | yield (max abs DNL < {s['goal_max_abs_dnl_lsb']:g} LSB), answer | ngspice | "
          f"max abs DNL median / p95 / worst, answer | ngspice | LSB mean (sigma), ps |",

@@ -15,7 +15,7 @@ from ..checks.line_gates import line_gates
 from ..line.methods import METHODS
 from ..line.metrics import bin_labels, linearity
 from ..environment import run_context
-from ..files import write_whole
+from ..files import write_whole, shown_path
 from .bins import LSB_DEFINITION, bin_table, bins_md, dnl_regions, end_reason
 from .driver_models import answer_caveat, driver_metrics, driver_section
 from ..sta.views import UNMET_ROW, VIEW_TEXT, best_figure, view_table
@@ -272,7 +272,7 @@ def report_md(run, m: dict, files: dict) -> str:
     lib = getattr(run, "library", None)
     if lib is not None:
         how = f"built now: {', '.join(lib.built)}" if lib.built else "reused"
-        L += ["", f"Cells and rppd from the library `{lib.path}`: "
+        L += ["", f"Cells and rppd from the library `{shown_path(lib.path)}`: "
               + "; ".join(f"the {p} part `{x.path.name}` (manifest sha256 {x.manifest_sha256[:12]})"
                           for p, x in lib.parts.items()) + f" ({how})."]
     lay, rp = run.line.layers, run.line.rppd
