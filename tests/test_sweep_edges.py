@@ -282,3 +282,27 @@ def test_a_rebuilt_sweep_makes_each_shared_part_again_once(tmp_path, monkeypatch
     # mos_tt with typ, bcs, wcs, then mos_ss with wcs, typ, bcs
     assert asked == [("res_typ", ["cells", "rppd"]), ("res_bcs", ["rppd"]), ("res_wcs", ["rppd"]),
                      ("res_wcs", ["cells"]), ("res_typ", []), ("res_bcs", [])]
+
+
+def test_the_plots_key_holds_every_temperature():
+    """worst_dnl.png's legend listed one panel's temperatures only (issue
+    46, item 7): on a made-up sweep whose panel carrying the key holds one
+    temperature of three, the key lists all three, in order."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import pandas as pd
+    from obrin.sweep.plots import worst_figure
+    rows = []
+    for m, temps in (("mos_ss", (-40.0, 27.0, 125.0)), ("mos_tt", (27.0,))):     # the key sits on the last
+        for t in temps:
+            for v in (1.08, 1.2):
+                for e in ("rise", "fall"):
+                    rows.append({"mos": m, "res": "res_typ", "temp_c": t, "vdd": v, "edge": e,
+                                 "max_abs_dnl_lsb": 0.3 + 0.1 * v, "extrapolated": False, "status": "answered"})
+    fig = worst_figure(pd.DataFrame(rows))
+    try:
+        legend = [t.get_text() for ax in fig.axes if ax.get_legend() for t in ax.get_legend().get_texts()]
+        assert legend == ["-40 C", "27 C", "125 C"]
+    finally:
+        plt.close(fig)

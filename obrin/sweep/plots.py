@@ -81,11 +81,12 @@ def heatmap_figure(run):
         step = max(1, len(bins) // 16)
         ax.set_xticks(range(0, len(bins), step), [bins[k] for k in range(0, len(bins), step)],
                       rotation=90, fontsize=6)
-        ax.set_title(f"DNL per bin, {e} edge (boxed: |DNL| >= {goal:g} LSB; past +-{lim:g} LSB "
-                     f"the value written)", fontsize=9)
+        # a short title a panel: the two long ones ran into each other
+        ax.set_title(f"{e} edge", fontsize=9)
         ax.set_xlabel("bin")
     fig.colorbar(im, ax=axes[0].tolist(), label="DNL (LSB)", shrink=0.8, extend="both")
-    fig.suptitle(f"{run.case.name}: DNL at every point", fontsize=10)
+    fig.suptitle(f"{run.case.name}: DNL per bin at every point (boxed: |DNL| >= {goal:g} LSB; past "
+                 f"+-{lim:g} LSB the value written)", fontsize=10)
     return fig
 
 
@@ -139,7 +140,15 @@ def worst_figure(rows):
             if (row, j) not in used:
                 axes[row][j].set_visible(False)
     axes[0][0].set_ylim(0, max(top, goal) * 1.1)       # shared by every panel
-    axes[0][-1].legend(fontsize=7, title=f"dashed: {goal:g} LSB; x: jammed", title_fontsize=6)
+    # one key for every panel: each temperature of the sweep, not only those
+    # the panel it sits in happens to hold
+    from matplotlib.lines import Line2D
+    key = []
+    for k, t in enumerate(temps):
+        extrap = bool(rows[rows["temp_c"] == t]["extrapolated"].any())
+        key.append(Line2D([], [], color=colors[k], lw=1, marker="o", mfc="none" if extrap else colors[k],
+                          label=f"{t:g} C" + (EXTRAP if extrap else "")))
+    axes[0][-1].legend(handles=key, fontsize=7, title=f"dashed: {goal:g} LSB; x: jammed", title_fontsize=6)
     fig.suptitle("worst |DNL| against supply and temperature, per pair (cornerMOSlv / cornerRES)",
                  fontsize=10)
     return fig
