@@ -113,3 +113,30 @@ def test_mc_over_the_sweeps_points(obrin_cli, tmp_path):
     assert rc == 0, err
     doc = json.loads((tmp_path / "mc" / "mc.json").read_text())
     assert len(doc["points"]) == 2
+
+
+@pytest.mark.parametrize("argv, said", [
+    (["--samples", "1000000000"], "--samples 1000000000: at most 10000 (spec.toml [mc] samples_max"),
+    (["--samples", "10001"], "--samples 10001: at most 10000"),
+    (["--samples", "1"], "--samples 1: a sigma needs at least 2 samples"),
+    (["--seed", "-3"], "--seed -3: a seed is a whole number from 0 to 4294967295"),
+    (["--seed", "4294967296"], "--seed 4294967296: a seed is a whole number from 0 to 4294967295"),
+    (["--samples", "10", "--check", "11"], "--check 11: between 2 (a sigma needs them) and the 10 samples"),
+])
+def test_counts_out_of_bounds_are_refused_before_anything_runs(obrin_cli, tmp_path, argv, said):
+    """`obrin mc --samples 1000000000` grew past 23 GB until the kernel
+    killed it, `--seed -3` ended in a numpy traceback (issue 46, item 8):
+    each bound from both sides (spec.toml [mc]) is one sentence, exit 1,
+    no run folder made."""
+    from pathlib import Path
+    case = Path(__file__).resolve().parents[1] / "tests" / "cases" / "line4"
+    rc, out, err = obrin_cli(["mc", str(case), *argv, "--run-dir", str(tmp_path / "mc")])
+    assert rc == 1 and said in err and "Traceback" not in err, err
+    assert not (tmp_path / "mc").exists()
+
+
+def test_the_bounds_are_the_specs():
+    from obrin.spec import load_spec
+    mc = load_spec()["mc"]
+    assert (mc["samples_min"], mc["samples_max"], mc["seed_max"]) == (2, 10000, 2 ** 32 - 1)
+    assert mc["samples_min"] <= mc["samples"] <= mc["samples_max"] and 0 <= mc["seed"] <= mc["seed_max"]

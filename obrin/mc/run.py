@@ -12,6 +12,7 @@ arrivals, which every figure is made from.
 from __future__ import annotations
 
 import json
+import sys
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -111,8 +112,15 @@ def run_mc(case_path, samples: int | None = None, seed: int | None = None, run_d
     samples = int(spec["samples"]) if samples is None else samples
     seed = int(spec["seed"]) if seed is None else seed
     tstep = float(spec["tstep_ps"]) * 1e-12 if tstep is None else tstep
-    if samples < 2:
-        raise McError(f"--samples {samples}: a sigma needs at least 2 samples")
+    if samples < int(spec["samples_min"]):
+        raise McError(f"--samples {samples}: a sigma needs at least {spec['samples_min']} samples")
+    if samples > int(spec["samples_max"]):
+        raise McError(f"--samples {samples}: at most {spec['samples_max']} (spec.toml [mc] samples_max: "
+                      f"mc.json keeps every sample's arrivals, and every sample's draws sit in memory "
+                      f"together)")
+    if not 0 <= seed <= int(spec["seed_max"]):
+        raise McError(f"--seed {seed}: a seed is a whole number from 0 to {spec['seed_max']} "
+                      f"(spec.toml [mc] seed_max)")
     if check is not None and not 2 <= check <= samples:
         raise McError(f"--check {check}: between 2 (a sigma needs them) and the {samples} samples")
     case = load_case(case_path or builtin_case())
@@ -128,6 +136,12 @@ def run_mc(case_path, samples: int | None = None, seed: int | None = None, run_d
         s = prepare(case, kit, lib_dir, workers, seed, samples)
         run.library, line, mm, draws = s.library, s.line, s.models, s.draws
         t_lib = time.perf_counter()        # the library, the line and every sample's draws
+        runs = samples if check is None else check
+        # what the run will cost, before it costs it
+        print(f"obrin: {case.name} Monte Carlo: {samples} samples answered, {runs} of them run in "
+              f"ngspice ({tstep * 1e12:g} ps step); mc.json about "
+              f"{6.8e-3 * samples * len(case.node_names) / 62:.1f} MB",
+              file=sys.stderr, flush=True)
         note(f"{case.name}: answer {samples} samples")
         answered = [answer_sample(line, mm, d) for d in draws]
         answers = [a for a, _ in answered]
