@@ -76,7 +76,8 @@ def test_only_the_checked_samples_are_gated_and_the_sigma_is_not_judged(tmp_path
     assert "sigma" not in run.gates and "sigma" in run.not_judged
     assert {r.item.split(")")[0] + ")" for r in g.rows} == {f"sample {k} (seed {1000 + k})" for k in (0, 4, 7, 11)}
     assert [r.item for r in g.failures] == ["sample 4 (seed 1004) gap t2_3-t3 rise"]
-    assert "- sigma gate not judged: 4 samples checked against ngspice; the sigma gate is judged on all" in md
+    assert ("- sigma gate not judged: 4 samples checked against ngspice; the sigma gate is judged on at "
+            "least 100 checked of a run that checks some (spec.toml [mc] samples)") in md
     assert "ngspice ran 4 of the 12 samples (`--check 4`)" in md and "samples 0, 4, 7, 11." in md
     for e in EDGES:
         line = next(l for l in md.splitlines() if l.startswith(f"Yield interval {e} "))
@@ -140,3 +141,19 @@ def test_the_bounds_are_the_specs():
     mc = load_spec()["mc"]
     assert (mc["samples_min"], mc["samples_max"], mc["seed_max"]) == (2, 10000, 2 ** 32 - 1)
     assert mc["samples_min"] <= mc["samples"] <= mc["samples_max"] and 0 <= mc["seed"] <= mc["seed_max"]
+
+
+@pytest.mark.parametrize("n, judged", ((3, False), (9, False), (10, True), (12, True)))
+def test_a_sigma_of_too_few_samples_is_not_judged(tmp_path, n, judged):
+    """A Monte Carlo of 2 or 3 samples exited 1 on its sigma gate while every
+    sample passed (issue 46, item 9): every sample checked, the sigma gate
+    is judged from spec.toml [mc] sigma_samples_min (10) samples on, and
+    below it named as not judged with that count, neither pass nor FAIL."""
+    from obrin.spec import load_spec
+    assert load_spec()["mc"]["sigma_samples_min"] == 10
+    md, run = write(spread_samples(n=n, fail=False), tmp_path / "few")
+    assert ("sigma" in run.gates) is judged and ("sigma" in run.not_judged) is (not judged)
+    if not judged:
+        assert (f"- sigma gate not judged: {n} samples checked against ngspice; the sigma gate is judged on "
+                f"at least 10 when every sample is checked (spec.toml [mc] sigma_samples_min).") in md
+        assert "Monte Carlo sigma of every tap spacing:" not in md and run.ok

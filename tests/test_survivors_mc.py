@@ -16,7 +16,7 @@ import pytest
 
 from obrin.mc import figures
 from obrin.mc.run import McRun, write_mc
-from obrin.spec import goal_lsb, limits
+from obrin.spec import load_spec, goal_lsb, limits
 
 LIM = limits()
 GOAL = goal_lsb()
@@ -309,6 +309,10 @@ def read_mc_md(md: str) -> dict:
         elif m := re.fullmatch(r"Answers (\S+) s \((\S+) ms a sample\); the ngspice samples (\S+) s in the "
                                r"pool; the library, the line and the draws (\S+) s \(.*\)\.", line):
             got["time"] = m.groups()
+        elif m := re.fullmatch(r"- (\w+) gate not judged: (\d+) samples checked against ngspice; the sigma gate "
+                               r"is judged on at least (\d+) when every sample is checked \(spec\.toml \[mc\] "
+                               r"sigma_samples_min\)\.", line):
+            got.setdefault("not_judged", {})[m.group(1)] = m.groups()[1:]
         elif m := re.fullmatch(r"\| (\S+\.png) \| .* \|", line):
             got.setdefault("png", []).append(m.group(1))
         elif line.startswith("Made ") or line.startswith("# OBRIN Monte Carlo: "):
@@ -371,9 +375,16 @@ def check_mc_md(md: str, samples: list) -> None:
                     (lo_s, 100 * me["both_spice"][1][0]), (hi_s, 100 * me["both_spice"][1][1])):
         printed(text, v, "both edges")
     assert int(n_p) == int(n_s) == len(samples)
-    # each gate: its verdict from the rows' count outside their tolerance, its worst row
-    assert set(got["gates"]) == set(me["gates"])
-    for name, rows in me["gates"].items():
+    # each gate: its verdict from the rows' count outside their tolerance, its worst row;
+    # the sigma gate judged from spec.toml [mc] sigma_samples_min samples on, else said so
+    need = load_spec()["mc"]["sigma_samples_min"]
+    judged = {k: v for k, v in me["gates"].items() if len(samples) >= need or "sigma" not in k}
+    assert set(got["gates"]) == set(judged)
+    if len(samples) < need:
+        assert got["not_judged"] == {"sigma": (str(len(samples)), str(need))}
+    else:
+        assert "not_judged" not in got
+    for name, rows in judged.items():
         verdict, bad, of, item, v, r, err, tol = got["gates"][name]
         outside = [x for x in rows if not abs(x[1] - x[2]) <= x[3]]
         assert verdict == ("pass" if not outside else f"FAIL ({len(outside)} of {len(rows)})"), name

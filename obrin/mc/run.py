@@ -188,13 +188,17 @@ def write_mc(run: McRun, out: Path, seed: int, tstep: float) -> dict:
     per = figures.per_sample(run.samples, nodes, goal)
     table = figures.spacing_table(run.samples, nodes, taps, lim)
     run.gates = {"arrival": figures.arrival_gate(run.samples, nodes, lim)}
-    n_chk, need = sum(figures.checked(s) for s in run.samples), int(mc_spec()["samples"])
-    if n_chk == len(run.samples) or n_chk >= need:
+    n_chk = sum(figures.checked(s) for s in run.samples)
+    spec = mc_spec()
+    every = n_chk == len(run.samples)
+    need = int(spec["sigma_samples_min"]) if every else int(spec["samples"])
+    if n_chk >= need:
         run.gates = {"sigma": figures.sigma_gate(table), **run.gates}
     else:       # a sigma of a few checked samples says little: not judged, said so
-        run.not_judged["sigma"] = (f"{n_chk} samples checked against ngspice; the sigma gate is judged "
-                                   f"on all of a run's samples or at least {need} checked (spec.toml [mc] "
-                                   f"samples)")
+        run.not_judged["sigma"] = (
+            f"{n_chk} samples checked against ngspice; the sigma gate is judged on at least {need} "
+            + ("when every sample is checked (spec.toml [mc] sigma_samples_min)" if every
+               else "checked of a run that checks some (spec.toml [mc] samples)"))
     summ = figures.summary(run.samples, per, table, goal)
     from ..environment import run_context
     doc = {"made": run_context(run.command or f"obrin mc {case.name}"),
