@@ -312,8 +312,11 @@ fixed rule (the answers' largest and smallest max |DNL|, then picks seeded
 by the run's seed; `obrin/mc/figures.py` `check_picks`): the answer's
 yields and spreads are over every sample, ngspice's over the N, each sample
 checked is gated sample for sample, and the sigma gate is judged only on at
-least spec.toml `[mc] samples` checked (else mc.md says it was not judged,
-and why). Each yield, per edge and of both edges together, carries its
+least spec.toml `[mc] samples` checked (with every sample checked, on at
+least `[mc] sigma_samples_min`, ten; else mc.md says it was not judged, and
+why). The sample count and the seed are bounded from both sides (`[mc]
+samples_min`, `samples_max`, `seed_max`, each with its reason), and the run
+says before it starts how many answers and ngspice runs it will make. Each yield, per edge and of both edges together, carries its
 Wilson score interval at 0.95 confidence, with the answer's mean and sigma of max |DNL| and its
 worst sample and bin. Not built yet (issue 44): the same over the sweep's
 points with common draws, a yield heat map, the mismatch entries shared with
