@@ -1,5 +1,6 @@
 """obrin line [CASE] [--run-dir DIR] [--workers N] [--lib-dir DIR] [--rebuild] [--no-check]
 obrin char [CASE] [--lib-dir DIR] [--workers N] [--rebuild] [--keep-runs DIR] [--netlist schematic|extracted]
+           [--cells C,...]
 obrin sweep [CASE] [--mos L] [--vdd L] [--temp L] [--pairs spec|all] [--point P]... [--check N] [--seed S]
             [--run-dir DIR] [--lib-root DIR] [--workers N] [--scheduler ADDR] [--rebuild]
 obrin bench [--stages 4,8,16,32,64] [--out DIR] [--repeats N] [--batch N] [--workers N] [--lib-dir DIR]
@@ -97,6 +98,9 @@ def parser() -> argparse.ArgumentParser:
                         "from the kit's GDS with its parasitic capacitance and matched to the kit's "
                         "CDL by LVS (Magic, netgen): the nine cells' NLDM and Liberty in a part of "
                         "their own")
+    c.add_argument("--cells", action=Once, metavar="C,...",
+                   help="characterise these cells only (default: all nine; an extracted netlist is "
+                        "still made of all nine: its sha256 names the part)")
     w = sub.add_parser("sweep", help="answer the case's line at every point of spec.toml's grid of "
                                      "corners, supplies and temperatures (or a subset)")
     _case_arg(w)
@@ -235,9 +239,25 @@ def main(argv=None) -> int:
             from .spice.run import default_workers
             default_workers()           # a bad $OBRIN_WORKERS is named before anything runs
         if args.cmd == "char":
-            from .geometry.case import builtin_case
+            from .geometry.case import builtin_case, load_case
             from .library import ensure_library
-            lib = ensure_library(args.case or builtin_case(), lib_dir=args.lib_dir, workers=workers,
+            from .library.build import Needs
+            case = load_case(args.case or builtin_case())
+            needs = None
+            if args.cells:
+                from .charz.cells import CELLS
+                cells = tuple(dict.fromkeys(c.strip() for c in args.cells.split(",") if c.strip()))
+                bad = [c for c in cells if c not in CELLS]
+                if bad or not cells:
+                    ap.error(f"--cells {args.cells}: {', '.join(bad) or 'none'} not among the cells OBRIN "
+                             f"characterises ({', '.join(CELLS)})")
+                own = (case.driver_cell, case.stage_cell, case.tap_buffer_cell)
+                needs = Needs(cells, tuple(c for c in dict.fromkeys(own) if c in cells),
+                              ((float(case.rppd_w_um), float(case.rppd_l_um)),))
+            if args.netlist == "extracted":
+                print("obrin: extracting the nine cells from the kit's GDS (Magic) and matching each to "
+                      "its CDL (netgen)", file=sys.stderr, flush=True)
+            lib = ensure_library(case, lib_dir=args.lib_dir, workers=workers, needs=needs,
                                  rebuild=args.rebuild, keep_runs=args.keep_runs, netlist=args.netlist)
             n = len(lib.manifest["entries"])
             what = f"built {', '.join(lib.built)}" if lib.built else "up to date, nothing built"
@@ -249,12 +269,14 @@ def main(argv=None) -> int:
                 print(f"  left out of its Liberty: {cell} ({why})")
             if args.netlist == "extracted":      # no current-source models: no answer's solver
                 return 0
-            from .geometry.case import load_case
             from .line.answer import warm_solver
-            case = load_case(args.case or builtin_case())
-            out = [c for c in (case.driver_cell, case.stage_cell, case.tap_buffer_cell) if c in lib.withheld]
+            own = tuple(dict.fromkeys((case.driver_cell, case.stage_cell, case.tap_buffer_cell)))
+            out = [c for c in own if c in lib.withheld]
             if out:       # the line cannot be answered from this library (obrin line says so too)
-                print(f"  answer's solver not readied: the line's {', '.join(dict.fromkeys(out))} left out")
+                print(f"  answer's solver not readied: the line's {', '.join(out)} left out")
+                return 0
+            if any(c not in lib.csm for c in own):       # --cells left the line's out
+                print("  answer's solver not readied: the line's cells were not asked for (--cells)")
                 return 0
             print(f"  answer's solver ready ({warm_solver(case, lib):.1f} s)")
             return 0

@@ -214,3 +214,21 @@ def test_one_judges_verdict_leaves_anothers_standing(two_corners):
                                            "sg13g2_nand2_2": "the shipped comparison: cell_fall 11 %"}
     assert withhold(part, {}, judged=SAMPLE, judge="the independent check") == ["sg13g2_buf_2", "sg13g2_inv_1"]
     assert _cells_in(lib_slow) == ["sg13g2_buf_2", "sg13g2_inv_1"]
+
+
+def test_char_extracted_says_so_and_takes_cells(obrin_cli, tmp_path):
+    """`obrin char --netlist extracted` extracted with no word and always
+    characterised all nine (issue 46, item 11): it says it is extracting,
+    and --cells characterises those alone (the netlist is still the nine's:
+    its sha256 names the part); a cell OBRIN does not characterise refused."""
+    from obrin.liberty.reader import read_liberty_tables
+    lib = tmp_path / "lib"
+    rc, out, err = obrin_cli(["char", "tests/cases/line4", "--netlist", "extracted", "--cells", "sg13g2_inv_1",
+                              "--lib-dir", str(lib), "--workers", "2"])
+    assert rc == 0, err
+    assert "obrin: extracting the nine cells from the kit's GDS (Magic) and matching each to its CDL" in err
+    path = next(l.split(": ", 1)[1] for l in out.splitlines() if l.strip().startswith("liberty: "))
+    assert sorted(read_liberty_tables(path).cells) == ["sg13g2_inv_1"]
+    rc, out, err = obrin_cli(["char", "tests/cases/line4", "--cells", "sg13g2_inv_1,sg13g2_xor2_1",
+                              "--lib-dir", str(lib)])
+    assert rc == 2 and "--cells sg13g2_inv_1,sg13g2_xor2_1: sg13g2_xor2_1 not among the cells" in err

@@ -101,3 +101,29 @@ def test_a_step_that_crashed_is_not_a_missed_gate(text, bad):
     when Python stops on a traceback or OBRIN on an error: the second is
     never taken as a report made."""
     assert committed.crashed(text) is bad
+
+
+@pytest.mark.parametrize("module", sorted({s[2] for r in committed.all_reports() for s in r.steps
+                                            if s[0] == "python" and s[1] == "-m"}))
+def test_a_python_step_runs_without_a_runpy_warning(module):
+    """`obrin reports shipped_tt` printed runpy's RuntimeWarning (issue 46,
+    item 11): no package imports a module its reports run with -m."""
+    import subprocess
+    import sys
+    p = subprocess.run([sys.executable, "-W", "error::RuntimeWarning", "-m", module, "--help"],
+                       capture_output=True, text=True, cwd=REPO)
+    assert p.returncode == 0 and "RuntimeWarning" not in p.stderr, p.stderr[-800:]
+
+
+def test_no_name_makes_nothing_and_says_what_all_would_take(obrin_cli):
+    """Plain `obrin reports` started about an hour of work without a word
+    (issue 46, item 11): with no name and no --all it makes nothing, exit 2,
+    saying how long the last makings took together (read from each report's
+    own wall time line)."""
+    import re
+    rc, out, err = obrin_cli(["reports"])
+    assert rc == 2 and "name the reports to make, or --all for every one of the" in err
+    m = re.search(r"their last makings took (\d+) minutes together", err)
+    walls = [committed.last_wall(r) for r in committed.all_reports()]
+    assert m and int(m.group(1)) == round(sum(w for w in walls if w is not None) / 60)
+    assert committed.last_wall(next(r for r in committed.all_reports() if r.name == "line16")) is not None

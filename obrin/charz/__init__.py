@@ -1,8 +1,5 @@
 """Standard-cell characterisation (NLDM) from OBRIN's own ngspice runs, the
 independent check with real drivers, and the comparison with the shipped
-tables (a report)."""
-from .characterise import characterise
-from .check import check_liberty, simulate_checks
-from .shipped import compare_shipped
-
-__all__ = ["characterise", "check_liberty", "simulate_checks", "compare_shipped"]
+tables (a report). Its modules are imported where used, not here: a module
+run as `python -m obrin.charz.<name>` must not be imported by its package
+first (runpy warns that it then runs twice)."""

@@ -178,6 +178,19 @@ def _copy(src: Path, dst: Path) -> None:
     tmp.replace(dst)
 
 
+def last_wall(rep: Report) -> float | None:
+    """The seconds a report's last making took, from the line it wrote
+    ("Wall time 37 s" or "Wall time 18 s, 45 s (one a command)")."""
+    import re
+    for f in (REPORTS / rep.name / "MADE.md", REPORTS / rep.out if rep.out else None,
+              REPORTS / rep.stdout_to if rep.stdout_to else None):
+        if f is not None and f.is_file():
+            m = re.search(r"Wall time ((?:\d+ s(?:, )?)+)", f.read_text(errors="replace"))
+            if m:
+                return float(sum(int(x) for x in re.findall(r"(\d+) s", m.group(1))))
+    return None
+
+
 def crashed(stderr: str) -> bool:
     """Whether a step's stderr holds a Python traceback or an error line."""
     return "Traceback (most recent call last)" in stderr or "\nobrin: error: " in f"\n{stderr}"
@@ -282,6 +295,7 @@ def main(argv=None) -> int:
     ap.add_argument("names", nargs="*", help="reports to make (default: all, in order): "
                     + ", ".join(r.name for r in reps))
     ap.add_argument("--list", action="store_true", help="print the reports and their commands")
+    ap.add_argument("--all", action="store_true", help="make every report (about an hour on 8 cores)")
     a = ap.parse_args(argv)
     by = {r.name: r for r in reps}
     unknown = [n for n in a.names if n not in by]
@@ -290,10 +304,19 @@ def main(argv=None) -> int:
     chosen = [by[n] for n in a.names] if a.names else reps
     if a.list:
         for r in chosen:
-            print(f"{r.name}: {r.about}")
+            w = last_wall(r)
+            print(f"{r.name}: {r.about}" + (f" (last made in {w:.0f} s)" if w is not None else ""))
             for s in r.steps:
                 print(f"    {_shown(s)}")
         return 0
+    if not a.names and not a.all:
+        # every report is about an hour of work: said, not started
+        walls = [last_wall(r) for r in reps]
+        known = sum(w for w in walls if w is not None)
+        ap.error(f"name the reports to make, or --all for every one of the {len(reps)} (their last "
+                 f"makings took {known / 60:.0f} minutes together"
+                 + (f", {sum(w is None for w in walls)} not timed" if None in walls else "")
+                 + "; obrin reports --list says each one's)")
     for r in chosen:
         got = make(r)
         print(f"obrin reports: {r.name} made in {sum(got['seconds']):.0f} s")

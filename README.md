@@ -131,10 +131,12 @@ then runs `obrin bench --stages 4`.
 
 ## The committed reports: `obrin reports`
 
-    .venv/bin/obrin reports [NAME...] [--list]
+    .venv/bin/obrin reports [NAME...] [--all] [--list]
 
-makes every report under `reports/` again, in order, by the commands that
-make it (`--list` prints them; `obrin/report/committed.py`): line4, line16,
+makes the named reports under `reports/` again (`--all`: every one, in
+order; with neither it makes nothing and says how long their last makings
+took together), by the commands that make them (`--list` prints them with
+each one's last wall time; `obrin/report/committed.py`): line4, line16,
 the first run from an empty library, the 45-point sweep, 100 Monte Carlo
 samples, the bench, CharLib on the 7 x 7 grid, the Liberty check at a slow
 and a fast corner, the shipped comparison, the timed path, OpenSTA's own
