@@ -481,9 +481,10 @@ nand2_2 at slow; nor2_1 at fast).
 | checks | `obrin/checks` | gates (relative or absolute, whichever larger); the driver models played back against the transistor cells (`driver_models.py`); whole timed paths (`paths.py`: a chain of the nine cells timed by OpenSTA from OBRIN's Liberty against ngspice of the same chain) |
 | report | `obrin/report` | report.md, nodes.csv, metrics.json, plots |
 
-`obrin char CASE [--lib-dir DIR] [--workers N] [--rebuild] [--keep-runs DIR]`
-builds or completes the corner library of a case's corner with all nine
-cells, and nothing else (`--keep-runs` keeps the characterisation's ngspice
+`obrin char CASE [--lib-dir DIR] [--workers N] [--rebuild] [--keep-runs DIR]
+[--netlist schematic|extracted] [--cells C,...]` builds or completes the
+corner library of a case's corner with all nine cells (or `--cells`), and
+nothing else (`--keep-runs` keeps the characterisation's ngspice
 runs, raw tables and waveforms in DIR). A library entry whose file is
 missing, cut or changed (its sha256 in manifest.json) is named on stderr and
 remade alone, the rest kept; a missing or unreadable manifest.json is
