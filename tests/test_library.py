@@ -659,3 +659,30 @@ def test_a_part_made_again_keeps_what_it_held(tmp_path, how):
                         rebuild=(how == "rebuild"))
     assert sorted(again.liberty.cells) == ["sg13g2_inv_1", "sg13g2_nor2_1"]
     assert {"nldm/sg13g2_inv_1", "nldm/sg13g2_nor2_1"} <= set(again.built)
+
+
+@pytest.mark.parametrize("lock_file", (False, True))
+def test_a_complete_library_on_a_read_only_mount_is_read(corner_lib, tmp_path, monkeypatch, lock_file):
+    """A complete library on a read-only mount was refused for its .lock
+    file (issue 46, item 10): opening the lock for writing fails there
+    (EROFS, made here by the test, as root ignores permission bits); the
+    library is read as it is, through its lock file read-only if it has
+    one, else without."""
+    import errno
+    import os
+    import obrin.library.store as store
+    from obrin.library import open_library
+    root = tmp_path / "ro"
+    for part in corner_lib.parts.values():
+        shutil.copytree(part.path, root / part.path.name, ignore=shutil.ignore_patterns(".lock"))
+        if lock_file:
+            (root / part.path.name / ".lock").write_text("")
+    real = os.open
+
+    def read_only(path, flags, *a):
+        if str(path).endswith(".lock") and flags & (os.O_WRONLY | os.O_RDWR | os.O_CREAT):
+            raise OSError(errno.EROFS, "Read-only file system", str(path))
+        return real(path, flags, *a)
+    monkeypatch.setattr(store.os, "open", read_only)
+    lib = open_library(root, corner=corner_lib.corner)
+    assert sorted(lib.liberty.cells) == sorted(corner_lib.liberty.cells) and set(lib.csm) == set(corner_lib.csm)

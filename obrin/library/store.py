@@ -30,6 +30,7 @@ says so.
 """
 from __future__ import annotations
 
+import errno
 import fcntl
 import json
 import os
@@ -147,7 +148,16 @@ def locked(lib_dir: Path, stream=None):
     try:
         fd = os.open(lib_dir / LOCK, os.O_RDWR | os.O_CREAT, 0o644)
     except OSError as e:
-        raise LibraryError(f"library {lib_dir}: cannot open {lib_dir / LOCK} ({e.strerror})") from None
+        if e.errno not in (errno.EROFS, errno.EACCES, errno.EPERM):
+            raise LibraryError(f"library {lib_dir}: cannot open {lib_dir / LOCK} ({e.strerror})") from None
+        # a library on a read-only mount: nobody builds there, so it is read
+        # as it is, locked if its lock file is there, else without (a build
+        # is refused when it tries to write)
+        try:
+            fd = os.open(lib_dir / LOCK, os.O_RDONLY)
+        except OSError:
+            yield
+            return
     try:
         try:
             fcntl.flock(fd, fcntl.LOCK_EX | fcntl.LOCK_NB)
@@ -174,7 +184,7 @@ def locked(lib_dir: Path, stream=None):
             os.ftruncate(fd, 0)
             os.pwrite(fd, me.encode(), 0)
         except OSError:
-            pass            # who holds it is a courtesy to a waiter; the flock is the lock
+            pass            # who holds it is a courtesy to a waiter (none on a read-only mount)
         yield
     finally:
         os.close(fd)
