@@ -36,7 +36,7 @@ from typing import Callable
 import numpy as np
 
 from . import ObrinError
-from .files import write_whole
+from .files import STAGE_PREFIX, write_whole
 from .spec import load_spec, runs_root
 
 DEFAULT_STAGES = (4, 8, 16, 32, 64)
@@ -191,7 +191,8 @@ def run_bench(stages=(4, 8), out: Path | str | None = None, repeats: int = 3, ba
             # the nine cells' tables made afresh, after the line timing (never two at once)
             from .charz.speed import bench_charz
             log("obrin bench: characterising the nine cells afresh")
-            result["charz"] = bench_charz(work / "charz", workers=workers)
+            result["charz"] = bench_charz(work / "charz", workers=workers,
+                                          step="obrin bench: characterise the nine cells afresh")
             write_result()
         if peer:
             # CharLib and OBRIN on the same cells and grid (peer: "3x3" or "CELLS@3x3")
@@ -275,7 +276,10 @@ def _bench(cases, base, out, repeats, batch, workers, lib_dir, log) -> dict:
                 row[key] = row[f"ngspice_{tag}_cpu_s"] = None
                 continue
             run_dir = out / name / f"ngspice_{tag}"
-            log(f"bench: {name} ngspice at {tag} in {run_dir}")
+            # named where it lies once the bench ends (the stage is swapped into its folder)
+            stage = out
+            shown = stage.parent / run_dir.relative_to(stage) if stage.name.startswith(STAGE_PREFIX) else run_dir
+            log(f"bench: {name} ngspice at {tag} in {shown}")
             cpu0 = _children_cpu_s()
             with ChildWatch() as watch:
                 row[key], ref[tag] = timed(run_line_spice, lib.kit, line, run_dir, f"{name}_{tag}", step)

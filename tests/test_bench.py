@@ -15,12 +15,26 @@ KEYS = ("stages", "ngspice_1ps_s", "ngspice_5ps_s", "answer_s", "answer_first_s"
         "answer_row_steps", "answer_ns_per_row_step")
 
 
+LOGGED = []
+
+
 @pytest.fixture(scope="module")
 def result(corner_lib, tmp_path_factory):
     """The bench on the session's corner library (built by line_run: the
-    bench builds nothing and times no characterisation)."""
-    return run_bench(stages=[2], out=tmp_path_factory.mktemp("bench"), repeats=2, batch=3,
-                     lib_dir=corner_lib.path, log=lambda m: None)
+    bench builds nothing and times no characterisation); its log lines kept."""
+    out = tmp_path_factory.mktemp("bench")
+    r = run_bench(stages=[2], out=out, repeats=2, batch=3, lib_dir=corner_lib.path, log=LOGGED.append)
+    r["_out"] = out
+    return r
+
+
+def test_the_log_names_folders_where_they_lie_after_the_run(result):
+    """The bench printed paths inside its stage folder, gone when it ended
+    (issue 46, item 11): each ngspice folder it names is there afterwards."""
+    from pathlib import Path
+    named = [l.rsplit(" in ", 1)[1] for l in LOGGED if " ngspice at " in l]
+    assert named and all(".obrin-stage-" not in p and Path(p).is_dir() for p in named), named
+    assert all(p.startswith(str(result["_out"])) for p in named)
 
 
 def test_bench_json_holds_every_field(result):

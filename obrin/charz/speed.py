@@ -22,7 +22,8 @@ CHARLIB_CORES = 8
 TARGET_S = 120.0            # nine cells, one corner, 8 cores
 
 
-def bench_charz(out, corner=None, workers: int | None = None, kit=None, cells=tuple(CELLS)) -> dict:
+def bench_charz(out, corner=None, workers: int | None = None, kit=None, cells=tuple(CELLS),
+                step: str | None = None) -> dict:
     """Characterise the nine cells (or `cells`) afresh under `out` (a folder
     of its own) and time it; returns the figures (seconds, runs per cell,
     ratios; the targets judged for the nine only)."""
@@ -39,7 +40,7 @@ def bench_charz(out, corner=None, workers: int | None = None, kit=None, cells=tu
     os.environ[SPICE_LOG_ENV] = str(log)
     try:
         t0 = time.perf_counter()
-        characterise(kit, corner, tuple(cells), out / "charz", workers)
+        characterise(kit, corner, tuple(cells), out / "charz", workers, step=step)
         wall = time.perf_counter() - t0
     finally:
         if saved is None:
