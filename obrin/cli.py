@@ -73,8 +73,11 @@ def _library_args(p) -> None:
 
 
 def _workers(ap, n):
-    if n is not None and n < 1:
-        ap.error(f"--workers must be at least 1, not {n}")
+    from .spec import load_spec
+    top = int(load_spec()["run"]["workers_max"])
+    if n is not None and not 1 <= n <= top:
+        ap.error(f"--workers must be from 1 to {top} (spec.toml [run] workers_max: each is a process "
+                 f"holding its share of the run), not {n}")
     return n
 
 
@@ -381,6 +384,9 @@ def _sweep(ap, args, workers) -> int:
     if args.scheduler is not None and not args.scheduler.strip():
         raise ObrinError(f"--scheduler {args.scheduler!r}: an empty address; give the scheduler's, "
                          f"e.g. tcp://HOST:8786, or leave --scheduler out for the local pool")
+    if args.point:
+        from .sweep.grid import check_count
+        check_count(len(args.point))
     points = [parse_point(p) for p in args.point] if args.point else \
         grid(args.mos, args.vdd, args.temp, args.pairs or "spec")
     run = run_sweep(args.case, points, args.run_dir, args.lib_root, workers, args.check, args.seed,

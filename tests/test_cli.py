@@ -43,7 +43,7 @@ def test_char_refuses_unknown_kit_before_writing(tmp_path, capsys):
 def test_bad_worker_counts_are_named(tmp_path, capsys, monkeypatch):
     with pytest.raises(SystemExit) as e:
         main(["char", str(CASES / "line4"), "--lib-dir", str(tmp_path / "lib"), "--workers", "0"])
-    assert e.value.code == 2 and "--workers must be at least 1, not 0" in capsys.readouterr().err
+    assert e.value.code == 2 and "--workers must be from 1 to 256 (spec.toml [run] workers_max" in capsys.readouterr().err
     monkeypatch.setenv("OBRIN_WORKERS", "many")
     rc = main(["char", str(CASES / "line4"), "--lib-dir", str(tmp_path / "lib")])
     assert rc == 1 and "OBRIN_WORKERS='many'" in capsys.readouterr().err

@@ -522,6 +522,10 @@ def default_workers() -> int:
         n = positive_int(text)
         if n is None:
             raise ObrinError(f"{WORKERS_ENV}={text!r}: not a positive whole number")
+        from ..spec import load_spec
+        top = int(load_spec()["run"]["workers_max"])
+        if n > top:
+            raise ObrinError(f"{WORKERS_ENV}={text!r}: at most {top} (spec.toml [run] workers_max)")
         return n
     if hasattr(os, "sched_getaffinity"):
         return len(os.sched_getaffinity(0)) or 1

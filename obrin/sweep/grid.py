@@ -134,8 +134,18 @@ def grid(mos: str | None = None, vdd: str | None = None, temp: str | None = None
     allowed = corner_allowed()
     res_of = {m: [_pair(m, "--mos")] + ([r for mm, r in allowed if mm == m and r != _pair(m, "--mos")]
                                         if pairs == "all" else []) for m in mos_list}
-    return [SweepPoint(m, r, float(v), float(t))
-            for m in mos_list for r in res_of[m] for v in vdd_list for t in temp_list]
+    points = [SweepPoint(m, r, float(v), float(t))
+              for m in mos_list for r in res_of[m] for v in vdd_list for t in temp_list]
+    check_count(len(points))
+    return points
+
+
+def check_count(n: int) -> None:
+    """At most spec.toml [sweep] points_max points, with its reason."""
+    top = int(sweep_spec()["points_max"])
+    if n > top:
+        raise SweepInputError(f"{n} points: a sweep takes at most {top} (spec.toml [sweep] points_max: each "
+                              f"point builds its library parts; a list past it is a typing slip)")
 
 
 def parse_point(text: str) -> SweepPoint:

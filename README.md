@@ -494,8 +494,9 @@ what it will make and tries every folder it will write into. One process
 at a time builds or reads a library part (a lock file in its folder); a run
 that has to wait says on stderr whose lock it is (pid and command) and since
 when, again each minute it waits, and when it has it. `--workers`
-(default `$OBRIN_WORKERS`, else the core count) bounds every pool of ngspice
-runs; with `OBRIN_SPICE_LOG=FILE` each ngspice run appends its start and end.
+(default `$OBRIN_WORKERS`, else the core count; from 1 to spec.toml `[run]
+workers_max`, each with its reason) bounds every pool of ngspice runs; a
+sweep takes at most `[sweep] points_max` points; with `OBRIN_SPICE_LOG=FILE` each ngspice run appends its start and end.
 On a terminal, `obrin char` and `obrin line` show each long step on stderr
 (`obrin: characterise sg13g2_buf_2, ...: 12/147 runs`, counted in place); piped
 or in CI they print nothing of it. `OBRIN_PROGRESS=0` turns it off, `=1` on.
