@@ -148,7 +148,9 @@ def worst_figure(rows):
         extrap = bool(rows[rows["temp_c"] == t]["extrapolated"].any())
         key.append(Line2D([], [], color=colors[k], lw=1, marker="o", mfc="none" if extrap else colors[k],
                           label=f"{t:g} C" + (EXTRAP if extrap else "")))
-    axes[0][-1].legend(handles=key, fontsize=7, title=f"dashed: {goal:g} LSB; x: jammed", title_fontsize=6)
+    # beside the panels, never over a point
+    axes[0][-1].legend(handles=key, fontsize=7, title=f"dashed: {goal:g} LSB; x: jammed", title_fontsize=6,
+                       loc="upper left", bbox_to_anchor=(1.02, 1.0), borderaxespad=0.0)
     fig.suptitle("worst |DNL| against supply and temperature, per pair (cornerMOSlv / cornerRES)",
                  fontsize=10)
     return fig
