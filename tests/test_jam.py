@@ -222,17 +222,24 @@ def test_obrin_line_stops_on_the_jam_and_writes_nothing(tmp_path, corner_lib_dir
 
 
 def test_obrin_line_on_the_jam_keeps_an_earlier_result(tmp_path, corner_lib_dir, corner_lib):
-    """The command as a user runs it, into a folder an earlier run filled:
+    """The command as a user runs it, into a folder an earlier run of the
+    same case file filled (the case then had 4 rppd between taps, and
+    switched; a result of another case file is refused before any run):
     exit 1, one error line, nothing of this run left, the earlier result and
     the user's own file kept."""
     from obrin.runfolder import read_run
     run = tmp_path / "run"
+    case = tmp_path / "jam2" / "case.toml"
+    case.parent.mkdir()
+    text = (CASES / "jam2" / "case.toml").read_text()
+    case.write_text(text.replace("interpolation = 2 ", "interpolation = 4 ", 1))
     argv = ["--run-dir", str(run), "--lib-dir", str(corner_lib_dir), "--no-check"]
-    assert main(["line", str(CASES / "line4"), *argv]) == 0
+    assert main(["line", str(case.parent), *argv]) == 0
     before = read_run(run)
     earlier = {n: (run / n).read_bytes() for n in before["outputs"]}
     (run / "notes.txt").write_text("mine\n")
-    p = subprocess.run([sys.executable, "-m", "obrin.cli", "line", str(CASES / "jam2"), *argv],
+    case.write_text(text)
+    p = subprocess.run([sys.executable, "-m", "obrin.cli", "line", str(case.parent), *argv],
                        cwd=REPO, capture_output=True, text=True)
     assert p.returncode == 1, p.stderr
     lines = p.stderr.strip().splitlines()
