@@ -56,7 +56,8 @@ def _decimal_comma(text: str) -> bool:
     or two digits or with a leading 0 (27,5 or 1,08): a list, or one number
     written with a decimal comma? OBRIN does not guess."""
     parts = text.split(",")
-    return (len(parts) == 2 and all(p.isdigit() for p in parts)
+    # (the same value twice is named as such, the list's own error)
+    return (len(parts) == 2 and all(p.isdigit() for p in parts) and parts[0] != parts[1]
             and (len(parts[1]) <= 2 or parts[1].startswith("0")))
 
 
