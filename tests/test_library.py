@@ -642,7 +642,8 @@ def test_a_plan_counts_the_runs_a_build_takes(corner_lib, corner_lib_dir, librar
 def test_a_part_made_again_keeps_what_it_held(tmp_path, how):
     """A cells' part holding inv_1 and nor2_1, made stale (another ngspice
     in its manifest) or rebuilt (--rebuild), asked only for inv_1: made
-    again whole, nor2_1 with it, not dropped (issue 46, item 5)."""
+    again whole, nor2_1 with it, not dropped (issue 46, item 5); a file of
+    the user's in its nldm/ folder kept (item 1)."""
     import json
     from obrin.kit.corner import Corner
     from obrin.kit.pdk import load_kit
@@ -651,6 +652,7 @@ def test_a_part_made_again_keeps_what_it_held(tmp_path, how):
     root = tmp_path / "lib"
     lib = library_for(kit, corner, Needs(nldm=("sg13g2_inv_1", "sg13g2_nor2_1")), root, workers=2)
     part = lib.parts["cells"].path
+    (part / "nldm" / "mynote.txt").write_text("the user's\n")     # issue 46, item 1
     if how == "stale":
         m = json.loads((part / "manifest.json").read_text())
         m["ngspice"] = "ngspice-0 (made up)"
@@ -659,6 +661,8 @@ def test_a_part_made_again_keeps_what_it_held(tmp_path, how):
                         rebuild=(how == "rebuild"))
     assert sorted(again.liberty.cells) == ["sg13g2_inv_1", "sg13g2_nor2_1"]
     assert {"nldm/sg13g2_inv_1", "nldm/sg13g2_nor2_1"} <= set(again.built)
+    # a file of the user's in an entry folder outlives the rebuild
+    assert (part / "nldm" / "mynote.txt").read_text() == "the user's\n"
 
 
 @pytest.mark.parametrize("lock_file", (False, True))

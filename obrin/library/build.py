@@ -206,13 +206,37 @@ def _fresh_manifest(kit, corner, stamps: dict, part: str) -> dict:
 def _reset(lib_dir: Path, manifest: dict) -> None:
     """An empty library: the new manifest first (so a kill here leaves a valid,
     empty library), then the old entries and build folders."""
+    try:
+        old = read_manifest(lib_dir)
+    except LibraryError:
+        old = None
     write_manifest(lib_dir, manifest)
-    _reset_files(lib_dir)
+    _reset_files(lib_dir, old)
 
 
-def _reset_files(lib_dir: Path) -> None:
-    for d in (*ENTRY_DIRS, BUILD_DIR):
-        shutil.rmtree(lib_dir / d, ignore_errors=True)
+def _reset_files(lib_dir: Path, old: dict | None = None) -> None:
+    """The old entries' files and the build folder go; a file in an entry
+    folder that the old manifest does not list (a user's note in nldm/) is
+    kept, and so is its folder. Without a readable old manifest every entry
+    folder goes (nothing says what is whose)."""
+    shutil.rmtree(lib_dir / BUILD_DIR, ignore_errors=True)
+    listed = None if old is None else {e.get("file") for e in old.get("entries", {}).values()}
+    for d in ENTRY_DIRS:
+        folder = lib_dir / d
+        if not folder.is_dir():
+            continue
+        if listed is None:
+            shutil.rmtree(folder, ignore_errors=True)
+            continue
+        for f in sorted(folder.rglob("*"), reverse=True):
+            rel = f.relative_to(lib_dir).as_posix()
+            if f.is_dir() and not f.is_symlink():
+                if not any(f.iterdir()):
+                    f.rmdir()
+            elif rel in listed or f.name.endswith(".part"):
+                f.unlink()
+        if not any(folder.iterdir()):
+            folder.rmdir()
     for p in lib_dir.iterdir():
         if p.is_file() and (p.name.endswith(".part")
                             or (p.name.startswith("obrin_") and p.name.endswith(".lib"))):
