@@ -157,3 +157,22 @@ def test_a_sigma_of_too_few_samples_is_not_judged(tmp_path, n, judged):
         assert (f"- sigma gate not judged: {n} samples checked against ngspice; the sigma gate is judged on "
                 f"at least 10 when every sample is checked (spec.toml [mc] sigma_samples_min).") in md
         assert "Monte Carlo sigma of every tap spacing:" not in md and run.ok
+
+
+@pytest.mark.parametrize("order", (1, -1))
+def test_the_worst_sample_is_the_greatest_max_dnl_in_either_order(tmp_path, order):
+    """mc.md's worst sample per edge and mc.json's are the sample whose
+    answer has the greatest max |DNL|, whichever order the samples come in
+    (twelve unequal made-up samples)."""
+    import json
+    from test_survivors_mc import _max_dnl
+    samples = spread_samples(fail=False)[::order]
+    md, run = write(samples, tmp_path / f"o{order}")
+    doc = json.loads((tmp_path / f"o{order}" / "mc.json").read_text())
+    for e in EDGES:
+        v = {s["index"]: _max_dnl(s[e]["pred_ps"]) for s in samples}
+        want = max(v, key=v.get)
+        assert sorted(v.values())[-1] > sorted(v.values())[-2]         # unequal: one worst
+        assert doc["summary"][e]["pred"]["worst_sample"] == want
+        line = next(l for l in md.splitlines() if l.startswith(f"Yield interval {e} "))
+        assert f"its worst sample {want} at " in line

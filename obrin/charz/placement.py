@@ -115,7 +115,7 @@ def measure_curves(kit, corners, header, run_dir, workers=None) -> list:
                  run_dir=str(Path(run_dir) / f"{i}_{d}")) for i, c in enumerate(corners) for d, u in DRIVERS]
     out = run_pool(_driver_curves, jobs, workers)
     curves = []
-    for i, c in enumerate(corners):
+    for c in corners:
         got = {}
         for j, part in zip(jobs, out):
             if j["corner"] is c:
