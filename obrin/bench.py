@@ -242,7 +242,7 @@ def _bench(cases, base, out, repeats, batch, workers, lib_dir, log) -> dict:
     # corner data, once for every length (not timed)
     lib = ensure_library(base, lib_dir=lib_dir, workers=workers, needs=line_needs(base))
     log(f"bench: corner library {lib.path}" + (f" (built {', '.join(lib.built)})" if lib.built else ""))
-    rppd = lib.rppd(base.rppd_w_um, base.rppd_l_um)
+    rppd = lib.rppd_of(base)
     layers = read_tech_lef(lib.kit.tech_lef)
     pin_caps = pin_cap_table(lib.liberty)
     vdd = base.corner.vdd

@@ -5,7 +5,10 @@ obrin sweep [CASE] [--mos L] [--vdd L] [--temp L] [--pairs spec|all] [--point P]
             [--run-dir DIR] [--lib-root DIR] [--workers N] [--scheduler ADDR] [--rebuild]
 obrin bench [--stages 4,8,16,32,64] [--out DIR] [--repeats N] [--batch N] [--workers N] [--lib-dir DIR]
             [--no-charz] [--sweep] [--library] [--lib-root DIR] [--mc N] [--peer [CELLS@]NxM]
-obrin mc [CASE] [--samples N] [--seed S] [--run-dir DIR] [--lib-dir DIR] [--workers N]
+obrin size [CASE] [--pairs spec|all] [--mos L] [--vdd L] [--temp L] [--point P]... [--budget N] [--samples N]
+           [--seed S] [--run-dir DIR] [--lib-dir DIR] [--workers N]
+obrin mc [CASE] [--samples N] [--seed S] [--check N] [--pairs spec|all] [--mos L] [--vdd L] [--temp L]
+            [--point P]... [--run-dir DIR] [--lib-dir DIR] [--workers N]
 obrin check FILE... [--lib-dir DIR]
 obrin peer charlib [CASE] [--cells C,...] [--grid NxM] [--run-dir DIR] [--lib-dir DIR] [--venv DIR]
             [--workers N]
@@ -60,6 +63,18 @@ def _case_arg(p) -> None:
 def _workers_arg(p) -> None:
     p.add_argument("--workers", action=Once, type=int, default=None,
                    help="ngspice runs at once (default: $OBRIN_WORKERS, else cores)")
+
+
+def _point_args(p, what: str, extra: str = "") -> None:
+    """The sweep's point options (obrin.sweep.grid) on another command."""
+    p.add_argument("--pairs", action=Once, choices=("spec", "all"), default=None,
+                   help=f"{what} the sweep's grid: spec, each cornerMOSlv section with its [corners] pairs "
+                        f"cornerRES section; all, with every cornerRES section")
+    p.add_argument("--mos", action=Once, help=f"{what} these cornerMOSlv sections, comma-separated")
+    p.add_argument("--vdd", action=Once, help=f"{what} these supplies in V, comma-separated")
+    p.add_argument("--temp", action=Once, help=f"{what} these temperatures in C, comma-separated")
+    p.add_argument("--point", action="append", metavar="MOS[/RES]/VDD/TEMP",
+                   help=f"{what} this point, e.g. mos_ss/res_bcs/1.32/-40 (repeatable){extra}")
 
 
 def _library_args(p) -> None:
@@ -132,6 +147,20 @@ def parser() -> argparse.ArgumentParser:
                    help="a Dask scheduler's address (tcp://host:8786): the libraries' ngspice runs go "
                         "to its cluster")
     w.add_argument("--rebuild", action="store_true", help="make every point's library again")
+    z = sub.add_parser("size", help="size the ladder (rppd widths at equal length, dummy stages, the first "
+                                    "stage's cell) for max |DNL| < goal over the sweep's points, with a "
+                                    "mismatch margin, checked by ngspice")
+    _case_arg(z)
+    _point_args(z, "size over")
+    z.add_argument("--budget", action=Once, type=int, default=None, metavar="N",
+                   help="answers the search may make, a sizing at a point one (default spec.toml [size] budget)")
+    z.add_argument("--samples", action=Once, type=int, default=None,
+                   help="Monte Carlo samples of the mismatch margin (default spec.toml [size] samples)")
+    z.add_argument("--seed", action=Once, type=int, default=None, help="the Monte Carlo's seed (default [size] seed)")
+    z.add_argument("--run-dir", action=Once, help="size folder (default: runs/size/<case>)")
+    z.add_argument("--lib-dir", action=Once,
+                   help="library folder holding the points' cells and rppd parts (default: runs/lib)")
+    _workers_arg(z)
     m = sub.add_parser("mc", help="Monte Carlo of the line's local mismatch, sample for sample "
                                   "against ngspice")
     _case_arg(m)
@@ -142,6 +171,9 @@ def parser() -> argparse.ArgumentParser:
     m.add_argument("--check", action=Once, type=int, default=None, metavar="N",
                    help="answer every sample, run ngspice on N of them: the answers' largest and "
                         "smallest max |DNL|, then seeded picks (default: every sample)")
+    _point_args(m, "over", ". With any of these five options the case's own corner comes first, then "
+                           "the points, every point answering the same samples; --check is then a count a "
+                           "point (default spec.toml [mc] points_check)")
     m.add_argument("--run-dir", action=Once, help="Monte Carlo folder (default: runs/mc/<case>)")
     m.add_argument("--lib-dir", action=Once,
                    help="library folder holding the corner's cells and rppd parts (default: runs/lib)")
@@ -254,9 +286,7 @@ def main(argv=None) -> int:
                 if bad or not cells:
                     ap.error(f"--cells {args.cells}: {', '.join(bad) or 'none'} not among the cells OBRIN "
                              f"characterises ({', '.join(CELLS)})")
-                own = (case.driver_cell, case.stage_cell, case.tap_buffer_cell)
-                needs = Needs(cells, tuple(c for c in dict.fromkeys(own) if c in cells),
-                              ((float(case.rppd_w_um), float(case.rppd_l_um)),))
+                needs = Needs(cells, tuple(c for c in case.line_cells if c in cells), case.rppd_size_set)
             if args.netlist == "extracted":
                 print("obrin: extracting the nine cells from the kit's GDS (Magic) and matching each to "
                       "its CDL (netgen)", file=sys.stderr, flush=True)
@@ -273,7 +303,7 @@ def main(argv=None) -> int:
             if args.netlist == "extracted":      # no current-source models: no answer's solver
                 return 0
             from .line.answer import warm_solver
-            own = tuple(dict.fromkeys((case.driver_cell, case.stage_cell, case.tap_buffer_cell)))
+            own = case.line_cells
             out = [c for c in own if c in lib.withheld]
             if out:       # the line cannot be answered from this library (obrin line says so too)
                 print(f"  answer's solver not readied: the line's {', '.join(out)} left out")
@@ -286,7 +316,9 @@ def main(argv=None) -> int:
         if args.cmd == "sweep":
             return _sweep(ap, args, workers)
         if args.cmd == "mc":
-            return _mc(args, workers)
+            return _mc(ap, args, workers)
+        if args.cmd == "size":
+            return _size(ap, args, workers)
         if args.cmd == "peer":
             return _peer(args, workers)
         from .flow import run_line
@@ -349,9 +381,11 @@ def _peer(args, workers) -> int:
     return 0
 
 
-def _mc(args, workers) -> int:
+def _mc(ap, args, workers) -> int:
     import json
     from .mc.run import run_mc
+    if args.point or args.mos or args.vdd or args.temp or args.pairs:
+        return _mc_points(ap, args, workers)
     run = run_mc(args.case, args.samples, args.seed, args.run_dir, args.lib_dir, workers,
                  command=" ".join(["obrin", *args.argv]), check=args.check)
     s = json.loads(run.files["json"].read_text())["summary"]
@@ -374,8 +408,66 @@ def _mc(args, workers) -> int:
     return 0 if run.ok else 1
 
 
+def _mc_points(ap, args, workers) -> int:
+    import json
+    from .mc.points import run_mc_points
+    points = _points_of(ap, args)
+    run = run_mc_points(args.case, points, args.samples, args.seed, args.check, args.run_dir, args.lib_dir,
+                        workers, command=" ".join(["obrin", *args.argv]))
+    doc = json.loads(run.files["json"].read_text())
+    first = doc["worst_first"][0]
+    s = next(p for p in doc["points"] if p["point"] == first)["summary"]["pred"]
+    y = s["both"]
+    print(f"obrin: {run.case.name} Monte Carlo of {run.samples} samples at {len(run.points)} points in "
+          f"{run.run_dir} ({run.seconds['total']:.1f} s)")
+    print(f"  worst point {first}: yield of both edges {y['yield']:.0%} "
+          f"({100 * y['ci95'][0]:.1f}-{100 * y['ci95'][1]:.1f} %, Wilson 95 %)"
+          + "".join(f"; {e} max |DNL| mean {s[e]['mean']:.3f} LSB" for e in ("rise", "fall")
+                    if s[e]["mean"] is not None))
+    w = doc["worst_sample"]
+    if w:
+        print(f"  worst sample {w['sample']} at {w['point']} ({w['edge']}, bin {w['bin']}): "
+              f"{w['max_abs_dnl_lsb']:.3f} LSB")
+    bad = [p["point"] for p in doc["points"] if not p["ok"]]
+    print(f"  against ngspice ({run.check} samples a point): "
+          + (f"FAILED at {', '.join(bad)}" if bad else "every checked sample within its gate"))
+    for k in ("md", "json", "points", "heatmap"):
+        print(f"  {k}: {run.files[k]}")
+    return 0 if run.ok else 1
+
+
+def _points_of(ap, args) -> list:
+    """The sweep's point options as points (the spec's grid when none is given)."""
+    from .sweep.grid import check_count, grid, parse_point
+    if args.point and (args.mos or args.vdd or args.temp or args.pairs):
+        ap.error("--point names points one by one: not with --mos, --vdd, --temp or --pairs")
+    if args.point:
+        check_count(len(args.point))
+        return [parse_point(p) for p in args.point]
+    return grid(args.mos, args.vdd, args.temp, args.pairs or "spec")
+
+
+def _size(ap, args, workers) -> int:
+    from .size.run import run_size
+    points = _points_of(ap, args)
+    run = run_size(args.case, points, args.budget, args.samples, args.seed, args.run_dir, args.lib_dir,
+                   workers, command=" ".join(["obrin", *args.argv]))
+    s = run.score(run.chosen) if run.chosen is not None else None
+    print(f"obrin: {run.case.name} sized over {len(run.points)} points in {run.run_dir} "
+          f"({run.seconds['total']:.1f} s, {run.search.answers} answers)")
+    if s is None:
+        print("  no sizing switches at every point with the margin")
+        return 1
+    pt, e, b, v = s.worst_at()
+    print(f"  {'met' if run.met else 'NOT met'}: {run.chosen.name}; worst max |DNL| {v:.3f} LSB at {pt} "
+          f"({e}, bin {b}); the case's own ladder {run.original.worst:.3f} LSB")
+    print(f"  checked by ngspice: {'pass' if run.check_ok else 'FAILED (a failed search)'}")
+    for k in ("md", "case", "json"):
+        print(f"  {k}: {run.files[k]}")
+    return 0 if run.check_ok else 1
+
+
 def _sweep(ap, args, workers) -> int:
-    from .sweep.grid import grid, parse_point
     from .sweep.run import run_sweep
     if args.point and (args.mos or args.vdd or args.temp or args.pairs):
         ap.error("--point names points one by one: not with --mos, --vdd, --temp or --pairs")
@@ -384,11 +476,7 @@ def _sweep(ap, args, workers) -> int:
     if args.scheduler is not None and not args.scheduler.strip():
         raise ObrinError(f"--scheduler {args.scheduler!r}: an empty address; give the scheduler's, "
                          f"e.g. tcp://HOST:8786, or leave --scheduler out for the local pool")
-    if args.point:
-        from .sweep.grid import check_count
-        check_count(len(args.point))
-    points = [parse_point(p) for p in args.point] if args.point else \
-        grid(args.mos, args.vdd, args.temp, args.pairs or "spec")
+    points = _points_of(ap, args)
     run = run_sweep(args.case, points, args.run_dir, args.lib_root, workers, args.check, args.seed,
                     args.scheduler, args.rebuild, command=" ".join(["obrin", *args.argv]))
     import json

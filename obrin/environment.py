@@ -37,7 +37,7 @@ TOOLS = {   # executable: (name, what OBRIN does with it)
     "netgen": ("netgen", "OBRIN compares each extracted cell with the kit's CDL with it"),
 }
 COMMANDS = {"line": ("ngspice", "sta"), "line --no-check": ("ngspice",), "char": ("ngspice",),
-            "bench": ("ngspice",), "sweep": ("ngspice",), "mc": ("ngspice",)}
+            "bench": ("ngspice",), "sweep": ("ngspice",), "mc": ("ngspice",), "size": ("ngspice",)}
 
 
 class EnvironmentMissing(ObrinError):

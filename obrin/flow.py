@@ -82,7 +82,7 @@ class MethodFailed:
 def line_drivers(line, lib, fit_max_load=COUPLED_FIT_MAX_LOAD) -> list:
     models = {}
     drivers = []
-    for name in ["drv"] + [f"s{k}" for k in range(1, line.case.stages + 1)]:
+    for name in ["drv"] + [i for i, _ in line.case.stage_points]:
         inst = line.cells[name]
         cell = lib.cells[inst.cell]
         arc = cell.arc("A")
@@ -118,7 +118,7 @@ def tap_buffer_delays(run: LineRun, pred) -> dict:
     case, line, lib = run.case, run.line, run.lib
     arc = lib.cells[case.tap_buffer_cell].arc("A")
     out = {}
-    for node in case.node_names:
+    for node in case.ladder_nodes:
         inst = f"tb_{node}"
         onet = line.nets[f"o_{node}"]
         c_load = onet.wire_cap() + line.port_loads[f"o_{node}"]
@@ -202,7 +202,7 @@ def check_drivers(run: LineRun, workers):
     Liberty, on the case's first tap nets."""
     from .checks.driver_models import TAP_NETS, check_driver_models
     case, lib = run.case, run.library
-    used = dict.fromkeys((case.driver_cell, case.stage_cell, case.tap_buffer_cell))
+    used = dict.fromkeys(case.line_cells)
     models = {c: lib.csm[c] for c in used if c in lib.csm}
     nets = [run.nets[n] for n in case.taps[:TAP_NETS]]
     return check_driver_models(run.kit, case.corner, run.lib, models, nets, run.pin_caps,
@@ -268,7 +268,7 @@ def run_line(case_path=None, run_dir=None, workers: int | None = None, spice: bo
         folder.begin()
         library = ensure_library(case, lib_dir=lib_dir, workers=workers, rebuild=rebuild, kit=kit,
                                  needs=line_needs(case))
-        left_out(library, (case.driver_cell, case.stage_cell, case.tap_buffer_cell))
+        left_out(library, case.line_cells)
         t_lib = time.perf_counter() - t0
         matplotlib_config()
         # the run is made in the folder's stage and swapped in whole at the end
@@ -318,16 +318,16 @@ def _fill_run(run: LineRun, t0: float, t_lib: float, spice: bool, sta: bool, rep
     run.files["library"] = write_whole(run_dir / "library.json",
                                        json.dumps(library.reference(), indent=1) + "\n")
     # geometry -> RC network -> SPEF, read back and checked
-    rppd = library.rppd(case.rppd_w_um, case.rppd_l_um)
+    rppd = library.rppd_of(case)
     layers = read_tech_lef(kit.tech_lef)
     run.line = build_line(case, layers, rppd, pin_cap_table(run.lib))
     run.spef_path = write_spef(run.line, run_dir / f"{case.name}.spef")
     run.nets = read_spef(run.spef_path)
     check_spef(run.nets, run.line, rel=load_spec()["limits"]["spef_rel"])
-    ladder_nets = ["in", "d0"] + case.taps
+    ladder_nets = ["in", "d0"] + [p for _, p in case.stage_points]
     nets = [run.nets[n] for n in ladder_nets]
     run.pin_caps = edge_pin_caps(run.lib, nets)
-    nodes = {n: run.line.measure_pin(n) for n in case.node_names}
+    nodes = {n: run.line.measure_pin(n) for n in case.ladder_nodes}
     slew_in = case.input_slew_ps * 1e-12
     if not check:
         t1 = time.perf_counter()
@@ -343,7 +343,7 @@ def _fill_run(run: LineRun, t0: float, t_lib: float, spice: bool, sta: bool, rep
     # driver models: the Thevenin fits are derived from the stored Liberty
     # (least squares from a fixed start: the same Liberty, the same fits)
     run.drivers = line_drivers(run.line, run.lib)
-    run.arc_drivers = arc_drivers_for(run.lib, {case.stage_cell, case.driver_cell})
+    run.arc_drivers = arc_drivers_for(run.lib, {case.driver_cell, *case.stage_cells})
     methods = in_order([ANSWER, *methods])
     t_m = time.perf_counter()
     run.predictions[ANSWER] = predict_method(run, ANSWER, nets, nodes, slew_in)

@@ -213,6 +213,16 @@ def sweep_lib_root(tmp_path_factory, corner_lib):
 
 
 @pytest.fixture(scope="session")
+def mc_lib(corner_lib, tmp_path_factory):
+    """A copy of the session library for the Monte Carlo tests: their
+    mismatch entries (and the parts of a Monte Carlo's other points) are
+    built into it once, never into the session library itself."""
+    import shutil
+    return shutil.copytree(corner_lib.path, tmp_path_factory.mktemp("mc_lib") / "lib",
+                           ignore=shutil.ignore_patterns(".lock"))
+
+
+@pytest.fixture(scope="session")
 def sweep16(tmp_path_factory, sweep_lib_root):
     """`obrin sweep line16` over SWEEP_SAMPLE with --check 2 (seed 1): four
     corner libraries built, four direct ngspice runs of the whole line."""

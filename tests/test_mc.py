@@ -8,7 +8,6 @@ are recomputed here from mc.json's per-sample arrivals, without the mc
 code path. The library is a copy of the session's (its mismatch entries
 added to the copy alone)."""
 import json
-import shutil
 from pathlib import Path
 
 import numpy as np
@@ -22,12 +21,6 @@ LINE16 = REPO / "tests" / "cases" / "line16"
 LINE4 = REPO / "tests" / "cases" / "line4"
 SAMPLES, SEED = 100, 1
 EDGES = ("rise", "fall")
-
-
-@pytest.fixture(scope="module")
-def mc_lib(corner_lib, tmp_path_factory):
-    return shutil.copytree(corner_lib.path, tmp_path_factory.mktemp("mc_lib") / "lib",
-                           ignore=shutil.ignore_patterns(".lock"))
 
 
 @pytest.fixture(scope="module")

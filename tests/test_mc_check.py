@@ -101,16 +101,17 @@ def test_all_checked_keeps_the_sigma_gate(tmp_path):
     assert GOAL > 0 and len(NODES) > 2
 
 
-@pytest.mark.unmet("monte_carlo_over_the_grid")
-def test_mc_over_the_sweeps_points(obrin_cli, tmp_path):
+def test_mc_over_the_sweeps_points(obrin_cli, tmp_path, mc_lib):
     """`obrin mc` takes the sweep's point options: two samples at the case's
     corner and one crossed point, answered only (--check 2 is the least a
-    sigma takes), each point's yield in mc.json."""
+    sigma takes), each point's yield in mc.json (the libraries: the Monte
+    Carlo tests' own folder, never the repository's runs/)."""
     import json
     from pathlib import Path
     case = Path(__file__).resolve().parents[1] / "tests" / "cases" / "line4"
     rc, out, err = obrin_cli(["mc", str(case), "--samples", "2", "--check", "2", "--point",
-                              "mos_ss/res_bcs/1.32/-40", "--run-dir", str(tmp_path / "mc")])
+                              "mos_ss/res_bcs/1.32/-40", "--run-dir", str(tmp_path / "mc"),
+                              "--lib-dir", str(mc_lib)])
     assert rc == 0, err
     doc = json.loads((tmp_path / "mc" / "mc.json").read_text())
     assert len(doc["points"]) == 2

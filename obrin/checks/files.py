@@ -135,7 +135,10 @@ def check_case(res: Checked):
     from ..kit.pdk import load_kit
     case = load_case(res.path)
     load_kit(case.kit)
-    res.summary = f"case {case.name}, {case.stages} stages, {case.corner.name}"
+    res.summary = f"case {case.name}, {case.stages} stages, {case.corner.name}" + (
+        f"; sized: {case.dummies} dummies at each end, first stage {case.stage_cell_of(case.stage_points[0][0])}, "
+        f"last {case.stage_cell_of(case.stage_points[-1][0])}, rppd w/l um a position "
+        f"{', '.join(f'{w:g}/{l:g}' for w, l in case.rppd_sizes)}" if case.sized else "")
     if case.corner.extrapolated:
         # a note, not a problem: the case runs, its results are extrapolations
         from ..geometry.tomlfile import TomlDoc
@@ -164,13 +167,13 @@ def case_line(case, lib_dir=None):
     lib_dir = Path(lib_dir) if lib_dir else default_lib_dir(kit, case.corner)
     try:
         lib = open_library(lib_dir, kit, case.corner)
-        rppd = lib.rppd(case.rppd_w_um, case.rppd_l_um)
+        rppd = lib.rppd_of(case)
     except LibraryError as e:
         raise CannotCheck(f"not checked against case {case.name}'s extraction: {e}; {how}") from None
     if lib.liberty is None:
         raise CannotCheck(f"not checked against case {case.name}'s extraction: library {lib_dir} has no "
                           f"Liberty; {how}")
-    cells = sorted({case.driver_cell, case.stage_cell, case.tap_buffer_cell})
+    cells = sorted(case.line_cells)
     lacking = [c for c in cells if c not in lib.liberty.cells]
     if lacking:
         raise CannotCheck(f"not checked against case {case.name}'s extraction: library {lib_dir} lacks "

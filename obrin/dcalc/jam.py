@@ -96,9 +96,12 @@ class LineJamError(CsmError):
         worst = max(v for e in self.edges for v in self.moved[e].values())
         still = "under 1 uV" if worst < 1e-6 else f"at most {worst * 1e3:.3g} mV"
         if case is not None:
+            sizes = ", ".join(f"{l:g} / {w:g}" for w, l in case.rppd_sizes) if case.sized else \
+                f"{case.rppd_sizes[0][1]:g} / {case.rppd_sizes[0][0]:g}"
             ladder = (f"[ladder] interpolation, now {case.interpolation}; or a longer rppd_l_um "
-                      f"or narrower rppd_w_um, now {case.rppd_l_um:g} / {case.rppd_w_um:g} um")
-            stage = f"[line] stage_cell, now {case.stage_cell}"
+                      f"or narrower rppd_w_um, now {sizes} um")
+            stage = (f"[line] stage_cell, now {case.stage_cell}" + (
+                f"; or a stronger first_cell, now {case.first_cell or case.stage_cell}" if case.sized else ""))
         else:
             ladder = "[ladder] interpolation; or a longer rppd_l_um or narrower rppd_w_um"
             stage = "[line] stage_cell"

@@ -1,6 +1,7 @@
 """A delay-line case: the design under test, its corner and its geometry."""
 from __future__ import annotations
 
+import math
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -19,7 +20,7 @@ CONNECTIONS = ("input_to_driver", "stage_to_ladder", "ladder_link", "node_to_tap
 CASE_KEYS = {
     "case": ("name", "kit"),
     "corner": ("mos", "res", "temp_c", "vdd"),
-    "line": ("stages", "stage_cell", "driver_cell", "input_slew_ps"),
+    "line": ("stages", "stage_cell", "driver_cell", "input_slew_ps", "dummies", "first_cell", "last_cell"),
     "ladder": ("interpolation", "rppd_w_um", "rppd_l_um"),
     "tap_buffer": ("cell", "load_ff"),
     "geometry": ("cell_pitch_um", "stage_wire_layer", "wire_rc_source"),
@@ -64,10 +65,18 @@ class Case:
     stage_wire_layer: str
     wires: dict = field(default_factory=dict)
     wire_rc_source: str = "tech_lef"
+    # a sized line: extra stages at the head and the tail, with the ladder and
+    # the tap loads but neither taps nor in LSB, DNL or INL; the cells of the
+    # first and the last physical stage (None: stage_cell). rppd_w_um and
+    # rppd_l_um are one number, or a tuple of one a position within a tap gap
+    dummies: int = 0
+    first_cell: str | None = None
+    last_cell: str | None = None
 
     @property
     def node_names(self) -> list:
-        """Taps t1..tN with the interpolated nodes tK_1.. between them, in order."""
+        """The timed nodes: taps t1..tN with the interpolated nodes tK_1..
+        between them, in order (a dummy stage's nodes are not among them)."""
         out = []
         for k in range(1, self.stages + 1):
             out.append(f"t{k}")
@@ -78,6 +87,69 @@ class Case:
     @property
     def taps(self) -> list:
         return [f"t{k}" for k in range(1, self.stages + 1)]
+
+    @property
+    def stage_points(self) -> list:
+        """(instance, tap-point node) of every physical stage in signal
+        order: the head dummies sh1..shD (nodes h1..hD), the taps s1..sN
+        (t1..tN), the tail dummies sz1..szD (z1..zD)."""
+        d = self.dummies
+        return ([(f"sh{k}", f"h{k}") for k in range(1, d + 1)] + [(f"s{k}", f"t{k}") for k in range(1, self.stages + 1)]
+                + [(f"sz{k}", f"z{k}") for k in range(1, d + 1)])
+
+    @property
+    def physical_stages(self) -> int:
+        return self.stages + 2 * self.dummies
+
+    @property
+    def ladder_nodes(self) -> list:
+        """Every node of the ladder (each carries a tap buffer): the timed
+        ones and a dummy stage's, with the interpolated nodes after each
+        stage but the last."""
+        pts = [n for _, n in self.stage_points]
+        out = []
+        for k, n in enumerate(pts):
+            out.append(n)
+            if k < len(pts) - 1:
+                out += [f"{n}_{j}" for j in range(1, self.interpolation)]
+        return out
+
+    def stage_cell_of(self, inst: str) -> str:
+        """The cell of a physical stage: first_cell and last_cell at the ends."""
+        names = [i for i, _ in self.stage_points]
+        if inst == names[0] and self.first_cell:
+            return self.first_cell
+        if inst == names[-1] and self.last_cell:
+            return self.last_cell
+        return self.stage_cell
+
+    @property
+    def stage_cells(self) -> tuple:
+        """The cells of the physical stages, each once, in signal order."""
+        return tuple(dict.fromkeys(self.stage_cell_of(i) for i, _ in self.stage_points))
+
+    @property
+    def line_cells(self) -> tuple:
+        """Every cell the line is built of: the driver, the stages', the tap buffer."""
+        return tuple(dict.fromkeys((self.driver_cell, *self.stage_cells, self.tap_buffer_cell)))
+
+    @property
+    def rppd_sizes(self) -> list:
+        """(w_um, l_um) of each resistor position within a tap gap, from the
+        earlier tap on."""
+        w, l = (v if isinstance(v, tuple) else (v,) * self.interpolation
+                for v in (self.rppd_w_um, self.rppd_l_um))
+        return [(float(a), float(b)) for a, b in zip(w, l)]
+
+    @property
+    def rppd_size_set(self) -> tuple:
+        """The line's rppd sizes, each once, sorted: what its library measures."""
+        return tuple(sorted(set(self.rppd_sizes)))
+
+    @property
+    def sized(self) -> bool:
+        """A line sized beyond the user's equal ladder of buffers."""
+        return bool(self.dummies or self.first_cell or self.last_cell or len(self.rppd_size_set) > 1)
 
 
 # Hard bounds of a case, each with the reason a library engineer would give.
@@ -111,6 +183,13 @@ LOAD_MIN_FF = 0.1
 RPPD_W_UM, RPPD_L_UM = (0.5, 10.0), (0.5, 20.0)
 RPPD_WHY = ("an interpolation rppd is {:g}-{:g} um {}: 0.5 um is the kit's minimum; the "
             "device is lumped (body C at its two ends), which a larger resistor outgrows")
+# a sized line's extra stages at each end: three at each end moved line16's
+# interior DNL by under 0.002 LSB against two (issue 28); past a few they
+# only lengthen every run (at most 64 + 2 x 8 physical stages)
+DUMMIES_MAX = 8
+DUMMIES_WHY = (f"0 to {DUMMIES_MAX} extra stages at each end: two or three make an end tap's "
+               f"neighbourhood an interior one's (three at each end moved line16's DNL by under "
+               f"0.002 LSB against two); more only lengthen every run")
 # a case name becomes run folders (runs/line/<name>, runs/sweep/<name>), file
 # names and the Verilog module: a plain identifier
 NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_]{0,63}\Z")
@@ -196,23 +275,30 @@ def load_case(path) -> Case:
         return g(*keys, kind=str, check=lambda s: s in role_cells(role), why=_cell_why(role))
 
     tap_cell = cell("tap buffer", "tap_buffer", "cell")
+    interpolation = g("ladder", "interpolation", kind=int, check=lambda n: 1 <= n <= 16,
+                      why="1 to 16 resistors between taps")
+    stages = g("line", "stages", kind=int, check=lambda n: 2 <= n <= 64, why="2 to 64 stages")
+    dummies = g("line", "dummies", kind=int, default=0, check=lambda n: 0 <= n <= DUMMIES_MAX,
+                why=DUMMIES_WHY)
+    end_cell = lambda key: (None if "line" not in doc.data or key not in doc.data["line"]
+                            else cell("stage", "line", key))
     max_load_ff = CELLS[tap_cell].loads[-1] * 1e15
     return Case(
         name=name,
         path=path,
         kit=kit,
         corner=corner,
-        stages=g("line", "stages", kind=int, check=lambda n: 2 <= n <= 64, why="2 to 64 stages"),
+        stages=stages,
         stage_cell=cell("stage", "line", "stage_cell"),
         driver_cell=cell("driver", "line", "driver_cell"),
         input_slew_ps=g("line", "input_slew_ps", kind=float,
                         check=lambda x: SLEW_PS[0] <= x <= SLEW_PS[1], why=SLEW_WHY),
-        interpolation=g("ladder", "interpolation", kind=int, check=lambda n: 1 <= n <= 16,
-                        why="1 to 16 resistors between taps"),
-        rppd_w_um=g("ladder", "rppd_w_um", kind=float, check=lambda w: RPPD_W_UM[0] <= w <= RPPD_W_UM[1],
-                    why=RPPD_WHY.format(*RPPD_W_UM, "wide")),
-        rppd_l_um=g("ladder", "rppd_l_um", kind=float, check=lambda x: RPPD_L_UM[0] <= x <= RPPD_L_UM[1],
-                    why=RPPD_WHY.format(*RPPD_L_UM, "long")),
+        interpolation=interpolation,
+        rppd_w_um=_rppd_size(doc, "rppd_w_um", RPPD_W_UM, "wide", interpolation),
+        rppd_l_um=_rppd_size(doc, "rppd_l_um", RPPD_L_UM, "long", interpolation),
+        dummies=dummies,
+        first_cell=end_cell("first_cell"),
+        last_cell=end_cell("last_cell"),
         tap_buffer_cell=tap_cell,
         tap_buffer_load_ff=g("tap_buffer", "load_ff", kind=float,
                              check=lambda c: c == 0 or LOAD_MIN_FF <= c <= max_load_ff,
@@ -229,6 +315,27 @@ def load_case(path) -> Case:
         wire_rc_source=g("geometry", "wire_rc_source", kind=str, check=lambda s: s == "tech_lef",
                          why="only 'tech_lef' is supported (see obrin/kit/layers.py)"),
     )
+
+
+def _rppd_size(doc, key: str, bounds: tuple, what: str, interpolation: int):
+    """One number (every resistor of the ladder), or a list of one a
+    position within a tap gap (the first from the earlier tap), each inside
+    the bounds; a list of one value is that value."""
+    why = RPPD_WHY.format(*bounds, what)
+    raw = doc.get("ladder", key)
+    if not isinstance(raw, list):
+        return doc.get("ladder", key, kind=float, check=lambda x: bounds[0] <= x <= bounds[1], why=why)
+    if len(raw) != interpolation:
+        raise doc.error(("ladder", key), raw, f"a list of {len(raw)} sizes for interpolation = {interpolation} "
+                                              f"resistors between taps: one a position, or one number for all")
+    out = []
+    for k, v in enumerate(raw, 1):
+        if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+            raise doc.error(("ladder", key), raw, f"position {k}: {v!r} is not a finite number")
+        if not bounds[0] <= v <= bounds[1]:
+            raise doc.error(("ladder", key), raw, f"position {k}: {v!r}: {why}")
+        out.append(float(v))
+    return out[0] if len(set(out)) == 1 else tuple(out)
 
 
 def check_spec_sdc(case: Case, sdc: dict) -> None:

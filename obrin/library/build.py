@@ -61,9 +61,8 @@ def needs_of(case) -> Needs:
     """Every characterised cell (obrin/charz/cells.py CELLS, the case's
     driver, stage and tap buffer among them) in the Liberty; current-source
     models of those three; the case's rppd size."""
-    own = (case.driver_cell, case.stage_cell, case.tap_buffer_cell)
-    return Needs(tuple(dict.fromkeys([*CELLS, *own])), tuple(dict.fromkeys(own)),
-                 ((float(case.rppd_w_um), float(case.rppd_l_um)),))
+    own = case.line_cells
+    return Needs(tuple(dict.fromkeys([*CELLS, *own])), tuple(own), case.rppd_size_set)
 
 
 def line_needs(case) -> Needs:
@@ -71,8 +70,8 @@ def line_needs(case) -> Needs:
     buffer cells (NLDM, which their current-source models are checked
     against, and the models) and its rppd size. A sweep builds this much at
     each point; `obrin line` or `obrin char` at that corner adds the rest."""
-    own = tuple(dict.fromkeys((case.driver_cell, case.stage_cell, case.tap_buffer_cell)))
-    return Needs(own, own, ((float(case.rppd_w_um), float(case.rppd_l_um)),))
+    own = case.line_cells
+    return Needs(own, own, case.rppd_size_set)
 
 
 def mc_needs(case) -> Needs:
@@ -142,8 +141,10 @@ def planned_runs(kit, todo: list, corner) -> int:
     waveforms (one per slew, when any cell is characterised), per arc and
     state one run per slew and load group, one leakage run per cell; per CSM
     stage one DC run and one small-signal run;
-    one run per rppd size; a mismatch entry's own count is not known ahead
-    and counts none. Retries of short driver-waveform loads are not counted."""
+    one run per rppd size; a cell's mismatch entry one deck per transistor
+    (obrin.dcalc.csm_mismatch), an rppd's one run nominal and two per kit
+    draw (obrin.rcnet.rppd_mismatch). Retries of short driver-waveform loads
+    are not counted."""
     from ..charz.characterise import arc_states, load_groups
     from ..dcalc.csm import split_cell
     n = 0
@@ -158,6 +159,11 @@ def planned_runs(kit, todo: list, corner) -> int:
             n += 2 * len(split_cell(kit, k.split("/", 1)[1]).stages)
         elif k.startswith("rppd/"):
             n += 1
+        elif k.startswith("mm/"):
+            n += sum(len(st) for st in split_cell(kit, k.split("/", 1)[1]).stages)
+        elif k.startswith("rppd_mm/"):
+            from ..kit.mismatch import rppd_mismatch
+            n += 1 + 2 * len(rppd_mismatch(kit).draws)
     return n
 
 

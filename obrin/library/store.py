@@ -377,6 +377,10 @@ class CornerLibrary:
                                f"w/l {held}); ensure_library with a case that needs it adds it")
         return v
 
+    def rppd_of(self, case) -> dict:
+        """{(w_um, l_um): RppdValues} of every rppd size the case's ladder uses."""
+        return {s: self.rppd(*s) for s in case.rppd_size_set}
+
     def reference(self) -> dict:
         """What a run folder records of the library it used."""
         return {"library": str(self.path), "corner": corner_json(self.corner),

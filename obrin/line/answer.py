@@ -27,13 +27,14 @@ class Answer:
 def ladder_nets(line) -> list:
     """The nets that carry a stage or a tap, in signal order."""
     case = line.case
-    return [line.nets[n] for n in ["in", "d0"] + case.taps]
+    return [line.nets[n] for n in ["in", "d0"] + [p for _, p in case.stage_points]]
 
 
 def line_drivers_csm(line) -> list:
-    """(inst, cell, input pin, output pin) of the driver and every stage."""
+    """(inst, cell, input pin, output pin) of the driver and every stage
+    (a sized line's dummies too)."""
     out = []
-    for name in ["drv"] + [f"s{k}" for k in range(1, line.case.stages + 1)]:
+    for name in ["drv"] + [i for i, _ in line.case.stage_points]:
         inst = line.cells[name]
         out.append((name, inst.cell, inst.pins["A"], inst.pins[inst.outputs[0]]))
     return out
@@ -64,7 +65,9 @@ def answer_line(line, models: dict, vdd: float, input_slews=None, nets=None,
     if input_slews is None:
         input_slews = [case.input_slew_ps * 1e-12]
     nets = nets if nets is not None else ladder_nets(line)
-    nodes = {n: line.measure_pin(n) for n in case.node_names}
+    # every ladder node (a sized line's dummies' too: the SDF times their tap
+    # buffers); LSB, DNL and INL read the timed ones (Case.node_names)
+    nodes = {n: line.measure_pin(n) for n in case.ladder_nodes}
     drivers = line_drivers_csm(line)
     missing = sorted(({c for _, c, _, _ in drivers} | {case.tap_buffer_cell}) - set(models))
     if missing:
@@ -106,7 +109,6 @@ def warm_solver(case, library) -> float:
     small = dataclasses.replace(case, stages=2, name=f"{case.name}_warm")
     pins = {(cell.name, p.name): p.capacitance for cell in library.liberty.cells.values()
             for p in cell.inputs}
-    line = build_line(small, read_tech_lef(library.kit.tech_lef),
-                      library.rppd(case.rppd_w_um, case.rppd_l_um), pins)
+    line = build_line(small, read_tech_lef(library.kit.tech_lef), library.rppd_of(case), pins)
     answer_line(line, library.csm, case.corner.vdd, record=False)
     return time.perf_counter() - t

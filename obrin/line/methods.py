@@ -56,7 +56,7 @@ def predict_answer(run, nets, nodes: dict, slew_in: float) -> Prediction:
     answer_line, as `--no-check` does."""
     from .answer import answer_line
     case = run.case
-    for cell in dict.fromkeys([case.driver_cell, case.stage_cell, case.tap_buffer_cell]):
+    for cell in case.line_cells:
         run.csm_models[cell] = run.library.csm[cell]
     ans, = answer_line(run.line, run.csm_models, case.corner.vdd, [slew_in], nets=nets,
                        pin_caps=run.pin_caps, record=shown_waves(case))
@@ -74,10 +74,10 @@ def predict_method(run, method: str, nets: list, nodes: dict, slew_in: float) ->
     case = run.case
     if method == ANSWER:
         return predict_answer(run, nets, nodes, slew_in)
-    by_name = {n: run.nets[n] for n in ["in", "d0"] + case.taps}
+    by_name = {n: run.nets[n] for n in ["in", "d0"] + [p for _, p in case.stage_points]}
     if driver == "csm":
         models = {c: run.library.csm[c] for c in
-                  dict.fromkeys([case.driver_cell, case.stage_cell, case.tap_buffer_cell])}
+                  case.line_cells}
         if net_model == "pi":
             from ..dcalc.csm_pi import solve_uncoupled_csm
             pred = solve_uncoupled_csm(by_name, run.reductions, run.drivers, models, "in", slew_in,

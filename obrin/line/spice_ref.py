@@ -27,22 +27,30 @@ def line_stimulus(case, half: float | None = None):
     0.5 ns + 0.3 ns a stage: room at tt and the fast corners; a slow corner
     asks for more)."""
     s0100 = case.input_slew_ps * 1e-12 / 0.6
-    half = half or 0.5e-9 + 0.3e-9 * case.stages
+    half = half or 0.5e-9 + 0.3e-9 * case.physical_stages
     t_rise0 = 0.1e-9
     t_fall0 = t_rise0 + half
     return dict(t_rise0=t_rise0, t_rise1=t_rise0 + s0100, t_fall0=t_fall0, t_fall1=t_fall0 + s0100,
                 tstop=t_fall0 + half)
 
 
-def run_line_waves(kit, line, run_dir: Path, name: str = "line", tstep: float = 1e-12,
+def reference_tstep() -> float:
+    """The direct run's step (s): spec.toml [reference] tstep_ps."""
+    from ..spec import load_spec
+    return float(load_spec()["reference"]["tstep_ps"]) * 1e-12
+
+
+def run_line_waves(kit, line, run_dir: Path, name: str = "line", tstep: float | None = None,
                    cell_subckt: dict | None = None, extra_subckts: str = "",
                    half: float | None = None, rppd_subckt: dict | None = None) -> dict:
     """The direct run's waves as they are: "time", "v(in)" and v(<pin>) of
     each node's measure pin (spice_node), both edges (line_stimulus);
-    nothing measured, so a line that does not switch can still be read."""
+    nothing measured, so a line that does not switch can still be read.
+    tstep: the step (default reference_tstep())."""
     case = line.case
+    tstep = reference_tstep() if tstep is None else tstep
     st = line_stimulus(case, half)
-    pins = [line.measure_pin(n) for n in case.node_names]
+    pins = [line.measure_pin(n) for n in case.ladder_nodes]
     vectors = ["v(in)"] + [f"v({spice_node(p)})" for p in pins]
     table = f"{name}.tbl"
     deck = template("line.sp").substitute(
@@ -70,7 +78,7 @@ def answer_half(case, arrival: dict, slew: dict) -> float | None:
     """Seconds each edge of the reference gets from an answer's arrivals and
     slews (edge -> {node: s}); None when the answer lacks a node (a jam)."""
     try:
-        last = max(arrival[e][n] + slew[e][n] for e in EDGES for n in case.node_names)
+        last = max(arrival[e][n] + slew[e][n] for e in EDGES for n in case.ladder_nodes)
     except KeyError:
         return None
     st = line_stimulus(case)
@@ -100,14 +108,14 @@ def unsettled_nodes(line, w: dict, half: float | None = None) -> dict:
     for edge in EDGES:
         sel = (t < half_t) if edge == "rise" else (t >= half_t)
         rail = vdd if edge == "rise" else 0.0
-        bad = [n for n in case.node_names
+        bad = [n for n in case.ladder_nodes
                if abs(w[f"v({spice_node(line.measure_pin(n))})"][sel][-1] - rail) > SETTLED * vdd]
         if bad:
             out[edge] = bad
     return out
 
 
-def run_line_waves_sized(kit, line, run_dir: Path, name: str = "line", tstep: float = 1e-12,
+def run_line_waves_sized(kit, line, run_dir: Path, name: str = "line", tstep: float | None = None,
                          cell_subckt: dict | None = None, extra_subckts: str = "",
                          half: float | None = None, fallback: float | None = None,
                          rppd_subckt: dict | None = None) -> tuple:
@@ -123,7 +131,7 @@ def run_line_waves_sized(kit, line, run_dir: Path, name: str = "line", tstep: fl
     return w, ran
 
 
-def run_line_spice(kit, line, run_dir: Path, name: str = "line", tstep: float = 1e-12,
+def run_line_spice(kit, line, run_dir: Path, name: str = "line", tstep: float | None = None,
                    cell_subckt: dict | None = None, extra_subckts: str = "",
                    answer=None) -> LineTiming:
     """The direct run, measured; given the answer (arrival and slew per edge
@@ -143,7 +151,7 @@ def line_timing(line, w: dict, name: str = "line", half: float | None = None) ->
     naming the run."""
     case = line.case
     st = line_stimulus(case, half)
-    nodes = case.node_names
+    nodes = case.ladder_nodes
     pins = [line.measure_pin(n) for n in nodes]
     t = w["time"]
     vdd = case.corner.vdd

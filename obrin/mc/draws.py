@@ -53,7 +53,9 @@ def draw_sample(kit, line, index: int, seed: int) -> SampleDraws:
             sig = mm.sigmas(params)
             out.cells[name][dev] = {d.param: float(rng.normal(0.0, sig[d.param])) for d in mm.draws}
     rm = rppd_mismatch(kit)
-    sig = rm.sigmas({"w": line.rppd.w_um * 1e-6, "l": line.rppd.l_um * 1e-6})
+    sigmas = {s: rm.sigmas({"w": v.w_um * 1e-6, "l": v.l_um * 1e-6}) for s, v in line.rppd_values.items()}
     for net, r, _, _ in sorted(line.rppd_devices, key=lambda x: (x[0], x[1])):
+        rp = line.rppd_at[(net, r)]
+        sig = sigmas[(float(rp.w_um), float(rp.l_um))]
         out.rppd[(net, r)] = {d.param: float(rng.normal(0.0, sig[d.param])) for d in rm.draws}
     return out

@@ -86,10 +86,31 @@ def prepare(case, kit, lib_dir, workers, seed: int, samples: int) -> McSetup:
     from .draws import draw_sample, sample_seeds
     from .sample import mismatch_models
     lib = ensure_library(case, lib_dir=lib_dir, workers=workers, kit=kit, needs=mc_needs(case))
-    line = build_line(case, read_tech_lef(kit.tech_lef), lib.rppd(case.rppd_w_um, case.rppd_l_um),
+    line = build_line(case, read_tech_lef(kit.tech_lef), lib.rppd_of(case),
                       pin_cap_table(lib.liberty))
     draws = [draw_sample(kit, line, k, s) for k, s in enumerate(sample_seeds(seed, samples))]
     return McSetup(lib, line, mismatch_models(lib, line), draws)
+
+
+def check_counts(samples, seed, check, tstep) -> tuple:
+    """The run's counts from the options and spec.toml [mc], each bound
+    refused in one sentence before anything runs."""
+    spec = mc_spec()
+    samples = int(spec["samples"]) if samples is None else samples
+    seed = int(spec["seed"]) if seed is None else seed
+    tstep = float(spec["tstep_ps"]) * 1e-12 if tstep is None else tstep
+    if samples < int(spec["samples_min"]):
+        raise McError(f"--samples {samples}: a sigma needs at least {spec['samples_min']} samples")
+    if samples > int(spec["samples_max"]):
+        raise McError(f"--samples {samples}: at most {spec['samples_max']} (spec.toml [mc] samples_max: "
+                      f"mc.json keeps every sample's arrivals, and every sample's draws sit in memory "
+                      f"together)")
+    if not 0 <= seed <= int(spec["seed_max"]):
+        raise McError(f"--seed {seed}: a seed is a whole number from 0 to {spec['seed_max']} "
+                      f"(spec.toml [mc] seed_max)")
+    if check is not None and not 2 <= check <= samples:
+        raise McError(f"--check {check}: between 2 (a sigma needs them) and the {samples} samples")
+    return samples, seed, check, tstep
 
 
 def run_mc(case_path, samples: int | None = None, seed: int | None = None, run_dir=None,
@@ -108,21 +129,7 @@ def run_mc(case_path, samples: int | None = None, seed: int | None = None, run_d
     from .figures import check_picks, max_abs_dnl
     from .sample import answer_sample
     t0 = time.perf_counter()
-    spec = mc_spec()
-    samples = int(spec["samples"]) if samples is None else samples
-    seed = int(spec["seed"]) if seed is None else seed
-    tstep = float(spec["tstep_ps"]) * 1e-12 if tstep is None else tstep
-    if samples < int(spec["samples_min"]):
-        raise McError(f"--samples {samples}: a sigma needs at least {spec['samples_min']} samples")
-    if samples > int(spec["samples_max"]):
-        raise McError(f"--samples {samples}: at most {spec['samples_max']} (spec.toml [mc] samples_max: "
-                      f"mc.json keeps every sample's arrivals, and every sample's draws sit in memory "
-                      f"together)")
-    if not 0 <= seed <= int(spec["seed_max"]):
-        raise McError(f"--seed {seed}: a seed is a whole number from 0 to {spec['seed_max']} "
-                      f"(spec.toml [mc] seed_max)")
-    if check is not None and not 2 <= check <= samples:
-        raise McError(f"--check {check}: between 2 (a sigma needs them) and the {samples} samples")
+    samples, seed, check, tstep = check_counts(samples, seed, check, tstep)
     case = load_case(case_path or builtin_case())
     require("mc", case.kit)
     kit = load_kit(case.kit)

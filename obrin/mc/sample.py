@@ -77,20 +77,22 @@ class MismatchModels:
     mismatch channels, and each rppd size's response to its draws."""
     models: dict          # cell -> CsmModel with basis channels
     mismatch: dict        # cell -> CsmMismatch
-    rppd: object          # RppdMismatch of the line's rppd size
+    rppd: dict            # (w_um, l_um) -> RppdMismatch of each rppd size of the line
 
 
 def mismatch_models(library, line) -> MismatchModels:
     case = line.case
-    cells = {case.driver_cell, case.stage_cell, case.tap_buffer_cell}
+    cells = set(case.line_cells)
     missing = sorted(c for c in cells if c not in library.mismatch)
-    key = (float(case.rppd_w_um), float(case.rppd_l_um))
-    if missing or key not in library.rppd_mismatch:
+    sizes = case.rppd_size_set
+    lacking = [s for s in sizes if s not in library.rppd_mismatch]
+    if missing or lacking:
         from ..library import LibraryError
         raise LibraryError(f"library {library.path}: no mismatch entries for "
-                           f"{', '.join(missing) or 'the rppd'}: obrin mc builds them")
+                           f"{', '.join(missing + [f'the rppd {w:g}/{l:g} um' for w, l in lacking])}: "
+                           f"obrin mc builds them")
     return MismatchModels({c: library.mismatch[c].basis_model(library.csm[c]) for c in cells},
-                          {c: library.mismatch[c] for c in cells}, library.rppd_mismatch[key])
+                          {c: library.mismatch[c] for c in cells}, {s: library.rppd_mismatch[s] for s in sizes})
 
 
 def sample_nets(line, mm: MismatchModels, draws: SampleDraws) -> list:
@@ -100,14 +102,15 @@ def sample_nets(line, mm: MismatchModels, draws: SampleDraws) -> list:
     from ..line.answer import ladder_nets
     nets = [dataclasses.replace(n, res=list(n.res), caps=dict(n.caps)) for n in ladder_nets(line)]
     by_name = {n.name: n for n in nets}
-    c_nom = line.rppd.c_body
     ends = {(net, r): (a, b) for net, r, a, b in line.rppd_devices}
     index = {(n.name, r.name): k for n in nets for k, r in enumerate(n.res)}
     for (net, rname), dev in draws.rppd.items():
         n = by_name.get(net)
         if n is None:
             continue
-        r_ohm, c_body = mm.rppd.values(dev)
+        rp = line.rppd_at[(net, rname)]
+        c_nom = rp.c_body
+        r_ohm, c_body = mm.rppd[(float(rp.w_um), float(rp.l_um))].values(dev)
         k = index[(net, rname)]
         n.res[k] = dataclasses.replace(n.res[k], ohms=r_ohm)
         dc = 0.5 * (c_body - c_nom)
@@ -140,3 +143,20 @@ def answer_sample(line, mm: MismatchModels, draws: SampleDraws) -> tuple:
     a, = answer_line(line, mm.models, line.case.corner.vdd, nets=sample_nets(line, mm, draws),
                      stage_weights=stage_weights(line, mm, draws))
     return a.arrival, a.slew
+
+
+def reference_settled(kit, line, draws: SampleDraws, run_dir: str, tstep: float, half=None,
+                      fallback=None) -> tuple:
+    """The sample's ngspice run as a check of a point that may jam:
+    (arrival per edge and node (s), {}) when every node settles, ({},
+    {edge: [node]}) when a node ends its window unsettled (the line does not
+    switch there)."""
+    from ..line.spice_ref import line_timing, run_line_waves_sized, unsettled_nodes
+    subckts, cells, rppd = reference_subckts(kit, line, draws)
+    name = f"mc{draws.index}"
+    w, ran = run_line_waves_sized(kit, line, Path(run_dir), name, tstep, cells, subckts, half=half,
+                                  fallback=fallback, rppd_subckt=rppd)
+    bad = unsettled_nodes(line, w, ran)
+    if bad:
+        return {}, bad
+    return line_timing(line, w, name, half=ran).arrival, {}

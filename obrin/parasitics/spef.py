@@ -62,8 +62,10 @@ def write_spef(line, path: Path, **kw) -> Path:
     """Write the split nets of a LineNetwork; the file appears whole or not at all."""
     lay = line.layers
     notes = [f"wire R/C: {lay.source.name} (RPERSQ, CPERSQDIST, EDGECAPACITANCE; vias RESISTANCE per cut)",
-             f"rppd w={line.rppd.w_um:g}u l={line.rppd.l_um:g}u: {line.rppd.r_ohm:.6g} ohm, "
-             f"body C {line.rppd.c_body * 1e15:.4g} fF in two end halves (ngspice, {line.case.corner.name})",
+             *[f"rppd w={v.w_um:g}u l={v.l_um:g}u: {v.r_ohm:.6g} ohm, body C {v.c_body * 1e15:.4g} fF in "
+               f"two end halves (ngspice, {line.case.corner.name})" for _, v in sorted(line.rppd_values.items())],
+             *([f"ladder positions in a tap gap (w/l um): "
+                f"{', '.join(f'{w:g}/{l:g}' for w, l in line.case.rppd_sizes)}"] if len(line.rppd_values) > 1 else []),
              "ladder split per tap driver; cut rppd ends joined back for the line prediction:"]
     notes += [f"  join {a} {b}" for a, b in line.joins]
     text = spef_text(line.case.name, line.nets.values(), line.ports, notes, **kw)

@@ -108,8 +108,9 @@ def write_reduced_spef(line, path: Path, header_notes=(), pin_caps: dict | None 
     the C its pi and Elmore delays hold (default: its *L); pin_caps_note
     says in the header where they came from."""
     lay = line.layers
+    ohms = ", ".join(f"{v.r_ohm:.6g}" for _, v in sorted(line.rppd_values.items()))
     notes = [f"from the extracted split nets (wire R/C: {lay.source.name}; rppd "
-             f"{line.rppd.r_ohm:.6g} ohm, ngspice at {line.case.corner.name}); the ladder's cut "
+             f"{ohms} ohm, ngspice at {line.case.corner.name}); the ladder's cut "
              f"ends stay cut", *([f"load pin C in the pi and *RC: {pin_caps_note}"] if pin_caps else []),
              *header_notes]
     return write_whole(path, reduced_spef_text(line, notes, pin_caps=pin_caps))

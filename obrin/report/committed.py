@@ -34,6 +34,9 @@ LINE_OUTPUTS = ("report.md", "metrics.json", "nodes.csv", "bins.csv", "dnl_inl.p
                 "tap_waveforms.png")
 SWEEP_OUTPUTS = ("sweep.md", "sweep.csv", "check.csv", "dnl_heatmap.png", "worst_dnl.png")
 MC_OUTPUTS = ("mc.md", "samples.csv", "spacings.csv", "sigma_per_gap.png", "max_dnl_hist.png")
+# over the grid: the per-point table and the heat map (each point's samples
+# CSV and mc.json stay in the run folder: bulk)
+MC_POINTS_OUTPUTS = ("mc.md", "points.csv", "yield_heatmap.png")
 
 # the sweep's slow and fast ends (spec.toml [sweep] extremes with their
 # [corners] pairs): the nine-cell libraries of the Liberty check (line4 at
@@ -99,6 +102,11 @@ def all_reports() -> list:
                      "45 cell parts and 9 rppd parts, the crossed extremes checked in ngspice"),
         Report("mc_line16", [["obrin", "mc", L16, "--run-dir", "{run}"]], MC_OUTPUTS,
                about="100 Monte Carlo samples of line16, each against its own ngspice run"),
+        Report("mc_pairs_line16", [["obrin", "mc", L16, "--pairs", "all", "--samples", "100", "--check", "10",
+                                    "--run-dir", "{run}"]], MC_POINTS_OUTPUTS,
+               about="the user's whole question: 100 Monte Carlo samples of line16 at each of 135 points "
+                     "(every pair of cornerMOSlv and cornerRES sections), the same draws at every point, "
+                     "10 a point checked in ngspice"),
         Report("bench", [["obrin", "bench", "--sweep", "--library", "--mc", "10", "--peer", "3x3",
                           "--out", "{run}"]], ("bench.json",), stdout_to="bench/bench.txt",
                about="speed against ngspice: the answer, the batch, the sweep, a library, Monte Carlo, "

@@ -234,7 +234,7 @@ def _thevenin_waves(run, show):
     if "two_pole/thevenin_ramp" not in run.predictions:
         return None
     pred = run.predictions["two_pole/thevenin_ramp"]
-    nets = [run.nets[n] for n in ["in", "d0"] + run.case.taps]
+    nets = [run.nets[n] for n in ["in", "d0"] + [p for _, p in run.case.stage_points]]
     t = np.linspace(-0.05e-9, 1.3 * max(run.spice.arrival["rise"].values()) + 0.1e-9, 600)
     pins = [run.line.measure_pin(n) for n in show]
     return t, node_waves(pred.sources, nets, run.line.joins, run.pin_caps, run.drivers, "in",

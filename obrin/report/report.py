@@ -134,8 +134,11 @@ def metrics(run, bins=None) -> dict:
         if name.startswith("sta_own_") and UNMET_ROW in unmet:
             out["gates"][name]["unmet"] = UNMET_ROW
         # the answer's half picosecond away from tt, at slow corners and low
-        # supply, is a listed miss (the sweep's points); at tt the tests hold it
-        if name == "answer" and not g.ok and ANSWER_CORNERS_ROW in unmet:
+        # supply, is a listed miss (the sweep's points); at tt (the kit's
+        # typical sections, 27 C, 1.2 V) it is a gate like any other
+        from ..kit.corner import Corner
+        at_tt = case.corner == Corner(netlist=case.corner.netlist)
+        if name == "answer" and not g.ok and not at_tt and ANSWER_CORNERS_ROW in unmet:
             out["gates"][name]["unmet"] = ANSWER_CORNERS_ROW
     if getattr(run, "driver_check", None) is not None:
         out["driver_models"] = driver_metrics(run)
@@ -222,7 +225,7 @@ def thevenin_hold(run) -> dict:
     rail while the ladder pulls it 10 % of VDD away (chord from the rail)."""
     case = run.case
     pred = run.predictions["full/thevenin_ramp"]
-    stages = [f"s{k}" for k in range(1, case.stages + 1)]
+    stages = [i for i, _ in case.stage_points]
     out = {}
     for e in EDGES:
         rd = np.array([pred.sources[e][s][2] for s in stages])
@@ -236,7 +239,7 @@ def thevenin_hold(run) -> dict:
     for held, vin, v_rail, v_pulled in (("low", vdd, 0.0, pull), ("high", 0.0, vdd, vdd - pull)):
         j = out_stage(np.array([vin, vin]), np.array([v_rail, v_pulled]))[0][:, 0]
         out[f"hold_{held}_ohm"] = float(abs(pull / (j[1] - j[0])))
-    out["rppd_between_taps_ohm"] = float(case.interpolation * run.line.rppd.r_ohm)
+    out["rppd_between_taps_ohm"] = run.line.ladder_ohms_between_taps()
     return out
 
 
@@ -275,13 +278,18 @@ def report_md(run, m: dict, files: dict) -> str:
         L += ["", f"Cells and rppd from the library `{shown_path(lib.path)}`: "
               + "; ".join(f"the {p} part `{x.path.name}` (manifest sha256 {x.manifest_sha256[:12]})"
                           for p, x in lib.parts.items()) + f" ({how})."]
-    lay, rp = run.line.layers, run.line.rppd
+    lay = run.line.layers
+    sizes = "; ".join(f"w={w:g} um l={l:g} um: {v.r_ohm:.1f} ohm, body C {v.c_body * 1e15:.3f} fF"
+                      for (w, l), v in sorted(run.line.rppd_values.items()))
+    if run.case.sized:
+        sizes += (f" (positions in a tap gap: {', '.join(f'{w:g}/{l:g}' for w, l in run.case.rppd_sizes)} "
+                  f"um; {run.line.ladder_ohms_between_taps():.1f} ohm from tap to tap)")
     L += ["", "## Extraction and reduction", "",
           f"Wire R and C from `{lay.source.name}` (RPERSQ, CPERSQDIST, EDGECAPACITANCE, via "
           f"RESISTANCE): the kit's only source with both R and C per layer, and the one the "
           f"place-and-route flow reads (the ITF has no C; OpenROAD's setRC.tcl has a placeholder "
-          f"Metal1 C and ten times the LEF's Metal1 R). rppd w={rp.w_um:g} um l={rp.l_um:g} um at "
-          f"{c.res}: {rp.r_ohm:.1f} ohm, body C {rp.c_body * 1e15:.3f} fF (ngspice).", "",
+          f"Metal1 C and ten times the LEF's Metal1 R). rppd at "
+          f"{c.res} (ngspice): {sizes}.", "",
           "| net | total R (ohm) | total C with pins (fF) | pi c1 / r / c2 (fF / ohm / fF) |",
           "|---|---|---|---|"]
     for n, red in run.reductions.items():
@@ -349,7 +357,8 @@ def run_files(run, files: dict) -> list:
                                                         "copied from the corner library"),
             ("library.json", "the corner library and manifest this run used"),
             ("run.json", "the run's manifest: command, case, every output, complete or not"),
-            ("spice", "the full-line ngspice deck, its log and waves (the check)"),
+            ("spice", "the full-line ngspice deck, its log and waves (the check; its step spec.toml "
+                      "[reference] tstep_ps)"),
             ("sta", "OpenSTA given OBRIN's SDF: Verilog, SDC, script, log"),
             ("sta_own", "OpenSTA's own delay calculation: a SPEF per view, script, log"),
             ("drivers", "the driver models' playback: a deck per cell or arc and model, logs")]

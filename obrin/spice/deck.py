@@ -60,8 +60,9 @@ def line_body(line, cell_subckt: dict | None = None, rppd_subckt: dict | None = 
         for r in net.res:
             if (net.name, r.name) in rppd:
                 name, extra = rppd_subckt.get((net.name, r.name), ("rppd", ""))
+                rp = line.rppd_at[(net.name, r.name)]
                 out.append(f"XR_{net.name}_{r.name} {node(r.n1)} {node(r.n2)} 0 {name} "
-                           f"w={line.rppd.w_um:g}u l={line.rppd.l_um:g}u{' ' + extra if extra else ''}")
+                           f"w={rp.w_um:g}u l={rp.l_um:g}u{' ' + extra if extra else ''}")
             else:
                 out.append(f"R_{net.name}_{r.name} {node(r.n1)} {node(r.n2)} {r.ohms:.6g}")
         for n, c in net.caps.items():

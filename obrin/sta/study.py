@@ -44,7 +44,7 @@ def rebuild(case_name: str, run_dir: Path, lib_dir=None):
     case = load_case(REPO / "tests" / "cases" / case_name / "case.toml")
     kit = load_kit(case.kit)
     lib = ensure_library(case, lib_dir=lib_dir, kit=kit, needs=line_needs(case))
-    line = build_line(case, read_tech_lef(kit.tech_lef), lib.rppd(case.rppd_w_um, case.rppd_l_um),
+    line = build_line(case, read_tech_lef(kit.tech_lef), lib.rppd_of(case),
                       pin_cap_table(lib.liberty))
     out = run_dir / "sta_study"
     spef = write_spef(line, out / f"{case.name}.spef")

@@ -37,7 +37,7 @@ def line_at(case, point, library, layers):
     """The case's RC network at the point: its rppd from the point's library,
     pin capacitances from that library's Liberty."""
     c = case_at(case, point)
-    return build_line(c, layers, library.rppd(c.rppd_w_um, c.rppd_l_um), pin_cap_table(library.liberty))
+    return build_line(c, layers, library.rppd_of(c), pin_cap_table(library.liberty))
 
 
 def answer_point(case, point, library, layers) -> PointAnswer:

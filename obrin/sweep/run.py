@@ -12,8 +12,6 @@ scheduler's address (obrin.spice.run.dask_scheduler).
 """
 from __future__ import annotations
 
-import sys
-
 import time
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -121,38 +119,12 @@ def _libraries(run, kit, lib_root, workers, rebuild) -> dict:
     """Each point's corner library, its parts built where missing (one at a
     time, each build's runs in the pool or on the Dask cluster): a part
     shared by several points is built, or with rebuild made again, once."""
-    from ..library import library_for, line_needs
-    from ..library.build import part_needs, part_plan, planned_runs
-    from ..library.store import PARTS, part_corner, part_dir
-    needs = line_needs(run.case)
-    root = lib_dir_for(lib_root, kit, None)
-    # said before any is built: the points, and which parts a build makes
-    parts = {}
-    for p in run.points:
-        for part in PARTS:
-            parts.setdefault(part_dir(root, kit, p.corner, part), (part, p.corner))
-    plans = {d: part_plan(kit, part_corner(c, part), part_needs(needs, part), d, rebuild)
-             for d, (part, c) in parts.items()}
-    todo = [d for d in parts if plans[d]]
-    runs = sum(planned_runs(kit, plans[d], parts[d][1]) for d in todo)
-    cells = sum(1 for d in todo if parts[d][0] == "cells")
-    print(f"obrin: {run.case.name}: {len(run.points)} points ({', '.join(p.name for p in run.points)}); "
-          f"library parts to build: {len(todo)} of {len(parts)}"
-          + (f" ({cells} cells', {len(todo) - cells} rppd's), {runs} ngspice runs "
-             f"({', '.join(d.name for d in todo)})" if todo else ""),
-          file=sys.stderr, flush=True)
-    out, remade = {}, set()
-    for k, p in enumerate(run.points, 1):
-        note(f"{run.case.name}: corner library of {p.name} ({k}/{len(run.points)})")
-        again = set()
-        if rebuild:
-            again = {part for part in PARTS if part_dir(root, kit, p.corner, part) not in remade}
-            remade |= {part_dir(root, kit, p.corner, part) for part in again}
-        lib = library_for(kit, p.corner, needs, root, workers, again)
-        out[p] = lib
-        run.libraries[p] = {part: str(x.path) for part, x in lib.parts.items()}
-        run.built[p] = list(lib.built)
-    return out
+    from ..library import line_needs
+    from ..library.points import point_libraries
+    libs, run.libraries, run.built = point_libraries(
+        run.case.name, run.points, kit, lib_dir_for(lib_root, kit, None), line_needs(run.case), workers,
+        rebuild)
+    return libs
 
 
 def _check(run, kit, libraries, layers, picks, workers) -> list:

@@ -320,9 +320,7 @@ why). The sample count and the seed are bounded from both sides (`[mc]
 samples_min`, `samples_max`, `seed_max`, each with its reason), and the run
 says before it starts how many answers and ngspice runs it will make. Each yield, per edge and of both edges together, carries its
 Wilson score interval at 0.95 confidence, with the answer's mean and sigma of max |DNL| and its
-worst sample and bin. Not built yet (issue 44): the same over the sweep's
-points with common draws, a yield heat map, the mismatch entries shared with
-the sweep's library parts, and the whole-grid bench.
+worst sample and bin.
 
 On this machine (Dec 2026), `obrin mc tests/cases/line16` (100 samples,
 seed 1; tt, 27 C, 1.2 V; 111 s on 4 cores of a loaded machine, made again by
