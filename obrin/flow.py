@@ -287,11 +287,9 @@ def left_out(library, cells) -> None:
     model missed its gate there: obrin.library.build.withhold) is not used:
     an error naming it and why."""
     from .library.store import LibraryError
-    out = {c: library.withheld[c] for c in dict.fromkeys(cells) if c in library.withheld}
-    if out:
-        raise LibraryError(f"library {library.path} at {library.corner.name} leaves out "
-                           + "; ".join(f"{c} ({why})" for c, why in out.items())
-                           + ": a model that misses its gate is not used")
+    why = library.left_out(cells)
+    if why:
+        raise LibraryError(why)
 
 
 def _moved(run: LineRun, folder) -> None:

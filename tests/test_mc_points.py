@@ -504,3 +504,50 @@ def test_the_default_check_a_point_is_the_specs(monkeypatch):
     with pytest.raises(ObrinError, match="stopped here"):
         points.run_mc_points(LINE4, [SweepPoint("mos_ss", "res_bcs", 1.32, -40.0)])
     assert seen["check"] == load_spec()["mc"]["points_check"] == 5
+
+
+def test_a_point_whose_library_leaves_a_line_cell_out_is_named_not_answered(tmp_path):
+    """A point whose corner library leaves one of the line's cells out of its
+    Liberty (a judge's verdict) is not answered: mc.md names it and why,
+    points.csv marks it withheld, mc.json lists it, the heat map leaves it
+    grey, and the other points' figures and order are as without it."""
+    from obrin.mc.points import PointMc
+    from obrin.mc.points_report import heatmap_data, write_mc_points
+    run, files = _run(tmp_path / "a")
+    why = "library L at mos_ss leaves out sg13g2_inv_1 (past its class bound): a model that misses is not used"
+    p = SweepPoint("mos_ss", "res_wcs", 1.08, 125.0)
+    run.results.insert(1, PointMc(p, {}, withheld=why))
+    out = tmp_path / "b"
+    out.mkdir()
+    files = write_mc_points(run, out)
+    doc = json.loads(Path(files["json"]).read_text())
+    assert doc["not_answered"] == {p.name: why}
+    assert doc["worst_first"] == ["mos_ss_res_bcs_1.08V_125C", "mos_ff_res_wcs_1.32V_-40C", "mos_tt_1.2V_27C"]
+    md = Path(files["md"]).read_text()
+    assert f"- {p.name}: {why}" in md and "of 3 points answered; 1 not answered" in md
+    t = pd.read_csv(files["points"])
+    assert set(t[t["point"] == p.name]["status"]) == {"withheld"}
+    pairs, cols, y, _ = heatmap_data(t)
+    assert np.isnan(y[pairs.index(("mos_ss", "res_wcs")), cols.index((1.08, 125.0))])
+    assert not (out / "samples" / f"{p.name}.csv").exists()
+
+
+def test_the_sweep_refuses_a_point_whose_library_leaves_a_line_cell_out():
+    """obrin sweep answers a point from its library's models: one the library
+    leaves out (a judge's verdict) is refused, naming the point, the cell and
+    why, before any line is built."""
+    from obrin.geometry.case import load_case
+    from obrin.library.store import CornerLibrary, LibraryError
+    from obrin.kit.corner import Corner
+    from obrin.sweep.answer import line_at
+    case = load_case(LINE4)
+    lib = CornerLibrary(Path("lib"), Corner("mos_ss", "res_wcs", 125.0, 1.08), None)
+    lib.withheld = {"sg13g2_inv_1": "past its class bound in the independent check", "sg13g2_nor2_1": "x"}
+    p = SweepPoint("mos_ss", "res_wcs", 1.08, 125.0)
+    with pytest.raises(LibraryError) as e:
+        line_at(case, p, lib, None)
+    msg = str(e.value)
+    assert msg.startswith(f"point {p.name}: library lib at mos_ss_res_wcs_125C_1.08V leaves out sg13g2_inv_1 "
+                          f"(past its class bound in the independent check)") and "nor2_1" not in msg
+    lib.withheld = {"sg13g2_nor2_1": "x"}                  # not one of the line's cells
+    assert lib.left_out(case.line_cells) is None

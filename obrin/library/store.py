@@ -377,6 +377,15 @@ class CornerLibrary:
                                f"w/l {held}); ensure_library with a case that needs it adds it")
         return v
 
+    def left_out(self, cells) -> str | None:
+        """Which of `cells` a judge left out of this corner's Liberty (its model
+        missed its gate here: obrin.library.build.withhold), and why; None if none."""
+        out = {c: self.withheld[c] for c in dict.fromkeys(cells) if c in self.withheld}
+        if not out:
+            return None
+        return (f"library {self.path} at {self.corner.name} leaves out "
+                + "; ".join(f"{c} ({why})" for c, why in out.items()) + ": a model that misses its gate is not used")
+
     def rppd_of(self, case) -> dict:
         """{(w_um, l_um): RppdValues} of every rppd size the case's ladder uses."""
         return {s: self.rppd(*s) for s in case.rppd_size_set}

@@ -38,6 +38,7 @@ class PointMc:
     disagree: list = field(default_factory=list)  # a jam one side only: why
     not_judged: dict = field(default_factory=dict)
     summary: dict = field(default_factory=dict)
+    withheld: str | None = None                   # not answered: the library leaves a line cell out
 
     @property
     def ok(self) -> bool:
@@ -156,24 +157,37 @@ def run_mc_points(case_path, points: list, samples: int | None = None, seed: int
             workers)
         run.built = {p.name: b for p, b in run.built.items()}
         layers = read_tech_lef(kit.tech_lef)
-        lines = {p: line_at(case, p, libs[p], layers) for p in points}
+        # a point whose library leaves one of the line's cells out (a judge's
+        # verdict on its model there) is named and not answered; the case's
+        # own corner must be answered: its line gives every point's draws
+        withheld = {p: libs[p].left_out(case.line_cells) for p in points}
+        if withheld[points[0]]:
+            raise McError(f"the case's own corner {points[0].name}: {withheld[points[0]]}")
+        answered = [p for p in points if not withheld[p]]
+        lines = {p: line_at(case, p, libs[p], layers) for p in answered}
         base = lines[points[0]]
         # the draws once, from the case's line: the same numbers at every point
         draws = [draw_sample(kit, base, k, s) for k, s in enumerate(sample_seeds(seed, samples))]
-        for p in points[1:]:
+        for p in answered[1:]:
             _same_devices(base, lines[p], p)
-        models = {p: mismatch_models(libs[p], lines[p]) for p in points}
+        models = {p: mismatch_models(libs[p], lines[p]) for p in answered}
         t_lib = time.perf_counter()
         print(f"obrin: {case.name} Monte Carlo over {len(points)} points: {samples} samples answered at "
-              f"each ({len(points) * samples} answers), {check} a point run in ngspice "
-              f"({tstep * 1e12:g} ps step), the same draws at every point",
+              f"each ({len(answered) * samples} answers), {check} a point run in ngspice "
+              f"({tstep * 1e12:g} ps step), the same draws at every point"
+              + "".join(f"; not answered at {p.name}: {withheld[p]}" for p in points if withheld[p]),
               file=sys.stderr, flush=True)
         note(f"{case.name}: answer {samples} samples at {len(points)} points")
-        answers = run_pool(_answer_point, [dict(line=lines[p], mm=models[p], draws=draws) for p in points],
-                           workers, step=f"{case.name}: answers at {len(points)} points", unit="points")
+        got_ans = run_pool(_answer_point, [dict(line=lines[p], mm=models[p], draws=draws) for p in answered],
+                           workers, step=f"{case.name}: answers at {len(answered)} points", unit="points")
+        answers = dict(zip(answered, got_ans))
         t_ans = time.perf_counter()
         jobs, where = [], []
-        for p, ans in zip(points, answers):
+        for p in points:
+            if withheld[p]:
+                run.results.append(PointMc(p, folders[p], withheld=withheld[p]))
+                continue
+            ans = answers[p]
             r = PointMc(p, folders[p])
             r.picks = pick_samples(p.name, ans, nodes, check, seed)
             run.results.append(r)
@@ -189,8 +203,8 @@ def run_mc_points(case_path, points: list, samples: int | None = None, seed: int
                         unit="runs")
         got = {(id(r), k): ref for (r, k), ref in zip(where, refs)}
         t_ref = time.perf_counter()
-        for r, ans in zip(run.results, answers):
-            for k, (d, a) in enumerate(zip(draws, ans)):
+        for r in run.results:
+            for k, (d, a) in enumerate(zip(draws, answers.get(r.point, []))):
                 ref = got.get((id(r), k))
                 s = {"index": d.index, "seed": d.seed, "checked": ref is not None, "jam": a["jam"]}
                 if a["jam"]:
@@ -206,7 +220,7 @@ def run_mc_points(case_path, points: list, samples: int | None = None, seed: int
                 r.samples.append(s)
         n_runs = len(jobs)
         run.seconds = {"libraries": t_lib - t0, "answers": t_ans - t_lib,
-                       "answer_per_sample": (t_ans - t_lib) / (samples * len(points)),
+                       "answer_per_sample": (t_ans - t_lib) / (samples * len(answered)),
                        "ngspice": t_ref - t_ans, "ngspice_runs": n_runs, "tstep_ps": tstep * 1e12,
                        "ngspice_per_sample": (t_ref - t_ans) / n_runs if n_runs else float("nan")}
         from .points_report import write_mc_points

@@ -39,13 +39,20 @@ def points_table(run, summaries: dict, order: list) -> pd.DataFrame:
     rank = {n: k for k, n in enumerate(order, 1)}
     rows = []
     for r in run.results:
+        if r.withheld:
+            p = r.point
+            rows += [{"point": p.name, "mos": p.mos, "res": p.res, "vdd": p.vdd, "temp_c": p.temp_c,
+                      "extrapolated": p.extrapolated, "rank": None, "who": who, "edge": e, "status": "withheld",
+                      "yield": None, "of": 0, "check_ok": None}
+                     for who in ("pred", "spice") for e in (*EDGES, "both")]
+            continue
         p, s = r.point, summaries[r.point.name]
         for who in ("pred", "spice"):
             for e in (*EDGES, "both"):
                 d = s[who][e]
                 rows.append({"point": p.name, "mos": p.mos, "res": p.res, "vdd": p.vdd, "temp_c": p.temp_c,
                              "extrapolated": p.extrapolated, "rank": rank[p.name], "who": who, "edge": e,
-                             "yield": d["yield"], "of": d["of"],
+                             "status": "answered", "yield": d["yield"], "of": d["of"],
                              "ci95_low": d["ci95"][0] if d["ci95"] else None,
                              "ci95_high": d["ci95"][1] if d["ci95"] else None,
                              "mean_max_abs_dnl_lsb": d.get("mean"), "sigma_max_abs_dnl_lsb": d.get("sigma"),
@@ -65,7 +72,7 @@ def heatmap_data(table: pd.DataFrame) -> tuple:
     cols = sorted(set(zip(t["vdd"], t["temp_c"])))
     y = np.full((len(pairs), len(cols)), np.nan)
     m = np.full_like(y, np.nan)
-    for pt, g in t.groupby("point", sort=False):
+    for pt, g in t[t["status"] == "answered"].groupby("point", sort=False):
         first = g.iloc[0]
         i, j = pairs.index((first["mos"], first["res"])), cols.index((first["vdd"], first["temp_c"]))
         y[i, j] = float(g[g["edge"] == "both"]["yield"].iloc[0])
@@ -94,7 +101,8 @@ def plot_heatmap(run, table: pd.DataFrame, path: Path) -> Path:
     ax.set_xticks(range(len(cols)), [f"{v:g} V\n{t:g} C" for v, t in cols], fontsize=7)
     fig.colorbar(im, ax=ax, label="yield, both edges (%)", shrink=0.8)
     ax.set_title(f"{run.case.name}: yield of max |DNL| < {goal_lsb():g} LSB, both edges, over {run.samples} "
-                 f"samples (the answer)\nunder each: the worse edge's mean max |DNL| (LSB); grey: no point",
+                 f"samples (the answer)\nunder each: the worse edge's mean max |DNL| (LSB); grey: no point "
+                 f"or not answered (its library leaves a line cell out)",
                  fontsize=8)
     try:
         return save_figure(fig, path)
@@ -113,6 +121,8 @@ def write_mc_points(run, out: Path) -> dict:
     spec = mc_spec()
     summaries, per_point = {}, {}
     for r in run.results:
+        if r.withheld:
+            continue
         rows = sample_rows(r.point.name, r.samples, nodes, goal)
         per_point[r.point.name] = rows
         judge_point(r, nodes, taps, int(spec["samples"]), int(spec["sigma_samples_min"]))
@@ -123,11 +133,17 @@ def write_mc_points(run, out: Path) -> dict:
            "seed": run.seed, "samples": run.samples, "check_per_point": run.check,
            "tstep_ps": run.seconds.get("tstep_ps"), "goal_max_abs_dnl_lsb": goal,
            "sample_seeds": [s["seed"] for s in run.results[0].samples],
+           "not_answered": {r.point.name: r.withheld for r in run.results if r.withheld},
            "worst_first": order, "worst_sample": worst_sample(summaries),
            "ok": run.ok, "seconds": {k: round(v, 4) for k, v in run.seconds.items()},
            "points": []}
     for r in run.results:
         p = r.point
+        if r.withheld:
+            doc["points"].append({"point": p.name, "mos": p.mos, "res": p.res, "vdd": p.vdd, "temp_c": p.temp_c,
+                                  "extrapolated": p.extrapolated, "library": r.library, "withheld": r.withheld,
+                                  "ok": True, "summary": None})
+            continue
         doc["points"].append({
             "point": p.name, "mos": p.mos, "res": p.res, "vdd": p.vdd, "temp_c": p.temp_c,
             "extrapolated": p.extrapolated, "library": r.library, "built": run.built.get(p.name, []),
@@ -154,9 +170,11 @@ def markdown(run, doc: dict, order: list, summaries: dict) -> str:
     w = order[0]
     ws, wd = summaries[w], doc["worst_sample"]
     met = sum(1 for n in order if summaries[n]["pred"]["both"]["yield"] == 1.0)
-    L = [f"# OBRIN Monte Carlo over {len(order)} points: {case.name}", "",
+    skipped = [r for r in run.results if r.withheld]
+    L = [f"# OBRIN Monte Carlo over {len(run.results)} points: {case.name}", "",
          f"**The user's goal (max |DNL| < {goal:g} LSB, both edges) holds in every sample at {met} of "
-         f"{len(order)} points (the answer, {run.samples} samples a point).**",
+         f"{len(order)} points answered" + (f"; {len(skipped)} not answered" if skipped else "")
+         + f" (the answer, {run.samples} samples a point).**",
          f"Worst point: {w}, yield of both edges {_pct(ws['pred']['both'])} (in brackets, here and below, "
          f"the 95 % Wilson score interval); "
          f"mean max |DNL| rise {_num(ws['pred']['rise']['mean'])}, fall {_num(ws['pred']['fall']['mean'])} LSB"
@@ -187,6 +205,10 @@ def markdown(run, doc: dict, order: list, summaries: dict) -> str:
         L.append(f"| {n} | {_pct(p['both'])} | {_pct(p['rise'])} | {_pct(p['fall'])} | "
                  f"{mean('rise')} / {mean('fall')} | {wtxt} | {len(s['jammed'])} | "
                  f"{_pct(s['spice']['both'])} / {len(s['checked'])} | {verdict} |")
+    if skipped:
+        L += ["", f"Not answered at {len(skipped)} points, each library leaving one of the line's cells out of its "
+                  f"Liberty (a judge's verdict on its model there: unmet.toml liberty_cells_left_out_at_corners):"]
+        L += [f"- {r.point.name}: {r.withheld}" for r in skipped]
     bad = [n for n in order if not by[n].ok]
     L += ["", "## Against ngspice, sample for sample", "",
           (f"Every checked sample at every point within its gate: {sum(len(summaries[n]['checked']) for n in order)} "

@@ -35,7 +35,12 @@ def case_at(case, point):
 
 def line_at(case, point, library, layers):
     """The case's RC network at the point: its rppd from the point's library,
-    pin capacitances from that library's Liberty."""
+    pin capacitances from that library's Liberty. A point whose library
+    leaves one of the line's cells out (a judge's verdict) is refused, naming it."""
+    from ..library.store import LibraryError
+    why = library.left_out(case.line_cells)
+    if why:
+        raise LibraryError(f"point {point.name}: {why}")
     c = case_at(case, point)
     return build_line(c, layers, library.rppd_of(c), pin_cap_table(library.liberty))
 
