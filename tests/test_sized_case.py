@@ -234,3 +234,33 @@ def test_the_supply_charge_against_ngspice(sized4):
     for e in ("rise", "fall"):
         q = m[e]["supply_charge_fc"]
         assert q["spice"] > 0 and abs(q["pred"] - q["spice"]) <= limits()["supply_charge_rel"] * q["spice"], (e, q)
+
+
+@pytest.mark.parametrize("corner, ok, listed", [
+    (dict(), False, False),                                         # tt: a gate like any other
+    (dict(), True, False),
+    (dict(temp_c=27.5), False, True),                               # just off tt, each way
+    (dict(vdd=1.19), False, True),
+    (dict(mos="mos_ss", res="res_wcs", temp_c=125.0, vdd=1.08), False, True),
+    (dict(mos="mos_ss", res="res_wcs", temp_c=125.0, vdd=1.08), True, False),
+])
+def test_the_answers_miss_is_listed_only_away_from_tt(corner, ok, listed):
+    """line16_sized missed the answer's 0.5 ps at tt by 0.015 ps and the
+    report called it a listed miss: at tt the answer gate fails the run."""
+    from obrin.kit.corner import Corner
+    from obrin.report.report import ANSWER_CORNERS_ROW, answer_miss_listed
+    assert answer_miss_listed(Corner(**corner), ok, {ANSWER_CORNERS_ROW: {}}) is listed
+    assert answer_miss_listed(Corner(**corner), ok, {}) is False
+
+
+def test_the_answer_times_every_ladder_node():
+    """The answer times every node of the ladder, a dummy's too (the SDF
+    needs each tap buffer's input); on the user's equal ladder those are
+    the timed nodes."""
+    from obrin.line.answer import answer_nodes
+    for path in (SIZED4, REPO / "tests" / "cases" / "line4"):
+        case = load_case(path)
+        line, _ = _line(case)
+        got = answer_nodes(line)
+        assert list(got) == case.ladder_nodes and got["t1"] == "tb_t1:A"
+    assert "h1" in answer_nodes(_line(load_case(SIZED4))[0])

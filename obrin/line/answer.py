@@ -40,6 +40,13 @@ def line_drivers_csm(line) -> list:
     return out
 
 
+def answer_nodes(line) -> dict:
+    """{node: its measure pin} of every node the answer times: every ladder
+    node, a sized line's dummies' too (the SDF times their tap buffers);
+    LSB, DNL and INL read the timed ones (Case.node_names)."""
+    return {n: line.measure_pin(n) for n in line.case.ladder_nodes}
+
+
 def answer_line(line, models: dict, vdd: float, input_slews=None, nets=None,
                 pin_caps: dict | None = None, record=False, **solver) -> list:
     """Answers for each input slew (s; default the case's), both edges.
@@ -65,9 +72,7 @@ def answer_line(line, models: dict, vdd: float, input_slews=None, nets=None,
     if input_slews is None:
         input_slews = [case.input_slew_ps * 1e-12]
     nets = nets if nets is not None else ladder_nets(line)
-    # every ladder node (a sized line's dummies' too: the SDF times their tap
-    # buffers); LSB, DNL and INL read the timed ones (Case.node_names)
-    nodes = {n: line.measure_pin(n) for n in case.ladder_nodes}
+    nodes = answer_nodes(line)
     drivers = line_drivers_csm(line)
     missing = sorted(({c for _, c, _, _ in drivers} | {case.tap_buffer_cell}) - set(models))
     if missing:

@@ -37,6 +37,7 @@ MC_OUTPUTS = ("mc.md", "samples.csv", "spacings.csv", "sigma_per_gap.png", "max_
 # over the grid: the per-point table and the heat map (each point's samples
 # CSV and mc.json stay in the run folder: bulk)
 MC_POINTS_OUTPUTS = ("mc.md", "points.csv", "yield_heatmap.png")
+SIZE_OUTPUTS = ("size.md", "case.toml", "search.csv", "tradeoff.csv")
 
 # the sweep's slow and fast ends (spec.toml [sweep] extremes with their
 # [corners] pairs): the nine-cell libraries of the Liberty check (line4 at
@@ -100,6 +101,12 @@ def all_reports() -> list:
                                        "{run}"]], SWEEP_OUTPUTS,
                about="line16 over every pair of cornerMOSlv and cornerRES sections (135 points): "
                      "45 cell parts and 9 rppd parts, the crossed extremes checked in ngspice"),
+        Report("line16_sized", [["obrin", "line", "tests/cases/line16_sized", "--run-dir", "{run}"]],
+               LINE_OUTPUTS, about="line16 with its ladder sized (graded widths, two dummies at each end, "
+                                   "a buf_8 first stage) at tt against ngspice"),
+        Report("size_line16", [["obrin", "size", L16, "--run-dir", "{run}"]], SIZE_OUTPUTS,
+               about="obrin size on line16 over the spec's 45 points: the search, the mismatch margin, the "
+                     "chosen sizing checked by ngspice"),
         Report("mc_line16", [["obrin", "mc", L16, "--run-dir", "{run}"]], MC_OUTPUTS,
                about="100 Monte Carlo samples of line16, each against its own ngspice run"),
         Report("mc_pairs_line16", [["obrin", "mc", L16, "--pairs", "all", "--samples", "100", "--check", "10",

@@ -95,6 +95,15 @@ def run_bins(run):
                      run.spice.arrival)
 
 
+def answer_miss_listed(corner, ok: bool, unmet: dict) -> bool:
+    """The answer's half picosecond missed away from tt (at slow corners and
+    low supply: the sweep's points) is a listed miss while unmet.toml holds
+    ANSWER_CORNERS_ROW; at tt (the kit's typical sections, 27 C, 1.2 V) it
+    is a gate like any other."""
+    from ..kit.corner import Corner
+    return not ok and corner != Corner(netlist=corner.netlist) and ANSWER_CORNERS_ROW in unmet
+
+
 def metrics(run, bins=None) -> dict:
     """metrics.json of a checked run; bins: its run_bins table, if made already."""
     case, pred = run.case, run.predictions[run.answer]
@@ -133,12 +142,7 @@ def metrics(run, bins=None) -> dict:
                               "worst": g.describe(g.worst()), "gate": g.name}
         if name.startswith("sta_own_") and UNMET_ROW in unmet:
             out["gates"][name]["unmet"] = UNMET_ROW
-        # the answer's half picosecond away from tt, at slow corners and low
-        # supply, is a listed miss (the sweep's points); at tt (the kit's
-        # typical sections, 27 C, 1.2 V) it is a gate like any other
-        from ..kit.corner import Corner
-        at_tt = case.corner == Corner(netlist=case.corner.netlist)
-        if name == "answer" and not g.ok and not at_tt and ANSWER_CORNERS_ROW in unmet:
+        if name == "answer" and answer_miss_listed(case.corner, g.ok, unmet):
             out["gates"][name]["unmet"] = ANSWER_CORNERS_ROW
     if getattr(run, "driver_check", None) is not None:
         out["driver_models"] = driver_metrics(run)

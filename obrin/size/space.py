@@ -45,7 +45,7 @@ def width_grid() -> list:
 def snap(w: float, grid: list) -> float:
     """The grid's width nearest w (the lower of two at equal distance)."""
     g = np.asarray(grid)
-    return float(g[int(np.argmin(np.abs(g - w)))])
+    return float(g[int(np.argmin(np.round(np.abs(g - w), 9)))])
 
 
 def length_of(case) -> float:
