@@ -551,3 +551,42 @@ def test_the_sweep_refuses_a_point_whose_library_leaves_a_line_cell_out():
                           f"(past its class bound in the independent check)") and "nor2_1" not in msg
     lib.withheld = {"sg13g2_nor2_1": "x"}                  # not one of the line's cells
     assert lib.left_out(case.line_cells) is None
+
+
+def test_the_sweep_names_a_withheld_point_and_answers_the_rest(tmp_path, monkeypatch):
+    """obrin sweep over two points, one whose library leaves the tap buffer
+    out: that point is a row marked withheld (not met), named with why in
+    sweep.md and sweep.json, left out of the check, the other answered."""
+    from obrin.sweep import run as sweep_run
+    from obrin.sweep.answer import PointAnswer
+    from obrin.sweep.tables import point_rows
+    pts = [SweepPoint("mos_tt", "res_typ", 1.2, 27.0), SweepPoint("mos_ss", "res_wcs", 1.08, 125.0)]
+    case = load_case_line4()
+    arr = {e: {n: (100.0 + 10.0 * k) * 1e-12 for k, n in enumerate(case.node_names)} for e in ("rise", "fall")}
+    run = sweep_run.SweepRun(case, tmp_path, pts, checks=[], check_n=None)
+    run.answers = [PointAnswer(pts[0], "lib", arrival=arr, slew=arr),
+                   PointAnswer(pts[1], "lib", withheld="library lib leaves out sg13g2_inv_1 (why)")]
+    run.libraries = {p: {} for p in pts}
+    run.built = {p: [] for p in pts}
+    from obrin.files import matplotlib_config
+    from obrin.sweep.tables import write_sweep
+    matplotlib_config()
+    rows = point_rows(run)
+    held = rows[rows["point"] == pts[1].name]
+    assert list(held["status"]) == ["withheld", "withheld"] and not held["dnl_ok"].any()
+    assert list(rows[rows["point"] == pts[0].name]["status"]) == ["answered", "answered"]
+    files = write_sweep(run)
+    md = Path(files["md"]).read_text()
+    doc = json.loads(Path(files["json"]).read_text())
+    assert doc["verdict"]["not_answered"] == {pts[1].name: "library lib leaves out sg13g2_inv_1 (why)"}
+    assert doc["verdict"]["points_dnl_ok"] == 1 and doc["verdict"]["points"] == 2   # the answered one meets it
+    csv_rows = pd.read_csv(files["csv"])
+    assert list(csv_rows[csv_rows["point"] == pts[1].name]["status"]) == ["withheld", "withheld"]
+    assert "Not answered at 1 points (rows marked withheld, counted as not met): mos_ss_1.08V_125C: " \
+           "library lib leaves out sg13g2_inv_1 (why)." in md
+    assert f"| {pts[1].name} (withheld) |" in md and "| n/a |" in md
+
+
+def load_case_line4():
+    from obrin.geometry.case import load_case
+    return load_case(LINE4)

@@ -232,6 +232,7 @@ def test_the_supply_charge_against_ngspice(sized4):
     _, run = sized4
     m = json.loads((run / "metrics.json").read_text())
     for e in ("rise", "fall"):
+        assert "supply_charge_fc" in m[e], f"metrics.json {e}: no supply_charge_fc"
         q = m[e]["supply_charge_fc"]
         assert q["spice"] > 0 and abs(q["pred"] - q["spice"]) <= limits()["supply_charge_rel"] * q["spice"], (e, q)
 

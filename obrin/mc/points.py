@@ -77,11 +77,19 @@ def with_case_point(case, points: list) -> list:
     return [first] + [p for p in points if p != first]
 
 
-def _answer_point(line, mm, draws: list) -> list:
+# what the forked pool workers read (set before the pool starts): each
+# point's library and line, so a job pickles only its point's name and the
+# draws, and a point's mismatch models live in its worker while it answers
+_SHARED: dict = {}
+
+
+def _answer_point(point, draws: list) -> list:
     """Every sample of one point answered (a pool job): per sample
     {arrival, slew} (s) or {jam, jam_edges}."""
     from ..dcalc.jam import LineJamError
-    from .sample import answer_sample
+    from .sample import answer_sample, mismatch_models
+    line = _SHARED["lines"][point]
+    mm = mismatch_models(_SHARED["libs"][point], line)
     out = []
     for d in draws:
         try:
@@ -126,7 +134,7 @@ def run_mc_points(case_path, points: list, samples: int | None = None, seed: int
     from ..sweep.grid import SweepInputError, check_count
     from .draws import draw_sample, sample_seeds
     from .point_figures import pick_samples
-    from .sample import mismatch_models
+    from .sample import check_mismatch_entries
     t0 = time.perf_counter()
     if check is None:       # the spec's count a point, never more than the samples
         n = int(mc_spec()["samples"]) if samples is None else samples
@@ -170,7 +178,10 @@ def run_mc_points(case_path, points: list, samples: int | None = None, seed: int
         draws = [draw_sample(kit, base, k, s) for k, s in enumerate(sample_seeds(seed, samples))]
         for p in answered[1:]:
             _same_devices(base, lines[p], p)
-        models = {p: mismatch_models(libs[p], lines[p]) for p in answered}
+        for p in answered:              # refused here, before any answer, if an entry is missing
+            check_mismatch_entries(libs[p], lines[p].case)
+        _SHARED.clear()
+        _SHARED.update(libs=libs, lines=lines)
         t_lib = time.perf_counter()
         print(f"obrin: {case.name} Monte Carlo over {len(points)} points: {samples} samples answered at "
               f"each ({len(answered) * samples} answers), {check} a point run in ngspice "
@@ -178,7 +189,7 @@ def run_mc_points(case_path, points: list, samples: int | None = None, seed: int
               + "".join(f"; not answered at {p.name}: {withheld[p]}" for p in points if withheld[p]),
               file=sys.stderr, flush=True)
         note(f"{case.name}: answer {samples} samples at {len(points)} points")
-        got_ans = run_pool(_answer_point, [dict(line=lines[p], mm=models[p], draws=draws) for p in answered],
+        got_ans = run_pool(_answer_point, [dict(point=p, draws=draws) for p in answered],
                            workers, step=f"{case.name}: answers at {len(answered)} points", unit="points")
         answers = dict(zip(answered, got_ans))
         t_ans = time.perf_counter()

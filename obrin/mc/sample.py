@@ -80,17 +80,23 @@ class MismatchModels:
     rppd: dict            # (w_um, l_um) -> RppdMismatch of each rppd size of the line
 
 
-def mismatch_models(library, line) -> MismatchModels:
-    case = line.case
-    cells = set(case.line_cells)
-    missing = sorted(c for c in cells if c not in library.mismatch)
-    sizes = case.rppd_size_set
-    lacking = [s for s in sizes if s not in library.rppd_mismatch]
+def check_mismatch_entries(library, case) -> None:
+    """The library holds the mismatch entries of the case's cells and rppd
+    sizes, or an error names what it lacks."""
+    missing = sorted(c for c in set(case.line_cells) if c not in library.mismatch)
+    lacking = [s for s in case.rppd_size_set if s not in library.rppd_mismatch]
     if missing or lacking:
         from ..library import LibraryError
         raise LibraryError(f"library {library.path}: no mismatch entries for "
                            f"{', '.join(missing + [f'the rppd {w:g}/{l:g} um' for w, l in lacking])}: "
                            f"obrin mc builds them")
+
+
+def mismatch_models(library, line) -> MismatchModels:
+    case = line.case
+    cells = set(case.line_cells)
+    sizes = case.rppd_size_set
+    check_mismatch_entries(library, case)
     return MismatchModels({c: library.mismatch[c].basis_model(library.csm[c]) for c in cells},
                           {c: library.mismatch[c] for c in cells}, {s: library.rppd_mismatch[s] for s in sizes})
 

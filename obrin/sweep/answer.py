@@ -26,6 +26,7 @@ class PointAnswer:
     jam: str | None = None         # the solver's verdict when the line does not switch
     jam_edges: list = field(default_factory=list)
     seconds: float = 0.0           # build from geometry + answer
+    withheld: str | None = None    # not answered: the library leaves one of the line's cells out
 
 
 def case_at(case, point):
@@ -46,8 +47,13 @@ def line_at(case, point, library, layers):
 
 
 def answer_point(case, point, library, layers) -> PointAnswer:
+    """The point's answer; a point whose library leaves one of the line's
+    cells out (a judge's verdict on its model there) is named, not answered."""
     t = time.perf_counter()
     out = PointAnswer(point, str(library.path))
+    out.withheld = library.left_out(case.line_cells)
+    if out.withheld:
+        return out
     line = line_at(case, point, library, layers)
     try:
         a, = answer_line(line, library.csm, point.vdd)

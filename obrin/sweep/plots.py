@@ -28,8 +28,9 @@ def _save(fig, path: Path) -> Path:
         plt.close(fig)
 
 
-def point_label(p, jammed: bool = False) -> str:
-    return p.name + (EXTRAP if p.extrapolated else "") + (" jammed" if jammed else "")
+def point_label(p, jammed: bool = False, withheld: bool = False) -> str:
+    return p.name + (EXTRAP if p.extrapolated else "") + (" jammed" if jammed else "") + \
+        (" withheld" if withheld else "")
 
 
 def plot_heatmap(run, path: Path) -> Path:
@@ -58,14 +59,14 @@ def heatmap_figure(run):
     box = (0.9 * cell) ** 2
     dnl = {e: np.full((n, len(bins)), np.nan) for e in EDGES}
     for i, a in enumerate(run.answers):
-        if a.jam is None:
+        if a.jam is None and not a.withheld:
             for e in EDGES:
                 dnl[e][i] = linearity(a.arrival[e], nodes).dnl
     # the colours span +-4 x the goal: the interior's pattern shows, and a
     # first bin of several LSB saturates (the colour bar's ends say so)
     lim = CLIP_GOALS * goal
     cmap = plt.get_cmap("RdBu_r").with_extremes(bad="0.6")
-    labels = [point_label(a.point, a.jam is not None) for a in run.answers]
+    labels = [point_label(a.point, a.jam is not None, bool(a.withheld)) for a in run.answers]
     for ax, e in zip(axes[0], EDGES):
         im = ax.imshow(np.ma.masked_invalid(dnl[e]), aspect="auto", cmap=cmap, vmin=-lim, vmax=lim,
                        interpolation="nearest")
@@ -127,7 +128,7 @@ def worst_figure(rows):
                 ax.plot(s["vdd"], s["max_abs_dnl_lsb"], color=colors[k], lw=1,
                         marker="o", mfc="none" if extrap else colors[k],
                         label=f"{t:g} C" + (EXTRAP if extrap else ""))
-                jam = s[s["status"] != "answered"]
+                jam = s[s["status"].str.startswith("jammed")]
                 ax.plot(jam["vdd"], [top * 1.05] * len(jam), "x", color=colors[k])
             ax.set_title(f"{m} / {r}, {e}", fontsize=8)
             ax.grid(alpha=0.3)

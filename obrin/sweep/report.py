@@ -30,6 +30,10 @@ def sweep_md(run, rows: pd.DataFrame, checks: pd.DataFrame, files: dict) -> str:
     jammed = [a.point.name for a in run.answers if a.jam is not None]
     if jammed:
         out.append(f"The line does not switch at {', '.join(jammed)} (rows marked jammed).")
+    held = [a for a in run.answers if a.withheld]
+    if held:
+        out.append(f"Not answered at {len(held)} points (rows marked withheld, counted as not met): "
+                   + "; ".join(f"{a.point.name}: {a.withheld}" for a in held) + ".")
     extrap = [p.name for p in run.points if p.extrapolated]
     if extrap:
         out.append(f"Extrapolated (temperature outside the kit's -40..125 C): {', '.join(extrap)}.")
@@ -46,7 +50,7 @@ def sweep_md(run, rows: pd.DataFrame, checks: pd.DataFrame, files: dict) -> str:
         inl = max(_m(x["max_abs_inl_endpoint_lsb"]) for x in r.values())
         inlb = max(_m(x["max_abs_inl_bestfit_lsb"]) for x in r.values())
         chk = "-" if not r["rise"]["checked"] else ("pass" if r["rise"]["check_ok"] else "FAIL")
-        status = "" if r["rise"]["status"] == "answered" else " (jammed)"
+        status = {"answered": "", "withheld": " (withheld)"}.get(r["rise"]["status"], " (jammed)")
         out.append(f"| {name}{status} | {r['rise']['res']} | {'yes' if r['rise']['extrapolated'] else ''} "
                    f"| {_f(r['rise']['lsb_ps'], '.2f')} / {_f(r['fall']['lsb_ps'], '.2f')} "
                    f"| {_f(r['rise']['max_abs_dnl_lsb'])} / {_f(r['fall']['max_abs_dnl_lsb'])} "
@@ -92,7 +96,8 @@ def sweep_md(run, rows: pd.DataFrame, checks: pd.DataFrame, files: dict) -> str:
 
 def per_pair_md(rows: pd.DataFrame) -> list:
     """Per pair (cornerMOSlv / cornerRES): the worst |DNL| of both edges at
-    each supply and temperature swept, "jam" where the line stops switching."""
+    each supply and temperature swept, "jam" where the line stops switching,
+    "n/a" where the point's library leaves a line cell out."""
     combos = sorted(set(zip(rows["vdd"], rows["temp_c"])))
     pairs = list(dict.fromkeys(zip(rows["mos"], rows["res"])))
     out = ["## Per pair: worst |DNL| (LSB, either edge) against supply and temperature", "",
@@ -105,6 +110,8 @@ def per_pair_md(rows: pd.DataFrame) -> list:
             at = sub[(sub["vdd"] == v) & (sub["temp_c"] == t)]
             if at.empty:
                 cells.append("")
+            elif (at["status"] == "withheld").any():
+                cells.append("n/a")
             elif (at["status"] != "answered").any():
                 cells.append("jam")
             else:

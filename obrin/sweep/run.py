@@ -100,6 +100,8 @@ def run_sweep(case_path, points: list, run_dir=None, lib_root=None, workers: int
             note(f"{case.name}: answer {p.name} ({k}/{len(points)})")
             run.answers.append(answer_point(case, p, libraries[p], layers))
         t2 = time.perf_counter()
+        # a point not answered (its library leaves a line cell out) has nothing to check
+        picks = [a.point for a in run.answers if a.point in set(picks) and not a.withheld]
         if picks:
             run.checks = _check(run, kit, libraries, layers, picks, workers)
         t3 = time.perf_counter()

@@ -41,7 +41,9 @@ def point_rows(run) -> pd.DataFrame:
             r = {"point": p.name, "mos": p.mos, "res": p.res, "vdd": p.vdd, "temp_c": p.temp_c,
                  "extrapolated": p.extrapolated, "edge": edge, "checked": p in checked,
                  "check_ok": checked.get(p)}
-            if a.jam is not None:
+            if a.withheld:
+                r.update(status="withheld", dnl_ok=False)       # not answered: not met either
+            elif a.jam is not None:
                 r.update(status="jammed" if edge in a.jam_edges else "jammed (other edge)",
                          dnl_ok=False)
             else:
@@ -127,7 +129,8 @@ def sweep_json(run, rows: pd.DataFrame, checks: pd.DataFrame) -> dict:
     return {"case": run.case.name, "case_path": str(run.case.path), "goal_max_abs_dnl_lsb": goal_lsb(),
             "verdict": {"points": int(ok.size), "points_dnl_ok": int(ok.sum()),
                         "all_dnl_ok": bool(ok.all()),
-                        "jammed": sorted({a.point.name for a in run.answers if a.jam is not None})},
+                        "jammed": sorted({a.point.name for a in run.answers if a.jam is not None}),
+                        "not_answered": {a.point.name: a.withheld for a in run.answers if a.withheld}},
             "libraries": {p.name: {"parts": run.libraries[p], "built_now": run.built[p]}
                           for p in run.points},
             "check": None if run.check_n is None else {

@@ -271,7 +271,11 @@ and 0.3 ns a stage (past the last node ngspice still steps a line that sits
 at its rails). A node that ends that window more than 2 % of VDD from its rail
 gets the run again in a longer window (the default, or twice the latest
 node's arrival plus its slew at a slow point), so a wrong answer costs one
-more run, never a wrong reference (`obrin/line/spice_ref.py`).
+more run, never a wrong reference (`obrin/line/spice_ref.py`). Its step is
+spec.toml `[reference] tstep_ps`, 0.5 ps: at 1 ps the reference of
+line16_sized (20 physical stages, tt) put t15_3 rising 0.207 ps early against
+a 0.25 ps run, 40 % of the answer's own 0.5 ps gate; at 0.5 ps 0.041 ps late
+(`spec.toml` `[reference]`, where the measurement is written).
 
 ## Monte Carlo, sample for sample: `obrin mc`
 
@@ -342,6 +346,71 @@ operating point, `tests/test_mc_kit_draws.py`),
 and holds both gates just past and just inside their limits on made-up
 samples, one interval or node of one sample failing alone
 (`tests/test_mc_gates.py`).
+
+## A sized ladder as a case
+
+A case may describe a line sized beyond the user's equal ladder
+(`tests/cases/line4_sized`, `tests/cases/line16_sized`; the user's line16
+stays as it was):
+
+    [line]
+    dummies = 2                     # extra stages at the head and at the tail
+    first_cell = "sg13g2_buf_8"     # the first physical stage (default: stage_cell)
+    last_cell = "sg13g2_buf_2"      # the last physical stage (default: stage_cell)
+    [ladder]
+    rppd_w_um = [0.6, 0.9, 0.7, 0.5]   # one a position within a tap gap, from the earlier tap
+    rppd_l_um = 0.5                     # one number, or a list the same way
+
+The dummies (`h1..hD` at the head, `z1..zD` at the tail, instances `sh1..`,
+`sz1..`) carry the ladder and the tap buffers and their loads like the taps,
+but are neither taps nor in LSB, DNL or INL: the timed nodes stay t1..tN and
+the nodes between them. `obrin check` bounds every new field with its
+reason (`dummies` 0 to 8; a width list of one entry a position, each
+0.5-10 um; the end cells from the cells OBRIN can model as a stage). Every
+step takes such a case: the corner library measures one rppd entry per size,
+the SPEF gives each resistor its own R and body C (its header lists the
+sizes), the reductions, the answer (every ladder node, the dummies' too, so
+the SDF times their tap buffers), the direct ngspice reference (each rppd at
+its w and l), OpenSTA, the report, `obrin sweep` and `obrin mc`. CI runs
+line4_sized through `obrin line` at tt (every gate of the line against
+ngspice) and `obrin sweep` at the spec's two extremes, both checked
+(`tests/test_sized_case.py`). Not built: the VDD charge of an edge
+(`unmet.toml` `ladder_sizing_supply_charge`); the ladder's R from tap to tap
+and the LSB are reported.
+
+## Sizing the ladder: `obrin size`
+
+    .venv/bin/obrin size [CASE] [--pairs spec|all] [--mos L] [--vdd L] [--temp L] [--point P]...
+                         [--budget N] [--samples N] [--seed S] [--run-dir DIR] [--lib-dir DIR]
+
+searches, at the case's one rppd length (equal length, the user's rule), a
+width for each position within a tap gap on spec.toml `[size]`'s grid (0.5
+to 2 um in 0.1 um), the number of extra stages at each end (0 to 3) and the
+first stage's cell (buf_2, buf_8), for the least worst max |DNL| over both
+edges and every point (the sweep's points: spec.toml's 45 by default). Every
+start (the case's widths with each number of dummies and each first cell) is
+answered first; from each, best first, a coordinate descent tries every
+position one grid step wider and narrower and the whole ladder one step
+either way (its scale) and moves to the best that lowers the worst; a sizing
+that jams anywhere is out, and a move is made only to a sizing that still
+switches with every rppd's R 20 % lower (`[size] switch_margin`). The budget
+is a count of answers (a sizing at a point is one), never seconds; the
+search is deterministic. The best three (`finalists`) are then answered over
+30 Monte Carlo samples at their three worst points each; the chosen one has
+the highest least yield (both edges under the goal), the worse max |DNL|
+breaking ties. It is written as `case.toml` (run it with `obrin line` or
+`obrin sweep`) and checked by ngspice: an `obrin sweep` of it at its three
+worst points and the spec's extremes the points hold, each run directly and
+gated as `obrin line` gates, and an `obrin mc` at its worst point with samples
+checked by the rule; a sizing that passes OBRIN and fails ngspice is a failed
+search, exit 1. `size.md` gives the verdict first (met or not at every point,
+the worst point and bin, the mismatch yield, the check), the finalists and
+the trade-off against the case's own ladder (max |DNL|, LSB, the ladder's R
+from tap to tap; the VDD charge is not measured yet); `search.csv` every
+sizing tried; `tradeoff.csv`. CI runs a search of line4 at two points on a
+budget of 160 answers and checks its choice in ngspice (`tests/test_size.py`,
+which also holds the search to a known best on a made-up score, its budget
+and its switching margin).
 
 ## The nine cells' Liberty
 
@@ -471,7 +540,8 @@ nand2_2 at slow; nor2_1 at fast).
 | cells | `obrin/charz`, `obrin/liberty` | the nine cells' Liberty (below): NLDM by ngspice with a driver-shaped input edge, every arc and sensitising state, limits, ranges, leakage (`characterise.py`, `waveform.py`, `leakage.py`); Liberty writer/reader; the independent check with real drivers (`check.py`, `gates.py`); the comparison with the shipped tables (`shipped.py`, a report) |
 | driver model | `obrin/dcalc` | current-source models (`csm.py`) and their behavioural netlist for ngspice (`csm_netlist.py`); Thevenin ramp fits; two-Ceff + Thevenin on a pi; a cell model on a pi (`csm_pi.py`); playback in ngspice, one driver per deck or many side by side (`playback.py`) |
 | line prediction | `obrin/line`, `obrin/dcalc/csm_banded.py` | the answer (`answer_line`): every tap driver's current-source model on the reduced ladder nets, one banded BDF3 solve compiled by numba (on first use, 8.2 s in `reports/first_run.md`, then cached; `obrin char` does it) that wakes only the nets the edge passes through; a batch of input slews in one call; LSB, DNL, INL; the ngspice reference; every net model x driver model (`line/methods.py`: the dense cell-model solve `dcalc/csm_line.py`, Thevenin ramps on the full line `dcalc/thevenin_line.py`, on moment-reduced transfer functions `line/predict.py`) |
-| Monte Carlo | `obrin/mc`, `obrin/kit/mismatch.py`, `obrin/dcalc/csm_mismatch.py`, `obrin/rcnet/rppd_mismatch.py` | the kit's mismatch read at run time; each sample's draws (`draws.py`), its ngspice deck and its answer (`sample.py`), the figures and gates (`figures.py`), mc.json and the report (`run.py`, `report.py`), its bench (`speed.py`) |
+| Monte Carlo | `obrin/mc`, `obrin/kit/mismatch.py`, `obrin/dcalc/csm_mismatch.py`, `obrin/rcnet/rppd_mismatch.py` | the kit's mismatch read at run time; each sample's draws (`draws.py`), its ngspice deck and its answer (`sample.py`), the figures and gates (`figures.py`), mc.json and the report (`run.py`, `report.py`), its bench (`speed.py`); over the sweep's points (`points.py`: common draws, every point answered in the pool; `point_figures.py`: per-point yield, the worst point and sample, the check's picks; `point_gates.py`; `points_report.py`) |
+| sizing | `obrin/size`, `obrin/library/points.py` | `obrin size`: the search space and a sizing as a case (`space.py`), every sizing answered at every point (`evaluate.py`), the descent (`search.py`), the mismatch margin and the ngspice check (`run.py`), case.toml, size.md and the tables (`report.py`); the libraries of many points with their plan (`library/points.py`, shared with the sweep and the Monte Carlo) |
 | sweep | `obrin/sweep` | the question over the spec's grid of corners, supplies and temperatures: the points and `--check`'s choice (`grid.py`), a point answered from its library (`answer.py`), the ngspice check (`check.py`), tables, report, plots; its bench (`speed.py`) |
 | STA, SDF | `obrin/sta`, `obrin/sdf` | Verilog, SDC, SDF, OpenSTA runs that fail on any warning; OpenSTA's own delay calculation from the SPEF alone on each view (split `*D_NET`, reduced `*R_NET` from OBRIN's pi and Elmore delays) with each calculator, gated against ngspice (unmet: `reports/opensta_own.md`, `python -m obrin.sta.study`); the SDF run gated as a round trip of the answer |
 | synthesis | `obrin/synth` | Yosys reads the nine-cell Liberty with and without `-lib` (warnings as errors), proves each cell's function, maps a 4-bit adder and a 4:1 mux tree onto the nine cells (five kinds used, the adder alone four), equivalence proven by SAT |
