@@ -48,6 +48,16 @@ def corner_cross() -> list:
     return [tuple(p) for p in load_spec()["corners"].get("cross", [])]
 
 
+def quantized(temp_c: float, vdd: float) -> tuple:
+    """A corner's temperature and supply rounded to spec.toml [corners]
+    temp_resolution_c and vdd_resolution_v (and -0 made 0)."""
+    c = load_spec()["corners"]
+    rt, rv = float(c["temp_resolution_c"]), float(c["vdd_resolution_v"])
+    t = round(round(float(temp_c) / rt) * rt, 6) + 0.0
+    v = round(round(float(vdd) / rv) * rv, 9) + 0.0
+    return t, v
+
+
 def corner_allowed() -> list:
     """Every pair a case may name: the delay pairs, then the crossed ones."""
     return corner_pairs() + [p for p in corner_cross() if p not in corner_pairs()]

@@ -371,7 +371,6 @@ def _set(m: dict, path: tuple, value):
     (("templates", "rppd.sp"), "0" * 64, "deck template rppd.sp changed"),
     (("kit", "files", "libs.tech/ngspice/models/cornerRES.lib"), "0" * 64,
      "kit file libs.tech/ngspice/models/cornerRES.lib changed"),
-    (("ngspice",), "ngspice-44 : Circuit level simulation program", "made with 'ngspice-44"),
     (("format",), "obrin-library-0", "format 'obrin-library-0'"),
     (("format",), "obrin-library-1", "format 'obrin-library-1'"),
 ])
@@ -396,6 +395,53 @@ def test_stale_stamps_rebuild(tiny, monkeypatch, capsys, path, value, why):
     assert library_for(kit, Corner(), Needs(rppd=RPPD), root).built == [] and len(logged(log)) == 1
 
 
+def test_another_ngspice_leaves_the_library_whole(tiny, monkeypatch, capsys):
+    """A part made with another ngspice (issue 18, item 1: a second ngspice
+    first on PATH emptied a whole library before failing): refused naming
+    both versions and the way on, nothing touched; made again only when
+    asked (rebuild)."""
+    from obrin.library import LibraryError
+    kit, root = tiny
+    d = part(root, "rppd")
+    m = part_manifest(d)
+    m["ngspice"] = "ngspice-44 : Circuit level simulation program"
+    (d / "manifest.json").write_text(json.dumps(m))
+    before = {p.name: p.read_bytes() for p in d.rglob("*") if p.is_file() and p.name != ".lock"}
+    log = d.parent / "other.log"
+    monkeypatch.setenv("OBRIN_SPICE_LOG", str(log))
+    with pytest.raises(LibraryError) as e:
+        library_for(kit, Corner(), Needs(rppd=RPPD), root)
+    msg = str(e.value)
+    assert "was made with 'ngspice-44 : Circuit level simulation program'; this machine runs 'ngspice-" in msg
+    assert "Nothing is changed" in msg and "--rebuild" in msg
+    after = {p.name: p.read_bytes() for p in d.rglob("*") if p.is_file() and p.name != ".lock"}
+    assert after == before and not logged(log)
+    again = library_for(kit, Corner(), Needs(rppd=RPPD), root, rebuild=True)
+    assert again.built == ["rppd/w0.5_l0.5"] and part_manifest(d)["ngspice"] != m["ngspice"]
+
+
+def test_a_stand_in_ngspice_on_path_leaves_the_library_whole(corner_lib, tmp_path, obrin_cli, monkeypatch):
+    """A stand-in ngspice first on PATH with another version string: `obrin
+    line --no-check` refuses, naming both versions, and the library (a copy
+    of the session's) is byte for byte what it was."""
+    import shutil
+    import stat
+    lib = shutil.copytree(corner_lib.path, tmp_path / "lib", ignore=shutil.ignore_patterns(".lock"))
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    fake = bin_dir / "ngspice"
+    fake.write_text("#!/bin/sh\necho '******'\necho '** ngspice-99 : a stand-in'\nexit 0\n")
+    fake.chmod(fake.stat().st_mode | stat.S_IEXEC)
+    before = {p.relative_to(lib): p.read_bytes() for p in lib.rglob("*") if p.is_file() and p.name != ".lock"}
+    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
+    case = Path(__file__).resolve().parents[1] / "tests" / "cases" / "line4"
+    rc, out, err = obrin_cli(["line", str(case), "--no-check", "--lib-dir", str(lib),
+                              "--run-dir", str(tmp_path / "run")])
+    assert rc == 1 and "this machine runs 'ngspice-99 : a stand-in'" in err and "Nothing is changed" in err, err
+    after = {p.relative_to(lib): p.read_bytes() for p in lib.rglob("*") if p.is_file() and p.name != ".lock"}
+    assert after == before
+
+
 def _truncate(p: Path):
     p.write_bytes(p.read_bytes()[: p.stat().st_size // 2])
 
@@ -418,6 +464,28 @@ def _unparsable_with_its_hash(p: Path):
     (d / "manifest.json").write_text(json.dumps(m))
 
 
+def _restamp(p: Path, d: Path, key: str) -> None:
+    """The entry's sha256 in its part's manifest made the file's own again."""
+    m = part_manifest(d)
+    m["entries"][key]["sha256"] = sha256_file(p)
+    (d / "manifest.json").write_text(json.dumps(m))
+
+
+def _rppd_of_another_corner(p: Path):
+    """The rppd entry as if measured at 33.3 C (its R 1 % up), its hash restamped (issue 18, item 2)."""
+    d = json.loads(p.read_text())
+    d["corner"]["temp_c"], d["r_ohm"] = 33.3, d["r_ohm"] * 1.01
+    p.write_text(json.dumps(d, indent=1, sort_keys=True) + "\n")
+    _restamp(p, p.parents[1], "rppd/w0.5_l0.5")
+
+
+def _liberty_of_another_corner(p: Path):
+    """The merged Liberty as if characterised at 33.3 C (its name and nom_temperature), restamped."""
+    t = p.read_text().replace("_27C_", "_33p3C_").replace("nom_temperature : 27;", "nom_temperature : 33.3;")
+    p.write_text(t)
+    _restamp(p, p.parent, "liberty")
+
+
 def _contents(lib: Path) -> dict:
     return {p: p.read_bytes() for p in lib.rglob("*") if p.is_file() and p.name != ".lock"}
 
@@ -433,6 +501,9 @@ PLANTS = {
     "rppd manifest deleted": (f"{RPPD_PART}/manifest.json", Path.unlink, None),
     "entry missing": (f"{RPPD_PART}/rppd/w0.5_l0.5.json", Path.unlink, ["rppd/w0.5_l0.5"]),
     "entry unparsable": (f"{RPPD_PART}/rppd/w0.5_l0.5.json", _unparsable_with_its_hash, ["rppd/w0.5_l0.5"]),
+    "rppd of another corner": (f"{RPPD_PART}/rppd/w0.5_l0.5.json", _rppd_of_another_corner, ["rppd/w0.5_l0.5"]),
+    "liberty of another corner": (f"{CELLS_PART}/obrin_sg13g2_mos_tt_27C_1p2V.lib", _liberty_of_another_corner,
+                                  ["liberty"]),
 }
 
 

@@ -148,6 +148,17 @@ def check_case(res: Checked):
                          f"{TEMP_RANGE_C[0]:g} to {TEMP_RANGE_C[1]:g} C: its models, and every "
                          f"result of this case, are extrapolated there")
         res.summary += ", temperature extrapolated"
+    # a temperature or supply finer than spec.toml's resolution is taken rounded: said
+    from ..geometry.tomlfile import TomlDoc
+    doc = TomlDoc(case.path)
+    for key, used, unit, res_key in (("temp_c", case.corner.temp_c, "C", "temp_resolution_c"),
+                                     ("vdd", case.corner.vdd, "V", "vdd_resolution_v")):
+        given = doc.get("corner", key)
+        if isinstance(given, (int, float)) and float(given) != used:
+            from ..spec import load_spec
+            res.lines.append(f"{doc.where('corner', key)}: note: corner.{key} = {given!r} is taken as "
+                             f"{used:g} {unit} (spec.toml [corners] {res_key} = "
+                             f"{load_spec()['corners'][res_key]:g} {unit}): its library folder is named from it")
     # as `obrin line` reads it: a case its OpenSTA check would refuse is a problem here too
     from ..geometry.case import check_spec_sdc
     from ..spec import load_spec

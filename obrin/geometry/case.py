@@ -8,7 +8,7 @@ from pathlib import Path
 
 from ..charz.cells import CELLS, SLEW_INDEX
 from ..kit.corner import Corner
-from ..spec import SPEC_PATH, corner_allowed
+from ..spec import SPEC_PATH, corner_allowed, quantized
 from ..kit.pdk import KIT_DIRS, MOS_CORNERS, RES_CORNERS, unknown_kit_why
 from .tomlfile import InputError, TomlDoc
 
@@ -250,11 +250,10 @@ def load_case(path) -> Case:
         raise doc.error(("corner", "res"), res,
                         f"not paired with mos = '{mos}' in {SPEC_PATH.name} [corners] pairs or cross "
                         f"(with {mos}: {', '.join(r for m, r in pairs if m == mos) or 'none'})")
-    corner = Corner(mos=mos, res=res,
-                    temp_c=g("corner", "temp_c", kind=float, check=lambda t: TEMP_C[0] <= t <= TEMP_C[1],
-                             why=TEMP_WHY),
-                    vdd=g("corner", "vdd", kind=float, check=lambda v: VDD_V[0] <= v <= VDD_V[1],
-                          why=VDD_WHY))
+    temp_c, vdd = quantized(
+        g("corner", "temp_c", kind=float, check=lambda t: TEMP_C[0] <= t <= TEMP_C[1], why=TEMP_WHY),
+        g("corner", "vdd", kind=float, check=lambda v: VDD_V[0] <= v <= VDD_V[1], why=VDD_WHY))
+    corner = Corner(mos=mos, res=res, temp_c=temp_c, vdd=vdd)
     for conn in doc.data.get("wires", {}):
         if conn not in CONNECTIONS:
             raise doc.error(("wires", conn), doc.data["wires"][conn],

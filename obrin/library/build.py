@@ -38,7 +38,7 @@ from ..kit.pdk import HEADER_LIB
 from ..liberty.model import LibraryData
 from ..liberty.writer import write_liberty
 from ..progress import note
-from .stamps import FORMAT, current_stamps, sha256_file, stale_reason
+from .stamps import FORMAT, current_stamps, ngspice_exe, sha256_file, stale_reason
 from .store import (BUILD_DIR, ENTRY_DIRS, MANIFEST, PARTS, SERVES, CornerLibrary, EntryError, LibraryError,
                     corner_from_json, corner_json, entry_path, library_name, liberty_file_name, load_part,
                     locked, part_corner, part_dir, read_manifest, rppd_key, rppd_mm_key, stamps_of,
@@ -580,6 +580,15 @@ def _part_for(lib: CornerLibrary, part: str, needs: Needs, lib_dir: Path, worker
                 raise LibraryError(f"library {lib_dir} holds the {m.get('part')} part of "
                                    f"{m['corner'].get('name')}, not the {part} part of {corner.name}: "
                                    f"choose another folder or --rebuild")
+            old_ng = stamps_of(m).get("ngspice")
+            if why and old_ng != stamps["ngspice"] and stamps_of(m).get("format") == stamps["format"]:
+                # another ngspice first on PATH (a second install, a broken or
+                # stand-in binary) would empty a whole library before a single
+                # entry is made again: nothing is touched, the user decides
+                raise LibraryError(f"library {lib_dir} was made with {old_ng!r}; this machine runs "
+                                   f"{stamps['ngspice']!r} ({ngspice_exe()}): every entry would be made "
+                                   f"again. Nothing is changed: put the ngspice it was made with first on "
+                                   f"PATH, or make it again with this one (--rebuild)")
             if why:
                 print(f"obrin: library {lib_dir} is stale ({why}); rebuilding it", file=sys.stderr)
         if m is None or why:

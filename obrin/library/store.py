@@ -426,6 +426,15 @@ def load_part(lib: CornerLibrary, part: str, lib_dir: Path, corner, m: dict, bui
         if kind in ("nldm", "liberty"):
             cells = [e["cell"]] if kind == "nldm" else list(e.get("cells", []))
             data = _parse(lib_dir, key, path, lambda: read_liberty_tables(path, cells))
+            # a Liberty states its corner in its name, temperature and supply
+            name = Path(liberty_file_name(lib.kit, corner)).stem
+            name = name if kind == "liberty" else f"{name}_{e['cell']}"
+            h = data.header
+            if (data.name != name or abs(h.nom_temperature - float(corner.temp_c)) > 1e-9
+                    or abs(h.nom_voltage - float(corner.vdd)) > 1e-9):
+                fault = (f"{path} is library {data.name} at {h.nom_temperature:g} C, {h.nom_voltage:g} V, not "
+                         f"{name} at {corner.temp_c:g} C, {corner.vdd:g} V")
+                raise EntryError(key, f"library {lib_dir}: entry {key}: {fault}", fault)
             data.corner = corner
             if kind == "liberty":
                 lib.liberty, lib.liberty_path = data, path
@@ -439,6 +448,14 @@ def load_part(lib: CornerLibrary, part: str, lib_dir: Path, corner, m: dict, bui
             lib.csm[model.cell] = model
         elif kind == "rppd":
             v = _parse(lib_dir, key, path, lambda: read_rppd(path, float(e["w_um"]), float(e["l_um"])))
+            # an rppd entry states the corner it was measured at (section, temperature)
+            got = _parse(lib_dir, key, path, lambda: json.loads(path.read_text()).get("corner") or {})
+            here = {k: v_ for k, v_ in corner_json(corner).items() if k in ("mos", "res", "temp_c", "vdd")}
+            mine = {k: (float(x) if k in ("temp_c", "vdd") and x is not None else x)
+                    for k, x in got.items() if k in here}
+            if mine != {k: (float(x) if k in ("temp_c", "vdd") and x is not None else x) for k, x in here.items()}:
+                fault = f"{path} was measured at {got}, not at {here}"
+                raise EntryError(key, f"library {lib_dir}: entry {key}: {fault}", fault)
             lib.rppd_values[(v.w_um, v.l_um)] = v
         elif kind == "mm":
             from ..dcalc.csm_mismatch import CsmMismatch

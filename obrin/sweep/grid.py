@@ -9,7 +9,7 @@ from dataclasses import dataclass
 
 from .. import ObrinError
 from ..kit.corner import Corner
-from ..spec import corner_allowed, corner_pairs, limits, load_spec
+from ..spec import corner_allowed, corner_pairs, limits, load_spec, quantized
 
 
 class SweepInputError(ObrinError):
@@ -135,7 +135,7 @@ def grid(mos: str | None = None, vdd: str | None = None, temp: str | None = None
     allowed = corner_allowed()
     res_of = {m: [_pair(m, "--mos")] + ([r for mm, r in allowed if mm == m and r != _pair(m, "--mos")]
                                         if pairs == "all" else []) for m in mos_list}
-    points = [SweepPoint(m, r, float(v), float(t))
+    points = [SweepPoint(m, r, *reversed(quantized(t, v)))
               for m in mos_list for r in res_of[m] for v in vdd_list for t in temp_list]
     check_count(len(points))
     return points
@@ -166,6 +166,7 @@ def parse_point(text: str) -> SweepPoint:
         if (m, res) not in corner_allowed():
             raise SweepInputError(f"--point {text}: '{m}' with '{res}' is not a pair of spec.toml "
                                   f"[corners] pairs or cross")
+    temp, vdd = quantized(temp, vdd)
     return SweepPoint(m, res, vdd, temp)
 
 
