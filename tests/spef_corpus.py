@@ -68,6 +68,17 @@ def zero_r(L):
     return replace(L, i, "2 d0:1 d0:2 0"), i, r"net d0: resistor R2 d0:1-d0:2 = 0 ohm, not > 0"
 
 
+def r_underscore(L):
+    i = in_net(L, "in", "1 in drv:A 0.84375")
+    return replace(L, i, "1 in drv:A 0_84375"), i, r"'0_84375' is not a number as SPEF writes one"
+
+
+def r_fullwidth(L):
+    i = in_net(L, "in", "1 in drv:A 0.84375")
+    return (replace(L, i, "1 in drv:A \uff10.\uff18\uff14\uff13\uff17\uff15"), i,
+            "'\uff10.\uff18\uff14\uff13\uff17\uff15' is not a number as SPEF writes one")
+
+
 def negative_c(L):
     i = in_net(L, "in", "1 in 0.034392")
     return replace(L, i, "1 in -0.034392"), i, r"net in: capacitance at in = -0\.034392 fF, not > 0"
@@ -214,6 +225,10 @@ def extra_nets(L):
 FAULTS = [
     ("negative_r", "a negative R", negative_r),
     ("zero_r", "a zero R", zero_r),
+    ("r_underscore", "a resistance written 0_84375 (Python's float() takes it, OpenSTA does not)",
+     r_underscore),
+    ("r_fullwidth", "a resistance in full-width digits (Python's float() takes them, OpenSTA does not)",
+     r_fullwidth),
     ("negative_c", "a negative C", negative_c),
     ("zero_c", "a zero C", zero_c),
     ("isolated_cap", "a C on a node no resistor touches", isolated_cap),

@@ -228,7 +228,9 @@ PLANTS = {
 
 
 def test_every_spef_check_has_its_plant():
-    assert set(PLANTS) | {"delimiter", "binary", "gzip", "non_utf8", "truncated_in_net"} == \
+    # the rest are the reader's own refusals (format, encoding, the number grammar), no check's
+    assert set(PLANTS) | {"delimiter", "binary", "gzip", "non_utf8", "truncated_in_net",
+                          "r_underscore", "r_fullwidth"} == \
         {n for n, _, _ in spef_corpus.FAULTS} | {"binary", "gzip", "non_utf8"}
 
 

@@ -31,11 +31,20 @@ CHECKED_GROUPS = ("library", "cell", "pin", "bus", "timing", "lu_table_template"
 _NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_\[\]]*")
 
 
+# a Liberty number as the format writes one (ASCII digits, an optional
+# exponent): Python's float() also takes 2_0, full-width digits and "nan",
+# which OpenSTA drops as "not a float" (issue 18, item 5)
+_NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?\Z", re.ASCII)
+
+
 def _float(value: str, what: str) -> float:
     try:
         x = float(value)
     except (TypeError, ValueError):
         raise LibertyError(f"{what}: '{value}' is not a number") from None
+    if math.isfinite(x) and not _NUMBER.match(value.strip()):
+        raise LibertyError(f"{what}: '{value}' is not a number as Liberty writes one (ASCII digits, "
+                           f"an optional exponent)")
     if not math.isfinite(x):
         raise LibertyError(f"{what}: '{value}' is not a finite number")
     return x

@@ -78,6 +78,7 @@ HEADER = ("*SPEF", "*DESIGN", "*DATE", "*VENDOR", "*PROGRAM", "*VERSION", "*DESI
 # what OBRIN writes and its node names assume (inst:pin, net:N): another
 # divider or delimiter renames every node, which OpenSTA takes silently
 NAMING = {"*DIVIDER": ("/",), "*DELIMITER": (":",), "*BUS_DELIMITER": ("[", "]")}
+NUMBER = re.compile(r"[+-]?(?:\d+\.?\d*|\.\d+)(?:[eE][+-]?\d+)?\Z", re.ASCII)
 RPPD_NOTE = re.compile(r"^//\s*rppd w=(\S+)u l=(\S+)u: (\S+) ohm, body C (\S+) fF")
 JOIN_NOTE = re.compile(r"^//\s+join\s+(\S+)\s+(\S+)\s*$")
 PIN_NAME = re.compile(r"^[^:\s]+:[^:\s]+$")
@@ -154,10 +155,14 @@ def read_spef(path: Path) -> SpefFile:
         return SpefError(f"{path}:{no}: {why}: '{lines[no - 1].strip()}'")
 
     def number(no, tok):
+        # the format's numbers (ASCII digits, an optional exponent): float()
+        # also takes 2_0 and full-width digits, which OpenSTA stops on (Error 1670)
         try:
             value = float(tok)
         except ValueError:
             raise fail(no, f"'{tok}' is not a number") from None
+        if math.isfinite(value) and not NUMBER.match(tok):
+            raise fail(no, f"'{tok}' is not a number as SPEF writes one (ASCII digits, an optional exponent)")
         if not math.isfinite(value):
             raise fail(no, f"'{tok}' is not a finite number")
         return value

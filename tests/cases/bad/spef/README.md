@@ -14,6 +14,8 @@ pin, no `// join` note) or its name (not a *CONN pin, a port, or this net's net:
 |---|---|---|
 | negative_r.spef | a negative R | the file alone |
 | zero_r.spef | a zero R | the file alone |
+| r_underscore.spef | a resistance written 0_84375 (Python's float() takes it, OpenSTA does not) | the file alone |
+| r_fullwidth.spef | a resistance in full-width digits (Python's float() takes them, OpenSTA does not) | the file alone |
 | negative_c.spef | a negative C | the file alone |
 | zero_c.spef | a zero C | the file alone |
 | isolated_cap.spef | a C on a node no resistor touches | the file alone |
