@@ -6,6 +6,10 @@ starts: the tools on PATH and the kit's files under $PDK_ROOT.
                            version), the kit
     obrin char, bench,     ngspice, the kit
     sweep
+    obrin check            ngspice and the kit, for a SPEF given with a case
+                           only (the corner library's stamps ask ngspice's
+                           version and hash the kit's files); a case needs
+                           the kit; a SPEF or Liberty alone needs neither
     obrin char --netlist   Magic and netgen too (the cells extracted from the
       extracted            kit's GDS and compared with its CDL), asked for
                            when the extraction starts, before any ngspice run
@@ -37,7 +41,8 @@ TOOLS = {   # executable: (name, what OBRIN does with it)
     "netgen": ("netgen", "OBRIN compares each extracted cell with the kit's CDL with it"),
 }
 COMMANDS = {"line": ("ngspice", "sta"), "line --no-check": ("ngspice",), "char": ("ngspice",),
-            "bench": ("ngspice",), "sweep": ("ngspice",), "mc": ("ngspice",), "size": ("ngspice",)}
+            "bench": ("ngspice",), "sweep": ("ngspice",), "mc": ("ngspice",), "size": ("ngspice",),
+            "check": ("ngspice",)}
 
 
 class EnvironmentMissing(ObrinError):

@@ -224,7 +224,6 @@ def test_a_sized_line_sweeps_and_every_check_passes(sized_sweep):
     assert all(r["status"] == "answered" for r in rows)
 
 
-@pytest.mark.unmet("ladder_sizing_supply_charge")
 def test_the_supply_charge_against_ngspice(sized4):
     """Per edge the VDD charge over the line's edge: the answer's within
     spec.toml supply_charge_rel of ngspice's."""

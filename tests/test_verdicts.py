@@ -306,11 +306,14 @@ def made_up_line():
                          lsb_ps=30.0 if e == "rise" else 22.0) for e in EDGES}
     pred = {e: {n: t * (1 + rng.uniform(-0.01, 0.01)) for n, t in spice[e].items()} for e in EDGES}
     slew = {e: {n: (40.0 + k + (100 if e == "fall" else 0)) * PS for k, n in enumerate(nodes)} for e in EDGES}
-    line = SimpleNamespace(measure_pin=lambda n: f"tb_{n}:A")
+    line = SimpleNamespace(measure_pin=lambda n: f"tb_{n}:A", ladder_ohms_between_taps=lambda: 1234.5)
+    # VDD charge per edge, each side and edge its own
+    q_pred, q_spice = {"rise": 201e-15, "fall": 247e-15}, {"rise": 205e-15, "fall": 239e-15}
     return SimpleNamespace(case=case, answer="full/csm", line=line, csm=None, sta=None, sta_own=None,
                            sta_views={}, library=None, seconds={},
-                           predictions={"full/csm": SimpleNamespace(arrival=pred, slew=slew)},
-                           spice=SimpleNamespace(arrival=spice, slew=slew))
+                           predictions={"full/csm": SimpleNamespace(arrival=pred, slew=slew,
+                                                                    supply_charge=q_pred)},
+                           spice=SimpleNamespace(arrival=spice, slew=slew, supply_charge=q_spice))
 
 
 def _lin(arr: dict, nodes: list) -> tuple:
@@ -338,6 +341,10 @@ def test_metrics_json_is_the_runs_arrivals_and_their_figures(made_up_line):
             assert m[e]["inl_bestfit_lsb"][key] == pytest.approx(inl_b.tolist(), abs=1e-9)
         assert np.max(np.abs(np.array(m[e]["inl_endpoint_lsb"]["pred"])
                              - np.array(m[e]["inl_bestfit_lsb"]["pred"]))) > 1e-3
+        assert m[e]["supply_charge_fc"] == {
+            "pred": pytest.approx(made_up_line.predictions["full/csm"].supply_charge[e] * 1e15, abs=1e-4),
+            "spice": pytest.approx(made_up_line.spice.supply_charge[e] * 1e15, abs=1e-4)}, e
+    assert m["cost"]["ladder_ohm_tap_to_tap"] == pytest.approx(1234.5, abs=1e-9)
 
 
 def test_nodes_csv_rows_are_their_own_nodes(made_up_line):

@@ -5,16 +5,21 @@ A SPEF is checked alone (its own consistency), and against the extraction
 of a case given in the same call: the case's line is built from its
 geometry with the corner library's rppd R and C and Liberty pin
 capacitances. The library is read as it is (`--lib-dir`, else the case's
-default folder), never built here: without one the command says how to build
-it (`obrin char CASE`) and exits 2.
+default folder), never built here, and without its lock file (a complete
+library on a read-only mount is read); without a complete one the command
+says how to build it (`obrin char CASE`), or that its folder cannot be
+written, and exits 2. A SPEF given with a case is compared with it or says
+why not (exit 2): never `ok` for a comparison that was not made.
 
 A case whose temperature lies outside the kit's qualified range gets a
 `FILE:LINE: note: ...` line and is still clean: it runs, as an
 extrapolation.
 
 Exit status: 0 every file clean; 1 a problem in a file; 2 a check that could
-not run (no corner library, or an internal error of OBRIN, printed as one
-line naming where it happened).
+not run, naming why: no corner library; the machine lacking what the check
+reads (ngspice not on PATH, PDK_ROOT unset or without the kit: the machine's
+fault, not the file's); or an internal error of OBRIN, printed as one line
+naming where it happened.
 """
 from __future__ import annotations
 
@@ -24,6 +29,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from .. import ObrinError
+from ..environment import EnvironmentMissing
 
 KINDS = {".spef": "spef", ".lib": "liberty", ".toml": "case"}
 LOCATED = re.compile(r"^\S+?:\d+: ")
@@ -110,7 +116,7 @@ def _guarded(res: Checked, fn) -> object:
     """Run one reader or check; its errors become output lines."""
     try:
         return fn()
-    except CannotCheck as e:
+    except (CannotCheck, EnvironmentMissing) as e:      # the machine's, not the file's
         res.lines += located(res.path, e)
         res.status = max(res.status, 2)
     except ObrinError as e:
@@ -131,10 +137,19 @@ def _guarded(res: Checked, fn) -> object:
 def check_case(res: Checked):
     """The case as the flow loads it: the file, its kit and corner (sections
     and spec pair, checked by load_case)."""
+    from ..environment import kit_problem
     from ..geometry.case import load_case
     from ..kit.pdk import load_kit
     case = load_case(res.path)
-    load_kit(case.kit)
+    problem = kit_problem(case.kit)
+    if problem:
+        # the kit cannot be read on this machine: not the file's fault (exit
+        # 2, named); the case is still returned, so a SPEF given with it says
+        # it was not compared, and why
+        res.lines.append(f"{res.path}:1: not checked against its kit {case.kit}: {problem}")
+        res.status = max(res.status, 2)
+    else:
+        load_kit(case.kit)
     res.summary = f"case {case.name}, {case.stages} stages, {case.corner.name}" + (
         f"; sized: {case.dummies} dummies at each end, first stage {case.stage_cell_of(case.stage_points[0][0])}, "
         f"last {case.stage_cell_of(case.stage_points[-1][0])}, rppd w/l um a position "
@@ -170,17 +185,38 @@ def case_line(case, lib_dir=None):
     """The case's line as the flow builds it, from the corner library as it is."""
     from ..kit.layers import read_tech_lef
     from ..kit.pdk import load_kit
+    from ..environment import missing
     from ..library import LibraryError, default_lib_dir, open_library
+    from ..library.store import read_current, unwritable
     from ..liberty.model import pin_cap_table
     from ..rcnet.build import build_line
+    from ..spice.run import SpiceRunError
+    not_checked = f"not checked against case {case.name}'s extraction"
+    # the machine first: reading the library asks ngspice's version and
+    # hashes the kit's files (its stamps), and the line needs the kit's LEF
+    gaps = missing("check", case.kit)
+    if gaps:
+        raise CannotCheck(f"{not_checked}: {'; '.join(gaps)}")
     kit = load_kit(case.kit)
     how = f"build it with `obrin char {case.path}" + (f" --lib-dir {lib_dir}`" if lib_dir else "`")
     lib_dir = Path(lib_dir) if lib_dir else default_lib_dir(kit, case.corner)
     try:
-        lib = open_library(lib_dir, kit, case.corner)
+        try:
+            lib = read_current(lib_dir, kit, case.corner)       # no lock file: nothing is written
+        except LibraryError as first:
+            ro = unwritable(lib_dir, kit, case.corner)
+            if ro:
+                raise CannotCheck(f"{not_checked}: {first}; {ro}, so the library cannot be built there: build it in "
+                                  f"a folder you can write (`obrin char {case.path} --lib-dir DIR`) and "
+                                  f"check with --lib-dir DIR") from None
+            # read again under the lock: a build in progress is waited for,
+            # and what is missing is said with how to build it
+            lib = open_library(lib_dir, kit, case.corner)
         rppd = lib.rppd_of(case)
     except LibraryError as e:
-        raise CannotCheck(f"not checked against case {case.name}'s extraction: {e}; {how}") from None
+        raise CannotCheck(f"{not_checked}: {e}; {how}") from None
+    except SpiceRunError as e:          # an ngspice that gives no version: the machine's
+        raise CannotCheck(f"{not_checked}: {e}") from None
     if lib.liberty is None:
         raise CannotCheck(f"not checked against case {case.name}'s extraction: library {lib_dir} has no "
                           f"Liberty; {how}")
@@ -192,7 +228,12 @@ def case_line(case, lib_dir=None):
     return build_line(case, read_tech_lef(kit.tech_lef), rppd, pin_cap_table(lib.liberty, cells))
 
 
-def check_spef_file(res: Checked, cases: list, lib_dir=None, lines_cache=None) -> None:
+def check_spef_file(res: Checked, cases: list, lib_dir=None, lines_cache=None, unread=()) -> None:
+    """The SPEF alone, and against the case given with it (the one case, or
+    the one its *DESIGN names). unread: case files given that could not be
+    read. The one case given unread: not compared, exit 2; several, none
+    read: which is the SPEF's is not known, a note and the ok line say it
+    was not compared (the cases' own lines fail the call)."""
     from ..parasitics.checks import line_problems, spef_problems
     from ..parasitics.spef import read_spef
     from ..spec import limits
@@ -201,14 +242,27 @@ def check_spef_file(res: Checked, cases: list, lib_dir=None, lines_cache=None) -
     problems = spef_problems(spef, rel=rel)
     against = ""
     case = None
-    if len(cases) == 1:
+    unread_said = (f"; {len(unread)} case file{'s' if len(unread) > 1 else ''} given could not be read "
+                   f"(their lines say why)") if unread else ""
+    if len(cases) == 1 and not unread:
         case = cases[0]
+    elif len(unread) == 1 and not cases:
+        # the one case given with it has faults of its own: the comparison was not made
+        res.lines.append(f"{res.path}:1: not checked against case {unread[0]}: it could not be read (its "
+                         f"lines say why)")
+        res.status = 2
     elif cases:
         case = next((c for c in cases if c.name == spef.design), None)
         if case is None:
             res.lines.append(f"{res.path}:{spef.design_line}: not checked against a case: *DESIGN "
-                             f"\"{spef.design}\" is none of {', '.join(c.name for c in cases)}")
+                             f"\"{spef.design}\" is none of {', '.join(c.name for c in cases)}{unread_said}")
             res.status = 2
+    elif unread:
+        # several case files, none readable: which one the SPEF goes with is
+        # not known; said, not silent (their own lines already fail the call)
+        res.lines.append(f"{res.path}:1: note: not checked against a case: none of the {len(unread)} case "
+                         f"files given could be read (their lines say why)")
+        against = ", not compared with a case"
     if case is not None:
         cache = lines_cache if lines_cache is not None else {}
         if case.path not in cache:
@@ -266,15 +320,18 @@ def check_files(paths, lib_dir=None, out=print) -> int:
                                  f"(.lib) file")
                 res.status = 1
         results.append(res)
+    unread = []
     for res in results:
         if res.kind == "case":
             case = _guarded(res, lambda: check_case(res))
             if case is not None:
                 cases.append(case)
+            else:
+                unread.append(res.path)
     lines_cache = {}
     for res in results:
         if res.kind == "spef":
-            _guarded(res, lambda: check_spef_file(res, cases, lib_dir, lines_cache))
+            _guarded(res, lambda: check_spef_file(res, cases, lib_dir, lines_cache, unread))
         elif res.kind == "liberty":
             _guarded(res, lambda: check_liberty(res))
     for res in results:

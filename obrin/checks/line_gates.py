@@ -38,6 +38,18 @@ def answer_gate(pred: dict, spice: dict, nodes: list, abs_s: float, what: str = 
     return abs_gate(f"{what}answer node error", vals, refs, abs_s, "ps", 1e12)
 
 
+def supply_charge_gate(pred: dict | None, spice: dict | None, rel: float, what: str = ""):
+    """The line's VDD charge per edge, the answer's within rel of ngspice's
+    (a relative limit only: the charge is hundreds of fC, never near zero).
+    Either side missing is an error, never a pass."""
+    from .gates import GateError
+    for who, d in (("the answer", pred), ("ngspice", spice)):
+        if not d or any(d.get(e) is None for e in EDGES):
+            raise GateError(f"gate {what}supply charge: {who} gave no VDD charge per edge ({d!r})")
+    return rel_abs_gate(f"{what}supply charge", {e: pred[e] for e in EDGES},
+                        {e: spice[e] for e in EDGES}, rel, 0.0, "fC", 1e15)
+
+
 def linearity_gates(pred: dict, spice: dict, nodes: list, tol_lsb: float, what: str = "") -> list:
     """DNL per bin, INL end-point and best-fit per node: each within tol_lsb."""
     out = []
@@ -104,6 +116,8 @@ def line_gates(run, method: str | None = None) -> dict:
     if method == run.answer:
         gates["answer"] = answer_gate(pred.arrival, run.spice.arrival, nodes,
                                       lim["answer_node_abs_ps"] * 1e-12)
+        gates["supply_charge"] = supply_charge_gate(pred.supply_charge, run.spice.supply_charge,
+                                                    lim["supply_charge_rel"])
     for g in linearity_gates(pred.arrival, run.spice.arrival, nodes, lim["dnl_inl_abs_lsb"]):
         gates[g.name] = g
     gates.update(sta_gates(run, lim))

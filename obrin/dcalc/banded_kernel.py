@@ -112,6 +112,29 @@ def _lookup(coef, stride, tab, x0, rx, y0, ry, nx, ny, vi, vo, out, wts):
 
 
 @njit(cache=True)
+def _supply(scoef, stride, tab, x0, rx, y0, ry, nx, ny, vi, vo, out):
+    """Bilinear Jsup, Cvi, Cvo (obrin.dcalc.csm_supply) at (vi, vo) into out[0:3]."""
+    u = (vi - x0) * rx
+    w = (vo - y0) * ry
+    i = int(u)
+    if i < 0:
+        i = 0
+    elif i > nx - 2:
+        i = nx - 2
+    j = int(w)
+    if j < 0:
+        j = 0
+    elif j > ny - 2:
+        j = ny - 2
+    fu = u - i
+    fw = w - j
+    k = tab * stride + i * (ny - 1) + j
+    for c in range(3):
+        out[c] = (scoef[k, 0, c] + scoef[k, 1, c] * fu
+                  + (scoef[k, 2, c] + scoef[k, 3, c] * fu) * fw)
+
+
+@njit(cache=True)
 def fill_pattern(pat):
     """Fill of an LU without pivoting on a band pattern pat (n, 2bw+1), in place."""
     n = pat.shape[0]
@@ -133,7 +156,7 @@ def integrate(Gb, pat_ptr, pat_col, pat_up, low_ptr, low_row, gu, Cn, blk_row0, 
               eps_on, eps_off, guard, window, meas_row, levels, rec_rows, rec_dt,
               meas_tap, follow, ref_slot, merge_tap, merge_tol, snap,
               out_cross, out_steps, out_merged, out_newton, out_work, out_waves, out_final,
-              out_solved):
+              out_solved, scoef, charge, out_charge, out_settled):
     """Every instance e of the batch, one after another.
 
     Gb (n, 2bw+1): G band, Gb[i, bw + j - i] = G[i, j], the port conductance
@@ -165,7 +188,15 @@ def integrate(Gb, pat_ptr, pat_col, pat_up, low_ptr, low_row, gu, Cn, blk_row0, 
     R), out_final (E, n + NQ), out_solved (E, R, 2): the span (first, last
     step's time) over which each recorded row was solved. Outside it the
     row's wave holds a value nobody solved: its initial rail before the
-    window reached it, its last value once it slept or the question ended."""
+    window reached it, its last value once it slept or the question ended.
+    charge: also the VDD charge of every stage over the edge into
+    out_charge (E,) (C), from the supply tables scoef (stage tables' order
+    and grid; Jsup, Cvi, Cvo): each step, every stage with a terminal
+    awake adds h Jsup + Cvi dv_in + Cvo dv_out at its solved state (the
+    rectangle rule: the currents are zero at both ends of an edge). A
+    question then runs on past its last crossing until every node awake
+    is within eps_off of its final rail (out_settled[e]; never, by t_stop:
+    False). Merging (follow) is the caller's to turn off."""
     n = Gb.shape[0]
     bw = (Gb.shape[1] - 1) // 2
     NQ = Cq.shape[0]
@@ -201,6 +232,7 @@ def integrate(Gb, pat_ptr, pat_col, pat_up, low_ptr, low_row, gu, Cn, blk_row0, 
     pc_rq = np.empty((NQ, K))
     pc_qr = np.empty((NQ, K))
     f = np.empty(7)
+    fs = np.empty(3)
     nfound = np.zeros(M, np.int64)
     KT = snap.shape[1]
     pend = np.zeros(KT, np.int64)
@@ -253,6 +285,8 @@ def integrate(Gb, pat_ptr, pat_col, pat_up, low_ptr, low_row, gu, Cn, blk_row0, 
             if rslot >= 0:
                 snap_t[rslot, j] = np.nan
         found = 0
+        qsum = 0.0
+        settled = False
         most = 0
         work = 0
         iters = 0
@@ -432,6 +466,16 @@ def integrate(Gb, pat_ptr, pat_col, pat_up, low_ptr, low_row, gu, Cn, blk_row0, 
                 break
             if it > most:
                 most = it
+            if charge:
+                for s_ in range(s0, s1):
+                    a = st_in[s_]
+                    b = st_out[s_]
+                    a_on = on[a] and (a >= n or a < r1)
+                    b_on = on[b] and (b >= n or b < r1)
+                    if not (a_on or b_on):
+                        continue
+                    _supply(scoef, stride, st_tab[s_], x0g, rx, y0g, ry, nx, ny, x[a], x[b], fs)
+                    qsum += h * fs[0] + fs[1] * (x[a] - xp1[a]) + fs[2] * (x[b] - xp1[b])
             for r in range(R):
                 if on[rec_rows[r]]:
                     if out_solved[e, r, 0] != out_solved[e, r, 0]:
@@ -526,7 +570,18 @@ def integrate(Gb, pat_ptr, pat_col, pat_up, low_ptr, low_row, gu, Cn, blk_row0, 
                             out_cross[e, m, l] = out_cross[ref, m, l] + merged_shift
                 found = M * L
             if found == M * L:
-                break
+                if not charge:
+                    break
+                # the charge runs on until every node awake sits at its final rail
+                settled = hi == nb - 1
+                for i in range(r0, r1):
+                    if settled and on[i] and abs(x[i] - (vdd - init[i])) >= eps_off:
+                        settled = False
+                for q in range(q0, q1):
+                    if settled and on[n + q] and abs(x[n + q] - (vdd - init[n + q])) >= eps_off:
+                        settled = False
+                if settled:
+                    break
             if not window:
                 continue
             # wake the next block once the front block moves
@@ -570,6 +625,8 @@ def integrate(Gb, pat_ptr, pat_col, pat_up, low_ptr, low_row, gu, Cn, blk_row0, 
             while s0 < s1 and not on[st_in[s0]] and not on[st_out[s0]]:
                 s0 += 1
         out_steps[e] = k if status == 0 else status
+        out_charge[e] = qsum
+        out_settled[e] = settled
         out_merged[e] = merged_at
         out_newton[e] = most
         out_work[e, 0] = work

@@ -75,6 +75,7 @@ class BandedLine:
     stack: object              # _Stacked tables
     drivers: list
     stats: dict = field(default_factory=dict)
+    table_src: list = field(default_factory=list)   # (cell, stage index) of each stacked table
 
     @property
     def bandwidth(self) -> int:
@@ -213,12 +214,14 @@ def build_banded(nets, joins, drivers, input_port: str, models: dict, load_model
     blk_row0 = np.searchsorted(blocks, np.arange(nb + 1), side="left").astype(np.int64)
     row = {nd: rix[red.of[nd]] for nd in red.of if red.of[nd] != input_port}
 
-    tables, tab_id = [], {}
+    tables, tab_id, table_src = [], {}, []
 
-    def tab(st):
+    def tab(m, k):
+        st = m.stages[k]
         if id(st) not in tab_id:
             tab_id[id(st)] = len(tables)
             tables.append(st)
+            table_src.append((m.cell, k))
         return tab_id[id(st)]
 
     Cq, q_blk, q_rows = [], [], []
@@ -237,12 +240,12 @@ def build_banded(nets, joins, drivers, input_port: str, models: dict, load_model
         m = models[cell]
         ra, rx_ = row[a_pin], row[x_pin]
         q = private(0.0, blocks[rx_], [ra, rx_])
-        st.append((tab(m.stages[0]), ra, q, 0, weights.get((inst, 0), none)))
-        st.append((tab(m.stages[1]), q, rx_, 1, weights.get((inst, 1), none)))
+        st.append((tab(m, 0), ra, q, 0, weights.get((inst, 0), none)))
+        st.append((tab(m, 1), q, rx_, 1, weights.get((inst, 1), none)))
     for pin, (m, c_out) in load_models.items():
         rp = row[pin]
         q = private(c_out, blocks[rp], [rp])
-        st.append((tab(m.stages[0]), rp, q, 0, weights.get((pin, 0), none)))
+        st.append((tab(m, 0), rp, q, 0, weights.get((pin, 0), none)))
     stack = _stacked(tables)
     # private nodes and stages in line order: the kernel walks them in ranges
     qo = sorted(range(len(Cq)), key=lambda q: q_blk[q])
@@ -269,7 +272,7 @@ def build_banded(nets, joins, drivers, input_port: str, models: dict, load_model
                       np.array(Cq), np.array(q_blk, np.int64), np.array(q_rows, np.int64),
                       st_tab, st_in, st_out, st_blo, st_bhi, st_slot, st_w, stack, drv,
                       dict(red.stats, rows=n, bandwidth=bw, private_nodes=len(Cq),
-                           stages=len(st), blocks=nb))
+                           stages=len(st), blocks=nb), table_src)
 
 
 def _stuck_error(run, bad: dict, si: int, slew: float, t_ramp_end: float, t_stop: float,
@@ -297,7 +300,8 @@ def solve_line_banded(nets, joins, pin_caps_by_edge: dict, drivers, input_port: 
                       t_stop: float | None = None, slew_probe=(0.2, 0.8),
                       reduce: bool = True, window: bool = True, record=True,
                       edges=EDGES, banded: BandedLine | None = None, taps=None,
-                      merge: bool = True, stage_weights: dict | None = None) -> list:
+                      merge: bool = True, stage_weights: dict | None = None,
+                      supply: dict | None = None) -> list:
     """One LineSolution per input slew (s), each with every edge; the
     questions of a batch share the set-up and run one after another.
 
@@ -314,6 +318,12 @@ def solve_line_banded(nets, joins, pin_caps_by_edge: dict, drivers, input_port: 
     to t16), so the rest of the line need not be solved again.
 
     stage_weights: each stage instance's mismatch weights (build_banded).
+
+    supply: {cell: CsmSupply} of every cell of the line: each question also
+    answers the line's VDD charge per edge (options "supply_charge", C:
+    every stage's supply current integrated from the input's edge until
+    every node sits at its final rail; obrin.dcalc.csm_supply). A question
+    then runs past its last crossing and follows no other.
 
     Same arguments as solve_line_csm (driver_input "csm"); pin_caps_by_edge
     gives the C of load pins without a cell model. A line whose nodes do not
@@ -341,6 +351,15 @@ def solve_line_banded(nets, joins, pin_caps_by_edge: dict, drivers, input_port: 
     if t_stop is None:
         t_stop = t_in0 + ramps.max() + 250e-12 * (K + 1)
     method = method or METHOD
+    if supply is not None:
+        from .csm_supply import supply_stack
+        lacking = sorted({c for c, _ in bl.table_src} - set(supply))
+        if lacking:
+            raise CsmError(f"no supply tables for {', '.join(lacking)}: the VDD charge needs every cell's")
+        check_model_vdd(list(supply.values()), vdd)
+        scoef = supply_stack([supply[c].stages[k] for c, k in bl.table_src], bl.stack)
+    else:
+        scoef = np.zeros((1, 4, 3))
     timed_rows = np.array([bl.row[p] for p in timed], np.int64)
     by_row = np.argsort(timed_rows, kind="stable")     # the kernel walks timed rows along the line
     meas_row = timed_rows[by_row]
@@ -381,6 +400,8 @@ def solve_line_banded(nets, joins, pin_caps_by_edge: dict, drivers, input_port: 
         snap = np.zeros((len(edges), len(tap_of), 4, n + bl.Cq.size) if merging
                         else (1, 0, 4, 1))
         out_final = np.zeros((E, n + bl.Cq.size))
+        o["charge"] = np.full(E, np.nan)
+        o["settled"] = np.zeros(E, np.bool_)
         t0, c0 = time.perf_counter(), compiler_seconds()
         integrate(bl.Gb, *bl.pattern, bl.gu, Cn, bl.blk_row0, bl.block_of_row,
                   bl.Cq, bl.q_blk, bl.q_rows, bl.st_tab, bl.st_in, bl.st_out, bl.st_blo,
@@ -390,7 +411,7 @@ def solve_line_banded(nets, joins, pin_caps_by_edge: dict, drivers, input_port: 
                   EPS_OFF, GUARD, bool(window), meas_row, levels, rec_rows, float(rec_dt),
                   meas_tap, follow, ref_slot, MERGE_TAP, MERGE_TOL, snap,
                   o["cross"], o["steps"], o["merged"], o["newton"], o["work"], o["waves"],
-                  out_final, o["solved"])
+                  out_final, o["solved"], scoef, supply is not None, o["charge"], o["settled"])
         # the loop's own time: a first call also compiles it (compile_s)
         o["kernel_s"] = time.perf_counter() - t0 - (compiler_seconds() - c0)
         o["cross"] = o["cross"][:, unsort]
@@ -403,7 +424,7 @@ def solve_line_banded(nets, joins, pin_caps_by_edge: dict, drivers, input_port: 
         return o
 
     inst = [(s, e) for s in range(slews.size) for e in edges]
-    merging = merge and taps is not None and not record and slews.size > 1
+    merging = merge and taps is not None and not record and slews.size > 1 and supply is None
     o = run(inst, t_stop, window, rec_rows, merging=merging)
     t_kernel = o["kernel_s"]
     out_cross, out_steps, out_newton, out_work, out_waves, out_merged = (
@@ -417,6 +438,11 @@ def solve_line_banded(nets, joins, pin_caps_by_edge: dict, drivers, input_port: 
         si = min(stuck)
         raise _stuck_error(run, stuck[si], si, slews[si], t_in0 + ramps[si], t_stop, nodes,
                            bl, taps)
+    if supply is not None and not o["settled"].all():
+        k = int(np.nonzero(~o["settled"])[0][0])
+        si, e = inst[k]
+        raise CsmError(f"{e} edge, input slew {slews[si] * 1e12:.4g} ps: the line had not settled "
+                       f"at its rails by {t_stop * 1e12:.0f} ps, so its VDD charge is not answered")
     sols = []
     for si, s in enumerate(slews):
         t_in = t_in0 + 0.5 * ramps[si]
@@ -450,6 +476,9 @@ def solve_line_banded(nets, joins, pin_caps_by_edge: dict, drivers, input_port: 
                             "row_steps": int(out_work[ks, 0].sum()),
                             "newton_iterations": int(out_work[ks, 1].sum()),
                             "merged_at_tap": [int(v) for v in out_merged[ks]],
+                            "supply_charge": ({e: float(o["charge"][si * len(edges) + ei])
+                                               for ei, e in enumerate(edges)}
+                                              if supply is not None else None),
                             "method": method,
                             "compile_s": compiler_seconds() - compile0,
                             "reduction": bl.stats}, pin_times, solved)

@@ -7,18 +7,26 @@ delay_model, missing units or thresholds, negative values, a missing
 cell_fall) or crashes on (a function naming a pin the cell lacks) is an error
 `FILE:LINE: cell C pin P arc R->P ...: value: why`: check_liberty_file runs
 every check on every cell before a tool reads the file.
+
+Values a core cell of sg13g2 cannot have are refused too, each against its
+range in spec.toml [liberty_ranges] (pin capacitance, delay, transition and
+the tables' slew and load index points): a file whose numbers are in a unit
+1000 times off its header's (pF under capacitive_load_unit (1, ff), ns under
+time_unit "1ps") reads as well-formed and leaves them.
 """
 from __future__ import annotations
 
 import math
 import re
+from functools import lru_cache
 from pathlib import Path
 
 import numpy as np
 
 from .model import (TABLE_TYPES, THRESHOLD_NAMES, TIMING_SENSES, Cell, DriverWaveform, Leakage,
                     LibraryData, LibraryHeader, Pin, Table, TimingArc, _split_unit)
-from .parse import Group, LibertyError, parse_file
+from ..spec import load_spec
+from .parse import _TOKEN, Group, LibertyError, parse_file, read_text
 
 DIRECTIONS = ("input", "output", "inout", "internal")
 CAPACITANCES = ("capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance")
@@ -50,6 +58,68 @@ def _float(value: str, what: str) -> float:
     return x
 
 
+# spec.toml [liberty_ranges] key -> (its unit in SI, the unit's symbol, whose
+# range it is, for messages); issue 18, item 4
+_RANGE_KEYS = {
+    "pin_capacitance_ff": (1e-15, "F", "an sg13g2 core cell's pin"),
+    "delay_ps": (1e-12, "s", "an sg13g2 core cell's delay"),
+    "transition_ps": (1e-12, "s", "an sg13g2 core cell's transition"),
+    "slew_index_ps": (1e-12, "s", "an input slew of a table"),
+    "load_index_ff": (1e-15, "F", "an output load of a table"),
+}
+# the index variables whose points are range-checked, and their ranges
+_INDEX_RANGE = {"input_net_transition": "slew_index_ps",
+                "total_output_net_capacitance": "load_index_ff"}
+_PREFIXES = ((1.0, ""), (1e-3, "m"), (1e-6, "u"), (1e-9, "n"), (1e-12, "p"), (1e-15, "f"))
+
+
+@lru_cache(maxsize=None)
+def _ranges() -> dict:
+    """key -> (min, max) in SI from spec.toml [liberty_ranges]."""
+    table = load_spec()["liberty_ranges"]
+    return {k: (float(table[k][0]) * s, float(table[k][1]) * s) for k, (s, _, _) in _RANGE_KEYS.items()}
+
+
+def _eng(x: float, symbol: str) -> str:
+    """x (SI) with the largest prefix that keeps it at 1 or more (f the least)."""
+    scale, prefix = next(((s, p) for s, p in _PREFIXES if abs(x) >= s), _PREFIXES[-1])
+    return f"{x / scale:.4g} {prefix}{symbol}"
+
+
+def _unit_name(scale: float, symbol: str) -> str | None:
+    return next((p + symbol for s, p in _PREFIXES if math.isclose(scale, s, rel_tol=1e-9)), None)
+
+
+def _time_unit(header: LibraryHeader) -> tuple:
+    return header.time_scale, f'time_unit "{header.time_unit}"'
+
+
+def _cap_unit(header: LibraryHeader) -> tuple:
+    value, unit = header.capacitive_load_unit
+    return header.cap_scale, f"capacitive_load_unit ({value:g}, {unit})"
+
+
+def _out_of_range(x: float, unit: tuple, key: str, whose: str | None = None) -> str | None:
+    """None if the file's number x, read in unit (scale, its text), lies in
+    range `key`; else what a message says of it: value, unit, range, and the
+    unit it would be right in, when 1000 times off."""
+    scale, unit_text = unit
+    _, symbol, default_whose = _RANGE_KEYS[key]
+    lo, hi = _ranges()[key]
+    si = x * scale
+    if lo <= si <= hi:
+        return None
+    text = (f"{x:g} is {_eng(si, symbol)} under {unit_text}, outside {_eng(lo, symbol)} to "
+            f"{_eng(hi, symbol)}, the range of {whose or default_whose} (spec.toml "
+            f"[liberty_ranges] {key})")
+    for factor in (1e3, 1e-3):
+        if lo <= si * factor <= hi:
+            real, said = _unit_name(scale * factor, symbol), _unit_name(scale, symbol)
+            if real and said:
+                text += f": {real} numbers under {'an' if said[0] in 'fnmsF' else 'a'} {said} unit?"
+    return text
+
+
 def _by_name(groups: list, what: str, where: str) -> dict:
     """name -> group; a name defined twice is an error at its second line
     (tools keep the last one without a word)."""
@@ -62,9 +132,78 @@ def _by_name(groups: list, what: str, where: str) -> dict:
     return out
 
 
+def _bare_newline(text: str) -> bool:
+    """A line break in a string that no '\\' at the line's end continues."""
+    return any(not part.rstrip(" \t\r").endswith("\\") for part in text.split("\n")[:-1])
+
+
+def _string_error(where: str, line: int, opening: str) -> LibertyError:
+    """At the line a string opens, with its first line (one line of output)."""
+    excerpt = opening.split("\n", 1)[0].rstrip()
+    excerpt = excerpt if len(excerpt) <= 40 else excerpt[:40] + "..."
+    return LibertyError(f"{where}:{line}: a string opened here does not close on its line: "
+                        f"'{excerpt}' (a Liberty string ends on its line; a '\\' at the line's end "
+                        f"continues it)")
+
+
+def _open_string(text: str, where: str) -> None:
+    """The string the parser's tokens run past its line, named at the line it
+    opens: a '"' left open takes the next string's opening quote for its
+    close, and the error surfaces lines later (issue 18, item 6)."""
+    pos, line = 0, 1
+    while pos < len(text):
+        m = _TOKEN.match(text, pos)
+        if m is None:
+            if text[pos] == '"':
+                raise _string_error(where, line, text[pos:])
+            return
+        tok = m.group()
+        if m.lastgroup == "string" and _bare_newline(tok):
+            raise _string_error(where, line, tok)
+        line += tok.count("\n")
+        pos = m.end()
+
+
+def _strings_on_their_lines(g: Group, where: str) -> None:
+    """A file whose open quotes pair up parses; a value holding a bare line
+    break is such a string (words hold none)."""
+    for name, value in g.attrs.items():
+        if _bare_newline(value):
+            raise _string_error(where, g.attr_lines[name], '"' + value)
+    for name, statements in g.complex.items():
+        for args, lines in zip(statements, g.complex_lines[name]):
+            for a, line in zip(args, lines):
+                if _bare_newline(a):
+                    raise _string_error(where, line, '"' + a)
+    for a in g.args:
+        if _bare_newline(a):
+            raise _string_error(where, g.line, '"' + a)
+    for sub_group in g.groups:
+        _strings_on_their_lines(sub_group, where)
+
+
+def _parse(path) -> Group:
+    """parse_file, with a string left open named at the line it opens."""
+    try:
+        lib = parse_file(path)
+    except LibertyError as e:
+        failed = e
+    else:
+        if not getattr(lib, "strings_checked", False):      # parse_file's groups are cached
+            _strings_on_their_lines(lib, str(path))
+            lib.strings_checked = True
+        return lib
+    try:
+        text = read_text(Path(path), str(path))
+    except (LibertyError, OSError):
+        raise failed from None
+    _open_string(text, str(path))
+    raise failed
+
+
 def read_library_header(path) -> LibraryHeader:
     """Library-level attributes; every one OBRIN measures or writes with must be present."""
-    lib = parse_file(path)
+    lib = _parse(path)
     where = str(path)
     a = lib.attrs
 
@@ -151,16 +290,19 @@ def _numbers(args: list, lines: list, what) -> list:
 
 
 def _table(group: Group, templates: dict, header: LibraryHeader, where: str, what: str,
-           variables_wanted=("input_net_transition", "total_output_net_capacitance")) -> Table:
+           variables_wanted=("input_net_transition", "total_output_net_capacitance"),
+           ranged: bool = True) -> Table:
     """One NLDM table (or, with other variables, a table of that template,
-    index_2 and values unscaled); what: 'cell C pin P arc R->P' for messages."""
+    index_2 and values unscaled); what: 'cell C pin P arc R->P' for messages.
+    ranged: index points, delays and transitions within spec.toml
+    [liberty_ranges] (not for a pad cell's, which the board loads)."""
     tmpl = templates.get(group.name)
     head = f"{where}:{group.line}: {what} {group.kind}"
 
     def msg(line, text):
         return f"{where}:{line}: {what} {group.kind}: {text}"
 
-    def index(n):
+    def index(n, variable):
         key = f"index_{n}"
         src = group if key in group.complex else tmpl if tmpl is not None and key in tmpl.complex else None
         if src is None:
@@ -177,6 +319,13 @@ def _table(group: Group, templates: dict, header: LibraryHeader, where: str, wha
             i = bad[0]
             raise LibertyError(msg(line, f"{key} is not increasing: {v[i]:g} then {v[i + 1]:g} "
                                          f"(entries {i + 1} and {i + 2})"))
+        if ranged and variable in _INDEX_RANGE:
+            unit = _time_unit(header) if variable == "input_net_transition" else _cap_unit(header)
+            # 0, a step input or an unloaded output, is a point a table may start at
+            for entry_line, x in ((ln, x) for ln, row in rows for x in row if x != 0):
+                out = _out_of_range(x, unit, _INDEX_RANGE[variable])
+                if out:
+                    raise LibertyError(msg(entry_line, f"{key} value {out}"))
         return v
 
     if tmpl is None:
@@ -187,7 +336,7 @@ def _table(group: Group, templates: dict, header: LibraryHeader, where: str, wha
                            f"OBRIN reads {' x '.join(variables_wanted)} there")
     if "values" not in group.complex:
         raise LibertyError(f"{head}: no values")
-    i1, i2 = index(1), index(2)
+    i1, i2 = index(1, variables[0]), index(2, variables[1])
     rows = _numbers(group.complex["values"][0], group.complex_lines["values"][0],
                     lambda ln: msg(ln, "values"))
     for k, (line, row) in enumerate(rows, 1):
@@ -208,12 +357,54 @@ def _table(group: Group, templates: dict, header: LibraryHeader, where: str, wha
             raise LibertyError(msg(line, f"values row {k}: {neg[0]:g} {why}"))
         if group.kind.endswith("_transition") and 0 in row:
             raise LibertyError(msg(line, f"values row {k}: a transition of 0"))
+        if ranged and group.kind in TABLE_TYPES:
+            out = _values_out_of_range(row, k, group.kind, header)
+            if out:
+                raise LibertyError(msg(line, f"values row {k}: {out}"))
     if len(rows) != i1.size:
         line = rows[-1][0] if rows else group.line
         raise LibertyError(msg(line, f"values hold {len(rows)} rows, index_1 {i1.size}"))
     values = np.array([row for _, row in rows], float)
     i2_scale = header.cap_scale if variables[1] == "total_output_net_capacitance" else 1.0
     return Table(i1 * header.time_scale, i2 * i2_scale, values * header.time_scale)
+
+
+def _values_out_of_range(row: list, k: int, kind: str, header: LibraryHeader) -> str | None:
+    """What a message says of row k's first entry outside its spec.toml
+    [liberty_ranges] range (delay or transition), or None. A delay's least
+    holds in row 1 only, the table's fastest input slew: at a slow edge a
+    skewed cell's output crosses near the input's crossing or before it
+    (inv_1 at mos_sf, 2.5 ns), so a later row may hold a delay near 0."""
+    delay = kind.startswith("cell_")
+    key = "delay_ps" if delay else "transition_ps"
+    unit = _time_unit(header)
+    lo = _ranges()[key][0]
+    for x in row:
+        whose = None
+        if delay and x * unit[0] < lo:
+            if k > 1:
+                continue
+            whose = "an sg13g2 core cell's delay at a table's fastest input slew"
+        out = _out_of_range(x, unit, key, whose)
+        if out:
+            return out
+    return None
+
+
+def _check_template(g: Group, where: str) -> None:
+    """A lu_table_template's index points increase, as a table's do: a table
+    giving none of its own is looked up along them (OpenSTA's Warning 1178,
+    issue 18, item 6)."""
+    for key in ("index_1", "index_2", "index_3"):
+        if key not in g.complex:
+            continue
+        rows = _numbers(g.complex[key][0], g.complex_lines[key][0],
+                        lambda ln: f"{where}:{ln}: lu_table_template {g.name} {key}")
+        points = [(line, x) for line, row in rows for x in row]
+        for i, ((_, a), (line, b)) in enumerate(zip(points, points[1:])):
+            if not b > a:
+                raise LibertyError(f"{where}:{line}: lu_table_template {g.name}: {key} is not "
+                                   f"increasing: {a:g} then {b:g} (entries {i + 1} and {i + 2})")
 
 
 def _driver_waveforms(lib: Group, templates: dict, header: LibraryHeader, where: str) -> dict:
@@ -279,6 +470,10 @@ def _cell(cg: Group, templates: dict, header: LibraryHeader, where: str) -> Cell
     # names a function may use: the cell's pins and its ff/latch state variables
     state = {a for kind in ("ff", "latch", "ff_bank", "latch_bank") for g in cg.sub(kind) for a in g.args}
     sequential = bool(state) or bool(cg.sub("statetable"))
+    # a pad cell's pins and tables face the board (loads of pF to nF, delays
+    # to us in the kit's sg13g2_io files): outside the core cells' ranges
+    pad_cell = cg.attrs.get("pad_cell") == "true" or any(
+        pg.attrs.get("is_pad") == "true" for pg in pin_groups.values())
     pins = {}
     for pg in pin_groups.values():
         pw = f"{cw} pin {pg.name}"
@@ -299,6 +494,12 @@ def _cell(cg: Group, templates: dict, header: LibraryHeader, where: str) -> Cell
             if c < 0 or (k == "max_capacitance" and c == 0):
                 raise LibertyError(f"{where}:{pg.line_of(k)}: {pw} {k} = {c:g}: must be "
                                    f"{'> 0' if k == 'max_capacitance' else '>= 0'}")
+            # a pin's own C (max_capacitance is a load the pin may drive); 0 is
+            # read as it is (the kit's sram macros give their outputs 0)
+            if k != "max_capacitance" and c != 0 and not pad_cell:
+                out = _out_of_range(c, _cap_unit(header), "pin_capacitance_ff")
+                if out:
+                    raise LibertyError(f"{where}:{pg.line_of(k)}: {pw} {k} = {out}")
             cap[k] = c * header.cap_scale
         for k in ("min_capacitance", "max_transition"):
             if k in pg.attrs:
@@ -378,7 +579,7 @@ def _cell(cg: Group, templates: dict, header: LibraryHeader, where: str) -> Cell
                     raise LibertyError(f"{where}:{found[1].line}: {aw}: {kind} given again (first "
                                        f"at line {found[0].line})")
                 if found:
-                    tables[kind] = _table(found[0], templates, header, where, aw)
+                    tables[kind] = _table(found[0], templates, header, where, aw, ranged=not pad_cell)
             missing = [k for k in TABLE_TYPES if k not in tables]
             if ttype in COMBINATIONAL and missing:
                 raise LibertyError(f"{where}:{tg.line}: {aw}: no {', '.join(missing)} table "
@@ -497,9 +698,11 @@ def read_liberty_tables(path, cells=None) -> LibraryData:
     checked as it is read."""
     path = Path(path)
     header = read_library_header(path)
-    lib = parse_file(path)
+    lib = _parse(path)
     where = str(path)
     templates = _by_name(lib.sub("lu_table_template"), "lu_table_template", where)
+    for g in templates.values():
+        _check_template(g, where)
     wanted = None if cells is None else list(cells)
     groups = _by_name(lib.sub("cell"), "cell", where)
     waves = _driver_waveforms(lib, templates, header, where)

@@ -55,6 +55,7 @@ class Needs:
     rppd: tuple = ()      # (w_um, l_um) sizes
     mismatch: tuple = ()  # cells whose current-source model carries mismatch draws
     rppd_mismatch: tuple = ()   # (w_um, l_um) sizes whose R carries mismatch draws
+    supply: tuple = ()    # cells whose current-source model has its supply tables
 
 
 def needs_of(case) -> Needs:
@@ -62,21 +63,23 @@ def needs_of(case) -> Needs:
     driver, stage and tap buffer among them) in the Liberty; current-source
     models of those three; the case's rppd size."""
     own = case.line_cells
-    return Needs(tuple(dict.fromkeys([*CELLS, *own])), tuple(own), case.rppd_size_set)
+    return Needs(tuple(dict.fromkeys([*CELLS, *own])), tuple(own), case.rppd_size_set, supply=tuple(own))
 
 
 def line_needs(case) -> Needs:
     """Only what the case's line is answered from: its driver, stage and tap
     buffer cells (NLDM, which their current-source models are checked
-    against, and the models) and its rppd size. A sweep builds this much at
-    each point; `obrin line` or `obrin char` at that corner adds the rest."""
+    against, the models and their supply tables, for the line's VDD charge)
+    and its rppd size. A sweep builds this much at each point; `obrin line`
+    or `obrin char` at that corner adds the rest."""
     own = case.line_cells
-    return Needs(own, own, case.rppd_size_set)
+    return Needs(own, own, case.rppd_size_set, supply=own)
 
 
 def mc_needs(case) -> Needs:
-    """A Monte Carlo of the case's line: line_needs, and the mismatch
-    sensitivities of its cells' current-source models and of its rppd."""
+    """A Monte Carlo of the case's line: line_needs without the supply tables
+    (it answers timing only), and the mismatch sensitivities of its cells'
+    current-source models and of its rppd."""
     n = line_needs(case)
     return Needs(n.nldm, n.csm, n.rppd, n.csm, n.rppd)
 
@@ -100,12 +103,12 @@ def default_lib_dir(kit=None, corner=None) -> Path:
 def part_needs(needs: Needs, part: str) -> Needs:
     """What of `needs` a part holds."""
     if part == "cells":
-        return Needs(nldm=needs.nldm, csm=needs.csm, mismatch=needs.mismatch)
+        return Needs(nldm=needs.nldm, csm=needs.csm, mismatch=needs.mismatch, supply=needs.supply)
     return Needs(rppd=needs.rppd, rppd_mismatch=needs.rppd_mismatch)
 
 
 def _needs_any(needs: Needs) -> bool:
-    return any((needs.nldm, needs.csm, needs.rppd, needs.mismatch, needs.rppd_mismatch))
+    return any((needs.nldm, needs.csm, needs.rppd, needs.mismatch, needs.rppd_mismatch, needs.supply))
 
 
 def waveform_recipe() -> dict:
@@ -140,8 +143,8 @@ def planned_runs(kit, todo: list, corner) -> int:
     counted as their builders make jobs: a characterisation's driver
     waveforms (one per slew, when any cell is characterised), per arc and
     state one run per slew and load group, one leakage run per cell; per CSM
-    stage one DC run and one small-signal run;
-    one run per rppd size; a cell's mismatch entry one deck per transistor
+    stage one DC run and one small-signal run, and as many for its supply
+    tables; one run per rppd size; a cell's mismatch entry one deck per transistor
     (obrin.dcalc.csm_mismatch), an rppd's one run nominal and two per kit
     draw (obrin.rcnet.rppd_mismatch). Retries of short driver-waveform loads
     are not counted."""
@@ -161,6 +164,8 @@ def planned_runs(kit, todo: list, corner) -> int:
             n += 1
         elif k.startswith("mm/"):
             n += sum(len(st) for st in split_cell(kit, k.split("/", 1)[1]).stages)
+        elif k.startswith("supply/"):
+            n += 2 * len(split_cell(kit, k.split("/", 1)[1]).stages)
         elif k.startswith("rppd_mm/"):
             from ..kit.mismatch import rppd_mismatch
             n += 1 + 2 * len(rppd_mismatch(kit).draws)
@@ -294,6 +299,7 @@ class _Builder:
         sure += [f"csm/{c}" for c in needs.csm if (self.entry(f"csm/{c}") or {}).get("recipe")
                  != CSM_RECIPE]
         sure += [f"mm/{c}" for c in needs.mismatch if self._mm_stale(c)]
+        sure += [f"supply/{c}" for c in needs.supply if self._supply_stale(c)]
         sure += [rppd_mm_key(w, l) for w, l in needs.rppd_mismatch if self._rppd_mm_stale(w, l)]
         maybe = [f"csm/{c}" for c in needs.csm if c in nldm and f"csm/{c}" not in sure]
         if nldm and "liberty" not in sure:
@@ -305,6 +311,34 @@ class _Builder:
         e, c = self.entry(f"mm/{cell}"), self.entry(f"csm/{cell}")
         return (e is None or c is None or e.get("recipe") != mismatch_recipe(self.kit, TEMPLATES)
                 or e.get("checked_against") != c["sha256"])
+
+    def _supply_stale(self, cell: str) -> bool:
+        from ..dcalc.csm_supply import TEMPLATES
+        e, c = self.entry(f"supply/{cell}"), self.entry(f"csm/{cell}")
+        return (e is None or c is None or e.get("recipe") != mismatch_recipe(self.kit, TEMPLATES)
+                or e.get("checked_against") != c["sha256"])
+
+    def supply(self, cells) -> None:
+        """The supply tables of each cell's current-source model (obrin.dcalc.
+        csm_supply), on its grids and checked against it by KCL; made again
+        when the model or the decks change."""
+        from ..dcalc.csm import CsmModel
+        from ..dcalc.csm_supply import TEMPLATES, measure_supply
+        for c in cells:
+            if not self._supply_stale(c):
+                continue
+            if self.entry(f"csm/{c}") is None:
+                raise LibraryError(f"library {self.dir}: no csm/{c} to measure the supply tables of")
+            model = CsmModel.from_json(self.dir / self.entry(f"csm/{c}")["file"])
+            t0 = time.perf_counter()
+            sup = measure_supply(self.kit, self.corner, model, self.bdir / "supply" / c, self.workers,
+                                 step=f"measure the supply tables of {c}")
+            path = sup.to_json(self.dir / "supply" / f"{c}.json")
+            _add(self.dir, self.m, f"supply/{c}", path, kind="supply", cell=c,
+                 recipe=mismatch_recipe(self.kit, TEMPLATES),
+                 checked_against=self.entry(f"csm/{c}")["sha256"], kcl_check=sup.kcl_check,
+                 seconds=round(time.perf_counter() - t0, 2))
+            self.built.append(f"supply/{c}")
 
     def _rppd_mm_stale(self, w: float, l: float) -> bool:
         from ..rcnet.rppd_mismatch import TEMPLATES
@@ -543,7 +577,8 @@ def library_for(kit, corner, needs: Needs, lib_dir, workers: int | None = None,
         if _needs_any(pn):
             _part_for(lib, part, pn, part_dir(lib_dir, kit, corner, part), workers, again, keep_runs)
     missing = [c for c in needs.csm if c not in lib.csm] + \
-        [f"the mismatch of {c}" for c in needs.mismatch if c not in lib.mismatch]
+        [f"the mismatch of {c}" for c in needs.mismatch if c not in lib.mismatch] + \
+        [f"the supply tables of {c}" for c in needs.supply if c not in lib.supply]
     if (needs.nldm and lib.liberty is None) or missing:
         raise LibraryError(f"library {lib_dir}: built, but lacks {missing or 'its Liberty'}")
     return lib
@@ -627,14 +662,16 @@ def _held_entries(lib_dir: Path, part: str) -> Needs:
     cells = lambda kind: tuple(sorted({e["cell"] for e in es if e.get("kind") == kind and "cell" in e}))
     sizes = lambda kind: tuple(sorted({(float(e["w_um"]), float(e["l_um"])) for e in es
                                        if e.get("kind") == kind and "w_um" in e}))
-    return Needs(cells("nldm"), cells("csm"), sizes("rppd"), cells("mm"), sizes("rppd_mm"))
+    return Needs(cells("nldm"), cells("csm"), sizes("rppd"), cells("mm"), sizes("rppd_mm"),
+                 cells("supply"))
 
 
 def _with_held(needs: Needs, held: Needs) -> Needs:
     """needs with what a part held added, each in its order, needs first."""
     both = lambda a, b: tuple(dict.fromkeys([*a, *b]))
     return Needs(both(needs.nldm, held.nldm), both(needs.csm, held.csm), both(needs.rppd, held.rppd),
-                 both(needs.mismatch, held.mismatch), both(needs.rppd_mismatch, held.rppd_mismatch))
+                 both(needs.mismatch, held.mismatch), both(needs.rppd_mismatch, held.rppd_mismatch),
+                 both(needs.supply, held.supply))
 
 
 def _refuse_old_layout(lib_dir: Path, rebuild: bool) -> None:
@@ -678,6 +715,7 @@ def _build(kit, corner, lib_dir: Path, m: dict, workers, needs: Needs, keep_runs
     b.liberty()
     b.csm(needs.csm)
     b.mismatch(needs.mismatch)
+    b.supply(needs.supply)
     b.rppd_mismatch(needs.rppd_mismatch)
     shutil.rmtree(lib_dir / BUILD_DIR, ignore_errors=True)
     return b
@@ -710,10 +748,11 @@ def _drop(lib_dir: Path, m: dict, key: str, fault: str, needs: Needs) -> Needs:
     cell = e.get("cell")
     size = (float(e["w_um"]), float(e["l_um"])) if kind in ("rppd", "rppd_mm") else None
     # what remaking the entry takes: an nldm entry its cell, a csm also its
-    # tables, a mismatch entry also its csm; the merged Liberty nothing (it
+    # tables, a mismatch or supply entry also its csm; the merged Liberty nothing (it
     # is made again from the nldm entries)
     more = {"nldm": dict(nldm=cell), "csm": dict(nldm=cell, csm=cell),
-            "mm": dict(nldm=cell, csm=cell, mismatch=cell), "rppd": dict(rppd=size),
+            "mm": dict(nldm=cell, csm=cell, mismatch=cell), "supply": dict(nldm=cell, csm=cell, supply=cell),
+            "rppd": dict(rppd=size),
             "rppd_mm": dict(rppd_mismatch=size)}.get(kind, {})
     return replace(needs, **{k: tuple(dict.fromkeys([*getattr(needs, k), v])) for k, v in more.items()})
 
@@ -735,7 +774,7 @@ def _try_writing(lib_dir: Path, todo: list) -> None:
                                f"simulated") from None
     for k in todo:
         suffix = ".npz" if k.startswith("mm/") else \
-            ".json" if k.startswith(("csm/", "rppd/", "rppd_mm/")) else ".lib"
+            ".json" if k.startswith(("csm/", "rppd/", "rppd_mm/", "supply/")) else ".lib"
         target = lib_dir / f"{k}{suffix}"
         if k != "liberty" and target.is_dir():
             raise LibraryError(f"library {lib_dir}: entry {k} cannot be written: {target} is a "

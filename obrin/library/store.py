@@ -19,6 +19,7 @@ Layout of a part folder:
     nldm/<cell>.lib      one cell's NLDM tables, as characterised
     csm/<cell>.json      one cell's current-source model
     mm/<cell>.npz        its mismatch draws
+    supply/<cell>.json   its supply tables (what each stage draws from VDD)
     rppd/w<W>_l<L>.json  one rppd size's R and body C
     rppd_mm/w<W>_l<L>.json  its mismatch draws
     build/<pid>-<n>/     ngspice run folders of a build in progress (removed
@@ -49,7 +50,7 @@ from .stamps import sha256_file
 MANIFEST = "manifest.json"
 LOCK = ".lock"
 BUILD_DIR = "build"
-ENTRY_DIRS = ("nldm", "csm", "rppd", "mm", "rppd_mm")
+ENTRY_DIRS = ("nldm", "csm", "rppd", "mm", "rppd_mm", "supply")
 RPPD_FORMAT = "obrin-rppd-1"
 PARTS = ("cells", "rppd")
 # what each part serves, said in its manifest
@@ -137,6 +138,17 @@ def lock_holder(fd: int) -> str:
         return "a process that wrote no name into the lock file"
 
 
+# how a folder refuses to be written: a read-only mount, a folder the user
+# may not write
+READ_ONLY = (errno.EROFS, errno.EACCES, errno.EPERM)
+
+
+def _open_lock(lib_dir: Path) -> int:
+    """The lock file opened for writing (made if missing), as a build takes
+    it: the one place a library's lock file is opened to be held."""
+    return os.open(lib_dir / LOCK, os.O_RDWR | os.O_CREAT, 0o644)
+
+
 @contextmanager
 def locked(lib_dir: Path, stream=None):
     """One build of a library at a time, across processes (flock is released
@@ -146,9 +158,9 @@ def locked(lib_dir: Path, stream=None):
     whether on a terminal or not."""
     stream = stream or sys.stderr
     try:
-        fd = os.open(lib_dir / LOCK, os.O_RDWR | os.O_CREAT, 0o644)
+        fd = _open_lock(lib_dir)
     except OSError as e:
-        if e.errno not in (errno.EROFS, errno.EACCES, errno.EPERM):
+        if e.errno not in READ_ONLY:
             raise LibraryError(f"library {lib_dir}: cannot open {lib_dir / LOCK} ({e.strerror})") from None
         # a library on a read-only mount: nobody builds there, so it is read
         # as it is, locked if its lock file is there, else without (a build
@@ -339,6 +351,7 @@ class CornerLibrary:
     built: list = field(default_factory=list)       # entry keys this call built
     rppd_values: dict = field(default_factory=dict)  # (w_um, l_um) -> RppdValues
     mismatch: dict = field(default_factory=dict)     # cell -> CsmMismatch (the CSM's draws)
+    supply: dict = field(default_factory=dict)       # cell -> CsmSupply (the CSM's supply tables)
     rppd_mismatch: dict = field(default_factory=dict)  # (w_um, l_um) -> RppdMismatch
     characterised: object = None      # LibraryData of this call's characterisation (keep_runs)
 
@@ -365,7 +378,7 @@ class CornerLibrary:
         if other.liberty is not None:
             self.liberty, self.liberty_path = other.liberty, other.liberty_path
         self.withheld.update(other.withheld)
-        for name in ("csm", "rppd_values", "mismatch", "rppd_mismatch"):
+        for name in ("csm", "rppd_values", "mismatch", "rppd_mismatch", "supply"):
             getattr(self, name).update(getattr(other, name))
 
     def rppd(self, w_um: float, l_um: float):
@@ -464,6 +477,15 @@ def load_part(lib: CornerLibrary, part: str, lib_dir: Path, corner, m: dict, bui
                 fault = f"{path} holds the draws of {mm.cell}, not {e['cell']}"
                 raise EntryError(key, f"library {lib_dir}: entry {key}: {fault}", fault)
             lib.mismatch[mm.cell] = mm
+        elif kind == "supply":
+            from ..dcalc.csm_supply import CsmSupply
+            sup = _parse(lib_dir, key, path, lambda: CsmSupply.from_json(path))
+            got = {k: float(v) if k in ("temp_c", "vdd") and v is not None else v
+                   for k, v in sup.corner.items()}
+            if sup.cell != e["cell"] or got != want_corner:
+                fault = f"{path} holds the supply tables of {sup.cell} at {sup.corner}, not {e['cell']} at {want_corner}"
+                raise EntryError(key, f"library {lib_dir}: entry {key}: {fault}", fault)
+            lib.supply[sup.cell] = sup
         elif kind == "rppd_mm":
             from ..rcnet.rppd_mismatch import RppdMismatch
             v = _parse(lib_dir, key, path, lambda: RppdMismatch.from_json(path))
@@ -472,3 +494,79 @@ def load_part(lib: CornerLibrary, part: str, lib_dir: Path, corner, m: dict, bui
             raise LibraryError(f"library {lib_dir}: entry {key} in {lib_dir / MANIFEST} has "
                                f"unknown kind {kind!r}")
     return lib
+
+
+def read_current(lib_dir, kit, corner) -> CornerLibrary:
+    """A corner's library in the library folder lib_dir, read as it is when
+    it is current: both parts there, their stamps the machine's, their corner
+    this one, every entry the file its manifest lists. Anything else is a
+    LibraryError saying what, with no advice: whether building it is the way
+    on depends on whether the folder can be written (unwritable).
+
+    No lock file is opened or made: a read writes nothing, so a complete
+    library on a read-only mount is read. A build beside the read changes
+    a part only by renaming whole files into place, the manifest last; a
+    read that crossed such a rename is meant to fail here (the manifest
+    changed while it was read, or an entry no longer has its listed sha256
+    after it was parsed) rather than return what the manifest does not
+    list, and the caller may read again under the lock (open_library),
+    which waits for the build."""
+    from .stamps import current_stamps, stale_reason
+    lib_dir = Path(lib_dir)
+    if not lib_dir.is_dir():
+        raise LibraryError(f"library {lib_dir}: no such folder")
+    lib = CornerLibrary(lib_dir, corner, kit)
+    stamps = None
+    for part in PARTS:
+        d, pc = part_dir(lib_dir, kit, corner, part), part_corner(corner, part)
+        path = d / MANIFEST
+        if not path.is_file():
+            raise LibraryError(f"library {lib_dir}: no {part} part of {corner.name} ({d} holds no "
+                               f"{MANIFEST})")
+        before = sha256_file(path)
+        m = read_manifest(d)
+        stamps = stamps or current_stamps(kit)
+        why = stale_reason(stamps_of(m), stamps)
+        if why:
+            raise LibraryError(f"library {d} is stale ({why})")
+        if m["corner"] != corner_json(pc) or m.get("part") != part:
+            raise LibraryError(f"library {d} holds the {m.get('part')} part of "
+                               f"{m['corner'].get('name')}, not the {part} part of {pc.name}")
+        try:
+            verify_entries(d, m)
+            load_part(lib, part, d, pc, m)
+            verify_entries(d, m)        # an entry renamed over while it was parsed
+        except EntryError as e:
+            raise LibraryError(f"library {d}: entry {e.key}: {e.fault}") from None
+        if sha256_file(path) != before or lib.parts[part].manifest_sha256 != before:
+            raise LibraryError(f"library {d}: {path} changed while it was read (a build beside "
+                               f"this read)")
+    return lib
+
+
+def unwritable(lib_dir, kit, corner) -> str | None:
+    """Why a corner's library cannot be built or written in the library
+    folder lib_dir (one sentence naming the folder: a read-only mount, a
+    folder the user may not write), or None. A part's folder is tried as a
+    build tries it, by opening its lock file for writing; so ask only once
+    something would have to be built (read_current failed), never on the
+    way to reading a complete library. A part not there yet is tried by the
+    library folder's write permission (nothing is made to find out)."""
+    from ..files import why
+    lib_dir = Path(lib_dir)
+    refused = {}        # folder -> why, of every part's folder (the one to build is not known here)
+    for part in PARTS:
+        d = part_dir(lib_dir, kit, corner, part)
+        if d.is_dir():
+            try:
+                os.close(_open_lock(d))
+            except OSError as e:
+                if e.errno in READ_ONLY:
+                    refused[d] = why(e)
+        elif lib_dir.is_dir() and not os.access(lib_dir, os.W_OK):
+            ro = os.statvfs(lib_dir).f_flag & os.ST_RDONLY
+            refused[lib_dir] = "it is on a read-only file system" if ro else "permission denied"
+    if not refused:
+        return None
+    return (f"library folder{'s' if len(refused) > 1 else ''} {' and '.join(map(str, refused))} cannot "
+            f"be written: {next(iter(refused.values()))}")

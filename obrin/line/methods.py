@@ -58,11 +58,14 @@ def predict_answer(run, nets, nodes: dict, slew_in: float) -> Prediction:
     case = run.case
     for cell in case.line_cells:
         run.csm_models[cell] = run.library.csm[cell]
+    # the VDD charge of the line's edge too (the supply tables of its cells)
+    supply = {c: run.library.supply[c] for c in case.line_cells}
     ans, = answer_line(run.line, run.csm_models, case.corner.vdd, [slew_in], nets=nets,
-                       pin_caps=run.pin_caps, record=shown_waves(case))
+                       pin_caps=run.pin_caps, record=shown_waves(case), supply=supply)
     sol = ans.solution
     run.csm = sol
-    pred = Prediction(ANSWER, ans.arrival, ans.slew, {}, {}, {e: sol.steps for e in EDGES})
+    pred = Prediction(ANSWER, ans.arrival, ans.slew, {}, {}, {e: sol.steps for e in EDGES},
+                      supply_charge=sol.options["supply_charge"])
     pred.pins = sol.pin_times
     return pred
 

@@ -51,6 +51,7 @@ class Prediction:
     iterations: dict              # edge -> sweeps used
     fits: dict = field(default_factory=dict)       # edge -> Counter of two-pole fits
     extrapolated: list = field(default_factory=list)
+    supply_charge: dict | None = None   # edge -> C the line drew from VDD (the answer's)
 
 
 def out_edge(sense: str, in_edge: str) -> str:

@@ -5,6 +5,8 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 
 from ..spice.deck import line_body, spice_node
 from ..spice.measure import crossing, edge_times
@@ -20,6 +22,8 @@ class LineTiming:
     slew: dict      # edge -> {node: s}
     waves: dict     # vector name -> array (time under "time")
     half: float | None = None   # each edge's window in the run (line_stimulus; None: the default)
+    # edge -> C the VDD source delivered over the edge's window (None: not recorded)
+    supply_charge: dict | None = None
 
 
 def line_stimulus(case, half: float | None = None):
@@ -43,15 +47,16 @@ def reference_tstep() -> float:
 def run_line_waves(kit, line, run_dir: Path, name: str = "line", tstep: float | None = None,
                    cell_subckt: dict | None = None, extra_subckts: str = "",
                    half: float | None = None, rppd_subckt: dict | None = None) -> dict:
-    """The direct run's waves as they are: "time", "v(in)" and v(<pin>) of
-    each node's measure pin (spice_node), both edges (line_stimulus);
+    """The direct run's waves as they are: "time", "v(in)", v(<pin>) of
+    each node's measure pin (spice_node) and i(vdd), the supply source's
+    current (into its + terminal), both edges (line_stimulus);
     nothing measured, so a line that does not switch can still be read.
     tstep: the step (default reference_tstep())."""
     case = line.case
     tstep = reference_tstep() if tstep is None else tstep
     st = line_stimulus(case, half)
     pins = [line.measure_pin(n) for n in case.ladder_nodes]
-    vectors = ["v(in)"] + [f"v({spice_node(p)})" for p in pins]
+    vectors = ["v(in)"] + [f"v({spice_node(p)})" for p in pins] + ["i(vdd)"]
     table = f"{name}.tbl"
     deck = template("line.sp").substitute(
         header=header(f"{case.name} line", case.corner), title=case.name, subckts=extra_subckts,
@@ -170,4 +175,21 @@ def line_timing(line, w: dict, name: str = "line", half: float | None = None) ->
             t50, s = edge_times(t[sel], v[sel], vdd, rising, what=f"run {name} node {n} {edge}")
             arrival[edge][n] = t50 - t_in
             slew[edge][n] = s
-    return LineTiming(arrival, slew, w, half=st["t_fall0"] - st["t_rise0"])
+    return LineTiming(arrival, slew, w, half=st["t_fall0"] - st["t_rise0"],
+                      supply_charge=supply_charge(w, st["t_fall0"]))
+
+
+def supply_charge(w: dict, t_fall0: float) -> dict | None:
+    """edge -> C delivered by the VDD source over the edge's window (the rise
+    from the run's start to the input's fall, the fall from there to the
+    end): minus the integral of its current (ngspice's i(vdd) flows into
+    the source's + terminal), by the trapezoid rule on the run's samples.
+    Every cell of the line is on that source, the input ramp is not."""
+    if "i(vdd)" not in w:
+        return None
+    t, i = np.asarray(w["time"]), -np.asarray(w["i(vdd)"])
+    out = {}
+    for edge in EDGES:
+        sel = (t <= t_fall0) if edge == "rise" else (t >= t_fall0)
+        out[edge] = float(np.trapezoid(i[sel], t[sel]))
+    return out

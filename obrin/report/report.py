@@ -63,9 +63,47 @@ def answer_metrics(run) -> dict:
                   "lsb_ps": {"pred": lp.lsb * PS}, "bins": bin_labels(nodes),
                   "dnl_lsb": {"pred": lp.dnl.tolist()},
                   "inl_endpoint_lsb": {"pred": lp.inl_endpoint.tolist()},
-                  "inl_bestfit_lsb": {"pred": lp.inl_bestfit.tolist()}}
+                  "inl_bestfit_lsb": {"pred": lp.inl_bestfit.tolist()},
+                  "supply_charge_fc": {"pred": _fc(pred.supply_charge, e)}}
+    out["cost"] = cost_head(run)
     out["seconds"] = {k: round(v, 3) for k, v in run.seconds.items()}
     return out
+
+
+def _fc(charge: dict | None, edge: str):
+    return None if not charge or charge.get(edge) is None else round(charge[edge] * 1e15, 4)
+
+
+# what the VDD charge per edge covers, in metrics.json and report.md
+CHARGE_TEXT = ("the charge the VDD supply delivers over the line's edge, from the input's edge until "
+               "every node sits at its rail: every cell of the line (driver, stages, dummies, tap "
+               "buffers and their loads), the input ramp's source not included")
+
+
+def cost_head(run) -> dict:
+    """What the ladder costs beside its linearity (the delay-line thesis,
+    section 4.2: a lower-ohm ladder draws more current): its R from tap to
+    tap and what the VDD charge per edge covers."""
+    return {"ladder_ohm_tap_to_tap": round(run.line.ladder_ohms_between_taps(), 3),
+            "supply_charge": CHARGE_TEXT}
+
+
+def cost_section(m: dict) -> list:
+    """report.md: the VDD charge per edge, answer and ngspice, with the LSB
+    and the ladder's R (issue 28, item 4)."""
+    L = ["", "## What the line costs", "",
+         f"VDD charge per edge: {m['cost']['supply_charge']}. The answer integrates each stage's "
+         f"supply current from its supply tables (obrin.dcalc.csm_supply); ngspice integrates its "
+         f"supply source's current. Ladder from tap to tap: {m['cost']['ladder_ohm_tap_to_tap']:.1f} ohm.",
+         "", "| edge | VDD charge, answer (fC) | ngspice (fC) | error | LSB, answer (ps) |",
+         "|---|---|---|---|---|"]
+    for e in EDGES:
+        q = m[e]["supply_charge_fc"]
+        err = (f"{100 * (q['pred'] - q['spice']) / q['spice']:+.2f} %"
+               if q.get("spice") and q.get("pred") is not None else "n/a")
+        spice = f"{q['spice']:.2f}" if q.get("spice") is not None else "not run"
+        L.append(f"| {e} | {q['pred']:.2f} | {spice} | {err} | {m[e]['lsb_ps']['pred']:.3f} |")
+    return L
 
 
 def solver_figures(sol) -> dict:
@@ -126,10 +164,12 @@ def metrics(run, bins=None) -> dict:
             "inl_endpoint_lsb": {"spice": ls.inl_endpoint.tolist(), "pred": lp.inl_endpoint.tolist()},
             "inl_bestfit_lsb": {"spice": ls.inl_bestfit.tolist(), "pred": lp.inl_bestfit.tolist()},
             "methods_ps": {m: _ps(p.arrival[e]) for m, p in run.predictions.items()},
+            "supply_charge_fc": {"spice": _fc(run.spice.supply_charge, e), "pred": _fc(pred.supply_charge, e)},
         }
         if run.sta_own is not None:
             out[e]["sta_own_ps"] = {n: round(run.sta_own.arrival(run.line.measure_pin(n), e) * PS, 4)
                                     for n in nodes}
+    out["cost"] = cost_head(run)
     out.update(sta_metrics(run))
     bt = run_bins(run) if bins is None else bins
     out["bins"] = {"lsb": LSB_DEFINITION, "file": "bins.csv",
@@ -319,6 +359,7 @@ def report_md(run, m: dict, files: dict) -> str:
               f"its source changed, else loading it from numba's disk cache): set-up, not "
               f"solving. The tests hold it against the dense solve of every extracted node "
               f"within 0.05 ps."]
+    L += cost_section(m)
     L += method_section(run, m)
     L += bins_md(m["bins"]["dnl_regions"]["answer"], m["bins"]["end_reason_spice"])
     L += driver_section(m)

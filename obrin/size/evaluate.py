@@ -29,6 +29,7 @@ class PointScore:
     worst_bin: dict = field(default_factory=dict)     # edge -> bin label
     lsb_ps: dict = field(default_factory=dict)        # edge -> ps
     ladder_ohms: float = 0.0                          # tap to tap
+    supply_charge_fc: dict = field(default_factory=dict)  # edge -> fC the line drew from VDD
 
 
 @dataclass
@@ -89,7 +90,8 @@ def answer_at(k: int, sizings: list, scale: float = 1.0) -> list:
         line = line_for(s["case"], z, p, lib, s["layers"], s["pins"][p], scale)
         ps = PointScore(p.name, ladder_ohms=line.ladder_ohms_between_taps())
         try:
-            a, = answer_line(line, lib.csm, p.vdd)
+            a, = answer_line(line, lib.csm, p.vdd,
+                             supply={c: lib.supply[c] for c in line.case.line_cells})
         except CsmError as e:          # a jam, or a line still moving after its retries
             ps.jam = str(e).split(". ")[0]
         else:
@@ -100,6 +102,7 @@ def answer_at(k: int, sizings: list, scale: float = 1.0) -> list:
                 ps.max_abs_dnl[e] = float(abs(lin.dnl[j]))
                 ps.worst_bin[e] = lin.bins[j]
                 ps.lsb_ps[e] = lin.lsb * 1e12
+                ps.supply_charge_fc[e] = a.solution.options["supply_charge"][e] * 1e15
         out.append(ps)
     return out
 

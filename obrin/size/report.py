@@ -76,8 +76,8 @@ def _at(score, name: str):
 def tradeoff_table(run) -> pd.DataFrame:
     """The case's ladder, two sizings between, the chosen one: worst max
     |DNL| per edge over the points, and at the case's own corner (or the
-    first point) the LSB per edge and the ladder's R from tap to tap. The
-    VDD charge per edge is not measured (unmet.toml ladder_sizing_supply_charge)."""
+    first point) the LSB, the VDD charge per edge and the ladder's R from
+    tap to tap."""
     from ..mc.points import case_point
     here = case_point(run.case).name
     rows = []
@@ -92,6 +92,7 @@ def tradeoff_table(run) -> pd.DataFrame:
             row[f"worst_max_abs_dnl_{e}_lsb"] = (max(q.max_abs_dnl[e] for q in s.points) if not s.jammed
                                                  else float("inf"))
             row[f"lsb_{e}_ps"] = p.lsb_ps.get(e)
+            row[f"supply_charge_{e}_fc"] = p.supply_charge_fc.get(e)
         rows.append(row)
     return pd.DataFrame(rows)
 
@@ -123,7 +124,8 @@ def _score_doc(s) -> dict:
             "worst_max_abs_dnl_lsb": s.worst, "worst_point": pt, "worst_edge": e, "worst_bin": b,
             "jammed_at": s.jammed,
             "points": {p.point: {"jam": p.jam, "max_abs_dnl_lsb": p.max_abs_dnl, "worst_bin": p.worst_bin,
-                                 "lsb_ps": p.lsb_ps, "ladder_ohm_tap_to_tap": p.ladder_ohms} for p in s.points}}
+                                 "lsb_ps": p.lsb_ps, "supply_charge_fc": p.supply_charge_fc,
+                                 "ladder_ohm_tap_to_tap": p.ladder_ohms} for p in s.points}}
 
 
 def markdown(run, doc: dict) -> str:
@@ -159,13 +161,14 @@ def markdown(run, doc: dict) -> str:
               ""]
         L += ["## Trade-off", "",
               "| sizing | widths (um) | dummies | first cell | worst max abs DNL rise / fall (LSB) | LSB rise / "
-              "fall (ps) | ladder tap to tap (ohm) | VDD charge per edge |", "|---|---|---|---|---|---|---|---|"]
+              "fall (ps) | ladder tap to tap (ohm) | VDD charge rise / fall (fC) |", "|---|---|---|---|---|---|---|---|"]
         for r in tradeoff_table(run).itertuples():
             L.append(f"| {r.sizing} | {r.widths_um} | {r.dummies} | {r.first_cell} | "
                      f"{r.worst_max_abs_dnl_rise_lsb:.3f} / {r.worst_max_abs_dnl_fall_lsb:.3f} | "
-                     f"{r.lsb_rise_ps:.2f} / {r.lsb_fall_ps:.2f} | {r.ladder_ohm_tap_to_tap:.0f} | not measured |")
-        L += ["", f"LSB and R at {tradeoff_table(run)['at'].iloc[0]}. The VDD charge is not measured yet "
-              f"(unmet.toml ladder_sizing_supply_charge).", ""]
+                     f"{r.lsb_rise_ps:.2f} / {r.lsb_fall_ps:.2f} | {r.ladder_ohm_tap_to_tap:.0f} | "
+                     f"{r.supply_charge_rise_fc:.1f} / {r.supply_charge_fall_fc:.1f} |")
+        L += ["", f"LSB, VDD charge and R at {tradeoff_table(run)['at'].iloc[0]} (the answer's; the charge: every "
+              f"cell of the line from the input's edge until it settles, as `obrin line` reports it).", ""]
         L += ["## Finalists (the mismatch margin)", "",
               "| sizing | worst max abs DNL (LSB) | least yield at its worst points |", "|---|---|---|"]
         for f in run.finalists:

@@ -154,7 +154,8 @@ def run_size(case_path, points: list, budget: int | None = None, samples: int | 
         matplotlib_config()
         work = folder.work
         root = Path(lib_dir) if lib_dir else default_lib_dir()
-        libs, _, _ = point_libraries(case.name, points, kit, root, Needs(cells, cells, sizes), workers)
+        libs, _, _ = point_libraries(case.name, points, kit, root, Needs(cells, cells, sizes, supply=cells),
+                                      workers)
         layers = read_tech_lef(kit.tech_lef)
         t_lib = time.perf_counter()
         share(case, points, libs, layers)

@@ -27,6 +27,7 @@ class PointAnswer:
     jam_edges: list = field(default_factory=list)
     seconds: float = 0.0           # build from geometry + answer
     withheld: str | None = None    # not answered: the library leaves one of the line's cells out
+    supply_charge: dict = field(default_factory=dict)  # edge -> C the line drew from VDD
 
 
 def case_at(case, point):
@@ -56,10 +57,18 @@ def answer_point(case, point, library, layers) -> PointAnswer:
         return out
     line = line_at(case, point, library, layers)
     try:
-        a, = answer_line(line, library.csm, point.vdd)
+        # the VDD charge too, from the point's supply tables (line_needs builds them)
+        supply = {c: library.supply[c] for c in case.line_cells if c in library.supply}
+        missing = sorted(set(case.line_cells) - set(supply))
+        if missing:
+            from ..library.store import LibraryError
+            raise LibraryError(f"point {point.name}: library {library.path} has no supply tables of "
+                               f"{', '.join(missing)}: the VDD charge needs them (obrin sweep builds them)")
+        a, = answer_line(line, library.csm, point.vdd, supply=supply)
     except LineJamError as e:
         out.jam, out.jam_edges = str(e), list(e.edges)
     else:
         out.arrival, out.slew = a.arrival, a.slew
+        out.supply_charge = dict(a.solution.options["supply_charge"])
     out.seconds = time.perf_counter() - t
     return out

@@ -9,7 +9,7 @@ from __future__ import annotations
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..checks.line_gates import arrival_gate, gap_gate, linearity_gates
+from ..checks.line_gates import arrival_gate, gap_gate, linearity_gates, supply_charge_gate
 from ..spec import limits
 
 EDGES = ("rise", "fall")
@@ -21,6 +21,7 @@ class PointCheck:
     run_dir: str
     arrival: dict = field(default_factory=dict)   # ngspice: edge -> {node: s}
     unsettled: dict = field(default_factory=dict)  # ngspice: edge -> [node] not at its rail
+    supply_charge: dict = field(default_factory=dict)  # ngspice: edge -> C from VDD
     gates: list = field(default_factory=list)      # obrin.checks.gates.Gate
     jam_agrees: bool | None = None   # for a jammed point: whether ngspice jams too
 
@@ -66,17 +67,20 @@ def reference_job(kit, line, run_dir: str, half: float | None = None,
     """One direct ngspice run of a point's line, each edge given `half`
     seconds (and `fallback` if a node ends it unsettled): (arrival,
     unsettled), the arrivals measured as `obrin line` measures them when
-    every node settles."""
+    every node settles, and the VDD charge per edge (empty when not)."""
     from ..line.spice_ref import line_timing, run_line_waves_sized, unsettled_nodes
     w, ran = run_line_waves_sized(kit, line, Path(run_dir), half=half, fallback=fallback)
     unsettled = unsettled_nodes(line, w, ran)
     if unsettled:
-        return {}, unsettled
-    return line_timing(line, w, half=ran).arrival, {}
+        return {}, unsettled, {}
+    lt = line_timing(line, w, half=ran)
+    return lt.arrival, {}, lt.supply_charge
 
 
-def gate_point(answer, ref_arrival: dict, unsettled: dict, nodes: list) -> tuple:
-    """(gates, jam_agrees) of one checked point."""
+def gate_point(answer, ref_arrival: dict, unsettled: dict, nodes: list,
+               ref_charge: dict | None = None) -> tuple:
+    """(gates, jam_agrees) of one checked point; with ref_charge (ngspice's
+    VDD charge per edge) the answer's is gated too."""
     if answer.jam is not None:
         return [], any(unsettled.get(e) for e in answer.jam_edges)
     if unsettled:
@@ -87,4 +91,6 @@ def gate_point(answer, ref_arrival: dict, unsettled: dict, nodes: list) -> tuple
     gates = [arrival_gate(answer.arrival, ref_arrival, nodes, rel, ab, what),
              gap_gate(answer.arrival, ref_arrival, nodes, rel, ab, what)]
     gates += linearity_gates(answer.arrival, ref_arrival, nodes, lim["dnl_inl_abs_lsb"], what)
+    if ref_charge is not None:
+        gates.append(supply_charge_gate(answer.supply_charge, ref_charge, lim["supply_charge_rel"], what))
     return gates, None

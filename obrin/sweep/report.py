@@ -42,8 +42,8 @@ def sweep_md(run, rows: pd.DataFrame, checks: pd.DataFrame, files: dict) -> str:
                 f"at its cornerRES section and temperature).", ""]
     out += per_pair_md(rows)
     out += ["| point | res | extrap. | LSB rise / fall (ps) | max abs DNL rise / fall (LSB) | worst bin "
-            "| max abs INL end-point / best-fit (LSB) | DNL ok | checked |",
-            "|---|---|---|---|---|---|---|---|---|"]
+            "| max abs INL end-point / best-fit (LSB) | VDD charge rise / fall (fC) | DNL ok | checked |",
+            "|---|---|---|---|---|---|---|---|---|---|"]
     for name, g in per_point:
         r = {e: g[g["edge"] == e].iloc[0] for e in ("rise", "fall")}
         w = max(r.values(), key=lambda x: -1 if math.isnan(x["max_abs_dnl_lsb"]) else x["max_abs_dnl_lsb"])
@@ -55,7 +55,9 @@ def sweep_md(run, rows: pd.DataFrame, checks: pd.DataFrame, files: dict) -> str:
                    f"| {_f(r['rise']['lsb_ps'], '.2f')} / {_f(r['fall']['lsb_ps'], '.2f')} "
                    f"| {_f(r['rise']['max_abs_dnl_lsb'])} / {_f(r['fall']['max_abs_dnl_lsb'])} "
                    f"| {w['worst_bin'] if isinstance(w['worst_bin'], str) else '-'} ({w['edge']}) "
-                   f"| {_f(inl if inl >= 0 else None)} / {_f(inlb if inlb >= 0 else None)} | {'yes' if ok[name] else 'NO'} | {chk} |")
+                   f"| {_f(inl if inl >= 0 else None)} / {_f(inlb if inlb >= 0 else None)} "
+                   f"| {_f(r['rise']['supply_charge_fc'], '.1f')} / {_f(r['fall']['supply_charge_fc'], '.1f')} "
+                   f"| {'yes' if ok[name] else 'NO'} | {chk} |")
     ans = rows[rows["status"] == "answered"]
     if not ans.empty:
         out += ["", "## Where the DNL lies", "",

@@ -143,7 +143,7 @@ def _check(run, kit, libraries, layers, picks, workers) -> list:
     out = run_pool(reference_job, jobs, workers, step=f"{run.case.name}: ngspice at the checked points",
                    unit="runs")
     nodes = run.case.node_names
-    for c, (arrival, unsettled) in zip(checks, out):
-        c.arrival, c.unsettled = arrival, unsettled
-        c.gates, c.jam_agrees = gate_point(answers[c.point], arrival, unsettled, nodes)
+    for c, (arrival, unsettled, charge) in zip(checks, out):
+        c.arrival, c.unsettled, c.supply_charge = arrival, unsettled, charge
+        c.gates, c.jam_agrees = gate_point(answers[c.point], arrival, unsettled, nodes, charge)
     return checks

@@ -21,7 +21,7 @@ from .report import sweep_md
 EDGES = ("rise", "fall")
 PS = 1e12
 ROW_COLUMNS = ["point", "mos", "res", "vdd", "temp_c", "extrapolated", "edge", "status", "lsb_ps",
-               "lsb_bestfit_ps", "max_abs_dnl_lsb", "worst_bin", "worst_dnl_lsb",
+               "lsb_bestfit_ps", "supply_charge_fc", "max_abs_dnl_lsb", "worst_bin", "worst_dnl_lsb",
                "max_abs_inl_endpoint_lsb", "max_abs_inl_bestfit_lsb", "max_abs_dnl_ends_lsb",
                "worst_bin_ends", "max_abs_dnl_interior_lsb", "worst_bin_interior", "dnl_ok", "checked",
                "check_ok"]
@@ -50,6 +50,8 @@ def point_rows(run) -> pd.DataFrame:
                 lin = linearity(a.arrival[edge], nodes)
                 k = int(np.argmax(np.abs(lin.dnl)))
                 r.update(status="answered", lsb_ps=lin.lsb * PS, lsb_bestfit_ps=lin.lsb_bestfit * PS,
+                         # (an answer made without supply tables has none: empty, not 0)
+                         supply_charge_fc=a.supply_charge.get(edge, np.nan) * 1e15,
                          max_abs_dnl_lsb=float(np.max(np.abs(lin.dnl))), worst_bin=lin.bins[k],
                          worst_dnl_lsb=float(lin.dnl[k]),
                          max_abs_inl_endpoint_lsb=float(np.max(np.abs(lin.inl_endpoint))),

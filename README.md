@@ -374,9 +374,25 @@ the SDF times their tap buffers), the direct ngspice reference (each rppd at
 its w and l), OpenSTA, the report, `obrin sweep` and `obrin mc`. CI runs
 line4_sized through `obrin line` at tt (every gate of the line against
 ngspice) and `obrin sweep` at the spec's two extremes, both checked
-(`tests/test_sized_case.py`). Not built: the VDD charge of an edge
-(`unmet.toml` `ladder_sizing_supply_charge`); the ladder's R from tap to tap
-and the LSB are reported.
+(`tests/test_sized_case.py`).
+
+What a ladder costs (the delay-line thesis, section 4.2, Local passive
+interpolation: a lower-ohm ladder draws more current) is in report.md's "What
+the line costs", metrics.json (`cost`, and per edge `supply_charge_fc`), the
+sweep's tables (`supply_charge_fc` in sweep.csv and sweep.json, a column of
+sweep.md) and `obrin size`'s trade-off: per edge the charge the VDD supply
+delivers over the line's edge (every cell of the line, from the input's edge
+until every node sits at its rail; the input ramp's source not included),
+the LSB and the ladder's R from tap to tap. The answer integrates each
+stage's supply current, I_VDD = Jsup(v_in, v_out) + Cvi v_in' + Cvo v_out',
+from supply tables the corner library measures beside each current-source
+model (entry `supply/<cell>`: one DC sweep of the VDD pin's current and one
+small-signal deck of its charges a stage, on the model's own grids, checked
+at build by KCL against the model where one device is off). ngspice's figure
+is its supply source's current integrated over each edge's window of the
+direct run; the gate holds the answer within 5 % of it (spec.toml `[limits]`
+`supply_charge_rel`), and a checked sweep point gates it too. Tested against
+ngspice's own `meas ... integ` of the same deck (`tests/test_supply.py`).
 
 ## Sizing the ladder: `obrin size`
 
@@ -406,7 +422,7 @@ checked by the rule; a sizing that passes OBRIN and fails ngspice is a failed
 search, exit 1. `size.md` gives the verdict first (met or not at every point,
 the worst point and bin, the mismatch yield, the check), the finalists and
 the trade-off against the case's own ladder (max |DNL|, LSB, the ladder's R
-from tap to tap; the VDD charge is not measured yet); `search.csv` every
+from tap to tap, the VDD charge per edge); `search.csv` every
 sizing tried; `tradeoff.csv`. CI runs a search of line4 at two points on a
 budget of 160 answers and checks its choice in ngspice (`tests/test_size.py`,
 which also holds the search to a known best on a made-up score, its budget
@@ -538,7 +554,7 @@ nand2_2 at slow; nor2_1 at fast).
 | SPEF | `obrin/parasitics` | IEEE 1481 writer and strict reader; connectivity, sign, unit and pin-C checks |
 | reduction | `obrin/reduction` | MNA moments, Elmore, two-pole ([1/2] fallback counted), O'Brien-Savarino pi; port models for cell-model drivers (`ports.py`: a congruence keeping every pin, two or four admittance moments); for the answer, TICER-style elimination of quick series nodes (`ticer.py`: time constant below 10 fs, nothing shorted) |
 | cells | `obrin/charz`, `obrin/liberty` | the nine cells' Liberty (below): NLDM by ngspice with a driver-shaped input edge, every arc and sensitising state, limits, ranges, leakage (`characterise.py`, `waveform.py`, `leakage.py`); Liberty writer/reader; the independent check with real drivers (`check.py`, `gates.py`); the comparison with the shipped tables (`shipped.py`, a report) |
-| driver model | `obrin/dcalc` | current-source models (`csm.py`) and their behavioural netlist for ngspice (`csm_netlist.py`); Thevenin ramp fits; two-Ceff + Thevenin on a pi; a cell model on a pi (`csm_pi.py`); playback in ngspice, one driver per deck or many side by side (`playback.py`) |
+| driver model | `obrin/dcalc` | current-source models (`csm.py`), their supply tables (`csm_supply.py`: what each stage draws from VDD) and their behavioural netlist for ngspice (`csm_netlist.py`); Thevenin ramp fits; two-Ceff + Thevenin on a pi; a cell model on a pi (`csm_pi.py`); playback in ngspice, one driver per deck or many side by side (`playback.py`) |
 | line prediction | `obrin/line`, `obrin/dcalc/csm_banded.py` | the answer (`answer_line`): every tap driver's current-source model on the reduced ladder nets, one banded BDF3 solve compiled by numba (on first use, 8.2 s in `reports/first_run.md`, then cached; `obrin char` does it) that wakes only the nets the edge passes through; a batch of input slews in one call; LSB, DNL, INL; the ngspice reference; every net model x driver model (`line/methods.py`: the dense cell-model solve `dcalc/csm_line.py`, Thevenin ramps on the full line `dcalc/thevenin_line.py`, on moment-reduced transfer functions `line/predict.py`) |
 | Monte Carlo | `obrin/mc`, `obrin/kit/mismatch.py`, `obrin/dcalc/csm_mismatch.py`, `obrin/rcnet/rppd_mismatch.py` | the kit's mismatch read at run time; each sample's draws (`draws.py`), its ngspice deck and its answer (`sample.py`), the figures and gates (`figures.py`), mc.json and the report (`run.py`, `report.py`), its bench (`speed.py`); over the sweep's points (`points.py`: common draws, every point answered in the pool; `point_figures.py`: per-point yield, the worst point and sample, the check's picks; `point_gates.py`; `points_report.py`) |
 | sizing | `obrin/size`, `obrin/library/points.py` | `obrin size`: the search space and a sizing as a case (`space.py`), every sizing answered at every point (`evaluate.py`), the descent (`search.py`), the mismatch margin and the ngspice check (`run.py`), case.toml, size.md and the tables (`report.py`); the libraries of many points with their plan (`library/points.py`, shared with the sweep and the Monte Carlo) |
@@ -610,6 +626,10 @@ flow does and prints `FILE:LINE: message` per problem (exit 1; 0 and one ok
 line per clean file; 2 if a check could not run); a SPEF given with a case is
 also checked against the case's extraction, from the corner library as it is
 (`obrin char CASE` builds it; the bad-input corpus is `tests/cases/bad/`).
+A check that cannot run says why, exit 2, never ok: ngspice not on PATH,
+PDK_ROOT unset or without ihp-sg13g2, no complete library; a complete library
+is read without its lock file, so a read-only one is checked, and one that
+would need building there is refused naming its folder as read-only.
 
 Each command looks for what it needs before any simulation starts
 (`obrin/environment.py`): ngspice on PATH (OBRIN runs the one PATH names),
