@@ -12,7 +12,8 @@ EDGES = ("rise", "fall")
 
 
 # OpenSTA's own timing (sta_own_max/min) is an unmet row: tests/test_sta_own.py
-GATES = ["arrival", "gap", "answer", "dnl", "inl_endpoint", "inl_bestfit", "sta_sdf_max", "sta_sdf_min"]
+GATES = ["arrival", "gap", "answer", "dnl", "inl_endpoint", "inl_bestfit", "supply_charge", "sta_sdf_max",
+         "sta_sdf_min"]
 
 
 @pytest.mark.parametrize("gate", GATES)

@@ -180,7 +180,7 @@ def test_every_line_gate_holds_on_the_sized_line(sized4):
     held = set(load_unmet())
     failed = {k: g for k, g in m["gates"].items() if not g["ok"]}
     assert all(g.get("unmet") in held for g in failed.values()), failed
-    for k in ("arrival", "gap", "answer", "dnl", "inl_endpoint", "inl_bestfit", "csm_playback"):
+    for k in ("arrival", "gap", "answer", "dnl", "inl_endpoint", "inl_bestfit", "csm_playback", "supply_charge"):
         assert m["gates"][k]["ok"] and m["gates"][k]["checked"] > 0, (k, m["gates"][k])
     assert rc == 0
 
@@ -218,7 +218,7 @@ def test_a_sized_line_sweeps_and_every_check_passes(sized_sweep):
     assert [c.point.name for c in sized_sweep.checks] == ["mos_ss_1.08V_125C", "mos_ff_1.32V_-40C"]
     for c in sized_sweep.checks:
         assert c.ok and {g.name.split(": ")[1] for g in c.gates} == {
-            "node arrival", "gap", "dnl", "inl_endpoint", "inl_bestfit"}, c.point.name
+            "node arrival", "gap", "dnl", "inl_endpoint", "inl_bestfit", "supply charge"}, c.point.name
     rows = json.loads((sized_sweep.run_dir / "sweep.json").read_text())["rows"]
     assert {r["point"] for r in rows} == {p.name for p in sized_sweep.points}
     assert all(r["status"] == "answered" for r in rows)

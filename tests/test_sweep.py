@@ -170,7 +170,7 @@ def test_ci_sample_passes_every_gate_against_ngspice(sweep16):
     assert not bad
     for c in sweep16.checks:
         assert {g.name.split(": ")[1] for g in c.gates} == {
-            "node arrival", "gap", "dnl", "inl_endpoint", "inl_bestfit"}
+            "node arrival", "gap", "dnl", "inl_endpoint", "inl_bestfit", "supply charge"}
         assert c.ok and c.jam_agrees is None
 
 

@@ -131,3 +131,47 @@ def test_user_verdict_turns_just_past_half_an_lsb_at_one_point(sweep16, sign, ed
                 assert r.max_abs_dnl_lsb == pytest.approx(abs(dnl), abs=1e-9)
                 assert r.worst_dnl_lsb == pytest.approx(dnl, abs=1e-9)
                 assert r.worst_bin == f"{nodes[len(nodes) // 2]}-{nodes[len(nodes) // 2 + 1]}"
+
+
+@pytest.mark.parametrize("edge", ["rise", "fall"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_one_points_supply_charge_just_past_its_limit(sweep16, sign, edge):
+    """The answer's VDD charge of one checked point moved just past (and just
+    inside) spec supply_charge_rel of ngspice's on one edge: that point's
+    charge gate alone fails, on that edge; the other points pass."""
+    from obrin.spec import limits
+    rel = limits()["supply_charge_rel"]
+    nodes = sweep16.case.node_names
+    pick = sweep16.checks[0]
+    for factor, fails in ((1 + EPS, True), (1 - EPS, False)):
+        for c in sweep16.checks:
+            a = sweep16_answer(sweep16, c.point)
+            assert set(c.supply_charge) == {"rise", "fall"} and set(a.supply_charge) == {"rise", "fall"}
+            if c is pick:
+                q = dict(c.supply_charge)
+                q[edge] = c.supply_charge[edge] * (1 + sign * rel * factor)
+                a = dataclasses.replace(a, supply_charge=q)
+            gates, jam = gate_point(a, c.arrival, c.unsettled, nodes, c.supply_charge)
+            g = next(g for g in gates if g.name.endswith("supply charge"))
+            if c is pick:
+                assert g.ok is (not fails), (factor, g.describe(g.worst()))
+                assert [r.item for r in g.rows if not r.ok] == ([edge] if fails else [])
+            else:
+                assert g.ok, (c.point.name, g.describe(g.worst()))
+
+
+def test_the_supply_charge_is_read_back_from_sweep_csv_and_sweep_md(sweep16):
+    """sweep.csv's and sweep.md's VDD charge per point and edge are the
+    answer's, each edge its own."""
+    import pandas as pd
+    df = pd.read_csv(sweep16.run_dir / "sweep.csv")
+    md = (sweep16.run_dir / "sweep.md").read_text()
+    header = next(l for l in md.splitlines() if l.startswith("| point | res |"))
+    col = [c.strip() for c in header.strip("|").split("|")].index("VDD charge rise / fall (fC)")
+    for a in sweep16.answers:
+        for e in ("rise", "fall"):
+            got = df[(df["point"] == a.point.name) & (df["edge"] == e)]["supply_charge_fc"].iloc[0]
+            assert got == pytest.approx(a.supply_charge[e] * 1e15, abs=1e-3), (a.point.name, e)
+        row = next(l for l in md.splitlines() if l.startswith(f"| {a.point.name}"))
+        cell = [c.strip() for c in row.strip("|").split("|")][col]
+        assert cell == f"{a.supply_charge['rise'] * 1e15:.1f} / {a.supply_charge['fall'] * 1e15:.1f}", row
