@@ -347,6 +347,33 @@ and holds both gates just past and just inside their limits on made-up
 samples, one interval or node of one sample failing alone
 (`tests/test_mc_gates.py`).
 
+### The whole question: `obrin mc` over the sweep's points
+
+    .venv/bin/obrin mc [CASE] --pairs all [--mos L] [--vdd L] [--temp L] [--point P]...
+                       [--samples N] [--seed S] [--check N] [--run-dir DIR] [--lib-dir DIR] [--workers N]
+
+With any of the sweep's point options, `obrin mc` answers the user's whole
+question: max |DNL| < 0.5 LSB over corners, supplies and temperatures under
+local mismatch. The case's own corner comes first, then the points asked for
+(`--pairs all`: the 135 of every cornerMOSlv x cornerRES pair). Every point
+answers the same samples (common random numbers: each sample's draws made
+once from the case's line, since the kit's mismatch deviations do not depend
+on its corner sections), so points compare sample for sample. Every sample
+of every point is answered from the point's corner library (its mismatch
+entries built once per library part and shared with the sweep's parts; the
+plan, parts and ngspice runs counted, is printed before building); ngspice
+runs `--check N` samples a point (default spec.toml `[mc] points_check`, 5)
+chosen by the rule above, each gated sample for sample; a point checked on
+at least `[mc] samples` keeps the sigma gate. A point whose library leaves a
+line cell out is named and not answered (`withheld`). It writes `mc.json`,
+`points.csv` (a row per point, side and edge: yield with its Wilson 95 %
+interval, mean, sigma and worst of max |DNL|, the worst sample and bin, the
+rank), `samples/<point>.csv`, `yield_heatmap.png` (the answer's yield of
+both edges over pairs x supply and temperature) and `mc.md`, the worst point
+first (the least yield of both edges, then the largest mean max |DNL|).
+CI runs line4 at its corner and one crossed extreme (mos_ss/res_bcs/1.32 V/
+-40 C), 30 samples, 5 checked (`tests/test_mc_points.py`).
+
 ## A sized ladder as a case
 
 A case may describe a line sized beyond the user's equal ladder
