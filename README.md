@@ -712,6 +712,42 @@ started in the background of a script (`bash -c 'pytest ... & wait'`)
 inherits SIGINT ignored, and OBRIN keeps an ignored signal ignored, as a
 shell's `cmd &` asks (`tests/test_runs.py` runs the stop test both ways).
 
+### The ladder's layout (first step of issue 33)
+
+`python -m obrin.layout.ladder CASE --run-dir DIR` draws the case's rppd
+ladder as a layout macro with KLayout from the kit's own rppd PCell
+(`obrin/layout/ladder.py`; its KLayout script `obrin/layout/ladder_klayout.py`
+runs under the kit's Python, `$PYTHON_EXE`, since OBRIN's venv has no
+klayout module): one device per resistor of the line's netlist, (physical
+stages - 1) x interpolation of them, each with the case's w and l for its
+position, in one row spaced by the kit's own space rules, consecutive ones
+joined in Metal1 head to head, alternately at top and foot, as the kit's
+segmented rppd joins its segments. Every ladder node gets a Metal1 pin and
+label named as the case names it (t1, t1_1, ...), and the LEF abstract
+(SIZE, a PIN per node, OBS on Metal1 for the rest) is written from the drawn
+geometry. The GDS is read back from its layers and compared with the case
+(bodies, w, l, pins) before anything uses it. The drawn links are longer
+than the case's hand-stated `ladder_link`: the extraction of issue 33's
+next step has to use what is drawn.
+
+The kit's DRC deck (`run_drc.py`) then runs on the GDS with every rule set
+it has: the main tables, the extra rules (where Rppd, Sal, pSD and EXTB
+live), density, and antenna, which the deck leaves off by default. It is
+given the macro's top cell and runs in its default deep mode, in one part
+(the deck's parallel runner merges the parts that finished and only logs
+one that raised). Its report database is read into markers per rule. The
+gate is zero violations with one listed miss: a macro alone carries no
+fill, so the chip's global minimum densities (AFil.g, GFil.g, M1.j to M5.j,
+TM1.c, TM2.c) fail on it. Those markers are counted in the run's drc.json
+and named in the unmet row `layout_signoff`, never dropped; any other
+marker fails, and so does a DRC that cannot run or whose report cannot be
+read whole. `tests/test_layout_ladder.py` builds line4's ladder, reads it
+back with a reader of its own (the PCell parameters the GDS stores, the
+PolyRes bodies), reads the LEF with OpenROAD, and plants a Metal1 spacing
+fault, a shortened body, a missing GDS and a garbled report in copies. Not
+built yet: the line placed and routed by OpenROAD around the macro, LVS,
+the pictures.
+
 ## Packages
 
 OBRIN imports numpy, scipy, pandas (the tables it writes and reads: nodes.csv,
