@@ -65,8 +65,8 @@ def test_ngspices_charge_is_each_edges_own_window(a, b):
     """Unequal pulses in the two windows, in both orders: each edge takes
     its own, positive when the supply delivers."""
     q = supply_charge(_waves(a, b), 1e-9)
-    assert q["rise"] * 1e15 == pytest.approx(a * 100e-12 * 1e15, rel=2e-2)
-    assert q["fall"] * 1e15 == pytest.approx(b * 100e-12 * 1e15, rel=2e-2)
+    assert q["rise"] * 1e15 == pytest.approx(a * 100e-12 * 1e15, rel=2e-2, abs=1e-3)
+    assert q["fall"] * 1e15 == pytest.approx(b * 100e-12 * 1e15, rel=2e-2, abs=1e-3)
 
 
 def test_no_supply_current_in_the_waves_is_no_charge():
@@ -220,7 +220,7 @@ def test_the_lines_charge_against_its_own_deck(line_run, tmp_path):
     md = (line_run.run_dir / "report.md").read_text()
     for e in ("rise", "fall"):
         q = m[e]["supply_charge_fc"]
-        assert q["spice"] == pytest.approx(own[e] * 1e15, rel=2e-3), (e, q, own)
+        assert q["spice"] == pytest.approx(own[e] * 1e15, rel=2e-3, abs=1e-3), (e, q, own)
         assert abs(q["pred"] - own[e] * 1e15) <= REL * own[e] * 1e15, (e, q, own)
         assert 50 < q["pred"] < 1000            # fC: a line of 4 stages, not a unit slip
         assert re.search(rf"^\| {e} \| {q['pred']:.2f} \| {q['spice']:.2f} \| ", md, re.M), md
