@@ -12,25 +12,26 @@ from obrin.spec import goal_lsb, limits
 REPO = Path(__file__).resolve().parents[1]
 LINE4 = REPO / "tests" / "cases" / "line4"
 LINE16 = REPO / "tests" / "cases" / "line16"
+CHOSEN = REPO / "tests" / "cases" / "line16_chosen" / "case.toml"
 EDGES = ("rise", "fall")
 
 
 @pytest.mark.unmet("ladder_sizing_flat_dnl")
-def test_sized_ladder_meets_the_dnl_goal(tmp_path, obrin_cli):
-    """`obrin size` sizes the ladder's rppd widths at equal length so the
-    every-fourth-bin drop flattens; the sized line, checked against its own
-    ngspice run, has max |DNL| under the goal on both edges."""
-    from obrin.geometry.case import load_case
-    rc, out, err = obrin_cli(["size", LINE16, "--run-dir", tmp_path / "size"])
-    assert rc == 0, f"obrin size exited {rc}: {err.strip()[-400:]}"
-    sized = tmp_path / "size" / "case.toml"
-    assert load_case(sized).rppd_l_um == load_case(LINE16).rppd_l_um
-    rc, out, err = obrin_cli(["line", sized, "--run-dir", tmp_path / "line"])
-    assert rc == 0, err
-    m = json.loads((tmp_path / "line" / "metrics.json").read_text())
-    for e in EDGES:
-        worst = max(abs(x) for x in m[e]["dnl_lsb"]["spice"])
-        assert worst < goal_lsb(), (e, worst)
+def test_the_chosen_sizing_meets_the_goal_under_mismatch(tmp_path_factory, obrin_cli, mc_lib):
+    """The sizing `obrin size tests/cases/line16` chose (tests/cases/
+    line16_chosen, from reports/size_line16) keeps max |DNL| under the goal
+    on both edges in every Monte Carlo sample at its worst point
+    (mos_fs, 1.32 V, -40 C), the answer's 30 samples with two of them checked
+    in ngspice. The search itself and its ngspice check: tests/test_size.py
+    on line4 in CI, reports/size_line16 on line16."""
+    run = tmp_path_factory.mktemp("chosen") / "mc"
+    rc, out, err = obrin_cli(["mc", CHOSEN, "--point", "mos_fs/1.32/-40", "--samples", "30", "--check", "2",
+                              "--run-dir", run, "--lib-dir", mc_lib])
+    doc = json.loads((run / "mc.json").read_text())
+    worst = next(p for p in doc["points"] if p["point"] == "mos_fs_1.32V_-40C")
+    assert worst["ok"], (worst["point"], worst.get("gates"))          # the checked samples agree
+    assert rc in (0, 1), err[-400:]
+    assert worst["summary"]["pred"]["both"]["yield"] == 1.0, worst["summary"]["pred"]["both"]
 
 
 @pytest.mark.unmet("cycle_jitter_thermal_noise")

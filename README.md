@@ -366,7 +366,7 @@ runs `--check N` samples a point (default spec.toml `[mc] points_check`, 5)
 chosen by the rule above, each gated sample for sample; a point checked on
 at least `[mc] samples` keeps the sigma gate. A point whose library leaves a
 line cell out is named and not answered (`withheld`). It writes `mc.json`,
-`points.csv` (a row per point, side and edge: yield with its Wilson 95 %
+`points.csv` (a row per point, side and edge: yield with its Wilson score
 interval, mean, sigma and worst of max |DNL|, the worst sample and bin, the
 rank), `samples/<point>.csv`, `yield_heatmap.png` (the answer's yield of
 both edges over pairs x supply and temperature) and `mc.md`, the worst point
@@ -454,6 +454,20 @@ sizing tried; `tradeoff.csv`. CI runs a search of line4 at two points on a
 budget of 160 answers and checks its choice in ngspice (`tests/test_size.py`,
 which also holds the search to a known best on a made-up score, its budget
 and its switching margin).
+
+On line16 over the spec's 45 points (`obrin size tests/cases/line16`, made
+again by `obrin reports size_line16`: `reports/size_line16/size.md`, on 8
+cores of a loaded machine): 129 sizings tried, 6975 answers (6.1 a
+second in the pool). The choice, w 0.6/0.8/0.6/0.5 um with 3 dummies at each
+end and a buf_8 first stage, meets the goal with nominal devices at every
+point, worst 0.493 LSB (mos_fs, 1.32 V, -40 C, falling), where the user's
+equal ladder reaches 8.31 LSB; ngspice agrees at its worst and extreme
+points (every line gate passes). Under local mismatch it does not: at its
+three worst points none of 30 samples keeps both edges under the goal (the
+95th percentile of max |DNL| 0.67-0.73 LSB), and no finalist did better, so
+the user's whole question stays unmet (`unmet.toml` `ladder_sizing_flat_dnl`).
+It costs 1367 / 1599 fC of VDD charge per rising / falling edge at tt against
+894 / 1080 fC, and coarsens the LSB from 29.81 / 23.13 ps to 30.81 / 23.96 ps.
 
 ## The nine cells' Liberty
 
