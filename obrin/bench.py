@@ -390,7 +390,7 @@ def stage_list(text: str) -> list:
 
 def count(text: str) -> int:
     """argparse type of a count: an integer of at least 1."""
-    from .spice.run import positive_int
+    from .spice.pool import positive_int
     n = positive_int(text)
     if n is None:
         raise ArgumentTypeError(f"'{text}': a count of at least 1")

@@ -271,12 +271,12 @@ def main(argv=None) -> int:
         return 0
     try:
         if workers is None:
-            from .spice.run import default_workers
+            from .spice.pool import default_workers
             default_workers()           # a bad $OBRIN_WORKERS is named before anything runs
         if args.cmd == "char":
             from .geometry.case import builtin_case, load_case
             from .library import ensure_library
-            from .library.build import Needs
+            from .library.needs import Needs
             case = load_case(args.case or builtin_case())
             needs = None
             if args.cells:

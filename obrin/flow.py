@@ -175,7 +175,7 @@ _JOB_ORDER = ("two_pole/thevenin_ramp", "elmore/thevenin_ramp", "reference", "fu
 def compare(run: LineRun, methods, nets, nodes, slew_in, spice: bool, workers) -> None:
     """Every method but the answer, and the ngspice reference, in one process
     pool (at most `workers`): they are independent of each other."""
-    from .spice.run import run_pool
+    from .spice.pool import run_pool
     jobs = [m for m in methods if m != run.answer] + (["reference"] if spice else [])
     jobs.sort(key=lambda j: _JOB_ORDER.index(j) if j in _JOB_ORDER else len(_JOB_ORDER))
     _SHARED.update(run=run, nets=nets, nodes=nodes, slew_in=slew_in)

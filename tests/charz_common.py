@@ -6,7 +6,7 @@ import importlib
 
 import pytest
 
-from obrin.charz import check
+from obrin.charz import check, check_judge
 from obrin.charz.check import simulate_checks
 from obrin.liberty.reader import read_liberty_tables
 from obrin.liberty.writer import write_liberty
@@ -86,7 +86,7 @@ def swap_visibility(lib, sims: list, what=("cell", "transition"),
             continue
         swapped = copy.deepcopy(lib)
         swap_rise_fall(swapped, p.cell, p.pin, what)
-        for r in check._timing_results(swapped.cells[p.cell], p, sim, tolerances):
+        for r in check_judge._timing_results(swapped.cells[p.cell], p, sim, tolerances):
             if r.entry == "timing_sense":
                 continue
             key = (r.cell, r.related_pin, p.when, r.where)

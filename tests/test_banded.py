@@ -1,6 +1,6 @@
-"""The answer's solver (obrin.dcalc.csm_banded) held against the full
+"""The answer's solver (obrin.line.csm_banded) held against the full
 network: the reduction, the travelling window and the step, each checked on
-its own against the dense full-network solve (obrin.dcalc.csm_line.solve_line_csm),
+its own against the dense full-network solve (obrin.line.csm_line.solve_line_csm),
 which solves the same cell equations on every extracted node; and the fault
 feared most, a reduction that drops series resistance, planted and caught.
 """
@@ -10,7 +10,7 @@ import numpy as np
 import pytest
 
 from obrin.checks.gates import GateError, rel_abs_gate
-from obrin.dcalc.csm_line import line_load_models, solve_line_csm
+from obrin.line.csm_line import line_load_models, solve_line_csm
 from obrin.line.answer import answer_line, ladder_nets, line_drivers_csm
 from obrin.rcnet.build import build_line
 from obrin.reduction.ticer import ReductionError, reduce_rc
@@ -168,7 +168,7 @@ def test_batch_equals_single_questions(line4, models):
 def test_planted_merge_before_the_line_forgets_is_caught(line4, models, monkeypatch):
     """Plant: follow the first question from the first tap on, whatever the
     state. The input edge still shows there, and the batch gate sees it."""
-    import obrin.dcalc.csm_banded as cb
+    import obrin.line.csm_banded as cb
     slews = [20e-12, 300e-12]
     vdd = line4.case.corner.vdd
     one = answer_line(line4, models, vdd, [slews[1]], record=False)[0]

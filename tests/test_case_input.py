@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 
 from obrin.geometry.case import CASES_DIR, builtin_case, load_case
-from obrin.geometry.tomlfile import InputError
+from obrin.tomlfile import InputError
 from obrin.kit import KitError, load_kit
 from obrin.kit.corner import Corner
 from obrin.kit.layers import LefError, read_tech_lef
@@ -428,7 +428,7 @@ def test_bad_bytes_name_their_line(tmp_path):
 
 
 def test_a_file_too_large_to_be_a_case(tmp_path):
-    from obrin.geometry.tomlfile import MAX_BYTES
+    from obrin.tomlfile import MAX_BYTES
     path = tmp_path / "case.toml"
     pad = "#" * 99 + "\n"
     path.write_text(BASE + pad * ((MAX_BYTES - len(BASE)) // len(pad)))
@@ -546,7 +546,7 @@ def test_a_case_that_is_not_a_regular_file_is_refused_at_once(tmp_path, kind):
     import os
     import threading
     from obrin.geometry.case import load_case
-    from obrin.geometry.tomlfile import InputError
+    from obrin.tomlfile import InputError
     if kind == "fifo":
         path = tmp_path / "case.toml"
         os.mkfifo(path)

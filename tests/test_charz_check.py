@@ -19,9 +19,11 @@ import pytest
 from charz_common import (CHARZ_MEASUREMENT, charz_module, check_module, fails, faulty_copy,
                           independent_checks, leakage_module, seen, spice_measure, swap_rise_fall,
                           swap_visibility, waveform_module)
+from obrin.charz import check_judge
 from obrin.charz.cells import CELLS, CharzError, cell_spec, side_states, when_of
 from obrin.charz.check import (DRIVERS, POINT_KINDS, TIMED_KINDS, CheckPoint, LeakPoint, RampPoint,
-                               check_liberty, check_points, max_cap_points, source_edge_time)
+                               check_points, max_cap_points, source_edge_time)
+from obrin.charz.check_judge import check_liberty
 from obrin.charz.gates import (ARC_CLASSES, CHECK_TOLERANCES, CLASS_TIMING_REL, SWAP_EXCESS,
                                TIMING_ENTRIES, Tolerance, arc_class, excess, tolerance_for, within)
 from obrin.kit.corner import Corner
@@ -321,30 +323,33 @@ def _defined_in(module):
 
 
 def test_check_imports_no_measurement_of_the_characterisation():
-    """check.py imports nothing from characterise.py, waveform.py, leakage.py
-    nor spice/measure.py, names nothing they define, and renders its own
-    decks only."""
-    src = Path(check_module.__file__)
-    imports = _imports(src)
-    mods = {m for m, _ in imports}
+    """The check (check.py, its simulation; check_judge.py, its judging)
+    imports nothing from characterise.py, waveform.py, leakage.py nor
+    spice/measure.py, names nothing they define, and renders its own decks
+    only."""
     theirs_mods = {charz_module.__name__, waveform_module.__name__, leakage_module.__name__,
                    spice_measure.__name__}
-    assert not mods & theirs_mods, imports
     theirs = set().union(*(_defined_in(m) for m in (charz_module, waveform_module, leakage_module,
                                                     spice_measure)))
     assert theirs >= {"measure_edge", "ramp_0_100", "crossing", "edge_times", "T_FIRST",
                       "T_GUARD", "edge_windows", "max_step", "run_slew", "pwl_points",
                       "run_leakage", "measure_leakage"}
-    tree = ast.parse(src.read_text())
-    used = {n.id for n in ast.walk(tree) if isinstance(n, ast.Name)}
-    used |= {n.attr for n in ast.walk(tree) if isinstance(n, ast.Attribute)}
-    used |= {n for _, ns in imports for n in ns}
-    assert not used & theirs, used & theirs
-    decks = {c.args[0].value for c in ast.walk(tree) if isinstance(c, ast.Call)
-             and getattr(c.func, "id", None) == "template"}
+    decks = set()
+    for module in (check_module, check_judge):
+        src = Path(module.__file__)
+        imports = _imports(src)
+        mods = {m for m, _ in imports}
+        assert not mods & theirs_mods, imports
+        tree = ast.parse(src.read_text())
+        used = {n.id for n in ast.walk(tree) if isinstance(n, ast.Name)}
+        used |= {n.attr for n in ast.walk(tree) if isinstance(n, ast.Attribute)}
+        used |= {n for _, ns in imports for n in ns}
+        assert not used & theirs, used & theirs
+        decks |= {c.args[0].value for c in ast.walk(tree) if isinstance(c, ast.Call)
+                  and getattr(c.func, "id", None) == "template"}
+        for v in vars(module).values():
+            assert getattr(v, "__module__", None) not in theirs_mods, v
     assert decks == {"charz_check.sp", "check_leakage.sp"}
-    for v in vars(check_module).values():
-        assert getattr(v, "__module__", None) not in theirs_mods, v
     for deck in decks:
         text = (src.parent.parent / "spice" / "decks" / deck).read_text()
         assert "${measures}" in text and "meas" in text

@@ -4,7 +4,7 @@ The sweep's CI sample (tests/conftest.py sweep16) builds the cells' parts of
 spec.toml [sweep] extremes, mos_ss 125 C 1.08 V and mos_ff -40 C 1.32 V,
 with the line's two cells (buf_2, inv_1): a fixed list, the same on every
 commit. Each part's Liberty goes through the independent real-driver check
-as `python -m obrin.charz.check_report` runs it (every arc, state and point
+as `python -m obrin.checks.check_report` runs it (every arc, state and point
 kind, each output at its max_capacitance, leakage; the points placed at the
 corner): no timed point set aside; every record of a cell the judgement
 writes within its class bound (a miss there fails CI); a cell the
@@ -26,7 +26,7 @@ def _extremes():
 
 @pytest.fixture(scope="module", params=range(2), ids=("slow_end", "fast_end"))
 def corner_check(request, sweep16, sweep_lib_root):
-    from obrin.charz.check_report import check_library
+    from obrin.checks.check_report import check_library
     mos, vdd, temp = _extremes()[request.param]
     part = sweep_lib_root / f"sg13g2_{mos}_{temp:g}C_{vdd:g}V"
     assert (part / "manifest.json").is_file(), f"the sweep built no cells' part {part}"
@@ -43,7 +43,7 @@ def test_the_written_cells_pass_and_each_left_out_is_listed(corner_check):
     """The judgement's verdict at the corner: the cells it writes hold every
     record within its class bound; each cell it leaves out stands on the
     unmet list at this corner, with the record that put it there."""
-    from obrin.charz.check_report import _row, left_out
+    from obrin.checks.check_report import _row, left_out
     from obrin.unmet import load_unmet
     out = left_out(corner_check)
     written = [c for c in corner_check["cells"] if c not in out]
@@ -71,7 +71,7 @@ def test_the_verdict_is_written_into_the_part(corner_check, tmp_path):
     import json
     import shutil
     from pathlib import Path
-    from obrin.charz.check_report import left_out
+    from obrin.checks.check_report import left_out
     from obrin.library.build import withhold
     out = left_out(corner_check)
     src = Path(corner_check["part"])
@@ -86,7 +86,7 @@ def test_the_verdict_is_written_into_the_part(corner_check, tmp_path):
 @pytest.mark.unmet("liberty_cells_left_out_at_corners")
 def test_no_cell_left_out_at_the_corners():
     """The committed check of the nine cells at the slow and fast corner
-    (reports/liberty_corners.md, python -m obrin.charz.check_report): every
+    (reports/liberty_corners.md, python -m obrin.checks.check_report): every
     cell written at both, none left out."""
     import re
     from pathlib import Path

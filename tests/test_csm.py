@@ -11,9 +11,11 @@ import numpy as np
 import pytest
 
 from obrin.charz.characterise import characterise
-from obrin.dcalc.csm import (TABLE_ABS, TABLE_REL, CsmError, CsmModel, fit_csm,
-                             library_input_waves, simulate_load, split_cell, table_errors)
-from obrin.dcalc.csm_line import compare_line, line_load_models, solve_line_csm
+from obrin.dcalc.csm import CsmError, CsmModel, split_cell
+from obrin.dcalc.csm_check import TABLE_ABS, TABLE_REL, fit_csm, library_input_waves, table_errors
+from obrin.dcalc.csm_integrate import simulate_load
+from obrin.checks.line_compare import compare_line
+from obrin.line.csm_line import line_load_models, solve_line_csm
 from obrin.geometry.case import builtin_case, load_case
 from obrin.kit.corner import Corner
 from obrin.kit.layers import read_tech_lef

@@ -19,7 +19,8 @@ import pytest
 from obrin.checks.driver_models import (CSM_SLEWS, EDGES, LOADS, DriverModelCheck, cell_arcs,
                                         csm_playback, driven_by, load_net)
 from obrin.checks.gates import GateError
-from obrin.dcalc.csm import measure_csm, simulate_load
+from obrin.dcalc.csm import measure_csm
+from obrin.dcalc.csm_integrate import simulate_load
 from obrin.dcalc.csm_netlist import netlist_files, table2d_text
 from obrin.dcalc.playback import PlayCase, csm_driver, play, transistor_driver, transistor_on_net
 from obrin.kit.corner import Corner
@@ -43,7 +44,7 @@ def corner():
 @pytest.fixture(scope="module")
 def inv(kit, corner, tmp_path_factory):
     """inv_1's CSM at tt, 27 C, 1.2 V, measured on the library's grid."""
-    from obrin.library.build import CSM_RECIPE
+    from obrin.library.needs import CSM_RECIPE
     return measure_csm(kit, corner, INV, tmp_path_factory.mktemp("inv_csm"), workers=2, **CSM_RECIPE)
 
 

@@ -1,4 +1,4 @@
-"""The nine cells extracted from the kit's GDS (obrin.kit.extract): each
+"""The nine cells extracted from the kit's GDS (obrin.layout.extract): each
 matches the kit's CDL in netgen (devices, connections, w and l) with the
 kit's pin order and its parasitic capacitance; a changed width or length, a
 missing device, a netlist line of another kind and a report without a
@@ -10,8 +10,8 @@ import pytest
 
 from obrin.charz.cells import CELLS
 from obrin.environment import EnvironmentMissing
-from obrin.kit import extract
-from obrin.kit.extract import ExtractError, extract_cells, lvs_cell, parse_extracted
+from obrin.layout import extract
+from obrin.layout.extract import ExtractError, extract_cells, lvs_cell, parse_extracted
 from obrin.kit.pdk import load_kit
 from obrin.spice.deck import CELL_PINS
 

@@ -1,5 +1,5 @@
 """Cells extracted from the kit's layout, characterised like the plain ones,
-against the kit's shipped tables (obrin.charz.extracted): a sample of three
+against the kit's shipped tables (obrin.checks.extracted): a sample of three
 (one multi-input, and buf_2, whose edge drives every characterisation) at
 the shipped typical conditions in CI, every extracted timing table within
 spec.toml shipped_median_extracted_rel; the gate's limits just past each
@@ -8,7 +8,7 @@ named; the worst of several arcs taken, in both orders."""
 import pandas as pd
 import pytest
 
-from obrin.charz.extracted import SHIPPED, compare_at, gate, missing_cells, shipped_corner, verdicts
+from obrin.checks.extracted import SHIPPED, compare_at, gate, missing_cells, shipped_corner, verdicts
 from obrin.kit.pdk import load_kit
 from obrin.spec import limits
 
@@ -93,7 +93,7 @@ def test_the_bench_names_the_extracted_build_and_its_extraction():
 @pytest.mark.unmet("shipped_median_extracted_cells")
 def test_every_extracted_cell_within_the_gate_at_the_three_corners():
     """The committed comparison of the nine extracted cells at typ, slow and
-    fast (reports/shipped_extracted.md, python -m obrin.charz.extracted):
+    fast (reports/shipped_extracted.md, python -m obrin.checks.extracted):
     every cell within the gate at every corner, else the cell left out of
     the extracted Liberty."""
     import re
@@ -137,7 +137,7 @@ def test_a_cell_that_misses_at_one_corner_is_left_out_of_every_corner(two_corner
     a judgement with no miss writes it back."""
     import json
     from pathlib import Path
-    from obrin.charz.extracted import leave_out
+    from obrin.checks.extracted import leave_out
     from obrin.library import open_library
     from obrin.library.build import withhold
     lib_typ, lib_slow, t, unmatched = two_corners

@@ -17,7 +17,7 @@ import pytest
 
 from charz_common import swap_rise_fall
 from obrin import ObrinError
-from obrin.charz.check import check_liberty
+from obrin.charz.check_judge import check_liberty
 from obrin.checks.line_gates import gap_gate
 from obrin.kit.corner import Corner
 from obrin.liberty.reader import read_liberty_tables

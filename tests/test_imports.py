@@ -9,6 +9,9 @@ to X; importing P.m from outside package P runs P's __init__ first, so that
 is an edge to P too.
 
 - no circle: no two modules that reach each other, no module importing itself;
+- no import runs up a floor: every module sits on one floor of FLOORS (its
+  folder's, or its own for a top-level file) and imports only from its own
+  floor or those below it, so a walk down the imports never climbs back;
 - the bottom (ObrinError, spec, files, environment, kit, the TOML reader)
   imports nothing above it;
 - the corner library (library, charz, liberty) never reaches the flow, the
@@ -34,7 +37,41 @@ ROOT = obrin.__name__
 
 # the bottom: what every layer may use; it uses nothing above it
 BOTTOM = ("obrin", "obrin.spec", "obrin.files", "obrin.environment", "obrin.kit", "obrin.kit.pdk",
-          "obrin.geometry", "obrin.geometry.tomlfile")
+          "obrin.tomlfile")
+
+# The floors, bottom first: a module imports from its own floor or below,
+# never above. Each entry is a folder (every module in it) or a top-level
+# file; "obrin" is the package's own __init__ alone. The order is what the
+# code needs: the kit's files are read before anything asks for a tool
+# (environment names the kit's missing files); the cells' layout extraction
+# runs Magic and netgen on the kit's GDS and compares the decks' subcircuit
+# pins (above spice), below the characterisation that measures the extracted
+# cells; the cells' characterisation and Liberty sit below the case file
+# (geometry reads the cell list), the
+# nets and their reduction below the cell-level delay calculators (dcalc),
+# which sit below the corner library that stores their models; the whole
+# line's solvers (line) are above both, the comparisons and checks above the
+# line they judge, the report above the checks, the questions over many
+# points (sweep, mc, size) above the report whose bins they print, and the
+# commands on top.
+FLOORS = (
+    ("obrin", "obrin.spec", "obrin.files", "obrin.tomlfile", "obrin.progress", "obrin.threads",
+     "obrin.unmet", "obrin.runfolder"),
+    ("obrin.kit",),
+    ("obrin.environment",),
+    ("obrin.spice",),
+    ("obrin.layout",),
+    ("obrin.liberty", "obrin.charz"),
+    ("obrin.geometry",),
+    ("obrin.rcnet", "obrin.reduction", "obrin.parasitics"),
+    ("obrin.dcalc",),
+    ("obrin.library",),
+    ("obrin.line",),
+    ("obrin.checks", "obrin.sta", "obrin.sdf", "obrin.synth", "obrin.peer"),
+    ("obrin.report",),
+    ("obrin.sweep", "obrin.mc", "obrin.size"),
+    ("obrin.flow", "obrin.cli", "obrin.bench"),
+)
 CORNER_LIBRARY = ("obrin.library", "obrin.charz", "obrin.liberty")
 ABOVE_CORNER_LIBRARY = ("obrin.flow", "obrin.line", "obrin.sweep", "obrin.report", "obrin.sta")
 
@@ -151,6 +188,44 @@ def strays(graph: dict, layer: tuple) -> list:
     return [(m, t, line) for m in layer for t, line in sorted(graph[m].items()) if t not in layer]
 
 
+def floor_of(module: str, floors: tuple, root: str = ROOT):
+    """(index, entry) of the floor entry a module belongs to: the longest
+    entry that is the module or a package holding it (the root entry holds
+    the root module alone); None if no floor holds it."""
+    best = None
+    for i, floor in enumerate(floors):
+        for entry in floor:
+            if module == entry or (entry != root and module.startswith(entry + ".")):
+                if best is None or len(entry) > len(best[1]):
+                    best = (i, entry)
+    return best
+
+
+def climbs(graph: dict, floors: tuple, root: str = ROOT) -> list:
+    """(module, imported, line, its floor entry, the imported one's) for every
+    import that runs up a floor, and (module, None, 0, None, None) for every
+    module no floor holds."""
+    out = []
+    for m in sorted(graph):
+        here = floor_of(m, floors, root)
+        if here is None:
+            out.append((m, None, 0, None, None))
+            continue
+        for t, line in sorted(graph[m].items()):
+            there = floor_of(t, floors, root)
+            if there is not None and there[0] > here[0]:
+                out.append((m, t, line, here[1], there[1]))
+    return out
+
+
+def describe_climb(c: tuple, files: dict | None = None) -> str:
+    m, t, line, here, there = c
+    if t is None:
+        return f"    {m}: on no floor (add its folder to FLOORS)"
+    where = f"{shown(files, m)}:{line}" if files else f"line {line}"
+    return f"    {m} -> {t}  ({where}): {here} imports from {there}, a floor above it"
+
+
 def reaches(graph: dict, starts: tuple, forbidden: tuple) -> list:
     """For every module under `starts` that reaches a module under
     `forbidden` through any chain of imports: the chain, shortest first."""
@@ -229,6 +304,57 @@ def test_the_layer_checks_see_a_planted_import():
     assert reaches(graph, ("obrin.liberty",), ("obrin.sweep",)) == []
 
 
+# the imports that ran up a floor before issue 47, as they were (8f84452):
+# the whole line's solvers among the cell-level delay calculators reaching
+# up for the line's network and its gates, comparisons of built libraries
+# inside characterisation, the kit reading the TOML reader of the case file
+# and running the extraction's tools
+OLD_CLIMBS = {
+    "obrin.dcalc.csm_line": {"obrin.line.predict": 108, "obrin.checks.gates": 342, "obrin.dcalc.csm": 14},
+    "obrin.dcalc.csm_pi": {"obrin.line.predict": 15},
+    "obrin.dcalc.thevenin_line": {"obrin.line.predict": 22},
+    "obrin.charz.extracted": {"obrin.library": 48, "obrin.charz.cells": 26},
+    "obrin.charz.check_report": {"obrin.library.build": 40},
+    "obrin.kit.extract": {"obrin.environment": 86, "obrin.spice.deck": 147},
+    "obrin.kit.pdk": {"obrin.geometry.tomlfile": 15, "obrin.spec": 16},
+    # and what they import that stays put: no climb
+    "obrin.dcalc.csm": {"obrin.spice.run": 49}, "obrin.line.predict": {"obrin.dcalc.ceff": 221},
+    "obrin.dcalc.ceff": {}, "obrin.checks.gates": {}, "obrin.charz.cells": {}, "obrin.library": {},
+    "obrin.library.build": {}, "obrin.environment": {"obrin.kit.pdk": 34}, "obrin.spice.deck": {},
+    "obrin.spice.run": {}, "obrin.geometry.tomlfile": {}, "obrin.spec": {},
+}
+
+
+def test_the_floor_check_sees_every_climb_of_the_old_layout():
+    found = climbs(OLD_CLIMBS, FLOORS)
+    assert [(m, t, here, there) for m, t, _, here, there in found] == [
+        ("obrin.charz.check_report", "obrin.library.build", "obrin.charz", "obrin.library"),
+        ("obrin.charz.extracted", "obrin.library", "obrin.charz", "obrin.library"),
+        ("obrin.dcalc.csm_line", "obrin.checks.gates", "obrin.dcalc", "obrin.checks"),
+        ("obrin.dcalc.csm_line", "obrin.line.predict", "obrin.dcalc", "obrin.line"),
+        ("obrin.dcalc.csm_pi", "obrin.line.predict", "obrin.dcalc", "obrin.line"),
+        ("obrin.dcalc.thevenin_line", "obrin.line.predict", "obrin.dcalc", "obrin.line"),
+        ("obrin.kit.extract", "obrin.environment", "obrin.kit", "obrin.environment"),
+        ("obrin.kit.extract", "obrin.spice.deck", "obrin.kit", "obrin.spice"),
+        ("obrin.kit.pdk", "obrin.geometry.tomlfile", "obrin.kit", "obrin.geometry"),
+    ]
+    assert "obrin.dcalc.csm_line -> obrin.line.predict  (line 108): obrin.dcalc imports from obrin.line" \
+        in describe_climb(found[3])
+
+
+def test_the_floor_check_places_every_module_and_holds_the_root_alone():
+    graph = {"obrin": {}, "obrin.files": {"obrin": 1}, "obrin.newfolder.thing": {"obrin.files": 2},
+             "obrin.kit.pdk": {"obrin.kit": 3}, "obrin.kit": {}}
+    # the root entry holds "obrin" alone, never a module below it
+    assert floor_of("obrin.newfolder.thing", FLOORS) is None
+    assert floor_of("obrin.line.csm_line", FLOORS) == (10, "obrin.line")
+    assert climbs(graph, FLOORS) == [("obrin.newfolder.thing", None, 0, None, None)]
+    # a floor's own folders import each other both ways; down is free
+    same = {"obrin.mc.points": {"obrin.sweep.grid": 1}, "obrin.sweep.grid": {"obrin.kit.corner": 2},
+            "obrin.kit.corner": {}}
+    assert climbs(same, FLOORS) == []
+
+
 # --- OBRIN itself ------------------------------------------------------------------
 
 def test_no_import_circle():
@@ -236,6 +362,14 @@ def test_no_import_circle():
     assert len(graph) > 50 and graph["obrin.flow"], "the walker found no package to read"
     found = circles(graph)
     assert not found, "import circles in obrin:\n" + "\n".join(describe(graph, files, c) for c in found)
+
+
+def test_no_import_runs_up_a_floor():
+    graph, files = import_graph()
+    bad = climbs(graph, FLOORS)
+    gone = [e for f in FLOORS for e in f if not any(m == e or m.startswith(e + ".") for m in graph)]
+    assert not bad and not gone, "imports that run up a floor:\n" + "\n".join(
+        describe_climb(c, files) for c in bad) + (f"\nfloors name what the package lacks: {gone}" if gone else "")
 
 
 def test_the_bottom_imports_nothing_above_it():

@@ -14,8 +14,8 @@ import pytest
 from obrin import ObrinError
 from obrin.cli import main
 from obrin.dcalc.csm import CsmError
-from obrin.dcalc.csm_line import line_load_models, solve_line_csm
-from obrin.dcalc.jam import JAM_DV, LineJamError, LineSlowError, stuck_verdict
+from obrin.line.csm_line import line_load_models, solve_line_csm
+from obrin.line.jam import JAM_DV, LineJamError, LineSlowError, stuck_verdict
 from obrin.geometry.case import load_case
 from obrin.kit.layers import read_tech_lef
 from obrin.line.answer import answer_line, ladder_nets, line_drivers_csm

@@ -230,7 +230,7 @@ def test_library_needs_every_characterised_cell_without_the_flow():
     """The corner library takes its cells from the characterisation layer
     (obrin/charz/cells.py CELLS), never from obrin.flow (which imports it)."""
     code = ("import sys; from obrin.geometry.case import builtin_case, load_case; "
-            "from obrin.library.build import needs_of; n = needs_of(load_case(builtin_case('line4'))); "
+            "from obrin.library.needs import needs_of; n = needs_of(load_case(builtin_case('line4'))); "
             "print(sorted(n.nldm), sorted(n.csm), 'obrin.flow' in sys.modules)")
     out = subprocess.run([sys.executable, "-c", code], capture_output=True, text=True, check=True).stdout
     assert out.strip() == f"{sorted(CELLS)} ['sg13g2_buf_2', 'sg13g2_inv_1'] False"
@@ -242,19 +242,19 @@ def test_nldm_recipe_follows_what_the_tables_mean(monkeypatch, change):
     """An entry is remade when its recipe differs: every input of what its
     tables mean moves the recipe (each change alone)."""
     import importlib
-    cells, characterise, waveform, build = (importlib.import_module(f"obrin.{m}") for m in (
-        "charz.cells", "charz.characterise", "charz.waveform", "library.build"))
+    cells, characterise, waveform, needs = (importlib.import_module(f"obrin.{m}") for m in (
+        "charz.cells", "charz.characterise", "charz.waveform", "library.needs"))
     kit = load_kit()
     cell = "sg13g2_nor2_1"
-    base = build.nldm_recipe(kit, cell)
-    assert build.nldm_recipe(kit, cell) == base
+    base = needs.nldm_recipe(kit, cell)
+    assert needs.nldm_recipe(kit, cell) == base
     if change == "slews":
-        monkeypatch.setattr(build, "SLEW_INDEX", (*SLEW_INDEX[:-1], 3e-9))
+        monkeypatch.setattr(needs, "SLEW_INDEX", (*SLEW_INDEX[:-1], 3e-9))
     elif change == "loads":
         monkeypatch.setattr(cells, "X1_LOADS", (*cells.X1_LOADS[:-1], 250e-15))
     elif change == "inputs":
         monkeypatch.setattr(cells, "cell_inputs", lambda kit, spec: ["B", "A"])
-        monkeypatch.setattr(build, "cell_inputs", cells.cell_inputs)
+        monkeypatch.setattr(needs, "cell_inputs", cells.cell_inputs)
     elif change == "states":      # nor2 read as a nand2: the side input's sensitising value flips
         monkeypatch.setitem(CELLS, cell, cells.CellSpec(cell, "Y", "!(A&B)", 1, 8e3))
     elif change == "ref_driver":
@@ -267,7 +267,7 @@ def test_nldm_recipe_follows_what_the_tables_mean(monkeypatch, change):
         monkeypatch.setattr(characterise, "METHOD_VERSION", characterise.METHOD_VERSION + 1)
     else:
         monkeypatch.setattr(characterise, "RULES", characterise.RULES + " One more rule.")
-    assert build.nldm_recipe(kit, cell) != base
+    assert needs.nldm_recipe(kit, cell) != base
 
 
 def test_thevenin_fits_are_derived_from_the_stored_liberty(line_run):
@@ -684,7 +684,7 @@ def test_library_stamps_the_decks_its_entries_are_made_with():
     # the mismatch entries stamp their own decks (and the kit's mismatch
     # files) in their recipes: a change remakes those entries alone
     from obrin.dcalc import csm_mismatch
-    from obrin.library.build import mismatch_recipe
+    from obrin.library.needs import mismatch_recipe
     from obrin.rcnet import rppd_mismatch
     for mod, f in ((csm_mismatch, "dcalc/csm_mismatch.py"), (rppd_mismatch, "rcnet/rppd_mismatch.py")):
         own = set(re.findall(r'template\("([^"]+)"\)', (root / f).read_text()))
@@ -699,7 +699,8 @@ def test_a_plan_counts_the_runs_a_build_takes(corner_lib, corner_lib_dir, librar
     session's build made, and planned_runs the very count of ngspice runs
     that build logged; on the built library nothing, and so no run."""
     from obrin.geometry.case import builtin_case, load_case
-    from obrin.library.build import build_plan, needs_of, planned_runs
+    from obrin.library.build import build_plan
+    from obrin.library.needs import needs_of, planned_runs
     case = load_case(builtin_case("line4"))
     kit, corner = corner_lib.kit, corner_lib.corner
     plan = build_plan(kit, corner, needs_of(case), tmp_path / "none")

@@ -189,12 +189,12 @@ def test_the_characterisation_check_and_the_shipped_median_pass_at_their_limits(
 @pytest.mark.parametrize("edge", EDGES)
 @pytest.mark.parametrize("side", (1, -1))
 def test_compare_line_names_one_gap_bin_and_node(edge, side):
-    """csm_line.compare_line (the dense solver's own gates): one gap just past
+    """line_compare.compare_line (the dense solver's own gates): one gap just past
     its floor fails alone (two gaps share a moved node: the node after t1
     moves, so t1-t1_1 and t1_1-t1_2 both fail, named); one DNL bin alone
     (every node after it moved); one node's end-point INL alone. Both sides,
     both edges; just inside passes."""
-    from obrin.dcalc.csm_line import compare_line
+    from obrin.checks.line_compare import compare_line
     lim = limits()
     ref = reference()
     slew = {e: {n: 1e-11 for n in NODES} for e in EDGES}

@@ -242,7 +242,7 @@ def inv_csm(tmp_path_factory):
     from obrin.dcalc.csm import measure_csm
     from obrin.kit.corner import Corner
     from obrin.kit.pdk import load_kit
-    from obrin.library.build import CSM_RECIPE
+    from obrin.library.needs import CSM_RECIPE
     kit, corner = load_kit(), Corner()
     return kit, corner, measure_csm(kit, corner, "sg13g2_inv_1", tmp_path_factory.mktemp("inv_csm"),
                                     workers=2, **CSM_RECIPE)

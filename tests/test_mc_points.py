@@ -387,7 +387,7 @@ def test_a_mismatch_entrys_runs_are_counted_from_the_kit():
     and two per kit draw of the rppd (nsmm_rsh, nsmm_w, nsmm_l)."""
     from obrin.kit.corner import Corner
     from obrin.kit.pdk import load_kit
-    from obrin.library.build import planned_runs
+    from obrin.library.needs import planned_runs
     from obrin.spice.deck import kit_subckt
     kit = load_kit()
     mos = lambda c: sum(1 for l in kit_subckt(kit, c).splitlines()[1:]

@@ -17,8 +17,8 @@ import numpy as np
 import pytest
 
 from obrin.checks.gates import rel_abs_gate
-from obrin.dcalc.csm import TABLE_ABS, TABLE_REL
-from obrin.dcalc.csm_pi import simulate_pi
+from obrin.dcalc.csm_check import TABLE_ABS, TABLE_REL
+from obrin.line.csm_pi import simulate_pi
 from obrin.dcalc.playback import thevenin_line_playback, transistor_on_net
 from obrin.line.methods import ANSWER, METHODS, split_method
 from obrin.rcnet.network import RCNet, Resistor

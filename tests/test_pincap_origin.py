@@ -1,7 +1,7 @@
 """Where an extracted pin's capacitance comes from (obrin.charz.pincap_origin):
 the netlist variants it writes and Magic's capacitors by class, on a
 made-up extracted cell (the ngspice measurement itself runs in
-`python -m obrin.charz.extracted`, reports/shipped_extracted.md)."""
+`python -m obrin.checks.extracted`, reports/shipped_extracted.md)."""
 from types import SimpleNamespace
 
 import pytest

@@ -8,7 +8,7 @@ import pytest
 
 from obrin import ObrinError
 from obrin.progress import PROGRESS_ENV, Progress, note
-from obrin.spice.run import run_pool
+from obrin.spice.pool import run_pool
 
 
 class Terminal(io.StringIO):

@@ -160,7 +160,7 @@ def test_the_default_arc_is_judged_at_its_states_worst_slew():
     """Two states of a pin reach the cell with different slews: the default
     arc (the largest of its states) is predicted at each state's own slew and
     the largest taken, which on a table rising with slew is the slower one's."""
-    from obrin.charz import check
+    from obrin.charz import check_judge
     arc = SimpleNamespace(timing_sense="positive_unate",
                           tables={k: TABLE for k in ("cell_rise", "cell_fall", "rise_transition",
                                                      "fall_transition")})
@@ -173,7 +173,7 @@ def test_the_default_arc_is_judged_at_its_states_worst_slew():
         return SimpleNamespace(point=p, edges=[{"input_slew": slew, "delay": delay,
                                                 "output_slew": delay, "output_edge": "rise"}])
     group = [sim("A0&!A1", 30e-12, 20e-12), sim("!A0&A1", 150e-12, 35e-12)]
-    got = {r.entry: r for r in check._default_results(cell, group, None)}
+    got = {r.entry: r for r in check_judge._default_results(cell, group, None)}
     want = max(lookup(TABLE, 30e-12, load), lookup(TABLE, 150e-12, load))
     assert want == pytest.approx(lookup(TABLE, 150e-12, load), rel=1e-12, abs=1e-18)
     for k in ("cell_rise", "rise_transition"):
@@ -214,8 +214,9 @@ def test_the_answers_table_lookup_extends_its_edge_cells():
     """The current-source model's bilinear tables (Grid2, the stacked lookup
     of the dense solver and the banded kernel's compiled one) off the grid in
     both axes and in the last interval, on a table whose every corner differs."""
-    from obrin.dcalc.banded_kernel import _lookup
-    from obrin.dcalc.csm import Grid2, StageTables, _Stacked
+    from obrin.line.banded_kernel import _lookup
+    from obrin.dcalc.csm import Grid2, StageTables
+    from obrin.dcalc.csm_integrate import _Stacked
     rng = np.random.default_rng(9)
     vals = rng.uniform(-1e-3, 1e-3, (4, 5, 5))          # J and four C channels, all distinct
     g = Grid2(-0.2, 0.4, -0.2, 0.35, vals)

@@ -252,7 +252,7 @@ def test_killed_library_build_leaves_no_process(corner_lib, tmp_path, monkeypatc
 _POOL_SCRIPT = """
 import os, sys, time
 from pathlib import Path
-from obrin.spice.run import run_pool
+from obrin.spice.pool import run_pool
 d = Path(sys.argv[1])
 
 def job(k):

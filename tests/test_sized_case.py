@@ -13,7 +13,7 @@ from pathlib import Path
 import pytest
 
 from obrin.geometry.case import load_case
-from obrin.geometry.tomlfile import InputError
+from obrin.tomlfile import InputError
 
 REPO = Path(__file__).resolve().parents[1]
 SIZED4 = REPO / "tests" / "cases" / "line4_sized"

@@ -105,7 +105,7 @@ def test_a_case_off_the_spec_pairs_is_refused_naming_its_line(tmp_path, monkeypa
     its res line."""
     from obrin.flow import run_line
     from obrin.geometry.case import builtin_case
-    from obrin.geometry.tomlfile import InputError
+    from obrin.tomlfile import InputError
     _spec_without(monkeypatch, ("mos_tt", "res_wcs"))
     text = builtin_case("line4").read_text()
     assert text.count('res = "res_typ"') == 1

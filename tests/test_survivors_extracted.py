@@ -1,5 +1,5 @@
-"""The extracted cells' gate and report (obrin.charz.extracted) and the
-corner check's median (obrin.charz.check_report) on made-up figures, no
+"""The extracted cells' gate and report (obrin.checks.extracted) and the
+corner check's median (obrin.checks.check_report) on made-up figures, no
 ngspice: a median exactly at its limit passes, just past it fails, just
 inside passes; shipped_extracted.md names the worst extracted timing table,
 whichever order the tables come in; liberty_corners.md's "median abs error"
@@ -12,7 +12,7 @@ import pandas as pd
 import pytest
 
 from obrin.charz.check import CheckResult
-from obrin.charz.extracted import gate, report_md, verdicts
+from obrin.checks.extracted import gate, report_md, verdicts
 from obrin.spec import limits
 
 
@@ -61,7 +61,7 @@ def test_the_report_names_the_worst_extracted_timing_table(order):
     """shipped_extracted.md's worst extracted timing table is nand2_2's
     cell_fall at slow (7 %), the largest of the extracted timing medians,
     in either order of the tables and corners; every cell within the gate."""
-    md = report_md(_results(order), "python -m obrin.charz.extracted --made-up")
+    md = report_md(_results(order), "python -m obrin.checks.extracted --made-up")
     assert "The worst extracted timing table: 7.00 % (sg13g2_nand2_2 cell_fall at slow)." in md.splitlines()
     assert "): 2 of 2 cells." in md
     v = verdicts(_results(order))
@@ -81,9 +81,10 @@ def test_the_corner_checks_median_is_a_median(monkeypatch, order, rels, median):
     library and the check's runs are made up (no ngspice); the report's
     row prints the median."""
     import obrin.charz.check as check
+    import obrin.charz.check_judge as check_judge
     import obrin.library as library
-    from obrin.charz.check_report import check_library
-    from obrin.charz.check_report import report_md as corners_md
+    from obrin.checks.check_report import check_library
+    from obrin.checks.check_report import report_md as corners_md
     timing = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
     recs = [_r(timing[i % 4], 100e-12 * (1 + x), 100e-12) for i, x in enumerate(rels)][::order]
     recs.append(_r("rise_capacitance", 3e-15, 2e-15))
@@ -100,10 +101,10 @@ def test_the_corner_checks_median_is_a_median(monkeypatch, order, rels, median):
     monkeypatch.setattr(check, "check_points", lambda kit, cells, place=None: ())
     monkeypatch.setattr(check, "max_cap_points", lambda data, cells: ())
     monkeypatch.setattr(check, "simulate_checks", lambda *a, **k: [])
-    monkeypatch.setattr(check, "check_liberty", lambda data, sims, tol=None: list(recs))
+    monkeypatch.setattr(check_judge, "check_liberty", lambda data, sims, tol=None: list(recs))
     s = check_library("made_up")
     assert s["timing_records"] == len(rels)
     assert s["median_abs_rel"] == pytest.approx(median, rel=1e-9, abs=1e-12)
-    row = next(l for l in corners_md([s], ["python -m obrin.charz.check_report"]).splitlines()
+    row = next(l for l in corners_md([s], ["python -m obrin.checks.check_report"]).splitlines()
                if l.startswith("| tt |"))
     assert row.startswith(f"| tt | {len(rels)} | {median * 100:.2f} % |"), row

@@ -45,7 +45,7 @@ def test_workers_are_bounded_from_both_sides(obrin_cli, monkeypatch, n, ok):
     """--workers from 1 to spec.toml [run] workers_max (256), the same for
     $OBRIN_WORKERS: a pool of a hundred thousand processes is refused."""
     from obrin.spec import load_spec
-    from obrin.spice.run import default_workers
+    from obrin.spice.pool import default_workers
     assert load_spec()["run"]["workers_max"] == 256
     rc, out, err = obrin_cli(["line", "tests/cases/nokit_missing", "--workers", str(n)])
     if ok:

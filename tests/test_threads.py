@@ -6,7 +6,7 @@ import os
 import subprocess
 import sys
 
-from obrin.spice.run import run_pool
+from obrin.spice.pool import run_pool
 from obrin.threads import THREAD_VARS, blas_threads, pin_blas, pool_threads
 
 REPORT = ("import json, numpy, scipy.linalg; {pin}from obrin.threads import pool_threads; "

@@ -53,7 +53,7 @@ def ngspice_runs(log: Path) -> list:
 def test_no_commands_default_folder_lies_inside_another(tmp_path, monkeypatch):
     from obrin.flow import default_run_dir
     from obrin.kit.pdk import load_kit
-    from obrin.library.build import default_lib_dir
+    from obrin.library.needs import default_lib_dir
     from obrin.sweep.run import default_run_dir as sweep_dir
     from obrin.mc.run import default_run_dir as mc_dir
     from obrin.peer.charlib import default_venv
@@ -244,11 +244,11 @@ def http_server():
 ])
 def test_a_scheduler_that_is_not_one_is_named_within_a_bound(obrin_cli, http_server, tmp_path,
                                                              monkeypatch, address, said):
-    from obrin.spice import run as spice_run
+    from obrin.spice import pool as spice_pool
     if address == "http":
         address = http_server
         # the product waits DASK_CONNECT_S (10 s) for the handshake; 2 s here says the same
-        monkeypatch.setattr(spice_run, "DASK_CONNECT_S", 2)
+        monkeypatch.setattr(spice_pool, "DASK_CONNECT_S", 2)
         said = said.replace("10 s", "2 s")
     run_dir = tmp_path / "sweep"
     t0 = time.monotonic()

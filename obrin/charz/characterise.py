@@ -24,7 +24,8 @@ from ..liberty.model import (TABLE_TYPES, Cell, LibraryData, LibraryHeader, Pin,
 from ..liberty.reader import read_library_header
 from ..spice.measure import MeasureError, crossing
 from ..spice.run import header as deck_header
-from ..spice.run import run_deck, run_pool, template
+from ..spice.pool import run_pool
+from ..spice.run import run_deck, template
 from .cells import (SLEW_INDEX, CellSpec, CharzError, cell_area, cell_inputs, cell_spec,
                     sdf_cond_of, side_states, subckt_ports, when_of)
 from .leakage import cell_leakage, measure_leakage

@@ -13,7 +13,8 @@ from pathlib import Path
 
 from ..liberty.model import Leakage
 from ..spice.run import header as deck_header
-from ..spice.run import run_deck, run_pool, template
+from ..spice.pool import run_pool
+from ..spice.run import run_deck, template
 from .cells import CharzError, cell_inputs, cell_spec, subckt_ports, when_of
 
 

@@ -146,8 +146,8 @@ def measure_cell(kit, corner, ex, run_dir: Path) -> pd.DataFrame:
 def measure(kit, corner, cells, run_dir, workers=None) -> pd.DataFrame:
     """Every input pin of `cells`, extracted afresh (LVS left to the
     library build that uses them), one deck per cell in a pool."""
-    from ..kit.extract import extract_cells
-    from ..spice.run import run_pool
+    from ..layout.extract import extract_cells
+    from ..spice.pool import run_pool
     run_dir = Path(run_dir)
     ex = extract_cells(kit, cells, run_dir / "cells", lvs=False)
     jobs = [dict(kit=kit, corner=corner, ex=ex[c], run_dir=str(run_dir / c)) for c in cells]

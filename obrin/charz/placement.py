@@ -109,7 +109,7 @@ def _driver_curves(kit, corner, header, driver: str, units: float, run_dir: str)
 def measure_curves(kit, corners, header, run_dir, workers=None) -> list:
     """Every check driver's output slew against its net at each corner of
     `corners`: a SlewCurves each, one ngspice run a driver and corner."""
-    from ..spice.run import run_pool
+    from ..spice.pool import run_pool
     from .check import DRIVERS
     jobs = [dict(kit=kit, corner=c, header=header, driver=d, units=u,
                  run_dir=str(Path(run_dir) / f"{i}_{d}")) for i, c in enumerate(corners) for d, u in DRIVERS]

@@ -14,7 +14,8 @@ import os
 import time
 from pathlib import Path
 
-from ..spice.run import SPICE_LOG_ENV, default_workers, read_run_log
+from ..spice.pool import default_workers
+from ..spice.run import SPICE_LOG_ENV, read_run_log
 from .cells import CELLS
 
 CHARLIB_S = 41.0            # CharLib, nine cells, 3 x 3, 8 cores (facts.md)

@@ -22,7 +22,8 @@ import numpy as np
 
 from ..liberty.model import DriverWaveform, LibraryHeader
 from ..spice.run import header as deck_header
-from ..spice.run import run_deck, run_pool, template
+from ..spice.pool import run_pool
+from ..spice.run import run_deck, template
 from .cells import CharzError, SLEW_INDEX, cell_spec, subckt_ports
 
 REF_DRIVER = "sg13g2_buf_2"

@@ -12,7 +12,7 @@ from pathlib import Path
 from ..dcalc.ceff import ceff_thevenin
 from ..dcalc.playback import thevenin_on_net, transistor_on_net
 from ..reduction import reduce_net
-from ..spice.run import run_pool
+from ..spice.pool import run_pool
 from .gates import rel_abs_gate
 
 EDGES = ("rise", "fall")

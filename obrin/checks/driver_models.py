@@ -261,7 +261,7 @@ def check_driver_models(kit, corner, lib, csm_models: dict, nets: list, pin_caps
     `nets` (the case's own single-driver RC nets; their driver pin is
     renamed to each cell's output) with pin_caps[edge] on their load pins.
     One pool job per cell and model."""
-    from ..spice.run import run_pool
+    from ..spice.pool import run_pool
     run_dir = Path(run_dir)
     csm_rel, csm_abs = limits["node_rel"], limits["node_abs_ps"] * 1e-12
     th_rel, th_abs = limits["driver_rel"], limits["driver_abs_ps"] * 1e-12

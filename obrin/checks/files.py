@@ -156,7 +156,7 @@ def check_case(res: Checked):
         f"{', '.join(f'{w:g}/{l:g}' for w, l in case.rppd_sizes)}" if case.sized else "")
     if case.corner.extrapolated:
         # a note, not a problem: the case runs, its results are extrapolations
-        from ..geometry.tomlfile import TomlDoc
+        from ..tomlfile import TomlDoc
         from ..kit.corner import TEMP_RANGE_C
         res.lines.append(f"{TomlDoc(case.path).where('corner', 'temp_c')}: note: corner.temp_c = "
                          f"{case.corner.temp_c:g} C is outside the kit's qualified "
@@ -164,7 +164,7 @@ def check_case(res: Checked):
                          f"result of this case, are extrapolated there")
         res.summary += ", temperature extrapolated"
     # a temperature or supply finer than spec.toml's resolution is taken rounded: said
-    from ..geometry.tomlfile import TomlDoc
+    from ..tomlfile import TomlDoc
     doc = TomlDoc(case.path)
     for key, used, unit, res_key in (("temp_c", case.corner.temp_c, "C", "temp_resolution_c"),
                                      ("vdd", case.corner.vdd, "V", "vdd_resolution_v")):

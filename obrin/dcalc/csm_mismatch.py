@@ -33,7 +33,8 @@ import numpy as np
 
 from ..kit.mismatch import mos_mismatch
 from ..spice.run import header as deck_header
-from ..spice.run import run_deck, run_pool, template, worker_dir
+from ..spice.pool import run_pool
+from ..spice.run import run_deck, template, worker_dir
 from .csm import CsmError, CsmModel, Grid2, StageTables, _read_table, _stage_ports, split_cell
 
 FORMAT = "obrin-csm-mismatch-1"

@@ -15,7 +15,7 @@ forced), Cvi and Cvo the charge into the VDD pin per volt at the input and
 the output (the imaginary part of the supply source's current at a low
 frequency, each instance with a supply of its own). The line's VDD charge
 over an edge is the integral of the sum over its stages (the banded solver
-accumulates it, obrin.dcalc.banded_kernel).
+accumulates it, obrin.line.banded_kernel).
 
 Measured on the CSM's own grids, so a stage's supply and CSM tables are
 looked up at the same bias; checked at build against the CSM's DC table
@@ -32,7 +32,8 @@ from pathlib import Path
 import numpy as np
 
 from .csm import (AC_FREQ, CsmError, CsmModel, Grid2, _grid, _read_table, split_cell)
-from ..spice.run import header as deck_header, run_deck, run_pool, template, worker_dir
+from ..spice.pool import run_pool
+from ..spice.run import header as deck_header, run_deck, template, worker_dir
 
 FORMAT = "obrin-supply-1"
 TEMPLATES = ("csm_supply_dc.sp", "csm_supply_ac.sp")
@@ -210,7 +211,7 @@ def measure_supply(kit, corner, model: CsmModel, run_dir, workers: int | None = 
 
 def supply_stack(tables: list, grid) -> np.ndarray:
     """The banded kernel's supply coefficients: (tables x cells, 4, 3) in the
-    order and on the grid of its stage tables (obrin.dcalc.csm._Stacked),
+    order and on the grid of its stage tables (obrin.dcalc.csm_integrate._Stacked),
     bilinear like them: Jsup, Cvi, Cvo."""
     merged = [t.merged for t in tables]
     for g in merged:

@@ -123,7 +123,7 @@ def thevenin_line_playback(kit, corner, nets, joins, pin_caps: dict, sources: di
                            input_slew: float, nodes: dict, edge: str, run_dir: Path,
                            name: str, tstep: float = 0.1e-12) -> dict:
     """A line's Thevenin ramps (sources: inst -> (start from the input's 50 %
-    crossing, 0-100 % time, rd), as obrin.dcalc.thevenin_line gives them)
+    crossing, 0-100 % time, rd), as obrin.line.thevenin_line gives them)
     played back in ngspice on the linear network of `nets` joined at the
     split, load pins as their `pin_caps` (pin -> C). Node t50 from the
     input's 50 % crossing, measured on ngspice's waves: node name -> s."""

@@ -10,7 +10,7 @@ from ..charz.cells import CELLS, SLEW_INDEX
 from ..kit.corner import Corner
 from ..spec import SPEC_PATH, corner_allowed, quantized
 from ..kit.pdk import KIT_DIRS, MOS_CORNERS, RES_CORNERS, unknown_kit_why
-from .tomlfile import InputError, TomlDoc
+from ..tomlfile import InputError, TomlDoc
 
 CASES_DIR = Path(__file__).resolve().parents[2] / "tests" / "cases"
 LAYERS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")

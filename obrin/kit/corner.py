@@ -6,7 +6,7 @@ the rppd's part no MOS section and no supply (mos and vdd None).
 
 netlist: the cells' SPICE file a deck includes in place of the kit's
 schematic netlist (the cells extracted from the kit's layout,
-obrin.kit.extract); None: the kit's own."""
+obrin.layout.extract); None: the kit's own."""
 from __future__ import annotations
 
 from dataclasses import dataclass

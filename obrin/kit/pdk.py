@@ -12,7 +12,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from .. import ObrinError
-from ..geometry.tomlfile import TomlDoc
+from ..tomlfile import TomlDoc
 from ..spec import SPEC_PATH, corner_allowed
 
 KIT_DIRS = {"sg13g2": "ihp-sg13g2", "ihp-sg13g2": "ihp-sg13g2"}

@@ -8,7 +8,8 @@ import sys
 from pathlib import Path
 
 from ..progress import note
-from .build import Needs, library_for, part_needs, part_plan, planned_runs
+from .build import library_for, part_plan
+from .needs import Needs, part_needs, planned_runs
 from .store import PARTS, part_corner, part_dir
 
 

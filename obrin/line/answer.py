@@ -1,6 +1,6 @@
 """OBRIN's answer to a line question: every node's arrival and slew from the
 line's reduced nets and the corner library's current-source cell models
-(obrin.dcalc.csm_banded).
+(obrin.line.csm_banded).
 
 One call answers one question or a batch of them (input slews); both edges
 of each, the set-up shared. This is what `obrin line --no-check` and
@@ -62,12 +62,12 @@ def answer_line(line, models: dict, vdd: float, input_slews=None, nets=None,
     t_stop: the time span; slow_retries: how often a line still moving at
     its end is solved again with twice the time, default SLOW_RETRIES with
     the solver's own span, none with the caller's).
-    A line that does not switch raises obrin.dcalc.jam.LineJamError naming
+    A line that does not switch raises obrin.line.jam.LineJamError naming
     the case, its file, the stuck taps and what to change in the case."""
     from ..dcalc.csm import CsmError
-    from ..dcalc.csm_line import line_load_models
-    from ..dcalc.csm_banded import solve_line_banded
-    from ..dcalc.jam import LineJamError, LineSlowError
+    from .csm_line import line_load_models
+    from .csm_banded import solve_line_banded
+    from .jam import LineJamError, LineSlowError
     case = line.case
     if input_slews is None:
         input_slews = [case.input_slew_ps * 1e-12]

@@ -82,11 +82,11 @@ def predict_method(run, method: str, nets: list, nodes: dict, slew_in: float) ->
         models = {c: run.library.csm[c] for c in
                   case.line_cells}
         if net_model == "pi":
-            from ..dcalc.csm_pi import solve_uncoupled_csm
+            from .csm_pi import solve_uncoupled_csm
             pred = solve_uncoupled_csm(by_name, run.reductions, run.drivers, models, "in", slew_in,
                                        nodes)
         else:
-            from ..dcalc.csm_line import line_load_models, solve_line_csm
+            from .csm_line import line_load_models, solve_line_csm
             from .answer import line_drivers_csm
             loads = line_load_models(run.line, {case.tap_buffer_cell: models[case.tap_buffer_cell]},
                                      list(nodes.values()))
@@ -99,7 +99,7 @@ def predict_method(run, method: str, nets: list, nodes: dict, slew_in: float) ->
         pred = solve_uncoupled(by_name, run.reductions, run.drivers, run.arc_drivers, "in", slew_in,
                                nodes)
     elif net_model == "full":
-        from ..dcalc.thevenin_line import solve_thevenin_line
+        from .thevenin_line import solve_thevenin_line
         pred = solve_thevenin_line(nets, run.line.joins, run.pin_caps, run.drivers, "in", slew_in,
                                    case.corner.vdd, nodes)
     else:

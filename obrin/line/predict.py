@@ -19,16 +19,12 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .. import ObrinError
+from ..rcnet.flat import PredictError, flat_network
 from ..reduction.mna import build_mna, exact_poles_residues, moments
 from ..reduction.twopole import Ramp, delay_slew, elmore_pole, fit_two_pole
 
 EDGES = ("rise", "fall")
 METHODS = ("two_pole", "elmore", "exact", "pi")
-
-
-class PredictError(ObrinError):
-    pass
 
 
 @dataclass
@@ -60,22 +56,6 @@ def out_edge(sense: str, in_edge: str) -> str:
     if sense == "negative_unate":
         return "fall" if in_edge == "rise" else "rise"
     raise PredictError(f"timing_sense {sense} is not unate")
-
-
-def flat_network(nets, joins, pin_caps: dict):
-    """Resistors and grounded caps of the joined line; `pin_caps` maps each
-    load pin to its capacitance for this edge."""
-    res, caps = [], {}
-    for net in nets:
-        res += [(r.n1, r.n2, r.ohms) for r in net.res]
-        for n, c in net.caps.items():
-            caps[n] = caps.get(n, 0.0) + c
-        for pin in net.loads:
-            if pin not in pin_caps:
-                raise PredictError(f"net {net.name}: no pin capacitance for {pin}")
-            caps[pin] = caps.get(pin, 0.0) + pin_caps[pin]
-    res += [(a, b, 0.0) for a, b in joins]
-    return res, caps
 
 
 def _transfer_models(mna, rows, method: str):

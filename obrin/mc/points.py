@@ -86,7 +86,7 @@ _SHARED: dict = {}
 def _answer_point(point, draws: list) -> list:
     """Every sample of one point answered (a pool job): per sample
     {arrival, slew} (s) or {jam, jam_edges}."""
-    from ..dcalc.jam import LineJamError
+    from ..line.jam import LineJamError
     from .sample import answer_sample, mismatch_models
     line = _SHARED["lines"][point]
     mm = mismatch_models(_SHARED["libs"][point], line)
@@ -125,11 +125,12 @@ def run_mc_points(case_path, points: list, samples: int | None = None, seed: int
     from ..kit.layers import read_tech_lef
     from ..kit.pdk import load_kit
     from ..library import mc_needs
-    from ..library.build import default_lib_dir
+    from ..library.needs import default_lib_dir
     from ..library.points import point_libraries
     from ..line.spice_ref import answer_half, fallback_half
     from ..progress import note
-    from ..spice.run import run_pool, stopping
+    from ..spice.pool import run_pool
+    from ..spice.run import stopping
     from ..sweep.answer import line_at
     from ..sweep.grid import SweepInputError, check_count
     from .draws import draw_sample, sample_seeds

@@ -124,7 +124,8 @@ def run_mc(case_path, samples: int | None = None, seed: int | None = None, run_d
     from ..geometry.case import builtin_case, load_case
     from ..kit.pdk import load_kit
     from ..progress import note
-    from ..spice.run import run_pool, stopping
+    from ..spice.pool import run_pool
+    from ..spice.run import stopping
     from ..line.spice_ref import answer_half, fallback_half
     from .figures import check_picks, max_abs_dnl
     from .sample import answer_sample

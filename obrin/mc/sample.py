@@ -131,7 +131,7 @@ def stage_weights(line, mm: MismatchModels, draws: SampleDraws) -> dict:
     """{(driver instance, stage): weights} of the driver and every stage.
     The tap buffers' draws are left out: the answer reads a tap buffer's
     input as a linear pin C (its model's input draws no current,
-    obrin.dcalc.csm_line._input_blind), so its stage cannot move a timed
+    obrin.line.csm_line._input_blind), so its stage cannot move a timed
     node; in ngspice their draws move the input charge by well under a
     percent, which the check against ngspice measures."""
     from ..line.answer import line_drivers_csm

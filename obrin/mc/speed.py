@@ -29,7 +29,7 @@ def bench_mc(case, lib_dir, out, samples: int, workers=None, log=print) -> dict:
     from ..kit.pdk import load_kit
     from ..line.spice_ref import answer_half, fallback_half
     from ..spec import load_spec
-    from ..spice.run import run_pool
+    from ..spice.pool import run_pool
     from .run import mc_spec, prepare
     from .sample import answer_sample
     kit = load_kit(case.kit)

@@ -106,7 +106,7 @@ def referee(kit, corner, ours, peer, points: pd.DataFrame, run_dir, workers=None
     got, which table is closer, and the reason where the ramp shows one. A
     pin of several sensitising states is run in each and its worst (the
     latest delay, the slowest transition) taken, as OBRIN's default arc."""
-    from ..spice.run import run_pool
+    from ..spice.pool import run_pool
     if points.empty:
         return points.assign(real_ps=[], ramp_ps=[], closer=[])
     header = ours.header

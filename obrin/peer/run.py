@@ -77,7 +77,8 @@ def run_peer(case_path=None, cells=None, grid=(3, 3), run_dir=None, lib_dir=None
     from ..kit.pdk import load_kit
     from ..library import ensure_library
     from ..runfolder import RunFolder
-    from ..spice.run import default_workers, stopping
+    from ..spice.pool import default_workers
+    from ..spice.run import stopping
     from . import compare, report
     from .charlib import run_charlib
     from .charlib_liberty import read_charlib_liberty

@@ -15,7 +15,7 @@ def bench_peer(out, cells, grid=(3, 3), workers=None, venv=None, kit=None, corne
     from ..charz.characterise import characterise
     from ..kit.corner import Corner
     from ..kit.pdk import load_kit
-    from ..spice.run import default_workers
+    from ..spice.pool import default_workers
     from .charlib import peer_python, run_charlib
     from .run import grid_of, peer_cells
     kit = kit or load_kit()

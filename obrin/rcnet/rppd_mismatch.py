@@ -18,7 +18,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..kit.mismatch import rppd_mismatch
-from ..spice.run import SpiceRunError, header, run_deck, run_pool, template
+from ..spice.pool import run_pool
+from ..spice.run import SpiceRunError, header, run_deck, template
 
 FORMAT = "obrin-rppd-mismatch-1"
 TEMPLATES = ("rppd_mm.sp",)

@@ -121,7 +121,7 @@ def all_reports() -> list:
         Report("charlib", [["obrin", "peer", "charlib", L4, "--grid", "7x7", "--run-dir", "{run}"]],
                out="charlib.md", about="CharLib beside OBRIN's tables on the whole 7 x 7 grid"),
         Report("liberty_corners", [["obrin", "char", "{case:line4_ss}"], ["obrin", "char", "{case:line4_ff}"],
-                                   ["python", "-m", "obrin.charz.check_report", _lib("line4_ss"),
+                                   ["python", "-m", "obrin.checks.check_report", _lib("line4_ss"),
                                     _lib("line4_ff"), "--out", "reports/liberty_corners.md"]],
                about="the nine cells' Liberty checked at a slow and a fast corner"),
         Report("playback_corners", [["obrin", "line", f"{{case:{c}}}", "--run-dir", f"{{run}}/{c}"]
@@ -131,11 +131,11 @@ def all_reports() -> list:
                about="the driver models played back in ngspice at the sweep's slow and fast ends "
                      "(line4 and line16 checked at mos_ss/res_wcs/125 C/1.08 V and "
                      "mos_ff/res_bcs/-40 C/1.32 V)"),
-        Report("shipped_extracted", [["python", "-m", "obrin.charz.extracted", "--out",
+        Report("shipped_extracted", [["python", "-m", "obrin.checks.extracted", "--out",
                                       "reports/shipped_extracted.md"]], out="shipped_extracted.md",
                about="the nine cells extracted from the kit's layout beside the plain ones, against the "
                      "shipped tables at typ, slow and fast"),
-        Report("liberty_extracted", [["python", "-m", "obrin.charz.check_report",
+        Report("liberty_extracted", [["python", "-m", "obrin.checks.check_report",
                                       *[f"runs/lib/sg13g2_{c}_extracted" for c in
                                         ("mos_tt_25C_1.2V", "mos_ss_125C_1.08V", "mos_ff_-40C_1.32V")],
                                       "--out", "reports/liberty_extracted.md"]], out="liberty_extracted.md",

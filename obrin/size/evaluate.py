@@ -109,7 +109,7 @@ def answer_at(k: int, sizings: list, scale: float = 1.0) -> list:
 
 def evaluate(sizings: list, workers=None, scale: float = 1.0) -> list:
     """Score of each sizing over every shared point (share() first)."""
-    from ..spice.run import run_pool
+    from ..spice.pool import run_pool
     n = len(_SHARED["points"])
     per_point = run_pool(answer_at, [dict(k=k, sizings=list(sizings), scale=scale) for k in range(n)], workers)
     return [Score(z, [per_point[k][i] for k in range(n)]) for i, z in enumerate(sizings)]

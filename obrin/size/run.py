@@ -113,9 +113,10 @@ def run_size(case_path, points: list, budget: int | None = None, samples: int | 
     from ..kit.layers import read_tech_lef
     from ..kit.pdk import load_kit
     from ..library import Needs, library_for
-    from ..library.build import default_lib_dir
+    from ..library.needs import default_lib_dir
     from ..library.points import point_libraries
-    from ..spice.run import run_pool, stopping
+    from ..spice.pool import run_pool
+    from ..spice.run import stopping
     from .evaluate import evaluate, share
     from .search import run_search
     from .space import length_of, stage_cells_to_try, start

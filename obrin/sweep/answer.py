@@ -9,7 +9,7 @@ import dataclasses
 import time
 from dataclasses import dataclass, field
 
-from ..dcalc.jam import LineJamError
+from ..line.jam import LineJamError
 from ..liberty.model import pin_cap_table
 from ..line.answer import answer_line
 from ..rcnet.build import build_line

@@ -8,7 +8,7 @@ rppd's part every point of its resistor section and temperature. Every
 answer comes from its library. With check=N the spec's extremes and N
 seeded points are run directly in ngspice and gated (obrin.sweep.check).
 Characterisation runs in the local pool, or on a Dask cluster given its
-scheduler's address (obrin.spice.run.dask_scheduler).
+scheduler's address (obrin.spice.pool.dask_scheduler).
 """
 from __future__ import annotations
 
@@ -54,7 +54,7 @@ def default_run_dir(case) -> Path:
 
 def lib_dir_for(lib_root, kit, point) -> Path:
     """The library folder that holds the point's parts (default runs/lib)."""
-    from ..library.build import default_lib_dir
+    from ..library.needs import default_lib_dir
     return Path(lib_root) if lib_root else default_lib_dir()
 
 
@@ -70,7 +70,8 @@ def run_sweep(case_path, points: list, run_dir=None, lib_root=None, workers: int
     from ..geometry.case import builtin_case, load_case
     from ..kit.layers import read_tech_lef
     from ..kit.pdk import load_kit
-    from ..spice.run import dask_scheduler, stopping
+    from ..spice.pool import dask_scheduler
+    from ..spice.run import stopping
     from .grid import SweepInputError
     t0 = time.perf_counter()
     case = load_case(case_path or builtin_case())
@@ -131,7 +132,7 @@ def _libraries(run, kit, lib_root, workers, rebuild) -> dict:
 
 def _check(run, kit, libraries, layers, picks, workers) -> list:
     """The picked points' direct ngspice runs in one pool, then their gates."""
-    from ..spice.run import run_pool
+    from ..spice.pool import run_pool
     answers = {a.point: a for a in run.answers}
     jobs, checks = [], []
     for p in picks:

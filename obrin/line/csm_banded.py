@@ -18,7 +18,7 @@ Why it is fast, and still the same answer as the full network's:
   once the line has forgotten their different input edges; the step loop
   is compiled (numba) and uses no BLAS.
 
-The equations are those of obrin.dcalc.csm_line.solve_line_csm (driver_input
+The equations are those of obrin.line.csm_line.solve_line_csm (driver_input
 "csm", tap buffers as load models), which stays as the full-network check.
 """
 from __future__ import annotations
@@ -28,7 +28,8 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from .csm import EDGES, CsmError, _Stacked
+from ..dcalc.csm import EDGES, CsmError
+from ..dcalc.csm_integrate import _Stacked
 from .csm_line import LineSolution, _driver_fields, check_line_models, check_model_vdd
 from ..reduction.ticer import TAU_NODE, reduce_rc
 
@@ -327,7 +328,7 @@ def solve_line_banded(nets, joins, pin_caps_by_edge: dict, drivers, input_port: 
 
     Same arguments as solve_line_csm (driver_input "csm"); pin_caps_by_edge
     gives the C of load pins without a cell model. A line whose nodes do not
-    all complete the edge by t_stop is an error: obrin.dcalc.jam.LineJamError
+    all complete the edge by t_stop is an error: obrin.line.jam.LineJamError
     when the line does not switch (the stuck nodes hold still), else
     LineSlowError naming the nodes still moving."""
     t_start = time.perf_counter()
@@ -352,7 +353,7 @@ def solve_line_banded(nets, joins, pin_caps_by_edge: dict, drivers, input_port: 
         t_stop = t_in0 + ramps.max() + 250e-12 * (K + 1)
     method = method or METHOD
     if supply is not None:
-        from .csm_supply import supply_stack
+        from ..dcalc.csm_supply import supply_stack
         lacking = sorted({c for c, _ in bl.table_src} - set(supply))
         if lacking:
             raise CsmError(f"no supply tables for {', '.join(lacking)}: the VDD charge needs every cell's")

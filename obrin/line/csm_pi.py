@@ -12,8 +12,9 @@ from __future__ import annotations
 
 import numpy as np
 
-from ..line.predict import Prediction, propagate_uncoupled
-from .csm import CsmError, CsmModel, drive_network
+from ..dcalc.csm import CsmError, CsmModel
+from ..dcalc.csm_integrate import drive_network
+from .predict import Prediction, propagate_uncoupled
 
 H_STEP = 0.25e-12
 

@@ -1,14 +1,17 @@
-"""The independent real-driver check (check.py) of corner libraries'
-Liberty, as a committed report:
+"""The independent real-driver check (obrin.charz.check, judged by
+obrin.charz.check_judge) of corner libraries' Liberty, as a committed
+report (a comparison of built libraries, so it sits with the checks, above
+the library it opens):
 
-    python -m obrin.charz.check_report LIB_DIR [LIB_DIR ...] --out FILE [--workers N]
+    python -m obrin.checks.check_report LIB_DIR [LIB_DIR ...] --out FILE [--workers N]
 
 Each library (built by `obrin char`, all nine cells) is opened as it is
 (nothing built), its Liberty checked at every point the check makes (every
 point kind of every arc and state, each output at its max_capacitance,
-leakage), judged twice: by the class bounds the check holds (gates.py) and
-by the brief's 5 % or 2 ps on every delay and transition. The report
-records the commit, the command line, the cores and the load it ran at.
+leakage), judged twice: by the class bounds the check holds
+(obrin/charz/gates.py) and by the brief's 5 % or 2 ps on every delay and
+transition. The report records the commit, the command line, the cores and
+the load it ran at.
 """
 from __future__ import annotations
 
@@ -38,9 +41,10 @@ def check_library(lib_dir, workers=None) -> dict:
     are placed at the library's corner (obrin.charz.placement)."""
     from ..library import open_library
     from ..library.build import nldm_tables
-    from .check import check_liberty, check_points, max_cap_points, simulate_checks
-    from .gates import CHECK_TOLERANCES, Tolerance
-    from .placement import placed_nets
+    from ..charz.check import check_points, max_cap_points, simulate_checks
+    from ..charz.check_judge import check_liberty
+    from ..charz.gates import CHECK_TOLERANCES, Tolerance
+    from ..charz.placement import placed_nets
     lib = open_library(lib_dir)
     cells = sorted(lib.parts["cells"].manifest["cells"]["nldm"])
     data = nldm_tables(lib, cells)
@@ -54,7 +58,8 @@ def check_library(lib_dir, workers=None) -> dict:
     # a timed point whose edge at this corner still falls outside the
     # tables' span (the placement could not make it) is set aside, counted
     # and named: a table says nothing there
-    from .check import CheckPoint, TIMED_KINDS, _arc_for
+    from ..charz.check import CheckPoint, TIMED_KINDS
+    from ..charz.check_judge import _arc_for
     from ..liberty.lookup import inside
     kept, outside = [], []
     for sim in sims:
@@ -158,7 +163,7 @@ def report_md(results: list, argv: list) -> str:
 
 def main(argv=None) -> int:
     argv = list(sys.argv[1:] if argv is None else argv)
-    ap = argparse.ArgumentParser(prog="python -m obrin.charz.check_report")
+    ap = argparse.ArgumentParser(prog="python -m obrin.checks.check_report")
     ap.add_argument("libs", nargs="+", help="corner library folders (nine cells each)")
     ap.add_argument("--out", required=True, help="the report (markdown)")
     ap.add_argument("--workers", type=int, default=None)
@@ -168,7 +173,7 @@ def main(argv=None) -> int:
     for s in results:       # a model that misses is not shipped: out of that corner's file
         s["written"] = withhold(Path(s["part"]), left_out(s), judged=s["cells"], judge="the independent check")
     from ..files import write_whole
-    write_whole(Path(args.out), report_md(results, ["python -m obrin.charz.check_report", *argv]))
+    write_whole(Path(args.out), report_md(results, ["python -m obrin.checks.check_report", *argv]))
     for s in results:
         out = left_out(s)
         print(f"{s['corner']}: {len(s['fail_five'])} timing records past 5 % or 2 ps of "

@@ -2,7 +2,7 @@
 (schematic) ones, each against the kit's shipped tables at the three
 corners the kit ships tables for: a report and its gate.
 
-    python -m obrin.charz.extracted [--lib-dir DIR] [--cells C,...] [--workers N]
+    python -m obrin.checks.extracted [--lib-dir DIR] [--cells C,...] [--workers N]
                                     [--out reports/shipped_extracted.md]
 
 Each shipped library's conditions (its header's nominal temperature and
@@ -23,8 +23,8 @@ from pathlib import Path
 
 import pandas as pd
 
-from .cells import CELLS
-from .shipped_libs import SHIPPED, shipped_corner  # noqa: F401  (their home: pincap_origin reads them too)
+from ..charz.cells import CELLS
+from ..charz.shipped_libs import SHIPPED, shipped_corner  # noqa: F401  (their home: pincap_origin reads them too)
 
 REPORT = Path(__file__).resolve().parents[2] / "reports" / "shipped_extracted.md"
 NETLISTS = ("plain", "extracted")
@@ -48,7 +48,7 @@ def compare_at(kit, which: str, lib_dir, cells=None, workers=None, netlists=NETL
     from ..library import Needs, library_for
     from ..library.build import extracted_corner, nldm_tables
     from ..liberty.reader import read_liberty_tables
-    from .shipped import compare_shipped
+    from ..charz.shipped import compare_shipped
     cells = list(cells or CELLS)
     base = shipped_corner(kit, which)
     ref = read_liberty_tables(kit.shipped_liberty(SHIPPED[which][0]), cells)
@@ -101,7 +101,7 @@ def missing_cells(v: pd.DataFrame) -> dict:
 def origin_section(origin, shipped: dict) -> list:
     """report.md's lines on where each extracted pin's capacitance comes
     from (obrin.charz.pincap_origin's measurement at typ)."""
-    from .pincap_origin import origin_md
+    from ..charz.pincap_origin import origin_md
     return ["## Where each extracted pin's capacitance comes from (typ)", "",
             "Each input pin measured in ngspice on five netlists of its cell (obrin/charz/pincap_origin.py): "
             "the kit's schematic; the extracted cell as characterised (Magic's capacitors, pre_layout=1); "
@@ -143,7 +143,7 @@ def report_md(results: dict, command: str, origin=None, shipped_caps: dict | Non
                      + (f"; left out of every corner's file: {', '.join(sorted(miss))}" if miss
                         else "; none left out") + ".")
     lines += ["", "Each cell extracted from the kit's GDS by Magic with every parasitic capacitance and "
-              "matched to the kit's CDL by netgen (obrin/kit/extract.py), characterised like the plain "
+              "matched to the kit's CDL by netgen (obrin/layout/extract.py), characterised like the plain "
               "(schematic) cell: every arc and state on the same grid, driver-shaped input edges of "
               "the same netlist's buf_2. Each shipped library's conditions are its corner.", ""]
     for which, per in results.items():
@@ -172,8 +172,8 @@ def report_md(results: dict, command: str, origin=None, shipped_caps: dict | Non
 def main(argv=None) -> int:
     from ..files import write_whole
     from ..kit.pdk import load_kit
-    from ..library.build import default_lib_dir
-    ap = argparse.ArgumentParser(prog="python -m obrin.charz.extracted", description=__doc__.split("\n\n")[0])
+    from ..library.needs import default_lib_dir
+    ap = argparse.ArgumentParser(prog="python -m obrin.checks.extracted", description=__doc__.split("\n\n")[0])
     ap.add_argument("--lib-dir", default=None, help="library folder (default runs/lib)")
     ap.add_argument("--cells", default=None, help="cells, comma-separated (default: the nine)")
     ap.add_argument("--corners", default=",".join(SHIPPED), help="of typ, slow, fast (default all)")
@@ -192,14 +192,14 @@ def main(argv=None) -> int:
     origin, shipped_caps = None, {}
     if "typ" in corners:
         from ..liberty.reader import read_liberty_tables
-        from .pincap_origin import measure
+        from ..charz.pincap_origin import measure
         origin = measure(kit, shipped_corner(kit, "typ"), cells, lib_dir / "pincap_origin", args.workers)
         ship = read_liberty_tables(kit.shipped_liberty(SHIPPED["typ"][0]), cells)
         shipped_caps = {(c, p): ship.cells[c].pins[p].capacitance for c, p in
                         origin[["cell", "pin"]].drop_duplicates().itertuples(index=False)}
     written = leave_out(results, cells)
     import sys
-    cmd = " ".join(["python -m obrin.charz.extracted", *(sys.argv[1:] if argv is None else argv)])
+    cmd = " ".join(["python -m obrin.checks.extracted", *(sys.argv[1:] if argv is None else argv)])
     write_whole(Path(args.out), report_md(results, cmd, origin, shipped_caps, written))
     miss = missing_cells(verdicts(results))
     print(f"{'PASS' if not miss else 'FAIL'}: extracted cells within the gate at {', '.join(corners)}: "

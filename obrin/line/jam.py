@@ -1,6 +1,6 @@
 """A line whose nodes do not complete the edge: jammed or only slow.
 
-Both line solvers (obrin.dcalc.csm_line solve_line_csm, obrin.dcalc.csm_banded
+Both line solvers (obrin.line.csm_line solve_line_csm, obrin.line.csm_banded
 solve_line_banded) stop at t_stop. A node that has not completed the edge
 by then is either on a line that does not switch at all (a jam: a stage
 cannot pull its tap past the next stage's switching point against the
@@ -16,7 +16,7 @@ from __future__ import annotations
 
 import numpy as np
 
-from .csm import CsmError
+from ..dcalc.csm import CsmError
 
 # V: a stuck node that moves less than this over the extra time holds still.
 # A jammed 4-stage line at tt holds still to well under 1 mV; a slow edge

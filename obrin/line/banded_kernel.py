@@ -1,4 +1,4 @@
-"""The compiled inner loop of the banded line solver (obrin.dcalc.csm_banded).
+"""The compiled inner loop of the banded line solver (obrin.line.csm_banded).
 
 One instance (a question and an edge) at a time: a fixed step h and a
 backward differentiation formula given by its coefficients (BDF2 or BDF3:

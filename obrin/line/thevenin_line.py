@@ -7,7 +7,7 @@ reduced transfer function: this is the Thevenin ramp's own error, with no
 net reduction in it.
 
 One fixed-step BDF2 transient per sweep (the compiled loop of
-obrin.dcalc.thevenin_kernel, a sparse LU of the network a sweep). Each ramp starts when its input pin
+obrin.line.thevenin_kernel, a sparse LU of the network a sweep). Each ramp starts when its input pin
 crosses 50 % during the run, so arrival times are consistent within a sweep;
 only the slews (and with them t0, dt and rd) come from the sweep before.
 Sweeps stop when no driver's input slew or rd moves, limited by count.
@@ -19,9 +19,10 @@ from scipy import sparse
 from scipy.sparse.linalg import splu
 
 from .. import ObrinError
-from ..line.predict import EDGES, Prediction, flat_network
+from ..dcalc.csm_integrate import edge_measure
+from ..rcnet.flat import flat_network
 from ..reduction.mna import build_mna
-from .csm import edge_measure
+from .predict import EDGES, Prediction
 from .thevenin_kernel import lu_arrays, thevenin_steps
 
 H_STEP = 0.25e-12

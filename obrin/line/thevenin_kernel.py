@@ -1,5 +1,5 @@
 """The compiled step loop of the time-domain Thevenin line
-(obrin.dcalc.thevenin_line): one sweep of one edge.
+(obrin.line.thevenin_line): one sweep of one edge.
 
 BDF2 at a fixed step h on a linear RC network driven by saturated ramps:
     (G + a0 C) x_k = B u_k + C (a1 x_k-1 - a2 x_k-2),

@@ -6,8 +6,8 @@ import re
 import tomllib
 from pathlib import Path
 
-from .. import ObrinError
-from ..files import NotText, decode_text
+from . import ObrinError
+from .files import NotText, decode_text
 
 
 class InputError(ObrinError):

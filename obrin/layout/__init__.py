@@ -1,0 +1,4 @@
+"""Cell layout and its sign-off: the kit's cells extracted from their GDS by
+Magic, with every parasitic capacitance, and matched to the kit's CDL by
+netgen (extract.py). Above the kit (which it only reads) and the ngspice
+decks (whose subcircuit lines it compares)."""

@@ -120,7 +120,7 @@ tests/cases/jam2` (2 rppd between taps) stops with `obrin: error: case jam2
 voltages, and what to change in the case (more rppd per tap gap, a longer or
 narrower rppd, a stronger stage cell); the run folder is left without
 outputs. Nodes still moving at the solve's end are named as a slow line
-instead (`obrin/dcalc/jam.py`).
+instead (`obrin/line/jam.py`).
 
 Pass the tests:
 
@@ -475,7 +475,7 @@ rise/fall_capacitance and their ranges, leakage_power, cell_leakage_power
 and max_capacitance, run at that load with the file's own input edge.
 Buffers are held to 5 % or 2 ps; one-stage gates to 9 % and mux2_1 to 8 %
 (`obrin/charz/gates.py`, as `reports/liberty_corners.md` states them; `python
--m obrin.charz.check_report`), each with its measured reason (a sharp edge
+-m obrin.checks.check_report`), each with its measured reason (a sharp edge
 from a weak inverter carries a tail and the receiver's Miller kick that the
 declared waveform cannot): the brief's 5 % for those two classes is in
 `unmet.toml`, and the wider bounds are the project's own, not spec.toml's.
@@ -486,7 +486,7 @@ each fail on a value. OpenSTA reads the ranges: on a three-cell chain its min
 and max arrivals differ by 3-10 % (the same without ranges).
 
 The same check at the kit's slow and fast corner (`python -m
-obrin.charz.check_report LIB_DIR ...` on the libraries `obrin char` builds
+obrin.checks.check_report LIB_DIR ...` on the libraries `obrin char` builds
 there, made again by `obrin reports liberty_corners`:
 `reports/liberty_corners.md`, which records its commit, command, cores and
 load), each point's net set at the corner so that its driver makes the
@@ -511,7 +511,7 @@ delay threshold).
 `obrin char --netlist extracted` characterises the nine cells from their
 layout instead: Magic extracts each from the kit's GDS with every parasitic
 capacitance, netgen matches it to the kit's CDL with the kit's set-up
-(devices, connections, w and l; `obrin/kit/extract.py`, which says why Magic
+(devices, connections, w and l; `obrin/layout/extract.py`, which says why Magic
 and why no resistance), each device keeps the kit's `pre_layout=1` (written
 out), and the decks include that netlist in place of the schematic one, into
 a cells' part of its own. `pre_layout` sets the gate overlap in the kit's
@@ -522,7 +522,7 @@ capacitance comes from, the same pin on five netlists (schematic; extracted
 with `pre_layout` 1 and 0; Magic's devices alone with 1 and 0) and Magic's
 capacitors on it by what they join, is the last table of
 `reports/shipped_extracted.md` (`python -m obrin.charz.pincap_origin`, run
-by `python -m obrin.charz.extracted`, made again by `obrin reports
+by `python -m obrin.checks.extracted`, made again by `obrin reports
 shipped_extracted`). Against the shipped tables at typ, slow and fast in
 that report, 7 of 9 cells pass the whole gate: every timing table's median
 within 5.72 % (the gate 10 %, spec.toml), pin capacitances within
@@ -530,12 +530,12 @@ within 5.72 % (the gate 10 %, spec.toml), pin capacitances within
 16.71 % at typ and 18.31 % at slow, capacitance ranges to 30.62 %) and so
 does dlygate4sd3_1 (capacitance ranges to 29.20 %): both carry large Magic
 capacitance on internal nodes (mux2_1 A1 0.613 fF), and `python -m
-obrin.charz.extracted` leaves them out of every corner's extracted Liberty
+obrin.checks.extracted` leaves them out of every corner's extracted Liberty
 (the part's manifest says why; `obrin line` refuses a line that needs a cell
 left out; unmet.toml `shipped_median_extracted_cells`). CI extracts all nine
 and gates three (inv_1, nand2_2, buf_2) at typ (`tests/test_extracted.py`).
 The extracted Liberty against the independent real-driver check (whose
-decks drive the extracted cells too; `python -m obrin.charz.check_report`,
+decks drive the extracted cells too; `python -m obrin.checks.check_report`,
 made again by `obrin reports liberty_extracted`:
 `reports/liberty_extracted.md`), its points placed at each corner: median
 0.77 % at typ, 0.73 % at slow, 0.83 % at fast; past the check's class bounds
@@ -547,22 +547,24 @@ nand2_2 at slow; nor2_1 at fast).
 
 | step | package | what |
 |---|---|---|
-| kit | `obrin/kit` | paths under `$PDK_ROOT`, corners, wire R/C per layer from `sg13g2_tech.lef`; the cells extracted from the kit's GDS and matched to its CDL (`extract.py`, Magic and netgen) |
-| corner library | `obrin/library` | what a case needs at its corner (Liberty, current-source models, rppd R and C), built once by ngspice into two parts of `runs/lib` (the cells' per MOS section, temperature and supply, the rppd's per RES section and temperature; a folder of the older one-folder layout is refused, or cleared with `--rebuild`), each with a manifest of sha256 stamps; reused while kit, deck templates and ngspice match, rebuilt when stale; a damaged or missing entry is named and remade alone |
-| geometry | `obrin/geometry` | the case file (TOML; errors name file, line and value) |
+| kit | `obrin/kit`, `obrin/tomlfile.py` | the kit's files read, nothing run: paths under `$PDK_ROOT`, corners, wire R/C per layer from `sg13g2_tech.lef`, the mismatch files; a case's corner named at its line in the file by the TOML reader below the kit (`obrin/tomlfile.py`) |
+| ngspice | `obrin/spice` | decks from templates, one run in one folder and its tables read strictly (`run.py`); many runs at once in a pool of workers that die with their parent, or on a Dask cluster (`pool.py`) |
+| layout | `obrin/layout` | the cells extracted from the kit's GDS and matched to its CDL (`extract.py`, Magic and netgen) |
+| corner library | `obrin/library` | what a case needs at its corner (Liberty, current-source models, rppd R and C), built once by ngspice into two parts of `runs/lib` (the cells' per MOS section, temperature and supply, the rppd's per RES section and temperature; a folder of the older one-folder layout is refused, or cleared with `--rebuild`), each with a manifest of sha256 stamps; reused while kit, deck templates and ngspice match, rebuilt when stale; a damaged or missing entry is named and remade alone; what a case needs and each entry's recipe (`needs.py`), the builder of each entry (`builder.py`), a part planned, locked and remade (`build.py`) |
+| geometry | `obrin/geometry` | the case file (`case.py`, read by `obrin/tomlfile.py`: errors name file, line and value) |
 | RC network | `obrin/rcnet` | nets from geometry; rppd R and C measured by ngspice at the corner; the ladder split per tap driver |
 | SPEF | `obrin/parasitics` | IEEE 1481 writer and strict reader; connectivity, sign, unit and pin-C checks |
 | reduction | `obrin/reduction` | MNA moments, Elmore, two-pole ([1/2] fallback counted), O'Brien-Savarino pi; port models for cell-model drivers (`ports.py`: a congruence keeping every pin, two or four admittance moments); for the answer, TICER-style elimination of quick series nodes (`ticer.py`: time constant below 10 fs, nothing shorted) |
-| cells | `obrin/charz`, `obrin/liberty` | the nine cells' Liberty (below): NLDM by ngspice with a driver-shaped input edge, every arc and sensitising state, limits, ranges, leakage (`characterise.py`, `waveform.py`, `leakage.py`); Liberty writer/reader; the independent check with real drivers (`check.py`, `gates.py`); the comparison with the shipped tables (`shipped.py`, a report) |
-| driver model | `obrin/dcalc` | current-source models (`csm.py`), their supply tables (`csm_supply.py`: what each stage draws from VDD) and their behavioural netlist for ngspice (`csm_netlist.py`); Thevenin ramp fits; two-Ceff + Thevenin on a pi; a cell model on a pi (`csm_pi.py`); playback in ngspice, one driver per deck or many side by side (`playback.py`) |
-| line prediction | `obrin/line`, `obrin/dcalc/csm_banded.py` | the answer (`answer_line`): every tap driver's current-source model on the reduced ladder nets, one banded BDF3 solve compiled by numba (on first use, 8.2 s in `reports/first_run.md`, then cached; `obrin char` does it) that wakes only the nets the edge passes through; a batch of input slews in one call; LSB, DNL, INL; the ngspice reference; every net model x driver model (`line/methods.py`: the dense cell-model solve `dcalc/csm_line.py`, Thevenin ramps on the full line `dcalc/thevenin_line.py`, on moment-reduced transfer functions `line/predict.py`) |
+| cells | `obrin/charz`, `obrin/liberty` | the nine cells' Liberty (below): NLDM by ngspice with a driver-shaped input edge, every arc and sensitising state, limits, ranges, leakage (`characterise.py`, `waveform.py`, `leakage.py`); Liberty writer/reader; the independent check with real drivers (`check.py` its points and runs, `check_judge.py` its judging, `gates.py` its bounds); the comparison with the shipped tables (`shipped.py`, a report) |
+| driver model | `obrin/dcalc` | cell-level delay calculation, one calculator a file: current-source models measured by ngspice (`csm.py`), their integrator (`csm_integrate.py`: a cell on a load or a network of its own) and their check against the NLDM tables (`csm_check.py`), their supply tables (`csm_supply.py`: what each stage draws from VDD) and their behavioural netlist for ngspice (`csm_netlist.py`); Thevenin ramp fits (`thevenin.py`); two-Ceff + Thevenin on a pi (`ceff.py`); playback in ngspice, one driver per deck or many side by side (`playback.py`) |
+| line prediction | `obrin/line` | the answer (`answer_line`): every tap driver's current-source model on the reduced ladder nets, one banded BDF3 solve (`csm_banded.py`) compiled by numba (`banded_kernel.py`; on first use, 8.2 s in `reports/first_run.md`, then cached; `obrin char` does it) that wakes only the nets the edge passes through; a line that does not switch named jammed or slow (`jam.py`); a batch of input slews in one call; LSB, DNL, INL; the ngspice reference; every net model x driver model (`line/methods.py`: the dense cell-model solve `line/csm_line.py`, Thevenin ramps on the full line `line/thevenin_line.py`, on moment-reduced transfer functions `line/predict.py`, a cell model on each tap's own pi `line/csm_pi.py`), all on the joined line's flat network (`obrin/rcnet/flat.py`) |
 | Monte Carlo | `obrin/mc`, `obrin/kit/mismatch.py`, `obrin/dcalc/csm_mismatch.py`, `obrin/rcnet/rppd_mismatch.py` | the kit's mismatch read at run time; each sample's draws (`draws.py`), its ngspice deck and its answer (`sample.py`), the figures and gates (`figures.py`), mc.json and the report (`run.py`, `report.py`), its bench (`speed.py`); over the sweep's points (`points.py`: common draws, every point answered in the pool; `point_figures.py`: per-point yield, the worst point and sample, the check's picks; `point_gates.py`; `points_report.py`) |
 | sizing | `obrin/size`, `obrin/library/points.py` | `obrin size`: the search space and a sizing as a case (`space.py`), every sizing answered at every point (`evaluate.py`), the descent (`search.py`), the mismatch margin and the ngspice check (`run.py`), case.toml, size.md and the tables (`report.py`); the libraries of many points with their plan (`library/points.py`, shared with the sweep and the Monte Carlo) |
 | sweep | `obrin/sweep` | the question over the spec's grid of corners, supplies and temperatures: the points and `--check`'s choice (`grid.py`), a point answered from its library (`answer.py`), the ngspice check (`check.py`), tables, report, plots; its bench (`speed.py`) |
 | STA, SDF | `obrin/sta`, `obrin/sdf` | Verilog, SDC, SDF, OpenSTA runs that fail on any warning; OpenSTA's own delay calculation from the SPEF alone on each view (split `*D_NET`, reduced `*R_NET` from OBRIN's pi and Elmore delays) with each calculator, gated against ngspice (unmet: `reports/opensta_own.md`, `python -m obrin.sta.study`); the SDF run gated as a round trip of the answer |
 | synthesis | `obrin/synth` | Yosys reads the nine-cell Liberty with and without `-lib` (warnings as errors), proves each cell's function, maps a 4-bit adder and a 4:1 mux tree onto the nine cells (five kinds used, the adder alone four), equivalence proven by SAT |
 | peer | `obrin/peer` | CharLib run in its own environment (`charlib.py`), its Liberty dialect read (`charlib_liberty.py`), the comparison (`compare.py`), the real-driver referee (`referee.py`), the report, the bench (`speed.py`) |
-| checks | `obrin/checks` | gates (relative or absolute, whichever larger); the driver models played back against the transistor cells (`driver_models.py`); whole timed paths (`paths.py`: a chain of the nine cells timed by OpenSTA from OBRIN's Liberty against ngspice of the same chain) |
+| checks | `obrin/checks` | gates (relative or absolute, whichever larger); the dense line solve against ngspice (`line_compare.py`); comparisons of built libraries: the corner check's report (`check_report.py`) and the extracted cells against the shipped tables (`extracted.py`); the driver models played back against the transistor cells (`driver_models.py`); whole timed paths (`paths.py`: a chain of the nine cells timed by OpenSTA from OBRIN's Liberty against ngspice of the same chain) |
 | report | `obrin/report` | report.md, nodes.csv, metrics.json, plots |
 
 `obrin char CASE [--lib-dir DIR] [--workers N] [--rebuild] [--keep-runs DIR]
