@@ -63,7 +63,9 @@ FLOORS = (
     ("obrin.layout",),
     ("obrin.liberty", "obrin.charz"),
     ("obrin.geometry",),
-    ("obrin.rcnet", "obrin.reduction", "obrin.parasitics"),
+    # the line's own layout (the ladder drawn from a case) sits above the
+    # case it draws; the cells' extraction, below characterisation, stays in layout
+    ("obrin.rcnet", "obrin.reduction", "obrin.parasitics", "obrin.layout.ladder", "obrin.layout.ladder_klayout"),
     ("obrin.dcalc",),
     ("obrin.library",),
     ("obrin.line",),

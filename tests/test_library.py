@@ -93,11 +93,11 @@ def test_the_library_was_built_once(corner_lib, line_run, corner_lib_dir, librar
     # the nine cells' NLDM: 7 slews x the load groups of each arc and state
     # (315 runs), the driver waveform (7, one a slew), leakage (9, one a
     # cell); 6 CSM (buf_2 two stages, inv_1 one: a DC sweep and a
-    # small-signal loop each); 1 rppd
+    # small-signal loop each) and as many for their supply tables; 1 rppd
     nldm = sum(len(arc_states(line_run.kit, c)) * len(SLEW_INDEX) * len(load_groups(CELLS[c].loads))
                for c in CELLS)
     assert nldm == 315
-    assert kinds == {"sg13g2": 315, "driverwave": 7, "leakage": 9, "csm": 6, "rppd": 1}
+    assert kinds == {"sg13g2": 315, "driverwave": 7, "leakage": 9, "csm": 6, "supply": 6, "rppd": 1}
     assert all(r.end is not None and r.rc == "0" for r in runs)
     assert not (part(corner_lib_dir) / "build").exists() and not (part(corner_lib_dir, "rppd") / "build").exists()
     # the library folder holds the corner's two parts and nothing else
@@ -315,11 +315,11 @@ def test_char_workers_bound_every_pool(corner_lib, tmp_path, monkeypatch, capsys
     assert err.strip().splitlines() == [
         f"obrin: library {part(lib)}: remaking entry nldm/sg13g2_inv_1 (its index, inputs, arcs, input "
         f"edge or rules changed)",
-        f"obrin: library {part(lib)}: building nldm/sg13g2_inv_1, csm/sg13g2_inv_1 (and liberty if the "
-        f"cells' tables come out different)"]
+        f"obrin: library {part(lib)}: building nldm/sg13g2_inv_1, csm/sg13g2_inv_1, supply/sg13g2_inv_1 (and "
+        f"liberty if the cells' tables come out different)"]
     # the merged Liberty is not remade: the new inv_1 tables (and the driver
     # waveform measured again with them) hash the same
-    assert rc == 0 and "built nldm/sg13g2_inv_1, csm/sg13g2_inv_1\n" in out
+    assert rc == 0 and "built nldm/sg13g2_inv_1, csm/sg13g2_inv_1, supply/sg13g2_inv_1\n" in out
     runs = logged(log)
     # the characterisation pools (driver waveform, tables: 7 slews x 2 load
     # groups, leakage) and the CSM pool all ran under the bound
@@ -327,6 +327,7 @@ def test_char_workers_bound_every_pool(corner_lib, tmp_path, monkeypatch, capsys
     assert sum(r.name.startswith("driverwave_") for r in runs) == 7
     assert sum(r.name.startswith("leakage_") for r in runs) == 1
     assert sum(r.name.startswith("csm_") for r in runs) == 2
+    assert sum(r.name.startswith("supply_") for r in runs) == 2     # its supply tables, on the new model
     assert most_at_once(runs) == 2      # never more than 2, and 2 at some time
     # the same runs give the same files
     assert shas(manifest(lib)) == shas(corner_lib.manifest)
@@ -705,16 +706,16 @@ def test_a_plan_counts_the_runs_a_build_takes(corner_lib, corner_lib_dir, librar
     kit, corner = corner_lib.kit, corner_lib.corner
     plan = build_plan(kit, corner, needs_of(case), tmp_path / "none")
     assert sorted(plan) == sorted(manifest(corner_lib_dir)["entries"])
-    assert planned_runs(kit, plan, corner) == len(logged(library_build_log)) == 338
+    assert planned_runs(kit, plan, corner) == len(logged(library_build_log)) == 344
     assert build_plan(kit, corner, needs_of(case), corner_lib_dir) == []
     assert sorted(build_plan(kit, corner, needs_of(case), corner_lib_dir, rebuild=True)) == sorted(plan)
 
 
 @pytest.mark.parametrize("how", ("stale", "rebuild"))
 def test_a_part_made_again_keeps_what_it_held(tmp_path, how):
-    """A cells' part holding inv_1 and nor2_1, made stale (another ngspice
-    in its manifest) or rebuilt (--rebuild), asked only for inv_1: made
-    again whole, nor2_1 with it, not dropped (issue 46, item 5); a file of
+    """A cells' part holding inv_1 and nor2_1, made stale (a deck template it
+    was made with changed; another ngspice is refused, not rebuilt) or
+    rebuilt (--rebuild), asked only for inv_1: made again whole, nor2_1 with it, not dropped (issue 46, item 5); a file of
     the user's in its nldm/ folder kept (item 1)."""
     import json
     from obrin.kit.corner import Corner
@@ -727,7 +728,7 @@ def test_a_part_made_again_keeps_what_it_held(tmp_path, how):
     (part / "nldm" / "mynote.txt").write_text("the user's\n")     # issue 46, item 1
     if how == "stale":
         m = json.loads((part / "manifest.json").read_text())
-        m["ngspice"] = "ngspice-0 (made up)"
+        m["templates"]["charz_arc.sp"] = "0" * 64
         (part / "manifest.json").write_text(json.dumps(m))
     again = library_for(kit, corner, Needs(nldm=("sg13g2_inv_1",)), root, workers=2,
                         rebuild=(how == "rebuild"))

@@ -23,11 +23,14 @@ def reference() -> dict:
     return {e: dict(t) for e in EDGES}
 
 
-def run_with(pred: dict, spice: dict):
-    p = SimpleNamespace(arrival=pred)
+CHARGE = {"rise": 2.0e-13, "fall": 2.4e-13}             # C: the VDD charge per edge, made up
+
+
+def run_with(pred: dict, spice: dict, q_pred: dict | None = CHARGE, q_spice: dict | None = CHARGE):
+    p = SimpleNamespace(arrival=pred, supply_charge=q_pred)
     return SimpleNamespace(answer="full/csm", predictions={"full/csm": p},
-                           spice=SimpleNamespace(arrival=spice), case=SimpleNamespace(node_names=NODES),
-                           sta=None, sta_own=None)
+                           spice=SimpleNamespace(arrival=spice, supply_charge=q_spice),
+                           case=SimpleNamespace(node_names=NODES), sta=None, sta_own=None)
 
 
 def shifted(node: str, edge: str, by: float, after: bool = False) -> dict:
@@ -216,3 +219,27 @@ def test_compare_line_names_one_gap_bin_and_node(edge, side):
     past = gates(shifted("t2_2", edge, side * 1.01 * tol / per * LSB))
     assert [r.item for r in past["INL"].failures] == ["t2_2"]
     assert gates(shifted("t2_2", edge, side * 0.99 * tol / per * LSB))["INL"].ok
+
+
+@pytest.mark.parametrize("edge", EDGES)
+@pytest.mark.parametrize("side", (1, -1))
+def test_the_supply_charge_gate_through_the_flow(edge, side):
+    """The answer's VDD charge of one edge just past spec supply_charge_rel
+    of ngspice's (above or below): the flow's gate fails on that edge alone;
+    just inside it passes; the timing gates are untouched."""
+    rel = limits()["supply_charge_rel"]
+    for k, ok in ((1.01, False), (0.99, True)):
+        q = dict(CHARGE)
+        q[edge] = CHARGE[edge] * (1 + side * k * rel)
+        g = line_gates(run_with(reference(), reference(), q_pred=q))
+        assert g["supply_charge"].ok is ok
+        assert failing(g, "supply_charge") == ([] if ok else [edge])
+        assert g["arrival"].ok and g["answer"].ok
+
+
+@pytest.mark.parametrize("which", ("pred", "spice"))
+def test_a_missing_supply_charge_fails_the_flows_gates(which):
+    from obrin.checks.gates import GateError
+    kw = {"q_pred": None} if which == "pred" else {"q_spice": {"rise": CHARGE["rise"]}}
+    with pytest.raises(GateError, match="supply charge"):
+        line_gates(run_with(reference(), reference(), **kw))
