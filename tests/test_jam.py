@@ -305,3 +305,17 @@ def test_crossed_corner_jam_held_against_ngspice(cross_line, cross_lib, tmp_path
             assert drift < JAM_DV, (edge, n, drift)
             assert v == pytest.approx(ref, abs=STUCK_ABS_V), (edge, n)   # V
     assert "rise" in e.edges and e.stuck["rise"]["t1"] < 0.5 * case.corner.vdd
+
+
+def test_a_jam_and_a_slow_line_cross_a_process_pool_whole():
+    """A verdict raised in a pool worker reaches the parent as itself (its
+    edges, nodes and message), not as a pool that broke: an exception pickles
+    by its message alone unless it says how to be made again."""
+    import pickle
+    from obrin.line.jam import LineJamError, LineSlowError
+    slow = LineSlowError(["rise"], {"rise": {"t1": (0.5, 1e6, 0.6)}}, 1e-9, 2e-9, 5e-11)
+    jam = LineJamError(["fall"], {"fall": {"t1": 0.1, "t1_1": 0.2}}, {"fall": {"t1": 1e-7, "t1_1": 2e-7}},
+                       1e-9, 2e-9, 5e-11, ["t1"])
+    for e in (slow, jam):
+        back = pickle.loads(pickle.dumps(e))
+        assert type(back) is type(e) and str(back) == str(e) and back.edges == e.edges

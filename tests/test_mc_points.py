@@ -590,3 +590,19 @@ def test_the_sweep_names_a_withheld_point_and_answers_the_rest(tmp_path, monkeyp
 def load_case_line4():
     from obrin.geometry.case import load_case
     return load_case(LINE4)
+
+
+@pytest.mark.unmet("mc_near_a_jam")
+def test_near_a_jam_every_checked_sample_agrees(mc_lib, tmp_path, obrin_cli):
+    """line4 at mos_ss / res_bcs, 1.08 V, 27 C, where the first tap barely
+    switches and some samples do not: every sample checked in ngspice passes
+    its gate (a sample whose answer is still moving after its retries counts
+    as not switching, and the run goes on: it used to break the pool)."""
+    run = tmp_path / "mc"
+    rc, out, err = obrin_cli(["mc", LINE4, "--point", "mos_ss/res_bcs/1.08/27", "--samples", "30",
+                              "--check", "5", "--run-dir", run, "--lib-dir", mc_lib])
+    assert rc in (0, 1), err[-600:]
+    doc = json.loads((run / "mc.json").read_text())
+    assert [p["point"] for p in doc["points"]] == ["mos_tt_1.2V_27C", "mos_ss_res_bcs_1.08V_27C"]
+    bad = {p["point"]: p["gates"]["arrival"].get("worst") for p in doc["points"] if not p["ok"]}
+    assert bad == {}, bad

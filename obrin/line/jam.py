@@ -74,6 +74,12 @@ class LineJamError(CsmError):
         self.case = case
         super().__init__(self._message())
 
+    def __reduce__(self):
+        # a pool worker's verdict crosses to the parent whole (an exception
+        # pickles by its message alone otherwise, and cannot be remade)
+        return (LineJamError, (self.edges, self.stuck, self.moved, self.t_from, self.t_to,
+                               self.input_slew, self.taps, self.case))
+
     def in_case(self, case) -> "LineJamError":
         """The same jam, its message naming the case, its file and the case's
         own ladder and stage cell."""
@@ -128,6 +134,10 @@ class LineSlowError(CsmError):
         self.input_slew = input_slew
         self.case = case
         super().__init__(self._message())
+
+    def __reduce__(self):
+        return (LineSlowError, (self.edges, self.moving, self.t_stop, self.t_to, self.input_slew,
+                                self.case))
 
     def in_case(self, case) -> "LineSlowError":
         return LineSlowError(self.edges, self.moving, self.t_stop, self.t_to, self.input_slew,

@@ -86,7 +86,7 @@ _SHARED: dict = {}
 def _answer_point(point, draws: list) -> list:
     """Every sample of one point answered (a pool job): per sample
     {arrival, slew} (s) or {jam, jam_edges}."""
-    from ..line.jam import LineJamError
+    from ..line.jam import LineJamError, LineSlowError
     from .sample import answer_sample, mismatch_models
     line = _SHARED["lines"][point]
     mm = mismatch_models(_SHARED["libs"][point], line)
@@ -94,7 +94,10 @@ def _answer_point(point, draws: list) -> list:
     for d in draws:
         try:
             a, s = answer_sample(line, mm, d)
-        except LineJamError as e:
+        except (LineJamError, LineSlowError) as e:
+            # a sample still moving after the answer's retries (four times
+            # its span) has not switched in time either: a miss like a jam,
+            # its own words in the message
             out.append({"jam": str(e), "jam_edges": list(e.edges)})
         else:
             out.append({"jam": None, "arrival": a, "slew": s})

@@ -47,9 +47,12 @@ ngspice says 1.944 and 1.006 LSB. The answer (`full/csm`) is within 0.32 ps
 of ngspice at every node; the two-pole and Elmore port models with the same
 cell models within 0.33 ps; the Thevenin ramp 515-907 ps off on every net
 model (the report gives the measured reason); the pi, with no current between
-taps, 206-645 ps. The answer's solve took 274 ms after 143 ms of loading its
-compiled loop. The checked run took 37 s on 8 cores of a loaded machine once
-the corner library existed: the ngspice reference and the comparison methods
+taps, 206-645 ps. Its VDD charge per edge (report.md, What the line costs):
+894.27 fC rising and 1080.21 fC falling, ngspice 895.25 and 1077.52 fC. The
+answer's solve, the charge integrated with it, took 1559 ms after 785 ms of
+loading its compiled loop, on 8 cores at a load of 21 (two long report runs
+beside it). The checked run took 304 s on that machine once the corner
+library existed: the ngspice reference and the comparison methods
 run side by side in one pool. From an empty library folder and an empty
 numba cache, as on a fresh machine, the same command took 52 s on 8 cores,
 17 s of it building the line's cells and 8.2 s compiling the answer's loop
@@ -373,6 +376,23 @@ both edges over pairs x supply and temperature) and `mc.md`, the worst point
 first (the least yield of both edges, then the largest mean max |DNL|).
 CI runs line4 at its corner and one crossed extreme (mos_ss/res_bcs/1.32 V/
 -40 C), 30 samples, 5 checked (`tests/test_mc_points.py`).
+
+The user's whole question on line16 (`obrin mc tests/cases/line16 --pairs all
+--samples 100 --check 10`, made again by `obrin reports mc_pairs_line16`:
+`reports/mc_pairs_line16/`, on 8 cores of a loaded machine): the goal holds
+in every sample at 0 of 135 points. The worst point is mos_ss at 1.08 V and
+-40 C (mean max |DNL| 8.676 LSB rising, 1.788 falling); at every point the
+worst sample's worst bin lies on the rising edge in the first segment
+(t1-t1_1 at 80 points, t1_1-t1_2 at 55; points.csv). ngspice
+ran 1357 samples (10 or 11 a point): the answer passes its sample-for-sample
+gate at 130 points and fails at 5 of 135, each mos_ss at 1.08 V with the
+res_typ or res_bcs section, where the first tap barely switches and some
+samples do not switch at all: there the answer's t1 arrival is 0.46-1.75 ns
+off ngspice's (it arrives 2.2 to 7.8 ns after the input), and one sample
+ngspice leaves unsettled is switched by the answer (`unmet.toml`
+`mc_near_a_jam`). Answers took 898 s in the pool (66.5 ms a sample a point),
+the libraries 3972.5 s, ngspice 3846.8 s for its 1357 samples; ngspice for
+all 13500 would take about 38270 s in the same pool.
 
 ## A sized ladder as a case
 

@@ -10,14 +10,14 @@ From the answer's arrivals (`full/csm`); ngspice's figures in [brackets].
 
 | edge | LSB (ps) | max abs DNL (LSB) | worst bin | max abs INL end-point (LSB) | max abs INL best-fit (LSB) | goal (LSB) | verdict |
 |---|---|---|---|---|---|---|---|
-| rise | 29.81 [29.80] | 1.940 [1.944] | t1-t1_1 [t1-t1_1] | 3.083 [3.086] | 2.769 [2.773] | < 0.5 | FAIL [FAIL] |
-| fall | 23.13 [23.13] | 1.006 [1.006] | t1_1-t1_2 [t1_1-t1_2] | 1.922 [1.923] | 1.509 [1.510] | < 0.5 | FAIL [FAIL] |
+| rise | 29.81 [29.80] | 1.940 [1.944] | t1-t1_1 [t1-t1_1] | 3.083 [3.086] | 2.769 [2.772] | < 0.5 | FAIL [FAIL] |
+| fall | 23.13 [23.13] | 1.006 [1.006] | t1_1-t1_2 [t1_1-t1_2] | 1.922 [1.922] | 1.509 [1.509] | < 0.5 | FAIL [FAIL] |
 
-Cells and rppd from the library `runs/lib`: the cells part `sg13g2_mos_tt_27C_1.2V` (manifest sha256 92a5a36ce383); the rppd part `sg13g2_res_typ_27C` (manifest sha256 256ba1bde370) (reused).
+Cells and rppd from the library `runs/lib`: the cells part `sg13g2_mos_tt_27C_1.2V` (manifest sha256 ffea0f239dc7); the rppd part `sg13g2_res_typ_27C` (manifest sha256 19857ce3885a) (reused).
 
 ## Extraction and reduction
 
-Wire R and C from `sg13g2_tech.lef` (RPERSQ, CPERSQDIST, EDGECAPACITANCE, via RESISTANCE): the kit's only source with both R and C per layer, and the one the place-and-route flow reads (the ITF has no C; OpenROAD's setRC.tcl has a placeholder Metal1 C and ten times the LEF's Metal1 R). rppd w=0.5 um l=0.5 um at res_typ: 394.1 ohm, body C 0.154 fF (ngspice).
+Wire R and C from `sg13g2_tech.lef` (RPERSQ, CPERSQDIST, EDGECAPACITANCE, via RESISTANCE): the kit's only source with both R and C per layer, and the one the place-and-route flow reads (the ITF has no C; OpenROAD's setRC.tcl has a placeholder Metal1 C and ten times the LEF's Metal1 R). rppd at res_typ (ngspice): w=0.5 um l=0.5 um: 394.1 ohm, body C 0.154 fF.
 
 | net | total R (ohm) | total C with pins (fF) | pi c1 / r / c2 (fF / ohm / fF) |
 |---|---|---|---|
@@ -42,7 +42,16 @@ Wire R and C from `sg13g2_tech.lef` (RPERSQ, CPERSQDIST, EDGECAPACITANCE, via RE
 
 ## The answer's solver
 
-The ladder nets are reduced after TICER: every non-pin node with at most two neighbours and a time constant under 10 fs is eliminated (a via stack, a wire, an rppd end and its link become one resistor of the same DC value, its C shared by its neighbours); nothing is shorted, since the taps fight through the ladder and every series ohm counts. 371 nodes become 157 (199 eliminated, 15 joins merged): 156 rows in a band 10 wide once each cell's private nodes are folded in. BDF3 at 1 ps, 2028 steps; only the nets the edge is passing through are solved (307672 row-steps for both edges against 632736 for the whole line). Solve 274 ms, and before it 143 ms of numba making the compiled step loop ready (compiling it on the first run after its source changed, else loading it from numba's disk cache): set-up, not solving. The tests hold it against the dense solve of every extracted node within 0.05 ps.
+The ladder nets are reduced after TICER: every non-pin node with at most two neighbours and a time constant under 10 fs is eliminated (a via stack, a wire, an rppd end and its link become one resistor of the same DC value, its C shared by its neighbours); nothing is shorted, since the taps fight through the ladder and every series ohm counts. 371 nodes become 157 (199 eliminated, 15 joins merged): 156 rows in a band 10 wide once each cell's private nodes are folded in. BDF3 at 1 ps, 2126 steps; only the nets the edge is passing through are solved (316762 row-steps for both edges against 663312 for the whole line). Solve 1559 ms, and before it 785 ms of numba making the compiled step loop ready (compiling it on the first run after its source changed, else loading it from numba's disk cache): set-up, not solving. The tests hold it against the dense solve of every extracted node within 0.05 ps.
+
+## What the line costs
+
+VDD charge per edge: the charge the VDD supply delivers over the line's edge, from the input's edge until every node sits at its rail: every cell of the line (driver, stages, dummies, tap buffers and their loads), the input ramp's source not included. The answer integrates each stage's supply current from its supply tables (obrin.dcalc.csm_supply); ngspice integrates its supply source's current. Ladder from tap to tap: 1576.6 ohm.
+
+| edge | VDD charge, answer (fC) | ngspice (fC) | error | LSB, answer (ps) |
+|---|---|---|---|---|
+| rise | 894.27 | 895.25 | -0.11 % | 29.806 |
+| fall | 1080.21 | 1077.52 | +0.25 % | 23.130 |
 
 ## Net model x driver model against ngspice (node arrival error, ps)
 
@@ -50,16 +59,16 @@ Every pair predicts the same line and is measured against the same ngspice run. 
 
 | net model / driver model | rise max abs | fall max abs | rise mean | fall mean |
 |---|---|---|---|---|
-| full/csm (answer) | 0.32 | 0.26 | +0.05 | +0.11 |
-| two_pole/csm | 0.33 | 0.28 | +0.06 | +0.11 |
-| elmore/csm | 0.33 | 0.27 | +0.06 | +0.11 |
-| pi/csm | 645.38 | 232.36 | -389.97 | -131.98 |
-| full/thevenin_ramp | 518.17 | 886.60 | +203.89 | +419.17 |
-| two_pole/thevenin_ramp | 514.85 | 884.28 | +201.71 | +417.66 |
-| elmore/thevenin_ramp | 553.42 | 906.77 | +219.40 | +428.21 |
-| pi/thevenin_ramp | 575.21 | 206.29 | -347.83 | -115.96 |
+| full/csm (answer) | 0.16 | 0.12 | -0.01 | +0.06 |
+| two_pole/csm | 0.16 | 0.13 | -0.00 | +0.06 |
+| elmore/csm | 0.16 | 0.13 | -0.00 | +0.06 |
+| pi/csm | 645.53 | 232.47 | -390.04 | -132.04 |
+| full/thevenin_ramp | 518.00 | 886.46 | +203.82 | +419.12 |
+| two_pole/thevenin_ramp | 514.68 | 884.15 | +201.65 | +417.61 |
+| elmore/thevenin_ramp | 553.26 | 906.63 | +219.34 | +428.16 |
+| pi/thevenin_ramp | 575.35 | 206.41 | -347.89 | -116.01 |
 
-Why the Thevenin ramp misses on the ladder (measured in this run): on the full network it is off by up to 887 ps, so no net model can rescue it. Each stage was given rd 1732 ohm rising / 1397 ohm falling (median; 1720-1742 / 1376-1397 over the stages), fitted to capacitive loads, and keeps it the whole edge. The real output stage holds a rail with 558 ohm (low) / 938 ohm (high) against a pull of 10 % of VDD (chord of its CSM's current). Between taps sit 1577 ohm of rppd, the same order as rd: on a capacitive load rd only shapes the edge, on the ladder it sets how the current between a switching tap and its held neighbours divides, so each tap's edge and its neighbours' departures from their rails come out wrong, and the errors add up along the line (means above). The ramp stays a driver model for single-driver nets, held by its own gate (driver playback in ngspice), and a comparison method here, like pi.
+Why the Thevenin ramp misses on the ladder (measured in this run): on the full network it is off by up to 886 ps, so no net model can rescue it. Each stage was given rd 1732 ohm rising / 1397 ohm falling (median; 1720-1742 / 1376-1397 over the stages), fitted to capacitive loads, and keeps it the whole edge. The real output stage holds a rail with 558 ohm (low) / 938 ohm (high) against a pull of 10 % of VDD (chord of its CSM's current). Between taps sit 1577 ohm of rppd, the same order as rd: on a capacitive load rd only shapes the edge, on the ladder it sets how the current between a switching tap and its held neighbours divides, so each tap's edge and its neighbours' departures from their rails come out wrong, and the errors add up along the line (means above). The ramp stays a driver model for single-driver nets, held by its own gate (driver playback in ngspice), and a comparison method here, like pi.
 
 Two-pole fits of `two_pole/thevenin_ramp` (fallbacks counted): rise: 2pole 203, direct 235, elmore 1006, pade12 266; fall: 2pole 180, direct 235, elmore 1033, pade12 262
 
@@ -77,7 +86,7 @@ Why the ends: an interior tap is pulled through the ladder by its switched neigh
 | edge | first tap slew | interior taps (median) | last tap slew | first spacing | interior (median) | last spacing |
 |---|---|---|---|---|---|---|
 | rise | 242.9 ps | 177.2 ps | 68.8 ps | 188.2 ps | 117.1 ps | 72.6 ps |
-| fall | 127.0 ps | 128.7 ps | 74.6 ps | 110.7 ps | 93.8 ps | 58.1 ps |
+| fall | 127.0 ps | 128.7 ps | 74.7 ps | 110.7 ps | 93.8 ps | 58.1 ps |
 
 ## Driver models played back in ngspice
 
@@ -94,27 +103,9 @@ Ceff + Thevenin ramp of every arc of the Liberty's cells, each input pin under e
 
 | arc | cases | worst error (ps) | relative | at | of the limit | result |
 |---|---|---|---|---|---|---|
-| sg13g2_a21oi_1 A2->Y | 8 | -6.210 | -3.02% | t1 slew 170ps rise t50 | 0.60 | pass |
-| sg13g2_a21oi_1 B1->Y when !A1&!A2 | 8 | +3.037 | +5.24% | t1 slew 35ps fall slew | 1.05 | FAIL |
-| sg13g2_a21oi_1 B1->Y when !A1&A2 | 8 | +3.041 | +5.25% | t1 slew 35ps fall slew | 1.05 | FAIL |
-| sg13g2_a21oi_1 B1->Y when A1&!A2 | 8 | -3.919 | -3.09% | t1 slew 170ps fall t50 | 0.62 | pass |
 | sg13g2_buf_2 A->X | 8 | -3.003 | -2.21% | t1 slew 170ps rise t50 | 0.44 | pass |
 | sg13g2_buf_8 A->X | 8 | -1.125 | -4.29% | t1 slew 170ps rise slew | 0.56 | pass |
-| sg13g2_dlygate4sd3_1 A->X | 8 | -0.740 | -0.94% | t1 slew 35ps fall slew | 0.19 | pass |
 | sg13g2_inv_1 A->Y | 8 | +3.856 | +6.87% | t1 slew 35ps fall slew | 1.37 | FAIL |
-| sg13g2_inv_4 A->Y | 8 | -2.773 | -4.09% | t2 slew 170ps rise t50 | 0.82 | pass |
-| sg13g2_mux2_1 A0->X when !A1&!S | 8 | -6.712 | -3.21% | t1 slew 170ps fall t50 | 0.64 | pass |
-| sg13g2_mux2_1 A0->X when A1&!S | 8 | -3.346 | -1.83% | t1 slew 170ps rise t50 | 0.37 | pass |
-| sg13g2_mux2_1 A1->X when !A0&S | 8 | -6.714 | -3.21% | t1 slew 170ps fall t50 | 0.64 | pass |
-| sg13g2_mux2_1 A1->X when A0&S | 8 | -3.344 | -1.83% | t1 slew 170ps rise t50 | 0.37 | pass |
-| sg13g2_mux2_1 S->X when !A0&A1 | 8 | -5.522 | -2.64% | t1 slew 170ps fall t50 | 0.53 | pass |
-| sg13g2_mux2_1 S->X when A0&!A1 | 8 | -4.782 | -2.25% | t1 slew 170ps rise t50 | 0.45 | pass |
-| sg13g2_nand2_2 A->Y | 8 | -1.335 | -2.77% | t1 slew 35ps rise t50 | 0.55 | pass |
-| sg13g2_nand2_2 B->Y | 8 | -2.473 | -2.40% | t1 slew 170ps rise t50 | 0.48 | pass |
-| sg13g2_nor2_1 A->Y | 8 | +5.507 | +3.54% | t1 slew 35ps rise slew | 0.71 | pass |
-| sg13g2_nor2_1 B->Y | 8 | +3.042 | +5.25% | t1 slew 35ps fall slew | 1.05 | FAIL |
-
-FAIL, no ramp fitted: sg13g2_a21oi_1 A1->Y: DriverFitError: sg13g2_a21oi_1 A1->Y rise slew 5e-11 load 5e-14: Thevenin fit did not converge (The maximum number of function evaluations is exceeded.)
 
 ## Gates
 
@@ -122,18 +113,19 @@ Each gate checks every item it lists (nodes, bins, cases) against its limit; a F
 
 | gate | result | checked | worst |
 |---|---|---|---|
-| arrival | pass | 122 | t1_1 rise: 246.2 ps vs 246.3 ps (error -0.16 ps, tolerance 12.32 ps) |
-| gap | pass | 120 | t15_1-t15_2 rise: 30.56 ps vs 30.49 ps (error +0.07204 ps, tolerance 2 ps) |
-| answer | pass | 122 | t15_3 rise: 1940 ps vs 1940 ps (error +0.3198 ps, tolerance 0.5 ps) |
-| dnl | pass | 120 | t1-t1_1 rise: 1.94 LSB vs 1.944 LSB (error -0.004053 LSB, tolerance 0.1 LSB) |
-| inl_endpoint | pass | 122 | t4_1 rise: 2.303 LSB vs 2.308 LSB (error -0.00542 LSB, tolerance 0.1 LSB) |
-| inl_bestfit | pass | 122 | t1 rise: -2.769 LSB vs -2.773 LSB (error +0.004551 LSB, tolerance 0.1 LSB) |
+| arrival | pass | 122 | t1_1 rise: 246.2 ps vs 246.3 ps (error -0.1606 ps, tolerance 12.32 ps) |
+| gap | pass | 120 | t1-t1_1 fall: 19.43 ps vs 19.48 ps (error -0.05231 ps, tolerance 2 ps) |
+| answer | pass | 122 | t1_1 rise: 246.2 ps vs 246.3 ps (error -0.1606 ps, tolerance 0.5 ps) |
+| supply_charge | pass | 2 | fall: 1080 fC vs 1078 fC (error +2.692 fC, tolerance 53.88 fC) |
+| dnl | pass | 120 | t1-t1_1 rise: 1.94 LSB vs 1.944 LSB (error -0.004016 LSB, tolerance 0.1 LSB) |
+| inl_endpoint | pass | 122 | t3_1 rise: 2.368 LSB vs 2.372 LSB (error -0.004171 LSB, tolerance 0.1 LSB) |
+| inl_bestfit | pass | 122 | t1 rise: -2.769 LSB vs -2.772 LSB (error +0.003376 LSB, tolerance 0.1 LSB) |
 | sta_own_max | FAIL (79 of 122 outside; unmet row `opensta_own_delay_calculation`) | 122 | t1_3 rise: 158.9 ps vs 331.9 ps (error -173 ps, tolerance 33.19 ps) |
 | sta_sdf_max | pass | 122 | t13_3 fall: 1423 ps vs 1423 ps (error +0.0006495 ps, tolerance 0.1 ps) |
 | sta_own_min | FAIL (116 of 122 outside; unmet row `opensta_own_delay_calculation`) | 122 | t1_3 rise: 152.3 ps vs 331.9 ps (error -179.6 ps, tolerance 33.19 ps) |
 | sta_sdf_min | pass | 122 | t15_2 fall: 1475 ps vs 1475 ps (error -0.0005409 ps, tolerance 0.1 ps) |
 | csm_playback | pass | 96 | sg13g2_buf_2 A->X C4fF slew 700ps fall slew: 44.01 ps vs 43.98 ps (error +0.02817 ps, tolerance 2.199 ps) |
-| thevenin_arcs | FAIL (11 of 304 outside; unmet row `thevenin_driver_nine_cells`) | 304 | sg13g2_inv_1 A->Y t1 slew 35ps fall slew: 59.98 ps vs 56.13 ps (error +3.856 ps, tolerance 2.806 ps) |
+| thevenin_arcs | FAIL (4 of 48 outside; unmet row `thevenin_driver_nine_cells`) | 48 | sg13g2_inv_1 A->Y t1 slew 35ps fall slew: 59.98 ps vs 56.13 ps (error +3.856 ps, tolerance 2.806 ps) |
 
 ## OpenSTA's own delay calculation from OBRIN's SPEF (what the ladder split costs OpenSTA)
 
@@ -171,32 +163,32 @@ Tap arrivals, ps:
 | t4 | rise | 588.4 | 430.4 | 605.9 |
 | t5 | rise | 705.5 | 523.9 | 726.6 |
 | t6 | rise | 822.6 | 617.4 | 847.2 |
-| t7 | rise | 939.6 | 710.9 | 967.8 |
+| t7 | rise | 939.7 | 710.9 | 967.8 |
 | t8 | rise | 1056.7 | 804.3 | 1088.4 |
 | t9 | rise | 1173.8 | 897.8 | 1209.0 |
-| t10 | rise | 1290.8 | 991.3 | 1329.6 |
-| t11 | rise | 1407.9 | 1084.7 | 1450.2 |
-| t12 | rise | 1524.9 | 1178.2 | 1570.8 |
-| t13 | rise | 1642.0 | 1271.7 | 1691.4 |
-| t14 | rise | 1759.0 | 1365.1 | 1812.0 |
-| t15 | rise | 1874.0 | 1458.6 | 1930.4 |
-| t16 | rise | 1946.6 | 1531.5 | 2005.3 |
+| t10 | rise | 1290.9 | 991.3 | 1329.6 |
+| t11 | rise | 1408.0 | 1084.7 | 1450.2 |
+| t12 | rise | 1525.0 | 1178.2 | 1570.8 |
+| t13 | rise | 1642.1 | 1271.7 | 1691.4 |
+| t14 | rise | 1759.1 | 1365.1 | 1812.0 |
+| t15 | rise | 1874.1 | 1458.6 | 1930.4 |
+| t16 | rise | 1946.7 | 1531.5 | 2005.3 |
 | t1 | fall | 157.2 | 155.2 | 162.0 |
 | t2 | fall | 268.0 | 246.1 | 276.0 |
 | t3 | fall | 363.7 | 337.3 | 374.7 |
 | t4 | fall | 457.7 | 428.4 | 471.4 |
 | t5 | fall | 551.5 | 519.6 | 568.1 |
-| t6 | fall | 645.3 | 610.7 | 664.8 |
+| t6 | fall | 645.4 | 610.7 | 664.8 |
 | t7 | fall | 739.2 | 701.8 | 761.4 |
 | t8 | fall | 833.0 | 793.0 | 858.1 |
-| t9 | fall | 926.8 | 884.1 | 954.8 |
+| t9 | fall | 926.9 | 884.1 | 954.8 |
 | t10 | fall | 1020.7 | 975.3 | 1051.4 |
-| t11 | fall | 1114.5 | 1066.4 | 1148.1 |
-| t12 | fall | 1208.3 | 1157.6 | 1244.7 |
-| t13 | fall | 1302.1 | 1248.7 | 1341.4 |
-| t14 | fall | 1395.8 | 1339.9 | 1437.9 |
-| t15 | fall | 1486.7 | 1431.0 | 1531.6 |
-| t16 | fall | 1544.8 | 1503.9 | 1591.4 |
+| t11 | fall | 1114.6 | 1066.4 | 1148.1 |
+| t12 | fall | 1208.4 | 1157.6 | 1244.7 |
+| t13 | fall | 1302.2 | 1248.7 | 1341.4 |
+| t14 | fall | 1395.9 | 1339.9 | 1437.9 |
+| t15 | fall | 1486.8 | 1431.0 | 1531.6 |
+| t16 | fall | 1544.9 | 1503.9 | 1591.4 |
 
 OpenSTA given OBRIN's SDF is a round trip of OBRIN's answer, not OpenSTA timing the line: its min arrivals are 0.97 x the answer and its max 1.03 x (the SDF's (min:typ:max) margin, spec.toml [sdf_ocv]), within 0.0006 ps at every node (worst at t13_3 fall max; gates `sta_sdf_max`, `sta_sdf_min`).
 
@@ -222,9 +214,9 @@ OpenSTA given OBRIN's SDF is a round trip of OBRIN's answer, not OpenSTA timing 
 | obrin_sg13g2_mos_tt_27C_1p2V.lib | the Liberty the cells were timed with, copied from the corner library |
 | library.json | the corner library and manifest this run used |
 | run.json | the run's manifest: command, case, every output, complete or not |
-| spice/ | the full-line ngspice deck, its log and waves (the check) |
+| spice/ | the full-line ngspice deck, its log and waves (the check; its step spec.toml [reference] tstep_ps) |
 | sta/ | OpenSTA given OBRIN's SDF: Verilog, SDC, script, log |
 | sta_own/ | OpenSTA's own delay calculation: a SPEF per view, script, log |
 | drivers/ | the driver models' playback: a deck per cell or arc and model, logs |
 
-Made 2026-12-18 23:04 UTC at commit 333a93f by `obrin line tests/cases/line16 --run-dir runs/reports/line16`, on 8 cores at load 7.6, 9.0, 7.5 (1, 5, 15 min).
+Made 2026-12-21 04:14 UTC at commit 12938d3 by `obrin line tests/cases/line16 --run-dir runs/reports/line16`, on 8 cores at load 22.2, 22.8, 21.1 (1, 5, 15 min).
