@@ -315,11 +315,11 @@ def test_char_workers_bound_every_pool(corner_lib, tmp_path, monkeypatch, capsys
     assert err.strip().splitlines() == [
         f"obrin: library {part(lib)}: remaking entry nldm/sg13g2_inv_1 (its index, inputs, arcs, input "
         f"edge or rules changed)",
-        f"obrin: library {part(lib)}: building nldm/sg13g2_inv_1, csm/sg13g2_inv_1, supply/sg13g2_inv_1 (and "
-        f"liberty if the cells' tables come out different)"]
+        f"obrin: library {part(lib)}: building nldm/sg13g2_inv_1, csm/sg13g2_inv_1 (and liberty, "
+        f"supply/sg13g2_inv_1 if the cells' tables come out different)"]
     # the merged Liberty is not remade: the new inv_1 tables (and the driver
     # waveform measured again with them) hash the same
-    assert rc == 0 and "built nldm/sg13g2_inv_1, csm/sg13g2_inv_1, supply/sg13g2_inv_1\n" in out
+    assert rc == 0 and "built nldm/sg13g2_inv_1, csm/sg13g2_inv_1\n" in out
     runs = logged(log)
     # the characterisation pools (driver waveform, tables: 7 slews x 2 load
     # groups, leakage) and the CSM pool all ran under the bound
@@ -327,7 +327,8 @@ def test_char_workers_bound_every_pool(corner_lib, tmp_path, monkeypatch, capsys
     assert sum(r.name.startswith("driverwave_") for r in runs) == 7
     assert sum(r.name.startswith("leakage_") for r in runs) == 1
     assert sum(r.name.startswith("csm_") for r in runs) == 2
-    assert sum(r.name.startswith("supply_") for r in runs) == 2     # its supply tables, on the new model
+    # its supply tables kept: the model came out the same (its sha256 is theirs)
+    assert sum(r.name.startswith("supply_") for r in runs) == 0
     assert most_at_once(runs) == 2      # never more than 2, and 2 at some time
     # the same runs give the same files
     assert shas(manifest(lib)) == shas(corner_lib.manifest)

@@ -51,8 +51,11 @@ def _run(folder, name: str, lines: list, probes: list) -> np.ndarray:
 
 
 def _fake_line(cells: int = 0, rppd: int = 0):
+    # every rppd one size, as a LineNetwork gives it: per size, and per resistor
+    size = SimpleNamespace(w_um=0.5, l_um=0.5)
     return SimpleNamespace(cells={f"i{k:03d}": SimpleNamespace(cell="sg13g2_inv_1") for k in range(cells)},
-                           rppd=SimpleNamespace(w_um=0.5, l_um=0.5),
+                           rppd=size, rppd_values={(0.5, 0.5): size},
+                           rppd_at={("net", f"r{k:03d}"): size for k in range(rppd)},
                            rppd_devices=[("net", f"r{k:03d}", None, None) for k in range(rppd)])
 
 

@@ -15,6 +15,8 @@ TESTS = Path(__file__).resolve().parent
 
 # --- the approx guard (conftest) --------------------------------------------------
 
+CHARGE = {"rise": 2.0e-13, "fall": 2.4e-13}      # C, made up
+
 def approx_without_abs(expected, **kw):
     """pytest.approx called with no abs=: the one call the guard's tests make
     on purpose, to show which values it refuses and which it lets through."""
@@ -259,8 +261,9 @@ def _sta_gate_run(rel, sdf_abs):
                     for e in EDGES} for n in nodes}
     return SimpleNamespace(case=SimpleNamespace(node_names=nodes, taps=["t1", "t2", "t3"]),
                            line=SimpleNamespace(measure_pin=pin), answer="full/csm",
-                           predictions={"full/csm": SimpleNamespace(arrival=spice)},
-                           spice=SimpleNamespace(arrival=spice), sta=sta_run(sdf),
+                           # (the VDD charge each side the same: only timing is planted here)
+                           predictions={"full/csm": SimpleNamespace(arrival=spice, supply_charge=CHARGE)},
+                           spice=SimpleNamespace(arrival=spice, supply_charge=CHARGE), sta=sta_run(sdf),
                            sta_own=sta_run(own, delay_calculator="arnoldi", view="detailed"))
 
 

@@ -123,9 +123,16 @@ class _Builder:
         sure += [f"csm/{c}" for c in needs.csm if (self.entry(f"csm/{c}") or {}).get("recipe")
                  != CSM_RECIPE]
         sure += [f"mm/{c}" for c in needs.mismatch if self._mm_stale(c)]
-        sure += [f"supply/{c}" for c in needs.supply if self._supply_stale(c)]
+        # supply tables whose model is being made again are made again only
+        # if the model comes out different (they hold its sha256): a maybe
+        from ..dcalc.csm_supply import TEMPLATES as SUPPLY_DECKS
+        csm_again = {c for c in needs.csm if f"csm/{c}" in sure or c in nldm}
+        current = lambda c: (self.entry(f"supply/{c}") or {}).get("recipe") == mismatch_recipe(self.kit, SUPPLY_DECKS)
+        supply = [c for c in needs.supply if self._supply_stale(c) and not (current(c) and c in csm_again)]
+        sure += [f"supply/{c}" for c in supply]
         sure += [rppd_mm_key(w, l) for w, l in needs.rppd_mismatch if self._rppd_mm_stale(w, l)]
         maybe = [f"csm/{c}" for c in needs.csm if c in nldm and f"csm/{c}" not in sure]
+        maybe += [f"supply/{c}" for c in needs.supply if c in csm_again and c not in supply]
         if nldm and "liberty" not in sure:
             maybe.insert(0, "liberty")
         return sure, maybe
