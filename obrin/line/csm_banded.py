@@ -49,6 +49,7 @@ REC_DT = 1e-12           # s: waves are sampled at this interval
 MERGE_TAP = 2            # the first tap (0-based) at which a batch question may follow the first
 MERGE_TOL = 1e-5         # V: every awake node that close to the first question's, shifted
 MAX_COUPLED = 4          # network rows one private node may touch
+SETTLE_RETRIES = 2       # solves to twice the time a charge's tail may take (mos_ss at 1.08 V, 125 C needs one)
 
 
 @dataclass
@@ -428,6 +429,17 @@ def solve_line_banded(nets, joins, pin_caps_by_edge: dict, drivers, input_port: 
     merging = merge and taps is not None and not record and slews.size > 1 and supply is None
     o = run(inst, t_stop, window, rec_rows, merging=merging)
     t_kernel = o["kernel_s"]
+    # the VDD charge needs the tail too: a line that crossed every level but
+    # had not settled by t_stop (a slow corner) is solved again to twice the
+    # time, SETTLE_RETRIES times at most (its crossings come out the same)
+    t_run = t_stop
+    for _ in range(SETTLE_RETRIES if supply is not None else 0):
+        crossed = ~np.isnan(o["cross"]).any(axis=(1, 2))
+        if o["settled"].all() or not crossed.all():
+            break
+        t_run *= 2.0
+        o = run(inst, t_run, window, rec_rows, merging=False)
+        t_kernel += o["kernel_s"]
     out_cross, out_steps, out_newton, out_work, out_waves, out_merged = (
         o["cross"], o["steps"], o["newton"], o["work"], o["waves"], o["merged"])
     stuck = {}
@@ -443,7 +455,7 @@ def solve_line_banded(nets, joins, pin_caps_by_edge: dict, drivers, input_port: 
         k = int(np.nonzero(~o["settled"])[0][0])
         si, e = inst[k]
         raise CsmError(f"{e} edge, input slew {slews[si] * 1e12:.4g} ps: the line had not settled "
-                       f"at its rails by {t_stop * 1e12:.0f} ps, so its VDD charge is not answered")
+                       f"at its rails by {t_run * 1e12:.0f} ps, so its VDD charge is not answered")
     sols = []
     for si, s in enumerate(slews):
         t_in = t_in0 + 0.5 * ramps[si]
