@@ -210,7 +210,7 @@ def test_sweep_json_figures_recomputed_from_the_arrivals(sweep16):
     for row in doc["rows"]:
         ok[row["point"]] = ok.get(row["point"], True) and row["dnl_ok"]
     assert doc["verdict"] == {"points": 4, "points_dnl_ok": sum(ok.values()),
-                              "all_dnl_ok": all(ok.values()), "jammed": []}
+                              "all_dnl_ok": all(ok.values()), "jammed": [], "not_answered": {}}
 
 
 def test_check_csv_recomputed_from_the_arrivals(sweep16):
@@ -222,13 +222,20 @@ def test_check_csv_recomputed_from_the_arrivals(sweep16):
     for r in _read_csv(sweep16.run_dir / "arrivals.csv"):
         arr.setdefault((r["point"], r["source"], r["edge"]), {})[r["node"]] = float(r["arrival_ps"])
     rows = _read_csv(sweep16.run_dir / "check.csv")
+    # the VDD charge per point and edge, the answer's and ngspice's, from sweep.csv
+    q = {(r["point"], r["edge"]): (float(r["supply_charge_fc"]), float(r["spice_supply_charge_fc"]))
+         for r in _read_csv(sweep16.run_dir / "sweep.csv")}
     assert {r["point"] for r in rows} == {c.point.name for c in sweep16.checks}
+    assert "supply charge" in {r["gate"] for r in rows}
     for r in rows:
         pt = r["point"]
         items = []
         for e in ("rise", "fall"):
             o, s = arr[(pt, "obrin", e)], arr[(pt, "ngspice", e)]
-            if r["gate"] == "node arrival":
+            if r["gate"] == "supply charge":
+                qa, qs = q[(pt, e)]
+                items += [(e, qa - qs, lim["supply_charge_rel"] * abs(qs))]
+            elif r["gate"] == "node arrival":
                 items += [(f"{n} {e}", o[n] - s[n], max(lim["node_rel"] * abs(s[n]), lim["node_abs_ps"]))
                           for n in nodes]
             elif r["gate"] == "gap":

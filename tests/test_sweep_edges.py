@@ -259,7 +259,7 @@ def test_a_rebuilt_sweep_makes_each_shared_part_again_once(tmp_path, monkeypatch
     part makes it again, the others reuse it (recorded in place of the
     builds: no ngspice run)."""
     from types import SimpleNamespace
-    import obrin.library
+    import obrin.library.points
     import obrin.sweep.run as sweep_run
     from obrin.sweep.grid import grid
     asked = []
@@ -273,7 +273,8 @@ def test_a_rebuilt_sweep_makes_each_shared_part_again_once(tmp_path, monkeypatch
 
     def stop(*a, **k):
         raise Stop
-    monkeypatch.setattr(obrin.library, "library_for", recorded)
+    # (where the sweep's point_libraries looks it up)
+    monkeypatch.setattr(obrin.library.points, "library_for", recorded)
     monkeypatch.setattr(sweep_run, "answer_point", stop)
     pts = grid("mos_tt,mos_ss", "1.2", "27", pairs="all")
     with pytest.raises(Stop):

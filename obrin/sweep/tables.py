@@ -21,7 +21,7 @@ from .report import sweep_md
 EDGES = ("rise", "fall")
 PS = 1e12
 ROW_COLUMNS = ["point", "mos", "res", "vdd", "temp_c", "extrapolated", "edge", "status", "lsb_ps",
-               "lsb_bestfit_ps", "supply_charge_fc", "max_abs_dnl_lsb", "worst_bin", "worst_dnl_lsb",
+               "lsb_bestfit_ps", "supply_charge_fc", "spice_supply_charge_fc", "max_abs_dnl_lsb", "worst_bin", "worst_dnl_lsb",
                "max_abs_inl_endpoint_lsb", "max_abs_inl_bestfit_lsb", "max_abs_dnl_ends_lsb",
                "worst_bin_ends", "max_abs_dnl_interior_lsb", "worst_bin_interior", "dnl_ok", "checked",
                "check_ok"]
@@ -31,6 +31,8 @@ def point_rows(run) -> pd.DataFrame:
     """A row per point and edge (ROW_COLUMNS); a jammed point's figures are
     empty (NaN) and its verdict False."""
     checked = {c.point: c.ok for c in run.checks}
+    # ngspice's VDD charge per edge at the checked points (its gate's reference)
+    spice_q = {c.point: c.supply_charge for c in run.checks}
     nodes = run.case.node_names
     goal = goal_lsb()
     seg = segments(nodes, run.case.taps)
@@ -52,6 +54,7 @@ def point_rows(run) -> pd.DataFrame:
                 r.update(status="answered", lsb_ps=lin.lsb * PS, lsb_bestfit_ps=lin.lsb_bestfit * PS,
                          # (an answer made without supply tables has none: empty, not 0)
                          supply_charge_fc=a.supply_charge.get(edge, np.nan) * 1e15,
+                         spice_supply_charge_fc=(spice_q.get(p) or {}).get(edge, np.nan) * 1e15,
                          max_abs_dnl_lsb=float(np.max(np.abs(lin.dnl))), worst_bin=lin.bins[k],
                          worst_dnl_lsb=float(lin.dnl[k]),
                          max_abs_inl_endpoint_lsb=float(np.max(np.abs(lin.inl_endpoint))),
