@@ -350,18 +350,22 @@ def test_the_crossed_point_is_the_specs():
 
 
 @pytest.fixture(scope="module")
-def mc4_points(mc_lib, tmp_path_factory):
+def mc4_points(corner_lib, tmp_path_factory):
     """`obrin mc line4 --point mos_ss/res_bcs/1.32/-40 --samples 30 --check 5`
     (the CI sample): (exit code, stderr, folder)."""
     import contextlib
     import io
     from obrin.cli import main
+    import shutil
     run = tmp_path_factory.mktemp("mc4_points") / "mc"
+    # a copy of the session library of its own: what the plan says it builds
+    # does not depend on what other Monte Carlo tests built before it
+    lib = shutil.copytree(corner_lib.path, run.parent / "lib", ignore=shutil.ignore_patterns(".lock"))
     err = io.StringIO()
     with contextlib.redirect_stderr(err), pytest.MonkeyPatch.context() as mp:
         mp.setenv("OBRIN_SPICE_LOG", str(run.parent / "spice_runs.log"))
         rc = main(["mc", str(LINE4), "--point", CROSSED, "--samples", "30", "--seed", "4", "--check", "5",
-                   "--run-dir", str(run), "--lib-dir", str(mc_lib)])
+                   "--run-dir", str(run), "--lib-dir", str(lib)])
     return rc, err.getvalue(), run
 
 
@@ -411,7 +415,7 @@ def test_the_ci_sample_runs_and_every_check_passes(mc4_points):
     assert "2 points (mos_tt_1.2V_27C, mos_ss_res_bcs_1.32V_-40C); library parts to build" in err
 
 
-def test_every_point_answers_the_same_draws(mc4_points, mc_lib):
+def test_every_point_answers_the_same_draws(mc4_points):
     """Common random numbers: each sample's seed is the same at both points,
     and the draws made from the crossed point's own line equal those made
     from the case's (the kit's mismatch does not depend on its corner)."""
@@ -423,6 +427,7 @@ def test_every_point_answers_the_same_draws(mc4_points, mc_lib):
     from obrin.sweep.answer import line_at
     from obrin.sweep.grid import parse_point
     _, _, run = mc4_points
+    mc_lib = run.parent / "lib"          # the run's own library
     doc = json.loads((run / "mc.json").read_text())
     assert doc["sample_seeds"] == sample_seeds(4, 30)
     for name in ("mos_tt_1.2V_27C", "mos_ss_res_bcs_1.32V_-40C"):
