@@ -411,6 +411,11 @@ class CornerLibrary:
                 "entries": {k: e["sha256"] for k, e in sorted(self.manifest["entries"].items())}}
 
 
+def _stated(corner: dict) -> dict:
+    """An entry's stated corner as compared: temperature and supply as floats."""
+    return {k: float(v) if k in ("temp_c", "vdd") and v is not None else v for k, v in corner.items()}
+
+
 def _parse(lib_dir: Path, key: str, path: Path, read):
     try:
         return read()
@@ -453,9 +458,7 @@ def load_part(lib: CornerLibrary, part: str, lib_dir: Path, corner, m: dict, bui
                 lib.liberty, lib.liberty_path = data, path
         elif kind == "csm":
             model = _parse(lib_dir, key, path, lambda: CsmModel.from_json(path))
-            got = {k: float(v) if k in ("temp_c", "vdd") and v is not None else v
-                   for k, v in model.corner.items()}
-            if model.cell != e["cell"] or got != want_corner:
+            if model.cell != e["cell"] or _stated(model.corner) != want_corner:
                 fault = f"{path} holds {model.cell} at {model.corner}, not {e['cell']} at {want_corner}"
                 raise EntryError(key, f"library {lib_dir}: entry {key}: {fault}", fault)
             lib.csm[model.cell] = model
@@ -464,9 +467,7 @@ def load_part(lib: CornerLibrary, part: str, lib_dir: Path, corner, m: dict, bui
             # an rppd entry states the corner it was measured at (section, temperature)
             got = _parse(lib_dir, key, path, lambda: json.loads(path.read_text()).get("corner") or {})
             here = {k: v_ for k, v_ in corner_json(corner).items() if k in ("mos", "res", "temp_c", "vdd")}
-            mine = {k: (float(x) if k in ("temp_c", "vdd") and x is not None else x)
-                    for k, x in got.items() if k in here}
-            if mine != {k: (float(x) if k in ("temp_c", "vdd") and x is not None else x) for k, x in here.items()}:
+            if _stated({k: x for k, x in got.items() if k in here}) != _stated(here):
                 fault = f"{path} was measured at {got}, not at {here}"
                 raise EntryError(key, f"library {lib_dir}: entry {key}: {fault}", fault)
             lib.rppd_values[(v.w_um, v.l_um)] = v
@@ -480,9 +481,7 @@ def load_part(lib: CornerLibrary, part: str, lib_dir: Path, corner, m: dict, bui
         elif kind == "supply":
             from ..dcalc.csm_supply import CsmSupply
             sup = _parse(lib_dir, key, path, lambda: CsmSupply.from_json(path))
-            got = {k: float(v) if k in ("temp_c", "vdd") and v is not None else v
-                   for k, v in sup.corner.items()}
-            if sup.cell != e["cell"] or got != want_corner:
+            if sup.cell != e["cell"] or _stated(sup.corner) != want_corner:
                 fault = f"{path} holds the supply tables of {sup.cell} at {sup.corner}, not {e['cell']} at {want_corner}"
                 raise EntryError(key, f"library {lib_dir}: entry {key}: {fault}", fault)
             lib.supply[sup.cell] = sup
